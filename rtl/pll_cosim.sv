@@ -1,0 +1,110 @@
+// pll_cosim: pll_ctrl wrapped for ngspice's d_cosim (Verilator through `ngspice vlnggen`).
+//
+// Why words of 32 bits: vlnggen orders the ports by Verilator's storage class (8-, 16-, then 32-bit
+// ports), and its shim sets and reads port bits with an int `1 << bit`, which is only right for ports
+// of at most 32 bits (a 33..64-bit port gets wrong bits, a wider one does not compile). So the one
+// input vector and the one output vector of this wrapper are each split into 32-bit words, all of the
+// same storage class, so that they keep the declaration order below (rtl/rtl.mk checks the generated
+// inputs.h and outputs.h against this order and fails the build otherwise).
+//
+// Order of the d_cosim nodes: words in declaration order, each word MSB first. So d_in node p
+// (p = 0..159) is bit 31 - (p mod 32) of word p div 32 (in_w0[31] is node 0, in_w0[0] node 31,
+// in_w1[31] node 32, ...), and d_out node p (0..95) likewise of out_w0..out_w2.
+//
+// Input vector (160 nodes)
+//   in_w0  [0]      clk        CLK_REF
+//          [1]      rst_n      asynchronous reset, active low, released synchronously to CLK_REF
+//          [9:2]    tdc_q      TDC thermometer, tdc_q[0] = in_w0[2]
+//          [16:10]  cnt        R_V, retimed 7-bit CKV edge count
+//          [17]     ref_lost
+//          [18]     test_en
+//          [23:19]  test_band
+//          [31:24]  test_fine  OTW_0 = test_fine.0 (UQ8.4)
+//   in_w1  [20:0]   fcw        UQ5.16 (N.f, 9.0 to 18.0)
+//          [28:21]  c_off      Q7.0 steps (two's complement)
+//          [30:29]  dith_in    0 off, 1 +-1, 2 +-2
+//          [31]     dith_wr    1 = take dith_in; 0 = keep the reset default +-1
+//   in_w2  [19:0]   test_kr    K^_R, UQ12.8 steps per reference period
+//          [29:20]  rho        rho^, UQ2.8
+//          [30]     test_oen   1 = CLKOUT enabled from the test register (loop benches), else it follows TRACK
+//          [31]     0
+//   in_w3  [15:0]   test_k     K^, UQ8.8 steps per oscillator period
+//          [31:16]  test_inv_k round(2^21/K^)
+//   in_w4  [11:0]   g_b        G_b, UQ8.4 fine LSB per UI per cycle
+//          [17:12]  alpha_in   UQ0.6
+//          [21:18]  beta_sh_in beta = 2^-beta_sh_in
+//          [22]     gain_wr    1 = take alpha_in, beta_sh_in; 0 = keep 3/32, 2^-10
+//          [31:23]  0
+// Output vector (96 nodes)
+//   out_w0 [7:0]    dtc_code   D of the next FREF edge
+//          [12:8]   band
+//          [20:13]  fine
+//          [21]     clkout_en
+//          [24:22]  state      0 RESET, 1 WAIT_BIAS, 2 BAND_SEARCH, 3 SELECT, 4 DTC_CAL,
+//                              5 ACQUIRE, 6 TRACK, 7 CAL_FAIL
+//          [31:25]  int_err    Q6.0 integer part of the ACQUIRE phase error (debug)
+//   out_w1 [19:0]   phi        Q7.12 UI, two's complement (debug)
+//          [23:20]  n_k        decoded TDC count of the cycle in phi (debug)
+//          [24]     phi_valid
+//          [31:25]  0
+//   out_w2 [11:0]   otw        UQ8.4 fine word before the Sigma-Delta (debug)
+//          [31:12]  0
+`timescale 1ns/1ps
+`default_nettype none
+module pll_cosim (
+  input  logic [31:0] in_w0,
+  input  logic [31:0] in_w1,
+  input  logic [31:0] in_w2,
+  input  logic [31:0] in_w3,
+  input  logic [31:0] in_w4,
+  output logic [31:0] out_w0,
+  output logic [31:0] out_w1,
+  output logic [31:0] out_w2
+);
+  logic [7:0]         dtc_code, fine;
+  logic [4:0]         band;
+  logic               clkout_en, phi_valid;
+  logic [2:0]         state;
+  logic [11:0]        otw;
+  logic signed [19:0] phi;
+  logic signed [6:0]  int_err;
+  logic [3:0]         n_k;
+
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic       spare_w2;
+  logic [8:0] spare_w4;
+  /* verilator lint_on UNUSEDSIGNAL */
+  assign spare_w2 = in_w2[31];
+  assign spare_w4 = in_w4[31:23];
+
+  pll_ctrl u_ctrl (
+    .clk        (in_w0[0]),
+    .rst_n      (in_w0[1]),
+    .tdc_q      (in_w0[9:2]),
+    .cnt        (in_w0[16:10]),
+    .ref_lost   (in_w0[17]),
+    .fcw        (in_w1[20:0]),
+    .test_en    (in_w0[18]),
+    .test_oen   (in_w2[30]),
+    .test_band  (in_w0[23:19]),
+    .test_fine  (in_w0[31:24]),
+    .test_kr    (in_w2[19:0]),
+    .test_k     (in_w3[15:0]),
+    .test_inv_k (in_w3[31:16]),
+    .c_off      (in_w1[28:21]),
+    .rho        (in_w2[29:20]),
+    .g_b        (in_w4[11:0]),
+    .dith_wr    (in_w1[31]),
+    .dith_in    (in_w1[30:29]),
+    .gain_wr    (in_w4[22]),
+    .alpha_in   (in_w4[17:12]),
+    .beta_sh_in (in_w4[21:18]),
+    .dtc_code, .band, .fine, .clkout_en, .state, .otw, .phi, .phi_valid, .int_err, .n_k
+  );
+
+  assign out_w0 = {int_err, state, clkout_en, fine, band, dtc_code};
+  assign out_w1 = {7'd0, phi_valid, n_k, phi};
+  assign out_w2 = {20'd0, otw};
+endmodule
+
+`default_nettype wire

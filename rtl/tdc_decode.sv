@@ -1,0 +1,16 @@
+// tdc_decode: bubble-tolerant decode of the 8-stage thermometer tdc_q[7:0] to n = 0..8.
+// n is the count of ones, so a bubble (a 0 inside the run of 1s, or a stray 1) moves n by at most
+// the bubble's own weight instead of by the position of the first transition.
+`timescale 1ns/1ps
+`default_nettype none
+module tdc_decode (
+  input  logic [7:0] tdc_q,  // thermometer code, stage 0 first
+  output logic [3:0] n       // 0..8 stages passed
+);
+  always_comb begin
+    n = 4'd0;
+    for (int i = 0; i < 8; i++) n = n + {3'd0, tdc_q[i]};
+  end
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,80 @@
+// tb_loop_filter: the PI step response against OTW_k = OTW_0 + G_b*(alpha*phi + beta*k*phi),
+// both signs, the reset defaults alpha = 3/32 and beta = 2^-10, a written alpha/beta, the preload,
+// and the rail with its anti-windup.
+`timescale 1ns/1ps
+module tb_loop_filter;
+  logic clk = 1'b0, rst_n = 1'b1, preload = 1'b1, phi_valid = 1'b0, gain_wr = 1'b0;
+  logic [11:0] otw0_in = 12'd2048;       // 128.0
+  logic signed [19:0] phi = '0;
+  logic [11:0] g_b = 12'd1888;           // 118.0
+  logic [5:0]  alpha_in = '0;
+  logic [3:0]  beta_sh_in = '0;
+  logic [11:0] otw_d, otw;
+  int errors = 0, checks = 0;
+
+  loop_filter dut (.*);
+  always #10 clk = ~clk;
+
+  // run a phase step of phi_code (Q.12) for ncyc cycles from a fresh preload; compare each OTW
+  task automatic step(input string what, input int phi_code, input int ncyc, input real alpha,
+                      input real beta, input real tol_lsb);
+    real g, ph, want, got, worst;
+    worst = 0.0;
+    g = real'(g_b) / 16.0; ph = real'(phi_code) / 4096.0;
+    @(negedge clk); preload = 1'b1; phi_valid = 1'b0; phi = '0;
+    @(negedge clk); preload = 1'b0;
+    @(negedge clk);
+    phi = 20'(phi_code); phi_valid = 1'b1;
+    for (int k = 1; k <= ncyc; k++) begin
+      @(posedge clk); #1;
+      got  = real'(otw) / 16.0;
+      want = real'(otw0_in) / 16.0 + g * (alpha * ph + beta * real'(k) * ph);
+      if (want > 255.9375) want = 255.9375;
+      if (want < 0.0)      want = 0.0;
+      if ($abs(got - want) > worst) worst = $abs(got - want);
+    end
+    checks++;
+    if (worst > tol_lsb) begin
+      errors++; $display("FAIL %s: worst |OTW - reference| %f LSB over %0d cycles (tol %f)", what, worst, ncyc, tol_lsb);
+    end else
+      $display("%s: worst |OTW - reference| %f fine LSB over %0d cycles", what, worst, ncyc);
+    @(negedge clk); phi_valid = 1'b0; phi = '0;
+  endtask
+
+  initial begin
+    real p1;
+    #1 rst_n = 1'b0; #4 rst_n = 1'b1;
+    // preload holds OTW at OTW_0
+    repeat (3) @(posedge clk); #1;
+    checks++; if (otw != 12'd2048) begin errors++; $display("FAIL preload: otw %0d", otw); end
+    // reset defaults: +0.05 UI and -0.05 UI for 2000 cycles (the integral moves about 11.5 LSB)
+    step("step +0.05 UI, alpha 3/32, beta 2^-10", 205, 2000, 3.0/32.0, 2.0**-10, 0.2);
+    step("step -0.05 UI, alpha 3/32, beta 2^-10", -205, 2000, 3.0/32.0, 2.0**-10, 0.2);
+    // the proportional part alone: the first OTW after the step
+    @(negedge clk); preload = 1'b1; @(negedge clk); preload = 1'b0;
+    @(negedge clk); phi = 20'sd4096; phi_valid = 1'b1;   // 1 UI
+    @(posedge clk); #1;
+    p1 = real'(otw)/16.0 - 128.0;
+    checks++;
+    if ($abs(p1 - 118.0*(3.0/32.0 + 2.0**-10)) > 0.13) begin
+      errors++; $display("FAIL first step of 1 UI: OTW moved %f LSB, expected %f", p1, 118.0*(3.0/32.0 + 2.0**-10));
+    end
+    @(negedge clk); phi_valid = 1'b0; phi = '0;
+    // written gains: alpha = 8/64, beta = 2^-6
+    @(negedge clk); alpha_in = 6'd8; beta_sh_in = 4'd6; gain_wr = 1'b1; @(negedge clk); gain_wr = 1'b0;
+    step("step +0.02 UI, alpha 1/8, beta 2^-6", 82, 500, 0.125, 2.0**-6, 0.2);
+    // rail: a large step drives OTW to 255.9375 and holds it there
+    step("step +0.5 UI to the rail", 2048, 200, 0.125, 2.0**-6, 0.2);
+    // anti-windup: after the rail, a negative step leaves the rail at once (no wound-up sum)
+    @(negedge clk); preload = 1'b1; @(negedge clk); preload = 1'b0;
+    @(negedge clk); phi = 20'sd2048; phi_valid = 1'b1;
+    repeat (400) @(posedge clk);
+    @(negedge clk); phi = -20'sd2048;
+    repeat (3) @(posedge clk); #1;
+    checks++;
+    if (otw >= 12'd4095) begin errors++; $display("FAIL anti-windup: OTW still on the rail after the sign change"); end
+    if (errors == 0) $display("PASS tb_loop_filter: %0d checks", checks);
+    else             $display("FAIL tb_loop_filter: %0d of %0d checks failed", errors, checks);
+    $finish;
+  end
+endmodule
