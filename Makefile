@@ -1,32 +1,66 @@
 # maaedgepredictclock: builds everything from source.
-#   make netlists     xschem leaf cells -> build/sch/*.spice
-#   make loop         the closed loop at tt on transistors (ten cycles in lock), writes doc/img/lock_transient.png
-#   make check        what CI runs: netlists, the logic model, pytest, then signoff on signoff/pll.toml
-# Every simulation is one thread (set num_threads=1 in .spiceinit); seeds are fixed.
+#   make netlists          xschem leaf cells -> build/sch/*.spice
+#   make cosim             the logic as a d_cosim model (Verilator through ngspice vlnggen)
+#   make loop              the closed loop at tt on transistors (ten cycles in lock), writes doc/img/lock_transient.png
+#   make check             what CI runs: build, pytest, then signoff on signoff/pll.toml, whole
+#   make loop-full CORNER=tt   the full transistor loop from a phase error until settled, recorded in runs/
+#   make startup-sweep     bias start-up at ss -40 C and ff 125 C, recorded in runs/
+#   make bench-NAME CORNER=tt  one bench of signoff/pll.toml at one corner (dco, dtc, loop, settle, bias_tb, ...)
+# Every simulation is one thread (signoff's .spiceinit sets num_threads=1); seeds are fixed.
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
 CORNER     ?= tt
+BUILD      ?= build
+CONFIG     := signoff/pll.toml
 
 SCH        := $(wildcard xschem/*.sch)
-NETLISTS   := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCH))
+NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/sch/%.spice,$(SCH))
 
-.PHONY: all netlists check test
-all: netlists
+.PHONY: all netlists check test loop loop-full startup-sweep plots
+all: netlists cosim
+
+include rtl/rtl.mk
 
 netlists: $(NETLISTS)
 
 # One leaf cell a schematic; the netlist is a .subckt named after the file, ports in the schematic's pin order.
-build/sch/%.spice: xschem/%.sch
-	@mkdir -p build/sch $(HOME)/.xschem
+$(BUILD)/sch/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/sch $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/sch $*.sch
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(BUILD)/sch $*.sch > /dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-test:
+test: all
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
-	signoff run signoff/pll.toml
+# The README's test command: pytest, then the whole sign-off.
+check: all test
+	signoff run $(CONFIG)
+
+bench-%: all
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# The closed loop at tt on transistors and its lock-transient plot (doc/img/lock_transient.png).
+loop: all
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) -m maaedgepredictclock.plots lock build/signoff/pll.sim.loop/spec/loop/tt/loop.raw doc/img/lock_transient.png
+
+# Recorded runs (failures too): the output goes to runs/ with the date, the corner and the CPU time.
+loop-full: all
+	@mkdir -p runs
+	( time signoff sim $(CONFIG) loop_full --corner $(CORNER) ) > runs/loop-full-$(CORNER).txt 2>&1; \
+	  rc=$$?; echo "exit $$rc" >> runs/loop-full-$(CORNER).txt; tail -40 runs/loop-full-$(CORNER).txt; exit $$rc
+
+startup-sweep: all
+	@mkdir -p runs
+	( echo "# bias start-up, ss at -40 C and ff at 125 C (design review R15)"; \
+	  time signoff sim $(CONFIG) bias_startup --corner slow --at temp=-40; \
+	  time signoff sim $(CONFIG) bias_startup --corner fast --at temp=125 ) > runs/startup-sweep.txt 2>&1; \
+	  rc=$$?; echo "exit $$rc" >> runs/startup-sweep.txt; cat runs/startup-sweep.txt; exit $$rc
+
+# The first closed loop, every block behavioural (spice/behav/): the logic and the bench before the transistors.
+loop-behav: cosim
+	signoff sim $(CONFIG) loop_behav --corner tt

@@ -19,7 +19,7 @@
 //          [17]     ref_lost
 //          [18]     test_en
 //          [23:19]  test_band
-//          [31:24]  test_fine  OTW_0 = test_fine.0 (UQ8.4)
+//          [31:24]  test_fine  OTW_0 = test_fine.test_frac (UQ8.4)
 //   in_w1  [20:0]   fcw        UQ5.16 (N.f, 9.0 to 18.0)
 //          [28:21]  c_off      Q7.0 steps (two's complement)
 //          [30:29]  dith_in    0 off, 1 +-1, 2 +-2
@@ -34,7 +34,8 @@
 //          [17:12]  alpha_in   UQ0.6
 //          [21:18]  beta_sh_in beta = 2^-beta_sh_in
 //          [22]     gain_wr    1 = take alpha_in, beta_sh_in; 0 = keep 3/32, 2^-10
-//          [31:23]  0
+//          [26:23]  test_frac  the 4 fraction bits of OTW_0
+//          [31:27]  0
 // Output vector (96 nodes)
 //   out_w0 [7:0]    dtc_code   D of the next FREF edge
 //          [12:8]   band
@@ -72,10 +73,10 @@ module pll_cosim (
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic       spare_w2;
-  logic [8:0] spare_w4;
+  logic [4:0] spare_w4;
   /* verilator lint_on UNUSEDSIGNAL */
   assign spare_w2 = in_w2[31];
-  assign spare_w4 = in_w4[31:23];
+  assign spare_w4 = in_w4[31:27];
 
   pll_ctrl u_ctrl (
     .clk        (in_w0[0]),
@@ -88,6 +89,7 @@ module pll_cosim (
     .test_oen   (in_w2[30]),
     .test_band  (in_w0[23:19]),
     .test_fine  (in_w0[31:24]),
+    .test_frac  (in_w4[26:23]),
     .test_kr    (in_w2[19:0]),
     .test_k     (in_w3[15:0]),
     .test_inv_k (in_w3[31:16]),

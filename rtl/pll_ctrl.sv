@@ -34,7 +34,8 @@ module pll_ctrl import pll_pkg::*; (
   input  logic               test_en,
   input  logic               test_oen,     // test register: CLKOUT on while test_en (benches that run in lock)
   input  logic [4:0]         test_band,
-  input  logic [7:0]         test_fine,    // OTW_0 = test_fine.0
+  input  logic [7:0]         test_fine,    // OTW_0 = test_fine.test_frac (UQ8.4)
+  input  logic [3:0]         test_frac,
   input  logic [19:0]        test_kr,      // K^_R, UQ12.8
   input  logic [15:0]        test_k,       // K^, UQ8.8
   input  logic [15:0]        test_inv_k,   // round(2^21/K^)
@@ -113,7 +114,7 @@ module pll_ctrl import pll_pkg::*; (
   // ---- datapath
   // OTW_0: the test register's fine code in test mode, else the parked code (band search: later)
   logic [11:0] otw0_sel;
-  assign otw0_sel = test_en ? {test_fine, 4'd0} : {FINE_RST, 4'd0};
+  assign otw0_sel = test_en ? {test_fine, test_frac} : {FINE_RST, 4'd0};
   logic [6:0]        rri_cap;
   logic signed [7:0] rem_cap;
   logic signed [2:0] del_cap;

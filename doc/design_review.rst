@@ -1,0 +1,104 @@
+Design review of maaedgepredictclock
+====================================
+
+One round of review of the plan before any circuit: reviewers who had no part in it read the requirements and
+the plan side by side and worked concrete cases through it by hand (no circuit was simulated in the review).
+Each finding below is a failing case that they showed; the plan carries its fix. No requirement was eased.
+The last column names the test or run that covers the finding, and says plainly which of them have been run
+(and at which corner) and which are still to come. Figures are schematic figures unless marked otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it, and its state
+   * - R1
+     - blocker
+     - Fast, 450 MHz, K^ = 1.3 K: the prediction residue swings +-333 ps against a +-60 ps TDC window; early
+       edges slip and read -1 UI, 86 % of cycles saturate and sign LMS needs 28,000 to 67,000 cycles.
+     - TRACK clips phi to the TDC window; TDC stages loaded to >= 19 ps at fast (+-76 ps); dither +-1;
+       test steps of +-0.02 UI.
+     - Model ``lms`` row and the logic bench from +30 %: to come (pending). The TDC step at each corner:
+       ``tdc_tb`` (R1_STATE). The loop bench's +-0.02 UI steps: ``loop`` at tt (R1_LOOP).
+   * - R2
+     - serious
+     - Slow, 450 MHz, 45 % reference duty: the count strobe lands inside the guard of a logic clock on the
+       FREF fall; in the band search R_V can be off by up to 64.
+     - The logic clocks on the FREF rise and takes cycle k's TDC and count at k+1 (>= 10 ns setup); DTC codes
+       two cycles ahead; D = 0 in the band search.
+     - A snap + counter + retime bench at slow and fast with FREF_DLY and the CKV phase swept, 45 % duty:
+       R2_STATE.
+   * - R3
+     - blocker
+     - K^ from a typical-corner register is 76 % high at slow and 34 % low at fast; ACQUIRE never reaches TRACK.
+     - DTC_CAL state (D alternating 0 and 192 for 4096 cycles).
+     - Logic bench around the model with DTC steps of 30 ps and 11.3 ps: to come (pending: ``dtc_cal``,
+       ``logic_bench``).
+   * - R4
+     - blocker
+     - The crossover was taken for the -3 dB bandwidth, and 0.6 cycles of latency cannot be built: 2.3 to
+       2.9 MHz at gain 1.36.
+     - alpha = 3/32, beta = 2^-10, the latency counted in registers (1 to 2 cycles) and carried by the model.
+     - Model ``bandwidth_*`` and ``peaking`` rows: to come (pending). The RTL latency: R4_STATE.
+   * - R5
+     - serious
+     - Near-integer channels: sign LMS takes 38,000 to 67,000 cycles at fraction 0.01, and walks off at 2^-16.
+     - mu gear-shifted (2^-6, then 2^-8); LMS held while min(f, 1 - f) < 2^-7.
+     - Model ``lms`` and ``spur`` rows over the channel set, and the logic bench's FCW write: to come (pending:
+       ``dtc_lms``, ``model``).
+   * - R6
+     - blocker
+     - On entering ACQUIRE after the band search, R_R,I and the counter are unrelated: phi is uniform over
+       +-64 UI.
+     - ACQUIRE loads R_R,I from R_V and preloads the integrator; a test register starts in ACQUIRE.
+     - The loop bench shows ACQUIRE within 2 cycles of reset: R6_STATE. The 64-offset logic bench: to come.
+   * - R7
+     - serious
+     - An 8-bit DAC over 12 % gives 422 kHz a step: a -95.3 dBc/Hz quantization floor.
+     - First-order Sigma-Delta at fR on 4 fraction bits of the PI output.
+     - Model ``jitter`` row with a quantized fine code: to come (pending). The Sigma-Delta mean: RTL tests.
+   * - R8
+     - serious
+     - A 0.1 mW beta multiplier feeding the starving devices directly: -88 dBc/Hz at 1 MHz, 15.9 ps at slow.
+     - RC filter <= 50 kHz on VBN/VBP, reference devices >= 400 um^2, WAIT_BIAS 2048 cycles.
+     - ``bias_tb`` settling to 0.1 % within WAIT_BIAS at slow and fast: R8_STATE. The ``.noise`` of bias and
+       DCO: to come with the model.
+   * - R9
+     - blocker
+     - CPU: the full transistor loop is 45 min to 3 h a corner; CI would take ~170 min.
+     - The two-run scheme at every corner; the full loop is a recorded make target; a CPU budget per bench.
+     - The CPU time of every bench at slow, recorded in runs/: R9_STATE.
+   * - R10
+     - serious
+     - A fault of one fine slice at twice its width moves model.spur by < 0.1 dB under dither.
+     - The model-row fault is one coarse DTC tap with doubled fan-out.
+     - That fault waits for the model (pending: ``fault_dtc_tap_fanout``).
+   * - R11
+     - lesser
+     - At fast, 450 MHz, 1.3 K + c_off + dither passes 255 codes with 2.9 ns.
+     - 256 codes >= 3.0 ns at fast, D clamped.
+     - ``dtc_range`` row (``dtc`` bench at fast): R11_STATE.
+   * - R12
+     - lesser
+     - The slow corner's last DTC tap falls at 16.1 to 16.7 ns, not 15.7.
+     - Timing table corrected; latch window >= 3 ns.
+     - The DTC bench prints the latch-window margin: R12_STATE.
+   * - R13
+     - lesser
+     - A beta-multiplier current swings ~2.2x with temperature and the fine DAC's gain shrinks the overlap.
+     - The tt range is set from the measured corner spread, with eta measured.
+     - ``dco`` rows at every corner: R13_STATE.
+   * - R14
+     - lesser
+     - CLKOUT runs during band search; a stopped reference freezes the logic with LOCKED high.
+     - CLKOUT gated until LOCKED; REF_LOST from the counter.
+     - ``cnt_tb`` with the reference stopped: R14_STATE. CLKOUT gating in the logic bench: to come.
+   * - R15
+     - lesser
+     - Bias start-up at ss and -40 C is no corner; the binary DAC's worst DNL is at code 128.
+     - ``make startup-sweep`` (ss at -40 C, ff at 125 C), recorded; the DAC monotonic under the 8 seeds.
+     - ``make startup-sweep``: R15_STATE.

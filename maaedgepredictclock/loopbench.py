@@ -1,0 +1,762 @@
+"""Closed-loop benches of maaedgepredictclock: the signoff command benches ``loop`` and ``settle``, and the
+recorded ``make loop-full`` run.
+
+    python3 -m maaedgepredictclock.loopbench loop     # the corner's whole transistor deck, ten cycles in lock
+    python3 -m maaedgepredictclock.loopbench settle   # behavioural oscillator and counter, the rest as built
+    python3 -m maaedgepredictclock.loopbench full     # the whole transistor deck from a phase error to settled
+
+signoff runs it from the project's root with SIGNOFF_HEADER (the corner's models), SIGNOFF_NETLIST (the leaf
+cells), SIGNOFF_DIR (the run folder) and SIGNOFF_CORNER/_VDD/_TEMP set. Every deck it writes includes that
+header and netlist, so every figure is of the corner signoff asked for. It measures what it needs itself at that
+corner (benches share no results):
+
+1. DTC: the reference buffer and DTC as transistors at codes 0 and 192 give the step Delta, so
+   K^_R = T_R/Delta steps a reference period and K^ = K^_R/FCW (the calibration the logic's DTC_CAL will do).
+2. DCO: bias and DCO as transistors at every band at fine 128, then the chosen band at fine 64 and 192, give
+   the band whose fine range holds FCW*f_R nearest its middle, the fine code for it and K_DCO (Hz per fine
+   LSB), so G_b = f_R/K_DCO.
+3. A short run of the closed loop gives the phase error of its first valid cycle; the reference is shifted by
+   that much, so that the main run starts in lock (``loop``) or with the wanted phase error (``settle``,
+   ``full``).
+4. The main run, then the figures from its waveforms (maaedgepredictclock.measure).
+
+Figures printed (``name = value``): lock_error_ppm, count_errors, sign_errors, power_mw, and the calibration's
+own figures (dtc_step_ps, kr_steps, band, fine, kdco_khz, ...). Every simulation runs in one thread; a failed
+simulation or a missing waveform makes this command exit non-zero.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .rawfile import read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 50e6
+T_REF = 1.0 / F_REF
+FCW_WORD = 1178993                 # 17.99 in UQ5.16: 17.9899... (the word the logic holds)
+FCW = FCW_WORD / 65536.0
+STEP_UI = 0.02                     # the reference phase steps of the loop bench (design review R1)
+
+# Cells that a deck builds on: the hand-written levels above the leaf cells.
+LEVELS = ["spice/dco.spice", "spice/dtc.spice", "spice/tdc.spice", "spice/pll_analog.spice"]
+BEHAVIOURAL = ["spice/behav/dco_beh.spice", "spice/behav/cnt_beh.spice", "spice/behav/blocks_beh.spice"]
+KIT_STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or gave no usable waveform."""
+
+
+# ------------------------------------------------------------------------------------------- corner
+
+def corner_env() -> dict:
+    """The corner that signoff set, and the run folder. Missing variables are an error."""
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    env = {k: os.environ[k] for k in need}
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    if f".temp {env['SIGNOFF_TEMP']}" not in header and f".temp {float(env['SIGNOFF_TEMP']):g}" not in header:
+        raise BenchError(f"the header {env['SIGNOFF_HEADER']} does not set the corner's temperature "
+                         f"{env['SIGNOFF_TEMP']}")
+    env["vdd"] = float(env["SIGNOFF_VDD"])
+    env["dir"] = Path(env["SIGNOFF_DIR"])
+    return env
+
+
+def stdcells_for(texts: list[str], have: str) -> str:
+    """The kit std-cell subcircuits that ``texts`` instantiate and ``have`` does not define yet."""
+    used = set()
+    for t in texts:
+        used |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", t))
+    defined = set(re.findall(r"(?im)^\.subckt\s+(sky130_fd_sc_hd__\w+)", have))
+    want = used - defined
+    if not want:
+        return ""
+    kit = KIT_STDCELLS.read_text()
+    out = []
+    for m in re.finditer(r"(?ims)^\.subckt\s+(sky130_fd_sc_hd__\w+)\b.*?^\.ends\b[^\n]*", kit):
+        if m.group(1) in want:
+            out.append(m.group(0))
+            want.discard(m.group(1))
+    if want:
+        raise BenchError(f"kit std cells not found in {KIT_STDCELLS}: {sorted(want)}")
+    return "\n".join(out) + "\n"
+
+
+def includes(env: dict, levels: list[str], name: str) -> str:
+    """Header, leaf-cell netlist, the levels above, and the kit std cells they need (written beside the deck)."""
+    texts = [(ROOT / p).read_text() for p in levels]
+    have = Path(env["SIGNOFF_NETLIST"]).read_text()
+    extra = stdcells_for(texts, have)
+    lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    if extra:
+        p = env["dir"] / f"{name}_stdcells.spice"
+        p.write_text("* kit std cells used by the levels above the leaf cells (copied from the kit's SPICE)\n" + extra)
+        lines.append(f".include {p}")
+    lines += [f".include {ROOT / p}" for p in levels]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(env: dict, deck: str, name: str) -> dict:
+    """Write and run one deck in the run folder; return its raw file's vectors. Any failure raises."""
+    d = env["dir"]
+    sp = d / f"{name}.sp"
+    raw = d / f"{name}.raw"
+    log = d / f"{name}.log"
+    if raw.exists():
+        raw.unlink()
+    sp.write_text(deck)
+    t0 = time.process_time()
+    w0 = time.time()
+    with open(log, "w") as f:
+        r = subprocess.run(["ngspice", "-b", str(sp)], cwd=d, stdout=f, stderr=subprocess.STDOUT)
+    cpu = _child_cpu()
+    text = log.read_text(errors="replace")
+    bad = [ln for ln in text.splitlines()
+           if re.search(r"(?i)\b(error|fatal|singular matrix|timestep too small|aborted)\b", ln)
+           and "error on line" not in ln.lower() or "no such vector" in ln.lower()]
+    if r.returncode != 0 or bad or not raw.exists():
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"ngspice {name} failed (exit {r.returncode}); {bad[:3]}\n{tail}")
+    print(f"# {name}: {time.time() - w0:.1f} s wall, {cpu:.1f} s CPU of ngspice so far", flush=True)
+    return read_raw(raw)
+
+
+def _child_cpu() -> float:
+    ru = os.times()
+    return ru.children_user + ru.children_system
+
+
+# ------------------------------------------------------------------------------------------- stimulus
+
+def pwl_clock(name: str, node: str, rises: list[float], vdd: float, high: float = 10e-9,
+              edge: float = 250e-12) -> str:
+    """A PWL reference source (0..vdd) rising at ``rises`` and high ``high`` each time, 50 ohm behind it.
+    ``edge`` is the full ramp (200 ps from 10 to 90 %)."""
+    pts = [(0.0, 0.0)]
+    for t in rises:
+        pts += [(t, 0.0), (t + edge, vdd), (t + high, vdd), (t + high + edge, 0.0)]
+    body = " ".join(f"{t:.6e} {v:g}" for t, v in pts)
+    return (f"v{name} {node}_s 0 pwl({body})\n"
+            f"r{name} {node}_s {node} 50\n")
+
+
+def code_bits(value: int, n: int) -> list[int]:
+    return [(value >> k) & 1 for k in range(n)]
+
+
+# ------------------------------------------------------------------------------------------- logic
+
+ADC = ".model lb_adc adc_bridge(in_low={lo:g} in_high={hi:g} rise_delay=1p fall_delay=1p)\n"
+DAC = ".model lb_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={half:g} t_rise=50p t_fall=50p)\n"
+COSIM = ('.model lb_logic d_cosim(simulation="{so}" delay=0.5n queue_size=256)\n')
+
+
+def register_words(regs: dict) -> dict:
+    """The five 32-bit input words of pll_cosim (rtl/pll_cosim.sv) but for the bits driven from the circuit
+    (clk, rst_n, tdc_q, cnt, ref_lost), which stay 0 here and are wired by name."""
+    w0 = (int(regs["test_en"]) << 18) | (regs["band"] << 19) | (regs["fine"] << 24)
+    w1 = regs["fcw"] | ((regs["c_off"] & 0xFF) << 21) | (regs.get("dith", 1) << 29) | (1 << 31)
+    w2 = regs["kr"] | (regs["rho"] << 20) | (int(regs.get("test_oen", 0)) << 30)
+    w3 = regs["k"] | (regs["inv_k"] << 16)
+    w4 = regs["g_b"] | ((regs.get("frac", 0) & 0xF) << 23)
+    return {"in_w0": w0, "in_w1": w1, "in_w2": w2, "in_w3": w3, "in_w4": w4}
+
+
+def logic_block(regs: dict, vdd: float) -> str:
+    """The d_cosim instance of the logic with its bridges.
+
+    Circuit nodes read (each is the output of a kit std-cell input stage in pll_analog): CLK_REF, RST_N (bench),
+    TQ0..TQ7, CQ0..CQ6, REF_LOST. Circuit nodes driven (each into a kit std-cell buffer in pll_analog): C0..C7,
+    B0..B4, F0..F7, OEN, EN; and analog copies of debug words for the measurements: ST0..2, PHV, PHI0..19,
+    OTW0..11, NK0..3."""
+    so = ROOT / "build/cosim/pll_cosim.so"
+    if not so.exists():
+        raise BenchError(f"{so} is missing: run `make cosim` first")
+    words = register_words(regs)
+    dyn = {("in_w0", 0): "d_clk", ("in_w0", 1): "d_rst", ("in_w0", 17): "d_rl"}
+    for k in range(8):
+        dyn[("in_w0", 2 + k)] = f"d_tq{k}"
+    for k in range(7):
+        dyn[("in_w0", 10 + k)] = f"d_cq{k}"
+    ins = []
+    for w in ["in_w0", "in_w1", "in_w2", "in_w3", "in_w4"]:
+        for b in range(31, -1, -1):
+            ins.append(dyn.get((w, b), "d_hi" if (words[w] >> b) & 1 else "d_lo"))
+    outs = []
+    names = {}
+    for b in range(8):
+        names[("out_w0", b)] = f"d_c{b}"
+    for b in range(5):
+        names[("out_w0", 8 + b)] = f"d_b{b}"
+    for b in range(8):
+        names[("out_w0", 13 + b)] = f"d_f{b}"
+    names[("out_w0", 21)] = "d_oen"
+    for b in range(3):
+        names[("out_w0", 22 + b)] = f"d_st{b}"
+    for b in range(20):
+        names[("out_w1", b)] = f"d_phi{b}"
+    for b in range(4):
+        names[("out_w1", 20 + b)] = f"d_nk{b}"
+    names[("out_w1", 24)] = "d_phv"
+    for b in range(12):
+        names[("out_w2", b)] = f"d_otw{b}"
+    for w in ["out_w0", "out_w1", "out_w2"]:
+        for b in range(31, -1, -1):
+            outs.append(names.get((w, b), f"d_nc_{w}_{b}"))
+    analog_in = ["CLK_REF", "RST_N", "REF_LOST"] + [f"TQ{k}" for k in range(8)] + [f"CQ{k}" for k in range(7)]
+    digital_in = ["d_clk", "d_rst", "d_rl"] + [f"d_tq{k}" for k in range(8)] + [f"d_cq{k}" for k in range(7)]
+    drive = ([(f"d_c{b}", f"C{b}") for b in range(8)] + [(f"d_b{b}", f"B{b}") for b in range(5)]
+             + [(f"d_f{b}", f"F{b}") for b in range(8)] + [("d_oen", "OEN"), ("d_hi", "EN")]
+             + [(f"d_st{b}", f"ST{b}") for b in range(3)] + [("d_phv", "PHV")]
+             + [(f"d_phi{b}", f"PHI{b}") for b in range(20)] + [(f"d_otw{b}", f"OTW{b}") for b in range(12)]
+             + [(f"d_nk{b}", f"NK{b}") for b in range(4)])
+    txt = ["* ---- the logic (rtl/pll_cosim.sv through d_cosim), its static register inputs tied to d_hi/d_lo",
+           ADC.format(lo=0.45 * vdd, hi=0.55 * vdd), DAC.format(vdd=vdd, half=vdd / 2), COSIM.format(so=so),
+           ".model lb_hi d_pullup(load=1f)", ".model lb_lo d_pulldown(load=1f)",
+           "alb_hi d_hi lb_hi", "alb_lo d_lo lb_lo",
+           f"alb_adc [{' '.join(analog_in)}] [{' '.join(digital_in)}] lb_adc"]
+    txt.append("alb_logic [" + " ".join(ins) + "]")
+    txt.append("+ [" + " ".join(outs) + "] lb_logic")
+    txt.append(f"alb_dac [{' '.join(d for d, _ in drive)}]")
+    txt.append(f"+ [{' '.join(a for _, a in drive)}] lb_dac")
+    return "\n".join(txt) + "\n"
+
+
+def word(raw: dict, prefix: str, n: int, times, vdd: float, signed: bool = False) -> np.ndarray:
+    t = raw["time"]
+    bits = [measure.sample(t, raw[f"v({prefix}{b})".lower()], times) for b in range(n)]
+    w = measure.word_from_bits(bits, vdd / 2)
+    if signed:
+        w = np.where(w >= 1 << (n - 1), w - (1 << n), w)
+    return w
+
+
+# ------------------------------------------------------------------------------------------- calibration
+
+def _control_loop(cases: list[dict], tran: str, meas: str) -> str:
+    """A .control block that runs one transient a case, after alterparam of the case's parameters, and echoes
+    the case's measurements (the lines of ``meas`` may use {tag})."""
+    out = [".control", "set num_threads=1"]
+    for c in cases:
+        for k, v in c["params"].items():
+            out.append(f"alterparam {k}={v:g}")
+        out += ["reset", tran, meas.format(tag=c["tag"])]
+    out += [".endc"]
+    return "\n".join(out) + "\n"
+
+
+def _echoed(log: str) -> dict:
+    vals = {}
+    for m in re.finditer(r"(?m)^cal_(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", log):
+        vals[m.group(1)] = float(m.group(2))
+    return vals
+
+
+def run_control(env: dict, deck: str, name: str) -> dict:
+    """Run a deck whose .control echoes `cal_NAME = value` lines; return them. Failures raise."""
+    d = env["dir"]
+    sp = d / f"{name}.sp"
+    log = d / f"{name}.log"
+    sp.write_text(deck)
+    w0 = time.time()
+    with open(log, "w") as f:
+        r = subprocess.run(["ngspice", "-b", str(sp)], cwd=d, stdout=f, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [ln for ln in text.splitlines()
+           if re.search(r"(?i)(\berror\b|fatal|singular matrix|timestep too small|failed)", ln)]
+    if r.returncode != 0 or bad:
+        raise BenchError(f"ngspice {name} failed (exit {r.returncode}): {bad[:4]}")
+    print(f"# {name}: {time.time() - w0:.1f} s wall, {_child_cpu():.1f} s CPU of ngspice so far", flush=True)
+    return _echoed(text)
+
+
+DCO_CAL_TOP = """\
+vdd  VDD  0 {vdd}
+vddd VDDD 0 {vdd}
+* band and fine bits as the logic would give them: a source each, into a kit buffer (as in pll_analog)
+{bitsrc}
+xbe  VDDD 0 0 VDDD VDDD ENb sky130_fd_sc_hd__buf_2
+xbias ENb VBN VBP VDD 0 bias
+xdco  B0b B1b B2b B3b B4b F0b F1b F2b F3b F4b F5b F6b F7b VBN VBP CKV VDD 0 dco
+* CKV's loads, as in pll_analog: counter, retime (strobe held low), snap (FREF_DLY low), output buffer
+xcnt  CKV N0 N1 N2 N3 N4 N5 N6 VDD 0 cnt_tspc
+xret  0 CKV N0 N1 N2 N3 N4 N5 N6 Q0 Q1 Q2 Q3 Q4 Q5 Q6 RL VDD 0 retime
+xsnap 0 CKV CKG STB START VDD 0 snap
+xout  CKV VDD CLKOUT VDD 0 out_buf
+cl CLKOUT 0 0.5p
+cw CLKOUT 0 0.1p
+cwckv CKV 0 15f
+"""
+
+
+def _bit_sources(params: dict, vdd: float) -> str:
+    lines = []
+    for name, pin in [(f"bb{k}", f"B{k}") for k in range(5)] + [(f"bf{k}", f"F{k}") for k in range(8)]:
+        lines.append(f".param {name}=0")
+        lines.append(f"v{name} {pin} 0 {{{name}*{vdd:g}}}")
+        lines.append(f"x{name} {pin} 0 0 VDDD VDDD {pin}b sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines)
+
+
+def dco_case(band: int, fine: int, tag: str) -> dict:
+    p = {f"bb{k}": b for k, b in enumerate(code_bits(band, 5))}
+    p.update({f"bf{k}": b for k, b in enumerate(code_bits(fine, 8))})
+    return {"params": p, "tag": tag, "band": band, "fine": fine}
+
+
+def measure_dco(env: dict, cases: list[dict], name: str) -> dict:
+    """Frequency of the transistor DCO (with its bias and CKV's real loads) for each case, in Hz."""
+    vdd = env["vdd"]
+    top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources({}, vdd))
+    tran = "tran 10p 60n 0 20p"
+    meas = ("meas tran ta when v(CKV)={h:g} rise=20\nmeas tran tb when v(CKV)={h:g} rise=50\n"
+            "let f_{{tag}} = 30/(tb-ta)\necho \"cal_{{tag}} = $&f_{{tag}}\"").format(h=vdd / 2)
+    deck = (f"* DCO calibration of the loop bench at {env['SIGNOFF_CORNER']}\n"
+            + includes(env, ["spice/dco.spice"], name) + top + DCO_KICK + ".options method=trap\n"
+            + _control_loop(cases, tran, meas) + ".end\n")
+    vals = run_control(env, deck, name)
+    out = {}
+    for c in cases:
+        f = vals.get(c["tag"])
+        if f is None or not math.isfinite(f) or f <= 0:
+            raise BenchError(f"DCO calibration: no frequency for band {c['band']} fine {c['fine']}")
+        out[(c["band"], c["fine"])] = f
+    return out
+
+
+# Start the ring at once from the operating point (its DC solution sits at the metastable point): a node of the
+# first stage is set low at t = 0. Filled in from the ring's netlist: see dco_kick().
+DCO_KICK = ""
+DCO_KICK_LOOP = ""
+
+
+def kick_setup(vdd: float) -> None:
+    """The ring's first two stage nodes, from spice/dco.spice's xring line (ports VBN VBP N1 N2 N3 ...): set
+    opposite at the operating point so that the ring starts at once (its DC solution is the metastable point)."""
+    global DCO_KICK, DCO_KICK_LOOP
+    m = re.search(r"(?im)^xring\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", (ROOT / "spice/dco.spice").read_text())
+    if not m:
+        raise BenchError("spice/dco.spice has no xring line to start the ring from")
+    n1, n2 = m.group(3).lower(), m.group(4).lower()
+    DCO_KICK = f".ic v(xdco.{n1})=0 v(xdco.{n2})={vdd:g}\n"
+    DCO_KICK_LOOP = f".ic v(xpll.xdco.{n1})=0 v(xpll.xdco.{n2})={vdd:g}\n"
+
+
+def choose_band(env: dict, f_target: float) -> dict:
+    """The band whose fine range holds f_target nearest its middle, the fine code for it and K_DCO there."""
+    coarse = [dco_case(b, 128, f"b{b}") for b in list(range(0, 32, 4)) + [31]]
+    fc = measure_dco(env, coarse, "cal_dco_coarse")
+    bands = sorted({b for b, _ in fc})
+    # the bands next to the target at fine 128
+    near = sorted(bands, key=lambda b: abs(fc[(b, 128)] - f_target))[:2]
+    lo, hi = min(near), max(near)
+    cand = list(range(max(0, lo - 1), min(31, hi + 1) + 1))
+    cases = []
+    for b in cand:
+        for fine in (0, 128, 255):
+            cases.append(dco_case(b, fine, f"b{b}f{fine}"))
+    ff = measure_dco(env, cases, "cal_dco_fine")
+    best = None
+    for b in cand:
+        f0, f1, f2 = ff[(b, 0)], ff[(b, 128)], ff[(b, 255)]
+        flo, fhi = min(f0, f2), max(f0, f2)
+        if not flo <= f_target <= fhi:
+            continue
+        mid = 0.5 * (flo + fhi)
+        score = abs(f_target - mid) / (fhi - flo)
+        if best is None or score < best[0]:
+            best = (score, b, f0, f1, f2)
+    if best is None:
+        raise BenchError(f"DCO calibration: no band holds {f_target / 1e6:.3f} MHz: "
+                         + ", ".join(f"b{b}: {ff[(b, 0)] / 1e6:.1f}..{ff[(b, 255)] / 1e6:.1f}" for b in cand))
+    _, b, f0, f1, f2 = best
+    # piecewise-linear fine code for the target
+    if (f_target - f0) * (f_target - f1) <= 0:
+        fine = 0 + 128 * (f_target - f0) / (f1 - f0)
+        k = (f1 - f0) / 128
+    else:
+        fine = 128 + 127 * (f_target - f1) / (f2 - f1)
+        k = (f2 - f1) / 127
+    # the two codes either side of the estimate, measured, give the fraction and the local gain
+    n = int(min(max(math.floor(fine), 0), 254))
+    fr = measure_dco(env, [dco_case(b, n, f"n{n}"), dco_case(b, n + 1, f"n{n + 1}")], "cal_dco_near")
+    fa, fb = fr[(b, n)], fr[(b, n + 1)]
+    if fb != fa and -1.0 <= (f_target - fa) / (fb - fa) <= 2.0:
+        fine = n + (f_target - fa) / (fb - fa)
+    return {"band": b, "fine_exact": fine, "kdco": k, "f0": f0, "f128": f1, "f255": f2,
+            "f_near": (n, fa, fb), "coarse": fc, "fine_table": ff}
+
+
+DTC_CAL_TOP = """\
+vdd  VDD  0 {vdd}
+vddd VDDD 0 {vdd}
+{refsrc}
+{codesrc}
+xbe  VDDD 0 0 VDDD VDDD ENb sky130_fd_sc_hd__buf_2
+xref REFIN FREF_P CLK_REFa ENb VDD 0 ref_buf
+xlr  CLK_REFa 0 0 VDDD VDDD CLK_REF sky130_fd_sc_hd__clkbuf_4
+xdtc FREF_P C0b C1b C2b C3b C4b C5b C6b C7b FREF_DLY VDD 0 dtc
+* FREF_DLY's load: snap, with CKV held low by a kit buffer
+xck  0 0 0 VDD VDD CKV sky130_fd_sc_hd__buf_2
+xsnap FREF_DLY CKV CKG STB START VDD 0 snap
+cw1 FREF_P 0 5f
+cw2 FREF_DLY 0 5f
+"""
+
+
+def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
+    """Delay of reference buffer + DTC at codes 0 and 192 (the DTC_CAL pair), alternating over 6 reference
+    cycles, each code set 2 ns after the previous rise as the logic does. Returns step (s) and t0 (s)."""
+    vdd = env["vdd"]
+    t_first = 5e-9
+    seq = [0, 192, 0, 192, 0, 192]
+    rises = [t_first + k * T_REF for k in range(len(seq))]
+    ref = pwl_clock("ref", "REFIN", rises, vdd)
+    lines = []
+    for b in range(8):
+        pts = [(0.0, ((seq[0] >> b) & 1) * vdd)]
+        for k in range(len(seq) - 1):
+            v = ((seq[k + 1] >> b) & 1) * vdd
+            t = rises[k] + 2e-9
+            pts += [(t, pts[-1][1]), (t + 100e-12, v)]
+        lines.append(f"vc{b} C{b} 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in pts) + ")")
+        lines.append(f"xc{b} C{b} 0 0 VDDD VDDD C{b}b sky130_fd_sc_hd__buf_2")
+    top = DTC_CAL_TOP.format(vdd=vdd, refsrc=ref, codesrc="\n".join(lines))
+    tstop = rises[-1] + 12e-9
+    deck = (f"* DTC calibration of the loop bench at {env['SIGNOFF_CORNER']}\n"
+            + includes(env, ["spice/dtc.spice"], name) + top
+            + ".options method=trap\n"
+            + f".tran 5p {tstop:.4e} 0 10p\n"
+            + ".control\nset num_threads=1\nrun\n"
+            + "save all\n"
+            + f"write {name}.raw v(REFIN) v(FREF_DLY) v(FREF_P)\n.endc\n.end\n")
+    raw = run_ngspice(env, deck, name)
+    t = raw["time"]
+    r_in = measure.crossings(t, raw["v(refin)"], vdd / 2, "rise")
+    r_out = measure.crossings(t, raw["v(fref_dly)"], vdd / 2, "rise")
+    if len(r_in) < len(seq) or len(r_out) < len(seq):
+        raise BenchError(f"DTC calibration: {len(r_in)} reference and {len(r_out)} FREF_DLY rises, "
+                         f"{len(seq)} wanted")
+    dly = []
+    for k, tr in enumerate(r_in[:len(seq)]):
+        after = r_out[r_out > tr]
+        dly.append(after[0] - tr)
+    dly = np.array(dly)
+    d0 = dly[np.array(seq) == 0][1:].mean()           # the first cycle is left out (start-up)
+    d192 = dly[np.array(seq) == 192].mean()
+    step = (d192 - d0) / 192
+    if not step > 0:
+        raise BenchError(f"DTC calibration: step {step * 1e12:.2f} ps is not positive")
+    return {"step": step, "t0": d0, "delays": dly}
+
+
+# ------------------------------------------------------------------------------------------- closed loop
+
+LOOP_TOP = """\
+vdd  VDD  0 {vdd}
+vddd VDDD 0 {vdd}
+{refsrc}
+vrst RST_S 0 pwl(0 0 {t_rst:.6e} 0 {t_rst2:.6e} {vdd})
+rrst RST_S RST_N 50
+xpll REFIN EN C0 C1 C2 C3 C4 C5 C6 C7 B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 OEN
++ CLK_REF TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 CQ0 CQ1 CQ2 CQ3 CQ4 CQ5 CQ6 REF_LOST CLKOUT VDD VDDD 0 {top}
+* the clock tree's load: 0.5 pF and 0.1 pF of wire
+cl CLKOUT 0 0.5p
+cw CLKOUT 0 0.1p
+"""
+
+SAVE = (["v(REFIN)", "v(CLK_REF)", "v(CLKOUT)", "v(xpll.ckv)", "v(xpll.stb)", "v(xpll.fref_dly)", "v(PHV)",
+         "i(vdd)"]
+        + [f"v(CQ{k})" for k in range(7)] + [f"v(ST{k})" for k in range(3)] + [f"v(PHI{k})" for k in range(20)]
+        + [f"v(OTW{k})" for k in range(12)] + [f"v(NK{k})" for k in range(4)] + [f"v(F{k})" for k in range(8)]
+        + [f"v(C{k})" for k in range(8)])
+
+
+def regs_for(cal: dict) -> dict:
+    """Register values of the test register for FCW 17.99 from the bench's own calibration."""
+    kr = T_REF / cal["dtc"]["step"]                  # DTC steps a reference period
+    k = kr / FCW                                     # DTC steps an oscillator period
+    rho = cal.get("rho", 1.53)
+    g_b = F_REF / cal["dco"]["kdco"]                 # fine LSB per UI of phase error per cycle
+    otw0 = int(round(cal["dco"]["fine_exact"] * 16))    # OTW_0 in UQ8.4
+    otw0 = min(max(otw0, 0), 255 * 16)
+    return {"test_en": 1, "test_oen": 1, "band": cal["dco"]["band"], "fine": otw0 >> 4, "frac": otw0 & 0xF,
+            "fcw": FCW_WORD, "c_off": 8, "dith": 1,
+            "kr": int(round(kr * 256)) & 0xFFFFF, "k": int(round(k * 256)) & 0xFFFF,
+            "inv_k": int(round(2 ** 21 / k)) & 0xFFFF, "rho": int(round(rho * 256)) & 0x3FF,
+            "g_b": int(round(g_b * 16)) & 0xFFF}
+
+
+# Behavioural stand-ins (spice/behav/), by pll_analog instance: the settling run swaps the oscillator and the
+# counter; the all-behavioural loop (mode `behav`) swaps every block. Never in the loop bench's deck.
+BEHAV_BLOCKS = {
+    "xref": "ref_buf_beh", "xbias": "bias_beh", "xdtc": "dtc_beh t0=0.8n step=17p", "xsnap": "snap_beh",
+    "xtdc": "tdc_beh", "xdco": "dco_beh f0={beh_f0} kf={beh_kf}", "xcnt": "cnt_beh", "xret": "retime_beh",
+    "xout": "out_buf_beh"}
+SETTLE_SWAP = ("xdco", "xcnt")
+
+
+def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: float, name: str,
+              swap=()) -> str:
+    """The closed-loop deck: pll_analog (or a copy with the instances in ``swap`` behavioural), the logic
+    through d_cosim, the reference from 50 ohm, the reset, the clock tree's load."""
+    vdd = env["vdd"]
+    levels = list(LEVELS)
+    top = "pll_analog"
+    beh = ""
+    if swap:
+        text = (ROOT / "spice/pll_analog.spice").read_text()
+        for inst in swap:
+            text, n = re.subn(rf"(?m)^({inst} .*) \S+$", lambda m: f"{m.group(1)} {BEHAV_BLOCKS[inst]}", text)
+            if n != 1:
+                raise BenchError(f"spice/pll_analog.spice: instance {inst} not found for the behavioural swap")
+        text = text.replace(".subckt pll_analog ", ".subckt pll_analog_beh ").replace(
+            ".ends pll_analog", ".ends pll_analog_beh")
+        p = env["dir"] / "pll_analog_beh.spice"
+        p.write_text("* pll_analog with behavioural stand-ins for " + ", ".join(swap)
+                     + " (written by maaedgepredictclock.loopbench; never the loop bench's deck)\n" + text)
+        gone = {"spice/pll_analog.spice"} | {lv for inst, lv in (("xdco", "spice/dco.spice"),
+                                             ("xdtc", "spice/dtc.spice"), ("xtdc", "spice/tdc.spice")) if inst in swap}
+        levels = [lv for lv in levels if lv not in gone] + BEHAVIOURAL + [str(p)]
+        top = "pll_analog_beh"
+        if "xdco" in swap:
+            beh = f".param beh_f0={regs['_dco_f0']:.9e} beh_kf={regs['_dco_kf']:.6e}\n"
+    inc = includes(env, levels, name)
+    deck = [f"* closed loop ({name}) at {env['SIGNOFF_CORNER']}: written by maaedgepredictclock.loopbench", inc, beh,
+            LOOP_TOP.format(vdd=vdd, refsrc=pwl_clock("ref", "REFIN", rises, vdd), t_rst=t_rst,
+                            t_rst2=t_rst + 200e-12, top=top),
+            logic_block(regs, vdd), ("" if "xdco" in swap else DCO_KICK_LOOP),
+            ".options method=trap",
+            f".tran 5p {tstop:.5e} 0 20p",
+            ".control", "set num_threads=1", "run",
+            f"write {name}.raw " + " ".join(SAVE), ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+
+
+def analyse(raw: dict, vdd: float, rises: list[float]) -> dict:
+    """Per-cycle words read at each CLK_REF rise + 5 ns (the logic's outputs have settled by then)."""
+    t = raw["time"]
+    clk = measure.crossings(t, raw["v(clk_ref)"], vdd / 2, "rise")
+    clk = clk[clk + 5e-9 < t[-1]]
+    at = clk + 5e-9
+    out = {"clk": clk,
+           "state": word(raw, "st", 3, at, vdd),
+           "phi": word(raw, "phi", 20, at, vdd, signed=True) / 4096.0,
+           "otw": word(raw, "otw", 12, at, vdd) / 16.0,
+           "nk": word(raw, "nk", 4, at, vdd),
+           "fine": word(raw, "f", 8, at, vdd),
+           "code": word(raw, "c", 8, at, vdd)}
+    out["phv"] = measure.word_from_bits([measure.sample(t, raw["v(phv)"], at)], vdd / 2)
+    return out
+
+
+def lsq_frequency(edges: np.ndarray) -> float:
+    """Mean frequency of a run of successive edges: the least-squares slope of edge time against edge index
+    (less sensitive than the end-point estimate to the phase at the window's two ends)."""
+    n = np.arange(edges.size, dtype=float)
+    if edges.size < 3:
+        raise BenchError(f"{edges.size} edges are too few for a frequency")
+    slope = np.polyfit(n, edges, 1)[0]
+    return 1.0 / slope
+
+
+def schedule(mode: str) -> dict:
+    """Reference rises of each run, in cycles: steps (rise index, UI; + = the reference advances) and the first
+    rise of the measured window. The loop bench runs three copies of one schedule from the same start: no step,
+    a +0.02 UI step and a -0.02 UI step at rise STEP_AT; each correction is read against the run without it."""
+    if mode in ("loop", "behav"):
+        return {"cycles": 15, "steps": [], "window": 3, "phase0": 0.0, "step_at": 5, "step_cycles": 11}
+    if mode in ("settle", "full"):
+        return {"cycles": 85, "steps": [], "window": 85 - 41, "phase0": 0.2}
+    raise BenchError(f"unknown mode {mode}")
+
+
+def rises_for(sch: dict, shift: float, tv: float, t_first: float = 10e-9) -> list[float]:
+    out = []
+    off = 0.0
+    steps = dict(sch["steps"])
+    for k in range(sch["cycles"]):
+        off += steps.get(k, 0.0)
+        out.append(t_first + k * T_REF + shift - off * tv)
+    return out
+
+
+MODES = ("loop", "settle", "full", "behav")
+
+
+DELTA_GOAL = 100e-12      # CKV rise after FREF_DLY at the TDC's middle, roughly: 4 stages of 26 ps
+
+
+def align(env: dict, regs: dict, swap, tv: float, mode: str, tries: int = 4) -> float:
+    """The reference shift (s) that puts the first valid cycle's oscillator edge at the TDC's middle."""
+    vdd = env["vdd"]
+    shift = 0.0
+    pre = {"cycles": 5, "steps": [], "window": 0}
+    for i in range(tries):
+        rises = rises_for(pre, shift, tv)
+        name = f"{mode}_pre{i}"
+        raw = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, name, swap), name)
+        a = analyse(raw, vdd, rises)
+        valid = np.flatnonzero(a["phv"] == 1)
+        if valid.size == 0:
+            raise BenchError(f"{name}: no valid phase error")
+        k = int(valid[0])
+        n = int(a["nk"][k])
+        phi = float(a["phi"][k])
+        t = raw["time"]
+        fd = measure.crossings(t, raw["v(xpll.fref_dly)"], vdd / 2, "rise")
+        ckv = measure.crossings(t, raw["v(xpll.ckv)"], vdd / 2, "rise")
+        # the cycle captured at rise k is the previous reference's: its FREF_DLY lies before clk[k]
+        f_k = fd[fd < a["clk"][k]][-1]
+        delta = ckv[ckv > f_k][0] - f_k
+        print(f"# {name}: n = {n}, phi = {phi:+.4f} UI, CKV rise {delta * 1e12:.1f} ps after FREF_DLY", flush=True)
+        if 0 < n < 8:
+            print(f"phi_first_ui = {phi:.5f}")
+            return shift + phi * tv
+        shift += delta - DELTA_GOAL
+    raise BenchError(f"the TDC read {n} after {tries} placements of the reference")
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1 or argv[0] not in MODES:
+        print("usage: python3 -m maaedgepredictclock.loopbench " + "|".join(MODES), file=sys.stderr)
+        return 2
+    mode = argv[0]
+    env = corner_env()
+    vdd = env["vdd"]
+    f_target = FCW * F_REF
+    tv = 1.0 / f_target
+    print(f"# {mode} at {env['SIGNOFF_CORNER']} ({env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C), "
+          f"header {env['SIGNOFF_HEADER']}", flush=True)
+    swap = {"loop": (), "full": (), "settle": SETTLE_SWAP, "behav": tuple(BEHAV_BLOCKS)}[mode]
+
+    if mode == "behav":
+        # the behavioural blocks' own parameters stand in for the calibration
+        cal = {"dtc": {"step": 17e-12, "t0": 0.8e-9},
+               "dco": {"band": 16, "fine_exact": 128.0, "kdco": 400e3, "f0": f_target - 128 * 400e3,
+                       "f128": f_target, "f255": f_target + 127 * 400e3}}
+    else:
+        # 1, 2: the bench's own measurements at this corner, on the transistor blocks
+        kick_setup(vdd)
+        cal = {"dtc": measure_dtc(env), "dco": choose_band(env, f_target)}
+    dtc, dco = cal["dtc"], cal["dco"]
+    regs = regs_for(cal)
+    if "xdco" in swap:
+        # the behavioural oscillator: a line through the band's fine-128 point with its 0..255 slope
+        kf = (dco["f255"] - dco["f0"]) / 255.0
+        regs["_dco_f0"] = dco["f128"] - 128 * kf
+        regs["_dco_kf"] = kf
+    print(f"dtc_step_ps = {dtc['step'] * 1e12:.4f}")
+    print(f"dtc_t0_ns = {dtc['t0'] * 1e9:.4f}")
+    print(f"kr_steps = {T_REF / dtc['step']:.3f}")
+    print(f"band = {dco['band']}")
+    print(f"fine_preset = {regs['fine'] + regs['frac'] / 16:.4f}")
+    print(f"kdco_khz = {dco['kdco'] / 1e3:.3f}")
+    sys.stdout.flush()
+
+    sch = schedule("loop" if mode == "behav" else mode)
+    # 3: short runs of the closed loop place the reference: first from the waveform (the CKV rise after
+    # FREF_DLY, aimed at DELTA_GOAL), then, once the TDC reads inside its range, by the logic's own phase error
+    shift = align(env, regs, swap, tv, mode)
+    shift -= sch["phase0"] * tv
+    # 4: the main run (the loop bench: three runs, no step, then a step of each sign)
+    runs = {}
+    variants = [("", [])]
+    if "step_at" in sch:
+        variants += [("_plus", [(sch["step_at"], +STEP_UI)]), ("_minus", [(sch["step_at"], -STEP_UI)])]
+    for tag, steps in variants:
+        s = dict(sch, steps=steps)
+        if steps:
+            s["cycles"] = sch["step_cycles"]
+        rises = rises_for(s, shift, tv)
+        name = mode + tag
+        raw = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, name, swap), name)
+        runs[tag] = (raw, rises)
+    figures = figures_of(runs, vdd, sch, f_target)
+    for k, v in figures.items():
+        print(f"{k} = {v:.6g}")
+    print(f"cpu_s = {_child_cpu():.1f}")
+    return 0
+
+
+def figures_of(runs: dict, vdd: float, sch: dict, f_target: float) -> dict:
+    """lock_error_ppm, power_mw (the run without a step, over its window), count_errors (every run, every strobe
+    after ACQUIRE began), sign_errors (each step's run against the run without it)."""
+    fig = {}
+    raw, rises = runs[""]
+    t = raw["time"]
+    a = analyse(raw, vdd, rises)
+    clk = a["clk"]
+    if clk.size < sch["cycles"] - 1:
+        raise BenchError(f"{clk.size} CLK_REF rises, {sch['cycles']} references were sent")
+    acq = np.flatnonzero(a["state"] == 5)
+    fig["acquire_cycles"] = float(acq[0]) if acq.size else float("nan")   # rises from the first to ACQUIRE
+    k_a = sch["window"]
+    t0, t1 = clk[k_a], clk[-1]
+    edges = measure.crossings(t, raw["v(clkout)"], vdd / 2, "rise")
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    f_out = lsq_frequency(edges)
+    fig["lock_error_ppm"] = abs(measure.ppm_error(f_out, f_target))
+    fig["lock_error_endpoint_ppm"] = abs(measure.ppm_error(measure.frequency(edges), f_target))
+    fig["lock_window_cycles"] = float(len(clk) - 1 - k_a)
+    fig["power_mw"] = 1e3 * measure.average_power(t, vdd, raw["i(vdd)"], t0, t1)
+    phi = a["phi"][a["phv"] == 1]
+    fig["phi_rms_ui"] = float(np.sqrt(np.mean(phi[1:] ** 2))) if phi.size > 1 else float("nan")
+    # counted edges against the waveform's edges between strobes, every run
+    n_err = n_stb = 0
+    for raw_r, rises_r in runs.values():
+        tr = raw_r["time"]
+        clk_r = analyse(raw_r, vdd, rises_r)["clk"]
+        ckv = measure.crossings(tr, raw_r["v(xpll.ckv)"], vdd / 2, "rise")
+        stb = measure.crossings(tr, raw_r["v(xpll.stb)"], vdd / 2, "rise")
+        stb = stb[(stb > clk_r[1]) & (stb + 3e-9 < tr[-1])]
+        cq = word(raw_r, "cq", 7, stb + 3e-9, vdd)
+        e, _ = measure.count_errors(stb, cq, ckv, bits=7)
+        n_err += e
+        n_stb += stb.size
+    fig["count_errors"] = float(n_err)
+    fig["strobes"] = float(n_stb)
+    # the sign of each step's correction: its fine word (before the Sigma-Delta) against the run without it
+    if "step_at" in sch:
+        wrong = zero = pre = 0
+        k_s = sch["step_at"]
+        for tag, sign in (("_plus", +1), ("_minus", -1)):
+            raw_s, rises_s = runs[tag]
+            b = analyse(raw_s, vdd, rises_s)
+            n = min(len(b["otw"]), len(a["otw"]))
+            diff = b["otw"][:n] - a["otw"][:n]
+            # the runs are the same deck up to the step; a fine word that differs before it (a TDC decision
+            # flipped by the solver's other time steps) is counted and printed
+            pre += int(np.count_nonzero(diff[:k_s + 1]))
+            samp = b["clk"][:n] + 5e-9
+            w, z, _ = measure.sign_errors(samp, diff, [b["clk"][k_s] + 6e-9], [sign], (0.0, 4 * T_REF))
+            wrong += w
+            zero += z
+        fig["sign_errors"] = float(wrong)
+        fig["sign_zero"] = float(zero)
+        fig["prestep_differ"] = float(pre)
+    return fig
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (BenchError, ValueError, FileNotFoundError) as e:
+        print(f"loopbench: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,190 @@
+"""What signoff's kind `models` does not check for the closed-loop benches, shown here:
+
+- the loop deck holds only transistor blocks: below pll_analog there is no behavioural element (no B, E, F, G,
+  H source, no XSPICE instance, no switch, no ideal source), while the settling deck does use the behavioural
+  oscillator and counter it is meant to use;
+- each bench reads its corner's header: a header whose temperature is not the corner's is refused, and the
+  decks include exactly the header and netlist that signoff gave;
+- a failed simulation makes the command exit non-zero.
+
+The netlists come from `make netlists` (build/sch); a test that needs them and finds none fails.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from maaedgepredictclock import loopbench as lb
+
+ROOT = Path(__file__).resolve().parent.parent
+SCH = ROOT / "build" / "sch"
+
+
+def subckts(text: str) -> dict[str, list[str]]:
+    """Subcircuit name -> its element lines (continuations joined)."""
+    lines = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    out, cur = {}, None
+    for ln in lines:
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        m = re.match(r"(?i)\.subckt\s+(\S+)", s)
+        if m:
+            cur = m.group(1).lower()
+            out[cur] = []
+            continue
+        if re.match(r"(?i)\.ends", s):
+            cur = None
+            continue
+        if cur is not None and not s.startswith("."):
+            out[cur].append(s)
+    return out
+
+
+def all_ip_subckts() -> dict[str, list[str]]:
+    files = sorted(SCH.glob("*.spice"))
+    if not files:
+        pytest.fail(f"no leaf netlists in {SCH}: run `make netlists` first")
+    text = "\n".join(p.read_text() for p in files)
+    for lv in lb.LEVELS:
+        text += "\n" + (ROOT / lv).read_text()
+    return subckts(text)
+
+
+def walk(cells: dict, top: str) -> list[tuple[str, str]]:
+    """Every (subckt, element line) reachable from top through X instances of project subcircuits."""
+    seen, todo, out = set(), [top], []
+    while todo:
+        c = todo.pop()
+        if c in seen:
+            continue
+        seen.add(c)
+        if c not in cells:
+            pytest.fail(f"subcircuit {c} is instantiated but defined nowhere in the project")
+        for ln in cells[c]:
+            out.append((c, ln))
+            if ln[0] in "xX":
+                model = ln.split()[-1].lower()
+                params = [w for w in ln.split()[1:] if "=" in w]
+                words = [w for w in ln.split() if "=" not in w]
+                model = words[-1].lower()
+                if model in cells:
+                    todo.append(model)
+    return out
+
+
+def test_loop_deck_holds_only_transistor_blocks():
+    cells = all_ip_subckts()
+    elems = walk(cells, "pll_analog")
+    assert len(elems) > 200, "pll_analog reaches too few elements: is every block built?"
+    bad = []
+    for c, ln in elems:
+        kind = ln[0].lower()
+        if kind in "xc":
+            if kind == "x":
+                words = [w for w in ln.split() if "=" not in w]
+                model = words[-1].lower()
+                ok = (model in cells or model.startswith("sky130_fd_pr__") or model.startswith("sky130_fd_sc_hd__"))
+                if not ok or model in ("dco_beh", "cnt_beh"):
+                    bad.append((c, ln))
+            continue
+        bad.append((c, ln))     # B E F G H sources, XSPICE (a), switches (s, w), ideal V/I, L, K, T ...
+    assert not bad, f"behavioural or ideal elements below pll_analog: {bad[:5]}"
+
+
+def test_settle_deck_uses_the_behavioural_oscillator_and_counter(tmp_path):
+    env = fake_env(tmp_path)
+    regs = lb.regs_for({"dtc": {"step": 17e-12}, "dco": {"kdco": 420e3, "fine_exact": 128.0, "band": 12}})
+    regs["_dco_f0"], regs["_dco_kf"] = 850e6, 420e3
+    if not (ROOT / "build/cosim/pll_cosim.so").exists():
+        pytest.fail("build/cosim/pll_cosim.so is missing: run `make cosim` first")
+    deck = lb.loop_deck(env, regs, [10e-9, 30e-9], 20e-9, 40e-9, "settle", behavioural=True)
+    text = (tmp_path / "pll_analog_settle.spice").read_text()
+    assert re.search(r"(?m)^xdco .* dco_beh ", text) and re.search(r"(?m)^xcnt .* cnt_beh$", text)
+    assert "pll_analog_settle" in deck
+    loop = lb.loop_deck(env, regs, [10e-9, 30e-9], 20e-9, 40e-9, "loop", behavioural=False)
+    assert "dco_beh" not in loop and "cnt_beh" not in loop and "pll_analog_settle" not in loop
+
+
+def fake_env(tmp_path: Path, temp: str = "125") -> dict:
+    header = tmp_path / "header.spice"
+    header.write_text(f"* slow\n.temp {temp}\n.param vdd=1.71\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    os.environ.update({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                       "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "1.71",
+                       "SIGNOFF_TEMP": "125"})
+    return lb.corner_env()
+
+
+def test_each_deck_reads_its_corners_header(tmp_path):
+    env = fake_env(tmp_path)
+    inc = lb.includes(env, ["spice/dtc.spice"], "t")
+    assert inc.splitlines()[0] == f".include {tmp_path / 'header.spice'}"
+    assert inc.splitlines()[1] == f".include {tmp_path / 'cells.spice'}"
+    # a header of another temperature is refused
+    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
+    with pytest.raises(lb.BenchError, match="temperature"):
+        lb.corner_env()
+
+
+def test_missing_corner_is_refused(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(lb.BenchError, match="SIGNOFF_HEADER"):
+        lb.corner_env()
+
+
+def test_failed_simulation_raises(tmp_path):
+    env = fake_env(tmp_path)
+    with pytest.raises(lb.BenchError, match="failed"):
+        lb.run_ngspice(env, "* broken\nv1 a 0 1\nxq a b no_such_subckt\n.tran 1n 10n\n"
+                            ".control\nrun\nwrite broken.raw v(a)\n.endc\n.end\n", "broken")
+
+
+def test_failed_simulation_makes_the_command_exit_nonzero(tmp_path):
+    fake_env(tmp_path)
+    # the netlist names no cell, so the first deck (the DTC calibration) cannot be simulated
+    r = subprocess.run([sys.executable, "-m", "maaedgepredictclock.loopbench", "loop"], cwd=ROOT,
+                       env=dict(os.environ), capture_output=True, text=True, timeout=600)
+    assert r.returncode != 0, r.stdout + r.stderr
+    assert "failed" in r.stderr
+
+
+def test_lsq_frequency_known_answer():
+    import numpy as np
+    tv = 1 / 899.5e6
+    edges = 3e-9 + tv * np.arange(100)
+    assert lb.lsq_frequency(edges) == pytest.approx(899.5e6, rel=1e-9)
+    # a +-10 ps alternating wobble over 100 edges: the least-squares estimate moves 5.4 ppm (closed form:
+    # 10 ps * sum((n - 49.5) (-1)^n) / sum((n - 49.5)^2) against the period), the end-point one 180 ppm
+    wob = edges + 10e-12 * (-1) ** np.arange(100)
+    n = np.arange(100) - 49.5
+    expect = 10e-12 * np.sum(n * (-1) ** np.arange(100)) / np.sum(n ** 2) / tv
+    assert lb.lsq_frequency(wob) / 899.5e6 - 1 == pytest.approx(-expect, rel=1e-4)
+    assert abs(lb.lsq_frequency(wob) / 899.5e6 - 1) < 1e-5
+    assert abs(99 / (wob[-1] - wob[0]) / 899.5e6 - 1) > 1.5e-4
+    with pytest.raises(lb.BenchError):
+        lb.lsq_frequency(edges[:2])
+
+
+def test_register_words_place_each_field():
+    regs = {"test_en": 1, "test_oen": 1, "band": 0b10110, "fine": 0xA5, "fcw": lb.FCW_WORD, "c_off": -3 & 0xFF,
+            "dith": 2, "kr": 0x12345, "k": 0x4321, "inv_k": 0x7E57, "rho": 0x188, "g_b": 0x760}
+    w = lb.register_words(regs)
+    assert (w["in_w0"] >> 19) & 0x1F == 0b10110 and (w["in_w0"] >> 24) & 0xFF == 0xA5
+    assert (w["in_w0"] >> 18) & 1 == 1 and w["in_w0"] & 0x3FFFF == 0     # circuit-driven bits stay 0
+    assert w["in_w1"] & 0x1FFFFF == lb.FCW_WORD and (w["in_w1"] >> 21) & 0xFF == 0xFD
+    assert (w["in_w1"] >> 29) & 3 == 2 and (w["in_w1"] >> 31) == 1
+    assert w["in_w2"] & 0xFFFFF == 0x12345 and (w["in_w2"] >> 20) & 0x3FF == 0x188 and (w["in_w2"] >> 30) & 1 == 1
+    assert w["in_w3"] == 0x7E57 << 16 | 0x4321 and w["in_w4"] == 0x760

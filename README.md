@@ -1,0 +1,72 @@
+# maaedgepredictclock
+
+A fractional-N all-digital PLL for SKY130 at 1.8 V (±5 %, −40 to 125 °C): the general clock generator of a system
+on chip, one clock from 450 to 900 MHz in 763 Hz steps (50 MHz / 2^16) from a 50 MHz reference, into a 0.5 pF clock
+tree. It has no divider: a counter of oscillator edges gives the integer phase, and **edge prediction** gives the
+fraction. A digital-to-time converter (DTC) delays the reference by (1 − PHRF)·K̂ steps, so that the reference lands
+beside the predicted oscillator edge, and a clock-gated 8-stage TDC wakes for a short window to measure only the
+residue. Sign LMS (a later part) trims K̂ in the background. The technique follows "Edge-prediction DTC and
+Clock-gating TDC Design for Ultra Low Power All Digital PLL" (chapters on the edge-prediction DTC and the clock-gated
+TDC).
+
+Leaf cells are xschem schematics (`xschem/`), the levels above them hand-written SPICE (`spice/`), the logic
+synthesisable SystemVerilog (`rtl/`), benches plain ngspice decks (`benches/`), measurements and the closed-loop
+benches Python (`maaedgepredictclock/`).
+
+## Block diagram
+
+```
+ REFIN ─▶ ref_buf ─FREF_P─▶ DTC (64-tap line, two 32:1 TG trees, 4-slice fine segment, code latch) ─FREF_DLY─▶ snap ─CKG─▶ TDC (8 diff stages, SAFF)
+            │                  ▲ code[7:0]                                                           │  └─START──┘   │ tdc_q[7:0]
+            └─CLK_REF ──▶ logic│                                                                     │               │
+ bias ─RC─VBN/VBP─▶ DCO (3-stage starved ring, 5-bit MIM bands, 8-bit current DAC) ─CKV─┬─▶ snap ─STB┘               │
+                     ▲ band[4:0] fine[7:0]                                             ├─▶ cnt_tspc (7 b) ─▶ retime ─cnt[6:0], REF_LOST
+                     │                                                                  └─▶ out_buf (EN) ─▶ CLKOUT (0.5 pF)
+                     └── logic (CLK_REF): phase accumulator + prediction + dither · TDC decode · phase detector
+                         (ACQUIRE / TRACK) · PI filter + ΣΔ · test register   [sequencer, band search, DTC calibration,
+                         sign LMS, lock detector, APB registers: not built yet]
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure names the run that made it. *Schematic* means the xschem netlists with estimated wire loads (no block
+is drawn yet, so there is no extracted figure); *model* figures do not exist yet (the phase-domain model is a later
+part). Random jitter and phase noise are not estimated yet; no figure here comes from a noiseless run as jitter.
+What is not met or not built yet is listed, with its best figure, in `signoff/pending`, which CI prints.
+
+![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
+
+![Lock transient at tt](doc/img/lock_transient.png)
+
+## Set-up
+
+The machine needs ngspice 45, xschem, Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with
+numpy, scipy, matplotlib and pytest, and **`signoff`**, the project's sign-off tool (`signoff help`). `.ci/run`
+installs what it can by name and fails if a tool is missing.
+
+    make loop        # the closed loop at tt on transistors, ten cycles in lock; writes doc/img/lock_transient.png
+    make check       # the test command: builds everything, runs pytest, then `signoff run signoff/pll.toml` whole
+
+`make check` is what `.ci/run` calls. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off; a last
+line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+
+Other targets: `make netlists`, `make cosim`, `make bench-NAME CORNER=tt|slow|fast` (one bench of
+`signoff/pll.toml` at one corner, e.g. `bench-dco`, `bench-dtc`, `bench-settle`, `bench-bias_tb`),
+`make loop-behav` (the first loop, every block behavioural), `make loop-full CORNER=tt` and `make startup-sweep`
+(recorded in `runs/`).
+
+## Layout of the tree
+
+| folder | what |
+|---|---|
+| `xschem/` | leaf cells, one block a file, with symbols |
+| `spice/` | the levels above the leaf cells: `dco`, `dtc`, `tdc`, `pll_analog`; `spice/behav/` holds behavioural stand-ins used only by the settling run and the first behavioural loop |
+| `rtl/` | the loop's logic and its d_cosim wrapper |
+| `benches/` | plain ngspice decks of every block |
+| `maaedgepredictclock/` | measurements, the raw-file reader, the closed-loop benches, the plots |
+| `tests/` | pytest; own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | `pll.toml`, the locked `pll.limits.toml`, `pending` |
+| `doc/` | `design_review.rst`, `notes/` (each design failure, its cause and fix), `img/` |
+| `runs/` | recorded results of the long make targets, failures too |
