@@ -73,6 +73,9 @@ def corner_env() -> dict:
                          f"{env['SIGNOFF_TEMP']}")
     env["vdd"] = float(env["SIGNOFF_VDD"])
     env["dir"] = Path(env["SIGNOFF_DIR"])
+    # every ngspice run of these benches: one thread, the kit's compatibility mode (as signoff's own runs)
+    (env["dir"] / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                           "set ngbehavior=hsa\n")
     return env
 
 
@@ -96,9 +99,10 @@ def stdcells_for(texts: list[str], have: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def includes(env: dict, levels: list[str], name: str) -> str:
-    """Header, leaf-cell netlist, the levels above, and the kit std cells they need (written beside the deck)."""
-    texts = [(ROOT / p).read_text() for p in levels]
+def includes(env: dict, levels: list[str], name: str, body: str = "") -> str:
+    """Header, leaf-cell netlist, the levels above, and the kit std cells that they and the deck's ``body``
+    instantiate (written beside the deck)."""
+    texts = [(ROOT / p).read_text() for p in levels] + [body]
     have = Path(env["SIGNOFF_NETLIST"]).read_text()
     extra = stdcells_for(texts, have)
     lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
@@ -292,14 +296,10 @@ vddd VDDD 0 {vdd}
 xbe  VDDD 0 0 VDDD VDDD ENb sky130_fd_sc_hd__buf_2
 xbias ENb VBN VBP VDD 0 bias
 xdco  B0b B1b B2b B3b B4b F0b F1b F2b F3b F4b F5b F6b F7b VBN VBP CKV VDD 0 dco
-* CKV's loads, as in pll_analog: counter, retime (strobe held low), snap (FREF_DLY low), output buffer
-xcnt  CKV N0 N1 N2 N3 N4 N5 N6 VDD 0 cnt_tspc
-xret  0 CKV N0 N1 N2 N3 N4 N5 N6 Q0 Q1 Q2 Q3 Q4 Q5 Q6 RL VDD 0 retime
-xsnap 0 CKV CKG STB START VDD 0 snap
-xout  CKV VDD CLKOUT VDD 0 out_buf
-cl CLKOUT 0 0.5p
-cw CLKOUT 0 0.1p
-cwckv CKV 0 15f
+* CKV's load: the ring drives it through its own output buffer, so the loads beyond barely move the frequency;
+* here a kit inverter and the estimated wire (the loop deck has the real ones)
+xld  CKV 0 0 VDD VDD CKVB sky130_fd_sc_hd__inv_4
+cwckv CKV 0 30f
 """
 
 
@@ -318,15 +318,18 @@ def dco_case(band: int, fine: int, tag: str) -> dict:
     return {"params": p, "tag": tag, "band": band, "fine": fine}
 
 
-def measure_dco(env: dict, cases: list[dict], name: str) -> dict:
-    """Frequency of the transistor DCO (with its bias and CKV's real loads) for each case, in Hz."""
+def measure_dco(env: dict, cases: list[dict], name: str, periods: int = 15) -> dict:
+    """Frequency of the transistor DCO with its bias, for each case, in Hz: ``periods`` periods from the 5th
+    rise (the first ns are the start from the operating point)."""
     vdd = env["vdd"]
     top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources({}, vdd))
-    tran = "tran 10p 60n 0 20p"
-    meas = ("meas tran ta when v(CKV)={h:g} rise=20\nmeas tran tb when v(CKV)={h:g} rise=50\n"
-            "let f_{{tag}} = 30/(tb-ta)\necho \"cal_{{tag}} = $&f_{{tag}}\"").format(h=vdd / 2)
+    tstop = (5 + periods + 2) / 300e6            # long enough down to 300 MHz
+    tran = f"tran 10p {tstop:.4e} 0 20p"
+    meas = ("meas tran ta when v(CKV)={h:g} rise=5\nmeas tran tb when v(CKV)={h:g} rise={r}\n"
+            "let f_{{tag}} = {p}/(tb-ta)\necho \"cal_{{tag}} = $&f_{{tag}}\"").format(h=vdd / 2, r=5 + periods,
+                                                                              p=periods)
     deck = (f"* DCO calibration of the loop bench at {env['SIGNOFF_CORNER']}\n"
-            + includes(env, ["spice/dco.spice"], name) + top + DCO_KICK + ".options method=trap\n"
+            + includes(env, ["spice/dco.spice"], name, top) + top + DCO_KICK + ".options method=trap klu\n"
             + _control_loop(cases, tran, meas) + ".end\n")
     vals = run_control(env, deck, name)
     out = {}
@@ -393,7 +396,8 @@ def choose_band(env: dict, f_target: float) -> dict:
         k = (f2 - f1) / 127
     # the two codes either side of the estimate, measured, give the fraction and the local gain
     n = int(min(max(math.floor(fine), 0), 254))
-    fr = measure_dco(env, [dco_case(b, n, f"n{n}"), dco_case(b, n + 1, f"n{n + 1}")], "cal_dco_near")
+    fr = measure_dco(env, [dco_case(b, n, f"n{n}"), dco_case(b, n + 1, f"n{n + 1}")], "cal_dco_near",
+                     periods=60)
     fa, fb = fr[(b, n)], fr[(b, n + 1)]
     if fb != fa and -1.0 <= (f_target - fa) / (fb - fa) <= 2.0:
         fine = n + (f_target - fa) / (fb - fa)
@@ -419,11 +423,11 @@ cw2 FREF_DLY 0 5f
 
 
 def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
-    """Delay of reference buffer + DTC at codes 0 and 192 (the DTC_CAL pair), alternating over 6 reference
+    """Delay of reference buffer + DTC at codes 0 and 192 (the DTC_CAL pair), alternating over 4 reference
     cycles, each code set 2 ns after the previous rise as the logic does. Returns step (s) and t0 (s)."""
     vdd = env["vdd"]
     t_first = 5e-9
-    seq = [0, 192, 0, 192, 0, 192]
+    seq = [0, 192, 0, 192]
     rises = [t_first + k * T_REF for k in range(len(seq))]
     ref = pwl_clock("ref", "REFIN", rises, vdd)
     lines = []
@@ -438,9 +442,9 @@ def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
     top = DTC_CAL_TOP.format(vdd=vdd, refsrc=ref, codesrc="\n".join(lines))
     tstop = rises[-1] + 12e-9
     deck = (f"* DTC calibration of the loop bench at {env['SIGNOFF_CORNER']}\n"
-            + includes(env, ["spice/dtc.spice"], name) + top
-            + ".options method=trap\n"
-            + f".tran 5p {tstop:.4e} 0 10p\n"
+            + includes(env, ["spice/dtc.spice"], name, top) + top
+            + ".options method=trap klu\n"
+            + f".tran 5p {tstop:.4e} 0 100p\n"
             + ".control\nset num_threads=1\nrun\n"
             + "save all\n"
             + f"write {name}.raw v(REFIN) v(FREF_DLY) v(FREF_P)\n.endc\n.end\n")
@@ -456,7 +460,7 @@ def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
         after = r_out[r_out > tr]
         dly.append(after[0] - tr)
     dly = np.array(dly)
-    d0 = dly[np.array(seq) == 0][1:].mean()           # the first cycle is left out (start-up)
+    d0 = dly[np.array(seq) == 0][1:].mean()           # the first cycle is left out (start from the op)
     d192 = dly[np.array(seq) == 192].mean()
     step = (d192 - d0) / 192
     if not step > 0:
@@ -535,12 +539,12 @@ def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: fl
         top = "pll_analog_beh"
         if "xdco" in swap:
             beh = f".param beh_f0={regs['_dco_f0']:.9e} beh_kf={regs['_dco_kf']:.6e}\n"
-    inc = includes(env, levels, name)
+    inc = includes(env, levels, name, LOOP_TOP)
     deck = [f"* closed loop ({name}) at {env['SIGNOFF_CORNER']}: written by maaedgepredictclock.loopbench", inc, beh,
             LOOP_TOP.format(vdd=vdd, refsrc=pwl_clock("ref", "REFIN", rises, vdd), t_rst=t_rst,
                             t_rst2=t_rst + 200e-12, top=top),
             logic_block(regs, vdd), ("" if "xdco" in swap else DCO_KICK_LOOP),
-            ".options method=trap",
+            ".options method=trap klu",
             f".tran 5p {tstop:.5e} 0 20p",
             ".control", "set num_threads=1", "run",
             f"write {name}.raw " + " ".join(SAVE), ".endc", ".end"]
@@ -579,9 +583,11 @@ def lsq_frequency(edges: np.ndarray) -> float:
 def schedule(mode: str) -> dict:
     """Reference rises of each run, in cycles: steps (rise index, UI; + = the reference advances) and the first
     rise of the measured window. The loop bench runs three copies of one schedule from the same start: no step,
-    a +0.02 UI step and a -0.02 UI step at rise STEP_AT; each correction is read against the run without it."""
+    and a +0.02 UI step at rise 5 followed by a -0.02 UI step at rise 9 (back); each step's correction is read
+    against the run without steps."""
     if mode in ("loop", "behav"):
-        return {"cycles": 15, "steps": [], "window": 3, "phase0": 0.0, "step_at": 5, "step_cycles": 11}
+        return {"cycles": 15, "steps": [], "window": 3, "phase0": 0.0,
+                "step_runs": [(+STEP_UI, -STEP_UI)], "step_at": (5, 9), "step_cycles": 13}
     if mode in ("settle", "full"):
         return {"cycles": 85, "steps": [], "window": 85 - 41, "phase0": 0.2}
     raise BenchError(f"unknown mode {mode}")
@@ -603,34 +609,36 @@ MODES = ("loop", "settle", "full", "behav")
 DELTA_GOAL = 100e-12      # CKV rise after FREF_DLY at the TDC's middle, roughly: 4 stages of 26 ps
 
 
-def align(env: dict, regs: dict, swap, tv: float, mode: str, tries: int = 4) -> float:
-    """The reference shift (s) that puts the first valid cycle's oscillator edge at the TDC's middle."""
+def first_cycle(raw: dict, vdd: float, rises: list[float]) -> tuple[int, float, float]:
+    """TDC count, the logic's phase error and the waveform's CKV-after-FREF_DLY delay of the first valid cycle."""
+    a = analyse(raw, vdd, rises)
+    valid = np.flatnonzero(a["phv"] == 1)
+    if valid.size == 0:
+        raise BenchError("no valid phase error in the run")
+    k = int(valid[0])
+    t = raw["time"]
+    fd = measure.crossings(t, raw["v(xpll.fref_dly)"], vdd / 2, "rise")
+    ckv = measure.crossings(t, raw["v(xpll.ckv)"], vdd / 2, "rise")
+    # phi after rise k is that of the reference two rises before (captured at rise k-1)
+    f_k = fd[fd < a["clk"][k - 1]][-1]
+    delta = ckv[ckv > f_k][0] - f_k
+    return int(a["nk"][k]), float(a["phi"][k]), float(delta)
+
+
+def place(env: dict, regs: dict, swap, tv: float, mode: str) -> float:
+    """The reference shift (s) of a short run of the loop that puts the first valid cycle's oscillator edge at
+    the TDC's middle: by the logic's own phase error where the TDC reads inside its range, else by the waveform
+    (the CKV rise after FREF_DLY aimed at DELTA_GOAL)."""
     vdd = env["vdd"]
-    shift = 0.0
-    pre = {"cycles": 5, "steps": [], "window": 0}
-    for i in range(tries):
-        rises = rises_for(pre, shift, tv)
-        name = f"{mode}_pre{i}"
-        raw = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, name, swap), name)
-        a = analyse(raw, vdd, rises)
-        valid = np.flatnonzero(a["phv"] == 1)
-        if valid.size == 0:
-            raise BenchError(f"{name}: no valid phase error")
-        k = int(valid[0])
-        n = int(a["nk"][k])
-        phi = float(a["phi"][k])
-        t = raw["time"]
-        fd = measure.crossings(t, raw["v(xpll.fref_dly)"], vdd / 2, "rise")
-        ckv = measure.crossings(t, raw["v(xpll.ckv)"], vdd / 2, "rise")
-        # the cycle captured at rise k is the previous reference's: its FREF_DLY lies before clk[k]
-        f_k = fd[fd < a["clk"][k]][-1]
-        delta = ckv[ckv > f_k][0] - f_k
-        print(f"# {name}: n = {n}, phi = {phi:+.4f} UI, CKV rise {delta * 1e12:.1f} ps after FREF_DLY", flush=True)
-        if 0 < n < 8:
-            print(f"phi_first_ui = {phi:.5f}")
-            return shift + phi * tv
-        shift += delta - DELTA_GOAL
-    raise BenchError(f"the TDC read {n} after {tries} placements of the reference")
+    pre = {"cycles": 5, "steps": []}
+    rises = rises_for(pre, 0.0, tv)
+    name = f"{mode}_pre"
+    raw = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, name, swap), name)
+    n, phi, delta = first_cycle(raw, vdd, rises)
+    print(f"# {name}: n = {n}, phi = {phi:+.4f} UI, CKV rise {delta * 1e12:.1f} ps after FREF_DLY", flush=True)
+    if 0 < n < 8:
+        return phi * tv
+    return delta - DELTA_GOAL
 
 
 def main(argv: list[str]) -> int:
@@ -673,20 +681,30 @@ def main(argv: list[str]) -> int:
     sch = schedule("loop" if mode == "behav" else mode)
     # 3: short runs of the closed loop place the reference: first from the waveform (the CKV rise after
     # FREF_DLY, aimed at DELTA_GOAL), then, once the TDC reads inside its range, by the logic's own phase error
-    shift = align(env, regs, swap, tv, mode)
-    shift -= sch["phase0"] * tv
+    shift = place(env, regs, swap, tv, mode) - sch["phase0"] * tv
     # 4: the main run (the loop bench: three runs, no step, then a step of each sign)
     runs = {}
     variants = [("", [])]
     if "step_at" in sch:
-        variants += [("_plus", [(sch["step_at"], +STEP_UI)]), ("_minus", [(sch["step_at"], -STEP_UI)])]
+        variants.append(("_steps", list(zip(sch["step_at"], sch["step_runs"][0]))))
     for tag, steps in variants:
         s = dict(sch, steps=steps)
         if steps:
             s["cycles"] = sch["step_cycles"]
-        rises = rises_for(s, shift, tv)
-        name = mode + tag
-        raw = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, name, swap), name)
+        for attempt in range(2):
+            rises = rises_for(s, shift, tv)
+            name = mode + tag + ("" if attempt == 0 else "_again")
+            raw = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, name, swap),
+                              name)
+            n, phi, delta = first_cycle(raw, vdd, rises)
+            if tag or 0 < n < 8 or attempt == 1:
+                break
+            # the run's first cycle was still outside the TDC's range: place the reference by it, once more
+            print(f"# {name}: n = {n}, CKV rise {delta * 1e12:.1f} ps after FREF_DLY: placed again", flush=True)
+            shift += delta - DELTA_GOAL
+        if not tag:
+            print(f"phi_start_ui = {phi:.5f}")
+            print(f"n_start = {n}")
         runs[tag] = (raw, rises)
     figures = figures_of(runs, vdd, sch, f_target)
     for k, v in figures.items():
@@ -732,25 +750,25 @@ def figures_of(runs: dict, vdd: float, sch: dict, f_target: float) -> dict:
         n_stb += stb.size
     fig["count_errors"] = float(n_err)
     fig["strobes"] = float(n_stb)
-    # the sign of each step's correction: its fine word (before the Sigma-Delta) against the run without it
+    # the sign of each step's correction: the fine word (before the Sigma-Delta) of the run with the steps less
+    # that of the run without them, read after each step against its value just before that step
     if "step_at" in sch:
-        wrong = zero = pre = 0
-        k_s = sch["step_at"]
-        for tag, sign in (("_plus", +1), ("_minus", -1)):
-            raw_s, rises_s = runs[tag]
-            b = analyse(raw_s, vdd, rises_s)
-            n = min(len(b["otw"]), len(a["otw"]))
-            diff = b["otw"][:n] - a["otw"][:n]
-            # the runs are the same deck up to the step; a fine word that differs before it (a TDC decision
-            # flipped by the solver's other time steps) is counted and printed
-            pre += int(np.count_nonzero(diff[:k_s + 1]))
-            samp = b["clk"][:n] + 5e-9
-            w, z, _ = measure.sign_errors(samp, diff, [b["clk"][k_s] + 6e-9], [sign], (0.0, 4 * T_REF))
-            wrong += w
-            zero += z
-        fig["sign_errors"] = float(wrong)
-        fig["sign_zero"] = float(zero)
-        fig["prestep_differ"] = float(pre)
+        raw_s, rises_s = runs["_steps"]
+        b = analyse(raw_s, vdd, rises_s)
+        n = min(len(b["otw"]), len(a["otw"]))
+        diff = b["otw"][:n] - a["otw"][:n]
+        k1, k2 = sch["step_at"]
+        # the runs are the same deck up to the first step; a fine word that differs before it (a TDC decision
+        # flipped by the solver's other time steps) is counted and printed
+        fig["prestep_differ"] = float(np.count_nonzero(diff[:k1 + 1]))
+        samp = b["clk"][:n] + 5e-9
+        st = [b["clk"][k] + 6e-9 for k in (k1, k2)]
+        signs = [1 if x > 0 else -1 for x in sch["step_runs"][0]]
+        w1, z1, _ = measure.sign_errors(samp, diff, st[:1], signs[:1], (0.0, (k2 - k1) * T_REF))
+        w2, z2, _ = measure.sign_errors(samp, diff, st[1:], signs[1:], (0.0, (n - 1 - k2) * T_REF))
+        fig["sign_errors"] = float(w1 + w2)
+        fig["sign_zero"] = float(z1 + z2)
+        fig["sign_cycles"] = float((k2 - k1) + (n - 1 - k2))
     return fig
 
 

@@ -1,0 +1,209 @@
+* cnt_tb: counter (cnt_tspc) and retiming flops (retime) at one corner, schematic.
+* CKV comes from a kit buf_4 fed by a pulse source with edges of T/10; STB from a kit buf_2 fed by a
+* pulse source timed as snap times it: on a CKV fall (source edges aligned to the CKV source fall),
+* once every 20 ns. Every rate is a multiple of 50 MHz, so each strobe lands on a CKV fall.
+* The retimed Q[6:0] and REF_LOST each load a kit buf_1 input; the counter outputs load retime (its next stage).
+* The count starts at 94 (.ic on the TSPC state nodes), so every carry, 127 -> 0 included, comes early.
+* Run 1, 900 MHz: 11 strobes (10 count differences); the last is read 10 ns after it.
+* Runs 2..: the rates 1400, 1900, 2400, 2900 MHz, 44 CKV cycles each from the count 94 (every carry of the
+*   7-bit count is exercised), until one fails to count right.
+* The stopped reference (R14, REF_LOST) is benches/retime_tb.sp: its 256 CKV edges at 50 steps a cycle would
+*   double the CPU of this bench.
+* Figures (all from this schematic bench at the corner it runs):
+*   count_errors      strobes of run 1 whose retimed count difference (mod 128) differs from the CKV rises
+*                     (at the counter input) between the same strobes
+*   settle_margin_ps  run 1: least time from the last counter-bit settling (last crossing of 10 % or 90 % of
+*                     VDD by any of Q0..Q6) to the next CKV fall, over every CKV cycle of the counting section,
+*                     and to STB at each strobe (STB rises at a CKV fall, so every cycle stands for a strobe)
+*   p_mw              run 1: mean supply power of cnt_tspc + retime over the counting section (strobes included)
+*   f_max_ok_mhz      highest rate of the set, climbing, that counted right: every cycle's count (sampled at each
+*                     CKV rise) one more than the last, mod 128, and each strobe difference that fits the run
+*                     right (one at 1400 MHz; the 20 ns strobe period is longer than the faster runs); 900 if
+*                     1400 fails
+
+.param fck = 900e6
+.param tper = {1/fck}
+.param tedge = {tper/10}
+.param td = 1n
+.param nps = 11
+.param tds = {td + tper/2 + floor(2n*fck)*tper}
+
+VDD vdd 0 {vdd}
+VDUT vdut 0 {vdd}
+
+* CKV: pulse source into a kit buffer (the DCO output stage stands in by a real cell driver)
+VCK ckin 0 pulse(0 {vdd} {td} {tedge} {tedge} {tper/2 - tedge} {tper})
+XBCK ckin 0 0 vdd vdd ckv sky130_fd_sc_hd__buf_4
+* STB: nps strobes every 20 ns; a kit buffer drives retime
+VS1 sa 0 pulse(0 {vdd} {tds} {tedge} {tedge} 2n 20n {nps})
+VS2 stbin sa 0
+XBST stbin 0 0 vdd vdd stb sky130_fd_sc_hd__buf_2
+
+XCNT ckv c0 c1 c2 c3 c4 c5 c6 vdut 0 cnt_tspc
+XRT stb ckv c0 c1 c2 c3 c4 c5 c6 r0 r1 r2 r3 r4 r5 r6 rlost vdut 0 retime
+
+* next stage: one kit std-cell input on each retimed output
+XL0 r0 0 0 vdd vdd l0 sky130_fd_sc_hd__buf_1
+XL1 r1 0 0 vdd vdd l1 sky130_fd_sc_hd__buf_1
+XL2 r2 0 0 vdd vdd l2 sky130_fd_sc_hd__buf_1
+XL3 r3 0 0 vdd vdd l3 sky130_fd_sc_hd__buf_1
+XL4 r4 0 0 vdd vdd l4 sky130_fd_sc_hd__buf_1
+XL5 r5 0 0 vdd vdd l5 sky130_fd_sc_hd__buf_1
+XL6 r6 0 0 vdd vdd l6 sky130_fd_sc_hd__buf_1
+XLR rlost 0 0 vdd vdd l7 sky130_fd_sc_hd__buf_1
+
+.options method=trap
+* the count starts at 94 (S_i = not Q_i: 94 = 1011110b), so that every carry, 127 -> 0 included, comes
+* within 40 cycles of the start of every run
+.ic v(xcnt.s0)={vdd} v(xcnt.s1)=0 v(xcnt.s2)=0 v(xcnt.s3)=0 v(xcnt.s4)=0 v(xcnt.s5)={vdd} v(xcnt.s6)=0
+.tran {tper/50} {tds + (nps - 1)*20n + 10.5n} 0 {tper/50}
+
+.control
+run
+* ---------------- run 1: 900 MHz ----------------
+let vh = mean(v(vdd))/2
+meas tran tr2 when v(ckv)=$&vh rise=2 > /dev/null
+meas tran tr3 when v(ckv)=$&vh rise=3 > /dev/null
+let tper = tr3 - tr2
+let vlo = 0.2*vh
+let vhi = 1.8*vh
+let n = length(time)
+let t1v = time[1,n-1]
+let eck = (v(ckv)[1,n-1] gt vh) * (v(ckv)[0,n-2] le vh)
+let cntv = (v(c0) gt vh) + 2*(v(c1) gt vh) + 4*(v(c2) gt vh) + 8*(v(c3) gt vh) + 16*(v(c4) gt vh) + 32*(v(c5) gt vh) + 64*(v(c6) gt vh)
+let rqv = (v(r0) gt vh) + 2*(v(r1) gt vh) + 4*(v(r2) gt vh) + 8*(v(r3) gt vh) + 16*(v(r4) gt vh) + 32*(v(r5) gt vh) + 64*(v(r6) gt vh)
+* any counter bit crossing 10 % or 90 % of VDD between two time points
+let cq = 0*t1v
+foreach b c0 c1 c2 c3 c4 c5 c6
+  let cq = cq + (((v($b)[1,n-1] - vlo)*(v($b)[0,n-2] - vlo)) lt 0) + (((v($b)[1,n-1] - vhi)*(v($b)[0,n-2] - vhi)) lt 0)
+end
+let cq = cq gt 0
+let nps = 11
+let ce = 0
+let smin = 1
+let k = 1
+while k le nps
+  meas tran tsk when v(stb)=$&vh rise=$&k > /dev/null
+  let tread = tsk + 10n
+  let idx = floor(mean(time lt tread)*n + 0.5)
+  let rk = rqv[idx]
+  if k gt 1
+    let nck = floor(mean(eck * (t1v gt tsp) * (t1v le tsk))*(n - 1) + 0.5)
+    let dq = rk - rp
+    let dq = dq - 128*floor(dq/128)
+    if dq ne nck
+      let ce = ce + 1
+    end
+  end
+  let ts1 = tsk - tper
+  let tl = vecmax(t1v * cq * (t1v gt ts1) * (t1v lt tsk))
+  if tsk - tl lt smin
+    let smin = tsk - tl
+  end
+  if k eq 1
+    let tsfirst = tsk
+  end
+  let tsp = tsk
+  let rp = rk
+  let k = k + 1
+end
+let tslast = tsp
+* every CKV cycle of the counting section: last settle after the rise, to the next fall
+let j = 1
+let jmax = floor(tslast/tper) - 2
+while j le jmax
+  meas tran trj when v(ckv)=$&vh rise=$&j > /dev/null
+  meas tran tfj when v(ckv)=$&vh fall=$&j > /dev/null
+  if trj gt tsfirst - tper
+    let tl = vecmax(t1v * cq * (t1v gt trj) * (t1v lt tfj))
+    if tl gt 0
+      if tfj - tl lt smin
+        let smin = tfj - tl
+      end
+    end
+  end
+  let j = j + 1
+end
+let smps = smin*1e12
+* power of cnt_tspc + retime over the counting section
+meas tran idut avg i(vdut) from=$&tsfirst to=$&tslast > /dev/null
+let pmw = -idut*2*vh*1e3
+set ce = "$&ce"
+set smps = "$&smps"
+set pmw = "$&pmw"
+
+* ---------------- runs 2..: stepped rates ----------------
+set fok = 900
+set going = 1
+foreach f 1400 1900 2400 2900
+  if $going eq 1
+    let fr = $f*1e6
+    alterparam fck=$&fr
+    alterparam nps=8
+    reset
+    let tp = 1/fr
+    let tstop = 1n + 44*tp
+    let tmx = tp/50
+    tran $&tmx $&tstop 0 $&tmx
+    let fr = $f*1e6
+    let tp = 1/fr
+    let tstop = 1n + 44*tp
+    let vh = mean(v(vdd))/2
+    let n = length(time)
+    let t1v = time[1,n-1]
+    let eck = (v(ckv)[1,n-1] gt vh) * (v(ckv)[0,n-2] le vh)
+    let cntv = (v(c0) gt vh) + 2*(v(c1) gt vh) + 4*(v(c2) gt vh) + 8*(v(c3) gt vh) + 16*(v(c4) gt vh) + 32*(v(c5) gt vh) + 64*(v(c6) gt vh)
+    let rqv = (v(r0) gt vh) + 2*(v(r1) gt vh) + 4*(v(r2) gt vh) + 8*(v(r3) gt vh) + 16*(v(r4) gt vh) + 32*(v(r5) gt vh) + 64*(v(r6) gt vh)
+    let bad = 0
+    let j = 2
+    while j le 42
+      meas tran trj when v(ckv)=$&vh rise=$&j > /dev/null
+      let idx = floor(mean(time lt trj)*n + 0.5)
+      let cj = cntv[idx]
+      if j gt 2
+        let dc = cj - cp
+        let dc = dc - 128*floor(dc/128)
+        if dc ne 1
+          let bad = bad + 1
+        end
+      end
+      let cp = cj
+      let j = j + 1
+    end
+    * strobes that fit the run, each read 60 % of a strobe period later
+    let ns = floor((tstop - 1n - (1n + tp/2 + floor(2n*fr)*tp))/20n) + 1
+    let k = 1
+    while k le ns
+      meas tran tsk when v(stb)=$&vh rise=$&k > /dev/null
+      let tread = tsk + 12n
+      if tread gt tstop
+        let tread = tstop - 0.1n
+      end
+      let idx = floor(mean(time lt tread)*n + 0.5)
+      let rk = rqv[idx]
+      if k gt 1
+        let nck = floor(mean(eck * (t1v gt tsp) * (t1v le tsk))*(n - 1) + 0.5)
+        let dq = rk - rp
+        let dq = dq - 128*floor(dq/128)
+        if dq ne nck
+          let bad = bad + 1
+        end
+      end
+      let tsp = tsk
+      let rp = rk
+      let k = k + 1
+    end
+    if bad eq 0
+      set fok = $f
+    else
+      set going = 0
+    end
+  end
+end
+
+echo "count_errors = $ce"
+echo "settle_margin_ps = $smps"
+echo "p_mw = $pmw"
+echo "f_max_ok_mhz = $fok"
+.endc
+.end
