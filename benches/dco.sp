@@ -1,0 +1,297 @@
+* dco: sign-off bench of the oscillator (rows dco_low, dco_high, band_overlap), on transistors
+* The bias cell (transistors) feeds the dco through its RC filters; every band (32) at fine codes 255 and 0, then
+* one start of the whole thing from a supply ramp. Band and fine bits, and EN, reach the cells through kit buf_2
+* cells fed by DC sources; CKV is loaded by a kit inv_4 input and 20 fF (the counter, snap and out_buf later).
+* Sweep runs start from the DC operating point, which the bias reaches through its own start-up (its zero-current
+* state is no solution while MS3 is on); .ic holds one ring node (not a bias node) low at t = 0 as the ring's kick.
+* Frequency: CKV rises 3 to 7 (the rails start settled, see .ic), step <= 1/50 of the previous, faster run's period.
+* Prints: f_bBB_f255_mhz, f_bBB_f000_mhz and kdco_bBB_khz per band; f_low_mhz, f_high_mhz, overlap_min; p_mw (DCO
+* supply at the run nearest 900 MHz) with f_p_mhz; ramp_started, ramp_t_start_us. A band or the ramp start that
+* fails to oscillate prints f_high_mhz = 0, f_low_mhz = 99999 and overlap_min = 0.
+
+.param vs0 = {vdd}
+.param tramp = 1u
+.param band = 0
+.param fine = 0
+.param bb0 = {band - 2*floor(band/2)}
+.param bb1 = {floor(band/2) - 2*floor(band/4)}
+.param bb2 = {floor(band/4) - 2*floor(band/8)}
+.param bb3 = {floor(band/8) - 2*floor(band/16)}
+.param bb4 = {floor(band/16) - 2*floor(band/32)}
+.param ff0 = {fine - 2*floor(fine/2)}
+.param ff1 = {floor(fine/2) - 2*floor(fine/4)}
+.param ff2 = {floor(fine/4) - 2*floor(fine/8)}
+.param ff3 = {floor(fine/8) - 2*floor(fine/16)}
+.param ff4 = {floor(fine/16) - 2*floor(fine/32)}
+.param ff5 = {floor(fine/32) - 2*floor(fine/64)}
+.param ff6 = {floor(fine/64) - 2*floor(fine/128)}
+.param ff7 = {floor(fine/128) - 2*floor(fine/256)}
+
+* supplies: VDD for bias and logic buffers, VDDO for the dco alone (its power); flat unless vs0 = 0 (ramp run)
+VDD  VDD  0 PWL(0 {vs0} {tramp} {vdd})
+VDDO VDDO 0 PWL(0 {vs0} {tramp} {vdd})
+VSS  VSS  0 0
+
+* logic inputs through kit buffers
+VEN ens 0 PWL(0 {vs0} {tramp} {vdd})
+XBEN ens VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
+VB0 bs0 0 {bb0*vdd}
+VB1 bs1 0 {bb1*vdd}
+VB2 bs2 0 {bb2*vdd}
+VB3 bs3 0 {bb3*vdd}
+VB4 bs4 0 {bb4*vdd}
+XBB0 bs0 VSS VSS VDD VDD B0 sky130_fd_sc_hd__buf_2
+XBB1 bs1 VSS VSS VDD VDD B1 sky130_fd_sc_hd__buf_2
+XBB2 bs2 VSS VSS VDD VDD B2 sky130_fd_sc_hd__buf_2
+XBB3 bs3 VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_2
+XBB4 bs4 VSS VSS VDD VDD B4 sky130_fd_sc_hd__buf_2
+VF0 fs0 0 {ff0*vdd}
+VF1 fs1 0 {ff1*vdd}
+VF2 fs2 0 {ff2*vdd}
+VF3 fs3 0 {ff3*vdd}
+VF4 fs4 0 {ff4*vdd}
+VF5 fs5 0 {ff5*vdd}
+VF6 fs6 0 {ff6*vdd}
+VF7 fs7 0 {ff7*vdd}
+XBF0 fs0 VSS VSS VDD VDD F0 sky130_fd_sc_hd__buf_2
+XBF1 fs1 VSS VSS VDD VDD F1 sky130_fd_sc_hd__buf_2
+XBF2 fs2 VSS VSS VDD VDD F2 sky130_fd_sc_hd__buf_2
+XBF3 fs3 VSS VSS VDD VDD F3 sky130_fd_sc_hd__buf_2
+XBF4 fs4 VSS VSS VDD VDD F4 sky130_fd_sc_hd__buf_2
+XBF5 fs5 VSS VSS VDD VDD F5 sky130_fd_sc_hd__buf_2
+XBF6 fs6 VSS VSS VDD VDD F6 sky130_fd_sc_hd__buf_2
+XBF7 fs7 VSS VSS VDD VDD F7 sky130_fd_sc_hd__buf_2
+
+* the blocks
+.include spice/dco.spice
+XBIAS EN VBN VBP VDD VSS bias
+XDCO B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 VBN VBP CKV VDDO VSS dco
+
+* CKV load until the counter, snap and out_buf exist: a kit inv_4 input and 20 fF of route
+XLD CKV VSS VSS VDD VDD ckvb sky130_fd_sc_hd__inv_4
+CLD CKV VSS 20f
+
+* the ring's kick and its rails' start (ring nodes, not bias nodes): the rails start where the previous run ended,
+* so the charge that VSN and VDP would couple into the 4 us bias filters at start does not shift VBN and VBP
+.param vsn0 = 0.3
+.param vdp0 = 1.7
+.ic v(xdco.n1) = 0 v(xdco.vsn) = {vsn0} v(xdco.xring.vdp) = {vdp0}
+
+.control
+set num_threads=1
+let fl = vector(32)
+let fh = vector(32)
+let pl = vector(32)
+let ph = vector(32)
+let nfail = 0
+let sm = vector(6)
+let vs = 0.3
+let vp = 1.7
+foreach fc 255 000
+  alterparam fine = $fc
+  let tprev = 0.5n
+  let twin = 1.2n
+  if ($fc = 0) & (fh[0] > 0)
+    let tprev = 1/fh[0]/1e6
+    let twin = tprev
+  end
+  foreach bs 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let bn = $bs
+    alterparam band = $&bn
+    let npass = 1
+    if bn = 0
+      let npass = 2
+    end
+    let ipass = 0
+    while ipass < npass
+      let ipass = ipass + 1
+      alterparam vsn0 = $&vs
+      alterparam vdp0 = $&vp
+      reset
+      let tmax = tprev/50
+      let tstop = 1n + 8*twin*1.15
+      tran $&tmax $&tstop 0 $&tmax
+      let tsw = tstop/2
+      meas tran vmax max v(ckv) from=$&tsw to=$&tstop
+      meas tran vmin min v(ckv) from=$&tsw to=$&tstop
+      let f = 0
+      let p = 0
+      * oscillating = full swing and at least 8 rises (counted on the vector, so no measure fails when it is not)
+      let mid = (vmax + vmin)/2
+      let xck = v(ckv) gt mid
+      let nck = length(xck)
+      let dck = xck[1,nck-1] - xck[0,nck-2]
+      let nr = mean(dck gt 0.5)*(nck - 1)
+      if (vmax - vmin > 1.2) & (nr >= 8)
+        meas tran t4 when v(ckv)=$&mid rise=3
+        meas tran t8 when v(ckv)=$&mid rise=7
+        meas tran iav avg i(vddo) from=$&t4 to=$&t8
+        meas tran vsup avg v(vddo) from=$&t4 to=$&t8
+        meas tran vsa avg v(xdco.vsn) from=$&t4 to=$&t8
+        meas tran vpa avg v(xdco.xring.vdp) from=$&t4 to=$&t8
+        let f = 4/(t8 - t4)
+        let p = -iav*vsup
+        let tprev = (t8 - t4)/4
+        let twin = tprev
+        let vs = vsa
+        let vp = vpa
+      else
+        * no oscillation: placeholders, so that every measure of the deck prints in a run that failed
+        meas tran t4 find v(ckv) at=1n
+        meas tran t8 find v(ckv) at=1n
+        meas tran iav find i(vddo) at=1n
+        meas tran vsup find v(vddo) at=1n
+        meas tran vsa find v(xdco.vsn) at=1n
+        meas tran vpa find v(xdco.xring.vdp) at=1n
+        let nfail = nfail + 1
+      end
+    end
+    if $fc = 255
+      let fh[bn] = f/1e6
+      let ph[bn] = p*1e3
+    else
+      let fl[bn] = f/1e6
+      let pl[bn] = p*1e3
+    end
+  end
+end
+
+* per band: both codes and the DCO gain (kHz a fine LSB)
+let fmin = 1e9
+let fmax = 0
+let dbest = 1e9
+let pbest = 0
+let fbest = 0
+let bn = 0
+foreach bs 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let a = fh[bn]
+  let b = fl[bn]
+  let k = (a - b)/255*1e3
+  echo "f_b{$bs}_f255_mhz = $&a"
+  echo "f_b{$bs}_f000_mhz = $&b"
+  echo "kdco_b{$bs}_khz = $&k"
+  if a > fmax
+    let fmax = a
+  end
+  if b > fmax
+    let fmax = b
+  end
+  if a < fmin
+    let fmin = a
+  end
+  if b < fmin
+    let fmin = b
+  end
+  let d = abs(a - 900)
+  if d < dbest
+    let dbest = d
+    let pbest = ph[bn]
+    let fbest = a
+  end
+  let d = abs(b - 900)
+  if d < dbest
+    let dbest = d
+    let pbest = pl[bn]
+    let fbest = b
+  end
+  let bn = bn + 1
+end
+
+* overlap of adjacent bands, both of which reach into 450..900 MHz, as a share of the narrower band
+let ovmin = 1e9
+let npair = 0
+let bn = 0
+while bn < 31
+  let lo1 = fl[bn]
+  let hi1 = fh[bn]
+  let lo2 = fl[bn+1]
+  let hi2 = fh[bn+1]
+  if hi1 < lo1
+    let lo1 = fh[bn]
+    let hi1 = fl[bn]
+  end
+  if hi2 < lo2
+    let lo2 = fh[bn+1]
+    let hi2 = fl[bn+1]
+  end
+  if (hi1 >= 450) & (lo1 <= 900) & (hi2 >= 450) & (lo2 <= 900)
+    let top = hi1
+    if hi2 < top
+      let top = hi2
+    end
+    let bot = lo1
+    if lo2 > bot
+      let bot = lo2
+    end
+    let wn = hi1 - lo1
+    if hi2 - lo2 < wn
+      let wn = hi2 - lo2
+    end
+    let ov = -1
+    if wn > 0
+      let ov = (top - bot)/wn
+    end
+    if ov < ovmin
+      let ovmin = ov
+    end
+    let npair = npair + 1
+  end
+  let bn = bn + 1
+end
+if npair = 0
+  let ovmin = 0
+end
+
+let sm[0] = fmin
+let sm[1] = fmax
+let sm[2] = ovmin
+let sm[3] = pbest
+let sm[4] = fbest
+
+* start of the whole thing from a supply ramp (0 to vdd in 1 us; EN follows the supply): band 31, fine 0;
+* started = CKV swings full rail (and has risen at least 11 times) in the last 0.2 us of 6.8 us (it starts near 5 to 5.7 us, after the bias filters charge); t_start = its 10th rise.
+* This run checks the start only (no frequency is taken from it): its step is the trap truncation control, at most 1 ns.
+alterparam vs0 = 0
+alterparam band = 31
+alterparam fine = 0
+alterparam vsn0 = 0
+alterparam vdp0 = 0
+reset
+tran 1n 6.8u 0 1n
+meas tran rmax max v(ckv) from=6.6u to=6.8u
+meas tran rmin min v(ckv) from=6.6u to=6.8u
+let started = 0
+let tstart = 6.8
+let rmid = (rmax + rmin)/2
+let xck = v(ckv) gt rmid
+let nck = length(xck)
+let dck = xck[1,nck-1] - xck[0,nck-2]
+let nr = mean(dck gt 0.5)*(nck - 1)
+if (rmax - rmin > 1.2) & (nr >= 11)
+  let started = 1
+  meas tran tst when v(ckv)=$&rmid rise=10
+  let tstart = tst*1e6
+else
+  meas tran tst find v(ckv) at=1n
+end
+echo "ramp_started = $&started"
+echo "ramp_t_start_us = $&tstart"
+
+let fmin = sm[0]
+let fmax = sm[1]
+let ovmin = sm[2]
+let pbest = sm[3]
+let fbest = sm[4]
+if (nfail > 0) | (started = 0)
+  let fmax = 0
+  let fmin = 99999
+  let ovmin = 0
+end
+echo "f_low_mhz = $&fmin"
+echo "f_high_mhz = $&fmax"
+echo "overlap_min = $&ovmin"
+echo "p_mw = $&pbest"
+echo "f_p_mhz = $&fbest"
+echo "bands_failed = $&nfail"
+.endc
+.end
