@@ -114,6 +114,14 @@ def includes(env: dict, levels: list[str], name: str, body: str = "") -> str:
     return "\n".join(lines) + "\n"
 
 
+def failures(log: str) -> list[str]:
+    """The lines of an ngspice log that void its run: errors, a singular matrix, a time step too small, a
+    vector that is not there."""
+    return [ln for ln in log.splitlines()
+            if re.search(r"(?i)\b(error|fatal|singular matrix|timestep too small|aborted)\b", ln)
+            or "no such vector" in ln.lower()]
+
+
 def run_ngspice(env: dict, deck: str, name: str) -> dict:
     """Write and run one deck in the run folder; return its raw file's vectors. Any failure raises."""
     d = env["dir"]
@@ -129,14 +137,38 @@ def run_ngspice(env: dict, deck: str, name: str) -> dict:
         r = subprocess.run(["ngspice", "-b", str(sp)], cwd=d, stdout=f, stderr=subprocess.STDOUT)
     cpu = _child_cpu()
     text = log.read_text(errors="replace")
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"(?i)\b(error|fatal|singular matrix|timestep too small|aborted)\b", ln)
-           and "error on line" not in ln.lower() or "no such vector" in ln.lower()]
+    bad = failures(text)
     if r.returncode != 0 or bad or not raw.exists():
         tail = "\n".join(text.splitlines()[-15:])
         raise BenchError(f"ngspice {name} failed (exit {r.returncode}); {bad[:3]}\n{tail}")
     print(f"# {name}: {time.time() - w0:.1f} s wall, {cpu:.1f} s CPU of ngspice so far", flush=True)
     return read_raw(raw)
+
+
+def run_ngspice_side_by_side(env: dict, decks: list[tuple[str, str]]) -> list[dict]:
+    """Several decks at once, one ngspice process (one thread) each; every failure raises."""
+    d = env["dir"]
+    procs = []
+    w0 = time.time()
+    for deck, name in decks:
+        (d / f"{name}.sp").write_text(deck)
+        raw = d / f"{name}.raw"
+        if raw.exists():
+            raw.unlink()
+        f = open(d / f"{name}.log", "w")
+        procs.append((name, f, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f,
+                                                stderr=subprocess.STDOUT)))
+    out = []
+    for name, f, p in procs:
+        rc = p.wait()
+        f.close()
+        bad = failures((d / f"{name}.log").read_text(errors="replace"))
+        if rc != 0 or bad or not (d / f"{name}.raw").exists():
+            raise BenchError(f"ngspice {name} failed (exit {rc}); {bad[:3]}")
+        out.append(read_raw(d / f"{name}.raw"))
+    print(f"# {', '.join(n for _, n in decks)}: {time.time() - w0:.1f} s wall, {_child_cpu():.1f} s CPU of ngspice "
+          "so far", flush=True)
+    return out
 
 
 def _child_cpu() -> float:
@@ -280,8 +312,7 @@ def run_control(env: dict, deck: str, name: str) -> dict:
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", str(sp)], cwd=d, stdout=f, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"(?i)(\berror\b|fatal|singular matrix|timestep too small|failed)", ln)]
+    bad = failures(text) + [ln for ln in text.splitlines() if re.search(r"(?i)^\s*meas\b.*\bfailed", ln)]
     if r.returncode != 0 or bad:
         raise BenchError(f"ngspice {name} failed (exit {r.returncode}): {bad[:4]}")
     print(f"# {name}: {time.time() - w0:.1f} s wall, {_child_cpu():.1f} s CPU of ngspice so far", flush=True)
@@ -318,12 +349,12 @@ def dco_case(band: int, fine: int, tag: str) -> dict:
     return {"params": p, "tag": tag, "band": band, "fine": fine}
 
 
-def measure_dco(env: dict, cases: list[dict], name: str, periods: int = 15) -> dict:
+def measure_dco(env: dict, cases: list[dict], name: str, periods: int = 15, f_min: float = 300e6) -> dict:
     """Frequency of the transistor DCO with its bias, for each case, in Hz: ``periods`` periods from the 5th
     rise (the first ns are the start from the operating point)."""
     vdd = env["vdd"]
     top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources({}, vdd))
-    tstop = (5 + periods + 2) / 300e6            # long enough down to 300 MHz
+    tstop = (5 + periods + 2) / f_min            # long enough down to f_min
     tran = f"tran 10p {tstop:.4e} 0 20p"
     meas = ("meas tran ta when v(CKV)={h:g} rise=5\nmeas tran tb when v(CKV)={h:g} rise={r}\n"
             "let f_{{tag}} = {p}/(tb-ta)\necho \"cal_{{tag}} = $&f_{{tag}}\"").format(h=vdd / 2, r=5 + periods,
@@ -345,18 +376,46 @@ def measure_dco(env: dict, cases: list[dict], name: str, periods: int = 15) -> d
 # first stage is set low at t = 0. Filled in from the ring's netlist: see dco_kick().
 DCO_KICK = ""
 DCO_KICK_LOOP = ""
+# The closed-loop decks: trap, KLU, and tolerances a little looser than ngspice's defaults (reltol 2e-3,
+# abstol 1e-10 A, vntol 10 uV), which took a 12 ns slice of the loop from 101 s to 66 s of transient CPU
+# (doc/notes/loop-cpu.md); the TDC's 20-odd ps steps and the 100 ppm row are far above that accuracy.
+LOOP_OPTIONS = ".options method=trap klu reltol=2e-3 abstol=1e-10 vntol=1e-5"
 
 
-def kick_setup(vdd: float) -> None:
-    """The ring's first two stage nodes, from spice/dco.spice's xring line (ports VBN VBP N1 N2 N3 ...): set
-    opposite at the operating point so that the ring starts at once (its DC solution is the metastable point)."""
+def kick_setup(env: dict) -> None:
+    """The ring's start. At the operating point the ring sits at its trip point with its starved rails VSN and
+    VDP far from their running values; started from there, the rails' jump lands on VBN through the starving
+    array's gate charge and the bias filter holds it for microseconds (doc/notes/dco-vbn-start-kick.md). So the
+    ring starts from .ic: its first node low and its rails at their running values, read from two short pilot
+    runs (the second started from the first's values)."""
     global DCO_KICK, DCO_KICK_LOOP
-    m = re.search(r"(?im)^xring\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", (ROOT / "spice/dco.spice").read_text())
+    m = re.search(r"(?im)^xring\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)",
+                  (ROOT / "spice/dco.spice").read_text())
     if not m:
-        raise BenchError("spice/dco.spice has no xring line to start the ring from")
-    n1, n2 = m.group(3).lower(), m.group(4).lower()
-    DCO_KICK = f".ic v(xdco.{n1})=0 v(xdco.{n2})={vdd:g}\n"
-    DCO_KICK_LOOP = f".ic v(xpll.xdco.{n1})=0 v(xpll.xdco.{n2})={vdd:g}\n"
+        raise BenchError("spice/dco.spice has no xring line (VBN VBP N1 N2 N3 VSN ...) to start the ring from")
+    n1, vsn = m.group(3).lower(), m.group(6).lower()
+    if not re.search(r"(?m)\bvdp\b", Path(env["SIGNOFF_NETLIST"]).read_text()):
+        raise BenchError("dco_ring has no node vdp (its starved upper rail) to start the ring from")
+    vdd = env["vdd"]
+    ic = {"vsn": 0.3, "vdp": vdd - 0.3}
+    for it in range(2):
+        DCO_KICK = (f".ic v(xdco.{n1})=0 v(xdco.{vsn})={ic['vsn']:.5f} v(xdco.xring.vdp)={ic['vdp']:.5f}\n")
+        top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources({}, vdd))
+        case = dco_case(8, 128, "pilot")
+        meas = (f"meas tran vsn avg v(xdco.{vsn}) from=20n to=40n\nmeas tran vdp avg v(xdco.xring.vdp) from=20n to=40n\n"
+                "echo \"cal_vsn = $&vsn\"\necho \"cal_vdp = $&vdp\"")
+        deck = (f"* DCO start pilot {it} of the loop bench at {env['SIGNOFF_CORNER']}\n"
+                + includes(env, ["spice/dco.spice"], f"cal_dco_pilot{it}", top) + top + DCO_KICK
+                + ".options method=trap klu\n" + _control_loop([case], "tran 10p 40n 0 20p", meas) + ".end\n")
+        vals = run_control(env, deck, f"cal_dco_pilot{it}")
+        if "vsn" not in vals or "vdp" not in vals:
+            raise BenchError("the DCO start pilot measured no rail voltages")
+        ic = vals
+    print(f"dco_vsn_v = {ic['vsn']:.4f}")
+    print(f"dco_vdp_v = {ic['vdp']:.4f}")
+    DCO_KICK = f".ic v(xdco.{n1})=0 v(xdco.{vsn})={ic['vsn']:.5f} v(xdco.xring.vdp)={ic['vdp']:.5f}\n"
+    DCO_KICK_LOOP = (f".ic v(xpll.xdco.{n1})=0 v(xpll.xdco.{vsn})={ic['vsn']:.5f} "
+                     f"v(xpll.xdco.xring.vdp)={ic['vdp']:.5f}\n")
 
 
 def choose_band(env: dict, f_target: float) -> dict:
@@ -367,12 +426,16 @@ def choose_band(env: dict, f_target: float) -> dict:
     # the bands next to the target at fine 128
     near = sorted(bands, key=lambda b: abs(fc[(b, 128)] - f_target))[:2]
     lo, hi = min(near), max(near)
-    cand = list(range(max(0, lo - 1), min(31, hi + 1) + 1))
+    # the bands between the two nearest at fine 128, by interpolation in 1/f (the bank adds capacitance)
+    inv = {b: 1.0 / fc[(b, 128)] for b in (lo, hi)}
+    est = lo + (1.0 / f_target - inv[lo]) / (inv[hi] - inv[lo]) * (hi - lo) if hi != lo else lo
+    b0 = int(round(est))
+    cand = [b for b in (b0 - 1, b0, b0 + 1) if 0 <= b <= 31]
     cases = []
     for b in cand:
         for fine in (0, 128, 255):
             cases.append(dco_case(b, fine, f"b{b}f{fine}"))
-    ff = measure_dco(env, cases, "cal_dco_fine")
+    ff = measure_dco(env, cases, "cal_dco_fine", f_min=0.6 * f_target)
     best = None
     for b in cand:
         f0, f1, f2 = ff[(b, 0)], ff[(b, 128)], ff[(b, 255)]
@@ -397,7 +460,7 @@ def choose_band(env: dict, f_target: float) -> dict:
     # the two codes either side of the estimate, measured, give the fraction and the local gain
     n = int(min(max(math.floor(fine), 0), 254))
     fr = measure_dco(env, [dco_case(b, n, f"n{n}"), dco_case(b, n + 1, f"n{n + 1}")], "cal_dco_near",
-                     periods=60)
+                     periods=60, f_min=0.8 * f_target)
     fa, fb = fr[(b, n)], fr[(b, n + 1)]
     if fb != fa and -1.0 <= (f_target - fa) / (fb - fa) <= 2.0:
         fine = n + (f_target - fa) / (fb - fa)
@@ -516,6 +579,8 @@ SETTLE_SWAP = ("xdco", "xcnt")
 
 def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: float, name: str,
               swap=()) -> str:
+    # the time step: at most 1/50 of a 900 MHz cycle where the oscillator is the transistor ring; with the
+    # behavioural oscillator (d_osc, exact event times) the edges set the step and 100 ps is the ceiling
     """The closed-loop deck: pll_analog (or a copy with the instances in ``swap`` behavioural), the logic
     through d_cosim, the reference from 50 ohm, the reset, the clock tree's load."""
     vdd = env["vdd"]
@@ -544,8 +609,8 @@ def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: fl
             LOOP_TOP.format(vdd=vdd, refsrc=pwl_clock("ref", "REFIN", rises, vdd), t_rst=t_rst,
                             t_rst2=t_rst + 200e-12, top=top),
             logic_block(regs, vdd), ("" if "xdco" in swap else DCO_KICK_LOOP),
-            ".options method=trap klu",
-            f".tran 5p {tstop:.5e} 0 20p",
+            LOOP_OPTIONS,
+            f".tran 5p {tstop:.5e} 0 {'100p' if 'xdco' in swap else '20p'}",
             ".control", "set num_threads=1", "run",
             f"write {name}.raw " + " ".join(SAVE), ".endc", ".end"]
     return "\n".join(deck) + "\n"
@@ -583,12 +648,14 @@ def lsq_frequency(edges: np.ndarray) -> float:
 def schedule(mode: str) -> dict:
     """Reference rises of each run, in cycles: steps (rise index, UI; + = the reference advances) and the first
     rise of the measured window. The loop bench runs three copies of one schedule from the same start: no step,
-    and a +0.02 UI step at rise 5 followed by a -0.02 UI step at rise 9 (back); each step's correction is read
-    against the run without steps."""
+    and a +0.02 UI step at rise 4 followed by a -0.02 UI step at rise 7 (back); each step's correction is read
+    against the run without steps. The two runs are simulated side by side (one thread each)."""
     if mode in ("loop", "behav"):
-        return {"cycles": 15, "steps": [], "window": 3, "phase0": 0.0,
-                "step_runs": [(+STEP_UI, -STEP_UI)], "step_at": (5, 9), "step_cycles": 13}
-    if mode in ("settle", "full"):
+        return {"cycles": 13, "steps": [], "window": 3, "phase0": 0.0,
+                "step_runs": [(+STEP_UI, -STEP_UI)], "step_at": (4, 7), "step_cycles": 11}
+    if mode == "settle":
+        return {"cycles": 85, "steps": [], "window": 85 - 41, "phase0": 0.2, "output": "ckv"}
+    if mode == "full":
         return {"cycles": 85, "steps": [], "window": 85 - 41, "phase0": 0.2}
     raise BenchError(f"unknown mode {mode}")
 
@@ -606,7 +673,7 @@ def rises_for(sch: dict, shift: float, tv: float, t_first: float = 10e-9) -> lis
 MODES = ("loop", "settle", "full", "behav")
 
 
-DELTA_GOAL = 100e-12      # CKV rise after FREF_DLY at the TDC's middle, roughly: 4 stages of 26 ps
+DELTA_GOAL = 60e-12       # CKV rise after FREF_DLY at the TDC's middle, roughly (tdc_tb: offset 34 ps)
 
 
 def first_cycle(raw: dict, vdd: float, rises: list[float]) -> tuple[int, float, float]:
@@ -661,10 +728,13 @@ def main(argv: list[str]) -> int:
                        "f128": f_target, "f255": f_target + 127 * 400e3}}
     else:
         # 1, 2: the bench's own measurements at this corner, on the transistor blocks
-        kick_setup(vdd)
+        kick_setup(env)
         cal = {"dtc": measure_dtc(env), "dco": choose_band(env, f_target)}
     dtc, dco = cal["dtc"], cal["dco"]
     regs = regs_for(cal)
+    if mode == "settle":
+        # CLKOUT stays gated as the logic gates it (until TRACK); the settling run reads the oscillator's CKV
+        regs["test_oen"] = 0
     if "xdco" in swap:
         # the behavioural oscillator: a line through the band's fine-128 point with its 0..255 slope
         kf = (dco["f255"] - dco["f0"]) / 255.0
@@ -687,25 +757,19 @@ def main(argv: list[str]) -> int:
     variants = [("", [])]
     if "step_at" in sch:
         variants.append(("_steps", list(zip(sch["step_at"], sch["step_runs"][0]))))
+    decks = []
     for tag, steps in variants:
         s = dict(sch, steps=steps)
         if steps:
             s["cycles"] = sch["step_cycles"]
-        for attempt in range(2):
-            rises = rises_for(s, shift, tv)
-            name = mode + tag + ("" if attempt == 0 else "_again")
-            raw = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, name, swap),
-                              name)
-            n, phi, delta = first_cycle(raw, vdd, rises)
-            if tag or 0 < n < 8 or attempt == 1:
-                break
-            # the run's first cycle was still outside the TDC's range: place the reference by it, once more
-            print(f"# {name}: n = {n}, CKV rise {delta * 1e12:.1f} ps after FREF_DLY: placed again", flush=True)
-            shift += delta - DELTA_GOAL
-        if not tag:
-            print(f"phi_start_ui = {phi:.5f}")
-            print(f"n_start = {n}")
+        rises = rises_for(s, shift, tv)
+        decks.append((tag, rises, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, mode + tag, swap)))
+    raws = run_ngspice_side_by_side(env, [(d, mode + tag) for tag, _, d in decks])
+    for (tag, rises, _), raw in zip(decks, raws):
         runs[tag] = (raw, rises)
+    n, phi, delta = first_cycle(runs[""][0], vdd, runs[""][1])
+    print(f"phi_start_ui = {phi:.5f}")
+    print(f"n_start = {n}")
     figures = figures_of(runs, vdd, sch, f_target)
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
@@ -727,7 +791,8 @@ def figures_of(runs: dict, vdd: float, sch: dict, f_target: float) -> dict:
     fig["acquire_cycles"] = float(acq[0]) if acq.size else float("nan")   # rises from the first to ACQUIRE
     k_a = sch["window"]
     t0, t1 = clk[k_a], clk[-1]
-    edges = measure.crossings(t, raw["v(clkout)"], vdd / 2, "rise")
+    out = "v(clkout)" if sch.get("output", "clkout") == "clkout" else "v(xpll.ckv)"
+    edges = measure.crossings(t, raw[out], vdd / 2, "rise")
     edges = edges[(edges >= t0) & (edges <= t1)]
     f_out = lsq_frequency(edges)
     fig["lock_error_ppm"] = abs(measure.ppm_error(f_out, f_target))

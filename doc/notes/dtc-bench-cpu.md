@@ -12,7 +12,8 @@ row binds), 128, 255, 0, 255. At tt it had not finished after signoff's 30-minut
 the machine shared): ~30 s a cycle.
 
 **Fix so far (partial).** The first cut sweeps every code 0..19 only (`ninl_max = 19` in the deck), then 64, 128,
-192, 255, 0, 255: 27 cycles, ~14 minutes at tt. It still misses the 10-minute budget, and its INL covers codes
+192, 255, 0, 255: 27 cycles, 24.2 minutes of CPU at tt (~54 s a cycle on the shared machine). It misses the
+10-minute budget by 2.4x, and its INL covers codes
 0..19, not the 51 (slow) to 80 (fast) codes of one 900 MHz period: the dtc_inl row is not judged by it yet.
 
 **Open.** Ways not tried yet: a shorter line activity (the falling edge need not travel the whole line if the
