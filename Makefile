@@ -19,7 +19,7 @@ CONFIG     := signoff/pll.toml
 SCH        := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/sch/%.spice,$(SCH))
 
-.PHONY: all netlists check test loop loop-full startup-sweep plots
+.PHONY: all netlists check test loop loop-full settle startup-sweep cpu-slow loop-behav
 all: netlists cosim
 
 include rtl/rtl.mk
@@ -51,12 +51,22 @@ loop: all
 # Recorded runs (failures too): the output goes to runs/ with the date, the corner and the CPU time.
 loop-full: all
 	@mkdir -p runs
-	( time signoff sim $(CONFIG) loop_full --corner $(CORNER) ) > runs/loop-full-$(CORNER).txt 2>&1; \
+	( echo "# recorded by make loop-full on $$(date -u +%F): the full transistor loop at $(CORNER)"; \
+	  /usr/bin/time -f "%U s user, %e s wall" signoff sim $(CONFIG) loop_full --corner $(CORNER) ) \
+	  > runs/loop-full-$(CORNER).txt 2>&1; \
 	  rc=$$?; echo "exit $$rc" >> runs/loop-full-$(CORNER).txt; tail -40 runs/loop-full-$(CORNER).txt; exit $$rc
+
+settle: all
+	@mkdir -p runs
+	( echo "# recorded by make settle on $$(date -u +%F): the settling run at $(CORNER) (behavioural DCO and counter)"; \
+	  /usr/bin/time -f "%U s user, %e s wall" signoff sim $(CONFIG) settle_run --corner $(CORNER) ) \
+	  > runs/settle-$(CORNER).txt 2>&1; rc=$$?; echo "exit $$rc" >> runs/settle-$(CORNER).txt; \
+	  tail -30 runs/settle-$(CORNER).txt; exit $$rc
 
 startup-sweep: all
 	@mkdir -p runs
-	( echo "# bias start-up, ss at -40 C and ff at 125 C (design review R15)"; \
+	( echo "# recorded by make startup-sweep on $$(date -u +%F) (signoff sim, schematic)"; \
+	  echo "# bias start-up, ss at -40 C and ff at 125 C (design review R15)"; \
 	  time signoff sim $(CONFIG) bias_startup --corner slow --at temp=-40; \
 	  time signoff sim $(CONFIG) bias_startup --corner fast --at temp=125 ) > runs/startup-sweep.txt 2>&1; \
 	  rc=$$?; echo "exit $$rc" >> runs/startup-sweep.txt; cat runs/startup-sweep.txt; exit $$rc
@@ -64,3 +74,12 @@ startup-sweep: all
 # The first closed loop, every block behavioural (spice/behav/): the logic and the bench before the transistors.
 loop-behav: cosim
 	signoff sim $(CONFIG) loop_behav --corner tt
+
+# The CPU time of every block bench at the slow corner (design review R9), recorded in runs/cpu-slow.txt.
+BLOCK_BENCHES := bias_tb ref_buf_tb out_buf_tb cnt_tb retime_tb snap_tb tdc_tb r2_timing dco
+cpu-slow: all
+	@mkdir -p runs
+	( echo "# recorded by make cpu-slow on $$(date -u +%F): user CPU of signoff sim BENCH --corner slow (schematic)"; \
+	  for b in $(BLOCK_BENCHES); do /usr/bin/time -f "$$b %U s user, %e s wall" \
+	    signoff sim $(CONFIG) $$b --corner slow --samples 0 > /dev/null || echo "$$b FAILED"; done ) \
+	  > runs/cpu-slow.txt 2>&1; cat runs/cpu-slow.txt

@@ -506,7 +506,7 @@ def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
     tstop = rises[-1] + 12e-9
     deck = (f"* DTC calibration of the loop bench at {env['SIGNOFF_CORNER']}\n"
             + includes(env, ["spice/dtc.spice"], name, top) + top
-            + ".options method=trap klu\n"
+            + LOOP_OPTIONS + " trtol=1\n"
             + f".tran 5p {tstop:.4e} 0 100p\n"
             + ".control\nset num_threads=1\nrun\n"
             + "save all\n"
@@ -656,7 +656,8 @@ def schedule(mode: str) -> dict:
     if mode == "settle":
         return {"cycles": 85, "steps": [], "window": 85 - 41, "phase0": 0.2, "output": "ckv"}
     if mode == "full":
-        return {"cycles": 85, "steps": [], "window": 85 - 41, "phase0": 0.2}
+        # from near lock: a 0.1 UI phase error, 60 cycles, the last 20 measured
+        return {"cycles": 60, "steps": [], "window": 60 - 21, "phase0": 0.1}
     raise BenchError(f"unknown mode {mode}")
 
 
@@ -673,7 +674,10 @@ def rises_for(sch: dict, shift: float, tv: float, t_first: float = 10e-9) -> lis
 MODES = ("loop", "settle", "full", "behav")
 
 
-DELTA_GOAL = 60e-12       # CKV rise after FREF_DLY at the TDC's middle, roughly (tdc_tb: offset 34 ps)
+# Where the CKV rise after FREF_DLY gives the TDC's middle count (4), by corner: a starting guess for placing the
+# reference, typed from the snap bench's schematic runs (snap_tb: 384, 520 and 296 ps at tt, slow and fast); each
+# run then corrects it from its own TDC reading.
+DELTA_GOAL = {"tt": 384e-12, "slow": 520e-12, "fast": 296e-12}
 
 
 def first_cycle(raw: dict, vdd: float, rises: list[float]) -> tuple[int, float, float]:
@@ -692,20 +696,24 @@ def first_cycle(raw: dict, vdd: float, rises: list[float]) -> tuple[int, float, 
     return int(a["nk"][k]), float(a["phi"][k]), float(delta)
 
 
-def place(env: dict, regs: dict, swap, tv: float, mode: str) -> float:
-    """The reference shift (s) of a short run of the loop that puts the first valid cycle's oscillator edge at
-    the TDC's middle: by the logic's own phase error where the TDC reads inside its range, else by the waveform
-    (the CKV rise after FREF_DLY aimed at DELTA_GOAL)."""
+def place(env: dict, regs: dict, swap, tv: float, mode: str, tries: int = 3) -> float:
+    """The reference shift (s) that puts the first valid cycle's oscillator edge at the TDC's middle, from short
+    runs of the loop: by the logic's own phase error once the TDC reads inside its range, else by the waveform
+    (the CKV rise after FREF_DLY moved to the corner's DELTA_GOAL)."""
     vdd = env["vdd"]
+    goal = DELTA_GOAL.get(env["SIGNOFF_CORNER"], DELTA_GOAL["tt"])
     pre = {"cycles": 5, "steps": []}
-    rises = rises_for(pre, 0.0, tv)
-    name = f"{mode}_pre"
-    raw = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, name, swap), name)
-    n, phi, delta = first_cycle(raw, vdd, rises)
-    print(f"# {name}: n = {n}, phi = {phi:+.4f} UI, CKV rise {delta * 1e12:.1f} ps after FREF_DLY", flush=True)
-    if 0 < n < 8:
-        return phi * tv
-    return delta - DELTA_GOAL
+    shift = 0.0
+    for i in range(tries):
+        rises = rises_for(pre, shift, tv)
+        name = f"{mode}_pre{i}"
+        raw = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, name, swap), name)
+        n, phi, delta = first_cycle(raw, vdd, rises)
+        print(f"# {name}: n = {n}, phi = {phi:+.4f} UI, CKV rise {delta * 1e12:.1f} ps after FREF_DLY", flush=True)
+        if 0 < n < 8:
+            return shift + phi * tv
+        shift += delta - goal
+    raise BenchError(f"the TDC still read {n} after {tries} placements of the reference")
 
 
 def main(argv: list[str]) -> int:
