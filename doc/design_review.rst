@@ -23,7 +23,7 @@ The last column names the test or run that covers the finding, and says plainly 
      - TRACK clips phi to the TDC window; TDC stages loaded to >= 19 ps at fast (+-76 ps); dither +-1;
        test steps of +-0.02 UI.
      - Model ``lms`` row and the logic bench from +30 %: to come (pending). The TDC step at each corner:
-       ``tdc_tb`` (R1_STATE). The loop bench's +-0.02 UI steps: ``loop`` at tt (R1_LOOP).
+       ``tdc_tb`` (tdc_tb (schematic): 29.1 ps at tt, 37.1 ps at slow (<= 40), 23.1 ps at fast (>= 19, window 187 ps, +-94 ps); run.). The loop bench's +-0.02 UI steps: ``loop`` at tt (LOOP_R1).
    * - R2
      - serious
      - Slow, 450 MHz, 45 % reference duty: the count strobe lands inside the guard of a logic clock on the
@@ -31,7 +31,7 @@ The last column names the test or run that covers the finding, and says plainly 
      - The logic clocks on the FREF rise and takes cycle k's TDC and count at k+1 (>= 10 ns setup); DTC codes
        two cycles ahead; D = 0 in the band search.
      - A snap + counter + retime bench at slow and fast with FREF_DLY and the CKV phase swept, 45 % duty:
-       R2_STATE.
+       benches/r2_timing.sp, run at slow and fast (schematic, REFIN at 45 % duty, FREF_DLY over the DTC's range, CKV at 443.75 and 268.75 MHz over 8 phases): setup margin 4.31 ns at slow, 9.16 ns at fast (>= 1.5); hold margin 3.01 ns at slow, 2.51 ns at fast (>= 0.3); 0 count errors. Not run at tt in full. The logic bench's R_V check: to come.
    * - R3
      - blocker
      - K^ from a typical-corner register is 76 % high at slow and 34 % low at fast; ACQUIRE never reaches TRACK.
@@ -43,7 +43,7 @@ The last column names the test or run that covers the finding, and says plainly 
      - The crossover was taken for the -3 dB bandwidth, and 0.6 cycles of latency cannot be built: 2.3 to
        2.9 MHz at gain 1.36.
      - alpha = 3/32, beta = 2^-10, the latency counted in registers (1 to 2 cycles) and carried by the model.
-     - Model ``bandwidth_*`` and ``peaking`` rows: to come (pending). The RTL latency: R4_STATE.
+     - Model ``bandwidth_*`` and ``peaking`` rows: to come (pending). The RTL latency: tests/rtl/tb_pll_ctrl (Icarus) measures the latency: captured at rise k, phi from rise k+1, the fine code from rise k+2 (2 cycles); run.
    * - R5
      - serious
      - Near-integer channels: sign LMS takes 38,000 to 67,000 cycles at fraction 0.01, and walks off at 2^-16.
@@ -55,7 +55,7 @@ The last column names the test or run that covers the finding, and says plainly 
      - On entering ACQUIRE after the band search, R_R,I and the counter are unrelated: phi is uniform over
        +-64 UI.
      - ACQUIRE loads R_R,I from R_V and preloads the integrator; a test register starts in ACQUIRE.
-     - The loop bench shows ACQUIRE within 2 cycles of reset: R6_STATE. The 64-offset logic bench: to come.
+     - The loop bench shows ACQUIRE within 2 cycles of reset: R6_LOOP. The 64-offset logic bench: to come.
    * - R7
      - serious
      - An 8-bit DAC over 12 % gives 422 kHz a step: a -95.3 dBc/Hz quantization floor.
@@ -65,13 +65,13 @@ The last column names the test or run that covers the finding, and says plainly 
      - serious
      - A 0.1 mW beta multiplier feeding the starving devices directly: -88 dBc/Hz at 1 MHz, 15.9 ps at slow.
      - RC filter <= 50 kHz on VBN/VBP, reference devices >= 400 um^2, WAIT_BIAS 2048 cycles.
-     - ``bias_tb`` settling to 0.1 % within WAIT_BIAS at slow and fast: R8_STATE. The ``.noise`` of bias and
+     - ``bias_tb`` settling to 0.1 % within WAIT_BIAS at slow and fast: bias_tb (schematic): 30.1 us at tt, 37.0 us at slow, 24.3 us at fast (< 40.96 us); run. The filter's corner is 47 kHz at tt but about 60 kHz at fast, over the 50 kHz of the plan (in signoff/pending). The ``.noise`` of bias and
        DCO: to come with the model.
    * - R9
      - blocker
      - CPU: the full transistor loop is 45 min to 3 h a corner; CI would take ~170 min.
      - The two-run scheme at every corner; the full loop is a recorded make target; a CPU budget per bench.
-     - The CPU time of every bench at slow, recorded in runs/: R9_STATE.
+     - The CPU time of every bench at slow, recorded in runs/: R9_CPU.
    * - R10
      - serious
      - A fault of one fine slice at twice its width moves model.spur by < 0.1 dB under dither.
@@ -81,24 +81,24 @@ The last column names the test or run that covers the finding, and says plainly 
      - lesser
      - At fast, 450 MHz, 1.3 K + c_off + dither passes 255 codes with 2.9 ns.
      - 256 codes >= 3.0 ns at fast, D clamped.
-     - ``dtc_range`` row (``dtc`` bench at fast): R11_STATE.
+     - ``dtc_range`` row (``dtc`` bench at fast): R11_DTC.
    * - R12
      - lesser
      - The slow corner's last DTC tap falls at 16.1 to 16.7 ns, not 15.7.
      - Timing table corrected; latch window >= 3 ns.
-     - The DTC bench prints the latch-window margin: R12_STATE.
+     - The DTC bench prints the latch-window margin: R12_DTC.
    * - R13
      - lesser
      - A beta-multiplier current swings ~2.2x with temperature and the fine DAC's gain shrinks the overlap.
      - The tt range is set from the measured corner spread, with eta measured.
-     - ``dco`` rows at every corner: R13_STATE.
+     - ``dco`` rows at every corner: dco bench (schematic), run at every corner: f_low 278 / 250 / 405 MHz, f_high 1097 / 1030 / 1425 MHz, overlap 0.589 / 0.327 / 0.746 band at tt / slow / fast; the fine DAC's gain eta 0.70 / 0.45 / 0.72; the DAC is 23 % of the starving current (not 12 %) so that slow still overlaps by a quarter band.
    * - R14
      - lesser
      - CLKOUT runs during band search; a stopped reference freezes the logic with LOCKED high.
      - CLKOUT gated until LOCKED; REF_LOST from the counter.
-     - ``cnt_tb`` with the reference stopped: R14_STATE. CLKOUT gating in the logic bench: to come.
+     - ``cnt_tb`` with the reference stopped: retime_tb (schematic), STB stopped: REF_LOST after 245 / 246 / 245 CKV edges at tt / slow / fast, cleared by the next STB; run. CLKOUT gating in the logic bench: to come.
    * - R15
      - lesser
      - Bias start-up at ss and -40 C is no corner; the binary DAC's worst DNL is at code 128.
      - ``make startup-sweep`` (ss at -40 C, ff at 125 C), recorded; the DAC monotonic under the 8 seeds.
-     - ``make startup-sweep``: R15_STATE.
+     - ``make startup-sweep``: recorded in runs/startup-sweep.txt (schematic): the bias starts at ss -40 C (17.9 us from the ramp) and at ff 125 C (12.1 us). The DAC's monotonicity under the 8 seeds: not run yet.

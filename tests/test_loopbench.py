@@ -62,6 +62,13 @@ def all_ip_subckts() -> dict[str, list[str]]:
     return subckts(text)
 
 
+def model_of(line: str) -> str:
+    """The subcircuit an X line instantiates: the last word before its first parameter."""
+    words = line.split()
+    k = next((i for i, w in enumerate(words) if "=" in w), len(words))
+    return words[k - 1].lower()
+
+
 def walk(cells: dict, top: str) -> list[tuple[str, str]]:
     """Every (subckt, element line) reachable from top through X instances of project subcircuits."""
     seen, todo, out = set(), [top], []
@@ -75,10 +82,7 @@ def walk(cells: dict, top: str) -> list[tuple[str, str]]:
         for ln in cells[c]:
             out.append((c, ln))
             if ln[0] in "xX":
-                model = ln.split()[-1].lower()
-                params = [w for w in ln.split()[1:] if "=" in w]
-                words = [w for w in ln.split() if "=" not in w]
-                model = words[-1].lower()
+                model = model_of(ln)
                 if model in cells:
                     todo.append(model)
     return out
@@ -93,8 +97,7 @@ def test_loop_deck_holds_only_transistor_blocks():
         kind = ln[0].lower()
         if kind in "xc":
             if kind == "x":
-                words = [w for w in ln.split() if "=" not in w]
-                model = words[-1].lower()
+                model = model_of(ln)
                 ok = (model in cells or model.startswith("sky130_fd_pr__") or model.startswith("sky130_fd_sc_hd__"))
                 if not ok or model in ("dco_beh", "cnt_beh"):
                     bad.append((c, ln))
@@ -109,12 +112,16 @@ def test_settle_deck_uses_the_behavioural_oscillator_and_counter(tmp_path):
     regs["_dco_f0"], regs["_dco_kf"] = 850e6, 420e3
     if not (ROOT / "build/cosim/pll_cosim.so").exists():
         pytest.fail("build/cosim/pll_cosim.so is missing: run `make cosim` first")
-    deck = lb.loop_deck(env, regs, [10e-9, 30e-9], 20e-9, 40e-9, "settle", behavioural=True)
-    text = (tmp_path / "pll_analog_settle.spice").read_text()
+    deck = lb.loop_deck(env, regs, [10e-9, 30e-9], 20e-9, 40e-9, "settle", swap=lb.SETTLE_SWAP)
+    text = (tmp_path / "pll_analog_beh.spice").read_text()
     assert re.search(r"(?m)^xdco .* dco_beh ", text) and re.search(r"(?m)^xcnt .* cnt_beh$", text)
-    assert "pll_analog_settle" in deck
-    loop = lb.loop_deck(env, regs, [10e-9, 30e-9], 20e-9, 40e-9, "loop", behavioural=False)
-    assert "dco_beh" not in loop and "cnt_beh" not in loop and "pll_analog_settle" not in loop
+    assert "pll_analog_beh" in deck
+    # the other blocks stay the transistor ones
+    assert re.search(r"(?m)^xdtc .* dtc$", text) and re.search(r"(?m)^xtdc .* tdc$", text)
+    (tmp_path / "pll_analog_beh.spice").unlink()
+    loop = lb.loop_deck(env, regs, [10e-9, 30e-9], 20e-9, 40e-9, "loop")
+    assert "dco_beh" not in loop and "cnt_beh" not in loop and "pll_analog_beh" not in loop
+    assert f".include {lb.ROOT / 'spice/pll_analog.spice'}" in loop
 
 
 def fake_env(tmp_path: Path, temp: str = "125") -> dict:
@@ -154,7 +161,10 @@ def test_failed_simulation_raises(tmp_path):
 
 def test_failed_simulation_makes_the_command_exit_nonzero(tmp_path):
     fake_env(tmp_path)
-    # the netlist names no cell, so the first deck (the DTC calibration) cannot be simulated
+    # the netlist holds a ring with its rail but no bias and no bank, so the first deck (the ring's start pilot)
+    # cannot be simulated
+    (tmp_path / "cells.spice").write_text("* cells\n.subckt dco_ring VBN VBP N1 N2 N3 VSN CKV VDD VSS\n"
+                                          "r1 vdp VSS 1k\n.ends\n")
     r = subprocess.run([sys.executable, "-m", "maaedgepredictclock.loopbench", "loop"], cwd=ROOT,
                        env=dict(os.environ), capture_output=True, text=True, timeout=600)
     assert r.returncode != 0, r.stdout + r.stderr

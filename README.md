@@ -29,7 +29,25 @@ benches Python (`maaedgepredictclock/`).
 
 ## Results
 
-RESULTS_TABLE
+| row (limit) | figure | run that made it | kind |
+|---|---|---|---|
+| 450 to 900 MHz covered, quarter-band overlap | f_low 278 / 250 / 405 MHz, f_high 1097 / 1030 / 1425 MHz, overlap 0.589 / 0.327 / 0.746 band (tt / slow / fast) | `dco` bench, design runs at each corner | schematic |
+| DTC range (>= 2222 ps) | DTC_RANGE | `dtc` bench | schematic |
+| DTC step at slow (<= 40 ps) | DTC_STEP | `dtc` bench | schematic |
+| DTC INL at slow, 8 seeds (<= 15 ps) | DTC_INL | `dtc` bench | schematic |
+| lock at tt (<= 100 ppm) | LOCK_TT | `loop` bench at tt | schematic |
+| counted edges (0 errors) | COUNT_TT | `loop` bench at tt | schematic |
+| correction sign (0 wrong cycles) | SIGN_TT | `loop` bench at tt | schematic |
+| power at tt, 900 MHz (<= 22 mW) | POWER_TT | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF) | schematic |
+| settling run (<= 100 ppm) | SETTLE_FIG | `make settle CORNER=tt` (runs/settle-tt.txt); not in CI | schematic, behavioural DCO and counter |
+| bandwidth, peaking, jitter, spur, LMS, TDC floor | not yet: the phase-domain model is a later part | - | model |
+| logic bench, reset, flow | not yet | - | - |
+
+The loop bench runs the whole transistor deck with the logic co-simulated (d_cosim, Verilator): it measures the
+DTC step and the DCO at the corner first, places the reference so that the first cycle starts at the TDC's
+middle, then runs 13 reference cycles in lock at FCW 17.99 and, side by side, 11 cycles with a +0.02 UI
+reference step at rise 4 and a -0.02 UI step back at rise 7; each step's correction is read against the run
+without steps. CI's figures at every corner are in `build/signoff/pll/report.json` after `make check`.
 
 Every figure names the run that made it. *Schematic* means the xschem netlists with estimated wire loads (no block
 is drawn yet, so there is no extracted figure); *model* figures do not exist yet (the phase-domain model is a later

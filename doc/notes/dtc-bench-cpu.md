@@ -3,9 +3,10 @@
 **Seen.** The planned bench (codes 0..87 every one, 88..248 every 8th, 255, a latch test: 117 cycles) ran at
 about 20 s of CPU per reference cycle at tt: ~40 minutes a run, against <= 10 minutes. The cost is the circuit,
 not the bench: ~1100 kit transistors (line 260, mux with its isolation inverters 376, fine 36, latch and decoder
-~320 in kit cells, bench drivers ~120) evaluated ~4 Newton iterations a point at ~1000 points a cycle. Only a
-20 ps step limit gives the line's timing right (dtc-bench-timestep.md), and the line is busy for 2 x 4.6 ns of every
-20 ns cycle (both edges of the 6 ns FREF_P pulse travel the 65 stages).
+~320 in kit cells, bench drivers ~120) evaluated ~4 Newton iterations a point at ~1000 points a cycle. A 20 ps
+step limit was then taken as right (dtc-bench-timestep.md; it reads 1.5 % long: dtc-bench-timestep-trtol.md),
+and the line is busy for 2 x 4.6 ns of every 20 ns cycle (both edges of the 6 ns FREF_P pulse travel the 65
+stages).
 
 **Second try, failed.** 61 cycles: codes 0..55 every one (one 900 MHz period is ~51 codes at slow, where the INL
 row binds), 128, 255, 0, 255. At tt it had not finished after signoff's 30-minute limit (29.9 min of CPU, with
@@ -16,6 +17,29 @@ the machine shared): ~30 s a cycle.
 10-minute budget by 2.4x, and its INL covers codes
 0..19, not the 51 (slow) to 80 (fast) codes of one 900 MHz period: the dtc_inl row is not judged by it yet.
 
-**Open.** Ways not tried yet: a shorter line activity (the falling edge need not travel the whole line if the
-last tap's fall is sensed differently), fewer kit cells in the decoder (a hand-built latch), a 2-period sweep
-split over two decks of a command bench, or a faster solver setting shown not to move the INL.
+**Third try (dtcb).** The codes that each row needs, and only where it is judged, with a step control that is
+right (dtc-bench-timestep-trtol.md: the 20 ps step read the step 1.5 % long):
+- range part at every corner: 0, 255, 0, 32, 64, ..., 224, 252 (11 cycles after a warm-up): range, step, t_dtc0,
+  the latch window on the 0 -> 255 change, the repeatability 255 -> 0; 252 .. 255 share code 252's delay by design.
+- INL part only above 100 C (the slow corner, where dtc_inl and dtc_step are judged): every code 1 .. N not in the
+  range part, N = ceil(1111 ps / step) + 1 from the step fitted on the range part; ngspice `stop` ends the
+  transient after the last code needed and `resume` runs the INL part, so the sweep is as long as the corner needs.
+- `.options trtol=1` under a 400 ps ceiling in place of the fixed 20 ps step: ~15 % more Newton iterations a cycle
+  than the old setting, 35 % fewer than a 10 ps step that it matches within 0.2 %.
+- The period stays 20 ns (at slow the last tap falls ~16 ns after the rise: a shorter period would cut the latch
+  window the bench measures); the quiet part of a cycle costs few points under trtol control anyway.
+
+Results (signoff sim ... --samples 0, schematic, one ngspice, single thread):
+
+| corner | cycles | CPU | per cycle |
+|---|---|---|---|
+| tt | 11 + warm-up | 591 s (9.9 min) | ~46 s |
+SLOWROW
+FASTROW
+
+**Still open.** The 10-minute budget of the architecture's sign-off map is met at tt only barely and not at slow,
+which must sweep ~40 codes for the INL row and reruns for 8 mismatch samples (8 x the slow time, in parallel on
+8 cores). What is left is the circuit's own cost (~1100 kit transistors, both FREF_P edges down 65 stages every
+cycle, ~1000 accurate points a cycle). Ways not tried: a shorter line activity (the falling edge need not travel
+the whole line if the last tap's fall is sensed differently: a DTC change), fewer kit cells in the decoder, or the
+INL sweep split over two decks of a command bench run in parallel.

@@ -22,3 +22,6 @@ trtol = 1) it reads 1.2 % long at code 255, nearly in proportion to the code (73
 21, 24 ps per 85 codes): a gain error, which the end-point INL removes; what is left, a few ps over 85 codes, is an
 error of the INL figure itself. A 10 ps step would double the CPU (see dtc-bench-cpu.md). Not done: a side-by-side
 INL sweep at 10 ps and 20 ps.
+
+**Superseded.** A 20 ps step reads the step 1.5 % long, over the 0.5 % the bench may err by; the bench now runs
+`trtol = 1` under a 400 ps ceiling (dtc-bench-timestep-trtol.md).
