@@ -382,12 +382,12 @@ DCO_KICK_LOOP = ""
 LOOP_OPTIONS = ".options method=trap klu reltol=2e-3 abstol=1e-10 vntol=1e-5"
 
 
-def kick_setup(env: dict) -> None:
+def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
     """The ring's start. At the operating point the ring sits at its trip point with its starved rails VSN and
     VDP far from their running values; started from there, the rails' jump lands on VBN through the starving
     array's gate charge and the bias filter holds it for microseconds (doc/notes/dco-vbn-start-kick.md). So the
-    ring starts from .ic: its first node low and its rails at their running values, read from two short pilot
-    runs (the second started from the first's values)."""
+    ring starts from .ic: its first node low and its rails at their running values at this band and fine code,
+    read from two short pilot runs (the second started from the first's values)."""
     global DCO_KICK, DCO_KICK_LOOP
     m = re.search(r"(?im)^xring\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)",
                   (ROOT / "spice/dco.spice").read_text())
@@ -401,7 +401,7 @@ def kick_setup(env: dict) -> None:
     for it in range(2):
         DCO_KICK = (f".ic v(xdco.{n1})=0 v(xdco.{vsn})={ic['vsn']:.5f} v(xdco.xring.vdp)={ic['vdp']:.5f}\n")
         top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources({}, vdd))
-        case = dco_case(8, 128, "pilot")
+        case = dco_case(band, fine, "pilot")
         meas = (f"meas tran vsn avg v(xdco.{vsn}) from=20n to=40n\nmeas tran vdp avg v(xdco.xring.vdp) from=20n to=40n\n"
                 "echo \"cal_vsn = $&vsn\"\necho \"cal_vdp = $&vdp\"")
         deck = (f"* DCO start pilot {it} of the loop bench at {env['SIGNOFF_CORNER']}\n"
@@ -411,8 +411,7 @@ def kick_setup(env: dict) -> None:
         if "vsn" not in vals or "vdp" not in vals:
             raise BenchError("the DCO start pilot measured no rail voltages")
         ic = vals
-    print(f"dco_vsn_v = {ic['vsn']:.4f}")
-    print(f"dco_vdp_v = {ic['vdp']:.4f}")
+    print(f"# ring rails at band {band}, fine {fine}: VSN {ic['vsn']:.4f} V, VDP {ic['vdp']:.4f} V", flush=True)
     DCO_KICK = f".ic v(xdco.{n1})=0 v(xdco.{vsn})={ic['vsn']:.5f} v(xdco.xring.vdp)={ic['vdp']:.5f}\n"
     DCO_KICK_LOOP = (f".ic v(xpll.xdco.{n1})=0 v(xpll.xdco.{vsn})={ic['vsn']:.5f} "
                      f"v(xpll.xdco.xring.vdp)={ic['vdp']:.5f}\n")
@@ -457,15 +456,28 @@ def choose_band(env: dict, f_target: float) -> dict:
     else:
         fine = 128 + 127 * (f_target - f1) / (f2 - f1)
         k = (f2 - f1) / 127
-    # the two codes either side of the estimate, measured, give the fraction and the local gain
+    # the two codes either side of the estimate, measured from the rails' running values at this band, give the
+    # fraction; the loop deck then starts the ring from the same rails
     n = int(min(max(math.floor(fine), 0), 254))
-    fr = measure_dco(env, [dco_case(b, n, f"n{n}"), dco_case(b, n + 1, f"n{n + 1}")], "cal_dco_near",
-                     periods=60, f_min=0.8 * f_target)
-    fa, fb = fr[(b, n)], fr[(b, n + 1)]
-    if fb != fa and -1.0 <= (f_target - fa) / (fb - fa) <= 2.0:
-        fine = n + (f_target - fa) / (fb - fa)
+    kick_setup(env, b, n)
+    codes = [c for c in range(n - 2, n + 4) if 0 <= c <= 255]
+    fr = measure_dco(env, [dco_case(b, c, f"n{c}") for c in codes], "cal_dco_near", periods=60,
+                     f_min=0.8 * f_target)
+    # the Sigma-Delta dithers between two adjacent codes, so the preset lies between the adjacent pair whose
+    # frequencies hold the target (a binary DAC need not be monotonic at its carries); else the nearest code
+    near = None
+    for c in codes[:-1]:
+        fa, fb = fr[(b, c)], fr[(b, c + 1)]
+        if (fa - f_target) * (fb - f_target) <= 0 and fa != fb:
+            x = c + (f_target - fa) / (fb - fa)
+            if near is None or abs(x - fine) < abs(near - fine):
+                near = x
+    if near is None:
+        near = float(min(codes, key=lambda c: abs(fr[(b, c)] - f_target)))
+    fine = near
+    print(f"# near codes of band {b}: " + ", ".join(f"{c}: {fr[(b, c)] / 1e6:.3f}" for c in codes), flush=True)
     return {"band": b, "fine_exact": fine, "kdco": k, "f0": f0, "f128": f1, "f255": f2,
-            "f_near": (n, fa, fb), "coarse": fc, "fine_table": ff}
+            "f_near": fr, "coarse": fc, "fine_table": ff}
 
 
 DTC_CAL_TOP = """\

@@ -65,6 +65,8 @@ module pll_ctrl import pll_pkg::*; (
   logic [6:0]  hold_q;                    // captured cycles with zero integer error
   logic        acquire, track, run_next, preload;
   logic        clkout_en_q;
+  logic [4:0]  band_q;
+  logic [7:0]  fine_sd;
 
   // ---- test-register values taken on entry (K^_R is held for the later LMS and serial divider)
   logic [15:0] khat_q, invk_q;
@@ -94,7 +96,7 @@ module pll_ctrl import pll_pkg::*; (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       st_q <= ST_RESET; hold_q <= '0;
-      band <= BAND_RST; khat_q <= '0; invk_q <= '0; kr_q <= '0;
+      band_q <= BAND_RST; khat_q <= '0; invk_q <= '0; kr_q <= '0;
       clkout_en_q <= 1'b0;
     end else begin
       st_q <= st_d;
@@ -102,7 +104,7 @@ module pll_ctrl import pll_pkg::*; (
       else if (phi_valid && int_err == 7'sd0)  hold_q <= hold_q + 7'd1;
       else if (phi_valid)                      hold_q <= '0;
       if (preload && test_en) begin
-        band <= test_band; khat_q <= test_k; invk_q <= test_inv_k; kr_q <= test_kr;
+        band_q <= test_band; khat_q <= test_k; invk_q <= test_inv_k; kr_q <= test_kr;
       end
       clkout_en_q <= (st_d == ST_TRACK);        // stand-in for LOCKED until lock_det attaches
     end
@@ -110,6 +112,12 @@ module pll_ctrl import pll_pkg::*; (
   // A stopped reference stops CLK_REF, so REF_LOST gates CLKOUT without waiting for a rise (R14).
   assign clkout_en = (clkout_en_q | (test_en & test_oen)) & ~ref_lost;
   assign state     = st_q;
+
+  // In RESET with the test register on, band and fine already show the register's values, from the first
+  // instant of the reset on, so that the DCO runs at them before ACQUIRE begins (and is not switched from the
+  // parked codes to them under way, which kicks its bias line).
+  assign band = (preload && test_en) ? test_band : band_q;
+  assign fine = (preload && test_en) ? test_fine : fine_sd;
 
   // ---- datapath
   // OTW_0: the test register's fine code in test mode, else the parked code (band search: later)
@@ -136,7 +144,7 @@ module pll_ctrl import pll_pkg::*; (
     .gain_wr, .alpha_in, .beta_sh_in, .otw_d, .otw
   );
 
-  sigma_delta u_sd (.clk, .rst_n, .preload, .otw_d, .fine);
+  sigma_delta u_sd (.clk, .rst_n, .preload, .otw_d, .fine(fine_sd));
 
 endmodule
 

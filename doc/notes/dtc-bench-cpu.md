@@ -26,20 +26,23 @@ right (dtc-bench-timestep-trtol.md: the 20 ps step read the step 1.5 % long):
   transient after the last code needed and `resume` runs the INL part, so the sweep is as long as the corner needs.
 - `.options trtol=1` under a 400 ps ceiling in place of the fixed 20 ps step: ~15 % more Newton iterations a cycle
   than the old setting, 35 % fewer than a 10 ps step that it matches within 0.2 %.
-- The period stays 20 ns (at slow the last tap falls ~16 ns after the rise: a shorter period would cut the latch
-  window the bench measures); the quiet part of a cycle costs few points under trtol control anyway.
+- The period stays 20 ns: the latch window runs to the next rise (at slow the last tap falls 12.4 ns after the
+  rise on the schematic, latch_open_ns = 7.64, more once extracted, and R12 wants a 3 ns margin), and under trtol
+  control the quiet part of a cycle costs few points, so a shorter period would buy little.
 
 Results (signoff sim ... --samples 0, schematic, one ngspice, single thread):
 
 | corner | cycles | CPU | per cycle |
 |---|---|---|---|
 | tt | 11 + warm-up | 591 s (9.9 min) | ~46 s |
-SLOWROW
+| slow (INL part run: codes 1 .. 47) | 57 + warm-up | 2378 s (39.6 min) | ~41 s |
 FASTROW
 
-**Still open.** The 10-minute budget of the architecture's sign-off map is met at tt only barely and not at slow,
-which must sweep ~40 codes for the INL row and reruns for 8 mismatch samples (8 x the slow time, in parallel on
-8 cores). What is left is the circuit's own cost (~1100 kit transistors, both FREF_P edges down 65 stages every
-cycle, ~1000 accurate points a cycle). Ways not tried: a shorter line activity (the falling edge need not travel
-the whole line if the last tap's fall is sensed differently: a DTC change), fewer kit cells in the decoder, or the
-INL sweep split over two decks of a command bench run in parallel.
+**Still open.** tt fits the architecture's 10-minute budget just; slow does not (39.6 min, over signoff's
+default 30-minute limit for a run: the scratch configuration sets `minutes = 60` for it, and signoff/pll.toml's
+bench needs the same), and sign-off runs it for 8 mismatch samples (8 x the slow time, in parallel on 8 cores).
+What is left is the circuit's own cost (~1100 kit transistors, both FREF_P edges down 65 stages every cycle, ~1000
+accurate points a cycle) times the 57 cycles that the INL row needs at slow (47 codes at a 24.7 ps step). Ways not
+tried: a shorter line activity (the falling edge need not travel the whole line if the last tap's fall is sensed
+differently: a DTC change), fewer kit cells in the decoder, or the INL sweep split over two decks of a command
+bench run in parallel.

@@ -1,0 +1,24 @@
+# The first transistor loop ran its DCO about 2 % fast and never locked
+
+Bench: `loop` at tt (every block transistors, the logic through d_cosim), the run in runs/loop-tt-first.txt.
+Seen: count_errors 0 of 22 strobes and power 4.69 mW, but lock_error_ppm 4,713 and a phase error that walked to
+-1.9 UI (rms 1.69 UI); the TDC sat at 8 from the second valid cycle on, so the two runs (with and without the
+steps) read the same and every correction after the steps was zero (sign_zero 6 of 6). The CKV frequency, cycle
+by cycle: 487 MHz during the reset, then 917, 913, 922, 919 MHz at the preset fine code 127/128, against
+900.8 MHz that the calibration deck had measured at the same band and codes.
+
+Cause: two things together. (1) The logic held the parked band 16 and fine 128 through its reset and took the
+test register's band 2 only at the first clock after the release, so the ring ran at 487 MHz for 20 ns and
+then switched bands under way; before the logic's first event the codes were even undefined (948 MHz). The
+switch moves the ring's starved rails (VSN, VDP), whose jump lands on VBN through the starving array's gate
+charge, and the bias filter holds that for microseconds (the same effect as doc/notes/dco-vbn-start-kick.md).
+(2) The calibration started the ring from rails measured at another band (8), so its own start was not clean
+either. A check of the tolerances alone (the loop deck's reltol 2e-3 against the default) moved the DCO by
+170 ppm, not the 2 % seen.
+
+Fix: in RESET with the test register on, the logic's band and fine outputs show the register's values from the
+first instant (rtl/pll_ctrl.sv), so the DCO runs at them from t = 0 and nothing switches under way; the loop
+bench measures the rails at the chosen band and code (two pilot runs) and starts both its fine-code
+measurements and the closed-loop decks from them. The fine-code preset now comes from the adjacent pair of
+measured codes whose frequencies hold the target, since the binary DAC is not monotonic at its 127/128 carry
+(900.887 MHz at 127, 900.809 MHz at 128, band 2, tt).
