@@ -849,10 +849,17 @@ def figures_of(runs: dict, vdd: float, sch: dict, f_target: float) -> dict:
         samp = b["clk"][:n] + 5e-9
         st = [b["clk"][k] + 6e-9 for k in (k1, k2)]
         signs = [1 if x > 0 else -1 for x in sch["step_runs"][0]]
-        w1, z1, _ = measure.sign_errors(samp, diff, st[:1], signs[:1], (0.0, (k2 - k1) * T_REF))
-        w2, z2, _ = measure.sign_errors(samp, diff, st[1:], signs[1:], (0.0, (n - 1 - k2) * T_REF))
-        fig["sign_errors"] = float(w1 + w2)
-        fig["sign_zero"] = float(z1 + z2)
+        wrong = zero = 0
+        for t_s, sign, span in ((st[0], signs[0], k2 - k1), (st[1], signs[1], n - 1 - k2)):
+            w, z, _ = measure.sign_errors(samp, diff, [t_s], [sign], (0.0, span * T_REF))
+            if z == span:
+                # the loop made no correction at all after this step (a TDC at its end, say): no cycle of it
+                # corrected in the right direction, so every cycle of its window counts
+                w = span
+            wrong += w
+            zero += z
+        fig["sign_errors"] = float(wrong)
+        fig["sign_zero"] = float(zero)
         fig["sign_cycles"] = float((k2 - k1) + (n - 1 - k2))
     return fig
 
