@@ -9,7 +9,7 @@
 * last tap falls ~12.4 ns after the rise on the schematic, more once extracted), and with the time-step control
 * below the quiet part of a cycle costs few time points: the two edges running down the line set the CPU.
 *
-* Codes, a code a cycle (each FREF_P edge runs down the whole 64-tap line: 40 to 46 s of CPU a cycle here):
+* Codes, a code a cycle (each FREF_P edge runs down the whole 64-tap line: 41 to 65 s of CPU a cycle here):
 *   range part, at every corner: 0, 255, 0, 32, 64, 96, 128, 160, 192, 224, 252 (11 cycles).
 *     0 -> 255 in the first window is the latch's longest decode path (through the carry); 255 -> 0 gives the
 *     repeatability. Codes 252 .. 255 all give code 252's delay by design (there is no tap 64 to interpolate

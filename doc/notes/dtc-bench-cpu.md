@@ -36,10 +36,15 @@ Results (signoff sim ... --samples 0, schematic, one ngspice, single thread):
 |---|---|---|---|
 | tt | 11 + warm-up | 591 s (9.9 min) | ~46 s |
 | slow (INL part run: codes 1 .. 47) | 57 + warm-up | 2378 s (39.6 min) | ~41 s |
-FASTROW
+| fast | 11 + warm-up | 783 s (13.0 min) | ~65 s |
 
-**Still open.** tt fits the architecture's 10-minute budget just; slow does not (39.6 min, over signoff's
-default 30-minute limit for a run: the scratch configuration sets `minutes = 60` for it, and signoff/pll.toml's
+Figures of these runs (bench dtc, schematic): tt: t_dtc0 1.056 ns, range 4862 ps, step 19.29 ps, latch margin
+8.39 ns, open 9.13 ns, 0.287 mW. slow: 1.497 ns, 6213 ps, 24.66 ps, INL 2.00 ps over codes 0..46, DNL 3.34 ps,
+margin 6.63 ns, open 7.64 ns, 0.264 mW. fast: 0.759 ns, 3936 ps, 15.62 ps, margin 9.58 ns, open 10.15 ns,
+0.309 mW. No mismatch sample was run.
+
+**Still open.** tt fits the architecture's 10-minute budget just, fast does not (13 min), slow far from it
+(39.6 min, over signoff's default 30-minute limit for a run: the scratch configuration sets `minutes = 60` for it, and signoff/pll.toml's
 bench needs the same), and sign-off runs it for 8 mismatch samples (8 x the slow time, in parallel on 8 cores).
 What is left is the circuit's own cost (~1100 kit transistors, both FREF_P edges down 65 stages every cycle, ~1000
 accurate points a cycle) times the 57 cycles that the INL row needs at slow (47 codes at a 24.7 ps step). Ways not
