@@ -693,15 +693,18 @@ DELTA_GOAL = {"tt": 384e-12, "slow": 520e-12, "fast": 296e-12}
 
 
 def first_cycle(raw: dict, vdd: float, rises: list[float]) -> tuple[int, float, float]:
-    """TDC count, the logic's phase error and the waveform's CKV-after-FREF_DLY delay of the first valid cycle."""
+    """TDC count, the logic's phase error and the waveform's CKV-after-FREF_DLY delay of the first valid cycle
+    (the first measured one, reference 2, if the run ends before the logic's first valid phase error: then the
+    count is read as 8 and the phase error as 0, so that the placement goes by the waveform)."""
     a = analyse(raw, vdd, rises)
     valid = np.flatnonzero(a["phv"] == 1)
-    if valid.size == 0:
-        raise BenchError("no valid phase error in the run")
-    k = int(valid[0])
     t = raw["time"]
     fd = measure.crossings(t, raw["v(xpll.fref_dly)"], vdd / 2, "rise")
     ckv = measure.crossings(t, raw["v(xpll.ckv)"], vdd / 2, "rise")
+    if valid.size == 0:
+        f_k = fd[fd > a["clk"][2]][0]
+        return 8, 0.0, float(ckv[ckv > f_k][0] - f_k)
+    k = int(valid[0])
     # phi after rise k is that of the reference two rises before (captured at rise k-1)
     f_k = fd[fd < a["clk"][k - 1]][-1]
     delta = ckv[ckv > f_k][0] - f_k
@@ -714,9 +717,11 @@ def place(env: dict, regs: dict, swap, tv: float, mode: str, tries: int = 3) -> 
     (the CKV rise after FREF_DLY moved to the corner's DELTA_GOAL)."""
     vdd = env["vdd"]
     goal = DELTA_GOAL.get(env["SIGNOFF_CORNER"], DELTA_GOAL["tt"])
-    pre = {"cycles": 5, "steps": []}
     shift = 0.0
     for i in range(tries):
+        # the logic's first valid phase error comes after rise 4 (five cycles); the first placing run needs only
+        # the waveform of its first measured reference (three cycles)
+        pre = {"cycles": 5 if i else 3, "steps": []}
         rises = rises_for(pre, shift, tv)
         name = f"{mode}_pre{i}"
         raw = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, name, swap), name)
