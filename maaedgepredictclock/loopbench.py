@@ -460,22 +460,38 @@ def choose_band(env: dict, f_target: float) -> dict:
     # fraction; the loop deck then starts the ring from the same rails
     n = int(min(max(math.floor(fine), 0), 254))
     kick_setup(env, b, n)
-    codes = [c for c in range(n - 2, n + 4) if 0 <= c <= 255]
-    fr = measure_dco(env, [dco_case(b, c, f"n{c}") for c in codes], "cal_dco_near", periods=60,
-                     f_min=0.8 * f_target)
     # the Sigma-Delta dithers between two adjacent codes, so the preset lies between the adjacent pair whose
-    # frequencies hold the target (a binary DAC need not be monotonic at its carries); else the nearest code
+    # frequencies hold the target (a binary DAC need not be monotonic at its carries). The first window is
+    # centred on the estimate from fine 0/128/255; where it does not hold the target, its own slope places a
+    # second window (the band's three points were measured with the ring started from other rails)
+    fr = {}
     near = None
-    for c in codes[:-1]:
-        fa, fb = fr[(b, c)], fr[(b, c + 1)]
-        if (fa - f_target) * (fb - f_target) <= 0 and fa != fb:
-            x = c + (f_target - fa) / (fb - fa)
-            if near is None or abs(x - fine) < abs(near - fine):
-                near = x
+    for attempt in range(3):
+        codes = [c for c in range(n - 2, n + 4) if 0 <= c <= 255 and (b, c) not in fr]
+        if codes:
+            fr.update(measure_dco(env, [dco_case(b, c, f"n{c}") for c in codes], f"cal_dco_near{attempt}",
+                                  periods=60, f_min=0.8 * f_target))
+        have = sorted(c for (_, c) in fr)
+        for c in have:
+            if c + 1 in have:
+                fa, fb = fr[(b, c)], fr[(b, c + 1)]
+                if (fa - f_target) * (fb - f_target) <= 0 and fa != fb:
+                    x = c + (f_target - fa) / (fb - fa)
+                    if near is None or abs(x - fine) < abs(near - fine):
+                        near = x
+        print(f"# near codes of band {b}: " + ", ".join(f"{c}: {fr[(b, c)] / 1e6:.3f}" for c in have), flush=True)
+        if near is not None:
+            break
+        slope = np.polyfit(np.array(have, float), np.array([fr[(b, c)] for c in have]), 1)[0]
+        c0 = min(have, key=lambda c: abs(fr[(b, c)] - f_target))
+        if slope <= 0:
+            break
+        n = int(round(c0 + (f_target - fr[(b, c0)]) / slope))
+        if not 0 <= n <= 255:
+            break
     if near is None:
-        near = float(min(codes, key=lambda c: abs(fr[(b, c)] - f_target)))
+        near = float(min((c for (_, c) in fr), key=lambda c: abs(fr[(b, c)] - f_target)))
     fine = near
-    print(f"# near codes of band {b}: " + ", ".join(f"{c}: {fr[(b, c)] / 1e6:.3f}" for c in codes), flush=True)
     return {"band": b, "fine_exact": fine, "kdco": k, "f0": f0, "f128": f1, "f255": f2,
             "f_near": fr, "coarse": fc, "fine_table": ff}
 
