@@ -23,7 +23,7 @@ The last column names the test or run that covers the finding, and says plainly 
      - TRACK clips phi to the TDC window; TDC stages loaded to >= 19 ps at fast (+-76 ps); dither +-1;
        test steps of +-0.02 UI.
      - Model ``lms`` row and the logic bench from +30 %: to come (pending). The TDC step at each corner:
-       ``tdc_tb`` (tdc_tb (schematic): 29.1 ps at tt, 37.1 ps at slow (<= 40), 23.1 ps at fast (>= 19, window 187 ps, +-94 ps); run.). The loop bench's +-0.02 UI steps: ``loop`` at tt (LOOP_R1).
+       ``tdc_tb`` (schematic, run): 29.1 ps at tt, 37.1 ps at slow (<= 40), 23.1 ps at fast (>= 19; window 187 ps, +-94 ps). The loop bench's +-0.02 UI steps: ``loop`` at tt (LOOP_R1).
    * - R2
      - serious
      - Slow, 450 MHz, 45 % reference duty: the count strobe lands inside the guard of a logic clock on the
@@ -71,7 +71,7 @@ The last column names the test or run that covers the finding, and says plainly 
      - blocker
      - CPU: the full transistor loop is 45 min to 3 h a corner; CI would take ~170 min.
      - The two-run scheme at every corner; the full loop is a recorded make target; a CPU budget per bench.
-     - The CPU time of every bench at slow, recorded in runs/: R9_CPU.
+     - The CPU time of every bench at slow, recorded in runs/: runs/cpu-slow.txt lists the CPU of every block bench at slow (from the design runs): from 2 s (bias) to 13 min (r2_timing), the dtc bench 40 min (its INL sweep), the loop bench LOOP_SLOW; run, over the plan's budgets in several places.
    * - R10
      - serious
      - A fault of one fine slice at twice its width moves model.spur by < 0.1 dB under dither.
@@ -81,12 +81,12 @@ The last column names the test or run that covers the finding, and says plainly 
      - lesser
      - At fast, 450 MHz, 1.3 K + c_off + dither passes 255 codes with 2.9 ns.
      - 256 codes >= 3.0 ns at fast, D clamped.
-     - ``dtc_range`` row (``dtc`` bench at fast): R11_DTC.
+     - ``dtc_range`` row (``dtc`` bench at fast): dtc bench at fast (design run, schematic): range 3,936 ps over codes 0 to 252 (>= 3.0 ns and the row's 2222 ps); t_dtc0 0.76 ns; run.
    * - R12
      - lesser
      - The slow corner's last DTC tap falls at 16.1 to 16.7 ns, not 15.7.
      - Timing table corrected; latch window >= 3 ns.
-     - The DTC bench prints the latch-window margin: R12_DTC.
+     - The DTC bench prints the latch-window margin: dtc bench (design runs, schematic): latch margin 6.63 ns at slow, 8.39 ns at tt, 9.58 ns at fast (>= 3 ns); the last tap falls 12.4 ns after the rise at slow; run.
    * - R13
      - lesser
      - A beta-multiplier current swings ~2.2x with temperature and the fine DAC's gain shrinks the overlap.

@@ -6,8 +6,8 @@ tree. It has no divider: a counter of oscillator edges gives the integer phase, 
 fraction. A digital-to-time converter (DTC) delays the reference by (1 − PHRF)·K̂ steps, so that the reference lands
 beside the predicted oscillator edge, and a clock-gated 8-stage TDC wakes for a short window to measure only the
 residue. Sign LMS (a later part) trims K̂ in the background. The technique follows "Edge-prediction DTC and
-Clock-gating TDC Design for Ultra Low Power All Digital PLL" (chapters on the edge-prediction DTC and the clock-gated
-TDC).
+Clock-gating TDC Design for Ultra Low Power All Digital PLL": section 2-2 (the phase-prediction DTC-assisted snapshot
+TDC), section 3-4 (the LMS estimate of the DTC gain) and section 4-3 (clock gating of the TDC).
 
 Leaf cells are xschem schematics (`xschem/`), the levels above them hand-written SPICE (`spice/`), the logic
 synthesisable SystemVerilog (`rtl/`), benches plain ngspice decks (`benches/`), measurements and the closed-loop
@@ -32,9 +32,9 @@ benches Python (`maaedgepredictclock/`).
 | row (limit) | figure | run that made it | kind |
 |---|---|---|---|
 | 450 to 900 MHz covered, quarter-band overlap | f_low 278 / 250 / 405 MHz, f_high 1097 / 1030 / 1425 MHz, overlap 0.589 / 0.327 / 0.746 band (tt / slow / fast) | `dco` bench, design runs at each corner | schematic |
-| DTC range (>= 2222 ps) | DTC_RANGE | `dtc` bench | schematic |
-| DTC step at slow (<= 40 ps) | DTC_STEP | `dtc` bench | schematic |
-| DTC INL at slow, 8 seeds (<= 15 ps) | DTC_INL | `dtc` bench | schematic |
+| DTC range (>= 2222 ps) | 4862 / 6213 / 3936 ps (tt / slow / fast) | `dtc` bench, design runs at each corner | schematic |
+| DTC step at slow (<= 40 ps) | 24.66 ps at slow (19.29 at tt, 15.62 at fast) | `dtc` bench | schematic |
+| DTC INL at slow, 8 seeds (<= 15 ps) | 2.0 ps at slow without mismatch; the 8 fixed-seed samples run only in CI (`make check`), not in a design run | `dtc` bench | schematic |
 | lock at tt (<= 100 ppm) | LOCK_TT | `loop` bench at tt | schematic |
 | counted edges (0 errors) | COUNT_TT | `loop` bench at tt | schematic |
 | correction sign (0 wrong cycles) | SIGN_TT | `loop` bench at tt | schematic |
