@@ -217,7 +217,7 @@ def logic_block(regs: dict, vdd: float) -> str:
 
     Circuit nodes read (each is the output of a kit std-cell input stage in pll_analog): CLK_REF, RST_N (bench),
     TQ0..TQ7, CQ0..CQ6, REF_LOST. Circuit nodes driven (each into a kit std-cell buffer in pll_analog): C0..C7,
-    B0..B4, F0..F7, OEN, EN; and analog copies of debug words for the measurements: ST0..2, PHV, PHI0..19,
+    B0..B4, F0..F7, OEN; and analog copies of debug words for the measurements: ST0..2, PHV, PHI0..19,
     OTW0..11, NK0..3."""
     so = ROOT / "build/cosim/pll_cosim.so"
     if not so.exists():
@@ -256,7 +256,7 @@ def logic_block(regs: dict, vdd: float) -> str:
     analog_in = ["CLK_REF", "RST_N", "REF_LOST"] + [f"TQ{k}" for k in range(8)] + [f"CQ{k}" for k in range(7)]
     digital_in = ["d_clk", "d_rst", "d_rl"] + [f"d_tq{k}" for k in range(8)] + [f"d_cq{k}" for k in range(7)]
     drive = ([(f"d_c{b}", f"C{b}") for b in range(8)] + [(f"d_b{b}", f"B{b}") for b in range(5)]
-             + [(f"d_f{b}", f"F{b}") for b in range(8)] + [("d_oen", "OEN"), ("d_hi", "EN")]
+             + [(f"d_f{b}", f"F{b}") for b in range(8)] + [("d_oen", "OEN")]
              + [(f"d_st{b}", f"ST{b}") for b in range(3)] + [("d_phv", "PHV")]
              + [(f"d_phi{b}", f"PHI{b}") for b in range(20)] + [(f"d_otw{b}", f"OTW{b}") for b in range(12)]
              + [(f"d_nk{b}", f"NK{b}") for b in range(4)])
@@ -564,6 +564,10 @@ def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
 LOOP_TOP = """\
 vdd  VDD  0 {vdd}
 vddd VDDD 0 {vdd}
+* EN (bias and reference buffer on) is a static register bit: a source, so that the operating point already has
+* the bias on (from the logic's bridge it is undefined at the operating point, and the bias filter then carries
+* the wrong VBN for microseconds: doc/notes/loop-dco-start.md)
+ven  EN 0 {vdd}
 {refsrc}
 vrst RST_S 0 pwl(0 0 {t_rst:.6e} 0 {t_rst2:.6e} {vdd})
 rrst RST_S RST_N 50

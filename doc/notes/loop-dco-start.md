@@ -22,3 +22,11 @@ bench measures the rails at the chosen band and code (two pilot runs) and starts
 measurements and the closed-loop decks from them. The fine-code preset now comes from the adjacent pair of
 measured codes whose frequencies hold the target, since the binary DAC is not monotonic at its 127/128 carry
 (900.887 MHz at 127, 900.809 MHz at 128, band 2, tt).
+
+Second try (the run with the fix above, 2026-12-19, all three corners): the DCO still ran fast against its
+calibration, by about 2,500 ppm at slow (the phase error walked 0.045 UI a cycle, the TDC reached 0 and then
+slipped to 8; lock_error_ppm 2,711, sign_errors 6 of 6, count_errors 0, power 4.26 mW). Cause: the bias's EN
+came from the logic's bridge, which is undefined at the operating point, so the bias's operating point was
+found with EN half way and its 50 kHz filter carried that VBN through the whole run; the calibration decks
+drive EN from a source and did not see it. Fix: EN is a static register bit driven from a source in the loop
+deck, as in the calibration.
