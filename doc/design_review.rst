@@ -23,7 +23,7 @@ The last column names the test or run that covers the finding, and says plainly 
      - TRACK clips phi to the TDC window; TDC stages loaded to >= 19 ps at fast (+-76 ps); dither +-1;
        test steps of +-0.02 UI.
      - Model ``lms`` row and the logic bench from +30 %: to come (pending). The TDC step at each corner:
-       ``tdc_tb`` (schematic, run): 29.1 ps at tt, 37.1 ps at slow (<= 40), 23.1 ps at fast (>= 19; window 187 ps, +-94 ps). The loop bench's +-0.02 UI steps: ``loop`` at tt (LOOP_R1).
+       ``tdc_tb`` (schematic, run): 29.1 ps at tt, 37.1 ps at slow (<= 40), 23.1 ps at fast (>= 19; window 187 ps, +-94 ps). The loop bench's +-0.02 UI steps: ``loop`` (runs/loop-second-try.txt): the steps are simulated, but with the TDC saturated by the DCO's start the loop made no correction of the right sign (4 of 6 cycles at tt, 6 of 6 at slow); slips are not counted yet.
    * - R2
      - serious
      - Slow, 450 MHz, 45 % reference duty: the count strobe lands inside the guard of a logic clock on the
@@ -55,7 +55,7 @@ The last column names the test or run that covers the finding, and says plainly 
      - On entering ACQUIRE after the band search, R_R,I and the counter are unrelated: phi is uniform over
        +-64 UI.
      - ACQUIRE loads R_R,I from R_V and preloads the integrator; a test register starts in ACQUIRE.
-     - The loop bench shows ACQUIRE within 2 cycles of reset: R6_LOOP. The 64-offset logic bench: to come.
+     - The loop bench shows ACQUIRE within 2 cycles of reset: acquire_cycles = 1 in every loop run (ACQUIRE at the first rise after the reset's release; runs/loop-second-try.txt). The 64-offset logic bench: to come.
    * - R7
      - serious
      - An 8-bit DAC over 12 % gives 422 kHz a step: a -95.3 dBc/Hz quantization floor.
@@ -71,7 +71,7 @@ The last column names the test or run that covers the finding, and says plainly 
      - blocker
      - CPU: the full transistor loop is 45 min to 3 h a corner; CI would take ~170 min.
      - The two-run scheme at every corner; the full loop is a recorded make target; a CPU budget per bench.
-     - The CPU time of every bench at slow, recorded in runs/: runs/cpu-slow.txt lists the CPU of every block bench at slow (from the design runs): from 2 s (bias) to 13 min (r2_timing), the dtc bench 40 min (its INL sweep), the loop bench LOOP_SLOW; run, over the plan's budgets in several places.
+     - The CPU time of every bench at slow, recorded in runs/: runs/cpu-slow.txt lists the CPU of every block bench at slow (from the design runs): from 2 s (bias) to 13 min (r2_timing), the dtc bench 40 min (its INL sweep), the loop bench 47 min of ngspice CPU at slow (runs/loop-second-try.txt); run, over the plan's budgets in several places.
    * - R10
      - serious
      - A fault of one fine slice at twice its width moves model.spur by < 0.1 dB under dither.

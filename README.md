@@ -35,11 +35,11 @@ benches Python (`maaedgepredictclock/`).
 | DTC range (>= 2222 ps) | 4862 / 6213 / 3936 ps (tt / slow / fast) | `dtc` bench, design runs at each corner | schematic |
 | DTC step at slow (<= 40 ps) | 24.66 ps at slow (19.29 at tt, 15.62 at fast) | `dtc` bench | schematic |
 | DTC INL at slow, 8 seeds (<= 15 ps) | 2.0 ps at slow without mismatch; the 8 fixed-seed samples run only in CI (`make check`), not in a design run | `dtc` bench | schematic |
-| lock at tt (<= 100 ppm) | LOCK_TT | `loop` bench at tt | schematic |
-| counted edges (0 errors) | COUNT_TT | `loop` bench at tt | schematic |
-| correction sign (0 wrong cycles) | SIGN_TT | `loop` bench at tt | schematic |
-| power at tt, 900 MHz (<= 22 mW) | POWER_TT | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF) | schematic |
-| settling run (<= 100 ppm) | SETTLE_FIG | `make settle CORNER=tt` (runs/settle-tt.txt); not in CI | schematic, behavioural DCO and counter |
+| lock at tt (<= 100 ppm) | not met: 5,925 ppm at tt, 2,711 ppm at slow; the DCO starts 1 to 2 % off its calibration in the loop deck (doc/notes/loop-dco-start.md) | `loop` bench, runs/loop-second-try.txt | schematic |
+| counted edges (0 errors) | 0 errors in 22 strobes at tt and at slow | `loop` bench at tt | schematic |
+| correction sign (0 wrong cycles) | not met: 4 of 6 cycles at tt, 6 of 6 at slow without a correction of the right sign (the TDC saturated) | `loop` bench at tt | schematic |
+| power at tt, 900 MHz (<= 22 mW) | 4.68 mW at tt (4.26 mW at slow) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF) | schematic |
+| settling run (<= 100 ppm) | not measured yet (signoff/pending) | `make settle CORNER=tt` (runs/settle-tt.txt); not in CI | schematic, behavioural DCO and counter |
 | bandwidth, peaking, jitter, spur, LMS, TDC floor | not yet: the phase-domain model is a later part | - | model |
 | logic bench, reset, flow | not yet | - | - |
 
@@ -47,7 +47,9 @@ The loop bench runs the whole transistor deck with the logic co-simulated (d_cos
 DTC step and the DCO at the corner first, places the reference so that the first cycle starts at the TDC's
 middle, then runs 13 reference cycles in lock at FCW 17.99 and, side by side, 11 cycles with a +0.02 UI
 reference step at rise 4 and a -0.02 UI step back at rise 7; each step's correction is read against the run
-without steps. CI's figures at every corner are in `build/signoff/pll/report.json` after `make check`.
+without steps. CI's figures at every corner are in `build/signoff/pll/report.json` after `make check`. CI's time is estimated at
+about 100 minutes on 8 cores (the DTC bench's eight mismatch samples at slow, about 40 min each, and the loop
+bench, about 45 min a corner); a whole `.ci/run` was not completed in the session that wrote this.
 
 Every figure names the run that made it. *Schematic* means the xschem netlists with estimated wire loads (no block
 is drawn yet, so there is no extracted figure); *model* figures do not exist yet (the phase-domain model is a later
@@ -57,6 +59,10 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 ![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
 
 ![Lock transient at tt](doc/img/lock_transient.png)
+
+The lock transient is the loop bench's run without steps at tt from runs/loop-second-try.txt (schematic): it
+does not lock. The DCO starts about 1.5 % fast against its own calibration, the phase error leaves the TDC's
+window and slips, and the fine word walks down; the cause is open (doc/notes/loop-dco-start.md).
 
 ## Set-up
 

@@ -28,5 +28,14 @@ calibration, by about 2,500 ppm at slow (the phase error walked 0.045 UI a cycle
 slipped to 8; lock_error_ppm 2,711, sign_errors 6 of 6, count_errors 0, power 4.26 mW). Cause: the bias's EN
 came from the logic's bridge, which is undefined at the operating point, so the bias's operating point was
 found with EN half way and its 50 kHz filter carried that VBN through the whole run; the calibration decks
-drive EN from a source and did not see it. Fix: EN is a static register bit driven from a source in the loop
-deck, as in the calibration.
+drive EN from a source and did not see it. Fix tried: EN is a static register bit driven from a source in the
+loop deck, as in the calibration. It changed nothing: the first placing run read the same CKV edge to 0.1 ps,
+so EN was not the cause. Still open: in the loop deck the DCO starts 1.5 % fast at tt (919.5 MHz before the
+first reference edge, 914.6 MHz in the first cycle, 910 MHz by the sixth, at the preset code whose calibration
+read 899.05 MHz) and slowly moves at slow (900.0 to 902.5 MHz at code 65, calibrated 899.3 MHz). The cause is not
+found yet. The decks differ in where the band and fine bits come from (sources in the calibration; the logic's
+bridges in the loop, undefined at the operating point and then switching, the fine code dithered by the
+Sigma-Delta every cycle) and in CKV's loads; a slow drift like this one points at a bias node with a long time
+constant (VBN's filter, or the DAC's replica node VBD, which the unit switches couple into). Next: an operating
+point with the logic's outputs defined, VBN and VBD probed in both decks, and a DCO calibration inside the loop
+deck (its placing run) so that the preset is measured where it is used.
