@@ -35,10 +35,10 @@ benches Python (`maaedgepredictclock/`).
 | DTC range (>= 2222 ps) | 4862 / 6213 / 3936 ps (tt / slow / fast) | `dtc` bench, design runs at each corner | schematic |
 | DTC step at slow (<= 40 ps) | 24.66 ps at slow (19.29 at tt, 15.62 at fast) | `dtc` bench | schematic |
 | DTC INL at slow, 8 seeds (<= 15 ps) | 2.0 ps at slow without mismatch; the 8 fixed-seed samples run only in CI (`make check`), not in a design run | `dtc` bench | schematic |
-| lock at tt (<= 100 ppm) | not met: 5,925 ppm at tt, 2,711 ppm at slow; the DCO starts 1 to 2 % off its calibration in the loop deck (doc/notes/loop-dco-start.md) | `loop` bench, runs/loop-second-try.txt | schematic |
+| lock at tt (<= 100 ppm) | not met: 5,929 ppm at tt, 2,709 ppm at slow; the DCO starts 1 to 2 % off its calibration in the loop deck (doc/notes/loop-dco-start.md) | `loop` bench, runs/loop-third-try.txt | schematic |
 | counted edges (0 errors) | 0 errors in 22 strobes at tt and at slow | `loop` bench at tt | schematic |
 | correction sign (0 wrong cycles) | not met: 4 of 6 cycles at tt, 6 of 6 at slow without a correction of the right sign (the TDC saturated) | `loop` bench at tt | schematic |
-| power at tt, 900 MHz (<= 22 mW) | 4.68 mW at tt (4.26 mW at slow) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF) | schematic |
+| power at tt, 900 MHz (<= 22 mW) | 4.68 mW at tt (4.26 mW at slow), runs/loop-third-try.txt | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF) | schematic |
 | settling run (<= 100 ppm) | not measured yet (signoff/pending) | `make settle CORNER=tt` (runs/settle-tt.txt); not in CI | schematic, behavioural DCO and counter |
 | bandwidth, peaking, jitter, spur, LMS, TDC floor | not yet: the phase-domain model is a later part | - | model |
 | logic bench, reset, flow | not yet | - | - |
