@@ -124,25 +124,7 @@ def failures(log: str) -> list[str]:
 
 def run_ngspice(env: dict, deck: str, name: str) -> dict:
     """Write and run one deck in the run folder; return its raw file's vectors. Any failure raises."""
-    d = env["dir"]
-    sp = d / f"{name}.sp"
-    raw = d / f"{name}.raw"
-    log = d / f"{name}.log"
-    if raw.exists():
-        raw.unlink()
-    sp.write_text(deck)
-    t0 = time.process_time()
-    w0 = time.time()
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", str(sp)], cwd=d, stdout=f, stderr=subprocess.STDOUT)
-    cpu = _child_cpu()
-    text = log.read_text(errors="replace")
-    bad = failures(text)
-    if r.returncode != 0 or bad or not raw.exists():
-        tail = "\n".join(text.splitlines()[-15:])
-        raise BenchError(f"ngspice {name} failed (exit {r.returncode}); {bad[:3]}\n{tail}")
-    print(f"# {name}: {time.time() - w0:.1f} s wall, {cpu:.1f} s CPU of ngspice so far", flush=True)
-    return read_raw(raw)
+    return run_ngspice_side_by_side(env, [(deck, name)])[0]
 
 
 def run_ngspice_side_by_side(env: dict, decks: list[tuple[str, str]]) -> list[dict]:
@@ -162,9 +144,11 @@ def run_ngspice_side_by_side(env: dict, decks: list[tuple[str, str]]) -> list[di
     for name, f, p in procs:
         rc = p.wait()
         f.close()
-        bad = failures((d / f"{name}.log").read_text(errors="replace"))
+        text = (d / f"{name}.log").read_text(errors="replace")
+        bad = failures(text)
         if rc != 0 or bad or not (d / f"{name}.raw").exists():
-            raise BenchError(f"ngspice {name} failed (exit {rc}); {bad[:3]}")
+            tail = "\n".join(text.splitlines()[-15:])
+            raise BenchError(f"ngspice {name} failed (exit {rc}); {bad[:3]}\n{tail}")
         out.append(read_raw(d / f"{name}.raw"))
     print(f"# {', '.join(n for _, n in decks)}: {time.time() - w0:.1f} s wall, {_child_cpu():.1f} s CPU of ngspice "
           "so far", flush=True)
@@ -334,7 +318,7 @@ cwckv CKV 0 30f
 """
 
 
-def _bit_sources(params: dict, vdd: float) -> str:
+def _bit_sources(vdd: float) -> str:
     lines = []
     for name, pin in [(f"bb{k}", f"B{k}") for k in range(5)] + [(f"bf{k}", f"F{k}") for k in range(8)]:
         lines.append(f".param {name}=0")
@@ -353,7 +337,7 @@ def measure_dco(env: dict, cases: list[dict], name: str, periods: int = 15, f_mi
     """Frequency of the transistor DCO with its bias, for each case, in Hz: ``periods`` periods from the 5th
     rise (the first ns are the start from the operating point)."""
     vdd = env["vdd"]
-    top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources({}, vdd))
+    top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources(vdd))
     tstop = (5 + periods + 2) / f_min            # long enough down to f_min
     tran = f"tran 10p {tstop:.4e} 0 20p"
     meas = ("meas tran ta when v(CKV)={h:g} rise=5\nmeas tran tb when v(CKV)={h:g} rise={r}\n"
@@ -400,7 +384,7 @@ def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
     ic = {"vsn": 0.3, "vdp": vdd - 0.3}
     for it in range(2):
         DCO_KICK = (f".ic v(xdco.{n1})=0 v(xdco.{vsn})={ic['vsn']:.5f} v(xdco.xring.vdp)={ic['vdp']:.5f}\n")
-        top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources({}, vdd))
+        top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources(vdd))
         case = dco_case(band, fine, "pilot")
         meas = (f"meas tran vsn avg v(xdco.{vsn}) from=20n to=40n\nmeas tran vdp avg v(xdco.xring.vdp) from=20n to=40n\n"
                 "echo \"cal_vsn = $&vsn\"\necho \"cal_vdp = $&vdp\"")
