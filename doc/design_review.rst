@@ -102,3 +102,53 @@ The last column names the test or run that covers the finding, and says plainly 
      - Bias start-up at ss and -40 C is no corner; the binary DAC's worst DNL is at code 128.
      - ``make startup-sweep`` (ss at -40 C, ff at 125 C), recorded; the DAC monotonic under the 8 seeds.
      - ``make startup-sweep``: recorded in runs/startup-sweep.txt (schematic): the bias starts at ss -40 C (17.9 us from the ramp) and at ff 125 C (12.1 us). The DAC's monotonicity under the 8 seeds: not run yet.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification (no circuit simulated by the reviewers) gave four more cases.
+Each was taken to the shortest simulation that shows it where the part exists; for the parts not built yet the
+rule is written into the part's row in signoff/pending, so that it is built with the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it, and its state
+   * - S1
+     - serious
+     - Lock at -40 C and 1.89 V, then drift to 125 C and 1.71 V (all within the specification): the selected
+       band's fine range cannot follow, the fine code rails, the sequencer re-selects and the clock is lost.
+     - Not fixed yet. Wanted: a starving current steady over supply and temperature, or a fine range that holds
+       any selected band over the whole drift with the DCO quantization rebudgeted; a bench that selects at one
+       extreme and checks the fine range at the other.
+     - dco bench at tt (design runs, schematic, ``signoff sim ... dco --at temp=-40 --at vdd=1.89`` and
+       ``--at temp=125 --at vdd=1.71``): the case holds. Band 6 spans 807 to 952 MHz at -40 C / 1.89 V (900 MHz
+       nearest its middle) and 757 to 836 MHz at 125 C / 1.71 V; band 5 853 to 1004 and 796 to 878 MHz. The fine
+       range is 16 % of f at -40 C but 9.5 % at 125 C. Still open: ``dco_drift_hold`` in signoff/pending.
+   * - S2
+     - serious
+     - DTC_CAL near an integer channel (FCW = 10 + 2^-16): a free DCO within 12 kHz of 500 MHz moves less than a
+       period in 4096 cycles, every cycle pair reads the same whole number and K is 20 to 60 % wrong.
+     - During DTC_CAL the fine code ramps over several LSBs, so the DCO's phase sweeps many whole periods at any
+       channel; the logic bench tests it at and near integer channels.
+     - Not built yet: the rule is in the ``dtc_cal`` row of signoff/pending.
+   * - S3
+     - serious
+     - Near-integer channels hold the running LMS; DTC drift after lock (supply, warming: 10 % of the buffer delay)
+       leaves K^_R stale, a 0.1 UI sawtooth at 763 Hz and a -20 dBc spur.
+     - On these channels K^_R is updated at each PHRF wrap from the sign of the step in phi (the wrap's direction
+       allowed for); a model case drifts the DTC gain after lock.
+     - Not built yet: the rule is in the ``dtc_lms`` row of signoff/pending.
+   * - S4
+     - serious
+     - The reference stops while LOCKED: REF_LOST comes from the counter, but the lock detector runs on CLK_REF,
+       which has stopped, so LOCKED stays high on a drifting clock.
+     - REF_LOST clears LOCKED asynchronously, its release synchronised to CLK_REF, and REF_LOST is a status pin;
+       the logic bench stops the reference while LOCKED.
+     - The REF_LOST flag itself is run (retime_tb, R14). The lock detector is not built yet: the rule is in the
+       ``lock_det`` row of signoff/pending.

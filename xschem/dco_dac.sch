@@ -4,32 +4,32 @@ K {}
 V {}
 S {}
 E {}
-T {dco_dac: 8-bit binary current DAC on VSN. A copy of one starving unit (MR1, gate VBN) sets I_u (the bias diode current), mirrored (MP1, MP2) into MD0,} -400 -500 0 0 0.2 0.2 {}
-T {10 DAC units as a diode (VBD): a unit carries I_u/10; 255 units = 23 % of the ring's 110 I_u, tracking VBN (fine range 9 to 14 % in f)} -400 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 0 {name=MR1 L=1 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {dco_dac: 8-bit binary current DAC on VSN. Copies of the starving unit (MR1, gate VBN, 8 units) set 8 I_u, mirrored (MP1, MP2) into MD0,} -400 -500 0 0 0.2 0.2 {}
+T {80 DAC units as a diode (VBD): a unit carries I_u/10; 255 units = 23 % of the ring's 110 I_u, tracking VBN (fine range 9 to 14 % in f). An off bit steers its units to VDD (MQ), so they stay saturated} -400 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 0 {name=MR1 L=1 W=2.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 270 0 0 {name=l1 lab=vm}
 C {devices/lab_pin.sym} -280 330 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} -320 300 0 0 {name=l3 lab=VBN}
 C {devices/lab_pin.sym} -280 300 0 0 {name=l4 lab=VSS}
-T {one starving unit (2/1): I_u, the DAC's reference} -250 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 0 {name=MP1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8 starving units (2/1): 8 I_u, the DAC's reference: 8x the first cut's, so VBD (7 pF of unit gates) settles in ~25 ns, not ~200 ns} -250 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 0 {name=MP1 L=2 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -330 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} -280 -270 0 0 {name=l6 lab=vm}
 C {devices/lab_pin.sym} -320 -300 0 0 {name=l7 lab=vm}
 C {devices/lab_pin.sym} -280 -300 0 0 {name=l8 lab=VDD}
-T {PMOS mirror diode 4/2} -250 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MP2 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PMOS mirror diode 4/2, 8 in parallel} -250 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MP2 L=2 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -330 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 120 -270 0 0 {name=l10 lab=VBD}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l11 lab=vm}
 C {devices/lab_pin.sym} 120 -300 0 0 {name=l12 lab=VDD}
-T {mirror 1:1 into MD0} 150 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MD0 L=8 W=0.42 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror 1:1 into MD0, 8 in parallel} 150 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MD0 L=8 W=0.42 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 270 0 0 {name=l13 lab=VBD}
 C {devices/lab_pin.sym} 120 330 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l15 lab=VBD}
 C {devices/lab_pin.sym} 120 300 0 0 {name=l16 lab=VSS}
-T {10 DAC units as the VBD diode: 255 units carry 255/10 I_u = 23 % of the ring's 110 I_u} 150 290 0 0 0.2 0.2 {}
+T {80 DAC units as the VBD diode (gm 8x the first cut's 10): 255 units carry 255/10 I_u = 23 % of the ring's 110 I_u} 150 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MS0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l17 lab=VSN}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l18 lab=d0}
@@ -134,3 +134,44 @@ C {devices/ipin.sym} -900 -140 0 0 {name=p9 lab=F6}
 C {devices/ipin.sym} -900 -120 0 0 {name=p10 lab=F7}
 C {devices/iopin.sym} -900 -100 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} -900 -80 0 0 {name=p12 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MQ0 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=lq0a lab=VDD}
+C {devices/lab_pin.sym} 620 -270 0 0 {name=lq0b lab=d0}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=lq0c lab=F0}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=lq0d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 850 -300 0 0 {name=MQ1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 870 -330 0 0 {name=lq1a lab=VDD}
+C {devices/lab_pin.sym} 870 -270 0 0 {name=lq1b lab=d1}
+C {devices/lab_pin.sym} 830 -300 0 0 {name=lq1c lab=F1}
+C {devices/lab_pin.sym} 870 -300 0 0 {name=lq1d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MQ2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -330 0 0 {name=lq2a lab=VDD}
+C {devices/lab_pin.sym} 1120 -270 0 0 {name=lq2b lab=d2}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=lq2c lab=F2}
+C {devices/lab_pin.sym} 1120 -300 0 0 {name=lq2d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 -300 0 0 {name=MQ3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 -330 0 0 {name=lq3a lab=VDD}
+C {devices/lab_pin.sym} 1370 -270 0 0 {name=lq3b lab=d3}
+C {devices/lab_pin.sym} 1330 -300 0 0 {name=lq3c lab=F3}
+C {devices/lab_pin.sym} 1370 -300 0 0 {name=lq3d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=MQ4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -330 0 0 {name=lq4a lab=VDD}
+C {devices/lab_pin.sym} 1620 -270 0 0 {name=lq4b lab=d4}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=lq4c lab=F4}
+C {devices/lab_pin.sym} 1620 -300 0 0 {name=lq4d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 -300 0 0 {name=MQ5 L=1 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 -330 0 0 {name=lq5a lab=VDD}
+C {devices/lab_pin.sym} 1870 -270 0 0 {name=lq5b lab=d5}
+C {devices/lab_pin.sym} 1830 -300 0 0 {name=lq5c lab=F5}
+C {devices/lab_pin.sym} 1870 -300 0 0 {name=lq5d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=MQ6 L=1 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -330 0 0 {name=lq6a lab=VDD}
+C {devices/lab_pin.sym} 2120 -270 0 0 {name=lq6b lab=d6}
+C {devices/lab_pin.sym} 2080 -300 0 0 {name=lq6c lab=F6}
+C {devices/lab_pin.sym} 2120 -300 0 0 {name=lq6d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2350 -300 0 0 {name=MQ7 L=1 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2370 -330 0 0 {name=lq7a lab=VDD}
+C {devices/lab_pin.sym} 2370 -270 0 0 {name=lq7b lab=d7}
+C {devices/lab_pin.sym} 2330 -300 0 0 {name=lq7c lab=F7}
+C {devices/lab_pin.sym} 2370 -300 0 0 {name=lq7d lab=VDD}
+T {steering pull-up 0.42/1 (gate F: on while the bit is off), 2^k/16 in parallel (at least 1): it carries the idle bit's current with a few hundred mV, so the units stay saturated and their channel charge, on VBD, barely moves when the bit switches; weak, so the overlap at each edge is a few fC} 650 -360 0 0 0.2 0.2 {}
