@@ -196,6 +196,9 @@ def register_words(regs: dict) -> dict:
     return {"in_w0": w0, "in_w1": w1, "in_w2": w2, "in_w3": w3, "in_w4": w4}
 
 
+T_HOLD = 2e-9        # s: the start-up hold of band and fine (see logic_block); the first reference edge is later
+
+
 def logic_block(regs: dict, vdd: float) -> str:
     """The d_cosim instance of the logic with its bridges.
 
@@ -239,8 +242,9 @@ def logic_block(regs: dict, vdd: float) -> str:
             outs.append(names.get((w, b), f"d_nc_{w}_{b}"))
     analog_in = ["CLK_REF", "RST_N", "REF_LOST"] + [f"TQ{k}" for k in range(8)] + [f"CQ{k}" for k in range(7)]
     digital_in = ["d_clk", "d_rst", "d_rl"] + [f"d_tq{k}" for k in range(8)] + [f"d_cq{k}" for k in range(7)]
-    drive = ([(f"d_c{b}", f"C{b}") for b in range(8)] + [(f"d_b{b}", f"B{b}") for b in range(5)]
-             + [(f"d_f{b}", f"F{b}") for b in range(8)] + [("d_oen", "OEN")]
+    # band and fine reach their bridges through the start-up hold below (d_bh*, d_fh*)
+    drive = ([(f"d_c{b}", f"C{b}") for b in range(8)] + [(f"d_bh{b}", f"B{b}") for b in range(5)]
+             + [(f"d_fh{b}", f"F{b}") for b in range(8)] + [("d_oen", "OEN")]
              + [(f"d_st{b}", f"ST{b}") for b in range(3)] + [("d_phv", "PHV")]
              + [(f"d_phi{b}", f"PHI{b}") for b in range(20)] + [(f"d_otw{b}", f"OTW{b}") for b in range(12)]
              + [(f"d_nk{b}", f"NK{b}") for b in range(4)])
@@ -253,6 +257,26 @@ def logic_block(regs: dict, vdd: float) -> str:
     txt.append("+ [" + " ".join(outs) + "] lb_logic")
     txt.append(f"alb_dac [{' '.join(d for d, _ in drive)}]")
     txt.append(f"+ [{' '.join(a for _, a in drive)}] lb_dac")
+    # Start-up hold: the logic's outputs are 0 at the operating point and take the test register's band and fine
+    # code one d_cosim delay (0.5 ns) later, so the DCO would start from code 0 and switch at t = 0+
+    # (doc/notes/dco-dac-vbd-settling.md). On the chip the DCO has run at the preset codes long before the point
+    # where the bench starts, so until T_HOLD each band and fine bit is forced to the register's value by a digital
+    # OR (a 1) or AND (a 0) with a hold signal; the logic's own value is the same from 0.5 ns on, so nothing switches
+    # at T_HOLD, and after it the bit is the logic's alone. Digital gates, not an analog source: the operating point
+    # then has the preset code, and the analog side is the same as without the hold.
+    txt.append("* start-up hold of band and fine at the test register's values until T_HOLD (bench driver)")
+    txt.append(f"vhold HOLD_A 0 pwl(0 {vdd:g} {T_HOLD:g} {vdd:g} {T_HOLD + 50e-12:g} 0)")
+    txt.append("ahold_adc [HOLD_A] [d_hold] lb_adc")
+    txt.append(".model lb_inv d_inverter(rise_delay=1p fall_delay=1p)")
+    txt.append(".model lb_or d_or(rise_delay=1p fall_delay=1p)")
+    txt.append(".model lb_and d_and(rise_delay=1p fall_delay=1p)")
+    txt.append("ahold_inv d_hold d_holdn lb_inv")
+    for name, value, n in (("b", regs["band"], 5), ("f", regs["fine"], 8)):
+        for k, bit in enumerate(code_bits(value, n)):
+            if bit:
+                txt.append(f"ahold_{name}{k} [d_{name}{k} d_hold] d_{name}h{k} lb_or")
+            else:
+                txt.append(f"ahold_{name}{k} [d_{name}{k} d_holdn] d_{name}h{k} lb_and")
     return "\n".join(txt) + "\n"
 
 
@@ -344,7 +368,7 @@ def measure_dco(env: dict, cases: list[dict], name: str, periods: int = 15, f_mi
             "let f_{{tag}} = {p}/(tb-ta)\necho \"cal_{{tag}} = $&f_{{tag}}\"").format(h=vdd / 2, r=5 + periods,
                                                                               p=periods)
     deck = (f"* DCO calibration of the loop bench at {env['SIGNOFF_CORNER']}\n"
-            + includes(env, ["spice/dco.spice"], name, top) + top + DCO_KICK + ".options method=trap klu\n"
+            + includes(env, ["spice/dco.spice"], name, top) + top + DCO_KICK + LOOP_OPTIONS + "\n"
             + _control_loop(cases, tran, meas) + ".end\n")
     vals = run_control(env, deck, name)
     out = {}
@@ -360,10 +384,12 @@ def measure_dco(env: dict, cases: list[dict], name: str, periods: int = 15, f_mi
 # first stage is set low at t = 0. Filled in from the ring's netlist: see dco_kick().
 DCO_KICK = ""
 DCO_KICK_LOOP = ""
-# The closed-loop decks: trap, KLU, and tolerances a little looser than ngspice's defaults (reltol 2e-3,
-# abstol 1e-10 A, vntol 10 uV), which took a 12 ns slice of the loop from 101 s to 66 s of transient CPU
-# (doc/notes/loop-cpu.md); the TDC's 20-odd ps steps and the 100 ppm row are far above that accuracy.
-LOOP_OPTIONS = ".options method=trap klu reltol=2e-3 abstol=1e-10 vntol=1e-5"
+# Every deck of these benches (DCO calibration, DTC calibration, closed loop): Gear, KLU and ngspice's default
+# tolerances. The first cut used trap with looser tolerances (reltol 2e-3, abstol 1e-10 A, vntol 10 uV) for speed,
+# but that pumps charge numerically into the filtered bias nodes: with the DCO alone at a fixed code VBN rose by
+# 300 uV and VBP fell by 447 uV over 400 ns, and the DCO ran 3,200 ppm fast by then; with Gear and the default
+# tolerances 30 and 42 uV and 1,000 ppm, at about the same CPU (doc/notes/loop-dco-drift.md).
+LOOP_OPTIONS = ".options method=gear klu"
 
 
 def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
@@ -390,7 +416,7 @@ def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
                 "echo \"cal_vsn = $&vsn\"\necho \"cal_vdp = $&vdp\"")
         deck = (f"* DCO start pilot {it} of the loop bench at {env['SIGNOFF_CORNER']}\n"
                 + includes(env, ["spice/dco.spice"], f"cal_dco_pilot{it}", top) + top + DCO_KICK
-                + ".options method=trap klu\n" + _control_loop([case], "tran 10p 40n 0 20p", meas) + ".end\n")
+                + LOOP_OPTIONS + "\n" + _control_loop([case], "tran 10p 40n 0 20p", meas) + ".end\n")
         vals = run_control(env, deck, f"cal_dco_pilot{it}")
         if "vsn" not in vals or "vdp" not in vals:
             raise BenchError("the DCO start pilot measured no rail voltages")
@@ -399,6 +425,58 @@ def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
     DCO_KICK = f".ic v(xdco.{n1})=0 v(xdco.{vsn})={ic['vsn']:.5f} v(xdco.xring.vdp)={ic['vdp']:.5f}\n"
     DCO_KICK_LOOP = (f".ic v(xpll.xdco.{n1})=0 v(xpll.xdco.{vsn})={ic['vsn']:.5f} "
                      f"v(xpll.xdco.xring.vdp)={ic['vdp']:.5f}\n")
+
+
+# The DCO's start from the operating point leaves slow nodes behind: the floating bottom plates of the bank's off
+# units (their DC level set only by the off switches' leakage) keep moving the frequency up for microseconds, about
+# 1,200 ppm from 50 ns to 500 ns at tt even with the bias nodes held (doc/notes/loop-dco-drift.md); on the chip
+# they have settled long before lock. So the near-code calibration and the loop decks start the DCO from a
+# snapshot of every node of the DCO and its bias at the end of a long run at the chosen band and code.
+T_SETTLE = 3e-6      # s: the long run (about 5 min of CPU at tt)
+# DCO nodes left out of the snapshot: the DAC's unit drains follow the code (which differs between the decks)
+SNAPSHOT_SKIP = re.compile(r"^xdco\.xdac\.d\d+$")
+
+
+def settle_dco(env: dict, band: int, fine: int) -> None:
+    """Run the DCO with its bias for T_SETTLE at (band, fine) from the ring start of kick_setup, and make
+    DCO_KICK (DCO decks) and DCO_KICK_LOOP (loop decks) start from the node voltages at its last time point."""
+    global DCO_KICK, DCO_KICK_LOOP
+    vdd = env["vdd"]
+    top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources(vdd))
+    case = dco_case(band, fine, "settle")
+    alter = "\n".join(f"alterparam {k}={v}" for k, v in case["params"].items())
+    name = "cal_dco_settle"
+    deck = (f"* DCO settling run of the loop bench at {env['SIGNOFF_CORNER']}: band {band}, fine {fine}\n"
+            + includes(env, ["spice/dco.spice"], name, top) + top + DCO_KICK + LOOP_OPTIONS + "\n"
+            + ".control\nset num_threads=1\n" + alter + "\nreset\nsave all\n"
+            + f"tran 10p {T_SETTLE:.4e} {T_SETTLE - 5e-9:.4e} 20p\n"
+            + f"write {name}.raw\n.endc\n.end\n")
+    raw = run_ngspice(env, deck, name)
+    t = raw["time"]
+    ck = measure.crossings(t, raw["ckv"] if "ckv" in raw else raw["v(ckv)"], vdd / 2, "rise")
+    if len(ck) < 2:
+        raise BenchError("DCO settling run: the ring does not oscillate at its end")
+    snap = {}
+    for k, v in raw.items():
+        node = k[2:-1] if k.startswith("v(") and k.endswith(")") else k
+        if "#" in node or node == "time":
+            continue
+        if node.startswith(("xdco.", "xbias.")) or node in ("vbn", "vbp", "ckv"):
+            if not SNAPSHOT_SKIP.match(node):
+                snap[node] = float(v[-1])
+    need = [n for n in ("vbn", "vbp", "ckv") if n not in snap]
+    if need or not any(n.startswith("xdco.xbank.") for n in snap):
+        raise BenchError(f"DCO settling run: the snapshot lacks {need or 'the bank nodes'}")
+    print(f"# DCO settled over {T_SETTLE * 1e6:.1f} us at band {band}, fine {fine}: "
+          f"{(len(ck) - 1) / (ck[-1] - ck[0]) / 1e6:.3f} MHz over its last 5 ns; snapshot of {len(snap)} nodes",
+          flush=True)
+
+    def ic(prefix: str) -> str:
+        items = [f"v({prefix}{n})={v:.6f}" for n, v in sorted(snap.items())]
+        return "".join((".ic " if i == 0 else "+ ") + " ".join(items[i:i + 6]) + "\n"
+                       for i in range(0, len(items), 6))
+    DCO_KICK = ic("")
+    DCO_KICK_LOOP = ic("xpll.")
 
 
 def choose_band(env: dict, f_target: float) -> dict:
@@ -440,10 +518,11 @@ def choose_band(env: dict, f_target: float) -> dict:
     else:
         fine = 128 + 127 * (f_target - f1) / (f2 - f1)
         k = (f2 - f1) / 127
-    # the two codes either side of the estimate, measured from the rails' running values at this band, give the
-    # fraction; the loop deck then starts the ring from the same rails
+    # the two codes either side of the estimate, measured from the settled DCO at this band, give the fraction;
+    # the loop deck then starts the DCO from the same snapshot
     n = int(min(max(math.floor(fine), 0), 254))
     kick_setup(env, b, n)
+    settle_dco(env, b, n)
     # the Sigma-Delta dithers between two adjacent codes, so the preset lies between the adjacent pair whose
     # frequencies hold the target (a binary DAC need not be monotonic at its carries). The first window is
     # centred on the estimate from fine 0/128/255; where it does not hold the target, its own slope places a
