@@ -23,7 +23,7 @@ The last column names the test or run that covers the finding, and says plainly 
      - TRACK clips phi to the TDC window; TDC stages loaded to >= 19 ps at fast (+-76 ps); dither +-1;
        test steps of +-0.02 UI.
      - Model ``lms`` row and the logic bench from +30 %: to come (pending). The TDC step at each corner:
-       ``tdc_tb`` (schematic, run): 29.1 ps at tt, 37.1 ps at slow (<= 40), 23.1 ps at fast (>= 19; window 187 ps, +-94 ps). The loop bench's +-0.02 UI steps: ``loop`` (runs/loop-second-try.txt): the steps are simulated, but with the TDC saturated by the DCO's start the loop made no correction of the right sign (4 of 6 cycles at tt, 6 of 6 at slow); slips are not counted yet.
+       ``tdc_tb`` (schematic, run): 29.1 ps at tt, 37.1 ps at slow (<= 40), 23.1 ps at fast (>= 19; window 187 ps, +-94 ps). The loop bench's +-0.02 UI steps: ``loop`` (runs/loop-fourth-try.txt, schematic): after the DCO-start fixes no cycle lacked a correction of the right sign at tt or slow (0 of 6; 4 and 6 of 6 in the third run, with the TDC saturated); fast not completed in a design run; slips are not counted yet.
    * - R2
      - serious
      - Slow, 450 MHz, 45 % reference duty: the count strobe lands inside the guard of a logic clock on the

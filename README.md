@@ -31,25 +31,24 @@ benches Python (`maaedgepredictclock/`).
 
 | row (limit) | figure | run that made it | kind |
 |---|---|---|---|
-| 450 to 900 MHz covered, quarter-band overlap | f_low 278 / 250 / 405 MHz, f_high 1097 / 1030 / 1425 MHz, overlap 0.589 / 0.327 / 0.746 band (tt / slow / fast) | `dco` bench, design runs at each corner | schematic |
+| 450 to 900 MHz covered, quarter-band overlap | f_low 278 / 250 / 405 MHz, f_high 1097 / 1030 / 1425 MHz, overlap 0.589 / 0.327 / 0.746 band (tt / slow / fast) | `dco` bench, design runs at each corner; tt rerun with the current fine DAC (the same figures to the digit printed), slow and fast from the first cut's DAC (the same full-scale current) | schematic |
 | DTC range (>= 2222 ps) | 4862 / 6213 / 3936 ps (tt / slow / fast) | `dtc` bench, design runs at each corner | schematic |
 | DTC step at slow (<= 40 ps) | 24.66 ps at slow (19.29 at tt, 15.62 at fast) | `dtc` bench | schematic |
-| DTC INL at slow, 8 seeds (<= 15 ps) | 2.0 ps at slow without mismatch; the 8 fixed-seed samples run only in CI (`make check`), not in a design run | `dtc` bench | schematic |
-| lock at tt (<= 100 ppm) | not met: 5,929 ppm at tt, 2,709 ppm at slow; the DCO starts 1 to 2 % off its calibration in the loop deck (doc/notes/loop-dco-start.md) | `loop` bench, runs/loop-third-try.txt | schematic |
-| counted edges (0 errors) | 0 errors in 22 strobes at tt and at slow | `loop` bench at tt | schematic |
-| correction sign (0 wrong cycles) | not met: 4 of 6 cycles at tt, 6 of 6 at slow without a correction of the right sign (the TDC saturated) | `loop` bench at tt | schematic |
-| power at tt, 900 MHz (<= 22 mW) | 4.68 mW at tt (4.26 mW at slow), runs/loop-third-try.txt | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF) | schematic |
+| DTC INL at slow, 8 seeds (<= 15 ps) | not met: 68.8 to 92.2 ps over the 8 fixed-seed samples (CI's run of commit e9de086), 72.0 ps for sample 1 in a design run; 2.0 ps without mismatch; each tap's own select path carries tens of ps of mismatch (doc/notes/dtc-inl-mismatch.md) | `dtc` bench at slow with mismatch | schematic |
+| lock at tt (<= 100 ppm) | not met: 1,137 ppm at tt, 1,626 ppm at slow (fourth run; 5,929 ppm at tt in the third); the DCO drifted up at a fixed code and the loop followed ten cycles late (doc/notes/loop-dco-drift.md); the bench's fix (Gear, a settled DCO snapshot) is in, its CI figure not recorded here | `loop` bench, runs/loop-fourth-try.txt | schematic |
+| counted edges (0 errors) | 0 errors in 22 strobes at tt and at slow | `loop` bench, runs/loop-fourth-try.txt | schematic |
+| correction sign (0 wrong cycles) | 0 cycles of 6 at tt and at slow without a correction of the right sign (fast not completed in a design run) | `loop` bench, runs/loop-fourth-try.txt | schematic |
+| power at tt, 900 MHz (<= 22 mW) | 4.94 mW at tt (4.56 mW at slow), runs/loop-fourth-try.txt | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF) | schematic |
 | settling run (<= 100 ppm) | not measured yet (signoff/pending) | `make settle CORNER=tt` (runs/settle-tt.txt); not in CI | schematic, behavioural DCO and counter |
 | bandwidth, peaking, jitter, spur, LMS, TDC floor | not yet: the phase-domain model is a later part | - | model |
 | logic bench, reset, flow | not yet | - | - |
 
 The loop bench runs the whole transistor deck with the logic co-simulated (d_cosim, Verilator): it measures the
-DTC step and the DCO at the corner first, places the reference so that the first cycle starts at the TDC's
+DTC step and the DCO at the corner first (the DCO from a snapshot of a 3 us run at the chosen band, so that it
+starts settled, doc/notes/loop-dco-drift.md), places the reference so that the first cycle starts at the TDC's
 middle, then runs 13 reference cycles in lock at FCW 17.99 and, side by side, 11 cycles with a +0.02 UI
 reference step at rise 4 and a -0.02 UI step back at rise 7; each step's correction is read against the run
-without steps. CI's figures at every corner are in `build/signoff/pll/report.json` after `make check`. CI's time is estimated at
-about 100 minutes on 8 cores (the DTC bench's eight mismatch samples at slow, about 40 min each, and the loop
-bench, about 45 min a corner); a whole `.ci/run` was not completed in the session that wrote this.
+without steps. CI's figures at every corner are in `build/signoff/pll/report.json` after `make check`. The last whole CI run on record (commit e9de086) took 5,596 s on 8 cores; the loop bench now costs about twice its CPU (Gear) and runs first.
 
 Every figure names the run that made it. *Schematic* means the xschem netlists with estimated wire loads (no block
 is drawn yet, so there is no extracted figure); *model* figures do not exist yet (the phase-domain model is a later
@@ -60,9 +59,8 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-The lock transient is the loop bench's run without steps at tt from runs/loop-second-try.txt (schematic): it
-does not lock. The DCO starts about 1.5 % fast against its own calibration, the phase error leaves the TDC's
-window and slips, and the fine word walks down; the cause is open (doc/notes/loop-dco-start.md).
+The lock transient is the loop bench's run without steps at tt from runs/loop-fourth-try.txt (schematic): the phase error stays within the TDC's window, but the
+frequency error is 1,137 ppm over the window (the DCO's drift of doc/notes/loop-dco-drift.md, since fixed in the bench).
 
 ## Set-up
 
