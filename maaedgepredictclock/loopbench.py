@@ -705,6 +705,9 @@ def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: fl
                             t_rst2=t_rst + 200e-12, top=top),
             logic_block(regs, vdd), ("" if "xdco" in swap else DCO_KICK_LOOP),
             LOOP_OPTIONS,
+            # only the vectors written are kept: with every node saved, a Gear run of 13 cycles held about 3 GB
+            # and two corners' runs side by side in CI ran the machine out of memory
+            ".save " + " ".join(SAVE),
             f".tran 5p {tstop:.5e} 0 {'100p' if 'xdco' in swap else '20p'}",
             ".control", "set num_threads=1", "run",
             f"write {name}.raw " + " ".join(SAVE), ".endc", ".end"]
