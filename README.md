@@ -35,10 +35,10 @@ benches Python (`maaedgepredictclock/`).
 | DTC range (>= 2222 ps) | 4862 / 6213 / 3936 ps (tt / slow / fast) | `dtc` bench, design runs at each corner | schematic |
 | DTC step at slow (<= 40 ps) | 24.66 ps at slow (19.29 at tt, 15.62 at fast) | `dtc` bench | schematic |
 | DTC INL at slow, 8 seeds (<= 15 ps) | not met: 68.8 to 92.2 ps over the 8 fixed-seed samples (CI's run of commit e9de086), 72.0 ps for sample 1 in a design run; 2.0 ps without mismatch; each tap's own select path carries tens of ps of mismatch (doc/notes/dtc-inl-mismatch.md) | `dtc` bench at slow with mismatch | schematic |
-| lock at tt (<= 100 ppm) | not met: 1,137 ppm at tt, 1,626 ppm at slow (fourth run; 5,929 ppm at tt in the third); the DCO drifted up at a fixed code and the loop followed ten cycles late (doc/notes/loop-dco-drift.md); the bench's fix (Gear, a settled DCO snapshot) is in, its CI figure not recorded here | `loop` bench, runs/loop-fourth-try.txt | schematic |
-| counted edges (0 errors) | 0 errors in 22 strobes at tt and at slow | `loop` bench, runs/loop-fourth-try.txt | schematic |
-| correction sign (0 wrong cycles) | 0 cycles of 6 at tt and at slow without a correction of the right sign (fast not completed in a design run) | `loop` bench, runs/loop-fourth-try.txt | schematic |
-| power at tt, 900 MHz (<= 22 mW) | 4.94 mW at tt (4.56 mW at slow), runs/loop-fourth-try.txt | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF) | schematic |
+| lock at tt (<= 100 ppm) | not met: 160.6 ppm at tt, 600.3 ppm at slow (sixth run; 1,137 and 1,626 ppm in the fourth, 5,929 at tt in the third); phase error 0.032 UI rms at tt | `loop` bench, runs/loop-sixth-try.txt | schematic |
+| counted edges (0 errors) | 0 errors in 22 strobes at tt and at slow | `loop` bench, runs/loop-sixth-try.txt | schematic |
+| correction sign (0 wrong cycles) | 0 of 6 cycles wrong at tt; not met at slow, 1 of 6 (sixth run); fast not finished in a design run | `loop` bench, runs/loop-sixth-try.txt | schematic |
+| power at tt, 900 MHz (<= 22 mW) | 4.94 mW at tt (4.57 mW at slow), runs/loop-sixth-try.txt | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF) | schematic |
 | settling run (<= 100 ppm) | not measured yet (signoff/pending) | `make settle CORNER=tt` (runs/settle-tt.txt); not in CI | schematic, behavioural DCO and counter |
 | bandwidth, peaking, jitter, spur, LMS, TDC floor | not yet: the phase-domain model is a later part | - | model |
 | logic bench, reset, flow | not yet | - | - |
@@ -48,7 +48,7 @@ DTC step and the DCO at the corner first (the DCO from a snapshot of a 3 us run 
 starts settled, doc/notes/loop-dco-drift.md), places the reference so that the first cycle starts at the TDC's
 middle, then runs 13 reference cycles in lock at FCW 17.99 and, side by side, 11 cycles with a +0.02 UI
 reference step at rise 4 and a -0.02 UI step back at rise 7; each step's correction is read against the run
-without steps. CI's figures at every corner are in `build/signoff/pll/report.json` after `make check`. The last whole CI run on record (commit e9de086) took 5,596 s on 8 cores; the loop bench now costs about twice its CPU (Gear) and runs first.
+without steps. CI's figures at every corner are in `build/signoff/pll/report.json` after `make check`. The last whole CI run on record (commit e9de086) took 5,596 s on 8 cores; the loop bench now costs about twice its CPU (Gear: 6,757 s of ngspice CPU at tt, 5,772 s at slow) and runs first. No clean-clone CI of this commit was completed in the session that wrote this.
 
 Every figure names the run that made it. *Schematic* means the xschem netlists with estimated wire loads (no block
 is drawn yet, so there is no extracted figure); *model* figures do not exist yet (the phase-domain model is a later
@@ -59,8 +59,8 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-The lock transient is the loop bench's run without steps at tt from runs/loop-fourth-try.txt (schematic): the phase error stays within the TDC's window, but the
-frequency error is 1,137 ppm over the window (the DCO's drift of doc/notes/loop-dco-drift.md, since fixed in the bench).
+The lock transient is the loop bench's run without steps at tt from runs/loop-sixth-try.txt (schematic): the phase error
+stays at 0.032 UI rms; the frequency error over the nine-cycle window is 160.6 ppm, over the 100 ppm row.
 
 ## Set-up
 
