@@ -1,7 +1,8 @@
 # maaedgepredictclock: builds everything from source.
 #   make netlists          xschem leaf cells -> build/sch/*.spice
 #   make cosim             the logic as a d_cosim model (Verilator through ngspice vlnggen)
-#   make loop              the closed loop at tt on transistors (ten cycles in lock), writes doc/img/lock_transient.png
+#   make loop              the main job: the closed loop at tt on transistors (started in lock), its progress,
+#                          figures and doc/img/lock_transient.png
 #   make check             what CI runs: build, pytest, then signoff on signoff/pll.toml, whole
 #   make loop-full CORNER=tt   the full transistor loop from a phase error until settled, recorded in runs/
 #   make startup-sweep     bias start-up at ss -40 C and ff 125 C, recorded in runs/
@@ -19,7 +20,7 @@ CONFIG     := signoff/pll.toml
 SCH        := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/sch/%.spice,$(SCH))
 
-.PHONY: all netlists check test loop loop-full settle startup-sweep cpu-slow loop-behav
+.PHONY: all netlists check test loop loop-full settle startup-sweep cpu-slow
 all: netlists cosim
 
 include rtl/rtl.mk
@@ -43,10 +44,9 @@ check: all test
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# The closed loop at tt on transistors and its lock-transient plot (doc/img/lock_transient.png).
+# The main job: the closed loop on transistors at tt (CORNER=...), its progress, figures and lock-transient plot.
 loop: all
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m maaedgepredictclock.plots lock build/signoff/pll.sim.loop/spec/loop/tt/loop.raw doc/img/lock_transient.png
+	PYTHON=$(PYTHON) benches/run_loop.sh $(CORNER) doc/img/lock_transient.png
 
 # Recorded runs (failures too): the output goes to runs/ with the date, the corner and the CPU time.
 loop-full: all
@@ -59,7 +59,7 @@ loop-full: all
 settle: all
 	@mkdir -p runs
 	( echo "# recorded by make settle on $$(date -u +%F): the settling run at $(CORNER) (behavioural DCO and counter)"; \
-	  /usr/bin/time -f "%U s user, %e s wall" signoff sim $(CONFIG) settle_run --corner $(CORNER) ) \
+	  /usr/bin/time -f "%U s user, %e s wall" signoff sim $(CONFIG) settle --corner $(CORNER) ) \
 	  > runs/settle-$(CORNER).txt 2>&1; rc=$$?; echo "exit $$rc" >> runs/settle-$(CORNER).txt; \
 	  tail -30 runs/settle-$(CORNER).txt; exit $$rc
 
@@ -70,10 +70,6 @@ startup-sweep: all
 	  time signoff sim $(CONFIG) bias_startup --corner slow --at temp=-40; \
 	  time signoff sim $(CONFIG) bias_startup --corner fast --at temp=125 ) > runs/startup-sweep.txt 2>&1; \
 	  rc=$$?; echo "exit $$rc" >> runs/startup-sweep.txt; cat runs/startup-sweep.txt; exit $$rc
-
-# The first closed loop, every block behavioural (spice/behav/): the logic and the bench before the transistors.
-loop-behav: cosim
-	signoff sim $(CONFIG) loop_behav --corner tt
 
 # The CPU time of every block bench at the slow corner (design review R9), recorded in runs/cpu-slow.txt.
 BLOCK_BENCHES := bias_tb ref_buf_tb out_buf_tb cnt_tb retime_tb snap_tb tdc_tb r2_timing dco

@@ -1,25 +1,10 @@
-* logic_cosim: the control logic (rtl/pll_cosim.sv) co-simulated in ngspice through d_cosim.
+* =====================================================================================================
+* logic_cosim: the control logic (rtl/pll_cosim.sv) in ngspice through d_cosim, with sources on the analog side
+* =====================================================================================================
 * Run from the project root after `make cosim`:  ngspice -b benches/logic_cosim.sp
-* No transistor models: the analog side is sources. Everything here except the stimulus is what the
-* loop deck copies: the d_cosim instance with its 160 input and 96 output nodes, the adc_bridge on
-* the inputs and the dac_bridge on the outputs.
-*
-* Stimulus: CLK_REF 50 MHz from 50 ohm with 200 ps edges, first rise at 10 ns, rise m at 10 + 20*m ns;
-* rst_n released at 20 ns (between rises 0 and 1, synchronous to CLK_REF); test_en = 1, so rise 1
-* enters ACQUIRE. Static registers for FCW = 17.99: K^_R = 1176 steps, K^ = 65.37, 1/K^, rho^ = 1.53,
-* G_b = 118, c_off = 8, band 20, fine 128; dither and alpha, beta at their reset defaults.
-* TDC input fixed at n = 4 (tdc_q = 00001111). The counter input cnt[6:0] stands for a locked
-* oscillator: cycle m uses R_R = (m-2)*FCW in the logic, so its captured edge index is
-*   cnt_m = (37 + floor((m-2)*FCW)) mod 128   (37: an arbitrary offset that ACQUIRE's load removes),
-* set 8 ns after rise m (the count strobe) with 100 ps edges and captured at rise m+1: +17 from
-* m = 2 to 3, then +18 a cycle (FCW = 17 + 64881/65536, so the next +17 comes at m = 102, past the run).
-* With the TDC fixed, phi is (d_k - rem_k)/K^: the dither and the prediction residue that a real TDC
-* would cancel, zero-mean and within (1 + 0.5)/K^ = 0.023 UI.
-*
-* Figures (logic only, no circuit): state after rise 1 and 3 (5 = ACQUIRE), state at the end
-* (6 = TRACK), the rise at which TRACK begins, the output delay after a CLK_REF rise, dtc_code min
-* and max, fine and otw at the end and fine's range, the largest |integer error| after the load, the
-* largest |phi| and the mean phi.
+* The d_cosim instance and its bridges are what the loop deck copies; the stimulus is a locked counter and a
+* fixed TDC reading, and the hold bit (in_w2[31]) opens the loop for the first 19 rises.
+* stimulus, timing and figures: the datasheet's section on the logic
 
 .option noacct
 .model adc_in  adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
@@ -37,6 +22,10 @@ cref  a_clk 0 2f
 vrst  s_rst 0 pwl(0 0 19.9n 0 20.1n 1.8)
 rrst  s_rst a_rst 50
 crst  a_rst 0 2f
+* test_hold: set from the start, released at 400 ns (between rises 19 and 20)
+vhold s_hold 0 pwl(0 1.8 399.9n 1.8 400.1n 0)
+rhold s_hold a_hold 50
+chold a_hold 0 2f
 vcnt0 s_cnt0 0 pwl(
 + 0n 1.8  78n 1.8  78.1n 0
 + )
@@ -143,8 +132,8 @@ ccnt5 a_cnt5 0 2f
 ccnt6 a_cnt6 0 2f
 
 * ---- input bridges: analog -> digital (static register bits tie to d_hi / d_lo)
-abr_in [a_hi a_lo a_clk a_rst a_cnt6 a_cnt5 a_cnt4 a_cnt3 a_cnt2 a_cnt1 a_cnt0]
-+ [d_hi d_lo d_clk d_rst d_cnt6 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0] adc_in
+abr_in [a_hi a_lo a_clk a_rst a_hold a_cnt6 a_cnt5 a_cnt4 a_cnt3 a_cnt2 a_cnt1 a_cnt0]
++ [d_hi d_lo d_clk d_rst d_hold d_cnt6 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0] adc_in
 
 * ---- the logic: d_cosim [160 input nodes] [96 output nodes], each 32-bit word MSB first
 alogic [
@@ -166,8 +155,8 @@ alogic [
 + d_lo d_lo d_lo d_lo d_hi d_lo d_lo d_lo
 * in_w1[20:0] fcw = 1178993 = 17.99001 (UQ5.16)
 + d_hi d_lo d_lo d_lo d_hi d_hi d_hi d_hi d_hi d_hi d_hi d_lo d_hi d_lo d_hi d_hi d_hi d_lo d_lo d_lo d_hi
-* in_w2[31:30] 0
-+ d_lo d_lo
+* in_w2[31] test_hold (node 64), [30] test_oen = 0
++ d_hold d_lo
 * in_w2[29:20] rho = 392 = 1.531 (UQ2.8)
 + d_lo d_hi d_hi d_lo d_lo d_lo d_hi d_lo d_lo d_lo
 * in_w2[19:0] test_kr = 301056 = 1176.0 (UQ12.8)
@@ -176,7 +165,7 @@ alogic [
 + d_lo d_hi d_hi d_hi d_hi d_hi d_lo d_hi d_lo d_hi d_lo d_hi d_lo d_lo d_lo d_hi
 * in_w3[15:0] test_k = 16735 = 65.371 = 1176/17.99 (UQ8.8)
 + d_lo d_hi d_lo d_lo d_lo d_lo d_lo d_hi d_lo d_hi d_lo d_hi d_hi d_hi d_hi d_hi
-* in_w4[31:23] 0, [22] gain_wr = 0 (alpha 3/32, beta 2^-10 stay)
+* in_w4[31:23] 0, [22] gain_wr = 0 (alpha 5/64, beta 2^-11 stay)
 + d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo
 * in_w4[21:18] beta_sh_in, [17:12] alpha_in (unused while gain_wr = 0)
 + d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo
@@ -276,6 +265,13 @@ meas tran fine_end find fine at=1.69u
 meas tran fine_min min fine from=40n to=1.69u
 meas tran fine_max max fine from=40n to=1.69u
 meas tran otw_end find otw_lsb at=1.69u
+* the hold: OTW and fine at OTW_0 = 128.0 through rise 19; the loop moves OTW after the release
+meas tran hold_otw_min min otw_lsb from=40n to=399n
+meas tran hold_otw_max max otw_lsb from=40n to=399n
+meas tran hold_fine_min min fine from=40n to=399n
+meas tran hold_fine_max max fine from=40n to=399n
+meas tran otw_min_after min otw_lsb from=411n to=1.69u
+meas tran otw_max_after max otw_lsb from=411n to=1.69u
 meas tran int_err_abs_max max ie_abs from=100n to=1.69u
 meas tran phi_abs_max max phi_abs from=100n to=1.69u
 meas tran phi_mean avg phi_ui from=200n to=1.69u

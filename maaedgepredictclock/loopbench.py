@@ -32,6 +32,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -45,11 +46,11 @@ F_REF = 50e6
 T_REF = 1.0 / F_REF
 FCW_WORD = 1178993                 # 17.99 in UQ5.16: 17.9899... (the word the logic holds)
 FCW = FCW_WORD / 65536.0
-STEP_UI = 0.02                     # the reference phase steps of the loop bench (design review R1)
+STEP_UI = 0.05                     # the reference phase steps of the loop bench (design review V4)
 
 # Cells that a deck builds on: the hand-written levels above the leaf cells.
 LEVELS = ["spice/dco.spice", "spice/dtc.spice", "spice/tdc.spice", "spice/pll_analog.spice"]
-BEHAVIOURAL = ["spice/behav/dco_beh.spice", "spice/behav/cnt_beh.spice", "spice/behav/blocks_beh.spice"]
+BEHAVIOURAL = ["spice/behav/dco_beh.spice", "spice/behav/cnt_beh.spice"]
 KIT_STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -132,6 +133,7 @@ def run_ngspice_side_by_side(env: dict, decks: list[tuple[str, str]]) -> list[di
     d = env["dir"]
     procs = []
     w0 = time.time()
+    print(f"# start {', '.join(n for _, n in decks)}", flush=True)
     for deck, name in decks:
         (d / f"{name}.sp").write_text(deck)
         raw = d / f"{name}.raw"
@@ -190,7 +192,8 @@ def register_words(regs: dict) -> dict:
     (clk, rst_n, tdc_q, cnt, ref_lost), which stay 0 here and are wired by name."""
     w0 = (int(regs["test_en"]) << 18) | (regs["band"] << 19) | (regs["fine"] << 24)
     w1 = regs["fcw"] | ((regs["c_off"] & 0xFF) << 21) | (regs.get("dith", 1) << 29) | (1 << 31)
-    w2 = regs["kr"] | (regs["rho"] << 20) | (int(regs.get("test_oen", 0)) << 30)
+    w2 = (regs["kr"] | (regs["rho"] << 20) | (int(regs.get("test_oen", 0)) << 30)
+          | (int(regs.get("test_hold", 0)) << 31))
     w3 = regs["k"] | (regs["inv_k"] << 16)
     w4 = regs["g_b"] | ((regs.get("frac", 0) & 0xF) << 23)
     return {"in_w0": w0, "in_w1": w1, "in_w2": w2, "in_w3": w3, "in_w4": w4}
@@ -317,6 +320,7 @@ def run_control(env: dict, deck: str, name: str) -> dict:
     log = d / f"{name}.log"
     sp.write_text(deck)
     w0 = time.time()
+    print(f"# start {name}", flush=True)
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", str(sp)], cwd=d, stdout=f, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
@@ -433,23 +437,25 @@ def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
 # they have settled long before lock. So the near-code calibration and the loop decks start the DCO from a
 # snapshot of every node of the DCO and its bias at the end of a long run at the chosen band and code.
 T_SETTLE = 3e-6      # s: the long run (about 5 min of CPU at tt)
+T_RESETTLE = 0.3e-6  # s: from that snapshot at another fine code (the fine DAC settles in about 100 ns)
 # DCO nodes left out of the snapshot: the DAC's unit drains follow the code (which differs between the decks)
 SNAPSHOT_SKIP = re.compile(r"^xdco\.xdac\.d\d+$")
 
 
-def settle_dco(env: dict, band: int, fine: int) -> None:
-    """Run the DCO with its bias for T_SETTLE at (band, fine) from the ring start of kick_setup, and make
-    DCO_KICK (DCO decks) and DCO_KICK_LOOP (loop decks) start from the node voltages at its last time point."""
+def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> None:
+    """Run the DCO with its bias for t_settle at (band, fine) from the present start (the ring start of
+    kick_setup, or an earlier snapshot), and make DCO_KICK (DCO decks) and DCO_KICK_LOOP (loop decks) start from
+    the node voltages at its last time point."""
     global DCO_KICK, DCO_KICK_LOOP
     vdd = env["vdd"]
     top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources(vdd))
     case = dco_case(band, fine, "settle")
     alter = "\n".join(f"alterparam {k}={v}" for k, v in case["params"].items())
-    name = "cal_dco_settle"
+    name = f"cal_dco_settle{fine}"
     deck = (f"* DCO settling run of the loop bench at {env['SIGNOFF_CORNER']}: band {band}, fine {fine}\n"
             + includes(env, ["spice/dco.spice"], name, top) + top + DCO_KICK + LOOP_OPTIONS + "\n"
             + ".control\nset num_threads=1\n" + alter + "\nreset\nsave all\n"
-            + f"tran 10p {T_SETTLE:.4e} {T_SETTLE - 5e-9:.4e} 20p\n"
+            + f"tran 10p {t_settle:.4e} {t_settle - 5e-9:.4e} 20p\n"
             + f"write {name}.raw\n.endc\n.end\n")
     raw = run_ngspice(env, deck, name)
     t = raw["time"]
@@ -467,7 +473,7 @@ def settle_dco(env: dict, band: int, fine: int) -> None:
     need = [n for n in ("vbn", "vbp", "ckv") if n not in snap]
     if need or not any(n.startswith("xdco.xbank.") for n in snap):
         raise BenchError(f"DCO settling run: the snapshot lacks {need or 'the bank nodes'}")
-    print(f"# DCO settled over {T_SETTLE * 1e6:.1f} us at band {band}, fine {fine}: "
+    print(f"# DCO settled over {t_settle * 1e6:.1f} us at band {band}, fine {fine}: "
           f"{(len(ck) - 1) / (ck[-1] - ck[0]) / 1e6:.3f} MHz over its last 5 ns; snapshot of {len(snap)} nodes",
           flush=True)
 
@@ -479,8 +485,11 @@ def settle_dco(env: dict, band: int, fine: int) -> None:
     DCO_KICK_LOOP = ic("xpll.")
 
 
-def choose_band(env: dict, f_target: float) -> dict:
-    """The band whose fine range holds f_target nearest its middle, the fine code for it and K_DCO there."""
+def choose_band(env: dict, f_target: float, settle: bool = True) -> dict:
+    """The band whose fine range holds f_target nearest its middle, the fine code for it and K_DCO there. With
+    ``settle`` (a transistor DCO in the loop deck) the DCO is then settled at the code below the estimate for its
+    snapshot, and the codes around it are measured from that state (``f_near``); without, the band's three
+    points are all (a behavioural oscillator is fitted to them)."""
     coarse = [dco_case(b, 128, f"b{b}") for b in list(range(0, 32, 4)) + [31]]
     fc = measure_dco(env, coarse, "cal_dco_coarse")
     bands = sorted({b for b, _ in fc})
@@ -520,13 +529,18 @@ def choose_band(env: dict, f_target: float) -> dict:
         k = (f2 - f1) / 127
     # the two codes either side of the estimate, measured from the settled DCO at this band, give the fraction;
     # the loop deck then starts the DCO from the same snapshot
+    if not settle:
+        return {"band": b, "fine_exact": fine, "kdco": k, "f0": f0, "f128": f1, "f255": f2,
+                "f_near": {}, "coarse": fc, "fine_table": ff}
     n = int(min(max(math.floor(fine), 0), 254))
     kick_setup(env, b, n)
     settle_dco(env, b, n)
     # the Sigma-Delta dithers between two adjacent codes, so the preset lies between the adjacent pair whose
     # frequencies hold the target (a binary DAC need not be monotonic at its carries). The first window is
     # centred on the estimate from fine 0/128/255; where it does not hold the target, its own slope places a
-    # second window (the band's three points were measured with the ring started from other rails)
+    # second window (the band's three points were measured with the ring started from other rails). The near
+    # codes start from the settled DCO's snapshot, as the loop's decks do (started from the ring's rails, the
+    # DCO runs about 0.5 % slow for microseconds); the loop's own pilot then measures the preset in its deck.
     fr = {}
     near = None
     for attempt in range(3):
@@ -555,6 +569,11 @@ def choose_band(env: dict, f_target: float) -> dict:
     if near is None:
         near = float(min((c for (_, c) in fr), key=lambda c: abs(fr[(b, c)] - f_target)))
     fine = near
+    # the loop's decks start from a snapshot at the preset's own code: a DAC that starts codes away from its
+    # snapshot settles for tens of ns in the pilot and the main runs (runs/loop-solver-levers.txt)
+    n1 = int(min(max(math.floor(fine), 0), 254))
+    if n1 != n:
+        settle_dco(env, b, n1, T_RESETTLE)
     return {"band": b, "fine_exact": fine, "kdco": k, "f0": f0, "f128": f1, "f255": f2,
             "f_near": fr, "coarse": fc, "fine_table": ff}
 
@@ -648,6 +667,10 @@ SAVE = (["v(REFIN)", "v(CLK_REF)", "v(CLKOUT)", "v(xpll.ckv)", "v(xpll.stb)", "v
         + [f"v(C{k})" for k in range(8)])
 
 
+# the pilot's and the main run's extra vectors: the TDC thermometer, its stages and its SAFF clock
+PILOT_SAVE = ([f"v(TQ{k})" for k in range(8)] + [f"v(xpll.xtdc.y{k})" for k in range(8)] + ["v(xpll.xtdc.cki)"])
+
+
 def regs_for(cal: dict) -> dict:
     """Register values of the test register for FCW 17.99 from the bench's own calibration."""
     kr = T_REF / cal["dtc"]["step"]                  # DTC steps a reference period
@@ -664,21 +687,19 @@ def regs_for(cal: dict) -> dict:
 
 
 # Behavioural stand-ins (spice/behav/), by pll_analog instance: the settling run swaps the oscillator and the
-# counter; the all-behavioural loop (mode `behav`) swaps every block. Never in the loop bench's deck.
-BEHAV_BLOCKS = {
-    "xref": "ref_buf_beh", "xbias": "bias_beh", "xdtc": "dtc_beh t0=0.8n step=17p", "xsnap": "snap_beh",
-    "xtdc": "tdc_beh", "xdco": "dco_beh f0={beh_f0} kf={beh_kf}", "xcnt": "cnt_beh", "xret": "retime_beh",
-    "xout": "out_buf_beh"}
+# counter. Never in the loop bench's deck.
+BEHAV_BLOCKS = {"xdco": "dco_beh f0={beh_f0} kf={beh_kf}", "xcnt": "cnt_beh"}
 SETTLE_SWAP = ("xdco", "xcnt")
 
 
 def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: float, name: str,
-              swap=()) -> str:
-    # the time step: at most 1/50 of a 900 MHz cycle where the oscillator is the transistor ring; with the
-    # behavioural oscillator (d_osc, exact event times) the edges set the step and 100 ps is the ceiling
+              swap=(), extra_save=()) -> str:
     """The closed-loop deck: pll_analog (or a copy with the instances in ``swap`` behavioural), the logic
-    through d_cosim, the reference from 50 ohm, the reset, the clock tree's load."""
+    through d_cosim, the reference from 50 ohm, the reset, the clock tree's load. The time step is at most 1/50
+    of a 900 MHz cycle where the oscillator is the transistor ring; with the behavioural oscillator (d_osc,
+    exact event times) the edges set the step and 100 ps is the ceiling."""
     vdd = env["vdd"]
+    save = " ".join(list(SAVE) + list(extra_save))
     levels = list(LEVELS)
     top = "pll_analog"
     beh = ""
@@ -707,10 +728,10 @@ def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: fl
             LOOP_OPTIONS,
             # only the vectors written are kept: with every node saved, a Gear run of 13 cycles held about 3 GB
             # and two corners' runs side by side in CI ran the machine out of memory
-            ".save " + " ".join(SAVE),
+            ".save " + save,
             f".tran 5p {tstop:.5e} 0 {'100p' if 'xdco' in swap else '20p'}",
             ".control", "set num_threads=1", "run",
-            f"write {name}.raw " + " ".join(SAVE), ".endc", ".end"]
+            f"write {name}.raw " + save, ".endc", ".end"]
     return "\n".join(deck) + "\n"
 
 
@@ -745,14 +766,16 @@ def lsq_frequency(edges: np.ndarray) -> float:
 
 def schedule(mode: str) -> dict:
     """Reference rises of each run, in cycles: steps (rise index, UI; + = the reference advances) and the first
-    rise of the measured window. The loop bench runs three copies of one schedule from the same start: no step,
-    and a +0.02 UI step at rise 4 followed by a -0.02 UI step at rise 7 (back); each step's correction is read
-    against the run without steps. The two runs are simulated side by side (one thread each)."""
-    if mode in ("loop", "behav"):
-        return {"cycles": 13, "steps": [], "window": 3, "phase0": 0.0,
+    rise of the measured window. The loop bench runs two copies of one schedule from the same start, side by
+    side (one thread each): no step, and a +0.05 UI step at rise 4 followed by a -0.05 UI step at rise 7 (back);
+    each step's correction is read against the run without steps. ACQUIRE begins at rise 1, so the loop bench's
+    window, rises 2 to 11, is nine cycles after ACQUIRE."""
+    if mode == "loop":
+        return {"cycles": 12, "steps": [], "window": 2, "phase0": 0.0,
                 "step_runs": [(+STEP_UI, -STEP_UI)], "step_at": (4, 7), "step_cycles": 11}
     if mode == "settle":
-        return {"cycles": 85, "steps": [], "window": 85 - 41, "phase0": 0.2, "output": "ckv"}
+        # from a 0.2 UI phase error: 20 cycles to settle, then the least-squares fit over the last 16
+        return {"cycles": 36, "steps": [], "window": 36 - 17, "phase0": 0.2, "output": "ckv"}
     if mode == "full":
         # from near lock: a 0.1 UI phase error, 60 cycles, the last 20 measured
         return {"cycles": 60, "steps": [], "window": 60 - 21, "phase0": 0.1}
@@ -769,54 +792,178 @@ def rises_for(sch: dict, shift: float, tv: float, t_first: float = 10e-9) -> lis
     return out
 
 
-MODES = ("loop", "settle", "full", "behav")
+MODES = ("loop", "settle", "full")
 
 
-# Where the CKV rise after FREF_DLY gives the TDC's middle count (4), by corner: a starting guess for placing the
-# reference, typed from the snap bench's schematic runs (snap_tb: 384, 520 and 296 ps at tt, slow and fast); each
-# run then corrects it from its own TDC reading.
-DELTA_GOAL = {"tt": 384e-12, "slow": 520e-12, "fast": 296e-12}
+# ------------------------------------------------------------------------------------------- pilot
+
+PILOT_CYCLES = 3     # reference cycles of the pilot (rises 0, 1, 2; the reset is released between 0 and 1)
+J0 = 2               # the first reference whose TDC reading the logic uses: its code is the first prediction
+X_MID = 3.5          # CKI midway between the crossings of stages 3 and 4: the middle of TDC code 4 (n = 4)
 
 
-def first_cycle(raw: dict, vdd: float, rises: list[float]) -> tuple[int, float, float]:
-    """TDC count, the logic's phase error and the waveform's CKV-after-FREF_DLY delay of the first valid cycle
-    (the first measured one, reference 2, if the run ends before the logic's first valid phase error: then the
-    count is read as 8 and the phase error as 0, so that the placement goes by the waveform)."""
-    a = analyse(raw, vdd, rises)
-    valid = np.flatnonzero(a["phv"] == 1)
+def sigma_delta_codes(otw0: int, rises: int) -> list[int]:
+    """The fine code after each of CLK_REF rises 0 .. rises-1 while the loop filter gives OTW_0
+    (rtl/sigma_delta.sv with the hold, or before the first phase error): the integer part through RESET and the
+    preload at rise 1, then the integer part plus the carry of the 4-bit accumulator."""
+    n, frac = otw0 >> 4, otw0 & 0xF
+    out, acc = [], 0
+    for r in range(rises):
+        if r < 2:
+            out.append(n)
+            continue
+        s = acc + frac
+        out.append(min(n + (s >> 4), 255))
+        acc = s & 0xF
+    return out
+
+
+def _crossing_after(raw: dict, name: str, level: float, t0: float, edge: str = "both") -> float:
+    try:
+        c = measure.crossings(raw["time"], raw[name], level, edge)
+    except ValueError as e:
+        raise BenchError(f"{name}: no crossing after {t0 * 1e9:.3f} ns ({e})") from None
+    c = c[c > t0]
+    if c.size == 0:
+        raise BenchError(f"{name}: no crossing after {t0 * 1e9:.3f} ns")
+    return float(c[0])
+
+
+def tdc_samples(raw: dict, vdd: float, rises: list[float], refs) -> list[dict]:
+    """For each reference j in ``refs``, from the waveform: the FREF_DLY rise, the CKV rise that snap passed,
+    the SAFF clock CKI, the crossings of the 8 TDC stages after FREF_DLY (so the TDC step tau and the position
+    x = (CKI - Y0)/tau in stages) and the TDC thermometer at the capture (n, its count of ones)."""
     t = raw["time"]
-    fd = measure.crossings(t, raw["v(xpll.fref_dly)"], vdd / 2, "rise")
+    h = vdd / 2
+    clk = measure.crossings(t, raw["v(clk_ref)"], h, "rise")
+    fd = measure.crossings(t, raw["v(xpll.fref_dly)"], h, "rise")
+    ckv = measure.crossings(t, raw["v(xpll.ckv)"], h, "rise")
+    out = []
+    for j in refs:
+        f_j = float(fd[fd > rises[j]][0])
+        cki = _crossing_after(raw, "v(xpll.xtdc.cki)", h, f_j, "rise")
+        ys = np.array([_crossing_after(raw, f"v(xpll.xtdc.y{k})", h, f_j) for k in range(8)])
+        tau = float(np.polyfit(np.arange(8.0), ys, 1)[0])
+        sel = float(ckv[ckv < cki][-1])
+        cap = clk[clk > cki][0] - 1e-9          # the thermometer just before the capturing rise
+        tq = [measure.sample(t, raw[f"v(tq{k})"], [cap])[0] for k in range(8)]
+        out.append({"ref": j, "fref_dly": f_j, "ckv": sel, "cki": cki, "y0": float(ys[0]), "tau": tau,
+                    "x": (cki - ys[0]) / tau, "passed": int(np.count_nonzero(ys < cki)),
+                    "n": int(sum(v > h for v in tq))})
+    return out
+
+
+def cycle_frequencies(raw: dict, vdd: float) -> list[float]:
+    """CKV's frequency in each whole reference cycle of a run (CLK_REF rise + 1 ns to the next rise), by the
+    least-squares slope of its rises."""
+    t = raw["time"]
+    clk = measure.crossings(t, raw["v(clk_ref)"], vdd / 2, "rise")
     ckv = measure.crossings(t, raw["v(xpll.ckv)"], vdd / 2, "rise")
-    if valid.size == 0:
-        f_k = fd[fd > a["clk"][2]][0]
-        return 8, 0.0, float(ckv[ckv > f_k][0] - f_k)
-    k = int(valid[0])
-    # phi after rise k is that of the reference two rises before (captured at rise k-1)
-    f_k = fd[fd < a["clk"][k - 1]][-1]
-    delta = ckv[ckv > f_k][0] - f_k
-    return int(a["nk"][k]), float(a["phi"][k]), float(delta)
+    return [lsq_frequency(ckv[(ckv > a + 1e-9) & (ckv < b)]) for a, b in zip(clk[:-1], clk[1:])]
 
 
-def place(env: dict, regs: dict, swap, tv: float, mode: str, tries: int = 3) -> float:
-    """The reference shift (s) that puts the first valid cycle's oscillator edge at the TDC's middle, from short
-    runs of the loop: by the logic's own phase error once the TDC reads inside its range, else by the waveform
-    (the CKV rise after FREF_DLY moved to the corner's DELTA_GOAL)."""
+def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_step: float) -> tuple[dict, float, dict]:
+    """The open-loop pilot (V2): the loop's own deck for PILOT_CYCLES reference cycles with the fine code held
+    (test register hold bit), from the same start as the main runs. It measures CKV's frequency at the preset
+    and its drift, the TDC step and where the first sample falls, and returns the registers for the main runs
+    (OTW_0 to within 1/32 LSB of the target, rho^ = tau/Delta) and the reference shift that puts that first
+    sample's phase in the middle of TDC code 4."""
     vdd = env["vdd"]
-    goal = DELTA_GOAL.get(env["SIGNOFF_CORNER"], DELTA_GOAL["tt"])
-    shift = 0.0
-    for i in range(tries):
-        # the logic's first valid phase error comes after rise 4 (five cycles); the first placing run needs only
-        # the waveform of its first measured reference (three cycles)
-        pre = {"cycles": 5 if i else 3, "steps": []}
-        rises = rises_for(pre, shift, tv)
-        name = f"{mode}_pre{i}"
-        raw = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, name, swap), name)
-        n, phi, delta = first_cycle(raw, vdd, rises)
-        print(f"# {name}: n = {n}, phi = {phi:+.4f} UI, CKV rise {delta * 1e12:.1f} ps after FREF_DLY", flush=True)
-        if 0 < n < 8:
-            return shift + phi * tv
-        shift += delta - goal
-    raise BenchError(f"the TDC still read {n} after {tries} placements of the reference")
+    f_target = FCW * F_REF
+    held = dict(regs, test_hold=1)
+    rises = rises_for({"cycles": PILOT_CYCLES, "steps": []}, 0.0, tv)
+    name = f"{mode}_pilot"
+    raw = run_ngspice(env, loop_deck(env, held, rises, rises[0] + 10e-9, rises[-1] + 8e-9, name, swap,
+                                     extra_save=PILOT_SAVE), name)
+    t = raw["time"]
+    clk = measure.crossings(t, raw["v(clk_ref)"], vdd / 2, "rise")
+    otw0 = (regs["fine"] << 4) | regs["frac"]
+    codes = sigma_delta_codes(otw0, PILOT_CYCLES)
+    got = [int(x) for x in word(raw, "f", 8, clk[:PILOT_CYCLES] + 5e-9, vdd)]
+    if got != codes:
+        raise BenchError(f"pilot: the held fine codes {got} are not the Sigma-Delta's {codes} at OTW_0 {otw0 / 16}")
+    # frequency: rises 0 -> 1 and 1 -> 2 both run at the integer code n (RESET, then the preload)
+    f_cyc = cycle_frequencies(raw, vdd)
+    n = otw0 >> 4
+    f_n = f_cyc[1]
+    drift = (f_cyc[1] - f_cyc[0]) / f_target * 1e6
+    # the loop deck's frequency at the near codes: the DCO deck's table moved by the pilot's offset at n
+    dco_deck = {c: f for (b, c), f in f_near.items() if b == regs["band"]}
+    if len(dco_deck) < 2:
+        raise BenchError(f"pilot: fewer than two near codes of band {regs['band']} were measured")
+    have = sorted(dco_deck)
+    off = f_n - float(np.interp(n, have, [dco_deck[c] for c in have]))
+    table = {c: f + off for c, f in dco_deck.items()}
+    fh = np.array([table[c] for c in have])
+    slope = np.polyfit(np.array(have, float), fh, 1)[0] if len(have) > 1 else 0.0
+    if not slope > 0:
+        raise BenchError("pilot: the near codes' frequencies do not rise with the code: "
+                         + ", ".join(f"{c}: {table[c] / 1e6:.4f}" for c in have))
+
+    def f_at(x: float) -> float:
+        """The loop deck's frequency at a fine word x (LSB): the near codes, linear between them, their
+        least-squares slope beyond them."""
+        if x < have[0]:
+            return table[have[0]] + (x - have[0]) * slope
+        if x > have[-1]:
+            return table[have[-1]] + (x - have[-1]) * slope
+        return float(np.interp(x, have, fh))
+    f_pre = f_at(otw0 / 16)
+    # the preset: between the adjacent pair of measured codes that holds the target, nearest the old one
+    x_new = None
+    for c in have:
+        if c + 1 in table:
+            fa, fb = table[c], table[c + 1]
+            if (fa - f_target) * (fb - f_target) <= 0 and fa != fb:
+                x = c + (f_target - fa) / (fb - fa)
+                if x_new is None or abs(x - otw0 / 16) < abs(x_new - otw0 / 16):
+                    x_new = x
+    if x_new is None:
+        c0 = min(have, key=lambda c: abs(table[c] - f_target))
+        x_new = c0 + (f_target - table[c0]) / slope
+        print(f"# pilot: no measured pair of codes holds the target; preset {x_new:.3f} from their slope",
+              flush=True)
+    otw_new = int(round(x_new * 16))
+    # where the first sample falls
+    samples = tdc_samples(raw, vdd, rises, range(PILOT_CYCLES))
+    tau = float(np.mean([s["tau"] for s in samples]))
+    rho = tau / dtc_step
+    s0 = samples[J0]
+    d_code = int(word(raw, "c", 8, [clk[J0] - 1e-9], vdd)[0])
+    y = (regs["k"] >> 2) / 64.0                      # (1 - PHRF)*K^ at PHRF = 0, as phase_acc forms it
+    u = d_code - signed8(regs["c_off"]) - y          # d - rem of the first sample, in DTC steps
+    if abs(d_code - signed8(regs["c_off"]) - round(y)) > 1:
+        raise BenchError(f"pilot: the first predicted code {d_code} is not round(K^) + c_off + dither "
+                         f"(K^ {regs['k'] / 256:.3f}, c_off {signed8(regs['c_off'])})")
+    # the main runs' DCO runs at the new preset from t = 0: CKV's edges there move by the phase that the
+    # frequency difference of the two code sequences accumulates up to the first sample's CKV edge
+    new_codes = sigma_delta_codes(otw_new, PILOT_CYCLES)
+    bounds = [0.0] + list(clk[1:PILOT_CYCLES]) + [s0["ckv"]]
+    dphi = 0.0
+    for r in range(PILOT_CYCLES):
+        a, b = bounds[r], min(bounds[r + 1], s0["ckv"])
+        if b > a:
+            dphi += (f_at(new_codes[r]) - f_at(codes[r])) * (b - a)
+    ckv_new = s0["ckv"] - dphi / f_target
+    x_goal = X_MID - u / rho
+    shift = ckv_new + (s0["cki"] - s0["ckv"]) - s0["y0"] - x_goal * tau
+    shift -= round(shift / tv) * tv
+    main_regs = dict(regs, fine=otw_new >> 4, frac=otw_new & 0xF, rho=int(round(rho * 256)) & 0x3FF)
+    info = {"pilot_error_ppm": (f_pre - f_target) / f_target * 1e6,
+            "pilot_drift_ppm_per_cycle": drift,
+            "preset_error_ppm": (f_at(otw_new / 16) - f_target) / f_target * 1e6,
+            "pilot_tdc_step_ps": tau * 1e12, "rho": rho,
+            "first_code": d_code, "first_d_minus_rem": u, "shift_ps": shift * 1e12}
+    for s in samples:
+        print(f"# pilot ref {s['ref']}: n = {s['n']}, CKI {s['x']:.2f} stages after Y0 ({s['passed']} passed), "
+              f"CKV rise {(s['ckv'] - s['fref_dly']) * 1e12:.1f} ps after FREF_DLY", flush=True)
+    print(f"# pilot: CKV {f_cyc[0] / 1e6:.4f}, {f_cyc[1] / 1e6:.4f} MHz at fine {n} (cycles 0, 1); OTW_0 "
+          f"{otw0 / 16:.4f} -> {otw_new / 16:.4f}; first sample aimed at {x_goal:.2f} stages", flush=True)
+    return main_regs, shift, info
+
+
+def signed8(v: int) -> int:
+    return v - 256 if v >= 128 else v
 
 
 def main(argv: list[str]) -> int:
@@ -830,40 +977,50 @@ def main(argv: list[str]) -> int:
     tv = 1.0 / f_target
     print(f"# {mode} at {env['SIGNOFF_CORNER']} ({env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C), "
           f"header {env['SIGNOFF_HEADER']}", flush=True)
-    swap = {"loop": (), "full": (), "settle": SETTLE_SWAP, "behav": tuple(BEHAV_BLOCKS)}[mode]
+    swap = {"loop": (), "full": (), "settle": SETTLE_SWAP}[mode]
 
-    if mode == "behav":
-        # the behavioural blocks' own parameters stand in for the calibration
-        cal = {"dtc": {"step": 17e-12, "t0": 0.8e-9},
-               "dco": {"band": 16, "fine_exact": 128.0, "kdco": 400e3, "f0": f_target - 128 * 400e3,
-                       "f128": f_target, "f255": f_target + 127 * 400e3}}
-    else:
-        # 1, 2: the bench's own measurements at this corner, on the transistor blocks
-        kick_setup(env)
-        cal = {"dtc": measure_dtc(env), "dco": choose_band(env, f_target)}
-    dtc, dco = cal["dtc"], cal["dco"]
-    regs = regs_for(cal)
+    # 1, 2: the bench's own measurements at this corner, on the transistor blocks: the DTC's and the DCO's
+    # calibration decks are independent, so they run side by side
+    kick_setup(env)
+    dtc_box = {}
+    th = threading.Thread(target=lambda: dtc_box.update(measure_dtc(env)))
+    th.start()
+    try:
+        dco = choose_band(env, f_target, settle="xdco" not in swap)
+    finally:
+        th.join()
+    if "step" not in dtc_box:
+        raise BenchError("the DTC calibration did not finish (see cal_dtc.log)")
+    beh = {}
+    if "xdco" in swap:
+        # the behavioural oscillator: a line through the band's fine-128 point with its 0..255 slope, and the
+        # preset and the gain from the same line
+        kf = (dco["f255"] - dco["f0"]) / 255.0
+        beh = {"_dco_f0": dco["f128"] - 128 * kf, "_dco_kf": kf}
+        dco.update(kdco=kf, fine_exact=(f_target - beh["_dco_f0"]) / kf,
+                   f_near={(dco["band"], c): beh["_dco_f0"] + c * kf for c in range(256)})
+    cal = {"dtc": dtc_box, "dco": dco}
+    dtc = cal["dtc"]
+    regs = dict(regs_for(cal), **beh)
     if mode == "settle":
         # CLKOUT stays gated as the logic gates it (until TRACK); the settling run reads the oscillator's CKV
         regs["test_oen"] = 0
-    if "xdco" in swap:
-        # the behavioural oscillator: a line through the band's fine-128 point with its 0..255 slope
-        kf = (dco["f255"] - dco["f0"]) / 255.0
-        regs["_dco_f0"] = dco["f128"] - 128 * kf
-        regs["_dco_kf"] = kf
     print(f"dtc_step_ps = {dtc['step'] * 1e12:.4f}")
     print(f"dtc_t0_ns = {dtc['t0'] * 1e9:.4f}")
     print(f"kr_steps = {T_REF / dtc['step']:.3f}")
     print(f"band = {dco['band']}")
-    print(f"fine_preset = {regs['fine'] + regs['frac'] / 16:.4f}")
     print(f"kdco_khz = {dco['kdco'] / 1e3:.3f}")
     sys.stdout.flush()
 
-    sch = schedule("loop" if mode == "behav" else mode)
-    # 3: short runs of the closed loop place the reference: first from the waveform (the CKV rise after
-    # FREF_DLY, aimed at DELTA_GOAL), then, once the TDC reads inside its range, by the logic's own phase error
-    shift = place(env, regs, swap, tv, mode) - sch["phase0"] * tv
-    # 4: the main run (the loop bench: three runs, no step, then a step of each sign)
+    sch = schedule(mode)
+    # 3: the open-loop pilot sets the preset and the reference's placement
+    regs, shift, info = pilot(env, regs, swap, tv, mode, dco["f_near"], dtc["step"])
+    print(f"fine_preset = {regs['fine'] + regs['frac'] / 16:.4f}")
+    for k, v in info.items():
+        print(f"{k} = {v:.6g}")
+    sys.stdout.flush()
+    shift -= sch["phase0"] * tv
+    # 4: the main run (the loop bench: two runs, no step, then a step of each sign)
     runs = {}
     variants = [("", [])]
     if "step_at" in sch:
@@ -874,13 +1031,18 @@ def main(argv: list[str]) -> int:
         if steps:
             s["cycles"] = sch["step_cycles"]
         rises = rises_for(s, shift, tv)
-        decks.append((tag, rises, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, mode + tag, swap)))
+        decks.append((tag, rises, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, mode + tag, swap,
+                                            extra_save=PILOT_SAVE if not tag else ())))
     raws = run_ngspice_side_by_side(env, [(d, mode + tag) for tag, _, d in decks])
     for (tag, rises, _), raw in zip(decks, raws):
         runs[tag] = (raw, rises)
-    n, phi, delta = first_cycle(runs[""][0], vdd, runs[""][1])
-    print(f"phi_start_ui = {phi:.5f}")
-    print(f"n_start = {n}")
+    raw0, rises0 = runs[""]
+    first = tdc_samples(raw0, vdd, rises0, [J0])[0]
+    print(f"n_start = {first['n']}")
+    print(f"x_start_stages = {first['x']:.4f}")
+    a0 = analyse(raw0, vdd, rises0)
+    phv = np.flatnonzero(a0["phv"] == 1)
+    print(f"phi_start_ui = {a0['phi'][phv[0]] if phv.size else float('nan'):.5f}")
     figures = figures_of(runs, vdd, sch, f_target)
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")

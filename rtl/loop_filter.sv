@@ -1,35 +1,25 @@
-// loop_filter: normalised type-II PI, absolute form,
-//   OTW_k = OTW_0 + G_b*(alpha*phi_k + beta*S_k),   S_k = S_(k-1) + phi_k
-// OTW_0 is the integrator's preload (from the test register now, from the band's measured f later);
-// G_b = fR/K_DCO,b in fine LSB per UI of phase error per cycle (a register; the band search and the
-// serial divider supply it later). alpha and beta are registers with reset defaults 3/32 and 2^-10,
-// written through gain_wr (the APB register block attaches there later).
-//
-// Formats: phi Q7.12 UI, limited here to +-8 UI (Q3.12: ACQUIRE's integer errors past 8 UI push the
-// loop as 8 UI would); S Q15.12 UI (saturating); alpha UQ0.6; beta = 2^-beta_sh;
-// u = alpha*phi + beta*S saturated to Q3.12 (+-8 UI, beyond the fine range for any G_b >= 32);
-// G_b*u in Q.16 fine LSB, kept to Q.4; OTW UQ8.4 clamped to 0..255+15/16.
-// Anti-windup: S holds while the previous OTW sat on a rail and phi pushes further into it.
-//
-// Timing: phi is registered at rise k+2 (capture of cycle k at rise k+1); otw_d is combinational
-// and the Sigma-Delta registers the fine code from it at rise k+3: capture to new fine code = 2 cycles.
+// =====================================================================================================
+// loop_filter: type-II PI filter of the phase error in absolute form, giving the fine tuning word OTW
+// =====================================================================================================
+// equations, formats and timing: the datasheet's section on the loop
 `timescale 1ns/1ps
 `default_nettype none
 module loop_filter import pll_pkg::*; (
   input  logic               clk,
   input  logic               rst_n,
-  input  logic               preload,    // OTW := otw0_in, S := 0 (held while set)
+  input  logic               preload,    // OTW := otw0_in, S := 0 while set (RESET, and pll_ctrl's hold)
   input  logic [11:0]        otw0_in,    // UQ8.4
   input  logic signed [19:0] phi,        // Q7.12 UI
   input  logic               phi_valid,
   input  logic [11:0]        g_b,        // UQ8.4 fine LSB per UI
-  input  logic               gain_wr,    // register write port: load alpha_in, beta_sh_in
+  input  logic               gain_wr,    // register write port: load alpha_in, beta_sh_in (reset 5/64, 2^-11)
   input  logic [5:0]         alpha_in,   // UQ0.6
   input  logic [3:0]         beta_sh_in,
   output logic [11:0]        otw_d,      // next OTW, UQ8.4 (to the Sigma-Delta)
   output logic [11:0]        otw         // registered OTW, UQ8.4 (debug)
 );
 
+  // ---- registers and datapath words
   logic [5:0]  alpha_q;
   logic [3:0]  beta_sh_q;
   logic [11:0] otw0_q;
@@ -45,6 +35,7 @@ module loop_filter import pll_pkg::*; (
   logic signed [18:0] otw_full;          // Q.4 fine LSB
   logic [11:0]        otw0_use;
 
+  // ---- phase limit, integrator (anti-windup on the rails), PI sum, G_b and the OTW clamp
   always_comb begin
     if (!phi_valid)              phi_u = 16'sd0;
     else if (phi >  20'sd32767)  phi_u = 16'sd32767;
@@ -74,6 +65,7 @@ module loop_filter import pll_pkg::*; (
     else              otw_d = otw_full[11:0];
   end
 
+  // ---- gains, preload word, integrator, rail flags, debug OTW
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       alpha_q <= ALPHA_RST; beta_sh_q <= BETA_SH_RST;

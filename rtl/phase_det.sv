@@ -1,21 +1,7 @@
-// phase_det: captures the TDC and the edge count of cycle k at rise k+1 and forms the phase error.
-//
-//   ACQUIRE: phi_k = (R_R,I + 1 - R_V,k) + [d_k - rem_k + rho^*(n_k - 4)]/K^
-//   TRACK:   phi_k = clip([d_k - rem_k + rho^*(n_k - 4)]/K^, +-4*rho^/K^)
-// in UI (oscillator periods). R_V,k is the captured 7-bit count; the integer difference is taken
-// mod 128 as a signed number (-64..63). A later CKV edge gives a larger TDC reading n_k, or in
-// ACQUIRE an edge index R_V one lower, and so a more positive phi: positive phi means CKV lags.
-//
-// Division by K^ is a multiplication by the register inv_k = round(2^21/K^) (the serial divider that
-// computes it from K^_R is a later part; the test register carries it now). The TRACK clip is applied
-// to the numerator in steps, before the multiply: clip(x, +-4rho^)/K^ = clip(x/K^, +-4rho^/K^) as K^ > 0.
-//
-// Loading R_R,I from R_V: on the first valid capture in ACQUIRE the integer difference
-// e_raw = R_R,I + 1 - R_V is stored in int_off, and from then on R_R,I - int_off stands for R_R,I;
-// this is R_R,I loaded from R_V, so the integer error starts at 0 (R6). The D codes use only PHRF,
-// so the load changes no code in flight.
-//
-// Pipeline: capture registers at rise k+1, phi at rise k+2.
+// =====================================================================================================
+// phase_det: captures the TDC and the edge count of cycle k and forms the phase error phi in UI
+// =====================================================================================================
+// equations, signs and pipeline: the datasheet's section on the phase detector
 `timescale 1ns/1ps
 `default_nettype none
 module phase_det import pll_pkg::*; (
@@ -37,7 +23,7 @@ module phase_det import pll_pkg::*; (
   output logic [3:0]         n_k         // decoded TDC count of the cycle in phi (debug)
 );
 
-  // ---- capture at rise k+1
+  // ---- capture registers
   logic [7:0]        q3_q;
   logic [6:0]        c3_q, rri3_q;
   logic signed [7:0] rem3_q;
@@ -51,7 +37,7 @@ module phase_det import pll_pkg::*; (
       v3_q <= valid_cap;
     end
 
-  // ---- fraction: x = d - rem + rho^*(n - 4) in Q5.8 steps
+  // ---- fraction in DTC steps (Q5.8), clipped in TRACK, times 1/K^
   logic [3:0]          n;
   logic signed [4:0]   nm4;
   logic signed [13:0]  rho_t;            // Q.8 steps, |rho_t| <= 4*4 = 16 steps
@@ -73,7 +59,7 @@ module phase_det import pll_pkg::*; (
     frac  = 20'(prod >>> 17);
   end
 
-  // ---- integer part and the R_R,I load
+  // ---- integer part and the R_R,I load (R6): the first valid capture in ACQUIRE stores the offset
   logic [6:0] int_off_q;
   logic       loaded_q;
   logic [6:0] e_raw, e;
@@ -84,6 +70,7 @@ module phase_det import pll_pkg::*; (
     e     = load ? 7'd0 : (e_raw - int_off_q);
   end
 
+  // ---- phase word and debug words, registered
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       int_off_q <= '0; loaded_q <= 1'b0;

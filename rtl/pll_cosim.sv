@@ -1,12 +1,11 @@
-// pll_cosim: pll_ctrl wrapped for ngspice's d_cosim (Verilator through `ngspice vlnggen`).
+// =====================================================================================================
+// pll_cosim: pll_ctrl wrapped for ngspice's d_cosim (Verilator through `ngspice vlnggen`)
+// =====================================================================================================
+// One input vector and one output vector, each split into 32-bit words: vlnggen orders ports by storage
+// class and its shim handles ports of at most 32 bits (doc/notes/rtl-cosim-wide-ports.md); rtl/rtl.mk
+// checks the generated port order against the word order below and fails the build otherwise.
 //
-// Why words of 32 bits: vlnggen orders the ports by Verilator's storage class (8-, 16-, then 32-bit
-// ports), and its shim sets and reads port bits with an int `1 << bit`, which is only right for ports
-// of at most 32 bits (a 33..64-bit port gets wrong bits, a wider one does not compile). So the one
-// input vector and the one output vector of this wrapper are each split into 32-bit words, all of the
-// same storage class, so that they keep the declaration order below (rtl/rtl.mk checks the generated
-// inputs.h and outputs.h against this order and fails the build otherwise).
-//
+// ---- word table
 // Order of the d_cosim nodes: words in declaration order, each word MSB first. So d_in node p
 // (p = 0..159) is bit 31 - (p mod 32) of word p div 32 (in_w0[31] is node 0, in_w0[0] node 31,
 // in_w1[31] node 32, ...), and d_out node p (0..95) likewise of out_w0..out_w2.
@@ -27,13 +26,14 @@
 //   in_w2  [19:0]   test_kr    K^_R, UQ12.8 steps per reference period
 //          [29:20]  rho        rho^, UQ2.8
 //          [30]     test_oen   1 = CLKOUT enabled from the test register (loop benches), else it follows TRACK
-//          [31]     0
+//          [31]     test_hold  1 = while test_en, loop open: OTW held at OTW_0, integrator cleared, the
+//                              Sigma-Delta running on OTW_0 (V2); 0 = the loop as built
 //   in_w3  [15:0]   test_k     K^, UQ8.8 steps per oscillator period
 //          [31:16]  test_inv_k round(2^21/K^)
 //   in_w4  [11:0]   g_b        G_b, UQ8.4 fine LSB per UI per cycle
 //          [17:12]  alpha_in   UQ0.6
 //          [21:18]  beta_sh_in beta = 2^-beta_sh_in
-//          [22]     gain_wr    1 = take alpha_in, beta_sh_in; 0 = keep 3/32, 2^-10
+//          [22]     gain_wr    1 = take alpha_in, beta_sh_in; 0 = keep 5/64, 2^-11
 //          [26:23]  test_frac  the 4 fraction bits of OTW_0
 //          [31:27]  0
 // Output vector (96 nodes)
@@ -62,6 +62,7 @@ module pll_cosim (
   output logic [31:0] out_w1,
   output logic [31:0] out_w2
 );
+  // ---- outputs of pll_ctrl
   logic [7:0]         dtc_code, fine;
   logic [4:0]         band;
   logic               clkout_en, phi_valid;
@@ -71,13 +72,13 @@ module pll_cosim (
   logic signed [6:0]  int_err;
   logic [3:0]         n_k;
 
+  // ---- spare input bits
   /* verilator lint_off UNUSEDSIGNAL */
-  logic       spare_w2;
   logic [4:0] spare_w4;
   /* verilator lint_on UNUSEDSIGNAL */
-  assign spare_w2 = in_w2[31];
   assign spare_w4 = in_w4[31:27];
 
+  // ---- the logic
   pll_ctrl u_ctrl (
     .clk        (in_w0[0]),
     .rst_n      (in_w0[1]),
@@ -87,6 +88,7 @@ module pll_cosim (
     .fcw        (in_w1[20:0]),
     .test_en    (in_w0[18]),
     .test_oen   (in_w2[30]),
+    .test_hold  (in_w2[31]),
     .test_band  (in_w0[23:19]),
     .test_fine  (in_w0[31:24]),
     .test_frac  (in_w4[26:23]),
@@ -104,6 +106,7 @@ module pll_cosim (
     .dtc_code, .band, .fine, .clkout_en, .state, .otw, .phi, .phi_valid, .int_err, .n_k
   );
 
+  // ---- output words
   assign out_w0 = {int_err, state, clkout_en, fine, band, dtc_code};
   assign out_w1 = {7'd0, phi_valid, n_k, phi};
   assign out_w2 = {20'd0, otw};

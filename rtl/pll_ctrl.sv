@@ -1,12 +1,11 @@
-// pll_ctrl: top of the PLL control logic, clocked by CLK_REF (the 50 MHz reference rise).
+// =====================================================================================================
+// pll_ctrl: top of the PLL control logic on CLK_REF (the 50 MHz reference rise), first cut
+// =====================================================================================================
+// Phase accumulator with prediction and dither, TDC decode, phase detector, PI filter and Sigma-Delta; the
+// test register starts the loop in ACQUIRE from register values (R6) and its hold bit opens the loop (V2).
+// sequence, timing and latency: the datasheet's sections on the loop and the logic
 //
-// First cut: phase accumulator with prediction and dither, TDC decode, phase detector, PI filter and
-// Sigma-Delta, and the test-register start: with test_en set, reset leads straight to ACQUIRE from
-// the register values of band, fine (OTW_0, the integrator's preload), K^_R, K^ and 1/K^.
-// ACQUIRE runs from the first rise after reset release; its first capture loads R_R,I from R_V
-// (in phase_det); it goes to TRACK when the integer error has stayed 0 for 64 captured cycles.
-//
-// Later parts attach here (not built yet):
+// ---- later parts (not built yet) attach here
 //   - regs (APB3): drives the *_wr write ports and the static register inputs below;
 //   - sequencer: RESET -> WAIT_BIAS -> BAND_SEARCH -> SELECT -> DTC_CAL -> ACQUIRE (the
 //     test_en path below is its bypass); REF_LOST -> RESET;
@@ -15,17 +14,11 @@
 //   - dtc_lms: sign LMS on K^_R in TRACK from sign(phi) and PHRF (phrf_cap is kept for it);
 //   - lock_det: LOCKED, loss of lock (|integer part| >= 2, TDC saturated 64 cycles -> ACQUIRE;
 //     fine railed 16 cycles -> SELECT); clkout_en then follows LOCKED instead of TRACK.
-//
-// Reset: rst_n is asynchronous and must be released synchronously to CLK_REF (a synchronizer in
-// front of it would add its two flops to the R6 count of 2 cycles from release to ACQUIRE).
-// Timing: inputs tdc_q, cnt of cycle k are captured at rise k+1; all outputs are registered and
-// change right after a rise; dtc_code after rise j is D of cycle j+1 (D of cycle k+2 is out right
-// after the capture of cycle k); fine reflects the capture of cycle k from rise k+3 (2 cycles).
 `timescale 1ns/1ps
 `default_nettype none
 module pll_ctrl import pll_pkg::*; (
   input  logic               clk,          // CLK_REF
-  input  logic               rst_n,
+  input  logic               rst_n,        // asynchronous, released synchronously to CLK_REF
   input  logic [7:0]         tdc_q,        // TDC thermometer (loads a kit std-cell input)
   input  logic [6:0]         cnt,          // retimed CKV edge count R_V
   input  logic               ref_lost,     // from the counter: no strobe for 256 CKV edges
@@ -33,6 +26,7 @@ module pll_ctrl import pll_pkg::*; (
   input  logic [20:0]        fcw,          // UQ5.16
   input  logic               test_en,
   input  logic               test_oen,     // test register: CLKOUT on while test_en (benches that run in lock)
+  input  logic               test_hold,    // test register: while test_en, loop open, OTW = OTW_0, S = 0 (V2)
   input  logic [4:0]         test_band,
   input  logic [7:0]         test_fine,    // OTW_0 = test_fine.test_frac (UQ8.4)
   input  logic [3:0]         test_frac,
@@ -44,7 +38,7 @@ module pll_ctrl import pll_pkg::*; (
   input  logic [11:0]        g_b,          // G_b, UQ8.4
   input  logic               dith_wr,      // write port: dither mode (reset default +-1)
   input  logic [1:0]         dith_in,
-  input  logic               gain_wr,      // write port: alpha, beta (reset defaults 3/32, 2^-10)
+  input  logic               gain_wr,      // write port: alpha, beta (reset defaults 5/64, 2^-11)
   input  logic [5:0]         alpha_in,
   input  logic [3:0]         beta_sh_in,
   // outputs (each reaches the analog through a kit std-cell buffer)
@@ -61,14 +55,13 @@ module pll_ctrl import pll_pkg::*; (
   output logic [3:0]         n_k           // decoded TDC count
 );
 
+  // ---- state, test-register values taken on entry (K^_R is held for the later LMS and serial divider)
   state_t st_q, st_d;
   logic [6:0]  hold_q;                    // captured cycles with zero integer error
-  logic        acquire, track, run_next, preload;
+  logic        acquire, track, run_next, preload, loop_open, lf_preload;
   logic        clkout_en_q;
   logic [4:0]  band_q;
   logic [7:0]  fine_sd;
-
-  // ---- test-register values taken on entry (K^_R is held for the later LMS and serial divider)
   logic [15:0] khat_q, invk_q;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [19:0] kr_q;
@@ -82,6 +75,7 @@ module pll_ctrl import pll_pkg::*; (
   // In RESET the prediction already uses the test register's K^, so the first code after release is valid.
   assign khat_use = preload ? test_k : khat_q;
 
+  // ---- sequence: RESET -> ACQUIRE (test_en) -> TRACK
   always_comb begin
     st_d = st_q;
     unique case (st_q)
@@ -109,6 +103,7 @@ module pll_ctrl import pll_pkg::*; (
       clkout_en_q <= (st_d == ST_TRACK);        // stand-in for LOCKED until lock_det attaches
     end
 
+  // ---- outputs
   // A stopped reference stops CLK_REF, so REF_LOST gates CLKOUT without waiting for a rise (R14).
   assign clkout_en = (clkout_en_q | (test_en & test_oen)) & ~ref_lost;
   assign state     = st_q;
@@ -118,6 +113,11 @@ module pll_ctrl import pll_pkg::*; (
   // parked codes to them under way, which kicks its bias line).
   assign band = (preload && test_en) ? test_band : band_q;
   assign fine = (preload && test_en) ? test_fine : fine_sd;
+
+  // ---- hold (V2): the loop filter is kept in its preload (OTW = OTW_0, S = 0) while the Sigma-Delta runs on,
+  // so fine dithers around OTW_0 as in the loop; the release starts the loop from OTW_0 as the preload does
+  assign loop_open  = test_en & test_hold;
+  assign lf_preload = preload | loop_open;
 
   // ---- datapath
   // OTW_0: the test register's fine code in test mode, else the parked code (band search: later)
@@ -140,7 +140,7 @@ module pll_ctrl import pll_pkg::*; (
   );
 
   loop_filter u_lf (
-    .clk, .rst_n, .preload, .otw0_in(otw0_sel), .phi, .phi_valid, .g_b,
+    .clk, .rst_n, .preload(lf_preload), .otw0_in(otw0_sel), .phi, .phi_valid, .g_b,
     .gain_wr, .alpha_in, .beta_sh_in, .otw_d, .otw
   );
 

@@ -198,3 +198,70 @@ def test_register_words_place_each_field():
     assert (w["in_w1"] >> 29) & 3 == 2 and (w["in_w1"] >> 31) == 1
     assert w["in_w2"] & 0xFFFFF == 0x12345 and (w["in_w2"] >> 20) & 0x3FF == 0x188 and (w["in_w2"] >> 30) & 1 == 1
     assert w["in_w3"] == 0x7E57 << 16 | 0x4321 and w["in_w4"] == 0x760
+
+
+def test_register_words_hold_bit():
+    regs = {"test_en": 1, "band": 3, "fine": 100, "fcw": lb.FCW_WORD, "c_off": 8, "kr": 1, "k": 2, "inv_k": 3,
+            "rho": 4, "g_b": 5}
+    assert lb.register_words(regs)["in_w2"] >> 31 == 0
+    w = lb.register_words(dict(regs, test_hold=1))
+    assert w["in_w2"] >> 31 == 1 and w["in_w2"] & 0x7FFFFFFF == lb.register_words(regs)["in_w2"]
+
+
+def test_sigma_delta_codes_known_answer():
+    # OTW_0 = 128 + 5/16: the integer part through RESET and the preload (rises 0, 1), then a carry in 5 of
+    # every 16 rises; 3 fraction bits or a carry one rise early would change the sum or the first carry
+    codes = lb.sigma_delta_codes(128 * 16 + 5, 2 + 32)
+    assert codes[:2] == [128, 128]
+    assert sum(codes[2:18]) == 16 * 128 + 5 and sum(codes[18:34]) == 16 * 128 + 5
+    assert codes[2:6] == [128, 128, 128, 129]          # acc 5, 10, 15, then 20 -> carry
+    assert lb.sigma_delta_codes(255 * 16 + 15, 8)[-1] == 255 and set(lb.sigma_delta_codes(64 * 16, 9)) == {64}
+
+
+def _tdc_raw(vdd, tau, x, n_ones, t_fd=2e-9, t_ckv=2.05e-9):
+    """A synthetic loop-deck waveform of one reference: CLK_REF rises at 0.5 and 20.5 ns, FREF_DLY at t_fd, CKV
+    rising every 1.111 ns through t_ckv, the 8 TDC stages crossing every tau after Y0, CKI at Y0 + x*tau, and
+    a thermometer of n_ones ones at the capture."""
+    import numpy as np
+    t = np.linspace(0, 22e-9, 220001)
+    edge = lambda t0: np.clip((t - t0) / 20e-12, 0, 1) * vdd          # a rise at t0 - 10 ps .. t0 + 10 ps
+    raw = {"time": t, "v(clk_ref)": edge(0.5e-9 - 10e-12) - edge(10e-9) + edge(20.5e-9 - 10e-12),
+           "v(xpll.fref_dly)": edge(t_fd - 10e-12)}
+    ckv = np.zeros_like(t)
+    for k in range(-2, 19):
+        t0 = t_ckv + k * 1.111e-9
+        ckv += edge(t0 - 10e-12) - edge(t0 + 0.55e-9 - 10e-12)
+    raw["v(xpll.ckv)"] = np.clip(ckv, 0, vdd)
+    y0 = t_fd + 150e-12
+    for k in range(8):
+        raw[f"v(xpll.xtdc.y{k})"] = edge(y0 + k * tau - 10e-12)
+    raw["v(xpll.xtdc.cki)"] = edge(y0 + x * tau - 10e-12)
+    for k in range(8):
+        raw[f"v(tq{k})"] = np.full_like(t, vdd if k < n_ones else 0.0)
+    return raw
+
+
+def test_tdc_samples_known_answer():
+    vdd = 1.8
+    s = lb.tdc_samples(_tdc_raw(vdd, 29e-12, 3.5, 4), vdd, [0.0], [0])[0]
+    assert s["tau"] == pytest.approx(29e-12, rel=1e-3) and s["x"] == pytest.approx(3.5, abs=0.01)
+    assert s["passed"] == 4 and s["n"] == 4
+    assert s["ckv"] == pytest.approx(2.05e-9, abs=1e-13) and s["fref_dly"] == pytest.approx(2e-9, abs=1e-13)
+    # a later CKI, another step: x and tau follow, in both directions
+    s2 = lb.tdc_samples(_tdc_raw(vdd, 37e-12, 6.25, 7), vdd, [0.0], [0])[0]
+    assert s2["tau"] == pytest.approx(37e-12, rel=1e-3) and s2["x"] == pytest.approx(6.25, abs=0.01)
+    assert s2["passed"] == 7 and s2["n"] == 7
+    s3 = lb.tdc_samples(_tdc_raw(vdd, 23e-12, 0.5, 1), vdd, [0.0], [0])[0]
+    assert s3["x"] == pytest.approx(0.5, abs=0.02) and s3["passed"] == 1 and s3["n"] == 1
+
+
+def test_tdc_samples_missing_vector_fails():
+    vdd = 1.8
+    raw = _tdc_raw(vdd, 29e-12, 3.5, 4)
+    del raw["v(xpll.xtdc.y5)"]
+    with pytest.raises(KeyError, match="y5"):
+        lb.tdc_samples(raw, vdd, [0.0], [0])
+    raw = _tdc_raw(vdd, 29e-12, 3.5, 4)
+    raw["v(xpll.xtdc.cki)"][:] = 0.0                   # no SAFF clock after FREF_DLY
+    with pytest.raises(lb.BenchError, match="no crossing"):
+        lb.tdc_samples(raw, vdd, [0.0], [0])

@@ -1,9 +1,9 @@
-"""Self-checking benches of the control logic (tests/rtl/*.sv in Icarus), its lint, and the
-d_cosim build and deck (benches/logic_cosim.sp in ngspice through Verilator).
-
-Each Icarus bench prints "PASS tb_<name>: N checks" or "FAIL ..." lines; a bench that does not
-compile, does not finish or prints no PASS line fails here.
-"""
+# =====================================================================================================
+# test_rtl: the control logic's self-checking Icarus benches (tests/rtl/tb_*.sv), its lint, the loop
+# latency that the benches measure, and the d_cosim build and deck (benches/logic_cosim.sp)
+# =====================================================================================================
+# Each Icarus bench prints "PASS tb_<name>: N checks" or "FAIL ..." lines; a bench that does not compile,
+# does not finish or prints no PASS line fails here.
 import re
 import subprocess
 from pathlib import Path
@@ -17,17 +17,13 @@ RTL = [ROOT / "rtl" / f for f in (
 BENCHES = sorted(p.stem for p in (ROOT / "tests" / "rtl").glob("tb_*.sv"))
 
 
+# ---- helpers
 def run(cmd, cwd=ROOT, timeout=600):
     return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
 
 
-def test_benches_found():
-    assert {"tb_phase_acc", "tb_tdc_decode", "tb_phase_det", "tb_loop_filter",
-            "tb_sigma_delta", "tb_pll_ctrl"} <= set(BENCHES)
-
-
-@pytest.mark.parametrize("bench", BENCHES)
-def test_icarus_bench(bench, tmp_path):
+def icarus(bench, tmp_path):
+    """Compile and run one bench with the logic; its whole output, after the PASS-line checks."""
     vvp = tmp_path / f"{bench}.vvp"
     comp = run(["iverilog", "-g2012", "-o", str(vvp), *map(str, RTL),
                 str(ROOT / "tests" / "rtl" / f"{bench}.sv")])
@@ -37,6 +33,33 @@ def test_icarus_bench(bench, tmp_path):
     assert sim.returncode == 0, out
     assert "FAIL" not in out, out
     assert re.search(rf"^PASS {bench}: \d+ checks$", out, re.M), out
+    return out
+
+
+def loop_latency_param():
+    """pll_pkg's LOOP_LATENCY, as the phase-domain model reads it."""
+    text = (ROOT / "rtl" / "pll_pkg.sv").read_text()
+    m = re.search(r"^\s*localparam\s+int\s+LOOP_LATENCY\s*=\s*(\d+)\s*;", text, re.M)
+    assert m, "rtl/pll_pkg.sv has no `localparam int LOOP_LATENCY = N;`"
+    return int(m.group(1))
+
+
+# ---- Icarus benches and lint
+def test_benches_found():
+    assert {"tb_phase_acc", "tb_tdc_decode", "tb_phase_det", "tb_loop_filter",
+            "tb_sigma_delta", "tb_pll_ctrl", "tb_pll_hold", "tb_loop_latency"} <= set(BENCHES)
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_icarus_bench(bench, tmp_path):
+    icarus(bench, tmp_path)
+
+
+def test_loop_latency(tmp_path):
+    """The latency that tb_loop_latency measures (one line) is the one pll_pkg gives the model: 3 (V6)."""
+    lines = re.findall(r"^latency_cycles = (\d+)$", icarus("tb_loop_latency", tmp_path), re.M)
+    assert len(lines) == 1, lines
+    assert int(lines[0]) == loop_latency_param() == 3
 
 
 def test_rtl_lint():
@@ -44,6 +67,7 @@ def test_rtl_lint():
     assert res.returncode == 0, res.stdout + res.stderr
 
 
+# ---- the d_cosim deck
 def figures(text):
     """name = number lines as printed by meas and echo."""
     out = {}
@@ -68,7 +92,8 @@ def test_cosim_deck():
     f = figures(out)
     for name in ("state_rise1", "state_rise3", "state_end", "track_rise", "out_delay",
                  "dtc_code_min", "dtc_code_max", "fine_end", "fine_min", "fine_max",
-                 "otw_end", "int_err_abs_max", "phi_abs_max", "phi_mean"):
+                 "otw_end", "int_err_abs_max", "phi_abs_max", "phi_mean", "hold_otw_min", "hold_otw_max",
+                 "hold_fine_min", "hold_fine_max", "otw_min_after", "otw_max_after"):
         assert name in f, f"figure {name} missing:\n{out}"
     assert f["state_rise1"] == 5 and f["state_rise3"] == 5      # ACQUIRE from rise 1 (R6)
     assert f["state_end"] == 6 and f["track_rise"] == 68         # 64 zero-error captures from rise 4
@@ -80,3 +105,6 @@ def test_cosim_deck():
     assert f["phi_abs_max"] <= 1.5 / 65.37 + 2 / 4096
     assert abs(f["phi_mean"]) < 2e-3
     assert 124 <= f["fine_min"] <= f["fine_end"] <= f["fine_max"] <= 132
+    # the hold bit (in_w2[31]) keeps OTW and fine at OTW_0 = 128.0 through rise 19, and the loop runs after it
+    assert f["hold_otw_min"] == f["hold_otw_max"] == 128 and f["hold_fine_min"] == f["hold_fine_max"] == 128
+    assert f["otw_min_after"] < f["otw_max_after"]

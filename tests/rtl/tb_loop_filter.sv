@@ -1,6 +1,7 @@
-// tb_loop_filter: the PI step response against OTW_k = OTW_0 + G_b*(alpha*phi + beta*k*phi),
-// both signs, the reset defaults alpha = 3/32 and beta = 2^-10, a written alpha/beta, the preload,
-// and the rail with its anti-windup.
+// =====================================================================================================
+// tb_loop_filter: self-checking bench of the PI filter: steps of both signs at the reset gains 5/64 and
+// 2^-11, written gains, the preload, and the rail with its anti-windup
+// =====================================================================================================
 `timescale 1ns/1ps
 module tb_loop_filter;
   logic clk = 1'b0, rst_n = 1'b1, preload = 1'b1, phi_valid = 1'b0, gain_wr = 1'b0;
@@ -15,7 +16,7 @@ module tb_loop_filter;
   loop_filter dut (.*);
   always #10 clk = ~clk;
 
-  // run a phase step of phi_code (Q.12) for ncyc cycles from a fresh preload; compare each OTW
+  // ---- a phase step of phi_code (Q.12) for ncyc cycles from a fresh preload, each OTW against the PI sum
   task automatic step(input string what, input int phi_code, input int ncyc, input real alpha,
                       input real beta, input real tol_lsb);
     real g, ph, want, got, worst;
@@ -41,23 +42,24 @@ module tb_loop_filter;
     @(negedge clk); phi_valid = 1'b0; phi = '0;
   endtask
 
+  // ---- the cases
   initial begin
     real p1;
     #1 rst_n = 1'b0; #4 rst_n = 1'b1;
     // preload holds OTW at OTW_0
     repeat (3) @(posedge clk); #1;
     checks++; if (otw != 12'd2048) begin errors++; $display("FAIL preload: otw %0d", otw); end
-    // reset defaults: +0.05 UI and -0.05 UI for 2000 cycles (the integral moves about 11.5 LSB)
-    step("step +0.05 UI, alpha 3/32, beta 2^-10", 205, 2000, 3.0/32.0, 2.0**-10, 0.2);
-    step("step -0.05 UI, alpha 3/32, beta 2^-10", -205, 2000, 3.0/32.0, 2.0**-10, 0.2);
+    // reset defaults: +0.05 UI and -0.05 UI for 2000 cycles (the integral moves about 5.8 LSB)
+    step("step +0.05 UI, alpha 5/64, beta 2^-11", 205, 2000, 5.0/64.0, 2.0**-11, 0.2);
+    step("step -0.05 UI, alpha 5/64, beta 2^-11", -205, 2000, 5.0/64.0, 2.0**-11, 0.2);
     // the proportional part alone: the first OTW after the step
     @(negedge clk); preload = 1'b1; @(negedge clk); preload = 1'b0;
     @(negedge clk); phi = 20'sd4096; phi_valid = 1'b1;   // 1 UI
     @(posedge clk); #1;
     p1 = real'(otw)/16.0 - 128.0;
     checks++;
-    if ($abs(p1 - 118.0*(3.0/32.0 + 2.0**-10)) > 0.13) begin
-      errors++; $display("FAIL first step of 1 UI: OTW moved %f LSB, expected %f", p1, 118.0*(3.0/32.0 + 2.0**-10));
+    if ($abs(p1 - 118.0*(5.0/64.0 + 2.0**-11)) > 0.13) begin
+      errors++; $display("FAIL first step of 1 UI: OTW moved %f LSB, expected %f", p1, 118.0*(5.0/64.0 + 2.0**-11));
     end
     @(negedge clk); phi_valid = 1'b0; phi = '0;
     // written gains: alpha = 8/64, beta = 2^-6

@@ -1,42 +1,33 @@
-// tb_pll_ctrl: the top of the logic in Icarus (four-state).
-//  - no output is unknown from the reset's assertion on;
-//  - with test_en, rise 1 after the release is in ACQUIRE (R6), band and fine come from the test
-//    register, and the first capture loads R_R,I so the integer error is 0 from the start;
-//  - with the count of a locked oscillator (as in benches/logic_cosim.sp) the integer error stays 0
-//    and ACQUIRE goes to TRACK after 64 captured cycles;
-//  - latency: a TDC step of one cycle changes phi at 1 rise and OTW (and so fine) at 2 rises after
-//    its capture, and not earlier (two copies of the logic, one with the step);
-//  - clkout_en follows TRACK and drops with ref_lost at once;
-//  - without test_en (a third copy) the logic stays in RESET with band and fine parked (16, 128).
+// =====================================================================================================
+// tb_pll_ctrl: self-checking bench of the logic's top in Icarus (four-state): reset, the test-register
+// start in ACQUIRE (R6), ACQUIRE -> TRACK, clkout_en and ref_lost, and the parked outputs without test_en
+// =====================================================================================================
+// the latency is measured in tb_loop_latency, the hold bit in tb_pll_hold
 `timescale 1ns/1ps
 module tb_pll_ctrl;
   logic clk = 1'b0, rst_n = 1'b1, ref_lost = 1'b0;
-  logic [7:0] tdc_a = 8'h0F, tdc_b = 8'h0F;
+  logic [7:0] tdc_a = 8'h0F;
   logic [6:0] cnt = 7'd37;
   localparam logic [20:0] FCW = 21'd1178993;     // 17.99001
   int errors = 0, checks = 0;
 
-  logic [7:0]  code_a, code_b, fine_a, fine_b;
-  logic [4:0]  band_a, band_b;
-  logic        cken_a, cken_b, pv_a, pv_b;
-  logic [2:0]  st_a, st_b;
-  logic [11:0] otw_a, otw_b;
-  logic signed [19:0] phi_a, phi_b;
-  logic signed [6:0]  ie_a, ie_b;
-  logic [3:0]  nk_a, nk_b;
+  // ---- copy a: test_en set; copy c: test_en clear
+  logic [7:0]  code_a, fine_a;
+  logic [4:0]  band_a;
+  logic        cken_a, pv_a;
+  logic [2:0]  st_a;
+  logic [11:0] otw_a;
+  logic signed [19:0] phi_a;
+  logic signed [6:0]  ie_a;
+  logic [3:0]  nk_a;
 
-  pll_ctrl u_a (.clk, .rst_n, .tdc_q(tdc_a), .cnt, .ref_lost, .fcw(FCW), .test_en(1'b1), .test_oen(1'b0), .test_frac(4'd0),
+  pll_ctrl u_a (.clk, .rst_n, .tdc_q(tdc_a), .cnt, .ref_lost, .fcw(FCW), .test_en(1'b1), .test_oen(1'b0),
+    .test_hold(1'b0), .test_frac(4'd0),
     .test_band(5'd20), .test_fine(8'd128), .test_kr(20'd301056), .test_k(16'd16735),
     .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392), .g_b(12'd1888), .dith_wr(1'b0),
     .dith_in(2'd0), .gain_wr(1'b0), .alpha_in(6'd0), .beta_sh_in(4'd0),
     .dtc_code(code_a), .band(band_a), .fine(fine_a), .clkout_en(cken_a), .state(st_a), .otw(otw_a),
     .phi(phi_a), .phi_valid(pv_a), .int_err(ie_a), .n_k(nk_a));
-  pll_ctrl u_b (.clk, .rst_n, .tdc_q(tdc_b), .cnt, .ref_lost, .fcw(FCW), .test_en(1'b1), .test_oen(1'b0), .test_frac(4'd0),
-    .test_band(5'd20), .test_fine(8'd128), .test_kr(20'd301056), .test_k(16'd16735),
-    .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392), .g_b(12'd1888), .dith_wr(1'b0),
-    .dith_in(2'd0), .gain_wr(1'b0), .alpha_in(6'd0), .beta_sh_in(4'd0),
-    .dtc_code(code_b), .band(band_b), .fine(fine_b), .clkout_en(cken_b), .state(st_b), .otw(otw_b),
-    .phi(phi_b), .phi_valid(pv_b), .int_err(ie_b), .n_k(nk_b));
 
   logic [7:0]  code_c, fine_c;
   logic [4:0]  band_c;
@@ -46,23 +37,23 @@ module tb_pll_ctrl;
   logic signed [19:0] phi_c;
   logic signed [6:0]  ie_c;
   logic [3:0]  nk_c;
-  pll_ctrl u_c (.clk, .rst_n, .tdc_q(tdc_a), .cnt, .ref_lost, .fcw(FCW), .test_en(1'b0), .test_oen(1'b0), .test_frac(4'd0),
+  pll_ctrl u_c (.clk, .rst_n, .tdc_q(tdc_a), .cnt, .ref_lost, .fcw(FCW), .test_en(1'b0), .test_oen(1'b0),
+    .test_hold(1'b0), .test_frac(4'd0),
     .test_band(5'd20), .test_fine(8'd100), .test_kr(20'd301056), .test_k(16'd16735),
     .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392), .g_b(12'd1888), .dith_wr(1'b0),
     .dith_in(2'd0), .gain_wr(1'b0), .alpha_in(6'd0), .beta_sh_in(4'd0),
     .dtc_code(code_c), .band(band_c), .fine(fine_c), .clkout_en(cken_c), .state(st_c), .otw(otw_c),
     .phi(phi_c), .phi_valid(pv_c), .int_err(ie_c), .n_k(nk_c));
 
-  // CLK_REF: rise m at 10 + 20*m ns
+  // ---- CLK_REF: rise m at 10 + 20*m ns
   initial begin #10; forever begin clk = 1'b1; #10; clk = 1'b0; #10; end end
 
-  // unknown outputs, checked at every falling edge from the reset on
+  // ---- unknown outputs, checked at every falling edge from the reset on
   logic armed = 1'b0;
   always @(negedge clk) if (armed) begin
     checks++;
     // reduction XOR is X if any bit is X or Z ($isunknown in Icarus 13 misreads vectors over 128 bits)
     if ((^{code_a, band_a, fine_a, cken_a, st_a, otw_a, phi_a, pv_a, ie_a, nk_a,
-           code_b, band_b, fine_b, cken_b, st_b, otw_b, phi_b, pv_b, ie_b, nk_b,
            code_c, band_c, fine_c, cken_c, st_c, otw_c, phi_c, pv_c, ie_c, nk_c}) === 1'bx) begin
       errors++;
       if (errors < 5) $display("FAIL unknown output at %t: code %b band %b fine %b clkout_en %b state %b otw %b phi %b phi_valid %b int_err %b n_k %b",
@@ -70,9 +61,8 @@ module tb_pll_ctrl;
     end
   end
 
-  // rise counter and the counter stimulus: cnt_m = (37 + floor((m-2)*FCW)) mod 128, 8 ns after rise m
+  // ---- rise counter and the counter stimulus of a locked oscillator, 8 ns after rise m
   int m = -1;
-  localparam int STEP_CYCLE = 90;
   always @(posedge clk) begin
     m <= m + 1;
   end
@@ -81,20 +71,17 @@ module tb_pll_ctrl;
     mm = m + 1;          // the rise that just happened
     #8;
     if (mm >= 2) cnt = 7'((37 + ((longint'(mm - 2) * longint'(FCW)) >>> 16)) % 128);
-    tdc_b = (mm == STEP_CYCLE) ? 8'h3F : 8'h0F;   // n = 6 for cycle STEP_CYCLE only, in copy b
   end
 
-  int first_phi_diff = -1, first_otw_diff = -1, first_fine_diff = -1, track_rise = -1;
+  int track_rise = -1;
   int ie_bad = 0;
   always @(posedge clk) begin
     #1;
     if (m >= 1 && st_a == 3'd6 && track_rise < 0) track_rise = m;
     if (pv_a && ie_a != 7'sd0) ie_bad++;
-    if (first_phi_diff  < 0 && phi_a  !== phi_b)  first_phi_diff  = m;
-    if (first_otw_diff  < 0 && otw_a  !== otw_b)  first_otw_diff  = m;
-    if (first_fine_diff < 0 && fine_a !== fine_b) first_fine_diff = m;
   end
 
+  // ---- the cases
   initial begin
     #1 rst_n = 1'b0; armed = 1'b1;
     #19 rst_n = 1'b1;                   // released at 20 ns, between rise 0 and rise 1
@@ -115,15 +102,6 @@ module tb_pll_ctrl;
     if (track_rise != 68) begin errors++; $display("FAIL ACQUIRE -> TRACK at rise %0d, expected 68", track_rise); end
     checks++;
     if (ie_bad != 0) begin errors++; $display("FAIL integer error nonzero in %0d cycles", ie_bad); end
-    checks++;
-    if (first_phi_diff != STEP_CYCLE + 2 || first_otw_diff != STEP_CYCLE + 3 ||
-        (first_fine_diff >= 0 && first_fine_diff < STEP_CYCLE + 3)) begin
-      errors++;
-      $display("FAIL latency: step in cycle %0d (captured at rise %0d): phi differs from rise %0d, otw from %0d, fine from %0d",
-               STEP_CYCLE, STEP_CYCLE + 1, first_phi_diff, first_otw_diff, first_fine_diff);
-    end else
-      $display("latency: captured at rise %0d, phi from rise %0d, otw from rise %0d, fine from rise %0d",
-               STEP_CYCLE + 1, first_phi_diff, first_otw_diff, first_fine_diff);
     checks++;
     if (st_c != 3'd0 || band_c != 5'd16 || fine_c != 8'd128 || otw_c != 12'd2048 || cken_c || pv_c) begin
       errors++; $display("FAIL without test_en: state %0d band %0d fine %0d otw %0d", st_c, band_c, fine_c, otw_c);
