@@ -372,7 +372,7 @@ def measure_dco(env: dict, cases: list[dict], name: str, periods: int = 15, f_mi
             "let f_{{tag}} = {p}/(tb-ta)\necho \"cal_{{tag}} = $&f_{{tag}}\"").format(h=vdd / 2, r=5 + periods,
                                                                               p=periods)
     deck = (f"* DCO calibration of the loop bench at {env['SIGNOFF_CORNER']}\n"
-            + includes(env, ["spice/dco.spice"], name, top) + top + DCO_KICK + LOOP_OPTIONS + "\n"
+            + includes(env, ["spice/dco.spice"], name, top) + top + DCO_KICK + DCO_OPTIONS + "\n"
             + _control_loop(cases, tran, meas) + ".end\n")
     vals = run_control(env, deck, name)
     out = {}
@@ -388,12 +388,21 @@ def measure_dco(env: dict, cases: list[dict], name: str, periods: int = 15, f_mi
 # first stage is set low at t = 0. Filled in from the ring's netlist: see dco_kick().
 DCO_KICK = ""
 DCO_KICK_LOOP = ""
-# Every deck of these benches (DCO calibration, DTC calibration, closed loop): Gear, KLU and ngspice's default
-# tolerances. The first cut used trap with looser tolerances (reltol 2e-3, abstol 1e-10 A, vntol 10 uV) for speed,
-# but that pumps charge numerically into the filtered bias nodes: with the DCO alone at a fixed code VBN rose by
-# 300 uV and VBP fell by 447 uV over 400 ns, and the DCO ran 3,200 ppm fast by then; with Gear and the default
-# tolerances 30 and 42 uV and 1,000 ppm, at about the same CPU (doc/notes/loop-dco-drift.md).
-LOOP_OPTIONS = ".options method=gear klu"
+# The DCO's calibration decks and its settling run: Gear, KLU and ngspice's default tolerances. Trap with looser
+# tolerances (reltol 2e-3, abstol 1e-10 A, vntol 10 uV) pumps charge numerically into the filtered bias nodes: with
+# the DCO alone at a fixed code VBN rose by 300 uV and VBP fell by 447 uV over 400 ns, and the DCO ran 3,200 ppm
+# fast by then; with Gear and the default tolerances 30 and 42 uV (doc/notes/loop-dco-drift.md). The snapshot that
+# the loop's decks start from is therefore made under Gear.
+DCO_OPTIONS = ".options method=gear klu"
+# The loop's own decks (pilot and main runs) start from that snapshot, with the bias settled: there trap at the
+# default tolerances is 1.38x faster than Gear and its pilot shows the DCO's frequency steady to 8 ppm a reference
+# cycle (Gear: 61 ppm) (runs/loop-solver-levers.txt). A method's offset (trap reads the DCO about 500 ppm above
+# Gear) is the same in the pilot and the main runs, which share these options; the settling run's deck (a
+# behavioural oscillator, which the bias does not tune) uses them too.
+LOOP_OPTIONS = ".options method=trap klu"
+# The DTC's calibration deck has no oscillator and no bias: the DTC bench's own time-step control
+# (doc/notes/dtc-bench-timestep-trtol.md).
+DTC_OPTIONS = ".options method=trap klu trtol=1"
 
 
 def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
@@ -420,7 +429,7 @@ def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
                 "echo \"cal_vsn = $&vsn\"\necho \"cal_vdp = $&vdp\"")
         deck = (f"* DCO start pilot {it} of the loop bench at {env['SIGNOFF_CORNER']}\n"
                 + includes(env, ["spice/dco.spice"], f"cal_dco_pilot{it}", top) + top + DCO_KICK
-                + LOOP_OPTIONS + "\n" + _control_loop([case], "tran 10p 40n 0 20p", meas) + ".end\n")
+                + DCO_OPTIONS + "\n" + _control_loop([case], "tran 10p 40n 0 20p", meas) + ".end\n")
         vals = run_control(env, deck, f"cal_dco_pilot{it}")
         if "vsn" not in vals or "vdp" not in vals:
             raise BenchError("the DCO start pilot measured no rail voltages")
@@ -453,7 +462,7 @@ def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> N
     alter = "\n".join(f"alterparam {k}={v}" for k, v in case["params"].items())
     name = f"cal_dco_settle{fine}"
     deck = (f"* DCO settling run of the loop bench at {env['SIGNOFF_CORNER']}: band {band}, fine {fine}\n"
-            + includes(env, ["spice/dco.spice"], name, top) + top + DCO_KICK + LOOP_OPTIONS + "\n"
+            + includes(env, ["spice/dco.spice"], name, top) + top + DCO_KICK + DCO_OPTIONS + "\n"
             + ".control\nset num_threads=1\n" + alter + "\nreset\nsave all\n"
             + f"tran 10p {t_settle:.4e} {t_settle - 5e-9:.4e} 20p\n"
             + f"write {name}.raw\n.endc\n.end\n")
@@ -535,6 +544,7 @@ def choose_band(env: dict, f_target: float, settle: bool = True) -> dict:
     n = int(min(max(math.floor(fine), 0), 254))
     kick_setup(env, b, n)
     settle_dco(env, b, n)
+    n_snap = n
     # the Sigma-Delta dithers between two adjacent codes, so the preset lies between the adjacent pair whose
     # frequencies hold the target (a binary DAC need not be monotonic at its carries). The first window is
     # centred on the estimate from fine 0/128/255; where it does not hold the target, its own slope places a
@@ -572,7 +582,7 @@ def choose_band(env: dict, f_target: float, settle: bool = True) -> dict:
     # the loop's decks start from a snapshot at the preset's own code: a DAC that starts codes away from its
     # snapshot settles for tens of ns in the pilot and the main runs (runs/loop-solver-levers.txt)
     n1 = int(min(max(math.floor(fine), 0), 254))
-    if n1 != n:
+    if n1 != n_snap:
         settle_dco(env, b, n1, T_RESETTLE)
     return {"band": b, "fine_exact": fine, "kdco": k, "f0": f0, "f128": f1, "f255": f2,
             "f_near": fr, "coarse": fc, "fine_table": ff}
@@ -616,7 +626,7 @@ def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
     tstop = rises[-1] + 12e-9
     deck = (f"* DTC calibration of the loop bench at {env['SIGNOFF_CORNER']}\n"
             + includes(env, ["spice/dtc.spice"], name, top) + top
-            + LOOP_OPTIONS + " trtol=1\n"
+            + DTC_OPTIONS + "\n"
             + f".tran 5p {tstop:.4e} 0 100p\n"
             + ".control\nset num_threads=1\nrun\n"
             + "save all\n"
@@ -799,7 +809,12 @@ MODES = ("loop", "settle", "full")
 
 PILOT_CYCLES = 3     # reference cycles of the pilot (rises 0, 1, 2; the reset is released between 0 and 1)
 J0 = 2               # the first reference whose TDC reading the logic uses: its code is the first prediction
-X_MID = 3.5          # CKI midway between the crossings of stages 3 and 4: the middle of TDC code 4 (n = 4)
+# Where the CKV rise after FREF_DLY falls in the middle of TDC code 4, by corner: the prior for placing the first
+# sample, typed from the snap bench's schematic runs (snap_tb: 384, 520 and 296 ps at tt, slow and fast). A pilot
+# sample that the TDC reads inside its range (0 < n < 8) replaces it: delta + (4 - n)*tau. The SAFFs decide well
+# after CKI crosses VDD/2 (a CKI at 4.4 stages past Y0 read n = 8 in build/loop-tt2), so the stages' own crossings
+# give the step tau, not the middle.
+DELTA_MID = {"tt": 384e-12, "slow": 520e-12, "fast": 296e-12}
 
 
 def sigma_delta_codes(otw0: int, rises: int) -> list[int]:
@@ -832,10 +847,9 @@ def _crossing_after(raw: dict, name: str, level: float, t0: float, edge: str = "
 def tdc_samples(raw: dict, vdd: float, rises: list[float], refs) -> list[dict]:
     """For each reference j in ``refs``, from the waveform: the FREF_DLY rise, the CKV rise that snap passed,
     the SAFF clock CKI, the crossings of the 8 TDC stages after FREF_DLY (so the TDC step tau and the position
-    x = (CKI - Y0)/tau in stages) and the TDC thermometer at the capture (n, its count of ones)."""
+    x = (CKI - Y0)/tau in stages) and the TDC thermometer 3 ns after CKI (n, its count of ones)."""
     t = raw["time"]
     h = vdd / 2
-    clk = measure.crossings(t, raw["v(clk_ref)"], h, "rise")
     fd = measure.crossings(t, raw["v(xpll.fref_dly)"], h, "rise")
     ckv = measure.crossings(t, raw["v(xpll.ckv)"], h, "rise")
     out = []
@@ -845,7 +859,9 @@ def tdc_samples(raw: dict, vdd: float, rises: list[float], refs) -> list[dict]:
         ys = np.array([_crossing_after(raw, f"v(xpll.xtdc.y{k})", h, f_j) for k in range(8)])
         tau = float(np.polyfit(np.arange(8.0), ys, 1)[0])
         sel = float(ckv[ckv < cki][-1])
-        cap = clk[clk > cki][0] - 1e-9          # the thermometer just before the capturing rise
+        cap = cki + 3e-9                        # the thermometer, held from its SAFFs' decision to the next CKG
+        if cap > t[-1]:
+            raise BenchError(f"reference {j}: the run ends before its TDC reading settles")
         tq = [measure.sample(t, raw[f"v(tq{k})"], [cap])[0] for k in range(8)]
         out.append({"ref": j, "fref_dly": f_j, "ckv": sel, "cki": cki, "y0": float(ys[0]), "tau": tau,
                     "x": (cki - ys[0]) / tau, "passed": int(np.count_nonzero(ys < cki)),
@@ -865,15 +881,17 @@ def cycle_frequencies(raw: dict, vdd: float) -> list[float]:
 def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_step: float) -> tuple[dict, float, dict]:
     """The open-loop pilot (V2): the loop's own deck for PILOT_CYCLES reference cycles with the fine code held
     (test register hold bit), from the same start as the main runs. It measures CKV's frequency at the preset
-    and its drift, the TDC step and where the first sample falls, and returns the registers for the main runs
-    (OTW_0 to within 1/32 LSB of the target, rho^ = tau/Delta) and the reference shift that puts that first
-    sample's phase in the middle of TDC code 4."""
+    and its change from cycle to cycle, the TDC step and where the first sample falls, and returns the registers
+    for the main runs (OTW_0 to within 1/32 LSB of the target as the pilot's last whole cycle reads it; rho^ =
+    tau/Delta) and the reference shift that puts that first sample's phase in the middle of TDC code 4. The
+    change from cycle to cycle is printed, not carried on: it is the reference's own load on CKV, not a drift
+    (doc/notes/loop-pilot.md)."""
     vdd = env["vdd"]
     f_target = FCW * F_REF
     held = dict(regs, test_hold=1)
     rises = rises_for({"cycles": PILOT_CYCLES, "steps": []}, 0.0, tv)
     name = f"{mode}_pilot"
-    raw = run_ngspice(env, loop_deck(env, held, rises, rises[0] + 10e-9, rises[-1] + 8e-9, name, swap,
+    raw = run_ngspice(env, loop_deck(env, held, rises, rises[0] + 10e-9, rises[-1] + 10e-9, name, swap,
                                      extra_save=PILOT_SAVE), name)
     t = raw["time"]
     clk = measure.crossings(t, raw["v(clk_ref)"], vdd / 2, "rise")
@@ -885,8 +903,8 @@ def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_s
     # frequency: rises 0 -> 1 and 1 -> 2 both run at the integer code n (RESET, then the preload)
     f_cyc = cycle_frequencies(raw, vdd)
     n = otw0 >> 4
+    drift = (f_cyc[1] - f_cyc[0]) / f_target * 1e6      # ppm a reference cycle, at a held code
     f_n = f_cyc[1]
-    drift = (f_cyc[1] - f_cyc[0]) / f_target * 1e6
     # the loop deck's frequency at the near codes: the DCO deck's table moved by the pilot's offset at n
     dco_deck = {c: f for (b, c), f in f_near.items() if b == regs["band"]}
     if len(dco_deck) < 2:
@@ -945,20 +963,25 @@ def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_s
         if b > a:
             dphi += (f_at(new_codes[r]) - f_at(codes[r])) * (b - a)
     ckv_new = s0["ckv"] - dphi / f_target
-    x_goal = X_MID - u / rho
-    shift = ckv_new + (s0["cki"] - s0["ckv"]) - s0["y0"] - x_goal * tau
+    inside = [sm["ckv"] - sm["fref_dly"] + (4 - sm["n"]) * tau for sm in samples if 0 < sm["n"] < 8]
+    delta_mid = float(np.mean(inside)) if inside else DELTA_MID.get(env["SIGNOFF_CORNER"], DELTA_MID["tt"])
+    # the first sample's own delay is its ideal one less (d - rem) steps: aim the ideal one at the middle
+    delta_goal = delta_mid - u * dtc_step
+    shift = ckv_new - s0["fref_dly"] - delta_goal
     shift -= round(shift / tv) * tv
     main_regs = dict(regs, fine=otw_new >> 4, frac=otw_new & 0xF, rho=int(round(rho * 256)) & 0x3FF)
     info = {"pilot_error_ppm": (f_pre - f_target) / f_target * 1e6,
             "pilot_drift_ppm_per_cycle": drift,
             "preset_error_ppm": (f_at(otw_new / 16) - f_target) / f_target * 1e6,
             "pilot_tdc_step_ps": tau * 1e12, "rho": rho,
-            "first_code": d_code, "first_d_minus_rem": u, "shift_ps": shift * 1e12}
+            "first_code": d_code, "first_d_minus_rem": u, "tdc_middle_ps": delta_mid * 1e12,
+            "tdc_middle_from_pilot": float(bool(inside)), "shift_ps": shift * 1e12}
     for s in samples:
         print(f"# pilot ref {s['ref']}: n = {s['n']}, CKI {s['x']:.2f} stages after Y0 ({s['passed']} passed), "
               f"CKV rise {(s['ckv'] - s['fref_dly']) * 1e12:.1f} ps after FREF_DLY", flush=True)
-    print(f"# pilot: CKV {f_cyc[0] / 1e6:.4f}, {f_cyc[1] / 1e6:.4f} MHz at fine {n} (cycles 0, 1); OTW_0 "
-          f"{otw0 / 16:.4f} -> {otw_new / 16:.4f}; first sample aimed at {x_goal:.2f} stages", flush=True)
+    print(f"# pilot: CKV {f_cyc[0] / 1e6:.4f}, {f_cyc[1] / 1e6:.4f} MHz at fine {n} (cycles 0, 1); "
+          f"OTW_0 {otw0 / 16:.4f} -> {otw_new / 16:.4f}; "
+          f"first sample's CKV rise aimed at {delta_goal * 1e12:.1f} ps after FREF_DLY", flush=True)
     return main_regs, shift, info
 
 
@@ -1039,7 +1062,7 @@ def main(argv: list[str]) -> int:
     raw0, rises0 = runs[""]
     first = tdc_samples(raw0, vdd, rises0, [J0])[0]
     print(f"n_start = {first['n']}")
-    print(f"x_start_stages = {first['x']:.4f}")
+    print(f"delta_start_ps = {(first['ckv'] - first['fref_dly']) * 1e12:.2f}")
     a0 = analyse(raw0, vdd, rises0)
     phv = np.flatnonzero(a0["phv"] == 1)
     print(f"phi_start_ui = {a0['phi'][phv[0]] if phv.size else float('nan'):.5f}")
