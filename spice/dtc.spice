@@ -1,22 +1,25 @@
 * dtc: the digital-to-time converter of maaedgepredictclock (edge prediction: the reference is delayed by D steps).
-* FREF_P (ref_buf's pulse, rises with the reference, high ~6 ns) runs down a 64-tap buffer line (dtc_line); two
-* balanced 32:1 TG trees (dtc_mux) pick taps j and j+1 of code = 4j + k; four tri-state slices (dtc_fine) put k/4
-* of a tap between them and buffer the result to FREF_DLY (into snap). dtc_latch holds code[7:0] (C7..C0, from the
-* logic through kit buffers) closed from FREF_P's rise until the last tap T64 has fallen, then decodes it.
+* FREF_P (ref_buf's pulse, rises with the reference, high ~6 ns) runs down a 64-tap buffer line (dtc_line), gated in
+* four segments of 16 so that its edges stop in the segment past taps j+1..j+4; each tap has its own inverter into
+* two balanced 32:1 TG trees, re-buffered every two levels (dtc_mux), which pick taps j and j+1 of code = 4j + k;
+* four tri-state slices (dtc_fine) put k/4 of a tap between them and buffer the result to FREF_DLY (into snap).
+* dtc_latch holds code[7:0] (C7..C0, from the logic through kit buffers) closed from FREF_P's rise until LAST (the
+* OR of the segment ends) has fallen, i.e. the line is quiet, then decodes it into tap, slice and segment selects.
 * Delay(code) = t_dtc0 + code * step at FREF_P's rising edge; codes 252..255 all give 252 (no tap 64 to interpolate).
 * Levels above the leaf cells are this hand-written SPICE; the leaf cells are xschem/dtc_*.sch. No cell has more
 * than 99 ports: ngspice 45 leaves the last ports of a larger subcircuit unconnected (doc/notes/dtc-port-limit.md).
 *
 * Ports: FREF_P C0 C1 C2 C3 C4 C5 C6 C7 FREF_DLY VDD VSS
 .subckt dtc FREF_P C0 C1 C2 C3 C4 C5 C6 C7 FREF_DLY VDD VSS
-* coarse line: taps T0..T63 and the last (terminating) tap T64
-xline FREF_P T64 T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44 T43 T42 T41
-+ T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14
-+ T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 VDD VSS dtc_line
-* code latch and decoder: even-tree select SE, odd-tree select SO, slice selects SA (1: even tree) and SAB
-xlatch C7 C6 C5 C4 C3 C2 C1 C0 FREF_P T64 SE4 SE3 SE2 SE1 SE0 SO4 SO3 SO2 SO1 SO0 SA3
-+ SA2 SA1 SA0 SAB3 SAB2 SAB1 SAB0 VDD VSS dtc_latch
-* tap isolation inverters and the two trees: even tree -> A (tap j or j+1, whichever is even), odd tree -> B
+* coarse line: taps T0..T63, segment enables EN3..EN1, line-quiet sense LAST
+xline FREF_P EN3 EN2 EN1 LAST T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44
++ T43 T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17
++ T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 VDD VSS dtc_line
+* code latch and decoder: even-tree select SE, odd-tree select SO, slice selects SA (1: even tree) and SAB,
+* segment enables EN3..EN1
+xlatch C7 C6 C5 C4 C3 C2 C1 C0 FREF_P LAST SE4 SE3 SE2 SE1 SE0 SO4 SO3 SO2 SO1 SO0 SA3
++ SA2 SA1 SA0 SAB3 SAB2 SAB1 SAB0 EN3 EN2 EN1 VDD VSS dtc_latch
+* each tap's own inverter and the two trees: even tree -> A (tap j or j+1, whichever is even), odd tree -> B
 xmux T63 T62 T61 T60 T59 T58 T57 T56 T55 T54 T53 T52 T51 T50 T49 T48 T47 T46 T45 T44 T43 T42 T41 T40 T39 T38
 + T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11
 + T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 SE4 SE3 SE2 SE1 SE0 SO4 SO3 SO2 SO1 SO0 A B VDD VSS dtc_mux

@@ -91,3 +91,11 @@ T {1 fF: between the output inverters} 120 1550 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 0 1680 0 0 {name=CY gnd=VSS value=2f m=1}
 C {devices/lab_pin.sym} 0 1670 0 0 {name=l51 lab=Y}
 T {2 fF: output wire inside the cell (the route to snap is the load)} 120 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CSA model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l52 lab=A}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l53 lab=VSS}
+T {MIM 2.6 x 2.6 um, ~15 fF at tt: slows A's edge so the slices interpolate linearly (the re-buffered trees give sharp edges: a 3.7 ps in-tap sawtooth at slow without it, 1.9 ps with it)} 120 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1920 0 0 {name=CSB model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1890 0 0 {name=l54 lab=B}
+C {devices/lab_pin.sym} 0 1950 0 0 {name=l55 lab=VSS}
+T {MIM as CSA, on B} 120 1910 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dtc_latch: code latch (open while the line is quiet) and tap/slice decoder of the DTC} -400 -200 0 0 0.3 0.3 {}
+T {dtc_latch: code latch (open while the line is quiet), tap/slice decoder and line-segment enables of the DTC} -400 -200 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=CI[7:0]}
 C {devices/ipin.sym} -400 20 0 0 {name=p2 lab=FREF_P}
 C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=LAST}
@@ -12,9 +12,10 @@ C {devices/opin.sym} -400 60 0 0 {name=p4 lab=SE[4:0]}
 C {devices/opin.sym} -400 80 0 0 {name=p5 lab=SO[4:0]}
 C {devices/opin.sym} -400 100 0 0 {name=p6 lab=SA[3:0]}
 C {devices/opin.sym} -400 120 0 0 {name=p7 lab=SAB[3:0]}
-C {devices/iopin.sym} -400 140 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=VSS}
-T {Code latch and decoder. LE rises when the last tap (LAST) falls and falls when FREF_P rises, so the} -400 -160 0 0 0.2 0.2 {}
+C {devices/opin.sym} -400 140 0 0 {name=p10 lab=EN[3:1]}
+C {devices/iopin.sym} -400 160 0 0 {name=p8 lab=VDD}
+C {devices/iopin.sym} -400 180 0 0 {name=p9 lab=VSS}
+T {Code latch and decoder. LE rises when the line-quiet sense (LAST) falls and falls when FREF_P rises, so the} -400 -160 0 0 0.2 0.2 {}
 T {8 latches pass the new code only while the line is quiet. Code = 4j + k: odd tree SO = j>>1, even tree} -400 -140 0 0 0.2 0.2 {}
 T {SE = (j>>1) + j[0]; slice i takes the later tap if i < k (the odd tree is the later when j is even).} -400 -120 0 0 0.2 0.2 {}
 T {j = 63 has no tap j+1: the carry C5 then puts every slice on tap 63 (codes 252..255 = 252).} -400 -100 0 0 0.2 0.2 {}
@@ -25,7 +26,7 @@ T {kit inv_1: FREF_P rise resets LE (latch closes ~0.3 ns later; code stable the
 C {sky130_stdcells/inv_1.sym} 0 120 0 0 {name=xick VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -40 120 0 0 {name=l3 lab=LAST}
 C {devices/lab_pin.sym} 40 120 0 0 {name=l4 lab=LCK}
-T {kit inv_1: the last tap's fall clocks LE high} 120 110 0 0 0.2 0.2 {}
+T {kit inv_1: LAST's fall (the last enabled segment end falling) clocks LE high} 120 110 0 0 0.2 0.2 {}
 C {sky130_stdcells/conb_1.sym} 0 240 0 0 {name=xtie VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 60 220 0 0 {name=l5 lab=ONE}
 C {devices/lab_pin.sym} 60 260 0 0 {name=l6 lab=ZERO}
@@ -88,3 +89,29 @@ T {slice 3 is always on the earlier tap: even when j is even} 120 1550 0 0 0.2 0
 C {sky130_stdcells/buf_1.sym} 0 1680 0 0 {name=xsab3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -40 1680 0 0 {name=l41 lab=Q[2]}
 C {devices/lab_pin.sym} 40 1680 0 0 {name=l42 lab=SAB[3]}
+T {---- line-segment enables: segment s (taps 16s..16s+15) runs when j >= 16s - 4; q = j >> 2 = SO[4:1] ----} -400 1780 0 0 0.2 0.2 {}
+C {sky130_stdcells/a211o_1.sym} 0 1860 0 0 {name=xen1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -80 1800 0 0 {name=l43 lab=SO[2]}
+C {devices/lab_pin.sym} -80 1840 0 0 {name=l44 lab=SO[1]}
+C {devices/lab_pin.sym} -80 1880 0 0 {name=l45 lab=SO[3]}
+C {devices/lab_pin.sym} -80 1920 0 0 {name=l46 lab=SO[4]}
+C {devices/lab_pin.sym} 80 1860 0 0 {name=l47 lab=EN[1]}
+T {EN1 = q >= 3 (j >= 12): kit a211o_1; static while the line runs, so speed is irrelevant} 120 1850 0 0 0.2 0.2 {}
+C {sky130_stdcells/a31o_1.sym} 0 2020 0 0 {name=xen2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -80 1960 0 0 {name=l48 lab=SO[3]}
+C {devices/lab_pin.sym} -80 2000 0 0 {name=l49 lab=SO[2]}
+C {devices/lab_pin.sym} -80 2040 0 0 {name=l50 lab=SO[1]}
+C {devices/lab_pin.sym} -80 2080 0 0 {name=l51 lab=SO[4]}
+C {devices/lab_pin.sym} 80 2020 0 0 {name=l52 lab=EN[2]}
+T {EN2 = q >= 7 (j >= 28): kit a31o_1} 120 2010 0 0 0.2 0.2 {}
+C {sky130_stdcells/a21o_1.sym} 0 2180 0 0 {name=xen3a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -80 2140 0 0 {name=l53 lab=SO[2]}
+C {devices/lab_pin.sym} -80 2180 0 0 {name=l54 lab=SO[1]}
+C {devices/lab_pin.sym} -80 2220 0 0 {name=l55 lab=SO[3]}
+C {devices/lab_pin.sym} 80 2180 0 0 {name=l56 lab=Q3U}
+T {q >= 3 within q[2:0] or above: kit a21o_1} 120 2170 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 0 2320 0 0 {name=xen3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -60 2300 0 0 {name=l57 lab=SO[4]}
+C {devices/lab_pin.sym} -60 2340 0 0 {name=l58 lab=Q3U}
+C {devices/lab_pin.sym} 60 2320 0 0 {name=l59 lab=EN[3]}
+T {EN3 = q >= 11 (j >= 44): kit and2_1} 120 2310 0 0 0.2 0.2 {}

@@ -51,3 +51,38 @@ accurate points a cycle) times the 57 cycles that the INL row needs at slow (47 
 tried: a shorter line activity (the falling edge need not travel the whole line if the last tap's fall is sensed
 differently: a DTC change), fewer kit cells in the decoder, or the INL sweep split over two decks of a command
 bench run in parallel.
+
+**Redesign (gated line, codes spread by run), 2026-12-19.** The line is gated in four segments of 16 beyond the
+selected taps (dtc_line), and the bench runs only what each run's rows need: a plain run (every corner, rows
+dtc_range and dtc_step and the bench's own figures) sweeps the 11 range codes, a mismatch sample (row dtc_inl, slow)
+sweeps codes 0 .. ceil(1111 ps / step) + 1 only (the deck reads the kit's MC_MM_SWITCH through `.csparam`).
+
+Where the time goes (build/h-dtc/prof/p0: tt, warm-up and four cycles at code 0, the line gated to segment 0):
+108 s, 9414 transient iterations at ~9 ms each (1,124 DTC transistors, 6,451 equations), 1752 accepted and 663
+rejected time points; 333 accepted points a cycle, of which 106 while FREF_P's rise runs down the 16 enabled stages
+and 105 while its fall does; the operating point alone 1809 iterations (~16 s). A gated INL cycle thus costs
+~17 s, and a range cycle up to ~40 s, since its codes reach up the whole line.
+
+Tried and not kept:
+- `.options bypass=1`: 94.7 s (-12 %) on p0 with the same delays, but the operating point it prints draws 0.46 A
+  from VDD (7.6e-7 A without): a wrong solution shown, so it is not used.
+- `method=gear` with trtol = 1: 130 s (+20 %) on p0.
+- trtol = 3 in a sample (r2's sample 1 deck, build/h-dtc/tr3): 664 s against ~830 s, but inl_ps 18.7 against 9.14
+  ps, single codes off by up to 6 ps: the INL needs trtol = 1.
+
+Results (schematic, user CPU of the signoff sim call; per run from the run folders' times, one ngspice each):
+
+| run | cycles | CPU |
+|---|---|---|
+| slow, plain (range codes) | 11 + warm-up | 410 to 450 s (425 s in r4) |
+| slow, mismatch sample (codes 0 .. 47) | 48 + warm-up | 577 to 870 s (r4: 577 to 856 s, less when fewer runs shared the machine) |
+| slow, the whole sign-off call (plain and 8 samples, -j 3) | | 5936 s user, 2101 s wall (r4) |
+| tt, plain | 11 + warm-up | 514 s (r3) |
+| fast, plain | 11 + warm-up | 534 s (r3) |
+
+Against 2378 s for one slow run before (range and INL in every run), a sample costs 2.8 to 4.1x less, and the loop
+bench's DTC calibration deck (codes 0, 192, 0, 192 at tt) 70 s of CPU against 200 s; but no run is inside
+the 5-minute budget: the plain runs are set by the range codes, whose edges run most of the line whatever the
+gating, and a sample by its 48 cycles at ~17 s. What is left: fewer evaluated devices (the latch and decoder are
+376 of the 1,124 transistors, in kit cells), a stage-by-stage gate (about 10 stages run for the INL codes in place of
+16, ~1.4x on a sample), and a shorter code period in the samples (the quiet part is ~9 % of a cycle's points).
