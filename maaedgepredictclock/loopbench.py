@@ -445,8 +445,7 @@ def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
 # 1,200 ppm from 50 ns to 500 ns at tt even with the bias nodes held (doc/notes/loop-dco-drift.md); on the chip
 # they have settled long before lock. So the near-code calibration and the loop decks start the DCO from a
 # snapshot of every node of the DCO and its bias at the end of a long run at the chosen band and code.
-T_SETTLE = 3e-6      # s: the long run (about 5 min of CPU at tt)
-T_RESETTLE = 0.3e-6  # s: from that snapshot at another fine code (the fine DAC settles in about 100 ns)
+T_SETTLE = 3e-6      # s: the long run (about 4 min of CPU at tt)
 # DCO nodes left out of the snapshot: the DAC's unit drains follow the code (which differs between the decks)
 SNAPSHOT_SKIP = re.compile(r"^xdco\.xdac\.d\d+$")
 
@@ -579,13 +578,8 @@ def choose_band(env: dict, f_target: float, settle: bool = True) -> dict:
     if near is None:
         near = float(min((c for (_, c) in fr), key=lambda c: abs(fr[(b, c)] - f_target)))
     fine = near
-    # the loop's decks start from a snapshot at the preset's own code: a DAC that starts codes away from its
-    # snapshot settles for tens of ns in the pilot and the main runs (runs/loop-solver-levers.txt)
-    n1 = int(min(max(math.floor(fine), 0), 254))
-    if n1 != n_snap:
-        settle_dco(env, b, n1, T_RESETTLE)
     return {"band": b, "fine_exact": fine, "kdco": k, "f0": f0, "f128": f1, "f255": f2,
-            "f_near": fr, "coarse": fc, "fine_table": ff}
+            "f_near": fr, "coarse": fc, "fine_table": ff, "snapshot_code": n_snap}
 
 
 DTC_CAL_TOP = """\
@@ -1036,7 +1030,19 @@ def main(argv: list[str]) -> int:
     sys.stdout.flush()
 
     sch = schedule(mode)
-    # 3: the open-loop pilot sets the preset and the reference's placement
+    # 3: the open-loop pilot sets the preset and the reference's placement. With the transistor DCO a first pilot
+    # measures the loop deck's frequency from the snapshot at the estimate's code (the loop's deck runs the DCO
+    # 800 to 3,000 ppm away from the DCO's own deck), the DCO is settled again at the code it gives, and the second
+    # pilot, from that snapshot, sets the preset and the placement; a DCO that starts codes away from its snapshot
+    # drifts for hundreds of ns as its bias settles (doc/notes/loop-pilot.md)
+    if "xdco" not in swap:
+        first, _, info1 = pilot(env, regs, swap, tv, mode + "1", dco["f_near"], dtc["step"])
+        for k in ("pilot_error_ppm", "pilot_drift_ppm_per_cycle"):
+            print(f"first_{k} = {info1[k]:.6g}")
+        code = first["fine"]
+        if code != dco["snapshot_code"]:
+            settle_dco(env, dco["band"], code)
+        regs = dict(regs, fine=first["fine"], frac=first["frac"])
     regs, shift, info = pilot(env, regs, swap, tv, mode, dco["f_near"], dtc["step"])
     print(f"fine_preset = {regs['fine'] + regs['frac'] / 16:.4f}")
     for k, v in info.items():
