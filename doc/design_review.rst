@@ -42,8 +42,9 @@ The last column names the test or run that covers the finding, and says plainly 
      - blocker
      - The crossover was taken for the -3 dB bandwidth, and 0.6 cycles of latency cannot be built: 2.3 to
        2.9 MHz at gain 1.36.
-     - alpha = 3/32, beta = 2^-10, the latency counted in registers (1 to 2 cycles) and carried by the model.
-     - Model ``bandwidth_*`` and ``peaking`` rows: to come (pending). The RTL latency: tests/rtl/tb_pll_ctrl (Icarus) measures the latency: captured at rise k, phi from rise k+1, the fine code from rise k+2 (2 cycles); run.
+     - alpha = 3/32, beta = 2^-10, the latency counted in registers and carried by the model; after V6 the
+       defaults are alpha = 5/64 and beta = 2^-11 at the built latency of 3.
+     - Model ``bandwidth_*`` and ``peaking`` rows: to come (pending). The RTL latency: tests/rtl/tb_loop_latency (Icarus, run) measures it as the plan counts it: captured at rise k+1, phi at k+2, the fine code at k+3, the first moved DCO sample at k+4: ``latency_cycles = 3``, checked against LOOP_LATENCY in rtl/pll_pkg.sv (see V6).
    * - R5
      - serious
      - Near-integer channels: sign LMS takes 38,000 to 67,000 cycles at fraction 0.01, and walks off at 2^-16.
@@ -152,3 +153,108 @@ rule is written into the part's row in signoff/pending, so that it is built with
        the logic bench stops the reference while LOCKED.
      - The REF_LOST flag itself is run (retime_tb, R14). The lock detector is not built yet: the rule is in the
        ``lock_det`` row of signoff/pending.
+
+Review of the first loop (V1 to V11)
+------------------------------------
+
+The first loop's netlists, benches, runs and CI record were read against the plan (V1 to V6), and a reviewer then
+read the revised plan (V7 to V11), by hand calculation and the plan's own loop equations. Each case below was
+measured or computed there; the plan carries its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it, and its state
+   * - V1
+     - blocker
+     - CI took 6,688 s of the 7,200 s landing limit with the settling run left out; the loop bench cost 6,757 s
+       of CPU at tt, a DTC mismatch sample 2,378 s.
+     - CPU budgets per bench with the faults' reruns counted, CI within 60 min on 8 cores; the levers of the
+       plan's section 7, each counted once measured.
+     - CPU of every bench at slow against the budget in runs/cpu-slow.txt (schematic design runs): loop 3,672 s
+       (60 min, over by a minute; 4,184 s at tt), settle 2,527 s (25 min: over), a dtc run 425 to 856 s (5 min:
+       over), dco 71 s. Levers measured and recorded: trap on the loop's own decks 1.38x (runs/loop-solver-levers.txt;
+       device bypass rejected: the DCO 1.4 to 3 % fast), the DTC line gated beyond the selected tap (the loop's DTC
+       calibration deck 200 -> 70 s of CPU at tt, a mismatch sample 2,378 -> 577 to 856 s, runs/dtc-redesign.txt),
+       the pilots in place of the placing runs. Still open: ``budget_cpu_loop``, ``budget_cpu_settle``,
+       ``budget_cpu_dtc`` in signoff/pending. CI's time on a clean clone of the landing commit is in that landing's
+       closing note (it was run after the commit).
+   * - V2
+     - serious
+     - lock_tt read 160.6 ppm: the preset, from a run of bias and DCO alone, ran 200 to 300 ppm fast in the
+       loop's deck, and the nine-cycle window read the pull-in of that error.
+     - A three-cycle pilot of the loop's own deck with the fine code held (the test register's hold bit): the
+       preset set for the lock window, its drift measured, the first sample in the middle of a TDC code.
+     - The hold bit (rtl/pll_ctrl.sv, tests/rtl/tb_pll_hold.sv) and the pilots (maaedgepredictclock/loopbench.py,
+       doc/notes/loop-pilot.md), design runs of commit ea3d124 (runs/loop-pilot-runs.txt part 4, schematic):
+       tt lock_error_ppm 60.4 (met; pilots 744.7 then -158.6 ppm, preset expected -9.0 ppm, first sample n = 5,
+       phase error 0.0085 UI rms); slow 433.7 ppm (not met: the DCO moved another 2,660 ppm when settled at the
+       pilot's code, so the main run started 6 codes from its snapshot); fast 1,421.2 ppm (not met: the DCO ran 14,662 ppm fast and rising after the second settling run).
+   * - V3
+     - serious
+     - dtc_inl read 68.8 to 92.2 ps over the eight seeds at slow: each tap's own select path carried tens of ps
+       of mismatch.
+     - Each tap's own path <= 3 ps rms and each line stage <= 1.5 ps rms at slow (V11): short, re-buffered, well
+       above minimum area.
+     - The tap path redesigned (xschem/dtc_mux.sch: each tap's own inverter 2.0/4.0 into two TG levels of 1.5 and a
+       re-buffer shared by four taps, then TG 3.0 with a re-buffer after level 4; line stages 1.68/3.36): tap to A
+       3.0 ps rms, line stage 0.89 ps rms at slow in the tap-path mismatch bench (seeds 1 and 2, runs/dtc-redesign.txt).
+       dtc_inl at slow over the 8 samples 5.94 to 11.57 ps (run r4-slow8, schematic): met on the schematic. Range and
+       step hold at every corner. Not met: the DTC's 0.3 mW (0.41 to 0.47 mW, ``budget_dtc_power``).
+   * - V4
+     - serious
+     - correction_sign read 1 of 6 at slow: the +-0.02 UI step (22 ps) is smaller than the slow TDC step (37 ps).
+     - +-0.05 UI steps.
+     - The loop bench's steps are +-0.05 UI (maaedgepredictclock/loopbench.py, STEP_UI). Design runs of commit ea3d124 (runs/loop-pilot-runs.txt part 4): 0 of 6 cycles wrong at tt (met), 2 of 6
+       at slow (not met: the run drifts, see V2), 6 of 6 at fast (the TDC saturated).
+   * - V5
+     - serious
+     - The settle row had no figure: its bench was named settle_run so that CI would not run it.
+     - The settle bench runs in CI at every corner under its own name, within 25 CPU-min.
+     - The bench is ``settle`` in signoff/pll.toml, 36 cycles with its row read over the last 16, and runs in CI
+       at every corner. Design runs of commit 8c75735 (runs/settle-first.txt, schematic): 183.4 / 1,694.6 / 335.3 ppm
+       at tt / slow / fast, not met: 36 cycles from 0.2 UI end unsettled at the V6 gains, and the behavioural counter
+       miscounts at slow (doc/notes/settle-not-settled.md); 2,527 s of CPU at slow against 25 min
+       (``budget_cpu_settle``).
+   * - V6
+     - serious
+     - The RTL captures at k+1, forms phi at k+2 and registers the fine code at k+3: a latency of 3, at which
+       alpha = 3/32 and beta = 2^-10 reach 2.2 MHz at loop gain 1.36.
+     - alpha = 5/64 and beta = 2^-11 at L = 3 (0.61 to 1.58 MHz, <= 0.74 dB in the plan's calculation).
+     - Reset defaults in rtl/pll_pkg.sv (tests/rtl/tb_loop_filter checks them); the latency measured by
+       tests/rtl/tb_loop_latency: 3 (Icarus, run). The model's bandwidth rows: to come (``model`` pending).
+   * - V7
+     - blocker
+     - Fine span = one band step + the drift covers half the drift: the direction is unknown at SELECT.
+     - Band tracking in TRACK: a hop by one band at 1/16 or 15/16 of the span, the OTW compensated by the band's
+       frequency ratio, the ACQUIRE form for 64 cycles.
+     - Not built yet (the logic's later parts); ``dco_drift_hold`` stays in signoff/pending.
+   * - V8
+     - serious
+     - G_b from the band search goes stale under drift: the loop gain falls to 0.55 or rises to 1.84.
+     - G_b rewritten at each hop from the measured K_DCO and scaled between hops.
+     - Not built yet (the logic's and the model's later parts).
+   * - V9
+     - serious
+     - At FCW = N + 2^-16 the running LMS is held and PHRF wraps every 65,536 cycles: no update in 20,000.
+     - The wrap update moves K^_R by half the measured step; the lms row is judged where the running LMS works.
+     - Not built yet (``dtc_lms``, ``model`` in signoff/pending).
+   * - V10
+     - blocker
+     - The CPU table rested on speed-ups never measured: about 1,200 CPU-min and 150 min of CI.
+     - Each bench planned as its measured seconds a cycle times its cycles; a lever counted once measured on the
+       first loop's decks and recorded.
+     - runs/loop-solver-levers.txt (the solver's levers on the first loop's deck), runs/cpu-slow.txt.Each bench's CPU is now planned from its measured seconds a cycle: the
+       loop's main runs about 100 s a cycle at slow under trap beside other runs, the settle deck about 70 s, a DTC
+       INL cycle about 17 s (doc/notes/dtc-bench-cpu.md).
+   * - V11
+     - serious
+     - A DTC built to 4 ps rms a tap path and 2 ps a line stage fails one of the eight seeds in more than half of
+       such designs.
+     - 3 ps rms a tap path, 1.5 ps a line stage.
+     - See V3.

@@ -12,4 +12,4 @@ in four segments of 16.
 **Not fixed.** Line stages at 1.26/2.52 and own inverters at 1.5/3.0 would come to an estimated 0.30 to 0.34 mW (the switched capacitance scaled, not simulated), but at ~1.2 ps rms a
 stage and 2.6 ps rms to the level-2 re-buffer (mismatch bench, runs/dtc-redesign.txt) the INL's margin to 15 ps
 shrinks; the row came first. The analog total has room (4.9 mW measured against 10 mW in the budget table), so
-the lead may move 0.15 mW to the DTC, or ask for the smaller sizes with the eight samples rerun.
+0.15 mW may move to the DTC, or the smaller sizes may be taken with the eight samples rerun; the budget row stays in signoff/pending until one is done.

@@ -31,3 +31,18 @@ test register's hold bit set (design review V2).
   bench's 384 ps. Fix: the first sample is aimed at the snap bench's middle of code 4 for the corner (DELTA_MID),
   or at delta + (4 - n)*tau from any pilot sample that the TDC reads inside its range; the stages' crossings give
   only the step tau.
+- **Codes away from the snapshot drift, and the loop deck is not the DCO's deck.** With one pilot and the snapshot
+  moved to the preset's code by a 0.3 us run (commit 8c75735, runs/loop-pilot-runs.txt part 3), the main runs
+  started 1.4 codes (tt) and 3.6 codes (slow) from the snapshot's code and drifted: at slow the frequency fell
+  from -125 to -292 ppm over ten cycles (lock_error_ppm 114.1 at tt, 260.7 at slow); at fast the 0.3 us move of
+  the snapshot by 39 codes left the pilot at 3,040 ppm and -145 ppm a cycle. The loop's deck runs the DCO 700 to
+  3,000 ppm away from the DCO's own deck (the other loads on CKV, and trap against Gear). Fix tried (commit
+  ea3d124, part 4): a first pilot from the estimate's snapshot, a second 3 us settling run at the code it gives,
+  and the second pilot from there. tt then read 60.4 ppm (second pilot -158.6 ppm, a quarter-code correction,
+  phase error 0.0085 UI rms). At slow the 3 us run at the new code moved the DCO another +2,660 ppm, so the main
+  run started 6 codes from its snapshot again (433.7 ppm); at fast it moved +14,660 ppm and kept rising
+  (+438 ppm a cycle): the DCO's frequency at a code depends on microseconds of its history at slow and fast (the
+  bias filter and the bank's floating plates), more than the bench's settling runs cover. Not fixed: lock_corners
+  and correction_sign stand in signoff/pending with these figures; the next step is a DCO whose frequency at a
+  code does not depend on that history (or a bench that settles the DCO in the loop's deck at the code), with the
+  loop bench's CPU (4,184 s at tt with the second settling run and pilot, budget 3,600 s) planned with it.
