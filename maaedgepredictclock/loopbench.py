@@ -1,28 +1,15 @@
-"""Closed-loop benches of maaedgepredictclock: the signoff command benches ``loop`` and ``settle``, and the
-recorded ``make loop-full`` run.
+# ==============================================================================================================
+# loopbench: the closed-loop command benches (loop, settle) and the recorded full transistor loop
+# ==============================================================================================================
+"""Closed-loop benches of maaedgepredictclock, run by signoff from the project's root with SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER/_VDD/_TEMP set; every deck includes that header and netlist.
 
-    python3 -m maaedgepredictclock.loopbench loop     # the corner's whole transistor deck, ten cycles in lock
+    python3 -m maaedgepredictclock.loopbench loop     # the corner's whole transistor deck, started in lock
     python3 -m maaedgepredictclock.loopbench settle   # behavioural oscillator and counter, the rest as built
     python3 -m maaedgepredictclock.loopbench full     # the whole transistor deck from a phase error to settled
 
-signoff runs it from the project's root with SIGNOFF_HEADER (the corner's models), SIGNOFF_NETLIST (the leaf
-cells), SIGNOFF_DIR (the run folder) and SIGNOFF_CORNER/_VDD/_TEMP set. Every deck it writes includes that
-header and netlist, so every figure is of the corner signoff asked for. It measures what it needs itself at that
-corner (benches share no results):
-
-1. DTC: the reference buffer and DTC as transistors at codes 0 and 192 give the step Delta, so
-   K^_R = T_R/Delta steps a reference period and K^ = K^_R/FCW (the calibration the logic's DTC_CAL will do).
-2. DCO: bias and DCO as transistors at every band at fine 128, then the chosen band at fine 64 and 192, give
-   the band whose fine range holds FCW*f_R nearest its middle, the fine code for it and K_DCO (Hz per fine
-   LSB), so G_b = f_R/K_DCO.
-3. A short run of the closed loop gives the phase error of its first valid cycle; the reference is shifted by
-   that much, so that the main run starts in lock (``loop``) or with the wanted phase error (``settle``,
-   ``full``).
-4. The main run, then the figures from its waveforms (maaedgepredictclock.measure).
-
-Figures printed (``name = value``): lock_error_ppm, count_errors, sign_errors, power_mw, and the calibration's
-own figures (dtc_step_ps, kr_steps, band, fine, kdco_khz, ...). Every simulation runs in one thread; a failed
-simulation or a missing waveform makes this command exit non-zero.
+The method (calibration, pilots, main runs) and the figures are in the README's section on the loop bench. A
+failed simulation or a missing waveform makes the command exit non-zero.
 """
 
 from __future__ import annotations
