@@ -865,7 +865,8 @@ def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_s
     and its change from cycle to cycle, the TDC step and where the first sample falls, and returns the registers
     for the main runs (OTW_0 to within 1/32 LSB of the target as the pilot's last whole cycle reads it; rho^ =
     tau/Delta) and the reference shift that puts that first sample's phase in the middle of TDC code 4. The
-    change from cycle to cycle is printed, not carried on: it is the reference's own load on CKV, not a drift
+    change from cycle to cycle is printed, not carried on: within a cycle the reference's own load moves CKV by
+    +-200 ppm, and a two-cycle estimate carried on to the window set a preset 305 ppm off at tt
     (doc/notes/loop-pilot.md)."""
     vdd = env["vdd"]
     f_target = FCW * F_REF
@@ -1019,9 +1020,10 @@ def main(argv: list[str]) -> int:
     sch = schedule(mode)
     # 3: the open-loop pilot sets the preset and the reference's placement. With the transistor DCO a first pilot
     # measures the loop deck's frequency from the snapshot at the estimate's code (the loop's deck runs the DCO
-    # 800 to 3,000 ppm away from the DCO's own deck), the DCO is settled again at the code it gives, and the second
+    # 700 to 14,700 ppm away from the DCO's own deck), the DCO is settled again at the code it gives, and the second
     # pilot, from that snapshot, sets the preset and the placement; a DCO that starts codes away from its snapshot
-    # drifts for hundreds of ns as its bias settles (doc/notes/loop-pilot.md)
+    # drifts for hundreds of ns as its bias settles, and at slow and fast it moves again when settled at the new
+    # code (doc/notes/loop-pilot.md)
     if "xdco" not in swap:
         first, _, info1 = pilot(env, regs, swap, tv, mode + "1", dco["f_near"], dtc["step"])
         for k in ("pilot_error_ppm", "pilot_drift_ppm_per_cycle"):
