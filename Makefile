@@ -20,7 +20,7 @@ CONFIG     := signoff/pll.toml
 SCH        := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/sch/%.spice,$(SCH))
 
-.PHONY: all netlists check test loop loop-full settle startup-sweep cpu-slow
+.PHONY: all netlists check test loop loop-full settle startup-sweep cpu-slow phase-noise
 all: netlists cosim
 
 include rtl/rtl.mk
@@ -79,3 +79,8 @@ cpu-slow: all
 	  for b in $(BLOCK_BENCHES); do /usr/bin/time -f "$$b %U s user, %e s wall" \
 	    signoff sim $(CONFIG) $$b --corner slow --samples 0 > /dev/null || echo "$$b FAILED"; done ) \
 	  > runs/cpu-slow.txt 2>&1; cat runs/cpu-slow.txt
+
+# The model on a given block measurement (a blocks.json from the model bench's run folder), with the phase-noise plot.
+phase-noise:
+	@test -n "$(BLOCKS)" || { echo "make phase-noise needs BLOCKS=<blocks.json>"; exit 1; }
+	$(PYTHON) -m maaedgepredictclock.modelbench --blocks $(BLOCKS) --plot doc/img/phase_noise.png

@@ -43,8 +43,9 @@ xdtc FREF_P C0 C1 C2 C3 C4 C5 C6 C7 FREF_DLY VDD VSS dtc
 xload FREF_DLY VSS VSS VDDB VDDB SNAPIN sky130_fd_sc_hd__inv_2
 cload FREF_DLY 0 10f
 
-* ---- time step: trtol = 1 under a 400 ps ceiling, 1/50 of a cycle (doc/notes/dtc-bench-timestep-trtol.md) ----
-.options method=trap trtol=1
+* ---- time step: trtol = 1 under a 400 ps ceiling, 1/50 of a cycle (doc/notes/dtc-bench-timestep-trtol.md); KLU:
+* the same time points and delays as Sparse, 1.5 to 1.9x faster (doc/notes/cpu-dtc-klu.md) ----
+.options method=trap trtol=1 klu
 .tran 10p 2.003u 0 400p
 
 .control

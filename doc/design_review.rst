@@ -22,8 +22,12 @@ The last column names the test or run that covers the finding, and says plainly 
        edges slip and read -1 UI, 86 % of cycles saturate and sign LMS needs 28,000 to 67,000 cycles.
      - TRACK clips phi to the TDC window; TDC stages loaded to >= 19 ps at fast (+-76 ps); dither +-1;
        test steps of +-0.02 UI.
-     - Model ``lms`` row and the logic bench from +30 %: to come (pending). The TDC step at each corner:
-       ``tdc_tb`` (schematic, run): 29.1 ps at tt, 37.1 ps at slow (<= 40), 23.1 ps at fast (>= 19; window 187 ps, +-94 ps). The loop bench's +-0.02 UI steps: ``loop`` (runs/loop-fourth-try.txt, schematic): after the DCO-start fixes no cycle lacked a correction of the right sign at tt or slow (0 of 6; 4 and 6 of 6 in the third run, with the TDC saturated); fast not completed in a design run; slips are not counted yet.
+     - Model ``lms`` row (model bench on the block measurement at each corner, design runs build/blocks/last-C,
+       schematic blocks): from +-30 % within 3 % in 4,905 / 5,227 / 4,594 cycles at tt / slow / fast (<= 20,000,
+       met). The logic bench's lms_plus30 and lms_minus30 at the fast corner's K (run build/logic/r23): within 3 %
+       from cycle 2,112 / 2,912 of TRACK. The slip in TRACK reads full scale on its own side (rtl/phase_det.sv,
+       slip_sign; doc/notes/rtl-lms-slip-sign.md). The TDC step at each corner: ``tdc_tb`` 29.1 / 37.1 / 23.1 ps.
+       The loop bench's steps are +-0.05 UI (V4).
    * - R2
      - serious
      - Slow, 450 MHz, 45 % reference duty: the count strobe lands inside the guard of a logic clock on the
@@ -36,38 +40,51 @@ The last column names the test or run that covers the finding, and says plainly 
      - blocker
      - K^ from a typical-corner register is 76 % high at slow and 34 % low at fast; ACQUIRE never reaches TRACK.
      - DTC_CAL state (D alternating 0 and 192 for 4096 cycles).
-     - Logic bench around the model with DTC steps of 30 ps and 11.3 ps: to come (pending: ``dtc_cal``,
-       ``logic_bench``).
+     - Logic bench (run build/logic/r23, RTL against the cycle model): cold start to LOCKED at tt, slow and fast
+       with K^ +0.05 / +0.03 / +0.83 %, and dtc_step_spread with DTC steps of 30 ps and 11.3 ps from the reset
+       registers: K^ +0.10 / +0.03 %; met.
    * - R4
      - blocker
      - The crossover was taken for the -3 dB bandwidth, and 0.6 cycles of latency cannot be built: 2.3 to
        2.9 MHz at gain 1.36.
      - alpha = 3/32, beta = 2^-10, the latency counted in registers and carried by the model; after V6 the
        defaults are alpha = 5/64 and beta = 2^-11 at the built latency of 3.
-     - Model ``bandwidth_*`` and ``peaking`` rows: to come (pending). The RTL latency: tests/rtl/tb_loop_latency (Icarus, run) measures it as the plan counts it: captured at rise k+1, phi at k+2, the fine code at k+3, the first moved DCO sample at k+4: ``latency_cycles = 3``, checked against LOOP_LATENCY in rtl/pll_pkg.sv (see V6).
+     - Model ``bandwidth_*`` and ``peaking`` rows with the RTL latency read from rtl/pll_pkg.sv (design runs
+       build/blocks/last-C): 0.575 to 1.569 MHz, peaking <= 0.76 dB over gains 0.70 to 1.36 at every corner (met).
+       The latency: tests/rtl/tb_loop_latency ``latency_cycles = 3`` against LOOP_LATENCY, and the logic bench's
+       loop_latency case: 3.
    * - R5
      - serious
      - Near-integer channels: sign LMS takes 38,000 to 67,000 cycles at fraction 0.01, and walks off at 2^-16.
      - mu gear-shifted (2^-6, then 2^-8); LMS held while min(f, 1 - f) < 2^-7.
-     - Model ``lms`` and ``spur`` rows over the channel set, and the logic bench's FCW write: to come (pending:
-       ``dtc_lms``, ``model``).
+     - Model ``lms`` and ``spur`` rows over N in {9, 17} x f in {2^-16, 1/64, 0.3, 1/2 - 2^-16, 1 - 1/64}: spur
+       -35.9 / -41.4 / -42.1 dBc (met, the DTC's schematic transfer); the LMS held while min(f, 1 - f) < 2^-7
+       (rtl/dtc_lms.sv); the step is K^_R >> 13, then >> 15 (a share of K^_R: 2^-6 ran away, doc/notes/rtl-lms-
+       step.md). The logic bench's fcw_write_locked (12.37 -> 12 + 2^-16): relocked in 343 cycles through SELECT
+       and ACQUIRE. The 200,000-cycle model runs at 2^-16 and 2^-10: not run.
    * - R6
      - blocker
      - On entering ACQUIRE after the band search, R_R,I and the counter are unrelated: phi is uniform over
        +-64 UI.
      - ACQUIRE loads R_R,I from R_V and preloads the integrator; a test register starts in ACQUIRE.
-     - The loop bench shows ACQUIRE within 2 cycles of reset: acquire_cycles = 1 in every loop run (ACQUIRE at the first rise after the reset's release; runs/loop-second-try.txt). The 64-offset logic bench: to come.
+     - The loop bench shows ACQUIRE within 2 cycles of reset (acquire_cycles = 1 in every loop run). The logic
+       bench's acquire_offsets_64 (run build/logic/r23): 64 of 64 FCW writes with random counter offsets relocked
+       in 283 to 375 cycles after one band search; met.
    * - R7
      - serious
      - An 8-bit DAC over 12 % gives 422 kHz a step: a -95.3 dBc/Hz quantization floor.
      - First-order Sigma-Delta at fR on 4 fraction bits of the PI output.
-     - Model ``jitter`` row with a quantized fine code: to come (pending). The Sigma-Delta mean: RTL tests.
+     - Model ``jitter`` row with the quantized fine code at gains 0.70, 1.00 and 1.36: the Sigma-Delta's share 1.6
+       ps at slow (M14). The row is not met, for the bias line (see R8).
    * - R8
      - serious
      - A 0.1 mW beta multiplier feeding the starving devices directly: -88 dBc/Hz at 1 MHz, 15.9 ps at slow.
      - RC filter <= 50 kHz on VBN/VBP, reference devices >= 400 um^2, WAIT_BIAS 2048 cycles.
-     - ``bias_tb`` settling to 0.1 % within WAIT_BIAS at slow and fast: bias_tb (schematic): 30.1 us at tt, 37.0 us at slow, 24.3 us at fast (< 40.96 us); run. The filter's corner is 47 kHz at tt but about 60 kHz at fast, over the 50 kHz of the plan (in signoff/pending). The ``.noise`` of bias and
-       DCO: to come with the model.
+     - ``bias_tb`` settling within WAIT_BIAS at slow and fast: 37.0 us at slow, 24.3 us at fast (< 40.96 us); the
+       filter's corner about 60 kHz at fast (``budget_bias_filter``). The ``.noise`` of bias and filter with the
+       DCO's measured df/dVBN, in the model bench (design runs build/blocks/last-C): the bias line gives 71.8 /
+       36.7 / 99.4 ps of the model's 73.6 / 38.4 / 100.6 ps at tt / slow / fast against 15 ps (not met: VBN's noise
+       at tens of kHz, above the integral path's zero near 50 kHz; doc/notes/model-bias-jitter.md; pending).
    * - R9
      - blocker
      - CPU: the full transistor loop is 45 min to 3 h a corner; CI would take ~170 min.
@@ -77,7 +94,10 @@ The last column names the test or run that covers the finding, and says plainly 
      - serious
      - A fault of one fine slice at twice its width moves model.spur by < 0.1 dB under dither.
      - The model-row fault is one coarse DTC tap with doubled fan-out.
-     - That fault waits for the model (pending: ``fault_dtc_tap_fanout``).
+     - tests/faults/dtc_tap_fanout.patch (tap T6 with a second copy of its load), aimed at spec:spur: at slow the
+       block measurement's transfer moves 45 to 47 ps from code 28 on and the model's spur goes from -41.4 to -22.5
+       dBc (fails the -27 dBc row; runs build/blocks/last-fault-slow, schematic). Run in CI as a [[fault]] at every
+       corner.
    * - R11
      - lesser
      - At fast, 450 MHz, 1.3 K + c_off + dither passes 255 codes with 2.9 ns.
@@ -97,7 +117,9 @@ The last column names the test or run that covers the finding, and says plainly 
      - lesser
      - CLKOUT runs during band search; a stopped reference freezes the logic with LOCKED high.
      - CLKOUT gated until LOCKED; REF_LOST from the counter.
-     - ``cnt_tb`` with the reference stopped: retime_tb (schematic), STB stopped: REF_LOST after 245 / 246 / 245 CKV edges at tt / slow / fast, cleared by the next STB; run. CLKOUT gating in the logic bench: to come.
+     - retime_tb with STB stopped: REF_LOST after 245 / 246 / 245 CKV edges. The logic bench: CLKOUT gated until
+       LOCKED in every cold start, ref_stop (LOCKED low and CLKOUT gated 1 ps after REF_LOST, with no clock edge)
+       and no_band (CAL_FAIL, CLKOUT gated); met.
    * - R15
      - lesser
      - Bias start-up at ss and -40 C is no corner; the binary DAC's worst DNL is at code 128.
@@ -124,35 +146,41 @@ rule is written into the part's row in signoff/pending, so that it is built with
      - serious
      - Lock at -40 C and 1.89 V, then drift to 125 C and 1.71 V (all within the specification): the selected
        band's fine range cannot follow, the fine code rails, the sequencer re-selects and the clock is lost.
-     - Not fixed yet. Wanted: a starving current steady over supply and temperature, or a fine range that holds
-       any selected band over the whole drift with the DCO quantization rebudgeted; a bench that selects at one
-       extreme and checks the fine range at the other.
-     - dco bench at tt (design runs, schematic, ``signoff sim ... dco --at temp=-40 --at vdd=1.89`` and
-       ``--at temp=125 --at vdd=1.71``): the case holds. Band 6 spans 807 to 952 MHz at -40 C / 1.89 V (900 MHz
-       nearest its middle) and 757 to 836 MHz at 125 C / 1.71 V; band 5 853 to 1004 and 796 to 878 MHz. The fine
-       range is 16 % of f at -40 C but 9.5 % at 125 C. Still open: ``dco_drift_hold`` in signoff/pending.
+     - The loop tracks the drift across bands in TRACK (V7) and G_b follows K_DCO (V8), as the revised plan's
+       section 3 says; a row of the project's own configuration selects at one extreme and holds lock at the other.
+     - Band tracking in TRACK is built (rtl/sequencer.sv; V7) and the logic bench's band_hop_slower and
+       band_hop_faster cases (+-12 % DCO drift over 96,000 cycles, run build/logic/r23) keep LOCKED and CLKOUT in
+       every cycle with one band a hop. dco bench at tt at the two extremes (schematic): band 6 807 to 952 MHz at
+       -40 C / 1.89 V and 757 to 836 MHz at 125 C / 1.71 V. Still open (``dco_drift_hold``): the project's own row
+       on the transistor DCO's band records at both extremes, and the model's ramp.
    * - S2
      - serious
      - DTC_CAL near an integer channel (FCW = 10 + 2^-16): a free DCO within 12 kHz of 500 MHz moves less than a
        period in 4096 cycles, every cycle pair reads the same whole number and K is 20 to 60 % wrong.
      - During DTC_CAL the fine code ramps over several LSBs, so the DCO's phase sweeps many whole periods at any
        channel; the logic bench tests it at and near integer channels.
-     - Not built yet: the rule is in the ``dtc_cal`` row of signoff/pending.
+     - dtc_cal steps the fine code over 8 codes during DTC_CAL (rtl/dtc_cal.sv; a literal ramp left one code
+       unswept, doc/notes/rtl-dtc-cal-sweep.md). The logic bench's dtc_cal_integer_channels: K^_R -0.00 / +0.07 /
+       +0.10 % at FCW 10, 10 + 2^-16 and 12.37 (met).
    * - S3
      - serious
      - Near-integer channels hold the running LMS; DTC drift after lock (supply, warming: 10 % of the buffer delay)
        leaves K^_R stale, a 0.1 UI sawtooth at 763 Hz and a -20 dBc spur.
      - On these channels K^_R is updated at each PHRF wrap from the sign of the step in phi (the wrap's direction
        allowed for); a model case drifts the DTC gain after lock.
-     - Not built yet: the rule is in the ``dtc_lms`` row of signoff/pending.
+     - The wrap update in rtl/dtc_lms.sv (a 4-against-4 mean of phi, half the step). The logic bench's
+       dtc_drift_held (FCW 12 + 2^-8, DTC gain +10 % after lock): K^_R +0.46 %, LOCKED kept. The model's drift case
+       (M18, FCW 17 + 2^-10, +-10 %): K^ within 1.0 to 1.5 % (doc/notes/model-wrap-update.md; the step's size is
+       still open: ``model_wrap_update``).
    * - S4
      - serious
      - The reference stops while LOCKED: REF_LOST comes from the counter, but the lock detector runs on CLK_REF,
        which has stopped, so LOCKED stays high on a drifting clock.
      - REF_LOST clears LOCKED asynchronously, its release synchronised to CLK_REF, and REF_LOST is a status pin;
        the logic bench stops the reference while LOCKED.
-     - The REF_LOST flag itself is run (retime_tb, R14). The lock detector is not built yet: the rule is in the
-       ``lock_det`` row of signoff/pending.
+     - rtl/lock_det.sv: REF_LOST clears LOCKED asynchronously, its release through a synchroniser on CLK_REF;
+       REF_LOST is a status pin of pll_top. The logic bench's ref_stop: LOCKED low 1 ps after REF_LOST, CLKOUT
+       gated, held 2 us, RESET and WAIT_BIAS after the reference returns (met).
 
 Review of the first loop (V1 to V11)
 ------------------------------------
@@ -226,24 +254,31 @@ measured or computed there; the plan carries its fix.
      - The RTL captures at k+1, forms phi at k+2 and registers the fine code at k+3: a latency of 3, at which
        alpha = 3/32 and beta = 2^-10 reach 2.2 MHz at loop gain 1.36.
      - alpha = 5/64 and beta = 2^-11 at L = 3 (0.61 to 1.58 MHz, <= 0.74 dB in the plan's calculation).
-     - Reset defaults in rtl/pll_pkg.sv (tests/rtl/tb_loop_filter checks them); the latency measured by
-       tests/rtl/tb_loop_latency: 3 (Icarus, run). The model's bandwidth rows: to come (``model`` pending).
+     - Reset defaults in rtl/pll_pkg.sv; the latency measured by tests/rtl/tb_loop_latency: 3. The model's
+       bandwidth rows at that latency (design runs build/blocks/last-C): 0.575 to 1.569 MHz, peaking <= 0.76 dB
+       (met).
    * - V7
      - blocker
      - Fine span = one band step + the drift covers half the drift: the direction is unknown at SELECT.
      - Band tracking in TRACK: a hop by one band at 1/16 or 15/16 of the span, the OTW compensated by the band's
        frequency ratio, the ACQUIRE form for 64 cycles.
-     - Not built yet (the logic's later parts); ``dco_drift_hold`` stays in signoff/pending.
+     - Band tracking built (rtl/sequencer.sv: a hop at fine > 240 or < 16 for 256 cycles, the OTW re-based on the
+       band records, the ACQUIRE form until the TDC reads in range for 64 cycles); the logic bench's band_hop cases
+       pass. The project's drift row: not built (``dco_drift_hold``).
    * - V8
      - serious
      - G_b from the band search goes stale under drift: the loop gain falls to 0.55 or rises to 1.84.
      - G_b rewritten at each hop from the measured K_DCO and scaled between hops.
-     - Not built yet (the logic's and the model's later parts).
+     - G_b re-measured from each hop's settled OTW change (rtl/sequencer.sv, kept within 1/2 to 2 times the
+       record's; logic bench: 2,453 against 2,488 true after a 12 % drift). Not built: G_b scaled between hops, and
+       the model's ramp (``dco_drift_hold``).
    * - V9
      - serious
      - At FCW = N + 2^-16 the running LMS is held and PHRF wraps every 65,536 cycles: no update in 20,000.
      - The wrap update moves K^_R by half the measured step; the lms row is judged where the running LMS works.
-     - Not built yet (``dtc_lms``, ``model`` in signoff/pending).
+     - rtl/dtc_lms.sv holds the running LMS where min(f, 1 - f) < 2^-7 and applies the wrap update there; the
+       model's lms row is judged on the eight channels where the running LMS works (4,594 to 5,227 cycles, met) and
+       the held channels by the spur row (met).
    * - V10
      - blocker
      - The CPU table rested on speed-ups never measured: about 1,200 CPU-min and 150 min of CI.

@@ -586,14 +586,8 @@ cw2 FREF_DLY 0 5f
 """
 
 
-def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
-    """Delay of reference buffer + DTC at codes 0 and 192 (the DTC_CAL pair), alternating over 4 reference
-    cycles, each code set 2 ns after the previous rise as the logic does. Returns step (s) and t0 (s)."""
-    vdd = env["vdd"]
-    t_first = 5e-9
-    seq = [0, 192, 0, 192]
-    rises = [t_first + k * T_REF for k in range(len(seq))]
-    ref = pwl_clock("ref", "REFIN", rises, vdd)
+def code_sources(seq: list[int], rises: list[float], vdd: float) -> str:
+    """The DTC's code bits: a source each, set 2 ns after each reference rise (as the logic does), into a kit buf_2."""
     lines = []
     for b in range(8):
         pts = [(0.0, ((seq[0] >> b) & 1) * vdd)]
@@ -603,7 +597,18 @@ def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
             pts += [(t, pts[-1][1]), (t + 100e-12, v)]
         lines.append(f"vc{b} C{b} 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in pts) + ")")
         lines.append(f"xc{b} C{b} 0 0 VDDD VDDD C{b}b sky130_fd_sc_hd__buf_2")
-    top = DTC_CAL_TOP.format(vdd=vdd, refsrc=ref, codesrc="\n".join(lines))
+    return "\n".join(lines)
+
+
+def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
+    """Delay of reference buffer + DTC at codes 0 and 192 (the DTC_CAL pair), alternating over 4 reference
+    cycles, each code set 2 ns after the previous rise as the logic does. Returns step (s) and t0 (s)."""
+    vdd = env["vdd"]
+    t_first = 5e-9
+    seq = [0, 192, 0, 192]
+    rises = [t_first + k * T_REF for k in range(len(seq))]
+    ref = pwl_clock("ref", "REFIN", rises, vdd)
+    top = DTC_CAL_TOP.format(vdd=vdd, refsrc=ref, codesrc=code_sources(seq, rises, vdd))
     tstop = rises[-1] + 12e-9
     deck = (f"* DTC calibration of the loop bench at {env['SIGNOFF_CORNER']}\n"
             + includes(env, ["spice/dtc.spice"], name, top) + top
@@ -755,6 +760,12 @@ def lsq_frequency(edges: np.ndarray) -> float:
     return 1.0 / slope
 
 
+# Reference cycles of the settling run's main deck. 56 cycles settled at tt (19.3 ppm in a design run, doc/notes/
+# cpu-settle.md) but cost about 3,900 s of CPU at slow against 25 min and would put CI past its landing limit with
+# the faults' reruns at its end; 36 is kept until a cycle gets cheaper (signoff/pending: settle, budget_cpu_settle).
+SETTLE_CYCLES = 36
+
+
 def schedule(mode: str) -> dict:
     """Reference rises of each run, in cycles: steps (rise index, UI; + = the reference advances) and the first
     rise of the measured window. The loop bench runs two copies of one schedule from the same start, side by
@@ -765,8 +776,10 @@ def schedule(mode: str) -> dict:
         return {"cycles": 12, "steps": [], "window": 2, "phase0": 0.0,
                 "step_runs": [(+STEP_UI, -STEP_UI)], "step_at": (4, 7), "step_cycles": 11}
     if mode == "settle":
-        # from a 0.2 UI phase error: 20 cycles to settle, then the least-squares fit over the last 16
-        return {"cycles": 36, "steps": [], "window": 36 - 17, "phase0": 0.2, "output": "ckv"}
+        # from a 0.2 UI phase error: about 16 cycles with the TDC saturated, within 0.02 UI from cycle 36 at tt, still
+        # 0.03 UI at cycle 35 at fast (36 cycles end unsettled: doc/notes/settle-not-settled.md), then the
+        # least-squares fit over the last 16 (doc/notes/cpu-settle.md)
+        return {"cycles": SETTLE_CYCLES, "steps": [], "window": SETTLE_CYCLES - 17, "phase0": 0.2, "output": "ckv"}
     if mode == "full":
         # from near lock: a 0.1 UI phase error, 60 cycles, the last 20 measured
         return {"cycles": 60, "steps": [], "window": 60 - 21, "phase0": 0.1}
@@ -1062,6 +1075,10 @@ def main(argv: list[str]) -> int:
     phv = np.flatnonzero(a0["phv"] == 1)
     print(f"phi_start_ui = {a0['phi'][phv[0]] if phv.size else float('nan'):.5f}")
     figures = figures_of(runs, vdd, sch, f_target)
+    if "step_at" in sch:
+        # model_agreement: the model's step response at this corner's own figures against the transistors'
+        figures.update(agreement(runs, vdd, sch, model_params(regs, dtc["step"], dtc["t0"], dco["kdco"],
+                                                              info["pilot_tdc_step_ps"] * 1e-12)))
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
     print(f"cpu_s = {_child_cpu():.1f}")
@@ -1133,6 +1150,66 @@ def figures_of(runs: dict, vdd: float, sch: dict, f_target: float) -> dict:
         fig["sign_zero"] = float(zero)
         fig["sign_cycles"] = float((k2 - k1) + (n - 1 - k2))
     return fig
+
+
+# ------------------------------------------------------------------------------------------- model agreement
+
+def model_params(regs: dict, dtc_step: float, dtc_t0: float, kdco: float, tau: float) -> dict:
+    """The phase-domain model's operating point (model.operating_point's keys) from the bench's own figures and
+    the registers it wrote: the DTC a line of its calibrated step, the DCO a line of its measured gain through the
+    preset, the TDC step of the pilot."""
+    from . import model
+    rtl = model.rtl_params()
+    tv = 1.0 / (FCW * F_REF)
+    otw0 = (regs["fine"] << 4) | regs["frac"]
+    k = tv / dtc_step
+    codes = np.arange(256)
+    c_off = signed8(regs["c_off"])
+    return {"fcw_word": FCW_WORD, "fcw": FCW, "f_target": FCW * F_REF, "tv": tv, "band": regs["band"],
+            "otw0": otw0, "g_b": regs["g_b"], "f32": FCW * F_REF - (otw0 / 16.0 - 32) * kdco, "kdco": kdco,
+            "k": k, "kr": k * FCW, "step": dtc_step, "t0": dtc_t0, "dtc_delay": dtc_t0 + codes * dtc_step,
+            "dtc_inl": np.zeros(256), "tau": tau, "rho": tau / dtc_step, "rho_reg": regs["rho"], "c_off": c_off,
+            "alpha": int(rtl["ALPHA_RST"]), "beta_sh": int(rtl["BETA_SH_RST"]), "latency": int(rtl["LOOP_LATENCY"]),
+            "dith": int(rtl["DITH_RST"]), "lms_sh0": int(rtl["LMS_SH0"]), "lms_sh1": int(rtl["LMS_SH1"]),
+            "lms_gear0": int(rtl["LMS_GEAR0"]), "lms_hold_sh": int(rtl["LMS_HOLD_SH"]),
+            "t_sample": float(dtc_t0 + (k / 2 + c_off) * dtc_step)}
+
+
+def output_phase_response(runs: dict, vdd: float, tv: float) -> np.ndarray:
+    """The transistors' answer to the steps: at each reference rise of the run without steps, the phase of the
+    run with steps less that of the run without them, in UI (+ = CLKOUT leads), edge by edge (the two runs are the
+    same deck up to the first step, so their edges pair by index)."""
+    raw0, _ = runs[""]
+    raw_s, _ = runs["_steps"]
+    e0 = measure.crossings(raw0["time"], raw0["v(clkout)"], vdd / 2, "rise")
+    es = measure.crossings(raw_s["time"], raw_s["v(clkout)"], vdd / 2, "rise")
+    r0 = measure.crossings(raw0["time"], raw0["v(refin)"], vdd / 2, "rise")
+    rs = measure.crossings(raw_s["time"], raw_s["v(refin)"], vdd / 2, "rise")
+    n = min(e0.size, es.size)
+    out = []
+    for tr in r0[:min(r0.size, rs.size)]:
+        i = int(np.searchsorted(e0[:n], tr))
+        if i >= n:
+            break
+        out.append((e0[i] - es[i]) / tv)
+    return np.array(out)
+
+
+def agreement(runs: dict, vdd: float, sch: dict, params: dict) -> dict:
+    """step_error_pct: the RMS difference between the transistors' and the model's output phase over the rises
+    from the first step to the run's end, as a share of the step (model_agreement)."""
+    from . import model
+    tr = output_phase_response(runs, vdd, params["tv"])
+    k1, k2 = sch["step_at"]
+    steps = list(zip((k1, k2), sch["step_runs"][0]))
+    if tr.size < k2 + 2:
+        raise BenchError(f"the step runs give the output phase at {tr.size} reference rises, {k2 + 2} wanted")
+    mdl = model.step_response(params, steps, tr.size)["response_ui"]
+    d = tr[k1:] - mdl[k1:tr.size]
+    for k in range(k1, tr.size):
+        print(f"# step response at rise {k}: transistors {tr[k]:+.5f} UI, model {mdl[k]:+.5f} UI")
+    return {"step_error_pct": 100.0 * float(np.sqrt(np.mean(d ** 2))) / STEP_UI,
+            "step_peak_tr_ui": float(np.max(np.abs(tr[k1:]))), "step_peak_model_ui": float(np.max(np.abs(mdl[k1:])))}
 
 
 if __name__ == "__main__":

@@ -9,6 +9,8 @@ module phase_det import pll_pkg::*; (
   input  logic               rst_n,
   input  logic               acquire,    // state is ACQUIRE
   input  logic               track,      // state is TRACK
+  input  logic               slip_sign,  // TRACK: a slipped edge (integer part not 0) reads full scale on
+                                         // its own side (R1); 0 in the plain test mode, as the first loop
   input  logic [7:0]         tdc_q,      // thermometer of cycle k (stable >= 10 ns before rise k+1)
   input  logic [6:0]         cnt,        // R_V,k: count of the CKV edge that the TDC measured
   input  logic [6:0]         rri_cap,    // R_R,I of cycle k, from phase_acc
@@ -37,6 +39,17 @@ module phase_det import pll_pkg::*; (
       v3_q <= valid_cap;
     end
 
+  // ---- integer part and the R_R,I load (R6): the first valid capture in ACQUIRE stores the offset
+  logic [6:0] int_off_q;
+  logic       loaded_q;
+  logic [6:0] e_raw, e;
+  logic       load;
+  always_comb begin
+    e_raw = rri3_q + 7'd1 - c3_q;
+    load  = acquire & v3_q & ~loaded_q;
+    e     = load ? 7'd0 : (e_raw - int_off_q);
+  end
+
   // ---- fraction in DTC steps (Q5.8), clipped in TRACK, times 1/K^
   logic [3:0]          n;
   logic signed [4:0]   nm4;
@@ -52,22 +65,12 @@ module phase_det import pll_pkg::*; (
     x_lim = $signed({2'd0, rho, 2'b00});  // 4*rho^ in Q.8
     x_sel = x;
     if (track) begin
-      if (x > x_lim)       x_sel = x_lim;
-      else if (x < -x_lim) x_sel = -x_lim;
+      if (slip_sign && e != 7'd0) x_sel = e[6] ? -x_lim : x_lim;
+      else if (x > x_lim)         x_sel = x_lim;
+      else if (x < -x_lim)        x_sel = -x_lim;
     end
     prod  = 31'(x_sel) * 31'($signed({1'b0, inv_k}));
     frac  = 20'(prod >>> 17);
-  end
-
-  // ---- integer part and the R_R,I load (R6): the first valid capture in ACQUIRE stores the offset
-  logic [6:0] int_off_q;
-  logic       loaded_q;
-  logic [6:0] e_raw, e;
-  logic       load;
-  always_comb begin
-    e_raw = rri3_q + 7'd1 - c3_q;
-    load  = acquire & v3_q & ~loaded_q;
-    e     = load ? 7'd0 : (e_raw - int_off_q);
   end
 
   // ---- phase word and debug words, registered

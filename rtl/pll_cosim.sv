@@ -35,7 +35,8 @@
 //          [21:18]  beta_sh_in beta = 2^-beta_sh_in
 //          [22]     gain_wr    1 = take alpha_in, beta_sh_in; 0 = keep 5/64, 2^-11
 //          [26:23]  test_frac  the 4 fraction bits of OTW_0
-//          [31:27]  0
+//          [27]     test_lms   1 = LMS and the divider run in the test mode; 0 in the loop benches
+//          [31:28]  0
 // Output vector (96 nodes)
 //   out_w0 [7:0]    dtc_code   D of the next FREF edge
 //          [12:8]   band
@@ -47,9 +48,13 @@
 //   out_w1 [19:0]   phi        Q7.12 UI, two's complement (debug)
 //          [23:20]  n_k        decoded TDC count of the cycle in phi (debug)
 //          [24]     phi_valid
-//          [31:25]  0
+//          [25]     locked
+//          [26]     cal_fail
+//          [27]     ref_lost_o REF_LOST as the status pin shows it
+//          [31:28]  0
 //   out_w2 [11:0]   otw        UQ8.4 fine word before the Sigma-Delta (debug)
-//          [31:12]  0
+//          [31:12]  kr         K^_R in use, UQ12.8
+// FCW write and restart strobes are tied to 0: the benches set the registers as static words.
 `timescale 1ns/1ps
 `default_nettype none
 module pll_cosim (
@@ -71,12 +76,18 @@ module pll_cosim (
   logic signed [19:0] phi;
   logic signed [6:0]  int_err;
   logic [3:0]         n_k;
+  logic               locked, cal_fail, ref_lost_o;
+  logic [19:0]        kr;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [15:0]        khat, invk;
+  logic [11:0]        gb;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   // ---- spare input bits
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [4:0] spare_w4;
+  logic [3:0] spare_w4;
   /* verilator lint_on UNUSEDSIGNAL */
-  assign spare_w4 = in_w4[31:27];
+  assign spare_w4 = in_w4[31:28];
 
   // ---- the logic
   pll_ctrl u_ctrl (
@@ -86,6 +97,9 @@ module pll_cosim (
     .cnt        (in_w0[16:10]),
     .ref_lost   (in_w0[17]),
     .fcw        (in_w1[20:0]),
+    .fcw_wr     (1'b0),
+    .restart    (1'b0),
+    .test_lms   (in_w4[27]),
     .test_en    (in_w0[18]),
     .test_oen   (in_w2[30]),
     .test_hold  (in_w2[31]),
@@ -103,13 +117,14 @@ module pll_cosim (
     .gain_wr    (in_w4[22]),
     .alpha_in   (in_w4[17:12]),
     .beta_sh_in (in_w4[21:18]),
-    .dtc_code, .band, .fine, .clkout_en, .state, .otw, .phi, .phi_valid, .int_err, .n_k
+    .dtc_code, .band, .fine, .clkout_en, .state, .otw, .phi, .phi_valid, .int_err, .n_k,
+    .locked, .cal_fail, .ref_lost_o, .kr_o(kr), .khat_o(khat), .invk_o(invk), .gb_o(gb)
   );
 
   // ---- output words
   assign out_w0 = {int_err, state, clkout_en, fine, band, dtc_code};
-  assign out_w1 = {7'd0, phi_valid, n_k, phi};
-  assign out_w2 = {20'd0, otw};
+  assign out_w1 = {4'd0, ref_lost_o, cal_fail, locked, phi_valid, n_k, phi};
+  assign out_w2 = {kr, otw};
 endmodule
 
 `default_nettype wire

@@ -1,19 +1,11 @@
 // =====================================================================================================
-// pll_ctrl: top of the PLL control logic on CLK_REF (the 50 MHz reference rise), first cut
+// pll_ctrl: the core of the PLL control logic on CLK_REF (the 50 MHz reference rise); every register value
+// is a plain input (pll_regs in pll_top, or pll_cosim's input words)
 // =====================================================================================================
-// Phase accumulator with prediction and dither, TDC decode, phase detector, PI filter and Sigma-Delta; the
-// test register starts the loop in ACQUIRE from register values (R6) and its hold bit opens the loop (V2).
-// sequence, timing and latency: the datasheet's sections on the loop and the logic
-//
-// ---- later parts (not built yet) attach here
-//   - regs (APB3): drives the *_wr write ports and the static register inputs below;
-//   - sequencer: RESET -> WAIT_BIAS -> BAND_SEARCH -> SELECT -> DTC_CAL -> ACQUIRE (the
-//     test_en path below is its bypass); REF_LOST -> RESET;
-//   - band_search: band, OTW_0 and G_b per band; D = 0 and CLKOUT gated during the search;
-//   - dtc_cal and the serial divider: K^_R, then K^ = K^_R/FCW and 1/K^ on every FCW write;
-//   - dtc_lms: sign LMS on K^_R in TRACK from sign(phi) and PHRF (phrf_cap is kept for it);
-//   - lock_det: LOCKED, loss of lock (|integer part| >= 2, TDC saturated 64 cycles -> ACQUIRE;
-//     fine railed 16 cycles -> SELECT); clkout_en then follows LOCKED instead of TRACK.
+// Changed from the first loop: the sequencer, band search, DTC calibration, serial divider, LMS and lock
+// detector attach here; in the test mode (test_en = 1 from reset, test_lms = 0, restart = 0) every output
+// of the first loop is as it was, cycle by cycle (tests/rtl/tb_ctrl_identity.sv). New ports: fcw_wr,
+// restart, test_lms in; locked, cal_fail, ref_lost_o, kr_o, khat_o, invk_o, gb_o out.
 `timescale 1ns/1ps
 `default_nettype none
 module pll_ctrl import pll_pkg::*; (
@@ -24,9 +16,12 @@ module pll_ctrl import pll_pkg::*; (
   input  logic               ref_lost,     // from the counter: no strobe for 256 CKV edges
   // static register inputs
   input  logic [20:0]        fcw,          // UQ5.16
+  input  logic               fcw_wr,       // one-cycle pulse: FCW written (relock)
+  input  logic               restart,      // one-cycle pulse: back to RESET
   input  logic               test_en,
   input  logic               test_oen,     // test register: CLKOUT on while test_en (benches that run in lock)
   input  logic               test_hold,    // test register: while test_en, loop open, OTW = OTW_0, S = 0 (V2)
+  input  logic               test_lms,     // test register: LMS and the divider run in the test mode
   input  logic [4:0]         test_band,
   input  logic [7:0]         test_fine,    // OTW_0 = test_fine.test_frac (UQ8.4)
   input  logic [3:0]         test_frac,
@@ -35,7 +30,7 @@ module pll_ctrl import pll_pkg::*; (
   input  logic [15:0]        test_inv_k,   // round(2^21/K^)
   input  logic signed [7:0]  c_off,        // steps
   input  logic [9:0]         rho,          // rho^, UQ2.8
-  input  logic [11:0]        g_b,          // G_b, UQ8.4
+  input  logic [11:0]        g_b,          // G_b of the test mode, UQ8.4
   input  logic               dith_wr,      // write port: dither mode (reset default +-1)
   input  logic [1:0]         dith_in,
   input  logic               gain_wr,      // write port: alpha, beta (reset defaults 5/64, 2^-11)
@@ -52,77 +47,149 @@ module pll_ctrl import pll_pkg::*; (
   output logic signed [19:0] phi,          // Q7.12 UI
   output logic               phi_valid,
   output logic signed [6:0]  int_err,      // integer part of the ACQUIRE phase error
-  output logic [3:0]         n_k           // decoded TDC count
+  output logic [3:0]         n_k,          // decoded TDC count
+  // status and read-back
+  output logic               locked,
+  output logic               cal_fail,
+  output logic               ref_lost_o,   // REF_LOST: set at once, released on CLK_REF
+  output logic [19:0]        kr_o,         // K^_R in use
+  output logic [15:0]        khat_o,       // K^ in use
+  output logic [15:0]        invk_o,       // inv_k in use
+  output logic [11:0]        gb_o          // G_b in use
 );
 
-  // ---- state, test-register values taken on entry (K^_R is held for the later LMS and serial divider)
-  state_t st_q, st_d;
-  logic [6:0]  hold_q;                    // captured cycles with zero integer error
-  logic        acquire, track, run_next, preload, loop_open, lf_preload;
+  // ---- state and the values in use
+  state_t      st_q, st_d;
+  logic        acquire, track, run_next, preload, loop_open, lf_preload, loop_st, normal, lms_div;
   logic        clkout_en_q;
   logic [4:0]  band_q;
   logic [7:0]  fine_sd;
   logic [15:0] khat_q, invk_q;
-  /* verilator lint_off UNUSEDSIGNAL */
   logic [19:0] kr_q;
   logic [15:0] phrf_cap;
-  /* verilator lint_on UNUSEDSIGNAL */
   logic [15:0] khat_use;
 
-  assign acquire = (st_q == ST_ACQUIRE);
-  assign track   = (st_q == ST_TRACK);
-  assign preload = (st_q == ST_RESET);
+  assign acquire  = (st_q == ST_ACQUIRE);
+  assign track    = (st_q == ST_TRACK);
+  assign loop_st  = acquire | track;
+  assign normal   = ~test_en;
+  assign lms_div  = normal | test_lms;
+  // RESET (the test mode) or any state before ACQUIRE (normal): the loop filter and Sigma-Delta preload
+  assign preload  = ~loop_st;
   // In RESET the prediction already uses the test register's K^, so the first code after release is valid.
-  assign khat_use = preload ? test_k : khat_q;
-
-  // ---- sequence: RESET -> ACQUIRE (test_en) -> TRACK
-  always_comb begin
-    st_d = st_q;
-    unique case (st_q)
-      ST_RESET:   if (test_en) st_d = ST_ACQUIRE;   // sequencer attaches here (WAIT_BIAS ...)
-      ST_ACQUIRE: if (phi_valid && int_err == 7'sd0 && hold_q == 7'(ACQ_HOLD - 1)) st_d = ST_TRACK;
-      ST_TRACK:   st_d = ST_TRACK;                  // lock_det attaches here (loss of lock)
-      default:    st_d = ST_RESET;
-    endcase
-  end
+  assign khat_use = (st_q == ST_RESET) ? test_k : khat_q;
   assign run_next = (st_d == ST_ACQUIRE) || (st_d == ST_TRACK);
 
+  // ---- sequencer, band search, DTC calibration, divider
+  logic        bs_run, bs_done, bs_up_hi, sel_start, sel_done, sel_found, cal_run, cal_done;
+  logic        div_start, div_busy, div_done, kr_load;
+  logic [1:0]  div_op, div_done_op;
+  logic [4:0]  sel_band, bs_band, band_n;
+  logic [7:0]  bs_fine, cal_code, cal_fine;
+  logic [12:0] t, rd_lo, rd_hi, div_span;
+  logic [18:0] cal_sum, cal_diff;
+  logic [11:0] div_gb, otw0_n, gb_n;
+  logic [19:0] div_kr_cal, div_kr_used;
+  logic [15:0] div_khat, div_invk;
+
+  assign t = fcw[20:8];
+  logic        hop_pre, hop_acq;
+  logic [4:0]  rd_band;
+  logic [11:0] gm_do;
+  logic [17:0] gm_df, gm_f;
+  sequencer u_seq (
+    .clk, .rst_n, .test_en, .test_lms, .restart, .fcw_wr, .t16(fcw[20:4]), .ref_lost(ref_lost_o),
+    .phi_valid, .int_err, .n_k, .otw,
+    .bs_run, .bs_done, .bs_up_hi, .sel_start, .sel_done, .sel_found, .sel_band, .rd_band, .rd_lo, .rd_hi,
+    .cal_run, .cal_done, .div_start, .div_op, .div_span, .gm_do, .gm_df, .gm_f, .div_busy, .div_done, .div_done_op,
+    .div_gb, .div_kr_cal, .div_kr_used, .kr(kr_q), .kr_load,
+    .state(st_q), .state_next(st_d), .band_n, .otw0_n, .gb_n, .cal_fail, .hop_pre, .hop_acq
+  );
+
+  band_search u_bs (
+    .clk, .rst_n, .run(bs_run), .cnt, .sel_start, .t, .rd_band, .bs_band, .bs_fine,
+    .done(bs_done), .up_hi(bs_up_hi), .sel_done, .sel_found, .sel_band, .rd_lo, .rd_hi
+  );
+
+  dtc_cal u_cal (
+    .clk, .rst_n, .run(cal_run), .cnt, .fine0(otw0_n[11:4]), .cal_code, .cal_fine, .done(cal_done),
+    .cal_sum, .cal_diff
+  );
+
+  kr_divider u_div (
+    .clk, .rst_n, .start(div_start), .op(div_op), .span(div_span), .gm_do, .gm_df, .gm_f, .cal_sum, .cal_diff,
+    .kr(kr_q), .fcw,
+    .busy(div_busy), .done(div_done), .done_op(div_done_op), .gb(div_gb), .kr_cal(div_kr_cal),
+    .khat(div_khat), .inv_k(div_invk), .kr_used(div_kr_used)
+  );
+
+  // ---- K^_R and its trim (LMS only in TRACK, never in the plain test mode)
+  logic kr_ld;
+  assign kr_ld = ((st_q == ST_RESET) && test_en) || kr_load;
+  dtc_lms u_lms (
+    .clk, .rst_n, .load(kr_ld), .load_kr(test_en ? test_kr : div_kr_cal), .en(loop_st & lms_div),
+    .frac(fcw[15:0]), .phi, .phi_valid, .phrf_cap, .kr(kr_q)
+  );
+
+  // ---- lock detector
+  lock_det u_lock (
+    .clk, .rst_n, .ref_lost, .track, .stay(st_d == ST_TRACK), .phi, .phi_valid, .rho, .inv_k(invk_q), .locked,
+    .ref_lost_o
+  );
+
+  // ---- the values in use: the test register's in the test mode, the divider's and the sequencer's else
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st_q <= ST_RESET; hold_q <= '0;
-      band_q <= BAND_RST; khat_q <= '0; invk_q <= '0; kr_q <= '0;
+      band_q <= BAND_RST; khat_q <= '0; invk_q <= '0;
       clkout_en_q <= 1'b0;
     end else begin
-      st_q <= st_d;
-      if (!acquire)                            hold_q <= '0;
-      else if (phi_valid && int_err == 7'sd0)  hold_q <= hold_q + 7'd1;
-      else if (phi_valid)                      hold_q <= '0;
-      if (preload && test_en) begin
-        band_q <= test_band; khat_q <= test_k; invk_q <= test_inv_k; kr_q <= test_kr;
+      if (st_q == ST_RESET && test_en) begin
+        band_q <= test_band; khat_q <= test_k; invk_q <= test_inv_k;
+      end else if (div_done && div_done_op == DIV_KHAT && lms_div) begin
+        khat_q <= div_khat; invk_q <= div_invk;
       end
-      clkout_en_q <= (st_d == ST_TRACK);        // stand-in for LOCKED until lock_det attaches
+      if (normal) band_q <= band_n;
+      clkout_en_q <= (st_d == ST_TRACK);        // the test mode's CLKOUT, as the first loop had it
     end
 
   // ---- outputs
-  // A stopped reference stops CLK_REF, so REF_LOST gates CLKOUT without waiting for a rise (R14).
-  assign clkout_en = (clkout_en_q | (test_en & test_oen)) & ~ref_lost;
+  // A stopped reference stops CLK_REF, so REF_LOST gates CLKOUT without waiting for a rise (R14); out of
+  // the test mode CLKOUT follows LOCKED, which REF_LOST clears at once.
+  assign clkout_en = (test_en ? (clkout_en_q | test_oen) : locked) & ~ref_lost;
   assign state     = st_q;
+  assign kr_o      = kr_q;
+  assign khat_o    = khat_q;
+  assign invk_o    = invk_q;
+  assign gb_o      = test_en ? g_b : gb_n;
 
   // In RESET with the test register on, band and fine already show the register's values, from the first
   // instant of the reset on, so that the DCO runs at them before ACQUIRE begins (and is not switched from the
-  // parked codes to them under way, which kicks its bias line).
-  assign band = (preload && test_en) ? test_band : band_q;
-  assign fine = (preload && test_en) ? test_fine : fine_sd;
+  // parked codes to them under way, which kicks its bias line). Out of the test mode the band search and
+  // DTC_CAL drive band and fine, SELECT shows the chosen OTW_0, and the other states park fine at 128; the
+  // DTC code is 0 in every state before ACQUIRE but DTC_CAL's alternation.
+  logic [7:0] dtc_acc, fine_seq;
+  always_comb begin
+    unique case (st_q)
+      ST_BAND_SEARCH: fine_seq = bs_fine;
+      ST_DTC_CAL:     fine_seq = cal_fine;
+      ST_SELECT:      fine_seq = otw0_n[11:4];
+      default:        fine_seq = FINE_RST;
+    endcase
+  end
+  assign band     = (st_q == ST_RESET && test_en) ? test_band :
+                    (normal && st_q == ST_BAND_SEARCH) ? bs_band : band_q;
+  assign fine     = (st_q == ST_RESET && test_en) ? test_fine : (normal && !loop_st) ? fine_seq : fine_sd;
+  assign dtc_code = (normal && !loop_st) ? ((st_q == ST_DTC_CAL) ? cal_code : 8'd0) : dtc_acc;
 
   // ---- hold (V2): the loop filter is kept in its preload (OTW = OTW_0, S = 0) while the Sigma-Delta runs on,
   // so fine dithers around OTW_0 as in the loop; the release starts the loop from OTW_0 as the preload does
   assign loop_open  = test_en & test_hold;
-  assign lf_preload = preload | loop_open;
+  assign lf_preload = preload | loop_open | hop_pre;
 
   // ---- datapath
-  // OTW_0: the test register's fine code in test mode, else the parked code (band search: later)
+  // OTW_0: the test register's fine code in test mode, else the selected band's
   logic [11:0] otw0_sel;
-  assign otw0_sel = test_en ? {test_fine, test_frac} : {FINE_RST, 4'd0};
+  assign otw0_sel = test_en ? {test_fine, test_frac} : otw0_n;
   logic [6:0]        rri_cap;
   logic signed [7:0] rem_cap;
   logic signed [2:0] del_cap;
@@ -131,20 +198,21 @@ module pll_ctrl import pll_pkg::*; (
 
   phase_acc u_acc (
     .clk, .rst_n, .run_next, .fcw, .k_hat(khat_use), .c_off, .dith_wr, .dith_in,
-    .dtc_code, .rri_cap, .rem_cap, .del_cap, .phrf_cap, .valid_cap
+    .dtc_code(dtc_acc), .rri_cap, .rem_cap, .del_cap, .phrf_cap, .valid_cap
   );
 
   phase_det u_pd (
-    .clk, .rst_n, .acquire, .track, .tdc_q, .cnt, .rri_cap, .rem_cap, .del_cap, .valid_cap,
+    .clk, .rst_n, .acquire(acquire | hop_acq), .track(track & ~hop_acq), .slip_sign(lms_div), .tdc_q, .cnt,
+    .rri_cap, .rem_cap, .del_cap, .valid_cap,
     .rho, .inv_k(invk_q), .phi, .phi_valid, .int_err, .n_k
   );
 
   loop_filter u_lf (
-    .clk, .rst_n, .preload(lf_preload), .otw0_in(otw0_sel), .phi, .phi_valid, .g_b,
+    .clk, .rst_n, .preload(lf_preload), .otw0_in(otw0_sel), .phi, .phi_valid, .g_b(gb_o),
     .gain_wr, .alpha_in, .beta_sh_in, .otw_d, .otw
   );
 
-  sigma_delta u_sd (.clk, .rst_n, .preload, .otw_d, .fine(fine_sd));
+  sigma_delta u_sd (.clk, .rst_n, .preload(preload | hop_pre), .otw_d, .fine(fine_sd));
 
 endmodule
 

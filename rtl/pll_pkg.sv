@@ -21,8 +21,7 @@ package pll_pkg;
   //   beta_sh    4 b             integral gain beta = 2^-beta_sh, reset 11
   //   otw        UQ8.4   (12 b)  fine tuning word with 4 fraction bits, before the Sigma-Delta
 
-  // ---- sequencer states (3 b): only RESET, ACQUIRE and TRACK are reached in this first cut; the others
-  // are the encodings that the sequencer (a later part) will use
+  // ---- sequencer states (3 b)
   typedef enum logic [2:0] {
     ST_RESET       = 3'd0,
     ST_WAIT_BIAS   = 3'd1,
@@ -41,6 +40,48 @@ package pll_pkg;
   localparam logic [7:0] FINE_RST    = 8'd128; // fine code parked mid-range out of the loop
   localparam logic [4:0] BAND_RST    = 5'd16;  // band parked mid-range until the band search runs
   localparam int         ACQ_HOLD    = 64;     // cycles of zero integer error that end ACQUIRE
+  // register resets of pll_regs (not read by pll_ctrl)
+  /* verilator lint_off UNUSEDPARAM */
+  localparam logic signed [7:0] C_OFF_RST = 8'sd8;   // code offset of the loop benches at tt
+  localparam logic [9:0]  RHO_RST     = 10'd392; // rho^ = 1.53, the tt TDC step over the DTC step
+  localparam logic [20:0] FCW_RST     = 21'h0C0000; // 12.0: 600 MHz, mid-range
+  localparam logic [20:0] FCW_MIN     = 21'h090000; // 9.0: an FCW below is clamped to it and flagged
+  localparam logic [20:0] FCW_MAX     = 21'h120000; // 18.0: an FCW above is clamped to it and flagged
+  /* verilator lint_on UNUSEDPARAM */
+
+  // ---- operations of the serial divider (kr_divider)
+  localparam logic [1:0] DIV_GB   = 2'd0;   // G_b = floor(786432 / (N_hi - N_lo))
+  localparam logic [1:0] DIV_KR   = 2'd1;   // K^_R = round(49152 * (A + B) / |A - B|) after DTC_CAL
+  localparam logic [1:0] DIV_KHAT = 2'd2;   // K^ = round(K^_R * 2^16 / FCW), then inv_k = round(2^29 / K^)
+  localparam logic [1:0] DIV_GM   = 2'd3;   // G_b measured at a hop: dF = |dF16|*T16/F16, then 4096*|dOTW|/dF
+
+  // ---- sequence lengths (cycles of CLK_REF)
+  localparam int         WAIT_BIAS_N = 2048;   // bias filter settled to 0.1 % (R8)
+  localparam int         BS_SETTLE   = 16;     // band search: settle after each band or fine change
+  localparam int         BS_COUNT    = 256;    // band search: cycles counted at each fine code
+  localparam logic [7:0] BS_FINE_LO  = 8'd32;  // band search: the two fine codes, 192 apart
+  localparam logic [7:0] BS_FINE_HI  = 8'd224;
+  localparam int         CAL_N       = 4096;   // DTC_CAL: cycles, D alternating 0 and CAL_D
+  localparam logic [7:0] CAL_D       = 8'd192;
+  localparam int         LOCK_N      = 64;     // LOCKED after |phi| < 3 TDC steps for this many cycles
+  localparam int         SAT_N       = 64;     // loss of lock: TDC saturated one way this many cycles
+  localparam int         RAIL_N      = 16;     // fault path: fine on a rail this many cycles -> next band
+  localparam int         ACQ_MAX     = 16384;  // ACQUIRE not left within this many cycles: search again
+  localparam int         HOP_N       = 256;    // band tracking: fine beyond 15/16 or below 1/16 this long
+  localparam logic [7:0] HOP_HI      = 8'd240; // 15/16 of the fine span
+  localparam logic [7:0] HOP_LO      = 8'd16;  // 1/16 of the fine span
+  localparam int         HOP_ACQ     = 64;     // after a hop, the ACQUIRE form until the TDC has read inside
+                                             // its range for this many cycles in a row ...
+  localparam int         HOP_MAX     = 1024;   // ... or this many cycles have passed (G_b is then kept)
+
+  // ---- sign LMS on K^_R (R5, S3, V9), in ACQUIRE and TRACK: step K^_R >> LMS_SH0 for the first LMS_GEAR0
+  // cycles of the loop, then K^_R >> LMS_SH1; the plan's mu = 2^-6, then 2^-8, taken in DTC steps of K^ at
+  // K^ = 128 (2^-7 of it);
+  // held channels (min(f, 1 - f) < 2^-LMS_HOLD_SH) take the wrap update instead
+  localparam int         LMS_SH0     = 13;
+  localparam int         LMS_SH1     = 15;
+  localparam int         LMS_GEAR0   = 16384;
+  localparam int         LMS_HOLD_SH = 7;
 
   // ---- loop latency as built, for the phase-domain model: reference cycles from the sampled edge k to
   // the rise at which the fine code reflects it, beyond the DCO's own cycle (tests/rtl/tb_loop_latency.sv

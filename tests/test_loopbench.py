@@ -18,6 +18,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from maaedgepredictclock import loopbench as lb
@@ -265,3 +266,47 @@ def test_tdc_samples_missing_vector_fails():
     raw["v(xpll.xtdc.cki)"][:] = 0.0                   # no SAFF clock after FREF_DLY
     with pytest.raises(lb.BenchError, match="no crossing"):
         lb.tdc_samples(raw, vdd, [0.0], [0])
+
+
+# ---- model agreement: the transistors' step response read from two runs' edges
+def _edge_runs(shift_ui: list[float], tv: float, vdd: float = 1.8) -> dict:
+    """Two runs of square waves: CLKOUT at period tv, the step run's k-th edge earlier by shift_ui[j]·tv from the
+    j-th reference rise on; references every 20 ns from 10 ns."""
+    t = np.arange(0.0, 240e-9, tv / 200)
+    refs = 10e-9 + 20e-9 * np.arange(len(shift_ui))
+    def square(edges):
+        v = np.zeros_like(t)
+        for e in edges:
+            v[(t >= e) & (t < e + tv / 2)] = vdd
+        return v
+    e0 = np.arange(1e-9, 235e-9, tv)
+    es = e0.copy()
+    for j, r in enumerate(refs):
+        es[e0 > r] = e0[e0 > r] - shift_ui[j] * tv
+    ref = square(refs)
+    return {"": ({"time": t, "v(clkout)": square(e0), "v(refin)": ref}, None),
+            "_steps": ({"time": t, "v(clkout)": square(es), "v(refin)": ref}, None)}
+
+
+def test_output_phase_response_known_answer():
+    tv = 1 / 900e6
+    shift = [0, 0, 0, 0, 0.05, 0.1, 0.15, 0.15, 0.1, 0.0, -0.05]
+    got = lb.output_phase_response(_edge_runs(shift, tv), 1.8, tv)
+    assert got.size == len(shift)
+    # the CLKOUT edge after reference j carries the shift of reference j: + = the step run leads
+    assert np.allclose(got, shift, atol=0.01)
+
+
+def test_output_phase_response_sign_swapped_fails_the_answer():
+    tv = 1 / 900e6
+    shift = [0, 0, 0, 0, 0.1, 0.1, 0.1, 0.0, 0.0, 0.0, 0.0]
+    got = lb.output_phase_response(_edge_runs([-x for x in shift], tv), 1.8, tv)
+    assert not np.allclose(got, shift, atol=0.01)
+
+
+def test_output_phase_response_missing_vector_fails():
+    tv = 1 / 900e6
+    runs = _edge_runs([0.0] * 11, tv)
+    del runs["_steps"][0]["v(clkout)"]
+    with pytest.raises(KeyError):
+        lb.output_phase_response(runs, 1.8, tv)

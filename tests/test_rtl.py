@@ -13,8 +13,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / f for f in (
     "pll_pkg.sv", "tdc_decode.sv", "phase_acc.sv", "phase_det.sv",
-    "loop_filter.sv", "sigma_delta.sv", "pll_ctrl.sv", "pll_cosim.sv")]
-BENCHES = sorted(p.stem for p in (ROOT / "tests" / "rtl").glob("tb_*.sv"))
+    "loop_filter.sv", "sigma_delta.sv", "kr_divider.sv", "band_search.sv", "dtc_cal.sv", "dtc_lms.sv",
+    "lock_det.sv", "sequencer.sv", "pll_ctrl.sv", "pll_cosim.sv", "pll_regs.sv", "pll_top.sv")]
+# benches that need more than the sources above: run by their own tests below
+SPECIAL = {"tb_ctrl_identity"}   # a recorded design check against a given commit: make rtl-identity REF=...
+BENCHES = sorted(p.stem for p in (ROOT / "tests" / "rtl").glob("tb_*.sv") if p.stem not in SPECIAL)
 
 
 # ---- helpers
@@ -22,10 +25,10 @@ def run(cmd, cwd=ROOT, timeout=600):
     return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
 
 
-def icarus(bench, tmp_path):
+def icarus(bench, tmp_path, extra=()):
     """Compile and run one bench with the logic; its whole output, after the PASS-line checks."""
     vvp = tmp_path / f"{bench}.vvp"
-    comp = run(["iverilog", "-g2012", "-o", str(vvp), *map(str, RTL),
+    comp = run(["iverilog", "-g2012", "-o", str(vvp), *map(str, RTL), *map(str, extra),
                 str(ROOT / "tests" / "rtl" / f"{bench}.sv")])
     assert comp.returncode == 0, comp.stdout + comp.stderr
     sim = run(["vvp", "-n", str(vvp)], timeout=300)
@@ -47,12 +50,20 @@ def loop_latency_param():
 # ---- Icarus benches and lint
 def test_benches_found():
     assert {"tb_phase_acc", "tb_tdc_decode", "tb_phase_det", "tb_loop_filter",
-            "tb_sigma_delta", "tb_pll_ctrl", "tb_pll_hold", "tb_loop_latency"} <= set(BENCHES)
+            "tb_sigma_delta", "tb_pll_ctrl", "tb_pll_hold", "tb_loop_latency",
+            "tb_sequencer", "tb_band_search", "tb_dtc_cal", "tb_dtc_lms", "tb_lock_det",
+            "tb_kr_divider", "tb_pll_regs", "tb_pll_top", "tb_reset_x"} <= set(BENCHES)
 
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_icarus_bench(bench, tmp_path):
     icarus(bench, tmp_path)
+
+
+def test_reset_unknowns(tmp_path):
+    """pll_top: no output unknown after the reset's release, nor when reset comes while LOCKED."""
+    lines = re.findall(r"^unknown_outputs = (\d+)$", icarus("tb_reset_x", tmp_path), re.M)
+    assert lines == ["0"], lines
 
 
 def test_loop_latency(tmp_path):

@@ -29,19 +29,19 @@ module tb_loop_latency;
   logic signed [6:0]  ie_a, ie_b, ie_c;
   logic [3:0]  nk_a, nk_b, nk_c;
 
-  pll_ctrl u_a (.clk, .rst_n, .tdc_q(tdc_a), .cnt, .ref_lost(1'b0), .fcw(FCW), .test_en(1'b1),
+  pll_ctrl u_a (.clk, .rst_n, .tdc_q(tdc_a), .cnt, .ref_lost(1'b0), .fcw(FCW), .fcw_wr(1'b0), .restart(1'b0), .test_lms(1'b0), .test_en(1'b1),
     .test_oen(1'b0), .test_hold(1'b0), .test_frac(4'd0), .test_band(5'd20), .test_fine(8'd128),
     .test_kr(20'd301056), .test_k(16'd16735), .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392),
     .g_b(GB), .dith_wr(1'b0), .dith_in(2'd0), .gain_wr(1'b0), .alpha_in(6'd0), .beta_sh_in(4'd0),
     .dtc_code(code_a), .band(band_a), .fine(fine_a), .clkout_en(cken_a), .state(st_a), .otw(otw_a),
     .phi(phi_a), .phi_valid(pv_a), .int_err(ie_a), .n_k(nk_a));
-  pll_ctrl u_b (.clk, .rst_n, .tdc_q(tdc_b), .cnt, .ref_lost(1'b0), .fcw(FCW), .test_en(1'b1),
+  pll_ctrl u_b (.clk, .rst_n, .tdc_q(tdc_b), .cnt, .ref_lost(1'b0), .fcw(FCW), .fcw_wr(1'b0), .restart(1'b0), .test_lms(1'b0), .test_en(1'b1),
     .test_oen(1'b0), .test_hold(1'b0), .test_frac(4'd0), .test_band(5'd20), .test_fine(8'd128),
     .test_kr(20'd301056), .test_k(16'd16735), .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392),
     .g_b(GB), .dith_wr(1'b0), .dith_in(2'd0), .gain_wr(1'b0), .alpha_in(6'd0), .beta_sh_in(4'd0),
     .dtc_code(code_b), .band(band_b), .fine(fine_b), .clkout_en(cken_b), .state(st_b), .otw(otw_b),
     .phi(phi_b), .phi_valid(pv_b), .int_err(ie_b), .n_k(nk_b));
-  pll_ctrl u_c (.clk, .rst_n, .tdc_q(tdc_c), .cnt, .ref_lost(1'b0), .fcw(FCW), .test_en(1'b1),
+  pll_ctrl u_c (.clk, .rst_n, .tdc_q(tdc_c), .cnt, .ref_lost(1'b0), .fcw(FCW), .fcw_wr(1'b0), .restart(1'b0), .test_lms(1'b0), .test_en(1'b1),
     .test_oen(1'b0), .test_hold(1'b0), .test_frac(4'd0), .test_band(5'd20), .test_fine(8'd128),
     .test_kr(20'd301056), .test_k(16'd16735), .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392),
     .g_b(GB), .dith_wr(1'b0), .dith_in(2'd0), .gain_wr(1'b0), .alpha_in(6'd0), .beta_sh_in(4'd0),

@@ -1,10 +1,11 @@
 // tb_phase_det: phase_det signs and values. A later CKV edge (a larger TDC count, or in ACQUIRE the
 // edge one index lower) must give a more positive phi; the fraction must equal
-// [d - rem + rho^*(n - 4)]/K^; TRACK clips to +-4rho^/K^; ACQUIRE's first capture loads R_R,I
-// from R_V so that the integer error starts at 0, and later integer slips read +-1 UI.
+// [d - rem + rho^*(n - 4)]/K^; TRACK clips to +-4rho^/K^, and with slip_sign an edge slipped one index
+// reads full scale on its own side (R1); ACQUIRE's first capture loads R_R,I from R_V so that the integer
+// error starts at 0, and later integer slips read +-1 UI.
 `timescale 1ns/1ps
 module tb_phase_det;
-  logic clk = 1'b0, rst_n = 1'b1, acquire = 1'b0, track = 1'b0, valid_cap = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b1, acquire = 1'b0, track = 1'b0, valid_cap = 1'b0, slip_sign = 1'b0;
   logic [7:0] tdc_q = 8'h0F;
   logic [6:0] cnt = '0, rri_cap = '0;
   logic signed [7:0] rem_cap = '0;
@@ -88,6 +89,14 @@ module tb_phase_det;
     // clip at +-4 rho/K
     cycle(8, 2, -100, 0, 1, p, ie);  expect_near("TRACK clip +", p,  4.0*rho_real/k_real, lsb);
     cycle(0, -2, 100, 0, 1, p, ie);  expect_near("TRACK clip -", p, -4.0*rho_real/k_real, lsb);
+    // a slipped edge: the first loop's form reads the TDC (full scale high for a late slip); with
+    // slip_sign the integer part decides the side
+    cycle(8, 0, 0, 0, 2, p, ie);  expect_near("TRACK late slip, first loop's form", p, 4.0*rho_real/k_real, lsb);
+    slip_sign = 1'b1;
+    cycle(8, 0, 0, 0, 2, p, ie);  expect_near("TRACK late slip with slip_sign", p, -4.0*rho_real/k_real, lsb);
+    cycle(0, 0, 0, 0, 0, p, ie);  expect_near("TRACK early slip with slip_sign", p, 4.0*rho_real/k_real, lsb);
+    cycle(5, 0, 0, 0, 1, p, ie);  expect_near("TRACK no slip with slip_sign", p, rho_real/k_real, lsb);
+    slip_sign = 1'b0;
 
     // ---- ACQUIRE: load, then slips of one edge
     track = 1'b0; acquire = 1'b0;

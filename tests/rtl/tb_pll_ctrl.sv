@@ -1,6 +1,6 @@
 // =====================================================================================================
 // tb_pll_ctrl: self-checking bench of the logic's top in Icarus (four-state): reset, the test-register
-// start in ACQUIRE (R6), ACQUIRE -> TRACK, clkout_en and ref_lost, and the parked outputs without test_en
+// start in ACQUIRE (R6), ACQUIRE -> TRACK, clkout_en and ref_lost, and WAIT_BIAS's parked outputs without test_en
 // =====================================================================================================
 // the latency is measured in tb_loop_latency, the hold bit in tb_pll_hold
 `timescale 1ns/1ps
@@ -21,7 +21,7 @@ module tb_pll_ctrl;
   logic signed [6:0]  ie_a;
   logic [3:0]  nk_a;
 
-  pll_ctrl u_a (.clk, .rst_n, .tdc_q(tdc_a), .cnt, .ref_lost, .fcw(FCW), .test_en(1'b1), .test_oen(1'b0),
+  pll_ctrl u_a (.clk, .rst_n, .tdc_q(tdc_a), .cnt, .ref_lost, .fcw(FCW), .fcw_wr(1'b0), .restart(1'b0), .test_lms(1'b0), .test_en(1'b1), .test_oen(1'b0),
     .test_hold(1'b0), .test_frac(4'd0),
     .test_band(5'd20), .test_fine(8'd128), .test_kr(20'd301056), .test_k(16'd16735),
     .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392), .g_b(12'd1888), .dith_wr(1'b0),
@@ -37,7 +37,7 @@ module tb_pll_ctrl;
   logic signed [19:0] phi_c;
   logic signed [6:0]  ie_c;
   logic [3:0]  nk_c;
-  pll_ctrl u_c (.clk, .rst_n, .tdc_q(tdc_a), .cnt, .ref_lost, .fcw(FCW), .test_en(1'b0), .test_oen(1'b0),
+  pll_ctrl u_c (.clk, .rst_n, .tdc_q(tdc_a), .cnt, .ref_lost, .fcw(FCW), .fcw_wr(1'b0), .restart(1'b0), .test_lms(1'b0), .test_en(1'b0), .test_oen(1'b0),
     .test_hold(1'b0), .test_frac(4'd0),
     .test_band(5'd20), .test_fine(8'd100), .test_kr(20'd301056), .test_k(16'd16735),
     .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392), .g_b(12'd1888), .dith_wr(1'b0),
@@ -103,8 +103,11 @@ module tb_pll_ctrl;
     checks++;
     if (ie_bad != 0) begin errors++; $display("FAIL integer error nonzero in %0d cycles", ie_bad); end
     checks++;
-    if (st_c != 3'd0 || band_c != 5'd16 || fine_c != 8'd128 || otw_c != 12'd2048 || cken_c || pv_c) begin
-      errors++; $display("FAIL without test_en: state %0d band %0d fine %0d otw %0d", st_c, band_c, fine_c, otw_c);
+    // without test_en the sequence waits for the bias (WAIT_BIAS, 2048 cycles) with the codes parked
+    if (st_c != 3'd1 || band_c != 5'd16 || fine_c != 8'd128 || otw_c != 12'd2048 || cken_c || pv_c ||
+        code_c != 8'd0) begin
+      errors++; $display("FAIL without test_en: state %0d band %0d fine %0d otw %0d code %0d", st_c, band_c,
+                         fine_c, otw_c, code_c);
     end
     checks++;
     if (!cken_a) begin errors++; $display("FAIL clkout_en low in TRACK"); end

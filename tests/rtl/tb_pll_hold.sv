@@ -29,20 +29,23 @@ module tb_pll_hold;
   logic signed [19:0] phi_h, phi_f, phi_g;
   logic signed [6:0]  ie_h, ie_f, ie_g;
   logic [3:0]  nk_h, nk_f, nk_g;
+  logic        lk_h, cf_h, rl_h;
+  logic [19:0] kr_h;
 
-  pll_ctrl u_h (.clk, .rst_n, .tdc_q(tdc_h), .cnt, .ref_lost(1'b0), .fcw(FCW), .test_en(1'b1),
+  pll_ctrl u_h (.clk, .rst_n, .tdc_q(tdc_h), .cnt, .ref_lost(1'b0), .fcw(FCW), .fcw_wr(1'b0), .restart(1'b0), .test_lms(1'b0), .test_en(1'b1),
     .test_oen(1'b0), .test_hold(hold), .test_frac(FRAC), .test_band(5'd20), .test_fine(8'd128),
     .test_kr(20'd301056), .test_k(16'd16735), .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392),
     .g_b(GB), .dith_wr(1'b0), .dith_in(2'd0), .gain_wr(1'b0), .alpha_in(6'd0), .beta_sh_in(4'd0),
     .dtc_code(code_h), .band(band_h), .fine(fine_h), .clkout_en(cken_h), .state(st_h), .otw(otw_h),
-    .phi(phi_h), .phi_valid(pv_h), .int_err(ie_h), .n_k(nk_h));
-  pll_ctrl u_f (.clk, .rst_n, .tdc_q(tdc_h), .cnt, .ref_lost(1'b0), .fcw(FCW), .test_en(1'b1),
+    .phi(phi_h), .phi_valid(pv_h), .int_err(ie_h), .n_k(nk_h), .locked(lk_h), .cal_fail(cf_h),
+    .ref_lost_o(rl_h), .kr_o(kr_h));
+  pll_ctrl u_f (.clk, .rst_n, .tdc_q(tdc_h), .cnt, .ref_lost(1'b0), .fcw(FCW), .fcw_wr(1'b0), .restart(1'b0), .test_lms(1'b0), .test_en(1'b1),
     .test_oen(1'b0), .test_hold(1'b0), .test_frac(FRAC), .test_band(5'd20), .test_fine(8'd128),
     .test_kr(20'd301056), .test_k(16'd16735), .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392),
     .g_b(GB), .dith_wr(1'b0), .dith_in(2'd0), .gain_wr(1'b0), .alpha_in(6'd0), .beta_sh_in(4'd0),
     .dtc_code(code_f), .band(band_f), .fine(fine_f), .clkout_en(cken_f), .state(st_f), .otw(otw_f),
     .phi(phi_f), .phi_valid(pv_f), .int_err(ie_f), .n_k(nk_f));
-  pll_ctrl u_g (.clk, .rst_n, .tdc_q(tdc_g), .cnt, .ref_lost(1'b0), .fcw(FCW), .test_en(1'b1),
+  pll_ctrl u_g (.clk, .rst_n, .tdc_q(tdc_g), .cnt, .ref_lost(1'b0), .fcw(FCW), .fcw_wr(1'b0), .restart(1'b0), .test_lms(1'b0), .test_en(1'b1),
     .test_oen(1'b0), .test_hold(hold), .test_frac(FRAC), .test_band(5'd20), .test_fine(8'd128),
     .test_kr(20'd301056), .test_k(16'd16735), .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392),
     .g_b(GB), .dith_wr(1'b0), .dith_in(2'd0), .gain_wr(1'b0), .alpha_in(6'd0), .beta_sh_in(4'd0),
@@ -88,7 +91,8 @@ module tb_pll_hold;
     if (m >= 1 && track_rise < 0 && st_h == 3'd6) track_rise = m;
     // the wrapper is h, bit for bit
     if (m >= 0 && (out_w0 !== {ie_h, st_h, cken_h, fine_h, band_h, code_h} ||
-                   out_w1 !== {7'd0, pv_h, nk_h, phi_h} || out_w2 !== {20'd0, otw_h})) wrap_bad++;
+                   out_w1 !== {4'd0, rl_h, cf_h, lk_h, pv_h, nk_h, phi_h} || out_w2 !== {kr_h, otw_h}))
+      wrap_bad++;
     if (m >= 1 && m < RELEASE) begin
       // held: OTW at OTW_0, fine on the two codes around it with OTW_0's mean
       if (otw_h !== 12'(OTW0) || otw_g !== 12'(OTW0)) otw_bad++;

@@ -1,0 +1,732 @@
+# ==============================================================================================================
+# model: the phase-domain model of the PLL at one corner, from the corner's block figures (blocks.json)
+# ==============================================================================================================
+"""Phase-domain model of maaedgepredictclock: the discrete loop at fR with the logic's latency and arithmetic,
+noise by source, fractional spurs, sign-LMS convergence and the TDC quantization floor. Its equations are in
+the README's section on the model; each function below names the equation group it computes.
+
+    figures(blocks)                -> dict: bw_min_mhz, bw_max_mhz, peaking_db, jitter_ps, spur_dbc, lms_cycles,
+                                      tdc_floor_error_db, and the jitter table by source
+    step_response(params, steps, cycles) -> the output phase per reference cycle after reference phase steps
+
+Units: seconds, hertz, UI (one oscillator period); phase spectra are one-sided S_phi in rad^2/Hz.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize, signal
+
+ROOT = Path(__file__).resolve().parent.parent
+PKG = ROOT / "rtl" / "pll_pkg.sv"
+
+F_REF = 50e6
+T_REF = 1.0 / F_REF
+F_LO, F_HI = 10e3, 25e6                  # jitter band
+GAIN_SPREAD = (0.70, 1.36)               # K_DCO +-10 %, rho^ +-20 %, K^ +-3 % (architecture section 3)
+JITTER_FCW = 1178993                     # 17.99 in UQ5.16, the loop bench's word: 899.5 MHz
+SPUR_N = (9, 17)
+SPUR_F = (1, 1024, 19661, 32767, 64512)  # 16-bit fractions: 2^-16, 1/64, 0.3, 1/2 - 2^-16, 1 - 1/64
+CAL_ERR = 0.01                           # K^ after DTC_CAL: the plan's "to about 1 %", both signs
+LMS_START = (1.30, 0.70)
+LMS_WITHIN = 0.03
+LMS_RUN = 40000                          # cycles of the lms run: twice the row's 20,000
+SPUR_WINDOW = 65536                      # one period of a 16-bit fraction: every channel's pattern is coherent
+DITHER_PERIOD = 65535                    # the 16-bit LFSR's period (four steps a cycle, gcd(4, 65535) = 1)
+S3_FCW = (17 << 16) + 64                 # 17 + 2^-10: a held channel that wraps every 1,024 cycles
+S3_DRIFT = 0.10                          # S3: the DTC gain drifts 10 % over the run, each way
+KDIV_CYCLES = 73                         # K^ and inv_k: two 36-cycle divisions and the load (rtl/kr_divider.sv)
+WRAP_MUL_CYCLES = 12                     # the wrap update's 12 x 20 serial product (rtl/dtc_lms.sv)
+
+# Reset defaults and constants that the model reads from rtl/pll_pkg.sv by name; the LMS ones fall back to the
+# plan's values (R5: 2^-6 for 8192 cycles, then 2^-8; hold below 2^-7) while the RTL has not published them.
+PKG_NAMES = ("ALPHA_RST", "BETA_SH_RST", "LOOP_LATENCY", "DITH_RST")
+PKG_DEFAULTS = {"LMS_SH0": 6, "LMS_SH1": 8, "LMS_GEAR0": 8192, "LMS_HOLD_SH": 7, "C_OFF_RST": 8}
+
+
+class ModelError(ValueError):
+    """A block figure is missing, not a number or of the wrong length, or the model cannot run on it."""
+
+
+# ------------------------------------------------------------------------------------------- inputs
+
+def rtl_params(path: Path | str = PKG) -> dict:
+    """Constants of the logic: `localparam ... NAME = value;` in rtl/pll_pkg.sv (sized literals read too)."""
+    text = Path(path).read_text()
+    out, fallback = {}, []
+    for name in PKG_NAMES + tuple(PKG_DEFAULTS):
+        m = re.search(rf"localparam\b[^;=]*\b{name}\s*=\s*([^;]+);", text)
+        if m is None:
+            if name in PKG_DEFAULTS:
+                out[name] = PKG_DEFAULTS[name]
+                fallback.append(name)
+                continue
+            raise ModelError(f"{path}: no localparam {name}")
+        v = m.group(1).strip()
+        lit = re.fullmatch(r"(\d+)?'s?([dhb])([0-9a-fA-F_]+)", v.replace(" ", ""))
+        if lit:
+            val = int(lit.group(3).replace("_", ""), {"d": 10, "h": 16, "b": 2}[lit.group(2)])
+        elif re.fullmatch(r"-?\d+", v):
+            val = int(v)
+        else:
+            raise ModelError(f"{path}: {name} = {v} is not a literal the model can read")
+        out[name] = val
+    out["fallback"] = fallback
+    return out
+
+
+def _num(x, where: str) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise ModelError(f"blocks.json: {where} is not a finite number ({x!r})")
+    return float(x)
+
+
+def _vec(x, where: str, n: int | None = None) -> np.ndarray:
+    if not isinstance(x, list) or not x:
+        raise ModelError(f"blocks.json: {where} is not a non-empty list")
+    a = np.array([_num(v, f"{where}[{i}]") for i, v in enumerate(x)])
+    if n is not None and a.size != n:
+        raise ModelError(f"blocks.json: {where} has {a.size} values, {n} expected")
+    return a
+
+
+def _key(d: dict, k: str, where: str):
+    if not isinstance(d, dict) or k not in d:
+        raise ModelError(f"blocks.json: {where}{k} missing")
+    return d[k]
+
+
+def load_blocks(src) -> dict:
+    """blocks.json (a path or its dict), checked: every key there, every number finite, every list its length.
+    A fault never defaults."""
+    if isinstance(src, (str, Path)):
+        try:
+            src = json.loads(Path(src).read_text())
+        except (OSError, json.JSONDecodeError) as e:
+            raise ModelError(f"blocks.json: cannot read {src}: {e}") from None
+    b = {"corner": str(_key(src, "corner", "")), "run": str(_key(src, "run", "")),
+         "vdd": _num(_key(src, "vdd", ""), "vdd"), "temp": _num(_key(src, "temp", ""), "temp")}
+    bands = _key(_key(src, "dco", ""), "bands", "dco.")
+    if not isinstance(bands, list) or len(bands) != 32:
+        got = len(bands) if isinstance(bands, list) else repr(bands)
+        raise ModelError(f"blocks.json: dco.bands must list the 32 bands, has {got}")
+    rec = []
+    for i, e in enumerate(bands):
+        if _num(_key(e, "band", f"dco.bands[{i}]."), "band") != i:
+            raise ModelError(f"blocks.json: dco.bands[{i}] is band {e['band']}")
+        f32 = _num(_key(e, "f32_hz", f"dco.bands[{i}]."), f"dco.bands[{i}].f32_hz")
+        f224 = _num(_key(e, "f224_hz", f"dco.bands[{i}]."), f"dco.bands[{i}].f224_hz")
+        if not 0 < f32 < f224:
+            raise ModelError(f"blocks.json: band {i}: f32 {f32:g} Hz and f224 {f224:g} Hz are not a rising fine gain")
+        rec.append((f32, f224))
+    b["bands"] = np.array(rec)
+    dtc = _key(src, "dtc", "")
+    codes = _vec(_key(dtc, "codes", "dtc."), "dtc.codes")
+    delay = _vec(_key(dtc, "delay_s", "dtc."), "dtc.delay_s", codes.size)
+    if codes.size < 2 or np.any(np.diff(codes) <= 0) or codes[0] < 0 or codes[-1] > 255 \
+            or np.any(codes != np.round(codes)):
+        raise ModelError("blocks.json: dtc.codes must be rising integer codes within 0..255, two at least")
+    if np.any(np.diff(delay) <= 0):
+        raise ModelError("blocks.json: dtc.delay_s does not rise with the code")
+    b["dtc_codes"], b["dtc_delay"] = codes.astype(int), delay
+    tdc = _key(src, "tdc", "")
+    b["tau"] = _num(_key(tdc, "step_s", "tdc."), "tdc.step_s")
+    b["stages"] = int(_num(_key(tdc, "stages", "tdc."), "tdc.stages"))
+    if b["stages"] != 8 or not 0 < b["tau"] < 200e-12:
+        raise ModelError(f"blocks.json: tdc: {b['stages']} stages of {b['tau']:g} s is not the 8-stage TDC")
+    nz = _key(src, "noise", "")
+    f = _vec(_key(nz, "f_hz", "noise."), "noise.f_hz")
+    if f.size < 2 or np.any(np.diff(f) <= 0) or f[0] > F_LO or f[-1] < F_HI:
+        raise ModelError(f"blocks.json: noise.f_hz must rise and span {F_LO:g} to {F_HI:g} Hz")
+    b["f_noise"] = f
+    b["f_osc"] = _num(_key(nz, "f_osc_hz", "noise."), "noise.f_osc_hz")
+    side = {}
+    for grp, names in (("dco_side", ("ring", "bias")), ("ref_side", ("ref_buf_dtc",))):
+        g = _key(nz, grp, "noise.")
+        for name in names:
+            s = _vec(_key(g, name, f"noise.{grp}."), f"noise.{grp}.{name}", f.size)
+            if np.any(s < 0):
+                raise ModelError(f"blocks.json: noise.{grp}.{name} has a negative density")
+            side[name] = s
+    b["noise"] = side
+    for k in ("isf_rms", "isf_dc", "qmax_c", "l1m_dbc_hz"):
+        b[k] = _num(_key(nz, k, "noise."), f"noise.{k}")
+    b["noise_method"] = str(_key(nz, "method", "noise."))
+    return b
+
+
+# ------------------------------------------------------------------------------ band search and SELECT
+
+def band_records(bands: np.ndarray) -> dict:
+    """M1 band search (counts over 256 cycles at fine 32 and 224): N = floor(256 f/fR);
+    K_DCO,b = (N_hi - N_lo) fR/(256 192); G_b = floor(786432/(N_hi - N_lo)) in UQ8.4, at most 4095."""
+    n_lo = np.floor(256.0 * bands[:, 0] / F_REF).astype(np.int64)
+    n_hi = np.floor(256.0 * bands[:, 1] / F_REF).astype(np.int64)
+    dn = n_hi - n_lo
+    if np.any(dn <= 0):
+        raise ModelError(f"band search: bands {np.flatnonzero(dn <= 0).tolist()} count no fine gain")
+    g_b = np.minimum(786432 // dn, 4095)
+    return {"n_lo": n_lo, "n_hi": n_hi, "g_b": g_b, "kdco_meas": dn * F_REF / (256 * 192)}
+
+
+def select(fcw_word: int, rec: dict) -> tuple[int, int]:
+    """M2 SELECT: T = floor(FCW 256); the band whose [N_lo, N_hi] holds T with the least |2T - (N_lo + N_hi)| (the
+    lower band on a tie); OTW_0 = 32 16 + floor((T - N_lo) G_b/256) (UQ8.4), clamped to 0..4095."""
+    t = int(fcw_word) >> 8
+    holds = np.flatnonzero((rec["n_lo"] <= t) & (t <= rec["n_hi"]))
+    if holds.size == 0:
+        raise ModelError(f"SELECT: no band holds FCW {fcw_word / 65536:.5f} (CAL_FAIL)")
+    b = int(holds[np.argmin(np.abs(2 * t - (rec["n_lo"][holds] + rec["n_hi"][holds])))])
+    otw0 = 512 + (((t - int(rec["n_lo"][b])) * int(rec["g_b"][b])) >> 8)
+    return b, int(min(max(otw0, 0), 4095))
+
+
+# ------------------------------------------------------------------------------ DCO line, DTC and TDC
+
+def dco_line(bands: np.ndarray, band: int) -> tuple[float, float]:
+    """M3 DCO: f(fine) = f32 + (fine - 32) K_DCO, K_DCO = (f224 - f32)/192 (the band's two measured points)."""
+    f32, f224 = bands[band]
+    return float(f32), float((f224 - f32) / 192.0)
+
+
+def dtc_transfer(codes: np.ndarray, delay: np.ndarray) -> dict:
+    """M4 DTC: delay(D) = t0 + D step + INL(D); step and t0 the least-squares line of the measured codes (the dtc
+    bench's step, the gain that K = Tv/step and the lms row refer to), INL the measured residue, interpolated
+    between measured codes and held at its end value beyond them."""
+    step, t0 = np.polyfit(codes.astype(float), delay, 1)
+    inl_m = delay - (t0 + codes * step)
+    d = np.arange(256)
+    inl = np.interp(d, codes, inl_m)
+    return {"t0": float(t0), "step": float(step), "inl": inl, "delay": t0 + d * step + inl,
+            "first": int(codes[0]), "last": int(codes[-1])}
+
+
+def operating_point(b: dict, fcw_word: int, rtl: dict | None = None) -> dict:
+    """Everything one channel's loop needs: the logic's registers (band, OTW_0, G_b, rho^, c_off, gains) and the
+    corner's true figures (K_DCO, K = Tv/step, tau, the DTC table)."""
+    rtl = rtl or rtl_params()
+    rec = band_records(b["bands"])
+    band, otw0 = select(fcw_word, rec)
+    f32, kdco = dco_line(b["bands"], band)
+    dtc = dtc_transfer(b["dtc_codes"], b["dtc_delay"])
+    fcw = fcw_word / 65536.0
+    tv = 1.0 / (fcw * F_REF)
+    k = tv / dtc["step"]
+    rho = b["tau"] / dtc["step"]
+    c_off = int(rtl["C_OFF_RST"])
+    return {"fcw_word": int(fcw_word), "fcw": fcw, "f_target": fcw * F_REF, "tv": tv, "band": band,
+            "otw0": otw0, "g_b": int(rec["g_b"][band]), "f32": f32, "kdco": kdco, "k": k, "kr": k * fcw,
+            "step": dtc["step"], "t0": dtc["t0"], "dtc_delay": dtc["delay"], "dtc_inl": dtc["inl"],
+            "tau": b["tau"], "rho": rho, "rho_reg": int(round(rho * 256)), "c_off": c_off,
+            "alpha": int(rtl["ALPHA_RST"]), "beta_sh": int(rtl["BETA_SH_RST"]), "latency": int(rtl["LOOP_LATENCY"]),
+            "dith": int(rtl["DITH_RST"]), "lms_sh0": int(rtl["LMS_SH0"]), "lms_sh1": int(rtl["LMS_SH1"]),
+            "lms_gear0": int(rtl["LMS_GEAR0"]), "lms_hold_sh": int(rtl["LMS_HOLD_SH"]),
+            # mean FREF_DLY instant after the FREF rise, where the DCO's phase is sampled
+            "t_sample": float(np.mean(dtc["delay"][np.clip(np.arange(int(k) + 1) + c_off, 0, 255)]))}
+
+
+def loop_gain(p: dict) -> float:
+    """M5 loop gain g = (K_DCO/fR) G_b (rho^/rho) (K/K^), at K^ = K: 1 less the band search's rounding."""
+    return p["kdco"] / F_REF * p["g_b"] / 16.0 * (p["rho_reg"] / 256.0) / p["rho"]
+
+
+# ------------------------------------------------------------------------------ loop transfer
+
+def open_loop(p: dict, f: np.ndarray, gain: float) -> np.ndarray:
+    """M6 open loop A(z) = g z^-L (alpha + beta/(1 - z^-1)) (z^-1/(1 - z^-1) + t_s/T_R), z = exp(j 2 pi f/fR)."""
+    zi = np.exp(-2j * np.pi * np.asarray(f, dtype=float) / F_REF)
+    alpha = p["alpha"] / 64.0
+    beta = 2.0 ** -p["beta_sh"]
+    pi = alpha + beta / (1 - zi)
+    dco = zi / (1 - zi) + p["t_sample"] / T_REF
+    return gain * zi ** p["latency"] * pi * dco
+
+
+def closed_loop(p: dict, f: np.ndarray, gain: float) -> tuple[np.ndarray, np.ndarray]:
+    """M7 H = A/(1 + A) (reference side to output), E = 1/(1 + A) (DCO side to output)."""
+    a = open_loop(p, f, gain)
+    return a / (1 + a), 1 / (1 + a)
+
+
+def bandwidth(p: dict, gain: float) -> tuple[float, float]:
+    """M7 -3 dB bandwidth (the first f where |H| falls through 1/sqrt 2) and peaking max 20 log|H|, in Hz and dB."""
+    f = np.logspace(3, math.log10(0.4999 * F_REF), 4000)
+    h2 = np.abs(closed_loop(p, f, gain)[0]) ** 2
+    peak = 10 * math.log10(float(np.max(h2)))
+    below = np.flatnonzero(h2 < 0.5)
+    if below.size == 0 or below[0] == 0:
+        raise ModelError(f"loop at gain {gain:.2f}: no -3 dB point below fR/2")
+    i = below[0]
+    g = lambda x: abs(closed_loop(p, np.array([x]), gain)[0][0]) ** 2 - 0.5
+    return float(optimize.brentq(g, f[i - 1], f[i], xtol=1.0)), max(peak, 0.0)
+
+
+def loop_rows(b: dict, rtl: dict) -> dict:
+    """bw_min, bw_max and peaking over 450 and 900 MHz (FCW 9 and 18) and the gain spread 0.70 to 1.36."""
+    bws, peaks = [], []
+    for word in (9 << 16, 18 << 16):
+        p = operating_point(b, word, rtl)
+        g0 = loop_gain(p)
+        for s in np.linspace(*GAIN_SPREAD, 12):
+            bw, pk = bandwidth(p, g0 * s)
+            bws.append(bw)
+            peaks.append(pk)
+    return {"bw_min_mhz": min(bws) / 1e6, "bw_max_mhz": max(bws) / 1e6, "peaking_db": max(peaks)}
+
+
+# ------------------------------------------------------------------------------ time-domain loop
+
+def dither_sequence(mode: int, n: int) -> np.ndarray:
+    """M8a dither d_k: the 16-bit LFSR x^16 + x^14 + x^13 + x^11 + 1 from 0xACE1, four steps a cycle;
+    mode 1: d = b0 - b1, mode 2: d = b0 + b1 - b2 - b3, else 0."""
+    if mode not in (1, 2):
+        return np.zeros(n, dtype=np.int64)
+    s, out = 0xACE1, np.empty(DITHER_PERIOD, dtype=np.int64)
+    for i in range(DITHER_PERIOD):
+        for _ in range(4):
+            s = ((s << 1) | (((s >> 15) ^ (s >> 13) ^ (s >> 12) ^ (s >> 10)) & 1)) & 0xFFFF
+        b = [(s >> j) & 1 for j in range(4)]
+        out[i] = b[0] - b[1] if mode == 1 else b[0] + b[1] - b[2] - b[3]
+    return np.resize(out, n)
+
+
+def _lanes(ps: list[dict]) -> dict:
+    """Per-lane parameter vectors of a batch of channels run side by side."""
+    get = lambda k, t=float: np.array([p[k] for p in ps], dtype=t)
+    lanes = {k: get(k) for k in ("tv", "f_target", "f32", "kdco", "k", "kr", "step", "t0", "tau")}
+    for k in ("fcw_word", "otw0", "g_b", "rho_reg", "c_off", "alpha", "beta_sh"):
+        lanes[k] = get(k, np.int64)
+    lanes["delay"] = np.stack([p["dtc_delay"] for p in ps])
+    lanes["inl"] = np.stack([p["dtc_inl"] for p in ps])
+    for k in ("latency", "dith", "lms_sh0", "lms_sh1", "lms_gear0", "lms_hold_sh"):
+        v = {p[k] for p in ps}
+        if len(v) != 1:
+            raise ModelError(f"a batch of lanes must share {k}")
+        lanes[k] = v.pop()
+    return lanes
+
+
+def khat_of(kr_reg: np.ndarray, fcw_word: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """M8g the serial divider: K^ = round(K^_R 2^16/FCW) (UQ8.8 from UQ12.8 and UQ5.16), inv_k = round(2^29/K^)."""
+    kh = ((kr_reg << 16) + (fcw_word >> 1)) // fcw_word
+    return kh, ((1 << 29) + (kh >> 1)) // kh
+
+
+def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True, dco_noise: np.ndarray | None = None,
+             ref_noise: np.ndarray | None = None, ref_steps: dict | None = None, record: tuple = ("psi",),
+             clip: bool = True, drift: np.ndarray | None = None) -> dict:
+    """M8 the loop cycle by cycle in TRACK with the logic's arithmetic (prediction M8b, sampling M8c, TDC M8d,
+    detector M8e, LMS and wrap update M8f, divider M8g, filter and Sigma-Delta M8h, DCO M8i), one lane a channel,
+    from lock (psi = 0, S = 0, OTW = OTW_0) with K^_R = kr_start (UQ12.8 integers, one a lane).
+    lms: the sign LMS and the wrap update run (else K^_R holds). clip: TRACK's clip of the fraction to +-4 rho^
+    (else ACQUIRE's form, its integer part taken as 0: no slip). drift: the DTC's gain drifts by this share a
+    cycle, one a lane (S3: delay(D) - t0 scaled by 1 + drift k). dco_noise: (cycles, lanes) increments of the
+    free-running DCO's phase in UI (M12), added to psi each cycle. ref_noise: (cycles, lanes) lateness of the
+    reference edge in UI (M12), added to eps. ref_steps: {cycle: UI}, the reference
+    advances (+ = earlier) from that cycle on, cumulatively. record: the per-cycle arrays to return (psi, phi,
+    kr, khat, q, dith_res, fine, n), each (cycles, lanes)."""
+    ln = _lanes(ps)
+    m = len(ps)
+    lat = ln["latency"]
+    frac = ln["fcw_word"] & 0xFFFF
+    fmin = np.minimum(frac, 65536 - frac)
+    held = fmin < (65536 >> ln["lms_hold_sh"])
+    run_lms = lms & ~held
+    wrap_dir = np.where(frac < 32768, 1, -1)
+    dith = dither_sequence(ln["dith"], cycles)
+    walk = None if dco_noise is None else np.asarray(dco_noise, dtype=float)
+    rjit = None if ref_noise is None else np.asarray(ref_noise, dtype=float)
+    steps = ref_steps or {}
+    # histories: the fine code of each interval, K^_R, K^ and inv_k after each rise
+    fine = np.zeros((cycles + lat + 2, m), dtype=np.int64)
+    fine[: lat + 1] = ln["otw0"] >> 4
+    kr = np.zeros((cycles + 4, m), dtype=np.int64)
+    kr[:3] = kr_start
+    kh_hist = np.zeros((cycles + 4, m), dtype=np.int64)
+    inv_hist = np.zeros((cycles + 4, m), dtype=np.int64)
+    kh_hist[:3], inv_hist[:3] = khat_of(kr[:3], ln["fcw_word"])
+    wrap_add = np.zeros((cycles + WRAP_MUL_CYCLES + 1, m), dtype=np.int64)
+    rec = {key: np.zeros((cycles, m)) for key in record}
+    # per-lane constants as locals
+    fw, c_off, rho, rho4 = ln["fcw_word"], ln["c_off"], ln["rho_reg"], ln["rho_reg"] << 2
+    alpha, beta_sh, g_b, otw0 = ln["alpha"], ln["beta_sh"], ln["g_b"], ln["otw0"]
+    f0 = ln["f32"] - 32 * ln["kdco"] - ln["f_target"]
+    kdco, inv_tv = ln["kdco"], 1.0 / ln["tv"]
+    tdc_gain = ln["tv"] / ln["tau"]
+    c_center = (ln["t0"] + ln["c_off"] * ln["step"]) * inv_tv
+    delay_flat, inl_flat = ln["delay"].ravel(), ln["inl"].ravel()
+    t0_l = ln["t0"]
+    if drift is not None:
+        drift = np.asarray(drift, dtype=float)
+    base = np.arange(m) * 256
+    q_scale = ln["tau"] / ln["tv"]
+    psi = np.zeros(m)
+    r_ref = 0.0
+    sum_q = np.zeros(m, dtype=np.int64)
+    acc = np.zeros(m, dtype=np.int64)
+    hold_hi = np.zeros(m, dtype=bool)
+    hold_lo = np.zeros(m, dtype=bool)
+    phi_prev = np.zeros(m, dtype=np.int64)
+    # per-cycle tables that do not depend on the loop's state
+    kk = np.arange(cycles, dtype=np.int64)[:, None]
+    phrf_t = (kk * frac) & 0xFFFF
+    one_m_t = 4096 - (phrf_t >> 4)
+    pre_t = phrf_t / 65536.0 - 1.0 - c_center
+    sgn_t = np.where(phrf_t >= 32768, -1, 1) * run_lms
+    wrap_t = np.zeros(phrf_t.shape, dtype=bool)
+    wrap_t[1:] = held & np.where(wrap_dir > 0, phrf_t[1:] < phrf_t[:-1], phrf_t[1:] > phrf_t[:-1])
+    wrap_any = wrap_t.any(axis=1) if lms else np.zeros(cycles, dtype=bool)
+    del kk
+    mx, mn = np.maximum, np.minimum
+    sh0, sh1, gear0 = ln["lms_sh0"], ln["lms_sh1"], ln["lms_gear0"]
+    hold_any = False
+    for k in range(cycles):
+        d = int(dith[k])
+        if k in steps:
+            r_ref -= steps[k]
+        # M8b prediction, with K^ after rise k-2
+        kh = kh_hist[k - 2 if k >= 2 else 0]
+        y = one_m_t[k] * (kh >> 2)
+        r = (y + (1 << 17)) >> 18
+        rem = (y - (r << 18)) >> 10
+        code = mn(mx(r + (c_off + d), 0), 255)
+        idx = base + code
+        delay = delay_flat.take(idx)
+        if drift is not None:
+            delay = t0_l + (delay - t0_l) * (1.0 + drift * k)
+        # M8c the DCO's phase at FREF_DLY, M8d the TDC
+        df = f0 + fine[k] * kdco
+        eps = pre_t[k] + delay * (inv_tv + df) + (psi + r_ref)
+        if rjit is not None:
+            eps = eps + rjit[k]
+        eps -= np.floor(eps + 0.5)
+        n = mn(mx(np.floor(4.5 - eps * tdc_gain), 0), 8).astype(np.int64)
+        # M8e phase detector (TRACK), with inv_k after rise k+1
+        x = d * 256 - rem + rho * (n - 4)
+        if clip:
+            x = mn(mx(x, -rho4), rho4)
+        phi = (x * inv_hist[k + 1]) >> 17
+        # M8f sign LMS, or the wrap update on held channels, at rise k+3
+        kr_next = kr[k + 2]
+        if lms:
+            sh = sh0 if k < gear0 else sh1
+            kr_next = kr_next + (kr_next >> sh) * sgn_t[k] * np.sign(phi)
+            if wrap_any[k]:
+                dphi = phi - phi_prev
+                dmag = mn(np.abs(dphi), 4095)
+                upd = np.sign(dphi) * wrap_dir * ((dmag * kr_next) >> 13)
+                wrap_add[k + WRAP_MUL_CYCLES] = np.where(wrap_t[k], upd, 0)
+            kr_next = kr_next + wrap_add[k]
+        kr[k + 3] = kr_next
+        # M8g the divider: a new K^ and inv_k every KDIV_CYCLES rises, from K^_R before the division began
+        if k + 3 > KDIV_CYCLES and (k - 1) % KDIV_CYCLES == 0:     # rises 4 + 73 j: the first starts at rise 4
+            kh_hist[k + 3], inv_hist[k + 3] = khat_of(kr[k + 2 - KDIV_CYCLES], fw)
+        else:
+            kh_hist[k + 3], inv_hist[k + 3] = kh_hist[k + 2], inv_hist[k + 2]
+        # M8h loop filter and Sigma-Delta: the fine code of interval k+L
+        sum_d = sum_q + phi
+        if hold_any:
+            sum_d = np.where((hold_hi & (phi > 0)) | (hold_lo & (phi < 0)), sum_q, sum_d)
+        u = mn(mx(((alpha * phi) >> 6) + (sum_d >> beta_sh), -32768), 32767)
+        otw_full = otw0 + ((g_b * u) >> 12)
+        hold_hi, hold_lo = otw_full > 4095, otw_full < 0
+        hold_any = hold_hi.any() or hold_lo.any()
+        otw = mn(mx(otw_full, 0), 4095) if hold_any else otw_full
+        sum_q = sum_d
+        if not k & 1023 and np.any(np.abs(sum_q) >= 1 << 27):
+            raise ModelError("time-domain loop: the integrator reached its saturation, which the model does not carry")
+        s = acc + (otw & 15)
+        fine[k + lat] = mn((otw >> 4) + (s >> 4), 255)
+        acc = s & 15
+        # records, then M8i the DCO over interval k
+        for key in record:
+            if key == "psi":
+                rec[key][k] = psi
+            elif key == "phi":
+                rec[key][k] = phi / 4096.0
+            elif key == "kr":
+                rec[key][k] = kr[k] / 256.0
+            elif key == "khat":
+                rec[key][k] = kh / 256.0
+            elif key == "q":
+                rec[key][k] = np.where((n > 0) & (n < 8), q_scale * (n - 4) + eps, np.nan)
+            elif key == "dith_res":
+                rec[key][k] = (inl_flat.take(idx) - inl_flat.take(base + mn(mx(code - d, 0), 255))) * inv_tv
+            elif key == "fine":
+                rec[key][k] = fine[k]
+            elif key == "n":
+                rec[key][k] = n
+        psi = psi + df * T_REF
+        if walk is not None:
+            psi += walk[k]
+        phi_prev = phi
+    rec["kr_end"] = kr[cycles + 2] / 256.0
+    return rec
+
+
+# ------------------------------------------------------------------------------ figures from the time domain
+
+def locked(psi_ui: np.ndarray, limit: float = 0.25) -> bool:
+    """Lock held over a window: the output phase stays within 0.25 UI of its median (no slip, no drift)."""
+    return bool(np.max(np.abs(psi_ui - np.median(psi_ui))) < limit)
+
+
+def spur_dbc(psi_ui: np.ndarray) -> tuple[float, float]:
+    """M9 worst spur of the output phase over a window that holds whole periods of the channel's pattern: a tone
+    of a rad gives a/2 in each sideband, 20 log10(a/2) dBc, with a = 2|X_m|/N (rectangular window, mean
+    removed, bin 0 left out). Returns (dBc, frequency in Hz)."""
+    x = 2 * np.pi * (psi_ui - np.mean(psi_ui))
+    n = x.size
+    a = 2 * np.abs(np.fft.rfft(x)) / n
+    a[0] = 0
+    i = int(np.argmax(a))
+    return 20 * math.log10(max(a[i], 1e-30) / 2), i * F_REF / n
+
+
+def lms_settled(err: np.ndarray, within: float = LMS_WITHIN) -> int:
+    """M10 cycles until |K^_R/K_R - 1| stays within 3 % to the run's end; the run's length if it never does."""
+    out = np.flatnonzero(np.abs(err) > within)
+    return 0 if out.size == 0 else int(out[-1] + 1)
+
+
+def lms_wander(khat: np.ndarray, p: dict, k0: int) -> np.ndarray:
+    """M13 LMS wander as a reference-side error: w_k = (1 - PHRF_k)(K^_k - mean K^)/K, in UI (the mean K^ error is
+    the deterministic sawtooth that the spur row judges)."""
+    phrf = ((np.arange(khat.size) + k0) * (p["fcw_word"] & 0xFFFF)) & 0xFFFF
+    return (1.0 - phrf / 65536.0) * (khat - np.mean(khat)) / p["k"]
+
+
+def tdc_floor_formula(tau: float, tv: float) -> float:
+    """M11 the TDC's in-band floor: L = (2 pi)^2/12 (tau/Tv)^2/fR, in 1/Hz (dBc/Hz as 10 log10)."""
+    return (2 * np.pi) ** 2 / 12 * (tau / tv) ** 2 / F_REF
+
+
+def inband_floor(q_ui: np.ndarray, f_max: float) -> tuple[float, np.ndarray, np.ndarray]:
+    """M11 the model's floor of a quantization-error sequence: L(f) = (2 pi)^2 S_q(f)/2 from Welch's one-sided
+    S_q (UI^2/Hz) at fR, averaged over 10 kHz to f_max. Returns (L, f, L(f))."""
+    q = q_ui[np.isfinite(q_ui)]
+    if q.size < 8192:
+        raise ModelError(f"TDC floor: only {q.size} unclipped TDC readings")
+    f, s = signal.welch(q - np.mean(q), fs=F_REF, nperseg=8192, detrend=False)
+    lf = (2 * np.pi) ** 2 * s / 2
+    band = (f >= F_LO) & (f <= f_max)
+    return float(np.mean(lf[band])), f, lf
+
+
+def noise_sequence(fx: np.ndarray, sx: np.ndarray, n: int, seed: int) -> np.ndarray:
+    """M12 a per-cycle phase sequence (UI) whose one-sided spectrum is S_phi(f) (rad^2/Hz): X_m = sqrt(S(f_m) fR n/4)
+    (a + j b), a and b seeded N(0, 1), x = irfft(X)/(2 pi); S below the grid's first point on its first slope."""
+    rng = np.random.default_rng(seed)
+    f = np.fft.rfftfreq(n, T_REF)
+    lf, ls = np.log(fx), np.log(np.maximum(sx, 1e-300))
+    slope = (ls[1] - ls[0]) / (lf[1] - lf[0])
+    lg = np.log(np.maximum(f, 1e-3))
+    s = np.exp(np.where(lg < lf[0], ls[0] + slope * (lg - lf[0]), np.interp(lg, lf, ls)))
+    x = np.sqrt(s * F_REF * n / 4) * (rng.standard_normal(f.size) + 1j * rng.standard_normal(f.size))
+    x[0] = 0
+    return np.fft.irfft(x, n) / (2 * np.pi)
+
+
+def device_noise(b: dict, p: dict, n: int, seed: int = 1) -> tuple[np.ndarray, np.ndarray]:
+    """M12 the blocks' device noise as time sequences for one channel: the free-running DCO's phase (ring and
+    bias, scaled by (f_v/f_osc)^2) as per-cycle increments, and the reference path's lateness (ref_buf_dtc)."""
+    sc = (p["f_target"] / b["f_osc"]) ** 2
+    x = noise_sequence(b["f_noise"], (b["noise"]["ring"] + b["noise"]["bias"]) * sc, n + 1, seed)
+    r = noise_sequence(b["f_noise"], b["noise"]["ref_buf_dtc"] * sc, n, seed + 1)
+    return np.diff(x), r
+
+
+# ------------------------------------------------------------------------------ noise by source
+
+def _interp_log(fx: np.ndarray, sx: np.ndarray, f: np.ndarray) -> np.ndarray:
+    return np.exp(np.interp(np.log(f), np.log(fx), np.log(np.maximum(sx, 1e-300))))
+
+
+def sd_quantization(p: dict, f: np.ndarray) -> np.ndarray:
+    """M14 DCO quantization with the first-order Sigma-Delta (4 fraction bits, error variance (1 - 2^-8)/12 LSB^2),
+    free-running: S_phi(f) = 2 T sigma^2 K_DCO^2 4 sin^2(pi f T) sinc^2(f T)/f^2, one-sided."""
+    var = (1 - 2.0 ** -8) / 12
+    return 2 * T_REF * var * p["kdco"] ** 2 * 4 * np.sin(np.pi * f * T_REF) ** 2 * np.sinc(f * T_REF) ** 2 / f ** 2
+
+
+def seq_spectrum(x_ui: np.ndarray, f: np.ndarray) -> np.ndarray:
+    """M15 one-sided S_phi (rad^2/Hz) of a per-cycle phase sequence in UI, by Welch at fR."""
+    fw, s = signal.welch(x_ui - np.mean(x_ui), fs=F_REF, nperseg=8192, detrend="linear")
+    return np.interp(f, fw, (2 * np.pi) ** 2 * s)
+
+
+def jitter_ps(s_by_source: dict, f: np.ndarray, f_v: float) -> dict:
+    """M16 jitter: sigma_t = sqrt(integral of S_phi over 10 kHz to 25 MHz)/(2 pi f_v), each source and the RSS."""
+    out = {k: math.sqrt(np.trapezoid(s, f)) / (2 * np.pi * f_v) * 1e12 for k, s in s_by_source.items()}
+    out["total"] = math.sqrt(sum(v ** 2 for v in out.values()))
+    return out
+
+
+# ------------------------------------------------------------------------------ the figures of a corner
+
+JITTER_SOURCES = ("ring", "bias", "ref_buf_dtc", "tdc", "sd", "lms", "dither")
+JITTER_NAMES = {"ring": "ring (random, estimate from .noise and ISF)",
+                "bias": "bias line (random, estimate from .noise)",
+                "ref_buf_dtc": "reference buffer and DTC (random, estimate from .noise)",
+                "tdc": "TDC quantization (model)", "sd": "DCO quantization with the Sigma-Delta (model)",
+                "lms": "LMS wander (model)", "dither": "dither residue (model)"}
+
+
+def figures(src, rtl: dict | None = None, plot: str | None = None, label: str | None = None) -> dict:
+    """Every model figure of one corner from its blocks.json; `plot` writes the phase noise by source to a PNG
+    whose title names `label` (the blocks file or run)."""
+    b = load_blocks(src)
+    rtl = rtl or rtl_params()
+    out = loop_rows(b, rtl)
+    # ---- one time-domain batch: the spur channels from DTC_CAL's K^ (+-1 %), the jitter channel with the
+    # blocks' device noise, the LMS channels from +30 % and -30 % (those where the running LMS works), and S3
+    sp = [operating_point(b, (n << 16) + fr, rtl) for n in SPUR_N for fr in SPUR_F]
+    pj = operating_point(b, JITTER_FCW, rtl)
+    lp = [p for p in sp if min(p["fcw_word"] & 0xFFFF, 65536 - (p["fcw_word"] & 0xFFFF))
+          >= (65536 >> p["lms_hold_sh"])]
+    p3 = operating_point(b, S3_FCW, rtl)
+    ps = sp + sp + [pj] + lp + lp + [p3, p3]
+    kr0 = np.array([round(p["kr"] * (1 + e) * 256) for e in (CAL_ERR, -CAL_ERR) for p in sp]
+                   + [round(pj["kr"] * (1 + CAL_ERR) * 256)]
+                   + [round(p["kr"] * s * 256) for s in LMS_START for p in lp]
+                   + [round(p3["kr"] * 256)] * 2, dtype=np.int64)
+    ij = 2 * len(sp)
+    settle = int(rtl["LMS_GEAR0"]) + 8192
+    cycles = max(settle + SPUR_WINDOW, LMS_RUN)
+    dn, rn = np.zeros((cycles, len(ps))), np.zeros((cycles, len(ps)))
+    dn[:, ij], rn[:, ij] = device_noise(b, pj, cycles)
+    drift = np.zeros(len(ps))
+    drift[-2:] = (S3_DRIFT / cycles, -S3_DRIFT / cycles)
+    run = run_loop(ps, cycles, kr0, dco_noise=dn, ref_noise=rn, drift=drift,
+                   record=("psi", "q", "dith_res", "khat", "kr"))
+    win = slice(settle, settle + SPUR_WINDOW)
+    spurs = [spur_dbc(run["psi"][win, i]) if locked(run["psi"][win, i]) else (0.0, float("nan"))
+             for i in range(ij)]
+    out["spur_unlocked"] = sum(1 for s in spurs if not math.isfinite(s[1]))
+    worst = int(np.argmax([s[0] for s in spurs]))
+    pw = sp[worst % len(sp)]
+    out.update({"spur_dbc": spurs[worst][0], "spur_hz": spurs[worst][1], "spur_fcw": pw["fcw"],
+                "spur_cal_err": CAL_ERR if worst < len(sp) else -CAL_ERR,
+                "spur_by_channel": {f"{p['fcw']:.6f}": max(spurs[i][0], spurs[i + len(sp)][0])
+                                    for i, p in enumerate(sp)}})
+    # ---- M11 TDC floor: the jitter channel's quantization error, in band
+    bw_j, _ = bandwidth(pj, loop_gain(pj))
+    l_model, fq, lq = inband_floor(run["q"][win, ij], bw_j / 2)
+    l_form = tdc_floor_formula(pj["tau"], pj["tv"])
+    out["tdc_floor_error_db"] = abs(10 * math.log10(l_model / l_form))
+    out["tdc_floor_dbc_hz"] = 10 * math.log10(l_model)
+    out["tdc_floor_formula_dbc_hz"] = 10 * math.log10(l_form)
+    # ---- M10 LMS: cycles until K^_R stays within 3 % of K_R, the slowest lane
+    il = np.arange(ij + 1, ij + 1 + 2 * len(lp))
+    kr_true = np.array([ps[i]["kr"] for i in il])
+    settled = [lms_settled(run["kr"][:LMS_RUN, i] / kt - 1) for i, kt in zip(il, kr_true)]
+    out["lms_cycles"] = max(settled)
+    out["lms_converged"] = all(s < LMS_RUN for s in settled)
+    out["lms_by_start"] = {f"{s - 1:+.0%}": max(settled[j * len(lp):(j + 1) * len(lp)]) for j, s in
+                           enumerate(LMS_START)}
+    # ---- M18 S3: a held channel whose DTC gain drifts by +-10 % over the run, K^ trimmed by the wrap update
+    k_true = p3["k"] / (1.0 + np.outer(np.arange(cycles), drift[-2:]))
+    err3 = run["khat"][:, -2:] / k_true - 1
+    out["s3_kerr_pct"] = float(np.max(np.abs(err3[-16384:])) * 100)
+    out["s3_kerr_nowrap_pct"] = S3_DRIFT * 100
+    out["s3_spur_dbc"] = max(spur_dbc(run["psi"][-SPUR_WINDOW:, i])[0] if locked(run["psi"][-SPUR_WINDOW:, i])
+                             else 0.0 for i in (len(ps) - 2, len(ps) - 1))
+    # ---- M17 jitter at 900 MHz (FCW 17.99) by source: the DCO side through |E|^2, the reference side through
+    # |H|^2, at gains 0.70, 1.00 and 1.36 of the nominal, the worst kept
+    f = np.logspace(math.log10(F_LO), math.log10(F_HI), 2000)
+    scale = (pj["f_target"] / b["f_osc"]) ** 2
+    free = {"ring": _interp_log(b["f_noise"], b["noise"]["ring"], f) * scale,
+            "bias": _interp_log(b["f_noise"], b["noise"]["bias"], f) * scale,
+            "sd": sd_quantization(pj, f)}
+    ref = {"ref_buf_dtc": _interp_log(b["f_noise"], b["noise"]["ref_buf_dtc"], f) * scale,
+           "tdc": np.interp(f, fq, 2 * lq),
+           "lms": seq_spectrum(lms_wander(run["khat"][win, ij], pj, settle), f),
+           "dither": seq_spectrum(run["dith_res"][win, ij], f)}
+    best = None
+    for s in (GAIN_SPREAD[0], 1.0, GAIN_SPREAD[1]):
+        h, e = closed_loop(pj, f, loop_gain(pj) * s)
+        spec = {k: v * np.abs(e) ** 2 for k, v in free.items()}
+        spec.update({k: v * np.abs(h) ** 2 for k, v in ref.items()})
+        j = jitter_ps(spec, f, pj["f_target"])
+        if best is None or j["total"] > best[0]["total"]:
+            best = (j, s, spec)
+    out["jitter_ps"] = best[0]["total"]
+    out["jitter_gain"] = best[1]
+    out["jitter_table"] = {k: best[0][k] for k in JITTER_SOURCES}
+    # the same channel in the time domain, every source in it at the nominal gain: a check of the table
+    s_td = seq_spectrum(run["psi"][win, ij], f)
+    out["jitter_td_ps"] = math.sqrt(np.trapezoid(s_td, f)) / (2 * np.pi * pj["f_target"]) * 1e12
+    h, e = closed_loop(pj, f, loop_gain(pj))
+    nominal = {**{k: v * np.abs(e) ** 2 for k, v in free.items()}, **{k: v * np.abs(h) ** 2 for k, v in ref.items()}}
+    out["jitter_fd_nominal_ps"] = jitter_ps(nominal, f, pj["f_target"])["total"]
+    out["lms_wander_pct"] = float(np.std(run["khat"][win, ij] / pj["k"] - 1) * 100)
+    out["corner"], out["run"] = b["corner"], b["run"]
+    if plot:
+        plot_phase_noise(f, best[2], pj, best[1], b, plot, label or str(src))
+    return out
+
+
+def plot_phase_noise(f: np.ndarray, spec: dict, p: dict, gain: float, b: dict, png: str, label: str) -> None:
+    """L(f) = S_phi/2 of each source at the output, and their sum."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    tot = np.zeros_like(f)
+    for k in JITTER_SOURCES:
+        ax.semilogx(f, 10 * np.log10(spec[k] / 2 + 1e-30), lw=1, label=JITTER_NAMES[k])
+        tot += spec[k]
+    ax.semilogx(f, 10 * np.log10(tot / 2), "k", lw=2, label="total")
+    ax.set_ylim(-160, max(-70.0, 10 * math.ceil(float(np.max(10 * np.log10(tot / 2))) / 10) + 5))
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(f"Phase noise by source, FCW {p['fcw']:.4f} ({p['f_target'] / 1e6:.1f} MHz), loop gain "
+                 f"{gain:.2f} x nominal\nmodel on {label} (corner {b['corner']}"
+                 + (", typed: its noise a placeholder of the plan's budget)" if b["run"].startswith("typed") else ")"),
+                 fontsize=8)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=6, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+    plt.close(fig)
+
+
+# ------------------------------------------------------------------------------ step response
+
+def step_response(params: dict, steps: list[tuple[int, float]], cycles: int, khat: float | None = None,
+                  settle: int = 0, lms: bool = False, track: bool = False) -> dict:
+    """M8 with reference phase steps: the output phase per reference cycle, for the loop bench's model_agreement.
+
+    params: operating_point(blocks, fcw_word) of the channel (the corner's blocks and the FCW the bench runs).
+    steps: (cycle, UI) pairs, + = the reference advances by that share of an oscillator period, cumulative
+           (loopbench.schedule's convention); cycles count from the first cycle after `settle`.
+    cycles: reference cycles returned. khat: K^ as a share of the true K (default 1, K^ exact). settle: cycles
+           run in lock before cycle 0, with no step. lms, track: the loop bench runs from the test register in
+           ACQUIRE with the LMS off, so both default to off (track=True: TRACK's clip; lms=True: the LMS runs).
+    Returns psi_ui (the DCO's phase at each FREF rise, + = leads), psi_ref_ui (the same run with no step),
+    response_ui (their difference: the steps' response, free of the quantization that both share), phi_ui,
+    fine; every array of length `cycles`."""
+    kr0 = np.array([round(params["kr"] * (khat or 1.0) * 256)], dtype=np.int64)
+    st = {settle + int(c): float(u) for c, u in steps}
+    n = settle + int(cycles)
+    a = run_loop([params], n, kr0, lms=lms, clip=track, ref_steps=st, record=("psi", "phi", "fine"))
+    r = run_loop([params], n, kr0, lms=lms, clip=track, record=("psi",))
+    sl = slice(settle, n)
+    return {"psi_ui": a["psi"][sl, 0], "psi_ref_ui": r["psi"][sl, 0],
+            "response_ui": a["psi"][sl, 0] - r["psi"][sl, 0], "phi_ui": a["phi"][sl, 0], "fine": a["fine"][sl, 0]}
+
+
+def linear_step_response(params: dict, ui: float, cycles: int, gain: float | None = None) -> np.ndarray:
+    """M7 the linear loop's answer to a reference advance of `ui` at cycle 0: psi = H(z) ui/(1 - z^-1), from H's
+    impulse response (an inverse DFT over 4096 cycles, long beside the integrator's tail)."""
+    n = max(4096, 2 * int(cycles))
+    f = np.fft.rfftfreq(n, T_REF)
+    f[0] = 1e-3
+    h, _ = closed_loop(params, f, loop_gain(params) if gain is None else gain)
+    return ui * np.cumsum(np.fft.irfft(h, n))[: int(cycles)]
+

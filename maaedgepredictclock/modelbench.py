@@ -1,0 +1,81 @@
+# ==============================================================================================================
+# modelbench: the `model` command bench (the block measurements at the corner, then the phase-domain model)
+# ==============================================================================================================
+"""The model bench, run by signoff from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+SIGNOFF_CORNER/_VDD/_TEMP set:
+
+    python3 -m maaedgepredictclock.modelbench                     # blocks on transistors, then the model
+    python3 -m maaedgepredictclock.modelbench --blocks FILE       # the model alone on a given blocks.json
+    python3 -m maaedgepredictclock.modelbench --blocks FILE --plot PNG   # and its phase-noise plot
+
+It prints `name = number` lines (the model's figures and the jitter table by source) and exits non-zero if a
+block measurement failed or the model could not run on the figures.
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+
+from . import model
+
+
+# ------------------------------------------------------------------------------------------- output
+
+def report(out: dict) -> list[str]:
+    """The bench's figure lines: the rows' figures first, then the jitter table and the details."""
+    rows = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_ps", "spur_dbc", "lms_cycles", "tdc_floor_error_db")
+    lines = [f"{k} = {out[k]:.6g}" for k in rows]
+    lines += [f"jitter_{k}_ps = {v:.4g}" for k, v in out["jitter_table"].items()]
+    lines += [f"jitter_gain = {out['jitter_gain']:.3g}", f"jitter_td_ps = {out['jitter_td_ps']:.4g}",
+              f"jitter_fd_nominal_ps = {out['jitter_fd_nominal_ps']:.4g}",
+              f"lms_wander_pct = {out['lms_wander_pct']:.3g}",
+              f"lms_converged = {int(out['lms_converged'])}",
+              f"spur_fcw = {out['spur_fcw']:.6f}", f"spur_hz = {out['spur_hz']:.6g}",
+              f"spur_unlocked = {out['spur_unlocked']}",
+              f"tdc_floor_dbc_hz = {out['tdc_floor_dbc_hz']:.5g}",
+              f"tdc_floor_formula_dbc_hz = {out['tdc_floor_formula_dbc_hz']:.5g}",
+              f"s3_kerr_pct = {out['s3_kerr_pct']:.3g}", f"s3_spur_dbc = {out['s3_spur_dbc']:.4g}"]
+    return lines
+
+
+def table(out: dict) -> list[str]:
+    """The jitter table by source, as comment lines (the figures above carry the numbers)."""
+    rows = [f"# jitter at 900 MHz (FCW 17.99), 10 kHz to 25 MHz, loop gain {out['jitter_gain']:.2f} x nominal:"]
+    rows += [f"#   {model.JITTER_NAMES[k]:<58s} {out['jitter_table'][k]:7.2f} ps" for k in model.JITTER_SOURCES]
+    rows.append(f"#   {'RSS':<58s} {out['jitter_ps']:7.2f} ps")
+    rows += [f"# spur at FCW {fcw}: {v:.1f} dBc" for fcw, v in out["spur_by_channel"].items()]
+    return rows
+
+
+# ------------------------------------------------------------------------------------------- main
+
+def main(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="modelbench")
+    ap.add_argument("--blocks", help="blocks.json to run the model on (no block measurement)")
+    ap.add_argument("--plot", help="write the phase noise by source at 900 MHz to this PNG")
+    a = ap.parse_args(argv)
+    if a.blocks:
+        src = a.blocks
+    else:
+        try:
+            from . import blocks, loopbench
+            src = blocks.measure(loopbench.corner_env())
+        except Exception as e:                    # any failed measurement fails the bench
+            print(f"model: block measurement failed: {type(e).__name__}: {e}", file=sys.stderr)
+            return 1
+    t = time.process_time()
+    try:
+        out = model.figures(src, plot=a.plot, label=a.blocks or "blocks.json measured at this corner")
+    except model.ModelError as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(report(out)))
+    print("\n".join(table(out)))
+    print(f"# model: {time.process_time() - t:.1f} s of CPU on blocks of corner {out['corner']} ({out['run']})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

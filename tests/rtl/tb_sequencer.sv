@@ -1,0 +1,207 @@
+// =====================================================================================================
+// tb_sequencer: self-checking bench of the sequencer with scripted answers from the blocks it drives: the
+// test mode's RESET -> ACQUIRE -> TRACK and nothing else; the whole sequence with its cycle counts and
+// OTW_0; loss of lock (integer slip, TDC saturated 64 cycles), the railed-fine hop, the FCW write, the
+// ACQUIRE time-out (a new search and DTC_CAL, then CAL_FAIL), CAL_FAIL and how it is left, REF_LOST, and the divider run again when K^_R moves
+// =====================================================================================================
+`timescale 1ns/1ps
+module tb_sequencer;
+  import pll_pkg::*;
+  logic clk = 1'b0, rst_n = 1'b0;
+  logic test_en = 1'b0, test_lms = 1'b0, restart = 1'b0, fcw_wr = 1'b0, ref_lost = 1'b0;
+  logic [16:0] t16 = 17'd50672;              // floor(12.37*4096): 3167 counts in 256 cycles
+  logic [4:0]  rd_band;
+  logic [11:0] gm_do, otw = 12'd2048;
+  logic [17:0] gm_df, gm_f;
+  logic        hop_pre, hop_acq;
+  logic phi_valid = 1'b0;
+  logic signed [6:0] int_err = '0;
+  logic [3:0] n_k = 4'd4;
+  logic bs_run, bs_done = 1'b0, bs_up_hi = 1'b1, sel_start, sel_done = 1'b0, sel_found = 1'b0;
+  logic [4:0] sel_band = '0, band_n;
+  logic [12:0] rd_lo, rd_hi, div_span;
+  logic cal_run, cal_done = 1'b0, div_start, div_busy = 1'b0, div_done = 1'b0, kr_load, cal_fail;
+  logic [1:0] div_op, div_done_op = '0;
+  logic [11:0] div_gb = '0, otw0_n, gb_n;
+  logic [19:0] div_kr_cal = '0, div_kr_used = '0, kr = '0;
+  state_t state, state_next;
+  int errors = 0, checks = 0;
+
+  sequencer dut (.*);
+  always #10 clk = ~clk;
+
+  // ---- records: band b holds 2600 + 60*b .. 3500 + 60*b
+  assign rd_lo = 13'(2600 + 60 * int'(rd_band));
+  assign rd_hi = 13'(3500 + 60 * int'(rd_band));
+
+  // ---- divider stand-in: done 6 cycles after a start, with fixed answers; kr_used follows kr
+  int div_starts = 0, kh_starts = 0;
+  logic [1:0] op_q;
+  always @(posedge clk) begin
+    if (div_start && !div_busy) begin
+      div_starts++; if (div_op == DIV_KHAT) kh_starts++;
+      op_q = div_op; div_busy <= 1'b1;
+      fork begin
+        repeat (6) @(posedge clk);
+        #1 div_done = 1'b1; div_done_op = op_q; div_busy = 1'b0;
+        div_gb = 12'(786432 / int'(div_span)); div_kr_cal = 20'd341333;
+        if (op_q == DIV_KHAT) div_kr_used = kr;
+        @(posedge clk); #1 div_done = 1'b0;
+      end join_none
+    end
+  end
+  // K^_R register stand-in
+  always @(posedge clk) if (kr_load) kr <= div_kr_cal;
+
+  task automatic check(input logic ok, input string what);
+    checks++;
+    if (!ok) begin errors++; $display("FAIL %s", what); end
+  endtask
+  // rises until the state is s (at most n); -1 if never
+  task automatic wait_st(input state_t s, input int n, output int c);
+    c = 0;
+    while (state != s && c < n) begin @(posedge clk); #2; c++; end
+    if (state != s) c = -1;
+  endtask
+  // one-cycle pulse of 0 fcw_wr, 1 restart, 2 cal_done, 3 ref_lost
+  task automatic pulse(input int which);
+    @(negedge clk);
+    case (which) 0: fcw_wr = 1'b1; 1: restart = 1'b1; 2: cal_done = 1'b1; default: ref_lost = 1'b1; endcase
+    @(negedge clk); fcw_wr = 1'b0; restart = 1'b0; cal_done = 1'b0; ref_lost = 1'b0;
+  endtask
+  // the scan's answer, some cycles after its start (the band search takes 33)
+  task automatic answer(input logic found, input logic [4:0] b);
+    repeat (4) @(negedge clk);
+    sel_done = 1'b1; sel_found = found; sel_band = b;
+    @(negedge clk); sel_done = 1'b0;
+  endtask
+  // n valid phase samples with the given integer error and TDC count
+  task automatic samples(input int n, input int ie, input logic [3:0] nk);
+    repeat (n) begin @(negedge clk); phi_valid = 1'b1; int_err = 7'(ie); n_k = nk; end
+  endtask
+
+  // the scripted answers of band search, SELECT and DTC_CAL
+  always @(posedge clk) begin
+    if (bs_run && !bs_done) begin
+      fork begin repeat (20) @(posedge clk); #1 bs_done = 1'b1; @(posedge clk); #1 bs_done = 1'b0; end join_none
+    end
+  end
+
+  int c, otw_exp;
+  initial begin
+    // ---- the test mode: RESET -> ACQUIRE at the first rise, TRACK after 64 zero-error samples
+    test_en = 1'b1;
+    #25 rst_n = 1'b1;
+    @(posedge clk); #2 check(state == ST_ACQUIRE, $sformatf("test mode: state %0d after the first rise", state));
+    samples(63, 0, 4'd4); @(posedge clk); #2 check(state == ST_ACQUIRE, "TRACK before 64 samples");
+    samples(1, 0, 4'd4); @(posedge clk); #2 check(state == ST_TRACK, "TRACK after 64 samples");
+    // no rule of the normal mode acts in the test mode
+    samples(3, 5, 4'd4); samples(70, 0, 4'd8); otw = 12'hFF0; samples(20, 0, 4'd4); otw = 12'd2048;
+    pulse(0); pulse(3); kr = 20'd5;
+    repeat (10) @(posedge clk); #2;
+    check(state == ST_TRACK && div_starts == 0, $sformatf("test mode: state %0d, %0d divider starts", state, div_starts));
+    pulse(1); #2 check(state == ST_RESET, "restart: RESET");
+    @(posedge clk); #2 check(state == ST_ACQUIRE, "restart in the test mode: ACQUIRE again");
+
+    // ---- normal mode from reset
+    @(negedge clk); test_en = 1'b0; phi_valid = 1'b0; kr = '0; rst_n = 1'b0; #5 rst_n = 1'b1;
+    @(posedge clk); #2 check(state == ST_WAIT_BIAS, "normal: WAIT_BIAS after the first rise");
+    wait_st(ST_BAND_SEARCH, 3000, c);
+    check(c == WAIT_BIAS_N, $sformatf("WAIT_BIAS %0d cycles", c));
+    wait_st(ST_SELECT, 100, c);
+    check(c > 0 && sel_start, "SELECT with the scan's start");
+    answer(1'b1, 5'd9);
+    repeat (12) @(posedge clk); #2;
+    check(band_n == 5'd9 && gb_n == 12'(786432 / 900), $sformatf("SELECT: band %0d, G_b %0d", band_n, gb_n));
+    otw_exp = 512 + (((50672 - 16 * (2600 + 540)) * (786432 / 900)) >>> 12);
+    wait_st(ST_DTC_CAL, 20, c);
+    check(c >= 0 && otw0_n == 12'(otw_exp), $sformatf("OTW_0 %0d, expected %0d", otw0_n, otw_exp));
+    check(cal_run, "DTC_CAL runs the calibration");
+    repeat (30) @(posedge clk);
+    check(state == ST_DTC_CAL, "DTC_CAL waits for the calibration");
+    pulse(2);
+    wait_st(ST_ACQUIRE, 40, c);
+    check(c > 0 && kr == 20'd341333 && kh_starts == 1, $sformatf("after DTC_CAL: K^_R %0d, %0d K^ divisions", kr, kh_starts));
+    samples(64, 0, 4'd4); @(posedge clk); #2 check(state == ST_TRACK, "normal: TRACK");
+
+    // ---- loss of lock: an integer slip of 2
+    samples(1, 2, 4'd4); #12 check(state == ST_ACQUIRE, $sformatf("slip of 2: state %0d", state));
+    samples(64, 0, 4'd4); @(posedge clk); #2 check(state == ST_TRACK, "TRACK again");
+    samples(10, 1, 4'd4); @(posedge clk); #2 check(state == ST_TRACK, "a slip of 1 is kept in TRACK");
+    // the TDC saturated one way for 64 cycles; alternating sides do not count
+    samples(40, 0, 4'd8); samples(40, 0, 4'd0); @(posedge clk); #2 check(state == ST_TRACK, "saturation restarted by the other side");
+    samples(63, 0, 4'd8); @(posedge clk); #2 check(state == ST_TRACK, "63 saturated cycles kept");
+    samples(1, 0, 4'd8); #12 check(state == ST_ACQUIRE, "64 saturated cycles: ACQUIRE");
+    samples(64, 0, 4'd4); @(posedge clk); #2 check(state == ST_TRACK, "TRACK again");
+
+    // ---- fine railed high 16 cycles: a hop to the faster neighbour, through SELECT, without K^ again
+    c = kh_starts;
+    @(negedge clk); otw = 12'hFF0; phi_valid = 1'b0;
+    repeat (15) @(posedge clk); #2 check(state == ST_TRACK, "15 railed cycles kept");
+    @(posedge clk); #2 check(state == ST_SELECT && band_n == 5'd10, $sformatf("railed: state %0d band %0d", state, band_n));
+    @(negedge clk); otw = 12'd2048;
+    wait_st(ST_ACQUIRE, 40, c);
+    check(c > 0 && kh_starts == 1, $sformatf("hop: ACQUIRE after %0d, %0d K^ divisions", c, kh_starts));
+    samples(64, 0, 4'd4); @(posedge clk); #2 check(state == ST_TRACK, "TRACK after the hop");
+
+    // ---- K^_R moved (LMS): the divider forms K^ again in TRACK
+    @(negedge clk); kr = kr + 20'd100;
+    repeat (10) @(posedge clk);
+    check(kh_starts == 2, $sformatf("K^ again after K^_R moved: %0d divisions", kh_starts));
+
+    // ---- band tracking: fine above 15/16 for 256 cycles hops one band up in TRACK, with one preload, the
+    // ACQUIRE form until the TDC reads inside its range 64 cycles in a row, then G_b measured and a re-base
+    begin
+      int pre = 0, acq = 0, b0;
+      b0 = band_n;
+      @(negedge clk); otw = 12'd3860; phi_valid = 1'b0;
+      repeat (255) @(posedge clk); #2 check(state == ST_TRACK && dut.hp_q == 0, "255 cycles above 15/16: no hop yet");
+      @(posedge clk); #2 check(dut.hp_q != 0, "256 cycles above 15/16: the hop begins");
+      @(negedge clk); otw = 12'd3100;        // the loop's OTW after the hop (the stand-in holds it)
+      repeat (20) begin @(posedge clk); #1 if (hop_pre) pre++; if (hop_acq) acq++; end
+      check(band_n == 5'(b0 + 1) && pre == 1 && acq > 0 && state == ST_TRACK,
+            $sformatf("hop: band %0d -> %0d, %0d preloads, state %0d", b0, band_n, pre, state));
+      samples(70, 0, 4'd4);
+      repeat (100) begin @(posedge clk); #1 if (hop_pre) pre++; end
+      check(pre == 2 && dut.hp_q == 0 && state == ST_TRACK, $sformatf("after the hop: %0d preloads, phase %0d", pre, dut.hp_q));
+      check(div_starts > 0, "the hop used the divider");
+    end
+
+    // ---- an FCW write in TRACK: SELECT, the scan, G_b, OTW_0, K^, ACQUIRE (K^_R kept, no DTC_CAL)
+    pulse(0); #2 check(state == ST_SELECT, $sformatf("FCW write: state %0d", state));
+    answer(1'b1, 5'd12);
+    wait_st(ST_ACQUIRE, 60, c);
+    check(c > 0 && band_n == 5'd12 && kh_starts == 3, $sformatf("relock: band %0d, %0d K^ divisions", band_n, kh_starts));
+
+    // ---- ACQUIRE time-out: BAND_SEARCH, then a second time-out: CAL_FAIL
+    @(negedge clk); phi_valid = 1'b0;
+    wait_st(ST_BAND_SEARCH, ACQ_MAX + 10, c);
+    check(c == ACQ_MAX - 2 || c == ACQ_MAX - 1 || c == ACQ_MAX, $sformatf("ACQUIRE time-out after %0d cycles", c));
+    wait_st(ST_SELECT, 100, c);
+    answer(1'b1, 5'd12);
+    wait_st(ST_DTC_CAL, 60, c);
+    check(c > 0, "the search after a time-out calibrates the DTC again");
+    pulse(2);
+    wait_st(ST_ACQUIRE, 60, c);
+    wait_st(ST_CAL_FAIL, ACQ_MAX + 10, c);
+    check(c > 0 && cal_fail, "second ACQUIRE time-out: CAL_FAIL");
+    repeat (200) @(posedge clk); #2 check(state == ST_CAL_FAIL, "CAL_FAIL is kept");
+
+    // ---- CAL_FAIL left by an FCW write; SELECT finding no band: CAL_FAIL again
+    pulse(0); #2 check(state == ST_SELECT, "FCW write leaves CAL_FAIL");
+    answer(1'b0, 5'd0);
+    @(posedge clk); #2 check(state == ST_CAL_FAIL, "no band holds the FCW: CAL_FAIL");
+    // ... and by a restart
+    pulse(1); #2 check(state == ST_RESET, "restart leaves CAL_FAIL");
+    @(posedge clk); #2 check(state == ST_WAIT_BIAS, "then WAIT_BIAS");
+    // REF_LOST in the normal mode: RESET while it is shown
+    @(negedge clk); ref_lost = 1'b1;
+    repeat (3) @(posedge clk); #2 check(state == ST_RESET, "REF_LOST: RESET");
+    // (the input is REF_LOST as lock_det releases it, already on CLK_REF)
+    @(negedge clk); ref_lost = 1'b0;
+    @(posedge clk); #2 check(state == ST_WAIT_BIAS, "WAIT_BIAS at the first rise without REF_LOST");
+    if (errors == 0) $display("PASS tb_sequencer: %0d checks", checks);
+    else             $display("FAIL tb_sequencer: %0d of %0d checks failed", errors, checks);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,243 @@
+# ==============================================================================================================
+# test_blocks: known-answer tests of the block measurements' reductions (maaedgepredictclock/blocks.py)
+# ==============================================================================================================
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from maaedgepredictclock import blocks as B
+
+
+# ---- ISF and phase noise ----
+
+def test_fourier_fit_recovers_a_known_isf():
+    x = (np.arange(24) + 0.5) / 24
+    g = 0.3 + 1.2 * np.cos(2 * np.pi * x) - 0.4 * np.sin(2 * np.pi * 2 * x)
+    c = B.fourier_fit(x, g)
+    assert c[0] == pytest.approx(0.3, abs=1e-12)
+    assert c[1] == pytest.approx(1.2, abs=1e-12)
+    assert c[4] == pytest.approx(-0.4, abs=1e-12)
+    rms, dc = B.fourier_rms_dc(c)
+    assert rms == pytest.approx(math.sqrt(0.3 ** 2 + (1.2 ** 2 + 0.4 ** 2) / 2), rel=1e-12)
+    assert dc == pytest.approx(0.3)
+    assert np.allclose(B.fourier_eval(c, x), g)
+
+
+def test_ring_phase_noise_of_a_sinusoidal_isf():
+    """S_phi = n Gamma_rms^2 S_w / (q^2 w^2) (thermal), n Gamma_dc^2 S_fl / (q^2 w^2) (flicker)."""
+    f = B.NOISE_F
+    m = 12
+    x = (np.arange(m) + 0.5) / m
+    q = 2e-13
+    gam = 0.2 + 0.8 * np.cos(2 * np.pi * x)
+    g = gam / q                                              # rad/C
+    s_w = 4e-23                                              # A^2/Hz
+    s_fl = 4e-23 * 1e6 / f                                   # corner 1 MHz
+    s = np.tile(s_w + s_fl, (m, 1))
+    # the white level is the mean above 50 MHz, where s_fl is not 0: take it as the model does
+    w_meas = np.mean((s_w + s_fl)[f >= 50e6])
+    r = B.ring_phase_noise(f, g, s)
+    w2 = (2 * np.pi * f) ** 2
+    assert np.allclose(r["thermal"], 3 * (0.2 ** 2 + 0.8 ** 2 / 2) * w_meas / q ** 2 / w2, rtol=1e-9)
+    fl = np.clip(s_w + s_fl - w_meas, 0, None)
+    assert np.allclose(r["flicker"], 3 * 0.2 ** 2 * fl / q ** 2 / w2, rtol=1e-9)
+    # a factor of 2 in the ISF is a factor of 4 in S_phi
+    r2 = B.ring_phase_noise(f, 2 * g, s)
+    assert np.allclose(r2["total"], 4 * r["total"])
+
+
+def test_ring_phase_noise_rejects_a_wrong_shape():
+    with pytest.raises(B.BlockError):
+        B.ring_phase_noise(B.NOISE_F, np.ones(12), np.ones((11, B.NOISE_F.size)))
+
+
+def test_l_dbc_is_half_of_s_phi():
+    f = B.NOISE_F
+    s = 2e-10 * (1e6 / f) ** 2
+    assert B.l_dbc(f, s) == pytest.approx(-100.0, abs=1e-9)
+    with pytest.raises(B.BlockError):
+        B.l_dbc(f, -s)
+
+
+def test_isf_samples_from_known_phase_steps():
+    """Two clipped sine waves, the second advanced at each kick by Gamma(x) dq / q: the samples give back Gamma/q
+    with its sign (an earlier edge is a phase advance) and the node's capacitance from the kick's voltage step."""
+    f0 = 1e9
+    per = 1 / f0
+    dq, q = 2e-15, 3e-13
+    t = np.arange(0, 80 * per, per / 2000)
+    kicks = B.kick_times(5 * per, per)
+    gam = lambda x: 0.5 * np.sin(2 * np.pi * x) + 0.1
+    phi = np.zeros_like(t)
+    for tk in kicks:
+        x = (tk / per) % 1.0
+        phi = phi + np.where(t >= tk, gam(x) * dq / q, 0.0)
+    c_node = 1e-13
+    step = np.zeros_like(t)
+    for tk in kicks:
+        step += np.where((t >= tk + B.KICK_W / 4) & (t < tk + B.KICK_W * 2), dq / c_node, 0.0)
+    # a ring node's shape: a clipped sine, flat at its rails for a third of the cycle
+    v_ref = 0.9 + 0.9 * np.clip(2 * np.sin(2 * np.pi * f0 * t), -1, 1)
+    v_kick = 0.9 + 0.9 * np.clip(2 * np.sin(2 * np.pi * f0 * t + phi), -1, 1) + step
+    s = B.isf_samples(t, v_ref, t, v_kick, kicks, dq)
+    # the phase of a kick from the rise of the sine (at x = 0 of its cycle)
+    assert np.allclose(s["g"], gam(s["x"]) / q, rtol=2e-3, atol=2e-3 * 0.5 / q)
+    assert s["c_node"] == pytest.approx(c_node, rel=1e-6)
+    assert s["swing"] == pytest.approx(1.8, rel=1e-3)
+    # swapped runs give the opposite sign
+    s2 = B.isf_samples(t, v_kick - step, t, v_ref + step, kicks, dq)
+    assert np.allclose(s2["g"], -s["g"], rtol=1e-2, atol=1e-3 / q)
+
+
+def test_isf_samples_fail_when_the_runs_do_not_pair():
+    t = np.linspace(0, 40e-9, 40001)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    with pytest.raises(B.BlockError):
+        B.isf_samples(t, v, t, np.sin(2 * np.pi * 1.5e9 * t), B.kick_times(2e-9, 1e-9)[:8], 1e-15)
+
+
+# ---- TDC ----
+
+def test_tdc_step_from_known_crossings():
+    t = 100e-12 + 30e-12 * np.arange(8)
+    assert B.tdc_step(t) == pytest.approx(30e-12, rel=1e-12)
+    t2 = t + np.array([0, 1, -1, 0, 1, -1, 0, 0]) * 1e-12
+    assert B.tdc_step(t2) == pytest.approx(np.polyfit(np.arange(8), t2, 1)[0])
+    with pytest.raises(B.BlockError):
+        B.tdc_step(t[::-1])                                  # a swapped order: not advancing
+    with pytest.raises(B.BlockError):
+        B.tdc_step(np.array([1e-12, np.nan, 3e-12, 4e-12]))
+    with pytest.raises(B.BlockError):
+        B.tdc_step(t[:2])
+
+
+# ---- DTC reconstruction ----
+
+def _line(j):
+    return 100e-12 * j + 2e-12 * (j % 3)                     # an uneven line
+
+
+def test_dtc_reconstruct_known_transfer():
+    taps = {j: _line(j) for j in range(64)}
+    off = {0: 300e-12, 1: 304e-12}
+    w = [0, 0.24, 0.5, 0.77]
+
+    def true(c):
+        j, k = divmod(c, 4)
+        d0 = taps[j] + off[j % 2]
+        d1 = taps[j + 1] + off[(j + 1) % 2]
+        return d0 + w[k] * (d1 - d0)
+    full = {c: true(c) for c in range(8, 13)}
+    codes = list(range(0, 100))
+    assert np.allclose(B.dtc_reconstruct(taps, full, codes), [true(c) for c in codes], atol=1e-18)
+    # the odd tree's offset matters: without it the transfer is off at odd taps
+    same = {c: true(c) for c in range(8, 13)}
+    same[12] -= 4e-12
+    assert not np.allclose(B.dtc_reconstruct(taps, same, [13]), [true(13)], atol=1e-13)
+
+
+def test_dtc_reconstruct_needs_both_trees_and_a_full_tap():
+    taps = {j: _line(j) for j in range(64)}
+    with pytest.raises(B.BlockError):
+        B.dtc_reconstruct(taps, {c: 300e-12 + 25e-12 * c for c in range(8, 12)}, [0, 1, 2])  # no code 12
+    with pytest.raises(B.BlockError):
+        B.dtc_reconstruct(taps, {8: 500e-12, 12: 600e-12}, [0, 1])                        # no fine codes
+    full = {c: 300e-12 + 25e-12 * c for c in range(8, 13)}
+    with pytest.raises(B.BlockError):
+        B.dtc_reconstruct({j: taps[j] for j in range(10)}, full, [40])   # code 40 needs taps 10 and 11
+
+
+# ---- noise files and the reference path ----
+
+def _write(path, rows):
+    path.write_text("".join(" ".join(f"{x:.8e}" for x in r) + "\n" for r in rows))
+
+
+def test_read_wrdata_good_and_bad(tmp_path):
+    f = B.NOISE_F
+    p = tmp_path / "n.txt"
+    _write(p, [(x, 3e-12) for x in f])
+    assert np.allclose(B.read_wrdata(p), 9e-24)
+    with pytest.raises(B.BlockError):
+        B.read_wrdata(tmp_path / "missing.txt")
+    p.write_text(p.read_text().replace("3.00000000e-12", "3.0e-1x", 1))
+    with pytest.raises(B.BlockError):
+        B.read_wrdata(p)
+    _write(p, [(x, 3e-12) for x in f[:-1]])
+    with pytest.raises(B.BlockError):
+        B.read_wrdata(p)
+    _write(p, [(x, -3e-12 if i == 5 else 3e-12) for i, x in enumerate(f)])
+    with pytest.raises(B.BlockError):
+        B.read_wrdata(p)                                     # negative noise (the kit's 5 V switch trap)
+    p.write_text(p.read_text().replace("-3.00000000e-12", "nan"))
+    with pytest.raises(B.BlockError):
+        B.read_wrdata(p)
+    _write(p, [(x * 1.1, 3e-12) for x in f])
+    with pytest.raises(B.BlockError):
+        B.read_wrdata(p)                                     # another grid
+
+
+def test_edge_jitter_white_and_flicker():
+    f = B.NOISE_F
+    vdd, slew, i_c, w = 1.8, 1e10, 2e-4, 1e-22
+    t_d = 0.9 / slew
+    s = B.edge_jitter(f, np.full(f.size, w), i_c, slew, vdd)
+    assert np.allclose(s, w * t_d / (2 * i_c ** 2) / (B.F_REF / 2))
+    fl = w * 1e8 / f
+    s2 = B.edge_jitter(f, w + fl, i_c, slew, vdd)
+    white = np.mean((w + fl)[f >= 50e6])
+    assert s2[0] == pytest.approx((t_d / i_c) ** 2 * (w + fl[0] - white) + white * t_d / (2 * i_c ** 2)
+                                  / (B.F_REF / 2), rel=1e-9)
+    with pytest.raises(B.BlockError):
+        B.edge_jitter(f, np.full(f.size, w), 0.0, slew, vdd)
+
+
+def test_jitter_to_phase_is_times_omega_squared():
+    assert B.jitter_to_phase(B.NOISE_F, np.full(B.NOISE_F.size, 1e-30), 900e6)[0] == \
+        pytest.approx((2 * np.pi * 900e6) ** 2 * 1e-30)
+
+
+# ---- band choice and the file's schema ----
+
+def _rows(pairs):
+    return [{"band": b, "f32_hz": lo, "f224_hz": hi} for b, (lo, hi) in enumerate(pairs)]
+
+
+def test_band_for_picks_the_middle_in_both_orders():
+    a = (850e6, 910e6)     # 900 near its top
+    b = (880e6, 940e6)     # 900 nearer its middle
+    band, fine = B.band_for(_rows([a, b]), 900e6)
+    assert band == 1 and fine == pytest.approx(32 + 20 / 60 * 192)
+    band, _ = B.band_for(_rows([b, a]), 900e6)
+    assert band == 0
+    with pytest.raises(B.BlockError):
+        B.band_for(_rows([(700e6, 800e6)]), 900e6)
+
+
+def _good():
+    nf = len(B.NOISE_F)
+    return {"corner": "tt", "vdd": 1.8, "temp": 27.0, "run": "test",
+            "dco": {"bands": [{"band": b, "f32_hz": 5e8, "f224_hz": 5.5e8} for b in range(32)]},
+            "dtc": {"codes": [0, 1, 2], "delay_s": [1e-9, 1.02e-9, 1.04e-9]},
+            "tdc": {"step_s": 3e-11, "stages": 8},
+            "noise": {"f_hz": list(B.NOISE_F), "f_osc_hz": 9e8,
+                      "dco_side": {"ring": [1e-10] * nf, "bias": [1e-11] * nf},
+                      "ref_side": {"ref_buf_dtc": [1e-12] * nf},
+                      "isf_rms": 0.5, "isf_dc": 0.1, "qmax_c": 2e-13, "l1m_dbc_hz": -95.0, "method": "m"}}
+
+
+def test_check_blocks_accepts_a_good_file_and_rejects_faults():
+    B.check_blocks(_good())
+    bad = []
+    d = _good(); del d["tdc"]; bad.append(d)
+    d = _good(); d["noise"]["dco_side"]["ring"][3] = float("nan"); bad.append(d)
+    d = _good(); d["noise"]["ref_side"]["ref_buf_dtc"].pop(); bad.append(d)
+    d = _good(); d["dtc"]["delay_s"].pop(); bad.append(d)
+    d = _good(); d["dco"]["bands"].pop(); bad.append(d)
+    d = _good(); d["noise"]["dco_side"]["bias"][0] = -1e-11; bad.append(d)
+    d = _good(); del d["noise"]["l1m_dbc_hz"]; bad.append(d)
+    for d in bad:
+        with pytest.raises((B.BlockError, KeyError)):
+            B.check_blocks(copy.deepcopy(d))

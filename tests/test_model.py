@@ -1,0 +1,308 @@
+# ==============================================================================================================
+# test_model: known-answer tests of the phase-domain model (maaedgepredictclock/model.py) and its bench
+# ==============================================================================================================
+"""Each test has an answer known without the model, tight enough to catch a factor of 2, a swapped sign or a
+missing input. The blocks files are tests/cases/blocks_*.json: typed, not measured (each says what it was typed
+from, and its noise spectra are a marked placeholder of the plan's budget)."""
+
+from __future__ import annotations
+
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from maaedgepredictclock import model as m
+from maaedgepredictclock import modelbench
+
+CASES = Path(__file__).resolve().parent / "cases"
+TT = CASES / "blocks_tt.json"
+
+
+@pytest.fixture(scope="module")
+def raw_tt() -> dict:
+    return json.loads(TT.read_text())
+
+
+@pytest.fixture(scope="module")
+def blocks_tt(raw_tt) -> dict:
+    return m.load_blocks(raw_tt)
+
+
+# ------------------------------------------------------------------------------------------- inputs
+
+PKG_TEXT = """package p;
+  localparam logic [5:0] ALPHA_RST   = 6'd5;
+  localparam logic [3:0] BETA_SH_RST = 4'hB;
+  localparam logic [1:0] DITH_RST    = 2'd1;
+  localparam int         LOOP_LATENCY = 3;
+  localparam int         LMS_SH0     = 13;
+endpackage
+"""
+
+
+def test_rtl_params_by_name(tmp_path):
+    f = tmp_path / "pkg.sv"
+    f.write_text(PKG_TEXT)
+    p = m.rtl_params(f)
+    assert (p["ALPHA_RST"], p["BETA_SH_RST"], p["DITH_RST"], p["LOOP_LATENCY"], p["LMS_SH0"]) == (5, 11, 1, 3, 13)
+    assert "LMS_SH1" in p["fallback"] and p["LMS_SH1"] == 8          # the plan's 2^-8 until the RTL names it
+    f.write_text(PKG_TEXT.replace("LOOP_LATENCY", "LOOP_LAT"))
+    with pytest.raises(m.ModelError, match="LOOP_LATENCY"):
+        m.rtl_params(f)
+
+
+def test_rtl_params_of_the_project():
+    p = m.rtl_params()
+    assert p["LOOP_LATENCY"] >= 1 and 1 <= p["ALPHA_RST"] < 64 and p["BETA_SH_RST"] > 0
+
+
+@pytest.mark.parametrize("path, how", [
+    (("tdc", "step_s"), "drop"), (("noise", "dco_side", "bias"), "drop"), (("dtc", "delay_s"), "drop"),
+    (("noise", "isf_rms"), "drop"), (("corner",), "drop"),
+    (("noise", "dco_side", "ring"), "nan"), (("dtc", "delay_s"), "nan"), (("tdc", "step_s"), "nan"),
+    (("noise", "ref_side", "ref_buf_dtc"), "short"), (("dco", "bands"), "short"), (("dtc", "delay_s"), "short"),
+])
+def test_blocks_fault_fails(raw_tt, path, how):
+    d = copy.deepcopy(raw_tt)
+    node = d
+    for k in path[:-1]:
+        node = node[k]
+    if how == "drop":
+        del node[path[-1]]
+    elif how == "nan":
+        v = node[path[-1]]
+        if isinstance(v, list):
+            v[len(v) // 2] = float("nan")
+        else:
+            node[path[-1]] = float("nan")
+    else:
+        node[path[-1]] = node[path[-1]][:-1]
+    with pytest.raises(m.ModelError):
+        m.load_blocks(d)
+
+
+def test_bench_fails_when_the_blocks_cannot_be_measured(monkeypatch, capsys):
+    # outside signoff (no SIGNOFF_* variables) the block measurement cannot run: the bench must fail, not default
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(k, raising=False)
+    assert modelbench.main([]) != 0
+    assert "block measurement failed" in capsys.readouterr().err
+
+
+def test_bench_fails_on_a_garbled_file(tmp_path, raw_tt, capsys):
+    d = copy.deepcopy(raw_tt)
+    del d["dco"]["bands"][5]["f224_hz"]
+    f = tmp_path / "blocks.json"
+    f.write_text(json.dumps(d))
+    assert modelbench.main(["--blocks", str(f)]) != 0
+    f.write_text("{ not json")
+    assert modelbench.main(["--blocks", str(f)]) != 0
+    assert "bw_min_mhz" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------ band search, SELECT
+
+def test_band_search_and_select():
+    # one band 800 to 900 MHz over fine 32 to 224: 4096 and 4608 counts, K_DCO 520.8 kHz, G_b = 96 LSB/UI
+    bands = np.array([[800e6, 900e6]] + [[300e6 + 5e6 * i, 310e6 + 5e6 * i] for i in range(31)])
+    rec = m.band_records(bands)
+    assert (rec["n_lo"][0], rec["n_hi"][0], rec["g_b"][0]) == (4096, 4608, 1536)
+    assert rec["kdco_meas"][0] == pytest.approx(100e6 / 192, rel=1e-9)
+    # 850 MHz sits in the middle, at fine 128: OTW_0 = 128.0 in UQ8.4
+    assert m.select(17 << 16, rec) == (0, 2048)
+    # 825 MHz: a quarter of the way, fine 80
+    assert m.select((16 << 16) + 32768, rec) == (0, 80 * 16)
+    with pytest.raises(m.ModelError, match="CAL_FAIL"):
+        m.select(12 << 16, rec)                              # 600 MHz: no band holds it
+
+
+# ------------------------------------------------------------------------------ loop transfer
+
+def _p(blocks, **kw):
+    p = m.operating_point(blocks, 18 << 16)
+    p.update(kw)
+    return p
+
+
+def test_bandwidth_first_order_closed_form(blocks_tt):
+    # L = 0, beta = 0, no sampling delay: H = a z^-1 / (1 - (1 - a) z^-1), a = g alpha;
+    # |H|^2 = 1/2 where cos w = (1 + b^2 - 2 (1 - b)^2)/(2 b), b = 1 - a
+    p = _p(blocks_tt, latency=0, beta_sh=60, t_sample=0.0, alpha=5)
+    for g in (1.0, 2.0):
+        b = 1 - g * 5 / 64
+        w = math.acos((1 + b * b - 2 * (1 - b) ** 2) / (2 * b))
+        bw, peak = m.bandwidth(p, g)
+        assert bw == pytest.approx(w / (2 * math.pi) * m.F_REF, rel=1e-4)
+        assert peak == pytest.approx(0.0, abs=1e-6)
+
+
+def test_bandwidth_of_the_plan(blocks_tt):
+    # the plan's numbers at L = 3, alpha = 5/64, beta = 2^-11 (design review V6): 0.61 to 1.58 MHz, <= 0.74 dB
+    p = _p(blocks_tt, latency=3, alpha=5, beta_sh=11, t_sample=0.0)
+    lo, pk_lo = m.bandwidth(p, 0.70)
+    hi, pk_hi = m.bandwidth(p, 1.36)
+    assert lo == pytest.approx(0.61e6, rel=0.02) and hi == pytest.approx(1.58e6, rel=0.02)
+    assert max(pk_lo, pk_hi) == pytest.approx(0.74, abs=0.05)
+
+
+def test_loop_tracks_in_band(blocks_tt):
+    # type II: the output follows the reference in band and the DCO's own noise is removed (a swapped sign
+    # or a missing integrator fails here)
+    p = _p(blocks_tt)
+    h, e = m.closed_loop(p, np.array([1e3, 10e3]), m.loop_gain(p))
+    assert np.allclose(np.abs(h), 1.0, atol=5e-3)
+    assert abs(e[0]) < 1e-4 and abs(e[1]) < 1e-2 and abs(e[1]) > 50 * abs(e[0])
+
+
+# ------------------------------------------------------------------------------ noise
+
+def test_tdc_floor_formula_and_measure():
+    tau, tv = 29.1e-12, 1 / 900e6
+    lf = m.tdc_floor_formula(tau, tv)
+    assert 10 * math.log10(lf) == pytest.approx(10 * math.log10((2 * math.pi) ** 2 / 12 * (tau * 900e6) ** 2
+                                                                 / 50e6), abs=1e-9)
+    assert 10 * math.log10(lf) == pytest.approx(-103.46, abs=0.02)
+    rng = np.random.default_rng(7)
+    for step in (tau, 2 * tau):
+        q = step / tv * (rng.random(1 << 17) - 0.5)           # uniform quantization error of a known step
+        l_meas, _, _ = m.inband_floor(q, 500e3)
+        assert 10 * math.log10(l_meas / m.tdc_floor_formula(step, tv)) == pytest.approx(0.0, abs=0.3)
+
+
+def test_sigma_delta_floor_against_a_simulated_modulator(blocks_tt):
+    # a first-order modulator on a random 4-bit fraction: e_k = acc_k/16, phase x_k = c (e_k - e_0) UI
+    p = _p(blocks_tt)
+    rng = np.random.default_rng(3)
+    frac = rng.integers(0, 16, 1 << 18)
+    acc = np.cumsum(frac) % 16
+    x = p["kdco"] / m.F_REF * (acc / 16.0)
+    f = np.linspace(200e3, 2e6, 40)
+    s_sim = m.seq_spectrum(x, f)
+    s_mod = m.sd_quantization(p, f)
+    assert 10 * np.log10(np.mean(s_sim) / np.mean(s_mod)) == pytest.approx(0.0, abs=0.3)
+
+
+def test_noise_transfer_against_the_time_domain(blocks_tt):
+    # the RTL-arithmetic loop with the blocks' device noise as time sequences: its output phase's jitter equals
+    # the frequency-domain sum (DCO side through E, reference side and TDC through H, Sigma-Delta through E, LMS
+    # wander through H) within 10 %; H and E swapped, or a factor of 2 in a source, misses it
+    p = m.operating_point(blocks_tt, m.JITTER_FCW)
+    k0, n = 4096, 32768
+    dn, rn = m.device_noise(blocks_tt, p, k0 + n)
+    r = m.run_loop([p], k0 + n, np.array([round(p["kr"] * 256)]), dco_noise=dn[:, None], ref_noise=rn[:, None],
+                   record=("psi", "q", "khat"))
+    f = np.logspace(4, math.log10(25e6), 2000)
+    td = math.sqrt(np.trapezoid(m.seq_spectrum(r["psi"][k0:, 0], f), f)) / (2 * math.pi * p["f_target"]) * 1e12
+    h, e = m.closed_loop(p, f, m.loop_gain(p))
+    nz = blocks_tt["noise"]
+    at = lambda s: np.exp(np.interp(np.log(f), np.log(blocks_tt["f_noise"]), np.log(s)))
+    _, fq, lq = m.inband_floor(r["q"][k0:, 0], 300e3)
+    fd = m.jitter_ps({"dco": at(nz["ring"] + nz["bias"]) * np.abs(e) ** 2,
+                      "ref": at(nz["ref_buf_dtc"]) * np.abs(h) ** 2,
+                      "tdc": np.interp(f, fq, 2 * lq) * np.abs(h) ** 2,
+                      "sd": m.sd_quantization(p, f) * np.abs(e) ** 2,
+                      "lms": m.seq_spectrum(m.lms_wander(r["khat"][k0:, 0], p, k0), f) * np.abs(h) ** 2},
+                     f, p["f_target"])["total"]
+    assert td == pytest.approx(fd, rel=0.10)
+
+
+def test_noise_sequence_has_its_spectrum():
+    f = np.logspace(3, 8, 51)
+    s = 1e-10 * (1e6 / f) ** 2 + 1e-13
+    x = m.noise_sequence(f, s, 1 << 17, 5)
+    fq = np.array([3e4, 3e5, 3e6])
+    got = m.seq_spectrum(x, fq)
+    assert np.allclose(10 * np.log10(got / np.interp(fq, f, s)), 0.0, atol=0.5)
+
+
+def test_jitter_integral():
+    f = np.logspace(4, math.log10(25e6), 3000)
+    s = np.full_like(f, 1e-12)                               # flat: sigma_phi^2 = 1e-12 (25 MHz - 10 kHz)
+    j = m.jitter_ps({"a": s, "b": 4 * s}, f, 1e9)
+    ref = math.sqrt(1e-12 * (25e6 - 10e3)) / (2 * math.pi * 1e9) * 1e12
+    assert j["a"] == pytest.approx(ref, rel=1e-3) and j["b"] == pytest.approx(2 * ref, rel=1e-3)
+    assert j["total"] == pytest.approx(math.sqrt(5) * ref, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------ time domain
+
+def test_spur_picks_the_larger_tone_in_both_orders():
+    n = 65536
+    k = np.arange(n)
+    for a1, a2 in ((1e-3, 3e-3), (3e-3, 1e-3)):
+        x = a1 * np.sin(2 * np.pi * 100 * k / n) + a2 * np.sin(2 * np.pi * 700 * k / n)
+        dbc, fz = m.spur_dbc(x)
+        assert dbc == pytest.approx(20 * math.log10(math.pi * 3e-3), abs=0.01)
+        assert fz == pytest.approx((700 if a2 > a1 else 100) * m.F_REF / n)
+
+
+@pytest.mark.parametrize("inl_ps", [10.0, 20.0])
+def test_spur_of_a_sinusoidal_inl(raw_tt, inl_ps):
+    # INL(D) = I sin(2 pi D/K) over one period, channel 17 + 2^-10 (48.8 kHz, in band): 20 log10(pi I/Tv) dBc
+    d = copy.deepcopy(raw_tt)
+    fcw = (17 << 16) + 64
+    tv = 1 / (fcw / 65536 * m.F_REF)
+    codes = np.array(d["dtc"]["codes"])
+    step = (d["dtc"]["delay_s"][-1] - d["dtc"]["delay_s"][0]) / 255
+    k = tv / step
+    d["dtc"]["delay_s"] = list(d["dtc"]["delay_s"][0] + codes * step
+                               + inl_ps * 1e-12 * np.sin(2 * np.pi * codes / k) * (codes <= 250))
+    p = m.operating_point(m.load_blocks(d), fcw)
+    r = m.run_loop([p], 8192 + 65536, np.array([round(p["kr"] * 256)]), lms=False)
+    dbc, fz = m.spur_dbc(r["psi"][8192:, 0])
+    assert fz == pytest.approx(64 / 65536 * m.F_REF)
+    assert dbc == pytest.approx(20 * math.log10(math.pi * inl_ps * 1e-12 / tv), abs=0.5)
+
+
+def test_lms_converges_from_both_sides(blocks_tt):
+    # from +30 % and -30 % K^ comes to within 3 % (a swapped LMS sign runs away from both)
+    p = m.operating_point(blocks_tt, (17 << 16) + 19661)
+    kr = np.array([round(p["kr"] * s * 256) for s in (1.3, 0.7)])
+    r = m.run_loop([p, p], 20000, kr, record=("kr",))
+    err = r["kr"] / p["kr"] - 1
+    assert err[0, 0] == pytest.approx(0.3, abs=0.01) and err[0, 1] == pytest.approx(-0.3, abs=0.01)
+    for i in (0, 1):
+        assert m.lms_settled(err[:10000, i]) < 10000
+        assert abs(err[-1, i]) < 0.03
+
+
+def test_wrap_update_follows_a_drifting_dtc(blocks_tt):
+    # S3: held channels on both sides (17 + 2^-10 wraps down, 18 - 2^-10 wraps up), the DTC's gain 10 % up over
+    # 30,720 cycles: the wrap update keeps K^ within 3 %; without it K^ ends 10 % off
+    ps = [m.operating_point(blocks_tt, w) for w in ((17 << 16) + 64, (18 << 16) - 64)]
+    n = 30720
+    kr = np.array([round(p["kr"] * 256) for p in ps])
+    dr = np.full(2, 0.10 / n)
+    for lms, lo, hi in ((True, 0.0, 0.03), (False, 0.095, 0.105)):
+        r = m.run_loop(ps, n, kr, lms=lms, drift=dr, record=("khat",))
+        err = np.abs(r["khat"][-1] / (np.array([p["k"] for p in ps]) / (1 + 0.10 * (n - 1) / n)) - 1)
+        assert np.all((err >= lo) & (err <= hi)), (lms, err)
+
+
+def test_step_response(blocks_tt):
+    # a reference advance of 0.05 and of 0.10 UI: the output follows by the same amount (+ = advance), and
+    # the RTL-arithmetic loop agrees with the linear transfer H (same latency and gains) within 20 % rms
+    p = m.operating_point(blocks_tt, m.JITTER_FCW)
+    r1 = m.step_response(p, [(10, 0.05)], 1500, settle=2000)
+    r2 = m.step_response(p, [(10, 0.10)], 1500, settle=2000)
+    assert np.all(np.abs(r1["response_ui"][:10]) < 1e-12)     # nothing before the step
+    assert r1["response_ui"][-100:].mean() == pytest.approx(0.05, abs=0.003)
+    assert r2["response_ui"][-100:].mean() == pytest.approx(0.10, abs=0.004)
+    lin = np.concatenate([np.zeros(10), m.linear_step_response(p, 0.05, 290)])
+    assert np.sqrt(np.mean((r1["response_ui"][:300] - lin) ** 2)) < 0.2 * 0.05
+    assert len(r1["psi_ui"]) == 1500
+
+
+def test_bench_prints_every_figure(capsys):
+    assert modelbench.main(["--blocks", str(TT)]) == 0
+    out = capsys.readouterr().out
+    got = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+    for k in ("bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_ps", "spur_dbc", "lms_cycles",
+              "tdc_floor_error_db", "jitter_ring_ps", "jitter_tdc_ps", "jitter_sd_ps"):
+        assert math.isfinite(float(got[k])), k
+    assert 0.5 < float(got["bw_min_mhz"]) < float(got["bw_max_mhz"]) < 2.0
+    assert float(got["tdc_floor_error_db"]) < 0.5

@@ -8,15 +8,16 @@ maaedgepredictclock is the general clock generator of a system on chip: one cloc
 steps (50 MHz / 2^16) from a 50 MHz reference, into a 0.5 pF clock tree, at 1.8 V ±5 % from −40 to 125 °C. It has
 no divider. A counter of oscillator edges gives the integer phase, and **edge prediction** gives the fraction: a
 digital-to-time converter (DTC) delays the reference by (1 − PHRF)·K̂ steps so that it lands beside the predicted
-oscillator edge, and a clock-gated 8-stage TDC wakes for a short window to measure only the residue. Sign LMS (a
-later part) trims K̂ in the background. The technique follows "Edge-prediction DTC and Clock-gating TDC Design for
+oscillator edge, and a clock-gated 8-stage TDC wakes for a short window to measure only the residue. Sign LMS
+trims K̂ in the background. The technique follows "Edge-prediction DTC and Clock-gating TDC Design for
 Ultra Low Power All Digital PLL": section 2-2 (the phase-prediction DTC-assisted snapshot TDC), section 3-4 (the
 LMS estimate of the DTC gain) and section 4-3 (clock gating of the TDC).
 
 Leaf cells are xschem schematics (`xschem/`), the levels above them hand-written SPICE (`spice/`), the logic
 synthesisable SystemVerilog (`rtl/`), benches plain ngspice decks (`benches/`), and the measurements and the
-closed-loop benches Python (`maaedgepredictclock/`). Every figure below is a schematic figure (xschem netlists with
-estimated wire loads): no block is drawn yet, and the phase-domain model is a later part.
+closed-loop benches, the phase-domain model and the logic bench's cycle model Python (`maaedgepredictclock/`).
+Every transistor figure below is a schematic figure (xschem netlists with estimated wire loads): no block is drawn
+yet. The model's figures rest on block measurements of those schematics at each corner.
 
 ## 2. Block diagram
 
@@ -28,8 +29,8 @@ estimated wire loads): no block is drawn yet, and the phase-domain model is a la
                      ▲ band[4:0] fine[7:0]                                             ├─▶ cnt_tspc (7 b) ─▶ retime ─cnt[6:0], REF_LOST
                      │                                                                  └─▶ out_buf (EN) ─▶ CLKOUT (0.5 pF)
                      └── logic (CLK_REF): phase accumulator + prediction + dither · TDC decode · phase detector
-                         (ACQUIRE / TRACK) · PI filter + ΣΔ · test register   [sequencer, band search, DTC calibration,
-                         sign LMS, lock detector, APB registers: not built yet]
+                         (ACQUIRE / TRACK) · PI filter + ΣΔ · sequencer · band search · DTC calibration · sign LMS ·
+                         serial divider · lock detector · APB3 registers (test register with the hold bit)
 ```
 
 ## 3. Results
@@ -49,10 +50,24 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 | correction sign (0 wrong cycles) | 0 of 6 at tt; not met at slow, 2 of 6; not met at fast, 6 of 6 (the TDC saturated) (±0.05 UI steps) | `loop` bench, the same runs | schematic |
 | power at tt, 900 MHz (≤ 22 mW) | 4.86 mW at tt (4.51 mW at slow) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same run | schematic |
 | settling run (≤ 100 ppm) | not met: 183.4 / 1,694.6 / 335.3 ppm (36 cycles from 0.2 UI end unsettled; 14 count errors at slow) | `settle` bench, runs/settle-first.txt (commit 8c75735) | schematic, behavioural oscillator and counter |
-| bandwidth, peaking, jitter, spur, LMS, TDC floor, model agreement | not yet: the phase-domain model is a later part | - | model |
-| logic bench, reset, flow | not yet | - | - |
+| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.609 / 0.575 / 0.610 MHz, bw_max 1.560 / 1.559 / 1.569 MHz, peaking 0.74 / 0.76 / 0.74 dB | `model` bench: the block measurement at each corner (build/blocks/last-C, `signoff sim`, design runs) through the model | model on schematic blocks |
+| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | **not met**: 73.6 / 38.4 / 100.6 ps, the bias line 71.8 / 36.7 / 99.4 ps of it, the ring 16.2 / 11.0 / 15.2 ps (an estimate from `.noise` and the ring's impulse sensitivity) | the same runs | model estimate on schematic blocks |
+| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −35.9 / −41.4 / −42.1 dBc | the same runs (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
+| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 4,905 / 5,227 / 4,594 cycles | the same runs | model |
+| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | 0.21 / 0.08 dB; **not met** at fast, 1.14 dB | the same runs | model |
+| model agreement on the phase-step response (≤ 20 %) | 3.3 / 11.5 / 18.7 % | the loop bench's step runs of CI (commit 61588c3, whose main runs the present logic repeats bit for bit) against the model's step response at each corner's own figures | schematic against model |
+| logic bench (0 failed checks) | 0 of 77 checks in 17 cases | `logic` bench, run build/logic/r23 (RTL of this landing) | RTL against the cycle model |
+| logic reset (0 unknown outputs) | 0 | `logic_reset` (`make logic-reset`, Icarus) | RTL |
+| flow (violations, setup and hold slack) | not yet: the OpenROAD flow is a later part | - | - |
 
-Random jitter and phase noise are not estimated yet, and no figure here comes from a noiseless run as jitter.
+Random jitter and phase noise are estimates from simulated sensitivities and device noise (section 5.4); no
+figure here comes from a noiseless run as jitter. The DCO's own L(1 MHz) is −93.2 / −96.1 / −94.0 dBc/Hz at the
+code nearest 900 MHz, against the plan's −95 dBc/Hz.
+
+![Phase noise by source at 900 MHz, slow](doc/img/phase_noise.png)
+
+The phase-noise plot is the model's, on the block measurement at slow (build/blocks/full-slow2, a design run of the
+model bench's measurement, schematic): each source through its transfer function at loop gain 0.70.
 
 ![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
 
@@ -84,7 +99,8 @@ stage 2 those of cycle j, whose TDC and count the phase detector captures at ris
 ### 4.2 Phase detector (rtl/phase_det.sv)
 
     ACQUIRE: φ_k = (R_R,I + 1 − R_V,k) + [d_k − rem_k + ρ̂·(n_k − 4)]/K̂
-    TRACK:   φ_k = clip([d_k − rem_k + ρ̂·(n_k − 4)]/K̂, ±4ρ̂/K̂)
+    TRACK:   φ_k = clip([d_k − rem_k + ρ̂·(n_k − 4)]/K̂, ±4ρ̂/K̂),   or ±4ρ̂/K̂ on the side of the slip when the
+             integer part e_k = R_R,I + 1 − R_V,k is not 0 (design review R1; not in the plain test mode)
 
 in UI (oscillator periods). R_V,k is the captured 7-bit count; the integer difference is taken mod 128 as a
 signed number (−64 … 63). A later CKV edge gives a larger TDC reading n_k, or in ACQUIRE an edge index R_V one
@@ -108,19 +124,37 @@ The loop latency L counts the reference cycles from the sampled edge k to the fi
 moves, beyond the DCO's own one: capture at k+1, φ at k+2 and the fine code at k+3 make **L = 3**, measured by
 tests/rtl/tb_loop_latency.sv (`latency_cycles = 3`) against `LOOP_LATENCY` in rtl/pll_pkg.sv.
 
-### 4.4 The test register
+### 4.4 Registers (rtl/pll_regs.sv, APB3)
 
-The logic's register block (APB3) is a later part; the loop benches set these static inputs of the test register
-through the d_cosim wrapper (rtl/pll_cosim.sv, whose header gives every bit).
+The register block is an APB3 slave on CLK_REF with no wait states (so the registers stop with the reference).
+PSLVERR answers an unmapped or misaligned address and a write to a read-only register, which changes nothing.
+The registers are given in the table below.
 
-| field | bits | use |
-|---|---|---|
-| test_en | in_w0[18] | reset leads straight to ACQUIRE from the register values below (design review R6) |
-| test_band, test_fine, test_frac | in_w0[23:19], in_w0[31:24], in_w4[26:23] | band and OTW_0 = test_fine.test_frac (UQ8.4) |
-| test_kr, test_k, test_inv_k | in_w2[19:0], in_w3[15:0], in_w3[31:16] | K̂_R (UQ12.8), K̂ (UQ8.8), round(2^21/K̂) |
-| rho, c_off, g_b | in_w2[29:20], in_w1[28:21], in_w4[11:0] | ρ̂ (UQ2.8), the code offset (steps), G_b (UQ8.4) |
-| test_oen | in_w2[30] | CLKOUT enabled while test_en (benches that run in lock) |
-| **test_hold** | in_w2[31] | while test_en: the loop is open, OTW = OTW_0 and S = 0, the Sigma-Delta runs on OTW_0 (design review V2) |
+| addr | register | field | bits | reset | access |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | RESTART | [0] | 0 | W, self-clearing, reads 0 |
+| 0x04 | FCW | FCW, UQ5.16 | [20:0] | 0x0C0000 (12.0) | RW; outside 9.0 … 18.0 clamped and flagged; every write relocks through SELECT and ACQUIRE |
+| 0x08 | GAIN | ALPHA (UQ0.6) / BETA_SH (β = 2^−BETA_SH) | [5:0] / [11:8] | 5 / 11 | RW |
+| 0x0C | DITHER | MODE (0 off, 1 ±1, 2 ±2 steps) | [1:0] | 1 | RW |
+| 0x10 | C_OFF | code offset, Q7.0 steps | [7:0] | 8 | RW |
+| 0x14 | RHO | ρ̂ = TDC step / DTC step, UQ2.8 | [9:0] | 392 (1.53) | RW |
+| 0x18 | TEST | TEST_EN, TEST_OEN, TEST_HOLD, TEST_LMS, BAND, FINE, FRAC | [0], [1], [2], [3], [8:4], [16:9], [20:17] | 0, 0, 0, 0, 16, 128, 0 | RW |
+| 0x1C | TEST_KR | K̂_R, UQ12.8 | [19:0] | 301056 | RW |
+| 0x20 | TEST_K | K̂ (UQ8.8) / INV_K = round(2^21/K̂) | [15:0] / [31:16] | 25088 / 21400 | RW |
+| 0x24 | TEST_GB | G_b, UQ8.4 | [11:0] | 1888 | RW |
+| 0x28 | STATUS | LOCKED, CAL_FAIL, REF_LOST, FCW_CLAMPED, REF_LOST_SEEN, STATE | [0], [1], [2], [3], [4], [10:8] | 0 | R; bit 4 sticky, write 1 to clear |
+| 0x2C | CODES | BAND, FINE, OTW | [4:0], [15:8], [27:16] | 16, 128, 2048 | R |
+| 0x30 | KR | K̂_R in use | [19:0] | 0 | R |
+| 0x34 | KHAT | K̂ / inv_k in use | [15:0] / [31:16] | 0 | R |
+| 0x38 | GB | G_b in use | [11:0] | 0 | R |
+
+TEST_EN starts the loop in ACQUIRE from the test register's band, OTW_0 = FINE.FRAC (UQ8.4), K̂_R, K̂, inv_k and G_b
+(design review R6); write TEST, then RESTART. TEST_OEN enables CLKOUT in the test mode (benches that run in lock).
+TEST_HOLD, while TEST_EN, opens the loop: OTW = OTW_0, S = 0, the Sigma-Delta running on OTW_0 (V2). TEST_LMS turns
+on the LMS, the divider and the slip-sign TRACK form in the test mode; with it at 0 the test mode is the first
+loop's logic bit for bit (tests/rtl/tb_ctrl_identity.sv: 36,036 comparisons of every output against commit 96d4954,
+no difference). The loop benches set these fields through the d_cosim wrapper (rtl/pll_cosim.sv, whose header gives
+every bit of its words), which drives pll_ctrl with the register values and leaves the APB block out.
 
 ### 4.5 One reference cycle
 
@@ -136,7 +170,54 @@ The timing of one reference cycle at the slow corner is given in the table below
 | logic outputs change | CLK_REF + ≤ 2 ns | codes for cycle k+2 |
 | DTC code latch open | line quiet to the next FREF_P rise | no tap switches while the select moves |
 
-### 4.6 The DTC (spice/dtc.spice, xschem/dtc_*.sch)
+### 4.6 Sequence and calibration (rtl/sequencer.sv, band_search.sv, dtc_cal.sv, kr_divider.sv, dtc_lms.sv, lock_det.sv)
+
+The sequence runs on CLK_REF. Its states and cycle counts are given in the table below; the cycle at which each
+state began in tests/rtl/tb_pll_top.sv (behavioural analog stand-in) is in the last column, 0.48 ms from reset to
+LOCKED.
+
+| state | what it does | cycles | entered at |
+|---|---|---|---|
+| RESET | one cycle | 1 | 0 |
+| WAIT_BIAS | the bias filter settles to 0.1 % (R8) | 2,048 | 2 |
+| BAND_SEARCH | D = 0, CLKOUT gated; every band at fine 32 and 224: 16 to settle, 256 counted | 17,408 | 2,050 |
+| SELECT | the band whose [N_lo, N_hi] holds T = FCW·256 nearest its middle; G_b and OTW_0 by the divider | about 72 | 19,460 |
+| DTC_CAL | D alternating 0 and 192, the fine code stepping over 8 codes; K̂_R, then K̂ and inv_k | 4,112 + 113 | 19,534 |
+| ACQUIRE | R_R,I loaded from R_V, the integrator preloaded with OTW_0; left after 64 captures with integer error 0 | ≥ 64 | 23,763 |
+| TRACK | LMS on; LOCKED after 64 cycles with \|φ\| < 3 TDC steps, then CLKOUT | - | 23,840 (LOCKED 23,910) |
+| CAL_FAIL | no band holds the target, or DTC_CAL gives K̂_R of 0 or at saturation: fine 128, D 0, CLKOUT gated, STATUS.CAL_FAIL | left by reset, RESTART or an FCW write | - |
+
+The rules out of the states are these. In ACQUIRE, a fine code on a rail for 16 cycles goes to SELECT with the
+neighbouring band (a fault path), and 16,384 cycles without TRACK start the band search again (a second such
+time-out in a row is CAL_FAIL). In TRACK, an integer error of 2 or more, or the TDC saturated one way for 64 cycles,
+goes back to ACQUIRE with K̂_R kept. A band hop (design review S1, V7) moves the band by one towards the centre when
+the fine code has stayed above 240 or below 16 for 256 cycles: the OTW is re-based to the new band's recorded
+frequency at the present one, the phase detector takes its ACQUIRE form until the TDC reads in range for 64 cycles
+(at most 1,024), LOCKED and CLKOUT stay up, and G_b is re-measured from the hop (kept within ½ to 2 times the
+record's). An FCW write in SELECT or later goes to SELECT (and skips DTC_CAL when K̂_R is valid). REF_LOST (no
+strobe for 256 CKV edges) clears LOCKED asynchronously and gates CLKOUT at once; LOCKED is released through a
+synchroniser on CLK_REF, and the sequence restarts from RESET when the reference returns (S4). No sequence waits
+without a count: CAL_FAIL is a defined end state, left by reset, RESTART or a new FCW.
+
+The arithmetic of each part is given below; N counts CKV edges over 256 reference cycles as the sum of the mod-128
+differences of R_V.
+
+    band search:  N_lo(b), N_hi(b) at fine 32 and 224;  K_DCO,b = (N_hi − N_lo)·fR/(256·192)
+                  G_b = min(floor(786432/(N_hi − N_lo)), 4095)   (UQ8.4, fine LSB per UI per cycle, = fR/K_DCO,b)
+    SELECT:       OTW_0 = 512 + floor((T16 − 16·N_lo)·G_b/4096),  T16 = floor(FCW·4096), clamped to 0 … 4095
+    DTC_CAL:      E = R_V difference; A = ΣE over cycles with D = 0, B = ΣE over D = 192 (2,048 each)
+                  K̂_R = round(49152·(A + B)/|A − B|)              (UQ12.8: 192·(A + B)/(|A − B|)·256/2)
+    divider:      K̂ = round(K̂_R·2^16/FCW),  inv_k = round(2^29/K̂)  (restoring, 37 cycles a division)
+    sign LMS:     K̂_R ← K̂_R ± (K̂_R >> 13) for the first 16,384 cycles, then >> 15; the sign is sign(φ)·s,
+                  s = +1 for PHRF < ½, where min(f, 1 − f) ≥ 2^−7 (f the FCW's fraction)
+    wrap update:  on held channels, at each PHRF wrap, Δφ = mean of φ over the wrap cycle and the 3 after less the
+                  mean of the 4 before; K̂_R ← K̂_R ± Δφ·K̂_R/2 (+ on the low side, − on the high side) (S3, V9)
+    lock:         threshold = floor(3·ρ̂·inv_k/2^17) (3 TDC steps in Q.12 UI); LOCKED after 64 valid |φ| below it
+
+The LMS step is a share of K̂_R: a step of K̂_R >> 6, as first planned, made K̂ random-walk behind the 73-cycle
+divider and lose lock (doc/notes/rtl-lms-step.md, model-lms-step.md, logic-lms-step-walk.md).
+
+### 4.7 The DTC (spice/dtc.spice, xschem/dtc_*.sch)
 
 FREF_P runs down a 64-tap line of buffer stages (dtc_line); each tap has its own inverter into two balanced
 32:1 transmission-gate trees, re-buffered after levels 2 and 4 (dtc_mux), which pick taps j and j+1 of
@@ -168,6 +249,54 @@ N = ceil(1111 ps/step) + 1. Its figures:
 | p_mw | mean power of the DTC's supply over the plain run's cycles |
 
 
+### 4.8 The phase-domain model (maaedgepredictclock/model.py)
+
+The model takes the corner's block figures (the `model` bench measures them on transistors, section 5.4) and the
+logic's constants, read by name from rtl/pll_pkg.sv (ALPHA_RST, BETA_SH_RST, LOOP_LATENCY, DITH_RST, C_OFF_RST,
+LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
+
+    M1  band search   N_lo,b = floor(256·f32,b/fR), N_hi,b = floor(256·f224,b/fR); K_DCO,b = (N_hi − N_lo)·fR/(256·192);
+                      G_b = min(floor(786432/(N_hi − N_lo)), 4095) (UQ8.4)
+    M2  SELECT        T = floor(256·FCW); among bands with N_lo ≤ T ≤ N_hi the least |2T − (N_lo + N_hi)| (the lower
+                      on a tie; none: CAL_FAIL); OTW_0 = 512 + floor((T − N_lo)·G_b/256), clamped to 0 … 4095
+    M3  DCO           f(fine) = f32,b + (fine − 32)·K_DCO,  K_DCO = (f224,b − f32,b)/192
+    M4  DTC           delay(D) = t0 + D·Δ + INL(D) (Δ, t0 the least-squares line of the measured codes);
+                      K = Tv/Δ, K_R = K·FCW, ρ = τ/Δ, ρ̂ = round(256ρ)/256
+    M5  loop gain     g = (K_DCO/fR)·G_b·(ρ̂/ρ)·(K/K̂); the rows take g·s with s from 0.70 to 1.36
+    M6  open loop     A(z) = g·z^−L·(α + β/(1 − z^−1))·(z^−1/(1 − z^−1) + t_s/T_R),  z = e^(j2πf/fR),
+                      α = ALPHA_RST/64, β = 2^−BETA_SH_RST, L = LOOP_LATENCY, t_s the mean delay(D) over the codes used
+    M7  closed loop   H = A/(1 + A) (reference side and TDC), E = 1/(1 + A) (DCO side); the bandwidth is the first f
+                      with |H| = 1/√2, the peaking the largest 20·log10|H|, over FCW 9 and 18 and the whole s spread
+    M8  time domain   cycle by cycle in TRACK with the RTL's arithmetic: the dither LFSR, the prediction
+                      y = (4096 − PHRF[15:4])·K̂[15:2], D = clamp(round(y) + c_off + d, 0, 255) with K̂ from two
+                      rises before; the sampled phase ε_k (DTC transfer, DCO phase ψ_k, the DCO's frequency over the
+                      delay, reference noise), the TDC n_k = clamp(floor(4.5 − ε_k·Tv/τ), 0, 8), the detector
+                      x = 256·d − rem + ρ̂(n − 4) clipped to ±4ρ̂, φ = (x·inv_k) >> 17; the LMS at rise k+3 and the
+                      wrap update; the divider's results new every 73 cycles; the PI filter, Sigma-Delta and the
+                      DCO's phase ψ_(k+1) = ψ_k + (f(fine_k) − FCW·fR)·T_R + w_k
+    M9  spur          a_m = 2|X_m|/N of 2πψ over N = 65,536 cycles, mean removed; the spur is the largest
+                      20·log10(a_m/2) dBc, m ≥ 1; a lane whose ψ strays more than 0.25 UI from its median reads 0 dBc
+    M10 LMS           the cycle after which |K̂_R/K_R − 1| stays within 3 % to the end of 40,000 cycles, slowest lane
+    M11 TDC floor     L = (2π)²/12·(τ/Tv)²/fR, against the model's in-band floor, the mean over 10 kHz … bw/2 of
+                      (2π)²·S_q/2 with S_q the one-sided Welch spectrum of the quantization error q_k
+    M12 device noise  spectra turned into seeded time sequences, X_m = √(S·fR·N/4)·(a + jb), x = irfft(X)/2π;
+                      the DCO's increments w_k from ring and bias scaled by (f_v/f_osc)², the reference's from
+                      ref_buf_dtc
+    M13 LMS wander    (1 − PHRF)(K̂ − mean K̂)/K;  dither residue [INL(D) − INL(D − d)]/Tv
+    M14 Sigma-Delta   S_φ = 2T_R·σ²·K_DCO²·4sin²(πfT_R)·sinc²(fT_R)/f²,  σ² = (1 − 2^−8)/12
+    M15 spectra       S_φ = (2π)²·S_x of a sequence x in UI, one-sided Welch, 8,192 points
+    M16 jitter        σ_t = √(∫ from 10 kHz to 25 MHz of S_φ df)/(2πf_v); the total is the RSS of the sources
+    M17 shaping       ring, bias and Sigma-Delta through |E|²; reference and DTC, TDC, LMS wander and dither residue
+                      through |H|²; at s = 0.70, 1.00 and 1.36, the worst kept
+    M18 S3 drift      delay(D) − t0 scaled by 1 ± 0.10·k/N on a held channel (FCW 17 + 2^−10)
+
+The spur channels are N ∈ {9, 17} × f ∈ {2^−16, 1/64, 0.3, ½ − 2^−16, 1 − 1/64}, started from K̂ = K(1 ± 1 %), the
+accuracy of DTC_CAL, and read after LMS_GEAR0 + 8,192 cycles; the LMS lanes are the eight channels with
+min(f, 1 − f) ≥ 2^−7, from ±30 %; jitter is taken at FCW 17.99. Random jitter is an estimate from the simulated
+sensitivities and device noise (`.noise` and the ring's impulse sensitivity), never from a noiseless run. The model
+does not simulate DTC_CAL (it takes its ±1 %) nor ACQUIRE's integer part, and the supply and temperature ramp of
+S1/V8 is not modelled yet.
+
 ## 5. Verification
 
 ### 5.1 The benches of sign-off
@@ -179,11 +308,16 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 |---|---|---|---|---|
 | loop | calibration, two pilots, two main runs side by side | lock_tt, lock_corners, count, correction_sign, power | 3,672 s (tt 4,184 s), 2,478 s wall | 60 min, 35 min wall |
 | settle | calibration, a pilot, 36 cycles | settle | 2,527 s (tt 2,823 s, fast 2,989 s) | 25 min: over |
-| dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 425 s plain, 577 to 856 s a sample | 5 min: over |
+| dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over |
 | dco | every band at two fine codes, a supply-ramp start | dco_low, dco_high, band_overlap | 71 s | 3 min |
+| model | the block measurement (section 5.4), then the model | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor | 425 s of ngspice (the model 9 to 16 s) | 10 min |
+| logic | cocotb + Icarus, 17 cases around the cycle model | logic_bench | 145 to 158 s, no corners | 5 min |
+| logic_reset | Icarus, pll_top | logic_reset | a few seconds, no corners | 1 min |
 
-The faults are reruns too: the bias start-up fault reruns the dco bench at each corner. The model, logic and flow
-benches are later parts.
+The faults are reruns too, after the benches: the bias start-up fault reruns the dco bench at each corner, the
+coarse-tap fault (tests/faults/dtc_tap_fanout.patch, one coarse DTC tap with double fan-out) the model bench at
+each corner, and the LMS-sign fault (tests/faults/lms_sign_inverted.patch) the logic bench. The flow bench is a
+later part.
 
 ### 5.2 The loop bench
 
@@ -217,10 +351,93 @@ fitted to the corner's own DCO measurement, from a 0.2 UI phase error, 36 refere
 least-squares fit over the last 16. `make loop-full CORNER=…` runs the whole transistor loop from a 0.1 UI phase
 error for 60 cycles, recorded in `runs/`.
 
+### 5.3 The logic bench
+
+The logic bench (`python3 -m maaedgepredictclock.logicbench`, tests/logic/) runs pll_top, the APB3 registers and
+all of the logic, in Icarus under cocotb, in a loop with the analog's cycle model (maaedgepredictclock/plant.py),
+one reference cycle a CLK_REF period of 20 ns. Before rise k the logic is given the plant's TDC thermometer and
+count of cycle k−1; after rise k the plant runs cycle k with the DTC code that the logic gave after rise k−1 and
+the band and fine code that it gives after rise k (they reach the DCO 2 ns after the rise). The plant's
+equations for cycle k, times from the reference rise, are
+
+    f(b, fine) = s·(f32_b + (fine − 32)·(f224_b − f32_b)/192)        s: the DCO's scale, 1 unless a case drifts it
+    t_dly      = t0 + g·(min(D_k, 252)·Δ + INL(D_k))                 g: the DTC's gain, 1 unless a case drifts it
+    m_k        = the first CKV rise after t_dly + t_arm               the snap's arming boundary
+    r_k        = t_edge(m_k) − t_dly,   n_k = clamp(floor((r_k − t_w0)/τ), 0, 8),   tdc_q = n_k ones from bit 0
+    R_V,k      = (m_k + c0) mod 128,    REF_LOST when 256 CKV edges pass with no strobe
+
+The figures of each corner are given in the table below (typed from the committed runs; a blocks.json given with
+`--blocks tt=FILE,...` replaces the DCO, DTC and TDC figures).
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| f32_b, f224_b | bands 0..31 | bands 0..31 | bands 0..31 | dco bench, design runs of commit 8c75735 (section 3): the line through fine 0 and 255 |
+| t0, Δ | 0.702 ns, 19.735 ps | 0.925 ns, 24.676 ps | 0.522 ns, 15.864 ps | dtc bench r3-tt, r4-slow8, r3-fast (runs/dtc-redesign.txt) |
+| τ | 29.1 ps | 37.0 ps | 23.1 ps | tdc_tb (doc/notes/tdc-stage-step.md) |
+| t_arm, centre t_w0 + 4τ | 134, 384 ps | 170, 488 ps | 106, 305 ps | snap_tb at tt (doc/notes/snap-arming-margin.md); slow and fast scaled by τ |
+
+The cases and their results on this landing's RTL (run build/logic/r23, 158 s of CPU; limits are counts of cycles
+and every random draw has a fixed seed) are given in the table below. The bench prints each check with its figure
+and last `failures = N`.
+
+| case | review | checks | result |
+|---|---|---|---|
+| cold_start_tt, _slow, _fast (FCW 12.37, 17.99, 9.3) | R3 | SELECT's band, LOCKED within 30,000 cycles, K̂_R and K̂ within 3 %, CLKOUT gated until LOCKED, CKV edges over 1,024 cycles within one of FCW·1,024, no TDC reading at 0 or 8 | LOCKED at 23,897 / 23,908 / 23,897 cycles; K̂ +0.05 / +0.03 / +0.83 % |
+| dtc_step_spread (30 ps and 11.3 ps DTC steps) | R3 | LOCKED, K̂ within 3 % from the reset registers | K̂ +0.10 / +0.03 % |
+| lms_plus30, lms_minus30 (fast, 465 MHz, test mode) | R1 | K̂_R within 3 % by 20,000 cycles and held | from cycle 2,112 / 2,912 of TRACK |
+| acquire_offsets_64 | R6 | 64 FCW writes, each with a random counter offset and CKV phase, LOCKED within 3,000 cycles, no new search | 64 of 64 in 283 to 375 cycles |
+| dtc_cal_integer_channels (FCW 10, 10 + 2^−16, 12.37) | S2 | K̂_R within 3 % after DTC_CAL | −0.00 / +0.07 / +0.10 % |
+| dtc_drift_held (FCW 12 + 2^−8) | S3 | the DTC's gain drifts 10 % after lock: K̂_R follows within 3 %, LOCKED kept | +0.46 %, LOCKED kept |
+| ref_stop | S4, R14 | LOCKED low, REF_LOST set and CLKOUT gated with no clock edge; RESET and WAIT_BIAS when the reference returns | 1 ps after REF_LOST |
+| no_band (every band at half its frequency) | R14 | CAL_FAIL, STATUS and the pin, CLKOUT gated, fine 128 | CAL_FAIL at cycle 19,496 |
+| fcw_write_locked (12.37 → 12 + 2^−16) | R5 | SELECT and ACQUIRE with no new search, LOCKED, K̂ = K̂_R/FCW | LOCKED 343 cycles after the write |
+| loop_latency | R4 | the fine code first moves LOOP_LATENCY rises after the step | 3 |
+| band_rail (a 13.8 % DCO step) | fault path | the next band from the records, LOCKED again | band 9 → 10 |
+| band_hop_slower, band_hop_faster (±12 % drift over 96,000 cycles) | S1, V7 | one band a hop, LOCKED and CLKOUT kept every cycle, edges within two | 2 hops / 1 hop |
+| captured_counts | R2 | every captured R_V and thermometer against the plant's | 0 mismatches in 703,315 |
+
+With tests/faults/lms_sign_inverted.patch applied to a copy the bench prints `failures = 9` (run
+build/logic/r24-fault). The reset test (`make logic-reset`, tests/rtl/tb_reset_x.sv) prints `unknown_outputs = 0`.
+
+### 5.4 The model bench and its block measurement
+
+The `model` bench (`python3 -m maaedgepredictclock.modelbench`) first measures the blocks on transistors at the
+corner (maaedgepredictclock/blocks.py, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), writes them to blocks.json,
+and then runs the model of section 4.8. The measurements are these.
+
+| block | what is simulated | figure |
+|---|---|---|
+| DCO | bias and DCO, every band at fine 32 and 224 | f32, f224 of each band |
+| DTC | FREF_P rise to FREF_DLY rise through ref_buf, snap as the load, a code a reference cycle: a warm-up cycle, code 252 (every tap's time) and codes 8 to 12 | the transfer over one 450 MHz period, reconstructed from the tap times, one offset per tree and tap 2's fine weights |
+| TDC | the eight stages after one START rise | the step τ, the slope of the stages' crossings |
+| ring noise | `.noise` of N1's short-circuit current at 12 bias points over one cycle; 24 charge kicks of 2 fC against a twin run without them, fitted by a Fourier series | ISF, S_φ = 3/ω²·[mean(Γ²·S_white) + \|mean(Γ·√S_flicker)\|²], L(1 MHz) |
+| bias line | df/dVBN and df/dVBP by ±2 mV; `.noise` of the bias cell and filters loaded by the DCO | S_φ = S_f/f² |
+| reference path | each stage of ref_buf and the DTC's path at its edge's bias point: `.noise` over slew | time jitter at the output scale |
+
+Its figures by corner (design runs `signoff sim` of the measurement, build/blocks/last-C, schematic) are given in
+the table below.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| DCO range | 286.1 to 1074.8 MHz | 257.7 to 1008.7 MHz | 417.7 to 1388.1 MHz |
+| DTC step, D(0) | 19.74 ps, 693.5 ps | 24.66 ps, 916.1 ps | 15.89 ps, 511.6 ps |
+| TDC step | 28.86 ps | 37.02 ps | 23.00 ps |
+| ISF rms / dc | 1.263 / −0.690 | 1.146 / −0.485 | 1.147 / −0.628 |
+| L(1 MHz), ring | −93.2 dBc/Hz | −96.1 dBc/Hz | −94.0 dBc/Hz |
+| bias line at 1 MHz | −98.8 dBc/Hz | −105.1 dBc/Hz | −94.7 dBc/Hz |
+| df/dVBN | 7,199 MHz/V | 4,386 MHz/V | 8,080 MHz/V |
+| CPU of ngspice | 305 s | 425 s | 383 s |
+
+Under the coarse-tap fault (tap T6 with a second copy of its load) the measured transfer at slow moves by under
+0.6 ps at codes 0 to 20 and by 45 to 47 ps from code 28 on; its INL over one 900 MHz period goes from 2.7 to 22 ps
+and the model's spur from −41.4 to −22.5 dBc (runs build/blocks/last-fault-slow against last-slow). The
+reconstruction misses a change confined to one tap's own mux path (measured code by code, codes 21 to 27 move up
+to 19 ps more): signoff/pending, model_dtc_transfer.
+
 ## 6. Set-up
 
-The machine needs ngspice 45, xschem, Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with
-numpy, scipy, matplotlib and pytest, and **`signoff`**, the project's sign-off tool (`signoff help`). `.ci/run`
+The machine needs ngspice 45, xschem, Verilator, Icarus Verilog, Yosys (for `make cells`), the SKY130 kit under
+`$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb, and **`signoff`**, the project's sign-off tool (`signoff help`). `.ci/run`
 installs what it can by name and fails if a tool is missing.
 
     make loop        # the main job: the closed loop at tt on transistors, started in lock; shows each simulation's
@@ -234,7 +451,10 @@ or a plot that is not drawn fails it.
 
 Other targets: `make netlists`, `make cosim`, `make bench-NAME CORNER=tt|slow|fast` (one bench of
 `signoff/pll.toml` at one corner, e.g. `bench-dco`, `bench-dtc`, `bench-settle`, `bench-bias_tb`),
-`make loop-full CORNER=tt`, `make settle CORNER=tt` and `make startup-sweep` (recorded in `runs/`).
+`make loop-full CORNER=tt`, `make settle CORNER=tt` and `make startup-sweep` (recorded in `runs/`),
+`make logic-reset`, `make cells` (the logic's cell count, Yosys + ABC), `make rtl-identity REF=commit` (the test
+mode against a given commit's logic, recorded in runs/rtl-identity.txt) and `make phase-noise BLOCKS=file` (the
+model on a blocks.json, drawing doc/img/phase_noise.png).
 
 ## 7. Layout of the tree
 

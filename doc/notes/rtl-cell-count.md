@@ -16,3 +16,13 @@ limits phi to +-8 UI (16 bits). Result: 5,212 cells (phase_acc 1,088, phase_det 
 **Still open.** Ablation of loop_filter: the G_b*u multiply (12 x 16) is about 900 cells, alpha*phi
 about 370, the beta shifter about 180. Candidates, each a change to a register format to agree with the
 loop model first: G_b as UQ8.2, beta_sh as 3 bits, 1/K^ as a 12-bit mantissa and 2-bit exponent.
+
+**The whole logic (00:15 UTC, `make cells`: read_slang, synth -top pll_top, ABC on tt_025C_1v80, lpflow
+cells not used).** 20,345 cells, 174,283 um2, 2,257 flip-flops, five times the plan's ~4,000. The largest:
+band_search 4,464 (the 32 bands' N_lo and N_hi, 832 flops, and their read multiplexer, now one port shared by the
+scan and the sequencer), sequencer 4,456 (the hop's recorded-frequency product and the shared OTW_0 product),
+kr_divider 2,612 (the operand products of K^_R and of the hop's G_b), loop_filter 2,059, dtc_lms 1,859,
+phase_det 1,641, phase_acc 1,089, dtc_cal 807, pll_regs 501, lock_det 425 (its threshold 3*rho^*inv_k now a
+serial shift-add: 925 before). Candidates: the records as N_lo and an 11-bit span; one shared multiplier for the
+sequencer's two products and the divider's operand set-up (all used in different phases). Timing at the slow
+corner is not checked yet.
