@@ -204,14 +204,14 @@ measured or computed there; the plan carries its fix.
        of CPU at tt, a DTC mismatch sample 2,378 s.
      - CPU budgets per bench with the faults' reruns counted, CI within 60 min on 8 cores; the levers of the
        plan's section 7, each counted once measured.
-     - CPU of every bench at slow against the budget in runs/cpu-slow.txt (schematic design runs): loop 3,672 s
-       (60 min, over by a minute; 4,184 s at tt), settle 2,527 s (25 min: over), a dtc run 425 to 856 s (5 min:
-       over), dco 71 s. Levers measured and recorded: trap on the loop's own decks 1.38x (runs/loop-solver-levers.txt;
-       device bypass rejected: the DCO 1.4 to 3 % fast), the DTC line gated beyond the selected tap (the loop's DTC
-       calibration deck 200 -> 70 s of CPU at tt, a mismatch sample 2,378 -> 577 to 856 s, runs/dtc-redesign.txt),
-       the pilots in place of the placing runs. Still open: ``budget_cpu_loop``, ``budget_cpu_settle``,
-       ``budget_cpu_dtc`` in signoff/pending. CI's time on a clean clone of the landing commit is in that landing's
-       closing note (it was run after the commit).
+     - CPU of every bench at slow against the budget in runs/cpu-slow.txt: loop 3,726 s (60 min: over; 4,349 s at
+       tt, 4,937 s at fast), settle 2,765 s (25 min: over), a dtc plain run 216 to 274 s and a sample 457 to 637 s
+       under KLU (5 min: a sample over), model 309 s, dco 71 s, logic 122 s. Levers measured and recorded: trap on
+       the loop's decks 1.38x (runs/loop-solver-levers.txt), the DTC line gated beyond the selected tap, the pilots
+       in place of the placing runs, KLU in the DTC bench 1.45 to 1.87x (runs/cpu-levers-6.txt); rejected with
+       their reasons there: device bypass, looser tolerances, xtrtol, Gear. CI on a clean clone of commit 9c2c366:
+       4,832 s (80.5 min) on 8 cores, against the 60 minutes (not met; ``budget_cpu_loop``, ``budget_cpu_settle``,
+       ``budget_cpu_dtc``).
    * - V2
      - serious
      - lock_tt read 160.6 ppm: the preset, from a run of bias and DCO alone, ran 200 to 300 ppm fast in the
@@ -244,11 +244,10 @@ measured or computed there; the plan carries its fix.
      - serious
      - The settle row had no figure: its bench was named settle_run so that CI would not run it.
      - The settle bench runs in CI at every corner under its own name, within 25 CPU-min.
-     - The bench is ``settle`` in signoff/pll.toml, 36 cycles with its row read over the last 16, and runs in CI
-       at every corner. Design runs of commit 8c75735 (runs/settle-first.txt, schematic): 183.4 / 1,694.6 / 335.3 ppm
-       at tt / slow / fast, not met: 36 cycles from 0.2 UI end unsettled at the V6 gains, and the behavioural counter
-       miscounts at slow (doc/notes/settle-not-settled.md); 2,527 s of CPU at slow against 25 min
-       (``budget_cpu_settle``).
+     - The bench is ``settle`` in signoff/pll.toml, 36 cycles with its row read over the last 16, run in CI at
+       every corner (CI of commit 9c2c366, schematic): 183.4 / 1,694.6 / 335.3 ppm at tt / slow / fast, not met. A
+       56-cycle design run settles at tt to 19.3 ppm but costs about 3,900 s a corner (doc/notes/cpu-settle.md);
+       the slow corner's count errors come from the behavioural counter's timing (signoff/pending, settle).
    * - V6
      - serious
      - The RTL captures at k+1, forms phi at k+2 and registers the fine code at k+3: a latency of 3, at which

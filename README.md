@@ -41,23 +41,23 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 | row (limit) | figure at tt / slow / fast | run that made it | kind |
 |---|---|---|---|
 | 450 to 900 MHz covered, quarter-band overlap (dco_low ≤ 450, dco_high ≥ 900 MHz, band_overlap ≥ 0.25) | f_low 278.4 / 249.9 / 405.5 MHz, f_high 1097.0 / 1029.6 / 1425.1 MHz, overlap 0.589 / 0.327 / 0.748 band | `dco` bench, design runs of commit 8c75735 at each corner (`signoff sim … dco --corner C --samples 0`) | schematic |
-| DTC range (≥ 2222 ps) | 4973.1 / 6216.6 / 3997.3 ps (R11's 3.0 ns at fast met) | `dtc` bench, runs r3-tt, r4-slow8, r3-fast of runs/dtc-redesign.txt | schematic |
-| DTC step at slow (≤ 40 ps) | 24.68 ps at slow (19.74 at tt, 15.86 at fast) | `dtc` bench, the same runs | schematic |
-| DTC INL at slow, 8 seeds (≤ 15 ps) | 5.94 to 11.57 ps over the 8 fixed-seed samples (8.07, 7.38, 9.95, 11.57, 7.77, 10.45, 5.94, 8.62) | `dtc` bench at slow with `--samples 8`, run r4-slow8 of runs/dtc-redesign.txt | schematic |
-| lock at tt (≤ 100 ppm) | **60.4 ppm** at tt (least-squares frequency of CLKOUT over rises 2 to 11, nine cycles after ACQUIRE); phase error 0.0085 UI rms; pilot: 744.7 ppm then −158.6 ppm, preset expected −9.0 ppm | `loop` bench at tt, runs/loop-pilot-runs.txt part 4 (commit ea3d124) | schematic |
+| DTC range (≥ 2222 ps) | 4973.1 / 6217.5 / 3997.3 ps (R11's 3.0 ns at fast met) | `dtc` bench in CI of commit 9c2c366 (KLU; runs r3-tt, r4-slow8, r3-fast of runs/dtc-redesign.txt without it: 6216.6 ps at slow, the rest the same) | schematic |
+| DTC step at slow (≤ 40 ps) | 24.68 ps at slow (19.74 at tt, 15.86 at fast) | `dtc` bench, the same CI run | schematic |
+| DTC INL at slow, 8 seeds (≤ 15 ps) | 5.94 to 11.57 ps over the 8 fixed-seed samples (8.07, 7.38, 9.95, 11.57, 7.77, 10.45, 5.94, 8.62) | `dtc` bench at slow with 8 samples, CI of commit 9c2c366 (run r4-slow8 of runs/dtc-redesign.txt the same) | schematic |
+| lock at tt (≤ 100 ppm) | **60.4 ppm** at tt (least-squares frequency of CLKOUT over rises 2 to 11, nine cycles after ACQUIRE); phase error 0.0085 UI rms; pilot: 744.7 ppm then −158.6 ppm, preset expected −9.0 ppm | `loop` bench at tt, runs/loop-pilot-runs.txt part 4 (commit ea3d124); CI of commit 9c2c366 the same to the digit | schematic |
 | lock at every corner (≤ 100 ppm) | 60.4 / not met 433.7 / not met 1,421.2 ppm | `loop` bench, runs/loop-pilot-runs.txt part 4 | schematic |
 | counted edges (0 errors) | 0 of 21 strobes at tt and at slow; 0 of 21 at fast | `loop` bench, the same runs | schematic |
 | correction sign (0 wrong cycles) | 0 of 6 at tt; not met at slow, 2 of 6; not met at fast, 6 of 6 (the TDC saturated) (±0.05 UI steps) | `loop` bench, the same runs | schematic |
 | power at tt, 900 MHz (≤ 22 mW) | 4.86 mW at tt (4.51 mW at slow) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same run | schematic |
-| settling run (≤ 100 ppm) | not met: 183.4 / 1,694.6 / 335.3 ppm (36 cycles from 0.2 UI end unsettled; 14 count errors at slow) | `settle` bench, runs/settle-first.txt (commit 8c75735) | schematic, behavioural oscillator and counter |
-| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.609 / 0.575 / 0.610 MHz, bw_max 1.560 / 1.559 / 1.569 MHz, peaking 0.74 / 0.76 / 0.74 dB | `model` bench: the block measurement at each corner (build/blocks/last-C, `signoff sim`, design runs) through the model | model on schematic blocks |
+| settling run (≤ 100 ppm) | not met: 183.4 / 1,694.6 / 335.3 ppm (36 cycles from 0.2 UI end unsettled; 14 count errors at slow) | `settle` bench, runs/settle-first.txt (commit 8c75735); CI of commit 9c2c366 the same | schematic, behavioural oscillator and counter |
+| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.609 / 0.575 / 0.610 MHz, bw_max 1.560 / 1.559 / 1.569 MHz, peaking 0.74 / 0.76 / 0.74 dB | `model` bench in CI of commit 9c2c366 (the block measurement at each corner, then the model; the design runs build/blocks/last-C gave the same figures) | model on schematic blocks |
 | random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | **not met**: 73.6 / 38.4 / 100.6 ps, the bias line 71.8 / 36.7 / 99.4 ps of it, the ring 16.2 / 11.0 / 15.2 ps (an estimate from `.noise` and the ring's impulse sensitivity) | the same runs | model estimate on schematic blocks |
-| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −35.9 / −41.4 / −42.1 dBc | the same runs (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
+| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −35.9 / −41.4 / −42.1 dBc | the same CI run (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
 | LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 4,905 / 5,227 / 4,594 cycles | the same runs | model |
 | TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | 0.21 / 0.08 dB; **not met** at fast, 1.14 dB | the same runs | model |
-| model agreement on the phase-step response (≤ 20 %) | 3.3 / 11.5 / 18.7 % | the loop bench's step runs of CI (commit 61588c3, whose main runs the present logic repeats bit for bit) against the model's step response at each corner's own figures | schematic against model |
-| logic bench (0 failed checks) | 0 of 77 checks in 17 cases | `logic` bench, run build/logic/r23 (RTL of this landing) | RTL against the cycle model |
-| logic reset (0 unknown outputs) | 0 | `logic_reset` (`make logic-reset`, Icarus) | RTL |
+| model agreement on the phase-step response (≤ 20 %) | 3.3 / 11.5 / 18.7 % | `loop` bench in CI of commit 9c2c366: its step runs against the model's step response at each corner's own figures | schematic against model |
+| logic bench (0 failed checks) | 0 failed checks (77 checks in 17 cases) | `logic` bench in CI of commit 9c2c366 (the design run build/logic/r23 the same) | RTL against the cycle model |
+| logic reset (0 unknown outputs) | 0 | `logic_reset` in CI of commit 9c2c366 (`make logic-reset`, Icarus) | RTL |
 | flow (violations, setup and hold slack) | not yet: the OpenROAD flow is a later part | - | - |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (section 5.4); no
@@ -306,8 +306,8 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 
 | bench | made of | rows | CPU a run at slow | budget |
 |---|---|---|---|---|
-| loop | calibration, two pilots, two main runs side by side | lock_tt, lock_corners, count, correction_sign, power | 3,672 s (tt 4,184 s), 2,478 s wall | 60 min, 35 min wall |
-| settle | calibration, a pilot, 36 cycles | settle | 2,527 s (tt 2,823 s, fast 2,989 s) | 25 min: over |
+| loop | calibration, two pilots, two main runs side by side | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 3,726 s (tt 4,349 s, fast 4,937 s; CI of commit 9c2c366) | 60 min, 35 min wall: over at tt and fast |
+| settle | calibration, a pilot, 36 cycles | settle | 2,765 s (tt 3,071 s, fast 3,277 s; CI of commit 9c2c366) | 25 min: over |
 | dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over |
 | dco | every band at two fine codes, a supply-ramp start | dco_low, dco_high, band_overlap | 71 s | 3 min |
 | model | the block measurement (section 5.4), then the model | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor | 425 s of ngspice (the model 9 to 16 s) | 10 min |
@@ -345,6 +345,11 @@ co-simulated (d_cosim, Verilator), started in lock (design review V2):
    rise 7 (design review V4), whose fine word, less the run without steps, must move the right way in every
    cycle after each step (`sign_errors`). Every strobe of both runs is checked against the counted edges on the
    waveform (`count_errors`).
+4. **Model agreement**: CLKOUT's phase in the run with steps less that in the run without them, edge by edge, at
+   each reference rise, against the model's step response (model.step_response with the bench's own Δ, t0, K_DCO
+   through the preset, τ from the pilot and the registers it wrote): `step_error_pct` is the RMS difference over the
+   rises from the first step to the end, as a share of the 0.05 UI step. The output moves little in these 11
+   cycles (at most 0.018 UI at slow), so the row compares a short piece of the response.
 
 The settle bench (`loopbench.py settle`) runs the same deck with the oscillator and the counter behavioural,
 fitted to the corner's own DCO measurement, from a 0.2 UI phase error, 36 reference cycles, its row read by a
