@@ -27,7 +27,7 @@ the CKV-rate edges times the whole deck's devices, whichever block is active.
 0.01 UI by cycle 32 at tt and is still at 0.03 UI at cycle 35 at fast. The main run is therefore 56 cycles
 (`SETTLE_CYCLES`) in these design runs, and its row is read over the last 16. The committed bench keeps 36: at
 about 3,900 s of CPU a corner, 56 cycles would put CI, whose faults rerun at its end, near its 120-minute landing
-limit (the lead's choice, recorded in signoff/pending under settle and budget_cpu_settle). At tt the 56-cycle run with bypass reads 19.3 ppm, which
+limit (so chosen for this landing, recorded in signoff/pending under settle and budget_cpu_settle). At tt the 56-cycle run with bypass reads 19.3 ppm, which
 meets the row (183.4 ppm in 36 cycles). Its first 36 cycles have the same phase errors as the CI's run without
 bypass, so bypass changed no TDC decision. The phase stays within 0.02 UI from cycle 36 on. No 56-cycle run without
 bypass, and none at fast, was made.
@@ -45,4 +45,4 @@ spice/behav/cnt_beh.spice, which this task does not own.
 of pilot, 52.5 s a cycle) and 3,668 s at tt. Without it, at the CI's 63 s a cycle, 56 cycles cost about 3,900 s,
 against 1,500 s (runs/cpu-levers-6.txt). The solver gives no more at the timing that the DTC and TDC need. What is
 left is fewer devices evaluated at the CKV-rate points, for instance a DTC that is not solved while it is quiet.
-That is a method change for the lead.
+That is a method change, not yet made.

@@ -14,7 +14,7 @@ rule for this bench is that the setting must hold the step within about 0.5 % of
 | 400 ps, trtol = 1 (chosen) | 1056.41 | 2697.09 | 4337.10 | 5917.52 | 19.063 | -0.17 % | 5530 | 23484 | 189 |
 | 100 ps, trtol = 1 | 1056.27 | 2697.30 | 4338.53 | 5916.81 | 19.061 | -0.18 % | 5822 | 24197 | 279 |
 
-Rows 1 to 5 are the DTC worker's runs of build/dev/dtc/opt_v5..v9 (same cells, unchanged since); the last is
+Rows 1 to 5 are the design runs of build/dev/dtc/opt_v5..v9 (same cells, unchanged since); the last is
 dtcb's run of the same deck with `.options method=trap trtol=1` and a 100 ps ceiling
 (build/dev/dtcb/ts_t1_100.sp). All at tt, schematic. CPU seconds are ngspice's own, taken at different times on a
 shared machine, so they compare loosely; the Newton iteration count is the steadier measure of cost. (Code 255

@@ -17,6 +17,6 @@ maaedgepredictclock/plant.py at tt, slow and fast), RTL copied from rtl/ at 23:4
   acquire_offsets_64, fcw_write_locked, ref_stop and band_rail pass; lms_plus30/minus30 still fail (next note).
 - **Taken up:** rtl/ at 23:45 UTC has LMS_SH0/LMS_SH1 = 13/15 and LMS_GEAR0 = 16,384: every cold start,
   acquire_offsets_64, fcw_write_locked, ref_stop and band_rail then pass (run build/logic/r7).
-- **Fix proposed (RTL, for the lead):** a step of about 2^-6 DTC steps (K^_R >> 16 at K_R near 1,000, or a constant of
+- **Fix proposed (RTL):** a step of about 2^-6 DTC steps (K^_R >> 16 at K_R near 1,000, or a constant of
   4 LSB of UQ12.8), then 2^-8; the gear by the plan's test (|dK^_R| over 256 cycles under 1 %), not a fixed
   8,192 cycles, or from 30 % the step is geared down after 128 of the 300 steps.

@@ -9,6 +9,6 @@ tests/faults/lms_sign_inverted.patch applied (build/logic/faultrun3, run build/l
 - **Cause.** In TRACK, LOCKED falls only on leaving TRACK, and TRACK is left on |integer part| >= 2 or the TDC
   saturated one way for 64 cycles in a row (the plan's section 3). Readings at 8 broken by an occasional 0
   restart the count, and the clipped TRACK phase never shows an integer part of 2.
-- **Fix (for the lead; the RTL follows the plan as written):** a loss-of-lock rule that counts saturated
+- **Fix (proposed, not built; the RTL follows the plan as written):** a loss-of-lock rule that counts saturated
   readings of either side over a window (for instance 48 of 64), so that a K^ far off cannot hold LOCKED. The
   bench's k_tracked check is what catches the fault today.

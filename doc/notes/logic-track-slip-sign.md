@@ -17,7 +17,7 @@ FCW 9.3, K^_R started at 1.3 and 0.7 K_R in the test mode with TEST_LMS), RTL co
   -4 rho^/K^ when the integer part is negative, +4 rho^/K^ when positive, the fraction otherwise; dtc_lms
   updating on every cycle again): lms_plus30 within 3 % from cycle 2,112 of TRACK, lms_minus30 from 2,912
   (limit 20,000), +0.11 % and +0.13 % at 24,576, LOCKED at 2,044 and 2,894; cold_start_fast unchanged (passes).
-- **Fix (RTL, for the lead):** in TRACK, phi = clip(integer part + fraction, +-4 rho^/K^), as the plan has it,
+- **Fix (RTL):** in TRACK, phi = clip(integer part + fraction, +-4 rho^/K^), as the plan has it,
   and the LMS on every valid cycle.
 - **Taken up:** rtl/ at 00:08 UTC (phase_det's slip_sign in TRACK, dtc_lms on every valid cycle): lms_plus30 and
   lms_minus30 pass, and the whole bench reads failures = 0 (run build/logic/r18, 79.7 s of CPU).

@@ -1,6 +1,6 @@
 # tdc_stage: a 58 ps step with an in-stage cross pair, and the step against the power budget
 
-Bench: the scratch line bench of the tdc worker (one START edge into spice/tdc.spice, crossings of Y_k and YB_k
+Bench: a scratch line bench (one START edge into spice/tdc.spice, crossings of Y_k and YB_k
 at tt, `signoff sim`, schematic with estimated wire loads), then `benches/tdc_tb.sp`. Target (R1): about 26 ps
 at tt, >= 19 ps at fast, <= 40 ps at slow.
 
