@@ -2,7 +2,7 @@
 
 - **Failure.** CI of commit 9c2c366 read `tdc_floor_error_db` = 0.21 / 0.08 / 1.14 dB at tt / slow / fast. The
   row's limit is 0.5 dB.
-- **Runs.** /work/lead/tdcfloor.py (a scratch script, not committed) was run on the CI run's own block files
+- **Runs.** A scratch script (not committed) was run on the CI run's own block files
   (build/signoff/pll/spec/model/C/blocks.json). It calls model.run_loop for one lane over 40,000 cycles and
   model.inband_floor on the quantization error q_k from cycle 16,000 on.
   - **FCW 17.99 at fast, with the device noise of M12** (the row's lane): 33.7 % of the TDC readings clip, and
