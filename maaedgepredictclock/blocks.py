@@ -113,6 +113,20 @@ def band_for(rows: list[dict], f: float) -> tuple[int, float]:
 
 # ------------------------------------------------------------------------------------------- DTC
 
+def _control(name: str, save: list[str]) -> str:
+    """The decks' control block: one thread, the saved vectors run and written to NAME.raw."""
+    return (".control\nset num_threads=1\nsave " + " ".join(save) + "\nrun\n"
+            + f"write {name}.raw " + " ".join(save) + "\n.endc\n.end\n")
+
+
+def _run(env: dict, deck: str, name: str) -> dict:
+    """One deck through the loop bench's runner; a failed simulation raises BlockError."""
+    try:
+        return lb.run_ngspice(env, deck, name)
+    except lb.BenchError as e:
+        raise BlockError(str(e)) from None
+
+
 _code_sources = lb.code_sources   # the code bits as the loop bench's DTC calibration feeds them
 
 
@@ -134,12 +148,8 @@ def dtc_run(env: dict, seq: list[int], name: str, extra_save: list[str] = ()) ->
             + lb.includes(env, ["spice/dtc.spice"], name, top) + top
             + ".options method=trap klu trtol=1\n"
             + f".tran 5p {tstop:.4e} 0 400p\n"
-            + ".control\nset num_threads=1\nsave " + " ".join(save) + "\nrun\n"
-            + f"write {name}.raw " + " ".join(save) + "\n.endc\n.end\n")
-    try:
-        raw = lb.run_ngspice(env, deck, name)
-    except lb.BenchError as e:
-        raise BlockError(str(e)) from None
+            + _control(name, save))
+    raw = _run(env, deck, name)
     t = raw["time"]
     h = vdd / 2
     rp = wave.crossings(t, raw["v(fref_p)"], h, "rise")
@@ -274,12 +284,8 @@ def measure_tdc(env: dict) -> dict:
     deck = (f"* TDC stage delay for the model at {env['SIGNOFF_CORNER']}\n"
             + lb.includes(env, ["spice/tdc.spice"], name, top) + top
             + ".options method=trap\n.tran 1p 3.5n 0 2p\n"
-            + ".control\nset num_threads=1\nsave " + " ".join(save) + "\nrun\n"
-            + f"write {name}.raw " + " ".join(save) + "\n.endc\n.end\n")
-    try:
-        raw = lb.run_ngspice(env, deck, name)
-    except lb.BenchError as e:
-        raise BlockError(str(e)) from None
+            + _control(name, save))
+    raw = _run(env, deck, name)
     t = raw["time"]
     t_start = wave.crossings(t, raw["v(start)"], vdd / 2, "rise")[0]
     cross = []
@@ -359,8 +365,7 @@ def isf_run(env: dict, band: int, fine: int, f_est: float, vbn: float, vbp: floa
                 + "ik 0 xdco.n1 pwl(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in pts) + ")\n"
                 + ".options method=trap klu\n"
                 + f".tran {per / 400:.4e} {tstop:.4e} 0 {per / 200:.4e}\n"
-                + ".control\nset num_threads=1\nsave " + " ".join(save) + "\nrun\n"
-                + f"write {name}.raw " + " ".join(save) + "\n.endc\n.end\n")
+                + _control(name, save))
         decks.append((deck, name))
     try:
         kick, ref = lb.run_ngspice_side_by_side(env, decks)

@@ -123,7 +123,7 @@ module pll_ctrl import pll_pkg::*; (
     .khat(div_khat), .inv_k(div_invk), .kr_used(div_kr_used)
   );
 
-  // ---- K^_R and its trim (LMS only in TRACK, never in the plain test mode)
+  // ---- K^_R and its trim (LMS in ACQUIRE and TRACK, never in the plain test mode: test_lms = 0)
   logic kr_ld;
   assign kr_ld = ((st_q == ST_RESET) && test_en) || kr_load;
   dtc_lms u_lms (
