@@ -8,6 +8,7 @@ the README's section on the model; each function below names the equation group 
     figures(blocks)                -> dict: bw_min_mhz, bw_max_mhz, peaking_db, jitter_ps, spur_dbc, lms_cycles,
                                       tdc_floor_error_db, and the jitter table by source
     step_response(params, steps, cycles) -> the output phase per reference cycle after reference phase steps
+    drift_figures(rec_cold, rec_hot, channels, cycles, fig) -> dict: S1's supply and temperature ramps (M19 to M22)
 
 Units: seconds, hertz, UI (one oscillator period); phase spectra are one-sided S_phi in rad^2/Hz.
 """
@@ -730,3 +731,361 @@ def linear_step_response(params: dict, ui: float, cycles: int, gain: float | Non
     h, _ = closed_loop(params, f, loop_gain(params) if gain is None else gain)
     return ui * np.cumsum(np.fft.irfft(h, n))[: int(cycles)]
 
+
+
+# ------------------------------------------------------------------------------ supply and temperature ramp (S1)
+
+SEQ_NAMES = ("HOP_N", "HOP_HI", "HOP_LO", "HOP_ACQ", "HOP_MAX", "SAT_N", "RAIL_N", "LOCK_N", "ACQ_HOLD", "ACQ_MAX")
+DIV_GB_CYCLES = 38                       # H_GB: one 37-cycle division, its result read the cycle after (kr_divider)
+DIV_GM_CYCLES = 75                       # H_GM: two chained 37-cycle divisions, the result the cycle after
+H_IDLE, H_F, H_GB0, H_GB, H_SET, H_PRE, H_WAIT, H_GM0, H_GM, H_REB = range(10)   # rtl/sequencer.sv's hop phases
+
+
+def rtl_seq_params(path: Path | str = PKG) -> dict:
+    """The sequencer's counts and thresholds, `localparam ... NAME = value;` in rtl/pll_pkg.sv (none defaults)."""
+    text = Path(path).read_text()
+    out = {}
+    for name in SEQ_NAMES:
+        m = re.search(rf"localparam\b[^;=]*\b{name}\s*=\s*([^;/]+);", text)
+        if m is None:
+            raise ModelError(f"{path}: no localparam {name}")
+        v = m.group(1).strip().replace(" ", "")
+        lit = re.fullmatch(r"(\d+)?'s?([dhb])([0-9a-fA-F_]+)", v)
+        if lit:
+            out[name] = int(lit.group(3).replace("_", ""), {"d": 10, "h": 16, "b": 2}[lit.group(2)])
+        elif re.fullmatch(r"\d+", v):
+            out[name] = int(v)
+        else:
+            raise ModelError(f"{path}: {name} = {v} is not a literal the model can read")
+    return out
+
+
+def ramp_records(rec_a: np.ndarray, rec_b: np.ndarray, x: float) -> np.ndarray:
+    """M19 the DCO's band records along the ramp: f_b(x) = f_b,A + x (f_b,B - f_b,A), for f32 and f224 of every
+    band, x = 0 at the start extreme and 1 at the far one (supply and temperature ramped together)."""
+    return rec_a + x * (rec_b - rec_a)
+
+
+def rec_freq16(o: int, n_lo: int, n_hi: int) -> int:
+    """M20a a band's recorded frequency at OTW o (UQ8.4), in 1/16 count of 256 cycles:
+    F16 = 16 N_lo + floor((o - 512)(N_hi - N_lo) 21845/2^22) (1/192 as 21845/2^22), clamped to 0 .. 2^18 - 1."""
+    f = 16 * n_lo + (((o - 512) * (n_hi - n_lo) * 21845) >> 22)
+    return min(max(f, 0), (1 << 18) - 1)
+
+
+def otw0_of(f16: int, n_lo: int, g_b: int) -> int:
+    """M20b the sequencer's OTW_0 for a frequency F16 (1/16 count; T16 = floor(4096 FCW) in SELECT, the recorded
+    frequency at a hop): OTW_0 = 512 + floor((F16 - 16 N_lo) G_b/4096), clamped to 0 .. 4095."""
+    return min(max(512 + (((f16 - 16 * n_lo) * g_b) >> 12), 0), 4095)
+
+
+def gb_measured(d_otw: int, d_f16: int, f16: int, t16: int, g_rec: int) -> int:
+    """M20c a hop's measured G_b: dF = min(floor(|dF16| T16/F16), 2^18 - 1), the bands' recorded step scaled to the
+    present frequency; G = min(floor(4096 |dOTW|/dF), 4095) (4095 for dF = 0), kept within floor(g_rec/2) and
+    2 g_rec (at most 4095), g_rec the new band's recorded G_b."""
+    df = min(abs(d_f16) * t16 // f16, (1 << 18) - 1) if f16 > 0 else (1 << 18) - 1
+    g = min(4096 * abs(d_otw) // df, 4095) if df > 0 else 4095
+    if g < g_rec >> 1:
+        return g_rec >> 1
+    if g > 2 * g_rec:
+        return min(2 * g_rec, 4095)
+    return g
+
+
+def drift_run(rec_a: np.ndarray, rec_b: np.ndarray, fcw_word: int, cycles: tuple[int, int, int], fig: dict,
+              rtl: dict | None = None, seq: dict | None = None) -> dict:
+    """M21 one ramp, cycle by cycle: the band search and SELECT on the start extreme's records (M1, M2, M20b), then
+    ACQUIRE, TRACK and band tracking with the RTL's rules and arithmetic as built (rtl/sequencer.sv, phase_det.sv,
+    loop_filter.sv, sigma_delta.sv, lock_det.sv), the DCO on the records along the ramp (M19, M3).
+
+    cycles = (hold, ramp, end): held at the start extreme, ramped to the far one (x from 0 to 1 linearly), held
+    there. fig: the DTC's t0 and step (an ideal line, codes 252..255 at 252), the TDC step tau and the snap's
+    lead (its arming boundary before the TDC's centre, s). K^ = K exactly (the DTC does not drift in this run, so
+    the LMS is off); the divider is free for the hop's divisions. G_b: the band search's record, rewritten at each
+    hop from the measured step (M20c); not scaled between hops, as built.
+
+    Returns per-cycle arrays (x, band, fine, gain, phi in UI, n) and the events: locked_at (first LOCKED), drops
+    (LOCKED falling after it), net_slips (whole CKV cycles gained or lost from the first LOCKED to the end, the
+    DCO's phase against FCW fR), excursions (the integer part leaving 0 after the first LOCKED: a phase error
+    beyond the snap's window, kept by the count), losses (int_slip, sat_end, rail_end), hops (cycle, band before,
+    band after, x, G_b before, record, measured)."""
+    rtl = rtl or rtl_params()
+    seq = seq or rtl_seq_params()
+    hold, ramp, end = (int(c) for c in cycles)
+    n_cyc = hold + ramp + end
+    lat = int(rtl["LOOP_LATENCY"])
+    # ---- M1, M2 at the start extreme: the records the sequencer keeps for the whole run
+    rs = band_records(rec_a)
+    n_lo, n_hi, g_rec = (rs[k].astype(int).tolist() for k in ("n_lo", "n_hi", "g_b"))
+    up_hi = n_lo[31] > n_lo[0]
+    band_n, _ = select(fcw_word, rs)
+    t16 = int(fcw_word) >> 4
+    gb_n = g_rec[band_n]
+    otw0_n = otw0_of(t16, n_lo[band_n], gb_n)
+    # ---- the loop's constants
+    fcw = fcw_word / 65536.0
+    f_t, tv = fcw * F_REF, 1.0 / (fcw * F_REF)
+    t0, step, tau = float(fig["t0"]), float(fig["step"]), float(fig["tau"])
+    lead = float(fig["lead"]) / tv
+    alpha, beta_sh, c_off = int(rtl["ALPHA_RST"]), int(rtl["BETA_SH_RST"]), int(rtl["C_OFF_RST"])
+    rho = tau / step
+    rho_reg = int(round(rho * 256))
+    x_lim = rho_reg << 2
+    k_true = tv / step
+    kr_reg = int(round(k_true * fcw * 256))
+    kh, inv = (int(v[0]) for v in khat_of(np.array([kr_reg]), np.array([int(fcw_word)])))
+    thr = (3 * rho_reg * inv) >> 17
+    g_side = (rho_reg / 256.0) / rho * k_true / (kh / 256.0)      # (rho^/rho)(K/K^) of M5
+    frac = int(fcw_word) & 0xFFFF
+    dith = dither_sequence(int(rtl["DITH_RST"]), n_cyc).tolist()
+    c_center = (t0 + c_off * step) / tv
+    a32, a224 = rec_a[:, 0].tolist(), rec_a[:, 1].tolist()
+    d32, d224 = (rec_b[:, 0] - rec_a[:, 0]).tolist(), (rec_b[:, 1] - rec_a[:, 1]).tolist()
+    hop_n, hop_hi, hop_lo = seq["HOP_N"], seq["HOP_HI"], seq["HOP_LO"]
+    hop_acq_n, hop_max, sat_n, rail_n = seq["HOP_ACQ"], seq["HOP_MAX"], seq["SAT_N"], seq["RAIL_N"]
+    lock_n, acq_hold, acq_max = seq["LOCK_N"], seq["ACQ_HOLD"], seq["ACQ_MAX"]
+    # ---- state: pipelines of the band and fine code of each interval, the DCO's phase, the logic's registers
+    fine_q = [otw0_n >> 4] * (n_cyc + lat + 1)
+    band_q = [band_n] * (n_cyc + lat + 1)
+    psi = 0.0
+    acq = True                                  # ACQUIRE (else TRACK); the run starts as SELECT leaves it
+    acq_form, loaded, int_off = True, False, 0
+    hold_q = sat_q = rail_q = c_q = 0
+    sat_hi = False
+    locked, n_lock = False, 0
+    hp, trk, trk_hi = H_IDLE, 0, False
+    o_now = f16 = f16b = hb = gnew = hw = ht = t_done = gm_do = gm_df = 0
+    sum_q, acc, otw_reg, otw0_q = 0, 0, otw0_n, otw0_n
+    rail_hi_q = rail_lo_q = False
+    preload_next = False                        # SELECT's preload after the fault path
+    e_prev = 0
+    out = {k: np.zeros(n_cyc) for k in ("x", "gain", "phi", "psi")}
+    out.update({k: np.zeros(n_cyc, dtype=np.int16) for k in ("band", "fine", "n")})
+    ev = {"locked_at": -1, "drops": [], "excursions": [], "losses": [], "hops": [], "ended": n_cyc}
+    psi_lock = 0.0
+    for k in range(n_cyc):
+        x = 0.0 if k < hold else min((k - hold) / ramp, 1.0) if ramp else 1.0
+        # ---- M19, M3: the DCO over interval k
+        b, fi = band_q[k], fine_q[k]
+        f32 = a32[b] + x * d32[b]
+        kd = (a224[b] + x * d224[b] - f32) / 192.0
+        df = f32 + (fi - 32) * kd - f_t
+        # ---- M8b prediction, M8c the phase at FREF_DLY, the snap's edge (integer part), M8d the TDC
+        phrf = (k * frac) & 0xFFFF
+        y = (4096 - (phrf >> 4)) * (kh >> 2)
+        r = (y + (1 << 17)) >> 18
+        rem = (y - (r << 18)) >> 10
+        d = dith[k]
+        code = min(max(r + c_off + d, 0), 255)
+        eps = phrf / 65536.0 - 1.0 - c_center + (t0 + min(code, 252) * step) * (1.0 / tv + df) + psi
+        j = math.ceil(eps - lead)
+        n = min(max(math.floor(4.5 - (eps - j) * tv / tau), 0), 8)
+        # ---- M8e the phase detector: ACQUIRE form (integer part, loaded at its first capture) or TRACK's
+        if acq_form and not loaded:
+            int_off, e = -j, 0
+        else:
+            e = -j - int_off
+        loaded = acq_form
+        xs = 256 * d - rem + rho_reg * (n - 4)
+        if acq_form:
+            phi = e * 4096 + ((xs * inv) >> 17)
+        else:
+            xs = (-x_lim if e < 0 else x_lim) if e != 0 else min(max(xs, -x_lim), x_lim)
+            phi = (xs * inv) >> 17
+        # ---- the sequencer on phi_k (the OTW register holds OTW_(k-1))
+        otw_i = otw_reg >> 4
+        hop_pre, hop_acq = hp in (H_PRE, H_REB), hp in (H_PRE, H_WAIT)
+        railed = otw_i in (0, 255)
+        rail_end = railed and rail_q == rail_n - 1
+        int_slip = abs(e) >= 2
+        sat = n in (0, 8)
+        sat_end = sat and sat_hi == (n == 8) and sat_q == sat_n - 1
+        go_acq = go_sel = go_trk = False
+        if acq:
+            if e == 0 and hold_q == acq_hold - 1:
+                go_trk = True
+            elif rail_end:
+                go_sel = True
+            elif c_q == acq_max - 1:
+                ev["losses"].append((k, "acq_timeout"))       # a new band search: the run ends here
+                ev["ended"] = k
+                break
+        elif int_slip or sat_end:
+            go_acq = True
+        elif rail_end:
+            go_sel = True
+        stay = not acq and not (go_acq or go_sel)
+        # ---- the lock detector: LOCKED after LOCK_N cycles of |phi| below 3 TDC steps; it falls with TRACK
+        was = locked
+        if not stay:
+            n_lock, locked = 0, False
+        elif abs(phi) < thr:
+            if n_lock == lock_n - 1:
+                locked = True
+            else:
+                n_lock += 1
+        else:
+            n_lock = 0
+        if locked and ev["locked_at"] < 0:
+            ev["locked_at"], psi_lock = k, psi
+        if was and not locked:
+            ev["drops"].append(k)
+        if ev["locked_at"] >= 0 and e != 0 and e_prev == 0:
+            ev["excursions"].append(k)
+        if ev["locked_at"] >= 0 and (go_acq or go_sel):
+            ev["losses"].append((k, "int_slip" if int_slip else "sat_end" if sat_end else "rail_end"))
+        e_prev = e
+        # ---- the sequencer's counters
+        hold_q = 0 if not acq else hold_q + 1 if e == 0 else 0
+        c_q = c_q + 1 if acq and not go_trk else 0
+        if not stay or hop_acq:
+            sat_q = 0
+        elif sat:
+            sat_q, sat_hi = (sat_q + 1 if sat_hi == (n == 8) else 1), n == 8
+        else:
+            sat_q = 0
+        rail_q = rail_q + 1 if railed and not (go_acq or go_sel or go_trk) else 0
+        # ---- band tracking (M20): a hop by one band, the OTW re-based on the records, G_b from the step
+        band_now, gb_now = band_n, gb_n
+        if not stay:
+            hp, trk = H_IDLE, 0
+        elif hp == H_IDLE:
+            beyond_hi = otw_i >= hop_hi
+            beyond = beyond_hi or otw_i < hop_lo
+            nbh = band_n + 1 if beyond_hi == up_hi else band_n - 1
+            go = beyond and beyond_hi == trk_hi and trk == hop_n - 1 and 0 <= nbh <= 31
+            trk = 0 if not beyond else 1 if beyond_hi != trk_hi else min(trk + 1, 511)
+            trk_hi = beyond_hi
+            if go:
+                hp, o_now, hb, trk = H_F, otw_reg, nbh, 0
+        elif hp == H_F:
+            f16, hp = rec_freq16(o_now, n_lo[band_n], n_hi[band_n]), H_GB0
+        elif hp == H_GB0:
+            f16b = rec_freq16(o_now, n_lo[hb], n_hi[hb])
+            hp, t_done = (H_IDLE, 0) if n_hi[hb] <= n_lo[hb] else (H_GB, k + DIV_GB_CYCLES)
+        elif hp == H_GB:
+            if k == t_done:
+                gnew, hp = g_rec[hb], H_SET
+        elif hp == H_SET:
+            otw0_n, hp = otw0_of(f16, n_lo[hb], gnew), H_PRE
+            ev["hops"].append({"cycle": k, "from": band_n, "to": hb, "x": x, "gb_before": gb_n, "gb_record": gnew,
+                               "o_now": o_now, "otw0": otw0_n})
+            band_n = hb
+        elif hp == H_PRE:
+            gb_n, hw, ht, hp = gnew, 0, 0, H_WAIT
+        elif hp == H_WAIT:
+            if not sat and hw == hop_acq_n - 1:
+                hp = H_GM0
+            elif ht == hop_max - 1:
+                hp = H_IDLE
+            ht += 1
+            hw = 0 if sat else hw + 1
+        elif hp == H_GM0:
+            gm_do, gm_df = abs(otw_reg - o_now), abs(f16b - f16)
+            if gm_do != 0 and gm_df != 0 and (f16b > f16) == (otw_reg < o_now):
+                hp, t_done = H_GM, k + DIV_GM_CYCLES
+            else:
+                hp = H_IDLE
+        elif hp == H_GM:
+            if k == t_done:
+                gb_n = gb_measured(gm_do, gm_df, f16, t16, gnew)
+                ev["hops"][-1].update({"gb_measured": gb_n, "settled_cycle": k})
+                otw0_n, hp = otw_reg, H_REB
+        else:
+            hp = H_IDLE
+        if go_sel:
+            # the fault path: SELECT with the neighbour band from the records, then ACQUIRE (taken at once)
+            band_n = band_n + 1 if (otw_i == 255) == up_hi else band_n - 1
+            if not 0 <= band_n <= 31:
+                ev["losses"].append((k, "cal_fail"))          # no neighbour band: CAL_FAIL, the run ends here
+                ev["ended"] = k
+                break
+            gb_n = g_rec[band_n]
+            otw0_n = otw0_of(t16, n_lo[band_n], gb_n)
+        # ---- M8h the loop filter and Sigma-Delta: OTW_k, the fine code of interval k + L
+        pre = hop_pre or preload_next
+        phi_u = min(max(phi, -32768), 32767)
+        sum_d = min(max(sum_q + phi_u, -(1 << 27)), (1 << 27) - 1)
+        if (rail_hi_q and phi_u > 0) or (rail_lo_q and phi_u < 0):
+            sum_d = sum_q
+        if pre:
+            sum_d, otw0_q = 0, otw0_n
+        u = min(max(((alpha * phi_u) >> 6) + (sum_d >> beta_sh), -32768), 32767)
+        otw_full = otw0_q + ((gb_now * u) >> 12)
+        rail_hi_q, rail_lo_q = otw_full > 4095 and not pre, otw_full < 0 and not pre
+        otw_d = otw0_n if pre else min(max(otw_full, 0), 4095)
+        s = acc + (otw_d & 15)
+        fine_q[k + lat] = otw_d >> 4 if pre or otw_d >> 4 == 255 else (otw_d >> 4) + (s >> 4)
+        band_q[k + lat] = band_now
+        acc = 0 if pre else s & 15
+        sum_q, otw_reg = sum_d, otw_d
+        preload_next = go_sel
+        # ---- the state and the detector's form for phi_(k+1)
+        acq_form = acq or hop_acq
+        if go_trk:
+            acq = False
+        elif go_acq or go_sel:
+            acq = True
+        # ---- records: M5's loop gain of G_b in use and the band that its OTW drives, at that interval
+        xl = 0.0 if k + lat < hold else min((k + lat - hold) / ramp, 1.0) if ramp else 1.0
+        kd_l = (a224[band_now] + xl * d224[band_now] - a32[band_now] - xl * d32[band_now]) / 192.0
+        out["x"][k], out["band"][k], out["fine"][k], out["n"][k] = x, b, fi, n
+        out["gain"][k] = kd_l / F_REF * gb_now / 16.0 * g_side
+        out["phi"][k] = phi / 4096.0
+        out["psi"][k] = psi
+        # ---- M8i the DCO's phase over interval k
+        psi += df * T_REF
+    out.update(ev)
+    out["net_slips"] = int(round(psi - psi_lock)) if ev["locked_at"] >= 0 else 0
+    out.update({"band0": int(band_q[0]), "otw0": int(fine_q[0]) << 4, "kh": kh, "thr": thr, "g_side": g_side})
+    return out
+
+
+def drift_figures(rec_cold: np.ndarray, rec_hot: np.ndarray, channels: tuple, cycles: tuple[int, int, int],
+                  fig: dict, rtl: dict | None = None) -> dict:
+    """M22 the ramp's figures: M21 on each channel, cold to hot and hot to cold. drift_slips counts the whole cycles
+    slipped (|net slips|) and LOCKED falling after the first LOCKED, a run not LOCKED before its ramp counting
+    one; drift_hops the band hops; loop_gain_min and _max M5's gain over every run from its first LOCKED; bw and
+    peaking M7 at each run's least and largest gain."""
+    rtl = rtl or rtl_params()
+    seq = rtl_seq_params()
+    hold = int(cycles[0])
+    runs, out = [], {"drift_net_slips": 0, "drift_lock_drops": 0, "drift_hops": 0, "drift_excursions": 0}
+    g_all, bws, peaks, phis, sats = [], [], [], [], 0
+    for name, a, b in (("cold_hot", rec_cold, rec_hot), ("hot_cold", rec_hot, rec_cold)):
+        for word in channels:
+            r = drift_run(a, b, int(word), cycles, fig, rtl, seq)
+            la, end = r["locked_at"], r["ended"]
+            unlocked = not 0 <= la < hold
+            win = slice(max(la, 0), end)
+            g = r["gain"][win] if end > max(la, 0) else np.array([0.0])
+            fcw = word / 65536.0
+            tv = 1.0 / (fcw * F_REF)
+            k = tv / float(fig["step"])
+            codes = np.clip(np.arange(int(k) + 1) + int(rtl["C_OFF_RST"]), 0, 252)
+            p = {"alpha": int(rtl["ALPHA_RST"]), "beta_sh": int(rtl["BETA_SH_RST"]),
+                 "latency": int(rtl["LOOP_LATENCY"]), "t_sample": float(np.mean(fig["t0"] + codes * fig["step"]))}
+            lo, hi = bandwidth(p, float(g.min())), bandwidth(p, float(g.max()))
+            bws += [lo[0], hi[0]]
+            peaks += [lo[1], hi[1]]
+            g_all += [float(g.min()), float(g.max())]
+            phis.append(float(np.max(np.abs(r["phi"][win]))) if end > max(la, 0) else float("nan"))
+            n = r["n"][win]
+            sats += int(np.sum((n == 0) | (n == 8)))
+            out["drift_net_slips"] += abs(r["net_slips"])
+            out["drift_excursions"] += len(r["excursions"])
+            out["drift_lock_drops"] += len(r["drops"]) + int(unlocked)
+            out["drift_hops"] += len(r["hops"])
+            runs.append({"way": name, "fcw": fcw, "band": r["band0"], "locked_at": la, "hops": r["hops"],
+                         "net_slips": r["net_slips"], "excursions": r["excursions"], "drops": r["drops"],
+                         "losses": r["losses"], "ended": end,
+                         "gain_min": float(g.min()), "gain_max": float(g.max()),
+                         "gain_start": float(r["gain"][hold - 1]), "gain_end": float(r["gain"][end - 1]),
+                         "gain_first_hop": float(r["gain"][r["hops"][0]["cycle"] - 1] if r["hops"]
+                                                 else r["gain"][end - 1]),
+                         "phi_max": phis[-1], "bw": (lo[0], hi[0])})
+    out["drift_slips"] = out["drift_net_slips"] + out["drift_lock_drops"]
+    out.update({"loop_gain_min": min(g_all), "loop_gain_max": max(g_all), "bw_min_mhz": min(bws) / 1e6,
+                "bw_max_mhz": max(bws) / 1e6, "peaking_db": max(peaks), "drift_phase_max_ui": max(phis),
+                "drift_tdc_sat_cycles": sats, "runs": runs})
+    return out
