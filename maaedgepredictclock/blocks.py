@@ -21,6 +21,7 @@ import subprocess
 import sys
 import threading
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -56,6 +57,54 @@ def _finite(x, what: str) -> np.ndarray:
     if a.size == 0 or not np.all(np.isfinite(a)):
         raise BlockError(f"{what}: missing or not finite")
     return a
+
+
+# ------------------------------------------------------------------------------------------- ngspice slots
+
+NGSPICE_AT_ONCE = 3                  # ngspice runs at a time over the bench's threads, one thread each
+
+
+class _Slots:
+    """A count of ngspice runs at a time: hold(k) waits until k are free."""
+
+    def __init__(self, n: int):
+        self.n, self.free, self.cv = n, n, threading.Condition()
+
+    @contextmanager
+    def hold(self, k: int = 1):
+        if not 0 < k <= self.n:
+            raise BlockError(f"{k} ngspice runs at once, the bench allows {self.n}")
+        with self.cv:
+            self.cv.wait_for(lambda: self.free >= k)
+            self.free -= k
+        try:
+            yield
+        finally:
+            with self.cv:
+                self.free += k
+                self.cv.notify_all()
+
+
+_SLOTS = _Slots(NGSPICE_AT_ONCE)
+
+
+def _side_by_side(fns: list) -> list:
+    """Run each function in its own thread; their results in order; the first failure raises."""
+    out, errs = [None] * len(fns), []
+
+    def run(i, fn):
+        try:
+            out[i] = fn()
+        except Exception as e:              # raised below, in the caller's thread
+            errs.append(e)
+    th = [threading.Thread(target=run, args=(i, fn)) for i, fn in enumerate(fns)]
+    for x in th:
+        x.start()
+    for x in th:
+        x.join()
+    if errs:
+        raise errs[0]
+    return out
 
 
 # ------------------------------------------------------------------------------------------- DCO
@@ -122,7 +171,8 @@ def _control(name: str, save: list[str]) -> str:
 def _run(env: dict, deck: str, name: str) -> dict:
     """One deck through the loop bench's runner; a failed simulation raises BlockError."""
     try:
-        return lb.run_ngspice(env, deck, name)
+        with _SLOTS.hold():
+            return lb.run_ngspice(env, deck, name)
     except lb.BenchError as e:
         raise BlockError(str(e)) from None
 
@@ -220,7 +270,9 @@ def measure_dtc(env: dict) -> dict:
     reconstructed."""
     full_codes = [4 * DTC_FULL_TAP + k for k in range(5)]          # tap 2's fine codes and tap 3's code 12
     # the first cycle starts from the operating point, where the code latch's enable flop has no defined state
-    # (at fast its segments stayed gated): a warm-up cycle, then the code that runs every tap
+    # (at fast its segments stayed gated): a warm-up cycle, then the code that runs every tap. One transient: cut
+    # in two (each after a warm-up cycle) it moved the transfer by up to 0.5 ps and the model's spur at slow by
+    # 8 dB (runs/model-bench-wall.txt)
     seq = [DTC_TOP_CODE, DTC_TOP_CODE] + full_codes
     r = dtc_run(env, seq, "blk_dtc", extra_save=_dtc_noise_nodes())
     r["cycles"] = r["cycles"][1:]
@@ -368,7 +420,8 @@ def isf_run(env: dict, band: int, fine: int, f_est: float, vbn: float, vbp: floa
                 + _control(name, save))
         decks.append((deck, name))
     try:
-        kick, ref = lb.run_ngspice_side_by_side(env, decks)
+        with _SLOTS.hold(len(decks)):
+            kick, ref = lb.run_ngspice_side_by_side(env, decks)
     except lb.BenchError as e:
         raise BlockError(str(e)) from None
     return {"kick": kick, "ref": ref, "t_kick": tk}
@@ -567,10 +620,11 @@ def _run_plain(env: dict, deck: str, name: str) -> str:
     """Run a deck that writes its own files (no raw); any ngspice failure raises."""
     d = env["dir"]
     (d / f"{name}.sp").write_text(deck)
-    w0 = time.time()
-    print(f"# start {name}", flush=True)
-    with open(d / f"{name}.log", "w") as f:
-        r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT)
+    with _SLOTS.hold():
+        w0 = time.time()
+        print(f"# start {name}", flush=True)
+        with open(d / f"{name}.log", "w") as f:
+            r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT)
     text = (d / f"{name}.log").read_text(errors="replace")
     bad = lb.failures(text) + [ln for ln in text.splitlines() if re.search(r"(?i)\bmeas\b.*\bfailed", ln)]
     if r.returncode != 0 or bad:
@@ -652,6 +706,7 @@ def _dtc_noise_nodes() -> list[str]:
 
 REF_GRID = "dec 5 1k 100meg"        # the path's stages: 5 points a decade, interpolated to NOISE_F (log-log)
 REF_F = np.logspace(3, 8, 26)
+REF_DECKS = 3                       # the stages' .noise runs cut into this many decks, run side by side
 
 
 def _nid(node: str) -> str:
@@ -675,6 +730,20 @@ def stage_points(raw: dict, vdd: float, t_from: float, t_to: float) -> dict:
         out[s] = {"t": float(tc), "vin": float(np.interp(tc, t, vin)),
                   "slew": float(abs((v[k + 1] - v[k]) / (t[k + 1] - t[k])))}
     return out
+
+
+def ref_noise_cuts(decks: int = REF_DECKS) -> list[list[tuple[int, tuple]]]:
+    """The stages' .noise runs in their order (every second stage in one operating point: parity 0, then 1), as
+    (parity, stage) pairs cut into ``decks`` runs of neighbours of near-equal size, one deck each, each deck
+    opening with its parities' operating points. So cut, every spectrum and current at slow is the one deck's to
+    the last byte. Dealt round-robin instead (better balanced: ref1, line_a and rebuf4 converge only by source
+    stepping), two spectra moved by up to 0.11 %: a .noise's operating point, it seems, converges from the
+    analysis before it (runs/model-bench-wall.txt)."""
+    order = [(par, st) for par in (0, 1) for i, st in enumerate(REF_STAGES) if i % 2 == par]
+    n = len(order)
+    if not 0 < decks <= n:
+        raise BlockError(f"reference path: {decks} decks for {n} stages")
+    return [order[n * d // decks: n * (d + 1) // decks] for d in range(decks)]
 
 
 def ref_noise(env: dict, pts: dict) -> dict:
@@ -704,36 +773,43 @@ def ref_noise(env: dict, pts: dict) -> dict:
         top += f"vh_{i} hm_{i} 0 dc 0\nrh_{i} {n} hm_{i} 1e12\nhs_{i} hs_{i} 0 vh_{i} 1\n"
     # REFIN has no other driver: hold it through its resistor at all times
     top = top.replace("rh_refin REFIN hm_refin 1e12", "rh_refin REFIN hm_refin 1e-3")
-    lines = [".control", "set num_threads=1"]
-    k = 0
-    for par in (0, 1):
-        group = [st for i, st in enumerate(REF_STAGES) if i % 2 == par]
-        held = {}
-        for s, inp, out, _ in group:
-            held[inp] = pts[s]["vin"]
-            held[out] = vdd / 2
-        for n in nodes:
-            i = _nid(n)
-            on = n in held or n == "REFIN"
-            lines.append(f"alter rh_{i} = {1e-3 if on else 1e12:g}")
-            lines.append(f"alter vh_{i} dc = {held.get(n, 0.0):.6f}")
-        lines.append("op")
-        for s, _, out, _ in group:
-            lines += [f"let ic_{s} = i(vh_{_nid(out)})", f"echo \"cal_{s} = $&ic_{s}\""]
-        for s, _, out, _ in group:
-            lines += [f"noise v(hs_{_nid(out)}) vnin {REF_GRID}", f"setplot noise{2 * k + 1}",
-                      f"wrdata blk_refnoise_{s}.txt onoise_spectrum", "setplot const"]
-            k += 1
-    name = "blk_refnoise"
-    deck = (f"* reference path noise at the edges' bias points for the model at {env['SIGNOFF_CORNER']}\n"
-            + lb.includes(env, ["spice/dtc.spice"], name, top) + top + "\n".join(lines) + "\n.endc\n.end\n")
-    text = _run_plain(env, deck, name)
-    vals = lb._echoed(text)
+    base = "blk_refnoise"
+    runs = []
+    for d, chunk in enumerate(ref_noise_cuts()):
+        lines = [".control", "set num_threads=1"]
+        k = 0
+        for par in sorted({p for p, _ in chunk}):
+            group = [st for i, st in enumerate(REF_STAGES) if i % 2 == par]
+            mine = [st for p, st in chunk if p == par]
+            held = {}
+            for s, inp, out, _ in group:
+                held[inp] = pts[s]["vin"]
+                held[out] = vdd / 2
+            for nd in nodes:
+                i = _nid(nd)
+                on = nd in held or nd == "REFIN"
+                lines.append(f"alter rh_{i} = {1e-3 if on else 1e12:g}")
+                lines.append(f"alter vh_{i} dc = {held.get(nd, 0.0):.6f}")
+            lines.append("op")
+            for s, _, out, _ in mine:
+                lines += [f"let ic_{s} = i(vh_{_nid(out)})", f"echo \"cal_{s} = $&ic_{s}\""]
+            for s, _, out, _ in mine:
+                lines += [f"noise v(hs_{_nid(out)}) vnin {REF_GRID}", f"setplot noise{2 * k + 1}",
+                          f"wrdata {base}_{s}.txt onoise_spectrum", "setplot const"]
+                k += 1
+        name = f"{base}{d}"
+        deck = (f"* reference path noise at the edges' bias points for the model at {env['SIGNOFF_CORNER']}: "
+                + ", ".join(s for _, (s, _, _, _) in chunk) + "\n"
+                + lb.includes(env, ["spice/dtc.spice"], name, top) + top + "\n".join(lines) + "\n.endc\n.end\n")
+        runs.append(lambda deck=deck, name=name: _run_plain(env, deck, name))
+    vals = {}
+    for text in _side_by_side(runs):
+        vals.update(lb._echoed(text))
     out = {}
     for s, _, _, _ in REF_STAGES:
         if s not in vals or not math.isfinite(vals[s]) or vals[s] == 0:
             raise BlockError(f"reference path: no current at stage {s}'s bias point")
-        s_i = read_wrdata(env["dir"] / f"blk_refnoise_{s}.txt", REF_F)
+        s_i = read_wrdata(env["dir"] / f"{base}_{s}.txt", REF_F)
         out[s] = {"s_i": np.exp(np.interp(np.log(NOISE_F), np.log(REF_F), np.log(s_i))), "i_c": abs(vals[s])}
     return out
 
@@ -803,7 +879,8 @@ def _dco_part(env: dict, res: dict) -> None:
     band, fine_x = band_for(rows, F_OSC)
     fine = int(round(fine_x))
     res["bands"], res["band"], res["fine"] = rows, band, fine
-    lb.kick_setup(env, band, fine)
+    with _SLOTS.hold():
+        lb.kick_setup(env, band, fine)
     vbn, vbp = bias_point(env, band, fine)
     run = isf_run(env, band, fine, F_OSC, vbn, vbp)
     kick, ref = run["kick"], run["ref"]
@@ -830,7 +907,8 @@ def _dco_part(env: dict, res: dict) -> None:
 
 
 def _ref_part(env: dict, res: dict) -> None:
-    dtc = measure_dtc(env)
+    # the TDC (a few seconds) beside the DTC transient, the reference path's .noise after it (its bias points)
+    dtc, res["tdc"] = _side_by_side([lambda: measure_dtc(env), lambda: measure_tdc(env)])
     res["dtc"] = dtc
     cyc = dtc["run"]["cycles"]
     k = [c["code"] for c in cyc].index(DTC_NOISE_CODE)
@@ -850,12 +928,12 @@ def _ref_part(env: dict, res: dict) -> None:
         s_t = s_t + part
     res["ref"] = {"s_t": s_t, "points": pts, "n_line": n_line,
                   "sigma_ps": {s: math.sqrt(np.trapezoid(p, NOISE_F)) * 1e12 for s, p in parts.items()}}
-    res["tdc"] = measure_tdc(env)
 
 
 def measure(env: dict) -> dict:
     """Every block figure of blocks.json at the corner of ``env`` (loopbench.corner_env()); written to
-    $SIGNOFF_DIR/blocks.json and returned. Two threads, one ngspice run each at a time."""
+    $SIGNOFF_DIR/blocks.json and returned. Two threads (the DCO's blocks, the reference side's), each running
+    its decks side by side where they are independent, NGSPICE_AT_ONCE ngspice runs at a time over both."""
     w0 = time.time()
     res, errs = {}, []
 

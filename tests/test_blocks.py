@@ -241,3 +241,51 @@ def test_check_blocks_accepts_a_good_file_and_rejects_faults():
     for d in bad:
         with pytest.raises((B.BlockError, KeyError)):
             B.check_blocks(copy.deepcopy(d))
+
+
+# ---- ngspice runs side by side ----
+
+def test_ref_noise_cuts_keep_every_stage_once_in_order():
+    order = [(i % 2, st) for i, st in enumerate(B.REF_STAGES)]
+    order = sorted(order, key=lambda p: p[0])          # parity 0, then 1, each in the path's order
+    for n in (1, 2, 3, len(B.REF_STAGES)):
+        cuts = B.ref_noise_cuts(n)
+        assert len(cuts) == n
+        assert [p for c in cuts for p in c] == order   # runs of neighbours, in the one deck's order
+        assert max(map(len, cuts)) - min(map(len, cuts)) <= 1
+    for n in (0, len(B.REF_STAGES) + 1):
+        with pytest.raises(B.BlockError):
+            B.ref_noise_cuts(n)
+
+
+def test_slots_hold_no_more_runs_than_allowed():
+    import threading
+    import time
+    slots = B._Slots(3)
+    now, peak, lock = [0], [0], threading.Lock()
+
+    def job(k):
+        def run():
+            with slots.hold(k):
+                with lock:
+                    now[0] += k
+                    peak[0] = max(peak[0], now[0])
+                time.sleep(0.01)
+                with lock:
+                    now[0] -= k
+            return k
+        return run
+    ks = [1, 2, 1, 1, 2, 1, 1, 1]
+    assert B._side_by_side([job(k) for k in ks]) == ks
+    assert peak[0] <= 3
+    with pytest.raises(B.BlockError):
+        with slots.hold(4):
+            pass
+
+
+def test_side_by_side_raises_a_failure():
+    def bad():
+        raise B.BlockError("x")
+    with pytest.raises(B.BlockError):
+        B._side_by_side([lambda: 1, bad])
+
