@@ -57,6 +57,7 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 | TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | 0.21 / 0.08 dB; **not met** at fast, 1.14 dB | the same runs | model |
 | model agreement on the phase-step response (≤ 20 %) | 3.3 / 11.5 / 18.7 % | `loop` bench in CI of commit 9c2c366: its step runs against the model's step response at each corner's own figures | schematic against model |
 | logic bench (0 failed checks) | 0 failed checks (77 checks in 17 cases) | `logic` bench in CI of commit 9c2c366 (the design run build/logic/r23 the same) | RTL against the cycle model |
+| S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 7 LOCKED falls in 9 hops (net slips 0), loop gain 0.501 to 1.981, bandwidth 0.420 to 2.887 MHz; peaking 0.95 dB met (doc/notes/drift-hop-fine-gain.md) | `drift` bench at tt, design run build/drift-h/tt3 (runs/drift-first.txt) | model on schematic band records |
 | logic reset (0 unknown outputs) | 0 | `logic_reset` in CI of commit 9c2c366 (`make logic-reset`, Icarus) | RTL |
 | flow (violations, setup and hold slack) | not yet: the OpenROAD flow is a later part | - | - |
 
@@ -289,13 +290,32 @@ LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
     M17 shaping       ring, bias and Sigma-Delta through |E|²; reference and DTC, TDC, LMS wander and dither residue
                       through |H|²; at s = 0.70, 1.00 and 1.36, the worst kept
     M18 S3 drift      delay(D) − t0 scaled by 1 ± 0.10·k/N on a held channel (FCW 17 + 2^−10)
+    M19 ramp records  f32,b(x) = f32,b,A + x·(f32,b,B − f32,b,A), the same for f224,b; x = 0 at the start extreme and 1
+                      at the far one, linear over the ramp's cycles (supply and temperature together)
+    M20 hop           F16(o) = 16·N_lo + floor((o − 512)(N_hi − N_lo)·21845/2^22), clamped to 0 … 2^18 − 1;
+                      OTW_0 = 512 + floor((F16 − 16·N_lo)·G_b/4096), clamped to 0 … 4095, with F16 = T16 = floor(4096·FCW)
+                      in SELECT and the old band's F16(o_now) at a hop (N_lo and G_b the new band's records);
+                      measured G_b = min(floor(4096·|ΔOTW|/ΔF), 4095), ΔF = min(floor(|ΔF16|·T16/F16), 2^18 − 1),
+                      kept within floor(G_rec/2) and 2·G_rec
+    M21 ramp run      cycle by cycle from SELECT at the start extreme (M1, M2's band, M20's OTW_0): ACQUIRE, TRACK, the
+                      lock detector, the loss-of-lock rules and band tracking with rtl/sequencer.sv's rules and counts
+                      (HOP_N, HOP_HI, HOP_LO, HOP_ACQ, HOP_MAX, SAT_N, RAIL_N, LOCK_N, ACQ_HOLD, ACQ_MAX read by name),
+                      divisions of 38 and 75 cycles; M8's detector with the integer part from the snap's arming boundary
+                      (j = ceil(ε − (t_centre − t_arm)/Tv)) in both forms, ACQUIRE's loaded at its first capture; the DCO
+                      of M3 on M19's records; the DTC an ideal line, the TDC and snap at section 5.3's tt figures,
+                      K̂ = K, LMS off
+    M22 ramp figures  drift_slips = Σ|round(ψ_end − ψ_lock)| + LOCKED falls after the first LOCKED (a run not LOCKED
+                      before its ramp counts one); loop gain M5 with the G_b in use and the K_DCO of the band its OTW
+                      drives; bw and peaking M7 at each run's least and largest gain; FCW 9.00626, 12.37, 17.99, both
+                      ways, 20,000 cycles held, 400,000 ramped, 20,000 held
 
 The spur channels are N ∈ {9, 17} × f ∈ {2^−16, 1/64, 0.3, ½ − 2^−16, 1 − 1/64}, started from K̂ = K(1 ± 1 %), the
 accuracy of DTC_CAL, and read after LMS_GEAR0 + 8,192 cycles; the LMS lanes are the eight channels with
 min(f, 1 − f) ≥ 2^−7, from ±30 %; jitter is taken at FCW 17.99. Random jitter is an estimate from the simulated
 sensitivities and device noise (`.noise` and the ring's impulse sensitivity), never from a noiseless run. The model
-does not simulate DTC_CAL (it takes its ±1 %) nor ACQUIRE's integer part, and the supply and temperature ramp of
-S1/V8 is not modelled yet.
+does not simulate DTC_CAL (it takes its ±1 %) nor ACQUIRE's integer part outside the S1 ramp. The S1 ramp (M19 to
+M22) holds the DTC and TDC at tt, runs neither LMS nor DTC_CAL, and interpolates the band records linearly between
+the two measured extremes (the `drift` bench, section 5.1).
 
 ## 5. Verification
 
@@ -313,6 +333,7 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 | model | the block measurement (section 5.4), then the model | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor | 425 s of ngspice (the model 9 to 16 s) | 10 min |
 | logic | cocotb + Icarus, 17 cases around the cycle model | logic_bench | 145 to 158 s, no corners | 5 min |
 | logic_reset | Icarus, pll_top | logic_reset | a few seconds, no corners | 1 min |
+| drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; two runs side by side), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 121 to 143 s of ngspice at tt (its rows are at tt only), the model 12 s (runs/drift-first.txt) | none in the plan's section 7 |
 
 The faults are reruns too, after the benches: the bias start-up fault reruns the dco bench at each corner, the
 coarse-tap fault (tests/faults/dtc_tap_fanout.patch, one coarse DTC tap with double fan-out) the model bench at
