@@ -661,20 +661,107 @@ def bias_sensitivity(env: dict, band: int, fine: int, vbn: float, vbp: float, dv
             "f0": 0.25 * sum(vals[t] for t, _, _ in cases)}
 
 
-def bias_noise(env: dict, band: int, fine: int, kn: float, kp: float, holds: tuple) -> np.ndarray:
+# The kit's sky130_fd_pr__res_xhigh_po has a behavioural body (r = a function of v(t1,t2) and of the substrate's
+# voltage), and ngspice gives such a resistor no thermal noise: .noise sees its heads only. The bias cell's filter
+# resistors are of that type (the kit's high_po, R1 of the core, has a linear body and is noisy as it is). So the
+# bias line's noise deck stands in, for each of them, a linear resistor of its resistance at the operating point,
+# measured on a copy of the kit resistor held at the instance's node voltages. No DC current flows in the filters,
+# so the DC point does not move (checked); the kit's poly-to-substrate capacitance (fF) beside CN and CP (pF) is
+# left out.
+NOISELESS_RES = re.compile(r"(?im)^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_xhigh_po\w*)\b(.*)$")
+BIAS_LINE = "xbias ENb VBN VBP VDD 0 bias"
+DC_TOL = 1e-4                        # VBN and VBP with the stand-ins against the kit's: 0.01 %
+
+
+def subckt_text(netlist: str, name: str) -> str:
+    """The .subckt NAME ... .ends block of a netlist."""
+    m = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?", netlist)
+    if not m:
+        raise BlockError(f"no subckt {name} in the netlist")
+    return m.group(0)
+
+
+def noiseless_resistors(sub: str, inst: str, port_nets: list[str]) -> list[dict]:
+    """The kit resistors of a subckt with a noiseless body: name, model and parameters, and its three terminals
+    as nets of the deck's top level (a port to the net the instance ``inst`` connects, VSS to 0, an internal
+    node as inst.node)."""
+    ports = sub.split("\n", 1)[0].split()[2:]
+    if len(ports) != len(port_nets):
+        raise BlockError(f"{inst}: {len(port_nets)} nets for {len(ports)} ports")
+    nets = {p.lower(): n for p, n in zip(ports, port_nets)}
+    return [{"name": m.group(1).lower(), "nodes": m.group(2, 3, 4), "model": m.group(5),
+             "top": [nets.get(x.lower(), f"{inst}.{x}".lower()) for x in m.group(2, 3, 4)],
+             "params": m.group(6).strip(), "line": m.group(0)}
+            for m in NOISELESS_RES.finditer(sub)]
+
+
+def _bias_cell(env: dict) -> tuple[str, list[dict]]:
+    sub = subckt_text(Path(env["SIGNOFF_NETLIST"]).read_text(), "bias")
+    return sub, noiseless_resistors(sub, "xbias", BIAS_LINE.split()[1:-1])
+
+
+def resistance_probe(res: list[dict]) -> str:
+    """For each resistor, a copy of it held by ideal sources at its instance's three node voltages, and an ac 1 V
+    in series at r0: its small-signal resistance at the operating point is 1/|i(vq_NAME)| (at V = 0 across, as in
+    the filters, the kit's r(v) is even in v, so this is also V/I)."""
+    out = []
+    for r in res:
+        q = f"q_{r['name']}"
+        a, b, s = r["top"]
+        out += [f"eq{q}a {q}a0 0 {a} 0 1", f"vq_{r['name']} {q}a0 {q}a dc 0 ac 1", f"eq{q}b {q}b 0 {b} 0 1",
+                f"eq{q}s {q}s 0 {s} 0 1", f"x{q} {q}a {q}b {q}s {r['model']} {r['params']}"]
+    return "\n".join(out) + "\n"
+
+
+def linear_standins(sub: str, res: list[dict], ohms: dict, name: str) -> str:
+    """The subckt renamed NAME, each of ``res`` replaced by a linear resistor of ohms[its name]."""
+    out = re.sub(r"(?i)^(\.subckt\s+)\S+", rf"\g<1>{name}", sub, count=1)
+    for r in res:
+        a, b, _ = r["nodes"]
+        out = out.replace(r["line"], f"r{r['name'][1:]}_lin {a} {b} {ohms[r['name']]:.6e}"
+                                     f"  $ {r['model']} {r['params']} at its operating point")
+    if NOISELESS_RES.search(out):
+        raise BlockError(f"{name}: a kit resistor with a noiseless body is left")
+    return out
+
+
+def bias_noise(env: dict, band: int, fine: int, kn: float, kp: float, holds: tuple) -> tuple[np.ndarray, dict]:
     """The bias line's noise as the DCO's frequency noise S_f (Hz^2/Hz on NOISE_F): .noise of the bias cell and
     its filters loaded by the DCO (its ring held at one bias point), output kn v(VBN) + kp v(VBP) (the two
-    lines are correlated: one output keeps the correlation)."""
+    lines are correlated: one output keeps the correlation). Two decks: the kit's resistances at the operating
+    point, then the noise with linear stand-ins of them (see NOISELESS_RES); the stand-ins' ohms and VBN, VBP
+    with the kit's resistors and with the stand-ins are returned beside S_f."""
     vdd = env["vdd"]
-    name = "blk_biasnoise"
     top = _dco_top(vdd, band, fine)
+    if BIAS_LINE not in top:
+        raise BlockError("the DCO deck's bias line was not found")
     top += "".join(f"vh{i + 1} xdco.n{i + 1} 0 dc {v:.6f}\n" for i, v in enumerate(holds))
     top += f"esn fo fp VBN 0 {kn:.6e}\nesp fp 0 VBP 0 {kp:.6e}\n" + NOISE_IN
+    sub, res = _bias_cell(env)
+    op = "op\nlet a = v(vbn)\nlet b = v(vbp)\necho \"cal_vbn = $&a\"\necho \"cal_vbp = $&b\"\n"
+    # the kit's resistances at the operating point
+    name = "blk_biasres"
+    meas = "".join(f"let r = 1/mag(i(vq_{r['name']}))\necho \"cal_r_{r['name']} = $&r\"\n" for r in res)
+    deck = (f"* the bias cell's kit resistors at the operating point for the model at {env['SIGNOFF_CORNER']}\n"
+            + lb.includes(env, ["spice/dco.spice"], name, top) + top + resistance_probe(res)
+            + ".control\nset num_threads=1\n" + op + "ac lin 1 1 1\n" + meas + ".endc\n.end\n")
+    kit = lb._echoed(_run_plain(env, deck, name))
+    ohms = {r["name"]: kit.get(f"r_{r['name']}", math.nan) for r in res}
+    if not all(math.isfinite(v) and v > 0 for v in ohms.values()) or "vbn" not in kit or "vbp" not in kit:
+        raise BlockError(f"bias resistors: resistance or bias point missing ({sorted(kit)})")
+    # the noise, with the stand-ins
+    name = "blk_biasnoise"
+    top_lin = top.replace(BIAS_LINE, BIAS_LINE + "_rlin")
     deck = (f"* bias line noise at the DCO for the model at {env['SIGNOFF_CORNER']}\n"
-            + lb.includes(env, ["spice/dco.spice"], name, top) + top
-            + ".control\nset num_threads=1\n" + _noise_cmds([{"alter": []}], "v(fo)", name) + ".endc\n.end\n")
-    _run_plain(env, deck, name)
-    return read_wrdata(env["dir"] / f"{name}_0.txt")
+            + lb.includes(env, ["spice/dco.spice"], name, top) + linear_standins(sub, res, ohms, "bias_rlin")
+            + top_lin + ".control\nset num_threads=1\n" + op
+            + _noise_cmds([{"alter": []}], "v(fo)", name) + ".endc\n.end\n")
+    lin = lb._echoed(_run_plain(env, deck, name))
+    for v in ("vbn", "vbp"):
+        if v not in lin or abs(lin[v] - kit[v]) > DC_TOL * abs(kit[v]):
+            raise BlockError(f"bias noise: {v} with the linear stand-ins {lin.get(v)} V, with the kit's {kit[v]} V")
+    return read_wrdata(env["dir"] / f"{name}_0.txt"), {"ohms": ohms, "dc_kit": (kit["vbn"], kit["vbp"]),
+                                                       "dc_lin": (lin["vbn"], lin["vbp"])}
 
 
 # ------------------------------------------------------------------------------------------- reference path: .noise
@@ -902,7 +989,7 @@ def _dco_part(env: dict, res: dict) -> None:
     res["ring_points"] = {"x": xm, "v": pts, "s_i_1k": s_i[:, 0], "s_i_100m": s_i[:, -1]}
     sens = bias_sensitivity(env, band, fine, vbn, vbp)
     res["sens"] = sens
-    s_f = bias_noise(env, band, fine, sens["kn"], sens["kp"], tuple(pts[0]))
+    s_f, res["bias_res"] = bias_noise(env, band, fine, sens["kn"], sens["kp"], tuple(pts[0]))
     res["bias"] = s_f / NOISE_F ** 2
 
 
@@ -979,7 +1066,10 @@ def measure(env: dict) -> dict:
         f"|mean(G sqrt(S_flicker))|^2], G = ISF/q_max, white = the mean above 50 MHz. Bias: df/dVBN = "
         f"{res['sens']['kn'] / 1e6:.1f} MHz/V and df/dVBP = {res['sens']['kp'] / 1e6:.1f} MHz/V by central "
         f"differences (+-2 mV, 10 periods), .noise of the bias cell and filters loaded by the DCO (ring held) "
-        f"into kn VBN + kp VBP, S_phi = S_f/f^2. Reference path (estimate): each stage of ref_buf and of the DTC's "
+        f"into kn VBN + kp VBP, S_phi = S_f/f^2, the kit's xhigh_po resistors (a noiseless behavioural body in "
+        f"ngspice) replaced by linear resistors of their resistance at the operating point ("
+        + ", ".join(f"{k} {v / 1e3:.1f} kOhm" for k, v in res["bias_res"]["ohms"].items())
+        + f"). Reference path (estimate): each stage of ref_buf and of the DTC's "
         f"path at code {DTC_NOISE_CODE} at its edge's bias point (input held at its value when the output crossed "
         f"VDD/2 in the DTC run, output held at VDD/2): .noise of the output's short-circuit current S_i and its DC "
         f"current I_c; with t_d = (VDD/2)/slew, S_t = (t_d/I_c)^2 S_flicker + S_white t_d/(2 I_c^2)/(f_ref/2) (an "
@@ -1034,6 +1124,11 @@ def _report(out: dict, res: dict, cpu: float) -> None:
         print(f"{k} = {v:.6g}", flush=True)
     print("# reference path stages, ps rms over 1 kHz..100 MHz: "
           + ", ".join(f"{s} {v:.3f}" for s, v in res["ref"]["sigma_ps"].items()), flush=True)
+    br = res["bias_res"]
+    print("# bias line's linear stand-ins at the operating point: "
+          + ", ".join(f"{k} {v / 1e3:.2f} kOhm" for k, v in br["ohms"].items())
+          + "; VBN, VBP {:.6f}, {:.6f} V with the kit's resistors, {:.6f}, {:.6f} V with the stand-ins".format(
+              *br["dc_kit"], *br["dc_lin"]), flush=True)
 
 
 def main(argv: list[str]) -> int:

@@ -637,6 +637,95 @@ def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
     return {"step": step, "t0": d0, "delays": dly}
 
 
+# ------------------------------------------------------------------------------------------- counter (settle)
+
+# The settling run's behavioural counter (spice/behav/cnt_beh.spice) is fitted to cnt_tspc at the corner and the
+# target frequency. cnt_tspc is synchronous, so one copy started at 126 (.ic on S_i = not Q_i) gives every bit's fall
+# at 127 -> 0 and bit 0's rise at 0 -> 1; the other bits' rises and rising edges follow from bit 0's (the bits differ
+# by their loads only: within 4.9 ps and 3 ps of one copy a rising bit, doc/notes/settle-count-fit.md). Its CKV comes
+# from dco_beh's driver with CKV's other loads, its outputs load the retime flops with STB low (masters open).
+CNT_CAL_START = 126
+CNT_CAL_EDGE = 40e-12          # dco_beh's bridge ramp into the buf_4
+CNT_CAL_CKV_LOAD = 25e-15      # C_w_ckv 15 fF, snap's 3 fF wire and two gate inputs, out_buf's input
+
+
+def measure_cnt(env: dict, f_ckv: float, name: str = "cal_cnt") -> dict:
+    """cnt_tspc at ``f_ckv``, three CKV rises: each bit's delay from the CKV rise (VDD/2 at the counter's input)
+    to its own VDD/2 crossing, falling and rising, its 20-80 % edges and the bits' high level (s, V)."""
+    vdd = env["vdd"]
+    tper = 1.0 / f_ckv
+    t1 = 0.3e-9
+    n = " ".join(f"N{i}" for i in range(7))
+    body = (f"vdd VDD 0 {vdd}\n"
+            f"vck CKS 0 pulse(0 {vdd} {t1:.4e} {CNT_CAL_EDGE:.3e} {CNT_CAL_EDGE:.3e} "
+            f"{tper / 2 - CNT_CAL_EDGE:.5e} {tper:.5e})\n"
+            "xb CKS 0 0 VDD VDD CKV sky130_fd_sc_hd__buf_4\n"
+            f"cl CKV 0 {CNT_CAL_CKV_LOAD:.3e}\n"
+            f"xc CKV {n} VDD 0 cnt_tspc\n"
+            f"xr 0 CKV {n} " + " ".join(f"R{i}" for i in range(7)) + " RL VDD 0 retime\n"
+            ".ic " + " ".join(f"v(xc.s{i})={0 if (CNT_CAL_START >> i) & 1 else vdd}" for i in range(7)) + "\n")
+    tstop = t1 + 2.7 * tper
+    save = "v(CKV) " + " ".join(f"v(N{i})" for i in range(7))
+    deck = (f"* counter calibration of the settling run at {env['SIGNOFF_CORNER']}\n"
+            + includes(env, [], name, body) + body
+            + ".options method=trap klu\n"
+            + f".tran 2p {tstop:.4e} 0 {tper / 100:.4e}\n"
+            + ".control\nset num_threads=1\nrun\n"
+            + f"write {name}.raw {save}\n.endc\n.end\n")
+    raw = run_ngspice(env, deck, name)
+    t = raw["time"]
+    h = vdd / 2
+    ck = measure.crossings(t, raw["v(ckv)"], h, "rise")
+    if ck.size < 3:
+        raise BenchError(f"counter calibration: {ck.size} CKV rises, 3 wanted")
+
+    def edge(i: int, e: int, kind: str) -> tuple[float, float, float]:
+        """Bit i after CKV rise e: its VDD/2 delay, its 20-80 % edge, its peak until the run's end."""
+        v = raw[f"v(n{i})"]
+        a, b = ck[e], (ck[e + 1] if ck.size > e + 1 else t[-1])
+        got = []
+        for lv in (h, 0.2 * vdd, 0.8 * vdd):
+            try:
+                c = measure.crossings(t, v, lv, kind)
+            except ValueError:
+                c = np.array([])
+            c = c[(c > a) & (c < b)]
+            if c.size != 1:
+                raise BenchError(f"counter calibration: bit {i} has no single {kind} after CKV rise {e + 1}")
+            got.append(float(c[0]))
+        return got[0] - a, abs(got[2] - got[1]), float(np.max(v[t > got[0]]))
+    fall = [edge(i, 1, "fall") for i in range(7)]              # 127 -> 0
+    r0 = edge(0, 2, "rise")                                     # 0 -> 1
+    d_rf = fall[0][0] - r0[0]
+    k_rf = r0[1] / fall[0][1]
+    out = {"fall": [f[0] for f in fall], "t_fall": [f[1] for f in fall],
+           "rise": [f[0] - d_rf for f in fall], "t_rise": [f[1] * k_rf for f in fall], "high": r0[2]}
+    for i in range(7):
+        # cnt_beh starts each ramp half a ramp (edge / 1.2) before the VDD/2 delay, 2 ps after the clock
+        if min(out["rise"][i] - out["t_rise"][i] / 1.2, out["fall"][i] - out["t_fall"][i] / 1.2) < 3e-12:
+            raise BenchError(f"counter calibration: bit {i}'s delay is shorter than half its ramp")
+    print("# counter at the corner (cnt_tspc, CKV rise to each bit's VDD/2, ps): fall "
+          + " ".join(f"{x * 1e12:.1f}" for x in out["fall"]) + "; rise "
+          + " ".join(f"{x * 1e12:.1f}" for x in out["rise"]) + "; 20-80 % edges fall "
+          + " ".join(f"{x * 1e12:.1f}" for x in out["t_fall"]) + ", rise "
+          + " ".join(f"{x * 1e12:.1f}" for x in out["t_rise"])
+          + f"; high {out['high']:.4f} V", flush=True)
+    return out
+
+
+# cnt_beh's parameters and the fit's keys: rdI, fdI each bit's rising and falling delay, reI, feI its edges
+CNT_BEH_KEYS = (("rd", "rise"), ("fd", "fall"), ("re", "t_rise"), ("fe", "t_fall"))
+
+
+def cnt_beh_params(cnt: dict, vdd: float, prefix: str = "") -> str:
+    """cnt_beh's parameters from measure_cnt's fit (``prefix`` before each name): the corner's supply as its
+    high level, each bit's delays and edges."""
+    p = [f"{prefix}vh={vdd:g}"]
+    for key, src in CNT_BEH_KEYS:
+        p += [f"{prefix}{key}{i}={cnt[src][i]:.4e}" for i in range(7)]
+    return " ".join(p)
+
+
 # ------------------------------------------------------------------------------------------- closed loop
 
 LOOP_TOP = """\
@@ -684,7 +773,9 @@ def regs_for(cal: dict) -> dict:
 
 # Behavioural stand-ins (spice/behav/), by pll_analog instance: the settling run swaps the oscillator and the
 # counter. Never in the loop bench's deck.
-BEHAV_BLOCKS = {"xdco": "dco_beh f0={beh_f0} kf={beh_kf}", "xcnt": "cnt_beh"}
+BEHAV_BLOCKS = {"xdco": "dco_beh f0={beh_f0} kf={beh_kf}",
+                "xcnt": "cnt_beh vh={beh_vh} " + " ".join(f"{k}{i}={{beh_{k}{i}}}" for k, _ in CNT_BEH_KEYS
+                                                          for i in range(7))}
 SETTLE_SWAP = ("xdco", "xcnt")
 
 
@@ -716,6 +807,8 @@ def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: fl
         top = "pll_analog_beh"
         if "xdco" in swap:
             beh = f".param beh_f0={regs['_dco_f0']:.9e} beh_kf={regs['_dco_kf']:.6e}\n"
+        if "xcnt" in swap:
+            beh += ".param " + cnt_beh_params(regs["_cnt"], vdd, prefix="beh_") + "\n"
     inc = includes(env, levels, name, LOOP_TOP)
     deck = [f"* closed loop ({name}) at {env['SIGNOFF_CORNER']}: written by maaedgepredictclock.loopbench", inc, beh,
             LOOP_TOP.format(vdd=vdd, refsrc=pwl_clock("ref", "REFIN", rises, vdd), t_rst=t_rst,
@@ -760,9 +853,8 @@ def lsq_frequency(edges: np.ndarray) -> float:
     return 1.0 / slope
 
 
-# Reference cycles of the settling run's main deck. 56 cycles settled at tt (19.3 ppm in a design run, doc/notes/
-# cpu-settle.md) but cost about 3,900 s of CPU at slow against 25 min and would put CI past its landing limit with
-# the faults' reruns at its end; 36 is kept until a cycle gets cheaper (signoff/pending: settle, budget_cpu_settle).
+# Reference cycles of the settling run's main deck: 36, the plan's "about 36 cycles in all" (56 from 0.2 UI cost
+# about 3,900 s of CPU a corner, doc/notes/cpu-settle.md; signoff/pending: budget_cpu_settle).
 SETTLE_CYCLES = 36
 
 
@@ -776,10 +868,10 @@ def schedule(mode: str) -> dict:
         return {"cycles": 12, "steps": [], "window": 2, "phase0": 0.0,
                 "step_runs": [(+STEP_UI, -STEP_UI)], "step_at": (4, 7), "step_cycles": 11}
     if mode == "settle":
-        # from a 0.2 UI phase error: about 16 cycles with the TDC saturated, within 0.02 UI from cycle 36 at tt, still
-        # 0.03 UI at cycle 35 at fast (36 cycles end unsettled: doc/notes/settle-not-settled.md), then the
-        # least-squares fit over the last 16 (doc/notes/cpu-settle.md)
-        return {"cycles": SETTLE_CYCLES, "steps": [], "window": SETTLE_CYCLES - 17, "phase0": 0.2, "output": "ckv"}
+        # from a 0.05 UI phase error, inside the TDC's window at every corner (the plan's section 7: fewer cycles
+        # with a better start; from 0.2 UI the TDC saturated 16 cycles and 36 cycles ended unsettled,
+        # doc/notes/settle-not-settled.md), then the least-squares fit over the last 16
+        return {"cycles": SETTLE_CYCLES, "steps": [], "window": SETTLE_CYCLES - 17, "phase0": 0.05, "output": "ckv"}
     if mode == "full":
         # from near lock: a 0.1 UI phase error, 60 cycles, the last 20 measured
         return {"cycles": 60, "steps": [], "window": 60 - 21, "phase0": 0.1}
@@ -1017,6 +1109,9 @@ def main(argv: list[str]) -> int:
         beh = {"_dco_f0": dco["f128"] - 128 * kf, "_dco_kf": kf}
         dco.update(kdco=kf, fine_exact=(f_target - beh["_dco_f0"]) / kf,
                    f_near={(dco["band"], c): beh["_dco_f0"] + c * kf for c in range(256)})
+    if "xcnt" in swap:
+        # the behavioural counter: each bit fitted to the transistor counter at this corner and the target
+        beh["_cnt"] = measure_cnt(env, f_target)
     cal = {"dtc": dtc_box, "dco": dco}
     dtc = cal["dtc"]
     regs = dict(regs_for(cal), **beh)

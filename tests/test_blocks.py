@@ -3,6 +3,7 @@
 # ==============================================================================================================
 import copy
 import math
+import re
 
 import numpy as np
 import pytest
@@ -289,3 +290,71 @@ def test_side_by_side_raises_a_failure():
     with pytest.raises(B.BlockError):
         B._side_by_side([lambda: 1, bad])
 
+
+
+# ---- the bias line's noise deck: linear stand-ins for the kit resistors with a noiseless body ----
+
+SCH = B.lb.ROOT / "build" / "sch"
+LINEAR_BODY = ("sky130_fd_pr__res_high_po",)   # kit types whose body the kit models as a plain (noisy) resistor
+
+
+def _leaf_netlist() -> str:
+    files = sorted(SCH.glob("*.spice"))
+    if not files:
+        pytest.fail(f"no leaf netlists in {SCH}: run `make netlists` first")
+    return "\n".join(p.read_text() for p in files)
+
+
+def test_every_kit_resistor_type_is_known_noisy_or_stood_in():
+    types = set(re.findall(r"(?i)\b(sky130_fd_pr__res_\w+)", _leaf_netlist()))
+    assert types
+    for t in types:
+        assert B.NOISELESS_RES.search(f"xr a b c {t} l=1") or t.startswith(LINEAR_BODY), t
+
+
+def _bias_noise_decks(tmp_path, monkeypatch, vbn_lin=0.512345):
+    net = tmp_path / "cells.spice"
+    net.write_text(_leaf_netlist())
+    env = {"vdd": 1.8, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+           "SIGNOFF_NETLIST": str(net), "dir": tmp_path}
+    decks = {}
+
+    def run(env_, deck, name):
+        decks[name] = deck
+        if name == "blk_biasres":
+            return "cal_vbn = 0.512345\ncal_vbp = 1.123456\ncal_r_xrn = 618000\ncal_r_xrp = 621000\n"
+        return f"cal_vbn = {vbn_lin}\ncal_vbp = 1.123456\n"
+    monkeypatch.setattr(B, "_run_plain", run)
+    monkeypatch.setattr(B, "read_wrdata", lambda path, f_grid=B.NOISE_F: np.ones_like(f_grid))
+    out = B.bias_noise(env, 2, 128, 1e8, -1e8, (0.9, 0.9, 0.9))
+    return decks, out
+
+
+def test_bias_noise_deck_carries_linear_standins(tmp_path, monkeypatch):
+    decks, (s_f, info) = _bias_noise_decks(tmp_path, monkeypatch)
+    kit = [m.group(1).lower() for m in B.NOISELESS_RES.finditer(B.subckt_text(_leaf_netlist(), "bias"))]
+    assert kit == ["xrn", "xrp"]
+    # the measuring deck holds a copy of each at its instance's nodes and reads its resistance
+    for r in kit:
+        assert re.search(rf"(?m)^xq_{r} \S+ \S+ \S+ sky130_fd_pr__res_xhigh_po", decks["blk_biasres"])
+        assert f"cal_r_{r} =" in decks["blk_biasres"]
+    # the noise deck instantiates the copy of the bias cell with a linear resistor for each, of the measured value
+    noise = decks["blk_biasnoise"]
+    assert re.search(r"(?m)^xbias ENb VBN VBP VDD 0 bias_rlin$", noise)
+    assert not re.search(r"(?m)^xbias .* bias$", noise)
+    sub = B.subckt_text(noise, "bias_rlin")
+    assert not B.NOISELESS_RES.search(sub)
+    assert re.search(r"(?m)^rrn_lin VBN vbnu 6\.180000e\+05\b", sub)
+    assert re.search(r"(?m)^rrp_lin VBP vbpu 6\.210000e\+05\b", sub)
+    assert "noise v(fo) vnin" in noise
+    assert info["ohms"] == {"xrn": 618000.0, "xrp": 621000.0}
+    assert np.all(s_f == 1)
+
+
+def test_bias_noise_fails_without_standins_or_when_dc_moves(tmp_path, monkeypatch):
+    sub = B.subckt_text(_leaf_netlist(), "bias")
+    res = B.noiseless_resistors(sub, "xbias", B.BIAS_LINE.split()[1:-1])
+    with pytest.raises(B.BlockError):
+        B.linear_standins(sub, res[:1], {"xrn": 6e5}, "bias_rlin")
+    with pytest.raises(B.BlockError):
+        _bias_noise_decks(tmp_path, monkeypatch, vbn_lin=0.512345 * (1 + 2e-4))

@@ -111,11 +111,14 @@ def test_settle_deck_uses_the_behavioural_oscillator_and_counter(tmp_path):
     env = fake_env(tmp_path)
     regs = lb.regs_for({"dtc": {"step": 17e-12}, "dco": {"kdco": 420e3, "fine_exact": 128.0, "band": 12}})
     regs["_dco_f0"], regs["_dco_kf"] = 850e6, 420e3
+    regs["_cnt"] = {"rise": [300e-12] * 7, "fall": [330e-12] * 7, "t_rise": [78e-12] * 7, "t_fall": [60e-12] * 7}
     if not (ROOT / "build/cosim/pll_cosim.so").exists():
         pytest.fail("build/cosim/pll_cosim.so is missing: run `make cosim` first")
     deck = lb.loop_deck(env, regs, [10e-9, 30e-9], 20e-9, 40e-9, "settle", swap=lb.SETTLE_SWAP)
     text = (tmp_path / "pll_analog_beh.spice").read_text()
-    assert re.search(r"(?m)^xdco .* dco_beh ", text) and re.search(r"(?m)^xcnt .* cnt_beh$", text)
+    assert re.search(r"(?m)^xdco .* dco_beh ", text) and re.search(r"(?m)^xcnt .* cnt_beh vh=\{beh_vh\} rd0=\{beh_rd0\} ", text)
+    # the counter's fit reaches the deck
+    assert re.search(r"(?m)^\.param beh_vh=1\.71 beh_rd0=3\.0000e-10 ", deck)
     assert "pll_analog_beh" in deck
     # the other blocks stay the transistor ones
     assert re.search(r"(?m)^xdtc .* dtc$", text) and re.search(r"(?m)^xtdc .* tdc$", text)

@@ -5,8 +5,7 @@ V {}
 S {}
 E {}
 T {dco_bank: 5-bit binary MIM bank on each ring node; bit k adds 2^k units of 2.3 x 2.3 um MIM (12.0 fF) through an NMOS switch} -400 -400 0 0 0.2 0.2 {}
-T {band 0 to 31 spans 4.0x in f at tt (1082 to 273 MHz, dco bench); steps 7.1 % at the top; B = 1 adds capacitance (higher band code = lower f)} -400 -370 0 0 0.2 0.2 {}
-T {an off unit's plate is tied to its ring node by a PMOS (B low), so no plate floats (untied, at fast they drifted 100 mV in 4.5 us: doc/notes/dco-code-history.md)} -400 -340 0 0 0.2 0.2 {}
+T {band 0 to 31 spans 3.9x in f at tt (1078 to 278 MHz); steps 6.6 % at the top; B = 1 adds capacitance (higher band code = lower f)} -400 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -60 0 0 {name=C00 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -90 0 0 {name=l1 lab=N1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l2 lab=s00}
@@ -16,7 +15,7 @@ C {devices/lab_pin.sym} 0 30 0 0 {name=l3 lab=s00}
 C {devices/lab_pin.sym} 0 90 0 0 {name=l4 lab=VSS}
 C {devices/lab_pin.sym} -40 60 0 0 {name=l5 lab=B0}
 C {devices/lab_pin.sym} 0 60 0 0 {name=l6 lab=VSS}
-T {1/0.15 a unit: 1.2 k with 12 fF, 14 ps on; about 1 fF off, its drain on the node through the tie PMOS (the off caps set the top of the range)} 30 50 0 0 0.2 0.2 {}
+T {1/0.15 a unit: 1.2 k with 12 fF, 14 ps on; about 1 fF off (the off caps set the top of the range)} 30 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -60 0 0 {name=C01 model=cap_mim_m3_1 W=2.3 L=2.3 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -90 0 0 {name=l7 lab=N1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l8 lab=s01}
@@ -133,90 +132,6 @@ C {devices/lab_pin.sym} 800 630 0 0 {name=l87 lab=s24}
 C {devices/lab_pin.sym} 800 690 0 0 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 760 660 0 0 {name=l89 lab=B4}
 C {devices/lab_pin.sym} 800 660 0 0 {name=l90 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 40 150 0 0 {name=MP00 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 60 120 0 0 {name=l200 lab=N1}
-C {devices/lab_pin.sym} 60 180 0 0 {name=l201 lab=s00}
-C {devices/lab_pin.sym} 20 150 0 0 {name=l202 lab=B0}
-C {devices/lab_pin.sym} 60 150 0 0 {name=l203 lab=N1}
-C {sky130_fd_pr/pfet_01v8.sym} 240 150 0 0 {name=MP01 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 120 0 0 {name=l204 lab=N1}
-C {devices/lab_pin.sym} 260 180 0 0 {name=l205 lab=s01}
-C {devices/lab_pin.sym} 220 150 0 0 {name=l206 lab=B1}
-C {devices/lab_pin.sym} 260 150 0 0 {name=l207 lab=N1}
-C {sky130_fd_pr/pfet_01v8.sym} 440 150 0 0 {name=MP02 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 460 120 0 0 {name=l208 lab=N1}
-C {devices/lab_pin.sym} 460 180 0 0 {name=l209 lab=s02}
-C {devices/lab_pin.sym} 420 150 0 0 {name=l210 lab=B2}
-C {devices/lab_pin.sym} 460 150 0 0 {name=l211 lab=N1}
-C {sky130_fd_pr/pfet_01v8.sym} 640 150 0 0 {name=MP03 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 120 0 0 {name=l212 lab=N1}
-C {devices/lab_pin.sym} 660 180 0 0 {name=l213 lab=s03}
-C {devices/lab_pin.sym} 620 150 0 0 {name=l214 lab=B3}
-C {devices/lab_pin.sym} 660 150 0 0 {name=l215 lab=N1}
-C {sky130_fd_pr/pfet_01v8.sym} 840 150 0 0 {name=MP04 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 120 0 0 {name=l216 lab=N1}
-C {devices/lab_pin.sym} 860 180 0 0 {name=l217 lab=s04}
-C {devices/lab_pin.sym} 820 150 0 0 {name=l218 lab=B4}
-C {devices/lab_pin.sym} 860 150 0 0 {name=l219 lab=N1}
-T {0.42/0.15 PMOS, gate B: on while the bit is off, ties the off plate to its ring node (DC level and swing of the node, junctions reverse-biased); off while the bit is on} 130 140 0 0 0.2 0.2 {}
-T {one a bit (tau of 16 plates through it about 4 ns); body on the ring node} 130 160 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1100 150 0 0 {name=CW1 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1100 140 0 0 {name=l220 lab=N1}
-T {n-well of the five tie PMOS on the ring node, about 4 x 2 um: 2 fF} 1130 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 40 450 0 0 {name=MP10 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 60 420 0 0 {name=l221 lab=N2}
-C {devices/lab_pin.sym} 60 480 0 0 {name=l222 lab=s10}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l223 lab=B0}
-C {devices/lab_pin.sym} 60 450 0 0 {name=l224 lab=N2}
-C {sky130_fd_pr/pfet_01v8.sym} 240 450 0 0 {name=MP11 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 420 0 0 {name=l225 lab=N2}
-C {devices/lab_pin.sym} 260 480 0 0 {name=l226 lab=s11}
-C {devices/lab_pin.sym} 220 450 0 0 {name=l227 lab=B1}
-C {devices/lab_pin.sym} 260 450 0 0 {name=l228 lab=N2}
-C {sky130_fd_pr/pfet_01v8.sym} 440 450 0 0 {name=MP12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 460 420 0 0 {name=l229 lab=N2}
-C {devices/lab_pin.sym} 460 480 0 0 {name=l230 lab=s12}
-C {devices/lab_pin.sym} 420 450 0 0 {name=l231 lab=B2}
-C {devices/lab_pin.sym} 460 450 0 0 {name=l232 lab=N2}
-C {sky130_fd_pr/pfet_01v8.sym} 640 450 0 0 {name=MP13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 420 0 0 {name=l233 lab=N2}
-C {devices/lab_pin.sym} 660 480 0 0 {name=l234 lab=s13}
-C {devices/lab_pin.sym} 620 450 0 0 {name=l235 lab=B3}
-C {devices/lab_pin.sym} 660 450 0 0 {name=l236 lab=N2}
-C {sky130_fd_pr/pfet_01v8.sym} 840 450 0 0 {name=MP14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 420 0 0 {name=l237 lab=N2}
-C {devices/lab_pin.sym} 860 480 0 0 {name=l238 lab=s14}
-C {devices/lab_pin.sym} 820 450 0 0 {name=l239 lab=B4}
-C {devices/lab_pin.sym} 860 450 0 0 {name=l240 lab=N2}
-C {devices/parax_cap.sym} 1100 450 0 0 {name=CW2 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1100 440 0 0 {name=l241 lab=N2}
-C {sky130_fd_pr/pfet_01v8.sym} 40 750 0 0 {name=MP20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 60 720 0 0 {name=l242 lab=N3}
-C {devices/lab_pin.sym} 60 780 0 0 {name=l243 lab=s20}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l244 lab=B0}
-C {devices/lab_pin.sym} 60 750 0 0 {name=l245 lab=N3}
-C {sky130_fd_pr/pfet_01v8.sym} 240 750 0 0 {name=MP21 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 720 0 0 {name=l246 lab=N3}
-C {devices/lab_pin.sym} 260 780 0 0 {name=l247 lab=s21}
-C {devices/lab_pin.sym} 220 750 0 0 {name=l248 lab=B1}
-C {devices/lab_pin.sym} 260 750 0 0 {name=l249 lab=N3}
-C {sky130_fd_pr/pfet_01v8.sym} 440 750 0 0 {name=MP22 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 460 720 0 0 {name=l250 lab=N3}
-C {devices/lab_pin.sym} 460 780 0 0 {name=l251 lab=s22}
-C {devices/lab_pin.sym} 420 750 0 0 {name=l252 lab=B2}
-C {devices/lab_pin.sym} 460 750 0 0 {name=l253 lab=N3}
-C {sky130_fd_pr/pfet_01v8.sym} 640 750 0 0 {name=MP23 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 720 0 0 {name=l254 lab=N3}
-C {devices/lab_pin.sym} 660 780 0 0 {name=l255 lab=s23}
-C {devices/lab_pin.sym} 620 750 0 0 {name=l256 lab=B3}
-C {devices/lab_pin.sym} 660 750 0 0 {name=l257 lab=N3}
-C {sky130_fd_pr/pfet_01v8.sym} 840 750 0 0 {name=MP24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 720 0 0 {name=l258 lab=N3}
-C {devices/lab_pin.sym} 860 780 0 0 {name=l259 lab=s24}
-C {devices/lab_pin.sym} 820 750 0 0 {name=l260 lab=B4}
-C {devices/lab_pin.sym} 860 750 0 0 {name=l261 lab=N3}
-C {devices/parax_cap.sym} 1100 750 0 0 {name=CW3 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1100 740 0 0 {name=l262 lab=N3}
 C {devices/iopin.sym} -900 -300 0 0 {name=p1 lab=N1}
 C {devices/iopin.sym} -900 -280 0 0 {name=p2 lab=N2}
 C {devices/iopin.sym} -900 -260 0 0 {name=p3 lab=N3}

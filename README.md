@@ -327,7 +327,7 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 | bench | made of | rows | CPU a run at slow | budget |
 |---|---|---|---|---|
 | loop | calibration, two pilots, two main runs side by side | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 3,726 s (tt 4,349 s, fast 4,937 s; CI of commit 9c2c366) | 60 min, 35 min wall: over at tt and fast |
-| settle | calibration, a pilot, 36 cycles | settle | 2,765 s (tt 3,071 s, fast 3,277 s; CI of commit 9c2c366) | 25 min: over |
+| settle | calibration (with the counter's fit), a pilot, 36 cycles from 0.05 UI | settle | 2,765 s (tt 3,071 s, fast 3,277 s; CI of commit 9c2c366) | 25 min: over |
 | dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over |
 | dco | every band at two fine codes, a supply-ramp start | dco_low, dco_high, band_overlap | 71 s | 3 min |
 | model | the block measurement (section 5.4), then the model | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor | 425 s of ngspice (the model 9 to 16 s) | 10 min |
@@ -373,7 +373,11 @@ co-simulated (d_cosim, Verilator), started in lock (design review V2):
    cycles (at most 0.018 UI at slow), so the row compares a short piece of the response.
 
 The settle bench (`loopbench.py settle`) runs the same deck with the oscillator and the counter behavioural,
-fitted to the corner's own DCO measurement, from a 0.2 UI phase error, 36 reference cycles, its row read by a
+fitted at the corner: the oscillator to the corner's own DCO measurement (a line in the fine code through the
+band's three points), the counter to a short run of the transistor counter (cnt_tspc) at the target frequency, each
+bit's rising and falling delay from CKV, its edges and its high level at the corner's supply
+(doc/notes/settle-count-fit.md). It starts from a 0.05 UI phase error, inside the TDC's window at every corner (the
+plan's section 7 method change, doc/notes/settle-better-start.md), runs 36 reference cycles, and reads its row by a
 least-squares fit over the last 16. `make loop-full CORNER=…` runs the whole transistor loop from a 0.1 UI phase
 error for 60 cycles, recorded in `runs/`.
 

@@ -137,3 +137,13 @@ Not resolved here: the criterion or R1 is the lead's decision.
   Not run with the trial: bias_tb (settling, R8), bias_startup, the dco bench. The slow creep also falls with the
   loop bench's tolerances (reltol 1e-4: about a quarter of it at twice the CPU); those are loopbench.py's, not
   edited.
+
+**The plate tie withdrawn (2026-12-20, the same day).** With the tie PMOS on every bit, the model bench at slow
+stopped in SELECT: "no band holds FCW 17.49998 (CAL_FAIL)" (runs/model-resistor-noise.txt; a worker's clone at
+commit 382773c, with and without that worker's own change). The band search records each band at fine 32 and 224,
+and there band 1 started at 876.8 MHz while band 2 ended at 871.5 MHz: the ties' drain and well capacitance on the
+off units moved the top bands unevenly, and the least overlap over the full fine range (the dco row, 0.327 band)
+no longer covers the records' window at 875 MHz. A die at the slow corner could then not be calibrated for a
+channel of the plan's set. The tie is therefore taken out again (xschem/dco_bank.sch as before, the off plates
+floating); the bias's start-up fix stays. The floating plates stand in signoff/pending (dco_plate_float) until a
+tie that keeps the records' overlap is designed.
