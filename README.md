@@ -441,11 +441,13 @@ and then runs the model of section 4.8. The measurements are these.
 | DTC | FREF_P rise to FREF_DLY rise through ref_buf, snap as the load, a code a reference cycle: a warm-up cycle, code 252 (every tap's time) and codes 8 to 12 | the transfer over one 450 MHz period, reconstructed from the tap times, one offset per tree and tap 2's fine weights |
 | TDC | the eight stages after one START rise | the step τ, the slope of the stages' crossings |
 | ring noise | `.noise` of N1's short-circuit current at 12 bias points over one cycle; 24 charge kicks of 2 fC against a twin run without them, fitted by a Fourier series | ISF, S_φ = 3/ω²·[mean(Γ²·S_white) + \|mean(Γ·√S_flicker)\|²], L(1 MHz) |
-| bias line | df/dVBN and df/dVBP by ±2 mV; `.noise` of the bias cell and filters loaded by the DCO | S_φ = S_f/f² |
+| bias line | df/dVBN and df/dVBP by ±2 mV; `.noise` of the bias cell and filters loaded by the DCO, each kit res_xhigh_po (RN, RP) stood in by a linear resistor of its operating-point value, since the kit's body resistor is behavioural and noiseless in ngspice (doc/notes/model-resistor-noise.md) | S_φ = S_f/f² |
 | reference path | each stage of ref_buf and the DTC's path at its edge's bias point: `.noise` over slew | time jitter at the output scale |
 
-Its figures by corner (design runs `signoff sim` of the measurement, build/blocks/last-C, schematic) are given in
-the table below.
+The decks run on two threads, at most three ngspice runs at a time (the reference path's `.noise` in three decks
+side by side, the TDC beside the DTC transient; runs/model-bench-wall.txt). Its figures by corner (design runs
+`signoff sim` of the measurement, build/blocks/last-C, schematic, before the DCO's start-up fix and without the
+filter resistors' noise) are given in the table below.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

@@ -47,8 +47,8 @@ option or breakpoint was added for it.
   side, the deck as committed and the fitted deck took 202.4 s and 200.8 s of CPU. The fitted deck had 30,883
   Newton iterations and 6,135 accepted points, against 31,879 and 6,325. (The committed deck's 320 s in
   cpu-levers-6.txt was measured on a busier machine.) From STBP to the first count change after STB the margin
-  was at least 80 ps at slow. The same deck at tt and fast with their fits (CI's decks of those corners) also counted 0 of
-  4 wrong, with margins of at least 214 and 281 ps. Against the committed deck, FREF_DLY moved by -1.2 to
+  was at least 80 ps at slow. The same deck at tt and fast with their fits (CI's decks of those corners) also
+  counted 0 of 4 wrong, with margins of at least 214 and 281 ps. Against the committed deck, FREF_DLY moved by -1.2 to
   +0.2 ps, CKV by up to 1.7 ps and STB by up to 1.5 ps. The TDC's readings n were the same, its step tau within
   0.09 ps, and CKV after FREF_DLY within 1.4 ps: the solver's other step sequence, as with any change.
 - Full run, `signoff sim signoff/pll.toml settle --corner slow -j 1 --out build/settle-h/slow-fit`
@@ -60,6 +60,11 @@ option or breakpoint was added for it.
   has no whole-cycle jumps now: 0.11 UI at the first sample, at most 0.165 UI while the TDC is saturated, then
   down to 0.01 UI by cycle 32, as at tt (CI's tt run: 183.4 ppm). The row is still missed for the reason at tt:
   36 cycles from 0.2 UI end unsettled (settle-not-settled.md, cpu-settle.md).
+- Full run at tt, the same command with `--corner tt --out build/settle-h/tt-fit` (05:54 to 06:41 UTC, beside
+  three other settle runs): count_errors 0 of 35, lock_error_ppm 183.49 (CI: 183.44), endpoint 199.7 (202.2),
+  power_mw 0.5211 (0.5216), phi_rms_ui 0.0806 (0.0806). Every cycle's phase error is CI's to the printed
+  0.001 UI, so the fit changed no TDC decision at tt. cpu_s was 2,890 (3,071): 165 s of calibration, 189 s of
+  pilot, and 70 s a cycle on the busier machine. Not run: the full run at fast (its fit and its profile deck only).
 
 **Levers measured** (profile deck, against the fitted one). Each lever is kept only if FREF_DLY and the TDC's
 readings move by less than 1 ps and the count stays right.
