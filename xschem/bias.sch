@@ -41,8 +41,7 @@ C {devices/lab_pin.sym} 520 -370 0 0 {name=l21 lab=vs}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l22 lab=enb}
 C {devices/lab_pin.sym} 520 -400 0 0 {name=l23 lab=VDD}
 T {weak pull-up of the sense node vs (0.42/4, a geometry every corner runs), on while EN is high} 550 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=MS1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {sense 4/1: with the core running it holds vs at 17 to 28 mV at every corner, so MS3 is off (at 1/1 vs sat at 0.49 V at tt and 0.69 V at fast: MS3 on, and at fast the core oscillated)} 550 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -280 0 0 {name=l24 lab=vs}
 C {devices/lab_pin.sym} 520 -220 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 480 -250 0 0 {name=l26 lab=vn}

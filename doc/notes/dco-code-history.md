@@ -147,3 +147,12 @@ no longer covers the records' window at 875 MHz. A die at the slow corner could 
 channel of the plan's set. The tie is therefore taken out again (xschem/dco_bank.sch as before, the off plates
 floating); the bias's start-up fix stays. The floating plates stand in signoff/pending (dco_plate_float) until a
 tie that keeps the records' overlap is designed.
+
+**The start-up fix withdrawn too (2026-12-20).** With the sense device at 4/1 and the bank as before, the loop
+bench at tt read lock_error_ppm 189.9 against 100 (design run of commit b61096c's tree, /work/lead/fz-w, `signoff
+sim signoff/pll.toml loop --corner tt -j 1`, schematic: band 2, preset error 0.28 ppm in the second pilot,
+count 0, correction sign 0 of 6, model agreement 2.7 %, 3,968 s of CPU), where the committed cell reads 60.4 ppm.
+The lock at tt is a row once met, so the cell goes back to the committed one (MS1 at 1/1) until the cause of the
+drift at tt is found; why the tt lock moved with a 1 mV change of VBN is not known. The start-up that never lets
+go (the core oscillating at fast, +2.7 % over 4.5 us) stands in signoff/pending (bias_startup_release), and the
+model's and loop's figures are those of the committed cell.
