@@ -69,3 +69,10 @@ The filter resistors' noise is now part of the bias line. At 50 kHz, where the b
 it adds 46 / 54 / 37 % to the rest of the line's noise power at tt / slow / fast. Above about 160 / 130 / 200 kHz it
 is the larger part. A bias line of a few ps therefore needs this term to come down too, not only the cell's MOS
 noise: at a fixed RC it scales as R.
+
+**The tree these figures ran on.** The runs above ran on commit 382773c's cells (the bias start-up sense at 4/1 and
+the bank's plate tie), both since withdrawn (doc/notes/dco-code-history.md); the slow corner's CAL_FAIL came from the
+tie. With the committed cells, the model bench at slow read jitter 48.67 ps (bias line 47.32, ring 11.04), spur
+−33.46 dBc and tdc_floor 0.003 dB with the stand-ins (design run /work/lead/fz-w, commit b61096c's tree without the
+tie, before the start-up was withdrawn; the start-up change moves slow by under 0.02 % of VBN). CI gives the figures of
+the committed tree at every corner.
