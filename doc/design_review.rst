@@ -151,8 +151,13 @@ rule is written into the part's row in signoff/pending, so that it is built with
      - Band tracking in TRACK is built (rtl/sequencer.sv; V7) and the logic bench's band_hop_slower and
        band_hop_faster cases (+-12 % DCO drift over 96,000 cycles, run build/logic/r23) keep LOCKED and CLKOUT in
        every cycle with one band a hop. dco bench at tt at the two extremes (schematic): band 6 807 to 952 MHz at
-       -40 C / 1.89 V and 757 to 836 MHz at 125 C / 1.71 V. Still open (``dco_drift_hold``): the project's own row
-       on the transistor DCO's band records at both extremes, and the model's ramp.
+       -40 C / 1.89 V and 757 to 836 MHz at 125 C / 1.71 V. The project's own rows run in the ``drift`` bench (the
+       transistor DCO's band records at both extremes, then the model's ramp both ways, M19 to M22; design run
+       build/drift-h/tt3, runs/drift-first.txt, model on schematic band records): not met, 7 LOCKED falls in 9 hops
+       (net slips 0), loop gain 0.501 to 1.981, bandwidth 0.420 to 2.887 MHz, peaking 0.95 dB (met): the fine gain
+       drifts 40 to 57 % against the bands' 6 to 12 %, so a hop lands off and G_b goes stale
+       (doc/notes/drift-hop-fine-gain.md; ``drift_hold`` and the gain and bandwidth rows, ``dco_drift_hold``,
+       ``gb_range`` in signoff/pending).
    * - S2
      - serious
      - DTC_CAL near an integer channel (FCW = 10 + 2^-16): a free DCO within 12 kHz of 500 MHz moves less than a
@@ -210,8 +215,10 @@ measured or computed there; the plan carries its fix.
        the loop's decks 1.38x (runs/loop-solver-levers.txt), the DTC line gated beyond the selected tap, the pilots
        in place of the placing runs, KLU in the DTC bench 1.45 to 1.87x (runs/cpu-levers-6.txt); rejected with
        their reasons there: device bypass, looser tolerances, xtrtol, Gear. CI on a clean clone of commit 9c2c366:
-       4,832 s (80.5 min) on 8 cores, against the 60 minutes (not met; ``budget_cpu_loop``, ``budget_cpu_settle``,
-       ``budget_cpu_dtc``).
+       4,832 s (80.5 min) on 8 cores; on a clean clone of commit 0b78142: 4,826 s (80.4 min) (loop 3,628 s of CPU at slow,
+       settle 2,601 s; the model bench's decks side by side, an analog behavioural oscillator and the behavioural
+       counter's levers measured, doc/notes/ci-time.md), against the 60 minutes (not met; ``budget_cpu_loop``,
+       ``budget_cpu_settle``, ``budget_cpu_dtc``).
    * - V2
      - serious
      - lock_tt read 160.6 ppm: the preset, from a run of bias and DCO alone, ran 200 to 300 ppm fast in the

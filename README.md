@@ -40,25 +40,25 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 
 | row (limit) | figure at tt / slow / fast | run that made it | kind |
 |---|---|---|---|
-| 450 to 900 MHz covered, quarter-band overlap (dco_low ≤ 450, dco_high ≥ 900 MHz, band_overlap ≥ 0.25) | f_low 278.4 / 249.9 / 405.5 MHz, f_high 1097.0 / 1029.6 / 1425.1 MHz, overlap 0.589 / 0.327 / 0.748 band | `dco` bench, design runs of commit 8c75735 at each corner (`signoff sim … dco --corner C --samples 0`) | schematic |
-| DTC range (≥ 2222 ps) | 4973.1 / 6217.5 / 3997.3 ps (R11's 3.0 ns at fast met) | `dtc` bench in CI of commit 9c2c366 (KLU; runs r3-tt, r4-slow8, r3-fast of runs/dtc-redesign.txt without it: 6216.6 ps at slow, the rest the same) | schematic |
+| 450 to 900 MHz covered, quarter-band overlap (dco_low ≤ 450, dco_high ≥ 900 MHz, band_overlap ≥ 0.25) | f_low 278.4 / 249.9 / 405.5 MHz, f_high 1097.0 / 1029.6 / 1425.1 MHz, overlap 0.589 / 0.327 / 0.748 band | `dco` bench, design runs of commit 8c75735 at each corner (`signoff sim … dco --corner C --samples 0`); CI of commit 0b78142 the same | schematic |
+| DTC range (≥ 2222 ps) | 4973.1 / 6217.5 / 3997.3 ps (R11's 3.0 ns at fast met) | `dtc` bench in CI of commit 0b78142 (CI of 9c2c366 the same) (KLU; runs r3-tt, r4-slow8, r3-fast of runs/dtc-redesign.txt without it: 6216.6 ps at slow, the rest the same) | schematic |
 | DTC step at slow (≤ 40 ps) | 24.68 ps at slow (19.74 at tt, 15.86 at fast) | `dtc` bench, the same CI run | schematic |
-| DTC INL at slow, 8 seeds (≤ 15 ps) | 5.94 to 11.57 ps over the 8 fixed-seed samples (8.07, 7.38, 9.95, 11.57, 7.77, 10.45, 5.94, 8.62) | `dtc` bench at slow with 8 samples, CI of commit 9c2c366 (run r4-slow8 of runs/dtc-redesign.txt the same) | schematic |
-| lock at tt (≤ 100 ppm) | **60.4 ppm** at tt (least-squares frequency of CLKOUT over rises 2 to 11, nine cycles after ACQUIRE); phase error 0.0085 UI rms; pilot: 744.7 ppm then −158.6 ppm, preset expected −9.0 ppm | `loop` bench at tt, runs/loop-pilot-runs.txt part 4 (commit ea3d124); CI of commit 9c2c366 the same to the digit | schematic |
+| DTC INL at slow, 8 seeds (≤ 15 ps) | 5.94 to 11.57 ps over the 8 fixed-seed samples (8.07, 7.38, 9.95, 11.57, 7.77, 10.45, 5.94, 8.62) | `dtc` bench at slow with 8 samples, CI of commit 0b78142 (CI of 9c2c366 the same) (run r4-slow8 of runs/dtc-redesign.txt the same) | schematic |
+| lock at tt (≤ 100 ppm) | **60.4 ppm** at tt (least-squares frequency of CLKOUT over rises 2 to 11, nine cycles after ACQUIRE); phase error 0.0085 UI rms; pilot: 744.7 ppm then −158.6 ppm, preset expected −9.0 ppm | `loop` bench at tt, runs/loop-pilot-runs.txt part 4 (commit ea3d124); CI of commit 0b78142 (CI of 9c2c366 the same) the same to the digit | schematic |
 | lock at every corner (≤ 100 ppm) | 60.4 / not met 433.7 / not met 1,421.2 ppm | `loop` bench, runs/loop-pilot-runs.txt part 4 | schematic |
 | counted edges (0 errors) | 0 of 21 strobes at tt and at slow; 0 of 21 at fast | `loop` bench, the same runs | schematic |
 | correction sign (0 wrong cycles) | 0 of 6 at tt; not met at slow, 2 of 6; not met at fast, 6 of 6 (the TDC saturated) (±0.05 UI steps) | `loop` bench, the same runs | schematic |
 | power at tt, 900 MHz (≤ 22 mW) | 4.86 mW at tt (4.51 mW at slow) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same run | schematic |
-| settling run (≤ 100 ppm) | not met: 183.4 / 1,694.6 / 335.3 ppm (36 cycles from 0.2 UI end unsettled; 14 count errors at slow) | `settle` bench, runs/settle-first.txt (commit 8c75735); CI of commit 9c2c366 the same | schematic, behavioural oscillator and counter |
-| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.609 / 0.575 / 0.610 MHz, bw_max 1.560 / 1.559 / 1.569 MHz, peaking 0.74 / 0.76 / 0.74 dB | `model` bench in CI of commit 9c2c366 (the block measurement at each corner, then the model; the design runs build/blocks/last-C gave the same figures) | model on schematic blocks |
-| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | **not met**: 73.6 / 38.4 / 100.6 ps, the bias line 71.8 / 36.7 / 99.4 ps of it, the ring 16.2 / 11.0 / 15.2 ps (an estimate from `.noise` and the ring's impulse sensitivity) | the same runs | model estimate on schematic blocks |
+| settling run (≤ 100 ppm) | 29.2 / 20.0 / 25.3 ppm, 0 count errors in 35 strobes at every corner (36 cycles from 0.05 UI, the counter fitted at the corner) | `settle` bench in CI of commit 0b78142 | schematic, behavioural oscillator and counter |
+| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.609 / 0.575 / 0.610 MHz, bw_max 1.560 / 1.559 / 1.569 MHz, peaking 0.74 / 0.76 / 0.74 dB | `model` bench in CI of commit 0b78142 (the block measurement at each corner, then the model; CI of 9c2c366 the same) | model on schematic blocks |
+| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | **not met**: 87.9 / 48.7 / 113.5 ps, the bias line 86.4 / 47.3 / 112.4 ps of it with its filter resistors' thermal noise (section 5.4), the ring 16.2 / 11.0 / 15.2 ps (an estimate from `.noise` and the ring's impulse sensitivity) | the same runs | model estimate on schematic blocks |
 | worst fractional spur after DTC gain calibration (≤ −27 dBc) | −35.9 / −41.4 / −42.1 dBc | the same CI run (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
 | LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 4,905 / 5,227 / 4,594 cycles | the same runs | model |
-| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | 0.21 / 0.08 dB; **not met** at fast, 1.14 dB | the same runs | model |
-| model agreement on the phase-step response (≤ 20 %) | 3.3 / 11.5 / 18.7 % | `loop` bench in CI of commit 9c2c366: its step runs against the model's step response at each corner's own figures | schematic against model |
-| logic bench (0 failed checks) | 0 failed checks (77 checks in 17 cases) | `logic` bench in CI of commit 9c2c366 (the design run build/logic/r23 the same) | RTL against the cycle model |
-| S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 7 LOCKED falls in 9 hops (net slips 0), loop gain 0.501 to 1.981, bandwidth 0.420 to 2.887 MHz; peaking 0.95 dB met (doc/notes/drift-hop-fine-gain.md) | `drift` bench at tt, design run build/drift-h/tt3 (runs/drift-first.txt) | model on schematic band records |
-| logic reset (0 unknown outputs) | 0 | `logic_reset` in CI of commit 9c2c366 (`make logic-reset`, Icarus) | RTL |
+| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met** at tt and fast: 0.66 / 0.08 / 1.67 dB (0.21 / 0.08 / 1.14 dB in CI of 9c2c366, before the filter resistors' noise) | the same runs | model |
+| model agreement on the phase-step response (≤ 20 %) | 3.3 / 11.5 / 18.7 % | `loop` bench in CI of commit 0b78142 (CI of 9c2c366 the same): its step runs against the model's step response at each corner's own figures | schematic against model |
+| logic bench (0 failed checks) | 0 failed checks (77 checks in 17 cases) | `logic` bench in CI of commit 0b78142 (CI of 9c2c366 the same) (the design run build/logic/r23 the same) | RTL against the cycle model |
+| S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 7 LOCKED falls in 9 hops (net slips 0), loop gain 0.501 to 1.981, bandwidth 0.420 to 2.887 MHz; peaking 0.95 dB met (doc/notes/drift-hop-fine-gain.md) | `drift` bench at tt in CI of commit 0b78142 (the design run build/drift-h/tt3 of runs/drift-first.txt the same) | model on schematic band records |
+| logic reset (0 unknown outputs) | 0 | `logic_reset` in CI of commit 0b78142 (CI of 9c2c366 the same) (`make logic-reset`, Icarus) | RTL |
 | flow (violations, setup and hold slack) | not yet: the OpenROAD flow is a later part | - | - |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (section 5.4); no
@@ -326,14 +326,14 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 
 | bench | made of | rows | CPU a run at slow | budget |
 |---|---|---|---|---|
-| loop | calibration, two pilots, two main runs side by side | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 3,726 s (tt 4,349 s, fast 4,937 s; CI of commit 9c2c366) | 60 min, 35 min wall: over at tt and fast |
-| settle | calibration (with the counter's fit), a pilot, 36 cycles from 0.05 UI | settle | 2,765 s (tt 3,071 s, fast 3,277 s; CI of commit 9c2c366) | 25 min: over |
+| loop | calibration, two pilots, two main runs side by side | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 3,628 s (tt 4,310 s, fast 4,751 s; CI of commit 0b78142) | 60 min, 35 min wall: over at tt and fast, and over 35 min of wall at every corner |
+| settle | calibration (with the counter's fit), a pilot, 36 cycles from 0.05 UI | settle | 2,601 s (tt 2,944 s, fast 3,279 s; CI of commit 0b78142) | 25 min: over |
 | dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over |
 | dco | every band at two fine codes, a supply-ramp start | dco_low, dco_high, band_overlap | 71 s | 3 min |
-| model | the block measurement (section 5.4), then the model | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor | 425 s of ngspice (the model 9 to 16 s) | 10 min |
-| logic | cocotb + Icarus, 17 cases around the cycle model | logic_bench | 145 to 158 s, no corners | 5 min |
+| model | the block measurement (section 5.4), then the model | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor | 530 s of ngspice, 351 s wall (tt 456 s, fast 580 s; CI of commit 0b78142; the model 12 to 16 s) | 10 min |
+| logic | cocotb + Icarus, 17 cases around the cycle model | logic_bench | 127 s, no corners (CI of commit 0b78142) | 5 min |
 | logic_reset | Icarus, pll_top | logic_reset | a few seconds, no corners | 1 min |
-| drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; two runs side by side), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 121 to 143 s of ngspice at tt (its rows are at tt only), the model 12 s (runs/drift-first.txt) | none in the plan's section 7 |
+| drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; two runs side by side), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 168 s of ngspice, 94 s wall at tt (its rows are at tt only; CI of commit 0b78142), the model 15 s | none in the plan's section 7 |
 
 The faults are reruns too, after the benches: the bias start-up fault reruns the dco bench at each corner, the
 coarse-tap fault (tests/faults/dtc_tap_fanout.patch, one coarse DTC tap with double fan-out) the model bench at

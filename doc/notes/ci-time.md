@@ -1,0 +1,30 @@
+# CI: over its 60 minutes on 8 cores, three recorded attempts
+
+**Limit.** CI must finish in 60 minutes on 8 cores (the plan's section 7; issue 6's Done-when); a submission whose
+CI passes 120 minutes does not land.
+
+**Attempts.**
+1. The first loop (CI before issue 6): 6,688 s with the settling run left out (design review V1).
+2. CI of commit 9c2c366 (runs/ci-9c2c366.txt): 4,832 s (80.5 min), 503 CPU-min, every bench in. The loop and
+   settle benches started 11 to 14 min in and took 45 to 57 min of wall each; the faults ran after every bench
+   (two runs at a time each) and took 10.3 min, the coarse-tap fault's model reruns setting it.
+3. CI of commit 0b78142 (runs/ci-0b78142.txt): 4,826 s (80.4 min; 518 CPU-min), exit 0, SIGNOFF OPEN. The loop and settle benches started 13.8 to 16.4 min in (11 to 14 before: the model bench's three decks at a time beside the dco and dtc runs slowed the start, dco 2.7 to 4.6 min and the dtc samples about 10 min of wall against 8.5) and took 44 to 56 min of wall; the faults took 439 s (619 s before), the model bench's decks side by side shortening the coarse-tap fault's reruns. Levers of this attempt: the model bench's
+   reference-path `.noise` in three decks side by side and the TDC beside the DTC transient (the same figures to the
+   digit; about 50 s less wall a corner, runs/model-bench-wall.txt); the settling run's behavioural counter levers
+   (none kept, runs/settle-count-fit.txt); an analog behavioural oscillator (rejected: CKV's edges unresolved,
+   runs/settle-analog-beh.txt); a shorter settling run from the better start (not possible: the phase drifts for
+   about 18 cycles, runs/settle-better-start.txt). Added: the drift bench (about 2 min at tt) and the filter
+   resistors' noise decks in the model bench.
+
+**Cause.** The two long benches cost 60 to 110 s of CPU a reference cycle under CI's load (every one of ~1,500 to
+2,000 devices evaluated at 1,100 to 1,200 time points a cycle, trtol = 1 forced by the XSPICE parts, which the DTC's
+and TDC's timing needs); signoff starts them after the dco, model and dtc benches (the order of the locked rows),
+and the faults after all benches.
+
+**Still open.** A loop or settle cycle that costs less: fewer devices evaluated while the DTC is quiet (a method
+change not yet made), or fewer cycles in the loop bench's two pilots and second 3 us settling run once the DCO's
+frequency no longer depends on its history (bias_startup_release, dco_plate_float in signoff/pending). The rows
+budget_cpu_loop, budget_cpu_settle and budget_cpu_dtc stand in signoff/pending with their figures. The model bench's
+three ngspice runs at a time (blocks.NGSPICE_AT_ONCE) cost the start of CI about what they save in the faults when
+the eight cores are full (the loops began about 3 min later, the faults took 3 min less); one or two is the next
+thing to measure.
