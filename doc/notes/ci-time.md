@@ -1,10 +1,10 @@
 # CI: over its 60 minutes on 8 cores, three recorded attempts
 
-**Limit.** CI must finish in 60 minutes on 8 cores (the plan's section 7; issue 6's Done-when); a submission whose
+**Limit.** CI must finish in 60 minutes on 8 cores (the plan's section 7); a submission whose
 CI passes 120 minutes does not land.
 
 **Attempts.**
-1. The first loop (CI before issue 6): 6,688 s with the settling run left out (design review V1).
+1. The first loop's CI: 6,688 s with the settling run left out (design review V1).
 2. CI of commit 9c2c366 (runs/ci-9c2c366.txt): 4,832 s (80.5 min), 503 CPU-min, every bench in. The loop and
    settle benches started 11 to 14 min in and took 45 to 57 min of wall each; the faults ran after every bench
    (two runs at a time each) and took 10.3 min, the coarse-tap fault's model reruns setting it.

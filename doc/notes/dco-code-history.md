@@ -112,7 +112,7 @@ startup-sweep's first case) now reads started = 0**: VBN settles at 0.75552 V (v
 the cell's supply current is 17.6 uA, under the bench's 20 uA criterion (half the design current a branch). The
 recorded 26.4 uA (runs/startup-sweep.txt) included the start-up's current; the core's own current at ss and
 -40 C is about 4 uA a branch once the pull-up's 2 uA is taken off (constant gm: beta up and R up in the cold).
-Not resolved here: the criterion or R1 is the lead's decision.
+Not resolved here: neither the bench's criterion nor R1 was changed (and the sense at 4/1 was withdrawn, below).
 
 ## 4. Other checks, and what is left
 
