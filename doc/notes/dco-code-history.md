@@ -120,7 +120,7 @@ Not resolved here: neither the bench's criterion nor R1 was changed (and the sen
   fast not run with it. bias_tb (committed fix) settles in 30.2 / 37.1 / 23.5 us at tt / slow / fast (was 30.1 /
   37.0 / 24.3), within WAIT_BIAS's 40.96 us.
 - The README's dco row and doc/design_review.rst still give the old figures (fast f_high 1425.1 MHz); not edited.
-- The loop and settle benches were not run (the lead runs them). The loop bench's calibration tables (near codes,
+- The loop and settle benches were not run in this work (they ran afterwards, above). The loop bench's calibration tables (near codes,
   ring rails, the fast corner's band) change with the new bias at fast.
 - The filter's memory of VBN (section 3) is not fixed: the kick's size is the starving array's gate-drain
   capacitance against VBN's 7 pF, the integration's creep the pumped charge through RN, and both last the

@@ -42,7 +42,7 @@ The model on the same ramp gives hops at 59,286 and 91,616, and at 74,568. LOCKE
 them, with net slips 0. On the pure scale of the committed band_hop cases, the model gives 2 hops slower and 1 hop
 faster with LOCKED kept, as the logic bench does (tests/test_drift.py).
 
-**Fix (not built; the lead decides).** Each option was measured in a scratch copy.
+**Fix (not built).** Each option was measured in a scratch copy.
 - **int_slip left out in the hop's ACQUIRE form.** The integer part keeps the count there, as the saturation rule
   already does (build/drift-h/int-slip-hop-scratch.patch).
   - RTL in the logic bench: both record ramps pass, with 0 cycles without LOCKED and no edge lost
