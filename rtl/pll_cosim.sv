@@ -51,7 +51,8 @@
 //          [25]     locked
 //          [26]     cal_fail
 //          [27]     ref_lost_o REF_LOST as the status pin shows it
-//          [31:28]  0
+//          [28]     bias_byp   the bias filter's resistor bypass (WAIT_BIAS; 0 in the test mode)
+//          [31:29]  0
 //   out_w2 [11:0]   otw        UQ8.4 fine word before the Sigma-Delta (debug)
 //          [31:12]  kr         K^_R in use, UQ12.8
 // FCW write and restart strobes are tied to 0: the benches set the registers as static words.
@@ -76,7 +77,7 @@ module pll_cosim (
   logic signed [19:0] phi;
   logic signed [6:0]  int_err;
   logic [3:0]         n_k;
-  logic               locked, cal_fail, ref_lost_o;
+  logic               locked, cal_fail, ref_lost_o, bias_byp;
   logic [19:0]        kr;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [15:0]        khat, invk;
@@ -117,13 +118,13 @@ module pll_cosim (
     .gain_wr    (in_w4[22]),
     .alpha_in   (in_w4[17:12]),
     .beta_sh_in (in_w4[21:18]),
-    .dtc_code, .band, .fine, .clkout_en, .state, .otw, .phi, .phi_valid, .int_err, .n_k,
+    .dtc_code, .band, .fine, .clkout_en, .bias_byp, .state, .otw, .phi, .phi_valid, .int_err, .n_k,
     .locked, .cal_fail, .ref_lost_o, .kr_o(kr), .khat_o(khat), .invk_o(invk), .gb_o(gb)
   );
 
   // ---- output words
   assign out_w0 = {int_err, state, clkout_en, fine, band, dtc_code};
-  assign out_w1 = {4'd0, ref_lost_o, cal_fail, locked, phi_valid, n_k, phi};
+  assign out_w1 = {3'd0, bias_byp, ref_lost_o, cal_fail, locked, phi_valid, n_k, phi};
   assign out_w2 = {kr, otw};
 endmodule
 

@@ -41,6 +41,7 @@ module pll_ctrl import pll_pkg::*; (
   output logic [4:0]         band,
   output logic [7:0]         fine,
   output logic               clkout_en,
+  output logic               bias_byp,     // the bias filter's resistor bypass: WAIT_BIAS alone, never in the test mode
   output logic [2:0]         state,
   // debug words
   output logic [11:0]        otw,          // UQ8.4, before the Sigma-Delta
@@ -61,7 +62,7 @@ module pll_ctrl import pll_pkg::*; (
   // ---- state and the values in use
   state_t      st_q, st_d;
   logic        acquire, track, run_next, preload, loop_open, lf_preload, loop_st, normal, lms_div;
-  logic        clkout_en_q;
+  logic        clkout_en_q, bias_byp_q;
   logic [4:0]  band_q;
   logic [7:0]  fine_sd;
   logic [15:0] khat_q, invk_q;
@@ -141,7 +142,7 @@ module pll_ctrl import pll_pkg::*; (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       band_q <= BAND_RST; khat_q <= '0; invk_q <= '0;
-      clkout_en_q <= 1'b0;
+      clkout_en_q <= 1'b0; bias_byp_q <= 1'b0;
     end else begin
       if (st_q == ST_RESET && test_en) begin
         band_q <= test_band; khat_q <= test_k; invk_q <= test_inv_k;
@@ -150,6 +151,7 @@ module pll_ctrl import pll_pkg::*; (
       end
       if (normal) band_q <= band_n;
       clkout_en_q <= (st_d == ST_TRACK);        // the test mode's CLKOUT, as the first loop had it
+      bias_byp_q  <= normal & (st_d == ST_WAIT_BIAS);   // from a flop: the switch sees no decoding glitch
     end
 
   // ---- outputs
@@ -157,6 +159,7 @@ module pll_ctrl import pll_pkg::*; (
   // the test mode CLKOUT follows LOCKED, which REF_LOST clears at once.
   assign clkout_en = (test_en ? (clkout_en_q | test_oen) : locked) & ~ref_lost;
   assign state     = st_q;
+  assign bias_byp  = bias_byp_q;
   assign kr_o      = kr_q;
   assign khat_o    = khat_q;
   assign invk_o    = invk_q;

@@ -24,6 +24,7 @@ module pll_top import pll_pkg::*; (
   output logic [4:0]  band,
   output logic [7:0]  fine,
   output logic        clkout_en,
+  output logic        bias_byp,   // bias filter resistor bypass, high in WAIT_BIAS
   // ---- status pins
   output logic        locked,
   output logic        cal_fail,
@@ -67,7 +68,7 @@ module pll_top import pll_pkg::*; (
     .fcw, .fcw_wr, .restart, .test_en, .test_oen, .test_hold, .test_lms, .test_band, .test_fine,
     .test_frac, .test_kr, .test_k, .test_inv_k, .c_off, .rho, .g_b(test_gb),
     .dith_wr, .dith_in(dith), .gain_wr, .alpha_in(alpha), .beta_sh_in(beta_sh),
-    .dtc_code, .band, .fine, .clkout_en, .state,
+    .dtc_code, .band, .fine, .clkout_en, .bias_byp, .state,
     .otw, .phi, .phi_valid, .int_err, .n_k,
     .locked, .cal_fail, .ref_lost_o, .kr_o(kr), .khat_o(khat), .invk_o(inv_k), .gb_o(g_b)
   );

@@ -23,7 +23,7 @@ module tb_pll_top;
   logic        ref_lost = 1'b0;
   logic [7:0]  dtc_code, fine;
   logic [4:0]  band;
-  logic        clkout_en, locked, cal_fail, ref_lost_o;
+  logic        clkout_en, bias_byp, locked, cal_fail, ref_lost_o;
   logic [2:0]  state;
   int errors = 0, checks = 0;
 
@@ -91,6 +91,12 @@ module tb_pll_top;
   int cken_bad = 0;
   logic tmode = 1'b0;
   always @(negedge clk) if (rst_n && !tmode && clkout_en !== locked) cken_bad++;
+  // the bias filter's bypass is high in WAIT_BIAS and nowhere else, out of the test mode; low in it
+  int byp_bad = 0, byp_high = 0;
+  always @(negedge clk) if (rst_n) begin
+    if (bias_byp !== (!tmode && state == 3'd1)) byp_bad++;
+    if (bias_byp === 1'b1) byp_high++;
+  end
 
   // ---- the cases
   int t_wb, t_bs, t_sel, t_cal, t_acq, t_trk, t_lck, t0;
@@ -254,6 +260,8 @@ module tb_pll_top;
     check(t_lck > 0 && !cal_fail, $sformatf("CAL_FAIL left by an FCW write: locked at %0d band %0d", t_lck, band));
 
     check(cken_bad == 0, $sformatf("CLKOUT differed from LOCKED at %0d falls", cken_bad));
+    check(byp_bad == 0 && byp_high >= 2047, $sformatf("BIAS_BYP differed from WAIT_BIAS at %0d falls (high at %0d)",
+          byp_bad, byp_high));
     if (errors == 0) $display("PASS tb_pll_top: %0d checks", checks);
     else             $display("FAIL tb_pll_top: %0d of %0d checks failed", errors, checks);
     $finish;

@@ -17,7 +17,7 @@ module tb_reset_x;
   logic        ref_lost = 1'b0;
   logic [7:0]  dtc_code, fine;
   logic [4:0]  band;
-  logic        clkout_en, locked, cal_fail, ref_lost_o;
+  logic        clkout_en, bias_byp, locked, cal_fail, ref_lost_o;
   logic [2:0]  state;
 
   pll_top dut (.*);
@@ -32,7 +32,7 @@ module tb_reset_x;
   logic armed = 1'b0;
   task automatic check_known(input string where);
     checks++;
-    if ((^{prdata, pready, pslverr, dtc_code, band, fine, clkout_en, locked, cal_fail, ref_lost_o, state})
+    if ((^{prdata, pready, pslverr, dtc_code, band, fine, clkout_en, bias_byp, locked, cal_fail, ref_lost_o, state})
         === 1'bx) begin
       unknowns++;
       if (unknowns <= 5)
