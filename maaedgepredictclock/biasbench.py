@@ -36,7 +36,7 @@ PULLUP = "xms2"          # the sense node's pull-up, on while EN is high
 CORE = "xm3"             # the core branch whose current the ratio is read against (PMOS mirror into M1)
 NODES = ["vn", "vp", "vr", "vs", "vbnu", "vbpu", "enb", "bypb"]   # inner nodes set from the first run
 
-# ---- the loads: the DCO's gate loads (/work/wt/iface/starving_unit.txt of 2026-12-20 12:45): 281 groups of 20
+# ---- the loads: the DCO's gate loads (its starving array and the DAC's reference mirror): 281 groups of 20
 # starving units (nfet 1/4) on one res_high_po_0p35 L=11 each, drains at 0.35 V, as 5,620 units on one
 # res_high_po L=11 of 281 x 0.35 um; the header's 5 pF on VBP
 LOADS = """\
