@@ -1,8 +1,8 @@
 # Bias filters at 0.4 to 1.3 kHz with a bypass during WAIT_BIAS (design review V13): the failures on the way
 
-Every figure below is a schematic run of xschem/bias.sch, loaded by the DCO as /work/wt/iface/starving_unit.txt
-gives it (281 groups of 20 nfet 1/4 units on VBN, drains at 0.35 V; 5 pF of header on VBP). The scratch decks are
-in build/bias-d/ (noise.py, corner.py, jit.py, not committed); the bench runs are in build/bias-final/.
+Every figure below is a schematic run of xschem/bias.sch, loaded by the DCO's starving array
+(281 groups of 20 nfet 1/4 units on VBN, drains at 0.35 V; 5 pF of header on VBP). The noise, corner and jitter figures
+come from scratch decks in a build folder (not committed, not rerun by CI); the bench runs are build/bias-final/.
 
 **What was built.** Each line has a res_xhigh_po_0p35 (RN L = 270 um, about 2 MOhm; RP L = 400 um, about 3 MOhm),
 a 100 x 100 um cap_mim_m3_1 over a MOS capacitor (MCN 80 x 10/10 nfet on VBN, MCP 36 x 10/10 pfet on VBP), and a

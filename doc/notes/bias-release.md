@@ -1,7 +1,7 @@
 # Bias start-up that never let go (design review V12): cause, fix and the release bench
 
-Every figure below is a schematic run of xschem/bias.sch, with the DCO's real gate load of
-/work/wt/iface/starving_unit.txt (281 groups of 20 nfet 1/4 units, drains at 0.35 V) on VBN and 5 pF on VBP.
+Every figure below is a schematic run of xschem/bias.sch, with the DCO's real gate load
+(281 groups of 20 nfet 1/4 units, drains at 0.35 V) on VBN and 5 pF on VBP.
 
 **Seen (design review V12).** The start-up's sense device MS1 (1/1, gate on the core's vn) barely sank more than
 its pull-up MS2 (0.42/4, about 2.8 uA at tt). The sense node vs sat at 0.49 V (tt) and 0.69 V (ff, -40 C), so the
@@ -19,8 +19,8 @@ in triode and vs sits at 5 to 8 mV. The injecting device is 0.42/4 (long and nar
 under 1e-6 of the core current), and still gives tens of uA at vs = VDD to kick vp low from the zero-current
 state. MS2 stays 0.42/4 (the geometry that runs at every corner, bias-startup-pullup-bin.md).
 
-**The release bench** (maaedgepredictclock/biasbench.py, bench `bias_release`, entries in
-/work/wt/iface/bias_toml.txt): one .op of the cell as built, and one of a copy of the netlist whose injecting
+**The release bench** (maaedgepredictclock/biasbench.py, bench `bias_release`, its rows in
+signoff/pll.toml): one .op of the cell as built, and one of a copy of the netlist whose injecting
 device has its drain tied to its source (a measurement fixture, written from $SIGNOFF_NETLIST; every device keeps its
 place, so a mismatch sample draws the same values in both runs). A second failure was met here: the copy's .op fell
 to the multiplier's zero-current solution at 125 C (tt and fast: VBN 0.02 to 0.14 V). The fix is a `.nodeset`
