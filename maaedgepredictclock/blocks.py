@@ -61,7 +61,8 @@ def _finite(x, what: str) -> np.ndarray:
 
 # ------------------------------------------------------------------------------------------- ngspice slots
 
-NGSPICE_AT_ONCE = 3                  # ngspice runs at a time over the bench's threads, one thread each
+NGSPICE_AT_ONCE = 1                  # ngspice runs at a time over the bench's threads, one thread each: signoff
+                                     # already runs 8 workers on CI's 8 cores, so a bench takes one core
 
 
 class _Slots:
@@ -107,6 +108,76 @@ def _side_by_side(fns: list) -> list:
     return out
 
 
+# ------------------------------------------------------------------------------------------- the cells' ports
+
+# The bias cell as the decks instantiate it, read by port name from $SIGNOFF_NETLIST: the committed cell
+# (EN VBN VBP VDD VSS) or the one with the filter's bypass (EN BYP VBN VBP VDD VSS). BYP is held low (0) in every
+# deck: the bench measures the running bias, filters in. Any other port list fails.
+BIAS_LINE = "xbias ENb VBN VBP VDD 0 bias"     # the line of loopbench's DCO_CAL_TOP that the decks rewrite
+BIAS_NETS = {"EN": "ENb", "BYP": "0", "VBN": "VBN", "VBP": "VBP", "VDD": "VDD", "VSS": "0"}
+BIAS_PORT_SETS = ({"EN", "VBN", "VBP", "VDD", "VSS"}, {"EN", "BYP", "VBN", "VBP", "VDD", "VSS"})
+RING_PORTS = ("N1", "N2", "N3", "VSN")         # the ring's nodes that the decks hold or start, by port name
+
+
+def subckt_ports(sub: str) -> list[str]:
+    """The ports of a .subckt block (its first line and any + lines, parameters left out)."""
+    head = [sub.split("\n", 1)[0]]
+    for ln in sub.split("\n")[1:]:
+        if not ln.startswith("+"):
+            break
+        head.append(ln[1:])
+    return [w for w in " ".join(head).split()[2:] if "=" not in w]
+
+
+def _netlist(env: dict) -> str:
+    return Path(env["SIGNOFF_NETLIST"]).read_text()
+
+
+def bias_line(env: dict) -> str:
+    """The bias cell's instance for the cell in $SIGNOFF_NETLIST, its ports by name (BYP tied to 0)."""
+    ports = subckt_ports(subckt_text(_netlist(env), "bias"))
+    up = [x.upper() for x in ports]
+    if len(set(up)) != len(up) or set(up) not in BIAS_PORT_SETS:
+        raise BlockError(f"bias: ports {' '.join(ports)}; expected EN VBN VBP VDD VSS or EN BYP VBN VBP VDD VSS")
+    return "xbias " + " ".join(BIAS_NETS[x] for x in up) + " bias"
+
+
+def dco_cal_top(env: dict, bitsrc: str) -> str:
+    """loopbench's DCO deck (bit sources, bias, DCO, CKV's load) with the bias line of the cell in the netlist."""
+    top = lb.DCO_CAL_TOP.format(vdd=env["vdd"], bitsrc=bitsrc)
+    if top.count(BIAS_LINE) != 1:
+        raise BlockError(f"the DCO deck has {top.count(BIAS_LINE)} bias lines '{BIAS_LINE}', one expected")
+    return top.replace(BIAS_LINE, bias_line(env))
+
+
+def ring_nodes(env: dict) -> dict:
+    """The ring's nodes as nets of the DCO decks, by name: N1..N3 and VSN from spice/dco.spice's xring line and
+    the ring cell's ports in $SIGNOFF_NETLIST, VDP (the starved upper rail) a port of the ring or its internal
+    node. Keys n1, n2, n3, vsn, vdp (e.g. xdco.n1, xdco.xring.vdp). A missing node raises."""
+    text = (lb.ROOT / "spice/dco.spice").read_text()
+    m = re.search(r"(?im)^xring\s+(.*(?:\n\+.*)*)", text)
+    if not m:
+        raise BlockError("spice/dco.spice has no xring line")
+    words = [w for w in m.group(1).replace("\n+", " ").split() if "=" not in w]
+    nets, cell = words[:-1], words[-1]
+    sub = subckt_text(_netlist(env), cell)
+    ports = [x.upper() for x in subckt_ports(sub)]
+    if len(ports) != len(nets):
+        raise BlockError(f"xring: {len(nets)} nets for the {len(ports)} ports of {cell}")
+    by = dict(zip(ports, nets))
+    miss = [x for x in RING_PORTS if x not in by]
+    if miss:
+        raise BlockError(f"{cell} has no port {', '.join(miss)} (ports {' '.join(ports)})")
+    out = {x.lower(): f"xdco.{by[x]}".lower() for x in RING_PORTS}
+    if "VDP" in by:
+        out["vdp"] = f"xdco.{by['VDP']}".lower()
+    elif any(ln.lower().startswith("x") and "vdp" in ln.lower().split() for ln in sub.splitlines()):
+        out["vdp"] = "xdco.xring.vdp"
+    else:
+        raise BlockError(f"{cell} has no node VDP (its starved upper rail) to start the ring from")
+    return out
+
+
 # ------------------------------------------------------------------------------------------- DCO
 
 def measure_bands(env: dict) -> list[dict]:
@@ -115,7 +186,8 @@ def measure_bands(env: dict) -> list[dict]:
     time step come from the run before (4 periods from the 3rd rise, the step 1/50 of the last period) and its
     ring starts with its rails where the last run left them."""
     vdd = env["vdd"]
-    top = lb.DCO_CAL_TOP.format(vdd=vdd, bitsrc=lb._bit_sources(vdd))
+    top = dco_cal_top(env, lb._bit_sources(vdd))
+    rn = ring_nodes(env)
     h = vdd / 2
     cases = [(b, f) for b in range(32) for f in (BAND_FINE[1], BAND_FINE[0])]
     lines = [".control", "set num_threads=1", "let tprev = 1n", "let vs = 0.3", f"let vp = {vdd - 0.1:g}"]
@@ -126,10 +198,10 @@ def measure_bands(env: dict) -> list[dict]:
                   "let tmax = tprev/50", "let tstop = 1n + 8*tprev*1.15",
                   "tran $&tmax $&tstop 0 $&tmax",
                   f"meas tran ta when v(CKV)={h:g} rise=3", f"meas tran tb when v(CKV)={h:g} rise=7",
-                  "meas tran vsa avg v(xdco.vsn) from=ta to=tb", "meas tran vpa avg v(xdco.xring.vdp) from=ta to=tb",
+                  f"meas tran vsa avg v({rn['vsn']}) from=ta to=tb", f"meas tran vpa avg v({rn['vdp']}) from=ta to=tb",
                   "let tprev = (tb - ta)/4", "let vs = vsa", "let vp = vpa", "let fq = 1/tprev",
                   f"echo \"cal_{c['tag']} = $&fq\""]
-    ic = ".param pvsn=0.3 pvdp=1.7\n.ic v(xdco.n1)=0 v(xdco.vsn)={pvsn} v(xdco.xring.vdp)={pvdp}\n"
+    ic = f".param pvsn=0.3 pvdp=1.7\n.ic v({rn['n1']})=0 v({rn['vsn']})={{pvsn}} v({rn['vdp']})={{pvdp}}\n"
     name = "blk_dco"
     deck = (f"* DCO bands for the model at {env['SIGNOFF_CORNER']}\n"
             + lb.includes(env, ["spice/dco.spice"], name, top) + top + ic + lb.DCO_OPTIONS + "\n"
@@ -353,27 +425,59 @@ def measure_tdc(env: dict) -> dict:
 
 # ------------------------------------------------------------------------------------------- ring: ISF
 
-def _dco_top(vdd: float, band: int, fine: int) -> str:
-    bits = lb._bit_sources(vdd)
+def _dco_top(env: dict, band: int, fine: int) -> str:
+    bits = lb._bit_sources(env["vdd"])
     for name, val in [(f"bb{k}", b) for k, b in enumerate(lb.code_bits(band, 5))] + \
                      [(f"bf{k}", b) for k, b in enumerate(lb.code_bits(fine, 8))]:
         bits = bits.replace(f".param {name}=0", f".param {name}={val}")
-    return lb.DCO_CAL_TOP.format(vdd=vdd, bitsrc=bits)
+    return dco_cal_top(env, bits)
 
 
-def _held_bias(top: str, vbn: float, vbp: float) -> str:
-    """The DCO deck's bias cell replaced by VBN and VBP held at (vbn, vbp)."""
-    out = top.replace("xbias ENb VBN VBP VDD 0 bias", f"vbnh VBN 0 dc {vbn:.6f}\nvbph VBP 0 dc {vbp:.6f}")
-    if out == top:
+def _held_bias(env: dict, top: str, vbn: float, vbp: float, held: str | None = None) -> str:
+    """The DCO deck's bias cell replaced by VBN and VBP held at (vbn, vbp) (or by the lines ``held``)."""
+    line = bias_line(env)
+    if top.count(line) != 1:
         raise BlockError("the DCO deck's bias line was not found to hold VBN and VBP")
-    return out
+    return top.replace(line, held or f"vbnh VBN 0 dc {vbn:.6f}\nvbph VBP 0 dc {vbp:.6f}")
+
+
+# The ring's start, as loopbench.kick_setup has it, with the ring's nodes by name (ring_nodes) and the bias line
+# of the cell in the netlist: a deck's .ic (first node low, rails at their running values); set by ring_start.
+RING_IC = ""
+
+
+def ring_start(env: dict, band: int, fine: int) -> str:
+    """The ring's start at (band, fine): its first node low and its starved rails VSN and VDP at their running
+    values, read from two 40 ns pilots of the DCO with its bias (the second from the first's values); at the
+    operating point the ring sits at its trip point with the rails far off, and their jump lands on VBN through
+    the starving array (doc/notes/dco-vbn-start-kick.md). Sets and returns RING_IC."""
+    global RING_IC
+    rn = ring_nodes(env)
+    vdd = env["vdd"]
+    ic = {"vsn": 0.3, "vdp": vdd - 0.3}
+    top = _dco_top(env, band, fine)
+    start = lambda v: f".ic v({rn['n1']})=0 v({rn['vsn']})={v['vsn']:.5f} v({rn['vdp']})={v['vdp']:.5f}\n"
+    for it in range(2):
+        RING_IC = start(ic)
+        name = f"blk_ringstart{it}"
+        deck = (f"* ring start pilot {it} for the model at {env['SIGNOFF_CORNER']}: band {band}, fine {fine}\n"
+                + lb.includes(env, ["spice/dco.spice"], name, top) + top + RING_IC + lb.DCO_OPTIONS + "\n"
+                + ".control\nset num_threads=1\ntran 10p 40n 0 20p\n"
+                + f"meas tran vsn avg v({rn['vsn']}) from=20n to=40n\nmeas tran vdp avg v({rn['vdp']}) from=20n to=40n\n"
+                + "echo \"cal_vsn = $&vsn\"\necho \"cal_vdp = $&vdp\"\n.endc\n.end\n")
+        vals = lb._echoed(_run_plain(env, deck, name))
+        if "vsn" not in vals or "vdp" not in vals:
+            raise BlockError("the ring start pilot measured no rail voltages")
+        ic = vals
+    RING_IC = start(ic)
+    print(f"# ring rails at band {band}, fine {fine}: VSN {ic['vsn']:.4f} V, VDP {ic['vdp']:.4f} V", flush=True)
+    return RING_IC
 
 
 def bias_point(env: dict, band: int, fine: int) -> tuple[float, float]:
     """VBN and VBP at the operating point of the bias cell loaded by the DCO. No DC current flows in the RC
     filters or the DCO's gates, so these are the lines' running values too."""
-    vdd = env["vdd"]
-    top = _dco_top(vdd, band, fine)
+    top = _dco_top(env, band, fine)
     name = "blk_biasop"
     deck = (f"* bias point of VBN and VBP for the model at {env['SIGNOFF_CORNER']}\n"
             + lb.includes(env, ["spice/dco.spice"], name, top) + top
@@ -398,33 +502,31 @@ def isf_run(env: dict, band: int, fine: int, f_est: float, vbn: float, vbp: floa
     runs' vectors and the kick times. The lines are held because a kick's charge reaches VBN through the
     starving array and the bias filter keeps it for microseconds: the frequency then drifts and the phase after
     a kick is not its ISF (that path is the bias line's, in its own figure)."""
-    vdd = env["vdd"]
     per = 1.0 / f_est
     t0 = 8e-9
     tk = kick_times(t0, per)
     tstop = tk[-1] + (KICK_EVERY + 1) * per
     ipk = 2 * KICK_Q / KICK_W
-    decks = []
+    rn = ring_nodes(env)
+    if not RING_IC:
+        raise BlockError("ISF: the ring's start (ring_start) was not set")
+    runs = []
     for tag, amp in (("kick", ipk), ("ref", 0.0)):
         pts = [(0.0, 0.0)]
         for t in tk:
             pts += [(t, 0.0), (t + KICK_W / 2, amp), (t + KICK_W, 0.0)]
-        top = _held_bias(_dco_top(vdd, band, fine), vbn, vbp)
-        save = ["v(xdco.n1)", "v(xdco.n2)", "v(xdco.n3)", "v(ckv)"]
+        top = _held_bias(env, _dco_top(env, band, fine), vbn, vbp)
+        save = [f"v({rn[k]})" for k in ("n1", "n2", "n3")] + ["v(ckv)"]
         name = f"blk_isf_{tag}"
         deck = (f"* ring ISF ({tag}) for the model at {env['SIGNOFF_CORNER']}: band {band}, fine {fine}\n"
-                + lb.includes(env, ["spice/dco.spice"], name, top) + top + lb.DCO_KICK
-                + "ik 0 xdco.n1 pwl(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in pts) + ")\n"
+                + lb.includes(env, ["spice/dco.spice"], name, top) + top + RING_IC
+                + f"ik 0 {rn['n1']} pwl(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in pts) + ")\n"
                 + ".options method=trap klu\n"
                 + f".tran {per / 400:.4e} {tstop:.4e} 0 {per / 200:.4e}\n"
                 + _control(name, save))
-        decks.append((deck, name))
-    try:
-        with _SLOTS.hold(len(decks)):
-            kick, ref = lb.run_ngspice_side_by_side(env, decks)
-    except lb.BenchError as e:
-        raise BlockError(str(e)) from None
-    return {"kick": kick, "ref": ref, "t_kick": tk}
+        raw = _run(env, deck, name)                # one after the other (NGSPICE_AT_ONCE)
+        runs.append({**raw, **{f"v({k})": raw[f"v({rn[k]})"] for k in ("n1", "n2", "n3")}})
+    return {"kick": runs[0], "ref": runs[1], "t_kick": tk}
 
 
 def isf_samples(t_ref, v_ref, t_kick, v_kick, kicks, dq: float) -> dict:
@@ -594,20 +696,27 @@ def _noise_cmds(points: list[dict], out: str, name: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _ring_hold_top(vdd: float, band: int, fine: int, vbn: float, vbp: float, holds: tuple) -> str:
+def _ring_holds(env: dict, holds: tuple) -> str:
+    """Sources vh1..vh3 holding the ring's N1..N3 (by name, ring_nodes) at a bias point of the cycle."""
+    rn = ring_nodes(env)
+    if len(holds) != 3:
+        raise BlockError(f"ring: {len(holds)} node voltages for N1..N3")
+    return "".join(f"vh{i + 1} {rn[f'n{i + 1}']} 0 dc {v:.6f}\n" for i, v in enumerate(holds))
+
+
+def _ring_hold_top(env: dict, band: int, fine: int, vbn: float, vbp: float, holds: tuple) -> str:
     """The DCO at (band, fine) with VBN and VBP held at their running values (their noise is the bias line's
     part) and ring nodes N1..N3 held at a bias point of the cycle; H1 reads N1's short-circuit current."""
-    top = _held_bias(_dco_top(vdd, band, fine), vbn, vbp)
-    top += "".join(f"vh{i + 1} xdco.n{i + 1} 0 dc {v:.6f}\n" for i, v in enumerate(holds))
+    top = _held_bias(env, _dco_top(env, band, fine), vbn, vbp)
+    top += _ring_holds(env, holds)
     return top + "h1 hn1 0 vh1 1\n" + NOISE_IN
 
 
 def ring_noise(env: dict, band: int, fine: int, vbn: float, vbp: float, pts: np.ndarray) -> np.ndarray:
     """Short-circuit noise current PSD into N1 (A^2/Hz on NOISE_F) at each bias point (rows of pts: N1, N2, N3
     voltages), the ring's devices at their operating points (VSN and VDP free)."""
-    vdd = env["vdd"]
     name = "blk_ringnoise"
-    top = _ring_hold_top(vdd, band, fine, vbn, vbp, tuple(pts[0]))
+    top = _ring_hold_top(env, band, fine, vbn, vbp, tuple(pts[0]))
     points = [{"alter": [f"alter vh{i + 1} dc = {v:.6f}" for i, v in enumerate(p)]} for p in pts]
     deck = (f"* ring device noise at {len(pts)} bias points for the model at {env['SIGNOFF_CORNER']}\n"
             + lb.includes(env, ["spice/dco.spice"], name, top) + top
@@ -637,9 +746,8 @@ def bias_sensitivity(env: dict, band: int, fine: int, vbn: float, vbp: float, dv
     """df/dVBN and df/dVBP (Hz/V) of the DCO at (band, fine), VBN and VBP from ideal sources at their running
     values and +-dv, the rails started settled: central differences of the frequency over 10 periods."""
     vdd = env["vdd"]
-    top = _dco_top(vdd, band, fine)
-    top = top.replace("xbias ENb VBN VBP VDD 0 bias",
-                      ".param pvbn={:.6f} pvbp={:.6f}\nvbnh VBN 0 dc {{pvbn}}\nvbph VBP 0 dc {{pvbp}}".format(vbn, vbp))
+    top = _held_bias(env, _dco_top(env, band, fine), vbn, vbp,
+                     ".param pvbn={:.6f} pvbp={:.6f}\nvbnh VBN 0 dc {{pvbn}}\nvbph VBP 0 dc {{pvbp}}".format(vbn, vbp))
     cases = [("np", vbn + dv, vbp), ("nm", vbn - dv, vbp), ("pp", vbn, vbp + dv), ("pm", vbn, vbp - dv)]
     per = 1.0 / F_OSC
     h = vdd / 2
@@ -651,7 +759,7 @@ def bias_sensitivity(env: dict, band: int, fine: int, vbn: float, vbp: float, dv
                   f"let f_{tag} = 10/(tb-ta)", f"echo \"cal_{tag} = $&f_{tag}\""]
     name = "blk_biassens"
     deck = (f"* DCO sensitivity to VBN and VBP for the model at {env['SIGNOFF_CORNER']}\n"
-            + lb.includes(env, ["spice/dco.spice"], name, top) + top + lb.DCO_KICK
+            + lb.includes(env, ["spice/dco.spice"], name, top) + top + RING_IC
             + ".options method=trap klu\n" + "\n".join(lines) + "\n.endc\n.end\n")
     text = _run_plain(env, deck, name)
     vals = lb._echoed(text)
@@ -668,8 +776,8 @@ def bias_sensitivity(env: dict, band: int, fine: int, vbn: float, vbp: float, dv
 # measured on a copy of the kit resistor held at the instance's node voltages. No DC current flows in the filters,
 # so the DC point does not move (checked); the kit's poly-to-substrate capacitance (fF) beside CN and CP (pF) is
 # left out.
-NOISELESS_RES = re.compile(r"(?im)^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_xhigh_po\w*)\b(.*)$")
-BIAS_LINE = "xbias ENb VBN VBP VDD 0 bias"
+NOISELESS_RES = re.compile(r"(?im)^(x\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(sky130_fd_pr__res_xhigh_po\w*)\b"
+                           r"(.*(?:\n\+.*)*)$")   # its parameters on the line and any + lines after it
 DC_TOL = 1e-4                        # VBN and VBP with the stand-ins against the kit's: 0.01 %
 
 
@@ -685,19 +793,29 @@ def noiseless_resistors(sub: str, inst: str, port_nets: list[str]) -> list[dict]
     """The kit resistors of a subckt with a noiseless body: name, model and parameters, and its three terminals
     as nets of the deck's top level (a port to the net the instance ``inst`` connects, VSS to 0, an internal
     node as inst.node)."""
-    ports = sub.split("\n", 1)[0].split()[2:]
+    ports = subckt_ports(sub)
     if len(ports) != len(port_nets):
         raise BlockError(f"{inst}: {len(port_nets)} nets for {len(ports)} ports")
     nets = {p.lower(): n for p, n in zip(ports, port_nets)}
-    return [{"name": m.group(1).lower(), "nodes": m.group(2, 3, 4), "model": m.group(5),
-             "top": [nets.get(x.lower(), f"{inst}.{x}".lower()) for x in m.group(2, 3, 4)],
-             "params": m.group(6).strip(), "line": m.group(0)}
-            for m in NOISELESS_RES.finditer(sub)]
+    out = [{"name": m.group(1).lower(), "key": re.sub(r"\W", "_", m.group(1).lower()), "nodes": m.group(2, 3, 4),
+            "model": m.group(5), "top": [nets.get(x.lower(), f"{inst}.{x}".lower()) for x in m.group(2, 3, 4)],
+            "params": " ".join(m.group(6).replace("\n+", " ").split()), "line": m.group(0)}
+           for m in NOISELESS_RES.finditer(sub)]
+    keys = [r["key"] for r in out]
+    if len(set(keys)) != len(keys):
+        raise BlockError(f"{inst}: kit resistors whose names clash once made plain: {[r['name'] for r in out]}")
+    return out
 
 
 def _bias_cell(env: dict) -> tuple[str, list[dict]]:
-    sub = subckt_text(Path(env["SIGNOFF_NETLIST"]).read_text(), "bias")
-    return sub, noiseless_resistors(sub, "xbias", BIAS_LINE.split()[1:-1])
+    """The bias subckt and its kit resistors with a noiseless body; the filters' RN and RP (each one or several
+    in series or parallel) must be among them."""
+    sub = subckt_text(_netlist(env), "bias")
+    res = noiseless_resistors(sub, "xbias", bias_line(env).split()[1:-1])
+    for f in ("rn", "rp"):
+        if not any(re.fullmatch(rf"x{f}(\b|[^a-z].*)", r["name"]) for r in res):
+            raise BlockError(f"bias: no kit res_xhigh_po named {f.upper()} (found {[r['name'] for r in res]})")
+    return sub, res
 
 
 def resistance_probe(res: list[dict]) -> str:
@@ -706,9 +824,9 @@ def resistance_probe(res: list[dict]) -> str:
     the filters, the kit's r(v) is even in v, so this is also V/I)."""
     out = []
     for r in res:
-        q = f"q_{r['name']}"
+        q = f"q_{r['key']}"
         a, b, s = r["top"]
-        out += [f"eq{q}a {q}a0 0 {a} 0 1", f"vq_{r['name']} {q}a0 {q}a dc 0 ac 1", f"eq{q}b {q}b 0 {b} 0 1",
+        out += [f"eq{q}a {q}a0 0 {a} 0 1", f"vq_{r['key']} {q}a0 {q}a dc 0 ac 1", f"eq{q}b {q}b 0 {b} 0 1",
                 f"eq{q}s {q}s 0 {s} 0 1", f"x{q} {q}a {q}b {q}s {r['model']} {r['params']}"]
     return "\n".join(out) + "\n"
 
@@ -718,7 +836,7 @@ def linear_standins(sub: str, res: list[dict], ohms: dict, name: str) -> str:
     out = re.sub(r"(?i)^(\.subckt\s+)\S+", rf"\g<1>{name}", sub, count=1)
     for r in res:
         a, b, _ = r["nodes"]
-        out = out.replace(r["line"], f"r{r['name'][1:]}_lin {a} {b} {ohms[r['name']]:.6e}"
+        out = out.replace(r["line"], f"r{r['key'][1:]}_lin {a} {b} {ohms[r['name']]:.6e}"
                                      f"  $ {r['model']} {r['params']} at its operating point")
     if NOISELESS_RES.search(out):
         raise BlockError(f"{name}: a kit resistor with a noiseless body is left")
@@ -731,27 +849,27 @@ def bias_noise(env: dict, band: int, fine: int, kn: float, kp: float, holds: tup
     lines are correlated: one output keeps the correlation). Two decks: the kit's resistances at the operating
     point, then the noise with linear stand-ins of them (see NOISELESS_RES); the stand-ins' ohms and VBN, VBP
     with the kit's resistors and with the stand-ins are returned beside S_f."""
-    vdd = env["vdd"]
-    top = _dco_top(vdd, band, fine)
-    if BIAS_LINE not in top:
+    top = _dco_top(env, band, fine)
+    line = bias_line(env)
+    if top.count(line) != 1:
         raise BlockError("the DCO deck's bias line was not found")
-    top += "".join(f"vh{i + 1} xdco.n{i + 1} 0 dc {v:.6f}\n" for i, v in enumerate(holds))
+    top += _ring_holds(env, holds)
     top += f"esn fo fp VBN 0 {kn:.6e}\nesp fp 0 VBP 0 {kp:.6e}\n" + NOISE_IN
     sub, res = _bias_cell(env)
     op = "op\nlet a = v(vbn)\nlet b = v(vbp)\necho \"cal_vbn = $&a\"\necho \"cal_vbp = $&b\"\n"
     # the kit's resistances at the operating point
     name = "blk_biasres"
-    meas = "".join(f"let r = 1/mag(i(vq_{r['name']}))\necho \"cal_r_{r['name']} = $&r\"\n" for r in res)
+    meas = "".join(f"let r = 1/mag(i(vq_{r['key']}))\necho \"cal_r_{r['key']} = $&r\"\n" for r in res)
     deck = (f"* the bias cell's kit resistors at the operating point for the model at {env['SIGNOFF_CORNER']}\n"
             + lb.includes(env, ["spice/dco.spice"], name, top) + top + resistance_probe(res)
             + ".control\nset num_threads=1\n" + op + "ac lin 1 1 1\n" + meas + ".endc\n.end\n")
     kit = lb._echoed(_run_plain(env, deck, name))
-    ohms = {r["name"]: kit.get(f"r_{r['name']}", math.nan) for r in res}
+    ohms = {r["name"]: kit.get(f"r_{r['key']}", math.nan) for r in res}
     if not all(math.isfinite(v) and v > 0 for v in ohms.values()) or "vbn" not in kit or "vbp" not in kit:
         raise BlockError(f"bias resistors: resistance or bias point missing ({sorted(kit)})")
     # the noise, with the stand-ins
     name = "blk_biasnoise"
-    top_lin = top.replace(BIAS_LINE, BIAS_LINE + "_rlin")
+    top_lin = top.replace(line, line + "_rlin")
     deck = (f"* bias line noise at the DCO for the model at {env['SIGNOFF_CORNER']}\n"
             + lb.includes(env, ["spice/dco.spice"], name, top) + linear_standins(sub, res, ohms, "bias_rlin")
             + top_lin + ".control\nset num_threads=1\n" + op
@@ -966,12 +1084,11 @@ def _dco_part(env: dict, res: dict) -> None:
     band, fine_x = band_for(rows, F_OSC)
     fine = int(round(fine_x))
     res["bands"], res["band"], res["fine"] = rows, band, fine
-    with _SLOTS.hold():
-        lb.kick_setup(env, band, fine)
+    ring_start(env, band, fine)
     vbn, vbp = bias_point(env, band, fine)
     run = isf_run(env, band, fine, F_OSC, vbn, vbp)
     kick, ref = run["kick"], run["ref"]
-    s = isf_samples(ref["time"], ref["v(xdco.n1)"], kick["time"], kick["v(xdco.n1)"], run["t_kick"], KICK_Q)
+    s = isf_samples(ref["time"], ref["v(n1)"], kick["time"], kick["v(n1)"], run["t_kick"], KICK_Q)
     coef = fourier_fit(s["x"], s["g"])
     res["isf"] = s
     res["isf_coef"] = coef
@@ -981,7 +1098,7 @@ def _dco_part(env: dict, res: dict) -> None:
     xm = (np.arange(RING_POINTS) + 0.5) / RING_POINTS
     tm = r[-3] + xm * per
     t = ref["time"]
-    pts = np.stack([np.interp(tm, t, ref[f"v(xdco.n{i})"]) for i in (1, 2, 3)], axis=1)
+    pts = np.stack([np.interp(tm, t, ref[f"v(n{i})"]) for i in (1, 2, 3)], axis=1)
     res["f_osc_meas"] = 1.0 / s["period"]
     res["vbn"], res["vbp"] = vbn, vbp
     s_i = ring_noise(env, band, fine, vbn, vbp, pts)
@@ -1117,6 +1234,8 @@ def _report(out: dict, res: dict, cpu: float) -> None:
         "blk_l1m_thermal_dbc_hz": 10 * math.log10(ring["thermal"][i1] / 2),
         "blk_l1m_flicker_dbc_hz": 10 * math.log10(ring["flicker"][i1] / 2) if ring["flicker"][i1] > 0 else -999,
         "blk_l1m_bias_dbc_hz": 10 * math.log10(res["bias"][i1] / 2),
+        "blk_dfdvbn_mhz_v": res["sens"]["kn"] / 1e6, "blk_dfdvbp_mhz_v": res["sens"]["kp"] / 1e6,
+        "blk_vbn_v": res["vbn"], "blk_vbp_v": res["vbp"],
         "blk_ref_l1m_dbc_hz": 10 * math.log10(n["ref_side"]["ref_buf_dtc"][i1] / 2),
         "blk_ref_jitter_ps": math.sqrt(np.trapezoid(res["ref"]["s_t"], NOISE_F)) * 1e12,
         "blk_cpu_s": cpu}

@@ -20,7 +20,6 @@ import math
 import re
 import shutil
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -59,25 +58,18 @@ def extreme_env(env: dict, name: str, temp: float, vdd: float) -> dict:
 
 
 def measure_extremes(env: dict) -> dict:
-    """Every band at fine 32 and 224 on transistors (blocks.measure_bands) at both extremes, side by side, one
-    ngspice run each. Written to $SIGNOFF_DIR/drift_bands.json and returned."""
+    """Every band at fine 32 and 224 on transistors (blocks.measure_bands) at both extremes, cold then hot, one
+    ngspice run at a time (signoff's 8 workers already fill CI's 8 cores). Written to
+    $SIGNOFF_DIR/drift_bands.json and returned."""
     from . import blocks
     from . import loopbench as lb
     w0 = time.time()
-    res, errs = {}, []
-
-    def one(name, ex):
+    res = {}
+    for name, ex in EXTREMES.items():
         try:
             res[name] = blocks.measure_bands(extreme_env(env, name, ex["temp"], ex["vdd"]))
         except Exception as e:                  # any failed run fails the bench
-            errs.append(f"{name}: {type(e).__name__}: {e}")
-    th = [threading.Thread(target=one, args=(n, ex)) for n, ex in EXTREMES.items()]
-    for t in th:
-        t.start()
-    for t in th:
-        t.join()
-    if errs:
-        raise RuntimeError("band records failed: " + "; ".join(errs))
+            raise RuntimeError(f"band records failed: {name}: {type(e).__name__}: {e}") from e
     out = {"corner": env["SIGNOFF_CORNER"], "process": env.get("SIGNOFF_PROCESS", ""),
            "run": f"python3 -m maaedgepredictclock.driftbench (signoff command bench), corner {env['SIGNOFF_CORNER']}, "
                   f"{blocks._commit()}, schematic netlists; {lb._child_cpu():.0f} s of ngspice CPU, "

@@ -5,8 +5,9 @@
 noise by source, fractional spurs, sign-LMS convergence and the TDC quantization floor. Its equations are in
 the README's section on the model; each function below names the equation group it computes.
 
-    figures(blocks)                -> dict: bw_min_mhz, bw_max_mhz, peaking_db, jitter_ps, spur_dbc, lms_cycles,
-                                      tdc_floor_error_db, and the jitter table by source
+    figures(blocks)                -> dict: bw_min_mhz, bw_max_mhz, peaking_db, jitter_linear_ps (and jitter_ps
+                                      where the linear model holds, M23), spur_dbc, lms_cycles, tdc_floor_error_db,
+                                      and the jitter table by source
     step_response(params, steps, cycles) -> the output phase per reference cycle after reference phase steps
     drift_figures(rec_cold, rec_hot, channels, cycles, fig) -> dict: S1's supply and temperature ramps (M19 to M22)
 
@@ -43,6 +44,8 @@ S3_FCW = (17 << 16) + 64                 # 17 + 2^-10: a held channel that wraps
 S3_DRIFT = 0.10                          # S3: the DTC gain drifts 10 % over the run, each way
 KDIV_CYCLES = 73                         # K^ and inv_k: two 36-cycle divisions and the load (rtl/kr_divider.sv)
 WRAP_MUL_CYCLES = 12                     # the wrap update's 12 x 20 serial product (rtl/dtc_lms.sv)
+TDC_HALF_STEPS = 4                       # the TDC's half-window in steps: the detector's range +-4 rho^ (M8e)
+TD_AGREE_DB = 1.0                        # M23: the time-domain lane within 1 dB of the linear figure
 
 # Reset defaults and constants that the model reads from rtl/pll_pkg.sv by name; the LMS ones fall back to the
 # plan's values (R5: 2^-6 for 8192 cycles, then 2^-8; hold below 2^-7) while the RTL has not published them.
@@ -330,7 +333,8 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
     free-running DCO's phase in UI (M12), added to psi each cycle. ref_noise: (cycles, lanes) lateness of the
     reference edge in UI (M12), added to eps. ref_steps: {cycle: UI}, the reference
     advances (+ = earlier) from that cycle on, cumulatively. record: the per-cycle arrays to return (psi, phi,
-    kr, khat, q, dith_res, fine, n), each (cycles, lanes)."""
+    kr, khat, q, dith_res, fine, n, eps), each (cycles, lanes); eps is the sampled phase in UI about the TDC's
+    centre (code 4), before the TDC's clip."""
     ln = _lanes(ps)
     m = len(ps)
     lat = ln["latency"]
@@ -462,6 +466,8 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
                 rec[key][k] = fine[k]
             elif key == "n":
                 rec[key][k] = n
+            elif key == "eps":
+                rec[key][k] = eps
         psi = psi + df * T_REF
         if walk is not None:
             psi += walk[k]
@@ -568,6 +574,38 @@ def jitter_ps(s_by_source: dict, f: np.ndarray, f_v: float) -> dict:
     return out
 
 
+def in_loop_error(eps_ui: np.ndarray, n: np.ndarray, tv: float, tau: float) -> dict:
+    """M23 the in-loop phase error of a lane: sigma_e the rms of the sampled phase about the TDC's centre (UI and
+    ps), the TDC's half-window TDC_HALF_STEPS steps (ps), and the share of readings at its ends (0 or 8)."""
+    e = np.asarray(eps_ui, dtype=float)
+    nn = np.asarray(n)
+    if e.size == 0 or e.shape != nn.shape or not np.all(np.isfinite(e)) or not (tv > 0 and tau > 0):
+        raise ModelError("in-loop error: the lane's phase and TDC readings are missing or not finite")
+    s = float(np.sqrt(np.mean(e ** 2)))
+    return {"sigma_e_ui": s, "sigma_e_ps": s * tv * 1e12, "tdc_half_window_ps": TDC_HALF_STEPS * tau * 1e12,
+            "clip_share": float(np.mean((nn <= 0) | (nn >= 8)))}
+
+
+def jitter_verdict(linear_ps: float, td_ps: float, fd_nominal_ps: float, sigma_e_ps: float,
+                   half_window_ps: float) -> dict:
+    """M23 whether the linear jitter figure stands: 3 sigma_e inside the TDC's half-window, and the time-domain
+    lane (at the nominal gain) within TD_AGREE_DB of the linear figure at the same gain. Returns jitter_valid,
+    jitter_td_error_db = 20 log10(td/linear at nominal), jitter_window_ratio = 3 sigma_e/half-window, and
+    jitter_ps (the linear figure) only when it stands. An input that is not a finite positive number raises."""
+    vals = {"jitter_linear_ps": linear_ps, "jitter_td_ps": td_ps, "jitter_fd_nominal_ps": fd_nominal_ps,
+            "sigma_e_ps": sigma_e_ps, "tdc_half_window_ps": half_window_ps}
+    for k, v in vals.items():
+        if not isinstance(v, (int, float, np.floating)) or isinstance(v, bool) or not math.isfinite(v) or v <= 0:
+            raise ModelError(f"jitter verdict: {k} = {v!r} is not a finite positive number")
+    ratio = 3 * sigma_e_ps / half_window_ps
+    err_db = 20 * math.log10(td_ps / fd_nominal_ps)
+    valid = ratio < 1.0 and abs(err_db) <= TD_AGREE_DB
+    out = {"jitter_valid": valid, "jitter_window_ratio": ratio, "jitter_td_error_db": err_db}
+    if valid:
+        out["jitter_ps"] = float(linear_ps)
+    return out
+
+
 # ------------------------------------------------------------------------------ the figures of a corner
 
 JITTER_SOURCES = ("ring", "bias", "ref_buf_dtc", "tdc", "sd", "lms", "dither")
@@ -604,7 +642,7 @@ def figures(src, rtl: dict | None = None, plot: str | None = None, label: str | 
     drift = np.zeros(len(ps))
     drift[-2:] = (S3_DRIFT / cycles, -S3_DRIFT / cycles)
     run = run_loop(ps, cycles, kr0, dco_noise=dn, ref_noise=rn, drift=drift,
-                   record=("psi", "q", "dith_res", "khat", "kr"))
+                   record=("psi", "q", "dith_res", "khat", "kr", "eps", "n"))
     win = slice(settle, settle + SPUR_WINDOW)
     spurs = [spur_dbc(run["psi"][win, i]) if locked(run["psi"][win, i]) else (0.0, float("nan"))
              for i in range(ij)]
@@ -656,7 +694,7 @@ def figures(src, rtl: dict | None = None, plot: str | None = None, label: str | 
         j = jitter_ps(spec, f, pj["f_target"])
         if best is None or j["total"] > best[0]["total"]:
             best = (j, s, spec)
-    out["jitter_ps"] = best[0]["total"]
+    out["jitter_linear_ps"] = best[0]["total"]
     out["jitter_gain"] = best[1]
     out["jitter_table"] = {k: best[0][k] for k in JITTER_SOURCES}
     # the same channel in the time domain, every source in it at the nominal gain: a check of the table
@@ -665,6 +703,10 @@ def figures(src, rtl: dict | None = None, plot: str | None = None, label: str | 
     h, e = closed_loop(pj, f, loop_gain(pj))
     nominal = {**{k: v * np.abs(e) ** 2 for k, v in free.items()}, **{k: v * np.abs(h) ** 2 for k, v in ref.items()}}
     out["jitter_fd_nominal_ps"] = jitter_ps(nominal, f, pj["f_target"])["total"]
+    # ---- M23 the linear figure stands only where the lane's error stays inside the TDC and the lane agrees
+    out.update(in_loop_error(run["eps"][win, ij], run["n"][win, ij], pj["tv"], pj["tau"]))
+    out.update(jitter_verdict(out["jitter_linear_ps"], out["jitter_td_ps"], out["jitter_fd_nominal_ps"],
+                              out["sigma_e_ps"], out["tdc_half_window_ps"]))
     out["lms_wander_pct"] = float(np.std(run["khat"][win, ij] / pj["k"] - 1) * 100)
     out["corner"], out["run"] = b["corner"], b["run"]
     if plot:

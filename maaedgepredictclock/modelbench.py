@@ -9,7 +9,9 @@ SIGNOFF_CORNER/_VDD/_TEMP set:
     python3 -m maaedgepredictclock.modelbench --blocks FILE --plot PNG   # and its phase-noise plot
 
 It prints `name = number` lines (the model's figures and the jitter table by source) and exits non-zero if a
-block measurement failed or the model could not run on the figures.
+block measurement failed or the model could not run on the figures. `jitter_ps` is printed only where the linear
+figure stands (M23: 3 sigma_e inside the TDC's half-window and the time-domain lane within 1 dB); otherwise
+`jitter_valid = 0` and the row, with no figure, is not met.
 """
 
 from __future__ import annotations
@@ -24,12 +26,19 @@ from . import model
 # ------------------------------------------------------------------------------------------- output
 
 def report(out: dict) -> list[str]:
-    """The bench's figure lines: the rows' figures first, then the jitter table and the details."""
-    rows = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_ps", "spur_dbc", "lms_cycles", "tdc_floor_error_db")
+    """The bench's figure lines: the rows' figures first (jitter_ps only where it stands), then the jitter
+    figures beside it, the jitter table and the details."""
+    rows = ("bw_min_mhz", "bw_max_mhz", "peaking_db") + (("jitter_ps",) if out["jitter_valid"] else ()) + (
+        "spur_dbc", "lms_cycles", "tdc_floor_error_db")
     lines = [f"{k} = {out[k]:.6g}" for k in rows]
+    lines += [f"jitter_valid = {int(out['jitter_valid'])}", f"jitter_linear_ps = {out['jitter_linear_ps']:.6g}",
+              f"jitter_td_ps = {out['jitter_td_ps']:.4g}", f"jitter_fd_nominal_ps = {out['jitter_fd_nominal_ps']:.4g}",
+              f"jitter_td_error_db = {out['jitter_td_error_db']:.3g}",
+              f"sigma_e_ui = {out['sigma_e_ui']:.4g}", f"sigma_e_ps = {out['sigma_e_ps']:.4g}",
+              f"tdc_half_window_ps = {out['tdc_half_window_ps']:.4g}",
+              f"jitter_window_ratio = {out['jitter_window_ratio']:.3g}", f"clip_share = {out['clip_share']:.4g}"]
     lines += [f"jitter_{k}_ps = {v:.4g}" for k, v in out["jitter_table"].items()]
-    lines += [f"jitter_gain = {out['jitter_gain']:.3g}", f"jitter_td_ps = {out['jitter_td_ps']:.4g}",
-              f"jitter_fd_nominal_ps = {out['jitter_fd_nominal_ps']:.4g}",
+    lines += [f"jitter_gain = {out['jitter_gain']:.3g}",
               f"lms_wander_pct = {out['lms_wander_pct']:.3g}",
               f"lms_converged = {int(out['lms_converged'])}",
               f"spur_fcw = {out['spur_fcw']:.6f}", f"spur_hz = {out['spur_hz']:.6g}",
@@ -44,7 +53,16 @@ def table(out: dict) -> list[str]:
     """The jitter table by source, as comment lines (the figures above carry the numbers)."""
     rows = [f"# jitter at 900 MHz (FCW 17.99), 10 kHz to 25 MHz, loop gain {out['jitter_gain']:.2f} x nominal:"]
     rows += [f"#   {model.JITTER_NAMES[k]:<58s} {out['jitter_table'][k]:7.2f} ps" for k in model.JITTER_SOURCES]
-    rows.append(f"#   {'RSS':<58s} {out['jitter_ps']:7.2f} ps")
+    rows.append(f"#   {'RSS (linear)':<58s} {out['jitter_linear_ps']:7.2f} ps")
+    if out["jitter_valid"]:
+        rows.append("# the linear figure stands: 3 sigma_e inside the TDC's half-window, the time-domain lane within "
+                    "1 dB")
+    else:
+        rows.append(f"# the linear figure does not stand (no jitter_ps, the row is not met): 3 sigma_e = "
+                    f"{3 * out['sigma_e_ps']:.1f} ps against the half-window {out['tdc_half_window_ps']:.1f} ps, "
+                    f"{out['clip_share']:.1%} of the TDC readings at its ends; the time-domain lane "
+                    f"{out['jitter_td_ps']:.2f} ps, {out['jitter_td_error_db']:+.2f} dB from the linear "
+                    f"{out['jitter_fd_nominal_ps']:.2f} ps at the same gain")
     rows += [f"# spur at FCW {fcw}: {v:.1f} dBc" for fcw, v in out["spur_by_channel"].items()]
     return rows
 

@@ -4,6 +4,7 @@
 import copy
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -327,11 +328,14 @@ def _bias_noise_decks(tmp_path, monkeypatch, vbn_lin=0.512345):
     monkeypatch.setattr(B, "_run_plain", run)
     monkeypatch.setattr(B, "read_wrdata", lambda path, f_grid=B.NOISE_F: np.ones_like(f_grid))
     out = B.bias_noise(env, 2, 128, 1e8, -1e8, (0.9, 0.9, 0.9))
-    return decks, out
+    return decks, out, env
 
 
 def test_bias_noise_deck_carries_linear_standins(tmp_path, monkeypatch):
-    decks, (s_f, info) = _bias_noise_decks(tmp_path, monkeypatch)
+    # on the leaf cells as built (the committed bias cell or the one with BYP: the instance follows its ports)
+    decks, (s_f, info), env = _bias_noise_decks(tmp_path, monkeypatch)
+    line = B.bias_line(env)
+    assert line in ("xbias ENb VBN VBP VDD 0 bias", "xbias ENb 0 VBN VBP VDD 0 bias")
     kit = [m.group(1).lower() for m in B.NOISELESS_RES.finditer(B.subckt_text(_leaf_netlist(), "bias"))]
     assert kit == ["xrn", "xrp"]
     # the measuring deck holds a copy of each at its instance's nodes and reads its resistance
@@ -340,7 +344,7 @@ def test_bias_noise_deck_carries_linear_standins(tmp_path, monkeypatch):
         assert f"cal_r_{r} =" in decks["blk_biasres"]
     # the noise deck instantiates the copy of the bias cell with a linear resistor for each, of the measured value
     noise = decks["blk_biasnoise"]
-    assert re.search(r"(?m)^xbias ENb VBN VBP VDD 0 bias_rlin$", noise)
+    assert re.search(rf"(?m)^{re.escape(line)}_rlin$", noise)
     assert not re.search(r"(?m)^xbias .* bias$", noise)
     sub = B.subckt_text(noise, "bias_rlin")
     assert not B.NOISELESS_RES.search(sub)
@@ -353,8 +357,125 @@ def test_bias_noise_deck_carries_linear_standins(tmp_path, monkeypatch):
 
 def test_bias_noise_fails_without_standins_or_when_dc_moves(tmp_path, monkeypatch):
     sub = B.subckt_text(_leaf_netlist(), "bias")
-    res = B.noiseless_resistors(sub, "xbias", B.BIAS_LINE.split()[1:-1])
+    ports = B.subckt_ports(sub)
+    res = B.noiseless_resistors(sub, "xbias", [B.BIAS_NETS[x.upper()] for x in ports])
     with pytest.raises(B.BlockError):
         B.linear_standins(sub, res[:1], {"xrn": 6e5}, "bias_rlin")
     with pytest.raises(B.BlockError):
         _bias_noise_decks(tmp_path, monkeypatch, vbn_lin=0.512345 * (1 + 2e-4))
+
+
+# ---- one ngspice run at a time; the cells' ports by name ----
+
+def test_one_ngspice_run_at_a_time():
+    # signoff runs 8 workers on CI's 8 cores: the bench takes one core, and no deck runs two ngspice at once
+    assert B.NGSPICE_AT_ONCE == 1 and B._SLOTS.n == 1
+    src = (B.lb.ROOT / "maaedgepredictclock" / "blocks.py").read_text()
+    assert "lb.run_ngspice_side_by_side(" not in src and "lb.kick_setup(" not in src
+    with pytest.raises(B.BlockError):
+        with B._SLOTS.hold(2):
+            pass
+
+
+BIAS_OLD = ".subckt bias EN VBN VBP VDD VSS\n{body}.ends\n"
+BIAS_NEW = ".subckt bias EN BYP VBN VBP VDD VSS\n{body}.ends\n"
+RES_ONE = ("XRN VBN vbnu VSS sky130_fd_pr__res_xhigh_po_0p35 L=84 mult=1 m=1\n"
+           "XRP VBP vbpu VSS sky130_fd_pr__res_xhigh_po_0p35 L=84 mult=1 m=1\n")
+# RN as two in series, RP as two in parallel (bus names), one with its parameters on a + line
+RES_MANY = ("XRN1 VBN rnm VSS sky130_fd_pr__res_xhigh_po_0p35 L=100 mult=1 m=1\n"
+            "XRN2 rnm vbnu VSS sky130_fd_pr__res_xhigh_po_0p35\n+ L=100 mult=1 m=1\n"
+            "XRP[1] VBP vbpu VSS sky130_fd_pr__res_xhigh_po_0p35 L=150 mult=1 m=1\n"
+            "XRP[0] VBP vbpu VSS sky130_fd_pr__res_xhigh_po_0p35 L=150 mult=1 m=1\n"
+            "XSW1 VBN BYP vbnu VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1\n")
+
+
+def _env_with(tmp_path, bias: str) -> dict:
+    """The leaf netlists with the bias cell replaced by ``bias``."""
+    net = re.sub(r"(?ims)^\.subckt\s+bias\s.*?^\.ends\b[^\n]*\n?", lambda _: bias, _leaf_netlist(), count=1)
+    p = tmp_path / "cells.spice"
+    p.write_text(net)
+    return {"vdd": 1.8, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_NETLIST": str(p), "dir": tmp_path}
+
+
+def test_bias_line_follows_the_cells_ports(tmp_path):
+    assert B.bias_line(_env_with(tmp_path, BIAS_OLD.format(body=RES_ONE))) == "xbias ENb VBN VBP VDD 0 bias"
+    assert B.bias_line(_env_with(tmp_path, BIAS_NEW.format(body=RES_ONE))) == "xbias ENb 0 VBN VBP VDD 0 bias"
+    env = _env_with(tmp_path, BIAS_NEW.format(body=RES_ONE))
+    top = B.dco_cal_top(env, "* bits")
+    assert re.search(r"(?m)^xbias ENb 0 VBN VBP VDD 0 bias$", top) and B.BIAS_LINE not in top
+    held = B._held_bias(env, top, 0.8, 0.4)
+    assert "xbias" not in held and "vbnh VBN 0 dc 0.800000" in held
+    for ports in ("EN VBN VBP VDD", "EN BYP VBN VBP VDD VSS VREF", "EN EN VBN VBP VDD VSS", "EN BYPASS VBN VBP VDD VSS"):
+        with pytest.raises(B.BlockError):
+            B.bias_line(_env_with(tmp_path, f".subckt bias {ports}\n{RES_ONE}.ends\n"))
+
+
+def test_standins_find_every_filter_resistor_of_the_new_cell(tmp_path, monkeypatch):
+    env = _env_with(tmp_path, BIAS_NEW.format(body=RES_MANY))
+    sub, res = B._bias_cell(env)
+    assert [r["name"] for r in res] == ["xrn1", "xrn2", "xrp[1]", "xrp[0]"]
+    assert res[1]["params"] == "L=100 mult=1 m=1" and res[0]["top"] == ["VBN", "xbias.rnm", "0"]
+    ohms = {r["name"]: 3e5 + i for i, r in enumerate(res)}
+    lin = B.linear_standins(sub, res, ohms, "bias_rlin")
+    assert not B.NOISELESS_RES.search(lin) and "\n+ L=100" not in lin
+    for pat in (r"rrn1_lin VBN rnm 3\.000000e\+05", r"rrn2_lin rnm vbnu 3\.000010e\+05",
+                r"rrp_1__lin VBP vbpu 3\.000020e\+05", r"rrp_0__lin VBP vbpu 3\.000030e\+05"):
+        assert re.search(rf"(?m)^{pat}\b", lin), pat
+    probe = B.resistance_probe(res)
+    assert re.search(r"(?m)^xq_xrp_0_ \S+ \S+ \S+ sky130_fd_pr__res_xhigh_po_0p35 L=150", probe)
+    # the noise deck on the new cell: its bias line with BYP low, the stand-ins' copy instantiated
+    decks = {}
+
+    def run(env_, deck, name):
+        decks[name] = deck
+        if name == "blk_biasres":
+            return ("cal_vbn = 0.8\ncal_vbp = 0.4\n"
+                    + "".join(f"cal_r_{r['key']} = {ohms[r['name']]}\n" for r in res))
+        return "cal_vbn = 0.8\ncal_vbp = 0.4\n"
+    monkeypatch.setattr(B, "_run_plain", run)
+    monkeypatch.setattr(B, "read_wrdata", lambda path, f_grid=B.NOISE_F: np.ones_like(f_grid))
+    _, info = B.bias_noise(env, 2, 128, 1e8, -1e8, (0.9, 0.9, 0.9))
+    assert re.search(r"(?m)^xbias ENb 0 VBN VBP VDD 0 bias_rlin$", decks["blk_biasnoise"])
+    assert re.search(r"(?m)^xbias ENb 0 VBN VBP VDD 0 bias$", decks["blk_biasres"])
+    assert info["ohms"] == ohms
+    # a cell whose filter resistors are not named RN and RP fails
+    with pytest.raises(B.BlockError, match="RP"):
+        B._bias_cell(_env_with(tmp_path, BIAS_NEW.format(body=RES_ONE.replace("XRP", "XRQ"))))
+
+
+def test_ring_nodes_by_name(tmp_path):
+    env = _env_with(tmp_path, BIAS_OLD.format(body=RES_ONE))
+    assert B.ring_nodes(env) == {"n1": "xdco.n1", "n2": "xdco.n2", "n3": "xdco.n3", "vsn": "xdco.vsn",
+                                 "vdp": "xdco.xring.vdp"}
+    assert B._ring_holds(env, (0.1, 0.2, 0.3)).splitlines() == [
+        "vh1 xdco.n1 0 dc 0.100000", "vh2 xdco.n2 0 dc 0.200000", "vh3 xdco.n3 0 dc 0.300000"]
+    net = Path(env["SIGNOFF_NETLIST"])
+    text = net.read_text()
+    # a ring cell without a port N2, or without its VDP node, fails
+    net.write_text(text.replace(".subckt dco_ring VBN VBP N1 N2 N3", ".subckt dco_ring VBN VBP N1 NX N3"))
+    with pytest.raises(B.BlockError, match="N2"):
+        B.ring_nodes(env)
+    sub = B.subckt_text(text, "dco_ring")
+    net.write_text(text.replace(sub, re.sub(r"(?i)\bvdp\b", "vtop", sub)))
+    with pytest.raises(B.BlockError, match="VDP"):
+        B.ring_nodes(env)
+
+
+def test_ring_start_pilots_by_name(tmp_path, monkeypatch):
+    # two pilots, the second from the first's rails; the start's .ic names N1, VSN and VDP as ring_nodes has them
+    env = _env_with(tmp_path, BIAS_NEW.format(body=RES_ONE))
+    decks = []
+
+    def run(env_, deck, name):
+        decks.append((name, deck))
+        return f"cal_vsn = {0.2 + 0.01 * len(decks)}\ncal_vdp = 1.6\n"
+    monkeypatch.setattr(B, "_run_plain", run)
+    monkeypatch.setattr(B.lb, "includes", lambda *a, **k: "")
+    monkeypatch.setattr(B, "RING_IC", "")                  # restored after the test
+    ic = B.ring_start(env, 3, 100)
+    assert [n for n, _ in decks] == ["blk_ringstart0", "blk_ringstart1"]
+    assert ".ic v(xdco.n1)=0 v(xdco.vsn)=0.30000 v(xdco.xring.vdp)=1.50000" in decks[0][1]
+    assert ".ic v(xdco.n1)=0 v(xdco.vsn)=0.21000 v(xdco.xring.vdp)=1.60000" in decks[1][1]
+    assert re.search(r"(?m)^xbias ENb 0 VBN VBP VDD 0 bias$", decks[0][1])
+    assert ic == B.RING_IC == ".ic v(xdco.n1)=0 v(xdco.vsn)=0.22000 v(xdco.xring.vdp)=1.60000\n"

@@ -201,3 +201,29 @@ def test_bench_prints_every_figure(tmp_path, rec_tt, monkeypatch, capsys):
         assert k in got
     assert got["drift_slips"] == 0 and got["drift_hops"] >= 2          # one hop each way at least
     assert 0.9 < got["loop_gain_min"] <= got["loop_gain_max"] < 1.1
+
+
+def test_extremes_run_one_after_the_other(tmp_path, monkeypatch):
+    # cold then hot, never side by side (one ngspice run at a time: signoff's 8 workers fill CI's 8 cores)
+    from maaedgepredictclock import blocks
+    import threading
+    import time
+    h = tmp_path / "header.spice"
+    h.write_text("* slow\n.temp 125\n.param vdd=1.71\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    env = {"dir": tmp_path, "SIGNOFF_HEADER": str(h), "SIGNOFF_CORNER": "slow", "vdd": 1.71}
+    order, now, peak, lock = [], [0], [0], threading.Lock()
+
+    def bands(e):
+        with lock:
+            now[0] += 1
+            peak[0] = max(peak[0], now[0])
+        order.append(e["SIGNOFF_CORNER"])
+        time.sleep(0.05)
+        with lock:
+            now[0] -= 1
+        return [{"band": b, "f32_hz": 1e9 - b * 1e7, "f224_hz": 1.1e9 - b * 1e7} for b in range(32)]
+    monkeypatch.setattr(blocks, "measure_bands", bands)
+    out = db.measure_extremes(env)
+    assert peak[0] == 1 and order == ["slow at -40 C, 1.89 V", "slow at 125 C, 1.71 V"]
+    assert set(out["extremes"]) == {"cold", "hot"}

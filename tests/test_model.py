@@ -297,12 +297,105 @@ def test_step_response(blocks_tt):
     assert len(r1["psi_ui"]) == 1500
 
 
+def _printed(out: str) -> dict:
+    return dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+
+
 def test_bench_prints_every_figure(capsys):
+    # the typed tt file (noise at the plan's budget): the lane stays inside the TDC and agrees, so jitter_ps stands
     assert modelbench.main(["--blocks", str(TT)]) == 0
-    out = capsys.readouterr().out
-    got = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+    got = _printed(capsys.readouterr().out)
     for k in ("bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_ps", "spur_dbc", "lms_cycles",
-              "tdc_floor_error_db", "jitter_ring_ps", "jitter_tdc_ps", "jitter_sd_ps"):
+              "tdc_floor_error_db", "jitter_ring_ps", "jitter_tdc_ps", "jitter_sd_ps", "jitter_linear_ps",
+              "jitter_td_ps", "sigma_e_ui", "sigma_e_ps", "tdc_half_window_ps", "clip_share"):
         assert math.isfinite(float(got[k])), k
+    assert got["jitter_valid"] == "1" and float(got["jitter_ps"]) == float(got["jitter_linear_ps"])
+    assert 3 * float(got["sigma_e_ps"]) < float(got["tdc_half_window_ps"])
     assert 0.5 < float(got["bw_min_mhz"]) < float(got["bw_max_mhz"]) < 2.0
     assert float(got["tdc_floor_error_db"]) < 0.5
+
+
+def test_bench_prints_no_jitter_where_the_loop_leaves_the_tdc(raw_tt, tmp_path, capsys):
+    # the DCO side's noise 40 dB up: the lane's error leaves the TDC's window and its readings clip, so the bench
+    # prints both figures, jitter_valid = 0 and no jitter_ps line (the row then fails for want of its figure)
+    d = copy.deepcopy(raw_tt)
+    for k in ("ring", "bias"):
+        d["noise"]["dco_side"][k] = [x * 1e4 for x in d["noise"]["dco_side"][k]]
+    f = tmp_path / "blocks_loud.json"
+    f.write_text(json.dumps(d))
+    assert modelbench.main(["--blocks", str(f)]) == 0
+    got = _printed(capsys.readouterr().out)
+    assert "jitter_ps" not in got and got["jitter_valid"] == "0"
+    assert float(got["jitter_linear_ps"]) > 0 and float(got["jitter_td_ps"]) > 0
+    assert 3 * float(got["sigma_e_ps"]) > float(got["tdc_half_window_ps"]) and float(got["clip_share"]) > 0
+
+
+# ------------------------------------------------------------------------------ M23 where the linear jitter stands
+
+def test_in_loop_error_of_a_known_lane():
+    # eps uniform over +-a UI: rms a/sqrt(3); tv 1.1 ns, tau 30 ps: half-window 120 ps; 2 of 8 readings at the ends
+    a = 0.02
+    e = np.linspace(-a, a, 100001)
+    n = np.resize(np.array([0, 1, 4, 4, 4, 7, 8, 3]), e.size)
+    r = m.in_loop_error(e, n, 1.1e-9, 30e-12)
+    assert r["sigma_e_ui"] == pytest.approx(a / math.sqrt(3), rel=1e-4)
+    assert r["sigma_e_ps"] == pytest.approx(a / math.sqrt(3) * 1100, rel=1e-4)
+    assert r["tdc_half_window_ps"] == pytest.approx(120.0)
+    assert r["clip_share"] == pytest.approx(0.25, abs=1e-4)
+    with pytest.raises(m.ModelError):
+        m.in_loop_error(np.array([0.0, np.nan]), np.array([4, 4]), 1.1e-9, 30e-12)
+
+
+# (linear, td, linear at the nominal gain, sigma_e, half-window) -> valid, td error in dB, 3 sigma_e/half-window
+VERDICTS = [
+    ((10.0, 10.0, 9.0, 20.0, 120.0), True, 20 * math.log10(10 / 9), 0.5),        # inside, +0.92 dB
+    ((10.0, 9.0, 10.0, 20.0, 120.0), True, 20 * math.log10(0.9), 0.5),           # inside, -0.92 dB
+    ((10.0, 9.0, 8.5, 39.0, 120.0), True, 20 * math.log10(9 / 8.5), 0.975),      # just inside the window
+    ((10.0, 9.0, 9.0, 40.0, 120.0), False, 0.0, 1.0),                             # 3 sigma_e on the edge
+    ((10.0, 9.0, 9.0, 60.0, 120.0), False, 0.0, 1.5),                             # outside, lane agrees
+    ((10.0, 12.0, 10.0, 20.0, 120.0), False, 20 * math.log10(1.2), 0.5),         # inside, lane +1.58 dB
+    ((10.0, 8.0, 10.0, 20.0, 120.0), False, 20 * math.log10(0.8), 0.5),          # inside, lane -1.94 dB
+    ((80.0, 815.0, 70.0, 300.0, 116.0), False, 20 * math.log10(815 / 70), 300 * 3 / 116),   # V19's tt case
+]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_jitter_verdict_known_answers_in_both_orders(order):
+    for args, valid, err_db, ratio in VERDICTS[::order]:
+        v = m.jitter_verdict(*args)
+        assert v["jitter_valid"] is valid, args
+        assert v["jitter_td_error_db"] == pytest.approx(err_db, abs=1e-9)
+        assert v["jitter_window_ratio"] == pytest.approx(ratio, rel=1e-9)
+        if valid:
+            assert v["jitter_ps"] == args[0]
+        else:
+            assert "jitter_ps" not in v
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -1.0, 0.0, "12.0", None, True])
+def test_jitter_verdict_fails_on_a_garbled_input(bad):
+    for i in range(5):
+        args = [10.0, 10.0, 10.0, 20.0, 120.0]
+        args[i] = bad
+        with pytest.raises(m.ModelError):
+            m.jitter_verdict(*args)
+
+
+def test_report_prints_jitter_only_where_it_stands():
+    base = {"bw_min_mhz": 0.6, "bw_max_mhz": 1.5, "peaking_db": 0.7, "spur_dbc": -40.0, "lms_cycles": 5000,
+            "tdc_floor_error_db": 0.1, "jitter_linear_ps": 10.0, "jitter_td_ps": 10.2,
+            "jitter_fd_nominal_ps": 9.9, "sigma_e_ui": 0.02, "sigma_e_ps": 22.0, "tdc_half_window_ps": 116.0,
+            "clip_share": 0.0, "jitter_table": {k: 1.0 for k in m.JITTER_SOURCES}, "jitter_gain": 0.7,
+            "lms_wander_pct": 0.2, "lms_converged": True, "spur_fcw": 17.0, "spur_hz": 763.0, "spur_unlocked": 0,
+            "tdc_floor_dbc_hz": -103.0, "tdc_floor_formula_dbc_hz": -103.1, "s3_kerr_pct": 1.0,
+            "s3_spur_dbc": -39.0, "spur_by_channel": {}}
+    for order in ((True, False), (False, True)):
+        for ok in order:
+            out = dict(base)
+            sig = 22.0 if ok else 60.0
+            out.update(sigma_e_ps=sig, **m.jitter_verdict(10.0, 10.2, 9.9, sig, 116.0))
+            got = _printed("\n".join(modelbench.report(out) + modelbench.table(out)))
+            assert got["jitter_valid"] == ("1" if ok else "0")
+            assert ("jitter_ps" in got) is ok
+            assert float(got["jitter_linear_ps"]) == 10.0
+            assert all(f"jitter_{k}_ps" in got for k in m.JITTER_SOURCES)
