@@ -20,8 +20,8 @@ XBIAS EN BYP VBN VBP VDD VSS bias
 
 * ---- loads: the DCO's starving array on VBN, its header on VBP ----
 .subckt dco_starve_load D G VSS
-XU D G s VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=5620 m=5620
-XR s VSS VSS sky130_fd_pr__res_high_po L=11 W=98.35 mult=1
+XU D G s VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=5080 m=5080
+XR s VSS VSS sky130_fd_pr__res_high_po L=11 W=88.9 mult=1
 .ends
 XLN VDDL VBN VSS dco_starve_load
 CLP VBP VDD 5p

@@ -2,7 +2,7 @@
 * bias_tb: settling of the bias cell after EN rises, with its filter resistors bypassed during WAIT_BIAS
 * ================================================================================================================
 * EN at 1 us and BYP (high from the start, low 41 us after EN: RESET and WAIT_BIAS's 2,048 cycles) reach the cell
-* through kit buf_2s; the supply is steady. Loads: the DCO's starving array on VBN (starving_unit.txt: 281 groups
+* through kit buf_2s; the supply is steady. Loads: the DCO's starving array and the DAC's reference on VBN (254 groups
 * of 20 nfet 1/4 units on one res_high_po L=11 each, drains at 0.35 V on VDDL), 5 pF of header on VBP.
 * Prints t_settle_us (EN to the later of VBN and VBP entering 0.1 % of final for good), vbn_v, vbp_v, ibias_ua,
 * p_mw (final = mean over 99..100 us), vbn_byp_pct and vbp_byp_pct (largest deviation from final in % after BYP
@@ -23,8 +23,8 @@ XBIAS EN BYP VBN VBP VDD VSS bias
 
 * ---- loads: the DCO's starving array on VBN, its header on VBP ----
 .subckt dco_starve_load D G VSS
-XU D G s VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=5620 m=5620
-XR s VSS VSS sky130_fd_pr__res_high_po L=11 W=98.35 mult=1
+XU D G s VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=5080 m=5080
+XR s VSS VSS sky130_fd_pr__res_high_po L=11 W=88.9 mult=1
 .ends
 XLN VDDL VBN VSS dco_starve_load
 CLP VBP VDD 5p

@@ -36,13 +36,13 @@ PULLUP = "xms2"          # the sense node's pull-up, on while EN is high
 CORE = "xm3"             # the core branch whose current the ratio is read against (PMOS mirror into M1)
 NODES = ["vn", "vp", "vr", "vs", "vbnu", "vbpu", "enb", "bypb"]   # inner nodes set from the first run
 
-# ---- the loads: the DCO's gate loads (its starving array and the DAC's reference mirror): 281 groups of 20
-# starving units (nfet 1/4) on one res_high_po_0p35 L=11 each, drains at 0.35 V, as 5,620 units on one
-# res_high_po L=11 of 281 x 0.35 um; the header's 5 pF on VBP
+# ---- the loads: the DCO's gate loads (its starving array and the DAC's reference mirror): 254 groups of 20
+# starving units (nfet 1/4) on one res_high_po_0p35 L=11 each, drains at 0.35 V, as 5,080 units on one
+# res_high_po L=11 of 254 x 0.35 um; the header's 5 pF on VBP
 LOADS = """\
 .subckt dco_starve_load D G VSS
-XU D G s VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=5620 m=5620
-XR s VSS VSS sky130_fd_pr__res_high_po L=11 W=98.35 mult=1
+XU D G s VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=5080 m=5080
+XR s VSS VSS sky130_fd_pr__res_high_po L=11 W=88.9 mult=1
 .ends
 VDD VDD 0 {vdd}
 VDL VDL 0 0.35

@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 1320 -280 0 0 {name=l68 lab=vbnu}
 C {devices/lab_pin.sym} 1320 -220 0 0 {name=l69 lab=vsd[4:0]}
 C {devices/lab_pin.sym} 1280 -250 0 0 {name=l70 lab=vbnu}
 C {devices/lab_pin.sym} 1320 -250 0 0 {name=l71 lab=VSS}
-T {VBN diode: 5 groups of 20 DCO starving units (1/4), 400 um^2 (starving_unit.txt)} 1350 -260 0 0 0.2 0.2 {}
+T {VBN diode: 5 groups of 20 DCO starving units (1/4), 400 um^2} 1350 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -100 0 0 {name=RS[4:0] L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -130 0 0 {name=l72 lab=vsd[4:0]}
 C {devices/lab_pin.sym} 1300 -70 0 0 {name=l73 lab=VSS}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 1320 230 0 0 {name=l79 lab=vbpu}
 C {devices/lab_pin.sym} 1320 170 0 0 {name=l80 lab=VDD}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l81 lab=vbpu}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l82 lab=VDD}
-T {VBP diode 20/20 (400 um^2, starving_unit.txt): VBP near 0.35 V, the DCO header in triode} 1350 190 0 0 0.2 0.2 {}
+T {VBP diode 20/20 (400 um^2): VBP near 0.35 V, the DCO header in triode} 1350 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 -300 0 0 {name=RN L=270 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -330 0 0 {name=l83 lab=vbnu}
 C {devices/lab_pin.sym} 2000 -270 0 0 {name=l84 lab=VBN}

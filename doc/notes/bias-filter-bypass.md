@@ -72,5 +72,5 @@ CPU for the three.
 | fast | 20.2 us | 0.0003 % | 0.0068 % | 0.8223, 0.3941 V | 71.8 uA | 0.136 mW |
 
 **Open.** The power is 0.13 mW against about 0.1 mW. Most of it is the VBN diode's 50 uA, which
-starving_unit.txt sets (0.5 uA a unit over 100 units for 400 um^2). At its floor of 0.35 uA a unit the cell would
+the DCO's starving unit sets (0.5 uA a unit over 100 units for 400 um^2). At its floor of 0.35 uA a unit the cell would
 draw about 0.10 mW. The DCO's array count scales with it, so the choice is the DCO's owner's.

@@ -3,7 +3,7 @@
 **Bench that missed.** The band-step run of benches/dco.sp (band 15 -> 16 at fine 128, the frequency over 16
 rises from each 10 ns after the step against the window at 150 ns). With the private bias copy: drift 166 ppm
 (tt), 105 (slow), 270 (fast) from 50 ns on, settled (20 ppm) only at 130 to 150 ns (build/d/b2_*); with the
-bias helper's cell (RN 2 MOhm): 518 ppm at tt (build/d/f1_tt).
+rebuilt bias cell (RN 2 MOhm): 518 ppm at tt (build/d/f1_tt).
 
 **Cause.** Split by holding one node at a time (build/d/st3_tt, st4_tt, st5_tt, plain ngspice, schematic, tt):
 - VBN held by a source: the frequency is within +-10 ppm of its end value from 60 ns on, 40 ppm at 50 ns. So the

@@ -2,7 +2,7 @@
 
 **Bench that missed.** benches/dco.sp on the rebuilt cells: 290 s (slow) and 321 s (tt) of CPU with 4-period
 sweep runs, a 1/100-period band step and a 3 us ramp (build/d/b2_*, /usr/bin/time, one thread, three runs side
-by side beside other helpers' runs), against 71 s for the first cut.
+by side beside other design runs), against 71 s for the first cut.
 
 **Cause.** Each Newton iteration costs about 0.63 ms against about 0.3 ms (build/d/dbg2_tt, rusage: 5,456
 iterations, 3.46 s of device load for 30 ns): the bank's bit inverters and plate ties, the DAC's bit inverters, dump

@@ -1,6 +1,6 @@
 # dco: the supply-ramp run did not start on the new bias within 3 us or 7 us
 
-**Bench that missed.** benches/dco.sp's ramp run (band 31, fine 0, BYP high) with the bias helper's cell:
+**Bench that missed.** benches/dco.sp's ramp run (band 31, fine 0, BYP high) with the rebuilt bias cell:
 ramp_started = 0 with a 3 us and then a 7 us window at tt and slow (build/d/f1_tt, f2_tt, f3_tt and
 build/signoff/pll.sim.dco/spec/dco/slow of 13:35 and 13:37 UTC), so the rows read 99999 / 0 / 0. With the
 private bias copy (480 k filters, 5 pF) it started at 1.86 us (tt) and 2.04 us (slow) (build/d/b2_*).
@@ -8,9 +8,9 @@ private bias copy (480 k filters, 5 pF) it started at 1.86 us (tt) and 2.04 us (
 **Cause.** Not the ring: at 5.7 us (tt) VBN is already 0.78 V but VBP is still at 1.32 V, so the header is nearly off
 and VDP sits at 0.81 V (build/d/r2_tt, ramp-only deck). VBP is pulled down by the 5.8 uA VBP diode into about
 50 pF (20 pF MIM, its MOS capacitor, the header's gate), about 0.1 V/us; the bias cell reaches its final values in
-20 to 28 us with BYP high (/work/wt/iface/bias_ready.txt). A slowly rising bias also gives the simulated ring no kick
+20 to 28 us with BYP high. A slowly rising bias also gives the simulated ring no kick
 (it sits at its DC point), so the ramp run now adds 10 fC into N1 every 0.5 us from 1.5 us (IKICK, zero elsewhere).
 
 **Fix.** The ramp run is 20 us long (window 19.8 to 20 us) at reltol 1e-2 (only the start is judged). A faster VBP
 start in the bias cell (a larger pull-down while BYP is high) would let the window shrink back; that is the bias
-cell's, reported to the bias helper's owner.
+cell's, noted for the bias cell.

@@ -12,4 +12,4 @@ Shown by build/u/mtest3.sp / mtest4.sp: a 0.35 x 11 um strip with m=5 reads 0.11
 **Fix.** N strips in parallel are written as one body of the generic kit resistor, `sky130_fd_pr__res_high_po`
 (symbol res_high_po.sym) with W = 0.35 N and the strip's L: the array's 280 group resistors are W = 98, L = 11
 (the wide body reads 4.7 % below N strips, from the head and width terms: 2.27 k for W = 1.75 against 2.38 k).
-The same rule is in /work/wt/iface/starving_unit.txt (item 6) for the bias cell, which uses an instance array.
+The bias cell follows the same rule (its VBN diode's resistors are an instance array).

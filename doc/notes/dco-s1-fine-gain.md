@@ -1,7 +1,7 @@
 # dco: at S1's extremes the fine span is not a fixed fraction of f, and the cold top is 835 MHz
 
 **Bench that missed.** The dco bench's sweep alone (build/d/sweep_only.sp, build/d/s1_cold and s1_hot: tt process,
--40 C at 1.89 V and 125 C at 1.71 V, the bias helper's cell, schematic): span/f of the bands covering 450 to
+-40 C at 1.89 V and 125 C at 1.71 V, the rebuilt bias cell, schematic): span/f of the bands covering 450 to
 900 MHz is 0.245 to 0.257 cold and 0.147 to 0.175 hot, a ratio of 0.60 to 0.68 against the +-15 % asked (V15);
 the least LSB there is 407 kHz cold and 284 kHz hot (>= 196 kHz, so G_b <= 4095 holds); the whole range is 236
 to 835 MHz cold and 380 to 1107 MHz hot, so 900 MHz is not reached at the cold extreme.

@@ -3,7 +3,7 @@
 Bench: `loop` at slow, `signoff sim signoff/pll.toml loop --corner slow -j 1 --out build/loop-slow1` (design run,
 schematic, 2026-12-20), the bench with one pilot, no second 3 us settling run, one ngspice at a time and the
 tolerance lever on its loop decks; the committed bias (5 pF filters, the start-up that never lets go, V12) and
-the committed DCO (the bank's floating plates, V16). The new cells were not in the worktree when it ran.
+the committed DCO (the bank's floating plates, V16). The rebuilt cells were not in its tree when it ran.
 
 - **The snapshot's code is far from the preset's.** The band's three points (fine 0, 128, 255, the ring started
   from its rails) put the target at fine 78 of band 1; the 3 us run at 78 then read 911.96 MHz, 1.4 % above the

@@ -48,7 +48,7 @@ The table below gives the figures at each corner and run.
 | head/…/model-tt | committed (HEAD b397ec9) | 0 | 87.94 / 815.5 / 61.66 | +22.4 dB | 95.0 ps (0.0855 UI) | 2.47 (of 115.4 ps) | 14.9 % |
 | head/…/model-fast | committed (HEAD b397ec9) | 0 | 113.50 / 1,694 / 79.35 | +26.6 dB | 195.2 ps (0.1756 UI) | 6.36 (of 92.0 ps) | 45.5 % |
 
-The tt and fast runs were made in build/m1/head, a copy of HEAD's tree with this change's Python, since the worktree's
+The tt and fast runs were made in build/m1/head, a copy of HEAD's tree with this change's Python, since the tree's
 xschem/bias.sch is already the new cell. At tt and fast the bench printed no jitter_ps, and signoff read the jitter
 and jitter_stretch rows as "not measured: no line 'jitter_ps = number'". Those rows then fail. At tt the lane's
 815.5 ps and its 14.9 % clipped readings are V19's 815 ps and 15 %; at fast, 1,694 ps and 45.5 % against V19's
