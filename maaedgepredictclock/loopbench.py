@@ -134,36 +134,6 @@ def run_ngspice(env: dict, deck: str, name: str) -> dict:
     return read_raw(raw)
 
 
-def run_ngspice_side_by_side(env: dict, decks: list[tuple[str, str]]) -> list[dict]:
-    """Several decks at once, one ngspice process (one thread) each; every failure raises. Not used by the loop
-    and settle benches (one ngspice at a time); the model bench's block measurement (blocks.py) uses it."""
-    d = env["dir"]
-    procs = []
-    w0 = time.time()
-    print(f"# start {', '.join(n for _, n in decks)}", flush=True)
-    for deck, name in decks:
-        (d / f"{name}.sp").write_text(deck)
-        raw = d / f"{name}.raw"
-        if raw.exists():
-            raw.unlink()
-        f = open(d / f"{name}.log", "w")
-        procs.append((name, f, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f,
-                                                stderr=subprocess.STDOUT)))
-    out = []
-    for name, f, p in procs:
-        rc = p.wait()
-        f.close()
-        text = (d / f"{name}.log").read_text(errors="replace")
-        bad = failures(text)
-        if rc != 0 or bad or not (d / f"{name}.raw").exists():
-            tail = "\n".join(text.splitlines()[-15:])
-            raise BenchError(f"ngspice {name} failed (exit {rc}); {bad[:3]}\n{tail}")
-        out.append(read_raw(d / f"{name}.raw"))
-    print(f"# {', '.join(n for _, n in decks)}: {time.time() - w0:.1f} s wall, {_child_cpu():.1f} s CPU of ngspice "
-          "so far", flush=True)
-    return out
-
-
 def _child_cpu() -> float:
     ru = os.times()
     return ru.children_user + ru.children_system
@@ -344,7 +314,7 @@ vddd VDDD 0 {vdd}
 * band and fine bits as the logic would give them: a source each, into a kit buffer (as in pll_analog)
 {bitsrc}
 xbe  VDDD 0 0 VDDD VDDD ENb sky130_fd_sc_hd__buf_2
-xbias ENb VBN VBP VDD 0 bias
+xbias ENb 0 VBN VBP VDD 0 bias
 xdco  B0b B1b B2b B3b B4b F0b F1b F2b F3b F4b F5b F6b F7b VBN VBP CKV VDD 0 dco
 * CKV's load: the ring drives it through its own output buffer, so the loads beyond barely move the frequency;
 * here a kit inverter and the estimated wire (the loop deck has the real ones)
@@ -362,30 +332,22 @@ def subckt_ports(text: str, name: str) -> list[str]:
     return [p for p in m.group(1).split() if "=" not in p]
 
 
-def bias_line(env: dict) -> str:
-    """The calibration decks' bias instance. The bias cell is `EN VBN VBP VDD VSS` (committed) or, with the filter
-    bypass, `EN BYP VBN VBP VDD VSS`: then BYP is low, as the logic holds it in the test mode that the loop runs."""
-    n = len(subckt_ports(Path(env["SIGNOFF_NETLIST"]).read_text(), "bias"))
-    if n == 5:
-        return "xbias ENb VBN VBP VDD 0 bias"
-    if n == 6:
-        return "xbias ENb 0 VBN VBP VDD 0 bias"
-    raise BenchError(f"the bias cell has {n} ports: EN VBN VBP VDD VSS or EN BYP VBN VBP VDD VSS wanted")
+# The bias cell's ports, by name; every calibration deck holds BYP (the filter's bypass) low, the test mode's value
+# (the logic raises it in WAIT_BIAS only).
+BIAS_PORTS = ["EN", "BYP", "VBN", "VBP", "VDD", "VSS"]
+BIAS_LINE = "xbias ENb 0 VBN VBP VDD 0 bias"
 
 
-def pll_has_byp(text: str | None = None) -> bool:
-    """Whether pll_analog (spice/pll_analog.spice, or ``text``) has the bias bypass pin BYP right after EN."""
-    ports = subckt_ports(text if text is not None else (ROOT / "spice/pll_analog.spice").read_text(), "pll_analog")
-    if ports[:2] != ["REFIN", "EN"]:
-        raise BenchError(f"pll_analog's ports begin {ports[:3]}, REFIN EN ... wanted")
-    return ports[2] == "BYP"
+def check_bias_ports(env: dict) -> None:
+    """The bias cell in $SIGNOFF_NETLIST has the ports the decks wire (EN BYP VBN VBP VDD VSS), or this raises."""
+    ports = [p.upper() for p in subckt_ports(Path(env["SIGNOFF_NETLIST"]).read_text(), "bias")]
+    if ports != BIAS_PORTS:
+        raise BenchError(f"the bias cell's ports are {' '.join(ports)}: {' '.join(BIAS_PORTS)} wanted")
 
 
 def dco_cal_top(env: dict) -> str:
-    vdd = env["vdd"]
-    # DCO_CAL_TOP holds the committed cell's bias line (the model bench's blocks.py formats it as it is)
-    return DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources(vdd)).replace("xbias ENb VBN VBP VDD 0 bias",
-                                                                         bias_line(env))
+    check_bias_ports(env)
+    return DCO_CAL_TOP.format(vdd=env["vdd"], bitsrc=_bit_sources(env["vdd"]))
 
 
 def _bit_sources(vdd: float) -> str:
@@ -800,10 +762,12 @@ vddd VDDD 0 {vdd}
 * the bias on (from the logic's bridge it is undefined at the operating point, and the bias filter then carries
 * the wrong VBN for microseconds: doc/notes/loop-dco-start.md)
 ven  EN 0 {vdd}
-{byp}{refsrc}
+* BYP (the bias filter's bypass) low: the test mode's value, static like EN
+vbyp BYP 0 0
+{refsrc}
 vrst RST_S 0 pwl(0 0 {t_rst:.6e} 0 {t_rst2:.6e} {vdd})
 rrst RST_S RST_N 50
-xpll REFIN EN {bypin}C0 C1 C2 C3 C4 C5 C6 C7 B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 OEN
+xpll REFIN EN BYP C0 C1 C2 C3 C4 C5 C6 C7 B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 OEN
 + CLK_REF TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 CQ0 CQ1 CQ2 CQ3 CQ4 CQ5 CQ6 REF_LOST CLKOUT VDD VDDD 0 {top}
 * the clock tree's load: 0.5 pF and 0.1 pF of wire
 cl CLKOUT 0 0.5p
@@ -815,15 +779,6 @@ SAVE = (["v(REFIN)", "v(CLK_REF)", "v(CLKOUT)", "v(xpll.ckv)", "v(xpll.stb)", "v
         + [f"v(CQ{k})" for k in range(7)] + [f"v(ST{k})" for k in range(3)] + [f"v(PHI{k})" for k in range(20)]
         + [f"v(OTW{k})" for k in range(12)] + [f"v(NK{k})" for k in range(4)] + [f"v(F{k})" for k in range(8)]
         + [f"v(C{k})" for k in range(8)])
-
-
-def byp_pin() -> dict:
-    """LOOP_TOP's BYP source and pin where pll_analog has the bias bypass: static low, the test mode's value
-    (the logic raises it in WAIT_BIAS only)."""
-    if not pll_has_byp():
-        return {"byp": "", "bypin": ""}
-    return {"byp": "* BYP (the bias filter's bypass) low: the test mode's value, static like EN\nvbyp BYP 0 0\n",
-            "bypin": "BYP "}
 
 
 # the pilot's and the main run's extra vectors: the TDC thermometer, its stages and its SAFF clock
@@ -886,7 +841,7 @@ def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: fl
     inc = includes(env, levels, name, LOOP_TOP)
     deck = [f"* closed loop ({name}) at {env['SIGNOFF_CORNER']}: written by maaedgepredictclock.loopbench", inc, beh,
             LOOP_TOP.format(vdd=vdd, refsrc=pwl_clock("ref", "REFIN", rises, vdd), t_rst=t_rst,
-                            t_rst2=t_rst + 200e-12, top=top, **byp_pin()),
+                            t_rst2=t_rst + 200e-12, top=top),
             logic_block(regs, vdd), ("" if "xdco" in swap else DCO_KICK_LOOP),
             (SETTLE_OPTIONS if "xdco" in swap else LOOP_OPTIONS),
             # only the vectors written are kept: with every node saved, a Gear run of 13 cycles held about 3 GB

@@ -168,7 +168,7 @@ def test_failed_simulation_makes_the_command_exit_nonzero(tmp_path):
     # the netlist holds a ring with its rail but no bias and no bank, so the first deck (the ring's start pilot)
     # cannot be simulated
     (tmp_path / "cells.spice").write_text("* cells\n.subckt dco_ring VBN VBP N1 N2 N3 VSN CKV VDD VSS\n"
-                                          "r1 vdp VSS 1k\n.ends\n.subckt bias EN VBN VBP VDD VSS\n.ends\n")
+                                          "r1 vdp VSS 1k\n.ends\n.subckt bias EN BYP VBN VBP VDD VSS\n.ends\n")
     r = subprocess.run([sys.executable, "-m", "maaedgepredictclock.loopbench", "loop"], cwd=ROOT,
                        env=dict(os.environ), capture_output=True, text=True, timeout=600)
     assert r.returncode != 0, r.stdout + r.stderr
@@ -317,37 +317,25 @@ def test_output_phase_response_missing_vector_fails():
 
 # ---- the bias cell's two port orders, the step test's schedule, the settling run's preset, the open-loop records
 
-def test_bias_line_follows_the_cells_ports(tmp_path):
+def test_bias_ports_are_checked_by_name(tmp_path):
     env = fake_env(tmp_path)
     net = tmp_path / "cells.spice"
-    net.write_text("* cells\n.subckt bias EN VBN VBP\n+ VDD VSS\n.ends\n")
-    assert lb.bias_line(env) == "xbias ENb VBN VBP VDD 0 bias"
-    net.write_text("* cells\n.subckt bias EN BYP VBN VBP VDD VSS\n.ends\n")
-    assert lb.bias_line(env) == "xbias ENb 0 VBN VBP VDD 0 bias"      # BYP low: the test mode's value
-    assert "xbias ENb 0 VBN VBP VDD 0 bias" in lb.dco_cal_top(env)
-
-
-def test_bias_line_refuses_a_garbled_cell(tmp_path):
-    env = fake_env(tmp_path)
-    net = tmp_path / "cells.spice"
-    net.write_text("* cells\n.subckt bias EN VBN VBP VSS\n.ends\n")
-    with pytest.raises(lb.BenchError, match="4 ports"):
-        lb.bias_line(env)
-    net.write_text("* cells\n.subckt biass EN VBN VBP VDD VSS\n.ends\n")
+    net.write_text("* cells\n.subckt bias EN BYP VBN VBP\n+ VDD VSS\n.ends\n")
+    assert "xbias ENb 0 VBN VBP VDD 0 bias" in lb.dco_cal_top(env)      # BYP low: the test mode's value
+    for bad in (".subckt bias EN VBN VBP VDD VSS", ".subckt bias EN VBN BYP VBP VDD VSS", ".subckt bias EN BYP VBN VBP VSS"):
+        net.write_text(f"* cells\n{bad}\n.ends\n")
+        with pytest.raises(lb.BenchError, match="EN BYP VBN VBP VDD VSS wanted"):
+            lb.dco_cal_top(env)
+    net.write_text("* cells\n.subckt biass EN BYP VBN VBP VDD VSS\n.ends\n")
     with pytest.raises(lb.BenchError, match="no subcircuit bias"):
-        lb.bias_line(env)
+        lb.dco_cal_top(env)
 
 
-def test_loop_top_gets_byp_only_where_pll_analog_has_it():
-    old = ".subckt pll_analog REFIN EN C0 C1 C2\n.ends\n"
-    new = ".subckt pll_analog REFIN EN BYP C0 C1 C2\n.ends\n"
-    assert not lb.pll_has_byp(old) and lb.pll_has_byp(new)
-    with pytest.raises(lb.BenchError, match="REFIN EN"):
-        lb.pll_has_byp(".subckt pll_analog EN REFIN C0\n.ends\n")
-    # the deck as committed: the BYP source and pin follow the file
-    top = lb.LOOP_TOP.format(vdd=1.8, refsrc="", t_rst=1e-9, t_rst2=1.2e-9, top="pll_analog", **lb.byp_pin())
-    has = lb.pll_has_byp()
-    assert ("xpll REFIN EN BYP C0" in top) == has and ("vbyp BYP 0 0" in top) == has
+def test_loop_top_holds_byp_low_into_pll_analog():
+    top = lb.LOOP_TOP.format(vdd=1.8, refsrc="", t_rst=1e-9, t_rst2=1.2e-9, top="pll_analog")
+    assert "xpll REFIN EN BYP C0" in top and "vbyp BYP 0 0" in top
+    ports = lb.subckt_ports((lb.ROOT / "spice/pll_analog.spice").read_text(), "pll_analog")
+    assert ports[:3] == ["REFIN", "EN", "BYP"] and len(ports) == 46
 
 
 def test_loop_schedule_is_the_step_test_of_v17():
@@ -382,14 +370,9 @@ def test_open_modes_hold_the_loop_and_keep_their_schedules():
 
 
 def test_one_ngspice_at_a_time():
-    # every simulation of the loop and settle benches goes through run_ngspice, which waits for its process;
-    # run_ngspice_side_by_side is the model bench's (blocks.py) and no path of main() reaches it
+    # every simulation of the loop and settle benches goes through run_ngspice, which waits for its process
     src = (ROOT / "maaedgepredictclock/loopbench.py").read_text()
-    assert "threading" not in src
-    body = src[src.index("\ndef run_ngspice("):src.index("\ndef run_ngspice_side_by_side(")]
-    assert "Popen" not in body and "subprocess.run" in body
-    rest = src[src.index("\ndef _child_cpu("):]
-    assert "run_ngspice_side_by_side" not in rest
+    assert "threading" not in src and "Popen" not in src and src.count("subprocess.run(") == 2
 
 
 def test_preset_word_moves_the_preset_by_ppm():
