@@ -337,10 +337,11 @@ alterparam bstep = 0
 alterparam tbs = 1
 
 * start of the whole thing from a supply ramp (0 to vdd in 1 us; EN follows the supply; BYP high, so the bias
-* filters' resistors are bypassed as in WAIT_BIAS): band 31, fine 0; started = CKV swings full rail (and has risen
-* at least 11 times) in the last 0.2 us of 20 us (the bias's VBP is still at 1.32 V at 5.7 us at tt, so the header
-* is off until then); t_start = its 10th rise. Only the start is judged here, so this run takes reltol 1e-2.
-* This run checks the start only (no frequency is taken from it): its step is the trap truncation control, at most 1 ns.
+* filters' resistors are bypassed as in WAIT_BIAS): band 31, fine 0. The run stops once the bias is up (VBP below
+* 0.6 V, the header on) and goes on for 0.3 us; started = CKV swings full rail in the last 0.2 us and has risen at least 11
+* times; t_start = its 10th rise. A bias that never comes up runs the whole 30 us with the ring still (cheap).
+* Only the start is judged here (no frequency is taken from it): Gear at reltol 1e-2, steps of at most 2 ns
+* (doc/notes/dco-ramp-start-vbp.md: a fixed 20 us window at trap cost over 20 min of CPU at fast).
 alterparam vs0 = 0
 alterparam byp0 = 1
 alterparam band = 31
@@ -349,18 +350,28 @@ alterparam vsn0 = 0
 alterparam ikick = 100u
 alterparam vdp0 = 0
 reset
-option reltol=1e-2
-tran 2n 20u 0 2n
-meas tran rmax max v(ckv) from=19.8u to=20u
-meas tran rmin min v(ckv) from=19.8u to=20u
+option reltol=1e-2 method=gear
+stop when time > 1.2u when v(vbp) < 0.6
+tran 2n 30u 0 2n
+meas tran tbias max time
+let tend = tbias + 0.3u
+if tbias < 29.9u
+  delete all
+  stop when time > $&tend
+  resume
+end
+meas tran trun max time
+let twin = trun - 0.2u
+meas tran rmax max v(ckv) from=$&twin to=$&trun
+meas tran rmin min v(ckv) from=$&twin to=$&trun
 let started = 0
-let tstart = 20
+let tstart = 30
 let rmid = (rmax + rmin)/2
 let xck = v(ckv) gt rmid
 let nck = length(xck)
 let dck = xck[1,nck-1] - xck[0,nck-2]
 let nr = mean(dck gt 0.5)*(nck - 1)
-if (rmax - rmin > 1.2) & (nr >= 11)
+if (rmax - rmin > 1.2) & (nr >= 11) & (tbias < 29.9u)
   let started = 1
   meas tran tst when v(ckv)=$&rmid rise=10
   let tstart = tst*1e6

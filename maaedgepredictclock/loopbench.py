@@ -459,8 +459,11 @@ T_SETTLE = 3e-6      # s: the long run (about 4 min of CPU at tt)
 # pilot started from the rails holds within 20 ppm over its cycles at every corner (a design run sets
 # LOOPBENCH_DCO_SNAPSHOT=0 to measure that; the bench as signoff runs it never sets it).
 DCO_SNAPSHOT = os.environ.get("LOOPBENCH_DCO_SNAPSHOT", "1") != "0"
-# DCO nodes left out of the snapshot: the DAC's unit drains follow the code (which differs between the decks)
-SNAPSHOT_SKIP = re.compile(r"^xdco\.xdac\.d\d+$")
+# DCO nodes left out of the snapshot: the fine DAC's nodes that follow the code (its units' drains d0..d7 and its bit
+# inverters' outputs fb0..fb7), which differs between the decks. Held by .ic, a bit inverter's output at the
+# snapshot's code fights its input at the deck's code through the operating point, and its release at t = 0 kicks
+# VBD: the DCO then drifted -2,700 ppm over 300 ns at slow from a code 9 LSB away (doc/notes/loop-snapshot-code-nodes.md).
+SNAPSHOT_SKIP = re.compile(r"^xdco\.xdac\.(d|fb)\d+$")
 
 
 def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> None:
@@ -570,7 +573,7 @@ def choose_band(env: dict, f_target: float, settle: bool = True) -> dict:
         codes = [c for c in range(n - 1, n + 3) if 0 <= c <= 255 and (b, c) not in fr]
         if codes:
             fr.update(measure_dco(env, [dco_case(b, c, f"n{c}") for c in codes], f"cal_dco_near{attempt}",
-                                  periods=60, f_min=0.8 * f_target))
+                                  periods=30, f_min=0.8 * f_target))
         have = sorted(c for (_, c) in fr)
         for c in have:
             if c + 1 in have:

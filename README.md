@@ -308,6 +308,11 @@ LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
                       before its ramp counts one); loop gain M5 with the G_b in use and the K_DCO of the band its OTW
                       drives; bw and peaking M7 at each run's least and largest gain; FCW 9.00626, 12.37, 17.99, both
                       ways, 20,000 cycles held, 400,000 ramped, 20,000 held
+    M23 jitter holds  σ_e the rms of the sampled phase ε_k about the TDC's centre in the jitter lane (before the clip),
+                      the half-window 4τ; the linear jitter (M16, M17) is the row's figure only where 3σ_e is inside the
+                      half-window and the time-domain lane (M8 with device noise, its ψ through M15 and M16) agrees with
+                      the linear figure at s = 1.00 within 1 dB; otherwise both are printed, jitter_valid = 0, and no
+                      jitter_ps is given, so the row reads as not met (design review V19)
 
 The spur channels are N ∈ {9, 17} × f ∈ {2^−16, 1/64, 0.3, ½ − 2^−16, 1 − 1/64}, started from K̂ = K(1 ± 1 %), the
 accuracy of DTC_CAL, and read after LMS_GEAR0 + 8,192 cycles; the LMS lanes are the eight channels with
@@ -316,6 +321,35 @@ sensitivities and device noise (`.noise` and the ring's impulse sensitivity), ne
 does not simulate DTC_CAL (it takes its ±1 %) nor ACQUIRE's integer part outside the S1 ramp. The S1 ramp (M19 to
 M22) holds the DTC and TDC at tt, runs neither LMS nor DTC_CAL, and interpolates the band records linearly between
 the two measured extremes (the `drift` bench, section 5.1).
+
+### 4.9 The bias and the DCO (xschem/bias.sch, dco_ring.sch, dco_bank.sch, dco_dac.sch)
+
+The bias is a beta multiplier on a kit poly resistor (M1 to M4, 400 µm² each) with a start-up whose sense device
+MS1 (20/2, ten times M1's W/L at M1's gate) sinks about ten times its pull-up MS2 (0.42/4) once the core runs, so
+the injecting device MS3 (0.42/4) is off (design review V12). Its outputs are two diodes, each filtered by a kit
+res_xhigh_po and a cap_mim_m3_1 over a MOS capacitor, with a transmission gate across each resistor while BYP is
+high (the logic's BIAS_BYP, WAIT_BIAS only; V13). The DCO is a three-stage ring starved from below by a degenerated
+array whose unit is the bias's VBN diode's unit, so that df/dVBN falls by the degeneration (gm·Rs 1.4 to 1.9),
+with a binary MIM bank on the ring's nodes and a binary current-steering DAC on VSN whose reference is four groups
+of the same unit, so that the fine step is a share of the array's current (V14, V15, V16). The sizes that set the
+figures are given in the table below (design runs of the dco bench and of the bias benches, schematic;
+doc/notes/bias-release.md, bias-filter-bypass.md and the dco-*.md notes of this change).
+
+| part | built | why |
+|---|---|---|
+| starving unit | nfet_01v8 1/4, 20 a group on one res_high_po_0p35 L = 11 µm (11.9 kΩ at tt), 0.5 µA a unit at tt | degeneration gm·Rs ≥ 1; 4 µm² units tile the array and the diode |
+| VBN diode | 5 groups (100 units, 400 µm²), 52 µA at tt from M5 (9 × 40/10) | every device on VBN's noise path ≥ 400 µm² |
+| VBP diode | pfet_01v8 20/20 at 5.8 µA: VBP near 0.35 V | the DCO's header stays a deep-triode switch |
+| VBN filter | RN res_xhigh_po L = 270 µm (2.0 MΩ), 20 pF MIM over 80 × 10/10 nfet, with the DCO's 62 pF of gate: 0.43 to 0.65 kHz | corner far below the loop's integral zero near 50 kHz |
+| VBP filter | RP L = 400 µm (3.0 MΩ), 20 pF MIM over 36 × 10/10 pfet: 0.88 to 1.30 kHz | the same |
+| bypass | a 4/0.15 transmission gate across RN and RP while BYP is high | VBN and VBP within 0.1 % 20 to 28 µs after EN, inside WAIT_BIAS |
+| ring | 6 × 32/0.3 PMOS and 6 × 16/0.3 NMOS a stage; header 1,000 µm of pfet at L = 0.5 | about 3.6 times the first cut's current, VSN kept near 0.3 V at slow |
+| starving array | 250 groups (5,000 units, 20,000 µm² of gate), 2.5 mA at tt | the array's area and degeneration set its flicker |
+| bank | bit k adds 2^k units of 4 × (2.3 × 2.3 µm) MIM (48 fF) through a 4/0.15 switch; each off plate tied through 50 kΩ and a 0.42/0.15 switch to a divider node near 1.0 V | no floating plate after a band change |
+| fine DAC | 255 units of nfet 16/2 (3.3 µA at tt, 34 % of the array), each bit steered between VSN and a dump node held near VSN's level by a follower; reference: 4 starving groups into a PMOS mirror and a 12-unit diode | every unit saturated (VDsat ≤ 0.1 V); the step a share of the array's current |
+
+The bias draws 0.13 mW at tt (the plan's 0.1 mW: 50 µA of it is the VBN diode) and the DCO 6.5 to 7.0 mW near
+900 MHz (≤ 8 mW).
 
 ## 5. Verification
 
@@ -343,43 +377,49 @@ later part.
 ### 5.2 The loop bench
 
 The loop bench (`maaedgepredictclock/loopbench.py loop`) runs the corner's whole transistor deck with the logic
-co-simulated (d_cosim, Verilator), started in lock (design review V2):
+co-simulated (d_cosim, Verilator), started in lock (design review V2). Every simulation of the bench runs alone,
+one ngspice process of one thread, so that signoff's eight workers never run more than eight processes:
 
-1. **Calibration at the corner**, on the transistor blocks: the reference buffer and DTC at codes 0 and 192 give
-   the step Δ, so K̂_R = T_R/Δ and K̂ = K̂_R/FCW; beside it, the bias and DCO at every band give the band whose fine
-   range holds FCW·fR nearest its middle and K_DCO, the DCO settles for 3 µs at the code below the estimate (the
-   snapshot every loop deck starts from, doc/notes/loop-dco-drift.md), and the codes around it are measured from
-   the snapshot.
-2. **Two open-loop pilots**: three reference cycles each of the loop's own deck with the hold bit set. The first,
-   from that snapshot, measures the loop deck's frequency at the preset (the loop's deck runs the DCO 700 to
-   3,000 ppm away from the DCO's own deck); the DCO is settled for 3 µs again at the code this gives, and the
-   second pilot, from the new snapshot, measures CKV's frequency at the preset and its change from cycle to cycle,
-   the TDC step τ from its eight stages' crossings, and where the first sample falls. The preset is then set from
-   the second pilot's last whole cycle (OTW_0 to 1/16 LSB, within 20 ppm of that reading), ρ̂ = τ/Δ, and the
-   reference is shifted so that the first sample's phase, net of its dither and rounding residue, sits in the
-   middle of TDC code 4 (the snap bench's middle for the corner, or delta + (4 − n)·τ from a pilot sample that the
-   TDC reads inside its range). The bench prints `first_pilot_error_ppm`, `pilot_error_ppm`,
-   `pilot_drift_ppm_per_cycle` and `preset_error_ppm`.
-3. **Two main runs side by side**, one thread each: 12 reference cycles with no step (ACQUIRE at the first rise
-   after the reset, the lock window rises 2 to 11, nine cycles, read by a least-squares fit of CLKOUT's edges:
-   `lock_error_ppm`, `power_mw`), and 11 cycles with a +0.05 UI reference step at rise 4 and −0.05 UI back at
-   rise 7 (design review V4), whose fine word, less the run without steps, must move the right way in every
-   cycle after each step (`sign_errors`). Every strobe of both runs is checked against the counted edges on the
-   waveform (`count_errors`).
+1. **Calibration at the corner**, on the transistor blocks, one deck after the other: the bias and DCO at every
+   band give the band whose fine range holds FCW·fR nearest its middle and K_DCO; the DCO settles for 3 µs at the
+   code below the estimate (the snapshot every loop deck starts from, doc/notes/loop-dco-drift.md), and four codes
+   around it are measured from the snapshot; then the reference buffer and DTC at codes 0 and 192 give the step Δ,
+   so K̂_R = T_R/Δ and K̂ = K̂_R/FCW.
+2. **One open-loop pilot**: three reference cycles of the loop's own deck with the hold bit set, from that
+   snapshot. It measures CKV's frequency at the preset and its change from cycle to cycle, the TDC step τ from its
+   eight stages' crossings, and where the first sample falls. The preset is then set from the pilot's last whole
+   cycle (OTW_0 to 1/16 LSB, within 20 ppm of that reading), ρ̂ = τ/Δ, and the reference is shifted so that the
+   first sample's phase, net of its dither and rounding residue, sits in the middle of TDC code 4 (the snap bench's
+   middle for the corner, or delta + (4 − n)·τ from a pilot sample that the TDC reads inside its range). The bench
+   prints `pilot_error_ppm`, `pilot_drift_ppm_per_cycle` (beside the lock figure) and `preset_error_ppm`. With the
+   rebuilt bias (its start-up lets go) and the bank's held plates, the DCO no longer needs a second pilot or a
+   second settling run (design review V12, V16).
+3. **Two main runs, one after the other**, 14 reference cycles each: one with no step (ACQUIRE at the first rise
+   after the reset; the lock window rises 2 to 13, eleven cycles, read by a least-squares fit of CLKOUT's edges:
+   `lock_error_ppm`, `power_mw`), and one with a +0.05 UI reference step at rise 2 and −0.05 UI back at rise 8
+   (design review V4, V17), whose fine word, less the run without steps, must move the right way in every cycle
+   after each step (`sign_errors`, 6 + 5 cycles). Every strobe of both runs is checked against the counted edges
+   on the waveform (`count_errors`).
 4. **Model agreement**: CLKOUT's phase in the run with steps less that in the run without them, edge by edge, at
    each reference rise, against the model's step response (model.step_response with the bench's own Δ, t0, K_DCO
-   through the preset, τ from the pilot and the registers it wrote): `step_error_pct` is the RMS difference over the
-   rises from the first step to the end, as a share of the 0.05 UI step. The output moves little in these 11
-   cycles (at most 0.018 UI at slow), so the row compares a short piece of the response.
+   through the preset, τ from the pilot and the registers it wrote): `step_error_pct` is the RMS difference over
+   rises 2 to 13, as a share of the 0.05 UI step. With the step at rise 2 a loop that corrects nothing reads 27 to
+   33 % (V17).
+
+The loop decks use trap with reltol 2e-3, abstol 1e-10 and vntol 10 µV, 1.31 to 1.33 times faster than trap at the
+default tolerances on the same decks (runs/loop-cpu-levers.txt); the DCO's calibration and settling decks use Gear.
 
 The settle bench (`loopbench.py settle`) runs the same deck with the oscillator and the counter behavioural,
 fitted at the corner: the oscillator to the corner's own DCO measurement (a line in the fine code through the
 band's three points), the counter to a short run of the transistor counter (cnt_tspc) at the target frequency, each
 bit's rising and falling delay from CKV, its edges and its high level at the corner's supply
-(doc/notes/settle-count-fit.md). It starts from a 0.05 UI phase error, inside the TDC's window at every corner (the
-plan's section 7 method change, doc/notes/settle-better-start.md), runs 36 reference cycles, and reads its row by a
-least-squares fit over the last 16. `make loop-full CORNER=…` runs the whole transistor loop from a 0.1 UI phase
-error for 60 cycles, recorded in `runs/`.
+(doc/notes/settle-count-fit.md). It starts from a 0.05 UI phase error and a preset 300 ppm off (+300 ppm at tt and
+fast, −300 ppm at slow, so both signs are run), where an open loop reads about 290 ppm (V17), runs 36 reference
+cycles at trap's default tolerances, and reads its row by a least-squares fit over the last 16.
+`loopbench.py loop_open` and `settle_open` run the same benches with the hold bit set in the main runs (the loop
+opened), as records that must fail their rows (`benches/run_loop.sh open …`, runs/loop-open-*.txt).
+`make loop-full CORNER=…` runs the whole transistor loop from a 0.1 UI phase error for 60 cycles, recorded in
+`runs/`.
 
 ### 5.3 The logic bench
 
@@ -444,8 +484,7 @@ and then runs the model of section 4.8. The measurements are these.
 | bias line | df/dVBN and df/dVBP by ±2 mV; `.noise` of the bias cell and filters loaded by the DCO, each kit res_xhigh_po (RN, RP) stood in by a linear resistor of its operating-point value, since the kit's body resistor is behavioural and noiseless in ngspice (doc/notes/model-resistor-noise.md) | S_φ = S_f/f² |
 | reference path | each stage of ref_buf and the DTC's path at its edge's bias point: `.noise` over slew | time jitter at the output scale |
 
-The decks run on two threads, at most three ngspice runs at a time (the reference path's `.noise` in three decks
-side by side, the TDC beside the DTC transient; runs/model-bench-wall.txt). Its figures by corner (design runs
+The decks run one at a time, one ngspice process of one thread (doc/notes/model-bench-one-ngspice.md). Its figures by corner (design runs
 `signoff sim` of the measurement, build/blocks/last-C, schematic, before the DCO's start-up fix and without the
 filter resistors' noise) are given in the table below.
 
