@@ -384,3 +384,11 @@ def test_preset_word_moves_the_preset_by_ppm():
     assert lb.preset_word(0.2, -300.0, f, 426.1e3) == 0            # held inside the fine range
     with pytest.raises(lb.BenchError, match="slope"):
         lb.preset_word(44.0, 300.0, f, -426.1e3)
+
+
+def test_snapshot_leaves_out_the_dacs_code_nodes():
+    # the fine DAC's unit drains and bit inverters follow the code, which differs between the decks
+    for node in ("xdco.xdac.d0", "xdco.xdac.d7", "xdco.xdac.fb0", "xdco.xdac.fb7"):
+        assert lb.SNAPSHOT_SKIP.match(node), node
+    for node in ("xdco.xdac.vbd", "xdco.xdac.vdmp", "xdco.xbank.vmid", "xdco.vsn", "xdco.xdac.fbx", "xdco.xring.d0"):
+        assert not lb.SNAPSHOT_SKIP.match(node), node
