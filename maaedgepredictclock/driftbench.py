@@ -123,9 +123,13 @@ def detector_figures() -> dict:
 def report(out: dict) -> list[str]:
     """The rows' figures, the details, then one comment line a run."""
     rows = ("drift_slips", "drift_hops", "loop_gain_min", "loop_gain_max", "bw_min_mhz", "bw_max_mhz", "peaking_db")
-    more = ("drift_net_slips", "drift_lock_drops", "drift_excursions", "drift_phase_max_ui", "drift_tdc_sat_cycles")
+    more = ("drift_net_slips", "drift_lock_drops", "drift_cal_fail", "drift_excursions", "drift_phase_max_ui",
+            "drift_tdc_sat_cycles")
     lines = [f"{k} = {out[k]:.6g}" for k in rows + more]
     for r in out["runs"]:
+        if "cal_fail" in r:
+            lines.append(f"# {r['way'].replace('_', ' to ')}, FCW {r['fcw']:.5f}: {r['cal_fail']}; counted as not LOCKED")
+            continue
         hops = ", ".join(f"{h['from']}->{h['to']} at x {h['x']:.3f} (G_b {h['gb_before']} -> record {h['gb_record']}"
                          + (f" -> measured {h['gb_measured']})" if "gb_measured" in h else ", not measured)")
                          for h in r["hops"]) or "none"

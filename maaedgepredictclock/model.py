@@ -1087,16 +1087,26 @@ def drift_figures(rec_cold: np.ndarray, rec_hot: np.ndarray, channels: tuple, cy
                   fig: dict, rtl: dict | None = None) -> dict:
     """M22 the ramp's figures: M21 on each channel, cold to hot and hot to cold. drift_slips counts the whole cycles
     slipped (|net slips|) and LOCKED falling after the first LOCKED, a run not LOCKED before its ramp counting
-    one; drift_hops the band hops; loop_gain_min and _max M5's gain over every run from its first LOCKED; bw and
+    one (a run whose SELECT finds no band at its start extreme, CAL_FAIL, too: drift_cal_fail); drift_hops the band hops; loop_gain_min and _max M5's gain over every run from its first LOCKED; bw and
     peaking M7 at each run's least and largest gain."""
     rtl = rtl or rtl_params()
     seq = rtl_seq_params()
     hold = int(cycles[0])
-    runs, out = [], {"drift_net_slips": 0, "drift_lock_drops": 0, "drift_hops": 0, "drift_excursions": 0}
+    runs, out = [], {"drift_net_slips": 0, "drift_lock_drops": 0, "drift_hops": 0, "drift_excursions": 0,
+                     "drift_cal_fail": 0}
     g_all, bws, peaks, phis, sats = [], [], [], [], 0
     for name, a, b in (("cold_hot", rec_cold, rec_hot), ("hot_cold", rec_hot, rec_cold)):
         for word in channels:
-            r = drift_run(a, b, int(word), cycles, fig, rtl, seq)
+            try:
+                r = drift_run(a, b, int(word), cycles, fig, rtl, seq)
+            except ModelError as e:
+                # SELECT at the start extreme finds no band (CAL_FAIL): the run never locks, and counts one
+                if "CAL_FAIL" not in str(e):
+                    raise
+                out["drift_lock_drops"] += 1
+                out["drift_cal_fail"] += 1
+                runs.append({"way": name, "fcw": word / 65536.0, "cal_fail": str(e)})
+                continue
             la, end = r["locked_at"], r["ended"]
             unlocked = not 0 <= la < hold
             win = slice(max(la, 0), end)
@@ -1127,6 +1137,8 @@ def drift_figures(rec_cold: np.ndarray, rec_hot: np.ndarray, channels: tuple, cy
                                                  else r["gain"][end - 1]),
                          "phi_max": phis[-1], "bw": (lo[0], hi[0])})
     out["drift_slips"] = out["drift_net_slips"] + out["drift_lock_drops"]
+    if not g_all:
+        raise ModelError("drift: SELECT found no band in any run (CAL_FAIL at both extremes on every channel)")
     out.update({"loop_gain_min": min(g_all), "loop_gain_max": max(g_all), "bw_min_mhz": min(bws) / 1e6,
                 "bw_max_mhz": max(bws) / 1e6, "peaking_db": max(peaks), "drift_phase_max_ui": max(phis),
                 "drift_tdc_sat_cycles": sats, "runs": runs})

@@ -134,6 +134,17 @@ def test_a_run_never_locked_counts(rec_tt, fig):
     assert out["drift_lock_drops"] == 2 and out["drift_slips"] == 2          # both ways, LOCKED only after 127
 
 
+def test_a_run_with_no_band_counts_as_never_locked(rec_tt, fig):
+    # at the cold extreme every band at half its frequency: SELECT finds no band (CAL_FAIL) from cold, so the cold to
+    # hot run counts one and gives no gain; hot to cold still runs
+    cold = rec_tt * 0.5
+    out = m.drift_figures(cold, rec_tt, (FCW_1237,), (60, 100, 0), fig)
+    assert out["drift_cal_fail"] == 1 and out["drift_lock_drops"] == 2
+    assert [r.get("cal_fail", "") != "" for r in out["runs"]] == [True, False]
+    with pytest.raises(m.ModelError, match="no band in any run"):
+        m.drift_figures(cold, cold, (FCW_1237,), (60, 100, 0), fig)
+
+
 # ------------------------------------------------------------------------------------------- bench
 
 def _bands_file(tmp_path, cold, hot) -> dict:
