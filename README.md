@@ -305,7 +305,7 @@ LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
                       of M3 on M19's records; the DTC an ideal line, the TDC and snap at section 5.3's tt figures,
                       K̂ = K, LMS off
     M22 ramp figures  drift_slips = Σ|round(ψ_end − ψ_lock)| + LOCKED falls after the first LOCKED (a run not LOCKED
-                      before its ramp counts one); loop gain M5 with the G_b in use and the K_DCO of the band its OTW
+                      before its ramp counts one, a run whose SELECT finds no band too); loop gain M5 with the G_b in use and the K_DCO of the band its OTW
                       drives; bw and peaking M7 at each run's least and largest gain; FCW 9.00626, 12.37, 17.99, both
                       ways, 20,000 cycles held, 400,000 ramped, 20,000 held
     M23 jitter holds  σ_e the rms of the sampled phase ε_k about the TDC's centre in the jitter lane (before the clip),
