@@ -340,7 +340,8 @@ alterparam tbs = 1
 * filters' resistors are bypassed as in WAIT_BIAS): band 31, fine 0. The run stops once the bias is up (VBP below
 * 0.6 V, the header on) and goes on for 0.3 us; started = CKV swings full rail in the last 0.2 us and has risen at least 11
 * times; t_start = its 10th rise. A bias that never comes up runs the whole 30 us with the ring still (cheap).
-* Only the start is judged here (no frequency is taken from it): Gear at reltol 1e-2, steps of at most 2 ns
+* Only the start is judged here (no frequency is taken from it): trap at reltol 1e-2 (Gear damps the ring's start
+* at these steps: at tt and slow it had not started 0.3 us after the bias was up), steps of at most 2 ns
 * (doc/notes/dco-ramp-start-vbp.md: a fixed 20 us window at trap cost over 20 min of CPU at fast).
 alterparam vs0 = 0
 alterparam byp0 = 1
@@ -350,7 +351,7 @@ alterparam vsn0 = 0
 alterparam ikick = 100u
 alterparam vdp0 = 0
 reset
-option reltol=1e-2 method=gear
+option reltol=1e-2
 stop when time > 1.2u when v(vbp) < 0.6
 tran 2n 30u 0 2n
 meas tran tbias max time

@@ -299,3 +299,118 @@ measured or computed there; the plan carries its fix.
        such designs.
      - 3 ps rms a tap path, 1.5 ps a line stage.
      - See V3.
+
+Review of the logic, model and corners landings (V12 to V23)
+------------------------------------------------------------
+
+Three landings added the rest of the logic, the model, its block measurement and the S1 drift bench; their
+netlists, benches, model and records were read, the bias cell's operating point rerun at -40 C and 1.89 V, and the
+model recomputed from CI's block measurements. Each case below was measured or computed there; the plan carries its
+fix. The figures in the last column are schematic figures of this change's design runs (build/d/*, `signoff sim
+signoff/pll.toml BENCH --corner C`, rebuilt bias and DCO) unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it, and its state
+   * - V12
+     - blocker
+     - The bias start-up never lets go: MS1 (1/1) barely sinks MS2's pull-up, MS3 injects up to 3.2 uA into vp,
+       VBN reads 784.2 mV against 735.5 mV without it at tt, -40 C, 1.89 V; at fast the core runs a 280 ns
+       relaxation oscillation.
+     - A sense device that sinks at least twice its pull-up at every corner: MS1 = 20/2 (ten times M1's W/L at
+       M1's gate), MS3 = 0.42/4 (doc/notes/bias-release.md).
+     - The ``bias_release`` bench and its three rows of the project's own, at every corner, -40 and 125 C, 1.71 and
+       1.89 V, 4 fixed seeds: the injecting device's current at most 4.8e-7 of the core's (<= 1e-4), VBN within
+       0.00023 % of its value without the start-up (<= 0.01 %), the sense at least 8.8 times its pull-up (>= 2);
+       met. ``make startup-sweep``: started at ss, -40 C (12.2 us) and ff, 125 C (12.8 us), runs/startup-sweep.txt.
+       The start-up fault (tests/faults/bias_startup_wrong_node.patch) rewritten for the new cell; its catch is CI's.
+   * - V13
+     - blocker
+     - The bias line gave 86 / 47 / 112 ps of jitter against 3 ps: the filter resistor's own 4kTR, a 2 um^2 VBN
+       diode and the start-up's sense, through df/dVBN of about 7.2 GHz/V.
+     - Filters at 0.43 to 0.65 kHz (VBN) and 0.88 to 1.30 kHz (VBP): 2 and 3 MOhm of res_xhigh_po, 20 pF MIM over
+       a MOS capacitor, a transmission gate bypassing each resistor while BYP (the logic's BIAS_BYP, WAIT_BIAS only)
+       is high; every device on the lines' noise paths >= 400 um^2; the starving array and its mirror degenerated
+       (gm*Rs 1.4 to 1.9).
+     - Model bench: the bias line 0.98 / 0.79 / 1.18 ps at tt / slow / fast (<= 3 ps, met), df/dVBN 2,964 /
+       1,774 / 3,729 MHz/V. bias_tb: VBN and VBP within 0.1 % 20 to 28 us after EN with BYP high, moved by under
+       0.001 % and 0.008 % when BYP falls. tb_pll_top: BIAS_BYP high in WAIT_BIAS and nowhere else.
+   * - V14
+     - blocker
+     - The ring gave 16.2 / 11.0 / 15.2 ps: L(1 MHz) of -93.2 / -96.1 / -94.0 dBc/Hz with a flicker corner near
+       295 kHz.
+     - About 3.6 times the current (2.5 mA) and 6 times the widths, the bank scaled to match, a degenerated
+       starving array of 20,000 um^2.
+     - Model bench: L(1 MHz) -99.84 / -101.71 dBc/Hz at tt / slow (met in level), the flicker corner near 2 MHz
+       (not met: the ring's own inverters, doc/notes/dco-ring-flicker-v14.md); the ring's jitter 6.84 / 5.41 ps.
+       At fast the ISF fit failed (rms 47.6): no ring figure there. signoff/pending: dco_noise, jitter.
+   * - V15
+     - serious
+     - The fine DAC's units ran in triode: the fine gain fell to 0.43 to 0.60 of its cold value while the bands
+       fell 6 to 12 %; G_b saturated at 4,095 on the hot records.
+     - DAC units of 16/2 in moderate inversion steered between VSN and a dump node held near VSN's level; the
+       DAC's reference four groups of the starving unit.
+     - dco bench: the units' VDsat 0.094 V at slow (<= 0.1 V, met), VSN 0.277 V (>= 0.3 V: not met,
+       dco_vsn_slow). At S1's extremes the fine span's share of f is 0.245 to 0.257 cold and 0.147 to 0.175 hot, a
+       ratio of 0.60 to 0.68 (not met); G_b still saturates on the hot records of bands 25 to 27 (gb_range); the
+       drift rows stay pending (drift bench, build/d/drift2-tt).
+   * - V16
+     - serious
+     - The bank's off plates floated and drifted after a band change; a PMOS tie opened a 5.3 MHz gap at slow.
+     - Each off plate tied through 50 kOhm and a 0.42/0.15 switch to a divider node near 1.0 V; the band plan set
+       again from the corners.
+     - dco bench: dco_low 298.4 / 283.3 / 331.1 MHz, dco_high 1,013.2 / 965.8 / 1,035.8 MHz, band_overlap 0.79 /
+       0.588 / 0.830 (met); f(b, 32) < f(b + 1, 224) by at least 35.6 MHz at slow. A band change settles to 20 ppm
+       in 130 to 150 ns, not 50 ns (dco_bandstep_settle).
+   * - V17
+     - serious
+     - model_agreement, settle and lock passed a loop that corrected nothing.
+     - The step at rise 2 (and back at rise 8) in 14-cycle runs; the settle run from a preset 300 ppm off (+ at tt
+       and fast, - at slow); the pilot's drift printed beside the lock figure.
+     - loopbench.py's schedules (tests/test_loopbench.py). With the loop opened (hold bit), at slow on the cells
+       before this change: correction_sign 11 of 11 wrong and model_agreement 25.4 % (both fail, as they must),
+       lock 70.5 ppm (the window measures the preset) (runs/loop-open-slow.txt). The settle run with the loop
+       opened was not run (its 57 min of CPU did not fit).
+   * - V18
+     - serious
+     - The model's wrap update is not the RTL's (one cycle's difference against the mean of four against four).
+     - The model carries the RTL's update; held lanes read over two or more wraps.
+     - Not yet built (signoff/pending: model_wrap_update).
+   * - V19
+     - serious
+     - The jitter row came from a linear model used outside its range: 3 sigma_e was 2.3 / 0.99 / 3.7 times the
+       TDC's half-window, and the time-domain lane read 815 and 1,694 ps.
+     - The model prints sigma_e, the clip share and the lane; the linear figure stands only where 3 sigma_e is
+       inside the half-window and the lane agrees within 1 dB (M23); otherwise no jitter_ps is printed.
+     - tests/test_model.py (the rule both ways, garbled inputs). Model bench: slow 6.27 ps stands (0.40 of the
+       half-window, +0.87 dB); tt 8.46 ps does not (the lane +1.1 dB); fast does not (ISF fit failed). pending: jitter.
+   * - V20
+     - serious
+     - The TDC-floor row does not test the formula: it carries the in-loop lane's clipping and the noiseless
+       pattern.
+     - Judged on a known step with a white in-window input through the model's quantiser and loop.
+     - Not yet built; the row reads 0.33 / 1.19 / 0.47 dB (pending: tdc_floor).
+   * - V21
+     - serious
+     - signoff starts the benches in the order of the locked rows; the loop and settle benches began 24.6 min into
+       CI, behind the DTC's mismatch samples, and CI took 80 min.
+     - The lock lists the closed-loop rows first (copied again); every bench runs one ngspice at a time, so that
+       signoff's eight workers never run more than eight processes.
+     - tests/test_loopbench.py, tests/test_blocks.py, tests/test_drift.py (one process at a time). CI's time:
+       {CI}.
+   * - V22
+     - minor
+     - A reset released in the same step as a CLK_REF rise reads as a lost reference.
+     - One more cycle of arm mask, or the set released through the reset synchroniser.
+     - Not yet built.
+   * - V23
+     - serious
+     - Under the LMS-sign fault LOCKED stays high with 87 % of the TDC readings saturated.
+     - Loss of lock when at least 32 of the last 64 readings are saturated, on either side.
+     - Not yet built (signoff/pending: lock_det_saturation).
