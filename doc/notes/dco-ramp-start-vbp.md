@@ -14,3 +14,12 @@ and VDP sits at 0.81 V (build/d/r2_tt, ramp-only deck). VBP is pulled down by th
 **Fix.** The ramp run is 20 us long (window 19.8 to 20 us) at reltol 1e-2 (only the start is judged). A faster VBP
 start in the bias cell (a larger pull-down while BYP is high) would let the window shrink back; that is the bias
 cell's, noted for the bias cell.
+
+**Second failure: the 20 us window's CPU.** At fast the ring runs from about 7 us to the window's end at 1 GHz
+class speeds with the bias still slewing, and the bench's ramp run alone took over 20 min of CPU there (build/d/dco-fast,
+stopped; a plain-deck copy reached 9.05 us in 6.5 min, build/d/ramp). Gear at reltol 1e-3 with 2 ns steps was
+no faster to 9 us (5.9 min) and, in the bench, left the ring at slow and tt still at VDD 0.3 us after the bias was
+up (build/d/dco-slow, dco-tt: ramp_started 0), because its damping at these steps holds back the ring's start.
+**Fix.** The ramp run keeps trap at reltol 1e-2 and stops once the bias is up (`stop when` VBP falls below 0.6 V,
+the header on), then goes on for 0.3 us and judges the start over the last 0.2 us; a bias that never starts (the
+start-up fault) runs the whole 30 us with the ring still, which is cheap.
