@@ -306,8 +306,11 @@ Review of the logic, model and corners landings (V12 to V23)
 Three landings added the rest of the logic, the model, its block measurement and the S1 drift bench; their
 netlists, benches, model and records were read, the bias cell's operating point rerun at -40 C and 1.89 V, and the
 model recomputed from CI's block measurements. Each case below was measured or computed there; the plan carries its
-fix. The figures in the last column are schematic figures of this change's design runs (build/d/*, `signoff sim
-signoff/pll.toml BENCH --corner C`, rebuilt bias and DCO) unless a CI run is named.
+fix. The fixes of V12 to V17 were built and measured in design runs (build/d/*, `signoff sim signoff/pll.toml BENCH
+--corner C`, schematic, commits 40a1ddf to 5cb7156) and are not in this landing: on the rebuilt cells the whole loop
+deck's operating point at fast did not converge under the loop decks' tolerances (doc/notes/dco-bias-rebuild-not-
+landed.md; signoff/pending: dco_bias_rebuild). The figures in the last column are those design runs' unless a CI run
+is named; the landed cells are still the first cut's, with the faults of V12 to V16 open.
 
 .. list-table::
    :header-rows: 1
@@ -373,8 +376,8 @@ signoff/pll.toml BENCH --corner C`, rebuilt bias and DCO) unless a CI run is nam
      - model_agreement, settle and lock passed a loop that corrected nothing.
      - The step at rise 2 (and back at rise 8) in 14-cycle runs; the settle run from a preset 300 ppm off (+ at tt
        and fast, - at slow); the pilot's drift printed beside the lock figure.
-     - loopbench.py's schedules (tests/test_loopbench.py). With the loop opened (hold bit), at slow on the cells
-       before this change: correction_sign 11 of 11 wrong and model_agreement 25.4 % (both fail, as they must),
+     - Built in the rebuilt cells' loop bench (commit 9cf8297) and not landed with them. With the loop opened (hold
+       bit), at slow on the landed cells: correction_sign 11 of 11 wrong and model_agreement 25.4 % (both fail, as they must),
        lock 70.5 ppm (the window measures the preset) (runs/loop-open-slow.txt). The settle run with the loop
        opened was not run (its 57 min of CPU did not fit).
    * - V18
@@ -402,8 +405,8 @@ signoff/pll.toml BENCH --corner C`, rebuilt bias and DCO) unless a CI run is nam
        CI, behind the DTC's mismatch samples, and CI took 80 min.
      - The lock lists the closed-loop rows first (copied again); every bench runs one ngspice at a time, so that
        signoff's eight workers never run more than eight processes.
-     - tests/test_loopbench.py, tests/test_blocks.py, tests/test_drift.py (one process at a time). CI's time:
-       {CI}.
+     - The loop, settle, model and drift benches run one ngspice at a time (tests/test_blocks.py,
+       tests/test_drift.py); CI's time on this landing: doc/notes/ci-time.md.
    * - V22
      - minor
      - A reset released in the same step as a CLK_REF rise reads as a lost reference.

@@ -7,11 +7,9 @@ SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER/_VDD/_TEMP set; every deck inclu
     python3 -m maaedgepredictclock.loopbench loop     # the corner's whole transistor deck, started in lock
     python3 -m maaedgepredictclock.loopbench settle   # behavioural oscillator and counter, the rest as built
     python3 -m maaedgepredictclock.loopbench full     # the whole transistor deck from a phase error to settled
-    python3 -m maaedgepredictclock.loopbench loop_open    # records: the same runs with the loop opened (hold bit)
-    python3 -m maaedgepredictclock.loopbench settle_open
 
-The method (calibration, one pilot, main runs) and the figures are in the README's section on the loop bench.
-One ngspice process runs at a time. A failed simulation or a missing waveform makes the command exit non-zero.
+The method (calibration, pilots, main runs) and the figures are in the README's section on the loop bench. A
+failed simulation or a missing waveform makes the command exit non-zero.
 """
 
 from __future__ import annotations
@@ -112,26 +110,32 @@ def failures(log: str) -> list[str]:
 
 
 def run_ngspice(env: dict, deck: str, name: str) -> dict:
-    """Write and run one deck in the run folder, one ngspice process (one thread), and wait for it: a bench never
-    runs two at once (signoff already runs one bench a core). Return its raw file's vectors; any failure raises."""
+    """Write and run one deck in the run folder; return its raw file's vectors. Any failure raises."""
+    return run_ngspice_in_turn(env, [(deck, name)])[0]
+
+
+def run_ngspice_in_turn(env: dict, decks: list[tuple[str, str]]) -> list[dict]:
+    """Several decks one after the other, one ngspice process (one thread) at a time, so that signoff's eight
+    workers never run more than eight processes; every failure raises."""
     d = env["dir"]
-    w0 = time.time()
-    c0 = _child_cpu()
-    print(f"# start {name}", flush=True)
-    (d / f"{name}.sp").write_text(deck)
-    raw = d / f"{name}.raw"
-    if raw.exists():
-        raw.unlink()
-    with open(d / f"{name}.log", "w") as f:
-        rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT).returncode
-    text = (d / f"{name}.log").read_text(errors="replace")
-    bad = failures(text)
-    if rc != 0 or bad or not raw.exists():
-        tail = "\n".join(text.splitlines()[-15:])
-        raise BenchError(f"ngspice {name} failed (exit {rc}); {bad[:3]}\n{tail}")
-    print(f"# {name}: {time.time() - w0:.1f} s wall, {_child_cpu() - c0:.1f} s CPU, {_child_cpu():.1f} s CPU of "
-          "ngspice so far", flush=True)
-    return read_raw(raw)
+    out = []
+    for deck, name in decks:
+        w0 = time.time()
+        print(f"# start {name}", flush=True)
+        (d / f"{name}.sp").write_text(deck)
+        raw = d / f"{name}.raw"
+        if raw.exists():
+            raw.unlink()
+        with open(d / f"{name}.log", "w") as f:
+            rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT).returncode
+        text = (d / f"{name}.log").read_text(errors="replace")
+        bad = failures(text)
+        if rc != 0 or bad or not raw.exists():
+            tail = "\n".join(text.splitlines()[-15:])
+            raise BenchError(f"ngspice {name} failed (exit {rc}); {bad[:3]}\n{tail}")
+        out.append(read_raw(raw))
+        print(f"# {name}: {time.time() - w0:.1f} s wall, {_child_cpu():.1f} s CPU of ngspice so far", flush=True)
+    return out
 
 
 def _child_cpu() -> float:
@@ -314,40 +318,13 @@ vddd VDDD 0 {vdd}
 * band and fine bits as the logic would give them: a source each, into a kit buffer (as in pll_analog)
 {bitsrc}
 xbe  VDDD 0 0 VDDD VDDD ENb sky130_fd_sc_hd__buf_2
-xbias ENb 0 VBN VBP VDD 0 bias
+xbias ENb VBN VBP VDD 0 bias
 xdco  B0b B1b B2b B3b B4b F0b F1b F2b F3b F4b F5b F6b F7b VBN VBP CKV VDD 0 dco
 * CKV's load: the ring drives it through its own output buffer, so the loads beyond barely move the frequency;
 * here a kit inverter and the estimated wire (the loop deck has the real ones)
 xld  CKV 0 0 VDD VDD CKVB sky130_fd_sc_hd__inv_4
 cwckv CKV 0 30f
 """
-
-
-def subckt_ports(text: str, name: str) -> list[str]:
-    """The ports of subcircuit ``name`` in a SPICE text (continuation lines joined); an absent one raises."""
-    joined = re.sub(r"\n\+", " ", text)
-    m = re.search(rf"(?im)^\.subckt\s+{name}\s+([^\n]*)$", joined)
-    if not m:
-        raise BenchError(f"no subcircuit {name} in the netlist")
-    return [p for p in m.group(1).split() if "=" not in p]
-
-
-# The bias cell's ports, by name; every calibration deck holds BYP (the filter's bypass) low, the test mode's value
-# (the logic raises it in WAIT_BIAS only).
-BIAS_PORTS = ["EN", "BYP", "VBN", "VBP", "VDD", "VSS"]
-BIAS_LINE = "xbias ENb 0 VBN VBP VDD 0 bias"
-
-
-def check_bias_ports(env: dict) -> None:
-    """The bias cell in $SIGNOFF_NETLIST has the ports the decks wire (EN BYP VBN VBP VDD VSS), or this raises."""
-    ports = [p.upper() for p in subckt_ports(Path(env["SIGNOFF_NETLIST"]).read_text(), "bias")]
-    if ports != BIAS_PORTS:
-        raise BenchError(f"the bias cell's ports are {' '.join(ports)}: {' '.join(BIAS_PORTS)} wanted")
-
-
-def dco_cal_top(env: dict) -> str:
-    check_bias_ports(env)
-    return DCO_CAL_TOP.format(vdd=env["vdd"], bitsrc=_bit_sources(env["vdd"]))
 
 
 def _bit_sources(vdd: float) -> str:
@@ -369,7 +346,7 @@ def measure_dco(env: dict, cases: list[dict], name: str, periods: int = 15, f_mi
     """Frequency of the transistor DCO with its bias, for each case, in Hz: ``periods`` periods from the 5th
     rise (the first ns are the start from the operating point)."""
     vdd = env["vdd"]
-    top = dco_cal_top(env)
+    top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources(vdd))
     tstop = (5 + periods + 2) / f_min            # long enough down to f_min
     tran = f"tran 10p {tstop:.4e} 0 20p"
     meas = ("meas tran ta when v(CKV)={h:g} rise=5\nmeas tran tb when v(CKV)={h:g} rise={r}\n"
@@ -398,17 +375,12 @@ DCO_KICK_LOOP = ""
 # fast by then; with Gear and the default tolerances 30 and 42 uV (doc/notes/loop-dco-drift.md). The snapshot that
 # the loop's decks start from is therefore made under Gear.
 DCO_OPTIONS = ".options method=gear klu"
-# The loop's own decks (pilot and main runs) start with the bias settled: there trap at the default tolerances is
-# 1.38x faster than Gear and its pilot shows the DCO's frequency steady to 8 ppm a reference cycle (Gear: 61 ppm)
-# (runs/loop-solver-levers.txt). With the bias filters at 40 pF or more, trap with the looser tolerances is the
-# loop decks' method (the tolerance lever, 1.32x; measured on the pilot's own deck, runs/loop-cpu-levers.txt). A
-# method's offset is the same in the pilot and the main runs, which share these options.
-LOOP_OPTIONS = ".options method=trap klu reltol=2e-3 abstol=1e-10 vntol=1e-5"
-# (a design run that measures the lever sets LOOPBENCH_LOOP_OPTIONS to the other options; signoff never sets it)
-LOOP_OPTIONS = os.environ.get("LOOPBENCH_LOOP_OPTIONS", LOOP_OPTIONS)
-# The settling run's deck (a behavioural oscillator, which the bias does not tune): trap at the default tolerances,
-# because the looser ones move FREF_DLY by up to 7 ps there (doc/notes/cpu-settle.md).
-SETTLE_OPTIONS = ".options method=trap klu"
+# The loop's own decks (pilot and main runs) start from that snapshot, with the bias settled: there trap at the
+# default tolerances is 1.38x faster than Gear and its pilot shows the DCO's frequency steady to 8 ppm a reference
+# cycle (Gear: 61 ppm) (runs/loop-solver-levers.txt). A method's offset (trap reads the DCO about 500 ppm above
+# Gear) is the same in the pilot and the main runs, which share these options; the settling run's deck (a
+# behavioural oscillator, which the bias does not tune) uses them too.
+LOOP_OPTIONS = ".options method=trap klu"
 # The DTC's calibration deck has no oscillator and no bias: the DTC bench's own time-step control
 # (doc/notes/dtc-bench-timestep-trtol.md).
 DTC_OPTIONS = ".options method=trap klu trtol=1"
@@ -432,7 +404,7 @@ def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
     ic = {"vsn": 0.3, "vdp": vdd - 0.3}
     for it in range(2):
         DCO_KICK = (f".ic v(xdco.{n1})=0 v(xdco.{vsn})={ic['vsn']:.5f} v(xdco.xring.vdp)={ic['vdp']:.5f}\n")
-        top = dco_cal_top(env)
+        top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources(vdd))
         case = dco_case(band, fine, "pilot")
         meas = (f"meas tran vsn avg v(xdco.{vsn}) from=20n to=40n\nmeas tran vdp avg v(xdco.xring.vdp) from=20n to=40n\n"
                 "echo \"cal_vsn = $&vsn\"\necho \"cal_vdp = $&vdp\"")
@@ -455,15 +427,8 @@ def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
 # they have settled long before lock. So the near-code calibration and the loop decks start the DCO from a
 # snapshot of every node of the DCO and its bias at the end of a long run at the chosen band and code.
 T_SETTLE = 3e-6      # s: the long run (about 4 min of CPU at tt)
-# Whether the loop decks start from that snapshot (1) or from kick_setup's rails (0). The snapshot is kept until a
-# pilot started from the rails holds within 20 ppm over its cycles at every corner (a design run sets
-# LOOPBENCH_DCO_SNAPSHOT=0 to measure that; the bench as signoff runs it never sets it).
-DCO_SNAPSHOT = os.environ.get("LOOPBENCH_DCO_SNAPSHOT", "1") != "0"
-# DCO nodes left out of the snapshot: the fine DAC's nodes that follow the code (its units' drains d0..d7 and its bit
-# inverters' outputs fb0..fb7), which differs between the decks. Held by .ic, a bit inverter's output at the
-# snapshot's code fights its input at the deck's code through the operating point, and its release at t = 0 kicks
-# VBD: the DCO then drifted -2,700 ppm over 300 ns at slow from a code 9 LSB away (doc/notes/loop-snapshot-code-nodes.md).
-SNAPSHOT_SKIP = re.compile(r"^xdco\.xdac\.(d|fb)\d+$")
+# DCO nodes left out of the snapshot: the DAC's unit drains follow the code (which differs between the decks)
+SNAPSHOT_SKIP = re.compile(r"^xdco\.xdac\.d\d+$")
 
 
 def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> None:
@@ -472,7 +437,7 @@ def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> N
     the node voltages at its last time point."""
     global DCO_KICK, DCO_KICK_LOOP
     vdd = env["vdd"]
-    top = dco_cal_top(env)
+    top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources(vdd))
     case = dco_case(band, fine, "settle")
     alter = "\n".join(f"alterparam {k}={v}" for k, v in case["params"].items())
     name = f"cal_dco_settle{fine}"
@@ -558,22 +523,21 @@ def choose_band(env: dict, f_target: float, settle: bool = True) -> dict:
                 "f_near": {}, "coarse": fc, "fine_table": ff}
     n = int(min(max(math.floor(fine), 0), 254))
     kick_setup(env, b, n)
-    if DCO_SNAPSHOT:
-        settle_dco(env, b, n)
+    settle_dco(env, b, n)
     n_snap = n
     # the Sigma-Delta dithers between two adjacent codes, so the preset lies between the adjacent pair whose
-    # frequencies hold the target (a binary DAC need not be monotonic at its carries). The first window, four
-    # codes (three adjacent pairs), is centred on the estimate from fine 0/128/255; where it does not hold the target, its own slope places a
+    # frequencies hold the target (a binary DAC need not be monotonic at its carries). The first window is
+    # centred on the estimate from fine 0/128/255; where it does not hold the target, its own slope places a
     # second window (the band's three points were measured with the ring started from other rails). The near
     # codes start from the settled DCO's snapshot, as the loop's decks do (started from the ring's rails, the
     # DCO runs about 0.5 % slow for microseconds); the loop's own pilot then measures the preset in its deck.
     fr = {}
     near = None
     for attempt in range(3):
-        codes = [c for c in range(n - 1, n + 3) if 0 <= c <= 255 and (b, c) not in fr]
+        codes = [c for c in range(n - 2, n + 4) if 0 <= c <= 255 and (b, c) not in fr]
         if codes:
             fr.update(measure_dco(env, [dco_case(b, c, f"n{c}") for c in codes], f"cal_dco_near{attempt}",
-                                  periods=30, f_min=0.8 * f_target))
+                                  periods=60, f_min=0.8 * f_target))
         have = sorted(c for (_, c) in fr)
         for c in have:
             if c + 1 in have:
@@ -765,12 +729,10 @@ vddd VDDD 0 {vdd}
 * the bias on (from the logic's bridge it is undefined at the operating point, and the bias filter then carries
 * the wrong VBN for microseconds: doc/notes/loop-dco-start.md)
 ven  EN 0 {vdd}
-* BYP (the bias filter's bypass) low: the test mode's value, static like EN
-vbyp BYP 0 0
 {refsrc}
 vrst RST_S 0 pwl(0 0 {t_rst:.6e} 0 {t_rst2:.6e} {vdd})
 rrst RST_S RST_N 50
-xpll REFIN EN BYP C0 C1 C2 C3 C4 C5 C6 C7 B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 OEN
+xpll REFIN EN C0 C1 C2 C3 C4 C5 C6 C7 B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 OEN
 + CLK_REF TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 CQ0 CQ1 CQ2 CQ3 CQ4 CQ5 CQ6 REF_LOST CLKOUT VDD VDDD 0 {top}
 * the clock tree's load: 0.5 pF and 0.1 pF of wire
 cl CLKOUT 0 0.5p
@@ -846,7 +808,7 @@ def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: fl
             LOOP_TOP.format(vdd=vdd, refsrc=pwl_clock("ref", "REFIN", rises, vdd), t_rst=t_rst,
                             t_rst2=t_rst + 200e-12, top=top),
             logic_block(regs, vdd), ("" if "xdco" in swap else DCO_KICK_LOOP),
-            (SETTLE_OPTIONS if "xdco" in swap else LOOP_OPTIONS),
+            LOOP_OPTIONS,
             # only the vectors written are kept: with every node saved, a Gear run of 13 cycles held about 3 GB
             # and two corners' runs side by side in CI ran the machine out of memory
             ".save " + save,
@@ -890,38 +852,23 @@ def lsq_frequency(edges: np.ndarray) -> float:
 SETTLE_CYCLES = 36
 
 
-# The settling run's preset, off the target by this much (ppm of the target, by corner): either sign is exercised,
-# so that a loop that corrects nothing reads about 290 ppm and fails the row (design review V17)
-SETTLE_PRESET_PPM = {"tt": +300.0, "fast": +300.0, "slow": -300.0}
-# The loop bench's step run (design review V17): a +0.05 UI reference step at rise 2 (the first sample the logic
-# uses), -0.05 UI back at rise 8, 14 cycles; the run without steps is as long, so that the two pair edge by edge
-STEP_AT = (2, 8)
-LOOP_CYCLES = 14
-
-
 def schedule(mode: str) -> dict:
     """Reference rises of each run, in cycles: steps (rise index, UI; + = the reference advances) and the first
-    rise of the measured window. The loop bench runs two copies of one schedule from the same start, one after
-    the other: no step, and a +0.05 UI step at rise 2 followed by a -0.05 UI step at rise 8 (back), 14 cycles
-    each; each step's correction is read against the run without steps, and the output phase of the two runs'
-    difference is the step response that model_agreement reads from rise 2 on. ACQUIRE begins at rise 1, so
-    the loop bench's window, rises 2 to 13, is eleven cycles after ACQUIRE."""
+    rise of the measured window. The loop bench runs two copies of one schedule from the same start, side by
+    side (one thread each): no step, and a +0.05 UI step at rise 4 followed by a -0.05 UI step at rise 7 (back);
+    each step's correction is read against the run without steps. ACQUIRE begins at rise 1, so the loop bench's
+    window, rises 2 to 11, is nine cycles after ACQUIRE."""
     if mode == "loop":
-        return {"cycles": LOOP_CYCLES, "steps": [], "window": 2, "phase0": 0.0,
-                "step_runs": [(+STEP_UI, -STEP_UI)], "step_at": STEP_AT, "step_cycles": LOOP_CYCLES}
+        return {"cycles": 12, "steps": [], "window": 2, "phase0": 0.0,
+                "step_runs": [(+STEP_UI, -STEP_UI)], "step_at": (4, 7), "step_cycles": 11}
     if mode == "settle":
         # from a 0.05 UI phase error, inside the TDC's window at every corner (the plan's section 7: fewer cycles
         # with a better start; from 0.2 UI the TDC saturated 16 cycles and 36 cycles ended unsettled,
-        # doc/notes/settle-not-settled.md) and a preset SETTLE_PRESET_PPM off, then the least-squares fit over
-        # the last 16
-        return {"cycles": SETTLE_CYCLES, "steps": [], "window": SETTLE_CYCLES - 17, "phase0": 0.05, "output": "ckv",
-                "preset_ppm": SETTLE_PRESET_PPM}
+        # doc/notes/settle-not-settled.md), then the least-squares fit over the last 16
+        return {"cycles": SETTLE_CYCLES, "steps": [], "window": SETTLE_CYCLES - 17, "phase0": 0.05, "output": "ckv"}
     if mode == "full":
         # from near lock: a 0.1 UI phase error, 60 cycles, the last 20 measured
         return {"cycles": 60, "steps": [], "window": 60 - 21, "phase0": 0.1}
-    if mode.endswith("_open") and mode[:-5] in ("loop", "settle"):
-        # the records with the loop opened: the same runs with the test register's hold bit set
-        return dict(schedule(mode[:-5]), hold=1)
     raise BenchError(f"unknown mode {mode}")
 
 
@@ -935,7 +882,7 @@ def rises_for(sch: dict, shift: float, tv: float, t_first: float = 10e-9) -> lis
     return out
 
 
-MODES = ("loop", "settle", "full", "loop_open", "settle_open")
+MODES = ("loop", "settle", "full")
 
 
 # ------------------------------------------------------------------------------------------- pilot
@@ -1011,14 +958,12 @@ def cycle_frequencies(raw: dict, vdd: float) -> list[float]:
     return [lsq_frequency(ckv[(ckv > a + 1e-9) & (ckv < b)]) for a, b in zip(clk[:-1], clk[1:])]
 
 
-def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_step: float,
-          offset_ppm: float = 0.0) -> tuple[dict, float, dict]:
+def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_step: float) -> tuple[dict, float, dict]:
     """The open-loop pilot (V2): the loop's own deck for PILOT_CYCLES reference cycles with the fine code held
     (test register hold bit), from the same start as the main runs. It measures CKV's frequency at the preset
     and its change from cycle to cycle, the TDC step and where the first sample falls, and returns the registers
     for the main runs (OTW_0 to within 1/32 LSB of the target as the pilot's last whole cycle reads it; rho^ =
-    tau/Delta; OTW_0 moved by ``offset_ppm`` of the target where a run starts off frequency on purpose) and the
-    reference shift that puts that first sample's phase in the middle of TDC code 4. The
+    tau/Delta) and the reference shift that puts that first sample's phase in the middle of TDC code 4. The
     change from cycle to cycle is printed, not carried on: within a cycle the reference's own load moves CKV by
     +-200 ppm, and a two-cycle estimate carried on to the window set a preset 305 ppm off at tt
     (doc/notes/loop-pilot.md)."""
@@ -1077,8 +1022,7 @@ def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_s
         x_new = c0 + (f_target - table[c0]) / slope
         print(f"# pilot: no measured pair of codes holds the target; preset {x_new:.3f} from their slope",
               flush=True)
-    # a preset off on purpose (the settling run): the measured line's slope moves it by offset_ppm
-    otw_new = preset_word(x_new, offset_ppm, f_target, slope)
+    otw_new = int(round(x_new * 16))
     # where the first sample falls
     samples = tdc_samples(raw, vdd, rises, range(PILOT_CYCLES))
     tau = float(np.mean([s["tau"] for s in samples]))
@@ -1122,13 +1066,6 @@ def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_s
     return main_regs, shift, info
 
 
-def preset_word(x: float, offset_ppm: float, f_target: float, slope: float) -> int:
-    """OTW_0 (UQ8.4) for the fine word x (LSB) moved by offset_ppm of f_target along the DCO's slope (Hz/LSB)."""
-    if not slope > 0:
-        raise BenchError(f"preset: the DCO's slope {slope:g} Hz/LSB is not positive")
-    return min(max(int(round((x + offset_ppm * 1e-6 * f_target / slope) * 16)), 0), 255 * 16)
-
-
 def signed8(v: int) -> int:
     return v - 256 if v >= 128 else v
 
@@ -1144,8 +1081,7 @@ def main(argv: list[str]) -> int:
     tv = 1.0 / f_target
     print(f"# {mode} at {env['SIGNOFF_CORNER']} ({env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C), "
           f"header {env['SIGNOFF_HEADER']}", flush=True)
-    swap = SETTLE_SWAP if mode.startswith("settle") else ()
-    sch = schedule(mode)
+    swap = {"loop": (), "full": (), "settle": SETTLE_SWAP}[mode]
 
     # 1, 2: the bench's own measurements at this corner, on the transistor blocks, one deck after the other
     kick_setup(env)
@@ -1165,7 +1101,7 @@ def main(argv: list[str]) -> int:
     cal = {"dtc": dtc_box, "dco": dco}
     dtc = cal["dtc"]
     regs = dict(regs_for(cal), **beh)
-    if mode.startswith("settle"):
+    if mode == "settle":
         # CLKOUT stays gated as the logic gates it (until TRACK); the settling run reads the oscillator's CKV
         regs["test_oen"] = 0
     print(f"dtc_step_ps = {dtc['step'] * 1e12:.4f}")
@@ -1175,35 +1111,43 @@ def main(argv: list[str]) -> int:
     print(f"kdco_khz = {dco['kdco'] / 1e3:.3f}")
     sys.stdout.flush()
 
-    # 3: one open-loop pilot of the loop's own deck, from the same start as the main runs, sets the preset and
-    # the reference's placement (a DCO in steady state needs no second pilot and no second settling run: design
-    # review V12, V16; doc/notes/loop-pilot.md). The settling run's preset is then moved SETTLE_PRESET_PPM off.
-    offset = sch.get("preset_ppm", {}).get(env["SIGNOFF_CORNER"], 0.0)
-    regs, shift, info = pilot(env, regs, swap, tv, mode, dco["f_near"], dtc["step"], offset_ppm=offset)
+    sch = schedule(mode)
+    # 3: the open-loop pilot sets the preset and the reference's placement. With the transistor DCO a first pilot
+    # measures the loop deck's frequency from the snapshot at the estimate's code (the loop's deck runs the DCO
+    # 700 to 14,700 ppm away from the DCO's own deck), the DCO is settled again at the code it gives, and the second
+    # pilot, from that snapshot, sets the preset and the placement; a DCO that starts codes away from its snapshot
+    # drifts for hundreds of ns as its bias settles, and at slow and fast it moves again when settled at the new
+    # code (doc/notes/loop-pilot.md)
+    if "xdco" not in swap:
+        first, _, info1 = pilot(env, regs, swap, tv, mode + "1", dco["f_near"], dtc["step"])
+        for k in ("pilot_error_ppm", "pilot_drift_ppm_per_cycle"):
+            print(f"first_{k} = {info1[k]:.6g}")
+        code = first["fine"]
+        if code != dco["snapshot_code"]:
+            settle_dco(env, dco["band"], code)
+        regs = dict(regs, fine=first["fine"], frac=first["frac"])
+    regs, shift, info = pilot(env, regs, swap, tv, mode, dco["f_near"], dtc["step"])
     print(f"fine_preset = {regs['fine'] + regs['frac'] / 16:.4f}")
-    if offset:
-        print(f"preset_offset_ppm = {offset:.6g}")
     for k, v in info.items():
         print(f"{k} = {v:.6g}")
     sys.stdout.flush()
     shift -= sch["phase0"] * tv
-    if sch.get("hold"):
-        # the records with the loop opened: the fine code held at the preset in every main run
-        regs = dict(regs, test_hold=1)
-        print("test_hold = 1")
-    # 4: the main runs, one after the other (the loop bench: no step, then a step of each sign, equally long)
+    # 4: the main run (the loop bench: two runs, no step, then a step of each sign)
     runs = {}
     variants = [("", [])]
     if "step_at" in sch:
         variants.append(("_steps", list(zip(sch["step_at"], sch["step_runs"][0]))))
+    decks = []
     for tag, steps in variants:
         s = dict(sch, steps=steps)
         if steps:
             s["cycles"] = sch["step_cycles"]
         rises = rises_for(s, shift, tv)
-        deck = loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, mode + tag, swap,
-                         extra_save=PILOT_SAVE if not tag else ())
-        runs[tag] = (run_ngspice(env, deck, mode + tag), rises)
+        decks.append((tag, rises, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, mode + tag, swap,
+                                            extra_save=PILOT_SAVE if not tag else ())))
+    raws = run_ngspice_in_turn(env, [(d, mode + tag) for tag, _, d in decks])
+    for (tag, rises, _), raw in zip(decks, raws):
+        runs[tag] = (raw, rises)
     raw0, rises0 = runs[""]
     first = tdc_samples(raw0, vdd, rises0, [J0])[0]
     print(f"n_start = {first['n']}")

@@ -168,7 +168,7 @@ def test_failed_simulation_makes_the_command_exit_nonzero(tmp_path):
     # the netlist holds a ring with its rail but no bias and no bank, so the first deck (the ring's start pilot)
     # cannot be simulated
     (tmp_path / "cells.spice").write_text("* cells\n.subckt dco_ring VBN VBP N1 N2 N3 VSN CKV VDD VSS\n"
-                                          "r1 vdp VSS 1k\n.ends\n.subckt bias EN BYP VBN VBP VDD VSS\n.ends\n")
+                                          "r1 vdp VSS 1k\n.ends\n")
     r = subprocess.run([sys.executable, "-m", "maaedgepredictclock.loopbench", "loop"], cwd=ROOT,
                        env=dict(os.environ), capture_output=True, text=True, timeout=600)
     assert r.returncode != 0, r.stdout + r.stderr
@@ -313,82 +313,3 @@ def test_output_phase_response_missing_vector_fails():
     del runs["_steps"][0]["v(clkout)"]
     with pytest.raises(KeyError):
         lb.output_phase_response(runs, 1.8, tv)
-
-
-# ---- the bias cell's two port orders, the step test's schedule, the settling run's preset, the open-loop records
-
-def test_bias_ports_are_checked_by_name(tmp_path):
-    env = fake_env(tmp_path)
-    net = tmp_path / "cells.spice"
-    net.write_text("* cells\n.subckt bias EN BYP VBN VBP\n+ VDD VSS\n.ends\n")
-    assert "xbias ENb 0 VBN VBP VDD 0 bias" in lb.dco_cal_top(env)      # BYP low: the test mode's value
-    for bad in (".subckt bias EN VBN VBP VDD VSS", ".subckt bias EN VBN BYP VBP VDD VSS", ".subckt bias EN BYP VBN VBP VSS"):
-        net.write_text(f"* cells\n{bad}\n.ends\n")
-        with pytest.raises(lb.BenchError, match="EN BYP VBN VBP VDD VSS wanted"):
-            lb.dco_cal_top(env)
-    net.write_text("* cells\n.subckt biass EN BYP VBN VBP VDD VSS\n.ends\n")
-    with pytest.raises(lb.BenchError, match="no subcircuit bias"):
-        lb.dco_cal_top(env)
-
-
-def test_loop_top_holds_byp_low_into_pll_analog():
-    top = lb.LOOP_TOP.format(vdd=1.8, refsrc="", t_rst=1e-9, t_rst2=1.2e-9, top="pll_analog")
-    assert "xpll REFIN EN BYP C0" in top and "vbyp BYP 0 0" in top
-    ports = lb.subckt_ports((lb.ROOT / "spice/pll_analog.spice").read_text(), "pll_analog")
-    assert ports[:3] == ["REFIN", "EN", "BYP"] and len(ports) == 46
-
-
-def test_loop_schedule_is_the_step_test_of_v17():
-    s = lb.schedule("loop")
-    assert s["step_at"] == (2, 8) and s["step_runs"] == [(+0.05, -0.05)]
-    assert s["step_cycles"] == s["cycles"] == 14            # the two runs pair edge by edge
-    assert s["cycles"] - 1 - s["window"] >= 9               # nine cycles or more after ACQUIRE (rise 1)
-    # the reference rises of the step run: +0.05 UI (earlier) from rise 2, back from rise 8
-    tv = 1 / 900e6
-    r0 = lb.rises_for(dict(s, steps=[]), 0.0, tv)
-    rs = lb.rises_for(dict(s, steps=list(zip(s["step_at"], s["step_runs"][0]))), 0.0, tv)
-    d = (np.array(r0) - np.array(rs)) / tv
-    assert np.allclose(d, [0, 0] + [0.05] * 6 + [0] * 6)
-
-
-def test_settle_preset_is_off_by_300_ppm_of_either_sign():
-    s = lb.schedule("settle")
-    p = s["preset_ppm"]
-    assert p["slow"] == -300 and p["tt"] == +300 and p["fast"] == +300
-    assert not s.get("hold")
-
-
-def test_open_modes_hold_the_loop_and_keep_their_schedules():
-    for m in ("loop", "settle"):
-        o = lb.schedule(m + "_open")
-        assert o["hold"] == 1 and dict(o, hold=None) == dict(lb.schedule(m), hold=None)
-        assert m + "_open" in lb.MODES
-    with pytest.raises(lb.BenchError, match="unknown mode"):
-        lb.schedule("full_open")
-    with pytest.raises(lb.BenchError, match="unknown mode"):
-        lb.schedule("loop_opn")
-
-
-def test_one_ngspice_at_a_time():
-    # every simulation of the loop and settle benches goes through run_ngspice, which waits for its process
-    src = (ROOT / "maaedgepredictclock/loopbench.py").read_text()
-    assert "threading" not in src and "Popen" not in src and src.count("subprocess.run(") == 2
-
-
-def test_preset_word_moves_the_preset_by_ppm():
-    f = 899.5e6
-    # 300 ppm of 899.5 MHz at 426.1 kHz a code: 0.633 LSB, 10 sixteenths
-    assert lb.preset_word(44.0, 0.0, f, 426.1e3) == 704
-    assert lb.preset_word(44.0, +300.0, f, 426.1e3) == 704 + 10
-    assert lb.preset_word(44.0, -300.0, f, 426.1e3) == 704 - 10
-    assert lb.preset_word(0.2, -300.0, f, 426.1e3) == 0            # held inside the fine range
-    with pytest.raises(lb.BenchError, match="slope"):
-        lb.preset_word(44.0, 300.0, f, -426.1e3)
-
-
-def test_snapshot_leaves_out_the_dacs_code_nodes():
-    # the fine DAC's unit drains and bit inverters follow the code, which differs between the decks
-    for node in ("xdco.xdac.d0", "xdco.xdac.d7", "xdco.xdac.fb0", "xdco.xdac.fb7"):
-        assert lb.SNAPSHOT_SKIP.match(node), node
-    for node in ("xdco.xdac.vbd", "xdco.xdac.vdmp", "xdco.xbank.vmid", "xdco.vsn", "xdco.xdac.fbx", "xdco.xring.d0"):
-        assert not lb.SNAPSHOT_SKIP.match(node), node

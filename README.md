@@ -51,7 +51,7 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 | power at tt, 900 MHz (≤ 22 mW) | 4.86 mW at tt (4.51 mW at slow) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same run | schematic |
 | settling run (≤ 100 ppm) | 29.2 / 20.0 / 25.3 ppm, 0 count errors in 35 strobes at every corner (36 cycles from 0.05 UI, the counter fitted at the corner) | `settle` bench in CI of commit 0b78142 | schematic, behavioural oscillator and counter |
 | bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.609 / 0.575 / 0.610 MHz, bw_max 1.560 / 1.559 / 1.569 MHz, peaking 0.74 / 0.76 / 0.74 dB | `model` bench in CI of commit 0b78142 (the block measurement at each corner, then the model; CI of 9c2c366 the same) | model on schematic blocks |
-| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | **not met**: 87.9 / 48.7 / 113.5 ps, the bias line 86.4 / 47.3 / 112.4 ps of it with its filter resistors' thermal noise (section 5.4), the ring 16.2 / 11.0 / 15.2 ps (an estimate from `.noise` and the ring's impulse sensitivity) | the same runs | model estimate on schematic blocks |
+| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | **not met**: a figure stands only where the linear model holds (M23, design review V19): 48.67 ps at slow (3σ_e 0.78 of the TDC's half-window, the time-domain lane −0.34 dB; the bias line 47.3 ps, the ring 11.0 ps); none at tt and fast (3σ_e 2.47 and 6.36 times the half-window, 14.9 % and 45.5 % of the TDC readings clipped; linear 87.9 and 113.5 ps, the lane 815.5 and 1,694 ps) (an estimate from `.noise` and the ring's impulse sensitivity) | `model` bench with this change's model on the landed cells (design runs build/m1, doc/notes/model-jitter-validity.md; CI of 0b78142 gave the same linear figures) | model estimate on schematic blocks |
 | worst fractional spur after DTC gain calibration (≤ −27 dBc) | −35.9 / −41.4 / −42.1 dBc | the same CI run (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
 | LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 4,905 / 5,227 / 4,594 cycles | the same runs | model |
 | TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met** at tt and fast: 0.66 / 0.08 / 1.67 dB (0.21 / 0.08 / 1.14 dB in CI of 9c2c366, before the filter resistors' noise) | the same runs | model |
@@ -60,6 +60,14 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 | S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 7 LOCKED falls in 9 hops (net slips 0), loop gain 0.501 to 1.981, bandwidth 0.420 to 2.887 MHz; peaking 0.95 dB met (doc/notes/drift-hop-fine-gain.md) | `drift` bench at tt in CI of commit 0b78142 (the design run build/drift-h/tt3 of runs/drift-first.txt the same) | model on schematic band records |
 | logic reset (0 unknown outputs) | 0 | `logic_reset` in CI of commit 0b78142 (CI of 9c2c366 the same) (`make logic-reset`, Icarus) | RTL |
 | flow (violations, setup and hold slack) | not yet: the OpenROAD flow is a later part | - | - |
+
+A rebuilt bias and DCO (design review V12 to V16) were built and measured in this change's design runs and are
+not in this landing: on them the whole loop deck's operating point at fast does not converge under the loop decks'
+tolerances (doc/notes/dco-bias-rebuild-not-landed.md, signoff/pending: dco_bias_rebuild). Their figures there, all
+schematic: the bias line 0.98 / 0.79 / 1.18 ps and the ring 6.84 / 5.41 ps at tt / slow, L(1 MHz) −99.8 / −101.7
+dBc/Hz, the random jitter 6.27 ps at slow (a valid linear figure), dco_low 298.4 / 283.3 / 331.1 MHz, dco_high
+1,013.2 / 965.8 / 1,035.8 MHz, band_overlap 0.79 / 0.59 / 0.83, the bias start-up's injecting device under
+8.1e-7 of the core current at every corner, end and seed.
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (section 5.4); no
 figure here comes from a noiseless run as jitter. The DCO's own L(1 MHz) is −93.2 / −96.1 / −94.0 dBc/Hz at the
@@ -322,35 +330,6 @@ does not simulate DTC_CAL (it takes its ±1 %) nor ACQUIRE's integer part outsid
 M22) holds the DTC and TDC at tt, runs neither LMS nor DTC_CAL, and interpolates the band records linearly between
 the two measured extremes (the `drift` bench, section 5.1).
 
-### 4.9 The bias and the DCO (xschem/bias.sch, dco_ring.sch, dco_bank.sch, dco_dac.sch)
-
-The bias is a beta multiplier on a kit poly resistor (M1 to M4, 400 µm² each) with a start-up whose sense device
-MS1 (20/2, ten times M1's W/L at M1's gate) sinks about ten times its pull-up MS2 (0.42/4) once the core runs, so
-the injecting device MS3 (0.42/4) is off (design review V12). Its outputs are two diodes, each filtered by a kit
-res_xhigh_po and a cap_mim_m3_1 over a MOS capacitor, with a transmission gate across each resistor while BYP is
-high (the logic's BIAS_BYP, WAIT_BIAS only; V13). The DCO is a three-stage ring starved from below by a degenerated
-array whose unit is the bias's VBN diode's unit, so that df/dVBN falls by the degeneration (gm·Rs 1.4 to 1.9),
-with a binary MIM bank on the ring's nodes and a binary current-steering DAC on VSN whose reference is four groups
-of the same unit, so that the fine step is a share of the array's current (V14, V15, V16). The sizes that set the
-figures are given in the table below (design runs of the dco bench and of the bias benches, schematic;
-doc/notes/bias-release.md, bias-filter-bypass.md and the dco-*.md notes of this change).
-
-| part | built | why |
-|---|---|---|
-| starving unit | nfet_01v8 1/4, 20 a group on one res_high_po_0p35 L = 11 µm (11.9 kΩ at tt), 0.5 µA a unit at tt | degeneration gm·Rs ≥ 1; 4 µm² units tile the array and the diode |
-| VBN diode | 5 groups (100 units, 400 µm²), 52 µA at tt from M5 (9 × 40/10) | every device on VBN's noise path ≥ 400 µm² |
-| VBP diode | pfet_01v8 20/20 at 5.8 µA: VBP near 0.35 V | the DCO's header stays a deep-triode switch |
-| VBN filter | RN res_xhigh_po L = 270 µm (2.0 MΩ), 20 pF MIM over 80 × 10/10 nfet, with the DCO's 62 pF of gate: 0.43 to 0.65 kHz | corner far below the loop's integral zero near 50 kHz |
-| VBP filter | RP L = 400 µm (3.0 MΩ), 20 pF MIM over 36 × 10/10 pfet: 0.88 to 1.30 kHz | the same |
-| bypass | a 4/0.15 transmission gate across RN and RP while BYP is high | VBN and VBP within 0.1 % 20 to 28 µs after EN, inside WAIT_BIAS |
-| ring | 6 × 32/0.3 PMOS and 6 × 16/0.3 NMOS a stage; header 1,000 µm of pfet at L = 0.5 | about 3.6 times the first cut's current, VSN kept near 0.3 V at slow |
-| starving array | 250 groups (5,000 units, 20,000 µm² of gate), 2.5 mA at tt | the array's area and degeneration set its flicker |
-| bank | bit k adds 2^k units of 4 × (2.3 × 2.3 µm) MIM (48 fF) through a 4/0.15 switch; each off plate tied through 50 kΩ and a 0.42/0.15 switch to a divider node near 1.0 V | no floating plate after a band change |
-| fine DAC | 255 units of nfet 16/2 (3.3 µA at tt, 34 % of the array), each bit steered between VSN and a dump node held near VSN's level by a follower; reference: 4 starving groups into a PMOS mirror and a 12-unit diode | every unit saturated (VDsat ≤ 0.1 V); the step a share of the array's current |
-
-The bias draws 0.13 mW at tt (the plan's 0.1 mW: 50 µA of it is the VBN diode) and the DCO 6.5 to 7.0 mW near
-900 MHz (≤ 8 mW).
-
 ## 5. Verification
 
 ### 5.1 The benches of sign-off
@@ -377,49 +356,44 @@ later part.
 ### 5.2 The loop bench
 
 The loop bench (`maaedgepredictclock/loopbench.py loop`) runs the corner's whole transistor deck with the logic
-co-simulated (d_cosim, Verilator), started in lock (design review V2). Every simulation of the bench runs alone,
-one ngspice process of one thread, so that signoff's eight workers never run more than eight processes:
+co-simulated (d_cosim, Verilator), started in lock (design review V2). Every simulation of the bench runs alone, one
+ngspice process of one thread, so that signoff's eight workers never run more than eight processes:
 
-1. **Calibration at the corner**, on the transistor blocks, one deck after the other: the bias and DCO at every
-   band give the band whose fine range holds FCW·fR nearest its middle and K_DCO; the DCO settles for 3 µs at the
-   code below the estimate (the snapshot every loop deck starts from, doc/notes/loop-dco-drift.md), and four codes
-   around it are measured from the snapshot; then the reference buffer and DTC at codes 0 and 192 give the step Δ,
-   so K̂_R = T_R/Δ and K̂ = K̂_R/FCW.
-2. **One open-loop pilot**: three reference cycles of the loop's own deck with the hold bit set, from that
-   snapshot. It measures CKV's frequency at the preset and its change from cycle to cycle, the TDC step τ from its
-   eight stages' crossings, and where the first sample falls. The preset is then set from the pilot's last whole
-   cycle (OTW_0 to 1/16 LSB, within 20 ppm of that reading), ρ̂ = τ/Δ, and the reference is shifted so that the
-   first sample's phase, net of its dither and rounding residue, sits in the middle of TDC code 4 (the snap bench's
-   middle for the corner, or delta + (4 − n)·τ from a pilot sample that the TDC reads inside its range). The bench
-   prints `pilot_error_ppm`, `pilot_drift_ppm_per_cycle` (beside the lock figure) and `preset_error_ppm`. With the
-   rebuilt bias (its start-up lets go) and the bank's held plates, the DCO no longer needs a second pilot or a
-   second settling run (design review V12, V16).
-3. **Two main runs, one after the other**, 14 reference cycles each: one with no step (ACQUIRE at the first rise
-   after the reset; the lock window rises 2 to 13, eleven cycles, read by a least-squares fit of CLKOUT's edges:
-   `lock_error_ppm`, `power_mw`), and one with a +0.05 UI reference step at rise 2 and −0.05 UI back at rise 8
-   (design review V4, V17), whose fine word, less the run without steps, must move the right way in every cycle
-   after each step (`sign_errors`, 6 + 5 cycles). Every strobe of both runs is checked against the counted edges
-   on the waveform (`count_errors`).
+1. **Calibration at the corner**, on the transistor blocks: the reference buffer and DTC at codes 0 and 192 give
+   the step Δ, so K̂_R = T_R/Δ and K̂ = K̂_R/FCW; after it, the bias and DCO at every band give the band whose fine
+   range holds FCW·fR nearest its middle and K_DCO, the DCO settles for 3 µs at the code below the estimate (the
+   snapshot every loop deck starts from, doc/notes/loop-dco-drift.md), and the codes around it are measured from
+   the snapshot.
+2. **Two open-loop pilots**: three reference cycles each of the loop's own deck with the hold bit set. The first,
+   from that snapshot, measures the loop deck's frequency at the preset (the loop's deck runs the DCO 700 to
+   3,000 ppm away from the DCO's own deck); the DCO is settled for 3 µs again at the code this gives, and the
+   second pilot, from the new snapshot, measures CKV's frequency at the preset and its change from cycle to cycle,
+   the TDC step τ from its eight stages' crossings, and where the first sample falls. The preset is then set from
+   the second pilot's last whole cycle (OTW_0 to 1/16 LSB, within 20 ppm of that reading), ρ̂ = τ/Δ, and the
+   reference is shifted so that the first sample's phase, net of its dither and rounding residue, sits in the
+   middle of TDC code 4 (the snap bench's middle for the corner, or delta + (4 − n)·τ from a pilot sample that the
+   TDC reads inside its range). The bench prints `first_pilot_error_ppm`, `pilot_error_ppm`,
+   `pilot_drift_ppm_per_cycle` and `preset_error_ppm`.
+3. **Two main runs, one after the other**: 12 reference cycles with no step (ACQUIRE at the first rise
+   after the reset, the lock window rises 2 to 11, nine cycles, read by a least-squares fit of CLKOUT's edges:
+   `lock_error_ppm`, `power_mw`), and 11 cycles with a +0.05 UI reference step at rise 4 and −0.05 UI back at
+   rise 7 (design review V4), whose fine word, less the run without steps, must move the right way in every
+   cycle after each step (`sign_errors`). Every strobe of both runs is checked against the counted edges on the
+   waveform (`count_errors`).
 4. **Model agreement**: CLKOUT's phase in the run with steps less that in the run without them, edge by edge, at
    each reference rise, against the model's step response (model.step_response with the bench's own Δ, t0, K_DCO
-   through the preset, τ from the pilot and the registers it wrote): `step_error_pct` is the RMS difference over
-   rises 2 to 13, as a share of the 0.05 UI step. With the step at rise 2 a loop that corrects nothing reads 27 to
-   33 % (V17).
-
-The loop decks use trap with reltol 2e-3, abstol 1e-10 and vntol 10 µV, 1.31 to 1.33 times faster than trap at the
-default tolerances on the same decks (runs/loop-cpu-levers.txt); the DCO's calibration and settling decks use Gear.
+   through the preset, τ from the pilot and the registers it wrote): `step_error_pct` is the RMS difference over the
+   rises from the first step to the end, as a share of the 0.05 UI step. The output moves little in these 11
+   cycles (at most 0.018 UI at slow), so the row compares a short piece of the response.
 
 The settle bench (`loopbench.py settle`) runs the same deck with the oscillator and the counter behavioural,
 fitted at the corner: the oscillator to the corner's own DCO measurement (a line in the fine code through the
 band's three points), the counter to a short run of the transistor counter (cnt_tspc) at the target frequency, each
 bit's rising and falling delay from CKV, its edges and its high level at the corner's supply
-(doc/notes/settle-count-fit.md). It starts from a 0.05 UI phase error and a preset 300 ppm off (+300 ppm at tt and
-fast, −300 ppm at slow, so both signs are run), where an open loop reads about 290 ppm (V17), runs 36 reference
-cycles at trap's default tolerances, and reads its row by a least-squares fit over the last 16.
-`loopbench.py loop_open` and `settle_open` run the same benches with the hold bit set in the main runs (the loop
-opened), as records that must fail their rows (`benches/run_loop.sh open …`, runs/loop-open-*.txt).
-`make loop-full CORNER=…` runs the whole transistor loop from a 0.1 UI phase error for 60 cycles, recorded in
-`runs/`.
+(doc/notes/settle-count-fit.md). It starts from a 0.05 UI phase error, inside the TDC's window at every corner (the
+plan's section 7 method change, doc/notes/settle-better-start.md), runs 36 reference cycles, and reads its row by a
+least-squares fit over the last 16. `make loop-full CORNER=…` runs the whole transistor loop from a 0.1 UI phase
+error for 60 cycles, recorded in `runs/`.
 
 ### 5.3 The logic bench
 
