@@ -1,5 +1,7 @@
 # dco: a band step does not settle to 20 ppm in 50 ns (the bank settles; VBN does not)
 
+*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+
 **Bench that missed.** The band-step run of benches/dco.sp (band 15 -> 16 at fine 128, the frequency over 16
 rises from each 10 ns after the step against the window at 150 ns). With the private bias copy: drift 166 ppm
 (tt), 105 (slow), 270 (fast) from 50 ns on, settled (20 ppm) only at 130 to 150 ns (build/d/b2_*); with the

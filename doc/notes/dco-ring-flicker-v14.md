@@ -1,5 +1,7 @@
 # dco: the rebuilt ring's flicker corner is 1.85 MHz, not <= 100 kHz (V14 not met)
 
+*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+
 **Bench that missed.** `signoff sim signoff/pll.toml model --corner tt` on the rebuilt cells (schematic; the new
 bias cell behind a 5-port wrapper with BYP low, build/priv/bias_model5.spice, because blocks.py still instances
 the 5-port bias): L(1 MHz) of the ring -99.77 dBc/Hz, of which thermal -104.31 and flicker -101.65 dBc/Hz at

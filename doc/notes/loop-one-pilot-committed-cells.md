@@ -1,5 +1,7 @@
 # The loop bench with one pilot, run on the committed cells at slow: the DCO still drifts
 
+*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+
 Bench: `loop` at slow, `signoff sim signoff/pll.toml loop --corner slow -j 1 --out build/loop-slow1` (design run,
 schematic, 2026-12-20), the bench with one pilot, no second 3 us settling run, one ngspice at a time and the
 tolerance lever on its loop decks; the committed bias (5 pF filters, the start-up that never lets go, V12) and

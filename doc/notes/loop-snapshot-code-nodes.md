@@ -1,5 +1,7 @@
 # Loop bench: the DCO's snapshot held the fine DAC's bit inverters at the snapshot's code
 
+*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+
 **Seen.** On the rebuilt DCO (schematic), the loop bench's pilot at slow read the DCO drifting -675 ppm a reference
 cycle, and +1,171 ppm a cycle when started from the operating point with no snapshot (build/d/loop-slow and
 build/d/loop-nosnap-slow, `signoff sim signoff/pll.toml loop --corner slow`); at fast the pilot's operating point
