@@ -1,6 +1,6 @@
 # The loop bench with one pilot, run on the committed cells at slow: the DCO still drifts
 
-*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The bench this note describes (one pilot, V17's steps, the settle run 300 ppm off) is that of commit 9cf8297, run on the landed cells and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
 
 Bench: `loop` at slow, `signoff sim signoff/pll.toml loop --corner slow -j 1 --out build/loop-slow1` (design run,
 schematic, 2026-12-20), the bench with one pilot, no second 3 us settling run, one ngspice at a time and the
