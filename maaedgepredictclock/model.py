@@ -1087,8 +1087,9 @@ def drift_figures(rec_cold: np.ndarray, rec_hot: np.ndarray, channels: tuple, cy
                   fig: dict, rtl: dict | None = None) -> dict:
     """M22 the ramp's figures: M21 on each channel, cold to hot and hot to cold. drift_slips counts the whole cycles
     slipped (|net slips|) and LOCKED falling after the first LOCKED, a run not LOCKED before its ramp counting
-    one (a run whose SELECT finds no band at its start extreme, CAL_FAIL, too: drift_cal_fail); drift_hops the band hops; loop_gain_min and _max M5's gain over every run from its first LOCKED; bw and
-    peaking M7 at each run's least and largest gain."""
+    one (a run whose SELECT finds no band at its start extreme, CAL_FAIL, too: drift_cal_fail); drift_hops the
+    band hops; loop_gain_min and _max M5's gain over every run from its first LOCKED; bw and peaking M7 at each
+    run's least and largest gain."""
     rtl = rtl or rtl_params()
     seq = rtl_seq_params()
     hold = int(cycles[0])
