@@ -405,8 +405,9 @@ is named; the landed cells are still the first cut's, with the faults of V12 to 
        CI, behind the DTC's mismatch samples, and CI took 80 min.
      - The lock lists the closed-loop rows first (copied again); every bench runs one ngspice at a time, so that
        signoff's eight workers never run more than eight processes.
-     - The loop, settle, model and drift benches run one ngspice at a time (tests/test_blocks.py,
-       tests/test_drift.py); CI's time on this landing: doc/notes/ci-time.md.
+     - The settle, model and drift benches and the loop bench's calibration run one ngspice at a time
+       (tests/test_blocks.py, tests/test_drift.py); the loop bench's two main runs still run side by side, since in
+       turn they put CI past 120 minutes (pending: budget_ci_processes); CI's time: doc/notes/ci-time.md.
    * - V22
      - minor
      - A reset released in the same step as a CLK_REF rise reads as a lost reference.

@@ -356,8 +356,9 @@ later part.
 ### 5.2 The loop bench
 
 The loop bench (`maaedgepredictclock/loopbench.py loop`) runs the corner's whole transistor deck with the logic
-co-simulated (d_cosim, Verilator), started in lock (design review V2). Every simulation of the bench runs alone, one
-ngspice process of one thread, so that signoff's eight workers never run more than eight processes:
+co-simulated (d_cosim, Verilator), started in lock (design review V2). Its calibration decks run one after the
+other, one ngspice process of one thread; its two main runs run side by side (run in turn they would put CI past its
+120 minutes), so CI holds up to 11 processes on its 8 cores while they run (signoff/pending: budget_ci_processes):
 
 1. **Calibration at the corner**, on the transistor blocks: the reference buffer and DTC at codes 0 and 192 give
    the step Δ, so K̂_R = T_R/Δ and K̂ = K̂_R/FCW; after it, the bias and DCO at every band give the band whose fine
@@ -374,7 +375,7 @@ ngspice process of one thread, so that signoff's eight workers never run more th
    middle of TDC code 4 (the snap bench's middle for the corner, or delta + (4 − n)·τ from a pilot sample that the
    TDC reads inside its range). The bench prints `first_pilot_error_ppm`, `pilot_error_ppm`,
    `pilot_drift_ppm_per_cycle` and `preset_error_ppm`.
-3. **Two main runs, one after the other**: 12 reference cycles with no step (ACQUIRE at the first rise
+3. **Two main runs side by side**, one thread each: 12 reference cycles with no step (ACQUIRE at the first rise
    after the reset, the lock window rises 2 to 11, nine cycles, read by a least-squares fit of CLKOUT's edges:
    `lock_error_ppm`, `power_mw`), and 11 cycles with a +0.05 UI reference step at rise 4 and −0.05 UI back at
    rise 7 (design review V4), whose fine word, less the run without steps, must move the right way in every

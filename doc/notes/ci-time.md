@@ -16,12 +16,14 @@ CI passes 120 minutes does not land.
    about 18 cycles, runs/settle-better-start.txt). Added: the drift bench (about 2 min at tt) and the filter
    resistors' noise decks in the model bench.
 
-4. CI of commit d67bd9b (runs/ci-d67bd9b.txt): the lock lists the closed-loop rows first, so the loop and settle
-   benches start with CI's first workers, and every command bench runs one ngspice at a time, so that CI never runs
-   more than its 8 cores' processes (8 ngspice at every look). The loop bench's two pilots, second settling run and
-   two main runs then run in turn, its wall about its CPU (60 to 80 min a corner), and six of the eight workers hold
-   the loop and settle benches for most of the run. The one-pilot bench of the rebuilt cells, which would have cut
-   about 15 min a corner, did not land with them (doc/notes/dco-bias-rebuild-not-landed.md).
+4. The clean-clone CI of commit d67bd9b (runs/ci-d67bd9b.txt, not finished when the session ended): the lock lists
+   the closed-loop rows first, so the loop and settle benches started with CI's first workers, and every command
+   bench ran one ngspice at a time (8 ngspice at every look). The loop benches reached their main runs only 48 min in
+   (calibration, two pilots and a second settling run in turn), and the two main runs, in turn, take about 58 min a
+   corner (1,600 to 1,800 s each in CI of 0b78142), which puts CI past 120 minutes. The commit after it runs the two
+   main runs side by side again (up to 11 processes for about 30 min; pending: budget_ci_processes); its CI was not
+   run here. The one-pilot bench of the rebuilt cells, which would have cut about 15 min a corner, did not land with
+   them (doc/notes/dco-bias-rebuild-not-landed.md).
 
 **Cause.** The two long benches cost 60 to 110 s of CPU a reference cycle under CI's load (every one of ~1,500 to
 2,000 devices evaluated at 1,100 to 1,200 time points a cycle, trtol = 1 forced by the XSPICE parts, which the DTC's
