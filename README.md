@@ -343,10 +343,10 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 | settle | calibration (with the counter's fit), a pilot, 36 cycles from 0.05 UI | settle | 2,601 s (tt 2,944 s, fast 3,279 s; CI of commit 0b78142) | 25 min: over |
 | dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over |
 | dco | every band at two fine codes, a supply-ramp start | dco_low, dco_high, band_overlap | 71 s | 3 min |
-| model | the block measurement (section 5.4), then the model | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor | 530 s of ngspice, 351 s wall (tt 456 s, fast 580 s; CI of commit 0b78142; the model 12 to 16 s) | 10 min |
+| model | the block measurement (section 5.4), then the model | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor | 530 s of ngspice, 351 s wall (tt 456 s, fast 580 s; CI of commit 0b78142, three decks at a time; one at a time now: 627 s of ngspice, 10.8 min wall at slow beside 7 other runs, design run build/m1/model-slow; the model 12 to 16 s) | 10 min |
 | logic | cocotb + Icarus, 17 cases around the cycle model | logic_bench | 127 s, no corners (CI of commit 0b78142) | 5 min |
 | logic_reset | Icarus, pll_top | logic_reset | a few seconds, no corners | 1 min |
-| drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; two runs side by side), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 168 s of ngspice, 94 s wall at tt (its rows are at tt only; CI of commit 0b78142), the model 15 s | none in the plan's section 7 |
+| drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; one after the other), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 168 s of ngspice, 94 s wall at tt (its rows are at tt only; CI of commit 0b78142), the model 15 s | none in the plan's section 7 |
 
 The faults are reruns too, after the benches: the bias start-up fault reruns the dco bench at each corner, the
 coarse-tap fault (tests/faults/dtc_tap_fanout.patch, one coarse DTC tap with double fan-out) the model bench at
