@@ -391,8 +391,10 @@ is named; the landed cells are still the first cut's, with the faults of V12 to 
        TDC's half-window, and the time-domain lane read 815 and 1,694 ps.
      - The model prints sigma_e, the clip share and the lane; the linear figure stands only where 3 sigma_e is
        inside the half-window and the lane agrees within 1 dB (M23); otherwise no jitter_ps is printed.
-     - tests/test_model.py (the rule both ways, garbled inputs). Model bench: slow 6.27 ps stands (0.40 of the
-       half-window, +0.87 dB); tt 8.46 ps does not (the lane +1.1 dB); fast does not (ISF fit failed). pending: jitter.
+     - Landed. tests/test_model.py (the rule both ways, garbled inputs). Model bench on the landed cells (build/m1):
+       slow 48.67 ps stands (0.78 of the half-window, -0.34 dB) and misses 15 ps; at tt and fast no figure stands
+       (2.47 and 6.36 times the half-window, the lane 815.5 and 1,694 ps). On the rebuilt cells: slow 6.27 ps stands,
+       tt 8.46 ps does not (the lane +1.1 dB), fast does not (the ISF fit failed). pending: jitter.
    * - V20
      - serious
      - The TDC-floor row does not test the formula: it carries the in-loop lane's clipping and the noiseless
