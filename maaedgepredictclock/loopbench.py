@@ -110,32 +110,24 @@ def failures(log: str) -> list[str]:
 
 
 def run_ngspice(env: dict, deck: str, name: str) -> dict:
-    """Write and run one deck in the run folder; return its raw file's vectors. Any failure raises."""
-    return run_ngspice_in_turn(env, [(deck, name)])[0]
-
-
-def run_ngspice_in_turn(env: dict, decks: list[tuple[str, str]]) -> list[dict]:
-    """Several decks one after the other, one ngspice process (one thread) at a time, so that signoff's eight
-    workers never run more than eight processes; every failure raises."""
+    """Write and run one deck in the run folder, one ngspice process (one thread), and wait for it, so that signoff's
+    eight workers run one process each; return its raw file's vectors. Any failure raises."""
     d = env["dir"]
-    out = []
-    for deck, name in decks:
-        w0 = time.time()
-        print(f"# start {name}", flush=True)
-        (d / f"{name}.sp").write_text(deck)
-        raw = d / f"{name}.raw"
-        if raw.exists():
-            raw.unlink()
-        with open(d / f"{name}.log", "w") as f:
-            rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT).returncode
-        text = (d / f"{name}.log").read_text(errors="replace")
-        bad = failures(text)
-        if rc != 0 or bad or not raw.exists():
-            tail = "\n".join(text.splitlines()[-15:])
-            raise BenchError(f"ngspice {name} failed (exit {rc}); {bad[:3]}\n{tail}")
-        out.append(read_raw(raw))
-        print(f"# {name}: {time.time() - w0:.1f} s wall, {_child_cpu():.1f} s CPU of ngspice so far", flush=True)
-    return out
+    w0 = time.time()
+    print(f"# start {name}", flush=True)
+    (d / f"{name}.sp").write_text(deck)
+    raw = d / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    with open(d / f"{name}.log", "w") as f:
+        rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT).returncode
+    text = (d / f"{name}.log").read_text(errors="replace")
+    bad = failures(text)
+    if rc != 0 or bad or not raw.exists():
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"ngspice {name} failed (exit {rc}); {bad[:3]}\n{tail}")
+    print(f"# {name}: {time.time() - w0:.1f} s wall, {_child_cpu():.1f} s CPU of ngspice so far", flush=True)
+    return read_raw(raw)
 
 
 def run_ngspice_side_by_side(env: dict, decks: list[tuple[str, str]]) -> list[dict]:
