@@ -5,6 +5,7 @@
 #                          figures and doc/img/lock_transient.png
 #   make check             what CI runs: build, pytest, then signoff on signoff/pll.toml, whole
 #   make loop-full CORNER=tt   the full transistor loop from a phase error until settled, recorded in runs/
+#   make open-loop CORNER=tt   the loop bench's runs and the settling run with the loop opened, recorded in runs/
 #   make startup-sweep     bias start-up at ss -40 C and ff 125 C, recorded in runs/
 #   make bench-NAME CORNER=tt  one bench of signoff/pll.toml at one corner (dco, dtc, loop, settle, bias_tb, ...)
 # Every simulation is one thread (signoff's .spiceinit sets num_threads=1); seeds are fixed.
@@ -20,7 +21,7 @@ CONFIG     := signoff/pll.toml
 SCH        := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/sch/%.spice,$(SCH))
 
-.PHONY: all netlists check test loop loop-full settle startup-sweep cpu-slow phase-noise
+.PHONY: all netlists check test loop loop-full settle open-loop startup-sweep cpu-slow phase-noise
 all: netlists cosim
 
 include rtl/rtl.mk
@@ -62,6 +63,17 @@ settle: all
 	  /usr/bin/time -f "%U s user, %e s wall" signoff sim $(CONFIG) settle --corner $(CORNER) ) \
 	  > runs/settle-$(CORNER).txt 2>&1; rc=$$?; echo "exit $$rc" >> runs/settle-$(CORNER).txt; \
 	  tail -30 runs/settle-$(CORNER).txt; exit $$rc
+
+# The records with the loop opened (design review V17): the loop bench's runs and the settling run with the hold
+# bit set, at one corner, recorded in runs/ (each must fail its row; no row reads them).
+open-loop: all
+	@mkdir -p runs
+	for b in loop_open settle_open; do \
+	  ( echo "# recorded by make open-loop on $$(date -u +%F): $$b at $(CORNER) (signoff sim, schematic)"; \
+	    /usr/bin/time -f "%U s user, %e s wall" signoff sim $(CONFIG) $$b --corner $(CORNER) -j 2 --out build/$$b-$(CORNER); \
+	    echo "exit $$?"; echo "# ---- the bench's output (command.log)"; \
+	    cat build/$$b-$(CORNER)/spec/$$b/$(CORNER)/command.log ) > runs/$$b-$(CORNER).txt 2>&1 & \
+	done; wait
 
 startup-sweep: all
 	@mkdir -p runs

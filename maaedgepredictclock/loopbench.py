@@ -874,6 +874,10 @@ def lsq_frequency(edges: np.ndarray) -> float:
 # about 3,900 s of CPU a corner, doc/notes/cpu-settle.md; signoff/pending: budget_cpu_settle).
 SETTLE_CYCLES = 36
 
+# The settling run's preset, off the target by this much (ppm of the target, by corner): either sign is exercised,
+# so that a loop that corrects nothing reads about 300 ppm and fails the row (design review V17)
+SETTLE_PRESET_PPM = {"tt": +300.0, "fast": +300.0, "slow": -300.0}
+
 
 def schedule(mode: str) -> dict:
     """Reference rises of each run, in cycles: steps (rise index, UI; + = the reference advances) and the first
@@ -887,11 +891,16 @@ def schedule(mode: str) -> dict:
     if mode == "settle":
         # from a 0.05 UI phase error, inside the TDC's window at every corner (the plan's section 7: fewer cycles
         # with a better start; from 0.2 UI the TDC saturated 16 cycles and 36 cycles ended unsettled,
-        # doc/notes/settle-not-settled.md), then the least-squares fit over the last 16
-        return {"cycles": SETTLE_CYCLES, "steps": [], "window": SETTLE_CYCLES - 17, "phase0": 0.05, "output": "ckv"}
+        # doc/notes/settle-not-settled.md) and a preset SETTLE_PRESET_PPM off, then the least-squares fit over
+        # the last 16
+        return {"cycles": SETTLE_CYCLES, "steps": [], "window": SETTLE_CYCLES - 17, "phase0": 0.05, "output": "ckv",
+                "preset_ppm": SETTLE_PRESET_PPM}
     if mode == "full":
         # from near lock: a 0.1 UI phase error, 60 cycles, the last 20 measured
         return {"cycles": 60, "steps": [], "window": 60 - 21, "phase0": 0.1}
+    if mode.endswith("_open") and mode[:-5] in ("loop", "settle"):
+        # the records with the loop opened: the same runs with the test register's hold bit set
+        return dict(schedule(mode[:-5]), hold=1)
     raise BenchError(f"unknown mode {mode}")
 
 
@@ -905,7 +914,7 @@ def rises_for(sch: dict, shift: float, tv: float, t_first: float = 10e-9) -> lis
     return out
 
 
-MODES = ("loop", "settle", "full")
+MODES = ("loop", "settle", "full", "loop_open", "settle_open")
 
 
 # ------------------------------------------------------------------------------------------- pilot
@@ -981,12 +990,14 @@ def cycle_frequencies(raw: dict, vdd: float) -> list[float]:
     return [lsq_frequency(ckv[(ckv > a + 1e-9) & (ckv < b)]) for a, b in zip(clk[:-1], clk[1:])]
 
 
-def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_step: float) -> tuple[dict, float, dict]:
+def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_step: float,
+          offset_ppm: float = 0.0) -> tuple[dict, float, dict]:
     """The open-loop pilot (V2): the loop's own deck for PILOT_CYCLES reference cycles with the fine code held
     (test register hold bit), from the same start as the main runs. It measures CKV's frequency at the preset
     and its change from cycle to cycle, the TDC step and where the first sample falls, and returns the registers
     for the main runs (OTW_0 to within 1/32 LSB of the target as the pilot's last whole cycle reads it; rho^ =
-    tau/Delta) and the reference shift that puts that first sample's phase in the middle of TDC code 4. The
+    tau/Delta; OTW_0 moved by ``offset_ppm`` of the target where a run starts off frequency on purpose) and the
+    reference shift that puts that first sample's phase in the middle of TDC code 4. The
     change from cycle to cycle is printed, not carried on: within a cycle the reference's own load moves CKV by
     +-200 ppm, and a two-cycle estimate carried on to the window set a preset 305 ppm off at tt
     (doc/notes/loop-pilot.md)."""
@@ -1045,7 +1056,8 @@ def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_s
         x_new = c0 + (f_target - table[c0]) / slope
         print(f"# pilot: no measured pair of codes holds the target; preset {x_new:.3f} from their slope",
               flush=True)
-    otw_new = int(round(x_new * 16))
+    # a preset off on purpose (the settling run): the measured line's slope moves it by offset_ppm
+    otw_new = preset_word(x_new, offset_ppm, f_target, slope)
     # where the first sample falls
     samples = tdc_samples(raw, vdd, rises, range(PILOT_CYCLES))
     tau = float(np.mean([s["tau"] for s in samples]))
@@ -1089,6 +1101,13 @@ def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_s
     return main_regs, shift, info
 
 
+def preset_word(x: float, offset_ppm: float, f_target: float, slope: float) -> int:
+    """OTW_0 (UQ8.4) for the fine word x (LSB) moved by offset_ppm of f_target along the DCO's slope (Hz/LSB)."""
+    if not slope > 0:
+        raise BenchError(f"preset: the DCO's slope {slope:g} Hz/LSB is not positive")
+    return min(max(int(round((x + offset_ppm * 1e-6 * f_target / slope) * 16)), 0), 255 * 16)
+
+
 def signed8(v: int) -> int:
     return v - 256 if v >= 128 else v
 
@@ -1104,7 +1123,7 @@ def main(argv: list[str]) -> int:
     tv = 1.0 / f_target
     print(f"# {mode} at {env['SIGNOFF_CORNER']} ({env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C), "
           f"header {env['SIGNOFF_HEADER']}", flush=True)
-    swap = {"loop": (), "full": (), "settle": SETTLE_SWAP}[mode]
+    swap = SETTLE_SWAP if mode.startswith("settle") else ()
 
     # 1, 2: the bench's own measurements at this corner, on the transistor blocks, one deck after the other
     kick_setup(env)
@@ -1124,7 +1143,7 @@ def main(argv: list[str]) -> int:
     cal = {"dtc": dtc_box, "dco": dco}
     dtc = cal["dtc"]
     regs = dict(regs_for(cal), **beh)
-    if mode == "settle":
+    if mode.startswith("settle"):
         # CLKOUT stays gated as the logic gates it (until TRACK); the settling run reads the oscillator's CKV
         regs["test_oen"] = 0
     print(f"dtc_step_ps = {dtc['step'] * 1e12:.4f}")
@@ -1135,26 +1154,24 @@ def main(argv: list[str]) -> int:
     sys.stdout.flush()
 
     sch = schedule(mode)
-    # 3: the open-loop pilot sets the preset and the reference's placement. With the transistor DCO a first pilot
-    # measures the loop deck's frequency from the snapshot at the estimate's code (the loop's deck runs the DCO
-    # 700 to 14,700 ppm away from the DCO's own deck), the DCO is settled again at the code it gives, and the second
-    # pilot, from that snapshot, sets the preset and the placement; a DCO that starts codes away from its snapshot
-    # drifts for hundreds of ns as its bias settles, and at slow and fast it moves again when settled at the new
-    # code (doc/notes/loop-pilot.md)
-    if "xdco" not in swap:
-        first, _, info1 = pilot(env, regs, swap, tv, mode + "1", dco["f_near"], dtc["step"])
-        for k in ("pilot_error_ppm", "pilot_drift_ppm_per_cycle"):
-            print(f"first_{k} = {info1[k]:.6g}")
-        code = first["fine"]
-        if code != dco["snapshot_code"]:
-            settle_dco(env, dco["band"], code)
-        regs = dict(regs, fine=first["fine"], frac=first["frac"])
-    regs, shift, info = pilot(env, regs, swap, tv, mode, dco["f_near"], dtc["step"])
+    # 3: one open-loop pilot sets the preset and the reference's placement. It runs from the DCO's snapshot at the
+    # estimate's code, the start that the main runs share, so its frequency at the held code and the near codes'
+    # slope set a preset for that same history (doc/notes/loop-pilot.md: a second 3 us settling run at the
+    # pilot's code and a second pilot moved the DCO again at slow and fast, and are gone)
+    # The settling run's preset is then moved SETTLE_PRESET_PPM off.
+    offset = sch.get("preset_ppm", {}).get(env["SIGNOFF_CORNER"], 0.0)
+    regs, shift, info = pilot(env, regs, swap, tv, mode, dco["f_near"], dtc["step"], offset_ppm=offset)
     print(f"fine_preset = {regs['fine'] + regs['frac'] / 16:.4f}")
+    if offset:
+        print(f"preset_offset_ppm = {offset:.6g}")
     for k, v in info.items():
         print(f"{k} = {v:.6g}")
     sys.stdout.flush()
     shift -= sch["phase0"] * tv
+    if sch.get("hold"):
+        # the records with the loop opened: the fine code held at the preset in every main run
+        regs = dict(regs, test_hold=1)
+        print("test_hold = 1")
     # 4: the main run (the loop bench: two runs, no step, then a step of each sign)
     runs = {}
     variants = [("", [])]

@@ -313,3 +313,42 @@ def test_output_phase_response_missing_vector_fails():
     del runs["_steps"][0]["v(clkout)"]
     with pytest.raises(KeyError):
         lb.output_phase_response(runs, 1.8, tv)
+
+
+# ---- the settling run's preset and the open-loop records ----
+
+def test_settle_preset_is_off_by_300_ppm_of_either_sign():
+    s = lb.schedule("settle")
+    p = s["preset_ppm"]
+    assert p["slow"] == -300 and p["tt"] == +300 and p["fast"] == +300
+    assert not s.get("hold")
+    assert "preset_ppm" not in lb.schedule("loop")
+
+
+def test_open_modes_hold_the_loop_and_keep_their_schedules():
+    for m in ("loop", "settle"):
+        o = lb.schedule(m + "_open")
+        assert o["hold"] == 1 and dict(o, hold=None) == dict(lb.schedule(m), hold=None)
+        assert m + "_open" in lb.MODES
+    with pytest.raises(lb.BenchError, match="unknown mode"):
+        lb.schedule("full_open")
+    with pytest.raises(lb.BenchError, match="unknown mode"):
+        lb.schedule("loop_opn")
+
+
+def test_preset_word_moves_the_preset_by_ppm():
+    f = 899.5e6
+    # 300 ppm of 899.5 MHz at 426.1 kHz a code: 0.633 LSB, 10 sixteenths
+    assert lb.preset_word(44.0, 0.0, f, 426.1e3) == 704
+    assert lb.preset_word(44.0, +300.0, f, 426.1e3) == 704 + 10
+    assert lb.preset_word(44.0, -300.0, f, 426.1e3) == 704 - 10
+    assert lb.preset_word(0.2, -300.0, f, 426.1e3) == 0            # held inside the fine range
+    with pytest.raises(lb.BenchError, match="slope"):
+        lb.preset_word(44.0, 300.0, f, -426.1e3)
+
+
+def test_loop_bench_runs_one_pilot():
+    # one pilot from the DCO's first snapshot: no second settling run or second pilot before the main runs
+    src = (ROOT / "maaedgepredictclock/loopbench.py").read_text()
+    body = src[src.index("\ndef main("):src.index("\ndef figures_of(")]
+    assert body.count("pilot(env,") == 1 and "settle_dco(" not in body
