@@ -35,8 +35,10 @@ $(BUILD)/sch/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(BUILD)/sch $*.sch > /dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
+# pytest on the machine's cores (pytest-xdist): nothing else runs while it does
+TEST_JOBS  ?= 8
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) tests
 
 # The README's test command: pytest, then the whole sign-off.
 check: all test

@@ -877,17 +877,22 @@ SETTLE_CYCLES = 36
 # The settling run's preset, off the target by this much (ppm of the target, by corner): either sign is exercised,
 # so that a loop that corrects nothing reads about 300 ppm and fails the row (design review V17)
 SETTLE_PRESET_PPM = {"tt": +300.0, "fast": +300.0, "slow": -300.0}
+# The loop bench's step run (design review V17): a +0.05 UI reference step at rise 2 (the first sample the logic
+# uses), -0.05 UI back at rise 8, 14 cycles; the run without steps is as long, so that the two pair edge by edge
+STEP_AT = (2, 8)
+LOOP_CYCLES = 14
 
 
 def schedule(mode: str) -> dict:
     """Reference rises of each run, in cycles: steps (rise index, UI; + = the reference advances) and the first
     rise of the measured window. The loop bench runs two copies of one schedule from the same start, side by
-    side (one thread each): no step, and a +0.05 UI step at rise 4 followed by a -0.05 UI step at rise 7 (back);
-    each step's correction is read against the run without steps. ACQUIRE begins at rise 1, so the loop bench's
-    window, rises 2 to 11, is nine cycles after ACQUIRE."""
+    side (one thread each): no step, and a +0.05 UI step at rise 2 followed by a -0.05 UI step at rise 8 (back),
+    14 cycles each; each step's correction is read against the run without steps, and the output phase of the
+    two runs' difference is the step response that model_agreement reads from rise 2 on. ACQUIRE begins at
+    rise 1, so the loop bench's window, rises 2 to 13, is eleven cycles after ACQUIRE."""
     if mode == "loop":
-        return {"cycles": 12, "steps": [], "window": 2, "phase0": 0.0,
-                "step_runs": [(+STEP_UI, -STEP_UI)], "step_at": (4, 7), "step_cycles": 11}
+        return {"cycles": LOOP_CYCLES, "steps": [], "window": 2, "phase0": 0.0,
+                "step_runs": [(+STEP_UI, -STEP_UI)], "step_at": STEP_AT, "step_cycles": LOOP_CYCLES}
     if mode == "settle":
         # from a 0.05 UI phase error, inside the TDC's window at every corner (the plan's section 7: fewer cycles
         # with a better start; from 0.2 UI the TDC saturated 16 cycles and 36 cycles ended unsettled,
@@ -1200,10 +1205,27 @@ def main(argv: list[str]) -> int:
         # model_agreement: the model's step response at this corner's own figures against the transistors'
         figures.update(agreement(runs, vdd, sch, model_params(regs, dtc["step"], dtc["t0"], dco["kdco"],
                                                               info["pilot_tdc_step_ps"] * 1e-12)))
+    if mode.startswith("settle"):
+        for k, e in window_errors(raw0, vdd, f_target):
+            print(f"# window rises {k} to {k + 16}: {e:+.2f} ppm")
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
     print(f"cpu_s = {_child_cpu():.1f}")
     return 0
+
+
+def window_errors(raw: dict, vdd: float, f_target: float, span: int = 16, out: str = "v(xpll.ckv)") -> list:
+    """The frequency error (ppm, least squares over the oscillator's rises) over every window of ``span`` reference
+    cycles of a run, from CLK_REF rise k to rise k + span: (k, ppm) for each k. The settling run prints them, so
+    that the run shows from which rise on its row's window would read the same."""
+    t = raw["time"]
+    clk = measure.crossings(t, raw["v(clk_ref)"], vdd / 2, "rise")
+    edges = measure.crossings(t, raw[out], vdd / 2, "rise")
+    res = []
+    for k in range(clk.size - span):
+        e = edges[(edges >= clk[k]) & (edges <= clk[k + span])]
+        res.append((k, measure.ppm_error(lsq_frequency(e), f_target)))
+    return res
 
 
 def figures_of(runs: dict, vdd: float, sch: dict, f_target: float) -> dict:

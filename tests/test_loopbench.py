@@ -352,3 +352,29 @@ def test_loop_bench_runs_one_pilot():
     src = (ROOT / "maaedgepredictclock/loopbench.py").read_text()
     body = src[src.index("\ndef main("):src.index("\ndef figures_of(")]
     assert body.count("pilot(env,") == 1 and "settle_dco(" not in body
+
+
+def test_window_errors_known_answer():
+    # CLK_REF at 50 MHz and an oscillator 100 ppm above 900 MHz, sampled finely: every 16-cycle window reads +100 ppm
+    f_ref, f_t = 50e6, 900e6
+    t = np.arange(0, 20 * 20e-9, 5e-12)
+    vdd = 1.8
+    clk = vdd * (np.sin(2 * np.pi * f_ref * t - 0.3) > 0)
+    ckv = vdd * (np.sin(2 * np.pi * f_t * (1 + 100e-6) * t) > 0)
+    raw = {"time": t, "v(clk_ref)": clk.astype(float), "v(xpll.ckv)": ckv.astype(float)}
+    w = lb.window_errors(raw, vdd, f_t)
+    assert len(w) >= 2 and [k for k, _ in w] == list(range(len(w)))
+    assert all(abs(e - 100.0) < 1.0 for _, e in w)
+
+
+def test_loop_schedule_is_the_step_test_of_v17():
+    s = lb.schedule("loop")
+    assert s["step_at"] == (2, 8) and s["step_runs"] == [(+0.05, -0.05)]
+    assert s["step_cycles"] == s["cycles"] == 14            # the two runs pair edge by edge
+    assert s["cycles"] - 1 - s["window"] >= 9               # nine cycles or more after ACQUIRE (rise 1)
+    # the reference rises of the step run: +0.05 UI (earlier) from rise 2, back from rise 8
+    tv = 1 / 900e6
+    r0 = lb.rises_for(dict(s, steps=[]), 0.0, tv)
+    rs = lb.rises_for(dict(s, steps=list(zip(s["step_at"], s["step_runs"][0]))), 0.0, tv)
+    d = (np.array(r0) - np.array(rs)) / tv
+    assert np.allclose(d, [0, 0] + [0.05] * 6 + [0] * 6)

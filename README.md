@@ -339,8 +339,8 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 
 | bench | made of | rows | CPU a run at slow | budget |
 |---|---|---|---|---|
-| loop | calibration, two pilots, two main runs side by side | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 3,628 s (tt 4,310 s, fast 4,751 s; CI of commit 0b78142) | 60 min, 35 min wall: over at tt and fast, and over 35 min of wall at every corner |
-| settle | calibration (with the counter's fit), a pilot, 36 cycles from 0.05 UI | settle | 2,601 s (tt 2,944 s, fast 3,279 s; CI of commit 0b78142) | 25 min: over |
+| loop | calibration, one pilot, two main runs side by side | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 3,628 s (tt 4,310 s, fast 4,751 s; CI of commit 0b78142) | 60 min, 35 min wall: over at tt and fast, and over 35 min of wall at every corner |
+| settle | calibration (with the counter's fit), a pilot, 36 cycles from 0.05 UI and a preset 300 ppm off | settle | 2,601 s (tt 2,944 s, fast 3,279 s; CI of commit 0b78142) | 25 min: over |
 | dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over |
 | dco | every band at two fine codes, a supply-ramp start | dco_low, dco_high, band_overlap | 71 s | 3 min |
 | model | the block measurement (section 5.4), then the model | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor | 530 s of ngspice, 351 s wall (tt 456 s, fast 580 s; CI of commit 0b78142, three decks at a time; one at a time now: 627 s of ngspice, 10.8 min wall at slow beside 7 other runs, design run build/m1/model-slow; the model 12 to 16 s) | 10 min |
@@ -365,16 +365,17 @@ other, one ngspice process of one thread; its two main runs run side by side (ru
    range holds FCW·fR nearest its middle and K_DCO, the DCO settles for 3 µs at the code below the estimate (the
    snapshot every loop deck starts from, doc/notes/loop-dco-drift.md), and the codes around it are measured from
    the snapshot.
-2. **Two open-loop pilots**: three reference cycles each of the loop's own deck with the hold bit set. The first,
-   from that snapshot, measures the loop deck's frequency at the preset (the loop's deck runs the DCO 700 to
-   3,000 ppm away from the DCO's own deck); the DCO is settled for 3 µs again at the code this gives, and the
-   second pilot, from the new snapshot, measures CKV's frequency at the preset and its change from cycle to cycle,
-   the TDC step τ from its eight stages' crossings, and where the first sample falls. The preset is then set from
-   the second pilot's last whole cycle (OTW_0 to 1/16 LSB, within 20 ppm of that reading), ρ̂ = τ/Δ, and the
-   reference is shifted so that the first sample's phase, net of its dither and rounding residue, sits in the
-   middle of TDC code 4 (the snap bench's middle for the corner, or delta + (4 − n)·τ from a pilot sample that the
-   TDC reads inside its range). The bench prints `first_pilot_error_ppm`, `pilot_error_ppm`,
-   `pilot_drift_ppm_per_cycle` and `preset_error_ppm`.
+2. **One open-loop pilot**: three reference cycles of the loop's own deck with the hold bit set, from that
+   snapshot, the start that the main runs share (the loop's deck runs the DCO 700 to 14,700 ppm away from the DCO's
+   own deck). It measures CKV's frequency at the held code and its change from cycle to cycle, the TDC step τ from
+   its eight stages' crossings, and where the first sample falls. The preset is then set from the pilot's last
+   whole cycle and the near codes' slope (OTW_0 to 1/16 LSB), ρ̂ = τ/Δ, and the reference is shifted so that the
+   first sample's phase, net of its dither and rounding residue, sits in the middle of TDC code 4 (the snap
+   bench's middle for the corner, or delta + (4 − n)·τ from a pilot sample that the TDC reads inside its range).
+   The bench prints `pilot_error_ppm`, `pilot_drift_ppm_per_cycle` (beside the lock figure) and `preset_error_ppm`.
+   A second 3 µs settling run at the pilot's code and a second pilot, in the bench before this change, moved the
+   DCO again by 2,660 ppm at slow and 14,660 ppm at fast and cost about 18 min of wall a corner; they are gone
+   (doc/notes/loop-pilot.md).
 3. **Two main runs side by side**, one thread each: 12 reference cycles with no step (ACQUIRE at the first rise
    after the reset, the lock window rises 2 to 11, nine cycles, read by a least-squares fit of CLKOUT's edges:
    `lock_error_ppm`, `power_mw`), and 11 cycles with a +0.05 UI reference step at rise 4 and −0.05 UI back at
@@ -392,8 +393,11 @@ fitted at the corner: the oscillator to the corner's own DCO measurement (a line
 band's three points), the counter to a short run of the transistor counter (cnt_tspc) at the target frequency, each
 bit's rising and falling delay from CKV, its edges and its high level at the corner's supply
 (doc/notes/settle-count-fit.md). It starts from a 0.05 UI phase error, inside the TDC's window at every corner (the
-plan's section 7 method change, doc/notes/settle-better-start.md), runs 36 reference cycles, and reads its row by a
-least-squares fit over the last 16. `make loop-full CORNER=…` runs the whole transistor loop from a 0.1 UI phase
+plan's section 7 method change, doc/notes/settle-better-start.md), and from a preset 300 ppm off the target (+300
+ppm at tt and fast, −300 ppm at slow: `preset_offset_ppm`, design review V17), so that a loop that corrects
+nothing reads about 300 ppm and fails the row; it runs 36 reference cycles and reads its row by a least-squares fit
+over the last 16. `make open-loop CORNER=…` records the loop bench's runs and the settling run with the loop
+opened (the hold bit set), in `runs/`; no row reads them. `make loop-full CORNER=…` runs the whole transistor loop from a 0.1 UI phase
 error for 60 cycles, recorded in `runs/`.
 
 ### 5.3 The logic bench
@@ -483,7 +487,7 @@ to 19 ps more): signoff/pending, model_dtc_transfer.
 ## 6. Set-up
 
 The machine needs ngspice 45, xschem, Verilator, Icarus Verilog, Yosys (for `make cells`), the SKY130 kit under
-`$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb, and **`signoff`**, the project's sign-off tool (`signoff help`). `.ci/run`
+`$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, pytest, pytest-xdist and cocotb, and **`signoff`**, the project's sign-off tool (`signoff help`). `.ci/run`
 installs what it can by name and fails if a tool is missing.
 
     make loop        # the main job: the closed loop at tt on transistors, started in lock; shows each simulation's
