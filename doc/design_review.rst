@@ -306,11 +306,12 @@ Review of the logic, model and corners landings (V12 to V23)
 Three landings added the rest of the logic, the model, its block measurement and the S1 drift bench; their
 netlists, benches, model and records were read, the bias cell's operating point rerun at -40 C and 1.89 V, and the
 model recomputed from CI's block measurements. Each case below was measured or computed there; the plan carries its
-fix. The fixes of V12 to V17 were built and measured in design runs (build/d/*, `signoff sim signoff/pll.toml BENCH
+fix. The fixes of V12 to V16 were built and measured in design runs (build/d/*, `signoff sim signoff/pll.toml BENCH
 --corner C`, schematic, commits 40a1ddf to 5cb7156) and are not in this landing: on the rebuilt cells the whole loop
 deck's operating point at fast did not converge under the loop decks' tolerances (doc/notes/dco-bias-rebuild-not-
-landed.md; signoff/pending: dco_bias_rebuild). The figures in the last column are those design runs' unless a CI run
-is named; the landed cells are still the first cut's, with the faults of V12 to V16 open.
+landed.md; signoff/pending: dco_bias_rebuild). V17's bench has since landed on the first-cut cells. The figures in
+the last column are those design runs' unless a CI run is named; the landed cells are still the first cut's, with
+the faults of V12 to V16 open.
 
 .. list-table::
    :header-rows: 1
@@ -376,10 +377,14 @@ is named; the landed cells are still the first cut's, with the faults of V12 to 
      - model_agreement, settle and lock passed a loop that corrected nothing.
      - The step at rise 2 (and back at rise 8) in 14-cycle runs; the settle run from a preset 300 ppm off (+ at tt
        and fast, - at slow); the pilot's drift printed beside the lock figure.
-     - Built in the rebuilt cells' loop bench (commit 9cf8297) and not landed with them. With the loop opened (hold
-       bit), at slow on the landed cells: correction_sign 11 of 11 wrong and model_agreement 25.4 % (both fail, as they must),
-       lock 70.5 ppm (the window measures the preset) (runs/loop-open-slow.txt). The settle run with the loop
-       opened was not run (its 57 min of CPU did not fit).
+     - Landed on the first-cut cells (commits eb281ef, 16e2b6b): one pilot, the step at rise 2 and back at rise 8
+       in 14-cycle runs, the settle run 300 ppm off, `pilot_drift_ppm_per_cycle` printed with the lock figure, the
+       records' benches loop_open and settle_open (`make open-loop`). Closed, at tt / slow / fast: model_agreement
+       8.98 / 24.25 / 13.61 % (not met at slow), correction_sign 0 of 11 at every corner, lock 38.7 / 214.9 / 271.1
+       ppm (runs/loop-one-pilot.txt); settle 56.4 / 16.7 / 45.3 ppm (runs/settle-preset-off.txt,
+       runs/settle-preset-slow.txt). Opened (hold bit): at slow correction_sign 11 of 11 wrong and model_agreement
+       25.4 % (both fail, as they must; lock 70.5 ppm, the window measuring the preset, runs/loop-open-slow.txt); at
+       tt settle 285.2 ppm (fails, as it must, runs/settle_open-tt.txt). pending: lock_corners, model_agreement.
    * - V18
      - serious
      - The model's wrap update is not the RTL's (one cycle's difference against the mean of four against four).
@@ -407,9 +412,10 @@ is named; the landed cells are still the first cut's, with the faults of V12 to 
        CI, behind the DTC's mismatch samples, and CI took 80 min.
      - The lock lists the closed-loop rows first (copied again); every bench runs one ngspice at a time, so that
        signoff's eight workers never run more than eight processes.
-     - The settle, model and drift benches and the loop bench's calibration run one ngspice at a time
+     - The settle, model and drift benches and the loop bench's calibration and pilot run one ngspice at a time
        (tests/test_blocks.py, tests/test_drift.py); the loop bench's two main runs still run side by side, since in
-       turn they put CI past 120 minutes (pending: budget_ci_processes); CI's time: doc/notes/ci-time.md.
+       turn they would add about 36 min to each loop bench (pending: budget_ci_processes); CI's time:
+       doc/notes/ci-time.md (the submission of commit 71c4b8a did not finish within 120 minutes).
    * - V22
      - minor
      - A reset released in the same step as a CLK_REF rise reads as a lost reference.

@@ -44,18 +44,18 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 | DTC range (≥ 2222 ps) | 4973.1 / 6217.5 / 3997.3 ps (R11's 3.0 ns at fast met) | `dtc` bench in CI of commit 0b78142 (CI of 9c2c366 the same) (KLU; runs r3-tt, r4-slow8, r3-fast of runs/dtc-redesign.txt without it: 6216.6 ps at slow, the rest the same) | schematic |
 | DTC step at slow (≤ 40 ps) | 24.68 ps at slow (19.74 at tt, 15.86 at fast) | `dtc` bench, the same CI run | schematic |
 | DTC INL at slow, 8 seeds (≤ 15 ps) | 5.94 to 11.57 ps over the 8 fixed-seed samples (8.07, 7.38, 9.95, 11.57, 7.77, 10.45, 5.94, 8.62) | `dtc` bench at slow with 8 samples, CI of commit 0b78142 (CI of 9c2c366 the same) (run r4-slow8 of runs/dtc-redesign.txt the same) | schematic |
-| lock at tt (≤ 100 ppm) | **60.4 ppm** at tt (least-squares frequency of CLKOUT over rises 2 to 11, nine cycles after ACQUIRE); phase error 0.0085 UI rms; pilot: 744.7 ppm then −158.6 ppm, preset expected −9.0 ppm | `loop` bench at tt, runs/loop-pilot-runs.txt part 4 (commit ea3d124); CI of commit 0b78142 (CI of 9c2c366 the same) the same to the digit | schematic |
-| lock at every corner (≤ 100 ppm) | 60.4 / not met 433.7 / not met 1,421.2 ppm | `loop` bench, runs/loop-pilot-runs.txt part 4 | schematic |
-| counted edges (0 errors) | 0 of 21 strobes at tt and at slow; 0 of 21 at fast | `loop` bench, the same runs | schematic |
-| correction sign (0 wrong cycles) | 0 of 6 at tt; not met at slow, 2 of 6; not met at fast, 6 of 6 (the TDC saturated) (±0.05 UI steps) | `loop` bench, the same runs | schematic |
-| power at tt, 900 MHz (≤ 22 mW) | 4.86 mW at tt (4.51 mW at slow) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same run | schematic |
-| settling run (≤ 100 ppm) | 29.2 / 20.0 / 25.3 ppm, 0 count errors in 35 strobes at every corner (36 cycles from 0.05 UI, the counter fitted at the corner) | `settle` bench in CI of commit 0b78142 | schematic, behavioural oscillator and counter |
+| lock at tt (≤ 100 ppm) | **38.7 ppm** at tt (least-squares frequency of CLKOUT over rises 2 to 13, eleven cycles after ACQUIRE); phase error 0.019 UI rms; pilot 744.7 ppm off the DCO deck's table and −73.4 ppm a cycle at its held code, preset expected +1.1 ppm | `loop` bench, design runs build/lp2-tt, build/lp2-slow, build/lp2-fast of commit 16e2b6b (runs/loop-one-pilot.txt) | schematic |
+| lock at every corner (≤ 100 ppm) | 38.7 / not met 214.9 / not met 271.1 ppm (pilot drift −73.4 / +16.5 / −259.6 ppm a cycle) | the same runs | schematic |
+| counted edges (0 errors) | 0 of 26 strobes at every corner | the same runs | schematic |
+| correction sign (0 wrong cycles) | 0 of 11 at every corner (±0.05 UI steps at rises 2 and 8) | the same runs | schematic |
+| power at tt, 900 MHz (≤ 22 mW) | 4.86 mW at tt (4.50 mW at slow) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same run | schematic |
+| settling run (≤ 100 ppm) | 56.4 / 16.7 / 45.3 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes (36 cycles, the counter fitted at the corner); with the loop opened 285.2 ppm at tt | `settle` bench, design runs build/st3-tt, build/st3-fast of commit eb281ef (runs/settle-preset-off.txt), at slow the same deck in runs/settle-preset-slow.txt (commit 9cf8297); open loop: runs/settle_open-tt.txt | schematic, behavioural oscillator and counter |
 | bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.609 / 0.575 / 0.610 MHz, bw_max 1.560 / 1.559 / 1.569 MHz, peaking 0.74 / 0.76 / 0.74 dB | `model` bench in CI of commit 0b78142 (the block measurement at each corner, then the model; CI of 9c2c366 the same) | model on schematic blocks |
 | random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | **not met**: a figure stands only where the linear model holds (M23, design review V19): 48.67 ps at slow (3σ_e 0.78 of the TDC's half-window, the time-domain lane −0.34 dB; the bias line 47.3 ps, the ring 11.0 ps); none at tt and fast (3σ_e 2.47 and 6.36 times the half-window, 14.9 % and 45.5 % of the TDC readings clipped; linear 87.9 and 113.5 ps, the lane 815.5 and 1,694 ps) (an estimate from `.noise` and the ring's impulse sensitivity) | `model` bench with this change's model on the landed cells (design runs build/m1, doc/notes/model-jitter-validity.md; CI of 0b78142 gave the same linear figures) | model estimate on schematic blocks |
 | worst fractional spur after DTC gain calibration (≤ −27 dBc) | −35.9 / −41.4 / −42.1 dBc | the same CI run (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
 | LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 4,905 / 5,227 / 4,594 cycles | the same runs | model |
 | TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met** at tt and fast: 0.66 / 0.08 / 1.67 dB (0.21 / 0.08 / 1.14 dB in CI of 9c2c366, before the filter resistors' noise) | the same runs | model |
-| model agreement on the phase-step response (≤ 20 %) | 3.3 / 11.5 / 18.7 % | `loop` bench in CI of commit 0b78142 (CI of 9c2c366 the same): its step runs against the model's step response at each corner's own figures | schematic against model |
+| model agreement on the phase-step response (≤ 20 %) | 8.98 / **not met 24.25** / 13.61 % (the step at rise 2, back at rise 8, 14-cycle runs, design review V17); with the loop opened 25.4 % at slow (runs/loop-open-slow.txt) | `loop` bench, design runs build/lp2-tt, build/lp2-slow, build/lp2-fast of commit 16e2b6b (runs/loop-one-pilot.txt): its step runs against the model's step response at each corner's own figures | schematic against model |
 | logic bench (0 failed checks) | 0 failed checks (77 checks in 17 cases) | `logic` bench in CI of commit 0b78142 (CI of 9c2c366 the same) (the design run build/logic/r23 the same) | RTL against the cycle model |
 | S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 7 LOCKED falls in 9 hops (net slips 0), loop gain 0.501 to 1.981, bandwidth 0.420 to 2.887 MHz; peaking 0.95 dB met (doc/notes/drift-hop-fine-gain.md) | `drift` bench at tt in CI of commit 0b78142 (the design run build/drift-h/tt3 of runs/drift-first.txt the same) | model on schematic band records |
 | logic reset (0 unknown outputs) | 0 | `logic_reset` in CI of commit 0b78142 (CI of 9c2c366 the same) (`make logic-reset`, Icarus) | RTL |
@@ -82,9 +82,12 @@ model bench's measurement, schematic): each source through its transfer function
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-The lock transient is the loop bench's run without steps at tt (runs/loop-pilot-runs.txt part 4, schematic): the
-phase error stays within ±0.014 UI; the frequency error of each reference cycle moves by the ΣΔ's fine steps, and
-over the nine-cycle window it is 60.4 ppm.
+The lock transient is the loop bench's run without steps at tt (design run build/lp2-tt of commit 16e2b6b,
+runs/loop-one-pilot.txt, schematic; drawn by `python3 -m maaedgepredictclock.plots lock` from its raw file): the
+first cycles run at −450 to −520 ppm, as the DCO leaves its snapshot's code (the pilot read −73 ppm a cycle at its
+held code); from the fourth cycle the frequency error of each reference cycle stays within −50 ppm, and over the
+eleven-cycle window it is 38.7 ppm, while the phase error climbs from 0.003 to 0.027 UI as the loop follows the
+DCO's drift.
 
 ## 4. The loop's equations and timing
 
@@ -339,8 +342,8 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 
 | bench | made of | rows | CPU a run at slow | budget |
 |---|---|---|---|---|
-| loop | calibration, one pilot, two main runs side by side | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 3,628 s (tt 4,310 s, fast 4,751 s; CI of commit 0b78142) | 60 min, 35 min wall: over at tt and fast, and over 35 min of wall at every corner |
-| settle | calibration (with the counter's fit), a pilot, 36 cycles from 0.05 UI and a preset 300 ppm off | settle | 2,601 s (tt 2,944 s, fast 3,279 s; CI of commit 0b78142) | 25 min: over |
+| loop | calibration, one pilot, two 14-cycle main runs side by side | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 5,265 s, 59.7 min wall (tt 6,421 s, fast 7,745 s; design runs beside 6 to 9 other simulations, runs/loop-one-pilot.txt) | 60 min, 35 min wall: over at every corner |
+| settle | calibration (with the counter's fit), a pilot, 36 cycles from 0.05 UI and a preset 300 ppm off | settle | 3,412 s at slow (runs/settle-preset-slow.txt); tt 4,715 s, fast 5,308 s (runs/settle-preset-off.txt), beside 2 to 8 other simulations | 25 min: over |
 | dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over |
 | dco | every band at two fine codes, a supply-ramp start | dco_low, dco_high, band_overlap | 71 s | 3 min |
 | model | the block measurement (section 5.4), then the model | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor | 530 s of ngspice, 351 s wall (tt 456 s, fast 580 s; CI of commit 0b78142, three decks at a time; one at a time now: 627 s of ngspice, 10.8 min wall at slow beside 7 other runs, design run build/m1/model-slow; the model 12 to 16 s) | 10 min |
@@ -376,17 +379,19 @@ other, one ngspice process of one thread; its two main runs run side by side (ru
    A second 3 µs settling run at the pilot's code and a second pilot, in the bench before this change, moved the
    DCO again by 2,660 ppm at slow and 14,660 ppm at fast and cost about 18 min of wall a corner; they are gone
    (doc/notes/loop-pilot.md).
-3. **Two main runs side by side**, one thread each: 12 reference cycles with no step (ACQUIRE at the first rise
-   after the reset, the lock window rises 2 to 11, nine cycles, read by a least-squares fit of CLKOUT's edges:
-   `lock_error_ppm`, `power_mw`), and 11 cycles with a +0.05 UI reference step at rise 4 and −0.05 UI back at
-   rise 7 (design review V4), whose fine word, less the run without steps, must move the right way in every
-   cycle after each step (`sign_errors`). Every strobe of both runs is checked against the counted edges on the
-   waveform (`count_errors`).
+3. **Two main runs side by side**, one thread each, 14 reference cycles each: one with no step (ACQUIRE at the
+   first rise after the reset, the lock window rises 2 to 13, eleven cycles, read by a least-squares fit of
+   CLKOUT's edges: `lock_error_ppm`, `power_mw`), and one with a +0.05 UI reference step at rise 2 and −0.05 UI
+   back at rise 8 (design review V4, V17), whose fine word, less the run without steps, must move the right way
+   in every cycle after each step (`sign_errors`). Every strobe of both runs is checked against the counted
+   edges on the waveform (`count_errors`).
 4. **Model agreement**: CLKOUT's phase in the run with steps less that in the run without them, edge by edge, at
    each reference rise, against the model's step response (model.step_response with the bench's own Δ, t0, K_DCO
    through the preset, τ from the pilot and the registers it wrote): `step_error_pct` is the RMS difference over the
-   rises from the first step to the end, as a share of the 0.05 UI step. The output moves little in these 11
-   cycles (at most 0.018 UI at slow), so the row compares a short piece of the response.
+   rises from the first step to the end, as a share of the 0.05 UI step. With the step at rise 2 the model's own
+   response in the window reaches 0.023 to 0.026 UI (step_peak_model_ui), so a loop that corrects nothing fails
+   the row (25.4 % at slow with the loop opened, runs/loop-open-slow.txt; the step at rise 4 in 11 cycles read
+   8.8 to 18.5 % open, design review V17).
 
 The settle bench (`loopbench.py settle`) runs the same deck with the oscillator and the counter behavioural,
 fitted at the corner: the oscillator to the corner's own DCO measurement (a line in the fine code through the
@@ -496,7 +501,7 @@ installs what it can by name and fails if a tool is missing.
 
 `make check` is what `.ci/run` calls. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off; a last
 line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
-`make loop` takes about 50 minutes at tt; a missed row is printed as its figure, and a bench that gives no figure
+`make loop` took 71.5 minutes at tt beside six to nine other simulations (runs/loop-one-pilot.txt); a missed row is printed as its figure, and a bench that gives no figure
 or a plot that is not drawn fails it.
 
 Other targets: `make netlists`, `make cosim`, `make bench-NAME CORNER=tt|slow|fast` (one bench of

@@ -1,4 +1,4 @@
-# CI: over its 60 minutes on 8 cores, three recorded attempts
+# CI: over its 60 minutes on 8 cores, five recorded attempts
 
 **Limit.** CI must finish in 60 minutes on 8 cores (the plan's section 7); a submission whose
 CI passes 120 minutes does not land.
@@ -25,14 +25,25 @@ CI passes 120 minutes does not land.
    run here. The one-pilot bench of the rebuilt cells, which would have cut about 15 min a corner, did not land with
    them (doc/notes/dco-bias-rebuild-not-landed.md).
 
+5. The submission of commit 71c4b8a (the two main runs side by side again, everything else one ngspice at a time)
+   did not finish within CI's 7,200 s where it was to land; what it printed ends in the faults, after the spec
+   group. This change (commits eb281ef, 16e2b6b and after) cuts: one pilot (no second 3 us settling run and second
+   pilot: about 18 min of wall a loop corner; runs/loop-one-pilot.txt), pytest on the 8 cores (pytest-xdist: 163 s
+   to about 45 s before signoff starts), and the bench time-outs raised to 150 min for the loop and settle benches.
+   V17's step runs (14 + 14 cycles for 12 + 11) add about 17 % to the loop's main runs. The design runs of this
+   change ran on a slower machine than CI of 0b78142 had: the settling run's cycle cost 80 s of CPU idle and 117 to
+   133 s beside 6 to 9 other simulations, against 69 s in CI of 0b78142, and the settle bench took 84 and 94 min of
+   wall at tt and fast, the loop bench 60 to 85 min. At those rates the whole of CI is about 800 CPU-minutes, so
+   about 100 minutes on 8 cores whatever the order; its clean-clone run is recorded in runs/ci-*.txt.
+
 **Cause.** The two long benches cost 60 to 110 s of CPU a reference cycle under CI's load (every one of ~1,500 to
 2,000 devices evaluated at 1,100 to 1,200 time points a cycle, trtol = 1 forced by the XSPICE parts, which the DTC's
 and TDC's timing needs); signoff starts them after the dco, model and dtc benches (the order of the locked rows),
 and the faults after all benches.
 
 **Still open.** A loop or settle cycle that costs less: fewer devices evaluated while the DTC is quiet (a method
-change not yet made), or fewer cycles in the loop bench's two pilots and second 3 us settling run once the DCO's
-frequency no longer depends on its history (bias_startup_release, dco_plate_float in signoff/pending). The rows
+change not yet made). The settling run cannot be shorter from 300 ppm off: its 16-cycle window reads 221.8 ppm at
+rise 7 at tt and reaches 56.4 ppm only at rise 19 (runs/settle-preset-off.txt). The rows
 budget_cpu_loop, budget_cpu_settle and budget_cpu_dtc stand in signoff/pending with their figures. The model bench's
 three ngspice runs at a time (blocks.NGSPICE_AT_ONCE) cost the start of CI about what they save in the faults when
 the eight cores are full (the loops began about 3 min later, the faults took 3 min less); one or two is the next

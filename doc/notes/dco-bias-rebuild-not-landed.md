@@ -24,5 +24,22 @@ at default tolerances put the loop bench at fast near 110 min, which CI's 120 mi
 bench that fails at fast fails the met rows count and model_agreement.
 
 **Not found.** Which part of the rebuilt cells makes the deck's operating point hard at ff, -40 C. The DCO decks
-alone converge at once. The landing keeps the first cut's cells and the loop bench's two-pilot flow, run one
-ngspice at a time.
+alone converge at once. The landing keeps the first cut's cells.
+
+**Tried since** (the rebuilt cells' fast pilot deck of build/d/loop2-fast with the rebuilt tree's levels, the
+tolerance lever on, `tran 5p 10p` so that only the operating point is asked for; /tmp/op, 2026-12-20):
+- As it was: dynamic gmin, true gmin and source stepping failed, then the transient op failed with "timestep too
+  small", after 1,190 s of CPU. Its last node voltages are the DTC's code-latch outputs and decoder selects
+  (xdtc.se0 about -1e12 V, xdtc.xmux.seb[0], se1, se4, so0, en1..en3, last): the Newton iteration diverges in the
+  DTC's latch and decode, a block that the rebuild did not touch.
+- `.nodeset` of every node of the same deck's tt operating point (889 nodes, scaled to 1.89 V): ngspice stopped at
+  once with "out of memory"; the same with the 628 nodes without brackets in their names. Half of the `xpll.` nodes
+  (300 or 241): into gmin stepping as before.
+- `.nodeset` of the DTC's 348 nodes from the tt operating point, with or without the bracketed names: into gmin
+  stepping as before (stopped after a minute).
+- gmin = 1e-10 and 1e-9 (against 1e-12): dynamic gmin stepping failed, true gmin stepping started (stopped).
+- `.ic` (not `.nodeset`) of the DTC's 99 unbracketed nodes from the tt operating point: dynamic gmin stepping failed,
+  true gmin stepping started (stopped after 5 min).
+The next thing to try is a defined state of the DTC's code latch and its enable flop at the operating point (an
+`.ic` of the latch's storage nodes from a converged run), which the model bench's DTC deck already works around with
+a warm-up cycle (maaedgepredictclock/blocks.py, measure_dtc).

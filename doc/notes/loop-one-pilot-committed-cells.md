@@ -1,6 +1,8 @@
 # The loop bench with one pilot, run on the committed cells at slow: the DCO still drifts
 
-*The bench this note describes (one pilot, V17's steps, the settle run 300 ppm off) is that of commit 9cf8297, run on the landed cells and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The bench this note describes (one pilot, V17's steps, the settle run 300 ppm off) is that of commit 9cf8297, run on
+the landed cells under the tolerance lever. The same bench at trap's default tolerances has since landed on these
+cells (commits eb281ef, 16e2b6b); its runs at every corner are in the last section.*
 
 Bench: `loop` at slow, `signoff sim signoff/pll.toml loop --corner slow -j 1 --out build/loop-slow1` (design run,
 schematic, 2026-12-20), the bench with one pilot, no second 3 us settling run, one ngspice at a time and the
@@ -29,3 +31,21 @@ the committed DCO (the bank's floating plates, V16). The rebuilt cells were not 
   either at slow (433.7 ppm, runs/loop-pilot-runs.txt part 4).
 - **Fix.** The new bias (filters >= 40 pF, a start-up that lets go) and the new DCO cells, from the bias and DCO
   work; the bench keeps one pilot. Not yet run with them: lock_corners stays in signoff/pending.
+
+## The landed bench at every corner (design runs build/lp2-*, commit 16e2b6b, runs/loop-one-pilot.txt)
+
+The same flow at trap's default tolerances, the three corners at once beside three settling runs (6 to 9
+simulations on the 8 cores), schematic, 2026-12-20:
+- **tt:** lock 38.7 ppm (met; 60.4 ppm with two pilots), phase error 0.019 UI rms, model_agreement 8.98 %,
+  correction_sign 0 of 11, count 0 of 26, power 4.86 mW. The pilot read the DCO 744.7 ppm off the DCO deck's table
+  and -73.4 ppm a cycle at its held code.
+- **slow:** lock 214.9 ppm, model_agreement 24.25 % (both not met), correction_sign 0 of 11. The pilot: +1,367 ppm
+  and +16.5 ppm a cycle (the same pilot as the two-pilot bench's first one, to the digit).
+- **fast:** lock 271.1 ppm (not met), model_agreement 13.61 %, correction_sign 0 of 11 (6 of 6 with two pilots,
+  whose second settling run had moved the DCO 14,660 ppm). The pilot: +1,246 ppm and -259.6 ppm a cycle.
+- **Cost:** 71.5 / 59.7 / 84.5 min of wall and 6,421 / 5,265 / 7,745 s of CPU at tt / slow / fast; the main runs
+  140 to 210 s of CPU a reference cycle under that load. At fast each deck's operating point takes about 155 s of
+  true gmin stepping (measured on the pilot's deck alone, /tmp/op2).
+- **Read:** one pilot from the first snapshot reads the lock figure as well as or better than the two pilots did
+  at every corner, and about 18 min of wall a corner cheaper; lock_corners and model_agreement at slow still carry
+  the DCO's drift after a code change (the cause above), which the rebuilt cells are for.

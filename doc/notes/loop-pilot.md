@@ -46,3 +46,8 @@ test register's hold bit set (design review V2).
   and correction_sign stand in signoff/pending with these figures; the next step is a DCO whose frequency at a
   code does not depend on that history (or a bench that settles the DCO in the loop's deck at the code), with the
   loop bench's CPU (4,184 s at tt with the second settling run and pilot, budget 3,600 s) planned with it.
+- **One pilot again (landed, commits eb281ef and 16e2b6b).** The second settling run and second pilot did not hold
+  the DCO either (above), so the bench went back to one pilot from the first snapshot, the start that the main
+  runs share, with V17's 14-cycle step runs: lock 38.7 / 214.9 / 271.1 ppm and correction_sign 0 of 11 at every
+  corner (runs/loop-one-pilot.txt, doc/notes/loop-one-pilot-committed-cells.md), about 18 min of wall a corner
+  less.
