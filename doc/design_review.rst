@@ -412,10 +412,12 @@ the faults of V12 to V16 open.
        CI, behind the DTC's mismatch samples, and CI took 80 min.
      - The lock lists the closed-loop rows first (copied again); every bench runs one ngspice at a time, so that
        signoff's eight workers never run more than eight processes.
-     - The settle, model and drift benches and the loop bench's calibration and pilot run one ngspice at a time
-       (tests/test_blocks.py, tests/test_drift.py); the loop bench's two main runs still run side by side, since in
-       turn they would add about 36 min to each loop bench (pending: budget_ci_processes); CI's time:
-       doc/notes/ci-time.md (the submission of commit 71c4b8a did not finish within 120 minutes).
+     - The drift bench and the loop and settle benches' DCO calibration and pilot run one ngspice at a time
+       (tests/test_drift.py); the loop bench's two main runs still run side by side, since in turn they would add
+       about 36 min to each loop bench; the DTC calibration runs beside the DCO's, and the model bench runs more
+       than one deck only while fewer than eight ngspice run on the machine (tests/test_blocks.py), since CI of
+       f884512 took 7,514 s (pending: budget_ci_processes; doc/notes/ci-time.md; the submission of commit 71c4b8a
+       did not finish within 120 minutes).
    * - V22
      - minor
      - A reset released in the same step as a CLK_REF rise reads as a lost reference.

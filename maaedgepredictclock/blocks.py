@@ -16,6 +16,7 @@ from __future__ import annotations
 
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -61,22 +62,50 @@ def _finite(x, what: str) -> np.ndarray:
 
 # ------------------------------------------------------------------------------------------- ngspice slots
 
-NGSPICE_AT_ONCE = 1                  # ngspice runs at a time over the bench's threads, one thread each: signoff
-                                     # already runs 8 workers on CI's 8 cores, so a bench takes one core
+NGSPICE_AT_ONCE = 4                  # ngspice runs at a time over the bench's two threads (the DCO's blocks, the
+                                     # reference side's) at the most, and only while the machine has cores to
+                                     # spare: a run beyond the bench's first starts only if fewer than
+                                     # MACHINE_CORES ngspice processes run on the machine with it. Under signoff's
+                                     # eight busy workers the bench so runs one deck at a time; in the faults at
+                                     # CI's end, run one at a time, the coarse-tap fault's reruns took about 19 min
+                                     # (doc/notes/ci-time.md)
+MACHINE_CORES = 8
+
+
+def machine_ngspice() -> int:
+    """ngspice processes running on the machine now (every user's), from /proc."""
+    n = 0
+    for d in os.listdir("/proc"):
+        if d.isdigit():
+            try:
+                with open(f"/proc/{d}/comm") as f:
+                    n += f.read().strip() == "ngspice"
+            except OSError:
+                pass
+    return n
 
 
 class _Slots:
-    """A count of ngspice runs at a time: hold(k) waits until k are free."""
+    """A count of ngspice runs at a time: hold(k) waits until k are free and, for any run beyond the bench's
+    first, until the machine has a core without an ngspice run."""
 
     def __init__(self, n: int):
         self.n, self.free, self.cv = n, n, threading.Condition()
+
+    def _may(self, k: int) -> bool:
+        if self.free < k:
+            return False
+        if self.free == self.n:
+            return True                      # the bench's first run: always
+        return machine_ngspice() + k <= MACHINE_CORES
 
     @contextmanager
     def hold(self, k: int = 1):
         if not 0 < k <= self.n:
             raise BlockError(f"{k} ngspice runs at once, the bench allows {self.n}")
         with self.cv:
-            self.cv.wait_for(lambda: self.free >= k)
+            while not self._may(k):
+                self.cv.wait(timeout=2.0)
             self.free -= k
         try:
             yield

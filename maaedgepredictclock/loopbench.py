@@ -19,6 +19,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -1130,10 +1131,19 @@ def main(argv: list[str]) -> int:
           f"header {env['SIGNOFF_HEADER']}", flush=True)
     swap = SETTLE_SWAP if mode.startswith("settle") else ()
 
-    # 1, 2: the bench's own measurements at this corner, on the transistor blocks, one deck after the other
+    # 1, 2: the bench's own measurements at this corner, on the transistor blocks: the DTC's calibration deck is
+    # independent of the DCO's, so it runs beside them (one more ngspice for about 3 min; signoff/pending:
+    # budget_ci_processes), the DCO's decks one after the other
     kick_setup(env)
-    dco = choose_band(env, f_target, settle="xdco" not in swap)
-    dtc_box = measure_dtc(env)
+    dtc_box = {}
+    th = threading.Thread(target=lambda: dtc_box.update(measure_dtc(env)))
+    th.start()
+    try:
+        dco = choose_band(env, f_target, settle="xdco" not in swap)
+    finally:
+        th.join()
+    if "step" not in dtc_box:
+        raise BenchError("the DTC calibration did not finish (see cal_dtc.log)")
     beh = {}
     if "xdco" in swap:
         # the behavioural oscillator: a line through the band's fine-128 point with its 0..255 slope, and the

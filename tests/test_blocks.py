@@ -367,14 +367,28 @@ def test_bias_noise_fails_without_standins_or_when_dc_moves(tmp_path, monkeypatc
 
 # ---- one ngspice run at a time; the cells' ports by name ----
 
-def test_one_ngspice_run_at_a_time():
-    # signoff runs 8 workers on CI's 8 cores: the bench takes one core, and no deck runs two ngspice at once
-    assert B.NGSPICE_AT_ONCE == 1 and B._SLOTS.n == 1
+def test_more_ngspice_runs_only_on_idle_cores(monkeypatch):
+    # the bench's first run always starts; a run beyond it only while fewer than MACHINE_CORES ngspice processes
+    # run on the machine (signoff's eight busy workers: one at a time; the faults at CI's end: up to four)
+    assert B.NGSPICE_AT_ONCE == 4 and B.MACHINE_CORES == 8
+    slots = B._Slots(4)
+    monkeypatch.setattr(B, "machine_ngspice", lambda: 8)
+    assert slots._may(1)                          # nothing held: the first run goes
+    slots.free = 3                                # one held
+    assert not slots._may(1)                      # eight already run: wait
+    monkeypatch.setattr(B, "machine_ngspice", lambda: 5)
+    assert slots._may(1) and slots._may(3) and not slots._may(4)
+    slots.free = 0
+    assert not slots._may(1)                      # all four held
     src = (B.lb.ROOT / "maaedgepredictclock" / "blocks.py").read_text()
     assert "lb.run_ngspice_side_by_side(" not in src and "lb.kick_setup(" not in src
     with pytest.raises(B.BlockError):
-        with B._SLOTS.hold(2):
+        with B._SLOTS.hold(5):
             pass
+
+
+def test_machine_ngspice_counts_processes():
+    assert isinstance(B.machine_ngspice(), int) and B.machine_ngspice() >= 0
 
 
 BIAS_OLD = ".subckt bias EN VBN VBP VDD VSS\n{body}.ends\n"

@@ -34,7 +34,14 @@ CI passes 120 minutes does not land.
    change ran on a slower machine than CI of 0b78142 had: the settling run's cycle cost 80 s of CPU idle and 117 to
    133 s beside 6 to 9 other simulations, against 69 s in CI of 0b78142, and the settle bench took 84 and 94 min of
    wall at tt and fast, the loop bench 60 to 85 min. At those rates the whole of CI is about 800 CPU-minutes, so
-   about 100 minutes on 8 cores whatever the order; its clean-clone run is recorded in runs/ci-*.txt.
+   about 100 minutes on 8 cores whatever the order. Its clean-clone CI (runs/ci-f884512.txt) took 7,514 s: the spec
+   group 5,769 s (the settling run at fast its last bench, about 95 min) and the faults 1,675 s, the coarse-tap
+   fault's three model reruns two at a time and one ngspice at a time each (about 11 and 13 min). The commit after
+   it (not run through the whole of CI here) lets the model bench run up to four decks at once while fewer than
+   eight ngspice run on the machine (so in the faults, and not under signoff's busy workers; its figures at tt equal
+   CI's, build/mv-tt), and runs the loop and settle benches' DTC calibration beside their DCO calibration again, as
+   in CI of 0b78142 (the settling run's calibration and pilot figures at slow equal CI's, build/sv-slow, stopped after its pilot): about 11 and 3 min
+   less, about 110 min by that run's times.
 
 **Cause.** The two long benches cost 60 to 110 s of CPU a reference cycle under CI's load (every one of ~1,500 to
 2,000 devices evaluated at 1,100 to 1,200 time points a cycle, trtol = 1 forced by the XSPICE parts, which the DTC's
@@ -46,5 +53,5 @@ change not yet made). The settling run cannot be shorter from 300 ppm off: its 1
 rise 7 at tt and reaches 56.4 ppm only at rise 19 (runs/settle-preset-off.txt). The rows
 budget_cpu_loop, budget_cpu_settle and budget_cpu_dtc stand in signoff/pending with their figures. The model bench's
 three ngspice runs at a time (blocks.NGSPICE_AT_ONCE) cost the start of CI about what they save in the faults when
-the eight cores are full (the loops began about 3 min later, the faults took 3 min less); one or two is the next
-thing to measure.
+the eight cores are full (the loops began about 3 min later, the faults took 3 min less); it now takes more than one
+only while the machine has idle cores.

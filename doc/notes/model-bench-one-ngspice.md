@@ -37,3 +37,13 @@ The model itself took 14.8 s. Its figures equal CI's to the digit: blk_l1m −96
 The wall is now the sum of the decks, about 10 minutes under this load. The architecture's budget for the bench
 is ≤ 10 min of CPU. The CPU itself hardly changes with the count, since the same decks run. It is 2.7× slow-r4's
 here because of the load: blk_dtc alone cost 195 s of CPU against 71 s in slow-r4.
+
+## Then: more than one deck only on idle cores
+
+One deck at a time, the coarse-tap fault's three model reruns at CI's end took about 11 and 13 min, two corners at a
+time, in the clean-clone CI of commit f884512 (runs/ci-f884512.txt: the faults 1,675 s of its 7,514 s). The bench
+now allows up to four decks at once (NGSPICE_AT_ONCE = 4), but a deck beyond its first starts only while fewer than
+MACHINE_CORES = 8 ngspice processes run on the machine (counted from /proc): under signoff's eight busy workers it
+still runs one deck at a time, and in the faults up to four. tests/test_blocks.py checks the rule with the count
+stood in. The model bench at tt with the rule (build/mv-tt, `signoff sim signoff/pll.toml model --corner tt`, beside
+one settle calibration) gave the figures of CI's run at tt; it was not run through the whole of CI.
