@@ -27,7 +27,7 @@ bench that fails at fast fails the met rows count and model_agreement.
 alone converge at once. The landing keeps the first cut's cells.
 
 **Tried since** (the rebuilt cells' fast pilot deck of build/d/loop2-fast with the rebuilt tree's levels, the
-tolerance lever on, `tran 5p 10p` so that only the operating point is asked for; /tmp/op, 2026-12-20):
+tolerance lever on, `tran 5p 10p` so that only the operating point is asked for; copies outside the tree, not kept, 2026-12-20):
 - As it was: dynamic gmin, true gmin and source stepping failed, then the transient op failed with "timestep too
   small", after 1,190 s of CPU. Its last node voltages are the DTC's code-latch outputs and decoder selects
   (xdtc.se0 about -1e12 V, xdtc.xmux.seb[0], se1, se4, so0, en1..en3, last): the Newton iteration diverges in the

@@ -45,7 +45,7 @@ simulations on the 8 cores), schematic, 2026-12-20:
   whose second settling run had moved the DCO 14,660 ppm). The pilot: +1,246 ppm and -259.6 ppm a cycle.
 - **Cost:** 71.5 / 59.7 / 84.5 min of wall and 6,421 / 5,265 / 7,745 s of CPU at tt / slow / fast; the main runs
   140 to 210 s of CPU a reference cycle under that load. At fast each deck's operating point takes about 155 s of
-  true gmin stepping (measured on the pilot's deck alone, /tmp/op2).
+  true gmin stepping (measured on a copy of the pilot's deck that stops after its operating point, 2026-12-20; the copy was not kept).
 - **Read:** one pilot from the first snapshot reads the lock figure as well as or better than the two pilots did
   at every corner, and about 18 min of wall a corner cheaper; lock_corners and model_agreement at slow still carry
   the DCO's drift after a code change (the cause above), which the rebuilt cells are for.
