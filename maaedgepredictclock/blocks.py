@@ -67,8 +67,8 @@ NGSPICE_AT_ONCE = 4                  # ngspice runs at a time over the bench's t
                                      # spare: a run beyond the bench's first starts only if fewer than
                                      # MACHINE_CORES ngspice processes run on the machine with it. Under signoff's
                                      # eight busy workers the bench so runs one deck at a time; in the faults at
-                                     # CI's end, run one at a time, the coarse-tap fault's reruns took about 19 min
-                                     # (doc/notes/ci-time.md)
+                                     # CI's end, run one at a time, the coarse-tap fault's reruns took about 24 min
+                                     # (runs/ci-f884512.txt, doc/notes/ci-time.md)
 MACHINE_CORES = 8
 
 

@@ -111,8 +111,9 @@ def failures(log: str) -> list[str]:
 
 
 def run_ngspice(env: dict, deck: str, name: str) -> dict:
-    """Write and run one deck in the run folder, one ngspice process (one thread), and wait for it, so that signoff's
-    eight workers run one process each; return its raw file's vectors. Any failure raises."""
+    """Write and run one deck in the run folder, one ngspice process (one thread), and wait for it; return its raw
+    file's vectors. Any failure raises. The caller's thread waits, so a bench runs one deck at a time but where it
+    starts a second thread (the DTC's calibration beside the DCO's, in main)."""
     d = env["dir"]
     w0 = time.time()
     print(f"# start {name}", flush=True)
