@@ -367,7 +367,8 @@ other, one ngspice process of one thread; its two main runs run side by side (ru
    the step Δ, so K̂_R = T_R/Δ and K̂ = K̂_R/FCW; after it, the bias and DCO at every band give the band whose fine
    range holds FCW·fR nearest its middle and K_DCO, the DCO settles for 3 µs at the code below the estimate (the
    snapshot every loop deck starts from, doc/notes/loop-dco-drift.md), and the codes around it are measured from
-   the snapshot.
+   the snapshot. The loop decks hold the snapshot's nodes at the operating point with B-sources that carry nothing
+   for t > 0 (`.ic` cost four times as much an operating-point iteration, doc/notes/loop-op-ic-cost.md).
 2. **One open-loop pilot**: three reference cycles of the loop's own deck with the hold bit set, from that
    snapshot, the start that the main runs share (the loop's deck runs the DCO 700 to 14,700 ppm away from the DCO's
    own deck). It measures CKV's frequency at the held code and its change from cycle to cycle, the TDC step τ from

@@ -19,5 +19,22 @@ does, without the row search. On the same deck the operating point came out the 
 (tests/test_loopbench.py, hold_at_op) holds an RC node at its snapshot at the operating point and sees it released
 with the RC's own time constant. The DCO's calibration decks keep `.ic` (three nodes, no gmin stepping).
 
-**Not done.** No whole loop bench was run on the change before CI; the loop decks' figures depend on the
-operating point only through the values, which are unchanged at the printed precision.
+**On the rebuilt cells** (not landed; the port of commit 9b3fe96's bias and DCO onto this bench, branch
+rebuild-port, its loop bench at fast, 2026-12-21): the pilot deck holds 100 snapshot nodes. Its operating point alone
+(copies outside the tree, `.tran 5p 10p`):
+
+| operating point | CPU | iterations | path |
+|---|---|---|---|
+| snapshot by `.ic` (as in commit 9b3fe96) | 536 s | 4,380 (118 ms each) | true gmin stepping converges |
+| snapshot by hold_at_op | 251 s | 13,335 (15 ms each) | every stepping fails; ngspice's transient operating point converges, twice (the logic's outputs moved after the first) |
+| hold_at_op, transient operating point at once (`noopiter gminsteps=0 srcsteps=0`) | 49 s | 2,130 | transient operating point, twice |
+
+The three land on different states of the storage nodes (retime, TDC and counter latches, the DTC's enable flop:
+139 nodes differ by more than 1 mV, each a valid state); the analog nodes agree. In the loop bench the second row
+failed the pilot: source stepping leaves "singular matrix" warnings in the log, which the bench counts as a failed
+run. So the rebuilt cells' operating point at fast was slow because of the `.ic` cost and the failing steps, not
+because none exists; this is what kept the rebuilt cells out of the last two landings
+(doc/notes/dco-bias-rebuild-not-landed.md).
+
+**Not done.** No whole loop bench of the landed cells was run on the change before CI; their decks' figures depend on
+the operating point only through its values, which are unchanged at the printed precision.
