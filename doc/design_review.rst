@@ -417,7 +417,10 @@ the faults of V12 to V16 open.
        about 36 min to each loop bench; the DTC calibration runs beside the DCO's, and the model bench runs more
        than one deck only while fewer than eight ngspice run on the machine (tests/test_blocks.py), since CI of
        f884512 took 7,514 s (pending: budget_ci_processes; doc/notes/ci-time.md; the submission of commit 71c4b8a
-       did not finish within 120 minutes).
+       did not finish within 120 minutes). The landing of commit 3af9cc6's change took 6,824 s; the loop decks'
+       snapshot is held by B-sources at the operating point in place of `.ic` (tests/test_loopbench.py,
+       hold_at_op; the fast operating point 128 s to 40 s, doc/notes/loop-op-ic-cost.md). CI is still over 60 minutes
+       (pending: budget_ci_time).
    * - V22
      - minor
      - A reset released in the same step as a CLK_REF rise reads as a lost reference.

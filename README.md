@@ -44,18 +44,18 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 | DTC range (≥ 2222 ps) | 4973.1 / 6217.5 / 3997.3 ps (R11's 3.0 ns at fast met) | `dtc` bench in CI of commit 0b78142 (CI of 9c2c366 the same) (KLU; runs r3-tt, r4-slow8, r3-fast of runs/dtc-redesign.txt without it: 6216.6 ps at slow, the rest the same) | schematic |
 | DTC step at slow (≤ 40 ps) | 24.68 ps at slow (19.74 at tt, 15.86 at fast) | `dtc` bench, the same CI run | schematic |
 | DTC INL at slow, 8 seeds (≤ 15 ps) | 5.94 to 11.57 ps over the 8 fixed-seed samples (8.07, 7.38, 9.95, 11.57, 7.77, 10.45, 5.94, 8.62) | `dtc` bench at slow with 8 samples, CI of commit 0b78142 (CI of 9c2c366 the same) (run r4-slow8 of runs/dtc-redesign.txt the same) | schematic |
-| lock at tt (≤ 100 ppm) | **38.7 ppm** at tt (least-squares frequency of CLKOUT over rises 2 to 13, eleven cycles after ACQUIRE); phase error 0.019 UI rms; pilot 744.7 ppm off the DCO deck's table and −73.4 ppm a cycle at its held code, preset expected +1.1 ppm | `loop` bench, design runs build/lp2-tt, build/lp2-slow, build/lp2-fast of commit 16e2b6b (runs/loop-one-pilot.txt); the clean-clone CI of commit f884512 the same to the digit (runs/ci-f884512.txt) | schematic |
-| lock at every corner (≤ 100 ppm) | 38.7 / not met 214.9 / not met 271.1 ppm (pilot drift −73.4 / +16.5 / −259.6 ppm a cycle) | the same runs | schematic |
-| counted edges (0 errors) | 0 of 26 strobes at every corner | the same runs | schematic |
-| correction sign (0 wrong cycles) | 0 of 11 at every corner (±0.05 UI steps at rises 2 and 8) | the same runs | schematic |
-| power at tt, 900 MHz (≤ 22 mW) | 4.86 mW at tt (4.50 mW at slow) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same run | schematic |
+| lock at tt (≤ 100 ppm) | **38.8 ppm** at tt (least-squares frequency of CLKOUT over rises 2 to 13, eleven cycles after ACQUIRE); phase error 0.019 UI rms; pilot 750.7 ppm off the DCO deck's table and −54.7 ppm a cycle at its held code, preset expected +7.0 ppm | `loop` bench in the clean-clone CI of commit c519ef5 (runs/ci-c519ef5.txt: the snapshot held by B-sources at the operating point, doc/notes/loop-op-ic-cost.md); before it, with `.ic`, 38.7 / 214.9 / 271.1 ppm (design runs of commit 16e2b6b, runs/loop-one-pilot.txt, and CI of f884512 the same to the digit) | schematic |
+| lock at every corner (≤ 100 ppm) | 38.8 / not met 220.2 / not met 233.3 ppm (pilot drift −54.7 / +21.5 / −281.8 ppm a cycle) | the same CI run | schematic |
+| counted edges (0 errors) | 0 of 26 strobes at every corner | the same CI run | schematic |
+| correction sign (0 wrong cycles) | 0 of 11 at every corner (±0.05 UI steps at rises 2 and 8) | the same CI run | schematic |
+| power at tt, 900 MHz (≤ 22 mW) | 4.86 mW at tt (4.50 mW at slow) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same CI run | schematic |
 | settling run (≤ 100 ppm) | 56.4 / 16.7 / 45.3 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes (36 cycles, the counter fitted at the corner); with the loop opened 285.2 ppm at tt | `settle` bench, design runs build/st3-tt, build/st3-fast of commit eb281ef (runs/settle-preset-off.txt), at slow the same deck in runs/settle-preset-slow.txt (commit 9cf8297); open loop: runs/settle_open-tt.txt; CI of commit f884512 the same (runs/ci-f884512.txt) | schematic, behavioural oscillator and counter |
 | bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.609 / 0.575 / 0.610 MHz, bw_max 1.560 / 1.559 / 1.569 MHz, peaking 0.74 / 0.76 / 0.74 dB | `model` bench in CI of commit 0b78142 (the block measurement at each corner, then the model; CI of 9c2c366 the same) | model on schematic blocks |
 | random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | **not met**: a figure stands only where the linear model holds (M23, design review V19): 48.67 ps at slow (3σ_e 0.78 of the TDC's half-window, the time-domain lane −0.34 dB; the bias line 47.3 ps, the ring 11.0 ps); none at tt and fast (3σ_e 2.47 and 6.36 times the half-window, 14.9 % and 45.5 % of the TDC readings clipped; linear 87.9 and 113.5 ps, the lane 815.5 and 1,694 ps) (an estimate from `.noise` and the ring's impulse sensitivity) | `model` bench with this change's model on the landed cells (design runs build/m1, doc/notes/model-jitter-validity.md; CI of 0b78142 gave the same linear figures) | model estimate on schematic blocks |
 | worst fractional spur after DTC gain calibration (≤ −27 dBc) | −35.9 / −41.4 / −42.1 dBc | the same CI run (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
 | LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 4,905 / 5,227 / 4,594 cycles | the same runs | model |
 | TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met** at tt and fast: 0.66 / 0.08 / 1.67 dB (0.21 / 0.08 / 1.14 dB in CI of 9c2c366, before the filter resistors' noise) | the same runs | model |
-| model agreement on the phase-step response (≤ 20 %) | 8.98 / **not met 24.25** / 13.61 % (the step at rise 2, back at rise 8, 14-cycle runs, design review V17); with the loop opened 25.4 % at slow (runs/loop-open-slow.txt) | `loop` bench, design runs build/lp2-tt, build/lp2-slow, build/lp2-fast of commit 16e2b6b (runs/loop-one-pilot.txt); the clean-clone CI of commit f884512 the same to the digit (runs/ci-f884512.txt): its step runs against the model's step response at each corner's own figures | schematic against model |
+| model agreement on the phase-step response (≤ 20 %) | 8.78 / **not met 25.12** / 13.70 % (the step at rise 2, back at rise 8, 14-cycle runs, design review V17); with the loop opened 25.4 % at slow (runs/loop-open-slow.txt) | `loop` bench in the clean-clone CI of commit c519ef5 (runs/ci-c519ef5.txt; with `.ic`, 8.98 / 24.25 / 13.61 %: runs/loop-one-pilot.txt, CI of f884512): its step runs against the model's step response at each corner's own figures | schematic against model |
 | logic bench (0 failed checks) | 0 failed checks (77 checks in 17 cases) | `logic` bench in CI of commit 0b78142 (CI of 9c2c366 the same) (the design run build/logic/r23 the same) | RTL against the cycle model |
 | S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 7 LOCKED falls in 9 hops (net slips 0), loop gain 0.501 to 1.981, bandwidth 0.420 to 2.887 MHz; peaking 0.95 dB met (doc/notes/drift-hop-fine-gain.md) | `drift` bench at tt in CI of commit 0b78142 (the design run build/drift-h/tt3 of runs/drift-first.txt the same) | model on schematic band records |
 | logic reset (0 unknown outputs) | 0 | `logic_reset` in CI of commit 0b78142 (CI of 9c2c366 the same) (`make logic-reset`, Icarus) | RTL |

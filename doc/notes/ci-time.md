@@ -1,4 +1,4 @@
-# CI: over its 60 minutes on 8 cores, five recorded attempts
+# CI: over its 60 minutes on 8 cores, six recorded attempts
 
 **Limit.** CI must finish in 60 minutes on 8 cores (the plan's section 7); a submission whose
 CI passes 120 minutes does not land.
@@ -42,6 +42,18 @@ CI passes 120 minutes does not land.
    CI's, build/mv-tt), and runs the loop and settle benches' DTC calibration beside their DCO calibration again, as
    in CI of 0b78142 (the settling run's calibration and pilot figures at slow equal CI's, build/sv-slow, stopped after its pilot): about 11 and 3 min
    less, about 110 min by that run's times.
+
+6. The landing of commit 3af9cc6's change (its CI passed there in 6,824 s, still over 60 minutes). This change
+   (commit c519ef5) holds the loop decks' DCO snapshot by B-sources at the operating point in place of `.ic`, whose
+   row search made each operating-point iteration four times dearer (doc/notes/loop-op-ic-cost.md): at fast the
+   pilot's operating point fell from 128 s to 40 s of CPU, about 4.5 min of CPU a CI over the three fast decks, so a
+   small lever. Its clean-clone CI (runs/ci-c519ef5.txt) exited 0 with SIGNOFF OPEN in 7,949 s (826 CPU-min), but it
+   ran beside a loop bench of the rebuilt cells' port for its first 118 min (8,134 s of CPU; up to 13 ngspice on the 8
+   cores), so its time does not measure the landing's: the spec group took 7,105 s (5,769 s in CI of f884512), the
+   faults 739 s (1,675 s there; the model bench's decks side by side in the faults' reruns, commit 3af9cc6). The loop
+   figures moved by the operating point's change in the last digits (lock 38.84 / 220.25 / 233.32 ppm against
+   38.73 / 214.93 / 271.14; the same rows met and unmet); the settle, dtc, dco, model and drift figures are the same to
+   the digit as CI of f884512's.
 
 **Cause.** The two long benches cost 60 to 110 s of CPU a reference cycle under CI's load (every one of ~1,500 to
 2,000 devices evaluated at 1,100 to 1,200 time points a cycle, trtol = 1 forced by the XSPICE parts, which the DTC's

@@ -53,4 +53,10 @@ iteration ended, not the cause. A port of the rebuilt cells onto the present loo
 this landing, with BYP, the bias port check, the snapshot's skipped DAC nodes and the transient operating point at
 once) was built outside the landing; its first loop bench run at fast stopped at its pilot, whose log carried the
 failing source stepping's singular-matrix warnings (a run the bench voids), before the transient operating point was
-started at once.
+started at once. Rerun so (runs/loop-rebuilt-port-fast.txt, beside the clean-clone CI of commit c519ef5), it ran to
+its figures at fast: lock 117.1 ppm (the landed cells: 271.1; row 100), count 0 of 26, correction_sign 1 of 11
+cycles wrong (the landed cells: 0; row 0), model_agreement 18.27 % (13.61 %; row 20), 10.57 mW; the pilot read the
+DCO 1,693 ppm off its own deck's table and drifting -57.3 ppm a cycle (the landed cells: -259.6), 8,134 s of CPU and
+119 min of wall beside 8 to 11 other ngspice. So the rebuilt DCO drifts less, but the loop at fast still misses its
+lock row and now misses one correction sign; the port stays out of the landing until its benches have run at every
+corner (loop at tt and slow, settle at slow, and the rest of the plan's table on these cells).
