@@ -58,5 +58,8 @@ its figures at fast: lock 117.1 ppm (the landed cells: 271.1; row 100), count 0 
 cycles wrong (the landed cells: 0; row 0), model_agreement 18.27 % (13.61 %; row 20), 10.57 mW; the pilot read the
 DCO 1,693 ppm off its own deck's table and drifting -57.3 ppm a cycle (the landed cells: -259.6), 8,134 s of CPU and
 119 min of wall beside 8 to 11 other ngspice. So the rebuilt DCO drifts less, but the loop at fast still misses its
-lock row and now misses one correction sign; the port stays out of the landing until its benches have run at every
-corner (loop at tt and slow, settle at slow, and the rest of the plan's table on these cells).
+lock row and now misses one correction sign. At tt (runs/loop-rebuilt-port-tt.txt, the machine otherwise idle) every
+row of the bench was met: lock 10.3 ppm (the landed cells: 38.8), count 0, correction_sign 0 of 11, model_agreement
+17.12 % (8.78 %), 9.96 mW; the pilot drifted -18.0 ppm a cycle (-54.7), in 6,435 s of CPU and 66 min of wall. The
+port stays out of the landing until its benches have run at every corner (loop at slow, settle at slow, and the
+rest of the plan's table on these cells).
