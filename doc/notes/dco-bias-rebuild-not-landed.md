@@ -41,15 +41,9 @@ tolerance lever on, `tran 5p 10p` so that only the operating point is asked for;
 - `.ic` (not `.nodeset`) of the DTC's 99 unbracketed nodes from the tt operating point: dynamic gmin stepping failed,
   true gmin stepping started (stopped after 5 min).
 
-**Found since** (2026-12-21; doc/notes/loop-op-ic-cost.md). The cost was the snapshot's `.ic` itself: with KLU,
-ngspice 45 clears each `.ic` node's row by a search over every node at every iteration of the operating point, so an
-iteration of the rebuilt fast pilot deck (100 snapshot nodes) cost 118 ms against 15 ms in its transient, and the
-536 s of true gmin stepping were mostly that search. On the landed cells the same held at a smaller scale (128 s,
-66 ms an iteration, 39 nodes). The loop decks now hold the snapshot with B-sources that act at the operating point
-alone (loopbench.hold_at_op): the landed cells' fast pilot reached the same operating point (within 1 uV) in 40 s.
-On the rebuilt cells every stepping then failed and ngspice's own transient operating point converged (251 s); started
-at once (`noopiter gminsteps=0 srcsteps=0`) it took 49 s. The DTC's latch and decode were where the failing Newton
-iteration ended, not the cause. A port of the rebuilt cells onto the present loop and settle benches (the bench of
+**Found since** (2026-12-21). The slow operating point at fast was the cost of the snapshot's `.ic` and of the failing
+stepping phases, not a missing solution; the measurements and the fix are in doc/notes/loop-op-ic-cost.md. The DTC's
+latch and decode were where the failing Newton iteration ended, not the cause. A port of the rebuilt cells onto the present loop and settle benches (the bench of
 this landing, with BYP, the bias port check, the snapshot's skipped DAC nodes and the transient operating point at
 once) was built outside the landing; its first loop bench run at fast stopped at its pilot, whose log carried the
 failing source stepping's singular-matrix warnings (a run the bench voids), before the transient operating point was

@@ -36,5 +36,8 @@ run. So the rebuilt cells' operating point at fast was slow because of the `.ic`
 because none exists; this is what kept the rebuilt cells out of the last two landings
 (doc/notes/dco-bias-rebuild-not-landed.md).
 
-**Not done.** No whole loop bench of the landed cells was run on the change before CI; their decks' figures depend on
-the operating point only through its values, which are unchanged at the printed precision.
+**What the whole benches read.** The operating point is unchanged at the printed precision, but the loop benches'
+figures moved in their last digits in the clean-clone CI of commit c519ef5 (runs/ci-c519ef5.txt): lock 38.84 /
+220.25 / 233.32 ppm against 38.73 / 214.93 / 271.14 with `.ic`, model_agreement 8.78 / 25.12 / 13.70 % against
+8.98 / 24.25 / 13.61 %; the same rows are met and unmet. The settle bench's deck holds no snapshot and read the same
+to the digit.
