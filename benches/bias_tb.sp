@@ -1,35 +1,48 @@
-* bias_tb: settling of the bias cell after EN rises (R8: 0.1 % within WAIT_BIAS = 2048 reference cycles = 40.96 us)
-* EN reaches the cell through a kit buf_2 fed by a 200 ps edge at 1 us; the supply is steady. VBN and VBP are loaded
-* by their next stage: kit devices of the DCO's sizes on each line (110 + 1 starving units of 2/1 on VBN, the 240
-* header units of 2/0.5 on VBP), drains on their own supply VDDL so that the bias supply VDD carries the cell alone.
-* Prints: t_settle_us (EN edge to the later of VBN and VBP entering 0.1 % of their final values for good),
-* vbn_v, vbp_v (final), ibias_ua and p_mw (the cell's supply, final), and filter time constants tau_vbn_us,
-* tau_vbp_us (63 % points after EN, start-up included). Final = mean over 79..80 us.
-* A second run drops EN again at 40 us: vbn_off_v and vbp_off_v (VBN and VDD - VBP at 45 us) show the off state.
+* ================================================================================================================
+* bias_tb: settling of the bias cell after EN rises, with its filter resistors bypassed during WAIT_BIAS
+* ================================================================================================================
+* EN at 1 us and BYP (high from the start, low 41 us after EN: RESET and WAIT_BIAS's 2,048 cycles) reach the cell
+* through kit buf_2s; the supply is steady. Loads: the DCO's starving array and the DAC's reference on VBN (254 groups
+* of 20 nfet 1/4 units on one res_high_po L=11 each, drains at 0.35 V on VDDL), 5 pF of header on VBP.
+* Prints t_settle_us (EN to the later of VBN and VBP entering 0.1 % of final for good), vbn_v, vbp_v, ibias_ua,
+* p_mw (final = mean over 99..100 us), vbn_byp_pct and vbp_byp_pct (largest deviation from final in % after BYP
+* falls, 42.2 to 100 us), vbn_op_pct (final against the .op with BYP low), tau_vbn_us and tau_vbp_us (63 %
+* points after EN), and vbn_off_v and vbp_off_v (VBN and VDD - VBP 5 us after EN falls in a second run).
 
+* ---- supplies and control ----
 VDD  VDD  0 {vdd}
-VDDL VDDL 0 {vdd}
+VDDL VDDL 0 0.35
 VSS  VSS  0 0
 .param toff = 1
-VEN ens 0 PWL(0 0 1u 0 1.0002u {vdd} {toff} {vdd} {toff+0.2n} 0)
+.param en0 = 0
+VEN ens 0 PWL(0 {en0*vdd} 1u {en0*vdd} 1.0002u {vdd} {toff} {vdd} {toff+0.2n} 0)
+VBY byps 0 PWL(0 {vdd} 42u {vdd} 42.0002u 0)
 XBEN ens VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
-XBIAS EN VBN VBP VDD VSS bias
-* next-stage loads: the DCO's starving array and DAC reference on VBN, its header on VBP
-XLN VDDL VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=111 m=111
-XLP VSS VBP VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=240 m=240
+XBBY byps VSS VSS VDD VDD BYP sky130_fd_sc_hd__buf_2
+XBIAS EN BYP VBN VBP VDD VSS bias
+
+* ---- loads: the DCO's starving array on VBN, its header on VBP ----
+.subckt dco_starve_load D G VSS
+XU D G s VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=5080 m=5080
+XR s VSS VSS sky130_fd_pr__res_high_po L=11 W=88.9 mult=1
+.ends
+XLN VDDL VBN VSS dco_starve_load
+CLP VBP VDD 5p
 
 .control
 set num_threads=1
-tran 20n 80u 0 20n
-meas tran vbnf avg v(vbn) from=79u to=80u
-meas tran vbpf avg v(vbp) from=79u to=80u
-meas tran idd avg i(vdd) from=79u to=80u
+* ---- EN rises at 1 us, BYP falls at 42 us ----
+tran 20n 100u 0 20n
+meas tran vbnf avg v(vbn) from=99u to=100u
+meas tran vbpf avg v(vbp) from=99u to=100u
+meas tran idd avg i(vdd) from=99u to=100u
+meas tran vsup avg v(vdd) from=99u to=100u
 let lo = vbnf*0.999
 let hi = vbpf*1.001
 meas tran tn when v(vbn)=$&lo cross=LAST
 meas tran tp when v(vbp)=$&hi cross=LAST
-meas tran vbnpk max v(vbn) from=1u to=80u
-meas tran vbpmin min v(vbp) from=1.1u to=80u
+meas tran vbnpk max v(vbn) from=1u to=100u
+meas tran vbpmin min v(vbp) from=1.1u to=100u
 let tnx = tn
 let tpx = tp
 * an overshoot past the upper (VBN) or lower (VBP) 0.1 % line also counts
@@ -52,8 +65,26 @@ if tpx > ts
   let ts = tpx
 end
 let tsus = (ts - 1u)*1e6
+* ---- after BYP falls: the largest deviation from final ----
+meas tran nmax max v(vbn) from=42.2u to=100u
+meas tran nmin min v(vbn) from=42.2u to=100u
+meas tran pmax max v(vbp) from=42.2u to=100u
+meas tran pmin min v(vbp) from=42.2u to=100u
+let dn1 = abs(nmax - vbnf)
+let dn2 = abs(vbnf - nmin)
+let nbyp = dn1
+if dn2 > nbyp
+  let nbyp = dn2
+end
+let dp1 = abs(pmax - vbpf)
+let dp2 = abs(vbpf - pmin)
+let pbyp = dp1
+if dp2 > pbyp
+  let pbyp = dp2
+end
+let nbyppct = nbyp/vbnf*100
+let pbyppct = pbyp/vbpf*100
 let n63 = vbnf*0.632
-meas tran vsup avg v(vdd) from=79u to=80u
 let p63 = vsup - (vsup - vbpf)*0.632
 meas tran tn63 when v(vbn)=$&n63 cross=1
 meas tran tp63 when v(vbp)=$&p63 cross=1
@@ -63,19 +94,30 @@ let ib = -idd*1e6
 let pm = -idd*vsup*1e3
 echo "t_settle_us = $&tsus"
 echo "vbn_v = $&vbnf"
+set vbnfs = "$&vbnf"
 echo "vbp_v = $&vbpf"
 echo "ibias_ua = $&ib"
 echo "p_mw = $&pm"
+echo "vbn_byp_pct = $&nbyppct"
+echo "vbp_byp_pct = $&pbyppct"
 echo "tau_vbn_us = $&taun"
 echo "tau_vbp_us = $&taup"
-alterparam toff = 40u
+* ---- the off state: EN falls at 30 us ----
+alterparam toff = 30u
 reset
-tran 20n 45u 0 20n
-meas tran vbnoff find v(vbn) at=45u
-meas tran vbpoff find v(vbp) at=45u
-meas tran vsup2 find v(vdd) at=45u
+tran 20n 35u 0 20n
+meas tran vbnoff find v(vbn) at=35u
+meas tran vbpoff find v(vbp) at=35u
+meas tran vsup2 find v(vdd) at=35u
 let vbpo = vsup2 - vbpoff
 echo "vbn_off_v = $&vbnoff"
 echo "vbp_off_v = $&vbpo"
+* ---- the operating point with EN high (no DC current in RN: BYP does not move it): final against it ----
+alterparam toff = 1
+alterparam en0 = 1
+reset
+op
+let nop = abs($vbnfs - v(vbn))/v(vbn)*100
+echo "vbn_op_pct = $&nop"
 .endc
 .end

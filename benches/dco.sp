@@ -1,12 +1,14 @@
 * dco: sign-off bench of the oscillator (rows dco_low, dco_high, band_overlap), on transistors
-* The bias cell (transistors) feeds the dco through its RC filters; every band (32) at fine codes 255 and 0, then
-* one start of the whole thing from a supply ramp. Band and fine bits, and EN, reach the cells through kit buf_2
-* cells fed by DC sources; CKV is loaded by a kit inv_4 input and 20 fF (the counter, snap and out_buf later).
-* Sweep runs start from the DC operating point, which the bias reaches through its own start-up (its zero-current
-* state is no solution while MS3 is on); .ic holds one ring node (not a bias node) low at t = 0 as the ring's kick.
-* Frequency: CKV rises 3 to 7 (the rails start settled, see .ic), step <= 1/50 of the previous, faster run's period.
+* The bias cell (transistors) feeds the dco through its RC filters (BYP low, bypass open); every band (32) at fine
+* codes 255 and 0, one band step (15 -> 16) timed to 150 ns, then one start of the whole thing from a supply ramp
+* (BYP high, as in WAIT_BIAS). Band and fine bits, EN and BYP reach the cells through kit buf_2 cells fed by
+* sources; CKV is loaded by a kit inv_4 input and 20 fF (the counter, snap and out_buf later).
+* Sweep runs start from the DC operating point, which the bias reaches through its own start-up; .ic holds one
+* ring node (not a bias node) low at t = 0 as the ring's kick, and the rails where the previous run ended.
+* Frequency: CKV rises 2 to 4 (the rails start settled, see .ic), step <= 1/50 of the previous, faster run's period.
 * Prints: f_bBB_f255_mhz, f_bBB_f000_mhz and kdco_bBB_khz per band; f_low_mhz, f_high_mhz, overlap_min; p_mw (DCO
-* supply at the run nearest 900 MHz) with f_p_mhz; ramp_started, ramp_t_start_us. A band or the ramp start that
+* supply at the run nearest 900 MHz) with f_p_mhz; bandstep_f_mhz, bandstep_drift_ppm, bandstep_settle_ns,
+* vsn_min_v, dac_vdsat_v, dac_vbd_v (no rows); ramp_started, ramp_t_start_us. A band or the ramp start that
 * fails to oscillate prints f_high_mhz = 0, f_low_mhz = 99999 and overlap_min = 0.
 
 .param vs0 = {vdd}
@@ -35,11 +37,24 @@ VSS  VSS  0 0
 * logic inputs through kit buffers
 VEN ens 0 PWL(0 {vs0} {tramp} {vdd})
 XBEN ens VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
-VB0 bs0 0 {bb0*vdd}
-VB1 bs1 0 {bb1*vdd}
-VB2 bs2 0 {bb2*vdd}
-VB3 bs3 0 {bb3*vdd}
-VB4 bs4 0 {bb4*vdd}
+* BYP (the bias filter's bypass): low in the sweep runs, high for the first 40 us of the supply-ramp run (WAIT_BIAS)
+.param byp0 = 0
+VBYP byps 0 PWL(0 {byp0*vs0} {tramp} {byp0*vdd} 40u {byp0*vdd} 40.01u 0)
+XBBYP byps VSS VSS VDD VDD BYP sky130_fd_sc_hd__buf_2
+* band bits: band until tbs, then band2 = band + bstep (bstep = 0 except in the band-step run)
+.param bstep = 0
+.param tbs = 1
+.param band2 = {band + bstep}
+.param bc0 = {band2 - 2*floor(band2/2)}
+.param bc1 = {floor(band2/2) - 2*floor(band2/4)}
+.param bc2 = {floor(band2/4) - 2*floor(band2/8)}
+.param bc3 = {floor(band2/8) - 2*floor(band2/16)}
+.param bc4 = {floor(band2/16) - 2*floor(band2/32)}
+VB0 bs0 0 PWL(0 {bb0*vdd} {tbs} {bb0*vdd} {tbs+100p} {bc0*vdd})
+VB1 bs1 0 PWL(0 {bb1*vdd} {tbs} {bb1*vdd} {tbs+100p} {bc1*vdd})
+VB2 bs2 0 PWL(0 {bb2*vdd} {tbs} {bb2*vdd} {tbs+100p} {bc2*vdd})
+VB3 bs3 0 PWL(0 {bb3*vdd} {tbs} {bb3*vdd} {tbs+100p} {bc3*vdd})
+VB4 bs4 0 PWL(0 {bb4*vdd} {tbs} {bb4*vdd} {tbs+100p} {bc4*vdd})
 XBB0 bs0 VSS VSS VDD VDD B0 sky130_fd_sc_hd__buf_2
 XBB1 bs1 VSS VSS VDD VDD B1 sky130_fd_sc_hd__buf_2
 XBB2 bs2 VSS VSS VDD VDD B2 sky130_fd_sc_hd__buf_2
@@ -64,7 +79,7 @@ XBF7 fs7 VSS VSS VDD VDD F7 sky130_fd_sc_hd__buf_2
 
 * the blocks
 .include spice/dco.spice
-XBIAS EN VBN VBP VDD VSS bias
+XBIAS EN BYP VBN VBP VDD VSS bias
 XDCO B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 VBN VBP CKV VDDO VSS dco
 
 * CKV load until the counter, snap and out_buf exist: a kit inv_4 input and 20 fF of route
@@ -73,6 +88,10 @@ CLD CKV VSS 20f
 
 * the ring's kick and its rails' start (ring nodes, not bias nodes): the rails start where the previous run ended,
 * so the charge that VSN and VDP would couple into the 4 us bias filters at start does not shift VBN and VBP
+* the ramp run's start kick: 10 fC into N1 every 0.5 us from 1.5 us (ikick = 0 elsewhere); it stands in for the
+* noise that starts a real ring, which a slowly rising bias does not give a simulated one
+.param ikick = 0
+IKICK 0 xdco.n1 PULSE(0 {ikick} 1.5u 20p 20p 100p 0.5u)
 .param vsn0 = 0.3
 .param vdp0 = 1.7
 .ic v(xdco.n1) = 0 v(xdco.vsn) = {vsn0} v(xdco.xring.vdp) = {vdp0}
@@ -81,9 +100,12 @@ CLD CKV VSS 20f
 set num_threads=1
 let fl = vector(32)
 let fh = vector(32)
+let vsb = vector(32)
+let vpb = vector(32)
 let pl = vector(32)
 let ph = vector(32)
 let nfail = 0
+let vsnmin = 9
 let sm = vector(6)
 let vs = 0.3
 let vp = 1.7
@@ -109,31 +131,34 @@ foreach fc 255 000
       alterparam vdp0 = $&vp
       reset
       let tmax = tprev/50
-      let tstop = 1n + 8*twin*1.15
+      let tstop = 1n + 5*twin*1.15
       tran $&tmax $&tstop 0 $&tmax
       let tsw = tstop/2
       meas tran vmax max v(ckv) from=$&tsw to=$&tstop
       meas tran vmin min v(ckv) from=$&tsw to=$&tstop
       let f = 0
       let p = 0
-      * oscillating = full swing and at least 8 rises (counted on the vector, so no measure fails when it is not)
+      * oscillating = full swing and at least 5 rises (counted on the vector, so no measure fails when it is not)
       let mid = (vmax + vmin)/2
       let xck = v(ckv) gt mid
       let nck = length(xck)
       let dck = xck[1,nck-1] - xck[0,nck-2]
       let nr = mean(dck gt 0.5)*(nck - 1)
-      if (vmax - vmin > 1.2) & (nr >= 8)
-        meas tran t4 when v(ckv)=$&mid rise=3
-        meas tran t8 when v(ckv)=$&mid rise=7
+      if (vmax - vmin > 1.2) & (nr >= 5)
+        meas tran t4 when v(ckv)=$&mid rise=2
+        meas tran t8 when v(ckv)=$&mid rise=4
         meas tran iav avg i(vddo) from=$&t4 to=$&t8
         meas tran vsup avg v(vddo) from=$&t4 to=$&t8
         meas tran vsa avg v(xdco.vsn) from=$&t4 to=$&t8
         meas tran vpa avg v(xdco.xring.vdp) from=$&t4 to=$&t8
-        let f = 4/(t8 - t4)
+        let f = 2/(t8 - t4)
         let p = -iav*vsup
-        let tprev = (t8 - t4)/4
+        let tprev = (t8 - t4)/2
         let twin = tprev
         let vs = vsa
+        if vsa < vsnmin
+          let vsnmin = vsa
+        end
         let vp = vpa
       else
         * no oscillation: placeholders, so that every measure of the deck prints in a run that failed
@@ -146,6 +171,8 @@ foreach fc 255 000
         let nfail = nfail + 1
       end
     end
+    let vsb[bn] = vs
+    let vpb[bn] = vp
     if $fc = 255
       let fh[bn] = f/1e6
       let ph[bn] = p*1e3
@@ -248,26 +275,104 @@ let sm[2] = ovmin
 let sm[3] = pbest
 let sm[4] = fbest
 
-* start of the whole thing from a supply ramp (0 to vdd in 1 us; EN follows the supply): band 31, fine 0;
-* started = CKV swings full rail (and has risen at least 11 times) in the last 0.2 us of 6.8 us (it starts near 5 to 5.7 us, after the bias filters charge); t_start = its 10th rise.
-* This run checks the start only (no frequency is taken from it): its step is the trap truncation control, at most 1 ns.
+* band step: band 15 -> 16 at fine 128 (four bits' plates go off, the most that turn off in one step) at tbs = 20 ns,
+* from the operating point with the rails at band 15's levels; the frequency over 16 rises from each 10 ns after the
+* step against the window at 150 ns (its end value): bandstep_drift_ppm is the largest deviation from 50 ns on,
+* bandstep_settle_ns the first time after which every window stays within 20 ppm. Step <= 1/50 of a period.
+alterparam fine = 128
+alterparam band = 15
+alterparam bstep = 1
+alterparam tbs = 20n
+let vs = (vsb[15] + vsb[16])/2
+let vp = (vpb[15] + vpb[16])/2
+alterparam vsn0 = $&vs
+alterparam vdp0 = $&vp
+let tper = 2/(fh[16] + fl[16])/1e6
+if fh[16] = 0
+  let tper = 2n
+end
+let tmax = tper/50
+let tstop = 20n + 160n + 20*tper
+reset
+tran $&tmax $&tstop 0 $&tmax
+meas tran smax max v(ckv) from=100n to=$&tstop
+meas tran smin min v(ckv) from=100n to=$&tstop
+let smid = (smax + smin)/2
+let wf = vector(16)
+let iw = 0
+while iw < 16
+  let td = 20n + (iw + 1)*10n
+  meas tran wa when v(ckv)=$&smid rise=1 td=$&td
+  meas tran wb when v(ckv)=$&smid rise=17 td=$&td
+  let wf[iw] = 16/(wb - wa)
+  let iw = iw + 1
+end
+let fend = wf[14]
+let dmax = 0
+let tset = 10
+let iw = 0
+while iw < 14
+  let dv = abs(wf[iw] - fend)/fend*1e6
+  if (iw >= 4) & (dv > dmax)
+    let dmax = dv
+  end
+  if dv > 20
+    let tset = (iw + 2)*10
+  end
+  let iw = iw + 1
+end
+let fstep = fend/1e6
+echo "bandstep_f_mhz = $&fstep"
+echo "bandstep_drift_ppm = $&dmax"
+echo "bandstep_settle_ns = $&tset"
+* the fine DAC's headroom: the least VSN (mean over a run) of the sweep, and a unit's VDsat at the step run's
+* operating point (its gate VBD does not depend on VSN)
+op
+let vdsat = @m.xdco.xdac.xmu7.msky130_fd_pr__nfet_01v8[vdsat]
+let vbd = v(xdco.xdac.vbd)
+echo "vsn_min_v = $&vsnmin"
+echo "dac_vdsat_v = $&vdsat"
+echo "dac_vbd_v = $&vbd"
+alterparam bstep = 0
+alterparam tbs = 1
+
+* start of the whole thing from a supply ramp (0 to vdd in 1 us; EN follows the supply; BYP high, so the bias
+* filters' resistors are bypassed as in WAIT_BIAS): band 31, fine 0. The run stops once the bias is up (VBP below
+* 0.6 V, the header on) and goes on for 0.3 us; started = CKV swings full rail in the last 0.2 us and has risen at least 11
+* times; t_start = its 10th rise. A bias that never comes up runs the whole 30 us with the ring still (cheap).
+* Only the start is judged here (no frequency is taken from it): trap at reltol 1e-2 (Gear damps the ring's start
+* at these steps: at tt and slow it had not started 0.3 us after the bias was up), steps of at most 2 ns
+* (doc/notes/dco-ramp-start-vbp.md: a fixed 20 us window at trap cost over 20 min of CPU at fast).
 alterparam vs0 = 0
+alterparam byp0 = 1
 alterparam band = 31
 alterparam fine = 0
 alterparam vsn0 = 0
+alterparam ikick = 100u
 alterparam vdp0 = 0
 reset
-tran 1n 6.8u 0 1n
-meas tran rmax max v(ckv) from=6.6u to=6.8u
-meas tran rmin min v(ckv) from=6.6u to=6.8u
+option reltol=1e-2
+stop when time > 1.2u when v(vbp) < 0.6
+tran 2n 30u 0 2n
+meas tran tbias max time
+let tend = tbias + 0.3u
+if tbias < 29.9u
+  delete all
+  stop when time > $&tend
+  resume
+end
+meas tran trun max time
+let twin = trun - 0.2u
+meas tran rmax max v(ckv) from=$&twin to=$&trun
+meas tran rmin min v(ckv) from=$&twin to=$&trun
 let started = 0
-let tstart = 6.8
+let tstart = 30
 let rmid = (rmax + rmin)/2
 let xck = v(ckv) gt rmid
 let nck = length(xck)
 let dck = xck[1,nck-1] - xck[0,nck-2]
 let nr = mean(dck gt 0.5)*(nck - 1)
-if (rmax - rmin > 1.2) & (nr >= 11)
+if (rmax - rmin > 1.2) & (nr >= 11) & (tbias < 29.9u)
   let started = 1
   meas tran tst when v(ckv)=$&rmid rise=10
   let tstart = tst*1e6

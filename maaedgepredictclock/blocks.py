@@ -139,12 +139,8 @@ def _side_by_side(fns: list) -> list:
 
 # ------------------------------------------------------------------------------------------- the cells' ports
 
-# The bias cell as the decks instantiate it, read by port name from $SIGNOFF_NETLIST: the committed cell
-# (EN VBN VBP VDD VSS) or the one with the filter's bypass (EN BYP VBN VBP VDD VSS). BYP is held low (0) in every
-# deck: the bench measures the running bias, filters in. Any other port list fails.
-BIAS_LINE = "xbias ENb VBN VBP VDD 0 bias"     # the line of loopbench's DCO_CAL_TOP that the decks rewrite
-BIAS_NETS = {"EN": "ENb", "BYP": "0", "VBN": "VBN", "VBP": "VBP", "VDD": "VDD", "VSS": "0"}
-BIAS_PORT_SETS = ({"EN", "VBN", "VBP", "VDD", "VSS"}, {"EN", "BYP", "VBN", "VBP", "VDD", "VSS"})
+# The bias cell is instantiated as loopbench's decks have it (lb.BIAS_LINE, BYP low: the bench measures the running
+# bias, filters in), after a check of its ports by name in $SIGNOFF_NETLIST.
 RING_PORTS = ("N1", "N2", "N3", "VSN")         # the ring's nodes that the decks hold or start, by port name
 
 
@@ -163,20 +159,18 @@ def _netlist(env: dict) -> str:
 
 
 def bias_line(env: dict) -> str:
-    """The bias cell's instance for the cell in $SIGNOFF_NETLIST, its ports by name (BYP tied to 0)."""
-    ports = subckt_ports(subckt_text(_netlist(env), "bias"))
-    up = [x.upper() for x in ports]
-    if len(set(up)) != len(up) or set(up) not in BIAS_PORT_SETS:
-        raise BlockError(f"bias: ports {' '.join(ports)}; expected EN VBN VBP VDD VSS or EN BYP VBN VBP VDD VSS")
-    return "xbias " + " ".join(BIAS_NETS[x] for x in up) + " bias"
+    """The bias cell's instance (its ports checked by name against the cell in $SIGNOFF_NETLIST)."""
+    try:
+        lb.check_bias_ports(env)
+    except lb.BenchError as e:
+        raise BlockError(str(e)) from None
+    return lb.BIAS_LINE
 
 
 def dco_cal_top(env: dict, bitsrc: str) -> str:
-    """loopbench's DCO deck (bit sources, bias, DCO, CKV's load) with the bias line of the cell in the netlist."""
-    top = lb.DCO_CAL_TOP.format(vdd=env["vdd"], bitsrc=bitsrc)
-    if top.count(BIAS_LINE) != 1:
-        raise BlockError(f"the DCO deck has {top.count(BIAS_LINE)} bias lines '{BIAS_LINE}', one expected")
-    return top.replace(BIAS_LINE, bias_line(env))
+    """loopbench's DCO deck (bit sources, bias, DCO, CKV's load) with the given bit sources."""
+    bias_line(env)
+    return lb.DCO_CAL_TOP.format(vdd=env["vdd"], bitsrc=bitsrc)
 
 
 def ring_nodes(env: dict) -> dict:

@@ -343,13 +343,40 @@ vddd VDDD 0 {vdd}
 * band and fine bits as the logic would give them: a source each, into a kit buffer (as in pll_analog)
 {bitsrc}
 xbe  VDDD 0 0 VDDD VDDD ENb sky130_fd_sc_hd__buf_2
-xbias ENb VBN VBP VDD 0 bias
+xbias ENb 0 VBN VBP VDD 0 bias
 xdco  B0b B1b B2b B3b B4b F0b F1b F2b F3b F4b F5b F6b F7b VBN VBP CKV VDD 0 dco
 * CKV's load: the ring drives it through its own output buffer, so the loads beyond barely move the frequency;
 * here a kit inverter and the estimated wire (the loop deck has the real ones)
 xld  CKV 0 0 VDD VDD CKVB sky130_fd_sc_hd__inv_4
 cwckv CKV 0 30f
 """
+
+
+def subckt_ports(text: str, name: str) -> list[str]:
+    """The ports of subcircuit ``name`` in a SPICE text (continuation lines joined); an absent one raises."""
+    joined = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"(?im)^\.subckt\s+{name}\s+([^\n]*)$", joined)
+    if not m:
+        raise BenchError(f"no subcircuit {name} in the netlist")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+# The bias cell's ports, by name; every calibration deck holds BYP (the filter's bypass) low, the test mode's value
+# (the logic raises it in WAIT_BIAS only).
+BIAS_PORTS = ["EN", "BYP", "VBN", "VBP", "VDD", "VSS"]
+BIAS_LINE = "xbias ENb 0 VBN VBP VDD 0 bias"
+
+
+def check_bias_ports(env: dict) -> None:
+    """The bias cell in $SIGNOFF_NETLIST has the ports the decks wire (EN BYP VBN VBP VDD VSS), or this raises."""
+    ports = [p.upper() for p in subckt_ports(Path(env["SIGNOFF_NETLIST"]).read_text(), "bias")]
+    if ports != BIAS_PORTS:
+        raise BenchError(f"the bias cell's ports are {' '.join(ports)}: {' '.join(BIAS_PORTS)} wanted")
+
+
+def dco_cal_top(env: dict) -> str:
+    check_bias_ports(env)
+    return DCO_CAL_TOP.format(vdd=env["vdd"], bitsrc=_bit_sources(env["vdd"]))
 
 
 def _bit_sources(vdd: float) -> str:
@@ -371,7 +398,7 @@ def measure_dco(env: dict, cases: list[dict], name: str, periods: int = 15, f_mi
     """Frequency of the transistor DCO with its bias, for each case, in Hz: ``periods`` periods from the 5th
     rise (the first ns are the start from the operating point)."""
     vdd = env["vdd"]
-    top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources(vdd))
+    top = dco_cal_top(env)
     tstop = (5 + periods + 2) / f_min            # long enough down to f_min
     tran = f"tran 10p {tstop:.4e} 0 20p"
     meas = ("meas tran ta when v(CKV)={h:g} rise=5\nmeas tran tb when v(CKV)={h:g} rise={r}\n"
@@ -429,7 +456,7 @@ def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
     ic = {"vsn": 0.3, "vdp": vdd - 0.3}
     for it in range(2):
         DCO_KICK = (f".ic v(xdco.{n1})=0 v(xdco.{vsn})={ic['vsn']:.5f} v(xdco.xring.vdp)={ic['vdp']:.5f}\n")
-        top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources(vdd))
+        top = dco_cal_top(env)
         case = dco_case(band, fine, "pilot")
         meas = (f"meas tran vsn avg v(xdco.{vsn}) from=20n to=40n\nmeas tran vdp avg v(xdco.xring.vdp) from=20n to=40n\n"
                 "echo \"cal_vsn = $&vsn\"\necho \"cal_vdp = $&vdp\"")
@@ -452,8 +479,11 @@ def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
 # they have settled long before lock. So the near-code calibration and the loop decks start the DCO from a
 # snapshot of every node of the DCO and its bias at the end of a long run at the chosen band and code.
 T_SETTLE = 3e-6      # s: the long run (about 4 min of CPU at tt)
-# DCO nodes left out of the snapshot: the DAC's unit drains follow the code (which differs between the decks)
-SNAPSHOT_SKIP = re.compile(r"^xdco\.xdac\.d\d+$")
+# DCO nodes left out of the snapshot: the fine DAC's nodes that follow the code (its units' drains d0..d7 and its bit
+# inverters' outputs fb0..fb7), which differs between the decks. Held by .ic, a bit inverter's output at the
+# snapshot's code fights its input at the deck's code through the operating point, and its release at t = 0 kicks
+# VBD: the DCO then drifted -2,700 ppm over 300 ns at slow from a code 9 LSB away (doc/notes/loop-snapshot-code-nodes.md).
+SNAPSHOT_SKIP = re.compile(r"^xdco\.xdac\.(d|fb)\d+$")
 
 
 def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> None:
@@ -462,7 +492,7 @@ def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> N
     the node voltages at its last time point."""
     global DCO_KICK, DCO_KICK_LOOP
     vdd = env["vdd"]
-    top = DCO_CAL_TOP.format(vdd=vdd, bitsrc=_bit_sources(vdd))
+    top = dco_cal_top(env)
     case = dco_case(band, fine, "settle")
     alter = "\n".join(f"alterparam {k}={v}" for k, v in case["params"].items())
     name = f"cal_dco_settle{fine}"
@@ -559,10 +589,10 @@ def choose_band(env: dict, f_target: float, settle: bool = True) -> dict:
     fr = {}
     near = None
     for attempt in range(3):
-        codes = [c for c in range(n - 2, n + 4) if 0 <= c <= 255 and (b, c) not in fr]
+        codes = [c for c in range(n - 1, n + 3) if 0 <= c <= 255 and (b, c) not in fr]
         if codes:
             fr.update(measure_dco(env, [dco_case(b, c, f"n{c}") for c in codes], f"cal_dco_near{attempt}",
-                                  periods=60, f_min=0.8 * f_target))
+                                  periods=30, f_min=0.8 * f_target))
         have = sorted(c for (_, c) in fr)
         for c in have:
             if c + 1 in have:
@@ -754,10 +784,12 @@ vddd VDDD 0 {vdd}
 * the bias on (from the logic's bridge it is undefined at the operating point, and the bias filter then carries
 * the wrong VBN for microseconds: doc/notes/loop-dco-start.md)
 ven  EN 0 {vdd}
+* BYP (the bias filter's bypass) low: the test mode's value, static like EN
+vbyp BYP 0 0
 {refsrc}
 vrst RST_S 0 pwl(0 0 {t_rst:.6e} 0 {t_rst2:.6e} {vdd})
 rrst RST_S RST_N 50
-xpll REFIN EN C0 C1 C2 C3 C4 C5 C6 C7 B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 OEN
+xpll REFIN EN BYP C0 C1 C2 C3 C4 C5 C6 C7 B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 OEN
 + CLK_REF TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 CQ0 CQ1 CQ2 CQ3 CQ4 CQ5 CQ6 REF_LOST CLKOUT VDD VDDD 0 {top}
 * the clock tree's load: 0.5 pF and 0.1 pF of wire
 cl CLKOUT 0 0.5p

@@ -3,18 +3,20 @@
 * spice/dco.spice, spice/dtc.spice and spice/tdc.spice (.included by the decks).
 *   REFIN        50 MHz reference (a bench drives it from 50 ohm)
 *   EN           enable of bias and reference buffer, from the logic
+*   BYP          the bias filter's resistor bypass, from the logic (high in WAIT_BIAS only)
 *   C0..C7       DTC code, B0..B4 band, F0..F7 fine code, OEN output enable: logic outputs (VDDD levels)
 *   CLK_REF      the logic's clock (the FREF rise); TQ0..TQ7 TDC thermometer; CQ0..CQ6 retimed count;
 *   REF_LOST     no strobe for 256 CKV edges: outputs into the logic, each from a kit std-cell input stage
 *   CLKOUT       the output clock into the clock tree (the bench loads it with 0.5 pF + 0.1 pF wire)
 *   VDD          analog supply (the power row), VDDD the logic-side supply of the boundary cells, VSS ground
 * Wire loads between blocks are estimates (C_w_*), removed once the blocks are drawn.
-.subckt pll_analog REFIN EN C0 C1 C2 C3 C4 C5 C6 C7 B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 OEN
+.subckt pll_analog REFIN EN BYP C0 C1 C2 C3 C4 C5 C6 C7 B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 OEN
 + CLK_REF TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 CQ0 CQ1 CQ2 CQ3 CQ4 CQ5 CQ6 REF_LOST CLKOUT VDD VDDD VSS
 
 * ---- logic outputs into the analog: one kit buffer each (buf_2: a few fF of gate load, 100 ps edges) ----
 xbe   EN VSS VSS VDDD VDDD ENb sky130_fd_sc_hd__buf_2
 xbo   OEN VSS VSS VDDD VDDD OENb sky130_fd_sc_hd__buf_2
+xbp   BYP VSS VSS VDDD VDDD BYPb sky130_fd_sc_hd__buf_2
 xbc0  C0 VSS VSS VDDD VDDD C0b sky130_fd_sc_hd__buf_2
 xbc1  C1 VSS VSS VDDD VDDD C1b sky130_fd_sc_hd__buf_2
 xbc2  C2 VSS VSS VDDD VDDD C2b sky130_fd_sc_hd__buf_2
@@ -39,7 +41,7 @@ xbf7  F7 VSS VSS VDDD VDDD F7b sky130_fd_sc_hd__buf_2
 
 * ---- the analog blocks ----
 xref  REFIN FREF_P CLK_REFa ENb VDD VSS ref_buf
-xbias ENb VBN VBP VDD VSS bias
+xbias ENb BYPb VBN VBP VDD VSS bias
 xdtc  FREF_P C0b C1b C2b C3b C4b C5b C6b C7b FREF_DLY VDD VSS dtc
 xsnap FREF_DLY CKV CKG STB START VDD VSS snap
 xtdc  START CKG TQa0 TQa1 TQa2 TQa3 TQa4 TQa5 TQa6 TQa7 VDD VSS tdc

@@ -358,7 +358,8 @@ def test_bias_noise_deck_carries_linear_standins(tmp_path, monkeypatch):
 def test_bias_noise_fails_without_standins_or_when_dc_moves(tmp_path, monkeypatch):
     sub = B.subckt_text(_leaf_netlist(), "bias")
     ports = B.subckt_ports(sub)
-    res = B.noiseless_resistors(sub, "xbias", [B.BIAS_NETS[x.upper()] for x in ports])
+    res = B.noiseless_resistors(sub, "xbias", B.lb.BIAS_LINE.split()[1:-1])
+    assert len(ports) == len(B.lb.BIAS_LINE.split()) - 2
     with pytest.raises(B.BlockError):
         B.linear_standins(sub, res[:1], {"xrn": 6e5}, "bias_rlin")
     with pytest.raises(B.BlockError):
@@ -391,7 +392,6 @@ def test_machine_ngspice_counts_processes():
     assert isinstance(B.machine_ngspice(), int) and B.machine_ngspice() >= 0
 
 
-BIAS_OLD = ".subckt bias EN VBN VBP VDD VSS\n{body}.ends\n"
 BIAS_NEW = ".subckt bias EN BYP VBN VBP VDD VSS\n{body}.ends\n"
 RES_ONE = ("XRN VBN vbnu VSS sky130_fd_pr__res_xhigh_po_0p35 L=84 mult=1 m=1\n"
            "XRP VBP vbpu VSS sky130_fd_pr__res_xhigh_po_0p35 L=84 mult=1 m=1\n")
@@ -412,15 +412,14 @@ def _env_with(tmp_path, bias: str) -> dict:
             "SIGNOFF_NETLIST": str(p), "dir": tmp_path}
 
 
-def test_bias_line_follows_the_cells_ports(tmp_path):
-    assert B.bias_line(_env_with(tmp_path, BIAS_OLD.format(body=RES_ONE))) == "xbias ENb VBN VBP VDD 0 bias"
+def test_bias_line_checks_the_cells_ports(tmp_path):
     assert B.bias_line(_env_with(tmp_path, BIAS_NEW.format(body=RES_ONE))) == "xbias ENb 0 VBN VBP VDD 0 bias"
     env = _env_with(tmp_path, BIAS_NEW.format(body=RES_ONE))
     top = B.dco_cal_top(env, "* bits")
-    assert re.search(r"(?m)^xbias ENb 0 VBN VBP VDD 0 bias$", top) and B.BIAS_LINE not in top
+    assert re.search(r"(?m)^xbias ENb 0 VBN VBP VDD 0 bias$", top) and "* bits" in top
     held = B._held_bias(env, top, 0.8, 0.4)
     assert "xbias" not in held and "vbnh VBN 0 dc 0.800000" in held
-    for ports in ("EN VBN VBP VDD", "EN BYP VBN VBP VDD VSS VREF", "EN EN VBN VBP VDD VSS", "EN BYPASS VBN VBP VDD VSS"):
+    for ports in ("EN VBN VBP VDD VSS", "EN VBN VBP VDD", "EN BYP VBN VBP VDD VSS VREF", "EN EN VBN VBP VDD VSS", "EN BYPASS VBN VBP VDD VSS"):
         with pytest.raises(B.BlockError):
             B.bias_line(_env_with(tmp_path, f".subckt bias {ports}\n{RES_ONE}.ends\n"))
 
@@ -459,7 +458,7 @@ def test_standins_find_every_filter_resistor_of_the_new_cell(tmp_path, monkeypat
 
 
 def test_ring_nodes_by_name(tmp_path):
-    env = _env_with(tmp_path, BIAS_OLD.format(body=RES_ONE))
+    env = _env_with(tmp_path, BIAS_NEW.format(body=RES_ONE))
     assert B.ring_nodes(env) == {"n1": "xdco.n1", "n2": "xdco.n2", "n3": "xdco.n3", "vsn": "xdco.vsn",
                                  "vdp": "xdco.xring.vdp"}
     assert B._ring_holds(env, (0.1, 0.2, 0.3)).splitlines() == [

@@ -378,3 +378,34 @@ def test_loop_schedule_is_the_step_test_of_v17():
     rs = lb.rises_for(dict(s, steps=list(zip(s["step_at"], s["step_runs"][0]))), 0.0, tv)
     d = (np.array(r0) - np.array(rs)) / tv
     assert np.allclose(d, [0, 0] + [0.05] * 6 + [0] * 6)
+
+
+def test_bias_ports_are_checked_by_name(tmp_path):
+    env = fake_env(tmp_path)
+    net = tmp_path / "cells.spice"
+    net.write_text("* cells\n.subckt bias EN BYP VBN VBP\n+ VDD VSS\n.ends\n")
+    assert "xbias ENb 0 VBN VBP VDD 0 bias" in lb.dco_cal_top(env)      # BYP low: the test mode's value
+    for bad in (".subckt bias EN VBN VBP VDD VSS", ".subckt bias EN VBN BYP VBP VDD VSS", ".subckt bias EN BYP VBN VBP VSS"):
+        net.write_text(f"* cells\n{bad}\n.ends\n")
+        with pytest.raises(lb.BenchError, match="EN BYP VBN VBP VDD VSS wanted"):
+            lb.dco_cal_top(env)
+    net.write_text("* cells\n.subckt biass EN BYP VBN VBP VDD VSS\n.ends\n")
+    with pytest.raises(lb.BenchError, match="no subcircuit bias"):
+        lb.dco_cal_top(env)
+
+
+
+def test_loop_top_holds_byp_low_into_pll_analog():
+    top = lb.LOOP_TOP.format(vdd=1.8, refsrc="", t_rst=1e-9, t_rst2=1.2e-9, top="pll_analog")
+    assert "xpll REFIN EN BYP C0" in top and "vbyp BYP 0 0" in top
+    ports = lb.subckt_ports((lb.ROOT / "spice/pll_analog.spice").read_text(), "pll_analog")
+    assert ports[:3] == ["REFIN", "EN", "BYP"] and len(ports) == 46
+
+
+
+def test_snapshot_leaves_out_the_dacs_code_nodes():
+    # the fine DAC's unit drains and bit inverters follow the code, which differs between the decks
+    for node in ("xdco.xdac.d0", "xdco.xdac.d7", "xdco.xdac.fb0", "xdco.xdac.fb7"):
+        assert lb.SNAPSHOT_SKIP.match(node), node
+    for node in ("xdco.xdac.vbd", "xdco.xdac.vdmp", "xdco.xbank.vmid", "xdco.vsn", "xdco.xdac.fbx", "xdco.xring.d0"):
+        assert not lb.SNAPSHOT_SKIP.match(node), node

@@ -14,6 +14,9 @@ L 4 -80 80 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=EN dir=in}
 L 4 -100 0 -80 0 {}
 T {EN} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=BYP dir=in}
+L 4 -100 20 -80 20 {}
+T {BYP} -75 14 0 0 0.15 0.15 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VBN dir=out}
 L 4 80 0 100 0 {}
 T {VBN} 75 -6 0 1 0.15 0.15 {}

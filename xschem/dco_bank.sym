@@ -35,6 +35,9 @@ T {B3} -75 54 0 0 0.15 0.15 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=B4 dir=in}
 L 4 -100 80 -80 80 {}
 T {B4} -75 74 0 0 0.15 0.15 {}
+B 5 97.5 77.5 102.5 82.5 {name=VDD dir=inout}
+L 4 80 80 100 80 {}
+T {VDD} 75 74 0 1 0.15 0.15 {}
 B 5 97.5 57.5 102.5 62.5 {name=VSS dir=inout}
 L 4 80 60 100 60 {}
 T {VSS} 75 54 0 1 0.15 0.15 {}
