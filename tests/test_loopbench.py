@@ -168,7 +168,7 @@ def test_failed_simulation_makes_the_command_exit_nonzero(tmp_path):
     # the netlist holds a ring with its rail but no bias and no bank, so the first deck (the ring's start pilot)
     # cannot be simulated
     (tmp_path / "cells.spice").write_text("* cells\n.subckt dco_ring VBN VBP N1 N2 N3 VSN CKV VDD VSS\n"
-                                          "r1 vdp VSS 1k\n.ends\n")
+                                          "r1 vdp VSS 1k\n.ends\n.subckt bias EN BYP VBN VBP VDD VSS\n.ends\n")
     r = subprocess.run([sys.executable, "-m", "maaedgepredictclock.loopbench", "loop"], cwd=ROOT,
                        env=dict(os.environ), capture_output=True, text=True, timeout=600)
     assert r.returncode != 0, r.stdout + r.stderr
