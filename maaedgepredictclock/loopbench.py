@@ -526,7 +526,22 @@ def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> N
         return "".join((".ic " if i == 0 else "+ ") + " ".join(items[i:i + 6]) + "\n"
                        for i in range(0, len(items), 6))
     DCO_KICK = ic("")
-    DCO_KICK_LOOP = ic("xpll.")
+    DCO_KICK_LOOP = hold_at_op(snap, "xpll.")
+
+
+# The loop decks hold the snapshot with current sources that act at the operating point alone (time = 0) and carry
+# nothing after it, in place of .ic: with KLU, ngspice 45 clears each .ic node's matrix row by a search over every
+# node at every iteration of the operating point, 52 % of a fast loop deck's operating point; held this way the same
+# operating point (within 1 uV) took 40 s of CPU in place of 128 s (doc/notes/loop-op-ic-cost.md).
+G_HOLD = 1e3         # S: a node held this way sits within microvolts of its snapshot value (a few mA of fight)
+
+
+def hold_at_op(snap: dict, prefix: str) -> str:
+    """B-sources that pull each snapshot node to its value at the operating point and are open for t > 0."""
+    lines = ["* the DCO's snapshot, held at the operating point only (loopbench.hold_at_op)"]
+    for k, (n, v) in enumerate(sorted(snap.items())):
+        lines.append(f"bsnap{k} {prefix}{n} 0 i = time > 0 ? 0 : {G_HOLD:g}*(v({prefix}{n}) - ({v:.6f}))")
+    return "\n".join(lines) + "\n"
 
 
 def choose_band(env: dict, f_target: float, settle: bool = True) -> dict:

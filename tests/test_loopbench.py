@@ -409,3 +409,18 @@ def test_snapshot_leaves_out_the_dacs_code_nodes():
         assert lb.SNAPSHOT_SKIP.match(node), node
     for node in ("xdco.xdac.vbd", "xdco.xdac.vdmp", "xdco.xbank.vmid", "xdco.vsn", "xdco.xdac.fbx", "xdco.xring.d0"):
         assert not lb.SNAPSHOT_SKIP.match(node), node
+
+
+def test_hold_at_op_holds_the_operating_point_and_lets_go(tmp_path):
+    # a node driven to 1 V through 1 kOhm onto 1 pF, its snapshot 0.3 V: held there at the operating point (as .ic
+    # holds it) and free for t > 0, so it rises toward 1 V with the RC's 1 ns time constant
+    deck = ("* hold_at_op known answer\nv1 a 0 1\nr1 a n 1k\nc1 n 0 1p\n" + lb.hold_at_op({"n": 0.3}, "")
+            + ".control\nset num_threads=1\ntran 10p 5n 0 10p\n"
+            + "print v(n)[0]\nmeas tran v1ns find v(n) at=1n\nmeas tran v5ns find v(n) at=5n\n.endc\n.end\n")
+    (tmp_path / "h.sp").write_text(deck)
+    out = subprocess.run(["ngspice", "-b", "h.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    v0 = float(re.search(r"v\(n\)\[0\]\s*=\s*(\S+)", out).group(1))
+    v1 = float(re.search(r"v1ns\s*=\s*(\S+)", out).group(1))
+    v5 = float(re.search(r"v5ns\s*=\s*(\S+)", out).group(1))
+    assert abs(v0 - 0.3) < 1e-5
+    assert abs(v1 - (1 - 0.7 * np.exp(-1.0))) < 5e-3 and abs(v5 - (1 - 0.7 * np.exp(-5.0))) < 5e-3
