@@ -433,6 +433,11 @@ DCO_OPTIONS = ".options method=gear klu"
 # Gear) is the same in the pilot and the main runs, which share these options; the settling run's deck (a
 # behavioural oscillator, which the bias does not tune) uses them too.
 LOOP_OPTIONS = ".options method=trap klu"
+# The rebuilt cells' loop decks at ff, -40 C: plain Newton, dynamic and true gmin stepping and source stepping all
+# fail on the operating point (source stepping leaves singular-matrix warnings, which void the run), and ngspice's
+# transient operating point converges; started directly it took 49 s of CPU on the pilot deck against 251 s after the
+# failing phases (doc/notes/loop-op-ic-cost.md). The decks go to it at once at every corner.
+LOOP_OPTIONS += " noopiter gminsteps=0 srcsteps=0"
 # The DTC's calibration deck has no oscillator and no bias: the DTC bench's own time-step control
 # (doc/notes/dtc-bench-timestep-trtol.md).
 DTC_OPTIONS = ".options method=trap klu trtol=1"
