@@ -81,7 +81,7 @@ The last column names the test or run that covers the finding, and says plainly 
      - A 0.1 mW beta multiplier feeding the starving devices directly: -88 dBc/Hz at 1 MHz, 15.9 ps at slow.
      - RC filter <= 50 kHz on VBN/VBP, reference devices >= 400 um^2, WAIT_BIAS 2048 cycles.
      - ``bias_tb`` settling within WAIT_BIAS at slow and fast: 37.0 us at slow, 24.3 us at fast (< 40.96 us); the
-       filter's corner about 60 kHz at fast (``budget_bias_filter``). The ``.noise`` of bias and filter with the
+       filter's corner about 60 kHz at fast (``budget_bias_filter``; gone with the rebuilt bias of V13). The ``.noise`` of bias and filter with the
        DCO's measured df/dVBN, in the model bench (design runs build/blocks/last-C): the bias line gives 71.8 /
        36.7 / 99.4 ps of the model's 73.6 / 38.4 / 100.6 ps at tt / slow / fast against 15 ps (not met: VBN's noise
        at tens of kHz, above the integral path's zero near 50 kHz; doc/notes/model-bias-jitter.md; pending).
@@ -307,11 +307,10 @@ Three landings added the rest of the logic, the model, its block measurement and
 netlists, benches, model and records were read, the bias cell's operating point rerun at -40 C and 1.89 V, and the
 model recomputed from CI's block measurements. Each case below was measured or computed there; the plan carries its
 fix. The fixes of V12 to V16 were built and measured in design runs (build/d/*, `signoff sim signoff/pll.toml BENCH
---corner C`, schematic, commits 40a1ddf to 5cb7156) and are not in this landing: on the rebuilt cells the whole loop
-deck's operating point at fast did not converge under the loop decks' tolerances (doc/notes/dco-bias-rebuild-not-
-landed.md; signoff/pending: dco_bias_rebuild). V17's bench has since landed on the first-cut cells. The figures in
-the last column are those design runs' unless a CI run is named; the landed cells are still the first cut's, with
-the faults of V12 to V16 open.
+--corner C`, schematic, commits 40a1ddf to 5cb7156) and held back while the whole loop deck's operating point at fast
+did not converge; with that found (the snapshot's `.ic`, doc/notes/loop-op-ic-cost.md) they landed with commit
+78420f2 on the present loop and settle benches (doc/notes/dco-bias-rebuild.md). The figures in the last column are
+those of the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +332,9 @@ the faults of V12 to V16 open.
        1.89 V, 4 fixed seeds: the injecting device's current at most 4.8e-7 of the core's (<= 1e-4), VBN within
        0.00023 % of its value without the start-up (<= 0.01 %), the sense at least 8.8 times its pull-up (>= 2);
        met. ``make startup-sweep``: started at ss, -40 C (12.2 us) and ff, 125 C (12.8 us), runs/startup-sweep.txt.
-       The start-up fault (tests/faults/bias_startup_wrong_node.patch) rewritten for the new cell; its catch is CI's.
+       In CI of commit 78420f2 the bench's 44 operating points read at most 6.4e-7, 0.00023 % and at least 8.8.
+       The start-up fault (tests/faults/bias_startup_wrong_node.patch) rewritten for the new cell; its catch is CI's
+       (the faults group of runs/ci-78420f2.txt).
    * - V13
      - blocker
      - The bias line gave 86 / 47 / 112 ps of jitter against 3 ps: the filter resistor's own 4kTR, a 2 um^2 VBN
@@ -343,7 +344,7 @@ the faults of V12 to V16 open.
        is high; every device on the lines' noise paths >= 400 um^2; the starving array and its mirror degenerated
        (gm*Rs 1.4 to 1.9).
      - Model bench: the bias line 0.98 / 0.79 / 1.18 ps at tt / slow / fast (<= 3 ps, met), df/dVBN 2,964 /
-       1,774 / 3,729 MHz/V. bias_tb: VBN and VBP within 0.1 % 20 to 28 us after EN with BYP high, moved by under
+       1,774 / 3,729 MHz/V (model bench, design runs of runs/model-rebuilt-isf.txt, schematic). bias_tb: VBN and VBP within 0.1 % 20 to 28 us after EN with BYP high, moved by under
        0.001 % and 0.008 % when BYP falls. tb_pll_top: BIAS_BYP high in WAIT_BIAS and nowhere else.
    * - V14
      - blocker
@@ -351,9 +352,12 @@ the faults of V12 to V16 open.
        295 kHz.
      - About 3.6 times the current (2.5 mA) and 6 times the widths, the bank scaled to match, a degenerated
        starving array of 20,000 um^2.
-     - Model bench: L(1 MHz) -99.84 / -101.71 dBc/Hz at tt / slow (met in level), the flicker corner near 2 MHz
-       (not met: the ring's own inverters, doc/notes/dco-ring-flicker-v14.md); the ring's jitter 6.84 / 5.41 ps.
-       At fast the ISF fit failed (rms 47.6): no ring figure there. signoff/pending: dco_noise, jitter.
+     - Model bench (model bench, design runs of runs/model-rebuilt-isf.txt, schematic): L(1 MHz) -100.05 / -102.19 / -98.90 dBc/Hz at tt / slow / fast (the level
+       met at tt and slow, 0.1 dB short at fast), the flicker part above the thermal one at 1 MHz at every corner
+       (the corner not met: the ring's own inverters, doc/notes/dco-ring-flicker-v14.md); the ring's jitter 6.62 /
+       5.07 / 7.49 ps. The first fit at fast failed (rms 47.6) because every ISF kick fell on one of three phases;
+       the kicks are now placed at the held-bias deck's own frequency in a bit-reversed order
+       (doc/notes/model-isf-kick-phases.md, tests/test_blocks.py). signoff/pending: dco_noise, jitter.
    * - V15
      - serious
      - The fine DAC's units ran in triode: the fine gain fell to 0.43 to 0.60 of its cold value while the bands
@@ -379,12 +383,13 @@ the faults of V12 to V16 open.
        and fast, - at slow); the pilot's drift printed beside the lock figure.
      - Landed on the first-cut cells (commits eb281ef, 16e2b6b): one pilot, the step at rise 2 and back at rise 8
        in 14-cycle runs, the settle run 300 ppm off, `pilot_drift_ppm_per_cycle` printed with the lock figure, the
-       records' benches loop_open and settle_open (`make open-loop`). Closed, at tt / slow / fast: model_agreement
-       8.98 / 24.25 / 13.61 % (not met at slow), correction_sign 0 of 11 at every corner, lock 38.7 / 214.9 / 271.1
-       ppm (runs/loop-one-pilot.txt); settle 56.4 / 16.7 / 45.3 ppm (runs/settle-preset-off.txt,
-       runs/settle-preset-slow.txt). Opened (hold bit): at slow correction_sign 11 of 11 wrong and model_agreement
-       25.4 % (both fail, as they must; lock 70.5 ppm, the window measuring the preset, runs/loop-open-slow.txt); at
-       tt settle 285.2 ppm (fails, as it must, runs/settle_open-tt.txt). pending: lock_corners, model_agreement.
+       records' benches loop_open and settle_open (`make open-loop`). On the rebuilt cells (CI of commit 78420f2),
+       closed, at tt / slow / fast: model_agreement 17.12 / 9.64 / 18.27 % (met), correction_sign 0 / 0 / 1 of 11
+       (not met at fast), lock 10.3 / 26.4 / 117.1 ppm (not met at fast; pilot drift -18.0 / +1.7 / -57.3 ppm a
+       cycle, doc/notes/loop-snapshot-restart-dac.md), settle 56.3 / 21.7 / 56.1 ppm. Opened (hold bit), on the
+       first-cut cells: at slow correction_sign 11 of 11 wrong and model_agreement 25.4 % (both fail, as they must;
+       lock 70.5 ppm, the window measuring the preset, runs/loop-open-slow.txt); at tt settle 285.2 ppm (fails, as
+       it must, runs/settle_open-tt.txt); not rerun on the rebuilt cells. pending: lock_corners, correction_sign.
    * - V18
      - serious
      - The model's wrap update is not the RTL's (one cycle's difference against the mean of four against four).
@@ -398,14 +403,16 @@ the faults of V12 to V16 open.
        inside the half-window and the lane agrees within 1 dB (M23); otherwise no jitter_ps is printed.
      - Landed. tests/test_model.py (the rule both ways, garbled inputs). Model bench on the landed cells (build/m1):
        slow 48.67 ps stands (0.78 of the half-window, -0.34 dB) and misses 15 ps; at tt and fast no figure stands
-       (2.47 and 6.36 times the half-window, the lane 815.5 and 1,694 ps). On the rebuilt cells: slow 6.27 ps stands,
-       tt 8.46 ps does not (the lane +1.1 dB), fast does not (the ISF fit failed). pending: jitter.
+       (2.47 and 6.36 times the half-window, the lane 815.5 and 1,694 ps). On the rebuilt cells (model bench, design runs of runs/model-rebuilt-isf.txt, schematic): slow
+       5.97 ps and fast 8.65 ps stand (0.40 and 0.47 of the half-window, the lane +0.92 and +0.56 dB), tt 8.27 ps
+       does not (0.44 of the half-window, the lane +1.07 dB). pending: jitter.
    * - V20
      - serious
      - The TDC-floor row does not test the formula: it carries the in-loop lane's clipping and the noiseless
        pattern.
      - Judged on a known step with a white in-window input through the model's quantiser and loop.
-     - Not yet built; the row reads 0.33 / 1.19 / 0.47 dB (pending: tdc_floor).
+     - Not yet built; the row reads 0.06 / 1.09 / 0.60 dB on the rebuilt cells (model bench, design runs of runs/model-rebuilt-isf.txt, schematic) (pending:
+       tdc_floor).
    * - V21
      - serious
      - signoff starts the benches in the order of the locked rows; the loop and settle benches began 24.6 min into
@@ -419,8 +426,9 @@ the faults of V12 to V16 open.
        f884512 took 7,514 s (pending: budget_ci_processes; doc/notes/ci-time.md; the submission of commit 71c4b8a
        did not finish within 120 minutes). The landing of commit 3af9cc6's change took 6,824 s; the loop decks'
        snapshot is held by B-sources at the operating point in place of `.ic` (tests/test_loopbench.py,
-       hold_at_op; the fast operating point 128 s to 40 s, doc/notes/loop-op-ic-cost.md). CI is still over 60 minutes
-       (pending: budget_ci_time).
+       hold_at_op; the fast operating point 128 s to 40 s, doc/notes/loop-op-ic-cost.md). The loop and settle
+       benches' shared calibration decks run once a corner (loopbench.deck_key, tests/test_loopbench.py). CI is
+       still over 60 minutes (pending: budget_ci_time; doc/notes/ci-time.md).
    * - V22
      - minor
      - A reset released in the same step as a CLK_REF rise reads as a lost reference.

@@ -37,12 +37,11 @@ F_LOW = 450e6                        # the other end of the range: the DTC's cod
 NOISE_F = np.logspace(3, 8, 51)      # Hz: the model's grid, 10 points a decade
 BAND_FINE = (32, 224)                # the band search's two fine codes
 TDC_STAGES = 8
-KICKS = 24                           # charge kicks of the ISF run, one every KICK_EVERY cycles
+KICKS = 24                           # charge kicks of the ISF run, one every KICK_EVERY cycles (at most 32 slots)
 KICK_EVERY = 3
 KICK_Q = 2e-15                       # C a kick: under 1 % of q_max, so the ring stays linear
 KICK_W = 4e-12                       # s: the kick's triangle, short beside a 1.1 ns period
 ISF_HARMONICS = 5
-GOLDEN = (math.sqrt(5) - 1) / 2
 RING_POINTS = 12                     # bias points of the ring over one cycle for .noise
 DTC_FULL_TAP = 2                     # the tap whose fine codes are measured (even tree; code 12 is tap 3, odd)
 DTC_TOP_CODE = 252                   # a cycle at this code runs every tap of the line
@@ -513,10 +512,13 @@ def bias_point(env: dict, band: int, fine: int) -> tuple[float, float]:
 
 
 def kick_times(t0: float, period: float) -> np.ndarray:
-    """KICKS kicks, one every KICK_EVERY periods, kick k a further frac(k g) of a period on (g the golden ratio's
-    fraction): the phases spread over the cycle even when the period is a few per cent off the estimate."""
+    """KICKS kicks, one every KICK_EVERY periods, kick k a further x_k of a period on, x_k the bit-reversed
+    (van der Corput) order of k over 32 slots: the phases spread over the cycle, and a period error e adds a
+    drift of KICK_EVERY e a kick that no step of the sequence can line up with (a golden-ratio step, 1.6 % off at
+    fast, came to 2/3 of a cycle a kick, and every kick fell on one of three phases)."""
     k = np.arange(KICKS)
-    return t0 + (KICK_EVERY * k + np.mod(0.5 + k * GOLDEN, 1.0)) * period
+    x = np.array([int(f"{i:05b}"[::-1], 2) for i in k]) / 32.0 + 1.0 / 64
+    return t0 + (KICK_EVERY * k + x) * period
 
 
 def isf_run(env: dict, band: int, fine: int, f_est: float, vbn: float, vbp: float) -> dict:
@@ -1109,7 +1111,10 @@ def _dco_part(env: dict, res: dict) -> None:
     res["bands"], res["band"], res["fine"] = rows, band, fine
     ring_start(env, band, fine)
     vbn, vbp = bias_point(env, band, fine)
-    run = isf_run(env, band, fine, F_OSC, vbn, vbp)
+    # the held-bias deck's own frequency (the sensitivity runs' mean) places the kicks, not F_OSC: at fast the ring
+    # ran 1.6 % off it and the kicks fell on three phases (doc/notes/model-isf-kick-phases.md)
+    sens = bias_sensitivity(env, band, fine, vbn, vbp)
+    run = isf_run(env, band, fine, sens["f0"], vbn, vbp)
     kick, ref = run["kick"], run["ref"]
     s = isf_samples(ref["time"], ref["v(n1)"], kick["time"], kick["v(n1)"], run["t_kick"], KICK_Q)
     coef = fourier_fit(s["x"], s["g"])
@@ -1127,7 +1132,6 @@ def _dco_part(env: dict, res: dict) -> None:
     s_i = ring_noise(env, band, fine, vbn, vbp, pts)
     res["ring"] = ring_phase_noise(NOISE_F, fourier_eval(coef, xm), s_i)
     res["ring_points"] = {"x": xm, "v": pts, "s_i_1k": s_i[:, 0], "s_i_100m": s_i[:, -1]}
-    sens = bias_sensitivity(env, band, fine, vbn, vbp)
     res["sens"] = sens
     s_f, res["bias_res"] = bias_noise(env, band, fine, sens["kn"], sens["kp"], tuple(pts[0]))
     res["bias"] = s_f / NOISE_F ** 2
@@ -1197,7 +1201,7 @@ def measure(env: dict) -> dict:
         f"eight stages' Y = YB crossings after a START rise. Ring (estimate, not a noiseless run's jitter): "
         f"band {res['band']}, fine {res['fine']} ({res['f_osc_meas'] / 1e6:.2f} MHz, the band search's code nearest "
         f"{F_OSC / 1e6:.0f} MHz; S_phi as measured there); ISF from {KICKS} kicks of "
-        f"{KICK_Q * 1e15:.0f} fC on N1, one every {KICK_EVERY} cycles at golden-ratio phases, in one transient "
+        f"{KICK_Q * 1e15:.0f} fC on N1, one every {KICK_EVERY} cycles at bit-reversed phases, in one transient "
         f"against a twin without them, VBN and VBP held at their bias point (the bias line is its own figure), "
         f"fitted by a Fourier series to harmonic {ISF_HARMONICS}; q_max = C(N1) x swing, C from the voltage "
         f"step across the kicks where N1 is flat; .noise of N1's short-circuit current at {RING_POINTS} bias points "

@@ -14,9 +14,12 @@ failed simulation or a missing waveform makes the command exit non-zero.
 
 from __future__ import annotations
 
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -110,6 +113,72 @@ def failures(log: str) -> list[str]:
             or "no such vector" in ln.lower()]
 
 
+# ---- calibration decks shared by the benches of one corner
+# The loop and settle benches run the same DTC and DCO calibration decks at a corner. The first bench to reach one
+# runs it; the other waits on its lock and takes its log and raw file. The key is the deck's text with every
+# included file's content in place of its path, and the run folder's .spiceinit: a changed cell, corner or option
+# is a new key, so it runs again.
+SHARE_DIR = ROOT / "build" / "cal-share"
+SHARED_DECKS = re.compile(r"^cal_(dtc|dco_coarse|dco_fine|dco_pilot\d)$")
+
+
+def deck_key(env: dict, deck: str) -> str:
+    """The calibration share's key of a deck (see above)."""
+    h = hashlib.sha256()
+    seen = set()
+
+    def feed(text: str, where: Path) -> None:
+        for line in text.splitlines():
+            m = re.match(r"(?i)^\s*\.include\s+\"?([^\s\"]+)", line)
+            if m:
+                f = (where / m.group(1)).resolve()
+                if f.is_file() and f not in seen:
+                    seen.add(f)
+                    h.update(b".include {\n")
+                    feed(f.read_text(errors="replace"), f.parent)
+                    h.update(b"}\n")
+                    continue
+            h.update(line.encode() + b"\n")
+
+    feed(deck, env["dir"])
+    si = env["dir"] / ".spiceinit"
+    if si.is_file():
+        h.update(b"spiceinit\n" + si.read_bytes())
+    return h.hexdigest()
+
+
+def _ngspice(env: dict, deck: str, name: str) -> int:
+    """Run one deck in the run folder (a shared calibration deck once a corner, see above); the exit code."""
+    d = env["dir"]
+    if not SHARED_DECKS.match(name):
+        with open(d / f"{name}.log", "w") as f:
+            return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f,
+                                  stderr=subprocess.STDOUT).returncode
+    key = deck_key(env, deck)
+    SHARE_DIR.mkdir(parents=True, exist_ok=True)
+    done = SHARE_DIR / key
+    with open(SHARE_DIR / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (done / "by").is_file():
+            for ext in (".log", ".raw"):
+                if (done / f"{name}{ext}").is_file():
+                    (d / f"{name}{ext}").write_bytes((done / f"{name}{ext}").read_bytes())
+            print(f"# {name}: the same deck as {(done / 'by').read_text().strip()}'s run, taken from it", flush=True)
+            return 0
+        with open(d / f"{name}.log", "w") as f:
+            rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT).returncode
+        if rc == 0 and not failures((d / f"{name}.log").read_text(errors="replace")):
+            tmp = SHARE_DIR / f"{key}.tmp"
+            shutil.rmtree(tmp, ignore_errors=True)
+            tmp.mkdir()
+            for ext in (".log", ".raw"):
+                if (d / f"{name}{ext}").is_file():
+                    (tmp / f"{name}{ext}").write_bytes((d / f"{name}{ext}").read_bytes())
+            (tmp / "by").write_text(str(d) + "\n")
+            tmp.rename(done)
+        return rc
+
+
 def run_ngspice(env: dict, deck: str, name: str) -> dict:
     """Write and run one deck in the run folder, one ngspice process (one thread), and wait for it; return its raw
     file's vectors. Any failure raises. The caller's thread waits, so a bench runs one deck at a time but where it
@@ -121,8 +190,7 @@ def run_ngspice(env: dict, deck: str, name: str) -> dict:
     raw = d / f"{name}.raw"
     if raw.exists():
         raw.unlink()
-    with open(d / f"{name}.log", "w") as f:
-        rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT).returncode
+    rc = _ngspice(env, deck, name)
     text = (d / f"{name}.log").read_text(errors="replace")
     bad = failures(text)
     if rc != 0 or bad or not raw.exists():
@@ -327,12 +395,11 @@ def run_control(env: dict, deck: str, name: str) -> dict:
     sp.write_text(deck)
     w0 = time.time()
     print(f"# start {name}", flush=True)
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", str(sp)], cwd=d, stdout=f, stderr=subprocess.STDOUT)
+    rc = _ngspice(env, deck, name)
     text = log.read_text(errors="replace")
     bad = failures(text) + [ln for ln in text.splitlines() if re.search(r"(?i)^\s*meas\b.*\bfailed", ln)]
-    if r.returncode != 0 or bad:
-        raise BenchError(f"ngspice {name} failed (exit {r.returncode}): {bad[:4]}")
+    if rc != 0 or bad:
+        raise BenchError(f"ngspice {name} failed (exit {rc}): {bad[:4]}")
     print(f"# {name}: {time.time() - w0:.1f} s wall, {_child_cpu():.1f} s CPU of ngspice so far", flush=True)
     return _echoed(text)
 

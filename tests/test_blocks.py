@@ -492,3 +492,14 @@ def test_ring_start_pilots_by_name(tmp_path, monkeypatch):
     assert ".ic v(xdco.n1)=0 v(xdco.vsn)=0.21000 v(xdco.xring.vdp)=1.60000" in decks[1][1]
     assert re.search(r"(?m)^xbias ENb 0 VBN VBP VDD 0 bias$", decks[0][1])
     assert ic == B.RING_IC == ".ic v(xdco.n1)=0 v(xdco.vsn)=0.22000 v(xdco.xring.vdp)=1.60000\n"
+
+
+def test_isf_kicks_spread_over_the_cycle_when_the_ring_runs_off_its_estimate():
+    # the kicks placed at an estimated period; the ring's own period up to 3 % off it either way. The golden-ratio
+    # step that this replaced left a 0.32-cycle gap at -1.6 % (three clusters: the fast corner's failed fit)
+    per = 1 / 900e6
+    tk = B.kick_times(0.0, per)
+    assert len(tk) == B.KICKS and np.all(np.diff(tk) > (B.KICK_EVERY - 1) * per)
+    for e in np.linspace(-0.03, 0.03, 121):
+        ph = np.sort((tk / (per * (1 + e))) % 1.0)
+        assert np.diff(np.r_[ph, ph[0] + 1]).max() < 0.2, e

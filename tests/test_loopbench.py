@@ -424,3 +424,34 @@ def test_hold_at_op_holds_the_operating_point_and_lets_go(tmp_path):
     v5 = float(re.search(r"v5ns\s*=\s*(\S+)", out).group(1))
     assert abs(v0 - 0.3) < 1e-5
     assert abs(v1 - (1 - 0.7 * np.exp(-1.0))) < 5e-3 and abs(v5 - (1 - 0.7 * np.exp(-5.0))) < 5e-3
+
+
+def test_a_calibration_deck_runs_once_a_corner_and_again_when_an_included_file_changes(tmp_path, monkeypatch):
+    # a stand-in ngspice that counts its runs and writes a log; two run folders (the loop and settle benches at one
+    # corner) hold the same deck, whose included file sits at a different path in each
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    count = tmp_path / "count"
+    (bindir / "ngspice").write_text(f"#!/bin/sh\necho run >> {count}\necho 'cal_x = 1.5'\n")
+    (bindir / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
+    monkeypatch.setattr(lb, "SHARE_DIR", tmp_path / "share")
+    envs = []
+    for bench in ("loop", "settle"):
+        d = tmp_path / bench
+        d.mkdir()
+        (d / "cells.spice").write_text("* cells\nr1 a 0 1k\n")
+        envs.append({"dir": d})
+    deck = lambda env: f".include {env['dir'] / 'cells.spice'}\n.end\n"
+    runs = lambda: len(count.read_text().splitlines()) if count.exists() else 0
+    assert lb.deck_key(envs[0], deck(envs[0])) == lb.deck_key(envs[1], deck(envs[1]))
+    assert lb.run_control(envs[0], deck(envs[0]), "cal_dco_coarse") == {"x": 1.5} and runs() == 1
+    assert lb.run_control(envs[1], deck(envs[1]), "cal_dco_coarse") == {"x": 1.5} and runs() == 1
+    # a deck that is not a shared calibration runs every time
+    lb.run_control(envs[1], deck(envs[1]), "cal_cnt")
+    assert runs() == 2
+    # the included cell changed in one folder: a new key, so it runs again there
+    (envs[1]["dir"] / "cells.spice").write_text("* cells\nr1 a 0 2k\n")
+    assert lb.deck_key(envs[0], deck(envs[0])) != lb.deck_key(envs[1], deck(envs[1]))
+    lb.run_control(envs[1], deck(envs[1]), "cal_dco_coarse")
+    assert runs() == 3

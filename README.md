@@ -40,54 +40,65 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 
 | row (limit) | figure at tt / slow / fast | run that made it | kind |
 |---|---|---|---|
-| 450 to 900 MHz covered, quarter-band overlap (dco_low ≤ 450, dco_high ≥ 900 MHz, band_overlap ≥ 0.25) | f_low 278.4 / 249.9 / 405.5 MHz, f_high 1097.0 / 1029.6 / 1425.1 MHz, overlap 0.589 / 0.327 / 0.748 band | `dco` bench, design runs of commit 8c75735 at each corner (`signoff sim … dco --corner C --samples 0`); CI of commit 0b78142 the same | schematic |
-| DTC range (≥ 2222 ps) | 4973.1 / 6217.5 / 3997.3 ps (R11's 3.0 ns at fast met) | `dtc` bench in CI of commit 0b78142 (CI of 9c2c366 the same) (KLU; runs r3-tt, r4-slow8, r3-fast of runs/dtc-redesign.txt without it: 6216.6 ps at slow, the rest the same) | schematic |
+| 450 to 900 MHz covered, quarter-band overlap (dco_low ≤ 450, dco_high ≥ 900 MHz, band_overlap ≥ 0.25) | f_low 298.4 / 283.3 / 331.1 MHz, f_high 1,013.2 / 965.8 / 1,035.8 MHz, overlap 0.792 / 0.588 / 0.830 band; the supply-ramp start 8.19 / 9.29 / 7.19 µs | `dco` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (the rebuilt cells' design runs of runs/dco-bias-rebuild.txt the same) | schematic |
+| DTC range (≥ 2222 ps) | 4,973.1 / 6,217.5 / 3,997.3 ps (R11's 3.0 ns at fast met) | `dtc` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (the same as CI of commit c519ef5) | schematic |
 | DTC step at slow (≤ 40 ps) | 24.68 ps at slow (19.74 at tt, 15.86 at fast) | `dtc` bench, the same CI run | schematic |
-| DTC INL at slow, 8 seeds (≤ 15 ps) | 5.94 to 11.57 ps over the 8 fixed-seed samples (8.07, 7.38, 9.95, 11.57, 7.77, 10.45, 5.94, 8.62) | `dtc` bench at slow with 8 samples, CI of commit 0b78142 (CI of 9c2c366 the same) (run r4-slow8 of runs/dtc-redesign.txt the same) | schematic |
-| lock at tt (≤ 100 ppm) | **38.8 ppm** at tt (least-squares frequency of CLKOUT over rises 2 to 13, eleven cycles after ACQUIRE); phase error 0.019 UI rms; pilot 750.7 ppm off the DCO deck's table and −54.7 ppm a cycle at its held code, preset expected +7.0 ppm | `loop` bench in the clean-clone CI of commit c519ef5 (runs/ci-c519ef5.txt: the snapshot held by B-sources at the operating point, doc/notes/loop-op-ic-cost.md); before it, with `.ic`, 38.7 / 214.9 / 271.1 ppm (design runs of commit 16e2b6b, runs/loop-one-pilot.txt, and CI of f884512 the same to the digit) | schematic |
-| lock at every corner (≤ 100 ppm) | 38.8 / not met 220.2 / not met 233.3 ppm (pilot drift −54.7 / +21.5 / −281.8 ppm a cycle) | the same CI run | schematic |
+| DTC INL at slow, 8 seeds (≤ 15 ps) | 5.94 to 11.57 ps over the 8 fixed-seed samples (8.07, 7.38, 9.95, 11.57, 7.77, 10.45, 5.94, 8.62) | `dtc` bench at slow with 8 samples, the same CI run | schematic |
+| lock at tt (≤ 100 ppm) | **10.3 ppm** at tt (least-squares frequency of CLKOUT over rises 2 to 13, eleven cycles after ACQUIRE); phase error 0.011 UI rms; the pilot 820.0 ppm off the DCO deck's table and −18.0 ppm a cycle at its held code | `loop` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt); the port's run at tt the same (runs/loop-rebuilt-port-tt.txt) | schematic |
+| lock at every corner (≤ 100 ppm) | 10.3 / 26.4 / **not met 117.1** ppm (pilot drift −18.0 / +1.7 / −57.3 ppm a cycle; doc/notes/loop-snapshot-restart-dac.md) | the same CI run | schematic |
 | counted edges (0 errors) | 0 of 26 strobes at every corner | the same CI run | schematic |
-| correction sign (0 wrong cycles) | 0 of 11 at every corner (±0.05 UI steps at rises 2 and 8) | the same CI run | schematic |
-| power at tt, 900 MHz (≤ 22 mW) | 4.86 mW at tt (4.50 mW at slow) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same CI run | schematic |
-| settling run (≤ 100 ppm) | 56.4 / 16.7 / 45.3 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes (36 cycles, the counter fitted at the corner); with the loop opened 285.2 ppm at tt | `settle` bench, design runs build/st3-tt, build/st3-fast of commit eb281ef (runs/settle-preset-off.txt), at slow the same deck in runs/settle-preset-slow.txt (commit 9cf8297); open loop: runs/settle_open-tt.txt; CI of commit f884512 the same (runs/ci-f884512.txt) | schematic, behavioural oscillator and counter |
-| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.609 / 0.575 / 0.610 MHz, bw_max 1.560 / 1.559 / 1.569 MHz, peaking 0.74 / 0.76 / 0.74 dB | `model` bench in CI of commit 0b78142 (the block measurement at each corner, then the model; CI of 9c2c366 the same) | model on schematic blocks |
-| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | **not met**: a figure stands only where the linear model holds (M23, design review V19): 48.67 ps at slow (3σ_e 0.78 of the TDC's half-window, the time-domain lane −0.34 dB; the bias line 47.3 ps, the ring 11.0 ps); none at tt and fast (3σ_e 2.47 and 6.36 times the half-window, 14.9 % and 45.5 % of the TDC readings clipped; linear 87.9 and 113.5 ps, the lane 815.5 and 1,694 ps) (an estimate from `.noise` and the ring's impulse sensitivity) | `model` bench with this change's model on the landed cells (design runs build/m1, doc/notes/model-jitter-validity.md; CI of 0b78142 gave the same linear figures) | model estimate on schematic blocks |
-| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −35.9 / −41.4 / −42.1 dBc | the same CI run (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
-| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 4,905 / 5,227 / 4,594 cycles | the same runs | model |
-| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met** at tt and fast: 0.66 / 0.08 / 1.67 dB (0.21 / 0.08 / 1.14 dB in CI of 9c2c366, before the filter resistors' noise) | the same runs | model |
-| model agreement on the phase-step response (≤ 20 %) | 8.78 / **not met 25.12** / 13.70 % (the step at rise 2, back at rise 8, 14-cycle runs, design review V17); with the loop opened 25.4 % at slow (runs/loop-open-slow.txt) | `loop` bench in the clean-clone CI of commit c519ef5 (runs/ci-c519ef5.txt; with `.ic`, 8.98 / 24.25 / 13.61 %: runs/loop-one-pilot.txt, CI of f884512): its step runs against the model's step response at each corner's own figures | schematic against model |
-| logic bench (0 failed checks) | 0 failed checks (77 checks in 17 cases) | `logic` bench in CI of commit 0b78142 (CI of 9c2c366 the same) (the design run build/logic/r23 the same) | RTL against the cycle model |
-| S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 7 LOCKED falls in 9 hops (net slips 0), loop gain 0.501 to 1.981, bandwidth 0.420 to 2.887 MHz; peaking 0.95 dB met (doc/notes/drift-hop-fine-gain.md) | `drift` bench at tt in CI of commit 0b78142 (the design run build/drift-h/tt3 of runs/drift-first.txt the same) | model on schematic band records |
-| logic reset (0 unknown outputs) | 0 | `logic_reset` in CI of commit 0b78142 (CI of 9c2c366 the same) (`make logic-reset`, Icarus) | RTL |
+| correction sign (0 wrong cycles) | 0 / 0 / **not met 1** of 11 (±0.05 UI steps at rises 2 and 8) | the same CI run | schematic |
+| power at tt, 900 MHz (≤ 22 mW) | 9.96 mW at tt (9.53 mW at slow, 10.57 mW at fast) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same CI run | schematic |
+| settling run (≤ 100 ppm) | 56.3 / 21.7 / 56.1 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes (36 cycles, the counter fitted at the corner) | `settle` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) | schematic, behavioural oscillator and counter |
+| model agreement on the phase-step response (≤ 20 %) | 17.12 / 9.64 / 18.27 % (the step at rise 2, back at rise 8, 14-cycle runs, design review V17) | `loop` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt): its step runs against the model's step response at each corner's own figures | schematic against model |
+| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.607 / 0.609 / 0.610 MHz, bw_max 1.557 / 1.557 / 1.565 MHz, peaking 0.74 / 0.74 / 0.74 dB | `model` bench, design runs of this change (runs/model-rebuilt-isf.txt: the ISF kicks at the held-bias deck's own frequency, doc/notes/model-isf-kick-phases.md); CI of 78420f2, before that fix, the same bandwidth, peaking, spur and LMS figures | model on schematic blocks |
+| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | **not met at tt**: a figure stands only where the linear model holds (M23, design review V19): none at tt (linear 8.27 ps, the time-domain lane 8.33 ps, +1.07 dB from the linear 7.36 ps at the same gain, over the rule's 1 dB); 5.97 ps at slow and 8.65 ps at fast stand (the lane +0.92 and +0.56 dB; 3σ_e 0.40 and 0.47 of the TDC's half-window, no reading clipped) (an estimate from `.noise` and the ring's impulse sensitivity; by source in the table below) | `model` bench, design runs of this change (runs/model-rebuilt-isf.txt: the ISF kicks at the held-bias deck's own frequency, doc/notes/model-isf-kick-phases.md); CI of 78420f2, before that fix, the same bandwidth, peaking, spur and LMS figures | model estimate on schematic blocks |
+| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −41.4 / −38.2 / −40.8 dBc | the same runs (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
+| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 5,106 / 5,128 / 4,552 cycles | the same runs | model |
+| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met** at slow and fast: 0.06 / 1.09 / 0.60 dB (read from the in-loop lane, design review V20) | the same runs | model |
+| logic bench (0 failed checks) | 0 failed checks (77 checks in 17 cases) | `logic` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) | RTL against the cycle model |
+| S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 54 events (net slips 19, LOCKED falls 35; the cold extreme's bands top out at 835 MHz, so FCW 17.99 finds no band from cold), loop gain 0.590 to 2.291, bandwidth 0.501 to 3.450 MHz; peaking 1.12 dB and the low bandwidth met (doc/notes/drift-hop-fine-gain.md, doc/notes/dco-s1-fine-gain.md) | `drift` bench at tt in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) | model on schematic band records |
+| bias start-up release, the project's own rows at every corner, −40 and 125 °C, 1.71 and 1.89 V, 4 fixed seeds at tt (injecting device ≤ 1e−4 of the core current; VBN within 0.01 % of its value without the start-up; sense ≥ 2 × its pull-up) | injecting device at most 6.4e−7 of the core current, VBN within 0.00023 %, the sense 8.8 to 31.7 times its pull-up | `bias_release` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (44 operating points) | schematic |
+| logic reset (0 unknown outputs) | 0 | `logic_reset` in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (`make logic-reset`, Icarus) | RTL |
 | flow (violations, setup and hold slack) | not yet: the OpenROAD flow is a later part | - | - |
 
-A rebuilt bias and DCO (design review V12 to V16) were built and measured in this change's design runs and are
-not in this landing: on them the whole loop deck's operating point at fast does not converge under the loop decks'
-tolerances (doc/notes/dco-bias-rebuild-not-landed.md, signoff/pending: dco_bias_rebuild). Their figures there, all
-schematic: the bias line 0.98 / 0.79 / 1.18 ps and the ring 6.84 / 5.41 ps at tt / slow, L(1 MHz) −99.8 / −101.7
-dBc/Hz, the random jitter 6.27 ps at slow (a valid linear figure), dco_low 298.4 / 283.3 / 331.1 MHz, dco_high
-1,013.2 / 965.8 / 1,035.8 MHz, band_overlap 0.79 / 0.59 / 0.83, the bias start-up's injecting device under
-8.1e-7 of the core current at every corner, end and seed.
+The jitter by source at 900 MHz and loop gain 0.70, 10 kHz to 25 MHz, is given in the table below (ps rms; model
+estimates on the rebuilt cells' block measurement at each corner, runs/model-rebuilt-isf.txt).
+
+| source | tt | slow | fast |
+|---|---|---|---|
+| ring (`.noise` and the ISF) | 6.62 | 5.07 | 7.49 |
+| ΣΔ's DCO quantization | 4.57 | 2.08 | 3.86 |
+| TDC quantization | 1.59 | 2.19 | 1.34 |
+| bias line | 0.98 | 0.79 | 1.18 |
+| LMS wander | 0.58 | 0.46 | 0.74 |
+| dither residue | 0.14 | 0.20 | 0.23 |
+| reference buffer and DTC | 0.08 | 0.11 | 0.08 |
+| total, linear (stands?) | 8.27 (no: lane +1.07 dB) | 5.97 (yes) | 8.65 (yes) |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (section 5.4); no
-figure here comes from a noiseless run as jitter. The DCO's own L(1 MHz) is −93.2 / −96.1 / −94.0 dBc/Hz at the
-code nearest 900 MHz, against the plan's −95 dBc/Hz.
+figure here comes from a noiseless run as jitter. The DCO's own L(1 MHz) is −100.1 / −102.2 / −98.9 dBc/Hz at the
+code nearest 900 MHz (runs/model-rebuilt-isf.txt), against the plan's −99 dBc/Hz, and its flicker corner is above
+1 MHz at every corner against the plan's 100 kHz (signoff/pending: dco_noise).
 
 ![Phase noise by source at 900 MHz, slow](doc/img/phase_noise.png)
 
-The phase-noise plot is the model's, on the block measurement at slow (build/blocks/full-slow2, a design run of the
-model bench's measurement, schematic): each source through its transfer function at loop gain 0.70.
+The phase-noise plot is the model's, on the block measurement at slow of the design run build/mi-slow
+(runs/model-rebuilt-isf.txt, schematic, the rebuilt cells; drawn by `make phase-noise BLOCKS=…`): each source
+through its transfer function at loop gain 0.70.
 
 ![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
 
+The tuning curves are the dco bench's at tt in the clean-clone CI of commit 78420f2 (schematic; drawn by
+`python3 -m maaedgepredictclock.plots tuning` from its run.log): every band at fine codes 0 and 255.
+
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-The lock transient is the loop bench's run without steps at tt (design run build/lp2-tt of commit 16e2b6b,
-runs/loop-one-pilot.txt, schematic; drawn by `python3 -m maaedgepredictclock.plots lock` from its raw file): the
-first cycles run at −450 to −520 ppm, as the DCO leaves its snapshot's code (the pilot read −73 ppm a cycle at its
-held code); from the fourth cycle the frequency error of each reference cycle stays within −50 ppm, and over the
-eleven-cycle window it is 38.7 ppm, while the phase error climbs from 0.003 to 0.027 UI as the loop follows the
-DCO's drift.
+The lock transient is the loop bench's run without steps at tt in the same CI run (schematic; drawn by
+`python3 -m maaedgepredictclock.plots lock` from its raw file). The first three cycles run about 700 ppm low, with the
+fine code at 119 until about 70 ns and at 120 (the preset's 119.94 through the ΣΔ) after it. From the fourth cycle on,
+each reference cycle's frequency error stays within 5 ppm, and over the eleven-cycle window it is 10.3 ppm. The
+phase error stays within ±0.016 UI.
 
 ## 4. The loop's equations and timing
 
@@ -342,14 +353,15 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 
 | bench | made of | rows | CPU a run at slow | budget |
 |---|---|---|---|---|
-| loop | calibration, one pilot, two 14-cycle main runs side by side | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 5,265 s, 59.7 min wall (tt 6,421 s, fast 7,745 s; design runs beside 6 to 9 other simulations, runs/loop-one-pilot.txt) | 60 min, 35 min wall: over at every corner |
-| settle | calibration (with the counter's fit), a pilot, 36 cycles from 0.05 UI and a preset 300 ppm off | settle | 3,412 s at slow (runs/settle-preset-slow.txt); tt 4,715 s, fast 5,308 s (runs/settle-preset-off.txt), beside 2 to 8 other simulations | 25 min: over |
+| loop | calibration, one pilot, two 14-cycle main runs side by side | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 5,843 s of ngspice, 83 min wall (tt 6,705 s, fast 7,819 s; the clean-clone CI of commit 78420f2 beside 7 to 10 other simulations) | 60 min, 35 min wall: over at every corner |
+| settle | calibration (with the counter's fit), a pilot, 36 cycles from 0.05 UI and a preset 300 ppm off | settle | 4,224 s of ngspice at slow (tt 4,717 s, fast 5,204 s; the same CI run); the decks shared with the loop bench now run once a corner | 25 min: over |
 | dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over |
-| dco | every band at two fine codes, a supply-ramp start | dco_low, dco_high, band_overlap | 71 s | 3 min |
-| model | the block measurement (section 5.4), then the model | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor | 530 s of ngspice, 351 s wall (tt 456 s, fast 580 s; CI of commit 0b78142, three decks at a time; one at a time now: 627 s of ngspice, 10.8 min wall at slow beside 7 other runs, design run build/m1/model-slow; the model 12 to 16 s) | 10 min |
+| dco | every band at two fine codes, a band step, a supply-ramp start | dco_low, dco_high, band_overlap | 222 s at slow (tt 213 s, the rebuilt cells' design runs, runs/dco-bias-rebuild.txt; fast about 14 min of wall beside 9 to 10 runs) | 3 min: over |
+| model | the block measurement (section 5.4), then the model | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor | 925 s of ngspice at slow, 1,276 s wall beside CI (tt 749 s, fast 1,045 s; runs/model-rebuilt-isf.txt; the model 12 to 22 s) | 10 min: over at slow and fast |
 | logic | cocotb + Icarus, 17 cases around the cycle model | logic_bench | 127 s, no corners (CI of commit 0b78142) | 5 min |
 | logic_reset | Icarus, pll_top | logic_reset | a few seconds, no corners | 1 min |
 | drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; one after the other), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 168 s of ngspice, 94 s wall at tt (its rows are at tt only; CI of commit 0b78142), the model 15 s | none in the plan's section 7 |
+| bias_release | two `.op` runs of the bias cell a point, as built and with the start-up's injecting device's drain tied to its source | bias_release_inject, bias_release_vbn, bias_release_sense (the project's own) | about 20 s at slow for its 4 supply and temperature ends and 4 seeds (runs/dco-bias-rebuild.txt) | none in the plan's section 7 |
 
 The faults are reruns too, after the benches: the bias start-up fault reruns the dco bench at each corner, the
 coarse-tap fault (tests/faults/dtc_tap_fanout.patch, one coarse DTC tap with double fan-out) the model bench at
@@ -393,6 +405,12 @@ other, one ngspice process of one thread; its two main runs run side by side (ru
    response in the window reaches 0.023 to 0.026 UI (step_peak_model_ui), so a loop that corrects nothing fails
    the row (25.4 % at slow with the loop opened, runs/loop-open-slow.txt; the step at rise 4 in 11 cycles read
    8.8 to 18.5 % open, design review V17).
+
+The loop and settle benches run the same DTC and DCO calibration decks at a corner (`cal_dtc`, `cal_dco_coarse`,
+`cal_dco_fine`, `cal_dco_pilot0`/`1`). The first of the two to reach one runs it; the other waits on its lock in
+`build/cal-share/` and takes its log and raw file (loopbench.deck_key: the deck with every included file's content
+in place of its path, and the run folder's `.spiceinit`, so a changed cell, corner or option runs again;
+tests/test_loopbench.py). So each runs once a corner.
 
 The settle bench (`loopbench.py settle`) runs the same deck with the oscillator and the counter behavioural,
 fitted at the corner: the oscillator to the corner's own DCO measurement (a line in the fine code through the
@@ -472,20 +490,25 @@ and then runs the model of section 4.8. The measurements are these.
 The decks run one ngspice process of one thread each, in two threads (the DCO's blocks, the reference side's): a
 deck beyond the bench's first starts only while fewer than eight ngspice processes run on the machine, so under
 signoff's eight busy workers the bench runs one deck at a time, and at CI's end, in the coarse-tap fault's reruns,
-up to four (blocks.NGSPICE_AT_ONCE, MACHINE_CORES; doc/notes/model-bench-one-ngspice.md, doc/notes/ci-time.md). Its figures by corner (design runs
-`signoff sim` of the measurement, build/blocks/last-C, schematic, before the DCO's start-up fix and without the
-filter resistors' noise) are given in the table below.
+up to four (blocks.NGSPICE_AT_ONCE, MACHINE_CORES; doc/notes/model-bench-one-ngspice.md, doc/notes/ci-time.md). Its figures by corner on the rebuilt bias and DCO (design runs of this change, `signoff sim signoff/pll.toml model
+--corner C --out build/mi-C`, 2026-12-21, schematic, with the ISF kicks placed at the held-bias deck's own
+frequency, doc/notes/model-isf-kick-phases.md) are given in the table below.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| DCO range | 286.1 to 1074.8 MHz | 257.7 to 1008.7 MHz | 417.7 to 1388.1 MHz |
-| DTC step, D(0) | 19.74 ps, 693.5 ps | 24.66 ps, 916.1 ps | 15.89 ps, 511.6 ps |
+| DCO range | 312.1 to 1002.0 MHz | 299.9 to 948.3 MHz | 345.3 to 1036.7 MHz |
+| band and fine code at 900 MHz | 0, 107 | 0, 102 | 1, 154 |
+| DTC step, D(0) | 19.74 ps, 693.5 ps | 24.67 ps, 916.1 ps | 15.87 ps, 511.6 ps |
 | TDC step | 28.86 ps | 37.02 ps | 23.00 ps |
-| ISF rms / dc | 1.263 / −0.690 | 1.146 / −0.485 | 1.147 / −0.628 |
-| L(1 MHz), ring | −93.2 dBc/Hz | −96.1 dBc/Hz | −94.0 dBc/Hz |
-| bias line at 1 MHz | −98.8 dBc/Hz | −105.1 dBc/Hz | −94.7 dBc/Hz |
-| df/dVBN | 7,199 MHz/V | 4,386 MHz/V | 8,080 MHz/V |
-| CPU of ngspice | 305 s | 425 s | 383 s |
+| ISF rms / dc | 1.618 / −0.981 | 1.315 / −0.646 | 1.788 / −1.002 |
+| L(1 MHz), ring (thermal, flicker) | −100.1 dBc/Hz (−104.5, −102.0) | −102.2 dBc/Hz (−106.2, −104.4) | −98.9 dBc/Hz (−104.7, −100.2) |
+| bias line at 1 MHz | −120.5 dBc/Hz | −120.6 dBc/Hz | −119.7 dBc/Hz |
+| df/dVBN | 2,964 MHz/V | 1,774 MHz/V | 3,729 MHz/V |
+| CPU of ngspice | 749 s | 925 s | 1,045 s |
+
+The ring's flicker part is above its thermal part at 1 MHz at every corner, so its flicker corner is above 1 MHz,
+against the plan's 100 kHz (signoff/pending: dco_noise). The bench's CPU is over its 10 minutes at slow and fast
+(signoff/pending: budget_cpu_model).
 
 Under the coarse-tap fault (tap T6 with a second copy of its load) the measured transfer at slow moves by under
 0.6 ps at codes 0 to 20 and by 45 to 47 ps from code 28 on; its INL over one 900 MHz period goes from 2.7 to 22 ps

@@ -1,6 +1,6 @@
 # Bias filters at 0.4 to 1.3 kHz with a bypass during WAIT_BIAS (design review V13): the failures on the way
 
-*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The cells this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured there in design runs on that change's benches; they landed with commit 78420f2 on the present loop and settle benches (doc/notes/dco-bias-rebuild.md).*
 
 Every figure below is a schematic run of xschem/bias.sch, loaded by the DCO's starving array
 (281 groups of 20 nfet 1/4 units on VBN, drains at 0.35 V; 5 pF of header on VBP). The noise, corner and jitter figures

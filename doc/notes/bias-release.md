@@ -1,6 +1,6 @@
 # Bias start-up that never let go (design review V12): cause, fix and the release bench
 
-*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The cells this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured there in design runs on that change's benches; they landed with commit 78420f2 on the present loop and settle benches (doc/notes/dco-bias-rebuild.md).*
 
 Every figure below is a schematic run of xschem/bias.sch, with the DCO's real gate load
 (281 groups of 20 nfet 1/4 units, drains at 0.35 V) on VBN and 5 pF on VBP.

@@ -27,7 +27,9 @@ runs are schematic netlists, one ngspice thread a deck, at most two decks at a t
 - Cause: kick k was set k/24 of a period past every third cycle of the 900 MHz estimate; the DCO ran at 909 MHz,
   so the phase slipped 3 % a kick, about as much as the 1/24 step.
 - Fix: kick k a further frac(k g) of a period on, g the golden ratio's fraction: the phases spread over the
-  cycle for any small frequency error.
+  cycle for the slow run's error. Superseded: at fast on the rebuilt cells a 1.6 % error put every kick on one of
+  three phases; the kicks now follow a bit-reversed order at the held-bias deck's own frequency
+  (doc/notes/model-isf-kick-phases.md).
 
 ## 4. The kicked run can have one rise more than the reference
 - Failure: a known-answer test with phase steps failed: 79 reference and 80 kicked rises.

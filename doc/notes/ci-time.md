@@ -1,4 +1,4 @@
-# CI: over its 60 minutes on 8 cores, six recorded attempts
+# CI: over its 60 minutes on 8 cores, seven recorded attempts
 
 **Limit.** CI must finish in 60 minutes on 8 cores (the plan's section 7); a submission whose
 CI passes 120 minutes does not land.
@@ -23,7 +23,7 @@ CI passes 120 minutes does not land.
    corner (1,600 to 1,800 s each in CI of 0b78142), which puts CI past 120 minutes. The commit after it runs the two
    main runs side by side again (up to 11 processes for about 30 min; pending: budget_ci_processes); its CI was not
    run here. The one-pilot bench of the rebuilt cells, which would have cut about 15 min a corner, did not land with
-   them (doc/notes/dco-bias-rebuild-not-landed.md).
+   them (doc/notes/dco-bias-rebuild.md).
 
 5. The submission of commit 71c4b8a (the two main runs side by side again, everything else one ngspice at a time)
    did not finish within CI's 7,200 s where it was to land; what it printed ends in the faults, after the spec
@@ -54,6 +54,15 @@ CI passes 120 minutes does not land.
    figures moved by the operating point's change in the last digits (lock 38.84 / 220.25 / 233.32 ppm against
    38.73 / 214.93 / 271.14; the same rows met and unmet); the settle, dtc, dco, model and drift figures are the same to
    the digit as CI of f884512's.
+
+7. The rebuilt bias and DCO landed (commit 78420f2, the port merged). Its clean-clone CI (runs/ci-78420f2.txt) ran
+   with three model bench design runs beside it for its first 25 min. The loop bench took 6,705 / 5,843 / 7,819 s of
+   ngspice CPU and the settle bench 4,717 / 4,224 / 5,204 s, about what the first-cut cells took (6,670 / 5,706 /
+   7,434 and 4,853 / 4,365 / 5,232 s in CI of c519ef5). The spec group took 6,654 s. The commit after it shares the
+   loop and settle benches' calibration decks (cal_dtc, cal_dco_coarse, cal_dco_fine, cal_dco_pilot0/1). They
+   are the same decks at a corner: in CI of 78420f2 they cost 439 to 550 s of CPU a settle bench, about 24 CPU-min
+   over the three corners, and up to six more processes at CI's start. The first bench to reach one runs it; the
+   other waits on its lock and takes its files (loopbench.deck_key: the deck with its included files' contents).
 
 **Cause.** The two long benches cost 60 to 110 s of CPU a reference cycle under CI's load (every one of ~1,500 to
 2,000 devices evaluated at 1,100 to 1,200 time points a cycle, trtol = 1 forced by the XSPICE parts, which the DTC's

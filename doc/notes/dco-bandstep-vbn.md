@@ -1,6 +1,6 @@
 # dco: a band step does not settle to 20 ppm in 50 ns (the bank settles; VBN does not)
 
-*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The cells this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured there in design runs on that change's benches; they landed with commit 78420f2 on the present loop and settle benches (doc/notes/dco-bias-rebuild.md).*
 
 **Bench that missed.** The band-step run of benches/dco.sp (band 15 -> 16 at fine 128, the frequency over 16
 rises from each 10 ns after the step against the window at 150 ns). With the private bias copy: drift 166 ppm

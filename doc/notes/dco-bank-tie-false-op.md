@@ -1,6 +1,6 @@
 # dco: xhigh_po plate ties gave false operating points (bands that did not oscillate)
 
-*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The cells this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured there in design runs on that change's benches; they landed with commit 78420f2 on the present loop and settle benches (doc/notes/dco-bias-rebuild.md).*
 
 **Bench that missed.** The first full dco bench on the rebuilt cells (build/d/b1_tt, the bench deck on the
 schematic netlists with a private bias copy) printed f = 0 for bands 4, 5, 11, 14 to 17, 19 and 20 at tt and for

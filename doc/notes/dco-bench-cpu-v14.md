@@ -1,6 +1,6 @@
 # dco: the bench's CPU went over 3 min at the rebuilt cells
 
-*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The cells this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured there in design runs on that change's benches; they landed with commit 78420f2 on the present loop and settle benches (doc/notes/dco-bias-rebuild.md).*
 
 **Bench that missed.** benches/dco.sp on the rebuilt cells: 290 s (slow) and 321 s (tt) of CPU with 4-period
 sweep runs, a 1/100-period band step and a 3 us ramp (build/d/b2_*, /usr/bin/time, one thread, three runs side

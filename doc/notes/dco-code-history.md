@@ -156,3 +156,6 @@ The lock at tt is a row once met, so the cell goes back to the committed one (MS
 drift at tt is found; why the tt lock moved with a 1 mV change of VBN is not known. The start-up that never lets
 go (the core oscillating at fast, +2.7 % over 4.5 us) stands in signoff/pending (bias_startup_release), and the
 model's and loop's figures are those of the committed cell.
+
+**Since.** The rebuilt bias and DCO (a start-up that lets go, held bank plates) landed with commit 78420f2, and
+the two pending items above left the list with them (doc/notes/dco-bias-rebuild.md).

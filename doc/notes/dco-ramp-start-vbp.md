@@ -1,6 +1,6 @@
 # dco: the supply-ramp run did not start on the new bias within 3 us or 7 us
 
-*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The cells this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured there in design runs on that change's benches; they landed with commit 78420f2 on the present loop and settle benches (doc/notes/dco-bias-rebuild.md).*
 
 **Bench that missed.** benches/dco.sp's ramp run (band 31, fine 0, BYP high) with the rebuilt bias cell:
 ramp_started = 0 with a 3 us and then a 7 us window at tt and slow (build/d/f1_tt, f2_tt, f3_tt and

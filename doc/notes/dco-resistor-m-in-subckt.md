@@ -1,6 +1,6 @@
 # dco: a kit resistor's m is dropped inside a subcircuit (the degenerated array read 11.9 k, not 42 ohm)
 
-*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The cells this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured there in design runs on that change's benches; they landed with commit 78420f2 on the present loop and settle benches (doc/notes/dco-bias-rebuild.md).*
 
 **Bench that missed.** The first private copy of the bias (build/priv/bias.spice, the VBN diode as 5 groups of the
 starving unit) read VBN = 1.34 V at tt instead of about 0.81 V, and the rebuilt ring ran at 1.6 to 1.9 GHz with

@@ -1,6 +1,6 @@
 # dco: the rebuilt ring's flicker corner is 1.85 MHz, not <= 100 kHz (V14 not met)
 
-*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The cells this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured there in design runs on that change's benches; they landed with commit 78420f2 on the present loop and settle benches (doc/notes/dco-bias-rebuild.md).*
 
 **Bench that missed.** `signoff sim signoff/pll.toml model --corner tt` on the rebuilt cells (schematic; the new
 bias cell behind a 5-port wrapper with BYP low, build/priv/bias_model5.spice, because blocks.py still instances

@@ -1,6 +1,6 @@
 # dco: at S1's extremes the fine span is not a fixed fraction of f, and the cold top is 835 MHz
 
-*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The cells this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured there in design runs on that change's benches; they landed with commit 78420f2 on the present loop and settle benches (doc/notes/dco-bias-rebuild.md).*
 
 **Bench that missed.** The dco bench's sweep alone (build/d/sweep_only.sp, build/d/s1_cold and s1_hot: tt process,
 -40 C at 1.89 V and 125 C at 1.71 V, the rebuilt bias cell, schematic): span/f of the bands covering 450 to

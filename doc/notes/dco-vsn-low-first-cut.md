@@ -1,6 +1,6 @@
 # dco: VSN too low at slow for the fine DAC with 4x ring widths
 
-*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The cells this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured there in design runs on that change's benches; they landed with commit 78420f2 on the present loop and settle benches (doc/notes/dco-bias-rebuild.md).*
 
 **Bench that missed.** Quick band 0 / band 31 runs (build/d/q1_*, plain ngspice, schematic) with the ring's
 widths and current both four times the first cut's (4 x 32/0.3 PMOS, 4 x 16/0.3 NMOS, 2.8 mA array): VSN was

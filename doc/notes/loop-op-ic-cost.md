@@ -19,8 +19,8 @@ does, without the row search. On the same deck the operating point came out the 
 (tests/test_loopbench.py, hold_at_op) holds an RC node at its snapshot at the operating point and sees it released
 with the RC's own time constant. The DCO's calibration decks keep `.ic` (three nodes, no gmin stepping).
 
-**On the rebuilt cells** (not landed; the port of commit 9b3fe96's bias and DCO onto this bench, branch
-rebuild-port, its loop bench at fast, 2026-12-21): the pilot deck holds 100 snapshot nodes. Its operating point alone
+**On the rebuilt cells** (the port of commit 9b3fe96's bias and DCO onto this bench, branch
+rebuild-port, landed with commit 78420f2; its loop bench at fast, 2026-12-21): the pilot deck holds 100 snapshot nodes. Its operating point alone
 (copies outside the tree, `.tran 5p 10p`):
 
 | operating point | CPU | iterations | path |
@@ -34,7 +34,7 @@ The three land on different states of the storage nodes (retime, TDC and counter
 failed the pilot: source stepping leaves "singular matrix" warnings in the log, which the bench counts as a failed
 run. So the rebuilt cells' operating point at fast was slow because of the `.ic` cost and the failing steps, not
 because none exists; this is what kept the rebuilt cells out of the last two landings
-(doc/notes/dco-bias-rebuild-not-landed.md).
+(doc/notes/dco-bias-rebuild.md).
 
 **What the whole benches read.** The operating point is unchanged at the printed precision, but the loop benches'
 figures moved in their last digits in the clean-clone CI of commit c519ef5 (runs/ci-c519ef5.txt): lock 38.84 /

@@ -1,6 +1,6 @@
 # Loop bench: the DCO's snapshot held the fine DAC's bit inverters at the snapshot's code
 
-*The cells and benches this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured in design runs and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The cells this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured there in design runs on that change's benches; they landed with commit 78420f2 on the present loop and settle benches (doc/notes/dco-bias-rebuild.md).*
 
 **Seen.** On the rebuilt DCO (schematic), the loop bench's pilot at slow read the DCO drifting -675 ppm a reference
 cycle, and +1,171 ppm a cycle when started from the operating point with no snapshot (build/d/loop-slow and

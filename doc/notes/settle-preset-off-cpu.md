@@ -1,6 +1,6 @@
 # settle from a preset 300 ppm off: met at slow, but 57 CPU-minutes against 25
 
-*The bench this note describes (one pilot, V17's steps, the settle run 300 ppm off) is that of commit 9cf8297, run on the landed cells and not in the landing (doc/notes/dco-bias-rebuild-not-landed.md).*
+*The bench this note describes (one pilot, V17's steps, the settle run 300 ppm off) is that of commit 9cf8297, run on the landed cells and not in the landing (doc/notes/dco-bias-rebuild.md).*
 
 Bench: `settle` at slow, `signoff sim signoff/pll.toml settle --corner slow -j 1 --out build/settle-slow1`
 (design run, schematic, 2026-12-20; runs/settle-preset-slow.txt). The run starts from a 0.05 UI phase error and a

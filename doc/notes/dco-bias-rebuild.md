@@ -1,4 +1,4 @@
-# The rebuilt bias and DCO: built, measured, not landed (the loop deck's operating point at fast)
+# The rebuilt bias and DCO: built, measured, held back by the loop deck's operating point at fast, then landed
 
 **What was built** (design review V12 to V17; commits 40a1ddf to 5cb7156 of this change, all schematic):
 - a bias whose start-up lets go, with filters under 2 kHz, 400 um^2 devices on every noise path and a BYP bypass;
@@ -57,3 +57,18 @@ row of the bench was met: lock 10.3 ppm (the landed cells: 38.8), count 0, corre
 17.12 % (8.78 %), 9.96 mW; the pilot drifted -18.0 ppm a cycle (-54.7), in 6,435 s of CPU and 66 min of wall. The
 port stays out of the landing until its benches have run at every corner (loop at slow, settle at slow, and the
 rest of the plan's table on these cells).
+
+**Landed** (commit 78420f2, the port merged). Its clean-clone CI (runs/ci-78420f2.txt, schematic) read the
+following on the rebuilt cells at tt / slow / fast:
+- lock 10.3 / 26.4 / 117.1 ppm;
+- correction_sign 0 / 0 / 1 of 11;
+- model_agreement 17.12 / 9.64 / 18.27 %;
+- count 0 at every corner;
+- settle 56.3 / 21.7 / 56.1 ppm;
+- the dco, bias_release and drift figures of the design runs above, to the digit.
+Only the pending row model_agreement failed the verdict, since the row was met at every corner; it was removed.
+
+Still not met on these cells: lock and one correction sign at fast, after the restart from the snapshot
+(doc/notes/loop-snapshot-restart-dac.md); the jitter at tt (the lane 1.07 dB from the linear figure); tdc_floor;
+the drift rows; and the pending cell items (dco_vsn_slow, dco_bandstep_settle, dco_s1_cold_top, budget_bias_power).
+The ISF fit at fast is fixed: doc/notes/model-isf-kick-phases.md.
