@@ -116,8 +116,8 @@ def failures(log: str) -> list[str]:
 # ---- calibration decks shared by the benches of one corner
 # The loop and settle benches run the same DTC and DCO calibration decks at a corner. The first bench to reach one
 # runs it; the other waits on its lock and takes its log and raw file. The key is the deck's text with every
-# included file's content in place of its path, and the run folder's .spiceinit: a changed cell, corner or option
-# is a new key, so it runs again.
+# included file's content in place of its path, comment lines left out, and the run folder's .spiceinit: a changed
+# cell, corner or option is a new key, so it runs again.
 SHARE_DIR = ROOT / "build" / "cal-share"
 SHARED_DECKS = re.compile(r"^cal_(dtc|dco_coarse|dco_fine|dco_pilot\d)$")
 
@@ -138,7 +138,8 @@ def deck_key(env: dict, deck: str) -> str:
                     feed(f.read_text(errors="replace"), f.parent)
                     h.update(b"}\n")
                     continue
-            h.update(line.encode() + b"\n")
+            if not line.lstrip().startswith("*"):       # a comment (signoff heads cells.spice with its bench's name)
+                h.update(line.encode() + b"\n")
 
     feed(deck, env["dir"])
     si = env["dir"] / ".spiceinit"

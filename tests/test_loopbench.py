@@ -440,7 +440,7 @@ def test_a_calibration_deck_runs_once_a_corner_and_again_when_an_included_file_c
     for bench in ("loop", "settle"):
         d = tmp_path / bench
         d.mkdir()
-        (d / "cells.spice").write_text("* cells\nr1 a 0 1k\n")
+        (d / "cells.spice").write_text(f"* The cells of bench {bench}\nr1 a 0 1k\n")   # signoff's head line differs
         envs.append({"dir": d})
     deck = lambda env: f".include {env['dir'] / 'cells.spice'}\n.end\n"
     runs = lambda: len(count.read_text().splitlines()) if count.exists() else 0

@@ -24,7 +24,21 @@ The skip is there because holding the drains at the snapshot's code fights a dec
 (doc/notes/loop-snapshot-code-nodes.md). The loop decks hold the test register's preset code, 137 at fast, not the
 snapshot's 140 (logic_block's start-up hold).
 
-**Not fixed here.** One candidate was read off these runs but not tried: the DAC's drains held at their on or off
-level by each bit of the deck's own code. Another is a settling run at the preset's code. Either changes every loop
-figure, so it needs the loop bench at every corner; this landing does not carry it. The pending rows lock_corners
-and correction_sign name this note.
+**Tried** (copies of the same deck, 2026-12-21, schematic). The drains d0..d7 and the DAC's bit inverters fb0..fb7
+were held by `.ic` as well, at their values at the settling run's last instant (cal_dco_settle140.raw: on-unit drains
+0.4227 V, off-unit drains 0.4319 V, each inverter at the rail of its bit); build/drift-exp/dcohold140.sp and
+dcohold137.sp.
+
+| deck | rises 5 to 25 | 45 to 65 | 90 to 110 | 140 to 160 | 200 to 220 | 250 to 270 |
+|---|---|---|---|---|---|---|
+| code 140 (the snapshot's), drains held | 900.866 MHz | 900.872 | 900.879 | 900.885 | 900.893 | 900.897 |
+| code 137 (the loop's preset at fast), drains held by its bits | 898.577 MHz | 898.598 | 898.610 | 898.610 | 898.662 | 898.687 |
+
+At the snapshot's own code the restart transient falls from −140 ppm to a slow rise of +34 ppm over 250 ns (VBN's,
+above). At the loop's code, 3 LSB away, the DCO still rises 122 ppm over those 250 ns. That is a code change's own
+slow part, through VBN, the same path as a band change's 130 to 150 ns settling (doc/notes/dco-bandstep-vbn.md;
+signoff/pending: dco_bandstep_settle).
+
+**Not fixed here.** The loop decks do not yet hold the DAC's drains by bit, nor settle at the preset's code, and
+the VBN path is the cell's. Any of these changes every loop figure, so it needs the loop bench at every corner;
+this landing does not carry it. The pending rows lock_corners and correction_sign name this note.
