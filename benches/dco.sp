@@ -287,10 +287,13 @@ let vs = (vsb[15] + vsb[16])/2
 let vp = (vpb[15] + vpb[16])/2
 alterparam vsn0 = $&vs
 alterparam vdp0 = $&vp
-let tper = 2/(fh[16] + fl[16])/1e6
-if fh[16] = 0
-  let tper = 2n
-end
+* no oscillation at band 16 in the sweep (a start-up that fails): no band-step run, failure values printed
+let fsum = fh[16] + fl[16]
+let fstep = 0
+let dmax = 1e6
+let tset = 999
+if fsum > 0
+let tper = 2/fsum/1e6
 let tmax = tper/50
 let tstop = 20n + 160n + 20*tper
 reset
@@ -322,6 +325,7 @@ while iw < 14
   let iw = iw + 1
 end
 let fstep = fend/1e6
+end
 echo "bandstep_f_mhz = $&fstep"
 echo "bandstep_drift_ppm = $&dmax"
 echo "bandstep_settle_ns = $&tset"

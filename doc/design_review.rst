@@ -333,8 +333,10 @@ those of the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) unless anoth
        0.00023 % of its value without the start-up (<= 0.01 %), the sense at least 8.8 times its pull-up (>= 2);
        met. ``make startup-sweep``: started at ss, -40 C (12.2 us) and ff, 125 C (12.8 us), runs/startup-sweep.txt.
        In CI of commit 78420f2 the bench's 44 operating points read at most 6.4e-7, 0.00023 % and at least 8.8.
-       The start-up fault (tests/faults/bias_startup_wrong_node.patch) rewritten for the new cell; its catch is CI's
-       (the faults group of runs/ci-78420f2.txt).
+       The start-up fault (tests/faults/bias_startup_wrong_node.patch) rewritten for the new cell. In CI of
+       78420f2 it failed dco_high at tt and slow, but at fast the dco bench stopped on an ngspice error (a division
+       by band 16's frequencies, 0 with the fault) and gave no value, so the fault did not count as caught; the
+       bench now skips its band step when the sweep finds no oscillation (doc/notes/dco-bench-fault-divide.md).
    * - V13
      - blocker
      - The bias line gave 86 / 47 / 112 ps of jitter against 3 ps: the filter resistor's own 4kTR, a 2 um^2 VBN
