@@ -1,4 +1,4 @@
-# CI: over its 60 minutes on 8 cores, seven recorded attempts
+# CI: over its 60 minutes on 8 cores, eight recorded attempts
 
 **Limit.** CI must finish in 60 minutes on 8 cores (the plan's section 7); a submission whose
 CI passes 120 minutes does not land.
@@ -63,6 +63,16 @@ CI passes 120 minutes does not land.
    are the same decks at a corner: in CI of 78420f2 they cost 439 to 550 s of CPU a settle bench, about 24 CPU-min
    over the three corners, and up to six more processes at CI's start. The first bench to reach one runs it; the
    other waits on its lock and takes its files (loopbench.deck_key: the deck with its included files' contents).
+
+8. The clean-clone CI of commit 9faca73 (runs/ci-9faca73.txt), with the share working: every settle bench took its
+   five shared decks from the loop bench of its corner or gave them to it, so at most 8 ngspice ran at CI's start.
+   It exited 2 in 7,932 s (54,032 s of CPU), mostly alone on the machine (two dco bench runs beside it from 7 to 27 min
+   in): the spec group OPEN in 6,776 s with every failing row pending, and the faults in 1,046 s, failed only by the
+   bias start-up fault at fast (the dco bench's division, fixed in the next commit, doc/notes/dco-bench-fault-divide.md).
+   That is over the 120-minute landing limit on this machine. The previous landing took 6,458 s where it landed against
+   7,949 s here for the same code beside a loop bench; the rebuilt cells' model bench (749 to 1,045 s of ngspice) and
+   dco bench (912 s at fast) cost more than the first cut's, the model's reruns set the faults' tail, and the loop
+   bench at fast (108 min of wall, 7,982 s of ngspice) sets the spec group.
 
 **Cause.** The two long benches cost 60 to 110 s of CPU a reference cycle under CI's load (every one of ~1,500 to
 2,000 devices evaluated at 1,100 to 1,200 time points a cycle, trtol = 1 forced by the XSPICE parts, which the DTC's
