@@ -148,33 +148,38 @@ def deck_key(env: dict, deck: str) -> str:
     return h.hexdigest()
 
 
+def _copy_run(src: Path, dst: Path, name: str) -> None:
+    """A run's log and raw file (where there is one) from one folder to another."""
+    for ext in (".log", ".raw"):
+        if (src / f"{name}{ext}").is_file():
+            (dst / f"{name}{ext}").write_bytes((src / f"{name}{ext}").read_bytes())
+
+
 def _ngspice(env: dict, deck: str, name: str) -> int:
     """Run one deck in the run folder (a shared calibration deck once a corner, see above); the exit code."""
     d = env["dir"]
-    if not SHARED_DECKS.match(name):
+
+    def run() -> int:
         with open(d / f"{name}.log", "w") as f:
             return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f,
                                   stderr=subprocess.STDOUT).returncode
+    if not SHARED_DECKS.match(name):
+        return run()
     key = deck_key(env, deck)
     SHARE_DIR.mkdir(parents=True, exist_ok=True)
     done = SHARE_DIR / key
     with open(SHARE_DIR / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if (done / "by").is_file():
-            for ext in (".log", ".raw"):
-                if (done / f"{name}{ext}").is_file():
-                    (d / f"{name}{ext}").write_bytes((done / f"{name}{ext}").read_bytes())
+            _copy_run(done, d, name)
             print(f"# {name}: the same deck as {(done / 'by').read_text().strip()}'s run, taken from it", flush=True)
             return 0
-        with open(d / f"{name}.log", "w") as f:
-            rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT).returncode
+        rc = run()
         if rc == 0 and not failures((d / f"{name}.log").read_text(errors="replace")):
             tmp = SHARE_DIR / f"{key}.tmp"
             shutil.rmtree(tmp, ignore_errors=True)
             tmp.mkdir()
-            for ext in (".log", ".raw"):
-                if (d / f"{name}{ext}").is_file():
-                    (tmp / f"{name}{ext}").write_bytes((d / f"{name}{ext}").read_bytes())
+            _copy_run(d, tmp, name)
             (tmp / "by").write_text(str(d) + "\n")
             tmp.rename(done)
         return rc
