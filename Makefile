@@ -7,6 +7,7 @@
 #   make loop-full CORNER=tt   the full transistor loop from a phase error until settled, recorded in runs/
 #   make open-loop CORNER=tt   the loop bench's runs and the settling run with the loop opened, recorded in runs/
 #   make startup-sweep     bias start-up at ss -40 C and ff 125 C, recorded in runs/
+#   make dco-convergence   the DCO under the loop bench's integration method, step halved, at tt, slow and fast, in runs/
 #   make bench-NAME CORNER=tt  one bench of signoff/pll.toml at one corner (dco, dtc, loop, settle, bias_tb, ...)
 # Every simulation is one thread (signoff's .spiceinit sets num_threads=1); seeds are fixed.
 
@@ -21,7 +22,7 @@ CONFIG     := signoff/pll.toml
 SCH        := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/sch/%.spice,$(SCH))
 
-.PHONY: all netlists check test loop loop-full settle open-loop startup-sweep cpu-slow phase-noise
+.PHONY: all netlists check test loop loop-full settle open-loop startup-sweep dco-convergence cpu-slow phase-noise
 all: netlists cosim
 
 include rtl/rtl.mk
@@ -84,6 +85,24 @@ startup-sweep: all
 	  time signoff sim $(CONFIG) bias_startup --corner slow --at temp=-40; \
 	  time signoff sim $(CONFIG) bias_startup --corner fast --at temp=125 ) > runs/startup-sweep.txt 2>&1; \
 	  rc=$$?; echo "exit $$rc" >> runs/startup-sweep.txt; cat runs/startup-sweep.txt; exit $$rc
+
+# The DCO's convergence under the loop bench's one integration method (design review V24): the dco_convergence bench
+# at tt, slow and fast side by side (three ngspice), each with its CPU, recorded in runs/dco-convergence.txt.
+DCOCONV_CORNERS ?= tt slow fast
+DCOCONV_RECORD  ?= runs/dco-convergence.txt
+dco-convergence: all
+	@mkdir -p runs $(BUILD)
+	@start=$$(date -u '+%F %H:%M UTC'); \
+	for c in $(DCOCONV_CORNERS); do \
+	  ( /usr/bin/time -f "$$c: %U s user, %S s system, %e s wall" \
+	      signoff sim $(CONFIG) dco_convergence --corner $$c --out $(BUILD)/dcoconv-$$c; \
+	    echo "$$c: exit $$?"; echo "# ---- $$c: the bench's output (command.log)"; \
+	    cat $(BUILD)/dcoconv-$$c/spec/dco_convergence/$$c/command.log ) > $(BUILD)/dcoconv-$$c.txt 2>&1 & \
+	done; wait; \
+	( echo "# recorded by make dco-convergence, started $$start: signoff sim $(CONFIG) dco_convergence at" \
+	       "$(DCOCONV_CORNERS) side by side (schematic; the loop bench's own DCO decks and options)"; \
+	  for c in $(DCOCONV_CORNERS); do echo "# ======== $$c"; cat $(BUILD)/dcoconv-$$c.txt; done ) > $(DCOCONV_RECORD); \
+	cat $(DCOCONV_RECORD); ! grep -Eq '^(tt|slow|fast): exit [^0]' $(DCOCONV_RECORD)
 
 # The CPU time of every block bench at the slow corner (design review R9), recorded in runs/cpu-slow.txt.
 BLOCK_BENCHES := bias_tb ref_buf_tb out_buf_tb cnt_tb retime_tb snap_tb tdc_tb r2_timing dco

@@ -1,12 +1,8 @@
 * ================================================================================================================
-* bias_startup: start-up of the bias cell from a supply ramp (`make startup-sweep`: slow at -40 C, fast at 125 C)
+* bias_startup: the bias cell alone from a supply ramp (row bias_start_vbn); prints t_vbn_1pct_us
 * ================================================================================================================
-* The supply ramps 0 to vdd in 10 us; EN follows the supply through a kit buf_2, and BYP too (the logic holds it
-* high in RESET and WAIT_BIAS) until it falls at 51 us, 41 us after the ramp. Loads as in bias_tb: the DCO's
-* starving array on VBN (drains at 0.35 V on VDDL, ramped with the supply), 5 pF of header on VBP.
-* Prints started (1 if, at 60 us, the cell's supply current is at least 30 uA, under half its design current of
-* 72 uA at tt and 49 uA at its least (slow, -40 C), and VBN is within 1 % of its value at 59 us) and t_start_us
-* (from the ramp's start to VBN at 90 % of its final value; 60 if it never gets there).
+* Supply 0 to vdd in 10 us; EN and BYP follow it through kit buf_2s, BYP falls at 51 us (WAIT_BIAS). Loads as in
+* bias_tb. A run that has not started by 60 us prints t_vbn_1pct_us = 60 (the run's length).
 
 * ---- supplies and control ----
 VDD  VDD  0 PWL(0 0 10u {vdd})
@@ -29,6 +25,8 @@ CLP VBP VDD 5p
 .control
 set num_threads=1
 tran 20n 60u 0 20n
+
+* ---- started: at 60 us the supply current >= 30 uA (72 uA at tt, 49 uA at the least), VBN steady and > 0.2 V ----
 meas tran vbnf avg v(vbn) from=59.5u to=60u
 meas tran vbn59 find v(vbn) at=59u
 meas tran idd avg i(vdd) from=59.5u to=60u
@@ -36,14 +34,25 @@ let started = 0
 if (-idd > 30u) & (abs(vbn59 - vbnf) < 0.01*vbnf) & (vbnf > 0.2)
   let started = 1
 end
-meas tran vbnmax max v(vbn) from=0 to=60u
-let tst = 60
-let n90 = vbnf*0.9
-if (started = 1) & (vbnmax > n90)
-  meas tran t90 when v(vbn)=$&n90 cross=1
-  let tst = t90*1e6
+
+* ---- t_vbn_1pct_us: the last 20 ns point with VBN outside 1 % of its final value (60 if not started) ----
+let tvbn = 60
+if started = 1
+  let outside = abs(v(vbn) - vbnf) gt 0.01*vbnf
+  let tvbn = vecmax(time*outside)*1e6
 end
+
+* ---- t_start_us: the first 20 ns point with VBN at 90 % of its final value or above (60 if not started) ----
+let tst = 60
+if started = 1
+  let below = v(vbn) lt 0.9*vbnf
+  let tst = vecmin(time + 1*below)*1e6
+end
+let iddu = -idd*1e6
 echo "started = $&started"
+echo "vbn_final_v = $&vbnf"
+echo "idd_ua = $&iddu"
 echo "t_start_us = $&tst"
+echo "t_vbn_1pct_us = $&tvbn"
 .endc
 .end

@@ -16,13 +16,10 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
 import subprocess
 import sys
-import threading
 import time
-from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -59,81 +56,10 @@ def _finite(x, what: str) -> np.ndarray:
     return a
 
 
-# ------------------------------------------------------------------------------------------- ngspice slots
+# ------------------------------------------------------------------------------------------- one ngspice at a time
 
-NGSPICE_AT_ONCE = 4                  # ngspice runs at a time over the bench's two threads (the DCO's blocks, the
-                                     # reference side's) at the most, and only while the machine has cores to
-                                     # spare: a run beyond the bench's first starts only if fewer than
-                                     # MACHINE_CORES ngspice processes run on the machine with it. Under signoff's
-                                     # eight busy workers the bench so runs one deck at a time; in the faults at
-                                     # CI's end, run one at a time, the coarse-tap fault's reruns took about 24 min
-                                     # (runs/ci-f884512.txt, doc/notes/ci-time.md)
-MACHINE_CORES = 8
-
-
-def machine_ngspice() -> int:
-    """ngspice processes running on the machine now (every user's), from /proc."""
-    n = 0
-    for d in os.listdir("/proc"):
-        if d.isdigit():
-            try:
-                with open(f"/proc/{d}/comm") as f:
-                    n += f.read().strip() == "ngspice"
-            except OSError:
-                pass
-    return n
-
-
-class _Slots:
-    """A count of ngspice runs at a time: hold(k) waits until k are free and, for any run beyond the bench's
-    first, until the machine has a core without an ngspice run."""
-
-    def __init__(self, n: int):
-        self.n, self.free, self.cv = n, n, threading.Condition()
-
-    def _may(self, k: int) -> bool:
-        if self.free < k:
-            return False
-        if self.free == self.n:
-            return True                      # the bench's first run: always
-        return machine_ngspice() + k <= MACHINE_CORES
-
-    @contextmanager
-    def hold(self, k: int = 1):
-        if not 0 < k <= self.n:
-            raise BlockError(f"{k} ngspice runs at once, the bench allows {self.n}")
-        with self.cv:
-            while not self._may(k):
-                self.cv.wait(timeout=2.0)
-            self.free -= k
-        try:
-            yield
-        finally:
-            with self.cv:
-                self.free += k
-                self.cv.notify_all()
-
-
-_SLOTS = _Slots(NGSPICE_AT_ONCE)
-
-
-def _side_by_side(fns: list) -> list:
-    """Run each function in its own thread; their results in order; the first failure raises."""
-    out, errs = [None] * len(fns), []
-
-    def run(i, fn):
-        try:
-            out[i] = fn()
-        except Exception as e:              # raised below, in the caller's thread
-            errs.append(e)
-    th = [threading.Thread(target=run, args=(i, fn)) for i, fn in enumerate(fns)]
-    for x in th:
-        x.start()
-    for x in th:
-        x.join()
-    if errs:
-        raise errs[0]
-    return out
+NGSPICE_AT_ONCE = 1                  # every deck waits for the one before it: the bench takes one core, its
+                                     # signoff worker's (design review V21, V33)
 
 
 # ------------------------------------------------------------------------------------------- the cells' ports
@@ -265,8 +191,7 @@ def _control(name: str, save: list[str]) -> str:
 def _run(env: dict, deck: str, name: str) -> dict:
     """One deck through the loop bench's runner; a failed simulation raises BlockError."""
     try:
-        with _SLOTS.hold():
-            return lb.run_ngspice(env, deck, name)
+        return lb.run_ngspice(env, deck, name)
     except lb.BenchError as e:
         raise BlockError(str(e)) from None
 
@@ -754,16 +679,17 @@ def _run_plain(env: dict, deck: str, name: str) -> str:
     """Run a deck that writes its own files (no raw); any ngspice failure raises."""
     d = env["dir"]
     (d / f"{name}.sp").write_text(deck)
-    with _SLOTS.hold():
-        w0 = time.time()
-        print(f"# start {name}", flush=True)
-        with open(d / f"{name}.log", "w") as f:
-            r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT)
+    w0, c0 = time.time(), lb._child_cpu()
+    print(f"# start {name}", flush=True)
+    with open(d / f"{name}.log", "w") as f:
+        r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT)
     text = (d / f"{name}.log").read_text(errors="replace")
     bad = lb.failures(text) + [ln for ln in text.splitlines() if re.search(r"(?i)\bmeas\b.*\bfailed", ln)]
     if r.returncode != 0 or bad:
         raise BlockError(f"ngspice {name} failed (exit {r.returncode}): {bad[:4]}")
-    print(f"# {name}: {time.time() - w0:.1f} s wall, {lb._child_cpu():.1f} s CPU of ngspice so far", flush=True)
+    c1 = lb._child_cpu()
+    print(f"# {name}: {time.time() - w0:.1f} s wall, {c1 - c0:.1f} s CPU, {c1:.1f} s CPU of ngspice so far",
+          flush=True)
     return text
 
 
@@ -936,7 +862,7 @@ def _dtc_noise_nodes() -> list[str]:
 
 REF_GRID = "dec 5 1k 100meg"        # the path's stages: 5 points a decade, interpolated to NOISE_F (log-log)
 REF_F = np.logspace(3, 8, 26)
-REF_DECKS = 3                       # the stages' .noise runs cut into this many decks, run side by side
+REF_DECKS = 3                       # the stages' .noise runs cut into this many decks, run in turn
 
 
 def _nid(node: str) -> str:
@@ -1004,7 +930,7 @@ def ref_noise(env: dict, pts: dict) -> dict:
     # REFIN has no other driver: hold it through its resistor at all times
     top = top.replace("rh_refin REFIN hm_refin 1e12", "rh_refin REFIN hm_refin 1e-3")
     base = "blk_refnoise"
-    runs = []
+    vals = {}
     for d, chunk in enumerate(ref_noise_cuts()):
         lines = [".control", "set num_threads=1"]
         k = 0
@@ -1031,10 +957,7 @@ def ref_noise(env: dict, pts: dict) -> dict:
         deck = (f"* reference path noise at the edges' bias points for the model at {env['SIGNOFF_CORNER']}: "
                 + ", ".join(s for _, (s, _, _, _) in chunk) + "\n"
                 + lb.includes(env, ["spice/dtc.spice"], name, top) + top + "\n".join(lines) + "\n.endc\n.end\n")
-        runs.append(lambda deck=deck, name=name: _run_plain(env, deck, name))
-    vals = {}
-    for text in _side_by_side(runs):
-        vals.update(lb._echoed(text))
+        vals.update(lb._echoed(_run_plain(env, deck, name)))
     out = {}
     for s, _, _, _ in REF_STAGES:
         if s not in vals or not math.isfinite(vals[s]) or vals[s] == 0:
@@ -1100,8 +1023,23 @@ def check_blocks(d: dict) -> None:
                 raise BlockError(f"blocks.json: noise.{'.'.join(path)} is not positive")
     for k in ("f_osc_hz", "isf_rms", "isf_dc", "qmax_c", "l1m_dbc_hz"):
         num(n[k], f"noise.{k}")
+    if n["f_osc_hz"] <= 0:
+        raise BlockError(f"blocks.json: noise.f_osc_hz = {n['f_osc_hz']!r} is not a frequency")
     if not isinstance(n.get("method"), str) or not n["method"]:
         raise BlockError("blocks.json: no noise.method")
+
+
+def noise_at_ring(res: dict) -> dict:
+    """blocks.json's spectra at the ring's own frequency f_osc_meas (the held-bias deck where the ISF and the ring's
+    .noise ran): the ring's and the bias line's S_phi as measured there, the reference path's time jitter turned
+    into phase at that same frequency, and f_osc_hz = f_osc_meas, so that the model's (f_v/f_osc)^2 scales them
+    alike (design review V31: 900 MHz was written where the ring ran at 889.88 MHz)."""
+    f_osc = float(_finite(res["f_osc_meas"], "the ring's measured frequency"))
+    if f_osc <= 0:
+        raise BlockError(f"the ring's measured frequency {f_osc!r} is not positive")
+    return {"f_osc_hz": f_osc,
+            "dco_side": {"ring": [float(x) for x in res["ring"]["total"]], "bias": [float(x) for x in res["bias"]]},
+            "ref_side": {"ref_buf_dtc": [float(x) for x in jitter_to_phase(NOISE_F, res["ref"]["s_t"], f_osc)]}}
 
 
 def _dco_part(env: dict, res: dict) -> None:
@@ -1138,8 +1076,9 @@ def _dco_part(env: dict, res: dict) -> None:
 
 
 def _ref_part(env: dict, res: dict) -> None:
-    # the TDC (a few seconds) beside the DTC transient, the reference path's .noise after it (its bias points)
-    dtc, res["tdc"] = _side_by_side([lambda: measure_dtc(env), lambda: measure_tdc(env)])
+    # the TDC (a few seconds), the DTC transient, the reference path's .noise at the DTC run's bias points
+    res["tdc"] = measure_tdc(env)
+    dtc = measure_dtc(env)
     res["dtc"] = dtc
     cyc = dtc["run"]["cycles"]
     k = [c["code"] for c in cyc].index(DTC_NOISE_CODE)
@@ -1163,25 +1102,14 @@ def _ref_part(env: dict, res: dict) -> None:
 
 def measure(env: dict) -> dict:
     """Every block figure of blocks.json at the corner of ``env`` (loopbench.corner_env()); written to
-    $SIGNOFF_DIR/blocks.json and returned. Two threads (the DCO's blocks, the reference side's), each running
-    its decks side by side where they are independent, NGSPICE_AT_ONCE ngspice runs at a time over both."""
+    $SIGNOFF_DIR/blocks.json and returned. The DCO's blocks, then the reference side's, one deck at a time."""
     w0 = time.time()
-    res, errs = {}, []
-
-    def guard(fn):
-        def run():
-            try:
-                fn(env, res)
-            except Exception as e:              # every failure ends the bench
-                errs.append(e)
-        return run
-    th = [threading.Thread(target=guard(_dco_part)), threading.Thread(target=guard(_ref_part))]
-    for x in th:
-        x.start()
-    for x in th:
-        x.join()
-    if errs:
-        raise BlockError(f"block measurements failed: {errs[0]}") from errs[0]
+    res = {}
+    try:
+        _dco_part(env, res)
+        _ref_part(env, res)
+    except Exception as e:                      # every failure ends the bench
+        raise BlockError(f"block measurements failed: {e}") from e
     ring = res["ring"]
     rms, dc = fourier_rms_dc(res["isf_coef"])
     s = res["isf"]
@@ -1218,8 +1146,8 @@ def measure(env: dict) -> dict:
         f"VDD/2 in the DTC run, output held at VDD/2): .noise of the output's short-circuit current S_i and its DC "
         f"current I_c; with t_d = (VDD/2)/slew, S_t = (t_d/I_c)^2 S_flicker + S_white t_d/(2 I_c^2)/(f_ref/2) (an "
         f"edge a reference cycle), the line's tap stage times {res['ref']['n_line']:.1f} taps (the mean path over "
-        f"one 900 MHz period), as output phase (2 pi f_osc)^2 S_t at "
-        f"{F_OSC / 1e6:.0f} MHz. L(1 MHz) is the ring's.")
+        f"one 900 MHz period), as output phase (2 pi f_osc)^2 S_t at the ring's measured "
+        f"{res['f_osc_meas'] / 1e6:.2f} MHz (f_osc_hz; every spectrum here is at it). L(1 MHz) is the ring's.")
     out = {
         "corner": env["SIGNOFF_CORNER"], "vdd": env["vdd"], "temp": float(env["SIGNOFF_TEMP"]),
         "run": f"python3 -m maaedgepredictclock.blocks (signoff command bench), corner {env['SIGNOFF_CORNER']}, "
@@ -1228,9 +1156,7 @@ def measure(env: dict) -> dict:
         "dtc": {"codes": res["dtc"]["codes"], "delay_s": res["dtc"]["delay_s"]},
         "tdc": {"step_s": res["tdc"]["step_s"], "stages": TDC_STAGES},
         "noise": {
-            "f_hz": [float(x) for x in NOISE_F], "f_osc_hz": F_OSC,
-            "dco_side": {"ring": [float(x) for x in ring["total"]], "bias": [float(x) for x in res["bias"]]},
-            "ref_side": {"ref_buf_dtc": [float(x) for x in jitter_to_phase(NOISE_F, res["ref"]["s_t"])]},
+            "f_hz": [float(x) for x in NOISE_F], **noise_at_ring(res),
             "isf_rms": rms * qmax, "isf_dc": dc * qmax, "qmax_c": qmax, "l1m_dbc_hz": l1m,
             "method": method}}
     check_blocks(out)

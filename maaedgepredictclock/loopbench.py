@@ -14,15 +14,11 @@ failed simulation or a missing waveform makes the command exit non-zero.
 
 from __future__ import annotations
 
-import fcntl
-import hashlib
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -113,82 +109,16 @@ def failures(log: str) -> list[str]:
             or "no such vector" in ln.lower()]
 
 
-# ---- calibration decks shared by the benches of one corner
-# The loop and settle benches run the same DTC and DCO calibration decks at a corner. The first bench to reach one
-# runs it; the other waits on its lock and takes its log and raw file. The key is the deck's text with every
-# included file's content in place of its path, comment lines left out, and the run folder's .spiceinit: a changed
-# cell, corner or option is a new key, so it runs again.
-SHARE_DIR = ROOT / "build" / "cal-share"
-SHARED_DECKS = re.compile(r"^cal_(dtc|dco_coarse|dco_fine|dco_pilot\d)$")
-
-
-def deck_key(env: dict, deck: str) -> str:
-    """The calibration share's key of a deck (see above)."""
-    h = hashlib.sha256()
-    seen = set()
-
-    def feed(text: str, where: Path) -> None:
-        for line in text.splitlines():
-            m = re.match(r"(?i)^\s*\.include\s+\"?([^\s\"]+)", line)
-            if m:
-                f = (where / m.group(1)).resolve()
-                if f.is_file() and f not in seen:
-                    seen.add(f)
-                    h.update(b".include {\n")
-                    feed(f.read_text(errors="replace"), f.parent)
-                    h.update(b"}\n")
-                    continue
-            if not line.lstrip().startswith("*"):       # a comment (signoff heads cells.spice with its bench's name)
-                h.update(line.encode() + b"\n")
-
-    feed(deck, env["dir"])
-    si = env["dir"] / ".spiceinit"
-    if si.is_file():
-        h.update(b"spiceinit\n" + si.read_bytes())
-    return h.hexdigest()
-
-
-def _copy_run(src: Path, dst: Path, name: str) -> None:
-    """A run's log and raw file (where there is one) from one folder to another."""
-    for ext in (".log", ".raw"):
-        if (src / f"{name}{ext}").is_file():
-            (dst / f"{name}{ext}").write_bytes((src / f"{name}{ext}").read_bytes())
-
-
 def _ngspice(env: dict, deck: str, name: str) -> int:
-    """Run one deck in the run folder (a shared calibration deck once a corner, see above); the exit code."""
-    d = env["dir"]
-
-    def run() -> int:
-        with open(d / f"{name}.log", "w") as f:
-            return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f,
-                                  stderr=subprocess.STDOUT).returncode
-    if not SHARED_DECKS.match(name):
-        return run()
-    key = deck_key(env, deck)
-    SHARE_DIR.mkdir(parents=True, exist_ok=True)
-    done = SHARE_DIR / key
-    with open(SHARE_DIR / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (done / "by").is_file():
-            _copy_run(done, d, name)
-            print(f"# {name}: the same deck as {(done / 'by').read_text().strip()}'s run, taken from it", flush=True)
-            return 0
-        rc = run()
-        if rc == 0 and not failures((d / f"{name}.log").read_text(errors="replace")):
-            tmp = SHARE_DIR / f"{key}.tmp"
-            shutil.rmtree(tmp, ignore_errors=True)
-            tmp.mkdir()
-            _copy_run(d, tmp, name)
-            (tmp / "by").write_text(str(d) + "\n")
-            tmp.rename(done)
-        return rc
+    """Run one deck, written as NAME.sp in the run folder, as one ngspice process (one thread); its exit code."""
+    with open(env["dir"] / f"{name}.log", "w") as f:
+        return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=env["dir"], stdout=f,
+                              stderr=subprocess.STDOUT).returncode
 
 
 def run_ngspice(env: dict, deck: str, name: str) -> dict:
     """Write and run one deck in the run folder, one ngspice process (one thread), and wait for it; return its raw
-    file's vectors. Any failure raises. The caller's thread waits, so a bench runs one deck at a time but where it
-    starts a second thread (the DTC's calibration beside the DCO's, in main)."""
+    file's vectors. Any failure raises. A bench runs its decks one after the other: one ngspice at a time."""
     d = env["dir"]
     w0 = time.time()
     print(f"# start {name}", flush=True)
@@ -204,37 +134,6 @@ def run_ngspice(env: dict, deck: str, name: str) -> dict:
         raise BenchError(f"ngspice {name} failed (exit {rc}); {bad[:3]}\n{tail}")
     print(f"# {name}: {time.time() - w0:.1f} s wall, {_child_cpu():.1f} s CPU of ngspice so far", flush=True)
     return read_raw(raw)
-
-
-def run_ngspice_side_by_side(env: dict, decks: list[tuple[str, str]]) -> list[dict]:
-    """Several decks at once, one ngspice process (one thread) each; every failure raises. Only the loop bench's two
-    main runs use it: run in turn they put CI past its 120 minutes (about 58 min a corner, doc/notes/ci-time.md), so
-    while they run CI holds up to 11 processes on its 8 cores (signoff/pending: budget_ci_processes)."""
-    d = env["dir"]
-    procs = []
-    w0 = time.time()
-    print(f"# start {', '.join(n for _, n in decks)}", flush=True)
-    for deck, name in decks:
-        (d / f"{name}.sp").write_text(deck)
-        raw = d / f"{name}.raw"
-        if raw.exists():
-            raw.unlink()
-        f = open(d / f"{name}.log", "w")
-        procs.append((name, f, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=f,
-                                                stderr=subprocess.STDOUT)))
-    out = []
-    for name, f, p in procs:
-        rc = p.wait()
-        f.close()
-        text = (d / f"{name}.log").read_text(errors="replace")
-        bad = failures(text)
-        if rc != 0 or bad or not (d / f"{name}.raw").exists():
-            tail = "\n".join(text.splitlines()[-15:])
-            raise BenchError(f"ngspice {name} failed (exit {rc}); {bad[:3]}\n{tail}")
-        out.append(read_raw(d / f"{name}.raw"))
-    print(f"# {', '.join(n for _, n in decks)}: {time.time() - w0:.1f} s wall, {_child_cpu():.1f} s CPU of ngspice "
-          "so far", flush=True)
-    return out
 
 
 def _child_cpu() -> float:
@@ -462,8 +361,11 @@ def _bit_sources(vdd: float) -> str:
 
 
 def dco_case(band: int, fine: int, tag: str) -> dict:
+    """A DCO deck's case: its band and fine bits and, once a snapshot holds the DAC's code nodes (SNAP_DAC), their
+    levels at this fine code."""
     p = {f"bb{k}": b for k, b in enumerate(code_bits(band, 5))}
     p.update({f"bf{k}": b for k, b in enumerate(code_bits(fine, 8))})
+    p.update({DAC_PARAM(n): v for n, v in dac_values(fine).items()})
     return {"params": p, "tag": tag, "band": band, "fine": fine}
 
 
@@ -473,7 +375,7 @@ def measure_dco(env: dict, cases: list[dict], name: str, periods: int = 15, f_mi
     vdd = env["vdd"]
     top = dco_cal_top(env)
     tstop = (5 + periods + 2) / f_min            # long enough down to f_min
-    tran = f"tran 10p {tstop:.4e} 0 20p"
+    tran = f"tran {TRAN_STEP} {tstop:.4e} 0 {TRAN_MAX}"
     meas = ("meas tran ta when v(CKV)={h:g} rise=5\nmeas tran tb when v(CKV)={h:g} rise={r}\n"
             "let f_{{tag}} = {p}/(tb-ta)\necho \"cal_{{tag}} = $&f_{{tag}}\"").format(h=vdd / 2, r=5 + periods,
                                                                               p=periods)
@@ -491,26 +393,44 @@ def measure_dco(env: dict, cases: list[dict], name: str, periods: int = 15, f_mi
 
 
 # Start the ring at once from the operating point (its DC solution sits at the metastable point): a node of the
-# first stage is set low at t = 0. Filled in from the ring's netlist: see dco_kick().
+# first stage is held low and the rails at their running values at the operating point. Filled in from the ring's
+# netlist: see kick_setup() and settle_dco().
 DCO_KICK = ""
 DCO_KICK_LOOP = ""
-# The DCO's calibration decks and its settling run: Gear, KLU and ngspice's default tolerances. Trap with looser
-# tolerances (reltol 2e-3, abstol 1e-10 A, vntol 10 uV) pumps charge numerically into the filtered bias nodes: with
-# the DCO alone at a fixed code VBN rose by 300 uV and VBP fell by 447 uV over 400 ns, and the DCO ran 3,200 ppm
-# fast by then; with Gear and the default tolerances 30 and 42 uV (doc/notes/loop-dco-drift.md). The snapshot that
-# the loop's decks start from is therefore made under Gear.
-DCO_OPTIONS = ".options method=gear klu"
-# The loop's own decks (pilot and main runs) start from that snapshot, with the bias settled: there trap at the
-# default tolerances is 1.38x faster than Gear and its pilot shows the DCO's frequency steady to 8 ppm a reference
-# cycle (Gear: 61 ppm) (runs/loop-solver-levers.txt). A method's offset (trap reads the DCO about 500 ppm above
-# Gear) is the same in the pilot and the main runs, which share these options; the settling run's deck (a
-# behavioural oscillator, which the bias does not tune) uses them too.
-LOOP_OPTIONS = ".options method=trap klu"
-# The rebuilt cells' loop decks at ff, -40 C: plain Newton, dynamic and true gmin stepping and source stepping all
-# fail on the operating point (source stepping leaves singular-matrix warnings, which void the run), and ngspice's
-# transient operating point converges; started directly it took 49 s of CPU on the pilot deck against 251 s after the
-# failing phases (doc/notes/loop-op-ic-cost.md). The decks go to it at once at every corner.
-LOOP_OPTIONS += " noopiter gminsteps=0 srcsteps=0"
+# The DCO decks hold their start by B-sources that let go linearly over START_FADE, not by `.ic`: under trap a deck
+# started by `.ic` (or by a hold released at once) begins from a state that is no DC solution of the deck, and at
+# slow band 24's coarse case stopped at 0.28 ps on "timestep too small" (every .ic set tried, with and without KLU,
+# xmu 0.49, a 1 ps first step); held and let go over 50 or 200 ps it ran, 372.59 MHz either way
+# (doc/notes/dco-trap-start.md). The operating point is then a DC solution of the deck with its holds.
+START_FADE = 50e-12
+
+
+def start_hold(values: dict, prefix: str = "", params: dict | None = None) -> str:
+    """B-sources that hold each node at its value at the operating point (1e3 S) and let go linearly over
+    START_FADE, carrying nothing after it. A node in ``params`` (node -> parameter name) is held at that
+    parameter's value, which a deck's cases set (the DAC's code nodes, dco_case)."""
+    params = params or {}
+    lines = ["* the DCO's start, held at the operating point and let go over START_FADE (loopbench.start_hold)"]
+    for k, (n, v) in enumerate(sorted(values.items())):
+        target = f"{{{params[n]}}}" if n in params else f"{v:.6f}"
+        lines.append(f"bstart{k} {prefix}{n} 0 i = time < {START_FADE:g} ? "
+                     f"{G_HOLD:g}*(1 - time/{START_FADE:g})*(v({prefix}{n}) - ({target})) : 0")
+    return "\n".join(lines) + "\n"
+# One integration method and one step rule for every deck whose DCO state or frequency another deck takes up: the
+# DCO's calibration decks, its settling run and snapshot, the pilot and the main runs (design review V24). Under Gear
+# the DCO read 1,390 to 1,711 ppm below trap at fast, so a snapshot made under Gear was no steady state of the trap
+# loop deck it started. Trap, KLU and ngspice's default tolerances, a time step of at most TRAN_MAX (1/55 of a
+# 900 MHz cycle); halving it moves the DCO's frequency by under 20 ppm at every corner (runs/dco-convergence.txt).
+# (Trap with looser tolerances, reltol 2e-3, abstol 1e-10 A and vntol 10 uV, pumped charge into the filtered bias
+# nodes: doc/notes/loop-dco-drift.md; those tolerances are not used.)
+TRAN_STEP = "5p"
+TRAN_MAX = "20p"
+DCO_OPTIONS = ".options method=trap klu"
+# The loop decks add only how their operating point is found: the rebuilt cells' loop decks at ff, -40 C fail plain
+# Newton, dynamic and true gmin stepping and source stepping (whose singular-matrix warnings void the run), and
+# ngspice's transient operating point converges; started directly it took 49 s of CPU on the pilot deck against 251 s
+# after the failing phases (doc/notes/loop-op-ic-cost.md). The decks go to it at once at every corner.
+LOOP_OPTIONS = DCO_OPTIONS + " noopiter gminsteps=0 srcsteps=0"
 # The DTC's calibration deck has no oscillator and no bias: the DTC bench's own time-step control
 # (doc/notes/dtc-bench-timestep-trtol.md).
 DTC_OPTIONS = ".options method=trap klu trtol=1"
@@ -520,7 +440,7 @@ def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
     """The ring's start. At the operating point the ring sits at its trip point with its starved rails VSN and
     VDP far from their running values; started from there, the rails' jump lands on VBN through the starving
     array's gate charge and the bias filter holds it for microseconds (doc/notes/dco-vbn-start-kick.md). So the
-    ring starts from .ic: its first node low and its rails at their running values at this band and fine code,
+    ring starts held (start_hold): its first node low and its rails at their running values at this band and fine code,
     read from two short pilot runs (the second started from the first's values)."""
     global DCO_KICK, DCO_KICK_LOOP
     m = re.search(r"(?im)^xring\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)",
@@ -533,22 +453,22 @@ def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
     vdd = env["vdd"]
     ic = {"vsn": 0.3, "vdp": vdd - 0.3}
     for it in range(2):
-        DCO_KICK = (f".ic v(xdco.{n1})=0 v(xdco.{vsn})={ic['vsn']:.5f} v(xdco.xring.vdp)={ic['vdp']:.5f}\n")
+        DCO_KICK = start_hold({f"xdco.{n1}": 0.0, f"xdco.{vsn}": ic["vsn"], "xdco.xring.vdp": ic["vdp"]})
         top = dco_cal_top(env)
         case = dco_case(band, fine, "pilot")
         meas = (f"meas tran vsn avg v(xdco.{vsn}) from=20n to=40n\nmeas tran vdp avg v(xdco.xring.vdp) from=20n to=40n\n"
                 "echo \"cal_vsn = $&vsn\"\necho \"cal_vdp = $&vdp\"")
         deck = (f"* DCO start pilot {it} of the loop bench at {env['SIGNOFF_CORNER']}\n"
                 + includes(env, ["spice/dco.spice"], f"cal_dco_pilot{it}", top) + top + DCO_KICK
-                + DCO_OPTIONS + "\n" + _control_loop([case], "tran 10p 40n 0 20p", meas) + ".end\n")
+                + DCO_OPTIONS + "\n" + _control_loop([case], f"tran {TRAN_STEP} 40n 0 {TRAN_MAX}", meas) + ".end\n")
         vals = run_control(env, deck, f"cal_dco_pilot{it}")
         if "vsn" not in vals or "vdp" not in vals:
             raise BenchError("the DCO start pilot measured no rail voltages")
         ic = vals
     print(f"# ring rails at band {band}, fine {fine}: VSN {ic['vsn']:.4f} V, VDP {ic['vdp']:.4f} V", flush=True)
-    DCO_KICK = f".ic v(xdco.{n1})=0 v(xdco.{vsn})={ic['vsn']:.5f} v(xdco.xring.vdp)={ic['vdp']:.5f}\n"
-    DCO_KICK_LOOP = (f".ic v(xpll.xdco.{n1})=0 v(xpll.xdco.{vsn})={ic['vsn']:.5f} "
-                     f"v(xpll.xdco.xring.vdp)={ic['vdp']:.5f}\n")
+    start = {f"xdco.{n1}": 0.0, f"xdco.{vsn}": ic["vsn"], "xdco.xring.vdp": ic["vdp"]}
+    DCO_KICK = start_hold(start)
+    DCO_KICK_LOOP = start_hold(start, "xpll.")
 
 
 # The DCO's start from the operating point leaves slow nodes behind: the floating bottom plates of the bank's off
@@ -556,19 +476,66 @@ def kick_setup(env: dict, band: int = 8, fine: int = 128) -> None:
 # 1,200 ppm from 50 ns to 500 ns at tt even with the bias nodes held (doc/notes/loop-dco-drift.md); on the chip
 # they have settled long before lock. So the near-code calibration and the loop decks start the DCO from a
 # snapshot of every node of the DCO and its bias at the end of a long run at the chosen band and code.
-T_SETTLE = 3e-6      # s: the long run (about 4 min of CPU at tt)
-# DCO nodes left out of the snapshot: the fine DAC's nodes that follow the code (its units' drains d0..d7 and its bit
-# inverters' outputs fb0..fb7), which differs between the decks. Held by .ic, a bit inverter's output at the
-# snapshot's code fights its input at the deck's code through the operating point, and its release at t = 0 kicks
-# VBD: the DCO then drifted -2,700 ppm over 300 ns at slow from a code 9 LSB away (doc/notes/loop-snapshot-code-nodes.md).
-SNAPSHOT_SKIP = re.compile(r"^xdco\.xdac\.(d|fb)\d+$")
+# Under trap the DCO falls for its first 0.3 to 1 us from the ring's start and then rises steadily, VBN up and VBP
+# down with the bias filter's long time constant: at 1 to 3 us +12.7 ppm a reference cycle at tt, +4.2 at fast
+# and +0.6 to +1.9 at slow; at 1 us the drift is +10 / +4 / -0.6 ppm a cycle, at 3 us +13 / +4 / +2
+# (dco_convergence's settling profile, runs/dco-convergence.txt). A longer run buys nothing, so the first run is 1 us.
+T_SETTLE = 1e-6      # s: the first run, from the ring's start
+T_RESETTLE = 0.5e-6  # s: the second run, from the first's snapshot, at the near codes' estimate (V25's code-step
+                     # kick on VBN rises over about 70 ns)
+# The fine DAC's nodes that follow the code (its units' drains d0..d7 and its bit inverters' outputs fb0..fb7) are
+# held by the deck's own code, not at the snapshot's values: held at the snapshot's code, a bit inverter's output
+# fights its input at the deck's code through the operating point and its release kicks VBD (the DCO drifted
+# -2,700 ppm over 300 ns at slow from a code 9 LSB away, doc/notes/loop-snapshot-code-nodes.md); left free, the
+# drains start from the operating point 70 to 90 uV off their running level and settle over about 40 ns, and the
+# DCO fell 140 ppm in the first 150 ns (design review V27, doc/notes/loop-snapshot-restart-dac.md). So each unit's
+# drain and inverter start at the level that the snapshot's units of the same bit held (SNAP_DAC, dac_values).
+SNAPSHOT_SKIP = re.compile(r"^xdco\.xdac\.(d|fb)(\d+)$")
+SNAP_DAC: dict = {}          # (kind, unit) -> {bit: V}: each code node's level with its bit at 0 and at 1
+LOOP_SNAP: dict = {}         # the snapshot's other nodes, which the loop decks hold at the operating point
+
+
+def DAC_PARAM(node: str) -> str:
+    """The deck parameter that holds a DAC code node's start level (xdco.xdac.d3 -> pdac_d3)."""
+    return "pdac_" + node.rsplit(".", 1)[-1]
+
+
+def dac_levels(values: dict, code: int) -> dict:
+    """From the DAC's code nodes at the end of a settled run at ``code`` (node -> V): each node's level with its
+    bit at 0 and at 1, its own where its bit had that value, else the mean of the same kind's nodes that did."""
+    units = {}
+    for n, v in values.items():
+        m = SNAPSHOT_SKIP.match(n)
+        if m:
+            units[(m.group(1), int(m.group(2)))] = v
+    out = {}
+    for (kind, k), v in units.items():
+        lv = {}
+        for b in (0, 1):
+            same = [u for (kk, j), u in units.items() if kk == kind and (code >> j) & 1 == b]
+            if (code >> k) & 1 == b:
+                lv[b] = v
+            elif same:
+                lv[b] = float(np.mean(same))
+        out[(kind, k)] = lv
+    return out
+
+
+def dac_values(fine: int) -> dict:
+    """The DAC's code nodes at a deck's fine code from SNAP_DAC (node -> V; empty before a snapshot)."""
+    out = {}
+    for (kind, k), lv in SNAP_DAC.items():
+        b = (fine >> k) & 1
+        if b in lv:
+            out[f"xdco.xdac.{kind}{k}"] = lv[b]
+    return out
 
 
 def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> None:
     """Run the DCO with its bias for t_settle at (band, fine) from the present start (the ring start of
     kick_setup, or an earlier snapshot), and make DCO_KICK (DCO decks) and DCO_KICK_LOOP (loop decks) start from
     the node voltages at its last time point."""
-    global DCO_KICK, DCO_KICK_LOOP
+    global DCO_KICK, DCO_KICK_LOOP, SNAP_DAC, LOOP_SNAP
     vdd = env["vdd"]
     top = dco_cal_top(env)
     case = dco_case(band, fine, "settle")
@@ -577,34 +544,38 @@ def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> N
     deck = (f"* DCO settling run of the loop bench at {env['SIGNOFF_CORNER']}: band {band}, fine {fine}\n"
             + includes(env, ["spice/dco.spice"], name, top) + top + DCO_KICK + DCO_OPTIONS + "\n"
             + ".control\nset num_threads=1\n" + alter + "\nreset\nsave all\n"
-            + f"tran 10p {t_settle:.4e} {t_settle - 5e-9:.4e} 20p\n"
+            + f"tran {TRAN_STEP} {t_settle:.4e} {t_settle - 5e-9:.4e} {TRAN_MAX}\n"
             + f"write {name}.raw\n.endc\n.end\n")
     raw = run_ngspice(env, deck, name)
     t = raw["time"]
     ck = measure.crossings(t, raw["ckv"] if "ckv" in raw else raw["v(ckv)"], vdd / 2, "rise")
     if len(ck) < 2:
         raise BenchError("DCO settling run: the ring does not oscillate at its end")
-    snap = {}
+    snap, dac = {}, {}
     for k, v in raw.items():
         node = k[2:-1] if k.startswith("v(") and k.endswith(")") else k
         if "#" in node or node == "time":
             continue
         if node.startswith(("xdco.", "xbias.")) or node in ("vbn", "vbp", "ckv"):
-            if not SNAPSHOT_SKIP.match(node):
-                snap[node] = float(v[-1])
+            (dac if SNAPSHOT_SKIP.match(node) else snap)[node] = float(v[-1])
     need = [n for n in ("vbn", "vbp", "ckv") if n not in snap]
     if need or not any(n.startswith("xdco.xbank.") for n in snap):
         raise BenchError(f"DCO settling run: the snapshot lacks {need or 'the bank nodes'}")
+    if len(dac) != 16:
+        raise BenchError(f"DCO settling run: {len(dac)} of the DAC's 16 code nodes (d0..d7, fb0..fb7) were saved")
     print(f"# DCO settled over {t_settle * 1e6:.1f} us at band {band}, fine {fine}: "
           f"{(len(ck) - 1) / (ck[-1] - ck[0]) / 1e6:.3f} MHz over its last 5 ns; snapshot of {len(snap)} nodes",
           flush=True)
 
-    def ic(prefix: str) -> str:
-        items = [f"v({prefix}{n})={v:.6f}" for n, v in sorted(snap.items())]
-        return "".join((".ic " if i == 0 else "+ ") + " ".join(items[i:i + 6]) + "\n"
-                       for i in range(0, len(items), 6))
-    DCO_KICK = ic("")
-    DCO_KICK_LOOP = hold_at_op(snap, "xpll.")
+    SNAP_DAC = dac_levels(dac, fine)
+    LOOP_SNAP = snap
+    print("# the DAC's code nodes at the snapshot's code, bit 0 / bit 1 (V): "
+          + ", ".join(f"{kind}{k} {lv.get(0, float('nan')):.4f}/{lv.get(1, float('nan')):.4f}"
+                      for (kind, k), lv in sorted(SNAP_DAC.items())), flush=True)
+    dac_now = dac_values(fine)
+    DCO_KICK = ("".join(f".param {DAC_PARAM(n)}={v:.6f}\n" for n, v in sorted(dac_now.items()))
+                + start_hold(dict(snap, **dac_now), params={n: DAC_PARAM(n) for n in dac_now}))
+    DCO_KICK_LOOP = ""          # the loop decks hold LOOP_SNAP and the DAC at their own code (loop_deck)
 
 
 # The loop decks hold the snapshot with current sources that act at the operating point alone (time = 0) and carry
@@ -612,6 +583,14 @@ def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> N
 # node at every iteration of the operating point, 52 % of a fast loop deck's operating point; held this way the same
 # operating point (within 1 uV) took 40 s of CPU in place of 128 s (doc/notes/loop-op-ic-cost.md).
 G_HOLD = 1e3         # S: a node held this way sits within microvolts of its snapshot value (a few mA of fight)
+
+
+def loop_start(fine: int) -> str:
+    """A loop deck's DCO start: the snapshot's nodes and the DAC's code nodes at the deck's fine code held at the
+    operating point (hold_at_op), or, before any snapshot, the ring's start (DCO_KICK_LOOP)."""
+    if not LOOP_SNAP:
+        return DCO_KICK_LOOP
+    return hold_at_op(dict(LOOP_SNAP, **dac_values(fine)), "xpll.")
 
 
 def hold_at_op(snap: dict, prefix: str) -> str:
@@ -628,7 +607,8 @@ def choose_band(env: dict, f_target: float, settle: bool = True) -> dict:
     snapshot, and the codes around it are measured from that state (``f_near``); without, the band's three
     points are all (a behavioural oscillator is fitted to them)."""
     coarse = [dco_case(b, 128, f"b{b}") for b in list(range(0, 32, 4)) + [31]]
-    fc = measure_dco(env, coarse, "cal_dco_coarse")
+    # the coarse sweep only picks the bands to measure closely: 8 periods (50 ns a case) in place of 15 (73 ns)
+    fc = measure_dco(env, coarse, "cal_dco_coarse", periods=8)
     bands = sorted({b for b, _ in fc})
     # the bands next to the target at fine 128
     near = sorted(bands, key=lambda b: abs(fc[(b, 128)] - f_target))[:2]
@@ -707,6 +687,13 @@ def choose_band(env: dict, f_target: float, settle: bool = True) -> dict:
     if near is None:
         near = float(min((c for (_, c) in fr), key=lambda c: abs(fr[(b, c)] - f_target)))
     fine = near
+    # the loop decks start at the preset's code, near the near codes' estimate, and a code step from the snapshot's
+    # code kicks VBN through the starving array's gate over about 70 ns (design review V25): so where the estimate
+    # lies a code or more from the snapshot's, the DCO settles again there, from the first snapshot
+    n2 = int(min(max(math.floor(near), 0), 254))
+    if n2 != n_snap:
+        settle_dco(env, b, n2, T_RESETTLE)
+        n_snap = n2
     return {"band": b, "fine_exact": fine, "kdco": k, "f0": f0, "f128": f1, "f255": f2,
             "f_near": fr, "coarse": fc, "fine_table": ff, "snapshot_code": n_snap}
 
@@ -743,11 +730,13 @@ def code_sources(seq: list[int], rises: list[float], vdd: float) -> str:
 
 
 def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
-    """Delay of reference buffer + DTC at codes 0 and 192 (the DTC_CAL pair), alternating over 4 reference
-    cycles, each code set 2 ns after the previous rise as the logic does. Returns step (s) and t0 (s)."""
+    """Delay of reference buffer + DTC at codes 0 and 192 (the DTC_CAL pair), alternating over 3 reference
+    cycles, each code set 2 ns after the previous rise as the logic does; the first cycle (from the operating point)
+    is left out, so code 0's delay is the third cycle's and code 192's the second's (the schematic DTC repeats a
+    code's delay within 0.11 ps, design review V36, so a fourth cycle added nothing). Returns step (s) and t0 (s)."""
     vdd = env["vdd"]
     t_first = 5e-9
-    seq = [0, 192, 0, 192]
+    seq = [0, 192, 0]
     rises = [t_first + k * T_REF for k in range(len(seq))]
     ref = pwl_clock("ref", "REFIN", rises, vdd)
     top = DTC_CAL_TOP.format(vdd=vdd, refsrc=ref, codesrc=code_sources(seq, rises, vdd))
@@ -957,12 +946,12 @@ def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: fl
     deck = [f"* closed loop ({name}) at {env['SIGNOFF_CORNER']}: written by maaedgepredictclock.loopbench", inc, beh,
             LOOP_TOP.format(vdd=vdd, refsrc=pwl_clock("ref", "REFIN", rises, vdd), t_rst=t_rst,
                             t_rst2=t_rst + 200e-12, top=top),
-            logic_block(regs, vdd), ("" if "xdco" in swap else DCO_KICK_LOOP),
+            logic_block(regs, vdd), ("" if "xdco" in swap else loop_start(regs["fine"])),
             LOOP_OPTIONS,
             # only the vectors written are kept: with every node saved, a Gear run of 13 cycles held about 3 GB
             # and two corners' runs side by side in CI ran the machine out of memory
             ".save " + save,
-            f".tran 5p {tstop:.5e} 0 {'100p' if 'xdco' in swap else '20p'}",
+            f".tran {TRAN_STEP} {tstop:.5e} 0 {'100p' if 'xdco' in swap else TRAN_MAX}",
             ".control", "set num_threads=1", "run",
             f"write {name}.raw " + save, ".endc", ".end"]
     return "\n".join(deck) + "\n"
@@ -1004,22 +993,25 @@ SETTLE_CYCLES = 36
 # The settling run's preset, off the target by this much (ppm of the target, by corner): either sign is exercised,
 # so that a loop that corrects nothing reads about 300 ppm and fails the row (design review V17)
 SETTLE_PRESET_PPM = {"tt": +300.0, "fast": +300.0, "slow": -300.0}
-# The loop bench's step run (design review V17): a +0.05 UI reference step at rise 2 (the first sample the logic
-# uses), -0.05 UI back at rise 8, 14 cycles; the run without steps is as long, so that the two pair edge by edge
-STEP_AT = (2, 8)
-LOOP_CYCLES = 14
+# The loop bench's main run (design review V33: a budget in full-deck cycles, at most 20 a corner with the pilot):
+# one run of LOOP_CYCLES reference rises from the pilot's start. Its rises LOCK_WINDOW hold no step and give the
+# lock figure (a least-squares fit over six cycles); a +0.05 UI reference step at rise STEP_AT[0] and a -0.05 UI
+# step back at rise STEP_AT[1] follow, the correction judged in every cycle after each step, and model_agreement
+# reads the output phase from the first step to the run's end (nine rises). Two paired runs of nine cycles could
+# not hold eight cycles after a step, so the response is read against the lock window's own line (output_phase_response).
+STEP_AT = (7, 11)
+LOOP_CYCLES = 17
+LOCK_WINDOW = (1, 7)
 
 
 def schedule(mode: str) -> dict:
-    """Reference rises of each run, in cycles: steps (rise index, UI; + = the reference advances) and the first
-    rise of the measured window. The loop bench runs two copies of one schedule from the same start, side by
-    side (one thread each): no step, and a +0.05 UI step at rise 2 followed by a -0.05 UI step at rise 8 (back),
-    14 cycles each; each step's correction is read against the run without steps, and the output phase of the
-    two runs' difference is the step response that model_agreement reads from rise 2 on. ACQUIRE begins at
-    rise 1, so the loop bench's window, rises 2 to 13, is eleven cycles after ACQUIRE."""
+    """Reference rises of each run, in cycles: steps (rise index, UI; + = the reference advances), the first and
+    last rise of the lock window. ACQUIRE begins at rise 1 (the reset is released between rises 0 and 1) and the
+    first TDC sample the logic uses is rise J0 = 2."""
     if mode == "loop":
-        return {"cycles": LOOP_CYCLES, "steps": [], "window": 2, "phase0": 0.0,
-                "step_runs": [(+STEP_UI, -STEP_UI)], "step_at": STEP_AT, "step_cycles": LOOP_CYCLES}
+        return {"cycles": LOOP_CYCLES, "steps": [(STEP_AT[0], +STEP_UI), (STEP_AT[1], -STEP_UI)],
+                "window": LOCK_WINDOW[0], "window_end": LOCK_WINDOW[1], "phase0": 0.0, "step_at": STEP_AT,
+                "step_ui": (+STEP_UI, -STEP_UI)}
     if mode == "settle":
         # from a 0.05 UI phase error, inside the TDC's window at every corner (the plan's section 7: fewer cycles
         # with a better start; from 0.2 UI the TDC saturated 16 cycles and 36 cycles ended unsettled,
@@ -1036,7 +1028,15 @@ def schedule(mode: str) -> dict:
     raise BenchError(f"unknown mode {mode}")
 
 
-def rises_for(sch: dict, shift: float, tv: float, t_first: float = 10e-9) -> list[float]:
+# The first reference rise of every loop deck. The DCO, started from its snapshot in a deck whose CKV loads differ
+# from the DCO deck's, runs a few ns of start transient (about +3,000 ppm over its first period and +480 ppm over
+# 2.5 to 5 ns at tt, build/L1-tt's pilot), so the pilot's first whole cycle and its first window begin after it;
+# and the first rise comes after the start-up hold's release (T_HOLD) by more than the largest shift the pilot can
+# set (half an oscillator period, 0.56 ns at 900 MHz).
+T_FIRST = 6e-9
+
+
+def rises_for(sch: dict, shift: float, tv: float, t_first: float = T_FIRST) -> list[float]:
     out = []
     off = 0.0
     steps = dict(sch["steps"])
@@ -1051,8 +1051,10 @@ MODES = ("loop", "settle", "full", "loop_open", "settle_open")
 
 # ------------------------------------------------------------------------------------------- pilot
 
-PILOT_CYCLES = 3     # reference cycles of the pilot (rises 0, 1, 2; the reset is released between 0 and 1)
+PILOT_CYCLES = 2     # reference cycles of the pilot: rises 0 and 1 (the reset is released between them), to 40 ns
 J0 = 2               # the first reference whose TDC reading the logic uses: its code is the first prediction
+PILOT_END = 14e-9              # s after the pilot's last rise: the pilot's run ends at T_FIRST + 34 ns = 40 ns (2 cycles)
+PILOT_WINDOW = (1e-9, 13e-9)   # s after each CLK_REF rise: the pilot's drift windows, at one place in the cycle
 # Where the CKV rise after FREF_DLY falls in the middle of TDC code 4, by corner: the prior for placing the first
 # sample, typed from the snap bench's schematic runs (snap_tb: 384, 520 and 296 ps at tt, slow and fast). A pilot
 # sample that the TDC reads inside its range (0 < n < 8) replaces it: delta + (4 - n)*tau. The SAFFs decide well
@@ -1122,42 +1124,64 @@ def cycle_frequencies(raw: dict, vdd: float) -> list[float]:
     return [lsq_frequency(ckv[(ckv > a + 1e-9) & (ckv < b)]) for a, b in zip(clk[:-1], clk[1:])]
 
 
+def window_frequencies(raw: dict, vdd: float, window: tuple[float, float] = PILOT_WINDOW) -> list[float]:
+    """CKV's frequency in the same window after each CLK_REF rise (least squares over its rises): the windows sit
+    at one place in the reference cycle and hold the whole of each reference's activity (FREF_P's pulse, the
+    DTC's line, the TDC's sample), so the reference's own load, which moves CKV by about +-200 ppm within a cycle,
+    is alike in each and their difference is the DCO's drift a cycle."""
+    t = raw["time"]
+    clk = measure.crossings(t, raw["v(clk_ref)"], vdd / 2, "rise")
+    ckv = measure.crossings(t, raw["v(xpll.ckv)"], vdd / 2, "rise")
+    out = []
+    for c in clk:
+        if c + window[1] > t[-1]:
+            break
+        out.append(lsq_frequency(ckv[(ckv > c + window[0]) & (ckv < c + window[1])]))
+    return out
+
+
 def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_step: float,
-          offset_ppm: float = 0.0) -> tuple[dict, float, dict]:
+          offset_ppm: float = 0.0) -> tuple[dict, float, dict, tuple]:
     """The open-loop pilot (V2): the loop's own deck for PILOT_CYCLES reference cycles with the fine code held
-    (test register hold bit), from the same start as the main runs. It measures CKV's frequency at the preset
-    and its change from cycle to cycle, the TDC step and where the first sample falls, and returns the registers
-    for the main runs (OTW_0 to within 1/32 LSB of the target as the pilot's last whole cycle reads it; rho^ =
-    tau/Delta; OTW_0 moved by ``offset_ppm`` of the target where a run starts off frequency on purpose) and the
-    reference shift that puts that first sample's phase in the middle of TDC code 4. The
-    change from cycle to cycle is printed, not carried on: within a cycle the reference's own load moves CKV by
-    +-200 ppm, and a two-cycle estimate carried on to the window set a preset 305 ppm off at tt
-    (doc/notes/loop-pilot.md)."""
+    (test register hold bit), from the same start as the main run. It measures CKV's frequency at the preset, its
+    offset from the DCO deck's calibration and its drift a cycle, the TDC step and where the samples fall, and
+    returns the registers for the main run (OTW_0 to within 1/32 LSB of the target as the pilot's whole cycle reads
+    it; rho^ = tau/Delta; OTW_0 moved by ``offset_ppm`` of the target where a run starts off frequency on purpose),
+    the reference shift that puts the first sample the logic uses (rise J0, beyond the pilot) in the middle of TDC
+    code 4, and the pilot's raw file with its rises (its strobes are counted too). The drift is printed, not
+    carried on: a two-cycle estimate carried on to the window set a preset 305 ppm off at tt (doc/notes/loop-pilot.md)."""
     vdd = env["vdd"]
     f_target = FCW * F_REF
     held = dict(regs, test_hold=1)
     rises = rises_for({"cycles": PILOT_CYCLES, "steps": []}, 0.0, tv)
     name = f"{mode}_pilot"
-    raw = run_ngspice(env, loop_deck(env, held, rises, rises[0] + 10e-9, rises[-1] + 10e-9, name, swap,
+    tstop = rises[-1] + PILOT_END
+    raw = run_ngspice(env, loop_deck(env, held, rises, rises[0] + 10e-9, tstop, name, swap,
                                      extra_save=PILOT_SAVE), name)
     t = raw["time"]
     clk = measure.crossings(t, raw["v(clk_ref)"], vdd / 2, "rise")
+    if clk.size < PILOT_CYCLES:
+        raise BenchError(f"pilot: {clk.size} CLK_REF rises, {PILOT_CYCLES} references were sent")
     otw0 = (regs["fine"] << 4) | regs["frac"]
     codes = sigma_delta_codes(otw0, PILOT_CYCLES)
     got = [int(x) for x in word(raw, "f", 8, clk[:PILOT_CYCLES] + 5e-9, vdd)]
     if got != codes:
         raise BenchError(f"pilot: the held fine codes {got} are not the Sigma-Delta's {codes} at OTW_0 {otw0 / 16}")
-    # frequency: rises 0 -> 1 and 1 -> 2 both run at the integer code n (RESET, then the preload)
-    f_cyc = cycle_frequencies(raw, vdd)
+    # frequency: rises 0 -> 1 and on run at the integer code n (RESET, then the preload); the whole cycle gives the
+    # preset's frequency, the windows after each rise its drift
     n = otw0 >> 4
-    drift = (f_cyc[1] - f_cyc[0]) / f_target * 1e6      # ppm a reference cycle, at a held code
-    f_n = f_cyc[1]
+    f_n = cycle_frequencies(raw, vdd)[0]
+    f_w = window_frequencies(raw, vdd)
+    if len(f_w) < 2:
+        raise BenchError(f"pilot: {len(f_w)} drift windows, 2 wanted")
+    drift = (f_w[1] - f_w[0]) / f_target * 1e6      # ppm a reference cycle, at a held code
     # the loop deck's frequency at the near codes: the DCO deck's table moved by the pilot's offset at n
     dco_deck = {c: f for (b, c), f in f_near.items() if b == regs["band"]}
     if len(dco_deck) < 2:
         raise BenchError(f"pilot: fewer than two near codes of band {regs['band']} were measured")
     have = sorted(dco_deck)
-    off = f_n - float(np.interp(n, have, [dco_deck[c] for c in have]))
+    f_cal = float(np.interp(n, have, [dco_deck[c] for c in have]))
+    off = f_n - f_cal
     table = {c: f + off for c, f in dco_deck.items()}
     fh = np.array([table[c] for c in have])
     slope = np.polyfit(np.array(have, float), fh, 1)[0] if len(have) > 1 else 0.0
@@ -1190,35 +1214,53 @@ def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_s
               flush=True)
     # a preset off on purpose (the settling run): the measured line's slope moves it by offset_ppm
     otw_new = preset_word(x_new, offset_ppm, f_target, slope)
-    # where the first sample falls
+    # where the samples fall: the pilot's own rises 0 and 1 give the TDC step, the middle of code 4 and, from rise
+    # 1, CKV's phase against the reference, carried on to rise J0 of the main run
     samples = tdc_samples(raw, vdd, rises, range(PILOT_CYCLES))
     tau = float(np.mean([s["tau"] for s in samples]))
     rho = tau / dtc_step
-    s0 = samples[J0]
-    d_code = int(word(raw, "c", 8, [clk[J0] - 1e-9], vdd)[0])
+    s1 = samples[-1]
+    d_1 = int(word(raw, "c", 8, [clk[PILOT_CYCLES - 1] - 1e-9], vdd)[0])     # the code the DTC took at rise 1
+    d_code = int(word(raw, "c", 8, [tstop - 1e-9], vdd)[0])                  # the code set for rise J0
     y = (regs["k"] >> 2) / 64.0                      # (1 - PHRF)*K^ at PHRF = 0, as phase_acc forms it
     u = d_code - signed8(regs["c_off"]) - y          # d - rem of the first sample, in DTC steps
     if abs(d_code - signed8(regs["c_off"]) - round(y)) > 1:
         raise BenchError(f"pilot: the first predicted code {d_code} is not round(K^) + c_off + dither "
                          f"(K^ {regs['k'] / 256:.3f}, c_off {signed8(regs['c_off'])})")
-    # the main runs' DCO runs at the new preset from t = 0: CKV's edges there move by the phase that the
-    # frequency difference of the two code sequences accumulates up to the first sample's CKV edge
-    new_codes = sigma_delta_codes(otw_new, PILOT_CYCLES)
-    bounds = [0.0] + list(clk[1:PILOT_CYCLES]) + [s0["ckv"]]
+    # FREF_DLY at rise J0 of the main run's unshifted timeline: rise 1's reference-to-FREF_DLY delay and the DTC's
+    # calibrated step over the code difference
+    fref_j0 = rises[0] + J0 * T_REF + (s1["fref_dly"] - rises[PILOT_CYCLES - 1]) + (d_code - d_1) * dtc_step
+    # CKV's rises at the held code continue at f_n from the pilot's last one; the main run's DCO runs at the new
+    # preset from t = 0, so its edges move by the phase that the two code sequences' frequency difference
+    # accumulates up to that edge
+    old_codes = sigma_delta_codes(otw0, J0 + 1)
+    new_codes = sigma_delta_codes(otw_new, J0 + 1)
+    t_clk = float(clk[PILOT_CYCLES - 1] - rises[PILOT_CYCLES - 1])          # REFIN rise to CLK_REF rise
+    clk_j0 = rises[0] + J0 * T_REF + t_clk
+    ckv = measure.crossings(t, raw["v(xpll.ckv)"], vdd / 2, "rise")
+    t_last = float(ckv[-1])
+    # the held code's own step at rise J0 (the Sigma-Delta's first carry) moves the edges after clk_j0
+    f_j0 = f_n + f_at(old_codes[J0]) - f_at(n)
+    at_clk = (clk_j0 - t_last) * f_n                  # CKV cycles from the last rise to CLK_REF's rise J0
+    need = (fref_j0 - t_last) * f_n if fref_j0 <= clk_j0 else at_clk + (fref_j0 - clk_j0) * f_j0
+    m = math.ceil(need)                               # the first CKV rise at or after FREF_DLY's estimate
+    ckv_old = t_last + m / f_n if m <= at_clk else clk_j0 + (m - at_clk) / f_j0
+    bounds = [0.0] + [rises[0] + r * T_REF + t_clk for r in range(1, J0 + 1)] + [ckv_old]
     dphi = 0.0
-    for r in range(PILOT_CYCLES):
-        a, b = bounds[r], min(bounds[r + 1], s0["ckv"])
+    for r in range(J0 + 1):
+        a, b = bounds[r], min(bounds[r + 1], ckv_old)
         if b > a:
-            dphi += (f_at(new_codes[r]) - f_at(codes[r])) * (b - a)
-    ckv_new = s0["ckv"] - dphi / f_target
+            dphi += (f_at(new_codes[r]) - f_at(old_codes[r])) * (b - a)
+    ckv_new = ckv_old - dphi / f_target
     inside = [sm["ckv"] - sm["fref_dly"] + (4 - sm["n"]) * tau for sm in samples if 0 < sm["n"] < 8]
     delta_mid = float(np.mean(inside)) if inside else DELTA_MID.get(env["SIGNOFF_CORNER"], DELTA_MID["tt"])
     # the first sample's own delay is its ideal one less (d - rem) steps: aim the ideal one at the middle
     delta_goal = delta_mid - u * dtc_step
-    shift = ckv_new - s0["fref_dly"] - delta_goal
+    shift = ckv_new - fref_j0 - delta_goal
     shift -= round(shift / tv) * tv
     main_regs = dict(regs, fine=otw_new >> 4, frac=otw_new & 0xF, rho=int(round(rho * 256)) & 0x3FF)
     info = {"pilot_error_ppm": (f_pre - f_target) / f_target * 1e6,
+            "pilot_offset_ppm": off / f_cal * 1e6,
             "pilot_drift_ppm_per_cycle": drift,
             "preset_error_ppm": (f_at(otw_new / 16) - f_target) / f_target * 1e6,
             "pilot_tdc_step_ps": tau * 1e12, "rho": rho,
@@ -1227,10 +1269,11 @@ def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_s
     for s in samples:
         print(f"# pilot ref {s['ref']}: n = {s['n']}, CKI {s['x']:.2f} stages after Y0 ({s['passed']} passed), "
               f"CKV rise {(s['ckv'] - s['fref_dly']) * 1e12:.1f} ps after FREF_DLY", flush=True)
-    print(f"# pilot: CKV {f_cyc[0] / 1e6:.4f}, {f_cyc[1] / 1e6:.4f} MHz at fine {n} (cycles 0, 1); "
-          f"OTW_0 {otw0 / 16:.4f} -> {otw_new / 16:.4f}; "
+    print(f"# pilot: CKV {f_n / 1e6:.4f} MHz at fine {n} over rises 0 to 1 (the DCO deck's calibration "
+          f"{f_cal / 1e6:.4f} MHz), {f_w[0] / 1e6:.4f} and {f_w[1] / 1e6:.4f} MHz in the windows after rises 0 and 1; "
+          f"OTW_0 {otw0 / 16:.4f} -> {otw_new / 16:.4f}; DTC code {d_1} at rise 1, {d_code} set for rise {J0}; "
           f"first sample's CKV rise aimed at {delta_goal * 1e12:.1f} ps after FREF_DLY", flush=True)
-    return main_regs, shift, info
+    return main_regs, shift, info, (raw, rises)
 
 
 def preset_word(x: float, offset_ppm: float, f_target: float, slope: float) -> int:
@@ -1257,19 +1300,11 @@ def main(argv: list[str]) -> int:
           f"header {env['SIGNOFF_HEADER']}", flush=True)
     swap = SETTLE_SWAP if mode.startswith("settle") else ()
 
-    # 1, 2: the bench's own measurements at this corner, on the transistor blocks: the DTC's calibration deck is
-    # independent of the DCO's, so it runs beside them (one more ngspice for about 3 min; signoff/pending:
-    # budget_ci_processes), the DCO's decks one after the other
+    # 1, 2: the bench's own measurements at this corner, on the transistor blocks, one deck after the other (one
+    # ngspice at a time): the DCO's (its band, the settled snapshot, the near codes), then the DTC's
     kick_setup(env)
-    dtc_box = {}
-    th = threading.Thread(target=lambda: dtc_box.update(measure_dtc(env)))
-    th.start()
-    try:
-        dco = choose_band(env, f_target, settle="xdco" not in swap)
-    finally:
-        th.join()
-    if "step" not in dtc_box:
-        raise BenchError("the DTC calibration did not finish (see cal_dtc.log)")
+    dco = choose_band(env, f_target, settle="xdco" not in swap)
+    dtc_box = measure_dtc(env)
     beh = {}
     if "xdco" in swap:
         # the behavioural oscillator: a line through the band's fine-128 point with its 0..255 slope, and the
@@ -1301,7 +1336,8 @@ def main(argv: list[str]) -> int:
     # pilot's code and a second pilot moved the DCO again at slow and fast, and are gone)
     # The settling run's preset is then moved SETTLE_PRESET_PPM off.
     offset = sch.get("preset_ppm", {}).get(env["SIGNOFF_CORNER"], 0.0)
-    regs, shift, info = pilot(env, regs, swap, tv, mode, dco["f_near"], dtc["step"], offset_ppm=offset)
+    regs, shift, info, pilot_run = pilot(env, regs, swap, tv, mode, dco["f_near"], dtc["step"],
+                                         offset_ppm=offset)
     print(f"fine_preset = {regs['fine'] + regs['frac'] / 16:.4f}")
     if offset:
         print(f"preset_offset_ppm = {offset:.6g}")
@@ -1313,34 +1349,27 @@ def main(argv: list[str]) -> int:
         # the records with the loop opened: the fine code held at the preset in every main run
         regs = dict(regs, test_hold=1)
         print("test_hold = 1")
-    # 4: the main run (the loop bench: two runs, no step, then a step of each sign)
-    runs = {}
-    variants = [("", [])]
-    if "step_at" in sch:
-        variants.append(("_steps", list(zip(sch["step_at"], sch["step_runs"][0]))))
-    decks = []
-    for tag, steps in variants:
-        s = dict(sch, steps=steps)
-        if steps:
-            s["cycles"] = sch["step_cycles"]
-        rises = rises_for(s, shift, tv)
-        decks.append((tag, rises, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, mode + tag, swap,
-                                            extra_save=PILOT_SAVE if not tag else ())))
-    raws = run_ngspice_side_by_side(env, [(d, mode + tag) for tag, _, d in decks])
-    for (tag, rises, _), raw in zip(decks, raws):
-        runs[tag] = (raw, rises)
-    raw0, rises0 = runs[""]
+    # 4: the main run (the loop bench: the lock window, then a step of each sign, in one run)
+    rises = rises_for(sch, shift, tv)
+    nominal = rises_for(dict(sch, steps=[]), shift, tv)          # the same rises without the steps
+    raw0 = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, mode, swap,
+                                      extra_save=PILOT_SAVE), mode)
+    rises0 = rises
     first = tdc_samples(raw0, vdd, rises0, [J0])[0]
     print(f"n_start = {first['n']}")
     print(f"delta_start_ps = {(first['ckv'] - first['fref_dly']) * 1e12:.2f}")
     a0 = analyse(raw0, vdd, rises0)
     phv = np.flatnonzero(a0["phv"] == 1)
     print(f"phi_start_ui = {a0['phi'][phv[0]] if phv.size else float('nan'):.5f}")
-    figures = figures_of(runs, vdd, sch, f_target)
+    print(f"first_code_main = {int(a0['code'][J0 - 1]) if a0['code'].size >= J0 else -1}")
+    for k in range(a0["clk"].size):
+        print(f"# rise {k}: state {int(a0['state'][k])}, phi {a0['phi'][k]:+.5f} UI, OTW {a0['otw'][k]:.4f}, "
+              f"fine {int(a0['fine'][k])}, DTC code {int(a0['code'][k])}")
+    figures = figures_of(raw0, rises0, vdd, sch, f_target, pilot_run)
     if "step_at" in sch:
         # model_agreement: the model's step response at this corner's own figures against the transistors'
-        figures.update(agreement(runs, vdd, sch, model_params(regs, dtc["step"], dtc["t0"], dco["kdco"],
-                                                              info["pilot_tdc_step_ps"] * 1e-12)))
+        figures.update(agreement(raw0, nominal, vdd, sch, model_params(regs, dtc["step"], dtc["t0"], dco["kdco"],
+                                                                       info["pilot_tdc_step_ps"] * 1e-12)))
     if mode.startswith("settle"):
         for k, e in window_errors(raw0, vdd, f_target):
             print(f"# window rises {k} to {k + 16}: {e:+.2f} ppm")
@@ -1364,11 +1393,40 @@ def window_errors(raw: dict, vdd: float, f_target: float, span: int = 16, out: s
     return res
 
 
-def figures_of(runs: dict, vdd: float, sch: dict, f_target: float) -> dict:
-    """lock_error_ppm, power_mw (the run without a step, over its window), count_errors (every run, every strobe
-    after ACQUIRE began), sign_errors (each step's run against the run without it)."""
+def correction_errors(otw: np.ndarray, step_at: tuple, signs: tuple, latency: int, first: int) -> dict:
+    """The sign of the loop's correction after each reference step of one run, from the fine word before the
+    Sigma-Delta read at every CLK_REF rise (otw[r]: the word at rise r, which carries the TDC samples up to rise
+    r - latency). Step j at rise k_j is judged on the words that carry it and not yet the next step: rises
+    k_j + latency to k_(j+1) + latency - 1 (to the run's end for the last). Each is compared with the word the loop
+    would hold without that step: for the first step the mean of the words that carry only the no-step samples
+    from rise ``first`` on, for a later one the last word before it reaches the loop. A move of the wrong sign is
+    wrong; no move is counted apart (zero). Returns wrong, zero and judged cycles."""
+    otw = np.asarray(otw, dtype=float)
+    ks = [int(k) for k in step_at]
+    if len(ks) != len(signs) or not ks or any(b <= a for a, b in zip(ks, ks[1:])):
+        raise BenchError(f"correction_errors: steps {step_at} with signs {signs}")
+    if ks[0] + latency >= otw.size or first + latency > ks[0] + latency - 1:
+        raise BenchError(f"correction_errors: {otw.size} words cannot hold the steps at {step_at} (latency {latency})")
+    wrong = zero = judged = 0
+    for j, (k, sg) in enumerate(zip(ks, signs)):
+        if sg not in (1, -1):
+            raise BenchError(f"correction_errors: sign {sg}")
+        lo = k + latency
+        hi = (ks[j + 1] + latency) if j + 1 < len(ks) else otw.size
+        hi = min(hi, otw.size)
+        ref = float(np.mean(otw[first + latency:lo])) if j == 0 else float(otw[lo - 1])
+        move = (otw[lo:hi] - ref) * sg
+        wrong += int(np.count_nonzero(move < 0))
+        zero += int(np.count_nonzero(move == 0))
+        judged += int(hi - lo)
+    return {"wrong": wrong, "zero": zero, "judged": judged}
+
+
+def figures_of(raw: dict, rises: list[float], vdd: float, sch: dict, f_target: float, pilot_run=None) -> dict:
+    """lock_error_ppm and power_mw over the lock window (its rises hold no step), count_errors (every strobe of the
+    main run and of the pilot after the reset's release), sign_errors (each step's correction, correction_errors)."""
+    from . import model
     fig = {}
-    raw, rises = runs[""]
     t = raw["time"]
     a = analyse(raw, vdd, rises)
     clk = a["clk"]
@@ -1377,57 +1435,40 @@ def figures_of(runs: dict, vdd: float, sch: dict, f_target: float) -> dict:
     acq = np.flatnonzero(a["state"] == 5)
     fig["acquire_cycles"] = float(acq[0]) if acq.size else float("nan")   # rises from the first to ACQUIRE
     k_a = sch["window"]
-    t0, t1 = clk[k_a], clk[-1]
+    k_b = sch.get("window_end", clk.size - 1)
+    t0, t1 = clk[k_a], clk[k_b]
     out = "v(clkout)" if sch.get("output", "clkout") == "clkout" else "v(xpll.ckv)"
     edges = measure.crossings(t, raw[out], vdd / 2, "rise")
     edges = edges[(edges >= t0) & (edges <= t1)]
     f_out = lsq_frequency(edges)
     fig["lock_error_ppm"] = abs(measure.ppm_error(f_out, f_target))
     fig["lock_error_endpoint_ppm"] = abs(measure.ppm_error(measure.frequency(edges), f_target))
-    fig["lock_window_cycles"] = float(len(clk) - 1 - k_a)
+    fig["lock_window_cycles"] = float(k_b - k_a)
     fig["power_mw"] = 1e3 * measure.average_power(t, vdd, raw["i(vdd)"], t0, t1)
-    phi = a["phi"][a["phv"] == 1]
+    sel = (a["phv"] == 1) & (np.arange(clk.size) <= k_b)
+    phi = a["phi"][sel]
     fig["phi_rms_ui"] = float(np.sqrt(np.mean(phi[1:] ** 2))) if phi.size > 1 else float("nan")
-    # counted edges against the waveform's edges between strobes, every run
+    # counted edges against the waveform's edges between strobes: the main run and the pilot
     n_err = n_stb = 0
-    for raw_r, rises_r in runs.values():
+    for raw_r, rises_r in [(raw, rises)] + ([pilot_run] if pilot_run else []):
         tr = raw_r["time"]
-        clk_r = analyse(raw_r, vdd, rises_r)["clk"]
+        clk_r = measure.crossings(tr, raw_r["v(clk_ref)"], vdd / 2, "rise")
         ckv = measure.crossings(tr, raw_r["v(xpll.ckv)"], vdd / 2, "rise")
         stb = measure.crossings(tr, raw_r["v(xpll.stb)"], vdd / 2, "rise")
-        stb = stb[(stb > clk_r[1]) & (stb + 3e-9 < tr[-1])]
+        stb = stb[(stb > clk_r[0] + 10e-9) & (stb + 3e-9 < tr[-1])]       # after the reset's release
         cq = word(raw_r, "cq", 7, stb + 3e-9, vdd)
         e, _ = measure.count_errors(stb, cq, ckv, bits=7)
         n_err += e
         n_stb += stb.size
     fig["count_errors"] = float(n_err)
     fig["strobes"] = float(n_stb)
-    # the sign of each step's correction: the fine word (before the Sigma-Delta) of the run with the steps less
-    # that of the run without them, read after each step against its value just before that step
     if "step_at" in sch:
-        raw_s, rises_s = runs["_steps"]
-        b = analyse(raw_s, vdd, rises_s)
-        n = min(len(b["otw"]), len(a["otw"]))
-        diff = b["otw"][:n] - a["otw"][:n]
-        k1, k2 = sch["step_at"]
-        # the runs are the same deck up to the first step; a fine word that differs before it (a TDC decision
-        # flipped by the solver's other time steps) is counted and printed
-        fig["prestep_differ"] = float(np.count_nonzero(diff[:k1 + 1]))
-        samp = b["clk"][:n] + 5e-9
-        st = [b["clk"][k] + 6e-9 for k in (k1, k2)]
-        signs = [1 if x > 0 else -1 for x in sch["step_runs"][0]]
-        wrong = zero = 0
-        for t_s, sign, span in ((st[0], signs[0], k2 - k1), (st[1], signs[1], n - 1 - k2)):
-            w, z, _ = measure.sign_errors(samp, diff, [t_s], [sign], (0.0, span * T_REF))
-            if z == span:
-                # the loop made no correction at all after this step (a TDC at its end, say): no cycle of it
-                # corrected in the right direction, so every cycle of its window counts
-                w = span
-            wrong += w
-            zero += z
-        fig["sign_errors"] = float(wrong)
-        fig["sign_zero"] = float(zero)
-        fig["sign_cycles"] = float((k2 - k1) + (n - 1 - k2))
+        lat = int(model.rtl_params()["LOOP_LATENCY"])
+        signs = tuple(1 if x > 0 else -1 for x in sch["step_ui"])
+        c = correction_errors(a["otw"], sch["step_at"], signs, lat, J0)
+        fig["sign_errors"] = float(c["wrong"])
+        fig["sign_zero"] = float(c["zero"])
+        fig["sign_cycles"] = float(c["judged"])
     return fig
 
 
@@ -1454,40 +1495,46 @@ def model_params(regs: dict, dtc_step: float, dtc_t0: float, kdco: float, tau: f
             "t_sample": float(dtc_t0 + (k / 2 + c_off) * dtc_step)}
 
 
-def output_phase_response(runs: dict, vdd: float, tv: float) -> np.ndarray:
-    """The transistors' answer to the steps: at each reference rise of the run without steps, the phase of the
-    run with steps less that of the run without them, in UI (+ = CLKOUT leads), edge by edge (the two runs are the
-    same deck up to the first step, so their edges pair by index)."""
-    raw0, _ = runs[""]
-    raw_s, _ = runs["_steps"]
-    e0 = measure.crossings(raw0["time"], raw0["v(clkout)"], vdd / 2, "rise")
-    es = measure.crossings(raw_s["time"], raw_s["v(clkout)"], vdd / 2, "rise")
-    r0 = measure.crossings(raw0["time"], raw0["v(refin)"], vdd / 2, "rise")
-    rs = measure.crossings(raw_s["time"], raw_s["v(refin)"], vdd / 2, "rise")
-    n = min(e0.size, es.size)
+def output_phase_response(raw: dict, nominal: list[float], vdd: float, tv: float, window: tuple[int, int]) -> np.ndarray:
+    """The transistors' answer to the steps, from one run: at each nominal (unstepped) reference rise, the CLKOUT
+    edge's lead over the line that the lock window's edges fit (least squares of edge time against edge index over
+    the rises ``window``, which hold no step), in UI (+ = CLKOUT leads). The line is the run's own trajectory
+    without the steps; the edge read at rise k is the line's first edge after it."""
+    t = raw["time"]
+    e = measure.crossings(t, raw["v(clkout)"], vdd / 2, "rise")
+    clk = measure.crossings(t, raw["v(clk_ref)"], vdd / 2, "rise")
+    k_a, k_b = window
+    if clk.size <= k_b:
+        raise BenchError(f"{clk.size} CLK_REF rises; the lock window ends at rise {k_b}")
+    sel = np.flatnonzero((e >= clk[k_a]) & (e <= clk[k_b]))
+    if sel.size < 3:
+        raise BenchError(f"{sel.size} CLKOUT edges in the lock window")
+    slope, icpt = np.polyfit(sel.astype(float), e[sel], 1)
     out = []
-    for tr in r0[:min(r0.size, rs.size)]:
-        i = int(np.searchsorted(e0[:n], tr))
-        if i >= n:
+    for tr in nominal:
+        i = int(math.ceil((tr - icpt) / slope))
+        if i < 0 or i >= e.size:
             break
-        out.append((e0[i] - es[i]) / tv)
+        out.append((icpt + slope * i - e[i]) / tv)
     return np.array(out)
 
 
-def agreement(runs: dict, vdd: float, sch: dict, params: dict) -> dict:
+def agreement(raw: dict, nominal: list[float], vdd: float, sch: dict, params: dict) -> dict:
     """step_error_pct: the RMS difference between the transistors' and the model's output phase over the rises
     from the first step to the run's end, as a share of the step (model_agreement)."""
     from . import model
-    tr = output_phase_response(runs, vdd, params["tv"])
+    tr = output_phase_response(raw, nominal, vdd, params["tv"], (sch["window"], sch["window_end"]))
     k1, k2 = sch["step_at"]
-    steps = list(zip((k1, k2), sch["step_runs"][0]))
+    steps = list(zip(sch["step_at"], sch["step_ui"]))
     if tr.size < k2 + 2:
-        raise BenchError(f"the step runs give the output phase at {tr.size} reference rises, {k2 + 2} wanted")
+        raise BenchError(f"the run gives the output phase at {tr.size} reference rises, {k2 + 2} wanted")
     mdl = model.step_response(params, steps, tr.size)["response_ui"]
     d = tr[k1:] - mdl[k1:tr.size]
-    for k in range(k1, tr.size):
-        print(f"# step response at rise {k}: transistors {tr[k]:+.5f} UI, model {mdl[k]:+.5f} UI")
+    for k in range(tr.size):
+        print(f"# output phase at rise {k}: transistors {tr[k]:+.5f} UI, model {mdl[k]:+.5f} UI")
     return {"step_error_pct": 100.0 * float(np.sqrt(np.mean(d ** 2))) / STEP_UI,
+            "step_cycles": float(tr.size - k1),
+            "prestep_rms_ui": float(np.sqrt(np.mean(tr[sch["window"]:k1] ** 2))),
             "step_peak_tr_ui": float(np.max(np.abs(tr[k1:]))), "step_peak_model_ui": float(np.max(np.abs(mdl[k1:])))}
 
 

@@ -6,8 +6,9 @@ noise by source, fractional spurs, sign-LMS convergence and the TDC quantization
 the README's section on the model; each function below names the equation group it computes.
 
     figures(blocks)                -> dict: bw_min_mhz, bw_max_mhz, peaking_db, jitter_linear_ps (and jitter_ps
-                                      where the linear model holds, M23), spur_dbc, lms_cycles, tdc_floor_error_db,
-                                      and the jitter table by source
+                                      where the linear model holds, M23: the time-domain lane and the linear
+                                      figure compared on the phase at the reference rises), spur_dbc, lms_cycles,
+                                      tdc_floor_error_db, and the jitter table by source
     step_response(params, steps, cycles) -> the output phase per reference cycle after reference phase steps
     drift_figures(rec_cold, rec_hot, channels, cycles, fig) -> dict: S1's supply and temperature ramps (M19 to M22)
 
@@ -149,6 +150,8 @@ def load_blocks(src) -> dict:
         raise ModelError(f"blocks.json: noise.f_hz must rise and span {F_LO:g} to {F_HI:g} Hz")
     b["f_noise"] = f
     b["f_osc"] = _num(_key(nz, "f_osc_hz", "noise."), "noise.f_osc_hz")
+    if b["f_osc"] <= 0:
+        raise ModelError(f"blocks.json: noise.f_osc_hz = {b['f_osc']:g} is not the ring's frequency")
     side = {}
     for grp, names in (("dco_side", ("ring", "bias")), ("ref_side", ("ref_buf_dtc",))):
         g = _key(nz, grp, "noise.")
@@ -333,8 +336,9 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
     free-running DCO's phase in UI (M12), added to psi each cycle. ref_noise: (cycles, lanes) lateness of the
     reference edge in UI (M12), added to eps. ref_steps: {cycle: UI}, the reference
     advances (+ = earlier) from that cycle on, cumulatively. record: the per-cycle arrays to return (psi, phi,
-    kr, khat, q, dith_res, fine, n, eps), each (cycles, lanes); eps is the sampled phase in UI about the TDC's
-    centre (code 4), before the TDC's clip."""
+    kr, khat, q, dith_res, fine, n, eps, trunc), each (cycles, lanes); eps is the sampled phase in UI about the
+    TDC's centre (code 4), before the TDC's clip; trunc the OTW the filter's exact arithmetic would give less the
+    OTW it gives, in LSB (M14t)."""
     ln = _lanes(ps)
     m = len(ps)
     lat = ln["latency"]
@@ -468,6 +472,8 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
                 rec[key][k] = n
             elif key == "eps":
                 rec[key][k] = eps
+            elif key == "trunc":
+                rec[key][k] = (otw0 + g_b * (alpha * phi / 64.0 + sum_d / 2.0 ** beta_sh) / 4096.0 - otw) / 16.0
         psi = psi + df * T_REF
         if walk is not None:
             psi += walk[k]
@@ -539,10 +545,16 @@ def noise_sequence(fx: np.ndarray, sx: np.ndarray, n: int, seed: int) -> np.ndar
     return np.fft.irfft(x, n) / (2 * np.pi)
 
 
+def carrier_scale(b: dict, f_v: float) -> float:
+    """M12 the blocks' phase spectra, measured at the ring's own frequency f_osc (blocks.json's f_osc_hz), at the
+    output's f_v: times (f_v/f_osc)^2, the same time jitter."""
+    return (f_v / b["f_osc"]) ** 2
+
+
 def device_noise(b: dict, p: dict, n: int, seed: int = 1) -> tuple[np.ndarray, np.ndarray]:
     """M12 the blocks' device noise as time sequences for one channel: the free-running DCO's phase (ring and
     bias, scaled by (f_v/f_osc)^2) as per-cycle increments, and the reference path's lateness (ref_buf_dtc)."""
-    sc = (p["f_target"] / b["f_osc"]) ** 2
+    sc = carrier_scale(b, p["f_target"])
     x = noise_sequence(b["f_noise"], (b["noise"]["ring"] + b["noise"]["bias"]) * sc, n + 1, seed)
     r = noise_sequence(b["f_noise"], b["noise"]["ref_buf_dtc"] * sc, n, seed + 1)
     return np.diff(x), r
@@ -554,11 +566,44 @@ def _interp_log(fx: np.ndarray, sx: np.ndarray, f: np.ndarray) -> np.ndarray:
     return np.exp(np.interp(np.log(f), np.log(fx), np.log(np.maximum(sx, 1e-300))))
 
 
-def sd_quantization(p: dict, f: np.ndarray) -> np.ndarray:
-    """M14 DCO quantization with the first-order Sigma-Delta (4 fraction bits, error variance (1 - 2^-8)/12 LSB^2),
-    free-running: S_phi(f) = 2 T sigma^2 K_DCO^2 4 sin^2(pi f T) sinc^2(f T)/f^2, one-sided."""
+# M14 the DCO's quantization by the first-order Sigma-Delta, at the rises and between them. e_k = acc_k/16 is the
+# accumulator after rise k: 16 levels, uniform while the OTW's fraction is busy, variance sigma^2 = (1 - 2^-8)/12
+# LSB^2. The carry makes fine_k = OTW_k/16 + e_(k-1) - e_k, so over interval k the DCO's phase gains
+# K_DCO T_R (e_(k-1) - e_k) UI, and at the rises
+#     psi_k = -K_DCO T_R e_(k-1) + const,
+# white: S_phi,rises(f) = 2 T_R sigma^2 (2 pi K_DCO T_R)^2 (M14s, one-sided, rad^2/Hz). Between the rises the
+# frequency is held, so the continuous phase is psi_k joined by straight lines: a triangle of base 2 T_R a sample,
+# whose transform is T_R sinc^2(f T_R), so
+#     S_phi(f) = S_phi,rises(f) sinc^4(f T_R) = 2 T_R sigma^2 K_DCO^2 4 sin^2(pi f T_R) sinc^2(f T_R)/f^2   (M14).
+# Any frequency error held over the reference interval goes the same way (M14c: the continuous phase is the rises'
+# times sinc^4(f T_R)). The jitter row takes the continuous phase, the CKV edges'; the time-domain lane reads psi at
+# the rises, so M23 compares it with M14s (design review V28).
+
+def sd_sampled(p: dict, f: np.ndarray) -> np.ndarray:
+    """M14s the Sigma-Delta's DCO quantization at the reference rises: S_phi = 2 T sigma^2 (2 pi K_DCO T)^2, white,
+    sigma^2 = (1 - 2^-8)/12 (4 fraction bits), one-sided."""
     var = (1 - 2.0 ** -8) / 12
-    return 2 * T_REF * var * p["kdco"] ** 2 * 4 * np.sin(np.pi * f * T_REF) ** 2 * np.sinc(f * T_REF) ** 2 / f ** 2
+    return np.full(np.shape(f), 2 * T_REF * var * (2 * np.pi * p["kdco"] * T_REF) ** 2)
+
+
+def held_continuous(s_rises: np.ndarray, f: np.ndarray) -> np.ndarray:
+    """M14c a frequency error held over each reference interval: the continuous phase's spectrum is its phase at the
+    rises times sinc^4(f T)."""
+    return s_rises * np.sinc(f * T_REF) ** 4
+
+
+def sd_quantization(p: dict, f: np.ndarray) -> np.ndarray:
+    """M14 the Sigma-Delta's DCO quantization as continuous phase: M14s times sinc^4(f T), which is
+    2 T sigma^2 K_DCO^2 4 sin^2(pi f T) sinc^2(f T)/f^2, one-sided."""
+    return held_continuous(sd_sampled(p, f), f)
+
+
+def trunc_sampled(t_lsb: np.ndarray, p: dict, f: np.ndarray) -> np.ndarray:
+    """M14t the loop filter's truncations below OTW's Q.4 at the rises (alpha phi >> 6, S >> beta, G_b u >> 12, with
+    no shaping: design review V29). t_k = OTW_k, exact, less OTW_k as built, in LSB, read from the lane, is a
+    frequency error K_DCO t_k held over an interval, so psi_k gains -K_DCO T t_k a cycle:
+    S_phi = (2 pi)^2 S_(K_DCO T t)(f)/(4 sin^2(pi f T)), with M15's spectrum of the sequence K_DCO T t."""
+    return seq_spectrum(p["kdco"] * T_REF * np.asarray(t_lsb, dtype=float), f) / (4 * np.sin(np.pi * f * T_REF) ** 2)
 
 
 def seq_spectrum(x_ui: np.ndarray, f: np.ndarray) -> np.ndarray:
@@ -572,6 +617,20 @@ def jitter_ps(s_by_source: dict, f: np.ndarray, f_v: float) -> dict:
     out = {k: math.sqrt(np.trapezoid(s, f)) / (2 * np.pi * f_v) * 1e12 for k, s in s_by_source.items()}
     out["total"] = math.sqrt(sum(v ** 2 for v in out.values()))
     return out
+
+
+def shaped_jitter(p: dict, f: np.ndarray, gain: float, dco_side: dict, ref_side: dict) -> tuple[dict, dict]:
+    """M17 at one loop gain: the DCO side's spectra through |E|^2, the reference side's through |H|^2, then M16.
+    Returns (jitter by source and total, the shaped spectra)."""
+    h, e = closed_loop(p, f, gain)
+    spec = {k: v * np.abs(e) ** 2 for k, v in dco_side.items()}
+    spec.update({k: v * np.abs(h) ** 2 for k, v in ref_side.items()})
+    return jitter_ps(spec, f, p["f_target"]), spec
+
+
+def lane_jitter_ps(psi_ui: np.ndarray, f: np.ndarray, f_v: float) -> float:
+    """M23 the time-domain lane's jitter: its phase at the rises through M15 and M16."""
+    return math.sqrt(np.trapezoid(seq_spectrum(psi_ui, f), f)) / (2 * np.pi * f_v) * 1e12
 
 
 def in_loop_error(eps_ui: np.ndarray, n: np.ndarray, tv: float, tau: float) -> dict:
@@ -589,7 +648,8 @@ def in_loop_error(eps_ui: np.ndarray, n: np.ndarray, tv: float, tau: float) -> d
 def jitter_verdict(linear_ps: float, td_ps: float, fd_nominal_ps: float, sigma_e_ps: float,
                    half_window_ps: float) -> dict:
     """M23 whether the linear jitter figure stands: 3 sigma_e inside the TDC's half-window, and the time-domain
-    lane (at the nominal gain) within TD_AGREE_DB of the linear figure at the same gain. Returns jitter_valid,
+    lane (at the nominal gain) within TD_AGREE_DB of the linear figure at the same gain and on the same quantity,
+    the phase at the rises (fd_nominal_ps: M14s and M14t for the held frequency errors). Returns jitter_valid,
     jitter_td_error_db = 20 log10(td/linear at nominal), jitter_window_ratio = 3 sigma_e/half-window, and
     jitter_ps (the linear figure) only when it stands. An input that is not a finite positive number raises."""
     vals = {"jitter_linear_ps": linear_ps, "jitter_td_ps": td_ps, "jitter_fd_nominal_ps": fd_nominal_ps,
@@ -608,11 +668,12 @@ def jitter_verdict(linear_ps: float, td_ps: float, fd_nominal_ps: float, sigma_e
 
 # ------------------------------------------------------------------------------ the figures of a corner
 
-JITTER_SOURCES = ("ring", "bias", "ref_buf_dtc", "tdc", "sd", "lms", "dither")
+JITTER_SOURCES = ("ring", "bias", "ref_buf_dtc", "tdc", "sd", "trunc", "lms", "dither")
 JITTER_NAMES = {"ring": "ring (random, estimate from .noise and ISF)",
                 "bias": "bias line (random, estimate from .noise)",
                 "ref_buf_dtc": "reference buffer and DTC (random, estimate from .noise)",
                 "tdc": "TDC quantization (model)", "sd": "DCO quantization with the Sigma-Delta (model)",
+                "trunc": "loop filter's truncation below OTW's Q.4 (model)",
                 "lms": "LMS wander (model)", "dither": "dither residue (model)"}
 
 
@@ -642,7 +703,7 @@ def figures(src, rtl: dict | None = None, plot: str | None = None, label: str | 
     drift = np.zeros(len(ps))
     drift[-2:] = (S3_DRIFT / cycles, -S3_DRIFT / cycles)
     run = run_loop(ps, cycles, kr0, dco_noise=dn, ref_noise=rn, drift=drift,
-                   record=("psi", "q", "dith_res", "khat", "kr", "eps", "n"))
+                   record=("psi", "q", "dith_res", "khat", "kr", "eps", "n", "trunc"))
     win = slice(settle, settle + SPUR_WINDOW)
     spurs = [spur_dbc(run["psi"][win, i]) if locked(run["psi"][win, i]) else (0.0, float("nan"))
              for i in range(ij)]
@@ -676,33 +737,33 @@ def figures(src, rtl: dict | None = None, plot: str | None = None, label: str | 
     out["s3_spur_dbc"] = max(spur_dbc(run["psi"][-SPUR_WINDOW:, i])[0] if locked(run["psi"][-SPUR_WINDOW:, i])
                              else 0.0 for i in (len(ps) - 2, len(ps) - 1))
     # ---- M17 jitter at 900 MHz (FCW 17.99) by source: the DCO side through |E|^2, the reference side through
-    # |H|^2, at gains 0.70, 1.00 and 1.36 of the nominal, the worst kept
+    # |H|^2, at gains 0.70, 1.00 and 1.36 of the nominal, the worst kept. The DCO side at the rises (the lane's
+    # quantity): the ring and bias line as measured (M12, the lane's sequences are drawn from them), the
+    # Sigma-Delta (M14s) and the filter's truncation (M14t); the row takes the continuous phase, where the two held
+    # frequency errors read M14c's sinc^4 lower
     f = np.logspace(math.log10(F_LO), math.log10(F_HI), 2000)
-    scale = (pj["f_target"] / b["f_osc"]) ** 2
-    free = {"ring": _interp_log(b["f_noise"], b["noise"]["ring"], f) * scale,
-            "bias": _interp_log(b["f_noise"], b["noise"]["bias"], f) * scale,
-            "sd": sd_quantization(pj, f)}
+    scale = carrier_scale(b, pj["f_target"])
+    rises = {"ring": _interp_log(b["f_noise"], b["noise"]["ring"], f) * scale,
+             "bias": _interp_log(b["f_noise"], b["noise"]["bias"], f) * scale,
+             "sd": sd_sampled(pj, f),
+             "trunc": trunc_sampled(run["trunc"][win, ij], pj, f)}
+    free = {**rises, "sd": sd_quantization(pj, f), "trunc": held_continuous(rises["trunc"], f)}
     ref = {"ref_buf_dtc": _interp_log(b["f_noise"], b["noise"]["ref_buf_dtc"], f) * scale,
            "tdc": np.interp(f, fq, 2 * lq),
            "lms": seq_spectrum(lms_wander(run["khat"][win, ij], pj, settle), f),
            "dither": seq_spectrum(run["dith_res"][win, ij], f)}
     best = None
     for s in (GAIN_SPREAD[0], 1.0, GAIN_SPREAD[1]):
-        h, e = closed_loop(pj, f, loop_gain(pj) * s)
-        spec = {k: v * np.abs(e) ** 2 for k, v in free.items()}
-        spec.update({k: v * np.abs(h) ** 2 for k, v in ref.items()})
-        j = jitter_ps(spec, f, pj["f_target"])
+        j, spec = shaped_jitter(pj, f, loop_gain(pj) * s, free, ref)
         if best is None or j["total"] > best[0]["total"]:
             best = (j, s, spec)
     out["jitter_linear_ps"] = best[0]["total"]
     out["jitter_gain"] = best[1]
     out["jitter_table"] = {k: best[0][k] for k in JITTER_SOURCES}
-    # the same channel in the time domain, every source in it at the nominal gain: a check of the table
-    s_td = seq_spectrum(run["psi"][win, ij], f)
-    out["jitter_td_ps"] = math.sqrt(np.trapezoid(s_td, f)) / (2 * np.pi * pj["f_target"]) * 1e12
-    h, e = closed_loop(pj, f, loop_gain(pj))
-    nominal = {**{k: v * np.abs(e) ** 2 for k, v in free.items()}, **{k: v * np.abs(h) ** 2 for k, v in ref.items()}}
-    out["jitter_fd_nominal_ps"] = jitter_ps(nominal, f, pj["f_target"])["total"]
+    # the same channel in the time domain, every source in it at the nominal gain, against the linear figure at that
+    # gain on the lane's quantity, the phase at the rises (M23)
+    out["jitter_td_ps"] = lane_jitter_ps(run["psi"][win, ij], f, pj["f_target"])
+    out["jitter_fd_nominal_ps"] = shaped_jitter(pj, f, loop_gain(pj), rises, ref)[0]["total"]
     # ---- M23 the linear figure stands only where the lane's error stays inside the TDC and the lane agrees
     out.update(in_loop_error(run["eps"][win, ij], run["n"][win, ij], pj["tv"], pj["tau"]))
     out.update(jitter_verdict(out["jitter_linear_ps"], out["jitter_td_ps"], out["jitter_fd_nominal_ps"],

@@ -10,8 +10,9 @@ SIGNOFF_CORNER/_VDD/_TEMP set:
 
 It prints `name = number` lines (the model's figures and the jitter table by source) and exits non-zero if a
 block measurement failed or the model could not run on the figures. `jitter_ps` is printed only where the linear
-figure stands (M23: 3 sigma_e inside the TDC's half-window and the time-domain lane within 1 dB); otherwise
-`jitter_valid = 0` and the row, with no figure, is not met.
+figure stands (M23: 3 sigma_e inside the TDC's half-window and the time-domain lane within 1 dB of the linear
+figure on the same quantity, the phase at the reference rises: jitter_fd_nominal_ps); otherwise `jitter_valid = 0`
+and the row, with no figure, is not met.
 """
 
 from __future__ import annotations
@@ -62,7 +63,7 @@ def table(out: dict) -> list[str]:
                     f"{3 * out['sigma_e_ps']:.1f} ps against the half-window {out['tdc_half_window_ps']:.1f} ps, "
                     f"{out['clip_share']:.1%} of the TDC readings at its ends; the time-domain lane "
                     f"{out['jitter_td_ps']:.2f} ps, {out['jitter_td_error_db']:+.2f} dB from the linear "
-                    f"{out['jitter_fd_nominal_ps']:.2f} ps at the same gain")
+                    f"{out['jitter_fd_nominal_ps']:.2f} ps at the same gain, both at the reference rises")
     rows += [f"# spur at FCW {fcw}: {v:.1f} dBc" for fcw, v in out["spur_by_channel"].items()]
     return rows
 

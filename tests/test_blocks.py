@@ -3,7 +3,10 @@
 # ==============================================================================================================
 import copy
 import math
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -201,6 +204,24 @@ def test_jitter_to_phase_is_times_omega_squared():
         pytest.approx((2 * np.pi * 900e6) ** 2 * 1e-30)
 
 
+def test_noise_is_written_at_the_ring_frequency():
+    # V31: the ring ran at 889.88 MHz at tt; blocks.json's f_osc_hz is that frequency, not 900 MHz, and the
+    # reference path's time jitter is turned into phase at it too (so the model scales every spectrum alike)
+    nf = B.NOISE_F.size
+    res = {"f_osc_meas": 889.88e6, "ring": {"total": np.full(nf, 2e-10)}, "bias": np.full(nf, 3e-12),
+           "ref": {"s_t": np.full(nf, 1e-30)}}
+    n = B.noise_at_ring(res)
+    assert n["f_osc_hz"] == 889.88e6
+    assert n["ref_side"]["ref_buf_dtc"][0] == pytest.approx((2 * np.pi * 889.88e6) ** 2 * 1e-30, rel=1e-12)
+    assert n["dco_side"]["ring"] == [2e-10] * nf and n["dco_side"]["bias"] == [3e-12] * nf
+    d = _good()
+    d["noise"].update(n)
+    B.check_blocks(d)
+    for bad in (float("nan"), 0.0, -889.88e6):
+        with pytest.raises(B.BlockError):
+            B.noise_at_ring({**res, "f_osc_meas": bad})
+
+
 # ---- band choice and the file's schema ----
 
 def _rows(pairs):
@@ -240,6 +261,7 @@ def test_check_blocks_accepts_a_good_file_and_rejects_faults():
     d = _good(); d["dco"]["bands"].pop(); bad.append(d)
     d = _good(); d["noise"]["dco_side"]["bias"][0] = -1e-11; bad.append(d)
     d = _good(); del d["noise"]["l1m_dbc_hz"]; bad.append(d)
+    d = _good(); d["noise"]["f_osc_hz"] = 0.0; bad.append(d)
     for d in bad:
         with pytest.raises((B.BlockError, KeyError)):
             B.check_blocks(copy.deepcopy(d))
@@ -258,39 +280,6 @@ def test_ref_noise_cuts_keep_every_stage_once_in_order():
     for n in (0, len(B.REF_STAGES) + 1):
         with pytest.raises(B.BlockError):
             B.ref_noise_cuts(n)
-
-
-def test_slots_hold_no_more_runs_than_allowed():
-    import threading
-    import time
-    slots = B._Slots(3)
-    now, peak, lock = [0], [0], threading.Lock()
-
-    def job(k):
-        def run():
-            with slots.hold(k):
-                with lock:
-                    now[0] += k
-                    peak[0] = max(peak[0], now[0])
-                time.sleep(0.01)
-                with lock:
-                    now[0] -= k
-            return k
-        return run
-    ks = [1, 2, 1, 1, 2, 1, 1, 1]
-    assert B._side_by_side([job(k) for k in ks]) == ks
-    assert peak[0] <= 3
-    with pytest.raises(B.BlockError):
-        with slots.hold(4):
-            pass
-
-
-def test_side_by_side_raises_a_failure():
-    def bad():
-        raise B.BlockError("x")
-    with pytest.raises(B.BlockError):
-        B._side_by_side([lambda: 1, bad])
-
 
 
 # ---- the bias line's noise deck: linear stand-ins for the kit resistors with a noiseless body ----
@@ -368,28 +357,69 @@ def test_bias_noise_fails_without_standins_or_when_dc_moves(tmp_path, monkeypatc
 
 # ---- one ngspice run at a time; the cells' ports by name ----
 
-def test_more_ngspice_runs_only_on_idle_cores(monkeypatch):
-    # the bench's first run always starts; a run beyond it only while fewer than MACHINE_CORES ngspice processes
-    # run on the machine (signoff's eight busy workers: one at a time; the faults at CI's end: up to four)
-    assert B.NGSPICE_AT_ONCE == 4 and B.MACHINE_CORES == 8
-    slots = B._Slots(4)
-    monkeypatch.setattr(B, "machine_ngspice", lambda: 8)
-    assert slots._may(1)                          # nothing held: the first run goes
-    slots.free = 3                                # one held
-    assert not slots._may(1)                      # eight already run: wait
-    monkeypatch.setattr(B, "machine_ngspice", lambda: 5)
-    assert slots._may(1) and slots._may(3) and not slots._may(4)
-    slots.free = 0
-    assert not slots._may(1)                      # all four held
+# A stand-in for ngspice on PATH: it notes in $FAKE_NGSPICE_REC whether another ran while it did (a lock folder
+# made at its start, removed at its end), echoes 0.5 for each cal_ value that the deck echoes, and takes 0.3 s.
+FAKE_NGSPICE = """#!{py}
+import os, re, sys, time
+rec = os.environ["FAKE_NGSPICE_REC"]
+try:
+    os.mkdir(rec + ".running")
+    alone = True
+except FileExistsError:
+    alone = False
+deck = open(sys.argv[-1]).read()
+with open(rec, "a") as f:
+    f.write(("alone " if alone else "overlap ") + sys.argv[-1] + "\\n")
+for name in re.findall(r'echo "cal_(\\w+) = ', deck):
+    print(f"cal_{{name}} = 0.5")
+time.sleep(0.3)
+if alone:
+    os.rmdir(rec + ".running")
+"""
+
+
+def _fake_ngspice(tmp_path, monkeypatch) -> Path:
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    exe = bin_dir / "ngspice"
+    exe.write_text(FAKE_NGSPICE.format(py=sys.executable))
+    exe.chmod(0o755)
+    rec = tmp_path / "ngspice_runs.txt"
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_NGSPICE_REC", str(rec))
+    return rec
+
+
+def test_one_ngspice_at_a_time(tmp_path, monkeypatch):
+    # the bench runs each deck after the one before it: no threads, no process left running (design review V21)
+    assert B.NGSPICE_AT_ONCE == 1
     src = (B.lb.ROOT / "maaedgepredictclock" / "blocks.py").read_text()
-    assert "lb.run_ngspice_side_by_side(" not in src and "lb.kick_setup(" not in src
-    with pytest.raises(B.BlockError):
-        with B._SLOTS.hold(5):
-            pass
-
-
-def test_machine_ngspice_counts_processes():
-    assert isinstance(B.machine_ngspice(), int) and B.machine_ngspice() >= 0
+    for bad in ("import threading", "Thread(", "concurrent.futures", "Popen(", "multiprocessing",
+                "lb.run_ngspice_side_by_side(", "lb.kick_setup("):
+        assert bad not in src, bad
+    rec = _fake_ngspice(tmp_path, monkeypatch)
+    # the stand-in tells two ngspice at once from one after the other (a known answer for the check below)
+    deck = tmp_path / "two.sp"
+    deck.write_text('echo "cal_x = 1"\n')
+    ps = [subprocess.Popen(["ngspice", "-b", str(deck)], stdout=subprocess.DEVNULL) for _ in range(2)]
+    assert [q.wait() for q in ps] == [0, 0]
+    assert sorted(ln.split()[0] for ln in rec.read_text().splitlines()) == ["alone", "overlap"]
+    rec.unlink()
+    # the decks that ran side by side before (the reference path's .noise decks), and the ring's start pilots and
+    # the bias point: each starts only when the one before has ended
+    env = _env_with(tmp_path, BIAS_NEW.format(body=RES_ONE))
+    monkeypatch.setattr(B.lb, "includes", lambda *a, **k: "")
+    monkeypatch.setattr(B, "read_wrdata", lambda path, f_grid=B.NOISE_F: np.ones_like(f_grid))
+    monkeypatch.setattr(B, "RING_IC", "")                  # restored after the test
+    pts = {s: {"vin": 0.9} for s, _, _, _ in B.REF_STAGES}
+    out = B.ref_noise(env, pts)
+    assert sorted(out) == sorted(s for s, _, _, _ in B.REF_STAGES) and out["ref1"]["i_c"] == 0.5
+    B.ring_start(env, 3, 100)
+    assert B.bias_point(env, 3, 100) == (0.5, 0.5)
+    runs = rec.read_text().splitlines()
+    assert all(ln.startswith("alone ") for ln in runs), runs
+    assert [ln.split()[1] for ln in runs] == [f"blk_refnoise{d}.sp" for d in range(len(B.ref_noise_cuts()))] + [
+        "blk_ringstart0.sp", "blk_ringstart1.sp", "blk_biasop.sp"]
 
 
 BIAS_NEW = ".subckt bias EN BYP VBN VBP VDD VSS\n{body}.ends\n"

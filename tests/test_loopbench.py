@@ -271,48 +271,97 @@ def test_tdc_samples_missing_vector_fails():
         lb.tdc_samples(raw, vdd, [0.0], [0])
 
 
-# ---- model agreement: the transistors' step response read from two runs' edges
-def _edge_runs(shift_ui: list[float], tv: float, vdd: float = 1.8) -> dict:
-    """Two runs of square waves: CLKOUT at period tv, the step run's k-th edge earlier by shift_ui[j]·tv from the
-    j-th reference rise on; references every 20 ns from 10 ns."""
+# ---- model agreement: the transistors' step response read from one run's edges against its lock window's line
+def _edge_run(shift_ui: list[float], tv: float, vdd: float = 1.8, drift: float = 0.0) -> tuple[dict, list]:
+    """One run of square waves: CLKOUT at period tv (times 1 + drift), its edges earlier by shift_ui[j]·tv from
+    the j-th reference rise on; references (and CLK_REF) every 20 ns from 10 ns."""
     t = np.arange(0.0, 240e-9, tv / 200)
-    refs = 10e-9 + 20e-9 * np.arange(len(shift_ui))
+    refs = list(10e-9 + 20e-9 * np.arange(len(shift_ui)))
     def square(edges):
         v = np.zeros_like(t)
         for e in edges:
             v[(t >= e) & (t < e + tv / 2)] = vdd
         return v
-    e0 = np.arange(1e-9, 235e-9, tv)
+    e0 = np.arange(1e-9, 235e-9, tv * (1 + drift))
     es = e0.copy()
     for j, r in enumerate(refs):
         es[e0 > r] = e0[e0 > r] - shift_ui[j] * tv
-    ref = square(refs)
-    return {"": ({"time": t, "v(clkout)": square(e0), "v(refin)": ref}, None),
-            "_steps": ({"time": t, "v(clkout)": square(es), "v(refin)": ref}, None)}
+    return {"time": t, "v(clkout)": square(es), "v(clk_ref)": square(refs)}, refs
 
 
 def test_output_phase_response_known_answer():
     tv = 1 / 900e6
-    shift = [0, 0, 0, 0, 0.05, 0.1, 0.15, 0.15, 0.1, 0.0, -0.05]
-    got = lb.output_phase_response(_edge_runs(shift, tv), 1.8, tv)
+    shift = [0, 0, 0, 0, 0, 0.05, 0.1, 0.15, 0.15, 0.1, 0.0]
+    raw, refs = _edge_run(shift, tv, drift=30e-6)
+    got = lb.output_phase_response(raw, refs, 1.8, tv, (0, 4))
     assert got.size == len(shift)
-    # the CLKOUT edge after reference j carries the shift of reference j: + = the step run leads
+    # the CLKOUT edge after reference j carries the shift of reference j, + = leads, read against the line of
+    # rises 0 to 4 (which holds the run's own 30 ppm off period)
     assert np.allclose(got, shift, atol=0.01)
 
 
 def test_output_phase_response_sign_swapped_fails_the_answer():
     tv = 1 / 900e6
-    shift = [0, 0, 0, 0, 0.1, 0.1, 0.1, 0.0, 0.0, 0.0, 0.0]
-    got = lb.output_phase_response(_edge_runs([-x for x in shift], tv), 1.8, tv)
+    shift = [0, 0, 0, 0, 0, 0.1, 0.1, 0.1, 0.0, 0.0, 0.0]
+    raw, refs = _edge_run([-x for x in shift], tv)
+    got = lb.output_phase_response(raw, refs, 1.8, tv, (0, 4))
     assert not np.allclose(got, shift, atol=0.01)
 
 
-def test_output_phase_response_missing_vector_fails():
+def test_output_phase_response_missing_vector_or_short_window_fails():
     tv = 1 / 900e6
-    runs = _edge_runs([0.0] * 11, tv)
-    del runs["_steps"][0]["v(clkout)"]
+    raw, refs = _edge_run([0.0] * 11, tv)
+    del raw["v(clkout)"]
     with pytest.raises(KeyError):
-        lb.output_phase_response(runs, 1.8, tv)
+        lb.output_phase_response(raw, refs, 1.8, tv, (0, 4))
+    raw, refs = _edge_run([0.0] * 11, tv)
+    with pytest.raises(lb.BenchError, match="lock window"):
+        lb.output_phase_response(raw, refs, 1.8, tv, (0, 40))
+
+
+# ---- the correction's sign after each step, read from one run's fine word
+def test_correction_errors_known_answer():
+    # latency 3; a +step at rise 7 reaches the word at rise 10, a -step at rise 11 the word at rise 14
+    otw = np.array([100.0] * 10 + [100.25, 100.3, 100.2, 100.28] + [100.0, 99.9, 99.95])
+    otw[5:10] += np.array([0.06, -0.06, 0.0, 0.06, -0.06])     # lock noise about the mean 100
+    c = lb.correction_errors(otw, (7, 11), (1, -1), 3, 2)
+    assert c == {"wrong": 0, "zero": 0, "judged": 7}
+    # the same words judged with the step signs swapped: every cycle wrong
+    c = lb.correction_errors(otw, (7, 11), (-1, 1), 3, 2)
+    assert c["wrong"] == 7
+    # a loop that corrects nothing: every word at the lock mean, the second step's reference its last word
+    flat = np.full(17, 100.0)
+    c = lb.correction_errors(flat, (7, 11), (1, -1), 3, 2)
+    assert c == {"wrong": 0, "zero": 7, "judged": 7}
+    # a word that moves late by one rise (latency 4 read as 3): its first judged cycle is wrong-signed noise
+    late = otw.copy()
+    late[10] = 99.94
+    assert lb.correction_errors(late, (7, 11), (1, -1), 3, 2)["wrong"] == 1
+
+
+def test_correction_errors_refuses_a_bad_schedule():
+    otw = np.full(17, 100.0)
+    with pytest.raises(lb.BenchError):
+        lb.correction_errors(otw, (11, 7), (1, -1), 3, 2)
+    with pytest.raises(lb.BenchError):
+        lb.correction_errors(otw, (7, 11), (1, 0), 3, 2)
+    with pytest.raises(lb.BenchError):
+        lb.correction_errors(otw[:9], (7, 11), (1, -1), 3, 2)
+
+
+def test_window_frequencies_read_the_drift_a_cycle():
+    # CKV at 900 MHz rising 100 ppm a 20 ns reference cycle; CLK_REF every 20 ns from 10 ns: the windows 1 to 15.5 ns
+    # after each rise read about 100 ppm apart
+    vdd = 1.8
+    t = np.arange(0, 50e-9, 2e-12)
+    f = 900e6 * (1 + 100e-6 * t / 20e-9)
+    ph = np.cumsum(f) * 2e-12
+    ckv = vdd / 2 * (1 + np.sin(2 * np.pi * ph))          # a sine: its crossings interpolate well below the grid
+    clk = vdd * ((((t - 10e-9) % 20e-9) < 10e-9) & (t >= 10e-9))
+    raw = {"time": t, "v(xpll.ckv)": ckv, "v(clk_ref)": clk.astype(float)}
+    fw = lb.window_frequencies(raw, vdd)
+    assert len(fw) == 2
+    assert abs((fw[1] - fw[0]) / 900e6 * 1e6 - 100.0) < 5.0
 
 
 # ---- the settling run's preset and the open-loop records ----
@@ -367,17 +416,20 @@ def test_window_errors_known_answer():
     assert all(abs(e - 100.0) < 1.0 for _, e in w)
 
 
-def test_loop_schedule_is_the_step_test_of_v17():
+def test_loop_schedule_fits_the_cycle_budget_and_the_rows():
+    # design review V33: at most 20 full-deck reference cycles a corner with the pilot (at most 2)
     s = lb.schedule("loop")
-    assert s["step_at"] == (2, 8) and s["step_runs"] == [(+0.05, -0.05)]
-    assert s["step_cycles"] == s["cycles"] == 14            # the two runs pair edge by edge
-    assert s["cycles"] - 1 - s["window"] >= 9               # nine cycles or more after ACQUIRE (rise 1)
-    # the reference rises of the step run: +0.05 UI (earlier) from rise 2, back from rise 8
+    assert lb.PILOT_CYCLES <= 2 and lb.PILOT_CYCLES + s["cycles"] <= 20
+    # the lock figure from at least six cycles with no step in them, before the first step
+    k1, k2 = s["step_at"]
+    assert s["window_end"] - s["window"] >= 6 and s["window_end"] <= k1
+    # a +0.05 UI step and a -0.05 UI step (back), and at least eight cycles from the first step to the run's end
+    assert s["step_ui"] == (+0.05, -0.05) and s["cycles"] - 1 - k1 >= 8
     tv = 1 / 900e6
     r0 = lb.rises_for(dict(s, steps=[]), 0.0, tv)
-    rs = lb.rises_for(dict(s, steps=list(zip(s["step_at"], s["step_runs"][0]))), 0.0, tv)
+    rs = lb.rises_for(s, 0.0, tv)
     d = (np.array(r0) - np.array(rs)) / tv
-    assert np.allclose(d, [0, 0] + [0.05] * 6 + [0] * 6)
+    assert np.allclose(d, [0] * k1 + [0.05] * (k2 - k1) + [0] * (s["cycles"] - k2))
 
 
 def test_bias_ports_are_checked_by_name(tmp_path):
@@ -411,6 +463,47 @@ def test_snapshot_leaves_out_the_dacs_code_nodes():
         assert not lb.SNAPSHOT_SKIP.match(node), node
 
 
+def test_dac_code_nodes_start_at_their_own_bits_level(monkeypatch):
+    # a snapshot at code 0b00001011 (units 0, 1, 3 on): on drains 0.4227 V, off drains 0.4319 V, each bit inverter
+    # at the rail of its bit (low when on)
+    code = 0b00001011
+    vals = {}
+    for k in range(8):
+        on = (code >> k) & 1
+        vals[f"xdco.xdac.d{k}"] = 0.4227 + 0.0001 * k if on else 0.4319
+        vals[f"xdco.xdac.fb{k}"] = 0.0 if on else 1.8
+    lv = lb.dac_levels(vals, code)
+    assert lv[("d", 0)] == {1: 0.4227, 0: 0.4319}
+    assert abs(lv[("d", 2)][1] - np.mean([0.4227, 0.4228, 0.4230])) < 1e-9 and lv[("d", 2)][0] == 0.4319
+    monkeypatch.setattr(lb, "SNAP_DAC", lv)
+    # a deck at code 0b00000110 (units 1 and 2 on): unit 1 keeps its own on level, unit 2 takes the on units' mean,
+    # unit 0 and 3 the off level; the inverters follow their bits
+    got = lb.dac_values(0b00000110)
+    assert got["xdco.xdac.d1"] == 0.4228 and got["xdco.xdac.d0"] == 0.4319 and got["xdco.xdac.d3"] == 0.4319
+    assert abs(got["xdco.xdac.d2"] - np.mean([0.4227, 0.4228, 0.4230])) < 1e-9
+    assert got["xdco.xdac.fb2"] == 0.0 and got["xdco.xdac.fb0"] == 1.8
+    # the bits swapped (a deck read as the snapshot's code): unit 2 would be off
+    assert lb.dac_values(0b00001011)["xdco.xdac.d2"] == 0.4319
+    # and a DCO case carries them as parameters
+    c = lb.dco_case(0, 0b00000110, "x")
+    assert c["params"]["pdac_d2"] == got["xdco.xdac.d2"] and c["params"]["pdac_fb0"] == 1.8
+
+
+def test_start_hold_lets_go_over_its_fade(tmp_path):
+    # an RC node held at 0.7 V at the operating point by start_hold, let go over START_FADE: it starts at 0.7 V and
+    # decays with the RC's own 1 ns after the fade (no `.ic`, no jump at t = 0)
+    deck = ("* start_hold\nv1 in 0 0\nr1 in x 1k\nc1 x 0 1p\n" + lb.start_hold({"x": 0.7})
+            + ".options method=trap\n.control\nset num_threads=1\ntran 1p 5n\n"
+            "meas tran v0 find v(x) at=1p\nmeas tran v1 find v(x) at=1.05n\nmeas tran v3 find v(x) at=3.05n\n"
+            "echo \"cal_v0 = $&v0\"\necho \"cal_v1 = $&v1\"\necho \"cal_v3 = $&v3\"\n.endc\n.end\n")
+    env = {"dir": tmp_path}
+    v = lb.run_control(env, deck, "start_hold")
+    assert abs(v["v0"] - 0.7) < 1e-3
+    tau = 1e-9
+    assert abs(v["v1"] - 0.7 * np.exp(-(1.05e-9 - lb.START_FADE) / tau)) < 0.02
+    assert abs(v["v3"] - 0.7 * np.exp(-(3.05e-9 - lb.START_FADE) / tau)) < 0.01
+
+
 def test_hold_at_op_holds_the_operating_point_and_lets_go(tmp_path):
     # a node driven to 1 V through 1 kOhm onto 1 pF, its snapshot 0.3 V: held there at the operating point (as .ic
     # holds it) and free for t > 0, so it rises toward 1 V with the RC's 1 ns time constant
@@ -426,32 +519,3 @@ def test_hold_at_op_holds_the_operating_point_and_lets_go(tmp_path):
     assert abs(v1 - (1 - 0.7 * np.exp(-1.0))) < 5e-3 and abs(v5 - (1 - 0.7 * np.exp(-5.0))) < 5e-3
 
 
-def test_a_calibration_deck_runs_once_a_corner_and_again_when_an_included_file_changes(tmp_path, monkeypatch):
-    # a stand-in ngspice that counts its runs and writes a log; two run folders (the loop and settle benches at one
-    # corner) hold the same deck, whose included file sits at a different path in each
-    bindir = tmp_path / "bin"
-    bindir.mkdir()
-    count = tmp_path / "count"
-    (bindir / "ngspice").write_text(f"#!/bin/sh\necho run >> {count}\necho 'cal_x = 1.5'\n")
-    (bindir / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
-    monkeypatch.setattr(lb, "SHARE_DIR", tmp_path / "share")
-    envs = []
-    for bench in ("loop", "settle"):
-        d = tmp_path / bench
-        d.mkdir()
-        (d / "cells.spice").write_text(f"* The cells of bench {bench}\nr1 a 0 1k\n")   # signoff's head line differs
-        envs.append({"dir": d})
-    deck = lambda env: f".include {env['dir'] / 'cells.spice'}\n.end\n"
-    runs = lambda: len(count.read_text().splitlines()) if count.exists() else 0
-    assert lb.deck_key(envs[0], deck(envs[0])) == lb.deck_key(envs[1], deck(envs[1]))
-    assert lb.run_control(envs[0], deck(envs[0]), "cal_dco_coarse") == {"x": 1.5} and runs() == 1
-    assert lb.run_control(envs[1], deck(envs[1]), "cal_dco_coarse") == {"x": 1.5} and runs() == 1
-    # a deck that is not a shared calibration runs every time
-    lb.run_control(envs[1], deck(envs[1]), "cal_cnt")
-    assert runs() == 2
-    # the included cell changed in one folder: a new key, so it runs again there
-    (envs[1]["dir"] / "cells.spice").write_text("* cells\nr1 a 0 2k\n")
-    assert lb.deck_key(envs[0], deck(envs[0])) != lb.deck_key(envs[1], deck(envs[1]))
-    lb.run_control(envs[1], deck(envs[1]), "cal_dco_coarse")
-    assert runs() == 3

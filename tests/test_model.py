@@ -186,25 +186,75 @@ def test_sigma_delta_floor_against_a_simulated_modulator(blocks_tt):
     assert 10 * np.log10(np.mean(s_sim) / np.mean(s_mod)) == pytest.approx(0.0, abs=0.3)
 
 
+def test_sigma_delta_at_the_rises_and_between_them(blocks_tt):
+    # M14s: the modulator's phase at the rises, psi_k = -K T e_(k-1), is white over the whole band at
+    # 2 T sigma^2 (2 pi K T)^2; M14, the continuous phase, is that times sinc^4(f T) (7.84 dB lower at fR/2) and
+    # equals its closed form 2 T sigma^2 K^2 4 sin^2(pi f T) sinc^2(f T)/f^2
+    p = _p(blocks_tt)
+    rng = np.random.default_rng(3)
+    acc = np.cumsum(rng.integers(0, 16, 1 << 18)) % 16
+    x = -p["kdco"] / m.F_REF * (acc / 16.0)
+    for lo, hi in ((1e6, 5e6), (10e6, 15e6), (20e6, 25e6)):
+        f = np.linspace(lo, hi, 60)
+        assert 10 * np.log10(np.mean(m.seq_spectrum(x, f)) / np.mean(m.sd_sampled(p, f))) == \
+            pytest.approx(0.0, abs=0.3)
+    f = np.array([1e4, 1e6, 12.5e6, 25e6])
+    var = (1 - 2.0 ** -8) / 12
+    closed = 2 * m.T_REF * var * p["kdco"] ** 2 * 4 * np.sin(np.pi * f * m.T_REF) ** 2 \
+        * np.sinc(f * m.T_REF) ** 2 / f ** 2
+    assert np.allclose(m.sd_quantization(p, f), closed, rtol=1e-12, atol=0)
+    assert 10 * math.log10(m.sd_quantization(p, f)[-1] / m.sd_sampled(p, f)[-1]) == \
+        pytest.approx(40 * math.log10(2 / math.pi), abs=1e-9)
+
+
+def test_truncation_at_the_rises(blocks_tt):
+    # M14t: a white error of v LSB^2 held over each interval walks the phase at the rises,
+    # S_phi = 2 T v (2 pi K T)^2/(4 sin^2(pi f T)); the error doubled in power reads 3 dB up
+    p = _p(blocks_tt)
+    t = (np.random.default_rng(5).random(1 << 18) - 0.5) / 16           # one OTW step, uniform: v = 1/3072
+    f = np.linspace(1e6, 20e6, 200)
+    want = 2 * m.T_REF / 3072 * (2 * np.pi * p["kdco"] * m.T_REF) ** 2 / (4 * np.sin(np.pi * f * m.T_REF) ** 2)
+    for scale, db in ((1.0, 0.0), (math.sqrt(2), 3.01)):
+        got = m.trunc_sampled(scale * t, p, f)
+        assert 10 * np.log10(np.mean(got / want)) == pytest.approx(db, abs=0.3)
+
+
+def test_noise_scaled_from_the_ring_frequency(raw_tt):
+    # V31: blocks.json holds the ring's noise at the ring's own frequency; at tt it ran at 889.88 MHz, so at the
+    # jitter channel's 899.5 MHz every phase spectrum reads 20 log10(899.5/889.88) = +0.093 dB over the file's
+    # (900 MHz written made it -0.004 dB); a frequency that is not one fails
+    d = copy.deepcopy(raw_tt)
+    d["noise"]["f_osc_hz"] = 889.88e6
+    fv = m.JITTER_FCW / 65536 * m.F_REF
+    assert 10 * math.log10(m.carrier_scale(m.load_blocks(d), fv)) == pytest.approx(0.0934, abs=5e-4)
+    for bad in (0.0, -889.88e6):
+        d["noise"]["f_osc_hz"] = bad
+        with pytest.raises(m.ModelError, match="f_osc_hz"):
+            m.load_blocks(d)
+
+
 def test_noise_transfer_against_the_time_domain(blocks_tt):
-    # the RTL-arithmetic loop with the blocks' device noise as time sequences: its output phase's jitter equals
-    # the frequency-domain sum (DCO side through E, reference side and TDC through H, Sigma-Delta through E, LMS
-    # wander through H) within 10 %; H and E swapped, or a factor of 2 in a source, misses it
+    # the RTL-arithmetic loop with the blocks' device noise as time sequences: its output phase's jitter at the
+    # rises equals the frequency-domain sum on that quantity (DCO side through E, reference side and TDC through
+    # H, the Sigma-Delta M14s and the filter's truncation M14t through E, LMS wander through H) within 10 %; H and
+    # E swapped, or a factor of 2 in a source, misses it
     p = m.operating_point(blocks_tt, m.JITTER_FCW)
     k0, n = 4096, 32768
     dn, rn = m.device_noise(blocks_tt, p, k0 + n)
     r = m.run_loop([p], k0 + n, np.array([round(p["kr"] * 256)]), dco_noise=dn[:, None], ref_noise=rn[:, None],
-                   record=("psi", "q", "khat"))
+                   record=("psi", "q", "khat", "trunc"))
     f = np.logspace(4, math.log10(25e6), 2000)
-    td = math.sqrt(np.trapezoid(m.seq_spectrum(r["psi"][k0:, 0], f), f)) / (2 * math.pi * p["f_target"]) * 1e12
+    td = m.lane_jitter_ps(r["psi"][k0:, 0], f, p["f_target"])
     h, e = m.closed_loop(p, f, m.loop_gain(p))
     nz = blocks_tt["noise"]
-    at = lambda s: np.exp(np.interp(np.log(f), np.log(blocks_tt["f_noise"]), np.log(s)))
+    sc = m.carrier_scale(blocks_tt, p["f_target"])
+    at = lambda s: np.exp(np.interp(np.log(f), np.log(blocks_tt["f_noise"]), np.log(s))) * sc
     _, fq, lq = m.inband_floor(r["q"][k0:, 0], 300e3)
     fd = m.jitter_ps({"dco": at(nz["ring"] + nz["bias"]) * np.abs(e) ** 2,
                       "ref": at(nz["ref_buf_dtc"]) * np.abs(h) ** 2,
                       "tdc": np.interp(f, fq, 2 * lq) * np.abs(h) ** 2,
-                      "sd": m.sd_quantization(p, f) * np.abs(e) ** 2,
+                      "sd": m.sd_sampled(p, f) * np.abs(e) ** 2,
+                      "trunc": m.trunc_sampled(r["trunc"][k0:, 0], p, f) * np.abs(e) ** 2,
                       "lms": m.seq_spectrum(m.lms_wander(r["khat"][k0:, 0], p, k0), f) * np.abs(h) ** 2},
                      f, p["f_target"])["total"]
     assert td == pytest.approx(fd, rel=0.10)
@@ -306,8 +356,8 @@ def test_bench_prints_every_figure(capsys):
     assert modelbench.main(["--blocks", str(TT)]) == 0
     got = _printed(capsys.readouterr().out)
     for k in ("bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_ps", "spur_dbc", "lms_cycles",
-              "tdc_floor_error_db", "jitter_ring_ps", "jitter_tdc_ps", "jitter_sd_ps", "jitter_linear_ps",
-              "jitter_td_ps", "sigma_e_ui", "sigma_e_ps", "tdc_half_window_ps", "clip_share"):
+              "tdc_floor_error_db", "jitter_ring_ps", "jitter_tdc_ps", "jitter_sd_ps", "jitter_trunc_ps",
+              "jitter_linear_ps", "jitter_td_ps", "sigma_e_ui", "sigma_e_ps", "tdc_half_window_ps", "clip_share"):
         assert math.isfinite(float(got[k])), k
     assert got["jitter_valid"] == "1" and float(got["jitter_ps"]) == float(got["jitter_linear_ps"])
     assert 3 * float(got["sigma_e_ps"]) < float(got["tdc_half_window_ps"])
@@ -344,6 +394,41 @@ def test_in_loop_error_of_a_known_lane():
     assert r["clip_share"] == pytest.approx(0.25, abs=1e-4)
     with pytest.raises(m.ModelError):
         m.in_loop_error(np.array([0.0, np.nan]), np.array([4, 4]), 1.1e-9, 30e-12)
+
+
+def test_m23_on_a_lane_with_sigma_delta_noise_alone(blocks_tt):
+    # The jitter channel with no device noise, K^ exact and the LMS off: the Sigma-Delta's quantization of the DCO
+    # is the lane's one noise source, with the TDC's and the filter's own quantization of the loop's error (M11,
+    # M14t, read from the lane as M23 reads them). Held on one OTW fraction a first-order Sigma-Delta gives tones,
+    # not M14's white error (noiseless, this lane reads -0.5 to +1.9 dB by channel and window), so the DCO's
+    # frequency ramps by 4 LSB over the run and sweeps the modulator's input through every fraction; the loop being
+    # type II, the ramp leaves a constant phase error and nothing in band. The lane, read at the rises, agrees with
+    # the linear figure on that quantity (M14s) within M23's tolerance (-0.08 dB); the Sigma-Delta term doubled
+    # misses it (-2.5 dB), and so does the continuous phase's M14 (+1.2 dB, design review V28)
+    p = m.operating_point(blocks_tt, m.JITTER_FCW)
+    k0, n = 8192, 32768
+    ramp = 4 * p["kdco"] * m.T_REF * np.arange(k0 + n) / (k0 + n)
+    r = m.run_loop([p], k0 + n, np.array([round(p["kr"] * 256)]), lms=False, dco_noise=ramp[:, None],
+                   record=("psi", "q", "eps", "n", "trunc"))
+    f = np.logspace(math.log10(m.F_LO), math.log10(m.F_HI), 2000)
+    g = m.loop_gain(p)
+    _, fq, lq = m.inband_floor(r["q"][k0:, 0], m.bandwidth(p, g)[0] / 2)
+    ref = {"tdc": np.interp(f, fq, 2 * lq)}
+    trunc = m.trunc_sampled(r["trunc"][k0:, 0], p, f)
+    td = m.lane_jitter_ps(r["psi"][k0:, 0], f, p["f_target"])
+    err = m.in_loop_error(r["eps"][k0:, 0], r["n"][k0:, 0], p["tv"], p["tau"])
+
+    def verdict(sd):
+        lin = m.shaped_jitter(p, f, g, {"sd": sd, "trunc": trunc}, ref)[0]
+        return lin, m.jitter_verdict(lin["total"], td, lin["total"], err["sigma_e_ps"], err["tdc_half_window_ps"])
+    lin, v = verdict(m.sd_sampled(p, f))
+    assert lin["sd"] > 1.5 * math.hypot(lin["tdc"], lin["trunc"])       # the Sigma-Delta sets the lane's jitter
+    assert err["clip_share"] == 0 and err["sigma_e_ps"] < err["tdc_half_window_ps"] / 3
+    assert v["jitter_valid"] and abs(v["jitter_td_error_db"]) <= m.TD_AGREE_DB
+    _, v2 = verdict(2 * m.sd_sampled(p, f))
+    assert not v2["jitter_valid"] and v2["jitter_td_error_db"] < -m.TD_AGREE_DB
+    _, vc = verdict(m.sd_quantization(p, f))
+    assert not vc["jitter_valid"] and vc["jitter_td_error_db"] > m.TD_AGREE_DB
 
 
 # (linear, td, linear at the nominal gain, sigma_e, half-window) -> valid, td error in dB, 3 sigma_e/half-window

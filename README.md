@@ -306,10 +306,16 @@ LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
                       the DCO's increments w_k from ring and bias scaled by (f_v/f_osc)², the reference's from
                       ref_buf_dtc
     M13 LMS wander    (1 − PHRF)(K̂ − mean K̂)/K;  dither residue [INL(D) − INL(D − d)]/Tv
-    M14 Sigma-Delta   S_φ = 2T_R·σ²·K_DCO²·4sin²(πfT_R)·sinc²(fT_R)/f²,  σ² = (1 − 2^−8)/12
+    M14s Sigma-Delta at the rises   fine_k = OTW_k/16 + e_(k−1) − e_k, so ψ_k = −K_DCO·T_R·e_(k−1): white,
+                      S_φ = 2T_R·σ²·(2π·K_DCO·T_R)²,  σ² = (1 − 2^−8)/12
+    M14 Sigma-Delta   the continuous phase (the CKV edges): the rises' ψ joined by straight lines, so M14s·sinc⁴(fT_R)
+                      = 2T_R·σ²·K_DCO²·4sin²(πfT_R)·sinc²(fT_R)/f²
+    M14t truncation   the loop filter's truncation below OTW's Q.4 (design review V29), t_k = the exact OTW less the
+                      built one (LSB) in M8: at the rises (2π)²·S_(K_DCO·T_R·t)/(4sin²(πfT_R)), the row's figure with
+                      M14's sinc⁴
     M15 spectra       S_φ = (2π)²·S_x of a sequence x in UI, one-sided Welch, 8,192 points
     M16 jitter        σ_t = √(∫ from 10 kHz to 25 MHz of S_φ df)/(2πf_v); the total is the RSS of the sources
-    M17 shaping       ring, bias and Sigma-Delta through |E|²; reference and DTC, TDC, LMS wander and dither residue
+    M17 shaping       ring, bias, Sigma-Delta and the filter's truncation through |E|²; reference and DTC, TDC, LMS wander and dither residue
                       through |H|²; at s = 0.70, 1.00 and 1.36, the worst kept
     M18 S3 drift      delay(D) − t0 scaled by 1 ± 0.10·k/N on a held channel (FCW 17 + 2^−10)
     M19 ramp records  f32,b(x) = f32,b,A + x·(f32,b,B − f32,b,A), the same for f224,b; x = 0 at the start extreme and 1
@@ -332,9 +338,11 @@ LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
                       ways, 20,000 cycles held, 400,000 ramped, 20,000 held
     M23 jitter holds  σ_e the rms of the sampled phase ε_k about the TDC's centre in the jitter lane (before the clip),
                       the half-window 4τ; the linear jitter (M16, M17) is the row's figure only where 3σ_e is inside the
-                      half-window and the time-domain lane (M8 with device noise, its ψ through M15 and M16) agrees with
-                      the linear figure at s = 1.00 within 1 dB; otherwise both are printed, jitter_valid = 0, and no
-                      jitter_ps is given, so the row reads as not met (design review V19)
+                      half-window and the time-domain lane (M8 with device noise, its ψ at the rises through M15 and
+                      M16) agrees within 1 dB with the linear figure of the same quantity at s = 1.00 (M14s and M14t
+                      at the rises, design review V28); otherwise both are printed, jitter_valid = 0, and no
+                      jitter_ps is given, so the row reads as not met (design review V19); the row's figure itself
+                      is the continuous phase (M14, M14t with sinc⁴)
 
 The spur channels are N ∈ {9, 17} × f ∈ {2^−16, 1/64, 0.3, ½ − 2^−16, 1 − 1/64}, started from K̂ = K(1 ± 1 %), the
 accuracy of DTC_CAL, and read after LMS_GEAR0 + 8,192 cycles; the LMS lanes are the eight channels with
@@ -371,46 +379,41 @@ later part.
 ### 5.2 The loop bench
 
 The loop bench (`maaedgepredictclock/loopbench.py loop`) runs the corner's whole transistor deck with the logic
-co-simulated (d_cosim, Verilator), started in lock (design review V2). Its calibration decks run one after the
-other, one ngspice process of one thread; its two main runs run side by side (run in turn they would put CI past its
-120 minutes), so CI holds up to 11 processes on its 8 cores while they run (signoff/pending: budget_ci_processes):
+co-simulated (d_cosim, Verilator), started in lock (design review V2). It runs its decks one after the other, one
+ngspice process of one thread, and simulates 19 full-deck reference cycles a corner (the plan's section 7: at
+most 20 with the pilot, design review V33; doc/notes/loop-cycle-budget.md). Every DCO, calibration, snapshot and
+loop deck uses one integration method and one step rule: trap, KLU, ngspice's default tolerances, a time step of
+at most 20 ps (design review V24; halving it moves the DCO by the figures of runs/dco-convergence.txt).
 
-1. **Calibration at the corner**, on the transistor blocks: the reference buffer and DTC at codes 0 and 192 give
-   the step Δ, so K̂_R = T_R/Δ and K̂ = K̂_R/FCW; after it, the bias and DCO at every band give the band whose fine
-   range holds FCW·fR nearest its middle and K_DCO, the DCO settles for 3 µs at the code below the estimate (the
-   snapshot every loop deck starts from, doc/notes/loop-dco-drift.md), and the codes around it are measured from
-   the snapshot. The loop decks hold the snapshot's nodes at the operating point with B-sources that carry nothing
-   for t > 0 (`.ic` cost four times as much an operating-point iteration, doc/notes/loop-op-ic-cost.md).
-2. **One open-loop pilot**: three reference cycles of the loop's own deck with the hold bit set, from that
-   snapshot, the start that the main runs share (the loop's deck runs the DCO 700 to 14,700 ppm away from the DCO's
-   own deck). It measures CKV's frequency at the held code and its change from cycle to cycle, the TDC step τ from
-   its eight stages' crossings, and where the first sample falls. The preset is then set from the pilot's last
-   whole cycle and the near codes' slope (OTW_0 to 1/16 LSB), ρ̂ = τ/Δ, and the reference is shifted so that the
-   first sample's phase, net of its dither and rounding residue, sits in the middle of TDC code 4 (the snap
-   bench's middle for the corner, or delta + (4 − n)·τ from a pilot sample that the TDC reads inside its range).
-   The bench prints `pilot_error_ppm`, `pilot_drift_ppm_per_cycle` (beside the lock figure) and `preset_error_ppm`.
-   A second 3 µs settling run at the pilot's code and a second pilot, in the bench before this change, moved the
-   DCO again by 2,660 ppm at slow and 14,660 ppm at fast and cost about 18 min of wall a corner; they are gone
-   (doc/notes/loop-pilot.md).
-3. **Two main runs side by side**, one thread each, 14 reference cycles each: one with no step (ACQUIRE at the
-   first rise after the reset, the lock window rises 2 to 13, eleven cycles, read by a least-squares fit of
-   CLKOUT's edges: `lock_error_ppm`, `power_mw`), and one with a +0.05 UI reference step at rise 2 and −0.05 UI
-   back at rise 8 (design review V4, V17), whose fine word, less the run without steps, must move the right way
-   in every cycle after each step (`sign_errors`). Every strobe of both runs is checked against the counted
-   edges on the waveform (`count_errors`).
-4. **Model agreement**: CLKOUT's phase in the run with steps less that in the run without them, edge by edge, at
-   each reference rise, against the model's step response (model.step_response with the bench's own Δ, t0, K_DCO
-   through the preset, τ from the pilot and the registers it wrote): `step_error_pct` is the RMS difference over the
-   rises from the first step to the end, as a share of the 0.05 UI step. With the step at rise 2 the model's own
-   response in the window reaches 0.023 to 0.026 UI (step_peak_model_ui), so a loop that corrects nothing fails
-   the row (25.4 % at slow with the loop opened, runs/loop-open-slow.txt; the step at rise 4 in 11 cycles read
-   8.8 to 18.5 % open, design review V17).
+1. **Calibration at the corner**, on the transistor blocks: the bias and DCO at every fourth band give the bands
+   near the target, three bands at fine 0, 128 and 255 the band whose fine range holds FCW·fR nearest its middle
+   and K_DCO; the DCO then settles at the code below the estimate (the snapshot every loop deck starts from,
+   doc/notes/loop-dco-drift.md), and the codes around it are measured from the snapshot. The reference buffer and
+   DTC at codes 0 and 192 give the step Δ, so K̂_R = T_R/Δ and K̂ = K̂_R/FCW. The loop decks hold the snapshot's
+   nodes at the operating point with B-sources that carry nothing for t > 0 (`.ic` cost four times as much an
+   operating-point iteration, doc/notes/loop-op-ic-cost.md).
+2. **One open-loop pilot** of two reference cycles of the loop's own deck with the hold bit set, from that
+   snapshot, the start that the main run shares. It measures CKV's frequency at the held code over the cycle from
+   rise 0 to rise 1 and its offset from the DCO deck's calibration (`pilot_offset_ppm`), its drift from the same
+   8 ns window after each rise (`pilot_drift_ppm_per_cycle`, printed beside the lock figure), the TDC step τ from
+   its eight stages' crossings, and where the samples fall. The preset is then set from the pilot's cycle and the
+   near codes' slope (OTW_0 to 1/16 LSB), ρ̂ = τ/Δ, and the reference is shifted so that the first sample the logic
+   uses (rise 2, beyond the pilot: rise 1's phase carried on with the code the logic set for rise 2), net of its
+   dither and rounding residue, sits in the middle of TDC code 4.
+3. **One main run** of 17 reference cycles: ACQUIRE at the first rise after the reset; rises 1 to 7 hold no step
+   and give `lock_error_ppm` (a least-squares fit of CLKOUT's edges over the six cycles) and `power_mw`; a +0.05
+   UI reference step at rise 7 and −0.05 UI back at rise 11 follow (design review V4, V17). The fine word before
+   the ΣΔ must move the right way in every cycle after each step once the step's sample has reached it (three
+   cycles of loop latency): after the first step against the mean of the lock window's words, after the second
+   against the last word before it (`sign_errors`). Every strobe of the main run and of the pilot is checked
+   against the counted edges on the waveform (`count_errors`).
+4. **Model agreement**: CLKOUT's lead over the lock window's own least-squares line at every reference rise from
+   the first step to the run's end (nine cycles), against the model's step response (model.step_response with
+   the bench's own Δ, t0, K_DCO through the preset, τ from the pilot and the registers it wrote):
+   `step_error_pct` is the RMS difference as a share of the 0.05 UI step.
 
-The loop and settle benches run the same DTC and DCO calibration decks at a corner (`cal_dtc`, `cal_dco_coarse`,
-`cal_dco_fine`, `cal_dco_pilot0`/`1`). The first of the two to reach one runs it; the other waits on its lock in
-`build/cal-share/` and takes its log and raw file (loopbench.deck_key: the deck with every included file's content
-in place of its path, and the run folder's `.spiceinit`, so a changed cell, corner or option runs again;
-tests/test_loopbench.py). So each runs once a corner.
+Each bench runs its own calibration and simulates what it reports: nothing is shared between benches (design
+review V35).
 
 The settle bench (`loopbench.py settle`) runs the same deck with the oscillator and the counter behavioural,
 fitted at the corner: the oscillator to the corner's own DCO measurement (a line in the fine code through the

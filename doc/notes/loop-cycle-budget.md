@@ -1,0 +1,38 @@
+# The loop bench in 20 full-deck cycles: one main run in place of two paired runs
+
+**Failure.** The loop bench ran 31 full-deck reference cycles a corner (a 3-cycle pilot and two 14-cycle main
+runs side by side, the second with the steps), at about 150 s of CPU a cycle: 5,843 to 7,819 s a corner, and CI
+took 54,031 s of CPU and 7,932 s on a clean clone (design review V33). The plan's section 7 allows 20 cycles a
+corner with the pilot (at most 2), 4,000 s with the bench's own calibration, one ngspice at a time.
+
+**Cause.** A cycle costs the same whatever the solver settings (two thirds of its Newton iterations are the ring's
+time points, which every quiet device pays), so only the number of cycles moves the cost. The paired form spent
+14 cycles on a run with no step only to subtract it from the step run.
+
+**Why the pairs could not stay.** Within 18 main cycles two paired runs get 9 cycles each. ACQUIRE begins at rise 1
+and the first sample the logic uses is rise 2, so a step at rise 2 leaves at most 6.4 cycles to a 9-cycle run's
+end, short of the eight that model_agreement must read after the first step. A mirrored pair (+ and - steps)
+has the same length and no cycle without a step for the lock figure.
+
+**Fix (loopbench.schedule, figures_of, correction_errors, output_phase_response).** One main run of 17 cycles after
+a 2-cycle pilot, 19 cycles in all:
+- rises 1 to 7 hold no step: the lock figure is the least-squares frequency of CLKOUT over these six cycles, and
+  the power is read over them;
+- +0.05 UI at rise 7, -0.05 UI back at rise 11; the run ends 8 ns after rise 16, nine cycles after the first step;
+- the correction's sign is read from the fine word before the Sigma-Delta (OTW), which carries the TDC sample of
+  rise r at rise r + L (L = LOOP_LATENCY = 3): after the first step against the mean of the words that carry only
+  the lock window's samples, after the second against the last word before it reaches the loop; the cycles of the
+  latency are not judged, since no loop can have answered there (in a single run they carry the lock window's
+  noise, where in the paired form they read an exact zero);
+- model_agreement reads CLKOUT's lead over the lock window's own least-squares line at every rise from the first
+  step on, against model.step_response. The line stands for the run without steps: what the paired form took from
+  the second run, this form takes from the lock window. The in-lock phase noise that pairing removed (mostly the
+  Sigma-Delta's accumulated quantization, up to one fine LSB over a reference cycle, about 0.014 UI) is now in the
+  transistors' side of the difference.
+- every strobe of the main run and of the pilot after the reset's release is counted against the waveform.
+
+The pilot is 2 cycles (rises 0 and 1, then 10 ns): the preset's frequency from the whole cycle 0 to 1, the drift
+from two windows at one place in the cycle (1 to 9 ns after each rise), and the first sample's placement from the
+sample at rise 1 carried on to rise 2 with the DTC's calibrated step and the code the logic set for rise 2.
+
+The figures of the design runs at each corner and the runs' CPU are in runs/loop-cycle-budget.txt.
