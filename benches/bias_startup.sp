@@ -1,8 +1,8 @@
 * ================================================================================================================
-* bias_startup: the bias cell alone from a supply ramp (row bias_start_vbn); prints t_vbn_1pct_us
+* bias_startup: the bias cell alone from a supply ramp; prints t_vbn_1pct_us (row bias_start_vbn), t_start_us, started
 * ================================================================================================================
 * Supply 0 to vdd in 10 us; EN and BYP follow it through kit buf_2s, BYP falls at 51 us (WAIT_BIAS). Loads as in
-* bias_tb. A run that has not started by 60 us prints t_vbn_1pct_us = 60 (the run's length).
+* bias_tb. A run that has not started by 60 us prints t_vbn_1pct_us = 60 (the run's length); also vbn_final_v, idd_ua.
 
 * ---- supplies and control ----
 VDD  VDD  0 PWL(0 0 10u {vdd})

@@ -441,3 +441,105 @@ those of the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) unless anoth
      - Under the LMS-sign fault LOCKED stays high with 87 % of the TDC readings saturated.
      - Loss of lock when at least 32 of the last 64 readings are saturated, on either side.
      - Not yet built (signoff/pending: lock_det_saturation).
+
+Review of the rebuilt bias and DCO landings (V24 to V36)
+--------------------------------------------------------
+
+Three landings rebuilt the bias and the DCO and brought the loop bench to one pilot; their netlists, benches and
+records were read, the DCO rerun at fast under both of the loop bench's integration methods, the bias line, ring
+and DAC recomputed from `.noise` and operating points, one reference cycle of the loop and settle decks profiled,
+and the logic taken through the stock flow to global routing. The rows below give each case, its fix in the plan,
+and what covers it now. V24, V28, V31, V33 and V35 are built by the change that adds this section; V25 to V27,
+V29, V30, V32, V34 and V36 belong to later work, which builds them, except where the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it, and its state
+   * - V24
+     - blocker
+     - The loop bench calibrated the DCO and made its snapshot under Gear and ran the pilot and loop under trap:
+       at fast the two read the same DCO 1,390 to 1,711 ppm apart, so the loop started from no steady state.
+     - One method and step rule for every DCO, calibration, snapshot and loop deck; halving the step moves the
+       DCO by under 20 ppm at every corner, recorded.
+     - Built: trap, KLU, default tolerances, a 20 ps ceiling for every such deck (loopbench.DCO_OPTIONS,
+       LOOP_OPTIONS, TRAN_MAX); the start held and let go over 50 ps, since an `.ic` start stopped trap at once at
+       slow (doc/notes/dco-trap-start.md). The step test: STEP_TEST. The pilot's offset from the DCO deck's
+       calibration and its drift: PILOT_FIGS.
+   * - V25
+     - serious
+     - VBN has a memory of about 0.3 ms; a 3-LSB code step kicks it by +22 uV (+91 ppm) within 70 ns.
+     - VBN held at low impedance at the DCO; the kick measured over at least 200 ns.
+     - Not built (the cell is later work). The loop bench settles the DCO a second time at the near codes'
+       estimate, so the loop decks start within a code of the snapshot's (loopbench.choose_band, T_RESETTLE).
+   * - V26
+     - serious
+     - The fine DAC's reference chain sets the DCO's flicker (-98.7 dBc/Hz at 1 MHz from the DAC path at fast).
+     - Every device whose noise reaches the DCO's current >= 400 um^2 with gm*Rs >= 1; the model's DCO noise split
+       by path.
+     - Not built (later work; signoff/pending: dco_noise).
+   * - V27
+     - moderate
+     - The DAC's drains move on every code change (12 mV at fast) and settle over 40 to 70 ns; the loop's snapshot
+       left them out.
+     - The dump node within 1 mV of VSN; a fine-code step settled to 20 ppm in 10 ns; the benches hold each unit's
+       drain at its own code's level.
+     - The benches' part built: each DAC unit's drain and bit inverter start at the level that the snapshot's units
+       of the same bit held (loopbench.dac_levels, dac_values; tests/test_loopbench.py). The cell's part is later
+       work.
+   * - V28
+     - serious
+     - M23 compared the lane's phase at the reference rises with the continuous phase: +1.07 dB at tt, no jitter
+       figure.
+     - One quantity on both sides; a known-answer test on a lane with Sigma-Delta noise alone.
+     - Built (M14s at the rises, M14t the filter's truncation; doc/notes/model-m23-rises.md; tests/test_model.py).
+       The jitter row reads 8.52 / 6.25 / 8.82 ps at tt / slow / fast, the lane +0.40 / +0.44 / +0.11 dB, 3 sigma_e
+       0.45 / 0.40 / 0.48 of the half-window (runs/model-m23.txt, model on schematic blocks). Met.
+   * - V29
+     - serious
+     - The loop filter's truncations below OTW's Q.4 are unshaped: 1.16 ps at gain 0.70.
+     - The dropped bits carried into the Sigma-Delta's accumulator; the model follows the RTL.
+     - The model carries the term as a source of its own (M14t, 1.2 to 1.6 ps); the RTL's carry is later work.
+   * - V30
+     - minor
+     - The spur row's channels miss the near-integer fraction from the upper side (-34.8 dBc at tt).
+     - The channel set holds the near-integer fraction from both sides at each integer end and one in between.
+     - Not built (later work).
+   * - V31
+     - minor
+     - The model bench wrote the ring's frequency as 900 MHz where it ran at 889.88 MHz.
+     - The measured frequency is written.
+     - Built (blocks.noise_at_ring; doc/notes/model-ring-frequency.md; tests/test_blocks.py): 889.10 / 876.78 /
+       912.14 MHz (runs/model-m23.txt).
+   * - V32
+     - blocker
+     - The logic misses 50 MHz at the slow corner (setup slack -26.4 ns).
+     - One product on the per-cycle path; every code that faces the analog from a flop.
+     - Not built (later work; signoff/pending: setup_slack).
+   * - V33
+     - blocker
+     - CI's cost is cycles: 31 full-deck cycles a loop corner, 54,031 s of CPU and 7,932 s of CI.
+     - At most 20 full-deck cycles a loop corner with the pilot and 36 a settling run; CI within 36,000 s and
+       80 minutes.
+     - Built: a 2-cycle pilot and one 17-cycle main run (doc/notes/loop-cycle-budget.md; tests/test_loopbench.py);
+       the settle bench's pilot 2 cycles. LOOP_FIGS. CI: CI_FIGS.
+   * - V34
+     - serious
+     - The logic is 19,207 cells and its flow slow.
+     - Products that change once an event share one serial multiplier; the band records reset-less.
+     - Not built (later work; signoff/pending: budget_logic_cells).
+   * - V35
+     - serious
+     - The loop and settle benches shared calibration results through build/cal-share/.
+     - The share removed; each bench runs its own calibration.
+     - Built: loopbench.deck_key and the share are gone; each bench runs and simulates its own calibration.
+   * - V36
+     - serious
+     - The DTC cannot be drawn and checked as it stands (ideal wire loads, unlabelled probed nets, no well taps).
+     - Wire loads in a file that LVS does not read, every probed net labelled, well taps within 15 um.
+     - Not built (later work; signoff/pending: dtc_layout).

@@ -130,9 +130,11 @@ def ring_nodes(env: dict) -> dict:
 
 def measure_bands(env: dict) -> list[dict]:
     """Every band at fine 32 and 224 on transistors: the bias and the DCO as loopbench's calibration deck has
-    them, one run a case in one deck, band by band (224 then 32). As the DCO bench does, each run's length and
-    time step come from the run before (4 periods from the 3rd rise, the step 1/50 of the last period) and its
-    ring starts with its rails where the last run left them."""
+    them, one run a case in one deck, band by band (224 then 32). As the DCO bench does, each run's time step
+    comes from the run before (4 periods from the 3rd rise, the step 1/50 of the last period) and its ring starts
+    with its rails where the last run left them. Each run ends 0.5 ns and 9 of the last periods after its start,
+    past the 7th rise for a period up to 30 % longer than the last (the largest step between two cases, at fast,
+    is 22.5 %); nothing after that rise is read, so the frequencies are those of the longer runs to the digit."""
     vdd = env["vdd"]
     top = dco_cal_top(env, lb._bit_sources(vdd))
     rn = ring_nodes(env)
@@ -143,7 +145,7 @@ def measure_bands(env: dict) -> list[dict]:
         c = lb.dco_case(b, f, f"b{b}f{f}")
         lines += [f"alterparam {k}={v}" for k, v in c["params"].items()]
         lines += ["alterparam pvsn = $&vs", "alterparam pvdp = $&vp", "reset",
-                  "let tmax = tprev/50", "let tstop = 1n + 8*tprev*1.15",
+                  "let tmax = tprev/50", "let tstop = 0.5n + 9*tprev",
                   "tran $&tmax $&tstop 0 $&tmax",
                   f"meas tran ta when v(CKV)={h:g} rise=3", f"meas tran tb when v(CKV)={h:g} rise=7",
                   f"meas tran vsa avg v({rn['vsn']}) from=ta to=tb", f"meas tran vpa avg v({rn['vdp']}) from=ta to=tb",
@@ -695,7 +697,8 @@ def _run_plain(env: dict, deck: str, name: str) -> str:
 
 def bias_sensitivity(env: dict, band: int, fine: int, vbn: float, vbp: float, dv: float = 2e-3) -> dict:
     """df/dVBN and df/dVBP (Hz/V) of the DCO at (band, fine), VBN and VBP from ideal sources at their running
-    values and +-dv, the rails started settled: central differences of the frequency over 10 periods."""
+    values and +-dv, the rails started settled: central differences of the frequency over 10 periods (rises 6 to
+    16, each run 18 periods of F_OSC long: the 16th rise comes by 16.4 of them at 877 MHz)."""
     vdd = env["vdd"]
     top = _held_bias(env, _dco_top(env, band, fine), vbn, vbp,
                      ".param pvbn={:.6f} pvbp={:.6f}\nvbnh VBN 0 dc {{pvbn}}\nvbph VBP 0 dc {{pvbp}}".format(vbn, vbp))
@@ -705,7 +708,7 @@ def bias_sensitivity(env: dict, band: int, fine: int, vbn: float, vbp: float, dv
     lines = [".control", "set num_threads=1"]
     for tag, a, b in cases:
         lines += [f"alterparam pvbn={a:.6f}", f"alterparam pvbp={b:.6f}", "reset",
-                  f"tran {per / 400:.4e} {20 * per:.4e} 0 {per / 100:.4e}",
+                  f"tran {per / 400:.4e} {18 * per:.4e} 0 {per / 100:.4e}",
                   f"meas tran ta when v(ckv)={h:g} rise=6", f"meas tran tb when v(ckv)={h:g} rise=16",
                   f"let f_{tag} = 10/(tb-ta)", f"echo \"cal_{tag} = $&f_{tag}\""]
     name = "blk_biassens"
@@ -862,7 +865,11 @@ def _dtc_noise_nodes() -> list[str]:
 
 REF_GRID = "dec 5 1k 100meg"        # the path's stages: 5 points a decade, interpolated to NOISE_F (log-log)
 REF_F = np.logspace(3, 8, 26)
-REF_DECKS = 3                       # the stages' .noise runs cut into this many decks, run in turn
+# Each .noise finds its own operating point from scratch (ngspice's NOISEan calls CKTop). At slow plain Newton fails
+# on every one of them and the stepping after it often fails too, down to the transient op: the 12 stages cost 262 s
+# of CPU in three decks, 181 s in one. Straight to gmin stepping (noopiter) they cost 122 s, with the same currents
+# and the spectra within 0.23 % (doc/notes/model-bench-cpu.md).
+REF_OPTIONS = ".options noopiter"
 
 
 def _nid(node: str) -> str:
@@ -886,20 +893,6 @@ def stage_points(raw: dict, vdd: float, t_from: float, t_to: float) -> dict:
         out[s] = {"t": float(tc), "vin": float(np.interp(tc, t, vin)),
                   "slew": float(abs((v[k + 1] - v[k]) / (t[k + 1] - t[k])))}
     return out
-
-
-def ref_noise_cuts(decks: int = REF_DECKS) -> list[list[tuple[int, tuple]]]:
-    """The stages' .noise runs in their order (every second stage in one operating point: parity 0, then 1), as
-    (parity, stage) pairs cut into ``decks`` runs of neighbours of near-equal size, one deck each, each deck
-    opening with its parities' operating points. So cut, every spectrum and current at slow is the one deck's to
-    the last byte. Dealt round-robin instead (better balanced: ref1, line_a and rebuf4 converge only by source
-    stepping), two spectra moved by up to 0.11 %: a .noise's operating point, it seems, converges from the
-    analysis before it (runs/model-bench-wall.txt)."""
-    order = [(par, st) for par in (0, 1) for i, st in enumerate(REF_STAGES) if i % 2 == par]
-    n = len(order)
-    if not 0 < decks <= n:
-        raise BlockError(f"reference path: {decks} decks for {n} stages")
-    return [order[n * d // decks: n * (d + 1) // decks] for d in range(decks)]
 
 
 def ref_noise(env: dict, pts: dict) -> dict:
@@ -929,40 +922,37 @@ def ref_noise(env: dict, pts: dict) -> dict:
         top += f"vh_{i} hm_{i} 0 dc 0\nrh_{i} {n} hm_{i} 1e12\nhs_{i} hs_{i} 0 vh_{i} 1\n"
     # REFIN has no other driver: hold it through its resistor at all times
     top = top.replace("rh_refin REFIN hm_refin 1e12", "rh_refin REFIN hm_refin 1e-3")
-    base = "blk_refnoise"
-    vals = {}
-    for d, chunk in enumerate(ref_noise_cuts()):
-        lines = [".control", "set num_threads=1"]
-        k = 0
-        for par in sorted({p for p, _ in chunk}):
-            group = [st for i, st in enumerate(REF_STAGES) if i % 2 == par]
-            mine = [st for p, st in chunk if p == par]
-            held = {}
-            for s, inp, out, _ in group:
-                held[inp] = pts[s]["vin"]
-                held[out] = vdd / 2
-            for nd in nodes:
-                i = _nid(nd)
-                on = nd in held or nd == "REFIN"
-                lines.append(f"alter rh_{i} = {1e-3 if on else 1e12:g}")
-                lines.append(f"alter vh_{i} dc = {held.get(nd, 0.0):.6f}")
-            lines.append("op")
-            for s, _, out, _ in mine:
-                lines += [f"let ic_{s} = i(vh_{_nid(out)})", f"echo \"cal_{s} = $&ic_{s}\""]
-            for s, _, out, _ in mine:
-                lines += [f"noise v(hs_{_nid(out)}) vnin {REF_GRID}", f"setplot noise{2 * k + 1}",
-                          f"wrdata {base}_{s}.txt onoise_spectrum", "setplot const"]
-                k += 1
-        name = f"{base}{d}"
-        deck = (f"* reference path noise at the edges' bias points for the model at {env['SIGNOFF_CORNER']}: "
-                + ", ".join(s for _, (s, _, _, _) in chunk) + "\n"
-                + lb.includes(env, ["spice/dtc.spice"], name, top) + top + "\n".join(lines) + "\n.endc\n.end\n")
-        vals.update(lb._echoed(_run_plain(env, deck, name)))
+    # one deck: every second stage at once in one operating point (parity 0, then 1), a .noise a stage
+    name = "blk_refnoise"
+    lines = [".control", "set num_threads=1"]
+    k = 0
+    for par in (0, 1):
+        group = [st for i, st in enumerate(REF_STAGES) if i % 2 == par]
+        held = {}
+        for s, inp, out, _ in group:
+            held[inp] = pts[s]["vin"]
+            held[out] = vdd / 2
+        for nd in nodes:
+            i = _nid(nd)
+            on = nd in held or nd == "REFIN"
+            lines.append(f"alter rh_{i} = {1e-3 if on else 1e12:g}")
+            lines.append(f"alter vh_{i} dc = {held.get(nd, 0.0):.6f}")
+        lines.append("op")
+        for s, _, out, _ in group:
+            lines += [f"let ic_{s} = i(vh_{_nid(out)})", f"echo \"cal_{s} = $&ic_{s}\""]
+        for s, _, out, _ in group:
+            lines += [f"noise v(hs_{_nid(out)}) vnin {REF_GRID}", f"setplot noise{2 * k + 1}",
+                      f"wrdata {name}_{s}.txt onoise_spectrum", "setplot const"]
+            k += 1
+    deck = (f"* reference path noise at the edges' bias points for the model at {env['SIGNOFF_CORNER']}\n"
+            + lb.includes(env, ["spice/dtc.spice"], name, top) + top + REF_OPTIONS + "\n"
+            + "\n".join(lines) + "\n.endc\n.end\n")
+    vals = lb._echoed(_run_plain(env, deck, name))
     out = {}
     for s, _, _, _ in REF_STAGES:
         if s not in vals or not math.isfinite(vals[s]) or vals[s] == 0:
             raise BlockError(f"reference path: no current at stage {s}'s bias point")
-        s_i = read_wrdata(env["dir"] / f"{base}_{s}.txt", REF_F)
+        s_i = read_wrdata(env["dir"] / f"{name}_{s}.txt", REF_F)
         out[s] = {"s_i": np.exp(np.interp(np.log(NOISE_F), np.log(REF_F), np.log(s_i))), "i_c": abs(vals[s])}
     return out
 

@@ -531,6 +531,24 @@ def dac_values(fine: int) -> dict:
     return out
 
 
+SETTLE_TAIL = 100e-9     # s: the end of a settling run that is written, for its drift (settle_drift)
+
+
+def settle_drift(ckv: np.ndarray) -> tuple[float, float]:
+    """CKV's frequency over a run's written tail and its drift a reference cycle: the least-squares frequencies of
+    the tail's two halves, their difference over the time between their middles, in ppm a 20 ns cycle. The DCO deck
+    has no reference, so the drift that the loop decks start with is read here to a ppm or two (the loop's own pilot
+    reads it only to its two 12 ns windows' precision)."""
+    ckv = np.asarray(ckv, dtype=float)
+    if ckv.size < 20:
+        raise BenchError(f"DCO settling run: {ckv.size} CKV rises in its tail, 20 wanted")
+    h = ckv.size // 2
+    a, b = ckv[:h], ckv[h:]
+    fa, fb = lsq_frequency(a), lsq_frequency(b)
+    dt = 0.5 * (b[0] + b[-1]) - 0.5 * (a[0] + a[-1])
+    return lsq_frequency(ckv), (fb - fa) / fa * 1e6 * T_REF / dt
+
+
 def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> None:
     """Run the DCO with its bias for t_settle at (band, fine) from the present start (the ring start of
     kick_setup, or an earlier snapshot), and make DCO_KICK (DCO decks) and DCO_KICK_LOOP (loop decks) start from
@@ -544,7 +562,7 @@ def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> N
     deck = (f"* DCO settling run of the loop bench at {env['SIGNOFF_CORNER']}: band {band}, fine {fine}\n"
             + includes(env, ["spice/dco.spice"], name, top) + top + DCO_KICK + DCO_OPTIONS + "\n"
             + ".control\nset num_threads=1\n" + alter + "\nreset\nsave all\n"
-            + f"tran {TRAN_STEP} {t_settle:.4e} {t_settle - 5e-9:.4e} {TRAN_MAX}\n"
+            + f"tran {TRAN_STEP} {t_settle:.4e} {t_settle - SETTLE_TAIL:.4e} {TRAN_MAX}\n"
             + f"write {name}.raw\n.endc\n.end\n")
     raw = run_ngspice(env, deck, name)
     t = raw["time"]
@@ -563,9 +581,11 @@ def settle_dco(env: dict, band: int, fine: int, t_settle: float = T_SETTLE) -> N
         raise BenchError(f"DCO settling run: the snapshot lacks {need or 'the bank nodes'}")
     if len(dac) != 16:
         raise BenchError(f"DCO settling run: {len(dac)} of the DAC's 16 code nodes (d0..d7, fb0..fb7) were saved")
-    print(f"# DCO settled over {t_settle * 1e6:.1f} us at band {band}, fine {fine}: "
-          f"{(len(ck) - 1) / (ck[-1] - ck[0]) / 1e6:.3f} MHz over its last 5 ns; snapshot of {len(snap)} nodes",
+    f_end, drift = settle_drift(ck)
+    print(f"# DCO settled over {t_settle * 1e6:.1f} us at band {band}, fine {fine}: {f_end / 1e6:.4f} MHz over its "
+          f"last {SETTLE_TAIL * 1e9:.0f} ns, drifting {drift:+.2f} ppm a reference cycle; snapshot of {len(snap)} nodes",
           flush=True)
+    print(f"snapshot_drift_ppm_per_cycle = {drift:.4g}", flush=True)
 
     SNAP_DAC = dac_levels(dac, fine)
     LOOP_SNAP = snap
@@ -1456,6 +1476,8 @@ def figures_of(raw: dict, rises: list[float], vdd: float, sch: dict, f_target: f
         ckv = measure.crossings(tr, raw_r["v(xpll.ckv)"], vdd / 2, "rise")
         stb = measure.crossings(tr, raw_r["v(xpll.stb)"], vdd / 2, "rise")
         stb = stb[(stb > clk_r[0] + 10e-9) & (stb + 3e-9 < tr[-1])]       # after the reset's release
+        if raw_r is not raw and stb.size < 2:
+            continue                    # the pilot holds one strobe after the release: no interval to count
         cq = word(raw_r, "cq", 7, stb + 3e-9, vdd)
         e, _ = measure.count_errors(stb, cq, ckv, bits=7)
         n_err += e
@@ -1513,9 +1535,10 @@ def output_phase_response(raw: dict, nominal: list[float], vdd: float, tv: float
     out = []
     for tr in nominal:
         i = int(math.ceil((tr - icpt) / slope))
-        if i < 0 or i >= e.size:
+        if i >= e.size:
             break
-        out.append((icpt + slope * i - e[i]) / tv)
+        # a rise before CLKOUT's first edge (the output is enabled at the start) has no answer: nan
+        out.append((icpt + slope * i - e[i]) / tv if i >= 0 else float("nan"))
     return np.array(out)
 
 
@@ -1529,6 +1552,8 @@ def agreement(raw: dict, nominal: list[float], vdd: float, sch: dict, params: di
     if tr.size < k2 + 2:
         raise BenchError(f"the run gives the output phase at {tr.size} reference rises, {k2 + 2} wanted")
     mdl = model.step_response(params, steps, tr.size)["response_ui"]
+    if not np.all(np.isfinite(tr[sch["window"]:])):
+        raise BenchError("CLKOUT has no edge after a reference rise of the lock window or later")
     d = tr[k1:] - mdl[k1:tr.size]
     for k in range(tr.size):
         print(f"# output phase at rise {k}: transistors {tr[k]:+.5f} UI, model {mdl[k]:+.5f} UI")

@@ -267,19 +267,38 @@ def test_check_blocks_accepts_a_good_file_and_rejects_faults():
             B.check_blocks(copy.deepcopy(d))
 
 
-# ---- ngspice runs side by side ----
+# ---- the reference path's .noise deck ----
 
-def test_ref_noise_cuts_keep_every_stage_once_in_order():
-    order = [(i % 2, st) for i, st in enumerate(B.REF_STAGES)]
-    order = sorted(order, key=lambda p: p[0])          # parity 0, then 1, each in the path's order
-    for n in (1, 2, 3, len(B.REF_STAGES)):
-        cuts = B.ref_noise_cuts(n)
-        assert len(cuts) == n
-        assert [p for c in cuts for p in c] == order   # runs of neighbours, in the one deck's order
-        assert max(map(len, cuts)) - min(map(len, cuts)) <= 1
-    for n in (0, len(B.REF_STAGES) + 1):
-        with pytest.raises(B.BlockError):
-            B.ref_noise_cuts(n)
+def test_ref_noise_is_one_deck_each_parity_at_one_operating_point(tmp_path, monkeypatch):
+    # every stage once, parity 0 then 1 in the path's order; each parity's holds and op before its stages' .noise;
+    # the deck goes straight to gmin stepping (noopiter), its only option
+    decks = {}
+
+    def run(env_, deck, name):
+        decks[name] = deck
+        return "".join(f"cal_{s} = 1e-4\n" for s, _, _, _ in B.REF_STAGES)
+    monkeypatch.setattr(B, "_run_plain", run)
+    monkeypatch.setattr(B.lb, "includes", lambda *a, **k: "")
+    monkeypatch.setattr(B, "read_wrdata", lambda path, f_grid=B.NOISE_F: np.ones_like(f_grid))
+    env = {"vdd": 1.8, "SIGNOFF_CORNER": "tt", "dir": tmp_path}
+    out = B.ref_noise(env, {s: {"vin": 0.1 * (i + 1)} for i, (s, _, _, _) in enumerate(B.REF_STAGES)})
+    assert list(decks) == ["blk_refnoise"] and sorted(out) == sorted(s for s, _, _, _ in B.REF_STAGES)
+    deck = decks["blk_refnoise"]
+    assert re.findall(r"(?m)^\.options.*$", deck) == [B.REF_OPTIONS] == [".options noopiter"]
+    ctl = deck[deck.index(".control"):].splitlines()
+    ops = [i for i, ln in enumerate(ctl) if ln == "op"]
+    outs = [B._nid(o) for _, _, o, _ in B.REF_STAGES]
+    noises = [ln.split()[1][5:-1] for ln in ctl if ln.startswith("noise ")]
+    order = [o for par in (0, 1) for i, o in enumerate(outs) if i % 2 == par]
+    assert len(ops) == 2 and noises == order
+    first = [i for i, ln in enumerate(ctl) if ln.startswith("noise ")]
+    assert ops[0] < first[0] and first[5] < ops[1] < first[6]
+    # the second parity holds its own stages' inputs at their edge's voltage (stage 2, ref2: 0.2 V) and outputs
+    # at VDD/2, and lets the first parity's go
+    second = ctl[ops[0]:ops[1]]
+    assert "alter vh_xref_n1 dc = 0.200000" in second and "alter vh_xref_a dc = 0.900000" in second
+    assert "alter rh_xref_n1 = 0.001" in second and "alter rh_xdtc_t1 = 1e+12" in second
+    assert "alter rh_xdtc_t1 = 0.001" in ctl[:ops[0]]
 
 
 # ---- the bias line's noise deck: linear stand-ins for the kit resistors with a noiseless body ----
@@ -405,8 +424,8 @@ def test_one_ngspice_at_a_time(tmp_path, monkeypatch):
     assert [q.wait() for q in ps] == [0, 0]
     assert sorted(ln.split()[0] for ln in rec.read_text().splitlines()) == ["alone", "overlap"]
     rec.unlink()
-    # the decks that ran side by side before (the reference path's .noise decks), and the ring's start pilots and
-    # the bias point: each starts only when the one before has ended
+    # the reference path's .noise deck (three decks side by side before), the ring's start pilots and the bias
+    # point: each starts only when the one before has ended
     env = _env_with(tmp_path, BIAS_NEW.format(body=RES_ONE))
     monkeypatch.setattr(B.lb, "includes", lambda *a, **k: "")
     monkeypatch.setattr(B, "read_wrdata", lambda path, f_grid=B.NOISE_F: np.ones_like(f_grid))
@@ -418,8 +437,8 @@ def test_one_ngspice_at_a_time(tmp_path, monkeypatch):
     assert B.bias_point(env, 3, 100) == (0.5, 0.5)
     runs = rec.read_text().splitlines()
     assert all(ln.startswith("alone ") for ln in runs), runs
-    assert [ln.split()[1] for ln in runs] == [f"blk_refnoise{d}.sp" for d in range(len(B.ref_noise_cuts()))] + [
-        "blk_ringstart0.sp", "blk_ringstart1.sp", "blk_biasop.sp"]
+    assert [ln.split()[1] for ln in runs] == ["blk_refnoise.sp", "blk_ringstart0.sp", "blk_ringstart1.sp",
+                                              "blk_biasop.sp"]
 
 
 BIAS_NEW = ".subckt bias EN BYP VBN VBP VDD VSS\n{body}.ends\n"

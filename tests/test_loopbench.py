@@ -489,6 +489,19 @@ def test_dac_code_nodes_start_at_their_own_bits_level(monkeypatch):
     assert c["params"]["pdac_d2"] == got["xdco.xdac.d2"] and c["params"]["pdac_fb0"] == 1.8
 
 
+def test_settle_drift_known_answer():
+    # 100 ns of CKV near 900 MHz rising 5 ppm a 20 ns cycle: the drift reads +5 ppm a cycle, a falling one -5
+    for d in (+5.0, -5.0):
+        t, e, f0 = 0.0, [], 900e6
+        while t < 100e-9:
+            e.append(t)
+            t += 1.0 / (f0 * (1 + d * 1e-6 * t / 20e-9))
+        f, got = lb.settle_drift(np.array(e))
+        assert abs(got - d) < 0.2 and abs(f / f0 - 1) < 2e-5
+    with pytest.raises(lb.BenchError):
+        lb.settle_drift(np.arange(10) * 1.1e-9)
+
+
 def test_start_hold_lets_go_over_its_fade(tmp_path):
     # an RC node held at 0.7 V at the operating point by start_hold, let go over START_FADE: it starts at 0.7 V and
     # decays with the RC's own 1 ns after the fade (no `.ic`, no jump at t = 0)

@@ -371,10 +371,12 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 | drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; one after the other), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 168 s of ngspice, 94 s wall at tt (its rows are at tt only; CI of commit 0b78142), the model 15 s | none in the plan's section 7 |
 | bias_release | two `.op` runs of the bias cell a point, as built and with the start-up's injecting device's drain tied to its source | bias_release_inject, bias_release_vbn, bias_release_sense (the project's own) | about 20 s at slow for its 4 supply and temperature ends and 4 seeds (runs/dco-bias-rebuild.txt) | none in the plan's section 7 |
 
-The faults are reruns too, after the benches: the bias start-up fault reruns the dco bench at each corner, the
-coarse-tap fault (tests/faults/dtc_tap_fanout.patch, one coarse DTC tap with double fan-out) the model bench at
-each corner, and the LMS-sign fault (tests/faults/lms_sign_inverted.patch) the logic bench. The flow bench is a
-later part.
+The faults are reruns too, after the benches, each aimed at a short row: the bias start-up fault
+(tests/faults/bias_startup_wrong_node.patch) at the project's own row `bias_start_vbn`, the bias alone from a supply
+ramp (benches/bias_startup.sp, seconds a corner); the coarse-tap fault (tests/faults/dtc_tap_fanout.patch, one coarse
+DTC tap with double fan-out) at the project's own row `spur_slow`, the model's spur at slow alone, so that it reruns
+one model bench; and the LMS-sign fault (tests/faults/lms_sign_inverted.patch) at the logic bench. The flow bench is
+a later part.
 
 ### 5.2 The loop bench
 

@@ -1,11 +1,12 @@
 # bias: the start-up fault reran the dco bench, and the ramp bench's 90 % measure could void its run
 
 **Seen.** The bias start-up fault (MS3's drain on vn) was aimed at dco_high. That row needs the dco bench, up to
-15 min of CPU a corner, so the fault reran that bench at every corner. The ramp start there was its only judge. The
-bias alone's ramp bench (benches/bias_startup.sp, about 4 s a corner) had no row. While a row was being written for
-it, a known-answer case found a flaw in its 90 % time: a `meas ... when v(vbn)=0.9*final cross=1` line. With VBN
-coming down from above the final value, the measure failed and ngspice printed an error. signoff voids such a run,
-so the row would get no value: neither a pass nor a fail.
+15 min of CPU a corner, so the fault reran that bench at every corner. The bench's supply-ramp start was what
+caught the fault. The bias alone's ramp bench (benches/bias_startup.sp, about 4 s a corner) had no row.
+
+A known-answer case, run while that row was being written, found a flaw in the bench's 90 % time: a `meas ...
+when v(vbn)=0.9*final cross=1` line. With VBN coming down from above its final value, the measure failed and
+ngspice printed an error. signoff voids such a run, so the row would get no value: neither a pass nor a fail.
 
 **Cause.** The fault was aimed at the row that first caught it, not at the shortest row that could catch it. The
 90 % measure assumed that VBN rises through 90 % of its final value. A bias that starts does so from a ramp, but a
@@ -15,7 +16,8 @@ fault or a garbled input need not.
 - The ramp bench prints t_vbn_1pct_us: the last 20 ns point with VBN outside 1 % of its final value. A bias that
   has not started by 60 us prints 60: that is a supply current under 30 uA, VBN moving by 1 % over 59 to 60 us, or
   VBN under 0.2 V. The new row bias_start_vbn is at most 25 us at every corner.
-- t_start_us is now taken from the vector: the first 20 ns point at 90 % or above. No measure of the deck can fail.
+- t_start_us is now taken from the vector: the first 20 ns point at 90 % or above. The three measures left
+  (two averages and a find, over the run's own span) cannot fail on any waveform.
 - The fault fails bias_start_vbn.
 
 **Check** (runs/fault-bias-start.txt, schematic):

@@ -84,5 +84,6 @@ change not yet made). The settling run cannot be shorter from 300 ppm off: its 1
 rise 7 at tt and reaches 56.4 ppm only at rise 19 (runs/settle-preset-off.txt). The rows
 budget_cpu_loop, budget_cpu_settle and budget_cpu_dtc stand in signoff/pending with their figures. The model bench's
 three ngspice runs at a time (blocks.NGSPICE_AT_ONCE) cost the start of CI about what they save in the faults when
-the eight cores are full (the loops began about 3 min later, the faults took 3 min less); it now takes more than one
-only while the machine has idle cores.
+the eight cores are full (the loops began about 3 min later, the faults took 3 min less). It later took more than one
+only while the machine had idle cores. It now runs one at a time again (V21, V33), and its decks were cut to fit
+900 s a corner (doc/notes/model-bench-cpu.md).

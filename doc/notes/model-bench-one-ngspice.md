@@ -47,3 +47,14 @@ MACHINE_CORES = 8 ngspice processes run on the machine (counted from /proc): und
 still runs one deck at a time, and in the faults up to four. tests/test_blocks.py checks the rule with the count
 stood in. The model bench at tt with the rule (build/mv-tt, `signoff sim signoff/pll.toml model --corner tt`, beside
 one settle calibration) gave the figures of CI's run at tt; it was not run through the whole of CI.
+
+## Then: one deck at a time again
+
+Two benches that look at /proc at once can both start a deck, so "only on idle cores" could still run CI past its 8
+cores. The plan now requires each bench to run one ngspice process at a time (design review V21 and V33; pending
+budget_ci_processes). NGSPICE_AT_ONCE is back at 1. The machine count, the slots and the threads are gone: blocks.py
+runs each deck after the one before it, the DCO's blocks first, then the reference side's. tests/test_blocks.py puts
+a stand-in ngspice on PATH that notes whether another ran while it did. It shows that the bench's decks run one
+after the other, and that the stand-in does catch two at once. At slow, one deck at a time, the bench cost 867 s of
+ngspice CPU and gave the figures of runs/model-m23.txt to the digit (build/mcpu-slow). The CPU cut that followed is
+in doc/notes/model-bench-cpu.md.
