@@ -26,8 +26,8 @@ columns run from the 0.1 to 0.2 us window to the last one, the 10 and 5 ps runs'
    changes speed the ring up. On the DCO's side these nodes see only gates, which draw no DC current, and the amount
    shrinks with the step (table). So most of it, at least, comes from the integration and not from the circuit. The
    bias's 0.3 ms memory (V25) integrates it. It sets the drift that is left after the start: +8 rising to +18 ppm
-   a reference cycle at tt, +4.1 at fast and +2.3 at slow under the loop bench's rule. That drift does not die out in 3 us, and from 1 to 3 us it moves the
-   DCO by +1,272 ppm at tt, +415 at fast and +179 at slow.
+   a reference cycle at tt, +4.1 at fast and +2.3 at slow under the loop bench's rule. That drift does not die out
+   in 3 us, and from 1 to 3 us it moves the DCO by +1,272 ppm at tt, +415 at fast and +179 at slow.
 A tighter reltol (1e-4, tt, 1 us) does not help: 10 ps against 20 ps then reads +697 ppm. With reltol 1e-4 the
 truncation-error control takes steps under the 20 ps ceiling (mean 14 ps), and that run reads 640 to 900 ppm below
 every other one over 0.67 to 1 us.
