@@ -391,7 +391,9 @@ those of the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) unless anoth
        cycle, doc/notes/loop-snapshot-restart-dac.md), settle 56.3 / 21.7 / 56.1 ppm. Opened (hold bit), on the
        first-cut cells: at slow correction_sign 11 of 11 wrong and model_agreement 25.4 % (both fail, as they must;
        lock 70.5 ppm, the window measuring the preset, runs/loop-open-slow.txt); at tt settle 285.2 ppm (fails, as
-       it must, runs/settle_open-tt.txt); not rerun on the rebuilt cells. pending: lock_corners, correction_sign.
+       it must, runs/settle_open-tt.txt); not rerun on the rebuilt cells. Since V33 the steps are at rises 7 and 11 of one 17-cycle main run (lock 84.8 /
+       9.4 / 53.4 ppm, correction_sign 0 of 7 at every corner, model_agreement 16.09 / 12.29 / 12.97 %: met, CI of commit
+       c802f36); that form has not been run opened.
    * - V18
      - serious
      - The model's wrap update is not the RTL's (one cycle's difference against the mean of four against four).
@@ -430,7 +432,8 @@ those of the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) unless anoth
        snapshot is held by B-sources at the operating point in place of `.ic` (tests/test_loopbench.py,
        hold_at_op; the fast operating point 128 s to 40 s, doc/notes/loop-op-ic-cost.md). The loop and settle
        benches' shared calibration decks run once a corner (loopbench.deck_key, tests/test_loopbench.py). CI is
-       still over 60 minutes (pending: budget_ci_time; doc/notes/ci-time.md).
+       still over 60 minutes (pending: budget_ci_time; doc/notes/ci-time.md). Since V33 and V35 (commit c802f36) every bench runs one
+       ngspice at a time and the share is gone, so CI holds at most eight processes.
    * - V22
      - minor
      - A reset released in the same step as a CLK_REF rise reads as a lost reference.
@@ -469,8 +472,14 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
        DCO by under 20 ppm at every corner, recorded.
      - Built: trap, KLU, default tolerances, a 20 ps ceiling for every such deck (loopbench.DCO_OPTIONS,
        LOOP_OPTIONS, TRAN_MAX); the start held and let go over 50 ps, since an `.ic` start stopped trap at once at
-       slow (doc/notes/dco-trap-start.md). The step test: STEP_TEST. The pilot's offset from the DCO deck's
-       calibration and its drift: PILOT_FIGS.
+       slow (doc/notes/dco-trap-start.md). The step test (`dco_convergence`, `make dco-convergence`, runs/dco-convergence.txt): 10 ps against 20 ps moves the DCO
+       -383.8 / +30.3 / +121.4 ppm at tt / slow / fast, not met (numerical charge in the filtered bias nodes and the ring's
+       own discretisation, doc/notes/dco-convergence-trap.md; signoff/pending: dco_step_convergence). The pilot's offset from the DCO deck's
+       calibration -136.6 / +110.5 / +130.5 ppm and its two-window drift -44.7 / +41.3 / +22.1 ppm a cycle (noise, not a
+       drift: the settle bench's behavioural DCO, which cannot drift, reads +40.6 / +8.1 / +122.0 on it); the DCO deck's
+       own drift at the snapshot +11.0 / +2.2 / +1.8 ppm a cycle (`snapshot_drift_ppm_per_cycle`, CI), design runs
+       build/L4-loop-C (runs/loop-cycle-budget.txt). With it lock_corners 84.8 / 9.4 / 53.4 ppm and correction_sign 0 of
+       7 at every corner: met (fast read 117.1 ppm and 1 of 11 before).
    * - V25
      - serious
      - VBN has a memory of about 0.3 ms; a 3-LSB code step kicks it by +22 uV (+91 ppm) within 70 ns.
@@ -527,7 +536,12 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
      - At most 20 full-deck cycles a loop corner with the pilot and 36 a settling run; CI within 36,000 s and
        80 minutes.
      - Built: a 2-cycle pilot and one 17-cycle main run (doc/notes/loop-cycle-budget.md; tests/test_loopbench.py);
-       the settle bench's pilot 2 cycles. LOOP_FIGS. CI: CI_FIGS.
+       the settle bench's pilot 2 cycles. The loop bench cost 3,869 / 3,387 / 4,352 s of ngspice CPU at tt / slow / fast
+       (over 4,000 s at fast) and the settle bench 3,791 s at slow (runs/loop-cycle-budget.txt); model_agreement
+       16.09 / 12.29 / 12.97 %. The clean-clone CI of commit
+       c802f36 (runs/ci-c802f36.txt): the same figures to the digit, loop 3,771 / 3,264 / 4,378 s and settle 4,233 /
+       3,761 / 4,627 s of ngspice CPU, CI 5,527 s and 37,065 s of CPU: both over the plan's 80 minutes and 36,000 s
+       (was 7,932 s and 54,031 s; signoff/pending: budget_ci_time, budget_cpu_loop, budget_cpu_settle).
    * - V34
      - serious
      - The logic is 19,207 cells and its flow slow.

@@ -420,7 +420,9 @@ def start_hold(values: dict, prefix: str = "", params: dict | None = None) -> st
 # DCO's calibration decks, its settling run and snapshot, the pilot and the main runs (design review V24). Under Gear
 # the DCO read 1,390 to 1,711 ppm below trap at fast, so a snapshot made under Gear was no steady state of the trap
 # loop deck it started. Trap, KLU and ngspice's default tolerances, a time step of at most TRAN_MAX (1/55 of a
-# 900 MHz cycle); halving it moves the DCO's frequency by under 20 ppm at every corner (runs/dco-convergence.txt).
+# 900 MHz cycle). Halving it moves the DCO by -384 / +30 / +121 ppm at tt / slow / fast, not the plan's 20 ppm
+# (runs/dco-convergence.txt, doc/notes/dco-convergence-trap.md; signoff/pending: dco_step_convergence): every deck
+# shares the method, so the pilot measures the loop deck's own frequency.
 # (Trap with looser tolerances, reltol 2e-3, abstol 1e-10 A and vntol 10 uV, pumped charge into the filtered bias
 # nodes: doc/notes/loop-dco-drift.md; those tolerances are not used.)
 TRAN_STEP = "5p"

@@ -44,37 +44,39 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 | DTC range (≥ 2222 ps) | 4,973.1 / 6,217.5 / 3,997.3 ps (R11's 3.0 ns at fast met) | `dtc` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (the same as CI of commit c519ef5) | schematic |
 | DTC step at slow (≤ 40 ps) | 24.68 ps at slow (19.74 at tt, 15.86 at fast) | `dtc` bench, the same CI run | schematic |
 | DTC INL at slow, 8 seeds (≤ 15 ps) | 5.94 to 11.57 ps over the 8 fixed-seed samples (8.07, 7.38, 9.95, 11.57, 7.77, 10.45, 5.94, 8.62) | `dtc` bench at slow with 8 samples, the same CI run | schematic |
-| lock at tt (≤ 100 ppm) | **10.3 ppm** at tt (least-squares frequency of CLKOUT over rises 2 to 13, eleven cycles after ACQUIRE); phase error 0.011 UI rms; the pilot 820.0 ppm off the DCO deck's table and −18.0 ppm a cycle at its held code | `loop` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt); the port's run at tt the same (runs/loop-rebuilt-port-tt.txt) | schematic |
-| lock at every corner (≤ 100 ppm) | 10.3 / 26.4 / **not met 117.1** ppm (pilot drift −18.0 / +1.7 / −57.3 ppm a cycle; doc/notes/loop-snapshot-restart-dac.md) | the same CI run | schematic |
-| counted edges (0 errors) | 0 of 26 strobes at every corner | the same CI run | schematic |
-| correction sign (0 wrong cycles) | 0 / 0 / **not met 1** of 11 (±0.05 UI steps at rises 2 and 8) | the same CI run | schematic |
-| power at tt, 900 MHz (≤ 22 mW) | 9.96 mW at tt (9.53 mW at slow, 10.57 mW at fast) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same CI run | schematic |
-| settling run (≤ 100 ppm) | 56.3 / 21.7 / 56.1 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes (36 cycles, the counter fitted at the corner) | `settle` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) | schematic, behavioural oscillator and counter |
-| model agreement on the phase-step response (≤ 20 %) | 17.12 / 9.64 / 18.27 % (the step at rise 2, back at rise 8, 14-cycle runs, design review V17) | `loop` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt): its step runs against the model's step response at each corner's own figures | schematic against model |
-| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.607 / 0.609 / 0.610 MHz, bw_max 1.557 / 1.557 / 1.565 MHz, peaking 0.74 / 0.74 / 0.74 dB | `model` bench, design runs of this change (runs/model-rebuilt-isf.txt: the ISF kicks at the held-bias deck's own frequency, doc/notes/model-isf-kick-phases.md); CI of 78420f2, before that fix, the same bandwidth, peaking, spur and LMS figures | model on schematic blocks |
-| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | **not met at tt**: a figure stands only where the linear model holds (M23, design review V19): none at tt (linear 8.27 ps, the time-domain lane 8.33 ps, +1.07 dB from the linear 7.36 ps at the same gain, over the rule's 1 dB); 5.97 ps at slow and 8.65 ps at fast stand (the lane +0.92 and +0.56 dB; 3σ_e 0.40 and 0.47 of the TDC's half-window, no reading clipped) (an estimate from `.noise` and the ring's impulse sensitivity; by source in the table below) | `model` bench, design runs of this change (runs/model-rebuilt-isf.txt: the ISF kicks at the held-bias deck's own frequency, doc/notes/model-isf-kick-phases.md); CI of 78420f2, before that fix, the same bandwidth, peaking, spur and LMS figures | model estimate on schematic blocks |
-| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −41.4 / −38.2 / −40.8 dBc | the same runs (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
-| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 5,106 / 5,128 / 4,552 cycles | the same runs | model |
-| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met** at slow and fast: 0.06 / 1.09 / 0.60 dB (read from the in-loop lane, design review V20) | the same runs | model |
+| lock at tt (≤ 100 ppm) | **84.8 ppm** at tt (least-squares frequency of CLKOUT over rises 1 to 7, six cycles with no step; the ΣΔ's start holds two of them at the integer code, runs/loop-cycle-budget.txt); the pilot −136.6 ppm off the DCO deck's calibration | `loop` bench in the clean-clone CI of commit c802f36 (runs/ci-c802f36.txt), the same to the digit as design runs build/L4-loop-C (runs/loop-cycle-budget.txt) | schematic |
+| lock at every corner (≤ 100 ppm) | 84.8 / 9.4 / 53.4 ppm (the pilot −136.6 / +110.5 / +130.5 ppm off the DCO deck's calibration; its two-window drift −44.7 / +41.3 / +22.1 ppm a cycle, within the method's noise: CKV's per-cycle frequency at tt holds within ±20 ppm at each code) | the same runs | schematic |
+| counted edges (0 errors) | 0 of 16 strobes at every corner | the same runs | schematic |
+| correction sign (0 wrong cycles) | 0 of 7 at every corner (+0.05 UI at rise 7, −0.05 UI at rise 11, judged from the cycle the step reaches the fine word) | the same runs | schematic |
+| power at tt, 900 MHz (≤ 22 mW) | 9.98 mW at tt (9.54 mW at slow, 10.58 mW at fast) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same runs | schematic |
+| settling run (≤ 100 ppm) | 43.5 / 21.2 / 42.1 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes at every corner (36 cycles, the counter fitted at the corner) | `settle` bench in the clean-clone CI of commit c802f36 (runs/ci-c802f36.txt); slow the same as design run build/L3-settle-slow | schematic, behavioural oscillator and counter |
+| model agreement on the phase-step response (≤ 20 %) | 16.09 / 12.29 / 12.97 % (rises 7 to 16 of the one main run, against the lock window's own line) | `loop` bench in the clean-clone CI of commit c802f36 (runs/ci-c802f36.txt): its main run against the model's step response at each corner's own figures | schematic against model |
+| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.607 / 0.605 / 0.608 MHz, bw_max 1.559 / 1.556 / 1.563 MHz, peaking 0.74 / 0.74 / 0.74 dB | `model` bench in the clean-clone CI of commit c802f36 (runs/ci-c802f36.txt); the same as its design runs (runs/model-m23.txt, runs/model-cpu.txt) | model on schematic blocks |
+| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.52 / 6.25 / 8.82 ps (the linear model holds at every corner, M23: the time-domain lane +0.40 / +0.44 / +0.11 dB on the same quantity, 3σ_e 0.45 / 0.40 / 0.48 of the TDC's half-window, no reading clipped) (an estimate from `.noise` and the ring's impulse sensitivity; by source in the table below) | `model` bench in the clean-clone CI of commit c802f36 (runs/ci-c802f36.txt), the same as its design runs (runs/model-m23.txt, runs/model-cpu.txt) | model estimate on schematic blocks |
+| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −34.0 / −33.1 / −39.9 dBc (the held channel 17 + 2⁻¹⁶ at tt and slow; it swings between −34 and −48 dBc when the DCO's bands move by ±0.07 %, runs/model-m23.txt); the project's own `spur_slow` row the same at slow | the same runs (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
+| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 5,059 / 5,190 / 4,720 cycles | the same runs | model |
+| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met**: 0.57 / 0.87 / 1.36 dB (read from the in-loop lane, design review V20) | the same runs | model |
 | logic bench (0 failed checks) | 0 failed checks (77 checks in 17 cases) | `logic` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) | RTL against the cycle model |
-| S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 54 events (net slips 19, LOCKED falls 35; the cold extreme's bands top out at 835 MHz, so FCW 17.99 finds no band from cold), loop gain 0.590 to 2.291, bandwidth 0.501 to 3.450 MHz; peaking 1.12 dB and the low bandwidth met (doc/notes/drift-hop-fine-gain.md, doc/notes/dco-s1-fine-gain.md) | `drift` bench at tt in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) | model on schematic band records |
+| S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 52 events, loop gain 0.587 to 2.281, bandwidth 0.498 to 3.434 MHz; peaking 1.09 dB met (the band records under trap; doc/notes/drift-hop-fine-gain.md, doc/notes/dco-s1-fine-gain.md) | `drift` bench at tt, design run build/D4-drift-tt (runs/loop-cycle-budget.txt) | model on schematic band records |
 | bias start-up release, the project's own rows at every corner, −40 and 125 °C, 1.71 and 1.89 V, 4 fixed seeds at tt (injecting device ≤ 1e−4 of the core current; VBN within 0.01 % of its value without the start-up; sense ≥ 2 × its pull-up) | injecting device at most 6.4e−7 of the core current, VBN within 0.00023 %, the sense 8.8 to 31.7 times its pull-up | `bias_release` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (44 operating points) | schematic |
+| bias start-up from a supply ramp, the project's own row at every corner (VBN within 1 % of its final value ≤ 25 µs) | 15.6 / 18.8 / 13.2 µs (at most 18.8 µs at −40 and 125 °C); with the start-up fault's patch 60 µs (not started) at every corner | `bias_startup` bench, runs/fault-bias-start.txt | schematic |
 | logic reset (0 unknown outputs) | 0 | `logic_reset` in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (`make logic-reset`, Icarus) | RTL |
 | flow (violations, setup and hold slack) | not yet: the OpenROAD flow is a later part | - | - |
 
 The jitter by source at 900 MHz and loop gain 0.70, 10 kHz to 25 MHz, is given in the table below (ps rms; model
-estimates on the rebuilt cells' block measurement at each corner, runs/model-rebuilt-isf.txt).
+estimates on the rebuilt cells' block measurement at each corner, runs/model-m23.txt).
 
 | source | tt | slow | fast |
 |---|---|---|---|
-| ring (`.noise` and the ISF) | 6.62 | 5.07 | 7.49 |
-| ΣΔ's DCO quantization | 4.57 | 2.08 | 3.86 |
-| TDC quantization | 1.59 | 2.19 | 1.34 |
-| bias line | 0.98 | 0.79 | 1.18 |
-| LMS wander | 0.58 | 0.46 | 0.74 |
+| ring (`.noise` and the ISF, at the ring's measured frequency) | 6.71 | 5.27 | 7.52 |
+| ΣΔ's DCO quantization | 4.58 | 2.09 | 3.92 |
+| TDC quantization | 1.67 | 2.12 | 1.41 |
+| the loop filter's truncation below OTW's Q.4 (M14t, design review V29) | 1.56 | 1.22 | 1.41 |
+| bias line | 0.98 | 0.81 | 1.16 |
+| LMS wander | 0.62 | 0.50 | 0.72 |
 | dither residue | 0.14 | 0.20 | 0.23 |
 | reference buffer and DTC | 0.08 | 0.11 | 0.08 |
-| total, linear (stands?) | 8.27 (no: lane +1.07 dB) | 5.97 (yes) | 8.65 (yes) |
+| total, linear (stands?) | 8.52 (yes: lane +0.40 dB) | 6.25 (yes: +0.44 dB) | 8.82 (yes: +0.11 dB) |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (section 5.4); no
 figure here comes from a noiseless run as jitter. The DCO's own L(1 MHz) is −100.1 / −102.2 / −98.9 dBc/Hz at the
@@ -94,11 +96,12 @@ The tuning curves are the dco bench's at tt in the clean-clone CI of commit 7842
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-The lock transient is the loop bench's run without steps at tt in the same CI run (schematic; drawn by
-`python3 -m maaedgepredictclock.plots lock` from its raw file). The first three cycles run about 700 ppm low, with the
-fine code at 119 until about 70 ns and at 120 (the preset's 119.94 through the ΣΔ) after it. From the fourth cycle on,
-each reference cycle's frequency error stays within 5 ppm, and over the eleven-cycle window it is 10.3 ppm. The
-phase error stays within ±0.016 UI.
+The lock transient is the loop bench's main run at tt in design run build/L4-loop-tt (runs/loop-cycle-budget.txt;
+schematic; drawn by `python3 -m maaedgepredictclock.plots lock` from its raw file). The OTW trace reads the RESET
+value 128 before the preload at rise 1; the fine code is the test register's 120 from the start. Each reference
+cycle runs at about −450 ppm at code 120 and +350 ppm at 121, and the ΣΔ's 9/16 alternates them. The +0.05 UI
+step at rise 7 (about 146 ns) shows in the phase error from rise 9 and raises the OTW from rise 10; the step back at
+rise 11 brings the phase error back to about zero and the OTW down from rise 14.
 
 ## 4. The loop's equations and timing
 
@@ -361,15 +364,16 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 
 | bench | made of | rows | CPU a run at slow | budget |
 |---|---|---|---|---|
-| loop | calibration, one pilot, two 14-cycle main runs side by side | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 5,843 s of ngspice, 83 min wall (tt 6,705 s, fast 7,819 s; the clean-clone CI of commit 78420f2 beside 7 to 10 other simulations) | 60 min, 35 min wall: over at every corner |
-| settle | calibration (with the counter's fit), a pilot, 36 cycles from 0.05 UI and a preset 300 ppm off | settle | 4,224 s of ngspice at slow (tt 4,717 s, fast 5,204 s; the same CI run); the decks shared with the loop bench now run once a corner | 25 min: over |
+| loop | its own calibration, a 2-cycle pilot, one 17-cycle main run (19 full-deck cycles), one ngspice at a time | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 3,264 s of ngspice (tt 3,771 s, fast 4,378 s; the clean-clone CI of commit c802f36, runs/ci-c802f36.txt) | 4,000 s: over at fast |
+| settle | its own calibration (with the counter's fit), a 2-cycle pilot, 36 cycles from 0.05 UI and a preset 300 ppm off, one ngspice at a time | settle | 3,761 s of ngspice (tt 4,233 s, fast 4,627 s; the same CI run) | 4,000 s: over at tt and fast |
 | dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over |
-| dco | every band at two fine codes, a band step, a supply-ramp start | dco_low, dco_high, band_overlap | 222 s at slow (tt 213 s, the rebuilt cells' design runs, runs/dco-bias-rebuild.txt; fast about 14 min of wall beside 9 to 10 runs) | 3 min: over |
-| model | the block measurement (section 5.4), then the model | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor | 925 s of ngspice at slow, 1,276 s wall beside CI (tt 749 s, fast 1,045 s; runs/model-rebuilt-isf.txt; the model 12 to 22 s) | 10 min: over at slow and fast |
+| dco | every band at two fine codes, a band step, a supply-ramp start | dco_low, dco_high, band_overlap | 222 s at slow (tt 213 s, fast 908 s, its supply-ramp start 582 s of it: runs/dco-cpu-fast.txt) | 300 s: over at fast |
+| model | the block measurement (section 5.4), then the model, one ngspice at a time | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor, and the project's own spur_slow | 676 s of ngspice (tt 650 s, fast 868 s; runs/model-cpu.txt) | 900 s |
 | logic | cocotb + Icarus, 17 cases around the cycle model | logic_bench | 127 s, no corners (CI of commit 0b78142) | 5 min |
 | logic_reset | Icarus, pll_top | logic_reset | a few seconds, no corners | 1 min |
-| drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; one after the other), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 168 s of ngspice, 94 s wall at tt (its rows are at tt only; CI of commit 0b78142), the model 15 s | none in the plan's section 7 |
+| drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; one after the other), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 406 s of CPU at tt (371 s of ngspice; design run build/D4-drift-tt, runs/loop-cycle-budget.txt; its rows are at tt only), the model about 33 s | 600 s |
 | bias_release | two `.op` runs of the bias cell a point, as built and with the start-up's injecting device's drain tied to its source | bias_release_inject, bias_release_vbn, bias_release_sense (the project's own) | about 20 s at slow for its 4 supply and temperature ends and 4 seeds (runs/dco-bias-rebuild.txt) | none in the plan's section 7 |
+| bias_startup | a 10 µs supply ramp of the bias alone with the DCO's loads | bias_start_vbn (the project's own) | 3 to 4.5 s a corner (runs/fault-bias-start.txt) | 30 s |
 
 The faults are reruns too, after the benches, each aimed at a short row: the bias start-up fault
 (tests/faults/bias_startup_wrong_node.patch) at the project's own row `bias_start_vbn`, the bias alone from a supply
@@ -396,8 +400,10 @@ at most 20 ps (design review V24; halving it moves the DCO by the figures of run
    operating-point iteration, doc/notes/loop-op-ic-cost.md).
 2. **One open-loop pilot** of two reference cycles of the loop's own deck with the hold bit set, from that
    snapshot, the start that the main run shares. It measures CKV's frequency at the held code over the cycle from
-   rise 0 to rise 1 and its offset from the DCO deck's calibration (`pilot_offset_ppm`), its drift from the same
-   8 ns window after each rise (`pilot_drift_ppm_per_cycle`, printed beside the lock figure), the TDC step τ from
+   rise 0 to rise 1 and its offset from the DCO deck's calibration (`pilot_offset_ppm`), the change of its frequency between the same 12 ns window after each rise (`pilot_drift_ppm_per_cycle`,
+   printed beside the lock figure; not a drift figure: the settle bench's behavioural oscillator, which cannot drift,
+   reads +40.6 / +8.1 / +122.0 ppm a cycle on it; the DCO deck's own drift at the snapshot is
+   `snapshot_drift_ppm_per_cycle`, from the settling run's last 100 ns), the TDC step τ from
    its eight stages' crossings, and where the samples fall. The preset is then set from the pilot's cycle and the
    near codes' slope (OTW_0 to 1/16 LSB), ρ̂ = τ/Δ, and the reference is shifted so that the first sample the logic
    uses (rise 2, beyond the pilot: rise 1's phase carried on with the code the logic set for rise 2), net of its
@@ -492,10 +498,9 @@ and then runs the model of section 4.8. The measurements are these.
 | bias line | df/dVBN and df/dVBP by ±2 mV; `.noise` of the bias cell and filters loaded by the DCO, each kit res_xhigh_po (RN, RP) stood in by a linear resistor of its operating-point value, since the kit's body resistor is behavioural and noiseless in ngspice (doc/notes/model-resistor-noise.md) | S_φ = S_f/f² |
 | reference path | each stage of ref_buf and the DTC's path at its edge's bias point: `.noise` over slew | time jitter at the output scale |
 
-The decks run one ngspice process of one thread each, in two threads (the DCO's blocks, the reference side's): a
-deck beyond the bench's first starts only while fewer than eight ngspice processes run on the machine, so under
-signoff's eight busy workers the bench runs one deck at a time, and at CI's end, in the coarse-tap fault's reruns,
-up to four (blocks.NGSPICE_AT_ONCE, MACHINE_CORES; doc/notes/model-bench-one-ngspice.md, doc/notes/ci-time.md). Its figures by corner on the rebuilt bias and DCO (design runs of this change, `signoff sim signoff/pll.toml model
+The decks run one after the other, one ngspice process of one thread (blocks.NGSPICE_AT_ONCE = 1;
+tests/test_blocks.py, doc/notes/model-bench-cpu.md): 650 / 676 / 868 s of ngspice CPU at tt / slow / fast
+(runs/model-cpu.txt). Its figures by corner on the rebuilt bias and DCO (design runs of this change, `signoff sim signoff/pll.toml model
 --corner C --out build/mi-C`, 2026-12-21, schematic, with the ISF kicks placed at the held-bias deck's own
 frequency, doc/notes/model-isf-kick-phases.md) are given in the table below.
 

@@ -1,4 +1,4 @@
-# CI: over its 60 minutes on 8 cores, eight recorded attempts
+# CI: over its 60 (now 80) minutes on 8 cores, nine recorded attempts
 
 **Limit.** CI must finish in 60 minutes on 8 cores (the plan's section 7); a submission whose
 CI passes 120 minutes does not land.
@@ -73,6 +73,19 @@ CI passes 120 minutes does not land.
    7,949 s here for the same code beside a loop bench; the rebuilt cells' model bench (749 to 1,045 s of ngspice) and
    dco bench (912 s at fast) cost more than the first cut's, the model's reruns set the faults' tail, and the loop
    bench at fast (108 min of wall, 7,982 s of ngspice) sets the spec group.
+
+9. This change (design review V24, V33, V35): the loop bench in 19 full-deck cycles (a 2-cycle pilot, one 17-cycle
+   main run; doc/notes/loop-cycle-budget.md), every bench one ngspice at a time, nothing shared between benches, the
+   faults on short rows (bias_start_vbn, spur_slow), the model bench 650 to 868 s. Its clean-clone CI
+   (runs/ci-c802f36.txt) ran alone on the machine: exit 0, SIGNOFF OPEN, 5,527 s (92.1 min) and 37,065 s of CPU, against 7,932 s and
+   54,031 s for commit 9faca73. The spec group took 4,839 s and the faults 581 s (three reruns: the bias start-up
+   fault's seconds a corner, the LMS-sign fault's logic bench, the coarse-tap fault's one model bench at slow). The
+   six long benches (loop 3,264 to 4,378 s, settle 3,761 to 4,627 s of ngspice, one ngspice each) took six of the
+   eight workers for 55 to 77 min; the other two ran the logic, then the DTC's eight mismatch samples and three plain
+   runs (about 10 min of wall a sample), so the model benches started only 60 min in and the dco bench at fast
+   (about 15 min) ended the spec group at 80.6 min. Still over the plan's 80 minutes and 36,000 s: the levers left
+   are the DTC's samples (8 x 10 min on the two free workers), the settle bench's cycles (about 90 to 115 s each, over
+   its 4,000 s at tt and fast) and the dco bench's supply-ramp start at fast (582 s, doc/notes/dco-bench-cpu-fast-ramp.md).
 
 **Cause.** The two long benches cost 60 to 110 s of CPU a reference cycle under CI's load (every one of ~1,500 to
 2,000 devices evaluated at 1,100 to 1,200 time points a cycle, trtol = 1 forced by the XSPICE parts, which the DTC's

@@ -36,3 +36,25 @@ from two windows at one place in the cycle (1 to 9 ns after each rise), and the 
 sample at rise 1 carried on to rise 2 with the DTC's calibrated step and the code the logic set for rise 2.
 
 The figures of the design runs at each corner and the runs' CPU are in runs/loop-cycle-budget.txt.
+
+**Met on the way** (design runs build/L4-loop-C and build/L3-settle-slow, runs/loop-cycle-budget.txt).
+1. Every bench stopped after its main run on `strobe_times: needs at least 2 values`: the pilot holds one strobe
+   after the reset's release, and the count check needs an interval between two. Fix: a pilot with fewer than two
+   such strobes is not counted alone; every strobe of the main run is. The figures were then read from the runs' raw
+   files with the fixed analysis.
+2. output_phase_response stopped at the first rise, which comes before CLKOUT's first edge (about 10.8 ns). Fix: such
+   a rise reads nan, and the agreement refuses a nan at the lock window or later.
+3. The pilot's two-window drift is noise: at tt it read -44.7 ppm a cycle while CKV's per-cycle frequency in the main
+   run held -450 +-10 ppm at code 120 and +350 +-20 ppm at code 121 over 12 cycles; the settle bench's behavioural
+   oscillator, which cannot drift, reads +40.6 / +8.1 / +122.0 ppm a cycle at tt / slow / fast on it (and -22.8 ppm
+   at slow with 8 ns windows), so it is no drift figure. The DCO deck's own
+   drift at the snapshot is now read from the settling run's last 100 ns (`snapshot_drift_ppm_per_cycle`: +11.0 /
+   +2.2 / +1.8 ppm a cycle after the second settling run in the clean-clone CI).
+4. The lock figure at tt, 84.8 ppm, is the Sigma-Delta's start, not a drift: the preload at rise 1 leaves the fine
+   code at its integer part for cycles 1 to 3, so two of the window's six cycles run at code 121 where 9/16 of them
+   would (-180 ppm of the mean code). Rises 2 to 8 of the same runs read -33.5 ppm at tt and +18.3 ppm at slow, but
+   the first step would then have to move to rise 8; that schedule has not been run.
+
+**Figures** (tt / slow / fast): lock 84.8 / 9.4 / 53.4 ppm, count 0 of 16, correction 0 of 7 wrong, model_agreement
+16.09 / 12.29 / 12.97 %, power 9.98 mW at tt; ngspice CPU 3,869 / 3,387 / 4,352 s. The settle bench at slow: 21.2
+ppm, 3,791 s.
