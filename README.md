@@ -517,8 +517,9 @@ frequency, doc/notes/model-isf-kick-phases.md) are given in the table below.
 | CPU of ngspice | 749 s | 925 s | 1,045 s |
 
 The ring's flicker part is above its thermal part at 1 MHz at every corner, so its flicker corner is above 1 MHz,
-against the plan's 100 kHz (signoff/pending: dco_noise). The bench's CPU is over its 10 minutes at slow and fast
-(signoff/pending: budget_cpu_model).
+against the plan's 100 kHz (signoff/pending: dco_noise). The table's figures are those of the runs of
+runs/model-rebuilt-isf.txt, before the DCO decks moved to trap (design review V24); the bench's figures under trap and
+its CPU now (650 / 676 / 868 s, within its 900 s) are in runs/model-m23.txt and runs/model-cpu.txt.
 
 Under the coarse-tap fault (tap T6 with a second copy of its load) the measured transfer at slow moves by under
 0.6 ps at codes 0 to 20 and by 45 to 47 ps from code 28 on; its INL over one 900 MHz period goes from 2.7 to 22 ps
@@ -538,7 +539,8 @@ installs what it can by name and fails if a tool is missing.
 
 `make check` is what `.ci/run` calls. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off; a last
 line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
-`make loop` took 71.5 minutes at tt beside six to nine other simulations (runs/loop-one-pilot.txt); a missed row is printed as its figure, and a bench that gives no figure
+`make loop` takes about 81 minutes of wall at tt beside five to nine other simulations (3,867 s of CPU, build/L4-loop-tt,
+runs/loop-cycle-budget.txt); a missed row is printed as its figure, and a bench that gives no figure
 or a plot that is not drawn fails it.
 
 Other targets: `make netlists`, `make cosim`, `make bench-NAME CORNER=tt|slow|fast` (one bench of
