@@ -43,7 +43,6 @@ HALVING_BAR_PPM = 20.0               # design review V24: under 20 ppm at every 
 DRIFT_BARS_PPM = (10.0, 2.0)         # ppm a reference cycle
 F_AT_US = (1.0, 1.5, 2.0, 3.0)       # us: the ends of the windows whose frequency is printed
 SAVE = ("v(ckv)", "v(vbn)", "v(vbp)")
-SMALL_SWEEP_BANDS = (0, 1, 2, 3)     # where loopbench.choose_band's own sweep fails (see main)
 
 
 # ------------------------------------------------------------------------------------------- measurement
@@ -96,30 +95,6 @@ def settled_after(boundaries, drift, bar: float) -> float:
     if over[-1] == d.size - 1:
         return float("nan")
     return float(b[over[-1] + 1])
-
-
-def pick_band(table: dict, f_target: float) -> tuple[int, float]:
-    """loopbench.choose_band's choice on a table {(band, fine): Hz} of fine 0, 128 and 255 for some bands: the band
-    whose fine range holds f_target nearest its middle, and the fine code for it, piecewise linear through the
-    three points. No band holding f_target, or a band without its three points, raises."""
-    bands = sorted({b for b, _ in table})
-    best = None
-    for b in bands:
-        try:
-            f0, f1, f2 = table[(b, 0)], table[(b, 128)], table[(b, 255)]
-        except KeyError:
-            raise ValueError(f"band {b} lacks one of fine 0, 128, 255") from None
-        lo, hi = min(f0, f2), max(f0, f2)
-        if lo <= f_target <= hi and hi > lo:
-            score = abs(f_target - 0.5 * (lo + hi)) / (hi - lo)
-            if best is None or score < best[0]:
-                best = (score, b, f0, f1, f2)
-    if best is None:
-        raise ValueError(f"no band of {bands} holds {f_target / 1e6:.3f} MHz")
-    _, b, f0, f1, f2 = best
-    if (f_target - f0) * (f_target - f1) <= 0:
-        return b, 128 * (f_target - f0) / (f1 - f0)
-    return b, 128 + 127 * (f_target - f1) / (f2 - f1)
 
 
 def halving_ppm(edges_a, edges_b, t0: float, t1: float) -> tuple[float, float, float]:
@@ -203,23 +178,8 @@ def main(argv: list[str]) -> int:
     # bands around the target) from kick_setup's default start, as the loop bench's main does; its code below the
     # estimate, as choose_band settles it
     lb.kick_setup(env)
-    try:
-        cal = lb.choose_band(env, f_target, settle=False)
-        band, fine_exact = cal["band"], cal["fine_exact"]
-        out("choose_band_failed", 0, "d")
-    except lb.BenchError as e:
-        # the loop bench's own calibration deck failed here: say so, and take the band from a small sweep of the
-        # top bands (899.5 MHz lies in band 0 or 1 at every corner) with the loop bench's measure_dco
-        print(f"# loopbench.choose_band failed: {str(e).splitlines()[0]}", flush=True)
-        out("choose_band_failed", 1, "d")
-        cases = [lb.dco_case(b, c, f"b{b}f{c}") for b in SMALL_SWEEP_BANDS for c in (0, 128, 255)]
-        table = lb.measure_dco(env, cases, "cal_dco_small", f_min=0.6 * f_target)
-        for b in SMALL_SWEEP_BANDS:
-            print(f"# band {b}: " + ", ".join(f"fine {c} {table[(b, c)] / 1e6:.3f}" for c in (0, 128, 255)) + " MHz")
-        try:
-            band, fine_exact = pick_band(table, f_target)
-        except ValueError as e2:
-            raise lb.BenchError(f"the small sweep: {e2}") from None
+    cal = lb.choose_band(env, f_target, settle=False)       # a failure here fails the bench
+    band, fine_exact = cal["band"], cal["fine_exact"]
     fine = int(min(max(math.floor(fine_exact), 0), 254))
     out("band", band, "d")
     out("fine", fine, "d")

@@ -85,19 +85,6 @@ def test_settled_after_edge_cases():
     assert math.isnan(dc.settled_after(b, [1, 1, 1, 5], 2))       # not settled within the run
 
 
-def test_pick_band_as_choose_band():
-    # band 1 holds 899.5 MHz nearest its middle; above fine 128 the code is 128 + 127 * 9.5/19 = 191.5
-    table = {(0, 0): 900e6, (0, 128): 930e6, (0, 255): 960e6,
-             (1, 0): 870e6, (1, 128): 890e6, (1, 255): 909e6,
-             (2, 0): 840e6, (2, 128): 860e6, (2, 255): 880e6}
-    assert dc.pick_band(table, 899.5e6) == (1, pytest.approx(191.5))
-    assert dc.pick_band(table, 880e6) == (1, pytest.approx(64.0))
-    with pytest.raises(ValueError):
-        dc.pick_band(table, 700e6)                            # no band holds it
-    with pytest.raises(ValueError):
-        dc.pick_band({(0, 0): 900e6, (0, 255): 960e6}, 930e6)  # a band without fine 128
-
-
 def test_halving_ppm_sign_and_size():
     e = np.arange(1, 3000) / F0
     e2 = np.arange(1, 3000) / (F0 * (1 + 15e-6))
@@ -210,26 +197,7 @@ def test_main_prints_every_figure_and_runs_a_quarter_step_where_halving_misses(m
     assert float(vals["dco_step_halving_ppm"]) == pytest.approx(-30.0, abs=1.0)
     assert float(vals["dco_step_halving_pass"]) == 0
     assert float(vals["dco_step_halving_10p_ppm"]) == pytest.approx(-30.0, abs=1.0)
-    assert vals["choose_band_failed"] == "0"
     for k in ("band", "fine", "dco_f_0p4us_mhz", "dco_vbn_halving_uv", "dco_vbn_halving_10p_uv", "cpu_s_5p",
               "dco_drift_max_late_ppm", "dco_settle_10ppm_reached"):
         assert k in vals, k
     assert vals["fine"] == "140"
-
-
-def test_main_takes_a_small_sweep_where_choose_band_fails(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(lb, "corner_env", lambda: {"vdd": 1.8, "SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "1.71",
-                                                   "SIGNOFF_TEMP": "27", "dir": tmp_path})
-    monkeypatch.setattr(lb, "kick_setup", lambda env, band=8, fine=128: None)
-
-    def failing(env, f, settle=True):
-        raise lb.BenchError("ngspice cal_dco_coarse failed (exit 0): Timestep too small")
-    monkeypatch.setattr(lb, "choose_band", failing)
-    monkeypatch.setattr(lb, "measure_dco", lambda env, cases, name, f_min=0: {
-        (c["band"], c["fine"]): 880e6 - 20e6 * c["band"] + 40e6 * c["fine"] / 255 for c in cases})
-    monkeypatch.setattr(dc, "run_dco", lambda *a, **k: (_ for _ in ()).throw(lb.BenchError("stop here")))
-    with pytest.raises(lb.BenchError, match="stop here"):
-        dc.main(["--run-us", "0.4"])
-    vals = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines() if " = " in ln and ln[0] != "#")
-    assert vals["choose_band_failed"] == "1" and vals["band"] == "0"
-    assert float(vals["fine_exact"]) == pytest.approx(128 * 19.5 / (40 * 128 / 255), abs=2e-3)   # piecewise, as choose_band
