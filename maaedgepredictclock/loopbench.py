@@ -623,12 +623,20 @@ def hold_at_op(snap: dict, prefix: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+# The coarse sweep's bands at fine 128. The target lies in band 0 or 1 at every corner: band 0 read 902.1 / 894.2 /
+# 931.3 MHz there and band 4 748.3 / 727.8 / 788.6 MHz at tt / slow / fast (CI of commit c802f36, whose sweep took
+# bands 0, 4, ..., 28 and 31), so the two nearest the target are 0 and 4 and band 8 stands beyond them; the six
+# slower bands changed no choice and cost two thirds of the deck. A target that no candidate band holds fails the
+# bench (the fine sweep's check); the dco bench measures every band.
+COARSE_BANDS = (0, 4, 8)
+
+
 def choose_band(env: dict, f_target: float, settle: bool = True) -> dict:
     """The band whose fine range holds f_target nearest its middle, the fine code for it and K_DCO there. With
     ``settle`` (a transistor DCO in the loop deck) the DCO is then settled at the code below the estimate for its
     snapshot, and the codes around it are measured from that state (``f_near``); without, the band's three
     points are all (a behavioural oscillator is fitted to them)."""
-    coarse = [dco_case(b, 128, f"b{b}") for b in list(range(0, 32, 4)) + [31]]
+    coarse = [dco_case(b, 128, f"b{b}") for b in COARSE_BANDS]
     # the coarse sweep only picks the bands to measure closely: 8 periods (50 ns a case) in place of 15 (73 ns)
     fc = measure_dco(env, coarse, "cal_dco_coarse", periods=8)
     bands = sorted({b for b, _ in fc})
@@ -1019,10 +1027,12 @@ SETTLE_PRESET_PPM = {"tt": +300.0, "fast": +300.0, "slow": -300.0}
 # one run of LOOP_CYCLES reference rises from the pilot's start. Its rises LOCK_WINDOW hold no step and give the
 # lock figure (a least-squares fit over six cycles); a +0.05 UI reference step at rise STEP_AT[0] and a -0.05 UI
 # step back at rise STEP_AT[1] follow, the correction judged in every cycle after each step, and model_agreement
-# reads the output phase from the first step to the run's end (nine rises). Two paired runs of nine cycles could
-# not hold eight cycles after a step, so the response is read against the lock window's own line (output_phase_response).
+# reads the output phase from the first step to the run's end (rises 7 to 15: eight cycles after the step, the
+# plan's least). Two paired runs of nine cycles could not hold eight cycles after a step, so the response is read
+# against the lock window's own line (output_phase_response). 16 rises, one fewer than before: the run is causal,
+# so its figures are the 17-rise run's first 16 (doc/notes/loop-cycle-budget.md).
 STEP_AT = (7, 11)
-LOOP_CYCLES = 17
+LOOP_CYCLES = 16
 LOCK_WINDOW = (1, 7)
 
 
@@ -1446,7 +1456,7 @@ def correction_errors(otw: np.ndarray, step_at: tuple, signs: tuple, latency: in
 
 def figures_of(raw: dict, rises: list[float], vdd: float, sch: dict, f_target: float, pilot_run=None) -> dict:
     """lock_error_ppm and power_mw over the lock window (its rises hold no step), count_errors (every strobe of the
-    main run and of the pilot after the reset's release), sign_errors (each step's correction, correction_errors)."""
+    main run and of the pilot after the reset's release), sign_errors (each step's correction: sign_figures)."""
     from . import model
     fig = {}
     t = raw["time"]
@@ -1489,11 +1499,17 @@ def figures_of(raw: dict, rises: list[float], vdd: float, sch: dict, f_target: f
     if "step_at" in sch:
         lat = int(model.rtl_params()["LOOP_LATENCY"])
         signs = tuple(1 if x > 0 else -1 for x in sch["step_ui"])
-        c = correction_errors(a["otw"], sch["step_at"], signs, lat, J0)
-        fig["sign_errors"] = float(c["wrong"])
-        fig["sign_zero"] = float(c["zero"])
-        fig["sign_cycles"] = float(c["judged"])
+        fig.update(sign_figures(correction_errors(a["otw"], sch["step_at"], signs, lat, J0)))
     return fig
+
+
+def sign_figures(c: dict) -> dict:
+    """correction_sign's figure from correction_errors: every judged cycle whose fine word moved the wrong way or
+    did not move, since neither shows a correction of the right sign. With the loop opened (the hold bit) every
+    cycle is a zero, which the wrong moves alone passed (runs/loop_open-tt.txt: 0 wrong, 6 of 6 zero); the closed
+    loop read no zero at any corner (CI of commit c802f36). The two kinds are printed apart too."""
+    return {"sign_errors": float(c["wrong"] + c["zero"]), "sign_wrong": float(c["wrong"]),
+            "sign_zero": float(c["zero"]), "sign_cycles": float(c["judged"])}
 
 
 # ------------------------------------------------------------------------------------------- model agreement

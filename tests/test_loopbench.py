@@ -333,6 +333,11 @@ def test_correction_errors_known_answer():
     flat = np.full(17, 100.0)
     c = lb.correction_errors(flat, (7, 11), (1, -1), 3, 2)
     assert c == {"wrong": 0, "zero": 7, "judged": 7}
+    # the row's figure counts a cycle with no move as uncorrected: the dead loop fails correction_sign
+    assert lb.sign_figures(c)["sign_errors"] == 7
+    assert lb.sign_figures({"wrong": 2, "zero": 1, "judged": 7}) == {
+        "sign_errors": 3.0, "sign_wrong": 2.0, "sign_zero": 1.0, "sign_cycles": 7.0}
+    assert lb.sign_figures(lb.correction_errors(otw, (7, 11), (1, -1), 3, 2))["sign_errors"] == 0
     # a word that moves late by one rise (latency 4 read as 3): its first judged cycle is wrong-signed noise
     late = otw.copy()
     late[10] = 99.94

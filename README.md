@@ -386,13 +386,13 @@ a later part.
 
 The loop bench (`maaedgepredictclock/loopbench.py loop`) runs the corner's whole transistor deck with the logic
 co-simulated (d_cosim, Verilator), started in lock (design review V2). It runs its decks one after the other, one
-ngspice process of one thread, and simulates 19 full-deck reference cycles a corner (the plan's section 7: at
+ngspice process of one thread, and simulates 18 full-deck reference cycles a corner (the plan's section 7: at
 most 20 with the pilot, design review V33; doc/notes/loop-cycle-budget.md). Every DCO, calibration, snapshot and
 loop deck uses one integration method and one step rule: trap, KLU, ngspice's default tolerances, a time step of
 at most 20 ps (design review V24; halving it moves the DCO by the figures of runs/dco-convergence.txt).
 
-1. **Calibration at the corner**, on the transistor blocks: the bias and DCO at every fourth band give the bands
-   near the target, three bands at fine 0, 128 and 255 the band whose fine range holds FCW·fR nearest its middle
+1. **Calibration at the corner**, on the transistor blocks: the bias and DCO at bands 0, 4 and 8 (fine 128) give
+   the bands near the target (the target lies in band 0 or 1 at every corner; the dco bench measures every band), three bands at fine 0, 128 and 255 the band whose fine range holds FCW·fR nearest its middle
    and K_DCO; the DCO then settles at the code below the estimate (the snapshot every loop deck starts from,
    doc/notes/loop-dco-drift.md), and the codes around it are measured from the snapshot. The reference buffer and
    DTC at codes 0 and 192 give the step Δ, so K̂_R = T_R/Δ and K̂ = K̂_R/FCW. The loop decks hold the snapshot's
@@ -408,7 +408,7 @@ at most 20 ps (design review V24; halving it moves the DCO by the figures of run
    near codes' slope (OTW_0 to 1/16 LSB), ρ̂ = τ/Δ, and the reference is shifted so that the first sample the logic
    uses (rise 2, beyond the pilot: rise 1's phase carried on with the code the logic set for rise 2), net of its
    dither and rounding residue, sits in the middle of TDC code 4.
-3. **One main run** of 17 reference cycles: ACQUIRE at the first rise after the reset; rises 1 to 7 hold no step
+3. **One main run** of 16 reference cycles: ACQUIRE at the first rise after the reset; rises 1 to 7 hold no step
    and give `lock_error_ppm` (a least-squares fit of CLKOUT's edges over the six cycles) and `power_mw`; a +0.05
    UI reference step at rise 7 and −0.05 UI back at rise 11 follow (design review V4, V17). The fine word before
    the ΣΔ must move the right way in every cycle after each step once the step's sample has reached it (three
@@ -416,7 +416,7 @@ at most 20 ps (design review V24; halving it moves the DCO by the figures of run
    against the last word before it (`sign_errors`). Every strobe of the main run and of the pilot is checked
    against the counted edges on the waveform (`count_errors`).
 4. **Model agreement**: CLKOUT's lead over the lock window's own least-squares line at every reference rise from
-   the first step to the run's end (nine cycles), against the model's step response (model.step_response with
+   the first step to the run's end (rises 7 to 15: eight cycles), against the model's step response (model.step_response with
    the bench's own Δ, t0, K_DCO through the preset, τ from the pilot and the registers it wrote):
    `step_error_pct` is the RMS difference as a share of the 0.05 UI step.
 
