@@ -391,9 +391,14 @@ those of the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) unless anoth
        cycle, doc/notes/loop-snapshot-restart-dac.md), settle 56.3 / 21.7 / 56.1 ppm. Opened (hold bit), on the
        first-cut cells: at slow correction_sign 11 of 11 wrong and model_agreement 25.4 % (both fail, as they must;
        lock 70.5 ppm, the window measuring the preset, runs/loop-open-slow.txt); at tt settle 285.2 ppm (fails, as
-       it must, runs/settle_open-tt.txt); not rerun on the rebuilt cells. Since V33 the steps are at rises 7 and 11 of one 17-cycle main run (lock 84.8 /
-       9.4 / 53.4 ppm, correction_sign 0 of 7 at every corner, model_agreement 16.09 / 12.29 / 12.97 %: met, CI of commit
-       c802f36); that form has not been run opened.
+       it must, runs/settle_open-tt.txt). Since V33 the steps are at rises 7 and 11 of one 16-cycle main run (lock 84.8 /
+       9.4 / 53.4 ppm, correction_sign 0 of 6 at every corner, model_agreement 13.34 / 10.41 / 8.97 %: met, CI of commit
+       453cb9d, runs/ci-453cb9d.txt). That form opened at tt, on the rebuilt cells (runs/loop_open-tt.txt,
+       runs/settle_open-tt.txt): the settling run 302.8 ppm (fails, as it must); no move in 6 of 6 judged cycles,
+       which correction_sign now counts (6 of 6, fails; it counted wrong moves only, 0); model_agreement 14.56 % and
+       lock 84.8 ppm pass, not failed as they must be (a dead loop reads the model's own response, which the step
+       back at rise 11 holds to 0.015 UI; the lock window comes before the first step): open (signoff/pending:
+       open_loop_agreement, open_loop_lock).
    * - V18
      - serious
      - The model's wrap update is not the RTL's (one cycle's difference against the mean of four against four).
@@ -535,13 +540,14 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
      - CI's cost is cycles: 31 full-deck cycles a loop corner, 54,031 s of CPU and 7,932 s of CI.
      - At most 20 full-deck cycles a loop corner with the pilot and 36 a settling run; CI within 36,000 s and
        80 minutes.
-     - Built: a 2-cycle pilot and one 17-cycle main run (doc/notes/loop-cycle-budget.md; tests/test_loopbench.py);
-       the settle bench's pilot 2 cycles. The loop bench cost 3,869 / 3,387 / 4,352 s of ngspice CPU at tt / slow / fast
-       (over 4,000 s at fast) and the settle bench 3,791 s at slow (runs/loop-cycle-budget.txt); model_agreement
-       16.09 / 12.29 / 12.97 %. The clean-clone CI of commit
-       c802f36 (runs/ci-c802f36.txt): the same figures to the digit, loop 3,771 / 3,264 / 4,378 s and settle 4,233 /
-       3,761 / 4,627 s of ngspice CPU, CI 5,527 s and 37,065 s of CPU: both over the plan's 80 minutes and 36,000 s
-       (was 7,932 s and 54,031 s; signoff/pending: budget_ci_time, budget_cpu_loop, budget_cpu_settle).
+     - Built: a 2-cycle pilot and one main run, 17 cycles, then 16 (doc/notes/loop-cycle-budget.md;
+       tests/test_loopbench.py); the settle bench's pilot 2 cycles; the coarse sweep at 3 bands in place of 9. The
+       clean-clone CI of commit c802f36 (runs/ci-c802f36.txt, 17 cycles): loop 3,771 / 3,264 / 4,378 s and settle 4,233
+       / 3,761 / 4,627 s of ngspice CPU, CI 5,527 s and 37,065 s of CPU. That of commit 453cb9d (runs/ci-453cb9d.txt, 16
+       cycles, where the same decks cost 8 to 14 % more a point): loop 3,951 / 3,414 / 4,452 s, settle 4,554 / 4,097 /
+       4,950 s, CI 5,864 s and 39,133 s; the loop at fast 3,553 s in a design run beside two others
+       (runs/loop-16-cycles.txt). Over the plan's 80 minutes and 36,000 s, and the loop at fast and the settle bench
+       over 4,000 s (signoff/pending: budget_ci_time, budget_cpu_loop, budget_cpu_settle).
    * - V34
      - serious
      - The logic is 19,207 cells and its flow slow.

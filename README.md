@@ -44,13 +44,13 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 | DTC range (≥ 2222 ps) | 4,973.1 / 6,217.5 / 3,997.3 ps (R11's 3.0 ns at fast met) | `dtc` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (the same as CI of commit c519ef5) | schematic |
 | DTC step at slow (≤ 40 ps) | 24.68 ps at slow (19.74 at tt, 15.86 at fast) | `dtc` bench, the same CI run | schematic |
 | DTC INL at slow, 8 seeds (≤ 15 ps) | 5.94 to 11.57 ps over the 8 fixed-seed samples (8.07, 7.38, 9.95, 11.57, 7.77, 10.45, 5.94, 8.62) | `dtc` bench at slow with 8 samples, the same CI run | schematic |
-| lock at tt (≤ 100 ppm) | **84.8 ppm** at tt (least-squares frequency of CLKOUT over rises 1 to 7, six cycles with no step; the ΣΔ's start holds two of them at the integer code, runs/loop-cycle-budget.txt); the pilot −136.6 ppm off the DCO deck's calibration | `loop` bench in the clean-clone CI of commit c802f36 (runs/ci-c802f36.txt), the same to the digit as design runs build/L4-loop-C (runs/loop-cycle-budget.txt) | schematic |
+| lock at tt (≤ 100 ppm) | **84.8 ppm** at tt (least-squares frequency of CLKOUT over rises 1 to 7, six cycles with no step; the ΣΔ's start holds two of them at the integer code, runs/loop-cycle-budget.txt); the pilot −136.6 ppm off the DCO deck's calibration | `loop` bench in the clean-clone CI of commit 453cb9d (runs/ci-453cb9d.txt), the same to the digit as CI of commit c802f36 and design runs build/L4-loop-C (runs/loop-cycle-budget.txt) | schematic |
 | lock at every corner (≤ 100 ppm) | 84.8 / 9.4 / 53.4 ppm (the pilot −136.6 / +110.5 / +130.5 ppm off the DCO deck's calibration; its two-window drift −44.7 / +41.3 / +22.1 ppm a cycle, within the method's noise: CKV's per-cycle frequency at tt holds within ±20 ppm at each code) | the same runs | schematic |
-| counted edges (0 errors) | 0 of 16 strobes at every corner | the same runs | schematic |
-| correction sign (0 wrong cycles) | 0 of 7 at every corner (+0.05 UI at rise 7, −0.05 UI at rise 11, judged from the cycle the step reaches the fine word) | the same runs | schematic |
+| counted edges (0 errors) | 0 of 15 strobes at every corner | the same runs | schematic |
+| correction sign (0 wrong cycles) | 0 of 6 at every corner (+0.05 UI at rise 7, −0.05 UI at rise 11, judged from the cycle the step reaches the fine word; a cycle with no move counts as wrong: with the loop opened the run reads 6 of 6, runs/loop_open-tt.txt) | the same runs | schematic |
 | power at tt, 900 MHz (≤ 22 mW) | 9.98 mW at tt (9.54 mW at slow, 10.58 mW at fast) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same runs | schematic |
-| settling run (≤ 100 ppm) | 43.5 / 21.2 / 42.1 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes at every corner (36 cycles, the counter fitted at the corner) | `settle` bench in the clean-clone CI of commit c802f36 (runs/ci-c802f36.txt); slow the same as design run build/L3-settle-slow | schematic, behavioural oscillator and counter |
-| model agreement on the phase-step response (≤ 20 %) | 16.09 / 12.29 / 12.97 % (rises 7 to 16 of the one main run, against the lock window's own line) | `loop` bench in the clean-clone CI of commit c802f36 (runs/ci-c802f36.txt): its main run against the model's step response at each corner's own figures | schematic against model |
+| settling run (≤ 100 ppm) | 43.5 / 21.2 / 42.1 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes at every corner (36 cycles, the counter fitted at the corner); with the loop opened 302.8 ppm at tt (runs/settle_open-tt.txt) | `settle` bench in the clean-clone CI of commit 453cb9d (runs/ci-453cb9d.txt), the same as CI of commit c802f36; slow the same as design run build/L3-settle-slow | schematic, behavioural oscillator and counter |
+| model agreement on the phase-step response (≤ 20 %) | 13.34 / 10.41 / 8.97 % (rises 7 to 15 of the one main run, against the lock window's own line); with the loop opened 14.56 % at tt, inside the row (runs/loop_open-tt.txt; signoff/pending: open_loop_agreement) | `loop` bench in the clean-clone CI of commit 453cb9d (runs/ci-453cb9d.txt): its main run against the model's step response at each corner's own figures | schematic against model |
 | bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.607 / 0.605 / 0.608 MHz, bw_max 1.559 / 1.556 / 1.563 MHz, peaking 0.74 / 0.74 / 0.74 dB | `model` bench in the clean-clone CI of commit c802f36 (runs/ci-c802f36.txt); the same as its design runs (runs/model-m23.txt, runs/model-cpu.txt) | model on schematic blocks |
 | random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.52 / 6.25 / 8.82 ps (the linear model holds at every corner, M23: the time-domain lane +0.40 / +0.44 / +0.11 dB on the same quantity, 3σ_e 0.45 / 0.40 / 0.48 of the TDC's half-window, no reading clipped) (an estimate from `.noise` and the ring's impulse sensitivity; by source in the table below) | `model` bench in the clean-clone CI of commit c802f36 (runs/ci-c802f36.txt), the same as its design runs (runs/model-m23.txt, runs/model-cpu.txt) | model estimate on schematic blocks |
 | worst fractional spur after DTC gain calibration (≤ −27 dBc) | −34.0 / −33.1 / −39.9 dBc (the held channel 17 + 2⁻¹⁶ at tt and slow; it swings between −34 and −48 dBc when the DCO's bands move by ±0.07 %, runs/model-m23.txt); the project's own `spur_slow` row the same at slow | the same runs (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
@@ -364,8 +364,8 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 
 | bench | made of | rows | CPU a run at slow | budget |
 |---|---|---|---|---|
-| loop | its own calibration, a 2-cycle pilot, one 17-cycle main run (19 full-deck cycles), one ngspice at a time | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 3,264 s of ngspice (tt 3,771 s, fast 4,378 s; the clean-clone CI of commit c802f36, runs/ci-c802f36.txt) | 4,000 s: over at fast |
-| settle | its own calibration (with the counter's fit), a 2-cycle pilot, 36 cycles from 0.05 UI and a preset 300 ppm off, one ngspice at a time | settle | 3,761 s of ngspice (tt 4,233 s, fast 4,627 s; the same CI run) | 4,000 s: over at tt and fast |
+| loop | its own calibration, a 2-cycle pilot, one 16-cycle main run (18 full-deck cycles), one ngspice at a time | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 3,414 s of ngspice (tt 3,951 s, fast 4,452 s; the clean-clone CI of commit 453cb9d, runs/ci-453cb9d.txt, where the same decks cost 8 to 14 % more a point than in CI of commit c802f36: 3,264 / 3,771 / 4,378 s with 17 cycles; a design run at fast beside two others 3,553 s, runs/loop-16-cycles.txt) | 4,000 s: over at fast |
+| settle | its own calibration (with the counter's fit), a 2-cycle pilot, 36 cycles from 0.05 UI and a preset 300 ppm off, one ngspice at a time | settle | 4,097 s of ngspice (tt 4,554 s, fast 4,950 s; the same CI run, its main run's points those of CI of commit c802f36, which took 3,761 / 4,233 / 4,627 s) | 4,000 s: over |
 | dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over |
 | dco | every band at two fine codes, a band step, a supply-ramp start | dco_low, dco_high, band_overlap | 222 s at slow (tt 213 s, fast 908 s, its supply-ramp start 582 s of it: runs/dco-cpu-fast.txt) | 300 s: over at fast |
 | model | the block measurement (section 5.4), then the model, one ngspice at a time | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor, and the project's own spur_slow | 676 s of ngspice (tt 650 s, fast 868 s; runs/model-cpu.txt) | 900 s |
@@ -413,7 +413,7 @@ at most 20 ps (design review V24; halving it moves the DCO by the figures of run
    UI reference step at rise 7 and −0.05 UI back at rise 11 follow (design review V4, V17). The fine word before
    the ΣΔ must move the right way in every cycle after each step once the step's sample has reached it (three
    cycles of loop latency): after the first step against the mean of the lock window's words, after the second
-   against the last word before it (`sign_errors`). Every strobe of the main run and of the pilot is checked
+   against the last word before it (`sign_errors`: a cycle whose word moved the wrong way or did not move). Every strobe of the main run and of the pilot is checked
    against the counted edges on the waveform (`count_errors`).
 4. **Model agreement**: CLKOUT's lead over the lock window's own least-squares line at every reference rise from
    the first step to the run's end (rises 7 to 15: eight cycles), against the model's step response (model.step_response with

@@ -74,7 +74,7 @@ CI passes 120 minutes does not land.
    dco bench (912 s at fast) cost more than the first cut's, the model's reruns set the faults' tail, and the loop
    bench at fast (108 min of wall, 7,982 s of ngspice) sets the spec group.
 
-9. This change (design review V24, V33, V35): the loop bench in 19 full-deck cycles (a 2-cycle pilot, one 17-cycle
+9. The change of commit c802f36 (design review V24, V33, V35): the loop bench in 19 full-deck cycles (a 2-cycle pilot, one 17-cycle
    main run; doc/notes/loop-cycle-budget.md), every bench one ngspice at a time, nothing shared between benches, the
    faults on short rows (bias_start_vbn, spur_slow), the model bench 650 to 868 s. Its clean-clone CI
    (runs/ci-c802f36.txt) ran alone on the machine: exit 0, SIGNOFF OPEN, 5,527 s (92.1 min) and 37,065 s of CPU, against 7,932 s and
@@ -86,6 +86,18 @@ CI passes 120 minutes does not land.
    (about 15 min) ended the spec group at 80.6 min. Still over the plan's 80 minutes and 36,000 s: the levers left
    are the DTC's samples (8 x 10 min on the two free workers), the settle bench's cycles (about 90 to 115 s each, over
    its 4,000 s at tt and fast) and the dco bench's supply-ramp start at fast (582 s, doc/notes/dco-bench-cpu-fast-ramp.md).
+
+10. The change of commit 453cb9d: the loop bench's main run one cycle shorter (16 cycles, 18 with the pilot;
+   its figures the 17-cycle run's first 16), the coarse band sweep of every loop and settle bench at bands 0, 4
+   and 8 in place of nine bands (the same choice at every corner), and a lever tried and not taken: ngspice's
+   minbreak on the settle deck, 4 % at most (runs/settle-minbreak.txt). At CI of c802f36's cost a point that is
+   about 1,000 s of CPU and 3 to 4 min of the loop and settle benches' wall. Its clean-clone CI (runs/ci-453cb9d.txt)
+   ran alone on the machine: exit 0, SIGNOFF OPEN, 5,864 s (97.7 min) and 39,133 s of CPU, more than c802f36's,
+   because the same decks cost more a point there: the settle bench's main run had the same accepted points at
+   every corner and took 9.4 to 14.4 % more CPU, the DTC's samples 13.8 to 17.2 min of wall against 12.0 to 14.0.
+   The model bench (633 / 677 / 814 s) and the drift bench (363 s) cost no more. The spec group took 5,000 s and
+   the faults 779 s. The settle bench at fast (4,950 s of ngspice) ended 82.9 min in, and the dco bench at fast,
+   started 72.5 min in, ended the spec group at 83.3 min.
 
 **Cause.** The two long benches cost 60 to 110 s of CPU a reference cycle under CI's load (every one of ~1,500 to
 2,000 devices evaluated at 1,100 to 1,200 time points a cycle, trtol = 1 forced by the XSPICE parts, which the DTC's

@@ -58,3 +58,32 @@ The figures of the design runs at each corner and the runs' CPU are in runs/loop
 **Figures** (tt / slow / fast): lock 84.8 / 9.4 / 53.4 ppm, count 0 of 16, correction 0 of 7 wrong, model_agreement
 16.09 / 12.29 / 12.97 %, power 9.98 mW at tt; ngspice CPU 3,869 / 3,387 / 4,352 s. The settle bench at slow: 21.2
 ppm, 3,791 s.
+
+## One cycle fewer, a shorter coarse sweep, and the open-loop record
+
+**Failure.** CI of commit c802f36 took 92.1 min and 37,065 s of CPU, and the loop bench 4,378 s at fast, over its
+4,000 s. The open-loop records had not been run on the one-run form.
+
+**Fix.**
+- The main run ends at rise 15 (LOOP_CYCLES 16, 18 full-deck cycles with the pilot). model_agreement then reads
+  rises 7 to 15, eight cycles after the first step, the plan's least. The run is causal, so its figures are the
+  17-cycle run's first 16. Over rises 7 to 15 the CI run's output phases give 13.33 / 10.40 / 8.97 % at tt / slow /
+  fast, and the design run at fast read 8.967 % (runs/loop-16-cycles.txt).
+- The coarse sweep takes bands 0, 4 and 8 (loopbench.COARSE_BANDS), not nine bands. The target lies in band 0 or 1
+  at every corner, and the two bands nearest it at fine 128 were 0 and 4 in every run. So the sweep makes the same
+  choice, and its deck costs 25 s in place of 109 to 121 s.
+- In the clean-clone CI of commit 453cb9d (runs/ci-453cb9d.txt) every figure is CI of c802f36's but
+  model_agreement, 13.34 / 10.41 / 8.97 %. The loop bench took 3,951 / 3,414 / 4,452 s there, more than the 17-cycle
+  form's 3,771 / 3,264 / 4,378 s: the same decks cost 8 to 14 % more a point in that run (runs/ci-453cb9d.txt).
+
+**Open loop (runs/loop_open-tt.txt, runs/settle_open-tt.txt).** With the hold bit set at tt:
+- The settling run reads 302.8 ppm and fails its row.
+- The loop bench's run read no wrong move and no move at all in 6 of 6 judged cycles, so correction_sign, which
+  counted wrong moves only, passed. It now counts a cycle with no move as well (loopbench.sign_figures). The closed
+  loop read no such cycle at any corner.
+- model_agreement read 14.56 %, inside 20 %. A dead loop reads the model's own response against the step. With the
+  step back at rise 11 that response peaks at 0.015 UI: the model alone gives a dead loop 20.4 / 20.5 / 17.1 %
+  (model.step_response on each corner's registers from CI of c802f36, an offline script, not committed).
+  The step back at rise 13 and 18 main cycles would give 27.7 / 24.4 / 33.5 % by the model; that has not been run.
+- The lock figure is the closed loop's to the digit (84.8 ppm): the window comes before the first step.
+- Both misses are in signoff/pending (open_loop_agreement, open_loop_lock).
