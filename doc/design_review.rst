@@ -391,7 +391,8 @@ those of the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) unless anoth
        cycle, doc/notes/loop-snapshot-restart-dac.md), settle 56.3 / 21.7 / 56.1 ppm. Opened (hold bit), on the
        first-cut cells: at slow correction_sign 11 of 11 wrong and model_agreement 25.4 % (both fail, as they must;
        lock 70.5 ppm, the window measuring the preset, runs/loop-open-slow.txt); at tt settle 285.2 ppm (fails, as
-       it must, runs/settle_open-tt.txt). Since V33 the steps are at rises 7 and 11 of one 16-cycle main run (lock 84.8 /
+       it must; that record of commit eb281ef is in git history, runs/settle_open-tt.txt now holds the rebuilt
+       cells'). Since V33 the steps are at rises 7 and 11 of one 16-cycle main run (lock 84.8 /
        9.4 / 53.4 ppm, correction_sign 0 of 6 at every corner, model_agreement 13.34 / 10.41 / 8.97 %: met, CI of commit
        453cb9d, runs/ci-453cb9d.txt). That form opened at tt, on the rebuilt cells (runs/loop_open-tt.txt,
        runs/settle_open-tt.txt): the settling run 302.8 ppm (fails, as it must); no move in 6 of 6 judged cycles,

@@ -392,7 +392,8 @@ loop deck uses one integration method and one step rule: trap, KLU, ngspice's de
 at most 20 ps (design review V24; halving it moves the DCO by the figures of runs/dco-convergence.txt).
 
 1. **Calibration at the corner**, on the transistor blocks: the bias and DCO at bands 0, 4 and 8 (fine 128) give
-   the bands near the target (the target lies in band 0 or 1 at every corner; the dco bench measures every band), three bands at fine 0, 128 and 255 the band whose fine range holds FCW·fR nearest its middle
+   the bands near the target (the target lies in band 0 or 1 at every corner; the dco bench measures every band),
+   three bands at fine 0, 128 and 255 the band whose fine range holds FCW·fR nearest its middle
    and K_DCO; the DCO then settles at the code below the estimate (the snapshot every loop deck starts from,
    doc/notes/loop-dco-drift.md), and the codes around it are measured from the snapshot. The reference buffer and
    DTC at codes 0 and 192 give the step Δ, so K̂_R = T_R/Δ and K̂ = K̂_R/FCW. The loop decks hold the snapshot's
@@ -413,7 +414,8 @@ at most 20 ps (design review V24; halving it moves the DCO by the figures of run
    UI reference step at rise 7 and −0.05 UI back at rise 11 follow (design review V4, V17). The fine word before
    the ΣΔ must move the right way in every cycle after each step once the step's sample has reached it (three
    cycles of loop latency): after the first step against the mean of the lock window's words, after the second
-   against the last word before it (`sign_errors`: a cycle whose word moved the wrong way or did not move). Every strobe of the main run and of the pilot is checked
+   against the last word before it (`sign_errors`: a cycle whose word moved the wrong way or did not move).
+   Every strobe of the main run and of the pilot is checked
    against the counted edges on the waveform (`count_errors`).
 4. **Model agreement**: CLKOUT's lead over the lock window's own least-squares line at every reference rise from
    the first step to the run's end (rises 7 to 15: eight cycles), against the model's step response (model.step_response with
