@@ -36,6 +36,7 @@ STEP_UI = 0.05                     # the reference phase steps of the loop bench
 
 # Cells that a deck builds on: the hand-written levels above the leaf cells.
 LEVELS = ["spice/dco.spice", "spice/dtc.spice", "spice/tdc.spice", "spice/pll_analog.spice"]
+DTC_WIRES = "spice/dtc_wires.spice"   # the estimated wire loads that left the DTC's leaf schematics (V36)
 BEHAVIOURAL = ["spice/behav/dco_beh.spice", "spice/behav/cnt_beh.spice"]
 KIT_STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -98,6 +99,8 @@ def includes(env: dict, levels: list[str], name: str, body: str = "") -> str:
         p.write_text("* kit std cells used by the levels above the leaf cells (copied from the kit's SPICE)\n" + extra)
         lines.append(f".include {p}")
     lines += [f".include {ROOT / p}" for p in levels]
+    if "spice/dtc.spice" in levels and re.search(r"(?m)^xdtc ", body):
+        lines.append(f".include {ROOT / DTC_WIRES}")   # the schematic DTC's wire loads, beside its instance
     return "\n".join(lines) + "\n"
 
 
@@ -960,7 +963,8 @@ def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: fl
             if n != 1:
                 raise BenchError(f"spice/pll_analog.spice: instance {inst} not found for the behavioural swap")
         text = text.replace(".subckt pll_analog ", ".subckt pll_analog_beh ").replace(
-            ".ends pll_analog", ".ends pll_analog_beh")
+            ".ends pll_analog", ".ends pll_analog_beh").replace(
+            f".include {Path(DTC_WIRES).name}", f".include {ROOT / DTC_WIRES}")
         p = env["dir"] / "pll_analog_beh.spice"
         p.write_text("* pll_analog with behavioural stand-ins for " + ", ".join(swap)
                      + " (written by maaedgepredictclock.loopbench; never the loop bench's deck)\n" + text)

@@ -122,6 +122,8 @@ def test_settle_deck_uses_the_behavioural_oscillator_and_counter(tmp_path):
     assert "pll_analog_beh" in deck
     # the other blocks stay the transistor ones
     assert re.search(r"(?m)^xdtc .* dtc$", text) and re.search(r"(?m)^xtdc .* tdc$", text)
+    # the copy lives in the run folder, so it takes the DTC's wire loads by their absolute path
+    assert f".include {lb.ROOT / lb.DTC_WIRES}" in text and ".include dtc_wires.spice" not in text
     (tmp_path / "pll_analog_beh.spice").unlink()
     loop = lb.loop_deck(env, regs, [10e-9, 30e-9], 20e-9, 40e-9, "loop")
     assert "dco_beh" not in loop and "cnt_beh" not in loop and "pll_analog_beh" not in loop
@@ -148,6 +150,16 @@ def test_each_deck_reads_its_corners_header(tmp_path):
     (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
     with pytest.raises(lb.BenchError, match="temperature"):
         lb.corner_env()
+
+
+def test_dtc_wire_loads_go_beside_a_top_level_dtc_only(tmp_path):
+    env = fake_env(tmp_path)
+    wires = f".include {lb.ROOT / lb.DTC_WIRES}"
+    assert wires in lb.includes(env, ["spice/dtc.spice"], "t", "xdtc FREF_P C0 C1 C2 C3 C4 C5 C6 C7 FREF_DLY VDD 0 dtc\n")
+    # the loop deck holds the DTC inside pll_analog, whose body includes the loads itself
+    assert wires not in lb.includes(env, lb.LEVELS, "t", "xpll REFIN EN BYP pll_analog\n")
+    assert ".include dtc_wires.spice" in (lb.ROOT / "spice/pll_analog.spice").read_text()
+    assert "xdtc." in (lb.ROOT / lb.DTC_WIRES).read_text()
 
 
 def test_missing_corner_is_refused(monkeypatch):

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {dtc_fine: the DTC's fine tri-state interpolator and output buffer (FREF_DLY)} -400 -200 0 0 0.3 0.3 {}
+T {Wire loads: none here. Their estimates are in spice/dtc_wires.spice, which the benches include beside the DTC (LVS reads only this cell).} -400 -230 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -400 20 0 0 {name=p2 lab=B}
 C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=SA[3:0]}
@@ -82,15 +83,6 @@ C {devices/lab_pin.sym} -20 1320 0 0 {name=l46 lab=XB}
 C {devices/lab_pin.sym} 20 1290 0 0 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 20 1320 0 0 {name=l48 lab=VDD}
 T {W=2.0: 2x n; FREF_DLY rise in ~60 ps} 120 1310 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 1440 0 0 {name=CX gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=l49 lab=X}
-T {3 fF: the slice node, 8 drains within ~15 um} 120 1430 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 1560 0 0 {name=CXB gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 0 1550 0 0 {name=l50 lab=XB}
-T {1 fF: between the output inverters} 120 1550 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 1680 0 0 {name=CY gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 0 1670 0 0 {name=l51 lab=Y}
-T {2 fF: output wire inside the cell (the route to snap is the load)} 120 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CSA model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l52 lab=A}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l53 lab=VSS}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {dtc_line: 64-tap coarse delay line of the DTC, gated in four segments of 16 beyond the selected taps} -400 -200 0 0 0.3 0.3 {}
+T {Wire loads: none here. Their estimates are in spice/dtc_wires.spice, which the benches include beside the DTC (LVS reads only this cell).} -400 -230 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=IN}
 C {devices/ipin.sym} -400 20 0 0 {name=p2 lab=EN[3:1]}
 C {devices/opin.sym} -400 40 0 0 {name=p3 lab=LAST}
@@ -67,12 +68,6 @@ C {devices/lab_pin.sym} -20 840 0 0 {name=l30 lab=M[64:0]}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 20 840 0 0 {name=l32 lab=VDD}
 T {W=3.36: pulls the tap up on FREF_P's rising edge, the edge that counts} 120 830 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 960 0 0 {name=CT[64:0] gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 0 950 0 0 {name=l33 lab=T[64:0]}
-T {2 fF: tap wire, ~10 um of met1/met2 at 0.2 fF/um from the stage to the tap's own inverter} 120 950 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 1080 0 0 {name=CM[64:0] gnd=VSS value=0.5f m=1}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l34 lab=M[64:0]}
-T {0.5 fF: stage-internal wire} 120 1070 0 0 0.2 0.2 {}
 T {---- line-quiet sense ----} -400 1170 0 0 0.2 0.2 {}
 C {sky130_stdcells/or4_1.sym} 0 1200 0 0 {name=xlast VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 1140 0 0 {name=l35 lab=T[64]}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {dtc_mux: even and odd 32:1 TG trees of the DTC (taps j and j+1), re-buffered every two levels} -400 -200 0 0 0.3 0.3 {}
+T {Wire loads: none here. Their estimates are in spice/dtc_wires.spice, which the benches include beside the DTC (LVS reads only this cell).} -400 -230 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=T[63:0]}
 C {devices/ipin.sym} -400 20 0 0 {name=p2 lab=SE[4:0]}
 C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=SO[4:0]}
@@ -28,9 +29,6 @@ C {devices/lab_pin.sym} -20 120 0 0 {name=l6 lab=T[63:0]}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l8 lab=VDD}
 T {W=4.0: 2x n} 120 110 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 240 0 0 {name=CB[63:0] gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l9 lab=TB[63:0]}
-T {1 fF: output wire to its leaf TG, ~5 um (the inverter sits beside its TG)} 120 230 0 0 0.2 0.2 {}
 T {---- even tree ----} -400 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNE1a[15:0] L=0.15 W=1.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l10 lab=E1[15:0]}
@@ -138,21 +136,6 @@ C {sky130_stdcells/inv_1.sym} 0 2800 0 0 {name=xEinv[4:0] VGND=VSS VNB=VSS VPB=V
 C {devices/lab_pin.sym} -40 2800 0 0 {name=l90 lab=SE[4:0]}
 C {devices/lab_pin.sym} 40 2800 0 0 {name=l91 lab=SEB[4:0]}
 T {kit inv_1: select complements; they settle in the quiet window, speed is irrelevant} 120 2790 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 2920 0 0 {name=CE1[15:0] gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 0 2910 0 0 {name=l92 lab=E1[15:0]}
-T {1 fF: level-1 node, ~5 um} 120 2910 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 3040 0 0 {name=CE2[7:0] gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 0 3030 0 0 {name=l93 lab=E2[7:0]}
-T {2 fF: level-2 node spans 4 taps, ~10 um} 120 3030 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 3160 0 0 {name=CE3[3:0] gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 0 3150 0 0 {name=l94 lab=E3[3:0]}
-T {3 fF: level-3 node spans 8 taps, ~15 um} 120 3150 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 3280 0 0 {name=CE4[1:0] gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 0 3270 0 0 {name=l95 lab=E4[1:0]}
-T {5 fF: level-4 node spans 16 taps, ~25 um} 120 3270 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 3400 0 0 {name=CE5 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 0 3390 0 0 {name=l96 lab=A}
-T {5 fF: tree output to the fine segment, ~25 um} 120 3390 0 0 0.2 0.2 {}
 T {---- odd tree ----} -400 3520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3560 0 0 {name=MNO1a[15:0] L=0.15 W=1.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3530 0 0 {name=l97 lab=O1[15:0]}
@@ -259,21 +242,6 @@ C {sky130_stdcells/inv_1.sym} 0 5960 0 0 {name=xOinv[4:0] VGND=VSS VNB=VSS VPB=V
 C {devices/lab_pin.sym} -40 5960 0 0 {name=l177 lab=SO[4:0]}
 C {devices/lab_pin.sym} 40 5960 0 0 {name=l178 lab=SOB[4:0]}
 T {kit inv_1: select complements; they settle in the quiet window, speed is irrelevant} 120 5950 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 6080 0 0 {name=CO1[15:0] gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 0 6070 0 0 {name=l179 lab=O1[15:0]}
-T {1 fF: level-1 node, ~5 um} 120 6070 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 6200 0 0 {name=CO2[7:0] gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 0 6190 0 0 {name=l180 lab=O2[7:0]}
-T {2 fF: level-2 node spans 4 taps, ~10 um} 120 6190 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 6320 0 0 {name=CO3[3:0] gnd=VSS value=3f m=1}
-C {devices/lab_pin.sym} 0 6310 0 0 {name=l181 lab=O3[3:0]}
-T {3 fF: level-3 node spans 8 taps, ~15 um} 120 6310 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 6440 0 0 {name=CO4[1:0] gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 0 6430 0 0 {name=l182 lab=O4[1:0]}
-T {5 fF: level-4 node spans 16 taps, ~25 um} 120 6430 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 6560 0 0 {name=CO5 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 0 6550 0 0 {name=l183 lab=B}
-T {5 fF: tree output to the fine segment, ~25 um} 120 6550 0 0 0.2 0.2 {}
 T {---- re-buffers: after level 2 (shared by 4 taps) and level 4 (shared by 16) ----} -400 6680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 6720 0 0 {name=MNRE2[7:0] L=0.15 W=2.0 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 6690 0 0 {name=l200 lab=RE2[7:0]}
@@ -320,15 +288,3 @@ C {devices/lab_pin.sym} 20 7590 0 0 {name=l228 lab=RO4[1:0]}
 C {devices/lab_pin.sym} -20 7560 0 0 {name=l229 lab=O4[1:0]}
 C {devices/lab_pin.sym} 20 7530 0 0 {name=l230 lab=VDD}
 C {devices/lab_pin.sym} 20 7560 0 0 {name=l231 lab=VDD}
-C {devices/parax_cap.sym} 0 7680 0 0 {name=CRE2[7:0] gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 0 7670 0 0 {name=l232 lab=RE2[7:0]}
-T {1 fF: re-buffer to its level-3 TGs, ~5 um} 120 7670 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 7800 0 0 {name=CRE4[1:0] gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 0 7790 0 0 {name=l233 lab=RE4[1:0]}
-T {2 fF: re-buffer to its level-5 TG, ~10 um} 120 7790 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 7920 0 0 {name=CRO2[7:0] gnd=VSS value=1f m=1}
-C {devices/lab_pin.sym} 0 7910 0 0 {name=l234 lab=RO2[7:0]}
-T {1 fF: as CRE2} 120 7910 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 8040 0 0 {name=CRO4[1:0] gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 0 8030 0 0 {name=l235 lab=RO4[1:0]}
-T {2 fF: as CRE4} 120 8030 0 0 0.2 0.2 {}
