@@ -3,7 +3,8 @@
 #   make cosim             the logic as a d_cosim model (Verilator through ngspice vlnggen)
 #   make loop              the main job: the closed loop at tt on transistors (started in lock), its progress,
 #                          figures and doc/img/lock_transient.png
-#   make check             what CI runs: build, pytest, then signoff on signoff/pll.toml, whole
+#   make check             what CI runs: build, pytest, then signoff on every signoff/*.toml (dtc, pll), whole
+#   make layout            the drawn DTC (layout/dtc.tcl) -> build/layout/dtc.gds
 #   make loop-full CORNER=tt   the full transistor loop from a phase error until settled, recorded in runs/
 #   make open-loop CORNER=tt   the loop bench's runs and the settling run with the loop opened, recorded in runs/
 #   make startup-sweep     bias start-up at ss -40 C and ff 125 C, recorded in runs/
@@ -22,12 +23,25 @@ CONFIG     := signoff/pll.toml
 SCH        := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/sch/%.spice,$(SCH))
 
-.PHONY: all netlists check test loop loop-full settle open-loop startup-sweep dco-convergence cpu-slow phase-noise
-all: netlists cosim
+.PHONY: all netlists layout layout-png check test loop loop-full settle open-loop startup-sweep dco-convergence cpu-slow phase-noise
+all: netlists layout cosim
 
 include rtl/rtl.mk
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/sch/dtc.spice
+
+# The DTC's whole schematic for LVS: the level above its leaves and the leaves' netlists, in one file.
+$(BUILD)/sch/dtc.spice: spice/dtc.spice $(patsubst %,$(BUILD)/sch/dtc_%.spice,line mux fine latch)
+	cat $^ > $@
+
+# The drawn DTC (layout/dtc.tcl and its four parts), written to build/layout/dtc.gds; never into the repository.
+LAYOUT_TCL := $(wildcard layout/*.tcl)
+layout: $(BUILD)/layout/dtc.gds
+$(BUILD)/layout/dtc.gds: $(LAYOUT_TCL)
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && rm -f *.mag && echo 'source $(CURDIR)/layout/dtc.tcl; dtc_build dtc.gds; quit -noprompt' \
+	  | magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > magic.log 2>&1
+	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
 # One leaf cell a schematic; the netlist is a .subckt named after the file, ports in the schematic's pin order.
 $(BUILD)/sch/%.spice: xschem/%.sch
@@ -41,9 +55,16 @@ TEST_JOBS  ?= 8
 test: all
 	$(PYTHON) -m pytest -q -n $(TEST_JOBS) tests
 
-# The README's test command: pytest, then the whole sign-off.
+# The layout plot of the datasheet (doc/img/dtc_layout.png), drawn by KLayout from the GDS.
+layout-png: $(BUILD)/layout/dtc.gds
+	klayout -zz -rd gds=$< -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	  -rd png=doc/img/dtc_layout.png -r layout/dtc_png.py
+
+# The README's test command: pytest, then the whole sign-off of every configuration in signoff/ (the drawn DTC's,
+# then the PLL's); it fails if any of them fails.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: all test
-	signoff run $(CONFIG)
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
 
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)

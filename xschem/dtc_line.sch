@@ -70,10 +70,15 @@ C {devices/lab_pin.sym} 20 840 0 0 {name=l32 lab=VDD}
 T {W=3.36: pulls the tap up on FREF_P's rising edge, the edge that counts} 120 830 0 0 0.2 0.2 {}
 T {---- line-quiet sense ----} -400 1170 0 0 0.2 0.2 {}
 C {sky130_stdcells/or4_1.sym} 0 1200 0 0 {name=xlast VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -60 1140 0 0 {name=l35 lab=T[64]}
-C {devices/lab_pin.sym} -60 1180 0 0 {name=l36 lab=T[47]}
-C {devices/lab_pin.sym} -60 1220 0 0 {name=l37 lab=T[31]}
-C {devices/lab_pin.sym} -60 1260 0 0 {name=l38 lab=T[15]}
+C {devices/lab_pin.sym} -60 1140 0 0 {name=l35 lab=S[3]}
+C {devices/lab_pin.sym} -60 1180 0 0 {name=l36 lab=S[2]}
+C {devices/lab_pin.sym} -60 1220 0 0 {name=l37 lab=S[1]}
+C {devices/lab_pin.sym} -60 1260 0 0 {name=l38 lab=S[0]}
 C {devices/lab_pin.sym} 60 1200 0 0 {name=l39 lab=LAST}
-T {kit or4_1 (inputs 0.42/0.42, ~1 fF on four segment ends): the 6 ns pulse spans more than a segment, so LAST stays high} 120 1190 0 0 0.2 0.2 {}
+T {kit or4_1 on the buffered segment ends S: the 6 ns pulse spans more than a segment, so LAST stays high} 120 1190 0 0 0.2 0.2 {}
 T {from T15's rise to the fall of the last enabled segment's end, and falls once a cycle when the line is quiet} 120 1210 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_2.sym} 0 1320 0 0 {name=xsb[3:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -40 1320 0 0 {name=l40 lab=T[64],T[47],T[31],T[15]}
+C {devices/lab_pin.sym} 40 1320 0 0 {name=l41 lab=S[3:0]}
+T {kit buf_2 beside each segment end (input 1.7 fF, about the or4's 1.4): it drives the ~115 um run to xlast, which} 120 1310 0 0 0.2 0.2 {}
+T {loaded T[15] and T[47] with 8.6 and 10.3 fF where a tap has 2 (extracted first draw, doc/notes/dtc-segment-end-load.md)} 120 1330 0 0 0.2 0.2 {}

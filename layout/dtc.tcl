@@ -1,0 +1,190 @@
+# ==============================================================================================================
+# dtc.tcl: Magic layout of the DTC (spice/dtc.spice) as one cell: its four parts placed and wired
+# ==============================================================================================================
+# `make layout` runs this script in build/layout: it draws the parts (layout/dtc_line.tcl, dtc_mux.tcl,
+# dtc_fine.tcl, dtc_latch.tcl), then the cell dtc, and writes build/layout/dtc.gds. Units um, origin at the
+# lower-left corner. From the bottom: the FREF_P and LAST tracks and the code pins, the latch (right), the
+# enable tracks, the delay line, the tap wires, the tap select; the fine segment sits right of the select at the
+# height of its outputs A and B. The select and sense wires run on met2 up from the latch and on met3 across;
+# A and B on met4. Supply spines (met2) at both sides tie the parts' met1 rails.
+
+set here [file dirname [file normalize [info script]]]
+foreach part {line mux fine latch} { source [file join $here dtc_$part.tcl] }
+
+proc dtc {} {
+    load dtc
+    select top cell
+    select area
+    delete
+    set u0 [lindex [units] 0]
+    units internal
+
+    # ---- primitives: a box in um, a via stack centred on (x, y), a label (a port when idx > 0)
+    set R {{l x1 y1 x2 y2} {
+        box values {*}[lmap v [list $x1 $y1 $x2 $y2] {expr {round($v * 200)}}]
+        paint $l}}
+    set V1 {{R x y} {
+        apply $R m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        apply $R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        apply $R m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]}}
+    # met2 pad long along y (on a vertical met2 line) or, with h, along x (on a horizontal one)
+    set V2 {{R x y {h 0}} {
+        set ax [expr {$h ? 0.185 : 0.14}]
+        set ay [expr {$h ? 0.14 : 0.185}]
+        apply $R m2 [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
+        apply $R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        apply $R m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]}}
+    set V3 {{R x y} {
+        apply $R m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        apply $R via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        apply $R m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]}}
+    set LB {{R l x1 y1 x2 y2 name {idx 0}} {
+        apply $R $l $x1 $y1 $x2 $y2
+        label $name c $l
+        if {$idx > 0} { port make $idx }}}
+    # a met2 line 0.14 wide, vertical (x, y1..y2) or horizontal (y, x1..x2)
+    set M2V {{R x y1 y2} { apply $R m2 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2 }}
+    set M2H {{R y x1 x2} { apply $R m2 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}] }}
+    # a met3 line 0.3 wide, horizontal (y, x1..x2) or vertical (x, y1..y2)
+    set M3H {{R y x1 x2} { apply $R m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }}
+    set M3V {{R x y1 y2} { apply $R m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }}
+
+    # ---- placement
+    set YLT 3.0                     ;# latch: right of the line, under the enable tracks
+    set XL 240.0
+    set YL 15.0                     ;# line
+    set YM [expr {$YL + 11.59 + 1.0}]   ;# tap select, 1 um above the line: the tap wires' length
+    set XF [expr {$XL + 51.0}]      ;# fine segment, its A pin at the height of the select's A
+    set YF [expr {$YM + 89.47}]
+    foreach {name inst x y} [list dtc_latch xlatch $XL $YLT dtc_line xline 0 $YL dtc_mux xmux 0 $YM \
+                                  dtc_fine xfine $XF $YF] {
+        box values [expr {round($x * 200)}] [expr {round($y * 200)}] [expr {round($x * 200)}] [expr {round($y * 200)}]
+        getcell $name
+        identify $inst
+    }
+
+    # ---- the 64 tap wires: straight met2 from the line's top edge to the select's bottom edge, all alike
+    for {set i 0} {$i < 64} {incr i} {
+        set x [expr {3.6 * $i + 1.8}]
+        apply $LB $R m2 [expr {$x - 0.15}] [expr {$YL + 11.29}] [expr {$x + 0.15}] [expr {$YM + 0.3}] "T$i"
+    }
+
+    # ---- latch outputs to the select (SE, SO): met2 up from the latch's top edge, met3 across to the
+    # select's right edge (pins there are met2: a met2 stub out to x 236.3 and a via)
+    set top [expr {$YLT + 8.64}]
+    # net, latch pin x (from the latch's origin), height of the track (from the select's origin)
+    set sel {SE0 24.77 13.0 SE1 20.17 23.0 SE2 15.57 43.0 SE3 11.845 56.0 SE4 6.37 84.0
+             SO0 22.07 9.06 SO1 25.26 18.94 SO2 19.74 37.63 SO3 14.22 50.51 SO4 8.70 78.2}
+    foreach {n px ty} $sel {
+        set x [expr {$XL + $px}]
+        set y [expr {$YM + $ty}]
+        apply $M2V $R $x $top [expr {$y + 0.185}]
+        apply $V2 $R $x $y
+        apply $M3H $R $y 236.15 $x
+        apply $V2 $R 236.3 $y 1
+        apply $R m2 235.6 [expr {$y - 0.14}] 236.3 [expr {$y + 0.14}]
+        apply $LB $R m3 [expr {$x - 1.0}] [expr {$y - 0.15}] [expr {$x - 0.5}] [expr {$y + 0.15}] $n
+    }
+
+    # ---- latch to the line's segment enables: met2 up, met3 under the line, met2 up into the line's pin
+    foreach {n px ty lx} {EN3 5.50 12.3 175.055 EN1 5.93 13.0 59.855 EN2 9.19 13.7 117.455} {
+        set x [expr {$XL + $px}]
+        apply $M2V $R $x $top [expr {$ty + 0.185}]
+        apply $V2 $R $x $ty
+        apply $M3H $R $ty $lx $x
+        apply $V2 $R $lx $ty
+        apply $M2V $R $lx [expr {$ty - 0.185}] [expr {$YL + 0.3}]
+        apply $LB $R m3 [expr {$lx + 1.0}] [expr {$ty - 0.15}] [expr {$lx + 1.5}] [expr {$ty + 0.15}] $n
+    }
+
+    # ---- LAST: from the line's bottom edge down to a met3 track under the latch, up into the latch's pin
+    set lx 112.7
+    set px [expr {$XL + 2.515}]
+    apply $M2V $R $lx 1.815 [expr {$YL + 0.3}]
+    apply $V2 $R $lx 2.0
+    apply $M3H $R 2.0 $lx $px
+    apply $V2 $R $px 2.0
+    apply $M2V $R $px 1.815 [expr {$YLT + 0.14}]
+    apply $LB $R m3 [expr {$lx + 1.0}] 1.85 [expr {$lx + 1.5}] 2.15 LAST
+
+    # ---- FREF_P: the port on a met1 stub at the line's input, down the left side, a met3 track to the latch
+    set yin [expr {$YL + 6.28}]
+    apply $LB $R m1 -0.9 [expr {$yin - 0.115}] 0.4 [expr {$yin + 0.115}] FREF_P 1
+    apply $V1 $R -0.6 $yin
+    apply $M2V $R -0.6 0.815 $yin
+    apply $V2 $R -0.6 1.0
+    set px [expr {$XL + 1.135}]
+    apply $M3H $R 1.0 -0.6 $px
+    apply $V2 $R $px 1.0
+    apply $M2V $R $px 0.815 [expr {$YLT + 0.14}]
+
+    # ---- code bits C0..C7: the latch's CI pins down to the bottom edge, each a port there
+    set k 2
+    foreach {n px} {C0 44.135 C1 38.615 C2 33.095 C3 27.575 C4 21.595 C5 16.075 C6 10.555 C7 5.035} {
+        set x [expr {$XL + $px}]
+        apply $M2V $R $x 0 [expr {$YLT + 0.14}]
+        apply $LB $R m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] 0.3 $n [expr {$k + [string index $n 1]}]
+    }
+
+    # ---- latch to the fine segment (SA, SAB): a via at the latch's pin, met3 up, met2 across into the fine
+    # net, latch pin x, fine pin y (both from the parts' origins)
+    foreach {n px fy} {SA0 28.51 1.50 SAB0 32.145 3.48 SA1 34.95 2.31 SAB1 38.585 3.84
+                       SA2 41.39 3.12 SAB2 45.025 4.56 SA3 46.155 4.20 SAB3 47.81 4.92} {
+        set x [expr {$XL + $px}]
+        set y [expr {$YF + $fy}]
+        apply $M2V $R $x [expr {$top - 0.1}] [expr {$top + 0.25}]
+        apply $V2 $R $x [expr {$top + 0.25}]
+        apply $M3V $R $x [expr {$top + 0.25}] $y
+        apply $V2 $R $x $y 1
+        apply $M2H $R $y $x [expr {$XF + 0.14}]
+        apply $LB $R m3 [expr {$x - 0.15}] [expr {$y - 1.5}] [expr {$x + 0.15}] [expr {$y - 1.0}] $n
+    }
+
+    # ---- A and B: the select's met3 pins, met4 across (over the select and sense wires), met2 into the fine
+    foreach {n ys xd} [list A 91.33 289.6 B 93.83 288.6] {
+        set y0 [expr {$YM + $ys}]
+        set y1 [expr {$YF + ($n eq "A" ? 1.86 : 2.76)}]
+        apply $R m3 235.6 [expr {$y0 - 0.165}] 237.1 [expr {$y0 + 0.165}]
+        apply $V3 $R 236.85 $y0
+        apply $R m4 236.85 [expr {$y0 - 0.15}] $xd [expr {$y0 + 0.15}]
+        apply $R m4 [expr {$xd - 0.15}] [expr {min($y0, $y1) - 0.15}] [expr {$xd + 0.15}] [expr {max($y0, $y1) + 0.15}]
+        apply $V3 $R $xd $y1
+        apply $V2 $R $xd $y1 1
+        apply $M2H $R $y1 $xd [expr {$XF + 0.14}]
+        apply $LB $R m4 240.0 [expr {$y0 - 0.15}] 240.5 [expr {$y0 + 0.15}] $n
+    }
+
+    # ---- FREF_DLY: the port on the fine segment's output pin
+    apply $LB $R m2 [expr {$XF + 15.0}] [expr {$YF + 3.23}] [expr {$XF + 15.4}] [expr {$YF + 3.37}] FREF_DLY 10
+
+    # ---- supplies: met2 spines at both sides, the parts' met1 rails run out to them
+    set xr [expr {$XF + 16.0}]
+    set ytop [expr {$YF + 6.84}]
+    foreach {n xs} [list VSS -2.8 VDD -1.9 VSS $xr VDD [expr {$xr + 0.9}]] {
+        apply $R m2 $xs 0.5 [expr {$xs + 0.5}] $ytop
+    }
+    apply $LB $R m2 -2.8 0.5 -2.3 1.0 VSS 12
+    apply $LB $R m2 -1.9 0.5 -1.4 1.0 VDD 11
+    # rail: its net, bottom y, from x, to x (both spines reached, a via at each of its own net)
+    set rails [list VSS $YLT -3.0 [expr {$xr + 1.4}] VDD [expr {$YLT + 2.72}] -3.0 [expr {$xr + 1.4}] \
+                    VDD $YL -3.0 0.5 VSS [expr {$YL + 2.72}] -3.0 0.5 VDD [expr {$YL + 11.11}] -3.0 0.5 \
+                    VSS $YM -3.0 0.5 VDD [expr {$YM + 90.05}] -3.0 0.5 \
+                    VSS $YF [expr {$XF + 15.0}] [expr {$xr + 1.4}] VDD [expr {$YF + 6.36}] [expr {$XF + 15.0}] [expr {$xr + 1.4}]]
+    foreach {n y x1 x2} $rails {
+        apply $R m1 $x1 $y $x2 [expr {$y + 0.48}]
+        set xv [expr {$n eq "VSS" ? [list -2.55 [expr {$xr + 0.25}]] : [list -1.65 [expr {$xr + 1.15}]]}]
+        foreach x $xv {
+            if {$x > $x1 && $x < $x2} { apply $V1 $R $x [expr {$y + 0.24}] }
+        }
+    }
+    # the latch's rails start 0.19 in from its edge
+    units $u0
+    select clear
+}
+
+# ---- `make layout`: every part and the cell, saved beside the caller, and the GDS
+proc dtc_build {gds} {
+    drc off
+    foreach p {dtc_line dtc_mux dtc_fine dtc_latch dtc} { $p; save $p }
+    gds write $gds
+}

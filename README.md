@@ -16,8 +16,10 @@ LMS estimate of the DTC gain) and section 4-3 (clock gating of the TDC).
 Leaf cells are xschem schematics (`xschem/`), the levels above them hand-written SPICE (`spice/`), the logic
 synthesisable SystemVerilog (`rtl/`), benches plain ngspice decks (`benches/`), and the measurements and the
 closed-loop benches, the phase-domain model and the logic bench's cycle model Python (`maaedgepredictclock/`).
-Every transistor figure below is a schematic figure (xschem netlists with estimated wire loads): no block is drawn
-yet. The model's figures rest on block measurements of those schematics at each corner.
+The DTC is drawn (`layout/`, section 4.9) and signed off alone by `signoff/dtc.toml` on its extraction. Every
+other transistor figure below is a schematic figure (xschem netlists with estimated wire loads; the DTC's are in
+`spice/dtc_wires.spice`): the benches of `signoff/pll.toml` still hold the schematic DTC. The model's figures rest
+on block measurements of those schematics at each corner.
 
 ## 2. Block diagram
 
@@ -355,6 +357,38 @@ does not simulate DTC_CAL (it takes its ±1 %) nor ACQUIRE's integer part outsid
 M22) holds the DTC and TDC at tt, runs neither LMS nor DTC_CAL, and interpolates the band records linearly between
 the two measured extremes (the `drift` bench, section 5.1).
 
+### 4.9 The drawn DTC (layout/dtc.tcl)
+
+`make layout` runs `layout/dtc.tcl` in Magic: it draws the four parts (`layout/dtc_line.tcl`, `dtc_mux.tcl`,
+`dtc_fine.tcl`, `dtc_latch.tcl`, each one procedure with loops over its regular parts and explicit coordinates),
+places them and wires them into the one cell `dtc`, and writes `build/layout/dtc.gds`. From the bottom: the FREF_P
+and LAST tracks and the code pins, the code latch at the right, the segment-enable tracks, the 65-stage line at a
+3.6 µm column pitch, the 64 tap wires (straight met2, 1.0 µm, all alike), the tap select with its two mirrored
+trees, and the fine segment beside the select's outputs A and B. The select and slice wires leave the latch on met2
+and cross on met3, A and B on met4; met2 spines at both sides tie the parts' met1 rails. The cell is 309 × 124 µm
+(38,582 µm², `dtc.area_um2`). Every net that a bench probes is labelled: T0 … T63, LAST, SA0, SO4 and EN3 in the
+cell, and the parts' inner nets M[2], E2[0], X and LE (`xline_m[2]`, `xmux_e2[0]`, `xfine_x`, `xlatch_le` in the flat
+extraction). `make layout-png` draws doc/img/dtc_layout.png from the GDS (layout/dtc_png.py, KLayout).
+
+![The drawn DTC](doc/img/dtc_layout.png)
+
+`signoff run signoff/dtc.toml` judges the drawn cell alone; its checks and its one row are given in the table below
+(design run of this change, build/signoff/dtc, extracted).
+
+| check or row | result |
+|---|---|
+| drc | zero errors in Magic's full rules and in the kit's KLayout deck |
+| lvs | netgen: circuits match uniquely against spice/dtc.spice over the four leaf netlists |
+| pex | capacitance only (4,161 capacitors) |
+| range_drawn (≥ 2,222 ps, benches/dtc_drawn.sp: codes 0 and 252) | 4,992.5 / 6,333.8 / 3,975.9 ps at tt / slow / fast (the schematic: 4,974.5 / 6,217.5 / 3,997.3 ps) |
+
+Each part was checked alone the same way before it was placed (Magic, KLayout, netgen). Their extracted wire loads
+against the schematic's estimates are in doc/notes/dtc-segment-end-load.md (the line: a tap 1.99 to 2.02 fF against
+2 fF), doc/notes/dtc-mux-first-draw.md (the select: 2 to 6 times the estimates, A 29.5 fF against 5 fF) and
+doc/notes/dtc-fine-first-draw.md. The extracted cell's first cycle from its operating point is 13.97 ps slower at
+slow than the same code two cycles on (0.48 / 0.24 ps at tt / fast, 0.23 ps on the schematic), so the benches of
+`signoff/pll.toml` do not take it yet (signoff/pending: dtc_extracted_benches).
+
 ## 5. Verification
 
 ### 5.1 The benches of sign-off
@@ -374,6 +408,11 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 | drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; one after the other), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 406 s of CPU at tt (371 s of ngspice; design run build/D4-drift-tt, runs/loop-cycle-budget.txt; its rows are at tt only), the model about 33 s | 600 s |
 | bias_release | two `.op` runs of the bias cell a point, as built and with the start-up's injecting device's drain tied to its source | bias_release_inject, bias_release_vbn, bias_release_sense (the project's own) | about 20 s at slow for its 4 supply and temperature ends and 4 seeds (runs/dco-bias-rebuild.txt) | none in the plan's section 7 |
 | bias_startup | a 10 µs supply ramp of the bias alone with the DCO's loads | bias_start_vbn (the project's own) | 3 to 4.5 s a corner (runs/fault-bias-start.txt) | 30 s |
+
+`signoff run signoff/dtc.toml` judges the drawn DTC alone (section 4.9): Magic's and KLayout's rules, LVS and the
+extraction take about 35 s, and its one bench, dtc (benches/dtc_drawn.sp: codes 0, 255, 0 and 252 on the extracted
+cell, four reference cycles), about 185 s of wall at slow beside five other simulations (design run build/signoff/dtc,
+225 s for the three corners side by side). `make check` runs it before `signoff/pll.toml`.
 
 The faults are reruns too, after the benches, each aimed at a short row: the bias start-up fault
 (tests/faults/bias_startup_wrong_node.patch) at the project's own row `bias_start_vbn`, the bias alone from a supply
@@ -531,13 +570,14 @@ to 19 ps more): signoff/pending, model_dtc_transfer.
 
 ## 6. Set-up
 
-The machine needs ngspice 45, xschem, Verilator, Icarus Verilog, Yosys (for `make cells`), the SKY130 kit under
+The machine needs ngspice 45, xschem, Magic, Netgen and KLayout (for the drawn DTC), Verilator, Icarus Verilog, Yosys (for `make cells`), the SKY130 kit under
 `$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, pytest, pytest-xdist and cocotb, and **`signoff`**, the project's sign-off tool (`signoff help`). `.ci/run`
 installs what it can by name and fails if a tool is missing.
 
     make loop        # the main job: the closed loop at tt on transistors, started in lock; shows each simulation's
                      # start, end and CPU as it runs, prints the figures, draws doc/img/lock_transient.png
-    make check       # the test command: builds everything, runs pytest, then `signoff run signoff/pll.toml` whole
+    make check       # the test command: builds everything, runs pytest, then `signoff run` whole on every
+                     # configuration in signoff/ (dtc.toml, then pll.toml); it fails if any of them fails
 
 `make check` is what `.ci/run` calls. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off; a last
 line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
@@ -545,7 +585,7 @@ line of SIGNOFF OPEN means that everything that failed is on the pending list, w
 runs/loop-cycle-budget.txt); a missed row is printed as its figure, and a bench that gives no figure
 or a plot that is not drawn fails it.
 
-Other targets: `make netlists`, `make cosim`, `make bench-NAME CORNER=tt|slow|fast` (one bench of
+Other targets: `make netlists`, `make layout` (the drawn DTC, build/layout/dtc.gds), `make layout-png`, `make cosim`, `make bench-NAME CORNER=tt|slow|fast` (one bench of
 `signoff/pll.toml` at one corner, e.g. `bench-dco`, `bench-dtc`, `bench-settle`, `bench-bias_tb`),
 `make loop-full CORNER=tt`, `make settle CORNER=tt` and `make startup-sweep` (recorded in `runs/`),
 `make logic-reset`, `make cells` (the logic's cell count, Yosys + ABC), `make rtl-identity REF=commit` (the test
@@ -559,11 +599,12 @@ The folders are given in the table below.
 | folder | what |
 |---|---|
 | `xschem/` | leaf cells, one block a file, with symbols |
-| `spice/` | the levels above the leaf cells: `dco`, `dtc`, `tdc`, `pll_analog`; `spice/behav/` holds the behavioural oscillator and counter of the settling run |
+| `spice/` | the levels above the leaf cells: `dco`, `dtc`, `tdc`, `pll_analog`; `dtc_wires` (the schematic DTC's estimated wire loads); `spice/behav/` holds the behavioural oscillator and counter of the settling run |
+| `layout/` | the drawn DTC: `dtc.tcl` and its four parts (Magic Tcl), `dtc_png.py` (its plot) |
 | `rtl/` | the loop's logic and its d_cosim wrapper |
 | `benches/` | plain ngspice decks of every block, and the `make loop` script |
 | `maaedgepredictclock/` | measurements, the raw-file reader, the closed-loop benches, the plots |
 | `tests/` | pytest; own inputs in `tests/cases/`, planted faults in `tests/faults/`, the logic's Icarus benches in `tests/rtl/` |
-| `signoff/` | `pll.toml`, the locked `pll.limits.toml` and `dtc.limits.toml`, `pending` |
+| `signoff/` | `pll.toml`, `dtc.toml` (the drawn DTC alone), the locked `pll.limits.toml` and `dtc.limits.toml`, `pending` |
 | `doc/` | `design_review.rst`, `notes/` (each design failure, its cause and fix), `img/` |
 | `runs/` | recorded results of the long make targets and design runs, failures too |
