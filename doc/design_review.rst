@@ -563,4 +563,11 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
      - serious
      - The DTC cannot be drawn and checked as it stands (ideal wire loads, unlabelled probed nets, no well taps).
      - Wire loads in a file that LVS does not read, every probed net labelled, well taps within 15 um.
-     - Not built (later work; signoff/pending: dtc_layout).
+     - Built: the 279 wire loads are in spice/dtc_wires.spice, which the decks holding the schematic DTC include
+       beside it (tests/test_loopbench.py); the DTC is drawn (layout/dtc.tcl, make layout) with every probed net
+       labelled and well taps within 15 um, and signoff/dtc.toml signs it off alone (Magic's and KLayout's rules,
+       LVS, capacitance-only extraction, range_drawn at every corner, extracted). Not met: the extracted step and
+       repeatability checked against the budget before the loop takes the layout. The extracted cell's first code-0
+       cycle after a code-255 cycle is 13.97 ps faster at slow (0.23 ps on the schematic), and its latch and decode
+       take 5.06 ns after LAST falls at slow (1.18 ns on the schematic), so signoff/pll.toml's benches still hold
+       the schematic DTC (signoff/pending: dtc_extracted_benches).

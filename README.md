@@ -385,9 +385,23 @@ extraction). `make layout-png` draws doc/img/dtc_layout.png from the GDS (layout
 Each part was checked alone the same way before it was placed (Magic, KLayout, netgen). Their extracted wire loads
 against the schematic's estimates are in doc/notes/dtc-segment-end-load.md (the line: a tap 1.99 to 2.02 fF against
 2 fF), doc/notes/dtc-mux-first-draw.md (the select: 2 to 6 times the estimates, A 29.5 fF against 5 fF) and
-doc/notes/dtc-fine-first-draw.md. The extracted cell's first cycle from its operating point is 13.97 ps slower at
-slow than the same code two cycles on (0.48 / 0.24 ps at tt / fast, 0.23 ps on the schematic), so the benches of
-`signoff/pll.toml` do not take it yet (signoff/pending: dtc_extracted_benches).
+doc/notes/dtc-fine-first-draw.md. On the extracted cell a code-0 cycle that follows a code-255 cycle is 13.97 ps faster at slow
+than one from rest (0.48 / 0.24 ps at tt / fast, 0.23 ps on the schematic; four code-0 cycles in a row agree within
+0.73 ps), and its latch and decode take 5.06 ns after LAST falls at slow (1.18 ns on the schematic). The dtc bench's own deck
+on the extracted cell at slow (a design run of this change, build/xdtc, extracted) gives the figures in the table
+below beside the schematic's (the clean-clone CI of commit 453cb9d, runs/ci-453cb9d.txt).
+
+| figure at slow | extracted | schematic |
+|---|---|---|
+| step | 25.07 ps | 24.68 ps |
+| INL, mismatch samples 1 and 2 (dtc_inl: at most 15 ps) | 9.15, 16.44 ps | 8.07, 7.38 ps |
+| DNL over codes 20 to 28, nominal (benches/dtc_dnl.sp) | 8.51 ps (5.18 at tt) | not run |
+| latch margin | 1.41 ns | 6.12 ns |
+
+The odd tree of the tap select carries 17 to 21 % more wire at levels 3 and 4 than the even one, so the taps'
+delays alternate (at slow, codes 20, 24 and 28: 85.8 then 117.1 ps a tap), which the second sample's INL shows.
+The benches of `signoff/pll.toml` therefore do not take the drawn cell yet (signoff/pending:
+dtc_extracted_benches).
 
 ## 5. Verification
 
