@@ -395,7 +395,7 @@ below beside the schematic's (the clean-clone CI of commit 453cb9d, runs/ci-453c
 |---|---|---|
 | step | 25.07 ps | 24.68 ps |
 | INL, mismatch samples 1 and 2 (dtc_inl: at most 15 ps) | 9.15, 16.44 ps | 8.07, 7.38 ps |
-| DNL over codes 20 to 28, nominal (benches/dtc_dnl.sp) | 8.51 ps (5.18 at tt) | not run |
+| DNL over codes 20 to 28, nominal (benches/dtc_dnl.sp) | 8.51 ps (5.18 / 3.63 at tt / fast) | not run |
 | latch margin | 1.41 ns | 6.12 ns |
 
 The odd tree of the tap select carries 17 to 21 % more wire at levels 3 and 4 than the even one, so the taps'
