@@ -43,21 +43,21 @@ What is not met or not built yet is listed, with its best figure, in `signoff/pe
 | row (limit) | figure at tt / slow / fast | run that made it | kind |
 |---|---|---|---|
 | 450 to 900 MHz covered, quarter-band overlap (dco_low ≤ 450, dco_high ≥ 900 MHz, band_overlap ≥ 0.25) | f_low 298.4 / 283.3 / 331.1 MHz, f_high 1,013.2 / 965.8 / 1,035.8 MHz, overlap 0.792 / 0.588 / 0.830 band; the supply-ramp start 8.19 / 9.29 / 7.19 µs | `dco` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (the rebuilt cells' design runs of runs/dco-bias-rebuild.txt the same) | schematic |
-| DTC range (≥ 2222 ps) | 4,973.1 / 6,217.5 / 3,997.3 ps (R11's 3.0 ns at fast met) | `dtc` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (the same as CI of commit c519ef5) | schematic |
-| DTC step at slow (≤ 40 ps) | 24.68 ps at slow (19.74 at tt, 15.86 at fast) | `dtc` bench, the same CI run | schematic |
-| DTC INL at slow, 8 seeds (≤ 15 ps) | 5.94 to 11.57 ps over the 8 fixed-seed samples (8.07, 7.38, 9.95, 11.57, 7.77, 10.45, 5.94, 8.62) | `dtc` bench at slow with 8 samples, the same CI run | schematic |
-| lock at tt (≤ 100 ppm) | **84.8 ppm** at tt (least-squares frequency of CLKOUT over rises 1 to 7, six cycles with no step; the ΣΔ's start holds two of them at the integer code, runs/loop-cycle-budget.txt); the pilot −136.6 ppm off the DCO deck's calibration | `loop` bench in the clean-clone CI of commit 453cb9d (runs/ci-453cb9d.txt), the same to the digit as CI of commit c802f36 and design runs build/L4-loop-C (runs/loop-cycle-budget.txt) | schematic |
-| lock at every corner (≤ 100 ppm) | 84.8 / 9.4 / 53.4 ppm (the pilot −136.6 / +110.5 / +130.5 ppm off the DCO deck's calibration; its two-window drift −44.7 / +41.3 / +22.1 ppm a cycle, within the method's noise: CKV's per-cycle frequency at tt holds within ±20 ppm at each code) | the same runs | schematic |
+| DTC range (≥ 2222 ps) | 4,974.5 / 6,222.3 / 4,000.6 ps (R11's 3.0 ns at fast met); the drawn cell 4,992.5 / 6,333.8 / 3,975.9 ps (section 4.9) | `dtc` bench in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt); the drawn cell's in signoff/dtc.toml, the same run | schematic; the drawn cell's extracted |
+| DTC step at slow (≤ 40 ps) | 24.70 ps at slow (19.75 at tt in design run build/W2-dtc-tt) | `dtc` bench, the same CI run | schematic |
+| DTC INL at slow, 8 seeds (≤ 15 ps) | 5.40 to 10.24 ps over the 8 fixed-seed samples (5.74, 10.24, 9.46, 6.65, 9.71, 9.09, 5.40, 7.16); the drawn cell's first two 9.15 and 16.44 ps (section 4.9) | `dtc` bench at slow with 8 samples, the same CI run | schematic; the drawn cell's extracted |
+| lock at tt (≤ 100 ppm) | **84.7 ppm** at tt (least-squares frequency of CLKOUT over rises 1 to 7, six cycles with no step; the ΣΔ's start holds two of them at the integer code, runs/loop-cycle-budget.txt); the pilot −166.5 ppm off the DCO deck's calibration | `loop` bench in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt) | schematic |
+| lock at every corner (≤ 100 ppm) | 84.7 / 6.3 / 61.1 ppm (the pilot −166.5 / +111.3 / +136.0 ppm off the DCO deck's calibration; its two-window drift −16.6 / +39.2 / +16.1 ppm a cycle, within the method's noise: CKV's per-cycle frequency at tt holds within ±20 ppm at each code) | the same runs | schematic |
 | counted edges (0 errors) | 0 of 15 strobes at every corner | the same runs | schematic |
 | correction sign (0 wrong cycles) | 0 of 6 at every corner (+0.05 UI at rise 7, −0.05 UI at rise 11, judged from the cycle the step reaches the fine word; a cycle with no move counts as wrong: with the loop opened the run reads 6 of 6, runs/loop_open-tt.txt) | the same runs | schematic |
 | power at tt, 900 MHz (≤ 22 mW) | 9.98 mW at tt (9.54 mW at slow, 10.58 mW at fast) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same runs | schematic |
-| settling run (≤ 100 ppm) | 43.5 / 21.2 / 42.1 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes at every corner (36 cycles, the counter fitted at the corner); with the loop opened 302.8 ppm at tt (runs/settle_open-tt.txt) | `settle` bench in the clean-clone CI of commit 453cb9d (runs/ci-453cb9d.txt), the same as CI of commit c802f36; slow the same as design run build/L3-settle-slow | schematic, behavioural oscillator and counter |
-| model agreement on the phase-step response (≤ 20 %) | 13.34 / 10.41 / 8.97 % (rises 7 to 15 of the one main run, against the lock window's own line); with the loop opened 14.56 % at tt, inside the row (runs/loop_open-tt.txt; signoff/pending: open_loop_agreement) | `loop` bench in the clean-clone CI of commit 453cb9d (runs/ci-453cb9d.txt): its main run against the model's step response at each corner's own figures | schematic against model |
-| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.607 / 0.605 / 0.608 MHz, bw_max 1.559 / 1.556 / 1.563 MHz, peaking 0.74 / 0.74 / 0.74 dB | `model` bench in the clean-clone CI of commit c802f36 (runs/ci-c802f36.txt); the same as its design runs (runs/model-m23.txt, runs/model-cpu.txt) | model on schematic blocks |
-| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.52 / 6.25 / 8.82 ps (the linear model holds at every corner, M23: the time-domain lane +0.40 / +0.44 / +0.11 dB on the same quantity, 3σ_e 0.45 / 0.40 / 0.48 of the TDC's half-window, no reading clipped) (an estimate from `.noise` and the ring's impulse sensitivity; by source in the table below) | `model` bench in the clean-clone CI of commit c802f36 (runs/ci-c802f36.txt), the same as its design runs (runs/model-m23.txt, runs/model-cpu.txt) | model estimate on schematic blocks |
-| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −34.0 / −33.1 / −39.9 dBc (the held channel 17 + 2⁻¹⁶ at tt and slow; it swings between −34 and −48 dBc when the DCO's bands move by ±0.07 %, runs/model-m23.txt); the project's own `spur_slow` row the same at slow | the same runs (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
-| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 5,059 / 5,190 / 4,720 cycles | the same runs | model |
-| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met**: 0.57 / 0.87 / 1.36 dB (read from the in-loop lane, design review V20) | the same runs | model |
+| settling run (≤ 100 ppm) | 58.6 / 21.4 / 32.2 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes at every corner (36 cycles, the counter fitted at the corner); with the loop opened 302.8 ppm at tt (runs/settle_open-tt.txt, the schematic DTC before this change's wire-load file and segment-end buffers) | `settle` bench in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt) | schematic, behavioural oscillator and counter |
+| model agreement on the phase-step response (≤ 20 %) | 13.04 / 11.01 / 9.47 % (rises 7 to 15 of the one main run, against the lock window's own line); with the loop opened 14.56 % at tt, inside the row (runs/loop_open-tt.txt; signoff/pending: open_loop_agreement) | `loop` bench in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt): its main run against the model's step response at each corner's own figures | schematic against model |
+| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.608 / 0.606 / 0.609 MHz, bw_max 1.561 / 1.558 / 1.565 MHz, peaking 0.74 / 0.74 / 0.74 dB | `model` bench in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt) | model on schematic blocks |
+| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.51 / 6.26 / 8.82 ps (the linear model holds at every corner, M23: 3σ_e inside the TDC's half-window, the time-domain lane within 1 dB on the same quantity) (an estimate from `.noise` and the ring's impulse sensitivity; by source in the table below, from the design runs of runs/model-m23.txt) | `model` bench in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt) | model estimate on schematic blocks |
+| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −39.6 / −33.4 / −40.3 dBc (at tt and slow it swings between −34 and −48 dBc when the DCO's bands move by ±0.07 %, runs/model-m23.txt); the project's own `spur_slow` row the same at slow | the same runs (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
+| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 5,000 / 5,228 / 4,725 cycles | the same runs | model |
+| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met**: 0.46 / 0.93 / 1.19 dB (met at tt only; read from the in-loop lane, design review V20) | the same runs | model |
 | logic bench (0 failed checks) | 0 failed checks (77 checks in 17 cases) | `logic` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) | RTL against the cycle model |
 | S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 52 events, loop gain 0.587 to 2.281, bandwidth 0.498 to 3.434 MHz; peaking 1.09 dB met (the band records under trap; doc/notes/drift-hop-fine-gain.md, doc/notes/dco-s1-fine-gain.md) | `drift` bench at tt, design run build/D4-drift-tt (runs/loop-cycle-budget.txt) | model on schematic band records |
 | bias start-up release, the project's own rows at every corner, −40 and 125 °C, 1.71 and 1.89 V, 4 fixed seeds at tt (injecting device ≤ 1e−4 of the core current; VBN within 0.01 % of its value without the start-up; sense ≥ 2 × its pull-up) | injecting device at most 6.4e−7 of the core current, VBN within 0.00023 %, the sense 8.8 to 31.7 times its pull-up | `bias_release` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (44 operating points) | schematic |
@@ -365,7 +365,7 @@ places them and wires them into the one cell `dtc`, and writes `build/layout/dtc
 and LAST tracks and the code pins, the code latch at the right, the segment-enable tracks, the 65-stage line at a
 3.6 µm column pitch, the 64 tap wires (straight met2, 1.0 µm, all alike), the tap select with its two mirrored
 trees, and the fine segment beside the select's outputs A and B. The select and slice wires leave the latch on met2
-and cross on met3, A and B on met4; met2 spines at both sides tie the parts' met1 rails. The cell is 309 × 124 µm
+and cross on met3, A and B on met4; met2 spines at both sides tie the parts' met1 rails. The cell is 311.4 × 123.9 µm
 (38,582 µm², `dtc.area_um2`). Every net that a bench probes is labelled: T0 … T63, LAST, SA0, SO4 and EN3 in the
 cell, and the parts' inner nets M[2], E2[0], X and LE (`xline_m[2]`, `xmux_e2[0]`, `xfine_x`, `xlatch_le` in the flat
 extraction). `make layout-png` draws doc/img/dtc_layout.png from the GDS (layout/dtc_png.py, KLayout).
@@ -412,11 +412,11 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 
 | bench | made of | rows | CPU a run at slow | budget |
 |---|---|---|---|---|
-| loop | its own calibration, a 2-cycle pilot, one 16-cycle main run (18 full-deck cycles), one ngspice at a time | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 3,414 s of ngspice (tt 3,951 s, fast 4,452 s; the clean-clone CI of commit 453cb9d, runs/ci-453cb9d.txt, where the same decks cost 8 to 14 % more a point than in CI of commit c802f36: 3,264 / 3,771 / 4,378 s with 17 cycles; a design run at fast beside two others 3,553 s, runs/loop-16-cycles.txt) | 4,000 s: over at fast |
-| settle | its own calibration (with the counter's fit), a 2-cycle pilot, 36 cycles from 0.05 UI and a preset 300 ppm off, one ngspice at a time | settle | 4,097 s of ngspice (tt 4,554 s, fast 4,950 s; the same CI run, its main run's points those of CI of commit c802f36, which took 3,761 / 4,233 / 4,627 s) | 4,000 s: over |
+| loop | its own calibration, a 2-cycle pilot, one 16-cycle main run (18 full-deck cycles), one ngspice at a time | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 3,169 s of ngspice (tt 3,911 s, fast 4,191 s; the clean-clone CI of commit 081c736, runs/ci-081c736.txt; that of commit 453cb9d 3,414 / 3,951 / 4,452 s, runs/ci-453cb9d.txt; a design run at fast beside two others 3,553 s, runs/loop-16-cycles.txt) | 4,000 s: over at fast |
+| settle | its own calibration (with the counter's fit), a 2-cycle pilot, 36 cycles from 0.05 UI and a preset 300 ppm off, one ngspice at a time | settle | 3,790 s of ngspice (tt 4,239 s, fast 4,653 s; the same CI run; that of commit 453cb9d 4,097 / 4,554 / 4,950 s) | 4,000 s: over at tt and fast |
 | dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over |
 | dco | every band at two fine codes, a band step, a supply-ramp start | dco_low, dco_high, band_overlap | 222 s at slow (tt 213 s, fast 908 s, its supply-ramp start 582 s of it: runs/dco-cpu-fast.txt) | 300 s: over at fast |
-| model | the block measurement (section 5.4), then the model, one ngspice at a time | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor, and the project's own spur_slow | 676 s of ngspice (tt 650 s, fast 868 s; runs/model-cpu.txt) | 900 s |
+| model | the block measurement (section 5.4), then the model, one ngspice at a time | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor, and the project's own spur_slow | 538 s of ngspice (tt 596 s, fast 748 s; the clean-clone CI of commit 081c736, runs/ci-081c736.txt; design runs 676 / 650 / 868 s, runs/model-cpu.txt) | 900 s |
 | logic | cocotb + Icarus, 17 cases around the cycle model | logic_bench | 127 s, no corners (CI of commit 0b78142) | 5 min |
 | logic_reset | Icarus, pll_top | logic_reset | a few seconds, no corners | 1 min |
 | drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; one after the other), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 406 s of CPU at tt (371 s of ngspice; design run build/D4-drift-tt, runs/loop-cycle-budget.txt; its rows are at tt only), the model about 33 s | 600 s |

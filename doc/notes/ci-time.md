@@ -99,6 +99,16 @@ CI passes 120 minutes does not land.
    the faults 779 s. The settle bench at fast (4,950 s of ngspice) ended 82.9 min in, and the dco bench at fast,
    started 72.5 min in, ended the spec group at 83.3 min.
 
+11. The change of commit 081c736 (the DTC drawn, issue of the drawn DTC): no new lever. Measured first: ngspice's
+   netlist set-up with the kit's models grows with the square of the FETs without `ngbehavior=hsa` (a row of 100,
+   400 and 1,600 kit nfets: 0.9, 5.4 and 65 s of subcircuit expansion; 1.4 and 3.7 s with it), but signoff's own
+   .spiceinit and the benches' (loopbench.py) already set it, so the DTC bench's runs spend seconds there, not
+   minutes. Its clean-clone CI (runs/ci-081c736.txt) ran alone on the machine: exit 0, signoff/dtc.toml SIGNOFF PASS
+   in about 5 min, then signoff/pll.toml SIGNOFF OPEN with its spec group in 4,767 s and faults in 520 s; 5,629 s
+   (93.8 min) and 37,226 s of CPU. The same decks cost less a point than in CI of commit 453cb9d (loop 3,911 / 3,169 /
+   4,191 s, settle 4,239 / 3,790 / 4,653 s, model 596 / 538 / 748 s): the run-to-run spread of this machine, not a
+   change of the benches. The drawn DTC's own configuration adds about 5 min of wall and some 700 s of CPU.
+
 **Cause.** The two long benches cost 60 to 110 s of CPU a reference cycle under CI's load (every one of ~1,500 to
 2,000 devices evaluated at 1,100 to 1,200 time points a cycle, trtol = 1 forced by the XSPICE parts, which the DTC's
 and TDC's timing needs); signoff starts them after the dco, model and dtc benches (the order of the locked rows),
