@@ -373,7 +373,7 @@ extraction). `make layout-png` draws doc/img/dtc_layout.png from the GDS (layout
 ![The drawn DTC](doc/img/dtc_layout.png)
 
 `signoff run signoff/dtc.toml` judges the drawn cell alone; its checks and its one row are given in the table below
-(design run of this change, build/signoff/dtc, extracted).
+(the clean-clone CI of commit 081c736, runs/ci-081c736.txt, the same as its design run build/signoff/dtc; extracted).
 
 | check or row | result |
 |---|---|
