@@ -177,7 +177,6 @@ proc dtc {} {
             if {$x > $x1 && $x < $x2} { apply $V1 $R $x [expr {$y + 0.24}] }
         }
     }
-    # the latch's rails start 0.19 in from its edge
     units $u0
     select clear
 }
