@@ -37,10 +37,9 @@ xcb5 CS5 VSS VSS VDDB VDDB C5 sky130_fd_sc_hd__buf_2
 xcb6 CS6 VSS VSS VDDB VDDB C6 sky130_fd_sc_hd__buf_2
 xcb7 CS7 VSS VSS VDDB VDDB C7 sky130_fd_sc_hd__buf_2
 
-* ---- the DTC with its estimated wire loads, and snap's input as its load (a kit inv_2 and 10 fF of wire) ----
-.include spice/dtc.spice
+* ---- the drawn DTC (signoff supplies its extracted netlist), and snap's input as its load (a kit inv_2 and 10 fF
+* of wire) ----
 xdtc FREF_P C0 C1 C2 C3 C4 C5 C6 C7 FREF_DLY VDD VSS dtc
-.include spice/dtc_wires.spice
 xload FREF_DLY VSS VSS VDDB VDDB SNAPIN sky130_fd_sc_hd__inv_2
 cload FREF_DLY 0 10f
 

@@ -211,7 +211,7 @@ def dtc_run(env: dict, seq: list[int], name: str, extra_save: list[str] = ()) ->
     ref = lb.pwl_clock("ref", "REFIN", rises, vdd)
     top = lb.DTC_CAL_TOP.format(vdd=vdd, refsrc=ref, codesrc=_code_sources(seq, rises, vdd))
     if extra_save:
-        top += _alias_lines()
+        top += _alias_lines(env)
     taps = [f"v(xdtc.t{j})" for j in range(64)]
     save = ["v(REFIN)", "v(FREF_P)", "v(FREF_DLY)"] + taps + list(extra_save)
     tstop = rises[-1] + 12e-9
@@ -854,9 +854,9 @@ REF_STAGES = [
     ("outa", "xdtc.xfine.x", "xdtc.xfine.xb", 1),
     ("outb", "xdtc.xfine.xb", "FREF_DLY", 1),
 ]
-def _alias_lines() -> str:
+def _alias_lines(env: dict) -> str:
     """Unit-gain copies of the stages' output nodes (kit names with brackets cannot be saved or probed)."""
-    return "".join(f"eal_{s} al_{s} 0 {out} 0 1\n" for s, _, out, _ in REF_STAGES)
+    return "".join(f"eal_{s} al_{s} 0 {lb.dtc_node(env, out)} 0 1\n" for s, _, out, _ in REF_STAGES)
 
 
 def _dtc_noise_nodes() -> list[str]:
@@ -905,13 +905,14 @@ def ref_noise(env: dict, pts: dict) -> dict:
     code = "".join(f"vc{b} C{b} 0 dc {((DTC_NOISE_CODE >> b) & 1) * vdd:g}\n"
                    f"xc{b} C{b} 0 0 VDDD VDDD C{b}b sky130_fd_sc_hd__buf_2\n" for b in range(8))
     top = lb.DTC_CAL_TOP.format(vdd=vdd, refsrc="", codesrc=code)
-    top += f"vhle xdtc.xlatch.le 0 dc {vdd:g}\nvhx xref.x 0 dc 0\n" + _alias_lines() + NOISE_IN
+    top += (f"vhle {lb.dtc_node(env, 'xdtc.xlatch.le')} 0 dc {vdd:g}\nvhx xref.x 0 dc 0\n" + _alias_lines(env)
+            + NOISE_IN)
     # nodes off the path that would sit at their trip points behind a held stage, fixed at a rail so that each
     # operating point converges at once (each drives only gates of the path, so no stage's bias or load moves):
     # the line's taps 0 and 3 (the rest of the line and tap 0's inverter), the CLK_REF branch, and the resets of
     # the code latch's and snap's flip-flops (their loops have no defined DC state with a clock at mid-rail)
     top += (f"vfx_t0 xdtc.t0 0 dc {vdd:g}\nvfx_t3 xdtc.t3 0 dc 0\nvfx_ck CLK_REFa 0 dc {vdd:g}\n"
-            "vfx_lr xdtc.xlatch.rstb 0 dc 0\nvfx_sr xsnap.rstb 0 dc 0\n")
+            f"vfx_lr {lb.dtc_node(env, 'xdtc.xlatch.rstb')} 0 dc 0\nvfx_sr xsnap.rstb 0 dc 0\n")
     nodes = []
     for _, inp, out, _ in REF_STAGES:
         for n in (inp, out):
@@ -919,7 +920,7 @@ def ref_noise(env: dict, pts: dict) -> dict:
                 nodes.append(n)
     for n in nodes:
         i = _nid(n)
-        top += f"vh_{i} hm_{i} 0 dc 0\nrh_{i} {n} hm_{i} 1e12\nhs_{i} hs_{i} 0 vh_{i} 1\n"
+        top += f"vh_{i} hm_{i} 0 dc 0\nrh_{i} {lb.dtc_node(env, n)} hm_{i} 1e12\nhs_{i} hs_{i} 0 vh_{i} 1\n"
     # REFIN has no other driver: hold it through its resistor at all times
     top = top.replace("rh_refin REFIN hm_refin 1e12", "rh_refin REFIN hm_refin 1e-3")
     # one deck: every second stage at once in one operating point (parity 0, then 1), a .noise a stage

@@ -98,10 +98,36 @@ def includes(env: dict, levels: list[str], name: str, body: str = "") -> str:
         p = env["dir"] / f"{name}_stdcells.spice"
         p.write_text("* kit std cells used by the levels above the leaf cells (copied from the kit's SPICE)\n" + extra)
         lines.append(f".include {p}")
+    drawn, leaves = dtc_in_netlist(have)
+    if drawn:
+        levels = [lv for lv in levels if lv != "spice/dtc.spice"]   # the netlist's own dtc (extracted) stands
     lines += [f".include {ROOT / p}" for p in levels]
-    if "spice/dtc.spice" in levels and re.search(r"(?m)^xdtc ", body):
-        lines.append(f".include {ROOT / DTC_WIRES}")   # the schematic DTC's wire loads, beside its instance
+    if leaves:
+        # the schematic DTC's estimated wire loads, beside its instance: xdtc at the top, or inside pll_analog
+        if re.search(r"(?m)^xdtc ", body):
+            lines.append(f".include {ROOT / DTC_WIRES}")
+        elif re.search(r"(?m)^xpll ", body):
+            p = env["dir"] / f"{name}_dtc_wires.spice"
+            p.write_text("* spice/dtc_wires.spice for the DTC inside xpll (written by maaedgepredictclock.loopbench)\n"
+                         + re.sub(r"(?m)^([^*\s]\S* )", r"\1xpll.", (ROOT / DTC_WIRES).read_text()))
+            lines.append(f".include {p}")
     return "\n".join(lines) + "\n"
+
+
+def dtc_in_netlist(netlist: str) -> tuple[bool, bool]:
+    """Which DTC the leaf-cell netlist holds: (a cell dtc of its own, i.e. the drawn cell's extraction or its
+    whole schematic; the DTC's leaf schematics, which take the estimated wire loads of spice/dtc_wires.spice)."""
+    return (re.search(r"(?im)^\.subckt dtc\s", netlist) is not None,
+            re.search(r"(?im)^\.subckt dtc_line\s", netlist) is not None)
+
+
+def dtc_node(env: dict, node: str) -> str:
+    """A net inside the DTC by its schematic path (xdtc.xline.m[2]): the drawn cell's extracted netlist is flat,
+    with the inner nets named part_net (xdtc.xline_m[2])."""
+    drawn, leaves = dtc_in_netlist(Path(env["SIGNOFF_NETLIST"]).read_text())
+    if drawn and not leaves:
+        return re.sub(r"^(xdtc\.)(x[a-z]+)\.", r"\1\2_", node)
+    return node
 
 
 def failures(log: str) -> list[str]:
@@ -963,8 +989,7 @@ def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: fl
             if n != 1:
                 raise BenchError(f"spice/pll_analog.spice: instance {inst} not found for the behavioural swap")
         text = text.replace(".subckt pll_analog ", ".subckt pll_analog_beh ").replace(
-            ".ends pll_analog", ".ends pll_analog_beh").replace(
-            f".include {Path(DTC_WIRES).name}", f".include {ROOT / DTC_WIRES}")
+            ".ends pll_analog", ".ends pll_analog_beh")
         p = env["dir"] / "pll_analog_beh.spice"
         p.write_text("* pll_analog with behavioural stand-ins for " + ", ".join(swap)
                      + " (written by maaedgepredictclock.loopbench; never the loop bench's deck)\n" + text)

@@ -4,9 +4,10 @@
 * Moved unchanged from the leaf schematics (xschem/dtc_line.sch, dtc_mux.sch, dtc_fine.sch), whose ideal
 * capacitors LVS refuses. Each node is named from the scope that holds the DTC instance xdtc (xdtc.xline.M[3] is
 * the line's inner net M[3]); the fine cell's output Y is the DTC's port FREF_DLY. The loads go to ground, where
-* the schematic took them to the DTC's VSS, which every bench holds at 0 V. A deck that instantiates xdtc
-* includes this file beside it (spice/pll_analog.spice inside its own body); the drawn DTC's extracted netlist
-* takes the place of both.
+* the schematic took them to the DTC's VSS, which every bench holds at 0 V. The benches of signoff/pll.toml take
+* the drawn DTC's extracted netlist, which carries its own wiring; this file serves only a run on the DTC's leaf
+* schematics (signoff sim --schematic), where maaedgepredictclock.loopbench includes it beside xdtc (a copy with
+* the prefix xpll. where the DTC sits inside pll_analog).
 
 * ---- dtc_line: 2 fF: tap wire, ~10 um of met1/met2 at 0.2 fF/um from the stage to the tap's own inverter ----
 CW_line_CT_64 xdtc.xline.T[64] 0 2f

@@ -43,7 +43,6 @@ xbf7  F7 VSS VSS VDDD VDDD F7b sky130_fd_sc_hd__buf_2
 xref  REFIN FREF_P CLK_REFa ENb VDD VSS ref_buf
 xbias ENb BYPb VBN VBP VDD VSS bias
 xdtc  FREF_P C0b C1b C2b C3b C4b C5b C6b C7b FREF_DLY VDD VSS dtc
-.include dtc_wires.spice
 xsnap FREF_DLY CKV CKG STB START VDD VSS snap
 xtdc  START CKG TQa0 TQa1 TQa2 TQa3 TQa4 TQa5 TQa6 TQa7 VDD VSS tdc
 xdco  B0b B1b B2b B3b B4b F0b F1b F2b F3b F4b F5b F6b F7b VBN VBP CKV VDD VSS dco

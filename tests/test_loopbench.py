@@ -122,8 +122,8 @@ def test_settle_deck_uses_the_behavioural_oscillator_and_counter(tmp_path):
     assert "pll_analog_beh" in deck
     # the other blocks stay the transistor ones
     assert re.search(r"(?m)^xdtc .* dtc$", text) and re.search(r"(?m)^xtdc .* tdc$", text)
-    # the copy lives in the run folder, so it takes the DTC's wire loads by their absolute path
-    assert f".include {lb.ROOT / lb.DTC_WIRES}" in text and ".include dtc_wires.spice" not in text
+    # the copy holds no wire loads of its own: the drawn DTC's extraction carries them (lb.includes)
+    assert "dtc_wires" not in text
     (tmp_path / "pll_analog_beh.spice").unlink()
     loop = lb.loop_deck(env, regs, [10e-9, 30e-9], 20e-9, 40e-9, "loop")
     assert "dco_beh" not in loop and "cnt_beh" not in loop and "pll_analog_beh" not in loop
@@ -152,14 +152,35 @@ def test_each_deck_reads_its_corners_header(tmp_path):
         lb.corner_env()
 
 
-def test_dtc_wire_loads_go_beside_a_top_level_dtc_only(tmp_path):
+def test_dtc_wire_loads_go_only_with_the_dtc_leaf_schematics(tmp_path):
     env = fake_env(tmp_path)
     wires = f".include {lb.ROOT / lb.DTC_WIRES}"
-    assert wires in lb.includes(env, ["spice/dtc.spice"], "t", "xdtc FREF_P C0 C1 C2 C3 C4 C5 C6 C7 FREF_DLY VDD 0 dtc\n")
-    # the loop deck holds the DTC inside pll_analog, whose body includes the loads itself
-    assert wires not in lb.includes(env, lb.LEVELS, "t", "xpll REFIN EN BYP pll_analog\n")
-    assert ".include dtc_wires.spice" in (lb.ROOT / "spice/pll_analog.spice").read_text()
-    assert "xdtc." in (lb.ROOT / lb.DTC_WIRES).read_text()
+    top_dtc = "xdtc FREF_P C0 C1 C2 C3 C4 C5 C6 C7 FREF_DLY VDD 0 dtc\n"
+    # the leaf schematics: the loads go beside a top-level xdtc, and with the prefix xpll. beside the loop's
+    (tmp_path / "cells.spice").write_text("* cells\n.subckt dtc_line A B\n.ends\n")
+    inc = lb.includes(env, ["spice/dtc.spice"], "t", top_dtc)
+    assert wires in inc and f".include {lb.ROOT / 'spice/dtc.spice'}" in inc
+    inc = lb.includes(env, lb.LEVELS, "t", "xpll REFIN EN BYP pll_analog\n")
+    assert wires not in inc and f".include {tmp_path / 't_dtc_wires.spice'}" in inc
+    copy = (tmp_path / "t_dtc_wires.spice").read_text().splitlines()
+    loads = [ln for ln in copy if ln.startswith("CW_")]
+    assert len(loads) > 200 and all(ln.split()[1].startswith("xpll.") for ln in loads)
+    assert "CW_fine_CY xpll.FREF_DLY 0" in "\n".join(loads) and loads[1].split()[1] == "xpll.xdtc.T63"
+    assert lb.dtc_node(env, "xdtc.xline.m[2]") == "xdtc.xline.m[2]"
+    # the drawn cell (one flat subckt dtc): no loads, no spice/dtc.spice, and its inner nets named part_net
+    (tmp_path / "cells.spice").write_text("* cells\n.SUBCKT dtc FREF_P C0 VDD VSS\n.ends\n")
+    for body in (top_dtc, "xpll REFIN EN BYP pll_analog\n"):
+        inc = lb.includes(env, lb.LEVELS, "u", body)
+        assert "dtc_wires" not in inc and "spice/dtc.spice" not in inc and "spice/pll_analog.spice" in inc
+    assert lb.dtc_node(env, "xdtc.xline.m[2]") == "xdtc.xline_m[2]"
+    assert lb.dtc_node(env, "xdtc.xlatch.le") == "xdtc.xlatch_le" and lb.dtc_node(env, "xdtc.a") == "xdtc.a"
+    assert lb.dtc_node(env, "FREF_DLY") == "FREF_DLY"
+    # the whole schematic as one cell (signoff sim --schematic) keeps its leaves: loads and paths as drawn
+    (tmp_path / "cells.spice").write_text("* cells\n.subckt dtc A\n.ends\n.subckt dtc_line A B\n.ends\n")
+    inc = lb.includes(env, ["spice/dtc.spice"], "v", top_dtc)
+    assert wires in inc and "spice/dtc.spice" not in inc
+    assert lb.dtc_node(env, "xdtc.xline.m[2]") == "xdtc.xline.m[2]"
+    assert "dtc_wires" not in (lb.ROOT / "spice/pll_analog.spice").read_text()
 
 
 def test_missing_corner_is_refused(monkeypatch):
