@@ -294,14 +294,17 @@ def measure_dtc(env: dict) -> dict:
     # (at fast its segments stayed gated): a warm-up cycle, then the code that runs every tap. One transient: cut
     # in two (each after a warm-up cycle) it moved the transfer by up to 0.5 ps and the model's spur at slow by
     # 8 dB (runs/model-bench-wall.txt)
-    seq = [DTC_TOP_CODE, DTC_TOP_CODE] + full_codes
+    # The fine codes are read after one more cycle at the first of them: a cycle that follows a code-252 cycle carries
+    # the code latch's history (on the drawn cell as first drawn, code 8 after 252 read 102 ps early at slow, one tap:
+    # doc/notes/dtc-history-model.md), which the drawn DTC's own history row judges; the transfer is the static one.
+    seq = [DTC_TOP_CODE, DTC_TOP_CODE, full_codes[0]] + full_codes
     r = dtc_run(env, seq, "blk_dtc", extra_save=_dtc_noise_nodes())
     r["cycles"] = r["cycles"][1:]
     cyc = r["cycles"]
     top = cyc[0]["taps"]
     if len(top) != 64:
         raise BlockError(f"DTC: the code-{DTC_TOP_CODE} cycle ran {len(top)} of 64 taps")
-    full = {c["code"]: c["delay"] for c in cyc[1:]}
+    full = {c["code"]: c["delay"] for c in cyc[2:]}
     step = (full[full_codes[-1]] - full[full_codes[0]]) / (full_codes[-1] - full_codes[0])
     if not step > 0:
         raise BlockError(f"DTC: step {step * 1e12:.2f} ps is not positive")
@@ -1072,7 +1075,7 @@ def _ref_part(env: dict, res: dict) -> None:
     dtc = measure_dtc(env)
     res["dtc"] = dtc
     cyc = dtc["run"]["cycles"]
-    k = [c["code"] for c in cyc].index(DTC_NOISE_CODE)
+    k = max(i for i, c in enumerate(cyc) if c["code"] == DTC_NOISE_CODE)   # the fine codes' cycle, latch at rest
     t_p = cyc[k]["t_p"]
     pts = stage_points(dtc["run"]["raw"], env["vdd"], t_p - 2e-9, t_p + cyc[k]["delay"] + 0.5e-9)
     del dtc["run"]

@@ -280,7 +280,8 @@ def test_ref_noise_is_one_deck_each_parity_at_one_operating_point(tmp_path, monk
     monkeypatch.setattr(B, "_run_plain", run)
     monkeypatch.setattr(B.lb, "includes", lambda *a, **k: "")
     monkeypatch.setattr(B, "read_wrdata", lambda path, f_grid=B.NOISE_F: np.ones_like(f_grid))
-    env = {"vdd": 1.8, "SIGNOFF_CORNER": "tt", "dir": tmp_path}
+    (tmp_path / "cells.spice").write_text("* the DTC's leaf schematics\n.subckt dtc_line A\n.ends\n")
+    env = {"vdd": 1.8, "SIGNOFF_CORNER": "tt", "dir": tmp_path, "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
     out = B.ref_noise(env, {s: {"vin": 0.1 * (i + 1)} for i, (s, _, _, _) in enumerate(B.REF_STAGES)})
     assert list(decks) == ["blk_refnoise"] and sorted(out) == sorted(s for s, _, _, _ in B.REF_STAGES)
     deck = decks["blk_refnoise"]
