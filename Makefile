@@ -1,15 +1,5 @@
-# maaedgepredictclock: builds everything from source.
-#   make netlists          xschem leaf cells -> build/sch/*.spice
-#   make cosim             the logic as a d_cosim model (Verilator through ngspice vlnggen)
-#   make loop              the main job: the closed loop at tt on transistors (started in lock), its progress,
-#                          figures and doc/img/lock_transient.png
-#   make check             what CI runs: build, pytest, then signoff on every signoff/*.toml (dtc, pll), whole
-#   make layout            the drawn DTC (layout/dtc.tcl) -> build/layout/dtc.gds
-#   make loop-full CORNER=tt   the full transistor loop from a phase error until settled, recorded in runs/
-#   make open-loop CORNER=tt   the loop bench's runs and the settling run with the loop opened, recorded in runs/
-#   make startup-sweep     bias start-up at ss -40 C and ff 125 C, recorded in runs/
-#   make dco-convergence   the DCO under the loop bench's integration method, step halved, at tt, slow and fast, in runs/
-#   make bench-NAME CORNER=tt  one bench of signoff/pll.toml at one corner (dco, dtc, loop, settle, bias_tb, ...)
+# maaedgepredictclock: builds everything from source. `make help` lists every target with what it needs and how
+# long it takes (figures of the runs in runs/ that it names).
 # Every simulation is one thread (signoff's .spiceinit sets num_threads=1); seeds are fixed.
 
 SHELL      := /bin/bash
@@ -23,10 +13,69 @@ CONFIG     := signoff/pll.toml
 SCH        := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/sch/%.spice,$(SCH))
 
-.PHONY: all netlists layout layout-png check test loop loop-full settle open-loop startup-sweep dco-convergence cpu-slow phase-noise
+.PHONY: help all netlists layout layout-png check test loop loop-full settle open-loop startup-sweep dco-convergence cpu-slow phase-noise
 all: netlists layout cosim
 
 include rtl/rtl.mk
+
+# ---- make help: the lines below that start with "#:" are its text
+#: make TARGET: what each target does and needs, and how long it took in the run named (runs/). Times are wall
+#: unless CPU is said; every simulation is one ngspice thread; CI's machine has 8 cores. Tools: README section 6.
+#:
+#: Build (the SKY130 kit under $PDK_ROOT)
+#:   all                  netlists, layout and cosim
+#:                        11.3 s from an empty build/ (runs/make-times.txt)
+#:   netlists             xschem: the leaf cells to build/sch, and build/sch/dtc.spice for LVS
+#:                        1.2 s (runs/make-times.txt)
+#:   layout               Magic: the drawn DTC (layout/dtc.tcl) to build/layout/dtc.gds
+#:                        1.1 s (runs/make-times.txt)
+#:   layout-png           KLayout and the GDS: doc/img/dtc_layout.png
+#:                        2.4 s, its command writing into build/ (runs/make-times.txt)
+#:   cosim                ngspice's vlnggen and Verilator: the logic as a d_cosim model, build/cosim/pll_cosim.so
+#:                        9.1 s (runs/make-times.txt)
+#:   rtl-lint             Verilator --lint-only on the logic
+#:                        0.5 s (runs/make-times.txt)
+#:   logic-reset          Icarus: pll_top's outputs known after reset (prints unknown_outputs)
+#:                        0.1 s (runs/make-times.txt)
+#:   cells                Yosys (read_slang) and ABC on sky130_fd_sc_hd: the logic's cell count
+#:                        18.3 s (runs/make-times.txt)
+#:   rtl-identity REF=c   Icarus and git: the test mode against commit c's logic, recorded in runs/rtl-identity.txt
+#:                        no time recorded (runs/rtl-identity.txt holds the result only)
+#:
+#: Test and sign-off
+#:   test                 netlists and cosim (the tests never read the layout); pytest, pytest-xdist, Icarus, ngspice
+#:                        66 s with 8 jobs (275 passed, the clean-clone CI of commit 081c736, runs/ci-081c736.txt);
+#:                        39 s with TEST_JOBS=2 (275 passed, runs/make-times.txt)
+#:   check                all and test, then signoff run on signoff/dtc.toml and signoff/pll.toml, whole (what CI runs)
+#:                        5,629 s (93.8 min) and 37,226 s of CPU on 8 cores, alone on the machine (the clean-clone
+#:                        CI of commit 081c736, runs/ci-081c736.txt); only a last line of SIGNOFF PASS is signed off
+#:   bench-NAME CORNER=C  all and signoff: one bench of signoff/pll.toml at one corner
+#:                        CPU at slow (runs/cpu-slow.txt): loop 3,169 s and settle 3,790 s of ngspice (CI of commit
+#:                        081c736), model 676 s, dco 222 s, dtc 216 to 274 s plain, r2_timing 763 s, retime_tb 237 s,
+#:                        snap_tb 234 s, cnt_tb 229 s, tdc_tb 196 s, ref_buf_tb 13.7 s, bias_tb 3.7 s
+#:
+#: Recorded runs (each writes its record into runs/; start the long ones with nohup)
+#:   loop CORNER=tt       all, signoff and matplotlib: the loop bench, its figures and doc/img/lock_transient.png
+#:                        3,911 s of ngspice CPU at tt, one ngspice at a time (the loop bench in the clean-clone CI of
+#:                        commit 081c736); 4,844 s beside 5 to 9 other simulations (design run build/L4-loop-tt,
+#:                        runs/loop-cycle-budget.txt)
+#:   loop-full CORNER=tt  all and signoff: the whole transistor loop for 60 cycles from a 0.1 UI phase error
+#:                        never completed: stopped by hand after 51 min, its calibration and two placing runs (1,329 s
+#:                        of ngspice CPU) on an older loop bench (runs/loop-full-tt.txt)
+#:   settle CORNER=tt     all and signoff: the settling run (behavioural DCO and counter)
+#:                        4,239 s of ngspice CPU at tt (the settle bench in the clean-clone CI of commit 081c736)
+#:   open-loop CORNER=tt  all and signoff: loop_open and settle_open side by side, the hold bit set
+#:                        3,123 s and 3,625 s at tt (runs/loop_open-tt.txt, runs/settle_open-tt.txt)
+#:   startup-sweep        all and signoff: the bias start-up at ss -40 C and ff 125 C
+#:                        2.5 s and 2.2 s (runs/startup-sweep.txt)
+#:   dco-convergence      all and signoff: the DCO's step-halving test at tt, slow and fast side by side
+#:                        4,814 / 4,606 / 4,945 s at tt / slow / fast (runs/dco-convergence.txt; slow's rerun)
+#:   cpu-slow             all and signoff: the nine block benches at slow, one after another
+#:                        about 1,905 s of CPU, the sum of their figures in runs/cpu-slow.txt
+#:   phase-noise BLOCKS=f python (numpy, scipy, matplotlib) and a model bench's blocks.json: doc/img/phase_noise.png
+#:                        the model alone 23 to 28 s (runs/cpu-slow.txt, model row)
+help:
+	@sed -n 's/^#: \{0,1\}//p' $(firstword $(MAKEFILE_LIST))
 
 netlists: $(NETLISTS) $(BUILD)/sch/dtc.spice
 
@@ -50,9 +99,10 @@ $(BUILD)/sch/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../$(BUILD)/sch $*.sch > /dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-# pytest on the machine's cores (pytest-xdist): nothing else runs while it does
+# pytest on the machine's cores (pytest-xdist): nothing else runs while it does. The tests read the leaf netlists
+# (build/sch) and the d_cosim model (build/cosim), never the layout, so `make test` does not draw the DTC.
 TEST_JOBS  ?= 8
-test: all
+test: netlists cosim
 	$(PYTHON) -m pytest -q -n $(TEST_JOBS) tests
 
 # The layout plot of the datasheet (doc/img/dtc_layout.png), drawn by KLayout from the GDS.
@@ -61,7 +111,7 @@ layout-png: $(BUILD)/layout/dtc.gds
 	  -rd png=doc/img/dtc_layout.png -r layout/dtc_png.py
 
 # The README's test command: pytest, then the whole sign-off of every configuration in signoff/ (the drawn DTC's,
-# then the PLL's); it fails if any of them fails.
+# then the PLL's); it fails if any of them fails. `all` draws the layout, which signoff/dtc.toml checks.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: all test
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc

@@ -490,8 +490,9 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
      - serious
      - VBN has a memory of about 0.3 ms; a 3-LSB code step kicks it by +22 uV (+91 ppm) within 70 ns.
      - VBN held at low impedance at the DCO; the kick measured over at least 200 ns.
-     - Not built (the cell is later work). The loop bench settles the DCO a second time at the near codes'
-       estimate, so the loop decks start within a code of the snapshot's (loopbench.choose_band, T_RESETTLE).
+     - Not built (the cell is later work; signoff/pending: dco_vbn_memory). The loop bench settles the DCO a second
+       time at the near codes' estimate, so the loop decks start within a code of the snapshot's
+       (loopbench.choose_band, T_RESETTLE).
    * - V26
      - serious
      - The fine DAC's reference chain sets the DCO's flicker (-98.7 dBc/Hz at 1 MHz from the DAC path at fast).
@@ -506,7 +507,7 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
        drain at its own code's level.
      - The benches' part built: each DAC unit's drain and bit inverter start at the level that the snapshot's units
        of the same bit held (loopbench.dac_levels, dac_values; tests/test_loopbench.py). The cell's part is later
-       work.
+       work (signoff/pending: dco_dac_drain_settle).
    * - V28
      - serious
      - M23 compared the lane's phase at the reference rises with the continuous phase: +1.07 dB at tt, no jitter
@@ -519,12 +520,13 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
      - serious
      - The loop filter's truncations below OTW's Q.4 are unshaped: 1.16 ps at gain 0.70.
      - The dropped bits carried into the Sigma-Delta's accumulator; the model follows the RTL.
-     - The model carries the term as a source of its own (M14t, 1.2 to 1.6 ps); the RTL's carry is later work.
+     - The model carries the term as a source of its own (M14t, 1.2 to 1.6 ps); the RTL's carry is later work
+       (signoff/pending: filter_truncation_carry).
    * - V30
      - minor
      - The spur row's channels miss the near-integer fraction from the upper side (-34.8 dBc at tt).
      - The channel set holds the near-integer fraction from both sides at each integer end and one in between.
-     - Not built (later work).
+     - Not built (later work; signoff/pending: spur_channels_both_sides).
    * - V31
      - minor
      - The model bench wrote the ring's frequency as 900 MHz where it ran at 889.88 MHz.
@@ -571,3 +573,190 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
        cycle after a code-255 cycle is 13.97 ps faster at slow (0.23 ps on the schematic), and its latch and decode
        take 5.06 ns after LAST falls at slow (1.18 ns on the schematic), so signoff/pll.toml's benches still hold
        the schematic DTC (signoff/pending: dtc_extracted_benches).
+
+Review of the drawn DTC and the one-solver landings (V37 to V47)
+----------------------------------------------------------------
+
+Three landings made every DCO and loop deck use one method (trap), cut the loop bench to 18 full-deck cycles,
+removed the calibration share, aimed the faults at short rows, and drew the DTC. The reviewers ran CI on a clean
+clone of b81f926 with nothing beside it (every one of its 122 figures equal to the record of CI 081c736,
+runs/ci-081c736.txt), read the DTC's extraction net by net and reran its DNL bench at slow, once as drawn and once
+with the odd tree's excess capacitance added to the even tree, reran the loop and settle benches' analysis on that
+CI's raw files and against the model, and checked the documents figure by figure against the runs they name. The
+rows below give each case, its fix in the plan, and its test or run and state. V37 to V47 are worked on by the change
+that adds this section; none of them has a CI figure yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it, and its state
+   * - V37
+     - serious
+     - The tap select's two trees are not drawn alike: O3 8.02 fF against E3 6.87, O4 10.51 against 8.65, B 44.2
+       against A 41.6. The odd path is 15.75 ps late at slow, the tap intervals alternate 85.8 / 117.1 ps, and about
+       7.8 ps of INL sits in every mismatch sample (sample 2 16.44 ps against 15). With the excess added to the even
+       tree the intervals read 102.4 / 100.2 ps and the DNL 5.69 ps (from 8.51).
+     - Both trees' level-3 to level-5 tracks in identical surroundings, each between VSS shields; every node of a
+       level within 0.05 fF of its mirror; A and B of equal length with a shield between them (under 1 fF).
+     - dtc_inl on the extracted cell at slow, 8 samples; the tap-step row (V40). The layout rebalance and the rows
+       are being built: in this change, see signoff/dtc.toml rows tap_step, history, latch_margin. The figures now
+       are the drawn cell's as first drawn (design run build/xdtc, runs/dtc-layout.txt, extracted): INL 9.15 and
+       16.44 ps in samples 1 and 2, DNL over codes 20 to 28 5.18 / 8.51 / 3.63 ps at tt / slow / fast. Not met yet.
+   * - V38
+     - serious
+     - The selects are driven weakly into long wires (108 to 201 fF with the gates, SE to SO 55 fF): after a
+       code-255 cycle SOB0 sits at 1.49 V when FREF_P rises, so a code-0 cycle after code 255 is 13.7 ps faster
+       than one from rest; spice/dtc_wires.spice holds no estimate for any select wire.
+     - Select drivers sized for the wire, the pairs spaced or shielded, the decode before the latch where slow needs
+       it: every select within 5 % of its rail 1 ns before the next FREF_P rise in both directions, and the history
+       effect under 1 ps at every corner.
+     - A history row (code 0 after 255 against code 0 from rest) and a latch row on the extracted cell: in this
+       change, see signoff/dtc.toml rows tap_step, history, latch_margin. As first drawn: 13.97 ps at slow, 0.48 /
+       0.24 ps at tt / fast (range_drawn's delays, design run build/signoff/dtc, runs/dtc-layout.txt). Not met yet.
+   * - V39
+     - serious
+     - The dtc bench reads the latch margin on the first crossing of three selects (SA0, SO4, EN3) on 0 to 255
+       only; the 95 % settle is 7.2 ns after LAST on 0 to 255 and 8.1 ns on 255 to 0, so the margin is -0.4 ns at
+       90 %, not the +1.41 ns printed.
+     - The margin is the last of all 26 selects' 95 % settling, in both directions, to the next FREF_P rise.
+     - The latch row (V38): in this change, see signoff/dtc.toml rows tap_step, history, latch_margin. Not met yet.
+   * - V40
+     - serious
+     - The planned layout fault (a detour of T6, 2 x 100 um of met3, 2.74 to 18.25 fF) cannot be caught by a DNL
+       row: the least-squares DNL over codes 20 to 28 spreads it (5.69 ps rebalanced, 6.8 to 8.2 detoured).
+     - A tap-step row of the project's own: the largest \|tap interval - mean\| over codes 20, 24 and 28, at most
+       5 ps at every corner; the layout fault aimed at it.
+     - The layout fault on the tap-step row at every corner: in this change, see signoff/dtc.toml rows tap_step,
+       history, latch_margin. The fault is not planted yet (signoff/pending: fault_dtc_tap_wire).
+   * - V41
+     - serious
+     - model_agreement cannot tell an opened loop from a live one: a dead loop reads 20.4 / 20.5 / 17.1 % from the
+       model alone and 14.56 % on transistors at tt (runs/loop_open-tt.txt), against 13.04 / 11.01 / 9.47 % live
+       (CI 081c736).
+     - The Sigma-Delta's phase removed from the output phase with the F and OTW words the run saves; the
+       comparison on the model's response to the same words; steps -0.05 UI at rise 4 and +0.05 UI at rise 11, read
+       over rises 7 to 15 (a dead loop 35 to 41 %, a live one 3.4 to 11.8 %, computed on the CI's raw files).
+     - model_agreement and the opened-loop record on the new schedule: the loop and settle benches' analysis in this
+       change (maaedgepredictclock/loopbench.py). Not run on transistors yet (signoff/pending: open_loop_agreement).
+   * - V42
+     - serious
+     - The lock rows read the Sigma-Delta's start, not the loop: in rises 1 to 7 the fine code sits at 121 in two of
+       six cycles where 9/16 are due; the least-squares 84.7 ppm at tt is 151.9 ppm by the end points of the same
+       edges (CI 081c736).
+     - The lock figure read after the Sigma-Delta's known phase is removed; dead-loop detection stays with
+       correction_sign and settle.
+     - lock_tt, lock_corners: the loop and settle benches' analysis in this change. Now 84.7 / 6.3 / 61.1 ppm on the
+       old reading (CI 081c736).
+   * - V43
+     - serious
+     - The settle row passes on a transient still falling: at tt the 16-cycle windows fall 124.4, 103.1, 86.4, 74.5,
+       58.6 ppm over the run's last windows; the 2-cycle pilot's placement is unused at every corner.
+     - The run ends settled within its 36 cycles: the last two 8-cycle windows within 20 ppm and the last 8 cycles'
+       phase within +-1 TDC step; the pilot goes where it is unused; the start's phase error on the side of the
+       standing error.
+     - settle and a project row on the last two windows: the loop and settle benches' analysis in this change. Now
+       58.6 / 21.4 / 32.2 ppm on the old reading (CI 081c736).
+   * - V44
+     - serious
+     - At fast the loop bench's main run does not start in lock: both pilot samples read the TDC at full scale, the
+       run starts at -0.0147 UI and OTW moves before the step; the model's K_DCO is not the deck's (765.8 / 741.7 kHz
+       against 706 / 784 kHz at tt / fast).
+     - A saturated pilot sample moves the placement by half the TDC window; model_agreement uses the deck's own code
+       step.
+     - model_agreement and correction_sign at fast: the loop and settle benches' analysis in this change.
+   * - V45
+     - moderate
+     - Nothing in the loop run shows the bias or a drift: VBN and VBP are not saved, the pilot's drift figure is
+       noise, and +11 ppm a cycle of drift would make an opened loop read 10 to 25 % on the built schedule.
+     - VBN and VBP saved; the per-code frequency trend printed, grouped by the previous code; a row of the project's
+       own at 3 ppm a cycle.
+     - The loop bench's drift row: the loop and settle benches' analysis in this change.
+   * - V46
+     - serious
+     - The bias release's inject and vbn rows carry samples and name no corners, so signoff runs them at tt only
+       (16 values each, CI 081c736); ff at 125 C, the leakiest case, is never judged.
+     - The two rows judged at every corner, at both temperature and supply ends.
+     - Twin rows bias_release_inject_corners and bias_release_vbn_corners in signoff/pll.toml, at every corner
+       without samples: in this change; no CI figure yet.
+   * - V47
+     - moderate
+     - The documents mix runs: README's section 4.9 gave the schematic range and INL of CI 453cb9d under the name of
+       CI 081c736; the jitter table by source is an offline model rerun on an older tree; "77 checks in 17 cases" was
+       in no record; the lock transient comes from a run that stopped on an error, read by a script not committed;
+       the DTC rows read met on the schematic; pending lacked V25, V27, V29, V30; there was no ``make help``.
+     - Every figure from the run it names; the DTC rows "schematic only" until the benches take the drawn cell;
+       every unbuilt finding in pending; a ``make help`` with each target's need and time.
+     - This documents pass: README checked figure by figure against the runs it names (section 4.9 from CI 081c736,
+       the jitter table and the lock transient labelled as what they are, the 77 checks sourced as tests/logic/
+       cases.py's plan, the DTC rows schematic only); ``make help`` with times from runs/ (runs/make-times.txt for
+       the build targets); ``make test`` on the netlists and the d_cosim model only. The new pending rows go to the
+       coordinator with this change. The datasheet generator is not built (signoff/pending:
+       jitter_budget_datasheet).
+
+Review of the modes' plan and the hop rule (V48, M1 to M5)
+----------------------------------------------------------
+
+Section 9 of the plan (spread spectrum and glitch-free retuning) was given with the requirements and the whole plan
+to one reviewer, who worked its cases through the discrete loop of section 3 (latency 3) by arithmetic, with no
+simulator. The plan carries the fixes. None of these is built yet; the last column names the part that will cover
+each. V48 is a fault of the hop rule that the drift rows already use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it, and its state
+   * - V48
+     - serious
+     - A hop's OTW jump uses the present K^_DCO, so a 10 % error leaves 10 % of the band's step (4.5 MHz at 900 MHz);
+       after the fixed 64 cycles of the ACQUIRE form the phase error is still 1.86 UI, and TRACK slips 103 cycles.
+     - The ACQUIRE form held after a hop until \|phi\| < 3 TDC steps for 64 cycles, the integer rule widened to +-4
+       meanwhile.
+     - Not built yet. The part: the hop rule in rtl/sequencer.sv and the model's ramp run (M21), judged by
+       drift_hold and the logic bench's hop case (signoff/pending: hop_acquire_hold).
+   * - M1
+     - blocker
+     - A glide at 0.25 %/us with the injection 10 % off stands at 293 ps against the +-76 ps window at fast: TRACK
+       saturates, slips and LOCKED falls; at 2 % still 59 ps.
+     - The injection step trimmed by sign LMS while FCW moves, frozen while a hop settles, to eps <= 2 %; the slew's
+       step 10 fraction LSB a cycle.
+     - Not built yet. The part: glitch-free retuning (the slew and its two-point injection in the logic), judged by
+       the model's glide rows (signoff/pending: glide_injection_trim).
+   * - M2
+     - serious
+     - The spread-spectrum error used the -3 dB bandwidth as omega_c; at g = 0.70 it is 0.435 MHz, so 10 %
+       injection error stands at 37.7 ps, over the 38 ps half-window at fast with section 6's 27 ps of 3 sigma.
+     - The same trim to eps <= 2 % (7.4 ps); the section's numbers corrected.
+     - Not built yet. The part: spread spectrum (the triangle and its injection), judged by the model's
+       spread-spectrum phase-error row (signoff/pending: ssc_injection_trim).
+   * - M3
+     - serious
+     - Every glide hop slipped under the fixed 64-cycle ACQUIRE form, as V48.
+     - The hold rule of V48, with the slew paused until it ends.
+     - Not built yet. The part: glitch-free retuning with V48's hop rule, judged by the model's glide rows
+       (signoff/pending: glide_hop_hold).
+   * - M4
+     - serious
+     - A hop measured K_DCO from the settled change of OTW, which holds the injection: at 0.25 %/us K_DCO reads 26
+       to 34 % high, the loop gain 0.52 to 0.56 and the bandwidth 0.44 to 0.47 MHz.
+     - K_DCO from the hop's jump and the change of the PI output alone, never the injection's accumulator.
+     - Not built yet. The part: the hop's G_b measurement in rtl/sequencer.sv and the model's M20 with the modes,
+       judged by the bandwidth rows after a glide (model; signoff/pending: hop_kdco_injection).
+   * - M5
+     - moderate
+     - At FCW_0 = 9.0 a down-spread asks for 8.955; clamped at 9.0 the loop alone follows the ramp: 381 ps, a slip.
+       Minor numbers of section 9 were off (the delta grid, the glide time, the band count, K^ staleness, the
+       injection's bits).
+     - The register clamp on FCW_0 alone, the triangle below it; delta up to 20/4096; the numbers corrected; the
+       divider back to back while FCW moves.
+     - Not built yet. The part: spread spectrum's registers and clamp, judged by the spread-spectrum rows at FCW 9.0
+       (model; signoff/pending: ssc_fcw_clamp).

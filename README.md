@@ -38,72 +38,94 @@ on block measurements of those schematics at each corner.
 ## 3. Results
 
 The table below gives every row of the specification that has a figure, with the run that made it and its kind.
-What is not met or not built yet is listed, with its best figure, in `signoff/pending`, which CI prints.
+Unless a row names another run, its figures are those of the clean-clone CI of commit 081c736 (runs/ci-081c736.txt:
+SIGNOFF PASS for signoff/dtc.toml; SIGNOFF OPEN for signoff/pll.toml, 27 of 36 rows passed and every failing row on
+the pending list, which is not a sign-off). What is not met or not built yet is listed, with its best figure, in
+`signoff/pending`, which CI prints. The DTC's three rows read **schematic only**: their limits ask for the extracted
+cell, and the benches of `signoff/pll.toml` still hold the schematic DTC (signoff/pending: dtc_extracted_benches).
+
+<!-- dtc rows: schematic only until the benches take the drawn cell -->
 
 | row (limit) | figure at tt / slow / fast | run that made it | kind |
 |---|---|---|---|
-| 450 to 900 MHz covered, quarter-band overlap (dco_low ≤ 450, dco_high ≥ 900 MHz, band_overlap ≥ 0.25) | f_low 298.4 / 283.3 / 331.1 MHz, f_high 1,013.2 / 965.8 / 1,035.8 MHz, overlap 0.792 / 0.588 / 0.830 band; the supply-ramp start 8.19 / 9.29 / 7.19 µs | `dco` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (the rebuilt cells' design runs of runs/dco-bias-rebuild.txt the same) | schematic |
-| DTC range (≥ 2222 ps) | 4,974.5 / 6,222.3 / 4,000.6 ps (R11's 3.0 ns at fast met); the drawn cell 4,992.5 / 6,333.8 / 3,975.9 ps (section 4.9) | `dtc` bench in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt); the drawn cell's in signoff/dtc.toml, the same run | schematic; the drawn cell's extracted |
-| DTC step at slow (≤ 40 ps) | 24.70 ps at slow (19.75 at tt in design run build/W2-dtc-tt) | `dtc` bench, the same CI run | schematic |
-| DTC INL at slow, 8 seeds (≤ 15 ps) | 5.40 to 10.24 ps over the 8 fixed-seed samples (5.74, 10.24, 9.46, 6.65, 9.71, 9.09, 5.40, 7.16); the drawn cell's first two 9.15 and 16.44 ps (section 4.9) | `dtc` bench at slow with 8 samples, the same CI run | schematic; the drawn cell's extracted |
-| lock at tt (≤ 100 ppm) | **84.7 ppm** at tt (least-squares frequency of CLKOUT over rises 1 to 7, six cycles with no step; the ΣΔ's start holds two of them at the integer code, runs/loop-cycle-budget.txt); the pilot −166.5 ppm off the DCO deck's calibration | `loop` bench in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt) | schematic |
-| lock at every corner (≤ 100 ppm) | 84.7 / 6.3 / 61.1 ppm (the pilot −166.5 / +111.3 / +136.0 ppm off the DCO deck's calibration; its two-window drift −16.6 / +39.2 / +16.1 ppm a cycle, within the method's noise: CKV's per-cycle frequency at tt holds within ±20 ppm at each code) | the same runs | schematic |
-| counted edges (0 errors) | 0 of 15 strobes at every corner | the same runs | schematic |
-| correction sign (0 wrong cycles) | 0 of 6 at every corner (+0.05 UI at rise 7, −0.05 UI at rise 11, judged from the cycle the step reaches the fine word; a cycle with no move counts as wrong: with the loop opened the run reads 6 of 6, runs/loop_open-tt.txt) | the same runs | schematic |
-| power at tt, 900 MHz (≤ 22 mW) | 9.98 mW at tt (9.54 mW at slow, 10.58 mW at fast) | `loop` bench at tt (analog supply, CLKOUT into 0.6 pF), the same runs | schematic |
-| settling run (≤ 100 ppm) | 58.6 / 21.4 / 32.2 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes at every corner (36 cycles, the counter fitted at the corner); with the loop opened 302.8 ppm at tt (runs/settle_open-tt.txt, the schematic DTC before this change's wire-load file and segment-end buffers) | `settle` bench in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt) | schematic, behavioural oscillator and counter |
-| model agreement on the phase-step response (≤ 20 %) | 13.04 / 11.01 / 9.47 % (rises 7 to 15 of the one main run, against the lock window's own line); with the loop opened 14.56 % at tt, inside the row (runs/loop_open-tt.txt; signoff/pending: open_loop_agreement) | `loop` bench in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt): its main run against the model's step response at each corner's own figures | schematic against model |
-| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.608 / 0.606 / 0.609 MHz, bw_max 1.561 / 1.558 / 1.565 MHz, peaking 0.74 / 0.74 / 0.74 dB | `model` bench in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt) | model on schematic blocks |
-| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.51 / 6.26 / 8.82 ps (the linear model holds at every corner, M23: 3σ_e inside the TDC's half-window, the time-domain lane within 1 dB on the same quantity) (an estimate from `.noise` and the ring's impulse sensitivity; by source in the table below, from the design runs of runs/model-m23.txt) | `model` bench in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt) | model estimate on schematic blocks |
-| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −39.6 / −33.4 / −40.3 dBc (at tt and slow it swings between −34 and −48 dBc when the DCO's bands move by ±0.07 %, runs/model-m23.txt); the project's own `spur_slow` row the same at slow | the same runs (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
-| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 5,000 / 5,228 / 4,725 cycles | the same runs | model |
-| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met**: 0.46 / 0.93 / 1.19 dB (met at tt only; read from the in-loop lane, design review V20) | the same runs | model |
-| logic bench (0 failed checks) | 0 failed checks (77 checks in 17 cases) | `logic` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) | RTL against the cycle model |
-| S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 52 events, loop gain 0.587 to 2.281, bandwidth 0.498 to 3.434 MHz; peaking 1.09 dB met (the band records under trap; doc/notes/drift-hop-fine-gain.md, doc/notes/dco-s1-fine-gain.md) | `drift` bench at tt, design run build/D4-drift-tt (runs/loop-cycle-budget.txt) | model on schematic band records |
-| bias start-up release, the project's own rows at every corner, −40 and 125 °C, 1.71 and 1.89 V, 4 fixed seeds at tt (injecting device ≤ 1e−4 of the core current; VBN within 0.01 % of its value without the start-up; sense ≥ 2 × its pull-up) | injecting device at most 6.4e−7 of the core current, VBN within 0.00023 %, the sense 8.8 to 31.7 times its pull-up | `bias_release` bench in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (44 operating points) | schematic |
-| bias start-up from a supply ramp, the project's own row at every corner (VBN within 1 % of its final value ≤ 25 µs) | 15.6 / 18.8 / 13.2 µs (at most 18.8 µs at −40 and 125 °C); with the start-up fault's patch 60 µs (not started) at every corner | `bias_startup` bench, runs/fault-bias-start.txt | schematic |
-| logic reset (0 unknown outputs) | 0 | `logic_reset` in the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) (`make logic-reset`, Icarus) | RTL |
-| flow (violations, setup and hold slack) | not yet: the OpenROAD flow is a later part | - | - |
+| 450 to 900 MHz covered, quarter-band overlap (dco_low ≤ 450, dco_high ≥ 900 MHz, band_overlap ≥ 0.25) | f_low 298.4 / 283.3 / 331.1 MHz, f_high 1,013.2 / 965.8 / 1,035.8 MHz, overlap 0.792 / 0.588 / 0.830 band; the supply-ramp start (the ring's tenth rise) 8.19 / 9.29 / 7.19 µs in ramp-only copies of the bench's deck (runs/dco-cpu-fast.txt) | `dco` bench in the clean-clone CI of commit 081c736 (that of commit 78420f2 and the rebuilt cells' design runs of runs/dco-bias-rebuild.txt read the same) | schematic |
+| DTC range (≥ 2,222 ps, extracted) | 4,974.5 / 6,222.3 / 4,000.6 ps on the schematic (R11's 3.0 ns at fast met there); the drawn cell's own row, range_drawn, 4,992.5 / 6,333.8 / 3,975.9 ps (section 4.9) | `dtc` bench in the clean-clone CI of commit 081c736; range_drawn by signoff/dtc.toml in the same CI run | **schematic only**; range_drawn extracted |
+| DTC step at slow (≤ 40 ps, extracted) | 24.70 ps at slow on the schematic (19.75 ps at tt in design run build/W2-dtc-tt, doc/notes/dtc-segment-end-load.md); the drawn cell 25.07 ps at slow, not judged by the row (section 4.9) | `dtc` bench, the same CI run; the drawn cell's in design run build/xdtc (runs/dtc-layout.txt) | **schematic only** |
+| DTC INL at slow, 8 seeds (≤ 15 ps, extracted) | 5.40 to 10.24 ps over the 8 fixed-seed samples on the schematic (5.74, 10.24, 9.46, 6.65, 9.71, 9.09, 5.40, 7.16); the drawn cell's first two samples 9.15 and **16.44 ps**, the second over the limit, not judged by the row (section 4.9) | `dtc` bench at slow with 8 samples, the same CI run; the drawn cell's in design run build/xdtc (runs/dtc-layout.txt) | **schematic only** |
+| lock at tt (≤ 100 ppm) | **84.7 ppm** at tt (the least-squares frequency of CLKOUT over rises 1 to 7, six cycles with no step; the end points of the same edges give 151.9 ppm; the window reads the ΣΔ's start as much as the loop, design review V42: two of its six cycles sit at the integer code, from the analysis of design run build/L4-loop-tt, runs/loop-cycle-budget.txt); the pilot −166.5 ppm off the DCO deck's calibration | `loop` bench in the clean-clone CI of commit 081c736 | schematic |
+| lock at every corner (≤ 100 ppm) | 84.7 / 6.3 / 61.1 ppm (end points 151.9 / 41.4 / 61.2 ppm; the pilot −166.5 / +111.3 / +136.0 ppm off the DCO deck's calibration; its two-window drift −16.6 / +39.2 / +16.1 ppm a cycle, within the method's noise: in design run build/L4-loop-tt CKV's per-cycle frequency at tt held within ±20 ppm at each code, runs/loop-cycle-budget.txt) | the same CI run | schematic |
+| counted edges (0 errors) | 0 of 15 strobes at every corner | the same CI run | schematic |
+| correction sign (0 wrong cycles) | 0 of 6 at every corner (+0.05 UI at rise 7, −0.05 UI at rise 11, judged from the cycle the step reaches the fine word; a cycle with no move counts as wrong); with the loop opened the record at tt printed 6 of 6 cycles with no move (its `sign_zero`: that bench counted wrong moves only, so the 6 of 6 is read from its print, runs/loop_open-tt.txt) | the same CI run | schematic |
+| power at tt, 900 MHz (≤ 22 mW) | 9.98 mW at tt (9.54 mW at slow, 10.58 mW at fast) | `loop` bench (analog supply, CLKOUT into 0.5 pF and 0.1 pF of wire), the same CI run | schematic |
+| settling run (≤ 100 ppm) | 58.6 / 21.4 / 32.2 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes at every corner (36 cycles, the least-squares fit over the last 16, the counter fitted at the corner); with the loop opened 302.8 ppm at tt (runs/settle_open-tt.txt, on the schematic DTC before its wire-load file and segment-end buffers); at tt the windows still fall at the run's end (design review V43) | `settle` bench in the clean-clone CI of commit 081c736 | schematic, behavioural oscillator and counter |
+| model agreement on the phase-step response (≤ 20 %) | 13.04 / 11.01 / 9.47 % (rises 7 to 15 of the one main run, against the lock window's own line); with the loop opened 14.56 % at tt, inside the row (runs/loop_open-tt.txt; signoff/pending: open_loop_agreement; design review V41) | `loop` bench in the same CI run: its main run against the model's step response at each corner's own figures | schematic against model |
+| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.608 / 0.606 / 0.609 MHz, bw_max 1.561 / 1.558 / 1.565 MHz, peaking 0.74 / 0.74 / 0.74 dB | `model` bench in the same CI run | model on schematic blocks |
+| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.51 / 6.26 / 8.82 ps (the linear model stands at every corner, M23: 3σ_e inside the TDC's half-window and the time-domain lane within 1 dB on the same quantity; an estimate from `.noise` and the ring's impulse sensitivity) | `model` bench in the same CI run | model estimate on schematic blocks |
+| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −39.6 / −33.4 / −40.3 dBc; the project's own `spur_slow` row the same at slow. The held channel is sensitive: on the tt blocks of runs/model-m23.txt it read −34.0 to −47.8 dBc with every band moved by −0.14 to +0.07 % (a script on the model that is not committed) | the same CI run (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
+| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 5,000 / 5,228 / 4,725 cycles | the same CI run | model |
+| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met**: 0.46 / 0.93 / 1.19 dB (met at tt only; read from the in-loop lane, design review V20) | the same CI run | model |
+| logic bench (0 failed checks) | 0 failed checks (the cases of section 5.3: 77 checks planned in 17 cases by tests/logic/cases.py's PLAN; the CI record holds the count of failures only) | `logic` bench in the same CI run | RTL against the cycle model |
+| S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 52 events, loop gain 0.587 to 2.281, bandwidth 0.498 to 3.434 MHz; peaking 1.09 dB met (the band records under trap; doc/notes/drift-hop-fine-gain.md, doc/notes/dco-s1-fine-gain.md) | `drift` bench at tt in the same CI run (design run build/D4-drift-tt the same, runs/loop-cycle-budget.txt) | model on schematic band records |
+| bias start-up release, the project's own rows (injecting device ≤ 1e−4 of the core current; VBN within 0.01 % of its value without the start-up; sense ≥ 2 × its pull-up), at −40 and 125 °C and 1.71 and 1.89 V | injecting device at most 6.4e−7 of the core current and VBN within 0.00023 %, at **tt only** with 4 fixed seeds (a sampled row that names no corners runs at tt alone: 16 values each, design review V46; twins at every corner are added in this change, with no CI figure yet); the sense 8.8 to 31.7 times its pull-up at every corner | `bias_release` bench in the same CI run (44 values) | schematic |
+| bias start-up from a supply ramp, the project's own row at every corner (VBN within 1 % of its final value ≤ 25 µs) | 15.6 / 18.8 / 13.2 µs; at −40 and 125 °C 13.8 to 18.8 µs; with the start-up fault's patch 60 µs (not started) at every corner | `bias_startup` bench in the same CI run; the temperature ends and the fault in runs/fault-bias-start.txt | schematic |
+| logic reset (0 unknown outputs) | 0 | `logic_reset` in the same CI run (`make logic-reset`, Icarus) | RTL |
+| flow (violations, setup and hold slack) | not yet: the OpenROAD flow is a later part. The design review's own run of the stock flow to global routing with a 5 % derate (V32, not a flow of this project) gave setup slack −26.4 ns at ss_100C_1v60 and −3.35 ns at tt | design review V32 | - |
 
-The jitter by source at 900 MHz and loop gain 0.70, 10 kHz to 25 MHz, is given in the table below (ps rms; model
-estimates on the rebuilt cells' block measurement at each corner, runs/model-m23.txt).
+The jitter by source at 900 MHz (FCW 17.99) and loop gain 0.70, 10 kHz to 25 MHz, is given in the table below (ps
+rms). It is **not a figure of CI 081c736**, whose record holds the row's total only: it is the model of
+runs/model-m23.txt (2026-12-21, on a working tree of commit 5772df3 with uncommitted changes beside it, an older tree
+than 081c736's). At slow it is the model bench's own design run build/m23-slow; at tt and fast it is an offline rerun
+of the model alone (`python3 -m maaedgepredictclock.modelbench --blocks`) on the blocks.json that the design runs
+build/m23-tt and build/m23-fast measured, since those two runs had started with the model before its M23 change. Its
+totals equal the jitter row of CI 453cb9d; CI 081c736's row reads 8.51 / 6.26 / 8.82 ps.
 
 | source | tt | slow | fast |
 |---|---|---|---|
-| ring (`.noise` and the ISF, at the ring's measured frequency) | 6.71 | 5.27 | 7.52 |
-| ΣΔ's DCO quantization | 4.58 | 2.09 | 3.92 |
-| TDC quantization | 1.67 | 2.12 | 1.41 |
-| the loop filter's truncation below OTW's Q.4 (M14t, design review V29) | 1.56 | 1.22 | 1.41 |
-| bias line | 0.98 | 0.81 | 1.16 |
-| LMS wander | 0.62 | 0.50 | 0.72 |
-| dither residue | 0.14 | 0.20 | 0.23 |
-| reference buffer and DTC | 0.08 | 0.11 | 0.08 |
-| total, linear (stands?) | 8.52 (yes: lane +0.40 dB) | 6.25 (yes: +0.44 dB) | 8.82 (yes: +0.11 dB) |
+| ring (`.noise` and the ISF, at the ring's measured frequency) | 6.714 | 5.274 | 7.517 |
+| ΣΔ's DCO quantization (M14) | 4.580 | 2.086 | 3.920 |
+| TDC quantization | 1.668 | 2.121 | 1.405 |
+| the loop filter's truncation below OTW's Q.4 (M14t, design review V29) | 1.560 | 1.217 | 1.411 |
+| bias line | 0.985 | 0.808 | 1.158 |
+| LMS wander | 0.623 | 0.500 | 0.716 |
+| dither residue | 0.137 | 0.198 | 0.226 |
+| reference buffer and DTC | 0.084 | 0.107 | 0.075 |
+| total, linear (stands? the lane against the linear figure) | 8.524 (yes: +0.403 dB) | 6.253 (yes: +0.440 dB) | 8.818 (yes: +0.112 dB) |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (section 5.4); no
 figure here comes from a noiseless run as jitter. The DCO's own L(1 MHz) is −100.1 / −102.2 / −98.9 dBc/Hz at the
-code nearest 900 MHz (runs/model-rebuilt-isf.txt), against the plan's −99 dBc/Hz, and its flicker corner is above
-1 MHz at every corner against the plan's 100 kHz (signoff/pending: dco_noise).
+code nearest 900 MHz (the model bench's design runs build/mi-C of runs/model-rebuilt-isf.txt, before the DCO decks
+moved to trap; −100.04 / −102.10 / −98.85 in runs/model-m23.txt), against the plan's −99 dBc/Hz, and its flicker part
+is above its thermal part at 1 MHz at every corner, so its flicker corner is above 1 MHz against the plan's 100 kHz.
+Design review V26 traced that flicker at fast, code 140, to the fine DAC's reference chain: −98.7 dBc/Hz at 1 MHz
+from the DAC path, −111.3 from the starving array, −115.3 from the bias line and about −123 from the ring inverters
+(the review's `.noise` of the starving current into a held VSN, not a bench of this project; signoff/pending:
+dco_noise).
 
 ![Phase noise by source at 900 MHz, slow](doc/img/phase_noise.png)
 
-The phase-noise plot is the model's, on the block measurement at slow of the design run build/mi-slow
-(runs/model-rebuilt-isf.txt, schematic, the rebuilt cells; drawn by `make phase-noise BLOCKS=…`): each source
-through its transfer function at loop gain 0.70.
+The phase-noise plot is the model's at slow and loop gain 0.70, each source through its transfer function. It was
+drawn by `make phase-noise BLOCKS=…` on the blocks.json of the model bench's design run build/mi-slow
+(runs/model-rebuilt-isf.txt, 2026-12-21, schematic blocks), an older run than CI 081c736's: before the DCO decks moved
+to trap (design review V24) and before the model carried the filter's truncation (M14t), so that source is not in it.
 
 ![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
 
 The tuning curves are the dco bench's at tt in the clean-clone CI of commit 78420f2 (schematic; drawn by
-`python3 -m maaedgepredictclock.plots tuning` from its run.log): every band at fine codes 0 and 255.
+`python3 -m maaedgepredictclock.plots tuning` from its run.log): every band at fine codes 0 and 255. The dco bench's
+figures in CI 081c736 are the same to the digit.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-The lock transient is the loop bench's main run at tt in design run build/L4-loop-tt (runs/loop-cycle-budget.txt;
-schematic; drawn by `python3 -m maaedgepredictclock.plots lock` from its raw file). The OTW trace reads the RESET
-value 128 before the preload at rise 1; the fine code is the test register's 120 from the start. Each reference
-cycle runs at about −450 ppm at code 120 and +350 ppm at 121, and the ΣΔ's 9/16 alternates them. The +0.05 UI
-step at rise 7 (about 146 ns) shows in the phase error from rise 9 and raises the OTW from rise 10; the step back at
-rise 11 brings the phase error back to about zero and the OTW down from rise 14.
+**The lock transient comes from a run that stopped on an error, read by a script that is not committed.** It is the
+loop bench's main run at tt in design run build/L4-loop-tt (2026-12-21, loopbench.py as committed in 8b67911,
+schematic): that run stopped after its main run on an error of its own analysis ('strobe_times: needs at least 2
+values, has 1') and printed no figures, and its saved raw files were read afterwards by a script of the design
+session that is not committed (runs/loop-cycle-budget.txt). It is not CI 081c736's run; the PNG has not changed since commit
+7e91952, and `make loop` draws it again from its own run. The OTW trace reads the RESET value 128 before the
+preload at rise 1; the fine code is the test register's 120 from the start. Each reference cycle runs at about
+−450 ppm at code 120 and +350 ppm at 121, and the ΣΔ's 9/16 alternates them. The +0.05 UI step at rise 7 (about
+146 ns) shows in the phase error from rise 9 and raises the OTW from rise 10; the step back at rise 11 brings the
+phase error back to about zero and the OTW down from rise 14.
 
 ## 4. The loop's equations and timing
 
@@ -262,7 +284,7 @@ warm-up cycle; cycle n's FREF_P rise at about 1 ns + (n+1)·20 ns; the code of c
 rise through a kit buf_2 a bit; FREF_P from a 50 Ω source with 200 ps edges, high 6 ns, through a kit buf_2 and
 buf_4; FREF_DLY loaded by a kit inv_2 and 10 fF; trap with trtol = 1 under a 400 ps ceiling. The plain run (every
 corner) takes codes 0, 255, 0, 32, 64, …, 224, 252; a mismatch sample takes codes 0 … 44, then up to
-N = ceil(1111 ps/step) + 1. Its figures:
+N = ceil(1111 ps/step) + 1. Its figures are defined in the table below.
 
 | figure | definition |
 |---|---|
@@ -380,28 +402,35 @@ extraction). `make layout-png` draws doc/img/dtc_layout.png from the GDS (layout
 | drc | zero errors in Magic's full rules and in the kit's KLayout deck |
 | lvs | netgen: circuits match uniquely against spice/dtc.spice over the four leaf netlists |
 | pex | capacitance only (4,161 capacitors) |
-| range_drawn (≥ 2,222 ps, benches/dtc_drawn.sp: codes 0 and 252) | 4,992.5 / 6,333.8 / 3,975.9 ps at tt / slow / fast (the schematic: 4,974.5 / 6,217.5 / 3,997.3 ps) |
+| range_drawn (≥ 2,222 ps, benches/dtc_drawn.sp: codes 0 and 252) | 4,992.5 / 6,333.8 / 3,975.9 ps at tt / slow / fast (the schematic's dtc_range in the same CI run: 4,974.5 / 6,222.3 / 4,000.6 ps) |
 
 Each part was checked alone the same way before it was placed (Magic, KLayout, netgen). Their extracted wire loads
 against the schematic's estimates are in doc/notes/dtc-segment-end-load.md (the line: a tap 1.99 to 2.02 fF against
 2 fF), doc/notes/dtc-mux-first-draw.md (the select: 2 to 6 times the estimates, A 29.5 fF against 5 fF) and
-doc/notes/dtc-fine-first-draw.md. On the extracted cell a code-0 cycle that follows a code-255 cycle is 13.97 ps faster at slow
-than one from rest (0.48 / 0.24 ps at tt / fast, 0.23 ps on the schematic; four code-0 cycles in a row agree within
-0.73 ps), and its latch and decode take 5.06 ns after LAST falls at slow (1.18 ns on the schematic). The dtc bench's own deck
-on the extracted cell at slow (a design run of this change, build/xdtc, extracted) gives the figures in the table
-below beside the schematic's (the clean-clone CI of commit 453cb9d, runs/ci-453cb9d.txt).
+doc/notes/dtc-fine-first-draw.md. On the extracted cell a code-0 cycle that follows a code-255 cycle is 13.97 ps
+faster at slow than one from rest (0.48 / 0.24 ps at tt / fast; range_drawn's delays in design run
+build/signoff/dtc, runs/dtc-layout.txt; four code-0 cycles in a row agree within 0.73 ps). On the schematic it was
+0.23 ps at slow in design run build/h-dtc/r4-slow8 (runs/dtc-redesign.txt), before the wire-load file and the
+segment-end buffers. The extracted cell's latch and decode take 5.06 ns after LAST falls at slow (runs/dtc-layout.txt);
+the 1.18 ns given there for the schematic has no kept run record behind it. The dtc bench's own deck on the extracted
+cell at slow (design run build/xdtc, runs/dtc-layout.txt, extracted) gives the figures in the table below, beside the
+schematic's of the same DTC in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt), where that record holds
+them.
 
-| figure at slow | extracted | schematic |
+| figure at slow | extracted (build/xdtc) | schematic (CI of commit 081c736) |
 |---|---|---|
-| step | 25.07 ps | 24.68 ps |
-| INL, mismatch samples 1 and 2 (dtc_inl: at most 15 ps) | 9.15, 16.44 ps | 8.07, 7.38 ps |
-| DNL over codes 20 to 28, nominal (benches/dtc_dnl.sp) | 8.51 ps (5.18 / 3.63 at tt / fast) | not run |
-| latch margin | 1.41 ns | 6.12 ns |
+| step | 25.07 ps | 24.70 ps |
+| INL, mismatch samples 1 and 2 (dtc_inl: at most 15 ps) | 9.15, 16.44 ps | 5.74, 10.24 ps |
+| DNL over codes 20 to 28, nominal (benches/dtc_dnl.sp) | 8.51 ps (5.18 / 3.63 at tt / fast; build/dnl-C) | not run |
+| latch margin | 1.41 ns as the bench reads it (the first crossing of three selects, 0 to 255 only); about −0.4 ns on the last select at 90 % (design review V39) | not in the CI record; 6.12 ns in design run r4-slow8 (runs/dtc-redesign.txt), before the wire-load file and the segment-end buffers |
 
 The odd tree of the tap select carries 17 to 21 % more wire at levels 3 and 4 than the even one, so the taps'
 delays alternate (at slow, codes 20, 24 and 28: 85.8 then 117.1 ps a tap), which the second sample's INL shows.
 The benches of `signoff/pll.toml` therefore do not take the drawn cell yet (signoff/pending:
-dtc_extracted_benches).
+dtc_extracted_benches), and dtc_range, dtc_step and dtc_inl read schematic only (section 3). The review of the drawn
+cell (design review V37 to V40) asks for the two trees in identical surroundings, select drivers sized for their
+wires, the latch margin read on the last of all 26 selects in both directions, and rows of the project's own in
+signoff/dtc.toml (tap_step, history, latch_margin), as the plan's section 8 gives them.
 
 ## 5. Verification
 
@@ -416,17 +445,19 @@ at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table belo
 | settle | its own calibration (with the counter's fit), a 2-cycle pilot, 36 cycles from 0.05 UI and a preset 300 ppm off, one ngspice at a time | settle | 3,790 s of ngspice (tt 4,239 s, fast 4,653 s; the same CI run; that of commit 453cb9d 4,097 / 4,554 / 4,950 s) | 4,000 s: over at tt and fast |
 | dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over |
 | dco | every band at two fine codes, a band step, a supply-ramp start | dco_low, dco_high, band_overlap | 222 s at slow (tt 213 s, fast 908 s, its supply-ramp start 582 s of it: runs/dco-cpu-fast.txt) | 300 s: over at fast |
-| model | the block measurement (section 5.4), then the model, one ngspice at a time | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor, and the project's own spur_slow | 538 s of ngspice (tt 596 s, fast 748 s; the clean-clone CI of commit 081c736, runs/ci-081c736.txt; design runs 676 / 650 / 868 s, runs/model-cpu.txt) | 900 s |
+| model | the block measurement (section 5.4), then the model, one ngspice at a time | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor, and the project's own spur_slow | 538 s of ngspice (tt 596 s, fast 748 s; the clean-clone CI of commit 081c736, runs/ci-081c736.txt; design runs 650 / 676 / 868 s at tt / slow / fast, runs/model-cpu.txt) | 900 s |
 | logic | cocotb + Icarus, 17 cases around the cycle model | logic_bench | 127 s, no corners (CI of commit 0b78142) | 5 min |
 | logic_reset | Icarus, pll_top | logic_reset | a few seconds, no corners | 1 min |
 | drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; one after the other), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 406 s of CPU at tt (371 s of ngspice; design run build/D4-drift-tt, runs/loop-cycle-budget.txt; its rows are at tt only), the model about 33 s | 600 s |
-| bias_release | two `.op` runs of the bias cell a point, as built and with the start-up's injecting device's drain tied to its source | bias_release_inject, bias_release_vbn, bias_release_sense (the project's own) | about 20 s at slow for its 4 supply and temperature ends and 4 seeds (runs/dco-bias-rebuild.txt) | none in the plan's section 7 |
+| bias_release | two `.op` runs of the bias cell a point, as built and with the start-up's injecting device's drain tied to its source | bias_release_inject, bias_release_vbn, bias_release_sense (the project's own) | about 20 s at slow for its 4 supply and temperature ends and 4 seeds (runs/dco-bias-rebuild.txt); in CI the sampled inject and vbn rows run at tt only (design review V46) | none in the plan's section 7 |
 | bias_startup | a 10 µs supply ramp of the bias alone with the DCO's loads | bias_start_vbn (the project's own) | 3 to 4.5 s a corner (runs/fault-bias-start.txt) | 30 s |
 
-`signoff run signoff/dtc.toml` judges the drawn DTC alone (section 4.9): Magic's and KLayout's rules, LVS and the
-extraction take about 35 s, and its one bench, dtc (benches/dtc_drawn.sp: codes 0, 255, 0 and 252 on the extracted
-cell, four reference cycles), about 185 s of wall at slow beside five other simulations (design run build/signoff/dtc,
-225 s for the three corners side by side). `make check` runs it before `signoff/pll.toml`.
+`signoff run signoff/dtc.toml` judges the drawn DTC alone (section 4.9). In the clean-clone CI of commit 081c736 its
+checks took 18 s (drc), 10 s (lvs) and 10 s (pex), and its one bench, dtc (benches/dtc_drawn.sp: codes 0, 255, 0 and
+252 on the extracted cell, four reference cycles), 244 s for the spec group's three corners: about 5 min of wall in
+all (runs/ci-081c736.txt). In its design run build/signoff/dtc the bench took 200 / 185 / 215 s of wall at tt / slow /
+fast, side by side beside three other simulations (runs/dtc-layout.txt). `make check` runs it before
+`signoff/pll.toml`.
 
 The faults are reruns too, after the benches, each aimed at a short row: the bias start-up fault
 (tests/faults/bias_startup_wrong_node.patch) at the project's own row `bias_start_vbn`, the bias alone from a supply
@@ -452,16 +483,17 @@ at most 20 ps (design review V24; halving it moves the DCO by the figures of run
    DTC at codes 0 and 192 give the step Δ, so K̂_R = T_R/Δ and K̂ = K̂_R/FCW. The loop decks hold the snapshot's
    nodes at the operating point with B-sources that carry nothing for t > 0 (`.ic` cost four times as much an
    operating-point iteration, doc/notes/loop-op-ic-cost.md).
-2. **One open-loop pilot** of two reference cycles of the loop's own deck with the hold bit set, from that
-   snapshot, the start that the main run shares. It measures CKV's frequency at the held code over the cycle from
-   rise 0 to rise 1 and its offset from the DCO deck's calibration (`pilot_offset_ppm`), the change of its frequency between the same 12 ns window after each rise (`pilot_drift_ppm_per_cycle`,
-   printed beside the lock figure; not a drift figure: the settle bench's behavioural oscillator, which cannot drift,
-   reads +40.6 / +8.1 / +122.0 ppm a cycle on it; the DCO deck's own drift at the snapshot is
-   `snapshot_drift_ppm_per_cycle`, from the settling run's last 100 ns), the TDC step τ from
-   its eight stages' crossings, and where the samples fall. The preset is then set from the pilot's cycle and the
-   near codes' slope (OTW_0 to 1/16 LSB), ρ̂ = τ/Δ, and the reference is shifted so that the first sample the logic
-   uses (rise 2, beyond the pilot: rise 1's phase carried on with the code the logic set for rise 2), net of its
-   dither and rounding residue, sits in the middle of TDC code 4.
+2. **One open-loop pilot** of two reference cycles of the loop's own deck with the hold bit set, from that snapshot,
+   the start that the main run shares. It measures CKV's frequency at the held code over the cycle from rise 0 to rise
+   1 and its offset from the DCO deck's calibration (`pilot_offset_ppm`), the change of its frequency between the same
+   12 ns window after each rise (`pilot_drift_ppm_per_cycle`, printed beside the lock figure; not a drift figure: the
+   settle bench's behavioural oscillator, which cannot drift, reads −39.6 / +1.4 / +35.1 ppm a cycle on it in the
+   clean-clone CI of commit 081c736, +40.6 / +8.1 / +122.0 in that of commit 453cb9d; the DCO deck's own drift at the
+   snapshot is `snapshot_drift_ppm_per_cycle`, from the settling run's last 100 ns), the TDC step τ from its eight
+   stages' crossings, and where the samples fall. The preset is then set from the pilot's cycle and the near codes'
+   slope (OTW_0 to 1/16 LSB), ρ̂ = τ/Δ, and the reference is shifted so that the first sample the logic uses (rise 2,
+   beyond the pilot: rise 1's phase carried on with the code the logic set for rise 2), net of its dither and rounding
+   residue, sits in the middle of TDC code 4.
 3. **One main run** of 16 reference cycles: ACQUIRE at the first rise after the reset; rises 1 to 7 hold no step
    and give `lock_error_ppm` (a least-squares fit of CLKOUT's edges over the six cycles) and `power_mw`; a +0.05
    UI reference step at rise 7 and −0.05 UI back at rise 11 follow (design review V4, V17). The fine word before
@@ -510,14 +542,17 @@ The figures of each corner are given in the table below (typed from the committe
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| f32_b, f224_b | bands 0..31 | bands 0..31 | bands 0..31 | dco bench, design runs of commit 8c75735 (section 3): the line through fine 0 and 255 |
+| f32_b, f224_b | bands 0..31 | bands 0..31 | bands 0..31 | dco bench, design runs of commit 8c75735: the line through fine 0 and 255 |
 | t0, Δ | 0.702 ns, 19.735 ps | 0.925 ns, 24.676 ps | 0.522 ns, 15.864 ps | dtc bench r3-tt, r4-slow8, r3-fast (runs/dtc-redesign.txt) |
 | τ | 29.1 ps | 37.0 ps | 23.1 ps | tdc_tb (doc/notes/tdc-stage-step.md) |
 | t_arm, centre t_w0 + 4τ | 134, 384 ps | 170, 488 ps | 106, 305 ps | snap_tb at tt (doc/notes/snap-arming-margin.md); slow and fast scaled by τ |
 
-The cases and their results on this landing's RTL (run build/logic/r23, 158 s of CPU; limits are counts of cycles
-and every random draw has a fixed seed) are given in the table below. The bench prints each check with its figure
-and last `failures = N`.
+The cases and their results are given in the table below, from design run build/logic/r23 on the logic as it landed
+(doc/notes/logic-bench-first-runs.md; the run's own output is not kept in runs/, and two logic commits, b397ec9 and
+4abed62, came after it). Limits are counts of cycles and every random draw has a fixed seed. The bench prints each
+check with its figure and last `failures = N`; the clean-clone CI of commit 081c736 records `failures = 0`
+(runs/ci-081c736.txt), not the per-case figures, and the 77 checks of the 17 cases are the plan of
+tests/logic/cases.py (PLAN), not a run's count.
 
 | case | review | checks | result |
 |---|---|---|---|
@@ -554,10 +589,12 @@ and then runs the model of section 4.8. The measurements are these.
 | reference path | each stage of ref_buf and the DTC's path at its edge's bias point: `.noise` over slew | time jitter at the output scale |
 
 The decks run one after the other, one ngspice process of one thread (blocks.NGSPICE_AT_ONCE = 1;
-tests/test_blocks.py, doc/notes/model-bench-cpu.md): 650 / 676 / 868 s of ngspice CPU at tt / slow / fast
-(runs/model-cpu.txt). Its figures by corner on the rebuilt bias and DCO (design runs of this change, `signoff sim signoff/pll.toml model
---corner C --out build/mi-C`, 2026-12-21, schematic, with the ISF kicks placed at the held-bias deck's own
-frequency, doc/notes/model-isf-kick-phases.md) are given in the table below.
+tests/test_blocks.py, doc/notes/model-bench-cpu.md): 650 / 676 / 868 s of ngspice CPU at tt / slow / fast in its
+design runs (runs/model-cpu.txt), 596 / 538 / 748 s in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt).
+Its block figures by corner on the rebuilt bias and DCO are given in the table below, from older design runs than
+that CI's (`signoff sim signoff/pll.toml model --corner C --out build/mi-C`, 2026-12-21, runs/model-rebuilt-isf.txt,
+schematic, with the ISF kicks placed at the held-bias deck's own frequency, doc/notes/model-isf-kick-phases.md); the
+CI record holds the rows' figures only, not the blocks'.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -584,27 +621,39 @@ to 19 ps more): signoff/pending, model_dtc_transfer.
 
 ## 6. Set-up
 
-The machine needs ngspice 45, xschem, Magic, Netgen and KLayout (for the drawn DTC), Verilator, Icarus Verilog, Yosys (for `make cells`), the SKY130 kit under
-`$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, pytest, pytest-xdist and cocotb, and **`signoff`**, the project's sign-off tool (`signoff help`). `.ci/run`
-installs what it can by name and fails if a tool is missing.
+The machine needs ngspice 45, xschem, Magic, Netgen and KLayout (for the drawn DTC), Verilator, Icarus Verilog,
+Yosys (for `make cells`), the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, pytest,
+pytest-xdist and cocotb, and **`signoff`**, the project's sign-off tool (`signoff help`). `.ci/run` installs what it
+can by name and fails if a tool is missing.
 
+The main commands are given below; `make help` prints every target with what it needs and how long it took in the
+run it names.
+
+    make help        # every target, what it needs and its time, each time with the run (runs/) that gave it
     make loop        # the main job: the closed loop at tt on transistors, started in lock; shows each simulation's
                      # start, end and CPU as it runs, prints the figures, draws doc/img/lock_transient.png
-    make check       # the test command: builds everything, runs pytest, then `signoff run` whole on every
-                     # configuration in signoff/ (dtc.toml, then pll.toml); it fails if any of them fails
+    make test        # pytest on the netlists and the d_cosim model (it does not draw the layout)
+    make check       # the test command: builds everything (the layout too), runs pytest, then `signoff run` whole
+                     # on every configuration in signoff/ (dtc.toml, then pll.toml); it fails if any of them fails
 
 `make check` is what `.ci/run` calls. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off; a last
-line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
-`make loop` takes about 81 minutes of wall at tt beside five to nine other simulations (3,867 s of CPU, build/L4-loop-tt,
-runs/loop-cycle-budget.txt); a missed row is printed as its figure, and a bench that gives no figure
-or a plot that is not drawn fails it.
+line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off. `make check`
+took 5,629 s (93.8 min) and 37,226 s of CPU on a clean clone on 8 cores, alone on the machine (the clean-clone CI of
+commit 081c736, runs/ci-081c736.txt). `make test` took 66 s there with 8 jobs (275 passed), and 39 s with
+`TEST_JOBS=2` (runs/make-times.txt). The loop bench that `make loop` runs took 3,911 s of ngspice CPU at tt, one
+ngspice at a time, in that CI run; its design run build/L4-loop-tt, started through `signoff sim` beside five to
+nine other simulations, took 4,844 s (81 min) of wall and 3,867 s of user CPU (runs/loop-cycle-budget.txt). In
+`make loop` a missed row is printed as its figure, and a bench that gives no figure or a plot that is not drawn
+fails it.
 
-Other targets: `make netlists`, `make layout` (the drawn DTC, build/layout/dtc.gds), `make layout-png`, `make cosim`, `make bench-NAME CORNER=tt|slow|fast` (one bench of
-`signoff/pll.toml` at one corner, e.g. `bench-dco`, `bench-dtc`, `bench-settle`, `bench-bias_tb`),
-`make loop-full CORNER=tt`, `make settle CORNER=tt` and `make startup-sweep` (recorded in `runs/`),
-`make logic-reset`, `make cells` (the logic's cell count, Yosys + ABC), `make rtl-identity REF=commit` (the test
-mode against a given commit's logic, recorded in runs/rtl-identity.txt) and `make phase-noise BLOCKS=file` (the
-model on a blocks.json, drawing doc/img/phase_noise.png).
+Other targets: `make all` (netlists, layout and cosim: 11.3 s from an empty build/, runs/make-times.txt), `make
+netlists`, `make layout` (the drawn DTC, build/layout/dtc.gds), `make layout-png`, `make cosim`, `make bench-NAME
+CORNER=tt|slow|fast` (one bench of `signoff/pll.toml` at one corner, e.g. `bench-dco`, `bench-dtc`, `bench-settle`,
+`bench-bias_tb`), `make loop-full CORNER=tt`, `make settle CORNER=tt`, `make open-loop CORNER=tt`, `make
+startup-sweep`, `make dco-convergence` and `make cpu-slow` (recorded in `runs/`), `make logic-reset`, `make rtl-lint`,
+`make cells` (the logic's cell count, Yosys + ABC), `make rtl-identity REF=commit` (the test mode against a given
+commit's logic, recorded in runs/rtl-identity.txt) and `make phase-noise BLOCKS=file` (the model on a blocks.json,
+drawing doc/img/phase_noise.png).
 
 ## 7. Layout of the tree
 
