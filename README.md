@@ -222,9 +222,10 @@ The timing of one reference cycle at the slow corner is given in the table below
 
 ### 4.6 Sequence and calibration (rtl/sequencer.sv, band_search.sv, dtc_cal.sv, kr_divider.sv, dtc_lms.sv, lock_det.sv)
 
-The sequence runs on CLK_REF. Its states and cycle counts are given in the table below; the cycle at which each
-state began in tests/rtl/tb_pll_top.sv (behavioural analog stand-in) is in the last column, 0.48 ms from reset to
-LOCKED.
+The sequence runs on CLK_REF. Its states and cycle counts are given in the table below; the last column is the
+cycle at which each state began in tests/rtl/tb_pll_top.sv (behavioural analog stand-in), 0.48 ms from reset to
+LOCKED, as that bench prints it in its `sequence:` line under pytest (RTL; no record of its output is kept in
+runs/).
 
 | state | what it does | cycles | entered at |
 |---|---|---|---|
