@@ -1145,7 +1145,7 @@ def measure(env: dict) -> dict:
     out = {
         "corner": env["SIGNOFF_CORNER"], "vdd": env["vdd"], "temp": float(env["SIGNOFF_TEMP"]),
         "run": f"python3 -m maaedgepredictclock.blocks (signoff command bench), corner {env['SIGNOFF_CORNER']}, "
-               f"{_commit()}, schematic netlists; {cpu:.0f} s of ngspice CPU, {time.time() - w0:.0f} s wall",
+               f"{_commit()}, {lb.netlist_kind(env)}; {cpu:.0f} s of ngspice CPU, {time.time() - w0:.0f} s wall",
         "dco": {"bands": res["bands"]},
         "dtc": {"codes": res["dtc"]["codes"], "delay_s": res["dtc"]["delay_s"]},
         "tdc": {"step_s": res["tdc"]["step_s"], "stages": TDC_STAGES},

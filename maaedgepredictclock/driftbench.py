@@ -72,7 +72,7 @@ def measure_extremes(env: dict) -> dict:
             raise RuntimeError(f"band records failed: {name}: {type(e).__name__}: {e}") from e
     out = {"corner": env["SIGNOFF_CORNER"], "process": env.get("SIGNOFF_PROCESS", ""),
            "run": f"python3 -m maaedgepredictclock.driftbench (signoff command bench), corner {env['SIGNOFF_CORNER']}, "
-                  f"{blocks._commit()}, schematic netlists; {lb._child_cpu():.0f} s of ngspice CPU, "
+                  f"{blocks._commit()}, {lb.netlist_kind(env)}; {lb._child_cpu():.0f} s of ngspice CPU, "
                   f"{time.time() - w0:.0f} s wall",
            "extremes": {n: {**EXTREMES[n], "bands": res[n]} for n in EXTREMES}}
     (env["dir"] / "drift_bands.json").write_text(json.dumps(out, indent=1))

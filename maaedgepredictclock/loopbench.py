@@ -121,6 +121,12 @@ def dtc_in_netlist(netlist: str) -> tuple[bool, bool]:
             re.search(r"(?im)^\.subckt dtc_line\s", netlist) is not None)
 
 
+def netlist_kind(env: dict) -> str:
+    """What the run's leaf-cell netlist is, in the words a figure's record uses."""
+    drawn, leaves = dtc_in_netlist(Path(env["SIGNOFF_NETLIST"]).read_text())
+    return "the DTC extracted, the other blocks schematic" if drawn and not leaves else "schematic netlists"
+
+
 def dtc_node(env: dict, node: str) -> str:
     """A net inside the DTC by its schematic path (xdtc.xline.m[2]): the drawn cell's extracted netlist is flat,
     with the inner nets named part_net (xdtc.xline_m[2])."""

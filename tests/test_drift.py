@@ -222,7 +222,9 @@ def test_extremes_run_one_after_the_other(tmp_path, monkeypatch):
     h = tmp_path / "header.spice"
     h.write_text("* slow\n.temp 125\n.param vdd=1.71\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    env = {"dir": tmp_path, "SIGNOFF_HEADER": str(h), "SIGNOFF_CORNER": "slow", "vdd": 1.71}
+    (tmp_path / "cells.spice").write_text("* cells\n.subckt dtc FREF_P VDD VSS\n.ends\n")
+    env = {"dir": tmp_path, "SIGNOFF_HEADER": str(h), "SIGNOFF_CORNER": "slow", "vdd": 1.71,
+           "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
     order, now, peak, lock = [], [0], [0], threading.Lock()
 
     def bands(e):
@@ -238,3 +240,4 @@ def test_extremes_run_one_after_the_other(tmp_path, monkeypatch):
     out = db.measure_extremes(env)
     assert peak[0] == 1 and order == ["slow at -40 C, 1.89 V", "slow at 125 C, 1.71 V"]
     assert set(out["extremes"]) == {"cold", "hot"}
+    assert "the DTC extracted, the other blocks schematic" in out["run"]
