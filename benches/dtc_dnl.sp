@@ -1,5 +1,5 @@
 * ==================================================================================================================
-* dtc_dnl.sp: DNL of the drawn DTC around tap 6 (signoff/dtc.toml, bench dnl; for the layout fault's row)
+* dtc_dnl.sp: DNL and tap step of the drawn DTC around tap 6 (signoff/dtc.toml, bench dnl, row tap_step)
 * ==================================================================================================================
 
 .csparam vddc = {vdd}
@@ -51,6 +51,8 @@ let b = 0
 let w = 1
 while b < 8
   let p = vector(2 + 4*nc)
+* vector() counts 0, 1, 2, ...: the code bits start at 0 V, not 1 V (doc/notes/dtc-dnl-fast-op.md)
+  let p[1] = 0
   let prev = 0
   let n = 0
   while n < nc
@@ -126,10 +128,20 @@ while k < m - 1
   end
   let k = k + 1
 end
+* ---- the tap step: codes 20, 24 and 28 sit on taps 5, 6 and 7, so the intervals I1 = d(24) - d(20) and
+* I2 = d(28) - d(24) are one odd-to-even and one even-to-odd tap; the largest |interval - mean| is |I1 - I2| / 2 ----
+let i1 = dl[4] - dl[0]
+let i2 = dl[8] - dl[4]
+let tap_step = abs(i1 - i2)/2
 let step_ps = step*1e12
 let dnl_ps = dnl*1e12
+let tap_step_ps = tap_step*1e12
+let i1_ps = i1*1e12
+let i2_ps = i2*1e12
 echo "step_ps = $&step_ps"
 echo "dnl_ps = $&dnl_ps"
+echo "tap_step_ps = $&tap_step_ps"
+echo "dtc_dnl bench: tap intervals (ps) I1 = $&i1_ps, I2 = $&i2_ps"
 let dl_ps = dl*1e12
 echo "dtc_dnl bench: delays (ps) of codes 20 to 28: $&dl_ps"
 .endc

@@ -140,15 +140,24 @@ proc dtc {} {
         apply $LB $R m3 [expr {$x - 0.15}] [expr {$y - 1.5}] [expr {$x + 0.15}] [expr {$y - 1.0}] $n
     }
 
-    # ---- A and B: the select's met3 pins, met4 across (over the select and sense wires), met2 into the fine
-    foreach {n ys xd} [list A 91.33 289.6 B 93.83 288.6] {
+    # ---- A and B: the select's met4 pins (its level-5 row, 85.96 and 87.22 up), on in its shielded channels (met4
+    # VSS at 85.33, 86.59, 87.85) over the sense wires, up beside the fine segment (B first, a VSS shield between the
+    # two rises) and met2 into its pins: from the select's via3 (x 115.38 and 115.02) both are 181.13 um long
+    foreach {dy x2} {85.33 290.5 86.59 289.275 87.85 287.95} {
+        apply $R m4 235.8 [expr {$YM + $dy - 0.15}] $x2 [expr {$YM + $dy + 0.15}]
+    }
+    apply $R m4 288.975 [expr {$YM + 86.44}] 289.275 [expr {$YM + 92.4}]
+    # a small via3 stack: the rises sit between the sense wires' met3 and the fine segment's MIMs (capm.11)
+    set V3S {{R x y} {
+        apply $R m3 [expr {$x - 0.19}] [expr {$y - 0.32}] [expr {$x + 0.19}] [expr {$y + 0.32}]
+        apply $R via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        apply $R m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]}}
+    foreach {n ys xd} [list A 85.96 289.75 B 87.22 288.5] {
         set y0 [expr {$YM + $ys}]
         set y1 [expr {$YF + ($n eq "A" ? 1.86 : 2.76)}]
-        apply $R m3 235.6 [expr {$y0 - 0.165}] 237.1 [expr {$y0 + 0.165}]
-        apply $V3 $R 236.85 $y0
-        apply $R m4 236.85 [expr {$y0 - 0.15}] $xd [expr {$y0 + 0.15}]
-        apply $R m4 [expr {$xd - 0.15}] [expr {min($y0, $y1) - 0.15}] [expr {$xd + 0.15}] [expr {max($y0, $y1) + 0.15}]
-        apply $V3 $R $xd $y1
+        apply $R m4 235.8 [expr {$y0 - 0.15}] $xd [expr {$y0 + 0.15}]
+        apply $R m4 [expr {$xd - 0.15}] [expr {$y0 - 0.15}] [expr {$xd + 0.15}] [expr {$y1 + 0.15}]
+        apply $V3S $R $xd $y1
         apply $V2 $R $xd $y1 1
         apply $M2H $R $y1 $xd [expr {$XF + 0.14}]
         apply $LB $R m4 240.0 [expr {$y0 - 0.15}] 240.5 [expr {$y0 + 0.15}] $n

@@ -46,6 +46,11 @@ proc dtc_mux {} {
     set SH {{R V2 y x2} {
         apply $R metal3 0.065 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
         apply $V2 $R 0.23 $y}}
+    # met3/via3/met4 landing on a 0.3 um track: met3 long along x, met4 pad 0.33 high
+    set V3 {{R x y} {
+        apply $R metal3 [expr {$x-0.25}] [expr {$y-0.165}] [expr {$x+0.25}] [expr {$y+0.165}]
+        apply $R via3   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+        apply $R metal4 [expr {$x-0.2}] [expr {$y-0.165}] [expr {$x+0.2}] [expr {$y+0.165}]}}
     set LB {{R lay x1 y1 x2 y2 name} {
         apply $R $lay $x1 $y1 $x2 $y2
         label $name c $lay}}
@@ -126,19 +131,27 @@ proc dtc_mux {} {
     # ---- TG row: one level of both trees, select inverters in the spine ----
     # ins: per tree (E O) a list of {x ysrc}; returns the row top and the
     # midpoint landings of the nodes per tree
-    set TGROW {{R SQ V1 V2 SH LB PT RAILS DEV y0 w lev ins names XS XI XR TIE} {
+    set TGROW {{R SQ V1 V2 V3 SH LB PT RAILS DEV y0 w lev ins names XS XI XR TIE} {
         set nb [expr {$y0+2.51}]; set nt [expr {$nb+$w}]
         set pb [expr {$nt+1.63}]; set pt [expr {$pb+$w}]; set yt [expr {$pt+2.44}]
         apply $RAILS $R $y0 $yt [expr {$nt+0.4}] $XS $XR
         # node tracks: levels 1-2 on met1 in the n-p gap with a VSS shield
-        # between even and odd; levels 3-5 (29 to 115 um) on met3, even over
-        # the p row, odd over the p-gate tracks (2.4 um apart): the inputs from
-        # below end in the gap and cross neither, so every input sees the same
+        # between even and odd; levels 3-5 (29 to 115 um) on met3 over the p
+        # row, even 0.63 um below its middle, odd 0.63 above, each between met3
+        # VSS shields (0.24, 1.5, 2.76 um over the row's bottom): the p row is
+        # alike over its height and the inputs from below end in the gap, so
+        # a node and its mirror lie in the same surroundings turned over
         set m3 [expr {$lev >= 3}]
         if {$m3} {
-            set trk [dict create E [expr {$pb+$w/2.0}] O [expr {$pt+1.2}]]
-            # level 5 (A, B: 115 um side by side) gets a VSS shield between
-            if {$lev == 5} {apply $SH $R $V2 [expr {$pt+0.6-$w/4.0}] $XS}
+            set trk [dict create E [expr {$pb+0.87}] O [expr {$pb+2.13}]]
+            foreach dy {0.24 1.5 2.76} {apply $SH $R $V2 [expr {$pb+$dy}] $XS}
+            # two met1 VSS lines in the n-p gap mirror the p-gate select tracks
+            # SE and SO over the row's middle, which the odd track sees nearer
+            foreach dy {0.275 0.675} {
+                set y [expr {$pb-$dy}]
+                apply $R metal1 0.07 [expr {$y-0.13}] $XS [expr {$y+0.13}]
+                apply $R via1 0.1 [expr {$y-0.13}] 0.36 [expr {$y+0.13}]
+            }
         } else {
             set trk [dict create E [expr {$nt+0.72}] O [expr {$nt+1.40}]]
             apply $R metal1 0.07 [expr {$nt+0.99}] $XS [expr {$nt+1.13}]
@@ -200,8 +213,9 @@ proc dtc_mux {} {
                     set ys [expr {$pb+$w/2.0}]
                     apply $SQ $R $xo $ys mcon 0.085
                     apply $V1 $R $xo $ys
-                    apply $R metal2 [expr {$xo-0.1}] $ys [expr {$xo+0.1}] [dict get $trk $t]
-                    apply $V2 $R $xo [dict get $trk $t]
+                    set yk [dict get $trk $t]
+                    apply $R metal2 [expr {$xo-0.1}] [expr {min($ys,$yk)}] [expr {$xo+0.1}] [expr {max($ys,$yk)}]
+                    apply $V2 $R $xo $yk
                 }
                 lappend outs $xo
                 incr n
@@ -213,14 +227,28 @@ proc dtc_mux {} {
                 set k [llength $ml]
                 set xm [expr {($xa+$xb)/2.0}]
                 set nm [lindex [dict get $names $t] $k]
+                set yn $c
                 if {$m3} {
                     apply $LB $R metal3 [expr {$xa-0.165}] [expr {$c-0.165}] [expr {$xb+0.165}] [expr {$c+0.165}] $nm
-                    apply $V2 $R $xm $c
+                    if {$lev < 5} {
+                        # the riser to the next row leaves from the even track's
+                        # height in both trees: the odd node's met2 starts below
+                        # its via, under the even track, as the even riser
+                        # passes under the odd one
+                        apply $V2 $R $xm $c
+                        set yn [expr {[dict get $trk E]-0.185}]
+                    } else {
+                        # A and B leave by via3 at the mirror axis (115.2), A 0.18
+                        # right of it, B 0.18 left: mirror images, and their
+                        # met4 to the fine segment comes out of equal length
+                        set xm [expr {$t eq "E" ? 115.38 : 115.02}]
+                        apply $V3 $R $xm $c
+                    }
                 } else {
                     apply $LB $R metal1 [expr {$xa-0.15}] [expr {$c-0.13}] [expr {$xb+0.15}] [expr {$c+0.13}] $nm
                     apply $V1 $R $xm $c
                 }
-                lappend ml [list $xm $c]
+                lappend ml [list $xm $yn]
             }
             dict set mids $t $ml
         }
@@ -312,8 +340,9 @@ proc dtc_mux {} {
                 }
                 dict set names $t $l
             }
-            lassign [apply $TGROW $R $SQ $V1 $V2 $SH $LB $PT $RAILS $DEV $y0 $w $lev $ins $names \
+            lassign [apply $TGROW $R $SQ $V1 $V2 $V3 $SH $LB $PT $RAILS $DEV $y0 $w $lev $ins $names \
                          $XS $XI $XR $TIE] yt mids
+            set pbl [expr {$y0+2.51+$w+1.63}]
             set ins $mids
         } else {
             set gates {}
@@ -333,20 +362,23 @@ proc dtc_mux {} {
         set y0 [expr {$yt+0.3}]
     }
 
-    # ---- outputs: A and B leave the level-5 midpoints to the right edge on
-    # met3, a VSS shield between them ----
-    apply $SH $R $V2 [expr {$yt+2.05}] $XR
-    foreach t {E O} net {A B} dy {0.8 3.3} {
+    # ---- outputs: A and B run on met4 from their via3 over their own level-5
+    # tracks to the right edge, each between met4 VSS shields laid over the
+    # met3 ones (via3 down to them every 25 um), as the tracks lie ----
+    foreach dy {0.24 1.5 2.76} {
+        set y [expr {$pbl+$dy}]
+        apply $R metal4 114.2 [expr {$y-0.15}] $XR [expr {$y+0.15}]
+        foreach x {125.0 150.0 200.0 225.0} {apply $V3 $R $x $y}
+    }
+    foreach t {E O} net {A B} {
         lassign [lindex [dict get $ins $t] 0] xm ys
-        set y [expr {$yt+$dy}]
-        apply $R metal2 [expr {$xm-0.1}] $ys [expr {$xm+0.1}] $y
-        apply $V2 $R $xm $y
-        apply $R metal3 [expr {$xm-0.165}] [expr {$y-0.165}] $XR [expr {$y+0.165}]
-        apply $PT $R metal3 [expr {$XR-0.33}] [expr {$y-0.165}] $XR [expr {$y+0.165}] $net
+        set y [expr {$pbl + ($t eq "E" ? 0.87 : 2.13)}]
+        apply $R metal4 [expr {$xm-0.2}] [expr {$y-0.15}] $XR [expr {$y+0.15}]
+        apply $PT $R metal4 [expr {$XR-0.3}] [expr {$y-0.15}] $XR [expr {$y+0.15}] $net
     }
 
     # ---- VDD / VSS straps tying the rows' rails at the left edge ----
-    apply $R metal2 0.1 0 0.36 [expr {$yt+2.24}]
+    apply $R metal2 0.1 0 0.36 $yt
     apply $R metal2 0.6 0.5 0.86 $yt
     apply $PT $R metal1 0 0 1.0 0.48 VSS
     apply $PT $R metal1 0 [expr {$yt-0.48}] 1.0 $yt VDD

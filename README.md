@@ -364,7 +364,8 @@ the two measured extremes (the `drift` bench, section 5.1).
 places them and wires them into the one cell `dtc`, and writes `build/layout/dtc.gds`. From the bottom: the FREF_P
 and LAST tracks and the code pins, the code latch at the right, the segment-enable tracks, the 65-stage line at a
 3.6 µm column pitch, the 64 tap wires (straight met2, 1.0 µm, all alike), the tap select with its two mirrored
-trees, and the fine segment beside the select's outputs A and B. The select and slice wires leave the latch on met2
+trees (levels 3 to 5 over the p row, each track between VSS shields, doc/notes/dtc-select-rebalance.md), and the
+fine segment beside the select's outputs A and B (met4 in shielded channels, 181.13 µm each). The select and slice wires leave the latch on met2
 and cross on met3, A and B on met4; met2 spines at both sides tie the parts' met1 rails. The cell is 311.4 × 123.9 µm
 (38,582 µm², `dtc.area_um2`). Every net that a bench probes is labelled: T0 … T63, LAST, SA0, SO4 and EN3 in the
 cell, and the parts' inner nets M[2], E2[0], X and LE (`xline_m[2]`, `xmux_e2[0]`, `xfine_x`, `xlatch_le` in the flat
@@ -372,15 +373,17 @@ extraction). `make layout-png` draws doc/img/dtc_layout.png from the GDS (layout
 
 ![The drawn DTC](doc/img/dtc_layout.png)
 
-`signoff run signoff/dtc.toml` judges the drawn cell alone; its checks and its one row are given in the table below
-(the clean-clone CI of commit 081c736, runs/ci-081c736.txt, the same as its design run build/signoff/dtc; extracted).
+`signoff run signoff/dtc.toml` judges the drawn cell alone; its checks and its rows are given in the table below
+(the clean-clone CI of commit 081c736, runs/ci-081c736.txt, for the first draw; the redrawn select's design run
+build/A-dtc, runs/dtc-select-balance.txt, SIGNOFF PASS; extracted).
 
 | check or row | result |
 |---|---|
 | drc | zero errors in Magic's full rules and in the kit's KLayout deck |
 | lvs | netgen: circuits match uniquely against spice/dtc.spice over the four leaf netlists |
 | pex | capacitance only (4,161 capacitors) |
-| range_drawn (≥ 2,222 ps, benches/dtc_drawn.sp: codes 0 and 252) | 4,992.5 / 6,333.8 / 3,975.9 ps at tt / slow / fast (the schematic: 4,974.5 / 6,217.5 / 3,997.3 ps) |
+| range_drawn (≥ 2,222 ps, benches/dtc_drawn.sp: codes 0 and 252) | 4,992.5 / 6,333.8 / 3,975.9 ps at tt / slow / fast (the schematic: 4,974.5 / 6,217.5 / 3,997.3 ps); redrawn select 4,969.4 / 6,297.3 / 3,958.8 ps |
+| tap_step (≤ 5 ps, benches/dtc_dnl.sp: \|I1 − I2\| / 2 over codes 20, 24, 28), redrawn select | 0.215 / 0.32 / 0.37 ps at tt / slow / fast (first draw 15.65 ps at slow); the layout fault dtc_tap_wire reads 19.1 / 22.5 / 15.8 ps |
 
 Each part was checked alone the same way before it was placed (Magic, KLayout, netgen). Their extracted wire loads
 against the schematic's estimates are in doc/notes/dtc-segment-end-load.md (the line: a tap 1.99 to 2.02 fF against
@@ -395,7 +398,7 @@ below beside the schematic's (the clean-clone CI of commit 453cb9d, runs/ci-453c
 |---|---|---|
 | step | 25.07 ps | 24.68 ps |
 | INL, mismatch samples 1 and 2 (dtc_inl: at most 15 ps) | 9.15, 16.44 ps | 8.07, 7.38 ps |
-| DNL over codes 20 to 28, nominal (benches/dtc_dnl.sp) | 8.51 ps (5.18 / 3.63 at tt / fast) | not run |
+| DNL over codes 20 to 28, nominal (benches/dtc_dnl.sp) | 8.51 ps (5.18 / 3.63 at tt / fast); redrawn select 2.52 ps (1.16 / 1.09) | not run |
 | latch margin | 1.41 ns | 6.12 ns |
 
 The odd tree of the tap select carries 17 to 21 % more wire at levels 3 and 4 than the even one, so the taps'

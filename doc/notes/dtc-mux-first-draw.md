@@ -18,3 +18,7 @@ level-3 and level-4 nodes carry 17 and 21 % more than the even tree's and B 7 % 
 runs over the p-gate tracks; and the wire loads are 2 to 6 times the schematic's estimates (A 29.5 fF against
 5 fF: the balanced tree's root sits at column 31, about 117 um from the fine segment, where the estimate assumed
 25 um). Both move the DTC's figures once the benches take the extracted cell.
+
+**Since redrawn** (design review V37, doc/notes/dtc-select-rebalance.md): both trees' level-3 to level-5 tracks now
+lie over the p row between VSS shields, each level within 0.007 fF of its mirror, and A and B run on met4 in
+shielded channels of equal length (A to B 0.72 fF in the cell); the wire loads above are the first draw's.
