@@ -1,6 +1,6 @@
 * ==================================================================================================================
-* dtc.sp: sign-off bench of the DTC (rows dtc_range, dtc_step, dtc_inl): delay against code, a code a reference
-* cycle, driven as the logic drives it; plain runs sweep the range codes, mismatch samples the codes of one period
+* dtc.sp: sign-off bench of the DTC (rows dtc_range, dtc_step, dtc_inl; the latch margin without a row): delay against
+* code, a code a reference cycle, as the logic drives it; plain runs sweep the range codes, samples one period's codes
 * ==================================================================================================================
 
 .param tcyc = 20n
@@ -182,22 +182,7 @@ if mm = 0
   let tlo = 0.5n + (nc + 1)*20n
   meas tran mref when v(fref_p)=$&vmid rise=1 td=$&tlo > /dev/null
   let tref[nc] = mref
-* ---- the latch window: from LAST falling to the next FREF_P rise, less the latch and decode after it ----
-* the need is measured on the 0 -> 255 change (cycle 0's window takes cycle 1's code): every bit through its latch,
-* the carry through the half adders, the slice selects SA0..SA2 (1 -> 0), SO4 and the segment enable EN3 (0 -> 1)
-  let t0 = tref[0]
-  meas tran mopen when v(xdtc.last)=$&vmid fall=1 td=$&t0 > /dev/null
-  meas tran msa when v(xdtc.sa0)=$&vmid fall=1 td=$&mopen > /dev/null
-  meas tran mse when v(xdtc.so4)=$&vmid rise=1 td=$&mopen > /dev/null
-  meas tran men when v(xdtc.en3)=$&vmid rise=1 td=$&mopen > /dev/null
-  let tneed = msa
-  if mse > tneed
-    let tneed = mse
-  end
-  if men > tneed
-    let tneed = men
-  end
-  let need = tneed - mopen
+* ---- the latch window: from LAST falling to the next FREF_P rise (the shortest of the run) ----
   let open_min = tref[1] - tlast[0]
   let n = 1
   while n < nc
@@ -207,7 +192,102 @@ if mm = 0
     end
     let n = n + 1
   end
-  let margin = open_min - need
+* the windows after cycles 0 to nc - 1, each to the next rise: 0 -> 255 after cycle 0, 255 -> 0 after cycle 1
+  let nwin = nc
+  let wup = 0
+  let wdn = 1
+* ---- the latch margin (design review V39): in each latch window, from LAST falling (the line is quiet) to the next
+* FREF_P rise, the last time that any select is more than 5 % of VDD from the rail it settles to; the margin is the
+* least time from it to that rise over the run's windows (0 -> 255 and 255 -> 0 among them). The 31 selects, each
+* labelled in the layout: SE0..SE4 and SO0..SO4 (the trees' selects, the latch's buf_4 drivers), SEB0..SEB4 and
+* SOB0..SOB4 (their complements, the tap select's spine inverters), SA0..SA3 and SAB0..SAB3 (the fine slices), EN1..EN3
+* (the line's segment enables). Each is judged up to the start of the rise (FREF_P at 5 % of VDD), since FREF_P's own
+* edge couples into the selects; one not within 5 % there counts as settling 1 ns after the rise.
+  let sel1 = v(xdtc.se0)
+  let sel2 = v(xdtc.se1)
+  let sel3 = v(xdtc.se2)
+  let sel4 = v(xdtc.se3)
+  let sel5 = v(xdtc.se4)
+  let sel6 = v(xdtc.so0)
+  let sel7 = v(xdtc.so1)
+  let sel8 = v(xdtc.so2)
+  let sel9 = v(xdtc.so3)
+  let sel10 = v(xdtc.so4)
+  let sel11 = v("xdtc.xmux.seb[0]")
+  let sel12 = v("xdtc.xmux.seb[1]")
+  let sel13 = v("xdtc.xmux.seb[2]")
+  let sel14 = v("xdtc.xmux.seb[3]")
+  let sel15 = v("xdtc.xmux.seb[4]")
+  let sel16 = v("xdtc.xmux.sob[0]")
+  let sel17 = v("xdtc.xmux.sob[1]")
+  let sel18 = v("xdtc.xmux.sob[2]")
+  let sel19 = v("xdtc.xmux.sob[3]")
+  let sel20 = v("xdtc.xmux.sob[4]")
+  let sel21 = v(xdtc.sa0)
+  let sel22 = v(xdtc.sa1)
+  let sel23 = v(xdtc.sa2)
+  let sel24 = v(xdtc.sa3)
+  let sel25 = v(xdtc.sab0)
+  let sel26 = v(xdtc.sab1)
+  let sel27 = v(xdtc.sab2)
+  let sel28 = v(xdtc.sab3)
+  let sel29 = v(xdtc.en1)
+  let sel30 = v(xdtc.en2)
+  let sel31 = v(xdtc.en3)
+  let vsup = v(vdd)[0]
+  let vq = 0.05*vsup
+  let margin = 1
+  let stu = vector(31)
+  let std = vector(31)
+  let n = 0
+  while n < nwin
+    let qt1 = tlast[n]
+    let qt2 = tref[n + 1]
+    let qtw = qt2 - 2n
+    meas tran qt2s when v(fref_p)=$&vq rise=1 td=$&qtw > /dev/null
+    let qtq = vecmin((time ge qt2s)*time + (time lt qt2s)*1)
+    let qts = qt1
+    let kk = 0
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+      let qv = sel$k
+      let qr = 0
+      if vecmax((time eq qtq)*qv) > vmid
+        let qr = vsup
+      end
+      let qd = abs(qv - qr)
+      if vecmax((time eq qtq)*qd) > vq
+        let qtc = qt2 + 1n
+      else
+        let qtl = vecmax((qd gt vq)*(time ge qt1)*(time le qtq)*time)
+        let qtc = qt1
+        if qtl > qt1
+          let qdl = vecmax((time eq qtl)*qd)
+          let qw = (qd le vq)*(time gt qtl)
+          let qtf = vecmin(qw*time + (1 - qw)*1)
+          let qdf = vecmax((time eq qtf)*qd)
+          let qtc = qtl + (qtf - qtl)*(qdl - vq)/(qdl - qdf)
+        end
+      end
+      if qtc > qts
+        let qts = qtc
+      end
+      if n = wup
+        let stu[kk] = (qtc - qt1)*1e9
+      end
+      if n = wdn
+        let std[kk] = (qtc - qt1)*1e9
+      end
+      let kk = kk + 1
+    end
+    if qt2 - qts < margin
+      let margin = qt2 - qts
+    end
+    let n = n + 1
+  end
+  let latch_margin_ns = margin*1e9
+  echo "latch_margin_ns = $&latch_margin_ns"
+  echo "settling to 5 % after LAST falls (ns; SE0..4 SO0..4 SEB0..4 SOB0..4 SA0..3 SAB0..3 EN1..3), 0 -> 255: $&stu"
+  echo "settling to 5 % after LAST falls (ns; same order), 255 -> 0: $&std"
   let t1 = tref[0] - 1n
   let t2 = tref[nc] - 1n
   meas tran iav avg i(vdd) from=$&t1 to=$&t2 > /dev/null
@@ -215,17 +295,14 @@ if mm = 0
   let range_ps = (dl[nr - 1] - d0)*1e12
   let step_ps = step*1e12
   let rep_ps = abs(dl[2] - d0)*1e12
-  let margin_ns = margin*1e9
   let open_ns = open_min*1e9
-  let need_ns = need*1e9
   echo "range_ps = $&range_ps"
   echo "step_ps = $&step_ps"
   echo "rep_ps = $&rep_ps"
-  echo "latch_margin_ns = $&margin_ns"
   echo "latch_open_ns = $&open_ns"
   echo "p_mw = $&pw"
   let d255 = (dl[1] - dl[nr - 1])*1e12
-  echo "dtc bench: latch and decode after LAST falls $&need_ns ns; delay(255) less delay(252) $&d255 ps"
+  echo "dtc bench: delay(255) less delay(252) $&d255 ps"
 else
 * ---- mismatch sample: every code 0 .. ntop, ntop = ceil(1111 ps / step) + 1 from the step of codes 0 .. n1 ----
   let sx = 0

@@ -3,10 +3,10 @@
 # ==============================================================================================================
 # `make layout` runs this script in build/layout: it draws the parts (layout/dtc_line.tcl, dtc_mux.tcl,
 # dtc_fine.tcl, dtc_latch.tcl), then the cell dtc, and writes build/layout/dtc.gds. Units um, origin at the
-# lower-left corner. From the bottom: the FREF_P and LAST tracks and the code pins, the latch (right), the
-# enable tracks, the delay line, the tap wires, the tap select; the fine segment sits right of the select at the
-# height of its outputs A and B. The select and sense wires run on met2 up from the latch and on met3 across;
-# A and B on met4. Supply spines (met2) at both sides tie the parts' met1 rails.
+# lower-left corner. From the bottom: the FREF_P, LAST and segment-enable tracks and the code pins, the latch
+# (right; its top row of select drivers beside the delay line's end), the delay line, the tap wires, the tap
+# select; the fine segment sits right of the select at the height of its outputs A and B. The select and sense
+# wires run on met2 up (or down) from the latch and on met3 across; A and B on met4. Supply spines (met2) at both sides tie the parts' met1 rails.
 
 set here [file dirname [file normalize [info script]]]
 foreach part {line mux fine latch} { source [file join $here dtc_$part.tcl] }
@@ -50,11 +50,11 @@ proc dtc {} {
     set M3V {{R x y1 y2} { apply $R m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }}
 
     # ---- placement
-    set YLT 3.0                     ;# latch: right of the line, under the enable tracks
-    set XL 240.0
+    set YLT 3.0                     ;# latch: its rows 0 to 3 under the line's right end, its drivers' row beside it
+    set XL 225.0
     set YL 15.0                     ;# line
     set YM [expr {$YL + 11.59 + 1.0}]   ;# tap select, 1 um above the line: the tap wires' length
-    set XF [expr {$XL + 51.0}]      ;# fine segment, its A pin at the height of the select's A
+    set XF 291.0                    ;# fine segment, its A pin at the height of the select's A
     set YF [expr {$YM + 89.47}]
     foreach {name inst x y} [list dtc_latch xlatch $XL $YLT dtc_line xline 0 $YL dtc_mux xmux 0 $YM \
                                   dtc_fine xfine $XF $YF] {
@@ -71,10 +71,11 @@ proc dtc {} {
 
     # ---- latch outputs to the select (SE, SO): met2 up from the latch's top edge, met3 across to the
     # select's right edge (pins there are met2: a met2 stub out to x 236.3 and a via)
-    set top [expr {$YLT + 8.64}]
-    # net, latch pin x (from the latch's origin), height of the track (from the select's origin)
-    set sel {SE0 24.77 13.0 SE1 20.17 23.0 SE2 15.57 43.0 SE3 11.845 56.0 SE4 6.37 84.0
-             SO0 22.07 9.06 SO1 25.26 18.94 SO2 19.74 37.63 SO3 14.22 50.51 SO4 8.70 78.2}
+    set top [expr {$YLT + 14.08}]
+    # net, latch pin x (from the latch's origin: its buf_4 drivers, x 238 to 263.3 in the cell), height of the track
+    # (from the select's origin)
+    set sel {SE0 38.31 13.0 SE1 32.79 23.0 SE2 27.27 43.0 SE3 21.29 56.0 SE4 15.77 84.0
+             SO0 35.55 9.06 SO1 30.03 18.94 SO2 24.05 37.63 SO3 18.53 50.51 SO4 13.01 78.2}
     foreach {n px ty} $sel {
         set x [expr {$XL + $px}]
         set y [expr {$YM + $ty}]
@@ -86,10 +87,12 @@ proc dtc {} {
         apply $LB $R m3 [expr {$x - 1.0}] [expr {$y - 0.15}] [expr {$x - 0.5}] [expr {$y + 0.15}] $n
     }
 
-    # ---- latch to the line's segment enables: met2 up, met3 under the line, met2 up into the line's pin
-    foreach {n px ty lx} {EN3 5.50 12.3 175.055 EN1 5.93 13.0 59.855 EN2 9.19 13.7 117.455} {
+    # ---- under the latch, five met3 tracks at 0.65 pitch (y 0.3 to 2.9): FREF_P, LAST and the segment enables
+    # ---- latch to the line's segment enables: met2 down from the latch's pin (x from its origin), met3 under the
+    # latch and the line, met2 up into the line's pin
+    foreach {n px ty lx} {EN1 5.94 1.6 59.855 EN2 11.46 2.25 117.455 EN3 16.98 2.9 175.055} {
         set x [expr {$XL + $px}]
-        apply $M2V $R $x $top [expr {$ty + 0.185}]
+        apply $M2V $R $x [expr {$ty - 0.185}] [expr {$YLT + 0.14}]
         apply $V2 $R $x $ty
         apply $M3H $R $ty $lx $x
         apply $V2 $R $lx $ty
@@ -99,28 +102,28 @@ proc dtc {} {
 
     # ---- LAST: from the line's bottom edge down to a met3 track under the latch, up into the latch's pin
     set lx 112.7
-    set px [expr {$XL + 2.515}]
-    apply $M2V $R $lx 1.815 [expr {$YL + 0.3}]
-    apply $V2 $R $lx 2.0
-    apply $M3H $R 2.0 $lx $px
-    apply $V2 $R $px 2.0
-    apply $M2V $R $px 1.815 [expr {$YLT + 0.14}]
-    apply $LB $R m3 [expr {$lx + 1.0}] 1.85 [expr {$lx + 1.5}] 2.15 LAST
+    set px [expr {$XL + 19.535}]
+    apply $M2V $R $lx 0.765 [expr {$YL + 0.3}]
+    apply $V2 $R $lx 0.95
+    apply $M3H $R 0.95 $lx $px
+    apply $V2 $R $px 0.95
+    apply $M2V $R $px 0.765 [expr {$YLT + 0.14}]
+    apply $LB $R m3 [expr {$lx + 1.0}] 0.8 [expr {$lx + 1.5}] 1.1 LAST
 
     # ---- FREF_P: the port on a met1 stub at the line's input, down the left side, a met3 track to the latch
     set yin [expr {$YL + 6.28}]
     apply $LB $R m1 -0.9 [expr {$yin - 0.115}] 0.4 [expr {$yin + 0.115}] FREF_P 1
     apply $V1 $R -0.6 $yin
-    apply $M2V $R -0.6 0.815 $yin
-    apply $V2 $R -0.6 1.0
-    set px [expr {$XL + 1.135}]
-    apply $M3H $R 1.0 -0.6 $px
-    apply $V2 $R $px 1.0
-    apply $M2V $R $px 0.815 [expr {$YLT + 0.14}]
+    apply $M2V $R -0.6 0.115 $yin
+    apply $V2 $R -0.6 0.3
+    set px [expr {$XL + 18.155}]
+    apply $M3H $R 0.3 -0.6 $px
+    apply $V2 $R $px 0.3
+    apply $M2V $R $px 0.115 [expr {$YLT + 0.14}]
 
     # ---- code bits C0..C7: the latch's CI pins down to the bottom edge, each a port there
     set k 2
-    foreach {n px} {C0 44.135 C1 38.615 C2 33.095 C3 27.575 C4 21.595 C5 16.075 C6 10.555 C7 5.035} {
+    foreach {n px} {C0 37.775 C1 45.175 C2 50.825 C3 34.5 C4 6.875 C5 24.825 C6 1.9 C7 8.7} {
         set x [expr {$XL + $px}]
         apply $M2V $R $x 0 [expr {$YLT + 0.14}]
         apply $LB $R m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] 0.3 $n [expr {$k + [string index $n 1]}]
@@ -128,8 +131,8 @@ proc dtc {} {
 
     # ---- latch to the fine segment (SA, SAB): a via at the latch's pin, met3 up, met2 across into the fine
     # net, latch pin x, fine pin y (both from the parts' origins)
-    foreach {n px fy} {SA0 28.51 1.50 SAB0 32.145 3.48 SA1 34.95 2.31 SAB1 38.585 3.84
-                       SA2 41.39 3.12 SAB2 45.025 4.56 SA3 46.155 4.20 SAB3 47.81 4.92} {
+    foreach {n px fy} {SA0 39.545 1.50 SAB0 40.915 3.48 SA1 46.445 2.31 SAB1 47.815 3.84
+                       SA2 53.805 3.12 SAB2 55.175 4.56 SA3 62.075 4.20 SAB3 60.705 4.92} {
         set x [expr {$XL + $px}]
         set y [expr {$YF + $fy}]
         apply $M2V $R $x [expr {$top - 0.1}] [expr {$top + 0.25}]

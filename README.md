@@ -251,9 +251,10 @@ FREF_P runs down a 64-tap line of buffer stages (dtc_line); each tap has its own
 32:1 transmission-gate trees, re-buffered after levels 2 and 4 (dtc_mux), which pick taps j and j+1 of
 code = 4j + k; four tri-state slices on one self-loaded node (dtc_fine) put k/4 of a tap between them and buffer
 the result to FREF_DLY. The line is gated in four segments of 16: segment s runs when j ≥ 16s − 4, so the edges
-stop in the segment past taps j+1 … j+4 and every tap up to j+4 sees the same load whatever the code. The code
-latch (dtc_latch) is closed from FREF_P's rise until LAST = T15 | T31 | T47 | T64 falls (the line is quiet), then
-decodes the code into tap, slice and segment selects.
+stop in the segment past taps j+1 … j+4 and every tap up to j+4 sees the same load whatever the code. The latch
+(dtc_latch) decodes the code into tap, slice and segment selects before it latches them (design review V38), and is
+closed from FREF_P's rise until LAST = T15 | T31 | T47 | T64 falls (the line is quiet); kit buf_4 drive the tree
+selects SE and SO into their 233 µm tracks, and the tap select's spine inverters make their complements SEB and SOB.
 
     delay(code) = t_dtc0 + code·step        (codes 252 … 255 all give code 252's delay: there is no tap 64)
 
@@ -273,7 +274,7 @@ N = ceil(1111 ps/step) + 1. Its figures:
 | dnl_ps | max over c < N of \|d(c+1) − d(c) − step\| |
 | rep_ps | \|d(0) after 255 − d(0)\| |
 | latch_open_ns | least time from LAST falling to the next FREF_P rise, over the cycles run |
-| latch_margin_ns | latch_open less the time that the latch and decoder need after LAST, on the 0 → 255 change |
+| latch_margin_ns | least time, over the windows run (0 → 255 and 255 → 0 among them), from the last of the 31 selects (SE, SO, SEB, SOB, SA, SAB, EN) to come within 5 % of its rail after LAST falls to the next FREF_P rise |
 | p_mw | mean power of the DTC's supply over the plain run's cycles |
 
 
@@ -361,33 +362,41 @@ the two measured extremes (the `drift` bench, section 5.1).
 
 `make layout` runs `layout/dtc.tcl` in Magic: it draws the four parts (`layout/dtc_line.tcl`, `dtc_mux.tcl`,
 `dtc_fine.tcl`, `dtc_latch.tcl`, each one procedure with loops over its regular parts and explicit coordinates),
-places them and wires them into the one cell `dtc`, and writes `build/layout/dtc.gds`. From the bottom: the FREF_P
-and LAST tracks and the code pins, the code latch at the right, the segment-enable tracks, the 65-stage line at a
+places them and wires them into the one cell `dtc`, and writes `build/layout/dtc.gds`. From the bottom: the FREF_P,
+LAST and segment-enable tracks and the code pins, the select latch at the right (its row of buf_4 drivers beside the
+line's end), the 65-stage line at a
 3.6 µm column pitch, the 64 tap wires (straight met2, 1.0 µm, all alike), the tap select with its two mirrored
 trees, and the fine segment beside the select's outputs A and B. The select and slice wires leave the latch on met2
 and cross on met3, A and B on met4; met2 spines at both sides tie the parts' met1 rails. The cell is 311.4 × 123.9 µm
-(38,582 µm², `dtc.area_um2`). Every net that a bench probes is labelled: T0 … T63, LAST, SA0, SO4 and EN3 in the
-cell, and the parts' inner nets M[2], E2[0], X and LE (`xline_m[2]`, `xmux_e2[0]`, `xfine_x`, `xlatch_le` in the flat
+(38,582 µm², `dtc.area_um2`). Every net that a bench probes is labelled: T0 … T63, LAST and the selects SE0 … SE4, SO0 … SO4,
+SA0 … SA3, SAB0 … SAB3, EN1 … EN3 in the cell, and the parts' inner nets M[2], E2[0], X, LE and the selects'
+complements SEB[0 … 4], SOB[0 … 4] (`xline_m[2]`, `xmux_e2[0]`, `xfine_x`, `xlatch_le`, `xmux_seb[0]` … in the flat
 extraction). `make layout-png` draws doc/img/dtc_layout.png from the GDS (layout/dtc_png.py, KLayout).
 
 ![The drawn DTC](doc/img/dtc_layout.png)
 
-`signoff run signoff/dtc.toml` judges the drawn cell alone; its checks and its one row are given in the table below
-(the clean-clone CI of commit 081c736, runs/ci-081c736.txt, the same as its design run build/signoff/dtc; extracted).
+`signoff run signoff/dtc.toml` judges the drawn cell alone; its checks and rows are given in the table below (the
+design run build/B-dtc of the select drivers' change, runs/dtc-select-drivers.txt; extracted).
 
 | check or row | result |
 |---|---|
 | drc | zero errors in Magic's full rules and in the kit's KLayout deck |
 | lvs | netgen: circuits match uniquely against spice/dtc.spice over the four leaf netlists |
 | pex | capacitance only (4,161 capacitors) |
-| range_drawn (≥ 2,222 ps, benches/dtc_drawn.sp: codes 0 and 252) | 4,992.5 / 6,333.8 / 3,975.9 ps at tt / slow / fast (the schematic: 4,974.5 / 6,217.5 / 3,997.3 ps) |
+| range_drawn (≥ 2,222 ps, benches/dtc_drawn.sp: codes 0, 0, 255, 0, 252) | 4,994.9 / 6,333.5 / 3,976.7 ps at tt / slow / fast (the schematic: 4,974.5 / 6,217.5 / 3,997.3 ps) |
+| history (≤ 1 ps, the project's: code 0 after 255 against code 0 after 0) | 0.85 / 7.01 / 0.24 ps: missed at slow (signoff/pending) |
+| latch_margin (≥ 1 ns, the project's: the last of 31 selects within 5 % to the next FREF_P rise) | 3.26 / −1 / 5.26 ns: missed at slow, SOB0 still rising at the rise (signoff/pending) |
+
+The latch's own 21 outputs settle within 2.85 ns of LAST at slow; the ten complements SEB and SOB, made by the tap
+select's spine inverters (kit inv_1), take 3.7 to 5 ns more, and set both rows at slow (doc/notes/dtc-select-settling-spine.md;
+with those inverters' FETs four times as wide in a copy of the extracted netlist, 3.20 ns and 0.71 ps at slow).
 
 Each part was checked alone the same way before it was placed (Magic, KLayout, netgen). Their extracted wire loads
 against the schematic's estimates are in doc/notes/dtc-segment-end-load.md (the line: a tap 1.99 to 2.02 fF against
 2 fF), doc/notes/dtc-mux-first-draw.md (the select: 2 to 6 times the estimates, A 29.5 fF against 5 fF) and
-doc/notes/dtc-fine-first-draw.md. On the extracted cell a code-0 cycle that follows a code-255 cycle is 13.97 ps faster at slow
-than one from rest (0.48 / 0.24 ps at tt / fast, 0.23 ps on the schematic; four code-0 cycles in a row agree within
-0.73 ps), and its latch and decode take 5.06 ns after LAST falls at slow (1.18 ns on the schematic). The dtc bench's own deck
+doc/notes/dtc-fine-first-draw.md. With the first draw's latch (decode after it, dlxtp_1 and ha_1 outputs on the tree selects) a code-0 cycle that
+follows a code-255 cycle was 13.97 ps faster at slow than one from rest (0.48 / 0.24 ps at tt / fast, 0.23 ps on the
+schematic), and its latch and decode took 5.06 ns after LAST falls at slow (1.18 ns on the schematic). The dtc bench's own deck
 on the extracted cell at slow (a design run of this change, build/xdtc, extracted) gives the figures in the table
 below beside the schematic's (the clean-clone CI of commit 453cb9d, runs/ci-453cb9d.txt).
 
@@ -396,7 +405,7 @@ below beside the schematic's (the clean-clone CI of commit 453cb9d, runs/ci-453c
 | step | 25.07 ps | 24.68 ps |
 | INL, mismatch samples 1 and 2 (dtc_inl: at most 15 ps) | 9.15, 16.44 ps | 8.07, 7.38 ps |
 | DNL over codes 20 to 28, nominal (benches/dtc_dnl.sp) | 8.51 ps (5.18 / 3.63 at tt / fast) | not run |
-| latch margin | 1.41 ns | 6.12 ns |
+| latch margin (the first draw's measure: first crossing of SA0, SO4, EN3, 0 → 255 only) | 1.41 ns | 6.12 ns |
 
 The odd tree of the tap select carries 17 to 21 % more wire at levels 3 and 4 than the even one, so the taps'
 delays alternate (at slow, codes 20, 24 and 28: 85.8 then 117.1 ps a tap), which the second sample's INL shows.
