@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} -90 340 0 0 {name=l7 lab=LCK}
 C {devices/lab_pin.sym} -90 360 0 0 {name=l8 lab=ONE}
 C {devices/lab_pin.sym} -90 380 0 0 {name=l9 lab=RSTB}
 C {devices/lab_pin.sym} 90 340 0 0 {name=l10 lab=LE}
-T {kit dfrtp_4: LE drives the 17 latch gates and ~60 um of met3 (~45 fF): the x4 output keeps its edge ~0.2 ns} 120 350 0 0 0.2 0.2 {}
+T {kit dfrtp_4: LE drives the 17 latch gates and ~30 fF of wire: the x4 output keeps its edge sharp} 120 350 0 0 0.2 0.2 {}
 T {---- decoder, before the latch: settles while the latch is closed, so its speed is irrelevant (kit _1 cells) ----} -400 460 0 0 0.2 0.2 {}
 C {sky130_stdcells/ha_1.sym} 0 580 0 0 {name=xinc[4:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 540 0 0 {name=l11 lab=CI[7:3]}
@@ -110,7 +110,7 @@ T {kit dlxtp_1: odd-tree select, its own buf_4 drives the wire} 120 2210 0 0 0.2
 C {sky130_stdcells/buf_4.sym} 0 2340 0 0 {name=xdso[4:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -40 2340 0 0 {name=l53 lab=SOL[4:0]}
 C {devices/lab_pin.sym} 40 2340 0 0 {name=l54 lab=SO[4:0]}
-T {kit buf_4: SO into two 233 um met1 tracks and 32 TG gates, ~200 fF: 95 % within ~0.5 ns at slow (a dlxtp_1 Q took 3 to 7 ns)} 120 2330 0 0 0.2 0.2 {}
+T {kit buf_4: SO into two 233 um met1 tracks and 32 TG gates (~120 fF of wire, 55 of it to SE): within 5 % 2.1 to 2.9 ns after LAST at slow, latch included} 120 2330 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlxtp_1.sym} 0 2460 0 0 {name=xlse[4:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -90 2450 0 0 {name=l55 lab=SED[4:0]}
 C {devices/lab_pin.sym} -90 2470 0 0 {name=l56 lab=LE}
@@ -136,4 +136,4 @@ C {sky130_stdcells/dlxtp_1.sym} 0 2940 0 0 {name=xlen[3:1] VGND=VSS VNB=VSS VPB=
 C {devices/lab_pin.sym} -90 2930 0 0 {name=l68 lab=END[3:1]}
 C {devices/lab_pin.sym} -90 2950 0 0 {name=l69 lab=LE}
 C {devices/lab_pin.sym} 90 2930 0 0 {name=l70 lab=EN[3:1]}
-T {kit dlxtp_1: segment enable, ~15 to 30 fF of wire and a gate in the line; static while the line runs} 120 2930 0 0 0.2 0.2 {}
+T {kit dlxtp_1: segment enable, 15 to 34 fF of wire and a gate in the line; static while the line runs} 120 2930 0 0 0.2 0.2 {}
