@@ -397,7 +397,7 @@ below beside the schematic's (the clean-clone CI of commit 453cb9d, runs/ci-453c
 | figure at slow | extracted | schematic |
 |---|---|---|
 | step | 25.07 ps | 24.68 ps |
-| INL, mismatch samples 1 and 2 (dtc_inl: at most 15 ps) | 9.15, 16.44 ps | 8.07, 7.38 ps |
+| INL, mismatch samples 1 and 2 (dtc_inl: at most 15 ps) | 9.15, 16.44 ps; redrawn select 13.11, 7.46 ps (runs/dtc-select-balance.txt) | 8.07, 7.38 ps |
 | DNL over codes 20 to 28, nominal (benches/dtc_dnl.sp) | 8.51 ps (5.18 / 3.63 at tt / fast); redrawn select 2.52 ps (1.16 / 1.09) | not run |
 | latch margin | 1.41 ns | 6.12 ns |
 

@@ -36,9 +36,15 @@ capacitance only); runs/dtc-select-balance.txt holds the runs.
   A and B about 80 % more, and the delays at codes 20 to 28 are about 110 ps longer at slow.
 - The DNL bench (benches/dtc_dnl.sp), extracted: tap step 0.215 / 0.32 / 0.37 ps at tt / slow / fast (from
   15.65 ps at slow as drawn first), DNL 1.16 / 2.52 / 1.09 ps (from 5.18 / 8.51 / 3.63).
+- The loop's dtc deck on the extracted cell at slow (a copy of signoff/pll.toml, mismatch samples 1 and 2 only):
+  INL 13.11 and 7.46 ps (first draw 9.15 and 16.44; dtc_inl at most 15), step 25.01 ps, latch margin 1.42 ns,
+  repeatability 18.11 ps (first draw 14.31: the select is 125 ps slower; the history effect is V38's). Samples 3
+  to 8 were not run.
 
 ## The tap-step row and the layout fault
 signoff/dtc.toml's tap_step reads the largest |tap interval - mean| over codes 20, 24 and 28, |I1 - I2| / 2, at
 most 5 ps at every corner. The fault tests/faults/dtc_tap_wire.patch detours tap wire T6 on met3 (2 x 100 um in
 the gap between the line and the select): both rule decks and LVS pass it, T6 goes from 2.75 to 13.40 fF, and the
-row reads 19.1 / 22.5 / 15.8 ps at tt / slow / fast on the patched cell.
+row reads 19.1 / 22.5 / 15.8 ps at tt / slow / fast on the patched cell (signoff run's fault check: caught). In
+the loop's dtc deck at slow it moves the INL of sample 1 from 13.11 to 26.07 ps and of sample 2 from 7.46 to
+23.58 ps.
