@@ -364,7 +364,7 @@ proc dtc_mux {} {
 
     # ---- outputs: A and B run on met4 from their via3 over their own level-5
     # tracks to the right edge, each between met4 VSS shields laid over the
-    # met3 ones (via3 down to them every 25 um), as the tracks lie ----
+    # met3 ones (via3 down to them at x 125, 150, 200, 225), as the tracks lie ----
     foreach dy {0.24 1.5 2.76} {
         set y [expr {$pbl+$dy}]
         apply $R metal4 114.2 [expr {$y-0.15}] $XR [expr {$y+0.15}]

@@ -18,7 +18,7 @@ capacitance only); runs/dtc-select-balance.txt holds the runs.
   row's middle, which the odd track sees nearer (doc/notes/dtc-select-odd-fringe.md).
 - **A and B.** They leave their level-5 tracks by via3 at the mirror axis (x 115.38 and 115.02, mirror images) and
   run on met4 over their own tracks to the select's edge, each between met4 VSS shields laid over the met3 ones
-  (via3 to them every 25 um), and on in the same channels in layout/dtc.tcl over the sense wires; beside the fine
+  (via3 to them at four points), and on in the same channels in layout/dtc.tcl over the sense wires; beside the fine
   segment B rises first, A past it, a met4 VSS shield between the two rises, and met2 goes into the fine
   segment's pins. From the select's via3 both are 181.13 um long (met4 174.37 + 5.37 and 173.48 + 5.01, met2 1.39
   and 2.64). The mux's A and B pins are now met4; the pin names and order are unchanged, and so are the select
