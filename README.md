@@ -433,7 +433,7 @@ them.
 | figure at slow | extracted (build/xdtc) | schematic (CI of commit 081c736) |
 |---|---|---|
 | step | 25.07 ps | 24.70 ps |
-| INL, mismatch samples 1 and 2 (dtc_inl: at most 15 ps) | 9.15, 16.44 ps | 5.74, 10.24 ps |
+| INL, mismatch samples 1 and 2 (dtc_inl: at most 15 ps) | 9.15, 16.44 ps; redrawn select 13.11, 7.46 ps (runs/dtc-select-balance.txt) | 5.74, 10.24 ps |
 | DNL over codes 20 to 28, nominal (benches/dtc_dnl.sp) | 8.51 ps (5.18 / 3.63 at tt / fast; build/dnl-C); redrawn select 2.52 ps (1.16 / 1.09; runs/dtc-select-balance.txt) | not run |
 | latch margin | 1.41 ns as the bench reads it (the first crossing of three selects, 0 to 255 only); about −0.4 ns on the last select at 90 % (design review V39) | not in the CI record; 6.12 ns in design run r4-slow8 (runs/dtc-redesign.txt), before the wire-load file and the segment-end buffers |
 
