@@ -160,10 +160,19 @@ proc dtc_mux {} {
         }
         set s [expr {$lev-1}]
         # select tracks: n gates below the n row, p gates above the p row
-        set lo [dict create SO [expr {$y0+1.035}] SE [expr {$y0+1.435}] \
+        # (0.4 um pitch): below, SO moved down to 0.14 um over the VSS rail and a
+        # met1 VSS shield between it and SE; above, SEB, SO, SOB, SE, with SE
+        # moved up to 0.14 um under the VDD rail, so SE and SO never lie side by
+        # side and SEB and SOB once (the spine's inv_4 fixes the second and
+        # third tracks of each group: its A and Y)
+        set lo [dict create SO [expr {$y0+0.75}] SE [expr {$y0+1.435}] \
                             SEB [expr {$y0+1.835}] SOB [expr {$y0+2.235}]]
-        set up [dict create SE [expr {$yt-2.165}] SO [expr {$yt-1.765}] \
-                            SOB [expr {$yt-1.365}] SEB [expr {$yt-0.965}]]
+        set up [dict create SEB [expr {$yt-2.165}] SO [expr {$yt-1.765}] \
+                            SOB [expr {$yt-1.365}] SE [expr {$yt-0.75}]]
+        set ysh [expr {$y0+1.095}]
+        apply $R metal1 0.07 [expr {$ysh-0.07}] [expr {$XR-0.5}] [expr {$ysh+0.07}]
+        apply $R metal1 0.07 [expr {$ysh-0.13}] 0.39 [expr {$ysh+0.13}]
+        apply $R via1 0.1 [expr {$ysh-0.13}] 0.36 [expr {$ysh+0.13}]
         set mids {}
         foreach t {E O} {
             set outs {}
@@ -189,7 +198,7 @@ proc dtc_mux {} {
                 apply $R poly [expr {$g-0.135}] [expr {$nb-0.44}] [expr {$g+0.135}] [expr {$nb-0.11}]
                 apply $R pc [expr {$g-0.085}] [expr {$nb-0.36}] [expr {$g+0.085}] [expr {$nb-0.19}]
                 apply $R locali [expr {$g-0.165}] [expr {$nb-0.36}] [expr {$g+0.165}] [expr {$nb-0.19}]
-                apply $R locali [expr {$g-0.085}] [expr {$y0+0.95}] [expr {$g+0.085}] [expr {$nb-0.36}]
+                apply $R locali [expr {$g-0.085}] [expr {$y0+0.665}] [expr {$g+0.085}] [expr {$nb-0.36}]
                 apply $SQ $R $g $c mcon 0.085
                 # p gate: contact above, li over the four tracks, mcon on its own
                 set c [dict get $up $gp]
@@ -197,7 +206,7 @@ proc dtc_mux {} {
                 apply $R poly [expr {$g-0.135}] [expr {$pt+0.11}] [expr {$g+0.135}] [expr {$pt+0.49}]
                 apply $R pc [expr {$g-0.085}] [expr {$pt+0.24}] [expr {$g+0.085}] [expr {$pt+0.41}]
                 apply $R locali [expr {$g-0.165}] [expr {$pt+0.24}] [expr {$g+0.165}] [expr {$pt+0.41}]
-                apply $R locali [expr {$g-0.085}] [expr {$pt+0.19}] [expr {$g+0.085}] [expr {$yt-0.88}]
+                apply $R locali [expr {$g-0.085}] [expr {$pt+0.19}] [expr {$g+0.085}] [expr {$yt-0.665}]
                 apply $SQ $R $g $c mcon 0.085
                 # input landing in the n-p gap, fed from below on met2
                 set yi [expr {$nt+0.24}]
@@ -274,15 +283,18 @@ proc dtc_mux {} {
                 apply $R metal2 $x1 [expr {$y1-0.16}] $x2 [expr {$y2+0.16}]
             }
         }
-        # kit inv_1 for SEB (on the low tracks) and SOB (on the high tracks)
+        # kit inv_4 for SEB (on the low tracks) and SOB (on the high tracks):
+        # each drives two 233 um met1 tracks and 32 TG gates; the cell's A
+        # strip lies under the second track (SE or SO), its Y strips under the
+        # third (SEB or SOB), two mcon each; the tracks cross it on met1
         foreach {yc a y} [list [expr {$y0+0.24}] SE SEB [expr {$yt-2.96}] SO SOB] {
-            foreach {cell dx} {sky130_fd_sc_hd__inv_1 0 sky130_fd_sc_hd__tapvpwrvgnd_1 1.38} {
+            foreach {cell dx} {sky130_fd_sc_hd__inv_4 0 sky130_fd_sc_hd__tapvpwrvgnd_1 2.3} {
                 box values 0 0 0 0
                 getcell $cell child 0 0 parent [format %.3fum [expr {$XI+$dx}]] [format %.3fum $yc]
             }
             set d [expr {$a eq "SE" ? $lo : $up}]
-            apply $SQ $R [expr {$XI+0.485}] [dict get $d $a] locali 0.085 mcon 0.085
-            apply $SQ $R [expr {$XI+0.885}] [dict get $d $y] locali 0.085 mcon 0.085
+            foreach dx {0.485 1.3} {apply $SQ $R [expr {$XI+$dx}] [dict get $d $a] mcon 0.085}
+            foreach dx {0.73 1.57} {apply $SQ $R [expr {$XI+$dx}] [dict get $d $y] mcon 0.085}
         }
         apply $R nwell $XS [expr {$yt-1.655}] [expr {$XI+0.1}] [expr {$yt+0.11}]
         # kit rails: VPWR of the low inverter up to VDD, VGND of the high one to VSS
@@ -329,7 +341,7 @@ proc dtc_mux {} {
         #   the even/odd mismatch halves
         # RE2 2.0 / 4.0: re-buffer of a level-2 node, as the tap's own inverter
         # RE4 4.0 / 8.0: shared by 16 taps, drives level 5 and the fine slices
-        # kit inv_1 (in TGROW): select complements, settle in the quiet window
+        # kit inv_4 (in TGROW): select complements, sized for their wires
         if {$kind eq "tg"} {
             set names {}
             foreach t {E O} {

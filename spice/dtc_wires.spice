@@ -309,51 +309,62 @@ CW_fine_CXB xdtc.xfine.XB 0 1f
 * ---- dtc_fine: 2 fF: output wire inside the cell (the route to snap is the load) ----
 CW_fine_CY FREF_DLY 0 2f
 
-* ---- the select wires (design review V38), estimated from the extraction of the drawn cell (signoff run of this change,
-* capacitance only): each tree select runs 233 um on two met1 tracks of the tap select at 0.4 um pitch beside its
-* neighbours (SO, SE, SEB, SOB below the n row; SE, SO, SOB, SEB above the p row), so the couplings between the
-* neighbours are kept as capacitors between them and the rest goes to ground; the slice selects, segment enables,
+* ---- the select wires (design review V38), estimated from the extraction of the drawn cell (Magic, capacitance only,
+* the spine-driver change, runs/dtc-spine-drivers.txt): each tree select runs 233 um on two met1 tracks of the tap
+* select at 0.4 um pitch beside its neighbours (SO, VSS shield, SE, SEB, SOB below the n row; SEB, SO, SOB, SE above
+* the p row, SO and the upper SE next to the rails), so the couplings between the neighbours are kept as capacitors
+* between them and the rest (rails, shield, gates' li) goes to ground; the slice selects, segment enables,
 * LAST and LE are the latch routing of layout/dtc.tcl and layout/dtc_latch.tcl. The gates are in the leaf netlists. ----
-CW_sel_SE0 xdtc.SE0 0 20f
-CW_sel_SO0 xdtc.SO0 0 30f
-CW_sel_SEB0 xdtc.xmux.SEB[0] 0 28f
-CW_sel_SOB0 xdtc.xmux.SOB[0] 0 16f
-CW_sel_SESO0 xdtc.SE0 xdtc.SO0 55f
-CW_sel_SESEB0 xdtc.SE0 xdtc.xmux.SEB[0] 27f
+CW_sel_SE0 xdtc.SE0 0 74f
+CW_sel_SO0 xdtc.SO0 0 72f
+CW_sel_SEB0 xdtc.xmux.SEB[0] 0 24f
+CW_sel_SOB0 xdtc.xmux.SOB[0] 0 23f
+CW_sel_SESO0 xdtc.SE0 xdtc.SO0 3f
+CW_sel_SESEB0 xdtc.SE0 xdtc.xmux.SEB[0] 28f
 CW_sel_SOSOB0 xdtc.SO0 xdtc.xmux.SOB[0] 28f
-CW_sel_SEBSOB0 xdtc.xmux.SEB[0] xdtc.xmux.SOB[0] 54f
-CW_sel_SE1 xdtc.SE1 0 20f
-CW_sel_SO1 xdtc.SO1 0 30f
-CW_sel_SEB1 xdtc.xmux.SEB[1] 0 28f
-CW_sel_SOB1 xdtc.xmux.SOB[1] 0 16f
-CW_sel_SESO1 xdtc.SE1 xdtc.SO1 55f
-CW_sel_SESEB1 xdtc.SE1 xdtc.xmux.SEB[1] 27f
+CW_sel_SEBSOB0 xdtc.xmux.SEB[0] xdtc.xmux.SOB[0] 28f
+CW_sel_SESOB0 xdtc.SE0 xdtc.xmux.SOB[0] 18f
+CW_sel_SOSEB0 xdtc.SO0 xdtc.xmux.SEB[0] 27f
+CW_sel_SE1 xdtc.SE1 0 74f
+CW_sel_SO1 xdtc.SO1 0 72f
+CW_sel_SEB1 xdtc.xmux.SEB[1] 0 24f
+CW_sel_SOB1 xdtc.xmux.SOB[1] 0 23f
+CW_sel_SESO1 xdtc.SE1 xdtc.SO1 3f
+CW_sel_SESEB1 xdtc.SE1 xdtc.xmux.SEB[1] 28f
 CW_sel_SOSOB1 xdtc.SO1 xdtc.xmux.SOB[1] 28f
-CW_sel_SEBSOB1 xdtc.xmux.SEB[1] xdtc.xmux.SOB[1] 54f
-CW_sel_SE2 xdtc.SE2 0 20f
-CW_sel_SO2 xdtc.SO2 0 30f
-CW_sel_SEB2 xdtc.xmux.SEB[2] 0 28f
-CW_sel_SOB2 xdtc.xmux.SOB[2] 0 16f
-CW_sel_SESO2 xdtc.SE2 xdtc.SO2 55f
-CW_sel_SESEB2 xdtc.SE2 xdtc.xmux.SEB[2] 27f
+CW_sel_SEBSOB1 xdtc.xmux.SEB[1] xdtc.xmux.SOB[1] 28f
+CW_sel_SESOB1 xdtc.SE1 xdtc.xmux.SOB[1] 18f
+CW_sel_SOSEB1 xdtc.SO1 xdtc.xmux.SEB[1] 27f
+CW_sel_SE2 xdtc.SE2 0 74f
+CW_sel_SO2 xdtc.SO2 0 72f
+CW_sel_SEB2 xdtc.xmux.SEB[2] 0 24f
+CW_sel_SOB2 xdtc.xmux.SOB[2] 0 23f
+CW_sel_SESO2 xdtc.SE2 xdtc.SO2 3f
+CW_sel_SESEB2 xdtc.SE2 xdtc.xmux.SEB[2] 28f
 CW_sel_SOSOB2 xdtc.SO2 xdtc.xmux.SOB[2] 28f
-CW_sel_SEBSOB2 xdtc.xmux.SEB[2] xdtc.xmux.SOB[2] 54f
-CW_sel_SE3 xdtc.SE3 0 20f
-CW_sel_SO3 xdtc.SO3 0 30f
-CW_sel_SEB3 xdtc.xmux.SEB[3] 0 28f
-CW_sel_SOB3 xdtc.xmux.SOB[3] 0 16f
-CW_sel_SESO3 xdtc.SE3 xdtc.SO3 55f
-CW_sel_SESEB3 xdtc.SE3 xdtc.xmux.SEB[3] 27f
+CW_sel_SEBSOB2 xdtc.xmux.SEB[2] xdtc.xmux.SOB[2] 28f
+CW_sel_SESOB2 xdtc.SE2 xdtc.xmux.SOB[2] 18f
+CW_sel_SOSEB2 xdtc.SO2 xdtc.xmux.SEB[2] 27f
+CW_sel_SE3 xdtc.SE3 0 74f
+CW_sel_SO3 xdtc.SO3 0 72f
+CW_sel_SEB3 xdtc.xmux.SEB[3] 0 24f
+CW_sel_SOB3 xdtc.xmux.SOB[3] 0 23f
+CW_sel_SESO3 xdtc.SE3 xdtc.SO3 3f
+CW_sel_SESEB3 xdtc.SE3 xdtc.xmux.SEB[3] 28f
 CW_sel_SOSOB3 xdtc.SO3 xdtc.xmux.SOB[3] 28f
-CW_sel_SEBSOB3 xdtc.xmux.SEB[3] xdtc.xmux.SOB[3] 54f
-CW_sel_SE4 xdtc.SE4 0 20f
-CW_sel_SO4 xdtc.SO4 0 30f
-CW_sel_SEB4 xdtc.xmux.SEB[4] 0 28f
-CW_sel_SOB4 xdtc.xmux.SOB[4] 0 16f
-CW_sel_SESO4 xdtc.SE4 xdtc.SO4 55f
-CW_sel_SESEB4 xdtc.SE4 xdtc.xmux.SEB[4] 27f
+CW_sel_SEBSOB3 xdtc.xmux.SEB[3] xdtc.xmux.SOB[3] 28f
+CW_sel_SESOB3 xdtc.SE3 xdtc.xmux.SOB[3] 18f
+CW_sel_SOSEB3 xdtc.SO3 xdtc.xmux.SEB[3] 27f
+CW_sel_SE4 xdtc.SE4 0 74f
+CW_sel_SO4 xdtc.SO4 0 72f
+CW_sel_SEB4 xdtc.xmux.SEB[4] 0 24f
+CW_sel_SOB4 xdtc.xmux.SOB[4] 0 23f
+CW_sel_SESO4 xdtc.SE4 xdtc.SO4 3f
+CW_sel_SESEB4 xdtc.SE4 xdtc.xmux.SEB[4] 28f
 CW_sel_SOSOB4 xdtc.SO4 xdtc.xmux.SOB[4] 28f
-CW_sel_SEBSOB4 xdtc.xmux.SEB[4] xdtc.xmux.SOB[4] 54f
+CW_sel_SEBSOB4 xdtc.xmux.SEB[4] xdtc.xmux.SOB[4] 28f
+CW_sel_SESOB4 xdtc.SE4 xdtc.xmux.SOB[4] 18f
+CW_sel_SOSEB4 xdtc.SO4 xdtc.xmux.SEB[4] 27f
 * ---- slice selects: ~110 um of met3 and met2 up to the fine segment, SA beside its SAB ----
 CW_sel_SA0 xdtc.SA0 0 9f
 CW_sel_SAB0 xdtc.SAB0 0 10f

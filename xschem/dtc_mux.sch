@@ -132,10 +132,10 @@ C {devices/lab_pin.sym} 20 2710 0 0 {name=l86 lab=A}
 C {devices/lab_pin.sym} -20 2680 0 0 {name=l87 lab=SEB[4]}
 C {devices/lab_pin.sym} 20 2650 0 0 {name=l88 lab=RE4[1]}
 C {devices/lab_pin.sym} 20 2680 0 0 {name=l89 lab=VDD}
-C {sky130_stdcells/inv_1.sym} 0 2800 0 0 {name=xEinv[4:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} 0 2800 0 0 {name=xEinv[4:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -40 2800 0 0 {name=l90 lab=SE[4:0]}
 C {devices/lab_pin.sym} 40 2800 0 0 {name=l91 lab=SEB[4:0]}
-T {kit inv_1: select complements; they settle in the quiet window, speed is irrelevant} 120 2790 0 0 0.2 0.2 {}
+T {kit inv_4: SEB, each into two 233 um met1 tracks (101 to 117 fF) and 32 TG gates; settles 2.0 to 2.6 ns after LAST at slow, inv_1 4.5 to 5.7 (extracted, V38)} 120 2790 0 0 0.2 0.2 {}
 T {---- odd tree ----} -400 3520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3560 0 0 {name=MNO1a[15:0] L=0.15 W=1.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3530 0 0 {name=l97 lab=O1[15:0]}
@@ -238,10 +238,10 @@ C {devices/lab_pin.sym} 20 5870 0 0 {name=l173 lab=B}
 C {devices/lab_pin.sym} -20 5840 0 0 {name=l174 lab=SOB[4]}
 C {devices/lab_pin.sym} 20 5810 0 0 {name=l175 lab=RO4[1]}
 C {devices/lab_pin.sym} 20 5840 0 0 {name=l176 lab=VDD}
-C {sky130_stdcells/inv_1.sym} 0 5960 0 0 {name=xOinv[4:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} 0 5960 0 0 {name=xOinv[4:0] VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -40 5960 0 0 {name=l177 lab=SO[4:0]}
 C {devices/lab_pin.sym} 40 5960 0 0 {name=l178 lab=SOB[4:0]}
-T {kit inv_1: select complements; they settle in the quiet window, speed is irrelevant} 120 5950 0 0 0.2 0.2 {}
+T {kit inv_4: SOB, each into two 233 um met1 tracks (91 to 109 fF) and 32 TG gates; settles 2.6 to 3.2 ns after LAST at slow, inv_1 3.6 to over 6.4 (extracted, V38)} 120 5950 0 0 0.2 0.2 {}
 T {---- re-buffers: after level 2 (shared by 4 taps) and level 4 (shared by 16) ----} -400 6680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 6720 0 0 {name=MNRE2[7:0] L=0.15 W=2.0 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 6690 0 0 {name=l200 lab=RE2[7:0]}

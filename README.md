@@ -277,7 +277,8 @@ the result to FREF_DLY. The line is gated in four segments of 16: segment s runs
 stop in the segment past taps j+1 … j+4 and every tap up to j+4 sees the same load whatever the code. The latch
 (dtc_latch) decodes the code into tap, slice and segment selects before it latches them (design review V38), and is
 closed from FREF_P's rise until LAST = T15 | T31 | T47 | T64 falls (the line is quiet); kit buf_4 drive the tree
-selects SE and SO into their 233 µm tracks, and the tap select's spine inverters make their complements SEB and SOB.
+selects SE and SO into their 233 µm tracks, and the tap select's spine inverters (kit inv_4) make their complements
+SEB and SOB.
 
     delay(code) = t_dtc0 + code·step        (codes 252 … 255 all give code 252's delay: there is no tap 64)
 
@@ -400,22 +401,27 @@ extraction). `make layout-png` draws doc/img/dtc_layout.png from the GDS (layout
 ![The drawn DTC](doc/img/dtc_layout.png)
 
 `signoff run signoff/dtc.toml` judges the drawn cell alone; its checks and rows are given in the table below
-(the redrawn select's design run build/A-dtc, runs/dtc-select-balance.txt, and the select drivers' design run
-build/B-dtc, runs/dtc-select-drivers.txt, each on its own part of the change; extracted).
+(design run build/E-dtc of the spine-driver change, runs/dtc-spine-drivers.txt, on the cell with the redrawn select,
+runs/dtc-select-balance.txt, and the select drivers, runs/dtc-select-drivers.txt; extracted).
 
 | check or row | result |
 |---|---|
 | drc | zero errors in Magic's full rules and in the kit's KLayout deck |
 | lvs | netgen: circuits match uniquely against spice/dtc.spice over the four leaf netlists |
-| pex | capacitance only (4,161 capacitors) |
-| range_drawn (≥ 2,222 ps, benches/dtc_drawn.sp: codes 0 and 252) | 4,992.5 / 6,333.8 / 3,975.9 ps at tt / slow / fast (the schematic's dtc_range in the same CI run: 4,974.5 / 6,222.3 / 4,000.6 ps) |
-| tap_step (≤ 5 ps, benches/dtc_dnl.sp: \|I1 − I2\| / 2 over codes 20, 24, 28), redrawn select | 0.215 / 0.32 / 0.37 ps at tt / slow / fast (first draw 15.65 ps at slow); the layout fault dtc_tap_wire reads 19.1 / 22.5 / 15.8 ps |
-| history (≤ 1 ps, the project's: code 0 after 255 against code 0 after 0) | 0.85 / 7.01 / 0.24 ps: missed at slow (signoff/pending) |
-| latch_margin (≥ 1 ns, the project's: the last of 31 selects within 5 % to the next FREF_P rise) | 3.26 / −1 / 5.26 ns: missed at slow, SOB0 still rising at the rise (signoff/pending) |
+| pex | capacitance only (5,038 capacitors, 5,000.6 fF of wiring: `dtc.wiring_fF`) |
+| range_drawn (≥ 2,222 ps, benches/dtc_drawn.sp: codes 0 and 252) | 4,965.95 / 6,296.03 / 3,956.96 ps at tt / slow / fast |
+| tap_step (≤ 5 ps, benches/dtc_dnl.sp: \|I1 − I2\| / 2 over codes 20, 24, 28) | 1.17 / 0.88 / 0.085 ps at tt / slow / fast (first draw 15.65 ps at slow); the layout fault dtc_tap_wire reads 18.1 / 23.3 / 15.5 ps |
+| history (≤ 1 ps, the project's: code 0 after 255 against code 0 after 0) | 0.67 / 0.71 / 0.93 ps |
+| latch_margin (≥ 1 ns, the project's: the last of 31 selects within 5 % to the next FREF_P rise) | 5.91 / 3.23 / 7.71 ns |
 
-The latch's own 21 outputs settle within 2.85 ns of LAST at slow; the ten complements SEB and SOB, made by the tap
-select's spine inverters (kit inv_1), take 3.7 to 5 ns more, and set both rows at slow (doc/notes/dtc-select-settling-spine.md;
-with those inverters' FETs four times as wide in a copy of the extracted netlist, 3.20 ns and 0.71 ps at slow).
+The tap select's spine inverters are kit inv_4, so every select is within 5 % of its rail 3.15 ns after LAST at
+slow at the latest (SOB0, 255 → 0). With kit inv_1 that took 7.38 ns, and history and latch_margin read 8.72 ps
+and −1 ns at slow (commit 0ec8b62; doc/notes/dtc-select-settling-spine.md, doc/notes/dtc-spine-drivers.md). SE and
+SO no longer lie side by side on the select's tracks, and SEB and SOB do so only once (a VSS shield, a reordered
+upper group), so SE-SO couples 2.4 to 3.6 fF (from 55) and SEB-SOB 27 to 30 fF (from 54). History at fast, 0.93 ps,
+is mostly the bench's 400 ps step ceiling: the two code-0 cycles before code 255 already read 0.84 ps apart, and
+with a 100 ps ceiling the same decks read 0.33 / 0.31 / 0.19 ps at tt / slow / fast (plain ngspice, build/E-diag,
+extracted).
 
 Each part was checked alone the same way before it was placed (Magic, KLayout, netgen). Their extracted wire loads
 against the schematic's estimates are in doc/notes/dtc-segment-end-load.md (the line: a tap 1.99 to 2.02 fF against

@@ -19,3 +19,5 @@ The rows history and latch_margin are still missed at slow, by the ten complemen
 - Fix: the spine inverters sized for their wire (inv_4 class), in the tap select's redraw (design review V38
   lists SEB and SOB with SE and SO); until it lands, signoff/pending holds dtc:spec:history and
   dtc:spec:latch_margin with these figures.
+- Landed: kit inv_4 in the spine, with the pairs spaced and shielded (doc/notes/dtc-spine-drivers.md): history
+  0.71 ps and latch margin 3.23 ns at slow, extracted (runs/dtc-spine-drivers.txt); both pending rows removed.

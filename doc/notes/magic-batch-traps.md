@@ -10,3 +10,8 @@
 And one in the kit's rules: a tap cell placed right after a kit dfrtp_1 in a flipped row let Magic write a
 0.005 um implant step into the parent cell, which KLayout's deck flags (nsdm.1) where Magic's own rules pass.
 Fix: a fill_1 between the flop and the tap (layout/dtc_latch.tcl).
+
+And one in drawing at the grid's edge: a 0.14 um met1 shield centred half a grid step off (y0 + 1.0925 um in
+layout/dtc_mux.tcl's first try) came out 0.135 um wide on some rows, because each edge is rounded to the 0.005 um
+grid on its own; Magic (met1.1) and KLayout (m1.1) both flagged it. Fix: centre a minimum-width line on the grid
+(y0 + 1.095 um), so both edges land on it.
