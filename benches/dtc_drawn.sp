@@ -37,9 +37,11 @@ xdtc FREF_P C0 C1 C2 C3 C4 C5 C6 C7 FREF_DLY VDD VSS dtc
 xload FREF_DLY VSS VSS VDDB VDDB SNAPIN sky130_fd_sc_hd__inv_2
 cload FREF_DLY 0 10f
 
-* ---- the dtc bench's time step: trtol = 1 under a 400 ps ceiling (doc/notes/dtc-bench-timestep-trtol.md) ----
+* ---- time step: trtol = 1 (doc/notes/dtc-bench-timestep-trtol.md) under a 100 ps ceiling: the history row reads
+* sub-ps differences, and under the dtc bench's 400 ps two code-0 cycles in a row differed by 0.84 ps at fast
+* (doc/notes/dtc-history-step.md) ----
 .options method=trap trtol=1 klu
-.tran 10p 116n 0 400p
+.tran 10p 116n 0 100p
 
 .control
 run

@@ -463,11 +463,12 @@ def start_hold(values: dict, prefix: str = "", params: dict | None = None) -> st
 TRAN_STEP = "5p"
 TRAN_MAX = "20p"
 DCO_OPTIONS = ".options method=trap klu"
-# The loop decks add only how their operating point is found: the rebuilt cells' loop decks at ff, -40 C fail plain
-# Newton, dynamic and true gmin stepping and source stepping (whose singular-matrix warnings void the run), and
-# ngspice's transient operating point converges; started directly it took 49 s of CPU on the pilot deck against 251 s
-# after the failing phases (doc/notes/loop-op-ic-cost.md). The decks go to it at once at every corner.
-LOOP_OPTIONS = DCO_OPTIONS + " noopiter gminsteps=0 srcsteps=0"
+# The loop decks add only how their operating point is found: no plain Newton, gmin stepping, no source stepping (its
+# singular-matrix warnings void the run), and ngspice's transient operating point last. The transient operating
+# point alone (gminsteps=0) served the schematic DTC (doc/notes/loop-op-ic-cost.md) but stops with "timestep too
+# small" on the redrawn DTC's latch, drawn or schematic, where true gmin stepping converges in 8 to 51 s of CPU
+# (doc/notes/loop-op-drawn-dtc.md).
+LOOP_OPTIONS = DCO_OPTIONS + " noopiter srcsteps=0"
 # The DTC's calibration deck has no oscillator and no bias: the DTC bench's own time-step control
 # (doc/notes/dtc-bench-timestep-trtol.md).
 DTC_OPTIONS = ".options method=trap klu trtol=1"
