@@ -7,6 +7,7 @@ SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER/_VDD/_TEMP set; every deck inclu
     python3 -m maaedgepredictclock.loopbench loop     # the corner's whole transistor deck, started in lock
     python3 -m maaedgepredictclock.loopbench settle   # behavioural oscillator and counter, the rest as built
     python3 -m maaedgepredictclock.loopbench full     # the whole transistor deck from a phase error to settled
+    python3 -m maaedgepredictclock.loopbench reread RUN_DIR MODE   # a run's figures again from its files
 
 The method (calibration, pilots, main runs) and the figures are in the README's section on the loop bench. A
 failed simulation or a missing waveform makes the command exit non-zero.
@@ -14,6 +15,7 @@ failed simulation or a missing waveform makes the command exit non-zero.
 
 from __future__ import annotations
 
+import json
 import math
 import os
 import re
@@ -780,7 +782,7 @@ def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
             + f".tran 5p {tstop:.4e} 0 100p\n"
             + ".control\nset num_threads=1\nrun\n"
             + "save all\n"
-            + f"write {name}.raw v(REFIN) v(FREF_DLY) v(FREF_P)\n.endc\n.end\n")
+            + f"write {name}.raw v(REFIN) v(FREF_DLY) v(FREF_P) v(CLK_REF)\n.endc\n.end\n")
     raw = run_ngspice(env, deck, name)
     t = raw["time"]
     r_in = measure.crossings(t, raw["v(refin)"], vdd / 2, "rise")
@@ -798,7 +800,10 @@ def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
     step = (d192 - d0) / 192
     if not step > 0:
         raise BenchError(f"DTC calibration: step {step * 1e12:.2f} ps is not positive")
-    return {"step": step, "t0": d0, "delays": dly}
+    # REFIN to CLK_REF (the logic's clock): where the fine code changes in the settling run's placement
+    r_clk = measure.crossings(t, raw["v(clk_ref)"], vdd / 2, "rise")
+    t_clk = float(np.mean([r_clk[r_clk > tr][0] - tr for tr in r_in[:len(seq)]]))
+    return {"step": step, "t0": d0, "delays": dly, "t_clk": t_clk}
 
 
 # ------------------------------------------------------------------------------------------- counter (settle)
@@ -915,7 +920,9 @@ SAVE = (["v(REFIN)", "v(CLK_REF)", "v(CLKOUT)", "v(xpll.ckv)", "v(xpll.stb)", "v
          "i(vdd)"]
         + [f"v(CQ{k})" for k in range(7)] + [f"v(ST{k})" for k in range(3)] + [f"v(PHI{k})" for k in range(20)]
         + [f"v(OTW{k})" for k in range(12)] + [f"v(NK{k})" for k in range(4)] + [f"v(F{k})" for k in range(8)]
-        + [f"v(C{k})" for k in range(8)])
+        + [f"v(C{k})" for k in range(8)]
+        # the bias (design review V45): a drift of the loop run shows here before it shows in the DCO
+        + ["v(xpll.vbn)", "v(xpll.vbp)"])
 
 
 # the pilot's and the main run's extra vectors: the TDC thermometer, its stages and its SAFF clock
@@ -1028,16 +1035,20 @@ SETTLE_CYCLES = 36
 # so that a loop that corrects nothing reads about 300 ppm and fails the row (design review V17)
 SETTLE_PRESET_PPM = {"tt": +300.0, "fast": +300.0, "slow": -300.0}
 # The loop bench's main run (design review V33: a budget in full-deck cycles, at most 20 a corner with the pilot):
-# one run of LOOP_CYCLES reference rises from the pilot's start. Its rises LOCK_WINDOW hold no step and give the
-# lock figure (a least-squares fit over six cycles); a +0.05 UI reference step at rise STEP_AT[0] and a -0.05 UI
-# step back at rise STEP_AT[1] follow, the correction judged in every cycle after each step, and model_agreement
-# reads the output phase from the first step to the run's end (rises 7 to 15: eight cycles after the step, the
-# plan's least). Two paired runs of nine cycles could not hold eight cycles after a step, so the response is read
-# against the lock window's own line (output_phase_response). 16 rises, one fewer than before: the run is causal,
-# so its figures are the 17-rise run's first 16 (doc/notes/loop-cycle-budget.md).
-STEP_AT = (7, 11)
+# one run of LOOP_CYCLES reference rises from the pilot's start. A -0.05 UI reference step at rise STEP_AT[0] and
+# a +0.05 UI step back at rise STEP_AT[1] (design review V41). The fine code of the interval after rise r carries
+# the TDC samples up to rise r - 3 (the latency), so the intervals of rises LOCK_WINDOW (1 to 7) hold no stepped
+# sample: the lock figure is the least-squares frequency of CLKOUT over them with the Sigma-Delta's own phase
+# removed (V42). The correction is judged in every cycle after each step reaches the loop, and model_agreement
+# reads the corrected output phase over rises AGREE_FROM to 15, from the first step's arrival at the DCO to the
+# run's end, against the model's response to the same words (V41, V44). Two paired runs of nine cycles could not
+# hold eight cycles after a step, so the response is read against the lock window's own line
+# (output_phase_response) (doc/notes/loop-cycle-budget.md, doc/notes/loop-sigma-delta-phase.md).
+STEP_AT = (4, 11)
+STEP_SIGNS = (-1, +1)
 LOOP_CYCLES = 16
 LOCK_WINDOW = (1, 7)
+AGREE_FROM = 7
 
 
 def schedule(mode: str) -> dict:
@@ -1045,16 +1056,20 @@ def schedule(mode: str) -> dict:
     last rise of the lock window. ACQUIRE begins at rise 1 (the reset is released between rises 0 and 1) and the
     first TDC sample the logic uses is rise J0 = 2."""
     if mode == "loop":
-        return {"cycles": LOOP_CYCLES, "steps": [(STEP_AT[0], +STEP_UI), (STEP_AT[1], -STEP_UI)],
+        ui = tuple(sg * STEP_UI for sg in STEP_SIGNS)
+        return {"cycles": LOOP_CYCLES, "steps": list(zip(STEP_AT, ui)),
                 "window": LOCK_WINDOW[0], "window_end": LOCK_WINDOW[1], "phase0": 0.0, "step_at": STEP_AT,
-                "step_ui": (+STEP_UI, -STEP_UI)}
+                "step_ui": ui, "agree_from": AGREE_FROM}
     if mode == "settle":
         # from a 0.05 UI phase error, inside the TDC's window at every corner (the plan's section 7: fewer cycles
         # with a better start; from 0.2 UI the TDC saturated 16 cycles and 36 cycles ended unsettled,
         # doc/notes/settle-not-settled.md) and a preset SETTLE_PRESET_PPM off, then the least-squares fit over
-        # the last 16
-        return {"cycles": SETTLE_CYCLES, "steps": [], "window": SETTLE_CYCLES - 17, "phase0": 0.05, "output": "ckv",
-                "preset_ppm": SETTLE_PRESET_PPM}
+        # the last 16. The start's phase error lies on the side of the standing error that the preset's offset
+        # makes (a DCO preset fast makes the phase lead, a negative phi), so the proportional path meets the offset
+        # at once (design review V43): phase0 = -0.05 UI x the sign of the offset (settle_phase0). No pilot: the
+        # oscillator is the behavioural line, whose preset and phase the bench knows (settle_placement).
+        return {"cycles": SETTLE_CYCLES, "steps": [], "window": SETTLE_CYCLES - 17, "phase0": None,
+                "phase0_ui": 0.05, "output": "ckv", "preset_ppm": SETTLE_PRESET_PPM, "pilot": False}
     if mode == "full":
         # from near lock: a 0.1 UI phase error, 60 cycles, the last 20 measured
         return {"cycles": 60, "steps": [], "window": 60 - 21, "phase0": 0.1}
@@ -1070,6 +1085,14 @@ def schedule(mode: str) -> dict:
 # and the first rise comes after the start-up hold's release (T_HOLD) by more than the largest shift the pilot can
 # set (half an oscillator period, 0.56 ns at 900 MHz).
 T_FIRST = 6e-9
+
+
+def settle_phase0(sch: dict, offset_ppm: float) -> float:
+    """The settling run's start phase (UI, + = the reference advances: phi starts positive): on the side of the
+    standing error of a preset ``offset_ppm`` off, i.e. against the offset's sign."""
+    if not offset_ppm:
+        raise BenchError("the settling run needs a preset off the target to set its start's side")
+    return -math.copysign(sch["phase0_ui"], offset_ppm)
 
 
 def rises_for(sch: dict, shift: float, tv: float, t_first: float = T_FIRST) -> list[float]:
@@ -1288,8 +1311,7 @@ def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_s
         if b > a:
             dphi += (f_at(new_codes[r]) - f_at(old_codes[r])) * (b - a)
     ckv_new = ckv_old - dphi / f_target
-    inside = [sm["ckv"] - sm["fref_dly"] + (4 - sm["n"]) * tau for sm in samples if 0 < sm["n"] < 8]
-    delta_mid = float(np.mean(inside)) if inside else DELTA_MID.get(env["SIGNOFF_CORNER"], DELTA_MID["tt"])
+    delta_mid, mid_from = tdc_middle(samples, tau, DELTA_MID.get(env["SIGNOFF_CORNER"], DELTA_MID["tt"]))
     # the first sample's own delay is its ideal one less (d - rem) steps: aim the ideal one at the middle
     delta_goal = delta_mid - u * dtc_step
     shift = ckv_new - fref_j0 - delta_goal
@@ -1301,15 +1323,117 @@ def pilot(env: dict, regs: dict, swap, tv: float, mode: str, f_near: dict, dtc_s
             "preset_error_ppm": (f_at(otw_new / 16) - f_target) / f_target * 1e6,
             "pilot_tdc_step_ps": tau * 1e12, "rho": rho,
             "first_code": d_code, "first_d_minus_rem": u, "tdc_middle_ps": delta_mid * 1e12,
-            "tdc_middle_from_pilot": float(bool(inside)), "shift_ps": shift * 1e12}
+            "tdc_middle_from_pilot": float(mid_from == "pilot"), "shift_ps": shift * 1e12}
     for s in samples:
         print(f"# pilot ref {s['ref']}: n = {s['n']}, CKI {s['x']:.2f} stages after Y0 ({s['passed']} passed), "
               f"CKV rise {(s['ckv'] - s['fref_dly']) * 1e12:.1f} ps after FREF_DLY", flush=True)
     print(f"# pilot: CKV {f_n / 1e6:.4f} MHz at fine {n} over rises 0 to 1 (the DCO deck's calibration "
           f"{f_cal / 1e6:.4f} MHz), {f_w[0] / 1e6:.4f} and {f_w[1] / 1e6:.4f} MHz in the windows after rises 0 and 1; "
           f"OTW_0 {otw0 / 16:.4f} -> {otw_new / 16:.4f}; DTC code {d_1} at rise 1, {d_code} set for rise {J0}; "
-          f"first sample's CKV rise aimed at {delta_goal * 1e12:.1f} ps after FREF_DLY", flush=True)
+          f"first sample's CKV rise aimed at {delta_goal * 1e12:.1f} ps after FREF_DLY (TDC middle "
+          f"{delta_mid * 1e12:.1f} ps: {mid_from})", flush=True)
     return main_regs, shift, info, (raw, rises)
+
+
+# The settling run has no pilot (design review V43: its placement never came from the pilot's samples). Its
+# oscillator is dco_beh, a line f0 + kf x fine with exact event times, so its preset is the line's and its phase is
+# known from its start: one short deck of dco_beh alone gives its first CKV rise from t = 0 at the preset's code
+# (the d_osc start, its bridge and its kit buffer), and the run's rises follow from the code sequence. The TDC step
+# is the corner's prior (TDC_STEP_PRIOR, from the loop bench's pilots in the clean-clone CI of commit 081c736:
+# 29.5 / 37.6 / 23.2 ps, schematic) over the DTC's calibrated step for rho^; the main run's own step is printed.
+TDC_STEP_PRIOR = {"tt": 29.5e-12, "slow": 37.6e-12, "fast": 23.2e-12}
+BEH_START_TOP = """\
+vdd  VDD  0 {vdd}
+{bits}
+xdco 0 0 0 0 0 F0 F1 F2 F3 F4 F5 F6 F7 0 0 CKV VDD 0 dco_beh f0={f0:.9e} kf={kf:.6e}
+* CKV's loads in pll_analog (the counter calibration's estimate)
+cl CKV 0 {cl:.3e}
+"""
+
+
+def beh_start(env: dict, f0: float, kf: float, code: int, name: str = "cal_dco_beh") -> dict:
+    """dco_beh at a held fine code from t = 0: its first CKV rise (s) and its frequency over 20 periods."""
+    vdd = env["vdd"]
+    bits = "\n".join(f"vf{k} F{k} 0 {b * vdd:g}" for k, b in enumerate(code_bits(code, 8)))
+    body = BEH_START_TOP.format(vdd=vdd, bits=bits, f0=f0, kf=kf, cl=CNT_CAL_CKV_LOAD)
+    f = f0 + kf * code
+    tstop = 24 / f
+    deck = (f"* the behavioural oscillator's start for the settling run at {env['SIGNOFF_CORNER']}\n"
+            + includes(env, [BEHAVIOURAL[0]], name, body) + body
+            + ".options method=trap\n"
+            + f".tran 1p {tstop:.4e} 0 5p\n"
+            + ".control\nset num_threads=1\nrun\n"
+            + f"write {name}.raw v(CKV)\n.endc\n.end\n")
+    raw = run_ngspice(env, deck, name)
+    ck = measure.crossings(raw["time"], raw["v(ckv)"], vdd / 2, "rise")
+    if ck.size < 21:
+        raise BenchError(f"the behavioural oscillator gave {ck.size} rises in {tstop * 1e9:.1f} ns")
+    f_meas = lsq_frequency(ck[:21])
+    return {"first_rise": float(ck[0]), "f": f_meas, "f_line": f}
+
+
+def beh_phase(t: float, t0: float, f_of, codes: list[int], t_change: list[float]) -> float:
+    """dco_beh's phase (cycles, 0 at its first rise t0) at time t: f_of(codes[0]) from t0, each later code from its
+    change time on."""
+    ph = (t - t0) * f_of(codes[0])
+    for r in range(1, len(codes)):
+        if codes[r] != codes[r - 1] and t > t_change[r]:
+            ph += (f_of(codes[r]) - f_of(codes[r - 1])) * (t - t_change[r])
+    return ph
+
+
+def settle_placement(env: dict, regs: dict, dtc: dict, beh: dict, start: dict, tv: float) -> tuple[float, dict]:
+    """The reference's shift that puts the settling run's first sample the logic uses (rise J0) in the middle of
+    TDC code 4 less its d - rem, from known quantities: the CKV rises of dco_beh from its measured first rise at
+    the Sigma-Delta's codes, FREF_DLY from the DTC's calibration (REFIN to FREF_DLY at code 0 and its step) at the
+    first code the logic sets (round(K^) + c_off + the dither's first value, rtl/phase_acc.sv), the corner's prior
+    TDC middle (DELTA_MID). Returns the shift (s, within half a period) and the printed figures."""
+    from . import model
+    rises = rises_for({"cycles": J0 + 1, "steps": []}, 0.0, tv)
+    otw = (regs["fine"] << 4) | regs["frac"]
+    codes = sigma_delta_codes(otw, J0 + 1)
+    f_of = lambda c: beh["_dco_f0"] + beh["_dco_kf"] * c
+    t_change = [r + dtc["t_clk"] + T_CODE for r in rises]
+    y = (regs["k"] >> 2) / 64.0
+    c_off = signed8(regs["c_off"])
+    d0 = int(model.dither_sequence(int(regs.get("dith", 1)), 1)[0])
+    d_code = min(max(int(math.floor(y + 0.5)) + c_off + d0, 0), 255)
+    u = d_code - c_off - y
+    fref_j0 = rises[J0] + dtc["t0"] + d_code * dtc["step"]
+    delta_mid = DELTA_MID.get(env["SIGNOFF_CORNER"], DELTA_MID["tt"])
+    delta_goal = delta_mid - u * dtc["step"]
+    aim = fref_j0 + delta_goal
+    t0 = start["first_rise"]
+    m = round(beh_phase(aim, t0, f_of, codes, t_change))
+    t_m = aim
+    for _ in range(4):                      # Newton on the phase: the rise m nearest the aim
+        t_m += (m - beh_phase(t_m, t0, f_of, codes, t_change)) / f_of(codes[-1])
+    shift = t_m - aim
+    shift -= round(shift / tv) * tv
+    info = {"first_code": d_code, "first_d_minus_rem": u, "tdc_middle_ps": delta_mid * 1e12,
+            "tdc_middle_from_pilot": 0.0, "shift_ps": shift * 1e12, "beh_first_rise_ps": t0 * 1e12,
+            "beh_line_error_ppm": (start["f"] - start["f_line"]) / start["f_line"] * 1e6}
+    print(f"# settling run's placement: dco_beh's first rise {t0 * 1e12:.1f} ps, codes {codes} at rises 0 to {J0}, "
+          f"first DTC code {d_code} (dither {d0:+d}), FREF_DLY {(fref_j0 - rises[J0]) * 1e12:.1f} ps after rise {J0}, "
+          f"CKV rise aimed at {delta_goal * 1e12:.1f} ps after it", flush=True)
+    return shift, info
+
+
+def settle_start(env: dict, regs: dict, dtc: dict, dco: dict, beh: dict, tv: float,
+                 offset_ppm: float) -> tuple[dict, float, dict]:
+    """The settling run's registers and placement without a pilot: the preset from dco_beh's line moved
+    offset_ppm off, rho^ from the corner's prior TDC step, the shift from settle_placement."""
+    f_target = FCW * F_REF
+    corner = env["SIGNOFF_CORNER"]
+    otw = preset_word(dco["fine_exact"], offset_ppm, f_target, beh["_dco_kf"])
+    rho = TDC_STEP_PRIOR.get(corner, TDC_STEP_PRIOR["tt"]) / dtc["step"]
+    main_regs = dict(regs, fine=otw >> 4, frac=otw & 0xF, rho=int(round(rho * 256)) & 0x3FF)
+    start = beh_start(env, beh["_dco_f0"], beh["_dco_kf"], otw >> 4)
+    shift, info = settle_placement(env, main_regs, dtc, beh, start, tv)
+    f_pre = beh["_dco_f0"] + beh["_dco_kf"] * otw / 16.0
+    info = dict({"preset_error_ppm": (f_pre - f_target) / f_target * 1e6, "rho": rho,
+                 "tdc_step_prior_ps": TDC_STEP_PRIOR.get(corner, TDC_STEP_PRIOR["tt"]) * 1e12}, **info)
+    return main_regs, shift, info
 
 
 def preset_word(x: float, offset_ppm: float, f_target: float, slope: float) -> int:
@@ -1323,9 +1447,26 @@ def signed8(v: int) -> int:
     return v - 256 if v >= 128 else v
 
 
+def reread(run_dir: Path, mode: str) -> int:
+    """The figures of a run read again from its folder: the main run's raw file and inputs (MODE.raw,
+    MODE_state.json) and the pilot's raw file where the mode has a pilot. No simulation."""
+    state = json.loads((run_dir / f"{mode}_state.json").read_text())
+    if state["mode"] != mode:
+        raise BenchError(f"{run_dir}: the state is of mode {state['mode']}, not {mode}")
+    pilot_run = None
+    if schedule(mode).get("pilot", True) and (run_dir / f"{mode}_pilot.raw").exists():
+        tv = 1.0 / (FCW * F_REF)
+        pilot_run = (read_raw(run_dir / f"{mode}_pilot.raw"),
+                     rises_for({"cycles": PILOT_CYCLES, "steps": []}, 0.0, tv))
+    return read_main(state, read_raw(run_dir / f"{mode}.raw"), pilot_run)
+
+
 def main(argv: list[str]) -> int:
+    if len(argv) == 3 and argv[0] == "reread" and argv[2] in MODES:
+        return reread(Path(argv[1]), argv[2])
     if len(argv) != 1 or argv[0] not in MODES:
-        print("usage: python3 -m maaedgepredictclock.loopbench " + "|".join(MODES), file=sys.stderr)
+        print("usage: python3 -m maaedgepredictclock.loopbench " + "|".join(MODES)
+              + "\n       python3 -m maaedgepredictclock.loopbench reread RUN_DIR MODE", file=sys.stderr)
         return 2
     mode = argv[0]
     env = corner_env()
@@ -1370,17 +1511,24 @@ def main(argv: list[str]) -> int:
     # estimate's code, the start that the main runs share, so its frequency at the held code and the near codes'
     # slope set a preset for that same history (doc/notes/loop-pilot.md: a second 3 us settling run at the
     # pilot's code and a second pilot moved the DCO again at slow and fast, and are gone)
-    # The settling run's preset is then moved SETTLE_PRESET_PPM off.
+    # The settling run has no pilot: its preset (SETTLE_PRESET_PPM off) and placement come from the behavioural
+    # line (settle_start).
     offset = sch.get("preset_ppm", {}).get(env["SIGNOFF_CORNER"], 0.0)
-    regs, shift, info, pilot_run = pilot(env, regs, swap, tv, mode, dco["f_near"], dtc["step"],
-                                         offset_ppm=offset)
+    if sch.get("pilot", True):
+        regs, shift, info, pilot_run = pilot(env, regs, swap, tv, mode, dco["f_near"], dtc["step"],
+                                             offset_ppm=offset)
+    else:
+        regs, shift, info = settle_start(env, regs, dtc, dco, beh, tv, offset)
+        pilot_run = None
     print(f"fine_preset = {regs['fine'] + regs['frac'] / 16:.4f}")
     if offset:
         print(f"preset_offset_ppm = {offset:.6g}")
     for k, v in info.items():
         print(f"{k} = {v:.6g}")
+    phase0 = sch["phase0"] if sch["phase0"] is not None else settle_phase0(sch, offset)
+    print(f"phase0_ui = {phase0:+.4f}")
     sys.stdout.flush()
-    shift -= sch["phase0"] * tv
+    shift -= phase0 * tv
     if sch.get("hold"):
         # the records with the loop opened: the fine code held at the preset in every main run
         regs = dict(regs, test_hold=1)
@@ -1390,6 +1538,29 @@ def main(argv: list[str]) -> int:
     nominal = rises_for(dict(sch, steps=[]), shift, tv)          # the same rises without the steps
     raw0 = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, mode, swap,
                                       extra_save=PILOT_SAVE), mode)
+    state = {"mode": mode, "corner": env["SIGNOFF_CORNER"], "vdd": vdd, "regs": regs, "rises": list(rises),
+             "nominal": list(nominal), "dtc": {k: dtc[k] for k in ("step", "t0", "t_clk")},
+             "kdco_cal": dco["kdco"], "band": dco["band"],
+             "f_near": [[b, c, f] for (b, c), f in dco["f_near"].items()],
+             "beh": {k: beh[k] for k in ("_dco_f0", "_dco_kf") if k in beh}, "info": info}
+    # the run's inputs beside its raw file, so that its figures can be read again from the two (`reread`); the
+    # bench itself never reads them back
+    (env["dir"] / f"{mode}_state.json").write_text(json.dumps(state, indent=1, default=float))
+    return read_main(state, raw0, pilot_run)
+
+
+def read_main(state: dict, raw0: dict, pilot_run) -> int:
+    """The main run's figures, printed as `name = value`, from its raw file and the run's inputs (``state``, as
+    main writes it). 0, or 1 where the loop bench's main run did not start from an in-window sample."""
+    mode, vdd, regs, info = state["mode"], state["vdd"], state["regs"], state["info"]
+    sch = schedule(mode)
+    swap = SETTLE_SWAP if mode.startswith("settle") else ()
+    dtc = state["dtc"]
+    beh = state["beh"]
+    dco = {"band": state["band"], "f_near": {(int(b), int(c)): f for b, c, f in state["f_near"]}}
+    rises, nominal = state["rises"], state["nominal"]
+    f_target = FCW * F_REF
+
     rises0 = rises
     first = tdc_samples(raw0, vdd, rises0, [J0])[0]
     print(f"n_start = {first['n']}")
@@ -1401,18 +1572,70 @@ def main(argv: list[str]) -> int:
     for k in range(a0["clk"].size):
         print(f"# rise {k}: state {int(a0['state'][k])}, phi {a0['phi'][k]:+.5f} UI, OTW {a0['otw'][k]:.4f}, "
               f"fine {int(a0['fine'][k])}, DTC code {int(a0['code'][k])}")
-    figures = figures_of(raw0, rises0, vdd, sch, f_target, pilot_run)
+    # 5: the Sigma-Delta's own phase from the run's saved words (rise 1 on: at rise 0 the OTW is still the reset's),
+    # with the deck's own fine-code step (the loop bench) or the behavioural line's (the settling run)
+    t_start = a0["clk"][1:] + T_CODE
+    ckv = measure.crossings(raw0["time"], raw0["v(xpll.ckv)"], vdd / 2, "rise")
+    freq = interval_frequencies(ckv, t_start)
+    cf = code_figures(freq, a0["fine"][1:t_start.size], a0["fine"][:t_start.size - 1], f_target)
+    for (c, pv), nn in sorted(cf["groups"].items()):
+        tr_g = cf["trends"].get((c, pv))
+        print(f"# code {c} after {pv}: {nn} cycles" + (f", trend {tr_g:+.2f} ppm a cycle" if tr_g is not None else ""))
+    kdco_deck = cf["kdco_deck"]
+    if not math.isfinite(kdco_deck):
+        # the run held one code (frac 0, loop held): the near codes' slope, moved to the deck by the pilot
+        cs = sorted(c for (b, c) in dco["f_near"] if b == dco["band"])
+        kdco_deck = float(np.polyfit(np.array(cs, float), [dco["f_near"][(dco["band"], c)] for c in cs], 1)[0])
+        print("# one fine code in the run: the code step is the near codes' slope")
+    kdco_sd = beh["_dco_kf"] if "xdco" in swap else kdco_deck
+    print(f"kdco_deck_khz = {kdco_deck / 1e3:.4g}")
+    print(f"kdco_sd_khz = {kdco_sd / 1e3:.4g}")
+    sd_words = (t_start, a0["fine"][1:], a0["otw"][1:])
+    sd = lambda times: sigma_delta_phase(times, *sd_words, kdco_sd)
+    bias = bias_figures(raw0, a0["clk"])
+    figures = figures_of(raw0, rises0, vdd, sch, f_target, pilot_run, sd=sd)
+    figures.update(bias)
     if "step_at" in sch:
-        # model_agreement: the model's step response at this corner's own figures against the transistors'
-        figures.update(agreement(raw0, nominal, vdd, sch, model_params(regs, dtc["step"], dtc["t0"], dco["kdco"],
-                                                                       info["pilot_tdc_step_ps"] * 1e-12)))
+        figures["code_trend_ppm"] = cf["code_trend_ppm"]
+        figures["code_trend_all_ppm"] = cf["trend_all_ppm"]
+        # model_agreement: the model's step response on the same registers, with the deck's own code step as K_DCO
+        figures.update(agreement(raw0, nominal, vdd, sch, model_params(regs, dtc["step"], dtc["t0"], kdco_deck,
+                                                                       info["pilot_tdc_step_ps"] * 1e-12), sd=sd))
     if mode.startswith("settle"):
         for k, e in window_errors(raw0, vdd, f_target):
             print(f"# window rises {k} to {k + 16}: {e:+.2f} ppm")
+        smp = tdc_samples(raw0, vdd, rises0, range(J0, J0 + 4))
+        tau = float(np.mean([sm["tau"] for sm in smp]))
+        figures["tdc_step_ps"] = tau * 1e12
+        edges_corr = ckv + sd(ckv) / f_target
+        figures.update(settle_figures(edges_corr, a0["clk"], a0["phi"][a0["phv"] == 1], tau * f_target, f_target))
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
     print(f"cpu_s = {_child_cpu():.1f}")
+    if "step_at" in sch and not 0 < first["n"] < 8:
+        # the plan's section 7: the main run starts only from an in-window sample (design review V44)
+        print(f"loopbench: the main run's first sample reads the TDC at full scale (n = {first['n']})", file=sys.stderr)
+        return 1
     return 0
+
+
+def bias_figures(raw: dict, clk: np.ndarray) -> dict:
+    """VBN and VBP over the run (design review V45): each one's mean over the whole reference cycles from rise 1 on
+    and its drift a cycle (least squares of the cycles' means), in V and uV a cycle."""
+    t = raw["time"]
+    out = {}
+    for name in ("vbn", "vbp"):
+        v = raw[f"v(xpll.{name})"]
+        means = []
+        for a, b in zip(clk[1:-1], clk[2:]):
+            sel = (t >= a) & (t < b)
+            ts, vs = t[sel], v[sel]
+            means.append(float(np.sum(0.5 * (vs[1:] + vs[:-1]) * np.diff(ts)) / (ts[-1] - ts[0])))
+        if len(means) < 3:
+            raise BenchError(f"bias_figures: {len(means)} whole cycles of {name.upper()}")
+        out[f"{name}_v"] = float(np.mean(means))
+        out[f"{name}_drift_uv_per_cycle"] = float(np.polyfit(np.arange(len(means), dtype=float), means, 1)[0]) * 1e6
+    return out
 
 
 def window_errors(raw: dict, vdd: float, f_target: float, span: int = 16, out: str = "v(xpll.ckv)") -> list:
@@ -1458,9 +1681,13 @@ def correction_errors(otw: np.ndarray, step_at: tuple, signs: tuple, latency: in
     return {"wrong": wrong, "zero": zero, "judged": judged}
 
 
-def figures_of(raw: dict, rises: list[float], vdd: float, sch: dict, f_target: float, pilot_run=None) -> dict:
+def figures_of(raw: dict, rises: list[float], vdd: float, sch: dict, f_target: float, pilot_run=None,
+               sd=None) -> dict:
     """lock_error_ppm and power_mw over the lock window (its rises hold no step), count_errors (every strobe of the
-    main run and of the pilot after the reset's release), sign_errors (each step's correction: sign_figures)."""
+    main run and of the pilot after the reset's release), sign_errors (each step's correction: sign_figures).
+    With ``sd`` (the Sigma-Delta's own phase, a function of time in UI) the loop bench's lock figure is read on
+    the edges with it removed (design review V42), and the raw figure is printed beside it (lock_error_raw_ppm);
+    the settling run's locked figure stays the raw one (lock_error_sd_free_ppm beside it)."""
     from . import model
     fig = {}
     t = raw["time"]
@@ -1479,6 +1706,14 @@ def figures_of(raw: dict, rises: list[float], vdd: float, sch: dict, f_target: f
     f_out = lsq_frequency(edges)
     fig["lock_error_ppm"] = abs(measure.ppm_error(f_out, f_target))
     fig["lock_error_endpoint_ppm"] = abs(measure.ppm_error(measure.frequency(edges), f_target))
+    if sd is not None:
+        corr = edges + np.asarray(sd(edges), dtype=float) / f_target
+        err_sd = abs(measure.ppm_error(lsq_frequency(corr), f_target))
+        if "step_at" in sch:
+            fig["lock_error_raw_ppm"] = fig["lock_error_ppm"]
+            fig["lock_error_ppm"] = err_sd
+        else:
+            fig["lock_error_sd_free_ppm"] = err_sd
     fig["lock_window_cycles"] = float(k_b - k_a)
     fig["power_mw"] = 1e3 * measure.average_power(t, vdd, raw["i(vdd)"], t0, t1)
     sel = (a["phv"] == 1) & (np.arange(clk.size) <= k_b)
@@ -1516,6 +1751,145 @@ def sign_figures(c: dict) -> dict:
             "sign_zero": float(c["zero"]), "sign_cycles": float(c["judged"])}
 
 
+# ------------------------------------------------------------------------------------------- Sigma-Delta phase
+
+# The fine code follows a CLK_REF rise by the logic's d_cosim delay (COSIM: 0.5 ns) and the bridges and buffers
+# after it; a code interval is taken to start this long after its rise. An error of 0.3 ns in it moves the
+# Sigma-Delta's phase by K_DCO x 1 LSB x 0.3 ns, about 2e-4 UI.
+T_CODE = 0.6e-9
+
+
+def sigma_delta_phase(times, t_start, fine, otw, kdco: float) -> np.ndarray:
+    """The Sigma-Delta's own phase (UI, + = the DCO leads) at ``times``: the DCO's fine-code gain ``kdco`` (Hz a
+    code) times the code less the word it stands for, integrated over the code intervals. Interval k starts at
+    t_start[k] and holds the code fine[k] for the word otw[k] (LSB, UQ8.4 read as a number); the last interval runs
+    on. The phase is counted from t_start[0] (0 there and before). The words must be the run's own: a code that
+    is not within one LSB of its word (a garbled or misread word) or a missing or non-finite value raises."""
+    if t_start is None or fine is None or otw is None:
+        raise BenchError("sigma_delta_phase: the code intervals, the fine codes and the words are all needed")
+    ts = np.asarray(t_start, dtype=float)
+    fc = np.asarray(fine, dtype=float)
+    ow = np.asarray(otw, dtype=float)
+    if not (ts.ndim == fc.ndim == ow.ndim == 1) or not ts.size == fc.size == ow.size or ts.size < 2:
+        raise BenchError(f"sigma_delta_phase: {ts.size} interval starts, {fc.size} codes and {ow.size} words "
+                         "(equal, at least 2)")
+    if not (np.all(np.isfinite(ts)) and np.all(np.isfinite(fc)) and np.all(np.isfinite(ow))):
+        raise BenchError("sigma_delta_phase: a non-finite interval start, code or word")
+    if np.any(np.diff(ts) <= 0):
+        raise BenchError("sigma_delta_phase: the interval starts do not rise")
+    if not (math.isfinite(kdco) and kdco > 0):
+        raise BenchError(f"sigma_delta_phase: the DCO's code gain {kdco!r} Hz a code is not positive")
+    if np.any(fc != np.round(fc)) or np.any(np.abs(ow * 16 - np.round(ow * 16)) > 1e-6):
+        raise BenchError("sigma_delta_phase: a code that is no integer or a word that is no multiple of 1/16")
+    e = fc - ow
+    if np.any(np.abs(e) >= 1.0):
+        k = int(np.flatnonzero(np.abs(e) >= 1.0)[0])
+        raise BenchError(f"sigma_delta_phase: code {fc[k]:g} in interval {k} is not the Sigma-Delta's code of the "
+                         f"word {ow[k]:.4f} (a garbled word)")
+    # the phase at each interval's start, then linear inside it
+    at_start = np.concatenate([[0.0], np.cumsum(kdco * e[:-1] * np.diff(ts))])
+    t = np.asarray(times, dtype=float)
+    k = np.clip(np.searchsorted(ts, t, side="right") - 1, 0, ts.size - 1)
+    ph = at_start[k] + kdco * e[k] * (t - ts[k])
+    return np.where(t < ts[0], 0.0, ph)
+
+
+def interval_frequencies(edges: np.ndarray, t_start: np.ndarray, settle: float = 0.2e-9) -> np.ndarray:
+    """The oscillator's frequency in each whole code interval (t_start[k] + ``settle`` to t_start[k+1]), by the
+    least-squares slope of its rises: one fewer than the interval starts."""
+    edges = np.asarray(edges, dtype=float)
+    return np.array([lsq_frequency(edges[(edges > a + settle) & (edges < b)])
+                     for a, b in zip(t_start[:-1], t_start[1:])])
+
+
+CODE_TREND_MIN = 3      # cycles a group needs for a trend
+
+
+def code_figures(freq: np.ndarray, codes: np.ndarray, prev: np.ndarray, f_target: float) -> dict:
+    """From the oscillator's frequency in successive code intervals (freq[k], Hz) at codes[k] after prev[k]:
+    the deck's own fine-code step (least squares of the frequency on the code and a common linear trend over the
+    intervals, Hz a code; nan where the run holds one code) and the frequency trend of each group of intervals
+    with the same code after the same previous code (a code step kicks VBN for some 70 ns, design review V25, so
+    a cycle after another code is no sample of the same state), in ppm of the target a cycle, over the groups with
+    at least CODE_TREND_MIN cycles.
+    code_trend_ppm is the largest |trend| of those groups (design review V45)."""
+    f = np.asarray(freq, dtype=float)
+    c = np.asarray(codes, dtype=float)
+    pv = np.asarray(prev, dtype=float)
+    if not f.size == c.size == pv.size or f.size < 4:
+        raise BenchError(f"code_figures: {f.size} frequencies, {c.size} codes and {pv.size} previous codes "
+                         "(equal, at least 4)")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(c)) and np.all(np.isfinite(pv))):
+        raise BenchError("code_figures: a non-finite frequency or code")
+    k = np.arange(f.size, dtype=float)
+    if np.unique(c).size < 2:
+        # one code in the whole run (a held loop at a whole preset): no code step, the trend alone
+        sol = [float("nan"), float("nan"), float(np.polyfit(k, f, 1)[0])]
+    else:
+        sol = np.linalg.lstsq(np.column_stack([np.ones_like(k), c, k]), f, rcond=None)[0]
+    groups = {}
+    for j in range(f.size):
+        groups.setdefault((int(c[j]), int(pv[j])), []).append(j)
+    trends = {}
+    for g, idx in sorted(groups.items()):
+        if len(idx) >= CODE_TREND_MIN:
+            trends[g] = float(np.polyfit(k[idx], f[idx], 1)[0]) / f_target * 1e6
+    return {"kdco_deck": float(sol[1]), "trend_all_ppm": float(sol[2]) / f_target * 1e6, "trends": trends,
+            "code_trend_ppm": max((abs(v) for v in trends.values()), default=float("nan")),
+            "groups": {g: len(v) for g, v in groups.items()}}
+
+
+def tdc_middle(samples: list[dict], tau: float, prior: float) -> tuple[float, str]:
+    """Where the CKV rise after FREF_DLY falls in the middle of TDC code 4, from the pilot's samples: the mean of
+    delta + (4 - n) tau over the samples inside the TDC's range (0 < n < 8). A sample at full scale carries no
+    placement, only a bound half the TDC window from it: n = 8 puts the middle at most delta - 4 tau, n = 0 at
+    least delta + 4 tau (design review V44). With no sample inside, the corner's prior is used, moved onto such a
+    bound where it lies beyond it; bounds that contradict each other (samples at the snap's arming edge, where the
+    TDC's reading wraps) are not used. Returns the middle (s) and where it came from."""
+    inside = [sm["ckv"] - sm["fref_dly"] + (4 - sm["n"]) * tau for sm in samples if 0 < sm["n"] < 8]
+    if inside:
+        return float(np.mean(inside)), "pilot"
+    hi = [sm["ckv"] - sm["fref_dly"] - 4 * tau for sm in samples if sm["n"] >= 8]
+    lo = [sm["ckv"] - sm["fref_dly"] + 4 * tau for sm in samples if sm["n"] <= 0]
+    b_hi, b_lo = (min(hi) if hi else math.inf), (max(lo) if lo else -math.inf)
+    if b_lo > b_hi:
+        return prior, "prior (the saturated samples' bounds contradict)"
+    if prior > b_hi:
+        return b_hi, "prior moved to a full-scale sample's bound"
+    if prior < b_lo:
+        return b_lo, "prior moved to a zero sample's bound"
+    return prior, "prior"
+
+
+SETTLE_WINDOW = 8       # cycles: the settling run's last two windows
+
+
+def settle_figures(edges_corr: np.ndarray, clk: np.ndarray, phi_ui: np.ndarray, step_ui: float,
+                   f_target: float, window: int = SETTLE_WINDOW) -> dict:
+    """The settling run's end (design review V43): the frequency error (ppm, least squares over the oscillator's
+    rises with the Sigma-Delta's own phase removed, ``edges_corr``) over the run's last two windows of ``window``
+    reference cycles (CLK_REF rises n-1-2w to n-1-w and n-1-w to n-1) and their difference, and the detector's phase
+    over the last ``window`` readings in TDC steps (``step_ui``: one TDC step in UI): its largest |value| and its
+    mean."""
+    clk = np.asarray(clk, dtype=float)
+    phi = np.asarray(phi_ui, dtype=float)
+    if clk.size < 2 * window + 1 or phi.size < window:
+        raise BenchError(f"settle_figures: {clk.size} CLK_REF rises and {phi.size} phase readings, "
+                         f"{2 * window + 1} and {window} wanted")
+    if not (math.isfinite(step_ui) and step_ui > 0) or not np.all(np.isfinite(phi[-window:])):
+        raise BenchError("settle_figures: no TDC step or a missing phase reading")
+    e = np.asarray(edges_corr, dtype=float)
+    n = clk.size - 1
+    err = []
+    for a, b in ((n - 2 * window, n - window), (n - window, n)):
+        sel = e[(e >= clk[a]) & (e <= clk[b])]
+        err.append(measure.ppm_error(lsq_frequency(sel), f_target))
+    last = phi[-window:] / step_ui
+    return {"settle_window_a_ppm": err[0], "settle_window_b_ppm": err[1],
+            "settle_windows_ppm": abs(err[1] - err[0]),
+            "end_phase_tdc_steps": float(np.max(np.abs(last))), "end_phase_mean_tdc_steps": float(np.mean(last))}
+
+
 # ------------------------------------------------------------------------------------------- model agreement
 
 def model_params(regs: dict, dtc_step: float, dtc_t0: float, kdco: float, tau: float) -> dict:
@@ -1539,13 +1913,18 @@ def model_params(regs: dict, dtc_step: float, dtc_t0: float, kdco: float, tau: f
             "t_sample": float(dtc_t0 + (k / 2 + c_off) * dtc_step)}
 
 
-def output_phase_response(raw: dict, nominal: list[float], vdd: float, tv: float, window: tuple[int, int]) -> np.ndarray:
+def output_phase_response(raw: dict, nominal: list[float], vdd: float, tv: float, window: tuple[int, int],
+                          sd=None) -> np.ndarray:
     """The transistors' answer to the steps, from one run: at each nominal (unstepped) reference rise, the CLKOUT
     edge's lead over the line that the lock window's edges fit (least squares of edge time against edge index over
     the rises ``window``, which hold no step), in UI (+ = CLKOUT leads). The line is the run's own trajectory
-    without the steps; the edge read at rise k is the line's first edge after it."""
+    without the steps; the edge read at rise k is the line's first edge after it. ``sd`` (a function of time, UI):
+    the Sigma-Delta's own phase, removed from every edge first (an edge the Sigma-Delta has advanced by x UI is
+    moved x periods later)."""
     t = raw["time"]
     e = measure.crossings(t, raw["v(clkout)"], vdd / 2, "rise")
+    if sd is not None:
+        e = e + np.asarray(sd(e), dtype=float) * tv
     clk = measure.crossings(t, raw["v(clk_ref)"], vdd / 2, "rise")
     k_a, k_b = window
     if clk.size <= k_b:
@@ -1564,25 +1943,31 @@ def output_phase_response(raw: dict, nominal: list[float], vdd: float, tv: float
     return np.array(out)
 
 
-def agreement(raw: dict, nominal: list[float], vdd: float, sch: dict, params: dict) -> dict:
+def agreement(raw: dict, nominal: list[float], vdd: float, sch: dict, params: dict, sd=None) -> dict:
     """step_error_pct: the RMS difference between the transistors' and the model's output phase over the rises
-    from the first step to the run's end, as a share of the step (model_agreement)."""
+    from the first step's arrival at the DCO (sch["agree_from"]) to the run's end, as a share of the step
+    (model_agreement). Both sides without the Sigma-Delta's own phase: ``sd`` on the transistors' edges, and the
+    model's response_sd_free_ui (model.step_response on the same registers, with the deck's own code step as
+    K_DCO in ``params``). dead_loop_pct: what a loop that corrects nothing would read (the model's RMS alone)."""
     from . import model
-    tr = output_phase_response(raw, nominal, vdd, params["tv"], (sch["window"], sch["window_end"]))
+    tr = output_phase_response(raw, nominal, vdd, params["tv"], (sch["window"], sch["window_end"]), sd=sd)
     k1, k2 = sch["step_at"]
+    a = sch.get("agree_from", k1)
     steps = list(zip(sch["step_at"], sch["step_ui"]))
     if tr.size < k2 + 2:
         raise BenchError(f"the run gives the output phase at {tr.size} reference rises, {k2 + 2} wanted")
-    mdl = model.step_response(params, steps, tr.size)["response_ui"]
+    resp = model.step_response(params, steps, tr.size)
+    mdl = resp["response_sd_free_ui"] if sd is not None else resp["response_ui"]
     if not np.all(np.isfinite(tr[sch["window"]:])):
         raise BenchError("CLKOUT has no edge after a reference rise of the lock window or later")
-    d = tr[k1:] - mdl[k1:tr.size]
+    d = tr[a:] - mdl[a:tr.size]
     for k in range(tr.size):
         print(f"# output phase at rise {k}: transistors {tr[k]:+.5f} UI, model {mdl[k]:+.5f} UI")
     return {"step_error_pct": 100.0 * float(np.sqrt(np.mean(d ** 2))) / STEP_UI,
-            "step_cycles": float(tr.size - k1),
-            "prestep_rms_ui": float(np.sqrt(np.mean(tr[sch["window"]:k1] ** 2))),
-            "step_peak_tr_ui": float(np.max(np.abs(tr[k1:]))), "step_peak_model_ui": float(np.max(np.abs(mdl[k1:])))}
+            "step_cycles": float(tr.size - a),
+            "prestep_rms_ui": float(np.sqrt(np.mean(tr[sch["window"]:sch["window_end"]] ** 2))),
+            "step_peak_tr_ui": float(np.max(np.abs(tr[a:]))), "step_peak_model_ui": float(np.max(np.abs(mdl[a:]))),
+            "dead_loop_pct": 100.0 * float(np.sqrt(np.mean(mdl[a:tr.size] ** 2))) / STEP_UI}
 
 
 if __name__ == "__main__":

@@ -336,7 +336,8 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
     free-running DCO's phase in UI (M12), added to psi each cycle. ref_noise: (cycles, lanes) lateness of the
     reference edge in UI (M12), added to eps. ref_steps: {cycle: UI}, the reference
     advances (+ = earlier) from that cycle on, cumulatively. record: the per-cycle arrays to return (psi, phi,
-    kr, khat, q, dith_res, fine, n, eps, trunc), each (cycles, lanes); eps is the sampled phase in UI about the
+    kr, khat, q, dith_res, fine, otw, n, eps, trunc), each (cycles, lanes); otw is the word (LSB) whose
+    Sigma-Delta code is fine in the same interval; eps is the sampled phase in UI about the
     TDC's centre (code 4), before the TDC's clip; trunc the OTW the filter's exact arithmetic would give less the
     OTW it gives, in LSB (M14t)."""
     ln = _lanes(ps)
@@ -354,6 +355,8 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
     # histories: the fine code of each interval, K^_R, K^ and inv_k after each rise
     fine = np.zeros((cycles + lat + 2, m), dtype=np.int64)
     fine[: lat + 1] = ln["otw0"] >> 4
+    otw_h = np.zeros((cycles + lat + 2, m), dtype=np.int64)     # the OTW whose Sigma-Delta code is fine[k]
+    otw_h[: lat + 1] = ln["otw0"]
     kr = np.zeros((cycles + 4, m), dtype=np.int64)
     kr[:3] = kr_start
     kh_hist = np.zeros((cycles + 4, m), dtype=np.int64)
@@ -451,6 +454,7 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
             raise ModelError("time-domain loop: the integrator reached its saturation, which the model does not carry")
         s = acc + (otw & 15)
         fine[k + lat] = mn((otw >> 4) + (s >> 4), 255)
+        otw_h[k + lat] = otw
         acc = s & 15
         # records, then M8i the DCO over interval k
         for key in record:
@@ -468,6 +472,8 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
                 rec[key][k] = (inl_flat.take(idx) - inl_flat.take(base + mn(mx(code - d, 0), 255))) * inv_tv
             elif key == "fine":
                 rec[key][k] = fine[k]
+            elif key == "otw":
+                rec[key][k] = otw_h[k] / 16.0
             elif key == "n":
                 rec[key][k] = n
             elif key == "eps":
@@ -814,15 +820,27 @@ def step_response(params: dict, steps: list[tuple[int, float]], cycles: int, kha
            ACQUIRE with the LMS off, so both default to off (track=True: TRACK's clip; lms=True: the LMS runs).
     Returns psi_ui (the DCO's phase at each FREF rise, + = leads), psi_ref_ui (the same run with no step),
     response_ui (their difference: the steps' response, free of the quantization that both share), phi_ui,
-    fine; every array of length `cycles`."""
+    fine, otw (the word whose Sigma-Delta code is fine), sd_ui (the Sigma-Delta's own phase, M8j) and
+    response_sd_free_ui (the difference of the two runs with each run's own Sigma-Delta phase removed: the
+    loop bench's model_agreement); every array of length `cycles`."""
     kr0 = np.array([round(params["kr"] * (khat or 1.0) * 256)], dtype=np.int64)
     st = {settle + int(c): float(u) for c, u in steps}
     n = settle + int(cycles)
-    a = run_loop([params], n, kr0, lms=lms, clip=track, ref_steps=st, record=("psi", "phi", "fine"))
-    r = run_loop([params], n, kr0, lms=lms, clip=track, record=("psi",))
+    a = run_loop([params], n, kr0, lms=lms, clip=track, ref_steps=st, record=("psi", "phi", "fine", "otw"))
+    r = run_loop([params], n, kr0, lms=lms, clip=track, record=("psi", "fine", "otw"))
     sl = slice(settle, n)
+    sd_a, sd_r = sd_phase_of(a, params), sd_phase_of(r, params)
     return {"psi_ui": a["psi"][sl, 0], "psi_ref_ui": r["psi"][sl, 0],
-            "response_ui": a["psi"][sl, 0] - r["psi"][sl, 0], "phi_ui": a["phi"][sl, 0], "fine": a["fine"][sl, 0]}
+            "response_ui": a["psi"][sl, 0] - r["psi"][sl, 0], "phi_ui": a["phi"][sl, 0], "fine": a["fine"][sl, 0],
+            "otw": a["otw"][sl, 0], "sd_ui": sd_a[sl],
+            "response_sd_free_ui": (a["psi"][:, 0] - sd_a - (r["psi"][:, 0] - sd_r))[sl]}
+
+
+def sd_phase_of(run: dict, params: dict) -> np.ndarray:
+    """M8j the Sigma-Delta's own phase at each FREF rise of a run_loop run (lane 0), in UI: the DCO's gain times the
+    code less its word, summed over the intervals before the rise, sum_(j<k) K_DCO (fine_j - OTW_j) T_REF."""
+    e = run["fine"][:, 0] - run["otw"][:, 0]
+    return np.concatenate([[0.0], np.cumsum(params["kdco"] * e * T_REF)[:-1]])
 
 
 def linear_step_response(params: dict, ui: float, cycles: int, gain: float | None = None) -> np.ndarray:

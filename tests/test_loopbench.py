@@ -12,6 +12,7 @@ The netlists come from `make netlists` (build/sch); a test that needs them and f
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -312,6 +313,35 @@ def test_output_phase_response_known_answer():
     assert np.allclose(got, shift, atol=0.01)
 
 
+def _ramps(t, edges, high, vdd=1.8, ramp=20e-12):
+    """Pulses rising at each edge (its VDD/2 point) and high for ``high``, with linear 20 ps ramps."""
+    pts_t, pts_v = [0.0], [0.0]
+    for e in edges:
+        pts_t += [e - ramp / 2, e + ramp / 2, e + high - ramp / 2, e + high + ramp / 2]
+        pts_v += [0.0, vdd, vdd, 0.0]
+    return np.interp(t, pts_t, pts_v)
+
+
+def test_output_phase_response_removes_the_sigma_deltas_phase():
+    # CLKOUT with the steps' shift and, on top, a Sigma-Delta's own phase (a wander of +-0.02 UI): given that
+    # phase, the reading is the steps' shift; without it the wander stays in the reading
+    tv = 1 / 900e6
+    shift = [0, 0, 0, 0, 0, 0.05, 0.1, 0.15, 0.15, 0.1, 0.0]
+    refs = list(10e-9 + 20e-9 * np.arange(len(shift)))
+    sdp = lambda x: 0.02 * np.sin(2 * np.pi * np.asarray(x) / 20e-9 * 0.37)
+    t = np.arange(0.0, 240e-9, 2e-12)
+    e0 = np.arange(1e-9, 235e-9, tv)
+    es = e0.copy()
+    for j, r in enumerate(refs):
+        es[e0 > r] = e0[e0 > r] - shift[j] * tv
+    es = es - sdp(es) * tv
+    raw = {"time": t, "v(clkout)": _ramps(t, es, tv / 2), "v(clk_ref)": _ramps(t, refs, 10e-9)}
+    got = lb.output_phase_response(raw, refs, 1.8, tv, (0, 4), sd=sdp)
+    assert np.allclose(got, shift, atol=2e-3)
+    plain = lb.output_phase_response(raw, refs, 1.8, tv, (0, 4))
+    assert np.max(np.abs(plain - shift)) > 0.01
+
+
 def test_output_phase_response_sign_swapped_fails_the_answer():
     tv = 1 / 900e6
     shift = [0, 0, 0, 0, 0, 0.1, 0.1, 0.1, 0.0, 0.0, 0.0]
@@ -434,19 +464,252 @@ def test_window_errors_known_answer():
 
 
 def test_loop_schedule_fits_the_cycle_budget_and_the_rows():
+    from maaedgepredictclock import model
     # design review V33: at most 20 full-deck reference cycles a corner with the pilot (at most 2)
     s = lb.schedule("loop")
     assert lb.PILOT_CYCLES <= 2 and lb.PILOT_CYCLES + s["cycles"] <= 20
-    # the lock figure from at least six cycles with no step in them, before the first step
+    # the lock figure from at least six cycles whose fine codes carry no stepped sample (latency 3: the step at
+    # rise 4 reaches the code of the interval after rise 7)
+    lat = int(model.rtl_params()["LOOP_LATENCY"])
     k1, k2 = s["step_at"]
-    assert s["window_end"] - s["window"] >= 6 and s["window_end"] <= k1
-    # a +0.05 UI step and a -0.05 UI step (back), and at least eight cycles from the first step to the run's end
-    assert s["step_ui"] == (+0.05, -0.05) and s["cycles"] - 1 - k1 >= 8
+    assert (k1, k2) == (4, 11) and s["window_end"] - s["window"] >= 6 and s["window_end"] <= k1 + lat
+    # -0.05 UI at rise 4 and +0.05 UI back at rise 11 (design review V41), model_agreement read over rises 7 to 15
+    assert s["step_ui"] == (-0.05, +0.05) and s["agree_from"] == k1 + lat == 7 and s["cycles"] - 1 == 15
     tv = 1 / 900e6
     r0 = lb.rises_for(dict(s, steps=[]), 0.0, tv)
     rs = lb.rises_for(s, 0.0, tv)
     d = (np.array(r0) - np.array(rs)) / tv
-    assert np.allclose(d, [0] * k1 + [0.05] * (k2 - k1) + [0] * (s["cycles"] - k2))
+    # + = the reference advances (earlier): the first step retards it
+    assert np.allclose(d, [0] * k1 + [-0.05] * (k2 - k1) + [0] * (s["cycles"] - k2))
+
+
+# ---- the Sigma-Delta's own phase (design review V41, V42)
+
+def _sd_codes(otw16: int, n: int) -> list[int]:
+    """A first-order Sigma-Delta from an empty accumulator: code = int part + carry of acc + frac."""
+    out, acc = [], 0
+    for _ in range(n):
+        s = acc + (otw16 & 15)
+        out.append((otw16 >> 4) + (s >> 4))
+        acc = s & 15
+    return out
+
+
+def test_sigma_delta_phase_known_answer():
+    k, T = 706e3, 20e-9
+    otw = 120 + 9 / 16
+    fine = _sd_codes(120 * 16 + 9, 17)
+    assert fine[:4] == [120, 121, 120, 121]            # acc 9, 18 -> 2 carry, 11, 20 -> 4 carry
+    ts = 1e-9 + T * np.arange(17)
+    ow = np.full(17, otw)
+    ph = lb.sigma_delta_phase(ts, ts, fine, ow, k)
+    # at the start of interval 2: K T ((120 - 120.5625) + (121 - 120.5625)) = -0.125 K T = -1.765e-3 UI
+    assert ph[0] == 0.0 and ph[1] == pytest.approx(-0.5625 * k * T, rel=1e-9)
+    assert ph[2] == pytest.approx(-0.125 * k * T, rel=1e-9) and ph[2] == pytest.approx(-1.765e-3, rel=1e-6)
+    # 16 intervals hold 9 carries: the phase is back at 0 at the 17th start; inside an interval it is linear
+    assert abs(ph[16]) < 1e-15
+    assert lb.sigma_delta_phase([ts[0] + 10e-9], ts, fine, ow, k)[0] == pytest.approx(-0.5625 * k * 10e-9)
+    assert lb.sigma_delta_phase([ts[0] - 1e-9], ts, fine, ow, k)[0] == 0.0
+
+
+def test_sigma_delta_phase_removed_from_edges_leaves_the_words_line():
+    # a DCO at f0 + K (code - 120) over 16 code intervals of 20 ns: its edges, the Sigma-Delta's phase removed
+    # (an edge advanced by x UI moved x periods later), lie on the line of the word's own frequency
+    k, T, f0 = 706e3, 20e-9, 899.3e6
+    otw = 120 + 9 / 16
+    fine = np.array(_sd_codes(120 * 16 + 9, 16))
+    ts = 1e-9 + T * np.arange(16)
+    edges, t, ph = [], ts[0], 0.0
+    for j, c in enumerate(fine):
+        f = f0 + k * (c - 120)
+        end = ts[0] + T * (j + 1)
+        while True:
+            nxt = t + (math.ceil(ph + 1e-12) - ph) / f
+            if nxt > end:
+                ph += (end - t) * f
+                t = end
+                break
+            edges.append(nxt)
+            ph = round(ph + (nxt - t) * f)
+            t = nxt
+    e = np.array(edges)
+    f_w = f0 + k * (otw - 120)
+    tv = 1 / f_w
+
+    def resid(kk, sign=1.0):
+        corr = e + sign * lb.sigma_delta_phase(e, ts, fine, np.full(16, otw), kk) * tv
+        n = np.arange(e.size)
+        return np.max(np.abs(corr - np.polyval(np.polyfit(n, corr, 1), n))) / tv
+
+    assert resid(k) < 2e-4
+    raw = np.max(np.abs(e - np.polyval(np.polyfit(np.arange(e.size), e, 1), np.arange(e.size)))) / tv
+    assert raw > 3e-3                                   # the Sigma-Delta's own wander, before the correction
+    assert resid(2 * k) > 2e-3 and resid(k / 2) > 1e-3  # a factor of 2 either way
+    assert resid(k, -1.0) > 4e-3                        # the sign
+    assert abs(lb.lsq_frequency(e + lb.sigma_delta_phase(e, ts, fine, np.full(16, otw), k) * tv) / f_w - 1) < 2e-6
+
+
+def test_sigma_delta_phase_refuses_garbled_or_missing_words():
+    ts = 20e-9 * np.arange(8)
+    fine = _sd_codes(120 * 16 + 9, 8)
+    ow = np.full(8, 120 + 9 / 16)
+    lb.sigma_delta_phase(ts, ts, fine, ow, 7e5)
+    bad = list(fine)
+    bad[5] += 2                                           # a misread bit of the code
+    with pytest.raises(lb.BenchError, match="garbled"):
+        lb.sigma_delta_phase(ts, ts, bad, ow, 7e5)
+    ow2 = ow.copy()
+    ow2[3] = 128.0                                        # a word still at its reset value
+    with pytest.raises(lb.BenchError, match="garbled"):
+        lb.sigma_delta_phase(ts, ts, fine, ow2, 7e5)
+    with pytest.raises(lb.BenchError):
+        lb.sigma_delta_phase(ts, ts, fine, None, 7e5)
+    with pytest.raises(lb.BenchError):
+        lb.sigma_delta_phase(ts, ts, fine[:7], ow, 7e5)
+    ow3 = ow.copy()
+    ow3[2] = np.nan
+    with pytest.raises(lb.BenchError):
+        lb.sigma_delta_phase(ts, ts, fine, ow3, 7e5)
+    with pytest.raises(lb.BenchError):
+        lb.sigma_delta_phase(ts, ts, fine, ow + 0.01, 7e5)    # no multiple of 1/16
+    with pytest.raises(lb.BenchError):
+        lb.sigma_delta_phase(ts, ts, fine, ow, 0.0)
+    with pytest.raises(lb.BenchError):
+        lb.sigma_delta_phase(ts, ts[::-1], fine, ow, 7e5)
+
+
+def test_model_step_response_without_its_sigma_delta():
+    from maaedgepredictclock import model
+    regs = lb.regs_for({"dtc": {"step": 19.76e-12}, "dco": {"kdco": 765.75e3, "fine_exact": 120.5625, "band": 0},
+                        "rho": 1.495})
+    p = lb.model_params(regs, 19.76e-12, 1.0935e-9, 706e3, 29.5e-12)
+    s = lb.schedule("loop")
+    r = model.step_response(p, list(zip(s["step_at"], s["step_ui"])), 16)
+    # the model's own Sigma-Delta phase: K T (fine - otw) summed over the intervals before each rise
+    e = r["fine"] - r["otw"]
+    assert np.allclose(r["sd_ui"], np.concatenate([[0], np.cumsum(706e3 * 20e-9 * e)[:-1]]))
+    # free of it, nothing moves before the first step reaches the DCO (rise 4 + latency 3), then the output
+    # follows the -0.05 UI step; a loop that corrects nothing reads 35 to 41 % against it (design review V41)
+    m = r["response_sd_free_ui"]
+    assert np.all(m[:8] == 0) and -0.05 < m[14] < -0.02 and np.all(np.diff(m[7:15]) <= 0)
+    dead = 100 * np.sqrt(np.mean(m[7:] ** 2)) / 0.05
+    assert 35 <= dead <= 41
+
+
+def test_code_figures_known_answer():
+    f_t = 899.5e6
+    k, f0 = 706e3, 899.1e6
+    codes = np.array(_sd_codes(120 * 16 + 9, 15))
+    prev = np.concatenate([[120], codes[:-1]])
+    n = np.arange(15)
+    freq = f0 + k * (codes - 120) + 5e-6 * f_t * n               # +5 ppm a cycle
+    cf = lb.code_figures(freq, codes, prev, f_t)
+    assert cf["kdco_deck"] == pytest.approx(k, rel=1e-6) and cf["trend_all_ppm"] == pytest.approx(5.0, rel=1e-6)
+    assert cf["trends"] and all(v == pytest.approx(5.0, rel=1e-6) for v in cf["trends"].values())
+    assert cf["code_trend_ppm"] == pytest.approx(5.0, rel=1e-6)
+    assert sum(cf["groups"].values()) == 15
+    # a cycle after a code change runs 200 ppm higher and drifts -4 ppm a cycle in that group alone: the groups by
+    # the previous code keep it apart, and the largest |trend| is that group's
+    codes = np.array(([120] * 3 + [121] * 3) * 3)              # three of each change, and runs of one code
+    prev = np.concatenate([[120], codes[:-1]])
+    n = np.arange(codes.size)
+    kick = (codes != prev)
+    freq2 = f0 + k * (codes - 120) + kick * (200e-6 * f_t - 4e-6 * f_t * n)
+    cf2 = lb.code_figures(freq2, codes, prev, f_t)
+    assert cf2["code_trend_ppm"] == pytest.approx(4.0, rel=1e-6)
+    same = [v for (c, pv), v in cf2["trends"].items() if c == pv]
+    assert same and all(abs(v) < 1e-6 for v in same)
+    # one code only: no code step, the trend still read
+    one = lb.code_figures(np.full(6, f0) + 1e-6 * f_t * np.arange(6), np.full(6, 120), np.full(6, 120), f_t)
+    assert math.isnan(one["kdco_deck"]) and one["code_trend_ppm"] == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(lb.BenchError):
+        lb.code_figures(freq[:3], codes[:3], prev[:3], f_t)
+    with pytest.raises(lb.BenchError):
+        lb.code_figures(freq, codes[:-1], prev, f_t)
+
+
+def test_interval_frequencies_known_answer():
+    ts = 1e-9 + 20e-9 * np.arange(4)
+    f = [900e6, 900.1e6, 899.9e6]
+    e, t = [], ts[0] + 0.05e-9
+    for j in range(3):
+        while t < ts[j + 1]:
+            e.append(t)
+            t += 1 / f[j]
+    got = lb.interval_frequencies(np.array(e), ts)
+    assert got.size == 3 and np.allclose(got, f, rtol=1e-9)
+
+
+def test_tdc_middle_from_samples_in_range_and_at_full_scale():
+    tau = 23e-12
+    s = lambda d, n: {"ckv": 1e-9 + d, "fref_dly": 1e-9, "n": n}
+    # inside: delta + (4 - n) tau, averaged
+    mid, src = lb.tdc_middle([s(330e-12, 5), s(290e-12, 4)], tau, 296e-12)
+    assert src == "pilot" and mid == pytest.approx(((330e-12 - tau) + 290e-12) / 2)
+    # at full scale (n = 8) a sample bounds the middle at delta - 4 tau: a prior beyond it moves onto the bound,
+    # half the TDC window from the sample (design review V44); one inside it stays
+    mid, src = lb.tdc_middle([s(380e-12, 8), s(400e-12, 8)], tau, 296e-12)
+    assert mid == pytest.approx(380e-12 - 4 * tau) and "full-scale" in src
+    mid, src = lb.tdc_middle([s(1022e-12, 8), s(1036e-12, 8)], tau, 296e-12)
+    assert mid == 296e-12 and src == "prior"
+    mid, src = lb.tdc_middle([s(150e-12, 0)], tau, 200e-12)
+    assert mid == pytest.approx(150e-12 + 4 * tau) and "zero" in src
+    # n = 8 at 137 ps and n = 0 at 161 ps (the snap's arming edge, runs/settle_open-tt.txt): no bound is used
+    mid, src = lb.tdc_middle([s(137e-12, 8), s(161e-12, 0)], 29.5e-12, 384e-12)
+    assert mid == 384e-12 and "contradict" in src
+
+
+def test_settle_figures_known_answer():
+    f_t = 900e6
+    clk = 10e-9 + 20e-9 * np.arange(36)
+    # the oscillator +30 ppm until rise 27, +10 ppm after
+    e, t = [], 9e-9
+    while t < clk[-1] + 5e-9:
+        e.append(t)
+        t += 1 / (f_t * (1 + (30e-6 if t < clk[27] else 10e-6)))
+    phi = np.concatenate([np.full(28, 0.03), [0.01, -0.02, 0.0, 0.02, -0.01, 0.015, 0.0, -0.005]])
+    step = 0.026
+    got = lb.settle_figures(np.array(e), clk, phi, step, f_t)
+    assert got["settle_window_a_ppm"] == pytest.approx(30.0, abs=0.5)
+    assert got["settle_window_b_ppm"] == pytest.approx(10.0, abs=0.5)
+    assert got["settle_windows_ppm"] == pytest.approx(20.0, abs=1.0)
+    assert got["end_phase_tdc_steps"] == pytest.approx(0.02 / step)
+    assert got["end_phase_mean_tdc_steps"] == pytest.approx(np.mean(phi[-8:]) / step)
+    with pytest.raises(lb.BenchError):
+        lb.settle_figures(np.array(e), clk[:10], phi, step, f_t)
+    with pytest.raises(lb.BenchError):
+        lb.settle_figures(np.array(e), clk, phi, 0.0, f_t)
+
+
+def test_settle_starts_on_the_side_of_the_standing_error():
+    s = lb.schedule("settle")
+    assert s.get("pilot") is False and s["phase0"] is None
+    # a preset fast (+300 ppm) makes the phase lead (phi falls): the start is a negative phi, and the other way
+    assert lb.settle_phase0(s, +300.0) == -0.05 and lb.settle_phase0(s, -300.0) == +0.05
+    with pytest.raises(lb.BenchError):
+        lb.settle_phase0(s, 0.0)
+
+
+def test_beh_phase_known_answer():
+    f_of = lambda c: 899e6 + 700e3 * (c - 120)
+    # code 120 from the first rise at 60 ps, code 121 from 41 ns: 30 ns later the phase has 700 kHz x 30 ns more
+    t0 = 60e-12
+    assert lb.beh_phase(t0 + 10e-9, t0, f_of, [120, 120, 121], [0, 21e-9, 41e-9]) == pytest.approx(8.99)
+    got = lb.beh_phase(71e-9, t0, f_of, [120, 120, 121], [0, 21e-9, 41e-9])
+    assert got == pytest.approx((71e-9 - t0) * 899e6 + 700e3 * 30e-9)
+
+
+def test_bias_figures_known_answer():
+    clk = 6e-9 + 20e-9 * np.arange(8)
+    t = np.linspace(0, 170e-9, 17001)
+    raw = {"time": t, "v(xpll.vbn)": 0.45 + 10e-6 * t / 20e-9, "v(xpll.vbp)": np.full_like(t, 1.2)}
+    got = lb.bias_figures(raw, clk)
+    assert got["vbn_drift_uv_per_cycle"] == pytest.approx(10.0, rel=1e-3) and got["vbp_drift_uv_per_cycle"] == pytest.approx(0.0, abs=1e-9)
+    assert got["vbp_v"] == pytest.approx(1.2)
+    assert "v(xpll.vbn)" in lb.SAVE and "v(xpll.vbp)" in lb.SAVE
+    del raw["v(xpll.vbp)"]
+    with pytest.raises(KeyError):
+        lb.bias_figures(raw, clk)
 
 
 def test_bias_ports_are_checked_by_name(tmp_path):
