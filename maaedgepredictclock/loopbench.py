@@ -800,10 +800,12 @@ def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
     step = (d192 - d0) / 192
     if not step > 0:
         raise BenchError(f"DTC calibration: step {step * 1e12:.2f} ps is not positive")
-    # REFIN to CLK_REF (the logic's clock): where the fine code changes in the settling run's placement
+    # for the settling run's placement: a reference rise's start to REFIN's VDD/2 crossing (the source's ramp into
+    # the reference buffer's input, which the delays above start from), and REFIN to CLK_REF (the logic's clock)
+    t_in = float(np.mean(r_in[:len(seq)] - np.array(rises)))
     r_clk = measure.crossings(t, raw["v(clk_ref)"], vdd / 2, "rise")
     t_clk = float(np.mean([r_clk[r_clk > tr][0] - tr for tr in r_in[:len(seq)]]))
-    return {"step": step, "t0": d0, "delays": dly, "t_clk": t_clk}
+    return {"step": step, "t0": d0, "delays": dly, "t_in": t_in, "t_clk": t_clk}
 
 
 # ------------------------------------------------------------------------------------------- counter (settle)
@@ -1385,21 +1387,22 @@ def beh_phase(t: float, t0: float, f_of, codes: list[int], t_change: list[float]
 def settle_placement(env: dict, regs: dict, dtc: dict, beh: dict, start: dict, tv: float) -> tuple[float, dict]:
     """The reference's shift that puts the settling run's first sample the logic uses (rise J0) in the middle of
     TDC code 4 less its d - rem, from known quantities: the CKV rises of dco_beh from its measured first rise at
-    the Sigma-Delta's codes, FREF_DLY from the DTC's calibration (REFIN to FREF_DLY at code 0 and its step) at the
-    first code the logic sets (round(K^) + c_off + the dither's first value, rtl/phase_acc.sv), the corner's prior
-    TDC middle (DELTA_MID). Returns the shift (s, within half a period) and the printed figures."""
+    the Sigma-Delta's codes, FREF_DLY from the DTC's calibration (the rise's start to REFIN's crossing, REFIN to
+    FREF_DLY at code 0 and the step) at the first code the logic sets (round(K^) + c_off + the dither's first
+    value, rtl/phase_acc.sv), the corner's prior TDC middle (DELTA_MID). Returns the shift (s, within half a
+    period) and the printed figures."""
     from . import model
     rises = rises_for({"cycles": J0 + 1, "steps": []}, 0.0, tv)
     otw = (regs["fine"] << 4) | regs["frac"]
     codes = sigma_delta_codes(otw, J0 + 1)
     f_of = lambda c: beh["_dco_f0"] + beh["_dco_kf"] * c
-    t_change = [r + dtc["t_clk"] + T_CODE for r in rises]
+    t_change = [r + dtc["t_in"] + dtc["t_clk"] + T_CODE for r in rises]
     y = (regs["k"] >> 2) / 64.0
     c_off = signed8(regs["c_off"])
     d0 = int(model.dither_sequence(int(regs.get("dith", 1)), 1)[0])
     d_code = min(max(int(math.floor(y + 0.5)) + c_off + d0, 0), 255)
     u = d_code - c_off - y
-    fref_j0 = rises[J0] + dtc["t0"] + d_code * dtc["step"]
+    fref_j0 = rises[J0] + dtc["t_in"] + dtc["t0"] + d_code * dtc["step"]
     delta_mid = DELTA_MID.get(env["SIGNOFF_CORNER"], DELTA_MID["tt"])
     delta_goal = delta_mid - u * dtc["step"]
     aim = fref_j0 + delta_goal
@@ -1414,7 +1417,8 @@ def settle_placement(env: dict, regs: dict, dtc: dict, beh: dict, start: dict, t
             "tdc_middle_from_pilot": 0.0, "shift_ps": shift * 1e12, "beh_first_rise_ps": t0 * 1e12,
             "beh_line_error_ppm": (start["f"] - start["f_line"]) / start["f_line"] * 1e6}
     print(f"# settling run's placement: dco_beh's first rise {t0 * 1e12:.1f} ps, codes {codes} at rises 0 to {J0}, "
-          f"first DTC code {d_code} (dither {d0:+d}), FREF_DLY {(fref_j0 - rises[J0]) * 1e12:.1f} ps after rise {J0}, "
+          f"first DTC code {d_code} (dither {d0:+d}), FREF_DLY {(fref_j0 - rises[J0]) * 1e12:.1f} ps after rise {J0}'s "
+          f"start, "
           f"CKV rise aimed at {delta_goal * 1e12:.1f} ps after it", flush=True)
     return shift, info
 
@@ -1539,7 +1543,7 @@ def main(argv: list[str]) -> int:
     raw0 = run_ngspice(env, loop_deck(env, regs, rises, rises[0] + 10e-9, rises[-1] + 8e-9, mode, swap,
                                       extra_save=PILOT_SAVE), mode)
     state = {"mode": mode, "corner": env["SIGNOFF_CORNER"], "vdd": vdd, "regs": regs, "rises": list(rises),
-             "nominal": list(nominal), "dtc": {k: dtc[k] for k in ("step", "t0", "t_clk")},
+             "nominal": list(nominal), "dtc": {k: dtc[k] for k in ("step", "t0", "t_in", "t_clk")},
              "kdco_cal": dco["kdco"], "band": dco["band"],
              "f_near": [[b, c, f] for (b, c), f in dco["f_near"].items()],
              "beh": {k: beh[k] for k in ("_dco_f0", "_dco_kf") if k in beh}, "info": info}
