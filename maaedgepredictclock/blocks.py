@@ -211,7 +211,7 @@ def dtc_run(env: dict, seq: list[int], name: str, extra_save: list[str] = ()) ->
     ref = lb.pwl_clock("ref", "REFIN", rises, vdd)
     top = lb.DTC_CAL_TOP.format(vdd=vdd, refsrc=ref, codesrc=_code_sources(seq, rises, vdd))
     if extra_save:
-        top += _alias_lines()
+        top += _alias_lines(env)
     taps = [f"v(xdtc.t{j})" for j in range(64)]
     save = ["v(REFIN)", "v(FREF_P)", "v(FREF_DLY)"] + taps + list(extra_save)
     tstop = rises[-1] + 12e-9
@@ -294,14 +294,17 @@ def measure_dtc(env: dict) -> dict:
     # (at fast its segments stayed gated): a warm-up cycle, then the code that runs every tap. One transient: cut
     # in two (each after a warm-up cycle) it moved the transfer by up to 0.5 ps and the model's spur at slow by
     # 8 dB (runs/model-bench-wall.txt)
-    seq = [DTC_TOP_CODE, DTC_TOP_CODE] + full_codes
+    # The fine codes are read after one more cycle at the first of them: a cycle that follows a code-252 cycle carries
+    # the code latch's history (on the drawn cell as first drawn, code 8 after 252 read 102 ps early at slow, one tap:
+    # doc/notes/dtc-history-model.md), which the drawn DTC's own history row judges; the transfer is the static one.
+    seq = [DTC_TOP_CODE, DTC_TOP_CODE, full_codes[0]] + full_codes
     r = dtc_run(env, seq, "blk_dtc", extra_save=_dtc_noise_nodes())
     r["cycles"] = r["cycles"][1:]
     cyc = r["cycles"]
     top = cyc[0]["taps"]
     if len(top) != 64:
         raise BlockError(f"DTC: the code-{DTC_TOP_CODE} cycle ran {len(top)} of 64 taps")
-    full = {c["code"]: c["delay"] for c in cyc[1:]}
+    full = {c["code"]: c["delay"] for c in cyc[2:]}
     step = (full[full_codes[-1]] - full[full_codes[0]]) / (full_codes[-1] - full_codes[0])
     if not step > 0:
         raise BlockError(f"DTC: step {step * 1e12:.2f} ps is not positive")
@@ -854,9 +857,9 @@ REF_STAGES = [
     ("outa", "xdtc.xfine.x", "xdtc.xfine.xb", 1),
     ("outb", "xdtc.xfine.xb", "FREF_DLY", 1),
 ]
-def _alias_lines() -> str:
+def _alias_lines(env: dict) -> str:
     """Unit-gain copies of the stages' output nodes (kit names with brackets cannot be saved or probed)."""
-    return "".join(f"eal_{s} al_{s} 0 {out} 0 1\n" for s, _, out, _ in REF_STAGES)
+    return "".join(f"eal_{s} al_{s} 0 {lb.dtc_node(env, out)} 0 1\n" for s, _, out, _ in REF_STAGES)
 
 
 def _dtc_noise_nodes() -> list[str]:
@@ -905,13 +908,14 @@ def ref_noise(env: dict, pts: dict) -> dict:
     code = "".join(f"vc{b} C{b} 0 dc {((DTC_NOISE_CODE >> b) & 1) * vdd:g}\n"
                    f"xc{b} C{b} 0 0 VDDD VDDD C{b}b sky130_fd_sc_hd__buf_2\n" for b in range(8))
     top = lb.DTC_CAL_TOP.format(vdd=vdd, refsrc="", codesrc=code)
-    top += f"vhle xdtc.xlatch.le 0 dc {vdd:g}\nvhx xref.x 0 dc 0\n" + _alias_lines() + NOISE_IN
+    top += (f"vhle {lb.dtc_node(env, 'xdtc.xlatch.le')} 0 dc {vdd:g}\nvhx xref.x 0 dc 0\n" + _alias_lines(env)
+            + NOISE_IN)
     # nodes off the path that would sit at their trip points behind a held stage, fixed at a rail so that each
     # operating point converges at once (each drives only gates of the path, so no stage's bias or load moves):
     # the line's taps 0 and 3 (the rest of the line and tap 0's inverter), the CLK_REF branch, and the resets of
     # the code latch's and snap's flip-flops (their loops have no defined DC state with a clock at mid-rail)
     top += (f"vfx_t0 xdtc.t0 0 dc {vdd:g}\nvfx_t3 xdtc.t3 0 dc 0\nvfx_ck CLK_REFa 0 dc {vdd:g}\n"
-            "vfx_lr xdtc.xlatch.rstb 0 dc 0\nvfx_sr xsnap.rstb 0 dc 0\n")
+            f"vfx_lr {lb.dtc_node(env, 'xdtc.xlatch.rstb')} 0 dc 0\nvfx_sr xsnap.rstb 0 dc 0\n")
     nodes = []
     for _, inp, out, _ in REF_STAGES:
         for n in (inp, out):
@@ -919,7 +923,7 @@ def ref_noise(env: dict, pts: dict) -> dict:
                 nodes.append(n)
     for n in nodes:
         i = _nid(n)
-        top += f"vh_{i} hm_{i} 0 dc 0\nrh_{i} {n} hm_{i} 1e12\nhs_{i} hs_{i} 0 vh_{i} 1\n"
+        top += f"vh_{i} hm_{i} 0 dc 0\nrh_{i} {lb.dtc_node(env, n)} hm_{i} 1e12\nhs_{i} hs_{i} 0 vh_{i} 1\n"
     # REFIN has no other driver: hold it through its resistor at all times
     top = top.replace("rh_refin REFIN hm_refin 1e12", "rh_refin REFIN hm_refin 1e-3")
     # one deck: every second stage at once in one operating point (parity 0, then 1), a .noise a stage
@@ -1071,7 +1075,7 @@ def _ref_part(env: dict, res: dict) -> None:
     dtc = measure_dtc(env)
     res["dtc"] = dtc
     cyc = dtc["run"]["cycles"]
-    k = [c["code"] for c in cyc].index(DTC_NOISE_CODE)
+    k = max(i for i, c in enumerate(cyc) if c["code"] == DTC_NOISE_CODE)   # the fine codes' cycle, latch at rest
     t_p = cyc[k]["t_p"]
     pts = stage_points(dtc["run"]["raw"], env["vdd"], t_p - 2e-9, t_p + cyc[k]["delay"] + 0.5e-9)
     del dtc["run"]
@@ -1141,7 +1145,7 @@ def measure(env: dict) -> dict:
     out = {
         "corner": env["SIGNOFF_CORNER"], "vdd": env["vdd"], "temp": float(env["SIGNOFF_TEMP"]),
         "run": f"python3 -m maaedgepredictclock.blocks (signoff command bench), corner {env['SIGNOFF_CORNER']}, "
-               f"{_commit()}, schematic netlists; {cpu:.0f} s of ngspice CPU, {time.time() - w0:.0f} s wall",
+               f"{_commit()}, {lb.netlist_kind(env)}; {cpu:.0f} s of ngspice CPU, {time.time() - w0:.0f} s wall",
         "dco": {"bands": res["bands"]},
         "dtc": {"codes": res["dtc"]["codes"], "delay_s": res["dtc"]["delay_s"]},
         "tdc": {"step_s": res["tdc"]["step_s"], "stages": TDC_STAGES},
