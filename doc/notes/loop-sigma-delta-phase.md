@@ -98,3 +98,17 @@ preloaded with the preset's error before TRACK (the sequencer's ACQUIRE preload 
 frequency, the test register's start does not), a gear with a larger beta while settling, or a run of some 200
 cycles (about 5 hours of CPU at 85 s a cycle, over the bench's budget). None is built; the rows are as the plan
 sets them.
+
+## Met on the way
+
+1. The first smoke of the settling run without its pilot (the bench's code path on a tt header and the 16 leaf
+   netlists, 18 cycles set from the smoke's own script, build/C-smoke, not a figure) placed its first sample
+   133 ps early: n = 0 at 220 ps where 353 ps was aimed. The DTC calibration's delays start at REFIN's VDD/2
+   crossing, which the 250 ps source ramp and its 50 ohm put 128 ps after the rise's start that the placement
+   counted from. Fix: the calibration returns that offset (t_in) and the placement adds it; dco_beh's first rise
+   in the loop deck was 3.5 ps from the one-deck prediction (685.3 against 688.8 ps).
+2. On the same run's raw file the Sigma-Delta's phase removed with kf left each code interval's frequency at its
+   word's line with the same residual as the raw interval at its code's line (within 0.2 ppm), so sign, scale
+   and interval timing hold on simulator output; the residual itself (-12 to +31 ppm an interval) is the
+   behavioural deck's edge interpolation under its 100 ps step ceiling, and is why the pilot read dco_beh 7 to
+   44 ppm off its exact line (pilot_offset_ppm in CI of 081c736).
