@@ -112,3 +112,20 @@ sets them.
    and interval timing hold on simulator output; the residual itself (-12 to +31 ppm an interval) is the
    behavioural deck's edge interpolation under its 100 ps step ceiling, and is why the pilot read dco_beh 7 to
    44 ppm off its exact line (pilot_offset_ppm in CI of 081c736).
+3. With the drawn DTC in every bench (main's 0d807ed, merged here with the redrawn select drivers and five-row
+   latch), every closed-loop deck stopped at its operating point: loop_open at tt and loop at fast in their pilot,
+   settle_open at tt and settle at slow in their main run, each with "singular matrix" warnings at the extracted
+   cell's nets and bodies (xpll.xdtc.en3, m.xpll.xdtc.x145...#body) and "Transient op failed, timestep too small"
+   (build/C-*-drawn-failed.txt, 2026-12-22 11:47 UTC). These decks go straight to ngspice's transient operating
+   point (LOOP_OPTIONS: noopiter, gminsteps=0, srcsteps=0, doc/notes/loop-op-ic-cost.md); the DTC's own
+   calibration deck, with gmin stepping, found its operating point on the same extraction (dtc step 24.99 ps at
+   slow). The same decks on the merged tree's schematic DTC (a scratch copy of signoff/pll.toml without the dtc
+   cell's layout key, build/C-sch/pll.toml: spice/dtc.spice over the redrawn leaf netlists and the new
+   spice/dtc_wires.spice) failed the same way at tt (loop_open's pilot, settle_open's main run) and at fast (the
+   loop bench's pilot, after 9 min of CPU in the transient operating point), with the trouble at the line's
+   and the latch's device bodies (xpll.xdtc.xline.xmp2[36], xpll.xdtc.xlatch.xdso[0]); the settling run at slow
+   found its operating point there. So the cause is in main's DTC change (the five-row latch and select drivers,
+   or their wire loads) under the loop decks' direct transient operating point, not in the extraction alone. Not
+   fixed here (the DTC and its wire loads are not this change's): the tt open-loop records and the loop bench at
+   fast were made from an export of this change's last commit before the merge (d5bea8c, build/C-old: the DTC
+   as its four earlier leaf schematics, as CI of 081c736 had it), and each record says which tree and DTC it ran.
