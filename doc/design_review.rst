@@ -568,11 +568,18 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
      - Built: the 279 wire loads are in spice/dtc_wires.spice, which the decks holding the schematic DTC include
        beside it (tests/test_loopbench.py); the DTC is drawn (layout/dtc.tcl, make layout) with every probed net
        labelled and well taps within 15 um, and signoff/dtc.toml signs it off alone (Magic's and KLayout's rules,
-       LVS, capacitance-only extraction, range_drawn at every corner, extracted). Not met: the extracted step and
-       repeatability checked against the budget before the loop takes the layout. The extracted cell's first code-0
-       cycle after a code-255 cycle is 13.97 ps faster at slow (0.23 ps on the schematic), and its latch and decode
-       take 5.06 ns after LAST falls at slow (1.18 ns on the schematic), so signoff/pll.toml's benches still hold
-       the schematic DTC (signoff/pending: dtc_extracted_benches).
+       LVS, capacitance-only extraction, range_drawn at every corner, extracted). As first drawn the extracted
+       cell's first code-0 cycle after a code-255 cycle was 13.97 ps faster at slow (design run build/signoff/dtc,
+       runs/dtc-layout.txt), so the benches kept the schematic DTC until V37 to V40 were built. In the change that
+       builds them, the extracted step and repeatability were checked before the loop took the layout: at slow the
+       loop's dtc bench on the extracted cell reads step 24.977 ps, INL 8.115 and 8.276 ps in samples 1 and 2 and
+       repeatability 1.71 ps (design run build/E-pll-dtc-slow, runs/dtc-spine-drivers.txt), and the history row 0.33 /
+       0.33 / 0.45 ps at tt / slow / fast (design run build/M-dtc, extracted); the step at tt is 19.80 ps over codes
+       20 to 28 (build/E-dtc), over the budget's 17 ps as the schematic's was (signoff/pending: budget_dtc_step_tt).
+       signoff/pll.toml then lists the drawn cell dtc with its layout key in place of its four leaf cells, so every
+       bench that holds the DTC simulates its extraction, and spice/dtc_wires.spice is included only where a netlist
+       holds the leaf cells. The whole benches on the extracted cell: ``CI-FIGURE`` (the clean-clone CI of this
+       change).
 
 Review of the drawn DTC and the one-solver landings (V37 to V47)
 ----------------------------------------------------------------
@@ -583,8 +590,10 @@ clone of b81f926 with nothing beside it (every one of its 122 figures equal to t
 runs/ci-081c736.txt), read the DTC's extraction net by net and reran its DNL bench at slow, once as drawn and once
 with the odd tree's excess capacitance added to the even tree, reran the loop and settle benches' analysis on that
 CI's raw files and against the model, and checked the documents figure by figure against the runs they name. The
-rows below give each case, its fix in the plan, and its test or run and state. V37 to V47 are worked on by the change
-that adds this section; none of them has a CI figure yet.
+rows below give each case, its fix in the plan, and its test or run and state. V37 to V47 are built by the change
+that brought the drawn DTC into every bench of signoff/pll.toml (the commits on top of b81f926). Each state names the
+design run that gave its figures (extracted, schematic or model, as marked); the whole benches' figures on this
+change are those of its clean-clone CI, which is running, and read ``CI-FIGURE`` here until it is recorded.
 
 .. list-table::
    :header-rows: 1
@@ -603,10 +612,15 @@ that adds this section; none of them has a CI figure yet.
        tree the intervals read 102.4 / 100.2 ps and the DNL 5.69 ps (from 8.51).
      - Both trees' level-3 to level-5 tracks in identical surroundings, each between VSS shields; every node of a
        level within 0.05 fF of its mirror; A and B of equal length with a shield between them (under 1 fF).
-     - dtc_inl on the extracted cell at slow, 8 samples; the tap-step row (V40). The layout rebalance and the rows
-       are being built: in this change, see signoff/dtc.toml rows tap_step, history, latch_margin. The figures now
-       are the drawn cell's as first drawn (design run build/xdtc, runs/dtc-layout.txt, extracted): INL 9.15 and
-       16.44 ps in samples 1 and 2, DNL over codes 20 to 28 5.18 / 8.51 / 3.63 ps at tt / slow / fast. Not met yet.
+     - Built (commit 2bf2fe6; doc/notes/dtc-select-rebalance.md, dtc-select-odd-fringe.md, dtc-ab-rise-drc.md): both
+       trees' level-3 to level-5 tracks on met3 over the p row between met3 VSS shields, two met1 VSS lines in the
+       n-p gap mirroring the p-gate select tracks, risers of one length; A and B on met4 in shielded channels, 181.13
+       um each, a shield between their rises. Extracted (runs/dtc-select-balance.txt; the same on the inv_4 spine,
+       runs/dtc-spine-drivers.txt): level 3 within 0.004 fF of its mirror, level 4 within 0.007 fF, A 74.38 and B
+       75.06 fF in the cell, A to B 0.715 fF. The tap-step row (V40) 1.17 / 0.88 / 0.085 ps at tt / slow / fast
+       (design run build/M-dtc of this change, extracted); DNL over codes 20 to 28 1.329 / 1.807 / 1.277 ps (design
+       run build/E-dtc, extracted). dtc_inl on the extracted cell at slow: samples 1 and 2 8.115 and 8.276 ps (design
+       run build/E-pll-dtc-slow, runs/dtc-spine-drivers.txt); all 8 samples ``CI-FIGURE``. Met where run.
    * - V38
      - serious
      - The selects are driven weakly into long wires (108 to 201 fF with the gates, SE to SO 55 fF): after a
@@ -615,34 +629,54 @@ that adds this section; none of them has a CI figure yet.
      - Select drivers sized for the wire, the pairs spaced or shielded, the decode before the latch where slow needs
        it: every select within 5 % of its rail 1 ns before the next FREF_P rise in both directions, and the history
        effect under 1 ps at every corner.
-     - A history row (code 0 after 255 against code 0 from rest) and a latch row on the extracted cell: in this
-       change, see signoff/dtc.toml rows tap_step, history, latch_margin. As first drawn: 13.97 ps at slow, 0.48 /
-       0.24 ps at tt / fast (range_drawn's delays, design run build/signoff/dtc, runs/dtc-layout.txt). Not met yet.
+     - Built: the decode before the latch, 17 latches, kit buf_4 on SE and SO, LE from a dfrtp_4, the latch in five
+       rows (commit baaf68a; runs/dtc-select-drivers.txt); the tap select's spine inverters kit inv_4 for SEB and
+       SOB, SE and SO shielded (2.4 to 3.6 fF from 55), SEB and SOB side by side once (27.4 to 29.6 fF from 54)
+       (commit 5e5b7f1; doc/notes/dtc-spine-drivers.md); the select wires' estimates in spice/dtc_wires.spice. The
+       history row of signoff/dtc.toml (a code-0 cycle after code 255 against one after code 0, at most 1 ps at
+       every corner): 0.33 / 0.33 / 0.45 ps at tt / slow / fast under benches/dtc_drawn.sp's 100 ps step ceiling
+       (design run build/M-dtc of this change, extracted); 0.67 / 0.71 / 0.93 ps under the former 400 ps ceiling
+       (build/E-dtc, runs/dtc-spine-drivers.txt; doc/notes/dtc-history-step.md). At slow every select is within 5 %
+       of its rail 3.15 ns after LAST at the latest (SOB0, 255 to 0; build/E-dtc). Met. ``CI-FIGURE`` in CI.
    * - V39
      - serious
      - The dtc bench reads the latch margin on the first crossing of three selects (SA0, SO4, EN3) on 0 to 255
        only; the 95 % settle is 7.2 ns after LAST on 0 to 255 and 8.1 ns on 255 to 0, so the margin is -0.4 ns at
        90 %, not the +1.41 ns printed.
      - The margin is the last of all 26 selects' 95 % settling, in both directions, to the next FREF_P rise.
-     - The latch row (V38): in this change, see signoff/dtc.toml rows tap_step, history, latch_margin. Not met yet.
+     - Built: benches/dtc.sp and benches/dtc_drawn.sp read the margin from the last of the 31 selects (SE, SO, SEB,
+       SOB, SA, SAB, EN) to come within 5 % of its rail after LAST falls to the next FREF_P rise, over every window
+       (0 to 255 and 255 to 0 among them); the row latch_margin of signoff/dtc.toml, at least 1 ns at every corner:
+       5.913 / 3.241 / 7.698 ns at tt / slow / fast (design run build/M-dtc of this change, extracted). The loop's
+       dtc bench at slow reads 3.252 ns (build/E-pll-dtc-slow, extracted). Met. ``CI-FIGURE`` in CI.
    * - V40
      - serious
      - The planned layout fault (a detour of T6, 2 x 100 um of met3, 2.74 to 18.25 fF) cannot be caught by a DNL
        row: the least-squares DNL over codes 20 to 28 spreads it (5.69 ps rebalanced, 6.8 to 8.2 detoured).
      - A tap-step row of the project's own: the largest \|tap interval - mean\| over codes 20, 24 and 28, at most
        5 ps at every corner; the layout fault aimed at it.
-     - The layout fault on the tap-step row at every corner: in this change, see signoff/dtc.toml rows tap_step,
-       history, latch_margin. The fault is not planted yet (signoff/pending: fault_dtc_tap_wire).
+     - Built: the row tap_step on the dnl bench (benches/dtc_dnl.sp) and the fault dtc_tap_wire
+       (tests/faults/dtc_tap_wire.patch, fails = spec:tap_step) in signoff/dtc.toml (commit 2bf2fe6). The patched
+       cell passes both rule decks and LVS, T6 13.40 fF from 2.75, and tap_step reads 18.125 / 23.27 / 15.455 ps at
+       tt / slow / fast: caught at every corner (design run build/E-dtc, runs/dtc-spine-drivers.txt, extracted;
+       build/M-dtc 18.125 and 23.27 ps at tt and slow). In the loop's dtc deck at slow it moved the INL of samples 1
+       and 2 to 26.07 and 23.58 ps (build/F-xdtc-slow, runs/dtc-select-balance.txt, on the balanced select before
+       the driver redraw). ``CI-FIGURE`` in CI.
    * - V41
      - serious
      - model_agreement cannot tell an opened loop from a live one: a dead loop reads 20.4 / 20.5 / 17.1 % from the
        model alone and 14.56 % on transistors at tt (runs/loop_open-tt.txt), against 13.04 / 11.01 / 9.47 % live
        (CI 081c736).
      - The Sigma-Delta's phase removed from the output phase with the F and OTW words the run saves; the
-       comparison on the model's response to the same words; steps -0.05 UI at rise 4 and +0.05 UI at rise 11, read
+       comparison on the model's response to the same words; steps -0.05 UI at rise 4, +0.05 UI at rise 11, read
        over rises 7 to 15 (a dead loop 35 to 41 %, a live one 3.4 to 11.8 %, computed on the CI's raw files).
-     - model_agreement and the opened-loop record on the new schedule: the loop and settle benches' analysis in this
-       change (maaedgepredictclock/loopbench.py). Not run on transistors yet (signoff/pending: open_loop_agreement).
+     - Built (commit f9cea38; doc/notes/loop-sigma-delta-phase.md): sigma_delta_phase from the saved words, the
+       model's response_sd_free_ui on the same registers with the deck's own code step, the schedule -0.05 UI at
+       rise 4 and +0.05 UI at rise 11, model_agreement over rises 7 to 15, dead_loop_pct printed. The model alone on
+       the calibration of CI 081c736 gives a dead loop 36.9 / 41.1 / 36.4 % at tt / slow / fast (model;
+       tests/test_loopbench.py holds the tt case). model_agreement on transistors ``CI-FIGURE``. Not run: the
+       opened-loop record on the new schedule (runs/loop_open-tt.txt is of the old one; signoff/pending:
+       open_loop_agreement).
    * - V42
      - serious
      - The lock rows read the Sigma-Delta's start, not the loop: in rises 1 to 7 the fine code sits at 121 in two of
@@ -650,8 +684,9 @@ that adds this section; none of them has a CI figure yet.
        edges (CI 081c736).
      - The lock figure read after the Sigma-Delta's known phase is removed; dead-loop detection stays with
        correction_sign and settle.
-     - lock_tt, lock_corners: the loop and settle benches' analysis in this change. Now 84.7 / 6.3 / 61.1 ppm on the
-       old reading (CI 081c736).
+     - Built (commit f9cea38): lock_error_ppm is the least-squares frequency of CLKOUT over rises 1 to 7 with the
+       Sigma-Delta's phase removed, lock_error_raw_ppm printed beside it. lock_tt and lock_corners ``CI-FIGURE``;
+       84.7 / 6.3 / 61.1 ppm on the old reading (CI 081c736, schematic DTC).
    * - V43
      - serious
      - The settle row passes on a transient still falling: at tt the 16-cycle windows fall 124.4, 103.1, 86.4, 74.5,
@@ -659,8 +694,14 @@ that adds this section; none of them has a CI figure yet.
      - The run ends settled within its 36 cycles: the last two 8-cycle windows within 20 ppm and the last 8 cycles'
        phase within +-1 TDC step; the pilot goes where it is unused; the start's phase error on the side of the
        standing error.
-     - settle and a project row on the last two windows: the loop and settle benches' analysis in this change. Now
-       58.6 / 21.4 / 32.2 ppm on the old reading (CI 081c736).
+     - Built (commits f9cea38, d5bea8c): the settling run without its pilot, placed from the behavioural line, the
+       DTC's calibration and the corner's prior; the start's phase error on the standing error's side; the project's
+       rows settle_windows (at most 20 ppm) and settle_end_phase (at most 1 TDC step) at every corner. settle,
+       settle_windows and settle_end_phase ``CI-FIGURE``; 58.6 / 21.4 / 32.2 ppm on the old reading (CI 081c736). The
+       model alone gives the last 8 cycles' largest \|phi\| 2.09 / 2.37 / 2.90 TDC steps after 36 cycles on this
+       loop filter (doc/notes/loop-sigma-delta-phase.md, model), so settle_end_phase is not expected to be met;
+       what would meet it (an integrator preloaded with the preset's error, a settling gear, some 200 cycles) is not
+       built.
    * - V44
      - serious
      - At fast the loop bench's main run does not start in lock: both pilot samples read the TDC at full scale, the
@@ -668,21 +709,30 @@ that adds this section; none of them has a CI figure yet.
        against 706 / 784 kHz at tt / fast).
      - A saturated pilot sample moves the placement by half the TDC window; model_agreement uses the deck's own code
        step.
-     - model_agreement and correction_sign at fast: the loop and settle benches' analysis in this change.
+     - Built (commit f9cea38): a full-scale pilot sample bounds the TDC's middle half the window from it and moves
+       the prior onto the bound where it lies beyond it (tdc_middle); the bench exits non-zero after its figures when
+       the main run's first sample reads full scale; K_DCO for the model and the Sigma-Delta's phase is the deck's
+       own (kdco_deck_khz). On CI 081c736's fast run the bound (930 ps) would not move the prior (296 ps), and the
+       -0.0147 UI start was the first sample's d - rem read at n = 4, a TDC quantum (doc/notes/loop-sigma-delta-phase.md).
+       model_agreement and correction_sign at fast ``CI-FIGURE``.
    * - V45
      - moderate
      - Nothing in the loop run shows the bias or a drift: VBN and VBP are not saved, the pilot's drift figure is
        noise, and +11 ppm a cycle of drift would make an opened loop read 10 to 25 % on the built schedule.
      - VBN and VBP saved; the per-code frequency trend printed, grouped by the previous code; a row of the project's
        own at 3 ppm a cycle.
-     - The loop bench's drift row: the loop and settle benches' analysis in this change.
+     - Built (commit f9cea38): VBN and VBP saved in every loop deck (vbn_v, vbp_v, their drift a cycle); the trend
+       printed by group of code and previous code; the project's row loop_code_trend (at most 3 ppm a cycle at every
+       corner) in signoff/pll.toml. ``CI-FIGURE``.
    * - V46
      - serious
      - The bias release's inject and vbn rows carry samples and name no corners, so signoff runs them at tt only
        (16 values each, CI 081c736); ff at 125 C, the leakiest case, is never judged.
      - The two rows judged at every corner, at both temperature and supply ends.
-     - Twin rows bias_release_inject_corners and bias_release_vbn_corners in signoff/pll.toml, at every corner
-       without samples: in this change; no CI figure yet.
+     - Built: twin rows bias_release_inject_corners and bias_release_vbn_corners in signoff/pll.toml, at every corner
+       and both temperature and supply ends, without samples. ``signoff sim signoff/pll.toml bias_release`` (design
+       run build/M-biasrel, runs/bias-release-corners.txt, schematic): inject at most 7.52e-7 of the core current
+       (fast, 125 C, 1.89 V), VBN within 0.00023 % (tt, 125 C, 1.89 V), 12 values each; met. ``CI-FIGURE`` in CI.
    * - V47
      - moderate
      - The documents mix runs: README's section 4.9 gave the schematic range and INL of CI 453cb9d under the name of
@@ -691,12 +741,14 @@ that adds this section; none of them has a CI figure yet.
        the DTC rows read met on the schematic; pending lacked V25, V27, V29, V30; there was no ``make help``.
      - Every figure from the run it names; the DTC rows "schematic only" until the benches take the drawn cell;
        every unbuilt finding in pending; a ``make help`` with each target's need and time.
-     - This documents pass: README checked figure by figure against the runs it names (section 4.9 from CI 081c736,
-       the jitter table and the lock transient labelled as what they are, the 77 checks sourced as tests/logic/
-       cases.py's plan, the DTC rows schematic only); ``make help`` with times from runs/ (runs/make-times.txt for
-       the build targets); ``make test`` on the netlists and the d_cosim model only. The new pending rows go to the
-       coordinator with this change. The datasheet generator is not built (signoff/pending:
-       jitter_budget_datasheet).
+     - Built in two passes. The first (commit 40eee01): README checked figure by figure against the runs it names
+       (section 4.9 from CI 081c736, the jitter table and the lock transient labelled as what they are, the 77
+       checks sourced as tests/logic/cases.py's plan, the DTC rows schematic only); ``make help`` with times from
+       runs/; ``make test`` on the netlists and the d_cosim model only; every unbuilt finding in pending (commit
+       56dae88). The second, with the drawn DTC in every bench: README's sections 3, 4.7, 4.9, 5.1 and 5.2 for the
+       cell as it now is and the new analysis, the "schematic only" marker gone, the DTC rows kind extracted, each
+       figure naming its design run and every figure of this change's CI written ``CI-FIGURE`` until that run is
+       recorded. Not built: the datasheet generator (signoff/pending: jitter_budget_datasheet).
 
 Review of the modes' plan and the hop rule (V48, M1 to M5)
 ----------------------------------------------------------

@@ -16,10 +16,12 @@ LMS estimate of the DTC gain) and section 4-3 (clock gating of the TDC).
 Leaf cells are xschem schematics (`xschem/`), the levels above them hand-written SPICE (`spice/`), the logic
 synthesisable SystemVerilog (`rtl/`), benches plain ngspice decks (`benches/`), and the measurements and the
 closed-loop benches, the phase-domain model and the logic bench's cycle model Python (`maaedgepredictclock/`).
-The DTC is drawn (`layout/`, section 4.9) and signed off alone by `signoff/dtc.toml` on its extraction. Every
-other transistor figure below is a schematic figure (xschem netlists with estimated wire loads; the DTC's are in
-`spice/dtc_wires.spice`): the benches of `signoff/pll.toml` still hold the schematic DTC. The model's figures rest
-on block measurements of those schematics at each corner.
+The DTC is drawn (`layout/`, section 4.9) and signed off alone by `signoff/dtc.toml` on its extraction; in this
+change every bench of `signoff/pll.toml` that holds the DTC simulates that extraction too, the other blocks their
+schematics (xschem netlists with estimated wire loads). The figures of the clean-clone CI of commit 081c736 that
+section 3 gives are of the schematic DTC (its estimated wire loads are in `spice/dtc_wires.spice`); those of this
+change's own CI are written `CI-FIGURE` until that run is recorded. The model's figures rest on block measurements
+of those netlists at each corner.
 
 ## 2. Block diagram
 
@@ -40,33 +42,42 @@ on block measurements of those schematics at each corner.
 The table below gives every row of the specification that has a figure, with the run that made it and its kind.
 Unless a row names another run, its figures are those of the clean-clone CI of commit 081c736 (runs/ci-081c736.txt:
 SIGNOFF PASS for signoff/dtc.toml; SIGNOFF OPEN for signoff/pll.toml, 27 of 36 rows passed and every failing row on
-the pending list, which is not a sign-off). What is not met or not built yet is listed, with its best figure, in
-`signoff/pending`, which CI prints. The DTC's three rows read **schematic only**: their limits ask for the extracted
-cell, and the benches of `signoff/pll.toml` still hold the schematic DTC (signoff/pending: dtc_extracted_benches).
-
-<!-- dtc rows: schematic only until the benches take the drawn cell -->
+the pending list, which is not a sign-off). That CI ran before this change: on the schematic DTC, and with the loop
+and settle benches' analysis before this change (steps +0.05 UI at rise 7 and −0.05 UI at rise 11, the Sigma-Delta's
+phase not removed, the settling run with its pilot). In this change every bench of `signoff/pll.toml` simulates the
+drawn DTC's extraction, and the loop and settle benches read their rows as section 5.2 gives them. A figure written
+`CI-FIGURE` is one whose run will be the clean-clone CI of this change, which is running and whose figures are not
+in this document: the three DTC rows, which are now extracted figures, and the rows that this change adds. What is
+not met or not built yet is listed, with its best figure, in `signoff/pending`, which CI prints.
 
 | row (limit) | figure at tt / slow / fast | run that made it | kind |
 |---|---|---|---|
 | 450 to 900 MHz covered, quarter-band overlap (dco_low ≤ 450, dco_high ≥ 900 MHz, band_overlap ≥ 0.25) | f_low 298.4 / 283.3 / 331.1 MHz, f_high 1,013.2 / 965.8 / 1,035.8 MHz, overlap 0.792 / 0.588 / 0.830 band; the supply-ramp start (the ring's tenth rise) 8.19 / 9.29 / 7.19 µs in ramp-only copies of the bench's deck (runs/dco-cpu-fast.txt) | `dco` bench in the clean-clone CI of commit 081c736 (that of commit 78420f2 and the rebuilt cells' design runs of runs/dco-bias-rebuild.txt read the same) | schematic |
-| DTC range (≥ 2,222 ps, extracted) | 4,974.5 / 6,222.3 / 4,000.6 ps on the schematic (R11's 3.0 ns at fast met there); the drawn cell's own row, range_drawn, 4,992.5 / 6,333.8 / 3,975.9 ps (section 4.9) | `dtc` bench in the clean-clone CI of commit 081c736; range_drawn by signoff/dtc.toml in the same CI run | **schematic only**; range_drawn extracted |
-| DTC step at slow (≤ 40 ps, extracted) | 24.70 ps at slow on the schematic (19.75 ps at tt in design run build/W2-dtc-tt, doc/notes/dtc-segment-end-load.md); the drawn cell 25.07 ps at slow, not judged by the row (section 4.9) | `dtc` bench, the same CI run; the drawn cell's in design run build/xdtc (runs/dtc-layout.txt) | **schematic only** |
-| DTC INL at slow, 8 seeds (≤ 15 ps, extracted) | 5.40 to 10.24 ps over the 8 fixed-seed samples on the schematic (5.74, 10.24, 9.46, 6.65, 9.71, 9.09, 5.40, 7.16); the drawn cell's first two samples 9.15 and **16.44 ps**, the second over the limit, not judged by the row (section 4.9) | `dtc` bench at slow with 8 samples, the same CI run; the drawn cell's in design run build/xdtc (runs/dtc-layout.txt) | **schematic only** |
+| DTC range (≥ 2,222 ps, extracted) | `CI-FIGURE` at tt / slow / fast; 6,295.23 ps at slow in design run build/E-pll-dtc-slow (runs/dtc-spine-drivers.txt); the drawn cell's own row, range_drawn, 4,966.65 / 6,295.78 / 3,957.28 ps (design run build/M-dtc of this change, extracted; section 4.9) | `dtc` bench on the extracted cell in the clean-clone CI of this change | extracted |
+| DTC step at slow (≤ 40 ps, extracted) | `CI-FIGURE`; 24.977 ps in design run build/E-pll-dtc-slow (runs/dtc-spine-drivers.txt) | `dtc` bench on the extracted cell, the clean-clone CI of this change | extracted |
+| DTC INL at slow, 8 seeds (≤ 15 ps, extracted) | `CI-FIGURE`; samples 1 and 2 8.115 and 8.276 ps in design run build/E-pll-dtc-slow (runs/dtc-spine-drivers.txt; samples 3 to 8 not run there) | `dtc` bench at slow with 8 samples on the extracted cell, the clean-clone CI of this change | extracted |
+| DTC history, the project's own row of signoff/dtc.toml at every corner (a code-0 cycle after a code-255 cycle against one after code 0, ≤ 1 ps) | `CI-FIGURE`; 0.33 / 0.33 / 0.45 ps in design run build/M-dtc of this change | `dtc` bench of signoff/dtc.toml (benches/dtc_drawn.sp), the clean-clone CI of this change | extracted |
+| DTC latch margin, the project's own row of signoff/dtc.toml at every corner (the last of the 31 selects within 5 % of its rail to the next FREF_P rise, ≥ 1 ns) | `CI-FIGURE`; 5.913 / 3.241 / 7.698 ns in design run build/M-dtc of this change | the same bench, the clean-clone CI of this change | extracted |
+| DTC tap step, the project's own row of signoff/dtc.toml at every corner (the largest \|tap interval − mean\| over codes 20, 24 and 28, ≤ 5 ps) | `CI-FIGURE`; 1.17 / 0.88 / 0.085 ps in design run build/M-dtc of this change; with the layout fault dtc_tap_wire 18.125 / 23.27 / 15.455 ps (design run build/E-dtc, runs/dtc-spine-drivers.txt) | `dnl` bench of signoff/dtc.toml (benches/dtc_dnl.sp), the clean-clone CI of this change | extracted |
 | lock at tt (≤ 100 ppm) | **84.7 ppm** at tt (the least-squares frequency of CLKOUT over rises 1 to 7, six cycles with no step; the end points of the same edges give 151.9 ppm; the window reads the ΣΔ's start as much as the loop, design review V42: two of its six cycles sit at the integer code, from the analysis of design run build/L4-loop-tt, runs/loop-cycle-budget.txt); the pilot −166.5 ppm off the DCO deck's calibration | `loop` bench in the clean-clone CI of commit 081c736 | schematic |
 | lock at every corner (≤ 100 ppm) | 84.7 / 6.3 / 61.1 ppm (end points 151.9 / 41.4 / 61.2 ppm; the pilot −166.5 / +111.3 / +136.0 ppm off the DCO deck's calibration; its two-window drift −16.6 / +39.2 / +16.1 ppm a cycle, within the method's noise: in design run build/L4-loop-tt CKV's per-cycle frequency at tt held within ±20 ppm at each code, runs/loop-cycle-budget.txt) | the same CI run | schematic |
 | counted edges (0 errors) | 0 of 15 strobes at every corner | the same CI run | schematic |
 | correction sign (0 wrong cycles) | 0 of 6 at every corner (+0.05 UI at rise 7, −0.05 UI at rise 11, judged from the cycle the step reaches the fine word; a cycle with no move counts as wrong); with the loop opened the record at tt printed 6 of 6 cycles with no move (its `sign_zero`: that bench counted wrong moves only, so the 6 of 6 is read from its print, runs/loop_open-tt.txt) | the same CI run | schematic |
 | power at tt, 900 MHz (≤ 22 mW) | 9.98 mW at tt (9.54 mW at slow, 10.58 mW at fast) | `loop` bench (analog supply, CLKOUT into 0.5 pF and 0.1 pF of wire), the same CI run | schematic |
 | settling run (≤ 100 ppm) | 58.6 / 21.4 / 32.2 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes at every corner (36 cycles, the least-squares fit over the last 16, the counter fitted at the corner); with the loop opened 302.8 ppm at tt (runs/settle_open-tt.txt, on the schematic DTC before its wire-load file and segment-end buffers); at tt the windows still fall at the run's end (design review V43) | `settle` bench in the clean-clone CI of commit 081c736 | schematic, behavioural oscillator and counter |
+| settling run's end, the project's own rows at every corner: settle_windows (the last two 8-cycle windows' frequency errors agree within 20 ppm) and settle_end_phase (the last 8 cycles' largest \|φ\| ≤ 1 TDC step) | `CI-FIGURE` for both; the model alone gives the last 8 cycles' largest \|φ\| 2.09 / 2.37 / 2.90 TDC steps after 36 cycles on this loop filter (model.run_loop at the settle calibration of CI 081c736, doc/notes/loop-sigma-delta-phase.md), so settle_end_phase is not expected to be met (section 5.2) | `settle` bench, no pilot, the clean-clone CI of this change | behavioural oscillator and counter, the DTC extracted, the rest schematic |
 | model agreement on the phase-step response (≤ 20 %) | 13.04 / 11.01 / 9.47 % (rises 7 to 15 of the one main run, against the lock window's own line); with the loop opened 14.56 % at tt, inside the row (runs/loop_open-tt.txt; signoff/pending: open_loop_agreement; design review V41) | `loop` bench in the same CI run: its main run against the model's step response at each corner's own figures | schematic against model |
+| frequency trend of CKV in the loop run, the project's own row loop_code_trend at every corner (the largest \|trend\| over groups of the same code after the same previous code, ≤ 3 ppm a cycle) | `CI-FIGURE` | `loop` bench's main run, the clean-clone CI of this change | the DTC extracted, the other blocks schematic |
 | bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.608 / 0.606 / 0.609 MHz, bw_max 1.561 / 1.558 / 1.565 MHz, peaking 0.74 / 0.74 / 0.74 dB | `model` bench in the same CI run | model on schematic blocks |
 | random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.51 / 6.26 / 8.82 ps (the linear model stands at every corner, M23: 3σ_e inside the TDC's half-window and the time-domain lane within 1 dB on the same quantity; an estimate from `.noise` and the ring's impulse sensitivity) | `model` bench in the same CI run | model estimate on schematic blocks |
-| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −39.6 / −33.4 / −40.3 dBc; the project's own `spur_slow` row the same at slow. The held channel is sensitive: on the tt blocks of runs/model-m23.txt it read −34.0 to −47.8 dBc with every band moved by −0.14 to +0.07 % (a script on the model that is not committed) | the same CI run (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
+| random jitter at slow, the project's own row jitter_slow (≤ 15 ps, the locked jitter row at one corner: the bias-filter fault's row) | `CI-FIGURE`; the model at slow 6.28 ps, and 31.14 ps with the fault bias_filter_bypassed (design runs build/M-model-slow and build/F-model-slow on commit 0d807ed with the DTC as first drawn, the model run again on their blocks.json with the DTC's transfer a straight line through its end codes, runs/fault-bias-filter.txt) | `model` bench at slow, the clean-clone CI of this change | model estimate on schematic bias and DCO, the DTC extracted |
+| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −39.6 / −33.4 / −40.3 dBc; the project's own `spur_slow` row the same at slow (a row of that CI, which went with the coarse-tap fault in this change). The held channel is sensitive: on the tt blocks of runs/model-m23.txt it read −34.0 to −47.8 dBc with every band moved by −0.14 to +0.07 % (a script on the model that is not committed) | the same CI run (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
 | LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 5,000 / 5,228 / 4,725 cycles | the same CI run | model |
 | TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met**: 0.46 / 0.93 / 1.19 dB (met at tt only; read from the in-loop lane, design review V20) | the same CI run | model |
 | logic bench (0 failed checks) | 0 failed checks (the cases of section 5.3: 77 checks planned in 17 cases by tests/logic/cases.py's PLAN; the CI record holds the count of failures only) | `logic` bench in the same CI run | RTL against the cycle model |
 | S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 52 events, loop gain 0.587 to 2.281, bandwidth 0.498 to 3.434 MHz; peaking 1.09 dB met (the band records under trap; doc/notes/drift-hop-fine-gain.md, doc/notes/dco-s1-fine-gain.md) | `drift` bench at tt in the same CI run (design run build/D4-drift-tt the same, runs/loop-cycle-budget.txt) | model on schematic band records |
-| bias start-up release, the project's own rows (injecting device ≤ 1e−4 of the core current; VBN within 0.01 % of its value without the start-up; sense ≥ 2 × its pull-up), at −40 and 125 °C and 1.71 and 1.89 V | injecting device at most 6.4e−7 of the core current and VBN within 0.00023 %, at **tt only** with 4 fixed seeds (a sampled row that names no corners runs at tt alone: 16 values each, design review V46; twins at every corner are added in this change, with no CI figure yet); the sense 8.8 to 31.7 times its pull-up at every corner | `bias_release` bench in the same CI run (44 values) | schematic |
+| bias start-up release, the project's own rows (injecting device ≤ 1e−4 of the core current; VBN within 0.01 % of its value without the start-up; sense ≥ 2 × its pull-up), at −40 and 125 °C and 1.71 and 1.89 V | injecting device at most 6.4e−7 of the core current and VBN within 0.00023 %, at **tt only** with 4 fixed seeds (a sampled row that names no corners runs at tt alone: 16 values each, design review V46; their twins at every corner are the next row); the sense 8.8 to 31.7 times its pull-up at every corner | `bias_release` bench in the same CI run (44 values) | schematic |
+| bias start-up release at every corner, the project's twin rows without samples, bias_release_inject_corners and bias_release_vbn_corners (the same limits), at −40 and 125 °C and 1.71 and 1.89 V | injecting device at most 7.52e−7 of the core current (fast, 125 °C, 1.89 V; 12 values from 1.30e−11 to 7.52e−7) and VBN within 0.00023 % (tt, 125 °C, 1.89 V; 12 values from 0 to 0.00023 %); the sampled rows in the same run at tt 6.38e−7 and 0.00023 % (16 values each), the sense 8.85 to 31.73 times its pull-up | `signoff sim signoff/pll.toml bias_release` on this change's rows (design run build/M-biasrel, runs/bias-release-corners.txt); in the clean-clone CI of this change `CI-FIGURE` | schematic |
 | bias start-up from a supply ramp, the project's own row at every corner (VBN within 1 % of its final value ≤ 25 µs) | 15.6 / 18.8 / 13.2 µs; at −40 and 125 °C 13.8 to 18.8 µs; with the start-up fault's patch 60 µs (not started) at every corner | `bias_startup` bench in the same CI run; the temperature ends and the fault in runs/fault-bias-start.txt | schematic |
 | logic reset (0 unknown outputs) | 0 | `logic_reset` in the same CI run (`make logic-reset`, Icarus) | RTL |
 | flow (violations, setup and hold slack) | not yet: the OpenROAD flow is a later part. The design review's own run of the stock flow to global routing with a 5 % derate (V32, not a flow of this project) gave setup slack −26.4 ns at ss_100C_1v60 and −3.35 ns at tt | design review V32 | - |
@@ -270,23 +281,34 @@ divider and lose lock (doc/notes/rtl-lms-step.md, model-lms-step.md, logic-lms-s
 
 ### 4.7 The DTC (spice/dtc.spice, xschem/dtc_*.sch)
 
-FREF_P runs down a 64-tap line of buffer stages (dtc_line); each tap has its own inverter into two balanced
-32:1 transmission-gate trees, re-buffered after levels 2 and 4 (dtc_mux), which pick taps j and j+1 of
+FREF_P runs down a 64-tap line of buffer stages (dtc_line); each tap has its own inverter into two 32:1
+transmission-gate trees, even and odd, re-buffered after levels 2 and 4 (dtc_mux), which pick taps j and j+1 of
 code = 4j + k; four tri-state slices on one self-loaded node (dtc_fine) put k/4 of a tap between them and buffer
 the result to FREF_DLY. The line is gated in four segments of 16: segment s runs when j ≥ 16s − 4, so the edges
-stop in the segment past taps j+1 … j+4 and every tap up to j+4 sees the same load whatever the code. The latch
-(dtc_latch) decodes the code into tap, slice and segment selects before it latches them (design review V38), and is
-closed from FREF_P's rise until LAST = T15 | T31 | T47 | T64 falls (the line is quiet); kit buf_4 drive the tree
-selects SE and SO into their 233 µm tracks, and the tap select's spine inverters (kit inv_4) make their complements
-SEB and SOB.
+stop in the segment past taps j+1 … j+4 and every tap up to j+4 sees the same load whatever the code.
+
+The code latch (dtc_latch) decodes the code before it latches it (design review V38): a ripple of kit ha_1 and the
+slice and segment logic work on the code inputs, and 17 latches hold the result: ten dlxtp_1 for the tree selects
+SE0 … SE4 and SO0 … SO4, four dlxbp_1 for the slice selects SA0 … SA3 with their complements SAB0 … SAB3, and three
+dlxtp_1 for the segment enables EN1 … EN3; LE comes from a dfrtp_4 (48 kit cells in all). The latch is closed from
+FREF_P's rise until LAST = T15 | T31 | T47 | T64 falls (the line is quiet) and open from then to the next rise. Kit
+buf_4 drive SE and SO into their 233 µm tracks, and the tap select's spine makes their complements SEB0 … SEB4 and
+SOB0 … SOB4 with kit inv_4, sized for their wires (91 to 117 fF extracted) and 32 gates each (doc/notes/dtc-spine-drivers.md).
+So 31 selects leave the latch and the spine: SE, SO, SEB, SOB, SA, SAB and EN.
 
     delay(code) = t_dtc0 + code·step        (codes 252 … 255 all give code 252's delay: there is no tap 64)
 
-The dtc bench (benches/dtc.sp) drives the DTC cycle by cycle as the logic does: one transient at 50 MHz, after a
-warm-up cycle; cycle n's FREF_P rise at about 1 ns + (n+1)·20 ns; the code of cycle n set 2 ns after the previous
-rise through a kit buf_2 a bit; FREF_P from a 50 Ω source with 200 ps edges, high 6 ns, through a kit buf_2 and
-buf_4; FREF_DLY loaded by a kit inv_2 and 10 fF; trap with trtol = 1 under a 400 ps ceiling. The plain run (every
-corner) takes codes 0, 255, 0, 32, 64, …, 224, 252; a mismatch sample takes codes 0 … 44, then up to
+The DTC is drawn (section 4.9). signoff/pll.toml lists it as one cell `dtc` with its layout key, so every bench of
+signoff/pll.toml that holds the DTC simulates its capacitance-only extraction; its schematic (spice/dtc.spice over
+the four leaf netlists) is what LVS matches, and spice/dtc_wires.spice holds the estimated wire loads that a run of
+the schematic takes beside it (maaedgepredictclock/loopbench.py includes it wherever a netlist holds the four leaf
+cells), since the leaf schematics carry none.
+
+The dtc bench (benches/dtc.sp) drives the extracted DTC cycle by cycle as the logic does: one transient at 50 MHz,
+after a warm-up cycle; cycle n's FREF_P rise at about 1 ns + (n+1)·20 ns; the code of cycle n set 2 ns after the
+previous rise through a kit buf_2 a bit; FREF_P from a 50 Ω source with 200 ps edges, high 6 ns, through a kit
+buf_2 and buf_4; FREF_DLY loaded by a kit inv_2 and 10 fF; trap with trtol = 1 under a 400 ps ceiling. The plain
+run (every corner) takes codes 0, 255, 0, 32, 64, …, 224, 252; a mismatch sample takes codes 0 … 44, then up to
 N = ceil(1111 ps/step) + 1. Its figures are defined in the table below.
 
 | figure | definition |
@@ -386,160 +408,281 @@ the two measured extremes (the `drift` bench, section 5.1).
 
 `make layout` runs `layout/dtc.tcl` in Magic: it draws the four parts (`layout/dtc_line.tcl`, `dtc_mux.tcl`,
 `dtc_fine.tcl`, `dtc_latch.tcl`, each one procedure with loops over its regular parts and explicit coordinates),
-places them and wires them into the one cell `dtc`, and writes `build/layout/dtc.gds`. From the bottom: the FREF_P,
-LAST and segment-enable tracks and the code pins, the select latch at the right (its row of buf_4 drivers beside the
-line's end), the 65-stage line at a
-3.6 µm column pitch, the 64 tap wires (straight met2, 1.0 µm, all alike), the tap select with its two mirrored
-trees (levels 3 to 5 over the p row, each track between VSS shields, doc/notes/dtc-select-rebalance.md), and the
-fine segment beside the select's outputs A and B (met4 in shielded channels, 181.13 µm each). The select and slice wires leave the latch on met2
-and cross on met3, A and B on met4; met2 spines at both sides tie the parts' met1 rails. The cell is 311.4 × 123.9 µm
-(38,582 µm², `dtc.area_um2`). Every net that a bench probes is labelled: T0 … T63, LAST and the selects SE0 … SE4, SO0 … SO4,
-SA0 … SA3, SAB0 … SAB3, EN1 … EN3 in the cell, and the parts' inner nets M[2], E2[0], X, LE and the selects'
-complements SEB[0 … 4], SOB[0 … 4] (`xline_m[2]`, `xmux_e2[0]`, `xfine_x`, `xlatch_le`, `xmux_seb[0]` … in the flat
-extraction). `make layout-png` draws doc/img/dtc_layout.png from the GDS (layout/dtc_png.py, KLayout).
+places them and wires them into the one cell `dtc`, and writes `build/layout/dtc.gds`. From the bottom:
+
+- the FREF_P, LAST and segment-enable tracks (five met3 tracks at 0.65 µm pitch under the latch) and the code pins;
+- the code latch at the right, five rows, 62.94 × 14.08 µm, its top row of ten buf_4 (SE and SO) 28.98 µm long
+  beside the line's end; SE and SO leave it on met2 at x 238.0 to 263.3, SA and SAB at x 264.5 to 287.1, and
+  cross on met3;
+- the 65-stage line at a 3.6 µm column pitch, and the 64 tap wires, straight met2, 1.0 µm, all alike (T5, T6 and
+  T7 2.740 fF each, extracted);
+- the tap select, its odd tree the mirror image of the even one: both trees' level-3 to level-5 node tracks on
+  met3 over the p row, each between met3 VSS shields, with two met1 VSS lines in the n-p gap that mirror the SE
+  and SO p-gate tracks, and risers of one length (doc/notes/dtc-select-rebalance.md,
+  doc/notes/dtc-select-odd-fringe.md); in its spine the kit inv_4 that make SEB and SOB, with SE and SO no longer
+  side by side (a met1 VSS shield between them below the n row) and SEB and SOB side by side once, above the p
+  row, where the inv_4's pins leave no room for a shield (doc/notes/dtc-spine-drivers.md);
+- the fine segment beside the select's outputs A and B, which run on met4 in shielded channels over their own
+  tracks, 181.13 µm each from the select's via3, with a met4 VSS shield between their rises
+  (doc/notes/dtc-ab-rise-drc.md).
+
+met2 spines at both sides tie the parts' met1 rails. The cell is 311.4 × 123.9 µm: 38,582.46 µm² (`dtc.area_um2`),
+with 5,000.56 fF of wiring (`dtc.wiring_fF`) (design run build/E-dtc, runs/dtc-spine-drivers.txt, extracted;
+build/M-dtc reads its tap_step to the digit). Every net that a bench probes is labelled: T0 … T63, LAST and the selects SE0 … SE4,
+SO0 … SO4, SA0 … SA3, SAB0 … SAB3, EN1 … EN3 in the cell, and the parts' inner nets M[2], E2[0], X, LE and the
+selects' complements SEB[0 … 4], SOB[0 … 4] (`xline_m[2]`, `xmux_e2[0]`, `xfine_x`, `xlatch_le`, `xmux_seb[0]` … in
+the flat extraction). `make layout-png` draws doc/img/dtc_layout.png from the GDS (layout/dtc_png.py, KLayout); the
+PNG was drawn with the spine-driver change (commit 5e5b7f1), the cell as it now is.
 
 ![The drawn DTC](doc/img/dtc_layout.png)
 
-`signoff run signoff/dtc.toml` judges the drawn cell alone; its checks and rows are given in the table below
-(design run build/E-dtc of the spine-driver change, runs/dtc-spine-drivers.txt, on the cell with the redrawn select,
-runs/dtc-select-balance.txt, and the select drivers, runs/dtc-select-drivers.txt; extracted).
+`signoff run signoff/dtc.toml` judges the drawn cell alone: Magic's full rules and the kit's KLayout deck, LVS,
+capacitance-only extraction, and four rows at every corner on the extracted cell, the locked range_drawn and three
+of the project's own (design review V38 to V40). Its checks and rows are given in the table below, from design run
+build/M-dtc of this change, extracted: the sign-off run of signoff/dtc.toml on this tree (its spec/values.csv and
+spec/table.md, drc and cells folders). Its fault's figures are given after the table.
 
-| check or row | result |
+| check or row | result (design run build/M-dtc of this change, extracted) |
 |---|---|
-| drc | zero errors in Magic's full rules and in the kit's KLayout deck |
+| drc | Magic's full rules: no errors; the kit's KLayout deck: 0 items |
 | lvs | netgen: circuits match uniquely against spice/dtc.spice over the four leaf netlists |
-| pex | capacitance only (5,038 capacitors, 5,000.6 fF of wiring: `dtc.wiring_fF`) |
-| range_drawn (≥ 2,222 ps, benches/dtc_drawn.sp: codes 0 and 252) | 4,965.95 / 6,296.03 / 3,956.96 ps at tt / slow / fast |
-| tap_step (≤ 5 ps, benches/dtc_dnl.sp: \|I1 − I2\| / 2 over codes 20, 24, 28) | 1.17 / 0.88 / 0.085 ps at tt / slow / fast (first draw 15.65 ps at slow); the layout fault dtc_tap_wire reads 18.1 / 23.3 / 15.5 ps |
-| history (≤ 1 ps, the project's: code 0 after 255 against code 0 after 0) | 0.67 / 0.71 / 0.93 ps |
-| latch_margin (≥ 1 ns, the project's: the last of 31 selects within 5 % to the next FREF_P rise) | 5.91 / 3.23 / 7.71 ns |
+| pex | capacitance only |
+| range_drawn (≥ 2,222 ps, locked; benches/dtc_drawn.sp: code 252 less the first code 0) | 4,966.65 / 6,295.78 / 3,957.28 ps at tt / slow / fast |
+| history (≤ 1 ps, the project's: a code-0 cycle after a code-255 cycle against one after code 0; benches/dtc_drawn.sp) | 0.33 / 0.33 / 0.45 ps |
+| latch_margin (≥ 1 ns, the project's: the last of the 31 selects within 5 % of its rail, to the next FREF_P rise, in every window; benches/dtc_drawn.sp) | 5.913 / 3.241 / 7.698 ns |
+| tap_step (≤ 5 ps, the project's: \|I1 − I2\| / 2 over codes 20, 24 and 28; benches/dtc_dnl.sp) | 1.17 / 0.88 / 0.085 ps |
 
-The tap select's spine inverters are kit inv_4, so every select is within 5 % of its rail 3.15 ns after LAST at
-slow at the latest (SOB0, 255 → 0). With kit inv_1 that took 7.38 ns, and history and latch_margin read 8.72 ps
-and −1 ns at slow (commit 0ec8b62; doc/notes/dtc-select-settling-spine.md, doc/notes/dtc-spine-drivers.md). SE and
-SO no longer lie side by side on the select's tracks, and SEB and SOB do so only once (a VSS shield, a reordered
-upper group), so SE-SO couples 2.4 to 3.6 fF (from 55) and SEB-SOB 27 to 30 fF (from 54). History at fast, 0.93 ps,
-is mostly the bench's 400 ps step ceiling: the two code-0 cycles before code 255 already read 0.84 ps apart, and
-with a 100 ps ceiling the same decks read 0.33 / 0.31 / 0.19 ps at tt / slow / fast (plain ngspice, build/E-diag,
-extracted).
+benches/dtc_drawn.sp runs codes 0, 0, 255, 0 and 252 (five reference cycles) under a 100 ps step ceiling, so that
+the sub-ps history row does not rest on the time step (doc/notes/dtc-history-step.md): under the dtc bench's 400 ps
+ceiling the same cell read history 0.67 / 0.71 / 0.93 ps, latch margin 5.910 / 3.230 / 7.706 ns and range_drawn
+4,965.95 / 6,296.03 / 3,956.96 ps, and signoff/dtc.toml gave SIGNOFF PASS (design run build/E-dtc,
+runs/dtc-spine-drivers.txt, extracted). The layout fault dtc_tap_wire (tests/faults/dtc_tap_wire.patch: tap wire
+T6 detoured on met3, 2 × 100 µm, which both rule decks and LVS pass; T6 13.40 fF from 2.75) is aimed at tap_step
+and reads 18.125 / 23.27 / 15.455 ps at tt / slow / fast on the patched cell, caught at every corner (build/E-dtc,
+runs/dtc-spine-drivers.txt, extracted); in build/M-dtc it reads 18.125 and 23.27 ps at tt and slow. The same
+runs' DNL over codes 20 to 28 (benches/dtc_dnl.sp, no row) is 1.329 / 1.807 / 1.277 ps at tt / slow / fast.
 
-Each part was checked alone the same way before it was placed (Magic, KLayout, netgen). Their extracted wire loads
-against the schematic's estimates are in doc/notes/dtc-segment-end-load.md (the line: a tap 1.99 to 2.02 fF against
-2 fF), doc/notes/dtc-mux-first-draw.md (the select: 2 to 6 times the estimates, A 29.5 fF against 5 fF) and
-doc/notes/dtc-fine-first-draw.md. On the extracted cell a code-0 cycle that follows a code-255 cycle is 13.97 ps
-faster at slow than one from rest (0.48 / 0.24 ps at tt / fast; range_drawn's delays in design run
-build/signoff/dtc, runs/dtc-layout.txt; four code-0 cycles in a row agree within 0.73 ps). On the schematic it was
-0.23 ps at slow in design run build/h-dtc/r4-slow8 (runs/dtc-redesign.txt), before the wire-load file and the
-segment-end buffers. The extracted cell's latch and decode take 5.06 ns after LAST falls at slow (runs/dtc-layout.txt);
-the 1.18 ns given there for the schematic has no kept run record behind it. The dtc bench's own deck on the extracted
-cell at slow (design run build/xdtc, runs/dtc-layout.txt, extracted) gives the figures in the table below, beside the
-schematic's of the same DTC in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt), where that record holds
-them.
+The balance of the tap select is given in the table below: the node capacitances of both trees and of A and B, each
+the sum of every capacitor on the net, to ground and coupling (Magic, capacitance only; "mirror" is the largest
+difference between a node and its mirror image in the other tree). Its figures are those of runs/dtc-select-balance.txt
+(the select alone, design run build/A-mux2, and the cell, build/A-dtc1, extracted), which runs/dtc-spine-drivers.txt
+reads again on the cell with the inv_4 spine (build/E-dtc: levels 3 and 4 and A to B unchanged).
 
-| figure at slow | extracted (build/xdtc) | schematic (CI of commit 081c736) |
+| node | as first drawn (fF) | balanced (fF) |
 |---|---|---|
-| step | 25.07 ps | 24.70 ps |
-| INL, mismatch samples 1 and 2 (dtc_inl: at most 15 ps) | 9.15, 16.44 ps; redrawn select 13.11, 7.46 ps (runs/dtc-select-balance.txt) | 5.74, 10.24 ps |
-| DNL over codes 20 to 28, nominal (benches/dtc_dnl.sp) | 8.51 ps (5.18 / 3.63 at tt / fast; build/dnl-C); redrawn select 2.52 ps (1.16 / 1.09; runs/dtc-select-balance.txt) | not run |
-| latch margin | 1.41 ns as the bench reads it (the first crossing of three selects, 0 to 255 only); about −0.4 ns on the last select at 90 % (design review V39) | not in the CI record; 6.12 ns in design run r4-slow8 (runs/dtc-redesign.txt), before the wire-load file and the segment-end buffers |
+| level 3, even / odd / worst mirror | E3 6.892 to 6.904 / O3 8.050 to 8.054 / 1.158 | 11.180 to 11.201 / 11.184 to 11.205 / 0.004 |
+| level 4, even / odd / worst mirror | E4 8.669 / O4 10.532 / 1.863 | 16.585 / 16.592 / 0.007 |
+| A / B, the select alone | 29.531 / 31.553 | 54.638 / 54.656 |
+| A / B in the cell, A to B | 41.510 / 43.985, 4.817 | 74.381 / 75.056, 0.715 (under 1 fF) |
 
-The odd tree of the tap select carries 17 to 21 % more wire at levels 3 and 4 than the even one, so the taps'
-delays alternate (at slow, codes 20, 24 and 28: 85.8 then 117.1 ps a tap), which the second sample's INL shows.
-The benches of `signoff/pll.toml` therefore do not take the drawn cell yet (signoff/pending:
-dtc_extracted_benches), and dtc_range, dtc_step and dtc_inl read schematic only (section 3). The review of the drawn
-cell (design review V37 to V40) asks for the two trees in identical surroundings, select drivers sized for their
-wires, the latch margin read on the last of all 26 selects in both directions, and rows of the project's own in
-signoff/dtc.toml (tap_step, history, latch_margin), as the plan's section 8 gives them.
+B's 0.68 fF over A in the cell is the fine segment's inputs and B's longer met2 into it. Levels 1 and 2 were not
+redrawn (within 0.068 and 0.058 fF of their mirrors). The shields cost wire: the delays at codes 20 to 28 are about
+110 ps longer at slow than as first drawn.
+
+The selects' settling at slow, each to within 5 % of its rail after LAST falls, is given in the table below (ns;
+signoff run signoff/dtc.toml, design run build/E-dtc of the spine-driver change, runs/dtc-spine-drivers.txt,
+extracted; 0 means that the select did not leave its band). The latest is SOB0 in the 255 → 0 window, 3.15 ns
+after LAST; with kit inv_1 in the spine it took 7.38 ns, past the next FREF_P rise, and history and latch_margin
+read 8.72 ps and −1 ns (the bench's flag) at slow (commit 0ec8b62, build/E-base; doc/notes/dtc-select-settling-spine.md).
+
+| select | 0 → 255 | 255 → 0 |
+|---|---|---|
+| SE0 … SE4 | 0 0 0 0 0 | 0 0 0 0 0 |
+| SO0 … SO4 | 3.06 2.86 2.85 2.76 2.72 | 2.34 2.27 2.26 2.24 2.23 |
+| SEB0 … SEB4 | 0 2.60 2.59 2.54 2.51 | 2.11 2.06 2.06 2.04 2.42 |
+| SOB0 … SOB4 | 2.96 2.73 2.70 2.61 2.58 | 3.15 2.89 2.87 2.76 2.71 |
+| SA0 … SA3 | 1.80 1.88 1.92 1.90 | 2.05 2.05 2.10 2.15 |
+| SAB0 … SAB3 | 2.13 2.10 2.07 1.96 | 1.90 1.88 1.86 1.70 |
+| EN1 … EN3 | 2.28 1.90 1.87 | 1.87 1.70 1.68 |
+
+SE keeps its code from 0 to 255 and no longer leaves its band: SE and SO now couple 2.4 to 3.6 fF (from 55.2 to 56.5)
+and SEB and SOB 27.4 to 29.6 fF (from 53.7 to 55.5), extracted (runs/dtc-spine-drivers.txt). The cost is SO, whose
+shield and rails add 12 fF, so it settles 0.09 to 0.22 ns later than with the spine at inv_1.
+
+The loop's dtc bench (benches/dtc.sp, section 4.7) on this cell at slow, with mismatch samples 1 and 2 (design run
+build/E-pll-dtc-slow, `signoff sim signoff/pll.toml dtc --corner slow --samples 2`, runs/dtc-spine-drivers.txt,
+extracted) gives the figures in the table below; samples 3 to 8 of dtc_inl and the tt and fast runs were not made
+there, and are the clean-clone CI's of this change (`CI-FIGURE`, section 3).
+
+| figure at slow | plain run | sample 1 | sample 2 |
+|---|---|---|---|
+| step (dtc_step: at most 40 ps) | 24.977 ps | 25.144 ps | 25.014 ps |
+| INL (dtc_inl: at most 15 ps) | - | 8.115 ps | 8.276 ps |
+| DNL | - | 5.944 ps | 3.414 ps |
+| range (dtc_range: at least 2,222 ps) | 6,295.23 ps | - | - |
+| rep_ps (code 0 after 255 against code 0) | 1.71 ps | - | - |
+| latch_margin_ns, latch_open_ns | 3.252 ns, 6.394 ns | - | - |
+| power | 0.615 mW | - | - |
+
+As first drawn (commit a3f8304) the cell's two trees were not alike and its selects were driven by a dlxtp_1's Q,
+an ha_1's sum and kit inv_1, each into two 233 µm met1 tracks (design review V37 to V39). Its tap intervals
+alternated 85.8 / 117.1 ps at slow (tap step 15.65 ps, DNL over codes 20 to 28 5.18 / 8.51 / 3.63 ps at tt / slow /
+fast), the loop's dtc deck at slow read step 25.07 ps and INL 9.15 and 16.44 ps in samples 1 and 2 (design run
+build/xdtc, runs/dtc-layout.txt), range_drawn read 4,992.48 / 6,333.77 / 3,975.89 ps and a code-0 cycle after code
+255 was 13.97 ps faster at slow than one from rest (design run build/signoff/dtc, runs/dtc-layout.txt); with the
+select balanced but the old drivers, samples 1 and 2 read 13.11 and 7.46 ps (build/A-xdtc-slow,
+runs/dtc-select-balance.txt), and with the latch redrawn but the spine at inv_1, history read 7.01 ps and
+latch_margin −1 ns at slow (build/B-dtc, runs/dtc-select-drivers.txt); all extracted.
 
 ## 5. Verification
 
 ### 5.1 The benches of sign-off
 
-Every row is judged by `signoff run signoff/pll.toml` at every corner that it names. The benches and their CPU
-at the slow corner (recorded in `runs/cpu-slow.txt`) are given in the table below.
+Every row is judged by `signoff run signoff/pll.toml` at every corner that it names. Every bench of it that holds the
+DTC simulates the drawn cell's capacitance-only extraction, the other blocks their schematics (section 4.7). The
+benches and their CPU at the slow corner are given in the table below. The clean-clone CI of this change gives each
+bench's CPU on the extracted DTC (`CI-FIGURE`); the figures beside it are those of runs before this change, on the
+schematic DTC, and name their runs.
 
 | bench | made of | rows | CPU a run at slow | budget |
 |---|---|---|---|---|
-| loop | its own calibration, a 2-cycle pilot, one 16-cycle main run (18 full-deck cycles), one ngspice at a time | lock_tt, lock_corners, count, correction_sign, power, model_agreement | 3,169 s of ngspice (tt 3,911 s, fast 4,191 s; the clean-clone CI of commit 081c736, runs/ci-081c736.txt; that of commit 453cb9d 3,414 / 3,951 / 4,452 s, runs/ci-453cb9d.txt; a design run at fast beside two others 3,553 s, runs/loop-16-cycles.txt) | 4,000 s: over at fast |
-| settle | its own calibration (with the counter's fit), a 2-cycle pilot, 36 cycles from 0.05 UI and a preset 300 ppm off, one ngspice at a time | settle | 3,790 s of ngspice (tt 4,239 s, fast 4,653 s; the same CI run; that of commit 453cb9d 4,097 / 4,554 / 4,950 s) | 4,000 s: over at tt and fast |
-| dtc | 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over |
+| loop | its own calibration, a 2-cycle pilot, one 16-cycle main run (18 full-deck cycles), one ngspice at a time | lock_tt, lock_corners, count, correction_sign, power, model_agreement, and the project's own loop_code_trend | `CI-FIGURE`; on the schematic DTC 3,169 s of ngspice (tt 3,911 s, fast 4,191 s; the clean-clone CI of commit 081c736, runs/ci-081c736.txt; that of commit 453cb9d 3,414 / 3,951 / 4,452 s, runs/ci-453cb9d.txt; a design run at fast beside two others 3,553 s, runs/loop-16-cycles.txt) | 4,000 s: over at fast on the schematic DTC |
+| settle | its own calibration (with the counter's fit), no pilot, 36 cycles from 0.05 UI on the side of the standing error and a preset 300 ppm off, one ngspice at a time | settle, and the project's own settle_windows and settle_end_phase | `CI-FIGURE`; with its 2-cycle pilot on the schematic DTC 3,790 s of ngspice (tt 4,239 s, fast 4,653 s; the clean-clone CI of commit 081c736; that of commit 453cb9d 4,097 / 4,554 / 4,950 s) | 4,000 s: over at tt and fast on the schematic DTC |
+| dtc | the extracted cell: 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | `CI-FIGURE`; the plain run and samples 1 and 2 side by side 1,413.4 s of user CPU, 283 s of wall for the plain run and 566 s for each sample (design run build/E-pll-dtc-slow, runs/dtc-spine-drivers.txt, extracted); on the schematic 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over on the schematic |
 | dco | every band at two fine codes, a band step, a supply-ramp start | dco_low, dco_high, band_overlap | 222 s at slow (tt 213 s, fast 908 s, its supply-ramp start 582 s of it: runs/dco-cpu-fast.txt) | 300 s: over at fast |
-| model | the block measurement (section 5.4), then the model, one ngspice at a time | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor, and the project's own spur_slow | 538 s of ngspice (tt 596 s, fast 748 s; the clean-clone CI of commit 081c736, runs/ci-081c736.txt; design runs 650 / 676 / 868 s at tt / slow / fast, runs/model-cpu.txt) | 900 s |
+| model | the block measurement (section 5.4), then the model, one ngspice at a time | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor, and the project's own jitter_slow | `CI-FIGURE`; the block measurement at slow on the DTC as first drawn 237 s of ngspice (240 s with the bias-filter fault; runs/fault-bias-filter.txt); on the schematic DTC 538 s of ngspice (tt 596 s, fast 748 s; the clean-clone CI of commit 081c736; design runs 650 / 676 / 868 s at tt / slow / fast, runs/model-cpu.txt) | 900 s |
 | logic | cocotb + Icarus, 17 cases around the cycle model | logic_bench | 127 s, no corners (CI of commit 0b78142) | 5 min |
 | logic_reset | Icarus, pll_top | logic_reset | a few seconds, no corners | 1 min |
 | drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; one after the other), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 406 s of CPU at tt (371 s of ngspice; design run build/D4-drift-tt, runs/loop-cycle-budget.txt; its rows are at tt only), the model about 33 s | 600 s |
-| bias_release | two `.op` runs of the bias cell a point, as built and with the start-up's injecting device's drain tied to its source | bias_release_inject, bias_release_vbn, bias_release_sense (the project's own) | about 20 s at slow for its 4 supply and temperature ends and 4 seeds (runs/dco-bias-rebuild.txt); in CI the sampled inject and vbn rows run at tt only (design review V46) | none in the plan's section 7 |
+| bias_release | two `.op` runs of the bias cell a point, as built and with the start-up's injecting device's drain tied to its source | bias_release_inject and bias_release_vbn (4 seeds, at tt: a sampled row that names no corners runs at tt), their twins bias_release_inject_corners and bias_release_vbn_corners without samples at every corner (design review V46), bias_release_sense (the project's own) | about 20 s at slow for its 4 supply and temperature ends and 4 seeds (runs/dco-bias-rebuild.txt) | none in the plan's section 7 |
 | bias_startup | a 10 µs supply ramp of the bias alone with the DCO's loads | bias_start_vbn (the project's own) | 3 to 4.5 s a corner (runs/fault-bias-start.txt) | 30 s |
 
-`signoff run signoff/dtc.toml` judges the drawn DTC alone (section 4.9). In the clean-clone CI of commit 081c736 its
-checks took 18 s (drc), 10 s (lvs) and 10 s (pex), and its one bench, dtc (benches/dtc_drawn.sp: codes 0, 255, 0 and
-252 on the extracted cell, four reference cycles), 244 s for the spec group's three corners: about 5 min of wall in
-all (runs/ci-081c736.txt). In its design run build/signoff/dtc the bench took 200 / 185 / 215 s of wall at tt / slow /
-fast, side by side beside three other simulations (runs/dtc-layout.txt). `make check` runs it before
-`signoff/pll.toml`.
+`signoff run signoff/dtc.toml` judges the drawn DTC alone (section 4.9), at every corner, with two benches on the
+extracted cell: dtc (benches/dtc_drawn.sp: codes 0, 0, 255, 0 and 252, five reference cycles under a 100 ps step
+ceiling; rows range_drawn, history, latch_margin) and dnl (benches/dtc_dnl.sp: code 19, then codes 20 to 28, ten
+reference cycles; row tap_step). Its time in the clean-clone CI of this change is `CI-FIGURE`. The same
+configuration under the dtc bench's former 400 ps ceiling took 1,147.6 s of user CPU and 424 s of wall with three
+workers, its fault included, beside other sessions' runs (design run build/E-dtc, runs/dtc-spine-drivers.txt), and
+the dtc decks under the 100 ps ceiling 123 / 114 / 133 s of CPU at tt / slow / fast by plain ngspice (build/E-diag,
+the same record). `make check` runs it before `signoff/pll.toml`.
 
-The faults are reruns too, after the benches, each aimed at a short row: the bias start-up fault
-(tests/faults/bias_startup_wrong_node.patch) at the project's own row `bias_start_vbn`, the bias alone from a supply
-ramp (benches/bias_startup.sp, seconds a corner); the coarse-tap fault (tests/faults/dtc_tap_fanout.patch, one coarse
-DTC tap with double fan-out) at the project's own row `spur_slow`, the model's spur at slow alone, so that it reruns
-one model bench; and the LMS-sign fault (tests/faults/lms_sign_inverted.patch) at the logic bench. The flow bench is
-a later part.
+The faults are reruns too, after the benches: each is a patch whose first lines say that it is a deliberate test
+bug, applied by signoff to a copy of the tree and aimed at a short row, which it must fail at every corner that the
+row names. The four faults are given in the table below; their outcome in the clean-clone CI of this change is
+`CI-FIGURE`, and the figures beside it are those of the named design runs.
+
+| fault (configuration) | the slip | row it is aimed at | figures |
+|---|---|---|---|
+| bias_startup_wrong_node (signoff/pll.toml; tests/faults/bias_startup_wrong_node.patch) | the bias start-up device MS3's drain on the NMOS diode node vn instead of the PMOS mirror gate vp | bias_start_vbn, the bias alone from a supply ramp (benches/bias_startup.sp, seconds a corner), every corner | 60 µs (not started) at every corner, against 25 µs (runs/fault-bias-start.txt, schematic) |
+| lms_sign_inverted (signoff/pll.toml; tests/faults/lms_sign_inverted.patch) | the running sign-LMS update's sign inverted in rtl/dtc_lms.sv | logic_bench (no corners) | `failures = 9` (run build/logic/r24-fault, RTL) |
+| bias_filter_bypassed (signoff/pll.toml; tests/faults/bias_filter_bypassed.patch) | the gate of MBN, the NMOS half of the bias filter resistor RN's bypass switch, on VDD instead of BYP, so RN is shorted after WAIT_BIAS too | jitter_slow, the project's own: the model's jitter at slow alone (at most 15 ps, as the locked jitter row), so that the fault reruns one model bench | the model at slow 31.14 ps against 6.28 ps without the fault (the bias line 30.51 against 0.81 ps, L(1 MHz) of the bias line −107.98 against −120.70 dBc/Hz): design runs build/F-model-slow and build/M-model-slow on commit 0d807ed with the DTC as first drawn, the model run again on their blocks.json with the DTC's transfer the straight line through its end codes (runs/fault-bias-filter.txt; model on the schematic bias and DCO) |
+| dtc_tap_wire (signoff/dtc.toml; tests/faults/dtc_tap_wire.patch) | tap wire T6 detoured on met3, 2 × 100 µm, which both rule decks and LVS pass | tap_step, every corner | 18.125 / 23.27 / 15.455 ps at tt / slow / fast (design run build/E-dtc, runs/dtc-spine-drivers.txt, extracted; build/M-dtc 18.125 and 23.27 ps at tt and slow); in the loop's dtc deck at slow on the balanced select before the latch and spine redraw it moved the INL of samples 1 and 2 from 13.11 and 7.46 to 26.07 and 23.58 ps (build/F-xdtc-slow, runs/dtc-select-balance.txt, extracted) |
+
+The coarse-tap fault of the schematic DTC (one coarse tap with doubled fan-out in spice/dtc.spice) and its row
+spur_slow went with the drawn cell, since the benches no longer read spice/dtc.spice. The flow bench is a later
+part.
 
 ### 5.2 The loop bench
 
-The loop bench (`maaedgepredictclock/loopbench.py loop`) runs the corner's whole transistor deck with the logic
-co-simulated (d_cosim, Verilator), started in lock (design review V2). It runs its decks one after the other, one
-ngspice process of one thread, and simulates 18 full-deck reference cycles a corner (the plan's section 7: at
-most 20 with the pilot, design review V33; doc/notes/loop-cycle-budget.md). Every DCO, calibration, snapshot and
-loop deck uses one integration method and one step rule: trap, KLU, ngspice's default tolerances, a time step of
-at most 20 ps (design review V24; halving it moves the DCO by the figures of runs/dco-convergence.txt).
+The loop bench (`maaedgepredictclock/loopbench.py loop`) runs the corner's whole transistor deck, the DTC extracted
+and the other blocks schematic, with the logic co-simulated (d_cosim, Verilator), started in lock (design review
+V2). It runs its decks one after the other, one ngspice process of one thread, and simulates 18 full-deck reference
+cycles a corner (the plan's section 7: at most 20 with the pilot, design review V33; doc/notes/loop-cycle-budget.md).
+Every DCO, calibration, snapshot and loop deck uses one integration method and one step rule: trap, KLU, ngspice's
+default tolerances, a time step of at most 20 ps (design review V24; halving it moves the DCO by the figures of
+runs/dco-convergence.txt). The loop decks find their operating point with no plain Newton and no source stepping,
+by gmin stepping first and ngspice's transient operating point last (`LOOP_OPTIONS`): the transient operating point
+alone, which had served the schematic DTC, stopped with "timestep too small" on the redrawn code latch, drawn or
+schematic, where gmin stepping converged in 8 to 51 s of CPU on cut copies of the failed decks
+(doc/notes/loop-op-drawn-dtc.md). The whole benches first run on this setting in the clean-clone CI of this change.
+The analysis below is that of this change (doc/notes/loop-sigma-delta-phase.md, design review V41 to V45); the
+figures of section 3's loop rows are those of CI 081c736, read by the analysis before it.
 
 1. **Calibration at the corner**, on the transistor blocks: the bias and DCO at bands 0, 4 and 8 (fine 128) give
    the bands near the target (the target lies in band 0 or 1 at every corner; the dco bench measures every band),
    three bands at fine 0, 128 and 255 the band whose fine range holds FCW·fR nearest its middle
    and K_DCO; the DCO then settles at the code below the estimate (the snapshot every loop deck starts from,
    doc/notes/loop-dco-drift.md), and the codes around it are measured from the snapshot. The reference buffer and
-   DTC at codes 0 and 192 give the step Δ, so K̂_R = T_R/Δ and K̂ = K̂_R/FCW. The loop decks hold the snapshot's
-   nodes at the operating point with B-sources that carry nothing for t > 0 (`.ic` cost four times as much an
-   operating-point iteration, doc/notes/loop-op-ic-cost.md).
+   DTC at codes 0 and 192 give the step Δ, so K̂_R = T_R/Δ and K̂ = K̂_R/FCW, and the time from a reference rise's
+   start to REFIN's VDD/2 crossing and from REFIN to CLK_REF. The loop decks hold the snapshot's nodes at the
+   operating point with B-sources that carry nothing for t > 0 (`.ic` cost four times as much an operating-point
+   iteration, doc/notes/loop-op-ic-cost.md).
 2. **One open-loop pilot** of two reference cycles of the loop's own deck with the hold bit set, from that snapshot,
    the start that the main run shares. It measures CKV's frequency at the held code over the cycle from rise 0 to rise
    1 and its offset from the DCO deck's calibration (`pilot_offset_ppm`), the change of its frequency between the same
-   12 ns window after each rise (`pilot_drift_ppm_per_cycle`, printed beside the lock figure; not a drift figure: the
-   settle bench's behavioural oscillator, which cannot drift, reads −39.6 / +1.4 / +35.1 ppm a cycle on it in the
-   clean-clone CI of commit 081c736, +40.6 / +8.1 / +122.0 in that of commit 453cb9d; the DCO deck's own drift at the
-   snapshot is `snapshot_drift_ppm_per_cycle`, from the settling run's last 100 ns), the TDC step τ from its eight
-   stages' crossings, and where the samples fall. The preset is then set from the pilot's cycle and the near codes'
-   slope (OTW_0 to 1/16 LSB), ρ̂ = τ/Δ, and the reference is shifted so that the first sample the logic uses (rise 2,
-   beyond the pilot: rise 1's phase carried on with the code the logic set for rise 2), net of its dither and rounding
-   residue, sits in the middle of TDC code 4.
-3. **One main run** of 16 reference cycles: ACQUIRE at the first rise after the reset; rises 1 to 7 hold no step
-   and give `lock_error_ppm` (a least-squares fit of CLKOUT's edges over the six cycles) and `power_mw`; a +0.05
-   UI reference step at rise 7 and −0.05 UI back at rise 11 follow (design review V4, V17). The fine word before
-   the ΣΔ must move the right way in every cycle after each step once the step's sample has reached it (three
-   cycles of loop latency): after the first step against the mean of the lock window's words, after the second
-   against the last word before it (`sign_errors`: a cycle whose word moved the wrong way or did not move).
-   Every strobe of the main run and of the pilot is checked
-   against the counted edges on the waveform (`count_errors`).
-4. **Model agreement**: CLKOUT's lead over the lock window's own least-squares line at every reference rise from
-   the first step to the run's end (rises 7 to 15: eight cycles), against the model's step response (model.step_response with
-   the bench's own Δ, t0, K_DCO through the preset, τ from the pilot and the registers it wrote):
-   `step_error_pct` is the RMS difference as a share of the 0.05 UI step.
+   12 ns window after each rise (`pilot_drift_ppm_per_cycle`: not a drift figure, design review V45; the settle
+   bench's behavioural oscillator, which cannot drift, read −39.6 / +1.4 / +35.1 ppm a cycle on it in the clean-clone
+   CI of commit 081c736), the TDC step τ from its eight stages' crossings, and where the samples fall. The preset is
+   then set from the pilot's cycle and the near codes' slope (OTW_0 to 1/16 LSB), ρ̂ = τ/Δ, and the reference is
+   shifted so that the first sample the logic uses (rise 2, beyond the pilot: rise 1's phase carried on with the code
+   the logic set for rise 2), net of its dither and rounding residue, sits in the middle of TDC code 4. The middle
+   comes from the pilot's in-window samples; a sample at full scale carries only a bound half the TDC window from it
+   (n = 8: the middle at most δ − 4τ after FREF_DLY; n = 0: at least δ + 4τ), and the corner's prior moves onto such
+   a bound where it lies beyond it; bounds that contradict each other (a reading that wraps at the snap's arming
+   edge) are not used (`tdc_middle`, design review V44). The main run must start from an in-window sample: where its
+   first sample reads the TDC at full scale the bench prints its figures and exits non-zero.
+3. **One main run** of 16 reference cycles: ACQUIRE at the first rise after the reset; a −0.05 UI reference step at
+   rise 4 and +0.05 UI back at rise 11 (design review V4, V41). The latency is 3, so the fine code of the interval
+   after rise r carries the samples up to rise r − 3: the first step reaches the DCO after rise 7, and the intervals
+   of rises 1 to 7 hold no stepped sample. They give `lock_error_ppm`, the least-squares frequency of CLKOUT's edges
+   over rises 1 to 7 with the Sigma-Delta's own phase removed (step 4; design review V42; the raw figure is printed
+   beside it as `lock_error_raw_ppm`), and `power_mw`. The fine word before the ΣΔ must move the right way in every
+   cycle that carries a step and not yet the next (rises k + 3 to the next step's k + 2, to the run's end for the
+   last): for the first step against the mean of the words that carry only no-step samples, for the second against
+   the last word before it reaches the loop (`sign_errors`: a cycle whose word moved the wrong way or did not move;
+   `sign_wrong` and `sign_zero` printed apart). Every strobe of the main run and of the pilot is checked against the
+   counted edges on the waveform (`count_errors`).
+4. **The Sigma-Delta's own phase** (`sigma_delta_phase`, design review V41, V42): K_DCO × (fine − OTW) integrated
+   over the code intervals, from the F and OTW words that the run saves, each interval starting 0.6 ns after its
+   CLK_REF rise, from rise 1 on (at rise 0 the OTW still holds its reset value). It is removed from every CLKOUT edge
+   before the lock figure and the output phase are read. A code more than one LSB from its word, a missing or
+   non-finite value, or a word that is no multiple of 1/16 fails the bench. K_DCO is the deck's own fine-code step
+   (`code_figures`: the least-squares slope of CKV's frequency in each code interval of the main run on the code,
+   with a common linear trend; printed as `kdco_deck_khz`); where the run holds one code, the near codes' slope
+   stands in and the bench says so (design review V44).
+5. **Model agreement**: CLKOUT's lead over the lock window's own least-squares line, the Sigma-Delta's phase
+   removed, at every reference rise from the first step's arrival at the DCO to the run's end (rises 7 to 15: eight
+   cycles), against the model's response to the same words: model.step_response on the registers that the bench
+   wrote, with its Δ and t0, τ from the pilot and `kdco_deck_khz` as K_DCO, whose `response_sd_free_ui` is the
+   stepped run less the unstepped one, each without its own Sigma-Delta phase. `step_error_pct` is the RMS
+   difference as a share of the 0.05 UI step (model_agreement, at most 20 %), and `dead_loop_pct`, the model's RMS
+   alone, is what a loop that corrects nothing would read. On the calibration of CI 081c736 the model alone gives a
+   dead loop 36.9 / 41.1 / 36.4 % at tt / slow / fast (K_DCO 706 / 463 / 784 kHz a code; model,
+   doc/notes/loop-sigma-delta-phase.md); the transistors' figures, live and opened, are `CI-FIGURE` and the
+   open-loop record's (`make open-loop`) to show.
+6. **Bias and drift** (design review V45): every loop deck saves VBN and VBP (`vbn_v`, `vbp_v` and their drift in µV
+   a cycle, from the cycles' means). The frequency trend of CKV is printed for each group of code intervals with the
+   same fine code after the same previous code (a code step kicks VBN for some 70 ns, V25), and `code_trend_ppm`,
+   the largest |trend| over the groups of at least 3 cycles in ppm of the target a cycle, is the project's row
+   loop_code_trend (at most 3 ppm a cycle at every corner): `CI-FIGURE`.
 
 Each bench runs its own calibration and simulates what it reports: nothing is shared between benches (design
-review V35).
+review V35). `python3 -m maaedgepredictclock.loopbench reread RUN_DIR MODE` reads a run's figures again from its
+raw file and the inputs saved beside it (MODE_state.json), with no simulation; the bench itself never reads them
+back.
 
 The settle bench (`loopbench.py settle`) runs the same deck with the oscillator and the counter behavioural,
-fitted at the corner: the oscillator to the corner's own DCO measurement (a line in the fine code through the
+fitted at the corner: the oscillator (dco_beh) to the corner's own DCO measurement (a line f0 + kf·fine through the
 band's three points), the counter to a short run of the transistor counter (cnt_tspc) at the target frequency, each
 bit's rising and falling delay from CKV, its edges and its high level at the corner's supply
-(doc/notes/settle-count-fit.md). It starts from a 0.05 UI phase error, inside the TDC's window at every corner (the
-plan's section 7 method change, doc/notes/settle-better-start.md), and from a preset 300 ppm off the target (+300
-ppm at tt and fast, −300 ppm at slow: `preset_offset_ppm`, design review V17), so that a loop that corrects
-nothing reads about 300 ppm and fails the row; it runs 36 reference cycles and reads its row by a least-squares fit
-over the last 16. `make open-loop CORNER=…` records the loop bench's runs and the settling run with the loop
-opened (the hold bit set), in `runs/`; no row reads them. `make loop-full CORNER=…` runs the whole transistor loop from a 0.1 UI phase
-error for 60 cycles, recorded in `runs/`.
+(doc/notes/settle-count-fit.md). It has no pilot (design review V43): its preset is the line's, moved 300 ppm off the
+target (+300 ppm at tt and fast, −300 ppm at slow: `preset_offset_ppm`, design review V17), and its placement comes
+from known quantities: one short deck of dco_beh alone gives its first CKV rise, the run's rises follow from the
+Sigma-Delta's codes, FREF_DLY at rise 2 follows from the DTC's calibration at the first code that the logic sets,
+and the TDC's middle is the corner's prior. ρ̂ is the corner's prior TDC step (29.5 / 37.6 / 23.2 ps, the loop
+bench's pilots in the clean-clone CI of commit 081c736, schematic) over the calibrated DTC step, and the main run
+prints its own step (`tdc_step_ps`). It starts from a 0.05 UI phase error on the side of the standing error that
+the preset makes, φ = −0.05 UI for +300 ppm and +0.05 UI for −300 ppm (`settle_phase0`), inside the TDC's window at
+every corner, so that a loop that corrects nothing reads about 300 ppm. It runs 36 reference cycles, and its rows
+are these:
+
+- settle (locked, at most 100 ppm): the least-squares frequency error of CKV over the last 16 cycles, raw
+  (`lock_error_sd_free_ppm`, with the Sigma-Delta's phase removed, is printed beside it);
+- settle_windows (the project's, at most 20 ppm): the difference between the frequency errors over the last two
+  8-cycle windows (CLK_REF rises 19 to 27 and 27 to 35), least squares over the oscillator's rises with the
+  Sigma-Delta's phase removed with kf (`settle_window_a_ppm`, `settle_window_b_ppm` printed);
+- settle_end_phase (the project's, at most 1 step): the largest |φ| that the detector reads over the last 8 cycles,
+  in TDC steps of the run's own step (its mean printed too).
+
+The figures of the three rows are `CI-FIGURE`. On this loop filter (α = 5/64, β = 2^−11, latency 3) a preset 300 ppm
+off holds a standing phase error of about 0.069 UI that decays over the slow pole near β/α = 1/160 a cycle: the
+model (model.run_loop at each corner's settle calibration of CI 081c736) gives the last 8 cycles' largest |φ| as
+2.09 / 2.37 / 2.90 TDC steps at tt / slow / fast after 36 cycles and 1.18 / 0.95 / 1.03 after 200
+(doc/notes/loop-sigma-delta-phase.md, model), so settle_end_phase is not expected to be met within 36 cycles; what
+would meet it (an integrator preloaded with the preset's error, a gear with a larger β while settling, or a run of
+some 200 cycles) is not built. `make open-loop CORNER=…` records the loop bench's runs and the settling run with the
+loop opened (the hold bit set), in `runs/`; no row reads them. `make loop-full CORNER=…` runs the whole transistor
+loop from a 0.1 UI phase error for 60 cycles, recorded in `runs/`.
 
 ### 5.3 The logic bench
 
@@ -601,7 +744,7 @@ and then runs the model of section 4.8. The measurements are these.
 | block | what is simulated | figure |
 |---|---|---|
 | DCO | bias and DCO, every band at fine 32 and 224 | f32, f224 of each band |
-| DTC | FREF_P rise to FREF_DLY rise through ref_buf, snap as the load, a code a reference cycle: a warm-up cycle, code 252 (every tap's time) and codes 8 to 12 | the transfer over one 450 MHz period, reconstructed from the tap times, one offset per tree and tap 2's fine weights |
+| DTC | FREF_P rise to FREF_DLY rise through ref_buf, snap as the load, a code a reference cycle: a warm-up cycle, code 252 (every tap's time), one cycle at code 8 so that the latch's history after code 252 is not read (doc/notes/dtc-history-model.md), and codes 8 to 12 | the transfer over one 450 MHz period, reconstructed from the tap times, one offset per tree and tap 2's fine weights |
 | TDC | the eight stages after one START rise | the step τ, the slope of the stages' crossings |
 | ring noise | `.noise` of N1's short-circuit current at 12 bias points over one cycle; 24 charge kicks of 2 fC against a twin run without them, fitted by a Fourier series | ISF, S_φ = 3/ω²·[mean(Γ²·S_white) + \|mean(Γ·√S_flicker)\|²], L(1 MHz) |
 | bias line | df/dVBN and df/dVBP by ±2 mV; `.noise` of the bias cell and filters loaded by the DCO, each kit res_xhigh_po (RN, RP) stood in by a linear resistor of its operating-point value, since the kit's body resistor is behavioural and noiseless in ngspice (doc/notes/model-resistor-noise.md) | S_φ = S_f/f² |
@@ -632,9 +775,10 @@ against the plan's 100 kHz (signoff/pending: dco_noise). The table's figures are
 runs/model-rebuilt-isf.txt, before the DCO decks moved to trap (design review V24); the bench's figures under trap and
 its CPU now (650 / 676 / 868 s, within its 900 s) are in runs/model-m23.txt and runs/model-cpu.txt.
 
-Under the coarse-tap fault (tap T6 with a second copy of its load) the measured transfer at slow moves by under
-0.6 ps at codes 0 to 20 and by 45 to 47 ps from code 28 on; its INL over one 900 MHz period goes from 2.7 to 22 ps
-and the model's spur from −41.4 to −22.5 dBc (runs build/blocks/last-fault-slow against last-slow). The
+Under the coarse-tap fault of the schematic DTC (tap T6 with a second copy of its load; a fault that went with the
+drawn cell in this change, section 5.1) the measured transfer at slow moved by under 0.6 ps at codes 0 to 20 and
+by 45 to 47 ps from code 28 on; its INL over one 900 MHz period went from 2.7 to 22 ps and the model's spur from
+−41.4 to −22.5 dBc (runs build/blocks/last-fault-slow against last-slow). The
 reconstruction misses a change confined to one tap's own mux path (measured code by code, codes 21 to 27 move up
 to 19 ps more): signoff/pending, model_dtc_transfer.
 
