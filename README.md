@@ -440,7 +440,8 @@ PNG was drawn with the spine-driver change (commit 5e5b7f1), the cell as it now 
 capacitance-only extraction, and four rows at every corner on the extracted cell, the locked range_drawn and three
 of the project's own (design review V38 to V40). Its checks and rows are given in the table below, from design run
 build/M-dtc of this change, extracted: the sign-off run of signoff/dtc.toml on this tree (its spec/values.csv and
-spec/table.md, drc and cells folders). Its fault's figures are given after the table.
+spec/table.md, drc and cells folders). Its fault's figures are given after the table; the verdict of
+signoff/dtc.toml on this tree, fault included, is the clean-clone CI's (`CI-FIGURE`).
 
 | check or row | result (design run build/M-dtc of this change, extracted) |
 |---|---|
