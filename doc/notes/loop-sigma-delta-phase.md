@@ -129,3 +129,17 @@ sets them.
    fixed here (the DTC and its wire loads are not this change's): the tt open-loop records and the loop bench at
    fast were made from an export of this change's last commit before the merge (d5bea8c, build/C-old: the DTC
    as its four earlier leaf schematics, as CI of 081c736 had it), and each record says which tree and DTC it ran.
+
+## Runs of this change (schematic DTC, an export of commit d5bea8c unless said)
+
+- Loop opened at tt (runs/loop_open-tt.txt): model_agreement 36.86 % and correction_sign 9 of 9 (no move) fail as
+  they must; lock 36.1 ppm (73.3 ppm with the Sigma-Delta's phase left in); the corrected output moved at most
+  0.0007 UI over rises 7 to 15. Settling run opened at tt (runs/settle_open-tt.txt): 297.3 ppm, fails.
+- Loop bench at fast (runs/loop-v41-fast.txt): lock 40.0 ppm, count 0, correction_sign 0 of 9, model_agreement
+  15.02 % (met, but above the plan's 3.4 to 11.8 % for a live loop: by rise 15 the transistors' corrected output
+  is at -0.0373 UI where the model's is at -0.0254, the loop on transistors answering about 45 % more with the
+  deck's own code step, 781.9 kHz, in the model), loop_code_trend 1.34 ppm a cycle.
+- Settling run at slow on the merged tree's schematic DTC (build/C-settle-slow-sch), voided by the bench on a
+  singular-matrix warning at the mux's sob[2] and read again from its raw file with its inputs taken from its
+  printed calibration (build/C-settle-slow-sch-reread.txt, evidence only): settle 32.9 ppm, settle_windows 2.2
+  ppm, settle_end_phase 2.37 TDC steps (the model's 2.37 above). The clean run at slow is runs/settle-v43-slow.txt.
