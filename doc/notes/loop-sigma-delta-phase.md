@@ -142,4 +142,6 @@ sets them.
 - Settling run at slow on the merged tree's schematic DTC (build/C-settle-slow-sch), voided by the bench on a
   singular-matrix warning at the mux's sob[2] and read again from its raw file with its inputs taken from its
   printed calibration (build/C-settle-slow-sch-reread.txt, evidence only): settle 32.9 ppm, settle_windows 2.2
-  ppm, settle_end_phase 2.37 TDC steps (the model's 2.37 above). The clean run at slow is runs/settle-v43-slow.txt.
+  ppm, settle_end_phase 2.37 TDC steps (the model's 2.37 above).
+- Settling run at slow (runs/settle-v43-slow.txt): settle 22.67 ppm (met), settle_windows 1.84 ppm (met),
+  settle_end_phase 2.37 TDC steps (missed, as section 5 says it must on this loop filter); count 0 of 35.
