@@ -297,7 +297,9 @@ def measure_dtc(env: dict) -> dict:
     # The fine codes are read after one more cycle at the first of them: a cycle that follows a code-252 cycle carries
     # the code latch's history (on the drawn cell as first drawn, code 8 after 252 read 102 ps early at slow, one tap:
     # doc/notes/dtc-history-model.md), which the drawn DTC's own history row judges; the transfer is the static one.
-    seq = [DTC_TOP_CODE, DTC_TOP_CODE, full_codes[0]] + full_codes
+    # The warm-up cycle is at code 0, so that the operating point is found at code 0 as in every other DTC deck: at
+    # fast the redrawn cell's operating point at code 252 was not found (doc/notes/dtc-history-model.md).
+    seq = [0, DTC_TOP_CODE, full_codes[0]] + full_codes
     r = dtc_run(env, seq, "blk_dtc", extra_save=_dtc_noise_nodes())
     r["cycles"] = r["cycles"][1:]
     cyc = r["cycles"]
