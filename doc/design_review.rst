@@ -578,8 +578,12 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
        20 to 28 (build/E-dtc), over the budget's 17 ps as the schematic's was (signoff/pending: budget_dtc_step_tt).
        signoff/pll.toml then lists the drawn cell dtc with its layout key in place of its four leaf cells, so every
        bench that holds the DTC simulates its extraction, and spice/dtc_wires.spice is included only where a netlist
-       holds the leaf cells. The whole benches on the extracted cell: ``CI-FIGURE`` (the clean-clone CI of this
-       change).
+       holds the leaf cells. The whole benches on the extracted cell ran in the clean-clone CI of commit bbf49ec
+       (runs/ci-bbf49ec.txt, the other blocks schematic): signoff/dtc.toml SIGNOFF PASS; in signoff/pll.toml every
+       DTC row met (dtc_range 4,966.62 / 6,295.23 / 3,956.79 ps, dtc_step 24.977 ps at slow, dtc_inl 5.96 to 8.28 ps
+       over 8 samples), and every loop and settle deck found its operating point; the verdict SIGNOFF FAIL on rows of
+       V41 and V43 and on the model bench's stop at fast (its DTC deck found no operating point at code 252; fixed
+       by a code-0 warm-up cycle, commit 8896df8, design run build/M-model-fast).
 
 Review of the drawn DTC and the one-solver landings (V37 to V47)
 ----------------------------------------------------------------
@@ -593,7 +597,9 @@ CI's raw files and against the model, and checked the documents figure by figure
 rows below give each case, its fix in the plan, and its test or run and state. V37 to V47 are built by the change
 that brought the drawn DTC into every bench of signoff/pll.toml (the commits on top of b81f926). Each state names the
 design run that gave its figures (extracted, schematic or model, as marked); the whole benches' figures on this
-change are those of its clean-clone CI, which is running, and read ``CI-FIGURE`` here until it is recorded.
+change are those of its clean-clone CI, the clean-clone CI of commit bbf49ec (runs/ci-bbf49ec.txt: exit 2, SIGNOFF
+PASS for signoff/dtc.toml, SIGNOFF FAIL for signoff/pll.toml, 23 of 41 spec items and 3 of 3 faults), and the
+model's at fast those of design run build/M-model-fast, since that CI's model bench stopped at fast.
 
 .. list-table::
    :header-rows: 1
@@ -620,7 +626,8 @@ change are those of its clean-clone CI, which is running, and read ``CI-FIGURE``
        75.06 fF in the cell, A to B 0.715 fF. The tap-step row (V40) 1.17 / 0.88 / 0.085 ps at tt / slow / fast
        (design run build/M-dtc of this change, extracted); DNL over codes 20 to 28 1.329 / 1.807 / 1.277 ps (design
        run build/E-dtc, extracted). dtc_inl on the extracted cell at slow: samples 1 and 2 8.115 and 8.276 ps (design
-       run build/E-pll-dtc-slow, runs/dtc-spine-drivers.txt); all 8 samples ``CI-FIGURE``. Met where run.
+       run build/E-pll-dtc-slow, runs/dtc-spine-drivers.txt); all 8 samples 5.96 to 8.28 ps and tap_step 1.17 / 0.88
+       / 0.085 ps in the clean-clone CI of commit bbf49ec (runs/ci-bbf49ec.txt, extracted). Met.
    * - V38
      - serious
      - The selects are driven weakly into long wires (108 to 201 fF with the gates, SE to SO 55 fF): after a
@@ -637,7 +644,8 @@ change are those of its clean-clone CI, which is running, and read ``CI-FIGURE``
        every corner): 0.33 / 0.33 / 0.45 ps at tt / slow / fast under benches/dtc_drawn.sp's 100 ps step ceiling
        (design run build/M-dtc of this change, extracted); 0.67 / 0.71 / 0.93 ps under the former 400 ps ceiling
        (build/E-dtc, runs/dtc-spine-drivers.txt; doc/notes/dtc-history-step.md). At slow every select is within 5 %
-       of its rail 3.15 ns after LAST at the latest (SOB0, 255 to 0; build/E-dtc). Met. ``CI-FIGURE`` in CI.
+       of its rail 3.15 ns after LAST at the latest (SOB0, 255 to 0; build/E-dtc). Met; the clean-clone CI of commit
+       bbf49ec read history 0.33 / 0.33 / 0.45 ps (runs/ci-bbf49ec.txt, extracted).
    * - V39
      - serious
      - The dtc bench reads the latch margin on the first crossing of three selects (SA0, SO4, EN3) on 0 to 255
@@ -648,7 +656,9 @@ change are those of its clean-clone CI, which is running, and read ``CI-FIGURE``
        SOB, SA, SAB, EN) to come within 5 % of its rail after LAST falls to the next FREF_P rise, over every window
        (0 to 255 and 255 to 0 among them); the row latch_margin of signoff/dtc.toml, at least 1 ns at every corner:
        5.913 / 3.241 / 7.698 ns at tt / slow / fast (design run build/M-dtc of this change, extracted). The loop's
-       dtc bench at slow reads 3.252 ns (build/E-pll-dtc-slow, extracted). Met. ``CI-FIGURE`` in CI.
+       dtc bench at slow reads 3.252 ns (build/E-pll-dtc-slow, extracted). Met; the clean-clone CI of commit bbf49ec
+       read latch_margin 5.913 / 3.241 / 7.698 ns and the loop's dtc bench 3.252 ns at slow (runs/ci-bbf49ec.txt,
+       extracted).
    * - V40
      - serious
      - The planned layout fault (a detour of T6, 2 x 100 um of met3, 2.74 to 18.25 fF) cannot be caught by a DNL
@@ -661,7 +671,8 @@ change are those of its clean-clone CI, which is running, and read ``CI-FIGURE``
        tt / slow / fast: caught at every corner (design run build/E-dtc, runs/dtc-spine-drivers.txt, extracted;
        build/M-dtc 18.125 and 23.27 ps at tt and slow). In the loop's dtc deck at slow it moved the INL of samples 1
        and 2 to 26.07 and 23.58 ps (build/F-xdtc-slow, runs/dtc-select-balance.txt, on the balanced select before
-       the driver redraw). ``CI-FIGURE`` in CI.
+       the driver redraw). In the clean-clone CI of commit bbf49ec the fault was caught at every corner, 18.125 /
+       23.27 / 15.455 ps (runs/ci-bbf49ec.txt, extracted).
    * - V41
      - serious
      - model_agreement cannot tell an opened loop from a live one: a dead loop reads 20.4 / 20.5 / 17.1 % from the
@@ -674,9 +685,12 @@ change are those of its clean-clone CI, which is running, and read ``CI-FIGURE``
        model's response_sd_free_ui on the same registers with the deck's own code step, the schedule -0.05 UI at
        rise 4 and +0.05 UI at rise 11, model_agreement over rises 7 to 15, dead_loop_pct printed. The model alone on
        the calibration of CI 081c736 gives a dead loop 36.9 / 41.1 / 36.4 % at tt / slow / fast (model;
-       tests/test_loopbench.py holds the tt case). model_agreement on transistors ``CI-FIGURE``. Not run: the
-       opened-loop record on the new schedule (runs/loop_open-tt.txt is of the old one; signoff/pending:
-       open_loop_agreement).
+       tests/test_loopbench.py holds the tt case). model_agreement on transistors 9.55 / 20.62 / 3.91 % at tt /
+       slow / fast, the dead loop 33.5 / 38.7 / 34.8 % (the clean-clone CI of commit bbf49ec, runs/ci-bbf49ec.txt,
+       the DTC extracted, the other blocks schematic): met at tt and fast, **not met at slow**, where both pilot
+       samples read the TDC at zero, the main run started at +0.057 UI and its output carries the loop's correction
+       of that start (signoff/pending: model_agreement, loop_pilot_saturation). The opened loop on the new schedule
+       reads 36.86 % at tt and fails the row (runs/loop_open-tt.txt, the schematic DTC, an export of d5bea8c).
    * - V42
      - serious
      - The lock rows read the Sigma-Delta's start, not the loop: in rises 1 to 7 the fine code sits at 121 in two of
@@ -685,8 +699,10 @@ change are those of its clean-clone CI, which is running, and read ``CI-FIGURE``
      - The lock figure read after the Sigma-Delta's known phase is removed; dead-loop detection stays with
        correction_sign and settle.
      - Built (commit f9cea38): lock_error_ppm is the least-squares frequency of CLKOUT over rises 1 to 7 with the
-       Sigma-Delta's phase removed, lock_error_raw_ppm printed beside it. lock_tt and lock_corners ``CI-FIGURE``;
-       84.7 / 6.3 / 61.1 ppm on the old reading (CI 081c736, schematic DTC).
+       Sigma-Delta's phase removed, lock_error_raw_ppm printed beside it. lock_tt and lock_corners 15.0 / 75.95 /
+       15.9 ppm at tt / slow / fast, raw 75.0 / 0.27 / 63.0 ppm (the clean-clone CI of commit bbf49ec,
+       runs/ci-bbf49ec.txt, the DTC extracted, the other blocks schematic), met; 84.7 / 6.3 / 61.1 ppm on the old
+       reading (CI 081c736, schematic DTC).
    * - V43
      - serious
      - The settle row passes on a transient still falling: at tt the 16-cycle windows fall 124.4, 103.1, 86.4, 74.5,
@@ -697,9 +713,12 @@ change are those of its clean-clone CI, which is running, and read ``CI-FIGURE``
      - Built (commits f9cea38, d5bea8c): the settling run without its pilot, placed from the behavioural line, the
        DTC's calibration and the corner's prior; the start's phase error on the standing error's side; the project's
        rows settle_windows (at most 20 ppm) and settle_end_phase (at most 1 TDC step) at every corner. settle,
-       settle_windows and settle_end_phase ``CI-FIGURE``; 58.6 / 21.4 / 32.2 ppm on the old reading (CI 081c736). The
-       model alone gives the last 8 cycles' largest \|phi\| 2.09 / 2.37 / 2.90 TDC steps after 36 cycles on this
-       loop filter (doc/notes/loop-sigma-delta-phase.md, model), so settle_end_phase is not expected to be met;
+       settle_windows and settle_end_phase in the clean-clone CI of commit bbf49ec (runs/ci-bbf49ec.txt; behavioural
+       oscillator and counter, the DTC extracted): settle 13.74 / 22.77 / 21.03 ppm at tt / slow / fast, met;
+       settle_windows 56.94 / 2.65 / 35.68 ppm, met at slow only; settle_end_phase 2.68 / 2.21 / 2.94 TDC steps,
+       missed at every corner; both now in signoff/pending. 58.6 / 21.4 / 32.2 ppm on the old reading (CI 081c736).
+       The model alone gives the last 8 cycles' largest \|phi\| 2.09 / 2.37 / 2.90 TDC steps after 36 cycles on this
+       loop filter (doc/notes/loop-sigma-delta-phase.md, model), so settle_end_phase was not expected to be met;
        what would meet it (an integrator preloaded with the preset's error, a settling gear, some 200 cycles) is not
        built.
    * - V44
@@ -714,7 +733,11 @@ change are those of its clean-clone CI, which is running, and read ``CI-FIGURE``
        the main run's first sample reads full scale; K_DCO for the model and the Sigma-Delta's phase is the deck's
        own (kdco_deck_khz). On CI 081c736's fast run the bound (930 ps) would not move the prior (296 ps), and the
        -0.0147 UI start was the first sample's d - rem read at n = 4, a TDC quantum (doc/notes/loop-sigma-delta-phase.md).
-       model_agreement and correction_sign at fast ``CI-FIGURE``.
+       In the clean-clone CI of commit bbf49ec model_agreement read 3.91 % and correction_sign 0 of 9 at fast, met,
+       but both pilot samples read the TDC at full scale at slow (n = 0) and at fast (n = 8), so the pilot placed
+       the main run from no in-window sample there; the main runs started at n = 5 / 6 / 4 at tt / slow / fast
+       (runs/ci-bbf49ec.txt). Not built: a pilot that gives an in-window sample at every corner (signoff/pending:
+       loop_pilot_saturation).
    * - V45
      - moderate
      - Nothing in the loop run shows the bias or a drift: VBN and VBP are not saved, the pilot's drift figure is
@@ -723,7 +746,9 @@ change are those of its clean-clone CI, which is running, and read ``CI-FIGURE``
        own at 3 ppm a cycle.
      - Built (commit f9cea38): VBN and VBP saved in every loop deck (vbn_v, vbp_v, their drift a cycle); the trend
        printed by group of code and previous code; the project's row loop_code_trend (at most 3 ppm a cycle at every
-       corner) in signoff/pll.toml. ``CI-FIGURE``.
+       corner) in signoff/pll.toml. In the clean-clone CI of commit bbf49ec loop_code_trend read 1.77 / 0.26 / 2.76
+       ppm a cycle at tt / slow / fast, met, and VBN drifted 0.33 / 1.87 / 0.38 uV a cycle (runs/ci-bbf49ec.txt, the
+       DTC extracted, the other blocks schematic).
    * - V46
      - serious
      - The bias release's inject and vbn rows carry samples and name no corners, so signoff runs them at tt only
@@ -732,7 +757,8 @@ change are those of its clean-clone CI, which is running, and read ``CI-FIGURE``
      - Built: twin rows bias_release_inject_corners and bias_release_vbn_corners in signoff/pll.toml, at every corner
        and both temperature and supply ends, without samples. ``signoff sim signoff/pll.toml bias_release`` (design
        run build/M-biasrel, runs/bias-release-corners.txt, schematic): inject at most 7.52e-7 of the core current
-       (fast, 125 C, 1.89 V), VBN within 0.00023 % (tt, 125 C, 1.89 V), 12 values each; met. ``CI-FIGURE`` in CI.
+       (fast, 125 C, 1.89 V), VBN within 0.00023 % (tt, 125 C, 1.89 V), 12 values each; met. The clean-clone CI of
+       commit bbf49ec read the same (runs/ci-bbf49ec.txt).
    * - V47
      - moderate
      - The documents mix runs: README's section 4.9 gave the schematic range and INL of CI 453cb9d under the name of
@@ -747,8 +773,9 @@ change are those of its clean-clone CI, which is running, and read ``CI-FIGURE``
        runs/; ``make test`` on the netlists and the d_cosim model only; every unbuilt finding in pending (commit
        56dae88). The second, with the drawn DTC in every bench: README's sections 3, 4.7, 4.9, 5.1 and 5.2 for the
        cell as it now is and the new analysis, the "schematic only" marker gone, the DTC rows kind extracted, each
-       figure naming its design run and every figure of this change's CI written ``CI-FIGURE`` until that run is
-       recorded. Not built: the datasheet generator (signoff/pending: jitter_budget_datasheet).
+       figure naming its design run, and the figures of this change's clean-clone CI, of commit bbf49ec
+       (runs/ci-bbf49ec.txt), in every place its run gave one, the model's at fast from design run
+       build/M-model-fast. Not built: the datasheet generator (signoff/pending: jitter_budget_datasheet).
 
 Review of the modes' plan and the hop rule (V48, M1 to M5)
 ----------------------------------------------------------

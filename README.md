@@ -18,10 +18,11 @@ synthesisable SystemVerilog (`rtl/`), benches plain ngspice decks (`benches/`), 
 closed-loop benches, the phase-domain model and the logic bench's cycle model Python (`maaedgepredictclock/`).
 The DTC is drawn (`layout/`, section 4.9) and signed off alone by `signoff/dtc.toml` on its extraction; in this
 change every bench of `signoff/pll.toml` that holds the DTC simulates that extraction too, the other blocks their
-schematics (xschem netlists with estimated wire loads). The figures of the clean-clone CI of commit 081c736 that
-section 3 gives are of the schematic DTC (its estimated wire loads are in `spice/dtc_wires.spice`); those of this
-change's own CI are written `CI-FIGURE` until that run is recorded. The model's figures rest on block measurements
-of those netlists at each corner.
+schematics (xschem netlists with estimated wire loads). Section 3's figures are those of this change's clean-clone
+CI, of commit bbf49ec (runs/ci-bbf49ec.txt), on that extraction, and the model's at fast those of design run
+build/M-model-fast, since that CI's model bench stopped at fast; the figures of the clean-clone CI of commit 081c736
+that section 3 keeps are of the schematic DTC (its estimated wire loads are in `spice/dtc_wires.spice`). The
+model's figures rest on block measurements of those netlists at each corner.
 
 ## 2. Block diagram
 
@@ -39,91 +40,99 @@ of those netlists at each corner.
 
 ## 3. Results
 
-The table below gives every row of the specification that has a figure, with the run that made it and its kind.
-Unless a row names another run, its figures are those of the clean-clone CI of commit 081c736 (runs/ci-081c736.txt:
-SIGNOFF PASS for signoff/dtc.toml; SIGNOFF OPEN for signoff/pll.toml, 27 of 36 rows passed and every failing row on
-the pending list, which is not a sign-off). That CI ran before this change: on the schematic DTC, and with the loop
-and settle benches' analysis before this change (steps +0.05 UI at rise 7 and −0.05 UI at rise 11, the Sigma-Delta's
-phase not removed, the settling run with its pilot). In this change every bench of `signoff/pll.toml` simulates the
-drawn DTC's extraction, and the loop and settle benches read their rows as section 5.2 gives them. A figure written
-`CI-FIGURE` is one whose run will be the clean-clone CI of this change, which is running and whose figures are not
-in this document: the three DTC rows, which are now extracted figures, and the rows that this change adds. What is
-not met or not built yet is listed, with its best figure, in `signoff/pending`, which CI prints.
+The table below gives every row of the specification that has a figure, with the run that made it and its kind. Unless
+a row names another run, its figures are those of the clean-clone CI of commit bbf49ec, runs/ci-bbf49ec.txt, this
+change's own (2026-12-22, 3,784 s): every bench of `signoff/pll.toml` on the drawn DTC's capacitance-only extraction
+and the other blocks' schematics, the loop and settle benches read as section 5.2 gives them. The values csv's netlist
+column reads "schematic" for the pll rows because their runs also hold schematic blocks (the record's header says so);
+the DTC in them is the extraction. That CI exited 2: SIGNOFF PASS for signoff/dtc.toml; SIGNOFF FAIL for
+signoff/pll.toml, 23 of 41 spec items passed, its faults 3 of 3 caught. It failed on rows that were not on the pending
+list then: model_agreement at slow, settle_windows at tt and fast and settle_end_phase at every corner (each now in
+`signoff/pending` with its figures; the other failing rows, the flow's three and the drift rows, were on it); and the
+model bench at fast stopped in its DTC transfer deck (no operating point at code 252 on the redrawn cell), so
+bandwidth, peaking, jitter, spur, lms and tdc_floor had no figure at fast there, nor the stretch rows jitter_stretch
+and spur_stretch. Their figures at fast are those of design run build/M-model-fast, the model bench at fast after the
+fix (a code-0 warm-up cycle, commit 8896df8; run on a working tree of a897726 with it), and the rows say so. That CI
+did not run the block benches that no row reads (bias_tb, cnt_tb, retime_tb, ref_buf_tb, out_buf_tb, tdc_tb, snap_tb,
+r2_timing and four more). A second clean-clone CI, of commit 8896df8, was not recorded when this was written. A row
+keeps an older figure only where it says something more, as "before this change, on the schematic DTC": those are of
+the clean-clone CI of commit 081c736 (runs/ci-081c736.txt: SIGNOFF OPEN, 27 of 36 rows passed), with the loop and
+settle benches' analysis before this change (steps +0.05 UI at rise 7 and −0.05 UI at rise 11, the Sigma-Delta's phase
+not removed, the settling run with its pilot). What is not met or not built yet is listed, with its best figure, in
+`signoff/pending`, which CI prints.
 
 | row (limit) | figure at tt / slow / fast | run that made it | kind |
 |---|---|---|---|
-| 450 to 900 MHz covered, quarter-band overlap (dco_low ≤ 450, dco_high ≥ 900 MHz, band_overlap ≥ 0.25) | f_low 298.4 / 283.3 / 331.1 MHz, f_high 1,013.2 / 965.8 / 1,035.8 MHz, overlap 0.792 / 0.588 / 0.830 band; the supply-ramp start (the ring's tenth rise) 8.19 / 9.29 / 7.19 µs in ramp-only copies of the bench's deck (runs/dco-cpu-fast.txt) | `dco` bench in the clean-clone CI of commit 081c736 (that of commit 78420f2 and the rebuilt cells' design runs of runs/dco-bias-rebuild.txt read the same) | schematic |
-| DTC range (≥ 2,222 ps, extracted) | `CI-FIGURE` at tt / slow / fast; 6,295.23 ps at slow in design run build/E-pll-dtc-slow (runs/dtc-spine-drivers.txt); the drawn cell's own row, range_drawn, 4,966.65 / 6,295.78 / 3,957.28 ps (design run build/M-dtc of this change, extracted; section 4.9) | `dtc` bench on the extracted cell in the clean-clone CI of this change | extracted |
-| DTC step at slow (≤ 40 ps, extracted) | `CI-FIGURE`; 24.977 ps in design run build/E-pll-dtc-slow (runs/dtc-spine-drivers.txt) | `dtc` bench on the extracted cell, the clean-clone CI of this change | extracted |
-| DTC INL at slow, 8 seeds (≤ 15 ps, extracted) | `CI-FIGURE`; samples 1 and 2 8.115 and 8.276 ps in design run build/E-pll-dtc-slow (runs/dtc-spine-drivers.txt; samples 3 to 8 not run there) | `dtc` bench at slow with 8 samples on the extracted cell, the clean-clone CI of this change | extracted |
-| DTC history, the project's own row of signoff/dtc.toml at every corner (a code-0 cycle after a code-255 cycle against one after code 0, ≤ 1 ps) | `CI-FIGURE`; 0.33 / 0.33 / 0.45 ps in design run build/M-dtc of this change | `dtc` bench of signoff/dtc.toml (benches/dtc_drawn.sp), the clean-clone CI of this change | extracted |
-| DTC latch margin, the project's own row of signoff/dtc.toml at every corner (the last of the 31 selects within 5 % of its rail to the next FREF_P rise, ≥ 1 ns) | `CI-FIGURE`; 5.913 / 3.241 / 7.698 ns in design run build/M-dtc of this change | the same bench, the clean-clone CI of this change | extracted |
-| DTC tap step, the project's own row of signoff/dtc.toml at every corner (the largest \|tap interval − mean\| over codes 20, 24 and 28, ≤ 5 ps) | `CI-FIGURE`; 1.17 / 0.88 / 0.085 ps in design run build/M-dtc of this change; with the layout fault dtc_tap_wire 18.125 / 23.27 / 15.455 ps (design run build/E-dtc, runs/dtc-spine-drivers.txt) | `dnl` bench of signoff/dtc.toml (benches/dtc_dnl.sp), the clean-clone CI of this change | extracted |
-| lock at tt (≤ 100 ppm) | **84.7 ppm** at tt (the least-squares frequency of CLKOUT over rises 1 to 7, six cycles with no step; the end points of the same edges give 151.9 ppm; the window reads the ΣΔ's start as much as the loop, design review V42: two of its six cycles sit at the integer code, from the analysis of design run build/L4-loop-tt, runs/loop-cycle-budget.txt); the pilot −166.5 ppm off the DCO deck's calibration | `loop` bench in the clean-clone CI of commit 081c736 | schematic |
-| lock at every corner (≤ 100 ppm) | 84.7 / 6.3 / 61.1 ppm (end points 151.9 / 41.4 / 61.2 ppm; the pilot −166.5 / +111.3 / +136.0 ppm off the DCO deck's calibration; its two-window drift −16.6 / +39.2 / +16.1 ppm a cycle, within the method's noise: in design run build/L4-loop-tt CKV's per-cycle frequency at tt held within ±20 ppm at each code, runs/loop-cycle-budget.txt) | the same CI run | schematic |
-| counted edges (0 errors) | 0 of 15 strobes at every corner | the same CI run | schematic |
-| correction sign (0 wrong cycles) | 0 of 6 at every corner (+0.05 UI at rise 7, −0.05 UI at rise 11, judged from the cycle the step reaches the fine word; a cycle with no move counts as wrong); with the loop opened the record at tt printed 6 of 6 cycles with no move (its `sign_zero`: that bench counted wrong moves only, so the 6 of 6 is read from its print, runs/loop_open-tt.txt) | the same CI run | schematic |
-| power at tt, 900 MHz (≤ 22 mW) | 9.98 mW at tt (9.54 mW at slow, 10.58 mW at fast) | `loop` bench (analog supply, CLKOUT into 0.5 pF and 0.1 pF of wire), the same CI run | schematic |
-| settling run (≤ 100 ppm) | 58.6 / 21.4 / 32.2 ppm from a preset +300 / −300 / +300 ppm off and 0.05 UI, 0 count errors in 35 strobes at every corner (36 cycles, the least-squares fit over the last 16, the counter fitted at the corner); with the loop opened 302.8 ppm at tt (runs/settle_open-tt.txt, on the schematic DTC before its wire-load file and segment-end buffers); at tt the windows still fall at the run's end (design review V43) | `settle` bench in the clean-clone CI of commit 081c736 | schematic, behavioural oscillator and counter |
-| settling run's end, the project's own rows at every corner: settle_windows (the last two 8-cycle windows' frequency errors agree within 20 ppm) and settle_end_phase (the last 8 cycles' largest \|φ\| ≤ 1 TDC step) | `CI-FIGURE` for both; the model alone gives the last 8 cycles' largest \|φ\| 2.09 / 2.37 / 2.90 TDC steps after 36 cycles on this loop filter (model.run_loop at the settle calibration of CI 081c736, doc/notes/loop-sigma-delta-phase.md), so settle_end_phase is not expected to be met (section 5.2) | `settle` bench, no pilot, the clean-clone CI of this change | behavioural oscillator and counter, the DTC extracted, the rest schematic |
-| model agreement on the phase-step response (≤ 20 %) | 13.04 / 11.01 / 9.47 % (rises 7 to 15 of the one main run, against the lock window's own line); with the loop opened 14.56 % at tt, inside the row (runs/loop_open-tt.txt; signoff/pending: open_loop_agreement; design review V41) | `loop` bench in the same CI run: its main run against the model's step response at each corner's own figures | schematic against model |
-| frequency trend of CKV in the loop run, the project's own row loop_code_trend at every corner (the largest \|trend\| over groups of the same code after the same previous code, ≤ 3 ppm a cycle) | `CI-FIGURE` | `loop` bench's main run, the clean-clone CI of this change | the DTC extracted, the other blocks schematic |
-| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.608 / 0.606 / 0.609 MHz, bw_max 1.561 / 1.558 / 1.565 MHz, peaking 0.74 / 0.74 / 0.74 dB | `model` bench in the same CI run | model on schematic blocks |
-| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.51 / 6.26 / 8.82 ps (the linear model stands at every corner, M23: 3σ_e inside the TDC's half-window and the time-domain lane within 1 dB on the same quantity; an estimate from `.noise` and the ring's impulse sensitivity) | `model` bench in the same CI run | model estimate on schematic blocks |
-| random jitter at slow, the project's own row jitter_slow (≤ 15 ps, the locked jitter row at one corner: the bias-filter fault's row) | `CI-FIGURE`; the model at slow 6.28 ps, and 31.14 ps with the fault bias_filter_bypassed (design runs build/M-model-slow and build/F-model-slow on commit 0d807ed with the DTC as first drawn, the model run again on their blocks.json with the DTC's transfer a straight line through its end codes, runs/fault-bias-filter.txt) | `model` bench at slow, the clean-clone CI of this change | model estimate on schematic bias and DCO, the DTC extracted |
-| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −39.6 / −33.4 / −40.3 dBc; the project's own `spur_slow` row the same at slow (a row of that CI, which went with the coarse-tap fault in this change). The held channel is sensitive: on the tt blocks of runs/model-m23.txt it read −34.0 to −47.8 dBc with every band moved by −0.14 to +0.07 % (a script on the model that is not committed) | the same CI run (the DTC's schematic transfer; the row asks for the extracted one, section 5.4) | model on schematic blocks |
-| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 5,000 / 5,228 / 4,725 cycles | the same CI run | model |
-| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met**: 0.46 / 0.93 / 1.19 dB (met at tt only; read from the in-loop lane, design review V20) | the same CI run | model |
-| logic bench (0 failed checks) | 0 failed checks (the cases of section 5.3: 77 checks planned in 17 cases by tests/logic/cases.py's PLAN; the CI record holds the count of failures only) | `logic` bench in the same CI run | RTL against the cycle model |
-| S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 52 events, loop gain 0.587 to 2.281, bandwidth 0.498 to 3.434 MHz; peaking 1.09 dB met (the band records under trap; doc/notes/drift-hop-fine-gain.md, doc/notes/dco-s1-fine-gain.md) | `drift` bench at tt in the same CI run (design run build/D4-drift-tt the same, runs/loop-cycle-budget.txt) | model on schematic band records |
-| bias start-up release, the project's own rows (injecting device ≤ 1e−4 of the core current; VBN within 0.01 % of its value without the start-up; sense ≥ 2 × its pull-up), at −40 and 125 °C and 1.71 and 1.89 V | injecting device at most 6.4e−7 of the core current and VBN within 0.00023 %, at **tt only** with 4 fixed seeds (a sampled row that names no corners runs at tt alone: 16 values each, design review V46; their twins at every corner are the next row); the sense 8.8 to 31.7 times its pull-up at every corner | `bias_release` bench in the same CI run (44 values) | schematic |
-| bias start-up release at every corner, the project's twin rows without samples, bias_release_inject_corners and bias_release_vbn_corners (the same limits), at −40 and 125 °C and 1.71 and 1.89 V | injecting device at most 7.52e−7 of the core current (fast, 125 °C, 1.89 V; 12 values from 1.30e−11 to 7.52e−7) and VBN within 0.00023 % (tt, 125 °C, 1.89 V; 12 values from 0 to 0.00023 %); the sampled rows in the same run at tt 6.38e−7 and 0.00023 % (16 values each), the sense 8.85 to 31.73 times its pull-up | `signoff sim signoff/pll.toml bias_release` on this change's rows (design run build/M-biasrel, runs/bias-release-corners.txt); in the clean-clone CI of this change `CI-FIGURE` | schematic |
-| bias start-up from a supply ramp, the project's own row at every corner (VBN within 1 % of its final value ≤ 25 µs) | 15.6 / 18.8 / 13.2 µs; at −40 and 125 °C 13.8 to 18.8 µs; with the start-up fault's patch 60 µs (not started) at every corner | `bias_startup` bench in the same CI run; the temperature ends and the fault in runs/fault-bias-start.txt | schematic |
-| logic reset (0 unknown outputs) | 0 | `logic_reset` in the same CI run (`make logic-reset`, Icarus) | RTL |
-| flow (violations, setup and hold slack) | not yet: the OpenROAD flow is a later part. The design review's own run of the stock flow to global routing with a 5 % derate (V32, not a flow of this project) gave setup slack −26.4 ns at ss_100C_1v60 and −3.35 ns at tt | design review V32 | - |
+| 450 to 900 MHz covered, quarter-band overlap (dco_low ≤ 450, dco_high ≥ 900 MHz, band_overlap ≥ 0.25) | f_low 298.4 / 283.3 / 331.1 MHz, f_high 1,013.2 / 965.8 / 1,035.8 MHz, overlap 0.792 / 0.588 / 0.830 band (the same to the digit as the CIs of commits 081c736 and 78420f2); the supply-ramp start (the ring's tenth rise) 8.19 / 9.29 / 7.19 µs in ramp-only copies of the bench's deck (runs/dco-cpu-fast.txt) | `dco` bench in the clean-clone CI of commit bbf49ec | schematic |
+| DTC range (≥ 2,222 ps, extracted) | 4,966.62 / 6,295.23 / 3,956.79 ps; the drawn cell's own row range_drawn in the same CI 4,966.65 / 6,295.78 / 3,957.28 ps (signoff/dtc.toml, section 4.9); before this change, on the schematic DTC: 4,974.53 / 6,222.29 / 4,000.57 ps | `dtc` bench (benches/dtc.sp) in the clean-clone CI of commit bbf49ec | the DTC extracted, the other blocks schematic |
+| DTC step at slow (≤ 40 ps, extracted) | 24.977 ps (before this change, on the schematic DTC: 24.697 ps) | the same bench and CI run | the DTC extracted, the other blocks schematic |
+| DTC INL at slow, 8 seeds (≤ 15 ps, extracted) | 5.96 to 8.28 ps: samples 1 to 8 8.115, 8.276, 7.408, 5.957, 6.340, 6.715, 6.862, 8.225 ps (before this change, on the schematic DTC: 5.40 to 10.24 ps) | `dtc` bench at slow with 8 samples, the same CI run | the DTC extracted, the other blocks schematic |
+| DTC history, the project's own row of signoff/dtc.toml at every corner (a code-0 cycle after a code-255 cycle against one after code 0, ≤ 1 ps) | 0.33 / 0.33 / 0.45 ps (design run build/M-dtc of this change read the same) | `dtc` bench of signoff/dtc.toml (benches/dtc_drawn.sp) in the clean-clone CI of commit bbf49ec (SIGNOFF PASS) | extracted |
+| DTC latch margin, the project's own row of signoff/dtc.toml at every corner (the last of the 31 selects within 5 % of its rail to the next FREF_P rise, ≥ 1 ns) | 5.913 / 3.241 / 7.698 ns | the same bench and CI run | extracted |
+| DTC tap step, the project's own row of signoff/dtc.toml at every corner (the largest \|tap interval − mean\| over codes 20, 24 and 28, ≤ 5 ps) | 1.17 / 0.88 / 0.085 ps; with the layout fault dtc_tap_wire 18.125 / 23.27 / 15.455 ps, caught at every corner | `dnl` bench of signoff/dtc.toml (benches/dtc_dnl.sp) and its fault, the same CI run | extracted |
+| lock at tt (≤ 100 ppm) | **15.0 ppm** at tt (14.9974: the least-squares frequency of CLKOUT over rises 1 to 7 with the Sigma-Delta's own phase removed, section 5.2; raw 75.0 ppm, end points 138.2 ppm); the pilot −128.8 ppm off the DCO deck's calibration; before this change, on the schematic DTC and the old reading: 84.7 ppm (end points 151.9 ppm; the window read the ΣΔ's start as much as the loop, design review V42) | `loop` bench in the clean-clone CI of commit bbf49ec | the DTC extracted, the other blocks schematic |
+| lock at every corner (≤ 100 ppm) | 15.0 / 75.95 / 15.9 ppm (raw 75.0 / 0.27 / 63.0 ppm, end points 138.2 / 43.7 / 61.8 ppm; the pilot −128.8 / +117.6 / +137.3 ppm off the DCO deck's calibration, its two-window figure −8.8 / +42.3 / +28.0 ppm a cycle, not a drift figure, V45); at slow both pilot samples read the TDC at zero and the main run started at +0.057 UI (signoff/pending: loop_pilot_saturation); before this change, on the schematic DTC and the old reading: 84.7 / 6.3 / 61.1 ppm | the same CI run | the DTC extracted, the other blocks schematic |
+| counted edges (0 errors) | 0 of 15 strobes at every corner | the same CI run | the DTC extracted, the other blocks schematic |
+| correction sign (0 wrong cycles) | 0 of 9 at every corner (−0.05 UI at rise 4, +0.05 UI at rise 11, section 5.2; a cycle with no move counts as wrong: sign_wrong and sign_zero 0); with the loop opened on this schedule 9 of 9 at tt, which fails the row (runs/loop_open-tt.txt: the schematic DTC, an export of commit d5bea8c) | the same CI run | the DTC extracted, the other blocks schematic |
+| power at tt, 900 MHz (≤ 22 mW) | 10.13 mW at tt (9.67 mW at slow, 10.75 mW at fast) | `loop` bench (analog supply, CLKOUT into 0.5 pF and 0.1 pF of wire), the same CI run | the DTC extracted, the other blocks schematic |
+| settling run (≤ 100 ppm) | 13.74 / 22.77 / 21.03 ppm from a preset +300 / −300 / +300 ppm off and a 0.05 UI start on the side of the standing error, no pilot, 0 count errors in 35 strobes at every corner (36 cycles, the least-squares fit over the last 16, raw; 17.85 / 13.45 / 16.32 ppm with the Sigma-Delta's phase removed); with the loop opened 297.3 ppm at tt (runs/settle_open-tt.txt, the schematic DTC); before this change, on the schematic DTC with its pilot: 58.6 / 21.4 / 32.2 ppm, the windows still falling at the run's end (design review V43) | `settle` bench in the clean-clone CI of commit bbf49ec | behavioural oscillator and counter, the DTC extracted, the rest schematic |
+| settling run's end, the project's own rows at every corner: settle_windows (the last two 8-cycle windows' frequency errors agree within 20 ppm) and settle_end_phase (the last 8 cycles' largest \|φ\| ≤ 1 TDC step) | **not met**: settle_windows 56.94 / 2.65 / 35.68 ppm, met at slow only (the windows +15.15 then −41.79 ppm at tt, +6.44 and +9.09 at slow, +5.20 and −30.47 at fast); settle_end_phase 2.68 / 2.21 / 2.94 TDC steps, missed at every corner (means −2.13 / +1.75 / −2.57); each now in signoff/pending: the run is still moving at its end, the loop's slow pole near β/α = 1/160 a cycle; the model alone gave 2.09 / 2.37 / 2.90 TDC steps after 36 cycles on this loop filter (model.run_loop at the settle calibration of CI 081c736, doc/notes/loop-sigma-delta-phase.md), so settle_end_phase was not expected to be met (section 5.2) | `settle` bench, no pilot, the same CI run | behavioural oscillator and counter, the DTC extracted, the rest schematic |
+| model agreement on the phase-step response (≤ 20 %) | **not met at slow**: 9.55 / 20.62 / 3.91 % (met at tt and fast; rises 7 to 15 of the one main run against the model's response to the same words; a loop that corrects nothing would read 33.5 / 38.7 / 34.8 %, `dead_loop_pct`); at slow the main run started at +0.057 UI and its output carries the loop's correction of that start beside the step response (signoff/pending: model_agreement, loop_pilot_saturation); with the loop opened on this schedule 36.86 % at tt, which fails the row (runs/loop_open-tt.txt, the schematic DTC); before this change, on the schematic DTC and the old schedule: 13.04 / 11.01 / 9.47 % | `loop` bench in the clean-clone CI of commit bbf49ec: its main run against the model's step response at each corner's own figures | the DTC extracted, the other blocks schematic, against model |
+| frequency trend of CKV in the loop run, the project's own row loop_code_trend at every corner (the largest \|trend\| over groups of the same code after the same previous code, ≤ 3 ppm a cycle) | 1.77 / 0.26 / 2.76 ppm a cycle (VBN's drift 0.33 / 1.87 / 0.38 µV a cycle) | `loop` bench's main run, the same CI run | the DTC extracted, the other blocks schematic |
+| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.607 / 0.605 / 0.608 MHz, bw_max 1.558 / 1.555 / 1.560 MHz, peaking 0.737 / 0.737 / 0.738 dB | `model` bench at tt and slow in the clean-clone CI of commit bbf49ec; at fast design run build/M-model-fast (the CI's model bench at fast stopped) | model on the DTC extracted, the other blocks schematic |
+| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.51 / 6.26 / 8.82 ps (the linear model stands at every corner, M23: 3σ_e inside the TDC's half-window and the time-domain lane within 1 dB on the same quantity; an estimate from `.noise` and the ring's impulse sensitivity) | the same runs: the CI at tt and slow, build/M-model-fast at fast | model estimate on the DTC extracted, the other blocks schematic |
+| random jitter at slow, the project's own row jitter_slow (≤ 15 ps, the locked jitter row at one corner: the bias-filter fault's row) | 6.26 ps; with the fault bias_filter_bypassed 31.14 ps (the bias line 30.51 ps), caught | `model` bench at slow and the fault's rerun, the clean-clone CI of commit bbf49ec | model estimate on the DTC extracted, the other blocks schematic |
+| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −32.71 / −35.30 / −42.18 dBc, each at FCW 17 + 2^−16 (fast: build/M-model-fast); before this change, on the schematic DTC's transfer: −39.6 / −33.4 / −40.3 dBc. The held channel is sensitive: on the tt blocks of runs/model-m23.txt it read −34.0 to −47.8 dBc with every band moved by −0.14 to +0.07 % (a script on the model that is not committed) | the CI at tt and slow, build/M-model-fast at fast (the DTC's extracted transfer, section 5.4) | model on the DTC extracted, the other blocks schematic |
+| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 4,998 / 5,159 / 4,715 cycles | the CI at tt and slow, build/M-model-fast at fast | model |
+| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met at any corner**: 0.699 / 1.205 / 0.923 dB (read from the in-loop lane, design review V20; signoff/pending: tdc_floor); before this change, on the schematic DTC: 0.46 / 0.93 / 1.19 dB, met at tt only | the CI at tt and slow, build/M-model-fast at fast | model |
+| logic bench (0 failed checks) | 0 failed checks (the cases of section 5.3: 77 checks planned in 17 cases by tests/logic/cases.py's PLAN; the CI record holds the count of failures only); with the fault lms_sign_inverted `failures = 9`, caught | `logic` bench and its fault in the clean-clone CI of commit bbf49ec | RTL against the cycle model |
+| S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 52 events, loop gain 0.587 to 2.281, bandwidth 0.498 to 3.434 MHz; peaking 1.09 dB met (the band records under trap; the same as CI 081c736 and design run build/D4-drift-tt; doc/notes/drift-hop-fine-gain.md, doc/notes/dco-s1-fine-gain.md) | `drift` bench at tt in the clean-clone CI of commit bbf49ec | model on schematic band records |
+| bias start-up release, the project's own rows (injecting device ≤ 1e−4 of the core current; VBN within 0.01 % of its value without the start-up; sense ≥ 2 × its pull-up), at −40 and 125 °C and 1.71 and 1.89 V | injecting device at most 6.38e−7 of the core current and VBN within 0.00023 %, at **tt only** with 4 fixed seeds (a sampled row that names no corners runs at tt alone: 16 values each, design review V46; their twins at every corner are the next row); the sense 8.85 to 31.73 times its pull-up at every corner | `bias_release` bench in the clean-clone CI of commit bbf49ec (44 values) | schematic |
+| bias start-up release at every corner, the project's twin rows without samples, bias_release_inject_corners and bias_release_vbn_corners (the same limits), at −40 and 125 °C and 1.71 and 1.89 V | injecting device at most 7.52e−7 of the core current (fast, 125 °C, 1.89 V; 12 values from 1.30e−11 to 7.52e−7) and VBN within 0.00023 % (tt, 125 °C, 1.89 V; 12 values from 0 to 0.00023 %); design run build/M-biasrel read the same (runs/bias-release-corners.txt) | the same bench and CI run | schematic |
+| bias start-up from a supply ramp, the project's own row at every corner (VBN within 1 % of its final value ≤ 25 µs) | 15.6 / 18.8 / 13.2 µs; at −40 and 125 °C 13.8 to 18.8 µs (runs/fault-bias-start.txt); with the fault bias_startup_wrong_node 60 µs (not started) at every corner, caught | `bias_startup` bench and its fault in the clean-clone CI of commit bbf49ec | schematic |
+| logic reset (0 unknown outputs) | 0 | `logic_reset` in the clean-clone CI of commit bbf49ec (`make logic-reset`, Icarus) | RTL |
+| flow (violations, setup and hold slack) | not yet: the OpenROAD flow is a later part, and in the clean-clone CI of commit bbf49ec the three rows failed for want of a flow bench (signoff/pending). The design review's own run of the stock flow to global routing with a 5 % derate (V32, not a flow of this project) gave setup slack −26.4 ns at ss_100C_1v60 and −3.35 ns at tt | design review V32 | - |
 
 The jitter by source at 900 MHz (FCW 17.99) and loop gain 0.70, 10 kHz to 25 MHz, is given in the table below (ps
-rms). It is **not a figure of CI 081c736**, whose record holds the row's total only: it is the model of
-runs/model-m23.txt (2026-12-21, on a working tree of commit 5772df3 with uncommitted changes beside it, an older tree
-than 081c736's). At slow it is the model bench's own design run build/m23-slow; at tt and fast it is an offline rerun
-of the model alone (`python3 -m maaedgepredictclock.modelbench --blocks`) on the blocks.json that the design runs
-build/m23-tt and build/m23-fast measured, since those two runs had started with the model before its M23 change. Its
-totals equal the jitter row of CI 453cb9d; CI 081c736's row reads 8.51 / 6.26 / 8.82 ps.
+rms), from the model bench's own print in its run folders (runs/ci-bbf49ec.txt holds the rows' totals only): at tt and
+slow the clean-clone CI of commit bbf49ec, at fast design run build/M-model-fast (the model on the DTC extracted, the
+other blocks schematic).
 
 | source | tt | slow | fast |
 |---|---|---|---|
-| ring (`.noise` and the ISF, at the ring's measured frequency) | 6.714 | 5.274 | 7.517 |
+| ring (`.noise` and the ISF, at the ring's measured frequency) | 6.711 | 5.269 | 7.518 |
 | ΣΔ's DCO quantization (M14) | 4.580 | 2.086 | 3.920 |
-| TDC quantization | 1.668 | 2.121 | 1.405 |
-| the loop filter's truncation below OTW's Q.4 (M14t, design review V29) | 1.560 | 1.217 | 1.411 |
-| bias line | 0.985 | 0.808 | 1.158 |
-| LMS wander | 0.623 | 0.500 | 0.716 |
-| dither residue | 0.137 | 0.198 | 0.226 |
-| reference buffer and DTC | 0.084 | 0.107 | 0.075 |
-| total, linear (stands? the lane against the linear figure) | 8.524 (yes: +0.403 dB) | 6.253 (yes: +0.440 dB) | 8.818 (yes: +0.112 dB) |
+| TDC quantization | 1.689 | 2.153 | 1.406 |
+| the loop filter's truncation below OTW's Q.4 (M14t, design review V29) | 1.520 | 1.226 | 1.391 |
+| bias line | 0.984 | 0.807 | 1.158 |
+| LMS wander | 0.567 | 0.543 | 0.767 |
+| dither residue | 0.082 | 0.107 | 0.115 |
+| reference buffer and DTC | 0.087 | 0.111 | 0.089 |
+| total, linear (stands? the lane against the linear figure) | 8.513 (yes: +0.569 dB) | 6.262 (yes: +0.519 dB) | 8.817 (yes: +0.216 dB) |
 
-Random jitter and phase noise are estimates from simulated sensitivities and device noise (section 5.4); no
-figure here comes from a noiseless run as jitter. The DCO's own L(1 MHz) is −100.1 / −102.2 / −98.9 dBc/Hz at the
-code nearest 900 MHz (the model bench's design runs build/mi-C of runs/model-rebuilt-isf.txt, before the DCO decks
-moved to trap; −100.04 / −102.10 / −98.85 in runs/model-m23.txt), against the plan's −99 dBc/Hz, and its flicker part
-is above its thermal part at 1 MHz at every corner, so its flicker corner is above 1 MHz against the plan's 100 kHz.
-Design review V26 traced that flicker at fast, code 140, to the fine DAC's reference chain: −98.7 dBc/Hz at 1 MHz
-from the DAC path, −111.3 from the starving array, −115.3 from the bias line and about −123 from the ring inverters
-(the review's `.noise` of the starving current into a held VSN, not a bench of this project; signoff/pending:
-dco_noise).
+Random jitter and phase noise are estimates from simulated sensitivities and device noise (section 5.4); no figure
+here comes from a noiseless run as jitter. The DCO's own L(1 MHz) is −100.1 / −102.2 / −98.9 dBc/Hz at the code
+nearest 900 MHz (the model bench's design runs build/mi-C of runs/model-rebuilt-isf.txt, before the DCO decks moved to
+trap; −100.04 / −102.10 / −98.85 in runs/model-m23.txt, and the same in the clean-clone CI of commit bbf49ec at tt and
+slow and in build/M-model-fast at fast), against the plan's −99 dBc/Hz, and its flicker part is above its thermal part
+at 1 MHz at every corner, so its flicker corner is above 1 MHz against the plan's 100 kHz. Design review V26 traced
+that flicker at fast, code 140, to the fine DAC's reference chain: −98.7 dBc/Hz at 1 MHz from the DAC path, −111.3
+from the starving array, −115.3 from the bias line and about −123 from the ring inverters (the review's `.noise` of
+the starving current into a held VSN, not a bench of this project; signoff/pending: dco_noise).
 
 ![Phase noise by source at 900 MHz, slow](doc/img/phase_noise.png)
 
 The phase-noise plot is the model's at slow and loop gain 0.70, each source through its transfer function. It was
 drawn by `make phase-noise BLOCKS=…` on the blocks.json of the model bench's design run build/mi-slow
-(runs/model-rebuilt-isf.txt, 2026-12-21, schematic blocks), an older run than CI 081c736's: before the DCO decks moved
+(runs/model-rebuilt-isf.txt, 2026-12-21, schematic blocks), an older run than the CIs of commits 081c736 and bbf49ec:
+on the schematic DTC, before the DCO decks moved
 to trap (design review V24) and before the model carried the filter's truncation (M14t), so that source is not in it.
 
 ![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
 
 The tuning curves are the dco bench's at tt in the clean-clone CI of commit 78420f2 (schematic; drawn by
 `python3 -m maaedgepredictclock.plots tuning` from its run.log): every band at fine codes 0 and 255. The dco bench's
-figures in CI 081c736 are the same to the digit.
+figures in the CIs of commits 081c736 and bbf49ec are the same to the digit.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
@@ -440,8 +449,9 @@ PNG was drawn with the spine-driver change (commit 5e5b7f1), the cell as it now 
 capacitance-only extraction, and four rows at every corner on the extracted cell, the locked range_drawn and three
 of the project's own (design review V38 to V40). Its checks and rows are given in the table below, from design run
 build/M-dtc of this change, extracted: the sign-off run of signoff/dtc.toml on this tree (its spec/values.csv and
-spec/table.md, drc and cells folders). Its fault's figures are given after the table; the verdict of
-signoff/dtc.toml on this tree, fault included, is the clean-clone CI's (`CI-FIGURE`).
+spec/table.md, drc and cells folders). Its fault's figures are given after the table. The clean-clone CI of commit
+bbf49ec (runs/ci-bbf49ec.txt, extracted) gave SIGNOFF PASS for signoff/dtc.toml, its fault caught, with every figure
+of the table the same (section 3).
 
 | check or row | result (design run build/M-dtc of this change, extracted) |
 |---|---|
@@ -503,7 +513,8 @@ shield and rails add 12 fF, so it settles 0.09 to 0.22 ns later than with the sp
 The loop's dtc bench (benches/dtc.sp, section 4.7) on this cell at slow, with mismatch samples 1 and 2 (design run
 build/E-pll-dtc-slow, `signoff sim signoff/pll.toml dtc --corner slow --samples 2`, runs/dtc-spine-drivers.txt,
 extracted) gives the figures in the table below; samples 3 to 8 of dtc_inl and the tt and fast runs were not made
-there, and are the clean-clone CI's of this change (`CI-FIGURE`, section 3).
+there. The clean-clone CI of commit bbf49ec made them all (section 3): range 4,966.62 / 6,295.23 / 3,956.79 ps, the
+step at slow 24.977 ps and the INL of samples 1 to 8 5.96 to 8.28 ps (samples 1 and 2 the same as below), extracted.
 
 | figure at slow | plain run | sample 1 | sample 2 |
 |---|---|---|---|
@@ -531,27 +542,33 @@ latch_margin −1 ns at slow (build/B-dtc, runs/dtc-select-drivers.txt); all ext
 
 Every row is judged by `signoff run signoff/pll.toml` at every corner that it names. Every bench of it that holds the
 DTC simulates the drawn cell's capacitance-only extraction, the other blocks their schematics (section 4.7). The
-benches and their CPU at the slow corner are given in the table below. The clean-clone CI of this change gives each
-bench's CPU on the extracted DTC (`CI-FIGURE`); the figures beside it are those of runs before this change, on the
-schematic DTC, and name their runs.
+benches and their CPU at the slow corner (tt and fast beside it) in the clean-clone CI of commit bbf49ec
+(runs/ci-bbf49ec.txt) are given in the table below: the loop and settle benches' ngspice CPU (`cpu_s`, the record's
+header), the model bench's (`blk_cpu_s`, its command log), and for the deck benches, whose logs print no CPU, the
+wall of each run from its run folder's file times (report.json gives each check's seconds, not each run's). That CI
+ran beside four design runs of the loop and settle benches for its first 45 minutes (and beside a signoff/dtc.toml run
+for its first 4), so its times are upper bounds for the commit alone; the loop, settle and dtc runs fell mostly in
+those minutes. The figures of older runs name them.
 
 | bench | made of | rows | CPU a run at slow | budget |
 |---|---|---|---|---|
-| loop | its own calibration, a 2-cycle pilot, one 16-cycle main run (18 full-deck cycles), one ngspice at a time | lock_tt, lock_corners, count, correction_sign, power, model_agreement, and the project's own loop_code_trend | `CI-FIGURE`; on the schematic DTC 3,169 s of ngspice (tt 3,911 s, fast 4,191 s; the clean-clone CI of commit 081c736, runs/ci-081c736.txt; that of commit 453cb9d 3,414 / 3,951 / 4,452 s, runs/ci-453cb9d.txt; a design run at fast beside two others 3,553 s, runs/loop-16-cycles.txt) | 4,000 s: over at fast on the schematic DTC |
-| settle | its own calibration (with the counter's fit), no pilot, 36 cycles from 0.05 UI on the side of the standing error and a preset 300 ppm off, one ngspice at a time | settle, and the project's own settle_windows and settle_end_phase | `CI-FIGURE`; with its 2-cycle pilot on the schematic DTC 3,790 s of ngspice (tt 4,239 s, fast 4,653 s; the clean-clone CI of commit 081c736; that of commit 453cb9d 4,097 / 4,554 / 4,950 s) | 4,000 s: over at tt and fast on the schematic DTC |
-| dtc | the extracted cell: 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | `CI-FIGURE`; the plain run and samples 1 and 2 side by side 1,413.4 s of user CPU, 283 s of wall for the plain run and 566 s for each sample (design run build/E-pll-dtc-slow, runs/dtc-spine-drivers.txt, extracted); on the schematic 216 to 274 s plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: a sample over on the schematic |
-| dco | every band at two fine codes, a band step, a supply-ramp start | dco_low, dco_high, band_overlap | 222 s at slow (tt 213 s, fast 908 s, its supply-ramp start 582 s of it: runs/dco-cpu-fast.txt) | 300 s: over at fast |
-| model | the block measurement (section 5.4), then the model, one ngspice at a time | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor, and the project's own jitter_slow | `CI-FIGURE`; the block measurement at slow on the DTC as first drawn 237 s of ngspice (240 s with the bias-filter fault; runs/fault-bias-filter.txt); on the schematic DTC 538 s of ngspice (tt 596 s, fast 748 s; the clean-clone CI of commit 081c736; design runs 650 / 676 / 868 s at tt / slow / fast, runs/model-cpu.txt) | 900 s |
-| logic | cocotb + Icarus, 17 cases around the cycle model | logic_bench | 127 s, no corners (CI of commit 0b78142) | 5 min |
-| logic_reset | Icarus, pll_top | logic_reset | a few seconds, no corners | 1 min |
-| drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; one after the other), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 406 s of CPU at tt (371 s of ngspice; design run build/D4-drift-tt, runs/loop-cycle-budget.txt; its rows are at tt only), the model about 33 s | 600 s |
-| bias_release | two `.op` runs of the bias cell a point, as built and with the start-up's injecting device's drain tied to its source | bias_release_inject and bias_release_vbn (4 seeds, at tt: a sampled row that names no corners runs at tt), their twins bias_release_inject_corners and bias_release_vbn_corners without samples at every corner (design review V46), bias_release_sense (the project's own) | about 20 s at slow for its 4 supply and temperature ends and 4 seeds (runs/dco-bias-rebuild.txt) | none in the plan's section 7 |
-| bias_startup | a 10 µs supply ramp of the bias alone with the DCO's loads | bias_start_vbn (the project's own) | 3 to 4.5 s a corner (runs/fault-bias-start.txt) | 30 s |
+| loop | its own calibration, a 2-cycle pilot, one 16-cycle main run (18 full-deck cycles), one ngspice at a time | lock_tt, lock_corners, count, correction_sign, power, model_agreement, and the project's own loop_code_trend | 1,796 s of ngspice (tt 2,096 s, fast 2,415 s); before this change, on the schematic DTC, 3,169 s (tt 3,911 s, fast 4,191 s; the clean-clone CI of commit 081c736, runs/ci-081c736.txt) | 4,000 s: met at every corner |
+| settle | its own calibration (with the counter's fit), no pilot, 36 cycles from 0.05 UI on the side of the standing error and a preset 300 ppm off, one ngspice at a time | settle, and the project's own settle_windows and settle_end_phase | 2,107 s of ngspice (tt 2,287 s, fast 2,540 s); before this change, with its 2-cycle pilot on the schematic DTC, 3,790 s (tt 4,239 s, fast 4,653 s; the clean-clone CI of commit 081c736) | 4,000 s: met at every corner |
+| dtc | the extracted cell: 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | the plain run 225 s of wall (tt 229 s, fast 258 s); the eight samples at slow, two at a time, 433 to 857 s of wall each (samples 1 and 2 857 and 794 s, 7 and 8 462 and 433 s); no CPU figure; before: the plain run and samples 1 and 2 side by side 1,413.4 s of user CPU, 283 s of wall plain and 566 s a sample (design run build/E-pll-dtc-slow, runs/dtc-spine-drivers.txt, extracted); on the schematic 216 to 274 s of CPU plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: the plain runs within it, every sample over, as wall |
+| dco | every band at two fine codes, a band step, a supply-ramp start | dco_low, dco_high, band_overlap | 88 s of wall (tt 93 s, fast 302 s); no CPU figure; before: 222 s of CPU at slow (tt 213 s, fast 908 s, its supply-ramp start 582 s of it: runs/dco-cpu-fast.txt) | 300 s: within it at tt and slow as wall; at fast 302 s of wall, its CPU not recorded |
+| model | the block measurement (section 5.4), then the model, one ngspice at a time | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor, and the project's own jitter_slow | 303 s of ngspice (tt 307 s; the model itself 8.2 to 8.3 s); at fast the CI's run stopped in its DTC deck after 154.5 s of ngspice, and design run build/M-model-fast, after the fix and alone beside the CI's last minutes, took 529 s of ngspice, 540.8 s of user CPU and 544 s of wall; the fault's rerun at slow 337 s of ngspice; before this change, on the schematic DTC, 538 s (tt 596 s, fast 748 s; the clean-clone CI of commit 081c736) | 900 s: met |
+| logic | cocotb + Icarus, 17 cases around the cycle model | logic_bench | 97.9 s (`cpu_s`), no corners | 5 min: met |
+| logic_reset | Icarus, pll_top | logic_reset | under a second of wall, no corners | 1 min: met |
+| drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; one after the other), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 159 s of ngspice at tt (160 s of wall; its rows are at tt only: no slow run), the model 10.4 s; before: 406 s of CPU (371 s of ngspice; design run build/D4-drift-tt, runs/loop-cycle-budget.txt) | 600 s: met |
+| bias_release | two `.op` runs of the bias cell a point, as built and with the start-up's injecting device's drain tied to its source | bias_release_inject and bias_release_vbn (4 seeds, at tt: a sampled row that names no corners runs at tt), their twins bias_release_inject_corners and bias_release_vbn_corners without samples at every corner (design review V46), bias_release_sense (the project's own) | its 44 runs (every corner, end and seed) 13 s of wall side by side; before: about 20 s at slow for its 4 ends and 4 seeds (runs/dco-bias-rebuild.txt) | none in the plan's section 7 |
+| bias_startup | a 10 µs supply ramp of the bias alone with the DCO's loads | bias_start_vbn (the project's own) | about 1 s of wall a corner; before: 3 to 4.5 s of CPU a corner (runs/fault-bias-start.txt) | 30 s: met |
 
 `signoff run signoff/dtc.toml` judges the drawn DTC alone (section 4.9), at every corner, with two benches on the
 extracted cell: dtc (benches/dtc_drawn.sp: codes 0, 0, 255, 0 and 252, five reference cycles under a 100 ps step
 ceiling; rows range_drawn, history, latch_margin) and dnl (benches/dtc_dnl.sp: code 19, then codes 20 to 28, ten
-reference cycles; row tap_step). Its time in the clean-clone CI of this change is `CI-FIGURE`. The same
+reference cycles; row tap_step). In the clean-clone CI of commit bbf49ec it took 220 s for its spec group and 139 s
+for its fault (report.json's seconds; drc 10 s, lvs and pex 4 s each), its six runs side by side at CI's start: dtc
+192 / 175 / 216 s and dnl 204 / 189 / 209 s of wall at tt / slow / fast (the run folders' file times). The same
 configuration under the dtc bench's former 400 ps ceiling took 1,147.6 s of user CPU and 424 s of wall with three
 workers, its fault included, beside other sessions' runs (design run build/E-dtc, runs/dtc-spine-drivers.txt), and
 the dtc decks under the 100 ps ceiling 123 / 114 / 133 s of CPU at tt / slow / fast by plain ngspice (build/E-diag,
@@ -559,15 +576,16 @@ the same record). `make check` runs it before `signoff/pll.toml`.
 
 The faults are reruns too, after the benches: each is a patch whose first lines say that it is a deliberate test
 bug, applied by signoff to a copy of the tree and aimed at a short row, which it must fail at every corner that the
-row names. The four faults are given in the table below; their outcome in the clean-clone CI of this change is
-`CI-FIGURE`, and the figures beside it are those of the named design runs.
+row names. The four faults are given in the table below. In the clean-clone CI of commit bbf49ec every one was
+caught (signoff/pll.toml's three in 352 s, the model bench's rerun at slow for bias_filter_bypassed 351 s of wall;
+signoff/dtc.toml's in 139 s); the figures are that CI's where the row says so, else those of the named design runs.
 
 | fault (configuration) | the slip | row it is aimed at | figures |
 |---|---|---|---|
-| bias_startup_wrong_node (signoff/pll.toml; tests/faults/bias_startup_wrong_node.patch) | the bias start-up device MS3's drain on the NMOS diode node vn instead of the PMOS mirror gate vp | bias_start_vbn, the bias alone from a supply ramp (benches/bias_startup.sp, seconds a corner), every corner | 60 µs (not started) at every corner, against 25 µs (runs/fault-bias-start.txt, schematic) |
-| lms_sign_inverted (signoff/pll.toml; tests/faults/lms_sign_inverted.patch) | the running sign-LMS update's sign inverted in rtl/dtc_lms.sv | logic_bench (no corners) | `failures = 9` (run build/logic/r24-fault, RTL) |
-| bias_filter_bypassed (signoff/pll.toml; tests/faults/bias_filter_bypassed.patch) | the gate of MBN, the NMOS half of the bias filter resistor RN's bypass switch, on VDD instead of BYP, so RN is shorted after WAIT_BIAS too | jitter_slow, the project's own: the model's jitter at slow alone (at most 15 ps, as the locked jitter row), so that the fault reruns one model bench | the model at slow 31.14 ps against 6.28 ps without the fault (the bias line 30.51 against 0.81 ps, L(1 MHz) of the bias line −107.98 against −120.70 dBc/Hz): design runs build/F-model-slow and build/M-model-slow on commit 0d807ed with the DTC as first drawn, the model run again on their blocks.json with the DTC's transfer the straight line through its end codes (runs/fault-bias-filter.txt; model on the schematic bias and DCO) |
-| dtc_tap_wire (signoff/dtc.toml; tests/faults/dtc_tap_wire.patch) | tap wire T6 detoured on met3, 2 × 100 µm, which both rule decks and LVS pass | tap_step, every corner | 18.125 / 23.27 / 15.455 ps at tt / slow / fast (design run build/E-dtc, runs/dtc-spine-drivers.txt, extracted; build/M-dtc 18.125 and 23.27 ps at tt and slow); in the loop's dtc deck at slow on the balanced select before the latch and spine redraw it moved the INL of samples 1 and 2 from 13.11 and 7.46 to 26.07 and 23.58 ps (build/F-xdtc-slow, runs/dtc-select-balance.txt, extracted) |
+| bias_startup_wrong_node (signoff/pll.toml; tests/faults/bias_startup_wrong_node.patch) | the bias start-up device MS3's drain on the NMOS diode node vn instead of the PMOS mirror gate vp | bias_start_vbn, the bias alone from a supply ramp (benches/bias_startup.sp, seconds a corner), every corner | 60 µs (not started) at every corner, against 25 µs: the clean-clone CI of commit bbf49ec (schematic), as runs/fault-bias-start.txt |
+| lms_sign_inverted (signoff/pll.toml; tests/faults/lms_sign_inverted.patch) | the running sign-LMS update's sign inverted in rtl/dtc_lms.sv | logic_bench (no corners) | `failures = 9`: the clean-clone CI of commit bbf49ec (RTL), as run build/logic/r24-fault |
+| bias_filter_bypassed (signoff/pll.toml; tests/faults/bias_filter_bypassed.patch) | the gate of MBN, the NMOS half of the bias filter resistor RN's bypass switch, on VDD instead of BYP, so RN is shorted after WAIT_BIAS too | jitter_slow, the project's own: the model's jitter at slow alone (at most 15 ps, as the locked jitter row), so that the fault reruns one model bench | the model at slow 31.14 ps against 6.26 ps without the fault (the bias line 30.51 against 0.81 ps, L(1 MHz) of the bias line −107.98 against −120.70 dBc/Hz): the clean-clone CI of commit bbf49ec (model on the DTC extracted, the other blocks schematic); before, 31.14 against 6.28 ps in design runs build/F-model-slow and build/M-model-slow on commit 0d807ed with the DTC as first drawn, the model run again on their blocks.json with the DTC's transfer the straight line through its end codes (runs/fault-bias-filter.txt; model on the schematic bias and DCO) |
+| dtc_tap_wire (signoff/dtc.toml; tests/faults/dtc_tap_wire.patch) | tap wire T6 detoured on met3, 2 × 100 µm, which both rule decks and LVS pass | tap_step, every corner | 18.125 / 23.27 / 15.455 ps at tt / slow / fast in the clean-clone CI of commit bbf49ec (extracted), as in design run build/E-dtc (runs/dtc-spine-drivers.txt); in the loop's dtc deck at slow on the balanced select before the latch and spine redraw it moved the INL of samples 1 and 2 from 13.11 and 7.46 to 26.07 and 23.58 ps (build/F-xdtc-slow, runs/dtc-select-balance.txt, extracted) |
 
 The coarse-tap fault of the schematic DTC (one coarse tap with doubled fan-out in spice/dtc.spice) and its row
 spur_slow went with the drawn cell, since the benches no longer read spice/dtc.spice. The flow bench is a later
@@ -585,9 +603,10 @@ runs/dco-convergence.txt). The loop decks find their operating point with no pla
 by gmin stepping first and ngspice's transient operating point last (`LOOP_OPTIONS`): the transient operating point
 alone, which had served the schematic DTC, stopped with "timestep too small" on the redrawn code latch, drawn or
 schematic, where gmin stepping converged in 8 to 51 s of CPU on cut copies of the failed decks
-(doc/notes/loop-op-drawn-dtc.md). The whole benches first run on this setting in the clean-clone CI of this change.
-The analysis below is that of this change (doc/notes/loop-sigma-delta-phase.md, design review V41 to V45); the
-figures of section 3's loop rows are those of CI 081c736, read by the analysis before it.
+(doc/notes/loop-op-drawn-dtc.md). The whole benches first ran on this setting in the clean-clone CI of commit bbf49ec
+(runs/ci-bbf49ec.txt), where every loop and settle deck found its operating point at every corner. The analysis below
+is that of this change (doc/notes/loop-sigma-delta-phase.md, design review V41 to V45), and the figures of section
+3's loop and settle rows are those of that CI, read by it.
 
 1. **Calibration at the corner**, on the transistor blocks: the bias and DCO at bands 0, 4 and 8 (fine 128) give
    the bands near the target (the target lies in band 0 or 1 at every corner; the dco bench measures every band),
@@ -639,13 +658,18 @@ figures of section 3's loop rows are those of CI 081c736, read by the analysis b
    difference as a share of the 0.05 UI step (model_agreement, at most 20 %), and `dead_loop_pct`, the model's RMS
    alone, is what a loop that corrects nothing would read. On the calibration of CI 081c736 the model alone gives a
    dead loop 36.9 / 41.1 / 36.4 % at tt / slow / fast (K_DCO 706 / 463 / 784 kHz a code; model,
-   doc/notes/loop-sigma-delta-phase.md); the transistors' figures, live and opened, are `CI-FIGURE` and the
-   open-loop record's (`make open-loop`) to show.
+   doc/notes/loop-sigma-delta-phase.md). On transistors, live, the clean-clone CI of commit bbf49ec read
+   `step_error_pct` 9.55 / 20.62 / 3.91 % and `dead_loop_pct` 33.5 / 38.7 / 34.8 % (the DTC extracted, the other
+   blocks schematic): met at tt and fast, not met at slow, where both pilot samples read the TDC at zero and the main
+   run started at +0.057 UI (signoff/pending: model_agreement); opened, the record of `make open-loop` at tt reads
+   36.86 % (runs/loop_open-tt.txt, the schematic DTC, an export of commit d5bea8c), so the row tells the two apart.
 6. **Bias and drift** (design review V45): every loop deck saves VBN and VBP (`vbn_v`, `vbp_v` and their drift in µV
    a cycle, from the cycles' means). The frequency trend of CKV is printed for each group of code intervals with the
    same fine code after the same previous code (a code step kicks VBN for some 70 ns, V25), and `code_trend_ppm`,
    the largest |trend| over the groups of at least 3 cycles in ppm of the target a cycle, is the project's row
-   loop_code_trend (at most 3 ppm a cycle at every corner): `CI-FIGURE`.
+   loop_code_trend (at most 3 ppm a cycle at every corner): 1.77 / 0.26 / 2.76 ppm a cycle in the clean-clone CI of
+   commit bbf49ec, met, with VBN drifting 0.33 / 1.87 / 0.38 µV a cycle (the DTC extracted, the other blocks
+   schematic).
 
 Each bench runs its own calibration and simulates what it reports: nothing is shared between benches (design
 review V35). `python3 -m maaedgepredictclock.loopbench reread RUN_DIR MODE` reads a run's figures again from its
@@ -675,15 +699,18 @@ are these:
 - settle_end_phase (the project's, at most 1 step): the largest |φ| that the detector reads over the last 8 cycles,
   in TDC steps of the run's own step (its mean printed too).
 
-The figures of the three rows are `CI-FIGURE`. On this loop filter (α = 5/64, β = 2^−11, latency 3) a preset 300 ppm
-off holds a standing phase error of about 0.069 UI that decays over the slow pole near β/α = 1/160 a cycle: the
-model (model.run_loop at each corner's settle calibration of CI 081c736) gives the last 8 cycles' largest |φ| as
-2.09 / 2.37 / 2.90 TDC steps at tt / slow / fast after 36 cycles and 1.18 / 0.95 / 1.03 after 200
-(doc/notes/loop-sigma-delta-phase.md, model), so settle_end_phase is not expected to be met within 36 cycles; what
-would meet it (an integrator preloaded with the preset's error, a gear with a larger β while settling, or a run of
-some 200 cycles) is not built. `make open-loop CORNER=…` records the loop bench's runs and the settling run with the
-loop opened (the hold bit set), in `runs/`; no row reads them. `make loop-full CORNER=…` runs the whole transistor
-loop from a 0.1 UI phase error for 60 cycles, recorded in `runs/`.
+In the clean-clone CI of commit bbf49ec (runs/ci-bbf49ec.txt; behavioural oscillator and counter, the DTC extracted,
+the rest schematic) settle read 13.74 / 22.77 / 21.03 ppm at tt / slow / fast, met; settle_windows 56.94 / 2.65 /
+35.68 ppm, met at slow only; and settle_end_phase 2.68 / 2.21 / 2.94 TDC steps, missed at every corner. Both project
+rows are in `signoff/pending`; the main run printed its own TDC step as 29.53 / 37.65 / 23.63 ps. On this loop filter
+(α = 5/64, β = 2^−11, latency 3) a preset 300 ppm off holds a standing phase error of about 0.069 UI that decays over
+the slow pole near β/α = 1/160 a cycle: the model (model.run_loop at each corner's settle calibration of CI 081c736)
+gives the last 8 cycles' largest |φ| as 2.09 / 2.37 / 2.90 TDC steps at tt / slow / fast after 36 cycles and 1.18 /
+0.95 / 1.03 after 200 (doc/notes/loop-sigma-delta-phase.md, model), so settle_end_phase was not expected to be met
+within 36 cycles; what would meet it (an integrator preloaded with the preset's error, a gear with a larger β while
+settling, or a run of some 200 cycles) is not built. `make open-loop CORNER=…` records the loop bench's runs and the
+settling run with the loop opened (the hold bit set), in `runs/`; no row reads them. `make loop-full CORNER=…` runs
+the whole transistor loop from a 0.1 UI phase error for 60 cycles, recorded in `runs/`.
 
 ### 5.3 The logic bench
 
@@ -713,8 +740,8 @@ The figures of each corner are given in the table below (typed from the committe
 The cases and their results are given in the table below, from design run build/logic/r23 on the logic as it landed
 (doc/notes/logic-bench-first-runs.md; the run's own output is not kept in runs/, and two logic commits, b397ec9 and
 4abed62, came after it). Limits are counts of cycles and every random draw has a fixed seed. The bench prints each
-check with its figure and last `failures = N`; the clean-clone CI of commit 081c736 records `failures = 0`
-(runs/ci-081c736.txt), not the per-case figures, and the 77 checks of the 17 cases are the plan of
+check with its figure and last `failures = N`; the clean-clone CI of commit bbf49ec records `failures = 0`
+(runs/ci-bbf49ec.txt; 081c736's the same), not the per-case figures, and the 77 checks of the 17 cases are the plan of
 tests/logic/cases.py (PLAN), not a run's count.
 
 | case | review | checks | result |
@@ -745,36 +772,37 @@ and then runs the model of section 4.8. The measurements are these.
 | block | what is simulated | figure |
 |---|---|---|
 | DCO | bias and DCO, every band at fine 32 and 224 | f32, f224 of each band |
-| DTC | FREF_P rise to FREF_DLY rise through ref_buf, snap as the load, a code a reference cycle: a warm-up cycle, code 252 (every tap's time), one cycle at code 8 so that the latch's history after code 252 is not read (doc/notes/dtc-history-model.md), and codes 8 to 12 | the transfer over one 450 MHz period, reconstructed from the tap times, one offset per tree and tap 2's fine weights |
+| DTC | FREF_P rise to FREF_DLY rise through ref_buf, snap as the load, a code a reference cycle: a warm-up cycle at code 0 (where every other DTC deck finds its operating point: at fast the redrawn cell's operating point at code 252 was not found in the clean-clone CI of commit bbf49ec; commit 8896df8), code 252 (every tap's time), one cycle at code 8 so that the latch's history after code 252 is not read (doc/notes/dtc-history-model.md), and codes 8 to 12 | the transfer over one 450 MHz period, reconstructed from the tap times, one offset per tree and tap 2's fine weights |
 | TDC | the eight stages after one START rise | the step τ, the slope of the stages' crossings |
 | ring noise | `.noise` of N1's short-circuit current at 12 bias points over one cycle; 24 charge kicks of 2 fC against a twin run without them, fitted by a Fourier series | ISF, S_φ = 3/ω²·[mean(Γ²·S_white) + \|mean(Γ·√S_flicker)\|²], L(1 MHz) |
 | bias line | df/dVBN and df/dVBP by ±2 mV; `.noise` of the bias cell and filters loaded by the DCO, each kit res_xhigh_po (RN, RP) stood in by a linear resistor of its operating-point value, since the kit's body resistor is behavioural and noiseless in ngspice (doc/notes/model-resistor-noise.md) | S_φ = S_f/f² |
 | reference path | each stage of ref_buf and the DTC's path at its edge's bias point: `.noise` over slew | time jitter at the output scale |
 
 The decks run one after the other, one ngspice process of one thread (blocks.NGSPICE_AT_ONCE = 1;
-tests/test_blocks.py, doc/notes/model-bench-cpu.md): 650 / 676 / 868 s of ngspice CPU at tt / slow / fast in its
-design runs (runs/model-cpu.txt), 596 / 538 / 748 s in the clean-clone CI of commit 081c736 (runs/ci-081c736.txt).
-Its block figures by corner on the rebuilt bias and DCO are given in the table below, from older design runs than
-that CI's (`signoff sim signoff/pll.toml model --corner C --out build/mi-C`, 2026-12-21, runs/model-rebuilt-isf.txt,
-schematic, with the ISF kicks placed at the held-bias deck's own frequency, doc/notes/model-isf-kick-phases.md); the
-CI record holds the rows' figures only, not the blocks'.
+tests/test_blocks.py, doc/notes/model-bench-cpu.md): 307 / 303 s of ngspice CPU at tt / slow in the clean-clone CI
+of commit bbf49ec (runs/ci-bbf49ec.txt), where the run at fast stopped in its DTC deck after 154.5 s, and 529 s at
+fast in design run build/M-model-fast after the fix; before this change, on the schematic DTC, 596 / 538 / 748 s (the
+clean-clone CI of commit 081c736, runs/ci-081c736.txt). Its block figures by corner are given in the table below, from
+the model bench's own print in the run folders of that CI at tt and slow and from build/M-model-fast at fast (the DTC
+extracted, the other blocks schematic; runs/ci-bbf49ec.txt holds the rows' figures only, not the blocks').
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| DCO range | 312.1 to 1002.0 MHz | 299.9 to 948.3 MHz | 345.3 to 1036.7 MHz |
-| band and fine code at 900 MHz | 0, 107 | 0, 102 | 1, 154 |
-| DTC step, D(0) | 19.74 ps, 693.5 ps | 24.67 ps, 916.1 ps | 15.87 ps, 511.6 ps |
+| DCO range | 312.3 to 1003.5 MHz | 300.2 to 949.7 MHz | 345.6 to 1040.2 MHz |
+| band and fine code at 900 MHz | 0, 106 | 0, 99 | 1, 151 |
+| DTC step, D(0) | 19.69 ps, 864.8 ps | 24.95 ps, 1,139.9 ps | 15.68 ps, 638.1 ps |
 | TDC step | 28.86 ps | 37.02 ps | 23.00 ps |
-| ISF rms / dc | 1.618 / −0.981 | 1.315 / −0.646 | 1.788 / −1.002 |
-| L(1 MHz), ring (thermal, flicker) | −100.1 dBc/Hz (−104.5, −102.0) | −102.2 dBc/Hz (−106.2, −104.4) | −98.9 dBc/Hz (−104.7, −100.2) |
-| bias line at 1 MHz | −120.5 dBc/Hz | −120.6 dBc/Hz | −119.7 dBc/Hz |
-| df/dVBN | 2,964 MHz/V | 1,774 MHz/V | 3,729 MHz/V |
-| CPU of ngspice | 749 s | 925 s | 1,045 s |
+| ISF rms / dc | 1.590 / −0.980 | 1.362 / −0.637 | 1.915 / −1.098 |
+| L(1 MHz), ring (thermal, flicker) | −100.0 dBc/Hz (−104.5, −101.9) | −102.1 dBc/Hz (−106.0, −104.4) | −98.9 dBc/Hz (−104.7, −100.1) |
+| bias line at 1 MHz | −120.5 dBc/Hz | −120.7 dBc/Hz | −119.8 dBc/Hz |
+| df/dVBN | 2,959 MHz/V | 1,779 MHz/V | 3,718 MHz/V |
+| CPU of ngspice | 307 s | 303 s | 529 s |
 
 The ring's flicker part is above its thermal part at 1 MHz at every corner, so its flicker corner is above 1 MHz,
-against the plan's 100 kHz (signoff/pending: dco_noise). The table's figures are those of the runs of
-runs/model-rebuilt-isf.txt, before the DCO decks moved to trap (design review V24); the bench's figures under trap and
-its CPU now (650 / 676 / 868 s, within its 900 s) are in runs/model-m23.txt and runs/model-cpu.txt.
+against the plan's 100 kHz (signoff/pending: dco_noise). On the drawn DTC's extraction D(0) reads 171 / 224 / 127 ps
+later at tt / slow / fast than in the model bench's older design runs on the schematic DTC as it then was (693.5 /
+916.1 / 511.6 ps, build/mi-C, runs/model-rebuilt-isf.txt, before the DCO decks moved to trap, design review V24), and
+the step within 0.3 ps of theirs.
 
 Under the coarse-tap fault of the schematic DTC (tap T6 with a second copy of its load; a fault that went with the
 drawn cell in this change, section 5.1) the measured transfer at slow moved by under 0.6 ps at codes 0 to 20 and
@@ -802,13 +830,15 @@ run it names.
 
 `make check` is what `.ci/run` calls. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off; a last
 line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off. `make check`
-took 5,629 s (93.8 min) and 37,226 s of CPU on a clean clone on 8 cores, alone on the machine (the clean-clone CI of
-commit 081c736, runs/ci-081c736.txt). `make test` took 66 s there with 8 jobs (275 passed), and 39 s with
-`TEST_JOBS=2` (runs/make-times.txt). The loop bench that `make loop` runs took 3,911 s of ngspice CPU at tt, one
-ngspice at a time, in that CI run; its design run build/L4-loop-tt, started through `signoff sim` beside five to
-nine other simulations, took 4,844 s (81 min) of wall and 3,867 s of user CPU (runs/loop-cycle-budget.txt). In
-`make loop` a missed row is printed as its figure, and a bench that gives no figure or a plot that is not drawn
-fails it.
+took 3,784 s (63.1 min) and 21,364 s user + 121 s sys of CPU on a clean clone on 8 cores in the clean-clone CI of
+commit bbf49ec (runs/ci-bbf49ec.txt), which ran beside four other simulations for its first 45 minutes, so its time is
+an upper bound: within the plan's 80 minutes and 36,000 s, and over the specification's 30 minutes; the previous best
+was 5,527 s (commit c802f36, runs/ci-c802f36.txt). That CI exited 2 (section 3). `make test` took 26 s there with 8
+jobs (287 passed), and 39 s with `TEST_JOBS=2` before this change (runs/make-times.txt). The loop bench that `make
+loop` runs took 2,096 s of ngspice CPU at tt, one ngspice at a time, in that CI run; before this change, on the
+schematic DTC, its design run build/L4-loop-tt, started through `signoff sim` beside five to nine other simulations,
+took 4,844 s (81 min) of wall and 3,867 s of user CPU (runs/loop-cycle-budget.txt). In `make loop` a missed row is
+printed as its figure, and a bench that gives no figure or a plot that is not drawn fails it.
 
 Other targets: `make all` (netlists, layout and cosim: 11.3 s from an empty build/, runs/make-times.txt), `make
 netlists`, `make layout` (the drawn DTC, build/layout/dtc.gds), `make layout-png`, `make cosim`, `make bench-NAME
