@@ -583,7 +583,7 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
        DTC row met (dtc_range 4,966.62 / 6,295.23 / 3,956.79 ps, dtc_step 24.977 ps at slow, dtc_inl 5.96 to 8.28 ps
        over 8 samples), and every loop and settle deck found its operating point; the verdict SIGNOFF FAIL on rows of
        V41 and V43 and on the model bench's stop at fast (its DTC deck found no operating point at code 252; fixed
-       by a code-0 warm-up cycle, commit 8896df8, design run build/M-model-fast).
+       by a code-0 warm-up cycle, commit 8896df8, design run build/M-model-fast (runs/model-fast-8896df8.txt)).
 
 Review of the drawn DTC and the one-solver landings (V37 to V47)
 ----------------------------------------------------------------

@@ -20,7 +20,7 @@ The DTC is drawn (`layout/`, section 4.9) and signed off alone by `signoff/dtc.t
 change every bench of `signoff/pll.toml` that holds the DTC simulates that extraction too, the other blocks their
 schematics (xschem netlists with estimated wire loads). Section 3's figures are those of this change's clean-clone
 CI, of commit bbf49ec (runs/ci-bbf49ec.txt), on that extraction, and the model's at fast those of design run
-build/M-model-fast, since that CI's model bench stopped at fast; the figures of the clean-clone CI of commit 081c736
+build/M-model-fast (runs/model-fast-8896df8.txt), since that CI's model bench stopped at fast; the figures of the clean-clone CI of commit 081c736
 that section 3 keeps are of the schematic DTC (its estimated wire loads are in `spice/dtc_wires.spice`). The
 model's figures rest on block measurements of those netlists at each corner.
 
