@@ -47,25 +47,24 @@ include rtl/rtl.mk
 #:                        66 s with 8 jobs (275 passed, the clean-clone CI of commit 081c736, runs/ci-081c736.txt);
 #:                        39 s with TEST_JOBS=2 (275 passed, runs/make-times.txt)
 #:   check                all and test, then signoff run on signoff/dtc.toml and signoff/pll.toml, whole (what CI runs)
-#:                        5,629 s (93.8 min) and 37,226 s of CPU on 8 cores, alone on the machine (the clean-clone
-#:                        CI of commit 081c736, runs/ci-081c736.txt); only a last line of SIGNOFF PASS is signed off
+#:                        3,212 s (53.5 min) and 21,169 s of CPU on 8 cores, alone on the machine (the clean-clone
+#:                        CI of commit 8896df8, runs/ci-8896df8.txt); only a last line of SIGNOFF PASS is signed off
 #:   bench-NAME CORNER=C  all and signoff: one bench of signoff/pll.toml at one corner
-#:                        CPU at slow (runs/cpu-slow.txt): loop 3,169 s and settle 3,790 s of ngspice (CI of commit
-#:                        081c736), model 676 s, dco 222 s, dtc 216 to 274 s plain, r2_timing 763 s, retime_tb 237 s,
+#:                        CPU at slow: loop 1,662 s, settle 2,036 s and the model's blocks 327 s of ngspice (CI of
+#:                        commit 8896df8, runs/ci-8896df8.txt); from runs/cpu-slow.txt dco 222 s, r2_timing 763 s, retime_tb 237 s,
 #:                        snap_tb 234 s, cnt_tb 229 s, tdc_tb 196 s, ref_buf_tb 13.7 s, bias_tb 3.7 s
 #:
 #: Recorded runs (each writes its record into runs/; start the long ones with nohup)
 #:   loop CORNER=tt       all, signoff and matplotlib: the loop bench, its figures and doc/img/lock_transient.png
-#:                        3,911 s of ngspice CPU at tt, one ngspice at a time (the loop bench in the clean-clone CI of
-#:                        commit 081c736); 4,844 s beside 5 to 9 other simulations (design run build/L4-loop-tt,
-#:                        runs/loop-cycle-budget.txt)
+#:                        2,005 s of ngspice CPU at tt, one ngspice at a time (the loop bench in the clean-clone CI of
+#:                        commit 8896df8, runs/ci-8896df8.txt); make loop itself was not run in this change
 #:   loop-full CORNER=tt  all and signoff: the whole transistor loop for 60 cycles from a 0.1 UI phase error
 #:                        never completed: stopped by hand after 51 min, its calibration and two placing runs (1,329 s
 #:                        of ngspice CPU) on an older loop bench (runs/loop-full-tt.txt)
 #:   settle CORNER=tt     all and signoff: the settling run (behavioural DCO and counter)
-#:                        4,239 s of ngspice CPU at tt (the settle bench in the clean-clone CI of commit 081c736)
+#:                        2,257 s of ngspice CPU at tt (the settle bench in the clean-clone CI of commit 8896df8)
 #:   open-loop CORNER=tt  all and signoff: loop_open and settle_open side by side, the hold bit set
-#:                        3,123 s and 3,625 s at tt (runs/loop_open-tt.txt, runs/settle_open-tt.txt)
+#:                        1,721 s and 1,706 s of user CPU at tt on the schematic DTC (runs/loop_open-tt.txt, runs/settle_open-tt.txt)
 #:   startup-sweep        all and signoff: the bias start-up at ss -40 C and ff 125 C
 #:                        2.5 s and 2.2 s (runs/startup-sweep.txt)
 #:   dco-convergence      all and signoff: the DCO's step-halving test at tt, slow and fast side by side

@@ -19,8 +19,7 @@ closed-loop benches, the phase-domain model and the logic bench's cycle model Py
 The DTC is drawn (`layout/`, section 4.9) and signed off alone by `signoff/dtc.toml` on its extraction; in this
 change every bench of `signoff/pll.toml` that holds the DTC simulates that extraction too, the other blocks their
 schematics (xschem netlists with estimated wire loads). Section 3's figures are those of this change's clean-clone
-CI, of commit bbf49ec (runs/ci-bbf49ec.txt), on that extraction, and the model's at fast those of design run
-build/M-model-fast (runs/model-fast-8896df8.txt), since that CI's model bench stopped at fast; the figures of the clean-clone CI of commit 081c736
+CIs, of commits bbf49ec and 8896df8 (runs/ci-bbf49ec.txt, runs/ci-8896df8.txt), on that extraction; the figures of the clean-clone CI of commit 081c736
 that section 3 keeps are of the schematic DTC (its estimated wire loads are in `spice/dtc_wires.spice`). The
 model's figures rest on block measurements of those netlists at each corner.
 
@@ -40,25 +39,23 @@ model's figures rest on block measurements of those netlists at each corner.
 
 ## 3. Results
 
-The table below gives every row of the specification that has a figure, with the run that made it and its kind. Unless
-a row names another run, its figures are those of the clean-clone CI of commit bbf49ec, runs/ci-bbf49ec.txt, this
-change's own (2026-12-22, 3,784 s): every bench of `signoff/pll.toml` on the drawn DTC's capacitance-only extraction
-and the other blocks' schematics, the loop and settle benches read as section 5.2 gives them. The values csv's netlist
-column reads "schematic" for the pll rows because their runs also hold schematic blocks (the record's header says so);
-the DTC in them is the extraction. That CI exited 2: SIGNOFF PASS for signoff/dtc.toml; SIGNOFF FAIL for
-signoff/pll.toml, 23 of 41 spec items passed, its faults 3 of 3 caught. It failed on rows that were not on the pending
-list then: model_agreement at slow, settle_windows at tt and fast and settle_end_phase at every corner (each now in
-`signoff/pending` with its figures; the other failing rows, the flow's three and the drift rows, were on it); and the
-model bench at fast stopped in its DTC transfer deck (no operating point at code 252 on the redrawn cell), so
-bandwidth, peaking, jitter, spur, lms and tdc_floor had no figure at fast there, nor the stretch rows jitter_stretch
-and spur_stretch. Their figures at fast are those of design run build/M-model-fast, the model bench at fast after the
-fix (a code-0 warm-up cycle, commit 8896df8; run on a working tree of a897726 with it), and the rows say so. That CI
-did not run the block benches that no row reads (bias_tb, cnt_tb, retime_tb, ref_buf_tb, out_buf_tb, tdc_tb, snap_tb,
-r2_timing and four more). A second clean-clone CI, of commit 8896df8, was not recorded when this was written. A row
-keeps an older figure only where it says something more, as "before this change, on the schematic DTC": those are of
-the clean-clone CI of commit 081c736 (runs/ci-081c736.txt: SIGNOFF OPEN, 27 of 36 rows passed), with the loop and
-settle benches' analysis before this change (steps +0.05 UI at rise 7 and −0.05 UI at rise 11, the Sigma-Delta's phase
-not removed, the settling run with its pilot). What is not met or not built yet is listed, with its best figure, in
+The table below gives every row of the specification that has a figure, with the run that made it and its kind.
+Two clean-clone CIs of this change were run (2026-12-22). The second, of commit 8896df8 (runs/ci-8896df8.txt, 3,212 s,
+alone on the machine), exited 0: SIGNOFF PASS for signoff/dtc.toml; SIGNOFF OPEN for signoff/pll.toml, 29 of 41 spec
+items passed with every failing row on the pending list, its faults 3 of 3 caught. Every bench of `signoff/pll.toml`
+ran on the drawn DTC's capacitance-only extraction and the other blocks' schematics, the loop and settle benches read
+as section 5.2 gives them. The values csv's netlist column reads "schematic" for the pll rows because their runs also
+hold schematic blocks (the records' headers say so); the DTC in them is the extraction. The first, of commit bbf49ec
+(runs/ci-bbf49ec.txt, 3,784 s, with four design runs beside it for its first 45 minutes), exited 2: model_agreement at
+slow, settle_windows and settle_end_phase were not on the pending list yet, and the model bench at fast stopped in its
+DTC transfer deck (no operating point at code 252 on the redrawn cell; commit 8896df8 starts that deck at code 0).
+Every row's figure in the second CI equals the first's except the model bench's rows, so the rows below name the
+first CI where they were written from it, and the model's rows name the second. Neither ran the block benches that no
+row reads (bias_tb, cnt_tb, retime_tb, ref_buf_tb, out_buf_tb, tdc_tb, snap_tb, r2_timing and four more). A row keeps
+an older figure only where it says something more, as "before this change, on the schematic DTC": those are of the
+clean-clone CI of commit 081c736 (runs/ci-081c736.txt: SIGNOFF OPEN, 27 of 36 rows passed), with the loop and settle
+benches' analysis before this change (steps +0.05 UI at rise 7 and −0.05 UI at rise 11, the Sigma-Delta's phase not
+removed, the settling run with its pilot). What is not met or not built yet is listed, with its best figure, in
 `signoff/pending`, which CI prints.
 
 | row (limit) | figure at tt / slow / fast | run that made it | kind |
@@ -79,12 +76,12 @@ not removed, the settling run with its pilot). What is not met or not built yet 
 | settling run's end, the project's own rows at every corner: settle_windows (the last two 8-cycle windows' frequency errors agree within 20 ppm) and settle_end_phase (the last 8 cycles' largest \|φ\| ≤ 1 TDC step) | **not met**: settle_windows 56.94 / 2.65 / 35.68 ppm, met at slow only (the windows +15.15 then −41.79 ppm at tt, +6.44 and +9.09 at slow, +5.20 and −30.47 at fast); settle_end_phase 2.68 / 2.21 / 2.94 TDC steps, missed at every corner (means −2.13 / +1.75 / −2.57); each now in signoff/pending: the run is still moving at its end, the loop's slow pole near β/α = 1/160 a cycle; the model alone gave 2.09 / 2.37 / 2.90 TDC steps after 36 cycles on this loop filter (model.run_loop at the settle calibration of CI 081c736, doc/notes/loop-sigma-delta-phase.md), so settle_end_phase was not expected to be met (section 5.2) | `settle` bench, no pilot, the same CI run | behavioural oscillator and counter, the DTC extracted, the rest schematic |
 | model agreement on the phase-step response (≤ 20 %) | **not met at slow**: 9.55 / 20.62 / 3.91 % (met at tt and fast; rises 7 to 15 of the one main run against the model's response to the same words; a loop that corrects nothing would read 33.5 / 38.7 / 34.8 %, `dead_loop_pct`); at slow the main run started at +0.057 UI and its output carries the loop's correction of that start beside the step response (signoff/pending: model_agreement, loop_pilot_saturation); with the loop opened on this schedule 36.86 % at tt, which fails the row (runs/loop_open-tt.txt, the schematic DTC); before this change, on the schematic DTC and the old schedule: 13.04 / 11.01 / 9.47 % | `loop` bench in the clean-clone CI of commit bbf49ec: its main run against the model's step response at each corner's own figures | the DTC extracted, the other blocks schematic, against model |
 | frequency trend of CKV in the loop run, the project's own row loop_code_trend at every corner (the largest \|trend\| over groups of the same code after the same previous code, ≤ 3 ppm a cycle) | 1.77 / 0.26 / 2.76 ppm a cycle (VBN's drift 0.33 / 1.87 / 0.38 µV a cycle) | `loop` bench's main run, the same CI run | the DTC extracted, the other blocks schematic |
-| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.607 / 0.605 / 0.608 MHz, bw_max 1.558 / 1.555 / 1.560 MHz, peaking 0.737 / 0.737 / 0.738 dB | `model` bench at tt and slow in the clean-clone CI of commit bbf49ec; at fast design run build/M-model-fast (the CI's model bench at fast stopped) | model on the DTC extracted, the other blocks schematic |
-| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.51 / 6.26 / 8.82 ps (the linear model stands at every corner, M23: 3σ_e inside the TDC's half-window and the time-domain lane within 1 dB on the same quantity; an estimate from `.noise` and the ring's impulse sensitivity) | the same runs: the CI at tt and slow, build/M-model-fast at fast | model estimate on the DTC extracted, the other blocks schematic |
-| random jitter at slow, the project's own row jitter_slow (≤ 15 ps, the locked jitter row at one corner: the bias-filter fault's row) | 6.26 ps; with the fault bias_filter_bypassed 31.14 ps (the bias line 30.51 ps), caught | `model` bench at slow and the fault's rerun, the clean-clone CI of commit bbf49ec | model estimate on the DTC extracted, the other blocks schematic |
-| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −32.71 / −35.30 / −42.18 dBc, each at FCW 17 + 2^−16 (fast: build/M-model-fast); before this change, on the schematic DTC's transfer: −39.6 / −33.4 / −40.3 dBc. The held channel is sensitive: on the tt blocks of runs/model-m23.txt it read −34.0 to −47.8 dBc with every band moved by −0.14 to +0.07 % (a script on the model that is not committed) | the CI at tt and slow, build/M-model-fast at fast (the DTC's extracted transfer, section 5.4) | model on the DTC extracted, the other blocks schematic |
-| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 4,998 / 5,159 / 4,715 cycles | the CI at tt and slow, build/M-model-fast at fast | model |
-| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met at any corner**: 0.699 / 1.205 / 0.923 dB (read from the in-loop lane, design review V20; signoff/pending: tdc_floor); before this change, on the schematic DTC: 0.46 / 0.93 / 1.19 dB, met at tt only | the CI at tt and slow, build/M-model-fast at fast | model |
+| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.607 / 0.606 / 0.608 MHz, bw_max 1.558 / 1.555 / 1.560 MHz, peaking 0.737 / 0.737 / 0.738 dB | `model` bench in the clean-clone CI of commit 8896df8 (runs/ci-8896df8.txt), every corner | model on the DTC extracted, the other blocks schematic |
+| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.51 / 6.27 / 8.82 ps (the linear model stands at every corner, M23: 3σ_e inside the TDC's half-window and the time-domain lane within 1 dB on the same quantity; an estimate from `.noise` and the ring's impulse sensitivity) | the same run | model estimate on the DTC extracted, the other blocks schematic |
+| random jitter at slow, the project's own row jitter_slow (≤ 15 ps, the locked jitter row at one corner: the bias-filter fault's row) | 6.27 ps; the fault bias_filter_bypassed caught there (its rerun in the same CI); on a patched copy's blocks the model read 31.14 ps (the bias line 30.51 ps) against 6.28 ps unpatched (runs/fault-bias-filter.txt) | the same run | model estimate on the DTC extracted, the other blocks schematic |
+| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −34.98 / −33.56 / −42.18 dBc; before this change, on the schematic DTC's transfer: −39.6 / −33.4 / −40.3 dBc (CI of commit 081c736). The held channel is sensitive: in the CI of commit bbf49ec, whose block measurement read the DTC's fine codes after a code-252 warm-up cycle, it read −32.71 / −35.30 dBc at tt / slow; on the tt blocks of runs/model-m23.txt it read −34.0 to −47.8 dBc with every band moved by −0.14 to +0.07 % (a script on the model that is not committed) | the same run (the DTC's extracted transfer, section 5.4) | model on the DTC extracted, the other blocks schematic |
+| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 4,998 / 5,129 / 4,715 cycles | the same run | model |
+| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met at any corner**: 0.724 / 1.241 / 0.923 dB (read from the in-loop lane, design review V20; signoff/pending: tdc_floor); before this change, on the schematic DTC: 0.46 / 0.93 / 1.19 dB, met at tt only | the same run | model |
 | logic bench (0 failed checks) | 0 failed checks (the cases of section 5.3: 77 checks planned in 17 cases by tests/logic/cases.py's PLAN; the CI record holds the count of failures only); with the fault lms_sign_inverted `failures = 9`, caught | `logic` bench and its fault in the clean-clone CI of commit bbf49ec | RTL against the cycle model |
 | S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 52 events, loop gain 0.587 to 2.281, bandwidth 0.498 to 3.434 MHz; peaking 1.09 dB met (the band records under trap; the same as CI 081c736 and design run build/D4-drift-tt; doc/notes/drift-hop-fine-gain.md, doc/notes/dco-s1-fine-gain.md) | `drift` bench at tt in the clean-clone CI of commit bbf49ec | model on schematic band records |
 | bias start-up release, the project's own rows (injecting device ≤ 1e−4 of the core current; VBN within 0.01 % of its value without the start-up; sense ≥ 2 × its pull-up), at −40 and 125 °C and 1.71 and 1.89 V | injecting device at most 6.38e−7 of the core current and VBN within 0.00023 %, at **tt only** with 4 fixed seeds (a sampled row that names no corners runs at tt alone: 16 values each, design review V46; their twins at every corner are the next row); the sense 8.85 to 31.73 times its pull-up at every corner | `bias_release` bench in the clean-clone CI of commit bbf49ec (44 values) | schematic |
@@ -830,10 +827,11 @@ run it names.
 
 `make check` is what `.ci/run` calls. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off; a last
 line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off. `make check`
-took 3,784 s (63.1 min) and 21,364 s user + 121 s sys of CPU on a clean clone on 8 cores in the clean-clone CI of
-commit bbf49ec (runs/ci-bbf49ec.txt), which ran beside four other simulations for its first 45 minutes, so its time is
-an upper bound: within the plan's 80 minutes and 36,000 s, and over the specification's 30 minutes; the previous best
-was 5,527 s (commit c802f36, runs/ci-c802f36.txt). That CI exited 2 (section 3). `make test` took 26 s there with 8
+took 3,212 s (53.5 min) and 21,056 s user + 113 s sys of CPU on a clean clone on 8 cores, alone on the machine, in the
+clean-clone CI of commit 8896df8 (runs/ci-8896df8.txt, exit 0): within the plan's 80 minutes and 36,000 s, and over the
+specification's 30 minutes; before this change 5,629 s (commit 081c736), the best then 5,527 s (commit c802f36,
+runs/ci-c802f36.txt). The first CI of this change, of commit bbf49ec, took 3,784 s beside four other simulations for
+its first 45 minutes and exited 2 (section 3). `make test` took 26 s there with 8
 jobs (287 passed), and 39 s with `TEST_JOBS=2` before this change (runs/make-times.txt). The loop bench that `make
 loop` runs took 2,096 s of ngspice CPU at tt, one ngspice at a time, in that CI run; before this change, on the
 schematic DTC, its design run build/L4-loop-tt, started through `signoff sim` beside five to nine other simulations,
