@@ -97,7 +97,8 @@ The last column names the test or run that covers the finding, and says plainly 
      - tests/faults/dtc_tap_fanout.patch (tap T6 with a second copy of its load), aimed at spec:spur: at slow the
        block measurement's transfer moves 45 to 47 ps from code 28 on and the model's spur goes from -41.4 to -22.5
        dBc (fails the -27 dBc row; runs build/blocks/last-fault-slow, schematic). Run in CI as a [[fault]] at every
-       corner.
+       corner until the benches took the drawn DTC, whose netlist the patch no longer reaches; the model-row fault is
+       now tests/faults/bias_filter_bypassed.patch on the project's row jitter_slow (runs/fault-bias-filter.txt).
    * - R11
      - lesser
      - At fast, 450 MHz, 1.3 K + c_off + dither passes 255 codes with 2.9 ns.
@@ -398,8 +399,10 @@ those of the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) unless anoth
        runs/settle_open-tt.txt): the settling run 302.8 ppm (fails, as it must); no move in 6 of 6 judged cycles,
        which correction_sign now counts (6 of 6, fails; it counted wrong moves only, 0); model_agreement 14.56 % and
        lock 84.8 ppm pass, not failed as they must be (a dead loop reads the model's own response, which the step
-       back at rise 11 holds to 0.015 UI; the lock window comes before the first step): open (signoff/pending:
-       open_loop_agreement, open_loop_lock).
+       back at rise 11 holds to 0.015 UI; the lock window comes before the first step). Closed by V41's schedule:
+       on it the opened loop at tt fails model_agreement (36.86 %) and correction_sign (9 of 9 cycles with no move),
+       and settle_open reads 297.3 ppm (runs/loop_open-tt.txt, runs/settle_open-tt.txt, on an export before the
+       drawn DTC); the lock row reads the corrected phase by design (V42).
    * - V18
      - serious
      - The model's wrap update is not the RTL's (one cycle's difference against the mean of four against four).
