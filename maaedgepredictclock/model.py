@@ -856,7 +856,8 @@ def linear_step_response(params: dict, ui: float, cycles: int, gain: float | Non
 
 # ------------------------------------------------------------------------------ supply and temperature ramp (S1)
 
-SEQ_NAMES = ("HOP_N", "HOP_HI", "HOP_LO", "HOP_ACQ", "HOP_MAX", "SAT_N", "RAIL_N", "LOCK_N", "ACQ_HOLD", "ACQ_MAX")
+SEQ_NAMES = ("HOP_N", "HOP_HI", "HOP_LO", "HOP_ACQ", "HOP_MAX", "HOP_SLIP", "SAT_WIN", "SAT_WIN_N", "RAIL_N", "LOCK_N",
+             "ACQ_HOLD", "ACQ_MAX")
 DIV_GB_CYCLES = 38                       # H_GB: one 37-cycle division, its result read the cycle after (kr_divider)
 DIV_GM_CYCLES = 75                       # H_GM: two chained 37-cycle divisions, the result the cycle after
 H_IDLE, H_F, H_GB0, H_GB, H_SET, H_PRE, H_WAIT, H_GM0, H_GM, H_REB = range(10)   # rtl/sequencer.sv's hop phases
@@ -928,8 +929,13 @@ def drift_run(rec_a: np.ndarray, rec_b: np.ndarray, fcw_word: int, cycles: tuple
     Returns per-cycle arrays (x, band, fine, gain, phi in UI, n) and the events: locked_at (first LOCKED), drops
     (LOCKED falling after it), net_slips (whole CKV cycles gained or lost from the first LOCKED to the end, the
     DCO's phase against FCW fR), excursions (the integer part leaving 0 after the first LOCKED: a phase error
-    beyond the snap's window, kept by the count), losses (int_slip, sat_end, rail_end), hops (cycle, band before,
-    band after, x, G_b before, record, measured)."""
+    beyond the snap's window, kept by the count), losses (int_slip, sat_lost, rail_end), hops (cycle, band before,
+    band after, x, G_b before, record, measured).
+
+    Loss of lock in TRACK (V23): |integer part| >= 2, or SAT_WIN_N of the last SAT_WIN readings of TRACK at n = 0 or
+    8 (a hop's ACQUIRE form not counted). A hop's hold (V48): the ACQUIRE form until HOP_ACQ readings in a row with
+    |phi| below the lock threshold, or, from HOP_MAX cycles on, until a reading with integer part 0 and n in 1..7;
+    the integer rule at |integer part| >= HOP_SLIP meanwhile."""
     rtl = rtl or rtl_params()
     seq = seq or rtl_seq_params()
     hold, ramp, end = (int(c) for c in cycles)
@@ -963,7 +969,8 @@ def drift_run(rec_a: np.ndarray, rec_b: np.ndarray, fcw_word: int, cycles: tuple
     a32, a224 = rec_a[:, 0].tolist(), rec_a[:, 1].tolist()
     d32, d224 = (rec_b[:, 0] - rec_a[:, 0]).tolist(), (rec_b[:, 1] - rec_a[:, 1]).tolist()
     hop_n, hop_hi, hop_lo = seq["HOP_N"], seq["HOP_HI"], seq["HOP_LO"]
-    hop_acq_n, hop_max, sat_n, rail_n = seq["HOP_ACQ"], seq["HOP_MAX"], seq["SAT_N"], seq["RAIL_N"]
+    hop_acq_n, hop_max, hop_slip, rail_n = seq["HOP_ACQ"], seq["HOP_MAX"], seq["HOP_SLIP"], seq["RAIL_N"]
+    sat_win, sat_win_n = seq["SAT_WIN"], seq["SAT_WIN_N"]
     lock_n, acq_hold, acq_max = seq["LOCK_N"], seq["ACQ_HOLD"], seq["ACQ_MAX"]
     # ---- state: pipelines of the band and fine code of each interval, the DCO's phase, the logic's registers
     fine_q = [otw0_n >> 4] * (n_cyc + lat + 1)
@@ -971,8 +978,9 @@ def drift_run(rec_a: np.ndarray, rec_b: np.ndarray, fcw_word: int, cycles: tuple
     psi = 0.0
     acq = True                                  # ACQUIRE (else TRACK); the run starts as SELECT leaves it
     acq_form, loaded, int_off = True, False, 0
-    hold_q = sat_q = rail_q = c_q = 0
-    sat_hi = False
+    hold_q = rail_q = c_q = 0
+    win, wcnt = [False] * sat_win, 0            # lock_det's window of saturated readings, a ring, and its count
+    win_i = 0
     locked, n_lock = False, 0
     hp, trk, trk_hi = H_IDLE, 0, False
     o_now = f16 = f16b = hb = gnew = hw = ht = t_done = gm_do = gm_df = 0
@@ -1018,9 +1026,9 @@ def drift_run(rec_a: np.ndarray, rec_b: np.ndarray, fcw_word: int, cycles: tuple
         hop_pre, hop_acq = hp in (H_PRE, H_REB), hp in (H_PRE, H_WAIT)
         railed = otw_i in (0, 255)
         rail_end = railed and rail_q == rail_n - 1
-        int_slip = abs(e) >= 2
+        int_slip = abs(e) >= (hop_slip if hop_acq else 2)
         sat = n in (0, 8)
-        sat_end = sat and sat_hi == (n == 8) and sat_q == sat_n - 1
+        sat_lost = wcnt >= sat_win_n
         go_acq = go_sel = go_trk = False
         if acq:
             if e == 0 and hold_q == acq_hold - 1:
@@ -1031,7 +1039,7 @@ def drift_run(rec_a: np.ndarray, rec_b: np.ndarray, fcw_word: int, cycles: tuple
                 ev["losses"].append((k, "acq_timeout"))       # a new band search: the run ends here
                 ev["ended"] = k
                 break
-        elif int_slip or sat_end:
+        elif int_slip or sat_lost:
             go_acq = True
         elif rail_end:
             go_sel = True
@@ -1054,17 +1062,16 @@ def drift_run(rec_a: np.ndarray, rec_b: np.ndarray, fcw_word: int, cycles: tuple
         if ev["locked_at"] >= 0 and e != 0 and e_prev == 0:
             ev["excursions"].append(k)
         if ev["locked_at"] >= 0 and (go_acq or go_sel):
-            ev["losses"].append((k, "int_slip" if int_slip else "sat_end" if sat_end else "rail_end"))
+            ev["losses"].append((k, "int_slip" if int_slip else "sat_lost" if sat_lost else "rail_end"))
         e_prev = e
         # ---- the sequencer's counters
         hold_q = 0 if not acq else hold_q + 1 if e == 0 else 0
         c_q = c_q + 1 if acq and not go_trk else 0
         if not stay or hop_acq:
-            sat_q = 0
-        elif sat:
-            sat_q, sat_hi = (sat_q + 1 if sat_hi == (n == 8) else 1), n == 8
+            win, wcnt, win_i = [False] * sat_win, 0, 0
         else:
-            sat_q = 0
+            wcnt += int(sat) - int(win[win_i])
+            win[win_i], win_i = sat, (win_i + 1) % sat_win
         rail_q = rail_q + 1 if railed and not (go_acq or go_sel or go_trk) else 0
         # ---- band tracking (M20): a hop by one band, the OTW re-based on the records, G_b from the step
         band_now, gb_now = band_n, gb_n
@@ -1095,12 +1102,11 @@ def drift_run(rec_a: np.ndarray, rec_b: np.ndarray, fcw_word: int, cycles: tuple
         elif hp == H_PRE:
             gb_n, hw, ht, hp = gnew, 0, 0, H_WAIT
         elif hp == H_WAIT:
-            if not sat and hw == hop_acq_n - 1:
+            near = abs(phi) < thr
+            if (near and hw == hop_acq_n - 1) or (ht >= hop_max - 1 and e == 0 and not sat):
                 hp = H_GM0
-            elif ht == hop_max - 1:
-                hp = H_IDLE
-            ht += 1
-            hw = 0 if sat else hw + 1
+            ht = min(ht + 1, 2047)
+            hw = hw + 1 if near else 0
         elif hp == H_GM0:
             gm_do, gm_df = abs(otw_reg - o_now), abs(f16b - f16)
             if gm_do != 0 and gm_df != 0 and (f16b > f16) == (otw_reg < o_now):

@@ -94,13 +94,13 @@ module pll_ctrl import pll_pkg::*; (
   logic [15:0] div_khat, div_invk;
 
   assign t = fcw[20:8];
-  logic        hop_pre, hop_acq;
+  logic        hop_pre, hop_acq, phi_near, sat_lost;
   logic [4:0]  rd_band;
   logic [11:0] gm_do;
   logic [17:0] gm_df, gm_f;
   sequencer u_seq (
     .clk, .rst_n, .test_en, .test_lms, .restart, .fcw_wr, .t16(fcw[20:4]), .ref_lost(ref_lost_o),
-    .phi_valid, .int_err, .n_k, .otw,
+    .phi_valid, .int_err, .phi_near, .sat_lost, .n_k, .otw,
     .bs_run, .bs_done, .bs_up_hi, .sel_start, .sel_done, .sel_found, .sel_band, .rd_band, .rd_lo, .rd_hi,
     .cal_run, .cal_done, .div_start, .div_op, .div_span, .gm_do, .gm_df, .gm_f, .div_busy, .div_done, .div_done_op,
     .div_gb, .div_kr_cal, .div_kr_used, .kr(kr_q), .kr_load,
@@ -134,8 +134,8 @@ module pll_ctrl import pll_pkg::*; (
 
   // ---- lock detector
   lock_det u_lock (
-    .clk, .rst_n, .ref_lost, .track, .stay(st_d == ST_TRACK), .phi, .phi_valid, .rho, .inv_k(invk_q), .locked,
-    .ref_lost_o
+    .clk, .rst_n, .ref_lost, .track, .stay(st_d == ST_TRACK), .phi, .phi_valid, .rho, .inv_k(invk_q), .n_k,
+    .hop_acq, .locked, .phi_near, .sat_lost, .ref_lost_o
   );
 
   // ---- the values in use: the test register's in the test mode, the divider's and the sequencer's else

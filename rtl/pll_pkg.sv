@@ -64,15 +64,19 @@ package pll_pkg;
   localparam int         CAL_N       = 4096;   // DTC_CAL: cycles, D alternating 0 and CAL_D
   localparam logic [7:0] CAL_D       = 8'd192;
   localparam int         LOCK_N      = 64;     // LOCKED after |phi| < 3 TDC steps for this many cycles
-  localparam int         SAT_N       = 64;     // loss of lock: TDC saturated one way this many cycles
+  localparam int         SAT_WIN     = 64;     // loss of lock (V23): of the last SAT_WIN TDC readings in TRACK ...
+  localparam int         SAT_WIN_N   = 32;     // ... this many at n = 0 or n = 8, either side
   localparam int         RAIL_N      = 16;     // fault path: fine on a rail this many cycles -> next band
   localparam int         ACQ_MAX     = 16384;  // ACQUIRE not left within this many cycles: search again
   localparam int         HOP_N       = 256;    // band tracking: fine beyond 15/16 or below 1/16 this long
   localparam logic [7:0] HOP_HI      = 8'd240; // 15/16 of the fine span
   localparam logic [7:0] HOP_LO      = 8'd16;  // 1/16 of the fine span
-  localparam int         HOP_ACQ     = 64;     // after a hop, the ACQUIRE form until the TDC has read inside
-                                             // its range for this many cycles in a row ...
-  localparam int         HOP_MAX     = 1024;   // ... or this many cycles have passed (G_b is then kept)
+  localparam int         HOP_ACQ     = 64;     // after a hop, the ACQUIRE form until |phi| < 3 TDC steps (the
+                                             // lock detector's threshold) this many cycles in a row (V48) ...
+  localparam int         HOP_MAX     = 1024;   // ... or, after this many cycles, until a reading with integer
+                                             // part 0 and the TDC inside its range
+  localparam int         HOP_SLIP    = 6;      // the integer rule in a hop's ACQUIRE form: |integer part| >= this
+                                             // (the loop filter reads phi to +-8 UI; the drift bench peaks at 5.1)
 
   // ---- sign LMS on K^_R (R5, S3, V9), in ACQUIRE and TRACK: step K^_R >> LMS_SH0 for the first LMS_GEAR0
   // cycles of the loop, then K^_R >> LMS_SH1; the plan's mu = 2^-6, then 2^-8, taken in DTC steps of K^ at

@@ -47,7 +47,7 @@ logic-reset:
 	mkdir -p $(BUILD)/logic_reset
 	iverilog -g2012 -o $(BUILD)/logic_reset/tb_reset_x.vvp $(RTL_TOP) tests/rtl/tb_reset_x.sv
 	vvp -n $(BUILD)/logic_reset/tb_reset_x.vvp > $(BUILD)/logic_reset/out.txt
-	@grep -E '^(unknown_outputs = |PASS|FAIL)' $(BUILD)/logic_reset/out.txt
+	@grep -E '^(lost_reference_reads = |unknown_outputs = |PASS|FAIL)' $(BUILD)/logic_reset/out.txt
 	@grep -q '^unknown_outputs = [0-9]*$$' $(BUILD)/logic_reset/out.txt
 
 cells:

@@ -17,7 +17,9 @@ module sequencer import pll_pkg::*; (
   // phase detector and loop
   input  logic               phi_valid,
   input  logic signed [6:0]  int_err,
-  input  logic [3:0]         n_k,
+  input  logic               phi_near,    // lock_det: |phi| < 3 TDC steps in this reading
+  input  logic               sat_lost,    // lock_det: the window of saturated TDC readings is full (V23)
+  input  logic [3:0]         n_k,         // the TDC count in phi (a hop's time-out)
   input  logic [11:0]        otw,         // OTW, UQ8.4 (registered)
   // band search and SELECT
   output logic               bs_run,
@@ -68,8 +70,6 @@ module sequencer import pll_pkg::*; (
   phase_t      ph_q, ph_d;
   logic [13:0] c_q;                        // WAIT_BIAS count, ACQUIRE time-out
   logic [6:0]  hold_q;                     // captured cycles with zero integer error (ACQUIRE)
-  logic [6:0]  sat_q;                      // TDC saturated one way (TRACK)
-  logic        sat_hi_q;
   logic [4:0]  rail_q;                     // fine code on a rail (ACQUIRE, TRACK)
   logic        kr_valid_q, retry_q, hop_q, kh_stale_q;
   logic        normal, loop_st, lms_div;
@@ -83,12 +83,12 @@ module sequencer import pll_pkg::*; (
   assign cal_run    = (st_q == ST_DTC_CAL);
 
   // ---- loss-of-lock and fault conditions (normal mode)
-  logic int_slip, sat_end, railed, rail_hi, rail_end, acq_end;
+  logic int_slip, railed, rail_hi, rail_end, acq_end, hop_done;
   logic [4:0] nb;                          // the neighbour band towards the railed side
   logic       nb_ok;
-  assign int_slip = phi_valid && (int_err >= 7'sd2 || int_err <= -7'sd2);
-  assign sat_end  = phi_valid && (n_k == 4'd8 || n_k == 4'd0) && (sat_hi_q == (n_k == 4'd8)) &&
-                    (sat_q == 7'(SAT_N - 1));
+  // the integer rule: |integer part| >= 2, widened to HOP_SLIP in a hop's ACQUIRE form (V48)
+  assign int_slip = phi_valid && (hop_acq ? (int_err >= 7'(HOP_SLIP) || int_err <= -7'(HOP_SLIP))
+                                          : (int_err >= 7'sd2 || int_err <= -7'sd2));
   logic [7:0] otw_i;
   assign otw_i    = otw[11:4];
   assign rail_hi  = (otw_i == 8'hFF);
@@ -113,7 +113,7 @@ module sequencer import pll_pkg::*; (
   logic [17:0] f16_q, f16b_q;              // recorded frequency at o_now: present band, new band (1/16 count)
   logic [4:0]  hb_q;                       // the hop's new band
   logic [11:0] gnew_q;                     // the new band's G_b from its records
-  logic [6:0]  hw_q;                       // cycles in a row with the TDC inside its range, after a hop
+  logic [6:0]  hw_q;                       // cycles in a row with |phi| < 3 TDC steps, after a hop
   logic [10:0] ht_q;                       // cycles since the hop
   logic        beyond, beyond_hi, trk_end, hop_go;
   logic [4:0]  nbh;
@@ -130,6 +130,11 @@ module sequencer import pll_pkg::*; (
   assign rd_band = (hp_q == H_GB0 || hp_q == H_GB || hp_q == H_SET) ? hb_q : band_n;
   assign hop_pre = (hp_q == H_PRE) || (hp_q == H_REB);
   assign hop_acq = (hp_q == H_PRE) || (hp_q == H_WAIT);
+  // the hold ends after HOP_ACQ readings in a row with |phi| < 3 TDC steps (V48); after HOP_MAX cycles,
+  // also at the first reading with integer part 0 and the TDC inside its range, which the TRACK form reads
+  // as it is (no count lost, so the time-out cannot end in a slip)
+  assign hop_done = (phi_near && hw_q == 7'(HOP_ACQ - 1)) ||
+                    (ht_q >= 11'(HOP_MAX - 1) && phi_valid && int_err == 7'sd0 && n_k != 4'd0 && n_k != 4'd8);
 
   // the recorded frequency of the read band at o_now: 16*N_lo + (o_now - 512)*(N_hi - N_lo)/192, in 1/16
   // count (1/192 as 21845/2^22)
@@ -208,7 +213,7 @@ module sequencer import pll_pkg::*; (
           if (retry_q) st_d = ST_CAL_FAIL; else st_d = ST_BAND_SEARCH;
         end
       ST_TRACK:
-        if (normal && (int_slip || sat_end)) st_d = ST_ACQUIRE;
+        if (normal && (int_slip || sat_lost)) st_d = ST_ACQUIRE;
         else if (normal && rail_end) begin
           if (nb_ok) begin st_d = ST_SELECT; ph_d = P_GB0; end else st_d = ST_CAL_FAIL;
         end
@@ -255,7 +260,7 @@ module sequencer import pll_pkg::*; (
   // ---- registers
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st_q <= ST_RESET; ph_q <= P_SCAN0; c_q <= '0; hold_q <= '0; sat_q <= '0; sat_hi_q <= 1'b0;
+      st_q <= ST_RESET; ph_q <= P_SCAN0; c_q <= '0; hold_q <= '0;
       rail_q <= '0; kr_valid_q <= 1'b0; retry_q <= 1'b0; hop_q <= 1'b0; kh_stale_q <= 1'b0;
       band_n <= BAND_RST; otw0_n <= {FINE_RST, 4'd0}; gb_n <= '0;
       hp_q <= H_IDLE; trk_q <= '0; trk_hi_q <= 1'b0; o_now_q <= '0; f16_q <= '0; f16b_q <= '0; hb_q <= '0;
@@ -269,13 +274,7 @@ module sequencer import pll_pkg::*; (
       if (st_q != ST_ACQUIRE)                  hold_q <= '0;
       else if (phi_valid && int_err == 7'sd0)  hold_q <= hold_q + 7'd1;
       else if (phi_valid)                      hold_q <= '0;
-      // TDC saturated one way, fine on a rail
-      // (not counted in a hop's ACQUIRE form: its transient may fill the TDC without a slip)
-      if (st_q != ST_TRACK || st_d != st_q || hop_acq) sat_q <= '0;
-      else if (phi_valid && (n_k == 4'd8 || n_k == 4'd0)) begin
-        sat_q    <= (sat_hi_q == (n_k == 4'd8)) ? sat_q + 7'd1 : 7'd1;
-        sat_hi_q <= (n_k == 4'd8);
-      end else if (phi_valid)                  sat_q <= '0;
+      // fine on a rail (the TDC's saturation window is lock_det's)
       rail_q <= (!loop_st || st_d != st_q || !railed) ? 5'd0 : rail_q + 5'd1;
       // calibration results
       if (st_q == ST_RESET)  begin kr_valid_q <= 1'b0; retry_q <= 1'b0; end
@@ -314,12 +313,11 @@ module sequencer import pll_pkg::*; (
         H_SET:  begin otw0_n <= otw0_calc; band_n <= hb_q; hp_q <= H_PRE; end
         H_PRE:  begin gb_n <= gnew_q; hw_q <= '0; ht_q <= '0; hp_q <= H_WAIT; end
         H_WAIT: begin
-          // the recorded frequencies carry a count of 256 cycles each, so the new OTW may be a fine LSB off;
-          // the ACQUIRE form holds until the TDC has read inside its range HOP_ACQ cycles in a row
-          ht_q <= ht_q + 11'd1;
-          if (phi_valid) hw_q <= (n_k == 4'd0 || n_k == 4'd8) ? 7'd0 : hw_q + 7'd1;
-          if (phi_valid && n_k != 4'd0 && n_k != 4'd8 && hw_q == 7'(HOP_ACQ - 1)) hp_q <= H_GM0;
-          else if (ht_q == 11'(HOP_MAX - 1)) hp_q <= H_IDLE;
+          // the hop lands off by the error of K^_DCO times the band's step; the ACQUIRE form holds until
+          // hop_done, LOCKED up, the integer rule at +-HOP_SLIP meanwhile
+          if (ht_q != 11'h7FF) ht_q <= ht_q + 11'd1;
+          if (phi_valid) hw_q <= phi_near ? hw_q + 7'd1 : 7'd0;
+          if (hop_done) hp_q <= H_GM0;
         end
         H_GM0:  if (!gm_ok) hp_q <= H_IDLE; else if (!div_busy) hp_q <= H_GM;
         H_GM:   if (div_done && div_done_op == DIV_GM) begin

@@ -8,6 +8,7 @@ import os
 
 import cocotb
 import numpy as np
+from cocotb.handle import Force, Release
 from cocotb.triggers import Timer
 
 from bench import (A_FCW, A_KR, A_STAT, ST, Bench, Case, expected_band, fcw_word, pkg_param,
@@ -36,6 +37,7 @@ PLAN = {
     "band_rail": ["first_lock", "band_moved", "no_search", "relocked"],
     "band_hop_slower": ["first_lock", "hopped", "locked_kept", "no_slip", "fine_off_rails"],
     "band_hop_faster": ["first_lock", "hopped", "locked_kept", "no_slip", "fine_off_rails"],
+    "k_far_off": ["first_lock", "k_far", "locked_falls", "clkout_gated"],
     "captured_counts": ["r2"],
 }
 R2 = {"checked": 0, "errors": 0, "first": "", "cases": 0}   # over every case run before captured_counts
@@ -469,18 +471,43 @@ async def band_rail(b: Bench, c: Case):
 
 # ---------------------------------------------------------------------------------------------- S1
 
-async def hop_case(b: Bench, c: Case, drift: float):
-    """S1: locked at 12.37, then the DCO's frequency drifts by `drift` (12 %, the dco bench's cold-to-hot span)
-    over 96,000 cycles: the band must hop, one band at a time towards the side that holds the target, with
-    LOCKED and CLKOUT kept, no cycle slipped and the fine code off its rails."""
-    fcw, n = 12.37, 96000
-    plant = new_plant("tt", rng_for(c.name))
+class FineGainPlant(P.Plant):
+    """The plant with its fine gain off the band search's records by a factor kappa about fine code `pivot`
+    (the same code in every band): the drift records' fine span moves faster than the band centres
+    (doc/notes/drift-hop-fine-gain.md), so that a hop's OTW jump from the records lands (kappa - 1) of the band's
+    step off (design review V48). kappa = 1 leaves the plant as it is."""
+
+    def __init__(self, blocks, **kw):
+        super().__init__(blocks, **kw)
+        self.kappa, self.pivot = 1.0, 128
+
+    def dco_hz(self, band: int, fine: int, scaled: bool = True) -> float:
+        f = super().dco_hz(band, fine, scaled=False)
+        if not scaled:
+            return f
+        mid = super().dco_hz(band, self.pivot, scaled=False)
+        return (mid + (f - mid) * self.kappa) * self.dco_scale
+
+
+HOP_KAPPA = 0.13                  # K_DCO 13 % off the records, low as the DCO slows (hot), high as it speeds up
+
+
+async def hop_case(b: Bench, c: Case, drift: float, fcw: float = 17.99):
+    """S1 and V48: locked at 12.37, then the fine gain leaves the records by 13 % (about the fine code in use, so
+    that the frequency does not jump) and the DCO's frequency drifts by `drift` (12 %, the dco bench's
+    cold-to-hot span) over 96,000 cycles: the band must hop, one band at a time towards the side that holds the
+    target, each hop landing 13 % of the band's step off, with LOCKED and CLKOUT kept, no cycle slipped and the
+    fine code off its rails."""
+    n = 96000
+    rng = rng_for(c.name)
+    plant = FineGainPlant(corner_figures("tt"), phase0=float(rng.random()), cnt_offset=int(rng.integers(0, 128)))
     t_lock = await cold_start(b, plant, fcw)
     c.check("first_lock", t_lock is not None, f"LOCKED at cycle {t_lock} (limit {COLD_LIMIT})")
     if t_lock is None:
         return
     await b.run(512)
     start = len(b.history)
+    plant.pivot, plant.kappa = b.get("fine"), 1.0 + (HOP_KAPPA if drift > 0 else -HOP_KAPPA)
     plant.drift_per_s = drift / (n * P.T_REF)
     await b.run(n)
     plant.drift_per_s = 0.0
@@ -490,8 +517,8 @@ async def hop_case(b: Bench, c: Case, drift: float):
     hops = [(i, bands[i - 1], bands[i]) for i in range(1, len(bands)) if bands[i] != bands[i - 1]]
     step = -1 if drift < 0 else 1                 # a slower DCO needs a faster band (a lower index)
     ok = bool(hops) and all(new == old + step for _, old, new in hops)
-    c.check("hopped", ok, f"{len(hops)} hops over a {100 * drift:+.0f} % drift: "
-            + ", ".join(f"{old}->{new} at {i}" for i, old, new in hops[:6]))
+    c.check("hopped", ok, f"{len(hops)} hops over a {100 * drift:+.0f} % drift, K_DCO {100 * (plant.kappa - 1):+.0f} % "
+            f"off the records about fine {plant.pivot}: " + ", ".join(f"{old}->{new} at {i}" for i, old, new in hops[:6]))
     unlocked = sum(1 for x in h if not x[4])
     c.check("locked_kept", unlocked == 0 and b.clk_unlocked == 0,
             f"{unlocked} of {len(h)} cycles without LOCKED; states {sorted({x[0] for x in h})}")
@@ -510,6 +537,47 @@ async def band_hop_slower(b, c):
 @case
 async def band_hop_faster(b, c):
     await hop_case(b, c, +0.12)
+
+
+# ---------------------------------------------------------------------------------------------- V23
+
+@case
+async def k_far_off(b: Bench, c: Case):
+    """V23: the LMS-sign fault's state in the normal mode: locked at 12.37 at tt, then K^_R held at four times
+    K_R (forced on the LMS's register; the divider forms K^ from it), so that most TDC readings saturate: the
+    loss-of-lock window must end TRACK and LOCKED must fall, with CLKOUT gated while it is low."""
+    fcw, ramp, n = 12.37, 8192, 8192
+    plant = new_plant("tt", rng_for(c.name))
+    t_lock = await cold_start(b, plant, fcw)
+    c.check("first_lock", t_lock is not None, f"LOCKED at cycle {t_lock} (limit {COLD_LIMIT})")
+    if t_lock is None:
+        return
+    await b.run(512)
+    lms_kr = b.dut.u_ctrl.u_lms.kr
+    kr1 = plant.k_r() * 256
+    start = len(b.history)
+    for i in range(ramp):                                     # K^_R walks away as under the fault, then is held
+        lms_kr.value = Force(min(int(round(kr1 * (1 + 3 * (i + 1) / ramp))), 0xFFFFF))
+        await b.cycle()
+    await b.run(n)
+    kr, kh, _ = await b.k_words()
+    lms_kr.value = Release()
+    k_true = plant.k_r() / fcw
+    kh_want = min(4 * k_true, 0xFFFF / 256.0)                 # K^ is UQ8.8: 4 K = 328 is held at its ceiling
+    c.check("k_far", abs(kr / plant.k_r() - 4.0) <= 0.04 and abs(kh / kh_want - 1.0) <= 0.01,
+            f"K^_R {kr:.1f} held, {kr / plant.k_r():.2f} times K_R {plant.k_r():.1f}; K^ {kh:.2f} against K "
+            f"{k_true:.2f} ({kh / k_true:.2f} times; UQ8.8 holds at most 255.996)")
+    h = b.history[start:]
+    fall = next((i for i, x in enumerate(h) if not x[4]), None)
+    held = h[ramp:]
+    share = sum(1 for x in held if x[4]) / len(held)
+    ns = [x[3].n for x in held]
+    sat = sum(1 for v in ns if v in (0, 8)) / len(ns)
+    c.check("locked_falls", fall is not None and share <= 0.05,
+            f"LOCKED fell {fall} cycles into the walk of K^_R from K_R to 4 K_R over {ramp} cycles; LOCKED high in "
+            f"{100 * share:.1f} % of the {n} cycles held at 4 K_R (limit 5 %), {100 * sat:.0f} % of their TDC "
+            f"readings at 0 or 8; states {sorted({x[0] for x in held})}")
+    c.check("clkout_gated", b.clk_unlocked == 0, f"{b.clk_unlocked} cycles with CLKOUT on and LOCKED low")
 
 
 # ---------------------------------------------------------------------------------------------- R2

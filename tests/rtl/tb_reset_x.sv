@@ -1,9 +1,12 @@
 // =====================================================================================================
 // tb_reset_x: the whole logic (pll_top) in Icarus, four-state: no output unknown (x or z) at any cycle
-// after the reset's release, nor when the reset comes while LOCKED and after its second release
+// after the reset's release, nor when the reset comes while LOCKED and after its second release; a reset
+// released in the same step as a CLK_REF rise, either order, reads as no lost reference (V22)
 // =====================================================================================================
 // LOCKED is reached in the test mode, set through APB, with a locked count and the TDC at mid-scale as the
-// analog's stand-in. Prints one line "unknown_outputs = N", then the PASS or FAIL line.
+// analog's stand-in. Prints "lost_reference_reads = N" (REF_LOST shown, RESET re-entered, or REF_LOST_SEEN
+// set after a release at a rise), then "unknown_outputs = N" (every failed check, those included), then the
+// PASS or FAIL line.
 `timescale 1ns/1ps
 module tb_reset_x;
   logic clk = 1'b0, rst_n = 1'b0;
@@ -22,8 +25,18 @@ module tb_reset_x;
 
   pll_top dut (.*);
 
-  // ---- CLK_REF: rise m at 10 + 20*m ns
-  initial begin #10; forever begin clk = 1'b1; #10; clk = 1'b0; #10; end end
+  // ---- CLK_REF: rise m at 10 + 20*m ns; rel_at_rise releases the reset in the step of the next rise, after
+  // the clock's edge (1: the flops see the rise before the set derived from rst_n falls) or before it (2)
+  int rel_at_rise = 0;
+  initial begin
+    #10;
+    forever begin
+      if (rel_at_rise == 2) begin rst_n = 1'b1; rel_at_rise = 0; end
+      clk = 1'b1;
+      if (rel_at_rise == 1) begin rst_n = 1'b1; rel_at_rise = 0; end
+      #10; clk = 1'b0; #10;
+    end
+  end
   int m = -1;
   always @(posedge clk) m <= m + 1;
 
@@ -62,6 +75,29 @@ module tb_reset_x;
     cnt = cnt + 7'd12;
   end
 
+  // ---- a reset released at a rise (order 1 or 2): REF_LOST low, no return to RESET, REF_LOST_SEEN clear
+  int lost_reads = 0;
+  task automatic release_at_rise(input int order);
+    int seen_rl, back, left;
+    @(negedge clk); #3 rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    @(negedge clk); rel_at_rise = order;
+    seen_rl = 0; back = 0; left = 0;
+    repeat (64) begin
+      @(posedge clk); #1;
+      if (ref_lost_o) seen_rl++;
+      if (state != 3'd0) left = 1;
+      else if (left)     back++;
+    end
+    apb_read(8'h28);
+    checks++;
+    if (seen_rl != 0 || back != 0 || prdata[4]) begin
+      lost_reads++; unknowns++;
+      $display("FAIL release at a rise (order %0d): REF_LOST shown %0d cycles, RESET re-entered %0d cycles, REF_LOST_SEEN %b",
+               order, seen_rl, back, prdata[4]);
+    end
+  endtask
+
   int locked_at = -1;
   initial begin
     // first reset, released between two rises, with every input driven
@@ -91,7 +127,11 @@ module tb_reset_x;
     repeat (4) @(posedge clk);
     @(negedge clk); #5 rst_n = 1'b1;
     repeat (300) @(posedge clk);
+    // a reset released in the same step as a rise, each order (V22)
+    release_at_rise(1);
+    release_at_rise(2);
     armed = 1'b0;
+    $display("lost_reference_reads = %0d", lost_reads);
     $display("unknown_outputs = %0d", unknowns);
     if (unknowns == 0) $display("PASS tb_reset_x: %0d checks", checks);
     else               $display("FAIL tb_reset_x: %0d of %0d checks unknown", unknowns, checks);

@@ -1,7 +1,8 @@
 // =====================================================================================================
 // tb_sequencer: self-checking bench of the sequencer with scripted answers from the blocks it drives: the
 // test mode's RESET -> ACQUIRE -> TRACK and nothing else; the whole sequence with its cycle counts and
-// OTW_0; loss of lock (integer slip, TDC saturated 64 cycles), the railed-fine hop, the FCW write, the
+// OTW_0; loss of lock (integer slip, lock_det's saturation window), the railed-fine hop, the band hop's hold
+// (|phi| < 3 TDC steps 64 cycles, the integer rule at +-HOP_SLIP, its time-out), the FCW write, the
 // ACQUIRE time-out (a new search and DTC_CAL, then CAL_FAIL), CAL_FAIL and how it is left, REF_LOST, and the divider run again when K^_R moves
 // =====================================================================================================
 `timescale 1ns/1ps
@@ -16,7 +17,8 @@ module tb_sequencer;
   logic        hop_pre, hop_acq;
   logic phi_valid = 1'b0;
   logic signed [6:0] int_err = '0;
-  logic [3:0] n_k = 4'd4;
+  logic [3:0] n_k = 4'd4;                    // the TDC count (now read by lock_det, kept for the scripts)
+  logic phi_near = 1'b1, sat_lost = 1'b0;
   logic bs_run, bs_done = 1'b0, bs_up_hi = 1'b1, sel_start, sel_done = 1'b0, sel_found = 1'b0;
   logic [4:0] sel_band = '0, band_n;
   logic [12:0] rd_lo, rd_hi, div_span;
@@ -128,10 +130,11 @@ module tb_sequencer;
     samples(1, 2, 4'd4); #12 check(state == ST_ACQUIRE, $sformatf("slip of 2: state %0d", state));
     samples(64, 0, 4'd4); @(posedge clk); #2 check(state == ST_TRACK, "TRACK again");
     samples(10, 1, 4'd4); @(posedge clk); #2 check(state == ST_TRACK, "a slip of 1 is kept in TRACK");
-    // the TDC saturated one way for 64 cycles; alternating sides do not count
-    samples(40, 0, 4'd8); samples(40, 0, 4'd0); @(posedge clk); #2 check(state == ST_TRACK, "saturation restarted by the other side");
-    samples(63, 0, 4'd8); @(posedge clk); #2 check(state == ST_TRACK, "63 saturated cycles kept");
-    samples(1, 0, 4'd8); #12 check(state == ST_ACQUIRE, "64 saturated cycles: ACQUIRE");
+    // lock_det's saturation window full: ACQUIRE at the next rise (tb_lock_det checks the window itself)
+    samples(40, 0, 4'd8); @(posedge clk); #2 check(state == ST_TRACK, "saturated readings alone do not end TRACK");
+    @(negedge clk); sat_lost = 1'b1;
+    @(posedge clk); #2 check(state == ST_ACQUIRE, "sat_lost: ACQUIRE");
+    @(negedge clk); sat_lost = 1'b0;
     samples(64, 0, 4'd4); @(posedge clk); #2 check(state == ST_TRACK, "TRACK again");
 
     // ---- fine railed high 16 cycles: a hop to the faster neighbour, through SELECT, without K^ again
@@ -150,7 +153,7 @@ module tb_sequencer;
     check(kh_starts == 2, $sformatf("K^ again after K^_R moved: %0d divisions", kh_starts));
 
     // ---- band tracking: fine above 15/16 for 256 cycles hops one band up in TRACK, with one preload, the
-    // ACQUIRE form until the TDC reads inside its range 64 cycles in a row, then G_b measured and a re-base
+    // ACQUIRE form until |phi| < 3 TDC steps 64 cycles in a row, then G_b measured and a re-base
     begin
       int pre = 0, acq = 0, b0;
       b0 = band_n;
@@ -161,10 +164,46 @@ module tb_sequencer;
       repeat (20) begin @(posedge clk); #1 if (hop_pre) pre++; if (hop_acq) acq++; end
       check(band_n == 5'(b0 + 1) && pre == 1 && acq > 0 && state == ST_TRACK,
             $sformatf("hop: band %0d -> %0d, %0d preloads, state %0d", b0, band_n, pre, state));
-      samples(70, 0, 4'd4);
+      // in the hold: an integer part of HOP_SLIP - 1 and readings away from 0 keep TRACK and the hold
+      @(negedge clk); phi_near = 1'b0;
+      samples(30, HOP_SLIP - 1, 4'd8); samples(1, -(HOP_SLIP - 1), 4'd0);
+      check(state == ST_TRACK && hop_acq, $sformatf("hold: |integer part| %0d kept, state %0d, hop_acq %b", HOP_SLIP - 1, state, hop_acq));
+      @(negedge clk); phi_near = 1'b1; int_err = '0; n_k = 4'd4;   // (phi_valid held: a reading)
+      samples(62, 0, 4'd4);
+      @(negedge clk); phi_near = 1'b0;
+      samples(1, 0, 4'd4);
+      check(hop_acq, "63 near readings then one away: still held");
+      @(negedge clk); phi_near = 1'b1;
+      samples(64, 0, 4'd4);
       repeat (100) begin @(posedge clk); #1 if (hop_pre) pre++; end
       check(pre == 2 && dut.hp_q == 0 && state == ST_TRACK, $sformatf("after the hop: %0d preloads, phase %0d", pre, dut.hp_q));
       check(div_starts > 0, "the hop used the divider");
+    end
+
+    // ---- a second hop: the integer rule at +-HOP_SLIP in the hold ends TRACK; a third: past the hold's time-out,
+    // the first reading with integer part 0 and the TDC inside its range ends the hold
+    for (int h = 0; h < 2; h++) begin
+      @(negedge clk); otw = 12'd3860; phi_valid = 1'b0;
+      repeat (260) @(posedge clk);
+      @(negedge clk); otw = 12'd3100;
+      c = 0;
+      while (!hop_acq && c < 80) begin @(posedge clk); #1; c++; end
+      check(hop_acq && state == ST_TRACK, $sformatf("hop %0d: held (%0d cycles)", h + 2, c));
+      @(negedge clk); phi_near = 1'b0;
+      if (h == 0) begin
+        samples(1, HOP_SLIP, 4'd8); #12 check(state == ST_ACQUIRE, $sformatf("hold: integer part %0d ends TRACK, state %0d", HOP_SLIP, state));
+      end else begin
+        // past HOP_MAX: held while the integer part is 1 or the TDC saturated, ended by a reading at 0 inside
+        samples(HOP_MAX + 10, 1, 4'd4);
+        check(state == ST_TRACK && hop_acq, "time-out: held while the integer part is 1");
+        samples(5, 0, 4'd8);
+        check(state == ST_TRACK && hop_acq, "time-out: held while the TDC is saturated");
+        samples(1, 0, 4'd5); #12
+        check(state == ST_TRACK && !hop_acq && dut.hp_q == 7, $sformatf("time-out: a reading at 0 inside ends the hold (phase %0d)", dut.hp_q));
+      end
+      @(negedge clk); phi_near = 1'b1;
+      samples(64, 0, 4'd4); @(posedge clk); #2 check(state == ST_TRACK, "TRACK again");
+      repeat (100) @(posedge clk);
     end
 
     // ---- an FCW write in TRACK: SELECT, the scan, G_b, OTW_0, K^, ACQUIRE (K^_R kept, no DTC_CAL)

@@ -257,11 +257,14 @@ runs/).
 
 The rules out of the states are these. In ACQUIRE, a fine code on a rail for 16 cycles goes to SELECT with the
 neighbouring band (a fault path), and 16,384 cycles without TRACK start the band search again (a second such
-time-out in a row is CAL_FAIL). In TRACK, an integer error of 2 or more, or the TDC saturated one way for 64 cycles,
-goes back to ACQUIRE with K̂_R kept. A band hop (design review S1, V7) moves the band by one towards the centre when
-the fine code has stayed above 240 or below 16 for 256 cycles: the OTW is re-based to the new band's recorded
-frequency at the present one, the phase detector takes its ACQUIRE form until the TDC reads in range for 64 cycles
-(at most 1,024), LOCKED and CLKOUT stay up, and G_b is re-measured from the hop (kept within ½ to 2 times the
+time-out in a row is CAL_FAIL). In TRACK, an integer error of 2 or more, or 32 of the last 64 TDC readings at 0 or 8
+(either side; the window emptied at each entry into TRACK, design review V23), goes back to ACQUIRE with K̂_R kept.
+A band hop (design review S1, V7) moves the band by one towards the centre when the fine code has stayed above 240
+or below 16 for 256 cycles: the OTW is re-based to the new band's recorded frequency at the present one, and the
+phase detector takes its ACQUIRE form, which keeps the count, until |φ| < 3 TDC steps (the lock detector's
+threshold) for 64 readings in a row; from 1,024 cycles on, the first reading with integer part 0 and the TDC inside
+its range also ends it (V48). Meanwhile LOCKED and CLKOUT stay up, the saturation window counts nothing, and the
+integer rule is widened to an integer part of ±6. G_b is then re-measured from the hop (kept within ½ to 2 times the
 record's). An FCW write in SELECT or later goes to SELECT (and skips DTC_CAL when K̂_R is valid). REF_LOST (no
 strobe for 256 CKV edges) clears LOCKED asynchronously and gates CLKOUT at once; LOCKED is released through a
 synchroniser on CLK_REF, and the sequence restarts from RESET when the reference returns (S4). No sequence waits
@@ -385,7 +388,10 @@ LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
                       kept within floor(G_rec/2) and 2·G_rec
     M21 ramp run      cycle by cycle from SELECT at the start extreme (M1, M2's band, M20's OTW_0): ACQUIRE, TRACK, the
                       lock detector, the loss-of-lock rules and band tracking with rtl/sequencer.sv's rules and counts
-                      (HOP_N, HOP_HI, HOP_LO, HOP_ACQ, HOP_MAX, SAT_N, RAIL_N, LOCK_N, ACQ_HOLD, ACQ_MAX read by name),
+                      (HOP_N, HOP_HI, HOP_LO, HOP_ACQ, HOP_MAX, HOP_SLIP, SAT_WIN, SAT_WIN_N, RAIL_N, LOCK_N, ACQ_HOLD,
+                      ACQ_MAX read by name): the saturation window of the last 64 readings, the hop's hold until
+                      64 readings with |φ| below the lock threshold (or, from HOP_MAX on, one with integer part 0 and
+                      n in 1 … 7), the integer rule at ±HOP_SLIP in it,
                       divisions of 38 and 75 cycles; M8's detector with the integer part from the snap's arming boundary
                       (j = ceil(ε − (t_centre − t_arm)/Tv)) in both forms, ACQUIRE's loaded at its first capture; the DCO
                       of M3 on M19's records; the DTC an ideal line, the TDC and snap at section 5.3's tt figures,
@@ -738,8 +744,9 @@ The cases and their results are given in the table below, from design run build/
 (doc/notes/logic-bench-first-runs.md; the run's own output is not kept in runs/, and two logic commits, b397ec9 and
 4abed62, came after it). Limits are counts of cycles and every random draw has a fixed seed. The bench prints each
 check with its figure and last `failures = N`; the clean-clone CI of commit bbf49ec records `failures = 0`
-(runs/ci-bbf49ec.txt; 081c736's the same), not the per-case figures, and the 77 checks of the 17 cases are the plan of
-tests/logic/cases.py (PLAN), not a run's count.
+(runs/ci-bbf49ec.txt; 081c736's the same), not the per-case figures, and the 81 checks of the 18 cases are the plan of
+tests/logic/cases.py (PLAN), not a run's count. The rows of band_hop_* and k_far_off are from design run build/R-logic
+(`failures = 0`).
 
 | case | review | checks | result |
 |---|---|---|---|
@@ -754,11 +761,15 @@ tests/logic/cases.py (PLAN), not a run's count.
 | fcw_write_locked (12.37 → 12 + 2^−16) | R5 | SELECT and ACQUIRE with no new search, LOCKED, K̂ = K̂_R/FCW | LOCKED 343 cycles after the write |
 | loop_latency | R4 | the fine code first moves LOOP_LATENCY rises after the step | 3 |
 | band_rail (a 13.8 % DCO step) | fault path | the next band from the records, LOCKED again | band 9 → 10 |
-| band_hop_slower, band_hop_faster (±12 % drift over 96,000 cycles) | S1, V7 | one band a hop, LOCKED and CLKOUT kept every cycle, edges within two | 2 hops / 1 hop |
+| band_hop_slower, band_hop_faster (FCW 17.99; K_DCO ∓13 % off the records, then a ±12 % drift over 96,000 cycles) | S1, V7, V48 | one band a hop, LOCKED and CLKOUT kept every cycle, edges within two | 2 hops / 1 hop, LOCKED kept (the logic before V48's hold: 1,064 / 679 cycles without it; doc/notes/hop-acquire-hold.md) |
+| k_far_off (K̂_R walked to 4 K_R after lock and held) | V23 | LOCKED falls, high in at most 5 % of the held cycles | falls 846 cycles into the walk, 0.0 % (before the window: never, 100 %; doc/notes/logic-locked-with-k-off.md) |
 | captured_counts | R2 | every captured R_V and thermometer against the plant's | 0 mismatches in 703,315 |
 
 With tests/faults/lms_sign_inverted.patch applied to a copy the bench prints `failures = 9` (run
-build/logic/r24-fault). The reset test (`make logic-reset`, tests/rtl/tb_reset_x.sv) prints `unknown_outputs = 0`.
+build/logic/r24-fault; again 9 on the logic with the saturation window and the hop's hold, design run
+build/R-logic-fault, where cold_start_tt's k_tracked now reads LOCKED 0 beside K̂_R +182 %). The reset test (`make
+logic-reset`, tests/rtl/tb_reset_x.sv) prints `lost_reference_reads = 0` (a reset released in the step of a rise,
+both orders, V22; doc/notes/logic-reset-at-rise.md) and `unknown_outputs = 0`.
 
 ### 5.4 The model bench and its block measurement
 

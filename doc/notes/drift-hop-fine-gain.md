@@ -54,3 +54,6 @@ faster with LOCKED kept, as the logic bench does (tests/test_drift.py).
 - **What the gain needs.** G_b has to follow K_DCO itself: either a measurement of the present fine gain, or a fine
   DAC whose share of the ring's current holds over supply and temperature. It also needs a G_b range beyond 4095 at
   the hot extreme.
+
+**Since built (design review V48).** A hop's ACQUIRE form holds until |φ| < 3 TDC steps for 64 readings, with the
+integer rule at ±6 meanwhile (doc/notes/hop-acquire-hold.md). G_b following K_DCO between hops is still not built.

@@ -15,3 +15,6 @@ the saturation rule is not counted in it; the measured G_b divides the settled O
 scaled to the present frequency (dF = dF_rec*T/F_rec: the bands' ratio holds over drift, their frequency does
 not). Result: three hops down and one back, no cycle without LOCKED, CLKOUT or TRACK, fine 15 to 241, G_b 2,453
 against 2,488 and 2,172 against 2,245. G_b is not scaled between hops (the plan's V8 second half).
+
+**Since changed (design review V48).** The hold's end is now |φ| < 3 TDC steps for 64 readings; from 1,024 cycles on,
+a reading with integer part 0 inside the TDC's range also ends it (doc/notes/hop-acquire-hold.md).
