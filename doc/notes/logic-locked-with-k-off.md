@@ -18,7 +18,8 @@ tests/faults/lms_sign_inverted.patch applied (build/logic/faultrun3, run build/l
   sat_q / sat_hi_q / sat_end and SAT_N.
 - **Window contents.** The window is emptied on every entry into TRACK and while a hop's ACQUIRE form runs (whose
   transient may fill the TDC without a slip). The integer rule |integer part| >= 2 is unchanged.
-- **Cost.** 64 + 7 flip-flops.
+- **Cost.** 64 + 7 flip-flops. `make cells` (build/R-cells, Yosys + ABC at tt, not the flow) gives lock_det 646
+  cells against 425 before, the sequencer 4,437 against 4,456, and the whole logic 20,503 against 20,345.
 - **The model.** The drift ramp (M21 in maaedgepredictclock/model.py) uses the same window.
 
 ## Tests
