@@ -171,13 +171,13 @@ def load_blocks(src) -> dict:
 
 def band_records(bands: np.ndarray) -> dict:
     """M1 band search (counts over 256 cycles at fine 32 and 224): N = floor(256 f/fR);
-    K_DCO,b = (N_hi - N_lo) fR/(256 192); G_b = floor(786432/(N_hi - N_lo)) in UQ8.4, at most 4095."""
+    K_DCO,b = (N_hi - N_lo) fR/(256 192); G_b = floor(786432/(N_hi - N_lo)) in UQ10.4, at most 16383."""
     n_lo = np.floor(256.0 * bands[:, 0] / F_REF).astype(np.int64)
     n_hi = np.floor(256.0 * bands[:, 1] / F_REF).astype(np.int64)
     dn = n_hi - n_lo
     if np.any(dn <= 0):
         raise ModelError(f"band search: bands {np.flatnonzero(dn <= 0).tolist()} count no fine gain")
-    g_b = np.minimum(786432 // dn, 4095)
+    g_b = np.minimum(786432 // dn, GB_MAX)
     return {"n_lo": n_lo, "n_hi": n_hi, "g_b": g_b, "kdco_meas": dn * F_REF / (256 * 192)}
 
 
@@ -857,9 +857,13 @@ def linear_step_response(params: dict, ui: float, cycles: int, gain: float | Non
 # ------------------------------------------------------------------------------ supply and temperature ramp (S1)
 
 SEQ_NAMES = ("HOP_N", "HOP_HI", "HOP_LO", "HOP_ACQ", "HOP_MAX", "SAT_N", "RAIL_N", "LOCK_N", "ACQ_HOLD", "ACQ_MAX")
-DIV_GB_CYCLES = 38                       # H_GB: one 37-cycle division, its result read the cycle after (kr_divider)
-DIV_GM_CYCLES = 75                       # H_GM: two chained 37-cycle divisions, the result the cycle after
+DIV_GB_CYCLES = 23                       # H_GB: one 22-cycle division, its result read the cycle after (kr_divider)
+DIV_GM_CYCLES = 92                       # H_GM: a 17-step product and two chained 37-cycle divisions, then the result
+MUL_F16_CYCLES = 46                      # H_FQ, H_FBQ: a recorded frequency, products of 17 and 28 steps, the result
+MUL_OTW_CYCLES = 15                      # H_SETQ: OTW_0, a 14-step product, then the result
+GB_MAX = 16383                           # G_b, UQ10.4 (kr_divider's saturation)
 H_IDLE, H_F, H_GB0, H_GB, H_SET, H_PRE, H_WAIT, H_GM0, H_GM, H_REB = range(10)   # rtl/sequencer.sv's hop phases
+H_FQ, H_FB, H_FBQ, H_SETQ = range(10, 14)                                        # ... and the divider's products
 
 
 def rtl_seq_params(path: Path | str = PKG) -> dict:
@@ -902,14 +906,14 @@ def otw0_of(f16: int, n_lo: int, g_b: int) -> int:
 
 def gb_measured(d_otw: int, d_f16: int, f16: int, t16: int, g_rec: int) -> int:
     """M20c a hop's measured G_b: dF = min(floor(|dF16| T16/F16), 2^18 - 1), the bands' recorded step scaled to the
-    present frequency; G = min(floor(4096 |dOTW|/dF), 4095) (4095 for dF = 0), kept within floor(g_rec/2) and
-    2 g_rec (at most 4095), g_rec the new band's recorded G_b."""
+    present frequency; G = min(floor(4096 |dOTW|/dF), 16383) (16383 for dF = 0), kept within floor(g_rec/2) and
+    2 g_rec (at most 16383), g_rec the new band's recorded G_b."""
     df = min(abs(d_f16) * t16 // f16, (1 << 18) - 1) if f16 > 0 else (1 << 18) - 1
-    g = min(4096 * abs(d_otw) // df, 4095) if df > 0 else 4095
+    g = min(4096 * abs(d_otw) // df, GB_MAX) if df > 0 else GB_MAX
     if g < g_rec >> 1:
         return g_rec >> 1
     if g > 2 * g_rec:
-        return min(2 * g_rec, 4095)
+        return min(2 * g_rec, GB_MAX)
     return g
 
 
@@ -1080,18 +1084,28 @@ def drift_run(rec_a: np.ndarray, rec_b: np.ndarray, fcw_word: int, cycles: tuple
             if go:
                 hp, o_now, hb, trk = H_F, otw_reg, nbh, 0
         elif hp == H_F:
-            f16, hp = rec_freq16(o_now, n_lo[band_n], n_hi[band_n]), H_GB0
+            hp, t_done = H_FQ, k + MUL_F16_CYCLES
+        elif hp == H_FQ:
+            if k == t_done:
+                f16, hp = rec_freq16(o_now, n_lo[band_n], n_hi[band_n]), H_FB
+        elif hp == H_FB:
+            hp, t_done = (H_IDLE, 0) if n_hi[hb] <= n_lo[hb] else (H_FBQ, k + MUL_F16_CYCLES)
+        elif hp == H_FBQ:
+            if k == t_done:
+                f16b, hp = rec_freq16(o_now, n_lo[hb], n_hi[hb]), H_GB0
         elif hp == H_GB0:
-            f16b = rec_freq16(o_now, n_lo[hb], n_hi[hb])
             hp, t_done = (H_IDLE, 0) if n_hi[hb] <= n_lo[hb] else (H_GB, k + DIV_GB_CYCLES)
         elif hp == H_GB:
             if k == t_done:
                 gnew, hp = g_rec[hb], H_SET
         elif hp == H_SET:
-            otw0_n, hp = otw0_of(f16, n_lo[hb], gnew), H_PRE
-            ev["hops"].append({"cycle": k, "from": band_n, "to": hb, "x": x, "gb_before": gb_n, "gb_record": gnew,
-                               "o_now": o_now, "otw0": otw0_n})
-            band_n = hb
+            hp, t_done = H_SETQ, k + MUL_OTW_CYCLES
+        elif hp == H_SETQ:
+            if k == t_done:
+                otw0_n, hp = otw0_of(f16, n_lo[hb], gnew), H_PRE
+                ev["hops"].append({"cycle": k, "from": band_n, "to": hb, "x": x, "gb_before": gb_n,
+                                   "gb_record": gnew, "o_now": o_now, "otw0": otw0_n})
+                band_n = hb
         elif hp == H_PRE:
             gb_n, hw, ht, hp = gnew, 0, 0, H_WAIT
         elif hp == H_WAIT:

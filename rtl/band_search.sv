@@ -23,8 +23,10 @@ module band_search import pll_pkg::*; (
   output logic [12:0] rd_hi
 );
 
-  // ---- records: 13-bit counts, saturated (8191 counts in 256 cycles is 1.6 GHz); one read port, shared by
-  // the scan and the sequencer (which reads only while no scan runs)
+  // ---- records: 13-bit counts, saturated (8191 counts in 256 cycles is 1.6 GHz), in registers without a
+  // reset (nothing reads a record before the sweep has written every band: SELECT and the hops follow
+  // BAND_SEARCH, and the test mode reads none); one read port, shared by the scan and the sequencer (which
+  // reads only while no scan runs)
   logic [12:0] n_lo [32];
   logic [12:0] n_hi [32];
   logic        scan_q;
@@ -40,6 +42,8 @@ module band_search import pll_pkg::*; (
   logic [6:0]  cnt_q, diff;
   logic [14:0] acc_q, acc_d;
   logic        last;
+  logic        wr_q, wr_hi_q;                           // a record to write: its band and side
+  logic [4:0]  wr_b_q;
   assign diff    = cnt - cnt_q;                         // mod 128
   assign acc_d   = acc_q + {8'd0, diff};
   assign last    = (cyc_q == 9'(BS_SETTLE + BS_COUNT - 1));
@@ -49,10 +53,10 @@ module band_search import pll_pkg::*; (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       b_q <= '0; hi_q <= 1'b0; run_q <= 1'b0; cyc_q <= '0; cnt_q <= '0; acc_q <= '0; done <= 1'b0;
-      up_hi <= 1'b0;
-      for (int i = 0; i < 32; i++) begin n_lo[i] <= '0; n_hi[i] <= '0; end
+      up_hi <= 1'b0; wr_q <= 1'b0; wr_hi_q <= 1'b0; wr_b_q <= '0;
     end else begin
       cnt_q <= cnt;
+      wr_q  <= 1'b0;
       run_q <= run;
       done  <= 1'b0;
       if (!run || !run_q) begin
@@ -62,8 +66,7 @@ module band_search import pll_pkg::*; (
         cyc_q <= last ? 9'd0 : cyc_q + 9'd1;
         acc_q <= (cyc_q < 9'(BS_SETTLE)) ? 15'd0 : acc_d;
         if (last) begin
-          if (hi_q) n_hi[b_q] <= (acc_d > 15'd8191) ? 13'd8191 : acc_d[12:0];
-          else      n_lo[b_q] <= (acc_d > 15'd8191) ? 13'd8191 : acc_d[12:0];
+          wr_q <= 1'b1; wr_hi_q <= hi_q; wr_b_q <= b_q;
           hi_q <= ~hi_q;
           if (hi_q) b_q <= b_q + 5'd1;
           if (hi_q && b_q == 5'd31) begin
@@ -72,6 +75,13 @@ module band_search import pll_pkg::*; (
           end
         end
       end
+    end
+
+  // the records' registers (no reset): written the cycle after a count's last, from the count's register
+  always_ff @(posedge clk)
+    if (wr_q) begin
+      if (wr_hi_q) n_hi[wr_b_q] <= (acc_q > 15'd8191) ? 13'd8191 : acc_q[12:0];
+      else         n_lo[wr_b_q] <= (acc_q > 15'd8191) ? 13'd8191 : acc_q[12:0];
     end
 
   // ---- SELECT: one band a cycle; a band holds t when N_lo < N_hi and N_lo <= t <= N_hi, and the one with

@@ -43,6 +43,24 @@ module dtc_cal import pll_pkg::*; (
     else                    cal_fine = f_ramp[7:0];
   end
 
+  // one accumulator adder, shared by A and B by the cycle's parity; at the last cycle it gives that cycle's
+  // sum, and the other one is the register's (functions called in the process on e, so that a bench that moves
+  // R_V in the step of the clock's rise reads it as the flops do)
+  function automatic logic [17:0] acc_f(input logic odd, input logic [17:0] a, input logic [17:0] b,
+                                        input logic [6:0] x);
+    return (odd ? b : a) + {11'd0, x};
+  endfunction
+  // the final A + B and |A - B|, the last cycle's difference in its own sum
+  function automatic logic [37:0] ends_f(input logic odd, input logic [17:0] a, input logic [17:0] b,
+                                         input logic [6:0] x);
+    logic [17:0] af, bf;
+    logic [18:0] d;
+    af = odd ? a : acc_f(odd, a, b, x);
+    bf = odd ? acc_f(odd, a, b, x) : b;
+    d  = {1'b0, af} - {1'b0, bf};
+    return {{1'b0, af} + {1'b0, bf}, d[18] ? 19'(-d) : d};
+  endfunction
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       c_q <= '0; s_q <= '0; run_q <= 1'b0; active_q <= 1'b0; cnt_q <= '0; a_q <= '0; b_q <= '0;
@@ -56,17 +74,13 @@ module dtc_cal import pll_pkg::*; (
       end else if (run && active_q) begin
         if (s_q != 5'(BS_SETTLE)) s_q <= s_q + 5'd1;
         else begin
-          if (c_q[0]) b_q <= b_q + {11'd0, e};
-          else        a_q <= a_q + {11'd0, e};
+          if (c_q[0]) b_q <= acc_f(c_q[0], a_q, b_q, e);
+          else        a_q <= acc_f(c_q[0], a_q, b_q, e);
           c_q <= c_q + 13'd1;
           if (c_q == 13'(CAL_N - 1)) begin
             active_q <= 1'b0;
             done     <= 1'b1;
-            cal_sum  <= {1'b0, a_q} + {1'b0, b_q} + {12'd0, e};
-            if (c_q[0]) cal_diff <= (b_q + {11'd0, e} > a_q) ? {1'b0, b_q + {11'd0, e} - a_q}
-                                                            : {1'b0, a_q - b_q - {11'd0, e}};
-            else        cal_diff <= (a_q + {11'd0, e} > b_q) ? {1'b0, a_q + {11'd0, e} - b_q}
-                                                            : {1'b0, b_q - a_q - {11'd0, e}};
+            {cal_sum, cal_diff} <= ends_f(c_q[0], a_q, b_q, e);
           end
         end
       end else if (!run) active_q <= 1'b0;

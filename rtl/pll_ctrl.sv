@@ -89,7 +89,8 @@ module pll_ctrl import pll_pkg::*; (
   logic [7:0]  bs_fine, cal_code, cal_fine;
   logic [12:0] t, rd_lo, rd_hi, div_span;
   logic [18:0] cal_sum, cal_diff;
-  logic [11:0] div_gb, otw0_n, gb_n;
+  logic [11:0] otw0_n;
+  logic [13:0] div_gb, gb_n;              // UQ10.4
   logic [19:0] div_kr_cal, div_kr_used;
   logic [15:0] div_khat, div_invk;
 
@@ -98,12 +99,18 @@ module pll_ctrl import pll_pkg::*; (
   logic [4:0]  rd_band;
   logic [11:0] gm_do;
   logic [17:0] gm_df, gm_f;
+  logic               mul_start, mul_f16, mul_done;
+  logic signed [18:0] mul_a;
+  logic [13:0]        mul_b;
+  logic [12:0]        mul_lo;
+  logic [17:0]        mul_q;
   sequencer u_seq (
     .clk, .rst_n, .test_en, .test_lms, .restart, .fcw_wr, .t16(fcw[20:4]), .ref_lost(ref_lost_o),
     .phi_valid, .int_err, .n_k, .otw,
     .bs_run, .bs_done, .bs_up_hi, .sel_start, .sel_done, .sel_found, .sel_band, .rd_band, .rd_lo, .rd_hi,
     .cal_run, .cal_done, .div_start, .div_op, .div_span, .gm_do, .gm_df, .gm_f, .div_busy, .div_done, .div_done_op,
     .div_gb, .div_kr_cal, .div_kr_used, .kr(kr_q), .kr_load,
+    .mul_start, .mul_f16, .mul_a, .mul_b, .mul_lo, .mul_done, .mul_q,
     .state(st_q), .state_next(st_d), .band_n, .otw0_n, .gb_n, .cal_fail, .hop_pre, .hop_acq
   );
 
@@ -119,9 +126,9 @@ module pll_ctrl import pll_pkg::*; (
 
   kr_divider u_div (
     .clk, .rst_n, .start(div_start), .op(div_op), .span(div_span), .gm_do, .gm_df, .gm_f, .cal_sum, .cal_diff,
-    .kr(kr_q), .fcw,
+    .kr(kr_q), .fcw, .mul_start, .mul_f16, .mul_a, .mul_b, .mul_lo,
     .busy(div_busy), .done(div_done), .done_op(div_done_op), .gb(div_gb), .kr_cal(div_kr_cal),
-    .khat(div_khat), .inv_k(div_invk), .kr_used(div_kr_used)
+    .khat(div_khat), .inv_k(div_invk), .kr_used(div_kr_used), .mul_done, .mul_q
   );
 
   // ---- K^_R and its trim (LMS in ACQUIRE and TRACK, never in the plain test mode: test_lms = 0)
@@ -163,7 +170,8 @@ module pll_ctrl import pll_pkg::*; (
   assign kr_o      = kr_q;
   assign khat_o    = khat_q;
   assign invk_o    = invk_q;
-  assign gb_o      = test_en ? g_b : gb_n;
+  // G_b is UQ10.4 from the sequencer; the loop filter and the read-back take UQ8.4 until they carry UQ10.4
+  assign gb_o      = test_en ? g_b : (gb_n[13:12] != 2'b00) ? 12'hFFF : gb_n[11:0];
 
   // In RESET with the test register on, band and fine already show the register's values, from the first
   // instant of the reset on, so that the DCO runs at them before ACQUIRE begins (and is not switched from the

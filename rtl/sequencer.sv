@@ -42,17 +42,25 @@ module sequencer import pll_pkg::*; (
   input  logic               div_busy,
   input  logic               div_done,
   input  logic [1:0]         div_done_op,
-  input  logic [11:0]        div_gb,
+  input  logic [13:0]        div_gb,      // UQ10.4
   input  logic [19:0]        div_kr_cal,
   input  logic [19:0]        div_kr_used,
   input  logic [19:0]        kr,
   output logic               kr_load,     // K^_R := div_kr_cal
+  // the divider's products: OTW_0 in SELECT and at a hop, a band's recorded frequency at a hop
+  output logic               mul_start,
+  output logic               mul_f16,     // 1: the recorded frequency, 0: OTW_0
+  output logic signed [18:0] mul_a,       // F - 16 N_lo, or o_now - 512
+  output logic [13:0]        mul_b,       // G_b, or N_hi - N_lo
+  output logic [12:0]        mul_lo,      // N_lo of the read band
+  input  logic               mul_done,
+  input  logic [17:0]        mul_q,
   // state and the values that the calibration found
   output state_t             state,
   output state_t             state_next,
   output logic [4:0]         band_n,
   output logic [11:0]        otw0_n,      // UQ8.4
-  output logic [11:0]        gb_n,        // UQ8.4
+  output logic [13:0]        gb_n,        // UQ10.4
   output logic               cal_fail,
   output logic               hop_pre,     // one-cycle preload of the loop filter at a hop (OTW := OTW_0, S := 0)
   output logic               hop_acq      // the phase detector's ACQUIRE form after a hop
@@ -61,7 +69,7 @@ module sequencer import pll_pkg::*; (
   // ---- sub-phases of SELECT and DTC_CAL
   typedef enum logic [3:0] {
     P_SCAN0 = 4'd0, P_SCAN = 4'd1, P_GB0 = 4'd2, P_GB = 4'd3, P_OTW = 4'd4, P_KH0 = 4'd5, P_KH = 4'd6,
-    P_CAL = 4'd7, P_KR0 = 4'd8, P_KR = 4'd9
+    P_CAL = 4'd7, P_KR0 = 4'd8, P_KR = 4'd9, P_OTW0 = 4'd10
   } phase_t;
 
   state_t      st_q, st_d;
@@ -104,7 +112,8 @@ module sequencer import pll_pkg::*; (
   // ---- band tracking (S1, V7, V8): phases of a hop, all in TRACK
   typedef enum logic [3:0] {
     H_IDLE = 4'd0, H_F = 4'd1, H_GB0 = 4'd2, H_GB = 4'd3, H_SET = 4'd4, H_PRE = 4'd5, H_WAIT = 4'd6,
-    H_GM0 = 4'd7, H_GM = 4'd8, H_REB = 4'd9
+    H_GM0 = 4'd7, H_GM = 4'd8, H_REB = 4'd9,
+    H_FQ = 4'd10, H_FB = 4'd11, H_FBQ = 4'd12, H_SETQ = 4'd13   // the divider's products
   } hop_t;
   hop_t        hp_q;
   logic [8:0]  trk_q;                      // cycles of fine beyond 15/16 or below 1/16, one side
@@ -112,7 +121,7 @@ module sequencer import pll_pkg::*; (
   logic [11:0] o_now_q;                    // OTW when the hop began
   logic [17:0] f16_q, f16b_q;              // recorded frequency at o_now: present band, new band (1/16 count)
   logic [4:0]  hb_q;                       // the hop's new band
-  logic [11:0] gnew_q;                     // the new band's G_b from its records
+  logic [13:0] gnew_q;                     // the new band's G_b from its records
   logic [6:0]  hw_q;                       // cycles in a row with the TDC inside its range, after a hop
   logic [10:0] ht_q;                       // cycles since the hop
   logic        beyond, beyond_hi, trk_end, hop_go;
@@ -127,42 +136,26 @@ module sequencer import pll_pkg::*; (
     else                       begin nbh = band_n - 5'd1; nbh_ok = (band_n != 5'd0);  end
   end
   assign hop_go  = normal && (st_q == ST_TRACK) && (st_d == ST_TRACK) && (hp_q == H_IDLE) && trk_end && nbh_ok;
-  assign rd_band = (hp_q == H_GB0 || hp_q == H_GB || hp_q == H_SET) ? hb_q : band_n;
+  assign rd_band = (hp_q == H_FB || hp_q == H_FBQ || hp_q == H_GB0 || hp_q == H_GB || hp_q == H_SET ||
+                     hp_q == H_SETQ) ? hb_q : band_n;
   assign hop_pre = (hp_q == H_PRE) || (hp_q == H_REB);
   assign hop_acq = (hp_q == H_PRE) || (hp_q == H_WAIT);
 
-  // the recorded frequency of the read band at o_now: 16*N_lo + (o_now - 512)*(N_hi - N_lo)/192, in 1/16
-  // count (1/192 as 21845/2^22)
-  logic signed [13:0] o_off;
-  logic signed [27:0] ospan;
-  logic signed [43:0] oscaled;
-  logic signed [19:0] f16_full;
-  logic [17:0]        f16_calc;
-  always_comb begin
-    o_off    = $signed({2'b00, o_now_q}) - 14'sd512;
-    ospan    = 28'(o_off) * $signed({15'd0, rd_hi - rd_lo});
-    oscaled  = 44'(ospan) * 44'sd21845;
-    f16_full = $signed({3'b000, rd_lo, 4'd0}) + 20'(oscaled >>> 22);
-    f16_calc = (f16_full < 0) ? 18'd0 : (f16_full > 20'sd262143) ? 18'h3FFFF : f16_full[17:0];
-  end
-
-  // ---- OTW_0 = 32*16 + floor((F - N_lo)*G_b/256), F = FCW*256 in SELECT or the recorded frequency at a hop,
-  // kept to 1/16 count; clamped to the OTW range
-  logic signed [18:0] dt;
-  logic signed [30:0] prod;
-  logic signed [18:0] otw0_full;
-  logic [11:0]        otw0_calc, g_sel;
-  logic [17:0]        f_sel;
-  always_comb begin
-    f_sel     = (hp_q == H_SET) ? f16_q : {1'b0, t16};
-    g_sel     = (hp_q == H_SET) ? gnew_q : gb_n;
-    dt        = $signed({1'b0, f_sel}) - $signed({2'b00, rd_lo, 4'd0});
-    prod      = 31'(dt) * $signed({19'd0, g_sel});
-    otw0_full = 19'sd512 + 19'(prod >>> 12);
-    if (otw0_full < 0)              otw0_calc = 12'd0;
-    else if (otw0_full > 19'sd4095) otw0_calc = 12'd4095;
-    else                            otw0_calc = otw0_full[11:0];
-  end
+  // ---- the products, formed on the divider's multiplier (kr_divider): the recorded frequency of the read
+  // band at o_now, 16*N_lo + floor((o_now - 512)*(N_hi - N_lo)*21845/2^22) in 1/16 count (1/192 as
+  // 21845/2^22), in H_F and H_FB; OTW_0 = 32*16 + floor((F - 16*N_lo)*G_b/4096), F = FCW*4096 in SELECT or
+  // the recorded frequency at a hop (H_SET), each clamped to its range
+  logic        hop_f16;
+  logic [17:0] f_sel;
+  assign hop_f16   = (hp_q == H_F) || (hp_q == H_FQ) || (hp_q == H_FB) || (hp_q == H_FBQ);
+  assign f_sel     = (hp_q == H_SET) ? f16_q : {1'b0, t16};
+  assign mul_f16   = hop_f16;
+  assign mul_a     = hop_f16 ? $signed({7'd0, o_now_q}) - 19'sd512
+                             : $signed({1'b0, f_sel}) - $signed({2'b00, rd_lo, 4'd0});
+  assign mul_b     = hop_f16 ? {1'b0, rd_hi - rd_lo} : (hp_q == H_SET) ? gnew_q : gb_n;
+  assign mul_lo    = rd_lo;
+  assign mul_start = !div_busy && ((st_q == ST_SELECT && ph_q == P_OTW0) || hp_q == H_F || hp_q == H_SET ||
+                                   (hp_q == H_FB && rd_hi > rd_lo));
 
   // ---- next state
   always_comb begin
@@ -180,10 +173,13 @@ module sequencer import pll_pkg::*; (
                    end
           P_GB0:   if (rd_hi <= rd_lo) st_d = ST_CAL_FAIL;    // a dead band (fault path only)
                    else if (!div_busy) ph_d = P_GB;
-          P_GB:    if (div_done && div_done_op == DIV_GB) ph_d = P_OTW;
-          P_OTW:   if (!kr_valid_q) begin st_d = ST_DTC_CAL; ph_d = P_CAL; end
-                   else if (hop_q)  st_d = ST_ACQUIRE;
-                   else             ph_d = P_KH0;
+          P_GB:    if (div_done && div_done_op == DIV_GB) ph_d = P_OTW0;
+          P_OTW0:  if (!div_busy) ph_d = P_OTW;
+          P_OTW:   if (mul_done) begin
+                     if (!kr_valid_q)  begin st_d = ST_DTC_CAL; ph_d = P_CAL; end
+                     else if (hop_q)   st_d = ST_ACQUIRE;
+                     else              ph_d = P_KH0;
+                   end
           P_KH0:   if (!div_busy) ph_d = P_KH;
           P_KH:    if (div_done && div_done_op == DIV_KHAT) st_d = ST_ACQUIRE;
           default: ph_d = P_SCAN0;
@@ -288,7 +284,7 @@ module sequencer import pll_pkg::*; (
       // a hop (the fault path) enters SELECT at P_GB0; a scan (P_SCAN0) is no hop
       hop_q <= (st_d != ST_SELECT || ph_d == P_SCAN0) ? 1'b0 : (st_q != ST_SELECT) ? 1'b1 : hop_q;
       if (div_done && div_done_op == DIV_GB && st_q == ST_SELECT) gb_n <= div_gb;
-      if (st_q == ST_SELECT && ph_q == P_OTW) otw0_n <= otw0_calc;
+      if (st_q == ST_SELECT && ph_q == P_OTW && mul_done) otw0_n <= mul_q[11:0];
       if (fcw_wr)                                      kh_stale_q <= 1'b1;
       else if (div_start && div_op == DIV_KHAT)        kh_stale_q <= 1'b0;
       // ---- band tracking: a hop of one band, the OTW moved to the new band's recorded frequency, the
@@ -304,14 +300,16 @@ module sequencer import pll_pkg::*; (
           trk_hi_q <= beyond_hi;
           if (hop_go) begin hp_q <= H_F; o_now_q <= otw; hb_q <= nbh; trk_q <= '0; end
         end
-        H_F:    begin f16_q <= f16_calc; hp_q <= H_GB0; end
-        H_GB0:  begin
-          f16b_q <= f16_calc;
-          if (rd_hi <= rd_lo)  hp_q <= H_IDLE;
-          else if (!div_busy)  hp_q <= H_GB;
-        end
+        // the recorded frequencies at o_now of the present band, then of the new one (a dead one drops it)
+        H_F:    if (!div_busy) hp_q <= H_FQ;
+        H_FQ:   if (mul_done) begin f16_q <= mul_q; hp_q <= H_FB; end
+        H_FB:   if (rd_hi <= rd_lo) hp_q <= H_IDLE; else if (!div_busy) hp_q <= H_FBQ;
+        H_FBQ:  if (mul_done) begin f16b_q <= mul_q; hp_q <= H_GB0; end
+        H_GB0:  if (rd_hi <= rd_lo) hp_q <= H_IDLE; else if (!div_busy) hp_q <= H_GB;
         H_GB:   if (div_done && div_done_op == DIV_GB) begin gnew_q <= div_gb; hp_q <= H_SET; end
-        H_SET:  begin otw0_n <= otw0_calc; band_n <= hb_q; hp_q <= H_PRE; end
+        // OTW_0 of the new band at the present band's recorded frequency
+        H_SET:  if (!div_busy) hp_q <= H_SETQ;
+        H_SETQ: if (mul_done) begin otw0_n <= mul_q[11:0]; band_n <= hb_q; hp_q <= H_PRE; end
         H_PRE:  begin gb_n <= gnew_q; hw_q <= '0; ht_q <= '0; hp_q <= H_WAIT; end
         H_WAIT: begin
           // the recorded frequencies carry a count of 256 cycles each, so the new OTW may be a fine LSB off;
@@ -325,8 +323,8 @@ module sequencer import pll_pkg::*; (
         H_GM:   if (div_done && div_done_op == DIV_GM) begin
           // the measured G_b, kept within a factor of two of the record's; the loop is re-based on the
           // present OTW so that the new G_b moves no code
-          if (div_gb < {1'b0, gnew_q[11:1]})      gb_n <= {1'b0, gnew_q[11:1]};
-          else if ({1'b0, div_gb} > {gnew_q, 1'b0}) gb_n <= gnew_q[11] ? 12'hFFF : {gnew_q[10:0], 1'b0};
+          if (div_gb < {1'b0, gnew_q[13:1]})      gb_n <= {1'b0, gnew_q[13:1]};
+          else if ({1'b0, div_gb} > {gnew_q, 1'b0}) gb_n <= gnew_q[13] ? 14'h3FFF : {gnew_q[12:0], 1'b0};
           else                                     gb_n <= div_gb;
           otw0_n <= otw; hp_q <= H_REB;
         end

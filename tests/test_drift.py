@@ -67,8 +67,8 @@ def test_measured_gb_by_hand():
     assert m.gb_measured(1000, 2000, 50000, 40000, 2000) == 2560
     assert m.gb_measured(-1000, -2000, 50000, 40000, 2000) == 2560          # magnitudes, as the RTL takes them
     assert m.gb_measured(100, 2000, 50000, 50000, 2000) == 1000              # kept at half the record's
-    assert m.gb_measured(1000, 2000, 50000, 25000, 2000) == 4000             # 4095 kept at twice the record's
-    assert m.gb_measured(1000, 2000, 50000, 25000, 3000) == 4095             # twice 3000, saturated
+    assert m.gb_measured(1000, 2000, 50000, 25000, 2000) == 4000             # 8192 kept at twice the record's
+    assert m.gb_measured(4000, 1000, 50000, 25000, 9000) == 16383            # 32768, the register saturates (UQ10.4)
 
 
 def test_sequencer_constants_by_name(tmp_path):

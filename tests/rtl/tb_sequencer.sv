@@ -2,7 +2,8 @@
 // tb_sequencer: self-checking bench of the sequencer with scripted answers from the blocks it drives: the
 // test mode's RESET -> ACQUIRE -> TRACK and nothing else; the whole sequence with its cycle counts and
 // OTW_0; loss of lock (integer slip, TDC saturated 64 cycles), the railed-fine hop, the FCW write, the
-// ACQUIRE time-out (a new search and DTC_CAL, then CAL_FAIL), CAL_FAIL and how it is left, REF_LOST, and the divider run again when K^_R moves
+// ACQUIRE time-out (a new search and DTC_CAL, then CAL_FAIL), CAL_FAIL and how it is left, REF_LOST, the divider
+// run again when K^_R moves, and the divider's products with the operands the sequencer holds for them
 // =====================================================================================================
 `timescale 1ns/1ps
 module tb_sequencer;
@@ -22,7 +23,13 @@ module tb_sequencer;
   logic [12:0] rd_lo, rd_hi, div_span;
   logic cal_run, cal_done = 1'b0, div_start, div_busy = 1'b0, div_done = 1'b0, kr_load, cal_fail;
   logic [1:0] div_op, div_done_op = '0;
-  logic [11:0] div_gb = '0, otw0_n, gb_n;
+  logic [13:0] div_gb = '0, gb_n;
+  logic [11:0] otw0_n;
+  logic        mul_start, mul_f16, mul_done = 1'b0;
+  logic signed [18:0] mul_a;
+  logic [13:0] mul_b;
+  logic [12:0] mul_lo;
+  logic [17:0] mul_q = '0;
   logic [19:0] div_kr_cal = '0, div_kr_used = '0, kr = '0;
   state_t state, state_next;
   int errors = 0, checks = 0;
@@ -41,12 +48,40 @@ module tb_sequencer;
     if (div_start && !div_busy) begin
       div_starts++; if (div_op == DIV_KHAT) kh_starts++;
       op_q = div_op; div_busy <= 1'b1;
+      if (mul_start) begin errors++; $display("FAIL a product and a division started together"); end
       fork begin
         repeat (6) @(posedge clk);
         #1 div_done = 1'b1; div_done_op = op_q; div_busy = 1'b0;
-        div_gb = 12'(786432 / int'(div_span)); div_kr_cal = 20'd341333;
+        div_gb = 14'(786432 / int'(div_span)); div_kr_cal = 20'd341333;
         if (op_q == DIV_KHAT) div_kr_used = kr;
         @(posedge clk); #1 div_done = 1'b0;
+      end join_none
+    end
+  end
+  // products stand-in: the result after the divider's cycle count (15 for OTW_0, 46 for a frequency) with the
+  // sequencer's arithmetic, and a frequency's operands held over the whole product
+  int mul_starts = 0, f16_starts = 0;
+  always @(posedge clk) begin
+    if (mul_start && !div_busy) begin
+      logic f; logic signed [18:0] a; logic [13:0] b; logic [12:0] lo; longint p;
+      mul_starts++; if (mul_f16) f16_starts++;
+      f = mul_f16; a = mul_a; b = mul_b; lo = mul_lo; div_busy <= 1'b1;
+      fork begin
+        repeat (f ? 45 : 14) @(posedge clk);
+        checks++;
+        // (OTW_0's operands are taken at its start; a frequency's o_now - 512 and N_lo at its end)
+        if (f && (mul_a != a || mul_lo != lo || mul_f16 != f)) begin
+          errors++; $display("FAIL product operands moved: a %0d -> %0d, lo %0d -> %0d", a, mul_a, lo, mul_lo);
+        end
+        if (f) begin
+          p = 16 * longint'(lo) + ((longint'(a) * longint'(b) * 21845) >>> 22);
+          p = (p < 0) ? 0 : (p > 262143) ? 262143 : p;
+        end else begin
+          p = 512 + ((longint'(a) * longint'(b)) >>> 12);
+          p = (p < 0) ? 0 : (p > 4095) ? 4095 : p;
+        end
+        #1 mul_done = 1'b1; mul_q = 18'(p); div_busy = 1'b0;
+        @(posedge clk); #1 mul_done = 1'b0;
       end join_none
     end
   end
@@ -112,10 +147,11 @@ module tb_sequencer;
     check(c > 0 && sel_start, "SELECT with the scan's start");
     answer(1'b1, 5'd9);
     repeat (12) @(posedge clk); #2;
-    check(band_n == 5'd9 && gb_n == 12'(786432 / 900), $sformatf("SELECT: band %0d, G_b %0d", band_n, gb_n));
+    check(band_n == 5'd9 && gb_n == 14'(786432 / 900), $sformatf("SELECT: band %0d, G_b %0d", band_n, gb_n));
     otw_exp = 512 + (((50672 - 16 * (2600 + 540)) * (786432 / 900)) >>> 12);
-    wait_st(ST_DTC_CAL, 20, c);
-    check(c >= 0 && otw0_n == 12'(otw_exp), $sformatf("OTW_0 %0d, expected %0d", otw0_n, otw_exp));
+    wait_st(ST_DTC_CAL, 30, c);
+    check(c >= 0 && otw0_n == 12'(otw_exp) && mul_starts == 1 && f16_starts == 0,
+          $sformatf("OTW_0 %0d, expected %0d (%0d products)", otw0_n, otw_exp, mul_starts));
     check(cal_run, "DTC_CAL runs the calibration");
     repeat (30) @(posedge clk);
     check(state == ST_DTC_CAL, "DTC_CAL waits for the calibration");
@@ -152,15 +188,27 @@ module tb_sequencer;
     // ---- band tracking: fine above 15/16 for 256 cycles hops one band up in TRACK, with one preload, the
     // ACQUIRE form until the TDC reads inside its range 64 cycles in a row, then G_b measured and a re-base
     begin
-      int pre = 0, acq = 0, b0;
-      b0 = band_n;
+      int pre = 0, acq = 0, b0, m0, o0;
+      b0 = band_n; m0 = mul_starts;
       @(negedge clk); otw = 12'd3860; phi_valid = 1'b0;
       repeat (255) @(posedge clk); #2 check(state == ST_TRACK && dut.hp_q == 0, "255 cycles above 15/16: no hop yet");
       @(posedge clk); #2 check(dut.hp_q != 0, "256 cycles above 15/16: the hop begins");
       @(negedge clk); otw = 12'd3100;        // the loop's OTW after the hop (the stand-in holds it)
-      repeat (20) begin @(posedge clk); #1 if (hop_pre) pre++; if (hop_acq) acq++; end
+      repeat (130) begin @(posedge clk); #1 if (hop_pre) pre++; if (hop_acq) acq++; end
       check(band_n == 5'(b0 + 1) && pre == 1 && acq > 0 && state == ST_TRACK,
             $sformatf("hop: band %0d -> %0d, %0d preloads, state %0d", b0, band_n, pre, state));
+      // the hop's products: both bands' recorded frequencies at o_now = 3860 (N_lo, N_hi of bands b0 and
+      // b0 + 1), then OTW_0 of the new band at the first
+      begin
+        longint f0, f1, lo0, lo1;
+        lo0 = 2600 + 60 * b0; lo1 = lo0 + 60;
+        f0 = 16 * lo0 + (((3860 - 512) * 900 * 21845) >>> 22);
+        f1 = 16 * lo1 + (((3860 - 512) * 900 * 21845) >>> 22);
+        o0 = 512 + (((f0 - 16 * lo1) * (786432 / 900)) >>> 12);
+        check(mul_starts == m0 + 3 && dut.f16_q == 18'(f0) && dut.f16b_q == 18'(f1) && otw0_n == 12'(o0),
+              $sformatf("hop products: %0d, F %0d / %0d (expected %0d / %0d), OTW_0 %0d (expected %0d)",
+                        mul_starts - m0, dut.f16_q, dut.f16b_q, f0, f1, otw0_n, o0));
+      end
       samples(70, 0, 4'd4);
       repeat (100) begin @(posedge clk); #1 if (hop_pre) pre++; end
       check(pre == 2 && dut.hp_q == 0 && state == ST_TRACK, $sformatf("after the hop: %0d preloads, phase %0d", pre, dut.hp_q));

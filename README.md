@@ -271,11 +271,13 @@ The arithmetic of each part is given below; N counts CKV edges over 256 referenc
 differences of R_V.
 
     band search:  N_lo(b), N_hi(b) at fine 32 and 224;  K_DCO,b = (N_hi − N_lo)·fR/(256·192)
-                  G_b = min(floor(786432/(N_hi − N_lo)), 4095)   (UQ8.4, fine LSB per UI per cycle, = fR/K_DCO,b)
+                  G_b = min(floor(786432/(N_hi − N_lo)), 16383)  (UQ10.4, fine LSB per UI per cycle, = fR/K_DCO,b)
     SELECT:       OTW_0 = 512 + floor((T16 − 16·N_lo)·G_b/4096),  T16 = floor(FCW·4096), clamped to 0 … 4095
     DTC_CAL:      E = R_V difference; A = ΣE over cycles with D = 0, B = ΣE over D = 192 (2,048 each)
                   K̂_R = round(49152·(A + B)/|A − B|)              (UQ12.8: 192·(A + B)/(|A − B|)·256/2)
-    divider:      K̂ = round(K̂_R·2^16/FCW),  inv_k = round(2^29/K̂)  (restoring, 37 cycles a division)
+    divider:      K̂ = round(K̂_R·2^16/FCW),  inv_k = round(2^29/K̂)  (restoring, 37 cycles a division, 22 for G_b)
+    products:     on the divider's adder, shift-add, a multiplier bit a cycle: OTW_0 (14 steps), a hop's recorded
+                  frequency (17 + 28), K̂_R's dividend 49152·(A + B) + floor(|A − B|/2) (17), a hop's ΔF16·T16 (17)
     sign LMS:     K̂_R ← K̂_R ± (K̂_R >> 13) for the first 16,384 cycles, then >> 15; the sign is sign(φ)·s,
                   s = +1 for PHRF < ½, where min(f, 1 − f) ≥ 2^−7 (f the FCW's fraction)
     wrap update:  on held channels, at each PHRF wrap, Δφ = mean of φ over the wrap cycle and the 3 after less the
@@ -337,7 +339,7 @@ logic's constants, read by name from rtl/pll_pkg.sv (ALPHA_RST, BETA_SH_RST, LOO
 LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
 
     M1  band search   N_lo,b = floor(256·f32,b/fR), N_hi,b = floor(256·f224,b/fR); K_DCO,b = (N_hi − N_lo)·fR/(256·192);
-                      G_b = min(floor(786432/(N_hi − N_lo)), 4095) (UQ8.4)
+                      G_b = min(floor(786432/(N_hi − N_lo)), 16383) (UQ10.4)
     M2  SELECT        T = floor(256·FCW); among bands with N_lo ≤ T ≤ N_hi the least |2T − (N_lo + N_hi)| (the lower
                       on a tie; none: CAL_FAIL); OTW_0 = 512 + floor((T − N_lo)·G_b/256), clamped to 0 … 4095
     M3  DCO           f(fine) = f32,b + (fine − 32)·K_DCO,  K_DCO = (f224,b − f32,b)/192
@@ -381,12 +383,13 @@ LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
     M20 hop           F16(o) = 16·N_lo + floor((o − 512)(N_hi − N_lo)·21845/2^22), clamped to 0 … 2^18 − 1;
                       OTW_0 = 512 + floor((F16 − 16·N_lo)·G_b/4096), clamped to 0 … 4095, with F16 = T16 = floor(4096·FCW)
                       in SELECT and the old band's F16(o_now) at a hop (N_lo and G_b the new band's records);
-                      measured G_b = min(floor(4096·|ΔOTW|/ΔF), 4095), ΔF = min(floor(|ΔF16|·T16/F16), 2^18 − 1),
+                      measured G_b = min(floor(4096·|ΔOTW|/ΔF), 16383), ΔF = min(floor(|ΔF16|·T16/F16), 2^18 − 1),
                       kept within floor(G_rec/2) and 2·G_rec
     M21 ramp run      cycle by cycle from SELECT at the start extreme (M1, M2's band, M20's OTW_0): ACQUIRE, TRACK, the
                       lock detector, the loss-of-lock rules and band tracking with rtl/sequencer.sv's rules and counts
                       (HOP_N, HOP_HI, HOP_LO, HOP_ACQ, HOP_MAX, SAT_N, RAIL_N, LOCK_N, ACQ_HOLD, ACQ_MAX read by name),
-                      divisions of 38 and 75 cycles; M8's detector with the integer part from the snap's arming boundary
+                      G_b's division in 23 cycles, the hop's in 92, each recorded frequency in 46 and OTW_0 in 15
+                      (kr_divider); M8's detector with the integer part from the snap's arming boundary
                       (j = ceil(ε − (t_centre − t_arm)/Tv)) in both forms, ACQUIRE's loaded at its first capture; the DCO
                       of M3 on M19's records; the DTC an ideal line, the TDC and snap at section 5.3's tt figures,
                       K̂ = K, LMS off
