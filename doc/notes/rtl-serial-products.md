@@ -35,6 +35,10 @@ steps, and SELECT's G_b and OTW_0 together take the 40 cycles they took before. 
 cycle (19,536 in the cold starts) and reads the same sums. K̂_R's division still takes 17 more cycles for its
 product (ACQUIRE at 23,782 against 23,765); every case of the logic bench passes (build/S-logic-all).
 
+**Cycles now** (start to the result's use, tb_kr_divider and tb_sequencer count them): SELECT's P_GB0 + P_GB +
+P_OTW0 + P_OTW 1 + 23 + 1 + 15 = 40 (1 + 38 + 1 before); DTC_CAL's P_KR 55 (38); a hop's H_F to H_PRE 1 + 46 + 1 + 46 + 1
++ 23 + 1 + 15 = 134 (41), H_F waiting first for a K^ division still running; H_GM 92 (75); K^ 75 as before.
+
 **Not done.** The records as N_lo and an 11-bit span (doc/notes/rtl-cell-count.md): band_search 2,806 cells and
 36,112 µm² against 2,887 and 37,690 (a Yosys run on a copy, build/S-span); the span would saturate above 2,047
 counts (the widest at S1's extremes is 822, cold), for 1,578 µm² and no cells; not taken.
