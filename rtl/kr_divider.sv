@@ -37,19 +37,15 @@ module kr_divider import pll_pkg::*; (
 );
 
   // ---- registers: a division shifts the 37-bit dividend left out of num_q into the 21-bit remainder and
-  // the quotient into quo_q; a product keeps its multiplicand in den_q, its accumulator in rem_q and shifts
-  // the multiplier right out of num_q, the product's low bits into num_q's top
+  // the quotient into num_q behind it; a product keeps its multiplicand in den_q, its accumulator in rem_q
+  // and shifts the multiplier right out of num_q, the product's low bits into num_q's top
   typedef enum logic [1:0] { PH_MUL = 2'd0, PH_MUL2 = 2'd1, PH_DIV = 2'd2, PH_DIV2 = 2'd3 } phase_t;
   logic [36:0] num_q;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [36:0] quo_q;                    // its top bit shifts out
-  /* verilator lint_on UNUSEDSIGNAL */
   logic [20:0] den_q, rem_q;             // a division's remainder stays below the divisor
   logic [5:0]  bit_q;
   logic [1:0]  op_q;
   phase_t      ph_q;
   logic        run_q, mjob_q, f16_q;
-  logic [19:0] kr_q;
   logic [11:0] gm_do_q;
 
   // saturation of the full quotient to each result's width
@@ -107,7 +103,7 @@ module kr_divider import pll_pkg::*; (
 
   // ---- results at a job's last step
   logic [36:0] quo_d;
-  assign quo_d = {quo_q[35:0], ge};
+  assign quo_d = {num_q[35:0], ge};
   logic [15:0] k16;
   logic [17:0] q18;
   assign k16   = 16'(sat(quo_d, 16));
@@ -131,8 +127,8 @@ module kr_divider import pll_pkg::*; (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      num_q <= '0; quo_q <= '0; den_q <= '0; rem_q <= '0; bit_q <= '0; op_q <= DIV_GB; ph_q <= PH_DIV;
-      run_q <= 1'b0; mjob_q <= 1'b0; f16_q <= 1'b0; kr_q <= '0; gm_do_q <= '0;
+      num_q <= '0; den_q <= '0; rem_q <= '0; bit_q <= '0; op_q <= DIV_GB; ph_q <= PH_DIV;
+      run_q <= 1'b0; mjob_q <= 1'b0; f16_q <= 1'b0; gm_do_q <= '0;
       done <= 1'b0; done_op <= DIV_GB; gb <= '0; kr_cal <= '0; khat <= '0; inv_k <= '0; kr_used <= '0;
       mul_done <= 1'b0; mul_q <= '0;
     end else begin
@@ -140,8 +136,10 @@ module kr_divider import pll_pkg::*; (
       mul_done <= 1'b0;
       if (!run_q) begin
         if (start || mul_start) begin
-          num_q <= num_in; den_q <= den_in; rem_q <= rem_in; quo_q <= '0; bit_q <= bit_in; ph_q <= ph_in;
-          op_q <= op; run_q <= 1'b1; mjob_q <= !start; f16_q <= mul_f16; kr_q <= kr; gm_do_q <= gm_do;
+          num_q <= num_in; den_q <= den_in; rem_q <= rem_in; bit_q <= bit_in; ph_q <= ph_in;
+          op_q <= op; run_q <= 1'b1; mjob_q <= !start; f16_q <= mul_f16; gm_do_q <= gm_do;
+          // the K^_R that K^ is formed from (the divider is busy until K^ and inv_k are out)
+          if (start && op == DIV_KHAT) kr_used <= kr;
         end
       end else begin
         bit_q <= bit_q - 6'd1;
@@ -150,8 +148,7 @@ module kr_divider import pll_pkg::*; (
           num_q <= num_n;
         end else begin
           rem_q <= ge ? sum[20:0] : rem_sh[20:0];
-          num_q <= {num_q[35:0], 1'b0};
-          quo_q <= quo_d;
+          num_q <= quo_d;
         end
         if (bit_q == 6'd0) begin
           if (mjob_q && f16_q && ph_q == PH_MUL) begin
@@ -164,18 +161,18 @@ module kr_divider import pll_pkg::*; (
           end else if (ph_q == PH_MUL) begin
             // the dividend done: divide by |A - B| or by the recorded frequency
             num_q <= num_mid; den_q <= (op_q == DIV_KR) ? {2'd0, cal_diff} : {3'd0, gm_f};
-            rem_q <= '0; quo_q <= '0; bit_q <= 6'd36; ph_q <= PH_DIV;
+            rem_q <= '0; bit_q <= 6'd36; ph_q <= PH_DIV;
           end else if (op_q == DIV_KHAT && ph_q == PH_DIV) begin
             // K^ done: start inv_k = round(2^29 / K^)
             khat  <= k16;
             num_q <= (37'd1 << 29) + {22'd0, k16[15:1]};
             den_q <= {5'd0, k16};
-            rem_q <= '0; quo_q <= '0; bit_q <= 6'd36; ph_q <= PH_DIV2;
+            rem_q <= '0; bit_q <= 6'd36; ph_q <= PH_DIV2;
           end else if (op_q == DIV_GM && ph_q == PH_DIV) begin
             // the present step dF done: start G_b = 4096*|dOTW| / dF
             num_q <= {13'd0, gm_do_q, 12'd0};
             den_q <= {3'd0, q18};
-            rem_q <= '0; quo_q <= '0; bit_q <= 6'd36; ph_q <= PH_DIV2;
+            rem_q <= '0; bit_q <= 6'd36; ph_q <= PH_DIV2;
           end else begin
             run_q   <= 1'b0;
             done    <= 1'b1;
@@ -183,7 +180,7 @@ module kr_divider import pll_pkg::*; (
             unique case (op_q)
               DIV_GB, DIV_GM: gb <= 14'(sat(quo_d, 14));
               DIV_KR:  kr_cal <= sat(quo_d, 20);
-              default: begin inv_k <= k16; kr_used <= kr_q; end
+              default: inv_k <= k16;
             endcase
           end
         end
