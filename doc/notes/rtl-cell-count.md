@@ -27,16 +27,16 @@ serial shift-add: 925 before). Candidates: the records as N_lo and an 11-bit spa
 sequencer's two products and the divider's operand set-up (all used in different phases). Timing at the slow
 corner is not checked yet.
 
-**Issue 21, size (V34; `make cells` as above, Yosys 0.69, both runs in runs/cells-by-module.txt).** 20,301 cells,
-174,213 µm², 2,258 flip-flops on commit 68ab2a2 (the 20,345 above was an earlier run of the same flow), now 14,848
-cells, 143,615 µm², 2,299 flip-flops. sequencer 4,456 → 1,659: its three products (19×12 OTW_0, 14×13 and ×21845 of
+**Issue 21, size (V34; `make cells` as above, Yosys 0.69, the runs in runs/cells-by-module.txt).** 20,301 cells,
+174,213 µm², 2,258 flip-flops on commit 68ab2a2 (the 20,345 above was an earlier run of the same flow), now 14,565
+cells, 141,509 µm², 2,243 flip-flops. sequencer 4,456 → 1,644: its three products (19×12 OTW_0, 14×13 and ×21845 of
 the recorded frequency) run on the divider's adder as a shift-add multiplier, a multiplier bit a cycle. kr_divider
-2,612 → 1,696: its 18×17 gm_df·T16 and ×49152 set-ups go the same way, and the division's compare and subtract are one
-adder, which the product's steps share. band_search 4,464 → 2,887: the 832 record bits lost their reset (edfxtp in
-place of dfrtp and a hold multiplexer); the two 13-bit 32:1 read multiplexers remain. dtc_cal 807 → 668: A and B
-share one accumulator adder. Modules not changed moved by −25 to +0 cells between the two runs (ABC). The cycles
-each product adds and the logic bench's runs: doc/notes/rtl-serial-products.md. Candidate left: the records as N_lo
-and an 11-bit span gave band_search 2,806 cells and 36,112 µm² (no fewer cells, 1,578 µm² less; not taken, same
-note). The largest blocks are now band_search 2,887, loop_filter 2,059, dtc_lms 1,825, kr_divider 1,696, sequencer
-1,659 and phase_det 1,616.
-
+2,612 → 1,530: its 18×17 gm_df·T16 and ×49152 set-ups go the same way, the division's compare and subtract are one
+adder, which the product's steps share, and the quotient shifts into the dividend's register behind it. band_search
+4,464 → 2,756: the 832 record bits lost their reset (edfxtp in place of dfrtp and a hold multiplexer); the two 13-bit
+32:1 read multiplexers remain. dtc_cal 807 → 668: A and B share one accumulator adder. The flow moves unchanged
+modules by up to 131 cells from one design to the next (ABC). The cycles each product adds and the logic bench's runs:
+doc/notes/rtl-serial-products.md. Candidate left: the records as N_lo and an 11-bit span gave band_search 2,806 cells
+and 36,112 µm² against 2,887 and 37,690 in the same design (no fewer cells, 1,578 µm² less; not taken, same note).
+The largest blocks are now band_search 2,756, loop_filter 2,059, dtc_lms 1,858, sequencer 1,644, phase_det 1,616 and
+kr_divider 1,530.
