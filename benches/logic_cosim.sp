@@ -165,12 +165,12 @@ alogic [
 + d_lo d_hi d_hi d_hi d_hi d_hi d_lo d_hi d_lo d_hi d_lo d_hi d_lo d_lo d_lo d_hi
 * in_w3[15:0] test_k = 16735 = 65.371 = 1176/17.99 (UQ8.8)
 + d_lo d_hi d_lo d_lo d_lo d_lo d_lo d_hi d_lo d_hi d_lo d_hi d_hi d_hi d_hi d_hi
-* in_w4[31:23] 0, [22] gain_wr = 0 (alpha 5/64, beta 2^-11 stay)
+* in_w4[31:25] 0 (test_lms, test_frac), [24] gain_wr = 0 (alpha 5/64, beta 2^-11 stay)
++ d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo
+* in_w4[23:20] beta_sh_in, [19:14] alpha_in (unused while gain_wr = 0)
 + d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo
-* in_w4[21:18] beta_sh_in, [17:12] alpha_in (unused while gain_wr = 0)
-+ d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo d_lo
-* in_w4[11:0] g_b = 1888 = 118.0 (UQ8.4)
-+ d_lo d_hi d_hi d_hi d_lo d_hi d_hi d_lo d_lo d_lo d_lo d_lo
+* in_w4[13:0] g_b = 1888 = 118.0 (UQ10.4)
++ d_lo d_lo d_lo d_hi d_hi d_hi d_lo d_hi d_hi d_lo d_lo d_lo d_lo d_lo
 + ] [
 * out_w0[31:25] int_err[6:0]
 + d_ie6 d_ie5 d_ie4 d_ie3 d_ie2 d_ie1 d_ie0

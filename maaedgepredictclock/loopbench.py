@@ -211,7 +211,7 @@ def register_words(regs: dict) -> dict:
     w2 = (regs["kr"] | (regs["rho"] << 20) | (int(regs.get("test_oen", 0)) << 30)
           | (int(regs.get("test_hold", 0)) << 31))
     w3 = regs["k"] | (regs["inv_k"] << 16)
-    w4 = regs["g_b"] | ((regs.get("frac", 0) & 0xF) << 23)
+    w4 = regs["g_b"] | ((regs.get("frac", 0) & 0xF) << 25)
     return {"in_w0": w0, "in_w1": w1, "in_w2": w2, "in_w3": w3, "in_w4": w4}
 
 
@@ -976,7 +976,7 @@ def regs_for(cal: dict) -> dict:
             "fcw": FCW_WORD, "c_off": 8, "dith": 1,
             "kr": int(round(kr * 256)) & 0xFFFFF, "k": int(round(k * 256)) & 0xFFFF,
             "inv_k": int(round(2 ** 21 / k)) & 0xFFFF, "rho": int(round(rho * 256)) & 0x3FF,
-            "g_b": int(round(g_b * 16)) & 0xFFF}
+            "g_b": int(round(g_b * 16)) & 0x3FFF}
 
 
 # Behavioural stand-ins (spice/behav/), by pll_analog instance: the settling run swaps the oscillator and the

@@ -1,7 +1,7 @@
 // =====================================================================================================
 // loop_filter: type-II PI filter of the phase error in absolute form, giving the fine tuning word OTW
 // =====================================================================================================
-// equations, formats and timing: the datasheet's section on the loop
+// equations, formats and timing: doc/notes/rtl-loop-datapath.md (the datasheet's section on the loop)
 `timescale 1ns/1ps
 `default_nettype none
 module loop_filter import pll_pkg::*; (
@@ -9,78 +9,87 @@ module loop_filter import pll_pkg::*; (
   input  logic               rst_n,
   input  logic               preload,    // OTW := otw0_in, S := 0 while set (RESET, and pll_ctrl's hold)
   input  logic [11:0]        otw0_in,    // UQ8.4
-  input  logic signed [19:0] phi,        // Q7.12 UI
-  input  logic               phi_valid,
-  input  logic [11:0]        g_b,        // UQ8.4 fine LSB per UI
+  input  logic signed [15:0] phi_lf,     // Q3.12 UI, limited to +-8 UI, 0 when the cycle is not valid
+  input  logic [13:0]        g_b,        // UQ10.4 fine LSB per UI
   input  logic               gain_wr,    // register write port: load alpha_in, beta_sh_in (reset 5/64, 2^-11)
   input  logic [5:0]         alpha_in,   // UQ0.6
   input  logic [3:0]         beta_sh_in,
-  output logic [11:0]        otw_d,      // next OTW, UQ8.4 (to the Sigma-Delta)
+  output logic [19:0]        otw_d,      // next OTW, UQ8.12 (to the Sigma-Delta)
   output logic [11:0]        otw         // registered OTW, UQ8.4 (debug)
 );
 
-  // ---- registers and datapath words
+  // ---- registers
   logic [5:0]  alpha_q;
   logic [3:0]  beta_sh_q;
   logic [11:0] otw0_q;
-  logic signed [27:0] sum_q, sum_d;
+  logic [13:0] gb_q;                     // G_b of the products, taken with A
+  logic [26:0] a_q;                      // A = (alpha + beta)*G_b, UQ11.16 fine LSB per UI
+  logic signed [27:0] s_q, s_d;          // integrator S, Q15.12 UI
+  logic signed [19:0] t_q, t_d;          // T = S >>> beta_sh, Q3.16 UI, limited to +-8 UI
   logic        rail_hi_q, rail_lo_q, rail_hi, rail_lo;
+  logic [11:0] otw_q;                    // UQ8.4 debug copy
 
-  logic signed [15:0] phi_u;             // Q3.12 UI
-  logic signed [28:0] sum_add;
-  logic signed [22:0] ap;                // alpha*phi, Q.18 UI
-  logic signed [28:0] u_full;
-  logic signed [15:0] u;                 // Q3.12 UI
-  logic signed [28:0] gu;                // G_b*u, Q.16 fine LSB
-  logic signed [18:0] otw_full;          // Q.4 fine LSB
-  logic [11:0]        otw0_use;
-
-  // ---- phase limit, integrator (anti-windup on the rails), PI sum, G_b and the OTW clamp
+  // ---- gains (one product a path): A from alpha*G_b and G_b >> beta_sh, registered every cycle
+  logic [19:0] ag;                       // alpha*G_b, UQ10.10
+  logic [26:0] bg;                       // beta*G_b, UQ11.16 (below 2^-16 dropped when beta_sh > 12)
   always_comb begin
-    if (!phi_valid)              phi_u = 16'sd0;
-    else if (phi >  20'sd32767)  phi_u = 16'sd32767;
-    else if (phi < -20'sd32768)  phi_u = -16'sd32768;
-    else                         phi_u = 16'(phi);
-    sum_add = 29'(sum_q) + 29'(phi_u);
-    if (sum_add > 29'sd134217727)       sum_d = 28'sd134217727;
-    else if (sum_add < -29'sd134217728) sum_d = -28'sd134217728;
-    else                                sum_d = 28'(sum_add);
-    if ((rail_hi_q && phi_u > 0) || (rail_lo_q && phi_u < 0)) sum_d = sum_q;
-    if (preload) sum_d = '0;
-
-    ap     = 23'($signed({1'b0, alpha_q})) * 23'(phi_u);
-    u_full = 29'(ap >>> 6) + 29'(sum_d >>> beta_sh_q);
-    if (u_full > 29'sd32767)       u = 16'sd32767;
-    else if (u_full < -29'sd32768) u = -16'sd32768;
-    else                           u = 16'(u_full);
-
-    gu       = 29'($signed({1'b0, g_b})) * 29'(u);
-    otw0_use = preload ? otw0_in : otw0_q;
-    otw_full = $signed({7'd0, otw0_use}) + 19'(gu >>> 12);
-    rail_hi  = otw_full > 19'sd4095;
-    rail_lo  = otw_full < 19'sd0;
-    if (preload)      otw_d = otw0_in;
-    else if (rail_hi) otw_d = 12'd4095;
-    else if (rail_lo) otw_d = 12'd0;
-    else              otw_d = otw_full[11:0];
+    ag = {14'd0, alpha_q} * {6'd0, g_b};
+    bg = ({13'd0, g_b} << 12) >> beta_sh_q;
   end
 
-  // ---- gains, preload word, integrator, rail flags, debug OTW
+  // ---- integrator (anti-windup on the rails) and its shifted copy T
+  logic signed [28:0] s_add;
+  logic signed [31:0] s_sh;              // S*2^(4 - beta_sh), Q.16
+  always_comb begin
+    s_add = 29'(s_q) + 29'(phi_lf);
+    if (s_add > 29'sd134217727)       s_d = 28'sd134217727;
+    else if (s_add < -29'sd134217728) s_d = -28'sd134217728;
+    else                              s_d = 28'(s_add);
+    if ((rail_hi_q && phi_lf > 0) || (rail_lo_q && phi_lf < 0)) s_d = s_q;
+    if (preload) s_d = '0;
+    s_sh = ($signed({s_d, 4'd0})) >>> beta_sh_q;
+    if (s_sh > 32'sd524287)       t_d = 20'sd524287;
+    else if (s_sh < -32'sd524288) t_d = -20'sd524288;
+    else                          t_d = 20'(s_sh);
+  end
+
+  // ---- PI sum: two products from flops into one adder, the clamp (Q.12 fine LSB kept for the Sigma-Delta)
+  logic signed [43:0] pa;                // A*phi, Q.28
+  logic signed [34:0] pt;                // G_b*T, Q.20
+  logic signed [29:0] otw_full;          // Q.12
+  logic [11:0]        otw0_use;
+  always_comb begin
+    pa       = 44'($signed({1'b0, a_q})) * 44'(phi_lf);
+    pt       = 35'($signed({1'b0, gb_q})) * 35'(t_q);
+    otw0_use = preload ? otw0_in : otw0_q;
+    otw_full = $signed({10'd0, otw0_use, 8'd0}) + 30'(pa >>> 16) + 30'(pt >>> 8);
+    rail_hi  = otw_full > 30'sd1048575;
+    rail_lo  = otw_full < 30'sd0;
+    if (preload)      otw_d = {otw0_in, 8'd0};
+    else if (rail_hi) otw_d = 20'hFFFFF;
+    else if (rail_lo) otw_d = 20'd0;
+    else              otw_d = otw_full[19:0];
+  end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      alpha_q <= ALPHA_RST; beta_sh_q <= BETA_SH_RST;
-      otw0_q <= {FINE_RST, 4'd0}; sum_q <= '0; rail_hi_q <= 1'b0; rail_lo_q <= 1'b0;
-      otw <= {FINE_RST, 4'd0};
+      alpha_q <= ALPHA_RST; beta_sh_q <= BETA_SH_RST; gb_q <= '0; a_q <= '0;
+      otw0_q <= {FINE_RST, 4'd0}; s_q <= '0; t_q <= '0; rail_hi_q <= 1'b0; rail_lo_q <= 1'b0;
+      otw_q <= {FINE_RST, 4'd0};
     end else begin
       if (gain_wr) begin
         alpha_q <= alpha_in; beta_sh_q <= beta_sh_in;
       end
+      gb_q      <= g_b;
+      a_q       <= {1'b0, ag, 6'd0} + bg;
       if (preload) otw0_q <= otw0_in;
-      sum_q     <= sum_d;
+      s_q       <= s_d;
+      t_q       <= t_d;
       rail_hi_q <= rail_hi & ~preload;
       rail_lo_q <= rail_lo & ~preload;
-      otw       <= otw_d;
+      otw_q     <= otw_d[19:8];
     end
+  assign otw = otw_q;
 
 endmodule
 

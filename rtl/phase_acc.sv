@@ -1,24 +1,8 @@
-// phase_acc: the reference phase accumulator R_R, the DTC prediction and its dither.
-//
-// Cycle k: R_R,k = k*FCW (integer part mod 128), PHRF_k = its 16-bit fraction, and the DTC code
-//   D_k   = clamp(round((1 - PHRF_k)*K^) + c_off + d_k, 0, 255)
-//   rem_k = (1 - PHRF_k)*K^ - round((1 - PHRF_k)*K^)            (-0.5 <= rem_k < 0.5 steps)
-// The product is formed from the top 12 bits of PHRF and K^ to 6 fraction bits (UQ8.6), a 13 x 14
-// multiplier: the prediction is then off by less than 2^-12*K^ + 2^-6 steps (0.07 step at K^ = 207,
-// about 1 ps), a deterministic error that the TDC reads like DTC INL; D and rem come from the same
-// product, so rem is exact for the D that was sent.
-// d_k is seeded pseudo-random dither: a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 16'hACE1)
-// advanced four bits a cycle; mode 1 gives d = b0 - b1 in {-1, 0, +1}, mode 2 gives
-// d = b0 + b1 - b2 - b3 in {-2..+2}; both are zero-mean.
-//
-// Timing (one register stage for each cycle of look-ahead):
-//   acc_q after rise j holds R_R of cycle j+2 (it runs two cycles ahead);
-//   stage 1 after rise j holds D, rem, d and R_R,I of cycle j+1: dtc_code drives the DTC latch,
-//     which takes it in the quiet window before FREF rise j+1;
-//   stage 2 after rise j holds rem, d and R_R,I of cycle j, whose TDC and count the phase detector
-//     captures at rise j+1.
-// D is clamped to 0..255 but rem and d are not corrected for a clamp: the DTC range (256 codes over
-// one period at every corner with K^ + c_off + dither, R11) keeps a valid configuration off the clamp.
+// =====================================================================================================
+// phase_acc: the reference phase accumulator R_R, the DTC prediction D and its dither, and the DTC code's
+// output flop (the sequence's codes enter it through ovr)
+// =====================================================================================================
+// equations, formats and pipeline: doc/notes/rtl-loop-datapath.md (the datasheet's section on the prediction)
 `timescale 1ns/1ps
 `default_nettype none
 module phase_acc import pll_pkg::*; (
@@ -30,7 +14,9 @@ module phase_acc import pll_pkg::*; (
   input  logic signed [7:0] c_off,      // steps
   input  logic              dith_wr,    // register write port (APB later): load dith_in
   input  logic [1:0]        dith_in,    // 0 off, 1 +-1, 2 +-2, 3 off
-  output logic [7:0]        dtc_code,   // D of the next FREF edge (registered)
+  input  logic              ovr,        // the state after this rise is not a loop state: dtc_code := ovr_code
+  input  logic [7:0]        ovr_code,
+  output logic [7:0]        dtc_code,   // D of the next FREF edge, from its flop
   output logic [6:0]        rri_cap,    // R_R,I of the cycle captured at the next rise
   output logic signed [7:0] rem_cap,    // Q0.8 steps
   output logic signed [2:0] del_cap,    // d_k, steps
@@ -118,7 +104,7 @@ module phase_acc import pll_pkg::*; (
       rri1_q <= '0; rem1_q <= '0; del1_q <= '0; phrf1_q <= '0; v1_q <= 1'b0;
       rri2_q <= '0; rem2_q <= '0; del2_q <= '0; phrf2_q <= '0; v2_q <= 1'b0;
     end else begin
-      dtc_code <= d_code;
+      dtc_code <= ovr ? ovr_code : d_code;
       rri1_q   <= acc_q[22:16];
       rem1_q   <= rem;
       del1_q   <= dith;

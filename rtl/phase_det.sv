@@ -1,7 +1,7 @@
 // =====================================================================================================
 // phase_det: captures the TDC and the edge count of cycle k and forms the phase error phi in UI
 // =====================================================================================================
-// equations, signs and pipeline: the datasheet's section on the phase detector
+// equations, signs and pipeline: doc/notes/rtl-loop-datapath.md (the datasheet's section on the phase detector)
 `timescale 1ns/1ps
 `default_nettype none
 module phase_det import pll_pkg::*; (
@@ -21,6 +21,7 @@ module phase_det import pll_pkg::*; (
   input  logic [15:0]        inv_k,      // 2^21/K^
   output logic signed [19:0] phi,        // Q7.12 UI, registered
   output logic               phi_valid,
+  output logic signed [15:0] phi_lf,     // Q3.12 UI: phi limited to +-8 UI, 0 when not phi_valid (registered)
   output logic signed [6:0]  int_err,    // integer part of the ACQUIRE form after the load, registered
   output logic [3:0]         n_k         // decoded TDC count of the cycle in phi (debug)
 );
@@ -50,40 +51,62 @@ module phase_det import pll_pkg::*; (
     e     = load ? 7'd0 : (e_raw - int_off_q);
   end
 
-  // ---- fraction in DTC steps (Q5.8), clipped in TRACK, times 1/K^
+  // ---- 1/K^ and rho^*(1/K^), registered together (rho and inv_k are static; one product a path)
+  logic [15:0] inv_q;
+  logic [25:0] ri_q;                     // rho^*inv_k: UQ.8 steps times 2^21/K^
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin inv_q <= '0; ri_q <= '0; end
+    else        begin inv_q <= inv_k; ri_q <= {16'd0, rho} * {10'd0, inv_k}; end
+
+  // ---- fraction x*inv_k = (d*256 - rem)*inv_k + (n - 4)*(rho^*inv_k): two products in parallel into one
+  // adder, clipped in TRACK to +-4*rho^*inv_k (the clip of x to +-4*rho^, as x*inv_k), in Q.29 UI
   logic [3:0]          n;
   logic signed [4:0]   nm4;
-  logic signed [13:0]  rho_t;            // Q.8 steps, |rho_t| <= 4*4 = 16 steps
-  logic signed [13:0]  x, x_lim, x_sel;  // |x| <= 2 + 0.5 + 16 steps < 32
-  logic signed [30:0]  prod;             // x * inv_k: Q.29 UI
+  logic signed [11:0]  x0;               // d*256 - rem, Q.8 steps
+  logic signed [28:0]  p0;               // x0*inv_k
+  logic signed [30:0]  p1;               // (n - 4)*rho^*inv_k
+  logic signed [31:0]  prod, p_lim, p_sel;
   logic signed [19:0]  frac;             // Q7.12 UI
   tdc_decode u_dec (.tdc_q(q3_q), .n(n));
   always_comb begin
     nm4   = $signed({1'b0, n}) - 5'sd4;
-    rho_t = 14'($signed({1'b0, rho})) * 14'(nm4);
-    x     = 14'($signed({del3_q, 8'd0})) - 14'(rem3_q) + rho_t;
-    x_lim = $signed({2'd0, rho, 2'b00});  // 4*rho^ in Q.8
-    x_sel = x;
+    x0    = 12'($signed({del3_q, 8'd0})) - 12'(rem3_q);
+    p0    = 29'(x0) * 29'($signed({1'b0, inv_q}));
+    p1    = 31'(nm4) * 31'($signed({1'b0, ri_q}));
+    prod  = 32'(p0) + 32'(p1);
+    p_lim = $signed({4'd0, ri_q, 2'b00});  // 4*rho^*inv_k
+    p_sel = prod;
     if (track) begin
-      if (slip_sign && e != 7'd0) x_sel = e[6] ? -x_lim : x_lim;
-      else if (x > x_lim)         x_sel = x_lim;
-      else if (x < -x_lim)        x_sel = -x_lim;
+      if (slip_sign && e != 7'd0) p_sel = e[6] ? -p_lim : p_lim;
+      else if (prod > p_lim)      p_sel = p_lim;
+      else if (prod < -p_lim)     p_sel = -p_lim;
     end
-    prod  = 31'(x_sel) * 31'($signed({1'b0, inv_k}));
-    frac  = 20'(prod >>> 17);
+    frac  = 20'(p_sel >>> 17);
   end
 
-  // ---- phase word and debug words, registered
+  // ---- phase word, its copy for the loop filter (limited to +-8 UI, 0 out of the loop) and debug words
+  logic signed [19:0] phi_d;
+  logic               pv_d;
+  logic signed [15:0] plf_d;
+  always_comb begin
+    phi_d = !v3_q ? 20'sd0 : track ? frac : (20'($signed({e, 12'd0})) + frac);
+    pv_d  = v3_q & (acquire | track);
+    if (!pv_d)                     plf_d = 16'sd0;
+    else if (phi_d >  20'sd32767)  plf_d = 16'sd32767;
+    else if (phi_d < -20'sd32768)  plf_d = -16'sd32768;
+    else                           plf_d = 16'(phi_d);
+  end
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       int_off_q <= '0; loaded_q <= 1'b0;
-      phi <= '0; phi_valid <= 1'b0; int_err <= '0; n_k <= 4'd0;
+      phi <= '0; phi_valid <= 1'b0; phi_lf <= '0; int_err <= '0; n_k <= 4'd0;
     end else begin
       if (load) int_off_q <= e_raw;
       loaded_q  <= acquire & (loaded_q | load);  // a new entry into ACQUIRE loads again
-      phi_valid <= v3_q & (acquire | track);
+      phi_valid <= pv_d;
       // the debug words read 0 while no valid cycle is in them
-      phi       <= !v3_q ? 20'sd0 : track ? frac : (20'($signed({e, 12'd0})) + frac);
+      phi       <= phi_d;
+      phi_lf    <= plf_d;
       int_err   <= v3_q ? $signed(e) : 7'sd0;
       n_k       <= n;
     end

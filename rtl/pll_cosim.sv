@@ -30,13 +30,13 @@
 //                              Sigma-Delta running on OTW_0 (V2); 0 = the loop as built
 //   in_w3  [15:0]   test_k     K^, UQ8.8 steps per oscillator period
 //          [31:16]  test_inv_k round(2^21/K^)
-//   in_w4  [11:0]   g_b        G_b, UQ8.4 fine LSB per UI per cycle
-//          [17:12]  alpha_in   UQ0.6
-//          [21:18]  beta_sh_in beta = 2^-beta_sh_in
-//          [22]     gain_wr    1 = take alpha_in, beta_sh_in; 0 = keep 5/64, 2^-11
-//          [26:23]  test_frac  the 4 fraction bits of OTW_0
-//          [27]     test_lms   1 = LMS and the divider run in the test mode; 0 in the loop benches
-//          [31:28]  0
+//   in_w4  [13:0]   g_b        G_b, UQ10.4 fine LSB per UI per cycle
+//          [19:14]  alpha_in   UQ0.6
+//          [23:20]  beta_sh_in beta = 2^-beta_sh_in
+//          [24]     gain_wr    1 = take alpha_in, beta_sh_in; 0 = keep 5/64, 2^-11
+//          [28:25]  test_frac  the 4 fraction bits of OTW_0
+//          [29]     test_lms   1 = LMS and the divider run in the test mode; 0 in the loop benches
+//          [31:30]  0
 // Output vector (96 nodes)
 //   out_w0 [7:0]    dtc_code   D of the next FREF edge
 //          [12:8]   band
@@ -74,6 +74,9 @@ module pll_cosim (
   logic               clkout_en, phi_valid;
   logic [2:0]         state;
   logic [11:0]        otw;
+  logic [4:0]         band_c;          // pll_ctrl's band, fine and CLKOUT (the wrapper's reset view below)
+  logic [7:0]         fine_c;
+  logic               clkout_c;
   logic signed [19:0] phi;
   logic signed [6:0]  int_err;
   logic [3:0]         n_k;
@@ -81,14 +84,14 @@ module pll_cosim (
   logic [19:0]        kr;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [15:0]        khat, invk;
-  logic [11:0]        gb;
+  logic [13:0]        gb;
   /* verilator lint_on UNUSEDSIGNAL */
 
   // ---- spare input bits
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [3:0] spare_w4;
+  logic [1:0] spare_w4;
   /* verilator lint_on UNUSEDSIGNAL */
-  assign spare_w4 = in_w4[31:28];
+  assign spare_w4 = in_w4[31:30];
 
   // ---- the logic
   pll_ctrl u_ctrl (
@@ -100,27 +103,39 @@ module pll_cosim (
     .fcw        (in_w1[20:0]),
     .fcw_wr     (1'b0),
     .restart    (1'b0),
-    .test_lms   (in_w4[27]),
+    .test_lms   (in_w4[29]),
     .test_en    (in_w0[18]),
     .test_oen   (in_w2[30]),
     .test_hold  (in_w2[31]),
     .test_band  (in_w0[23:19]),
     .test_fine  (in_w0[31:24]),
-    .test_frac  (in_w4[26:23]),
+    .test_frac  (in_w4[28:25]),
     .test_kr    (in_w2[19:0]),
     .test_k     (in_w3[15:0]),
     .test_inv_k (in_w3[31:16]),
     .c_off      (in_w1[28:21]),
     .rho        (in_w2[29:20]),
-    .g_b        (in_w4[11:0]),
+    .g_b        (in_w4[13:0]),
     .dith_wr    (in_w1[31]),
     .dith_in    (in_w1[30:29]),
-    .gain_wr    (in_w4[22]),
-    .alpha_in   (in_w4[17:12]),
-    .beta_sh_in (in_w4[21:18]),
-    .dtc_code, .band, .fine, .clkout_en, .bias_byp, .state, .otw, .phi, .phi_valid, .int_err, .n_k,
+    .gain_wr    (in_w4[24]),
+    .alpha_in   (in_w4[19:14]),
+    .beta_sh_in (in_w4[23:20]),
+    .dtc_code, .band(band_c), .fine(fine_c), .clkout_en(clkout_c), .bias_byp, .state, .otw, .phi, .phi_valid, .int_err, .n_k,
     .locked, .cal_fail, .ref_lost_o, .kr_o(kr), .khat_o(khat), .invk_o(invk), .gb_o(gb)
   );
+
+  // ---- the reset: the test register of the benches holds across the reset (pll_top's is reset with it, to the
+  // parked codes that pll_ctrl's flops take), so until the first CLK_REF rise after the reset the wrapper shows
+  // band, fine and CLKOUT as the test register sets them, as the logic before issue 21 showed them from the
+  // first instant of the reset on; from that rise pll_ctrl's flops hold the same values (simulation only)
+  logic       run_q;
+  always_ff @(posedge in_w0[0] or negedge in_w0[1])
+    if (!in_w0[1]) run_q <= 1'b0;
+    else           run_q <= 1'b1;
+  assign band      = run_q ? band_c : (in_w0[18] ? in_w0[23:19] : pll_pkg::BAND_RST);
+  assign fine      = run_q ? fine_c : (in_w0[18] ? in_w0[31:24] : pll_pkg::FINE_RST);
+  assign clkout_en = run_q ? clkout_c : (in_w0[18] & in_w2[30] & ~in_w0[17]);
 
   // ---- output words
   assign out_w0 = {int_err, state, clkout_en, fine, band, dtc_code};

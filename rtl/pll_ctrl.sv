@@ -30,13 +30,13 @@ module pll_ctrl import pll_pkg::*; (
   input  logic [15:0]        test_inv_k,   // round(2^21/K^)
   input  logic signed [7:0]  c_off,        // steps
   input  logic [9:0]         rho,          // rho^, UQ2.8
-  input  logic [11:0]        g_b,          // G_b of the test mode, UQ8.4
+  input  logic [13:0]        g_b,          // G_b of the test mode, UQ10.4
   input  logic               dith_wr,      // write port: dither mode (reset default +-1)
   input  logic [1:0]         dith_in,
   input  logic               gain_wr,      // write port: alpha, beta (reset defaults 5/64, 2^-11)
   input  logic [5:0]         alpha_in,
   input  logic [3:0]         beta_sh_in,
-  // outputs (each reaches the analog through a kit std-cell buffer)
+  // outputs, each from a flop (clkout_en through REF_LOST's gate), each to the analog through a kit std-cell buffer
   output logic [7:0]         dtc_code,
   output logic [4:0]         band,
   output logic [7:0]         fine,
@@ -56,15 +56,14 @@ module pll_ctrl import pll_pkg::*; (
   output logic [19:0]        kr_o,         // K^_R in use
   output logic [15:0]        khat_o,       // K^ in use
   output logic [15:0]        invk_o,       // inv_k in use
-  output logic [11:0]        gb_o          // G_b in use
+  output logic [13:0]        gb_o          // G_b in use, UQ10.4
 );
 
   // ---- state and the values in use
   state_t      st_q, st_d;
   logic        acquire, track, run_next, preload, loop_open, lf_preload, loop_st, normal, lms_div;
-  logic        clkout_en_q, bias_byp_q;
-  logic [4:0]  band_q;
-  logic [7:0]  fine_sd;
+  logic        bias_byp_q, clkout_q;
+  logic [4:0]  band_q, band_qd, band_o;
   logic [15:0] khat_q, invk_q;
   logic [19:0] kr_q;
   logic [15:0] phrf_cap;
@@ -89,7 +88,11 @@ module pll_ctrl import pll_pkg::*; (
   logic [7:0]  bs_fine, cal_code, cal_fine;
   logic [12:0] t, rd_lo, rd_hi, div_span;
   logic [18:0] cal_sum, cal_diff;
-  logic [11:0] div_gb, otw0_n, gb_n;
+  logic [11:0] otw0_n;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [13:0] div_gb;                   // [13:12] unread until the sequencer's port is 14 bits
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [13:0] gb_n;
   logic [19:0] div_kr_cal, div_kr_used;
   logic [15:0] div_khat, div_invk;
 
@@ -103,8 +106,8 @@ module pll_ctrl import pll_pkg::*; (
     .phi_valid, .int_err, .n_k, .otw,
     .bs_run, .bs_done, .bs_up_hi, .sel_start, .sel_done, .sel_found, .sel_band, .rd_band, .rd_lo, .rd_hi,
     .cal_run, .cal_done, .div_start, .div_op, .div_span, .gm_do, .gm_df, .gm_f, .div_busy, .div_done, .div_done_op,
-    .div_gb, .div_kr_cal, .div_kr_used, .kr(kr_q), .kr_load,
-    .state(st_q), .state_next(st_d), .band_n, .otw0_n, .gb_n, .cal_fail, .hop_pre, .hop_acq
+    .div_gb(div_gb[11:0]), .div_kr_cal, .div_kr_used, .kr(kr_q), .kr_load,
+    .state(st_q), .state_next(st_d), .band_n, .otw0_n, .gb_n(gb_n[11:0]), .cal_fail, .hop_pre, .hop_acq
   );
 
   band_search u_bs (
@@ -120,7 +123,7 @@ module pll_ctrl import pll_pkg::*; (
   kr_divider u_div (
     .clk, .rst_n, .start(div_start), .op(div_op), .span(div_span), .gm_do, .gm_df, .gm_f, .cal_sum, .cal_diff,
     .kr(kr_q), .fcw,
-    .busy(div_busy), .done(div_done), .done_op(div_done_op), .gb(div_gb), .kr_cal(div_kr_cal),
+    .busy(div_busy), .done(div_done), .done_op(div_done_op), .gb(div_gb[11:0]), .kr_cal(div_kr_cal),
     .khat(div_khat), .inv_k(div_invk), .kr_used(div_kr_used)
   );
 
@@ -138,39 +141,41 @@ module pll_ctrl import pll_pkg::*; (
     .ref_lost_o
   );
 
+  // ---- G_b: the producers' ports are 12 bits on this branch (helper S widens them to UQ10.4)
+  assign div_gb[13:12] = 2'b00;
+  assign gb_n[13:12]   = 2'b00;
+
   // ---- the values in use: the test register's in the test mode, the divider's and the sequencer's else
+  always_comb begin
+    band_qd = band_q;
+    if (st_q == ST_RESET && test_en) band_qd = test_band;
+    if (normal)                      band_qd = band_n;
+  end
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       band_q <= BAND_RST; khat_q <= '0; invk_q <= '0;
-      clkout_en_q <= 1'b0; bias_byp_q <= 1'b0;
+      bias_byp_q <= 1'b0;
     end else begin
+      band_q <= band_qd;
       if (st_q == ST_RESET && test_en) begin
-        band_q <= test_band; khat_q <= test_k; invk_q <= test_inv_k;
+        khat_q <= test_k; invk_q <= test_inv_k;
       end else if (div_done && div_done_op == DIV_KHAT && lms_div) begin
         khat_q <= div_khat; invk_q <= div_invk;
       end
-      if (normal) band_q <= band_n;
-      clkout_en_q <= (st_d == ST_TRACK);        // the test mode's CLKOUT, as the first loop had it
       bias_byp_q  <= normal & (st_d == ST_WAIT_BIAS);   // from a flop: the switch sees no decoding glitch
     end
 
-  // ---- outputs
-  // A stopped reference stops CLK_REF, so REF_LOST gates CLKOUT without waiting for a rise (R14); out of
-  // the test mode CLKOUT follows LOCKED, which REF_LOST clears at once.
-  assign clkout_en = (test_en ? (clkout_en_q | test_oen) : locked) & ~ref_lost;
-  assign state     = st_q;
-  assign bias_byp  = bias_byp_q;
-  assign kr_o      = kr_q;
-  assign khat_o    = khat_q;
-  assign invk_o    = invk_q;
-  assign gb_o      = test_en ? g_b : gb_n;
-
-  // In RESET with the test register on, band and fine already show the register's values, from the first
-  // instant of the reset on, so that the DCO runs at them before ACQUIRE begins (and is not switched from the
-  // parked codes to them under way, which kicks its bias line). Out of the test mode the band search and
-  // DTC_CAL drive band and fine, SELECT shows the chosen OTW_0, and the other states park fine at 128; the
-  // DTC code is 0 in every state before ACQUIRE but DTC_CAL's alternation.
-  logic [7:0] dtc_acc, fine_seq;
+  // ---- the codes that face the analog, each from a flop
+  // A loop state after the rise (run_next) takes the loop's next code (the Sigma-Delta's, the prediction's, the
+  // band in use): the loop's timing is the first loop's. Any other state takes the sequence's code of the cycle
+  // before the rise: the band search, SELECT and DTC_CAL reach the DCO and the DTC one cycle after the sequencer
+  // sets them (doc/notes/rtl-codes-from-flops.md). DTC_CAL alternates D, the other states before ACQUIRE give
+  // D = 0 and park fine at 128. The reset gives the parked codes (band 16, fine 128, D = 0, CLKOUT off), which are
+  // the test register's reset values too; in RESET with the test register on, the first rise after the reset
+  // takes its band and fine (pll_cosim, whose test register holds across the reset, shows them from time zero
+  // until that rise, so that the DCO is not switched under way: doc/notes/rtl-codes-from-flops.md).
+  logic [7:0] dtc_seq, fine_seq, fine_hold;
+  logic [4:0] band_seq;
   always_comb begin
     unique case (st_q)
       ST_BAND_SEARCH: fine_seq = bs_fine;
@@ -178,11 +183,32 @@ module pll_ctrl import pll_pkg::*; (
       ST_SELECT:      fine_seq = otw0_n[11:4];
       default:        fine_seq = FINE_RST;
     endcase
+    band_seq  = (st_q == ST_RESET && test_en) ? test_band : (normal && st_q == ST_BAND_SEARCH) ? bs_band : band_q;
+    fine_hold = (st_q == ST_RESET && test_en) ? test_fine : (normal && !loop_st) ? fine_seq : fine;
+    dtc_seq   = (normal && !loop_st) ? ((st_q == ST_DTC_CAL) ? cal_code : 8'd0) : dtc_code;
   end
-  assign band     = (st_q == ST_RESET && test_en) ? test_band :
-                    (normal && st_q == ST_BAND_SEARCH) ? bs_band : band_q;
-  assign fine     = (st_q == ST_RESET && test_en) ? test_fine : (normal && !loop_st) ? fine_seq : fine_sd;
-  assign dtc_code = (normal && !loop_st) ? ((st_q == ST_DTC_CAL) ? cal_code : 8'd0) : dtc_acc;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      band_o   <= BAND_RST;
+      clkout_q <= 1'b0;
+    end else begin
+      band_o   <= run_next ? band_qd : band_seq;
+      // CLKOUT: the test mode's rule (TRACK after the rise, as the first loop had it, or TEST_OEN), or LOCKED while TRACK stays and REF_LOST's synchroniser is clear (it
+      // follows LOCKED one cycle late on the rise and falls with it)
+      clkout_q <= test_en ? ((st_d == ST_TRACK) | test_oen) : (locked & (st_d == ST_TRACK) & ~ref_lost_o);
+    end
+
+  // ---- outputs
+  // A stopped reference stops CLK_REF, so REF_LOST gates CLKOUT without waiting for a rise (R14): one gate after
+  // the flop.
+  assign clkout_en = clkout_q & ~ref_lost;
+  assign band      = band_o;
+  assign state     = st_q;
+  assign bias_byp  = bias_byp_q;
+  assign kr_o      = kr_q;
+  assign khat_o    = khat_q;
+  assign invk_o    = invk_q;
+  assign gb_o      = test_en ? g_b : gb_n;
 
   // ---- hold (V2): the loop filter is kept in its preload (OTW = OTW_0, S = 0) while the Sigma-Delta runs on,
   // so fine dithers around OTW_0 as in the loop; the release starts the loop from OTW_0 as the preload does
@@ -197,25 +223,27 @@ module pll_ctrl import pll_pkg::*; (
   logic signed [7:0] rem_cap;
   logic signed [2:0] del_cap;
   logic              valid_cap;
-  logic [11:0]       otw_d;
+  logic [19:0]       otw_d;
+  logic signed [15:0] phi_lf;
 
   phase_acc u_acc (
     .clk, .rst_n, .run_next, .fcw, .k_hat(khat_use), .c_off, .dith_wr, .dith_in,
-    .dtc_code(dtc_acc), .rri_cap, .rem_cap, .del_cap, .phrf_cap, .valid_cap
+    .ovr(~run_next), .ovr_code(dtc_seq), .dtc_code, .rri_cap, .rem_cap, .del_cap, .phrf_cap, .valid_cap
   );
 
   phase_det u_pd (
     .clk, .rst_n, .acquire(acquire | hop_acq), .track(track & ~hop_acq), .slip_sign(lms_div), .tdc_q, .cnt,
     .rri_cap, .rem_cap, .del_cap, .valid_cap,
-    .rho, .inv_k(invk_q), .phi, .phi_valid, .int_err, .n_k
+    .rho, .inv_k(invk_q), .phi, .phi_valid, .phi_lf, .int_err, .n_k
   );
 
   loop_filter u_lf (
-    .clk, .rst_n, .preload(lf_preload), .otw0_in(otw0_sel), .phi, .phi_valid, .g_b(gb_o),
+    .clk, .rst_n, .preload(lf_preload), .otw0_in(otw0_sel), .phi_lf, .g_b(gb_o),
     .gain_wr, .alpha_in, .beta_sh_in, .otw_d, .otw
   );
 
-  sigma_delta u_sd (.clk, .rst_n, .preload(preload | hop_pre), .otw_d, .fine(fine_sd));
+  sigma_delta u_sd (.clk, .rst_n, .preload(preload | hop_pre), .otw_d, .ovr(~run_next),
+                    .ovr_fine(fine_hold), .fine);
 
 endmodule
 

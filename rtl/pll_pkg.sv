@@ -16,10 +16,12 @@ package pll_pkg;
   //   c_off      Q7.0    (8 b)   DTC code offset in steps
   //   rem        Q0.8    (8 b)   prediction residue in DTC steps, -0.5 <= rem < 0.5
   //   phi        Q7.12   (20 b)  phase error in UI (oscillator periods)
-  //   g_b        UQ8.4   (12 b)  G_b = fine LSB per UI of phase error per cycle
+  //   g_b        UQ10.4  (14 b)  G_b = fine LSB per UI of phase error per cycle
   //   alpha      UQ0.6   (6 b)   proportional gain, reset 5/64
   //   beta_sh    4 b             integral gain beta = 2^-beta_sh, reset 11
-  //   otw        UQ8.4   (12 b)  fine tuning word with 4 fraction bits, before the Sigma-Delta
+  //   A          UQ11.16 (27 b)  (alpha + beta)*G_b, registered in the loop filter
+  //   T          Q3.16   (20 b)  S >>> beta_sh, the integrator's term (S Q15.12 UI, saturating)
+  //   otw        UQ8.12  (20 b)  fine tuning word into the Sigma-Delta (read back and to the sequencer as UQ8.4)
 
   // ---- sequencer states (3 b)
   typedef enum logic [2:0] {

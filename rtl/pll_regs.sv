@@ -21,7 +21,7 @@
 //   0x1C TEST_KR  [19:0]  KR         RW  301056    K^_R, UQ12.8 (1176.0 steps)
 //   0x20 TEST_K   [15:0]  K          RW  25088     K^, UQ8.8 (98.0 = 1176/12)
 //                 [31:16] INV_K      RW  21400     round(2^21/K^)
-//   0x24 TEST_GB  [11:0]  G_B        RW  1888      G_b, UQ8.4 (118 fine LSB per UI per cycle)
+//   0x24 TEST_GB  [13:0]  G_B        RW  1888      G_b, UQ10.4 (118 fine LSB per UI per cycle)
 //   0x28 STATUS   [0]     LOCKED     R   0
 //                 [1]     CAL_FAIL   R   0         no band holds FCW; left by a reset, RESTART or an FCW write
 //                 [2]     REF_LOST   R   0         live: the reference has stopped (released on CLK_REF)
@@ -35,7 +35,7 @@
 //   0x30 KR       [19:0]  KR         R   0         K^_R in use, UQ12.8
 //   0x34 KHAT     [15:0]  K          R   0         K^ in use, UQ8.8
 //                 [31:16] INV_K      R   0         round(2^21/K^) in use
-//   0x38 GB       [11:0]  G_B        R   0         G_b in use, UQ8.4
+//   0x38 GB       [13:0]  G_B        R   0         G_b in use, UQ10.4
 // PSLVERR is set for an address outside the map, an address not word-aligned, and a write to a read-only
 // register (CODES, KR, KHAT, GB); such a write changes nothing. PREADY is always 1.
 `timescale 1ns/1ps
@@ -73,7 +73,7 @@ module pll_regs import pll_pkg::*; (
   output logic [19:0]        test_kr,
   output logic [15:0]        test_k,
   output logic [15:0]        test_inv_k,
-  output logic [11:0]        test_gb,
+  output logic [13:0]        test_gb,
   // from pll_ctrl (status and read-back)
   input  logic               locked,
   input  logic               cal_fail,
@@ -85,7 +85,7 @@ module pll_regs import pll_pkg::*; (
   input  logic [19:0]        kr,
   input  logic [15:0]        khat,
   input  logic [15:0]        inv_k,
-  input  logic [11:0]        g_b
+  input  logic [13:0]        g_b
 );
 
   // ---- address decode
@@ -121,7 +121,7 @@ module pll_regs import pll_pkg::*; (
       dith_wr <= 1'b0; dith <= DITH_RST; c_off <= C_OFF_RST; rho <= RHO_RST;
       test_en <= 1'b0; test_oen <= 1'b0; test_hold <= 1'b0; test_lms <= 1'b0;
       test_band <= BAND_RST; test_fine <= FINE_RST; test_frac <= 4'd0;
-      test_kr <= 20'd301056; test_k <= 16'd25088; test_inv_k <= 16'd21400; test_gb <= 12'd1888;
+      test_kr <= 20'd301056; test_k <= 16'd25088; test_inv_k <= 16'd21400; test_gb <= 14'd1888;
       rl_seen_q <= 1'b0;
     end else begin
       restart <= wr && word == A_CTRL && pwdata[0];
@@ -140,7 +140,7 @@ module pll_regs import pll_pkg::*; (
         end
         A_TKR:  test_kr <= pwdata[19:0];
         A_TK:   begin test_k <= pwdata[15:0]; test_inv_k <= pwdata[31:16]; end
-        A_TGB:  test_gb <= pwdata[11:0];
+        A_TGB:  test_gb <= pwdata[13:0];
         default: ;
       endcase
       // REF_LOST_SEEN: set while REF_LOST is seen at a rise, cleared by a write of 1 (set wins)
@@ -160,12 +160,12 @@ module pll_regs import pll_pkg::*; (
       A_TEST:  prdata = {11'd0, test_frac, test_fine, test_band, test_lms, test_hold, test_oen, test_en};
       A_TKR:   prdata = {12'd0, test_kr};
       A_TK:    prdata = {test_inv_k, test_k};
-      A_TGB:   prdata = {20'd0, test_gb};
+      A_TGB:   prdata = {18'd0, test_gb};
       A_STAT:  prdata = {21'd0, state, 3'd0, rl_seen_q, fcw_clamped_q, ref_lost, cal_fail, locked};
       A_CODES: prdata = {4'd0, otw, fine, 3'd0, band};
       A_KR:    prdata = {12'd0, kr};
       A_KHAT:  prdata = {inv_k, khat};
-      A_GB:    prdata = {20'd0, g_b};
+      A_GB:    prdata = {18'd0, g_b};
       default: prdata = '0;
     endcase
   end

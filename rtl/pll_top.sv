@@ -46,7 +46,8 @@ module pll_top import pll_pkg::*; (
   logic [3:0]         test_frac;
   logic [19:0]        test_kr, kr;
   logic [15:0]        test_k, test_inv_k, khat, inv_k;
-  logic [11:0]        test_gb, g_b, otw;
+  logic [13:0]        test_gb, g_b;
+  logic [11:0]        otw;
   // debug words of the core that the top does not bring out
   /* verilator lint_off UNUSEDSIGNAL */
   logic signed [19:0] phi;

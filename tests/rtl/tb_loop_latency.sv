@@ -10,7 +10,7 @@ module tb_loop_latency;
   logic [7:0] tdc_a = 8'h0F, tdc_b = 8'h0F, tdc_c = 8'h0F;
   logic [6:0] cnt = 7'd37;
   localparam logic [20:0] FCW     = 21'd1178993;   // 17.99
-  localparam logic [11:0] GB      = 12'd4095;      // G_b = 255.9 LSB/UI: a 3-level TDC step moves OTW > 1 LSB
+  localparam logic [13:0] GB      = 14'd4095;      // G_b = 255.9 LSB/UI: a 3-level TDC step moves OTW > 1 LSB
   localparam int          STEP_T  = 90;            // copy b: TDC from n = 4 to 7 in cycle 90 (TRACK)
   localparam int          STEP_A  = 30;            // copy c: TDC from n = 4 to 1 in cycle 30 (ACQUIRE)
   int errors = 0, checks = 0;

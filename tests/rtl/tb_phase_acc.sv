@@ -9,6 +9,8 @@ module tb_phase_acc;
   logic [15:0] k_hat;
   logic signed [7:0] c_off;
   logic [1:0] dith_in = 2'd0;
+  logic ovr = 1'b0;                      // pll_ctrl's override of the code (the states before ACQUIRE)
+  logic [7:0] ovr_code = 8'd0;
   logic [7:0] dtc_code;
   logic [6:0] rri_cap;
   logic signed [7:0] rem_cap;

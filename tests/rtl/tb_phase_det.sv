@@ -14,6 +14,7 @@ module tb_phase_det;
   logic [15:0] inv_k;
   logic signed [19:0] phi;
   logic phi_valid;
+  logic signed [15:0] phi_lf;
   logic signed [6:0] int_err;
   logic [3:0] n_k;
   int errors = 0, checks = 0;
@@ -21,6 +22,14 @@ module tb_phase_det;
 
   phase_det dut (.*);
   always #10 clk = ~clk;
+
+  // the loop filter's copy: phi limited to +-8 UI while phi_valid, else 0, at every rise
+  int lf_bad = 0;
+  always @(posedge clk) begin
+    #1;
+    if (rst_n && phi_lf !== (!phi_valid ? 16'sd0 : phi > 20'sd32767 ? 16'sd32767 :
+                             phi < -20'sd32768 ? -16'sd32768 : 16'(phi))) lf_bad++;
+  end
 
   function automatic logic [7:0] therm(input int n);
     return 8'((1 << n) - 1);
@@ -124,6 +133,7 @@ module tb_phase_det;
     cycle(4, 0, 0, 5, 90, p, ie);
     checks++; if (ie != 0) begin errors++; $display("FAIL ACQUIRE reload: integer error %0d", ie); end
 
+    checks++; if (lf_bad != 0) begin errors++; $display("FAIL phi_lf differed from phi limited in %0d cycles", lf_bad); end
     if (errors == 0) $display("PASS tb_phase_det: %0d checks", checks);
     else             $display("FAIL tb_phase_det: %0d of %0d checks failed", errors, checks);
     $finish;

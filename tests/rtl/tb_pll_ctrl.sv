@@ -24,7 +24,7 @@ module tb_pll_ctrl;
   pll_ctrl u_a (.clk, .rst_n, .tdc_q(tdc_a), .cnt, .ref_lost, .fcw(FCW), .fcw_wr(1'b0), .restart(1'b0), .test_lms(1'b0), .test_en(1'b1), .test_oen(1'b0),
     .test_hold(1'b0), .test_frac(4'd0),
     .test_band(5'd20), .test_fine(8'd128), .test_kr(20'd301056), .test_k(16'd16735),
-    .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392), .g_b(12'd1888), .dith_wr(1'b0),
+    .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392), .g_b(14'd1888), .dith_wr(1'b0),
     .dith_in(2'd0), .gain_wr(1'b0), .alpha_in(6'd0), .beta_sh_in(4'd0),
     .dtc_code(code_a), .band(band_a), .fine(fine_a), .clkout_en(cken_a), .state(st_a), .otw(otw_a),
     .phi(phi_a), .phi_valid(pv_a), .int_err(ie_a), .n_k(nk_a));
@@ -40,7 +40,7 @@ module tb_pll_ctrl;
   pll_ctrl u_c (.clk, .rst_n, .tdc_q(tdc_a), .cnt, .ref_lost, .fcw(FCW), .fcw_wr(1'b0), .restart(1'b0), .test_lms(1'b0), .test_en(1'b0), .test_oen(1'b0),
     .test_hold(1'b0), .test_frac(4'd0),
     .test_band(5'd20), .test_fine(8'd100), .test_kr(20'd301056), .test_k(16'd16735),
-    .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392), .g_b(12'd1888), .dith_wr(1'b0),
+    .test_inv_k(16'd32081), .c_off(8'sd8), .rho(10'd392), .g_b(14'd1888), .dith_wr(1'b0),
     .dith_in(2'd0), .gain_wr(1'b0), .alpha_in(6'd0), .beta_sh_in(4'd0),
     .dtc_code(code_c), .band(band_c), .fine(fine_c), .clkout_en(cken_c), .state(st_c), .otw(otw_c),
     .phi(phi_c), .phi_valid(pv_c), .int_err(ie_c), .n_k(nk_c));

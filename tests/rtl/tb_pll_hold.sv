@@ -8,7 +8,7 @@ module tb_pll_hold;
   logic [7:0] tdc_h = 8'h0F, tdc_g = 8'h0F;
   logic [6:0] cnt = 7'd37;
   localparam logic [20:0] FCW     = 21'd1178993;   // 17.99
-  localparam logic [11:0] GB      = 12'd1888;      // G_b = 118 LSB/UI
+  localparam logic [13:0] GB      = 14'd1888;      // G_b = 118 LSB/UI (UQ10.4)
   localparam logic [3:0]  FRAC    = 4'd5;          // OTW_0 = 128 + 5/16: the Sigma-Delta dithers 128/129
   localparam int          OTW0    = 128*16 + 5;
   localparam int          REL_TDC = 200;           // TDC steady from this cycle: n = 7 in h, n = 1 in g
@@ -58,7 +58,7 @@ module tb_pll_hold;
   assign in_w1 = {1'b0, 2'd0, 8'd8, FCW};
   assign in_w2 = {hold, 1'b0, 10'd392, 20'd301056};
   assign in_w3 = {16'd32081, 16'd16735};
-  assign in_w4 = {5'd0, FRAC, 1'b0, 4'd0, 6'd0, GB};
+  assign in_w4 = {3'd0, FRAC, 1'b0, 4'd0, 6'd0, GB};
   pll_cosim u_w (.*);
 
   // ---- CLK_REF (rise m at 10 + 20*m ns) and the rise counter
@@ -89,8 +89,10 @@ module tb_pll_hold;
     #1;
     if (m == 1) st1 = int'(st_h);
     if (m >= 1 && track_rise < 0 && st_h == 3'd6) track_rise = m;
-    // the wrapper is h, bit for bit
-    if (m >= 0 && (out_w0 !== {ie_h, st_h, cken_h, fine_h, band_h, code_h} ||
+    // the wrapper is h, bit for bit, from the first rise after the reset; in the reset it shows the test
+    // register's band and fine (and h the parked codes)
+    if (m == 0 && (out_w0[12:8] !== 5'd20 || out_w0[20:13] !== 8'd128)) wrap_bad++;
+    if (m >= 1 && (out_w0 !== {ie_h, st_h, cken_h, fine_h, band_h, code_h} ||
                    out_w1 !== {4'd0, rl_h, cf_h, lk_h, pv_h, nk_h, phi_h} || out_w2 !== {kr_h, otw_h}))
       wrap_bad++;
     if (m >= 1 && m < RELEASE) begin
@@ -157,9 +159,9 @@ module tb_pll_hold;
     mean_h = real'(post_sum_h) / real'(post_n); mean_g = real'(post_sum_g) / real'(post_n);
     checks++;
     if (dir_bad != 0 || mean_h < real'(OTW0)/16.0 + 0.5 || mean_g > real'(OTW0)/16.0 - 0.5 ||
-        int'(fine_h) <= 129 || int'(fine_g) >= 128) begin
-      errors++; $display("FAIL after the release: mean fine %f (phi > 0), %f (phi < 0), last %0d, %0d, %0d sign faults",
-                         mean_h, mean_g, fine_h, fine_g, dir_bad);
+        int'(otw_h) < OTW0 + 16 || int'(otw_g) > OTW0 - 16) begin
+      errors++; $display("FAIL after the release: mean fine %f (phi > 0), %f (phi < 0), last OTW %f, %f, %0d sign faults",
+                         mean_h, mean_g, real'(otw_h)/16.0, real'(otw_g)/16.0, dir_bad);
     end else
       $display("released: OTW within %f LSB of the PI from OTW_0; mean fine %f with phi > 0, %f with phi < 0",
                worst_pi, mean_h, mean_g);

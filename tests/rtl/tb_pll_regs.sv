@@ -106,7 +106,7 @@ module tb_pll_regs;
     expect_rd(8'h18, 32'h1F_FFFF, "TEST read-back");
     wr(8'h1C, 32'hFFFF_FFFF, err); expect_rd(8'h1C, 32'h000F_FFFF, "TEST_KR: 20 bits");
     wr(8'h20, 32'h1234_5678, err); check(test_k == 16'h5678 && test_inv_k == 16'h1234, "TEST_K write");
-    wr(8'h24, 32'hFFFF_FFFF, err); expect_rd(8'h24, 32'h0000_0FFF, "TEST_GB: 12 bits");
+    wr(8'h24, 32'hFFFF_FFFF, err); expect_rd(8'h24, 32'h0000_3FFF, "TEST_GB: 14 bits");
     wr(8'h00, 32'h1, err);
     check(strobes_rst == 1, "RESTART strobe");
     expect_rd(8'h00, 32'h0, "CTRL reads 0");

@@ -87,10 +87,13 @@ module tb_pll_top;
     for (int c = 0; c < n && at < 0; c++) begin @(posedge clk); #2; if (locked) at = m; end
   endtask
 
-  // CLKOUT follows LOCKED out of the test mode, at every fall
+  // CLKOUT follows LOCKED out of the test mode, from its flop: on one cycle after LOCKED rises, off with it
   int cken_bad = 0;
-  logic tmode = 1'b0;
-  always @(negedge clk) if (rst_n && !tmode && clkout_en !== locked) cken_bad++;
+  logic tmode = 1'b0, lk_prev = 1'b0;
+  always @(negedge clk) begin
+    if (rst_n && !tmode && clkout_en !== (locked & lk_prev)) cken_bad++;
+    lk_prev <= locked;
+  end
   // the bias filter's bypass is high in WAIT_BIAS and nowhere else, out of the test mode; low in it
   int byp_bad = 0, byp_high = 0;
   always @(negedge clk) if (rst_n) begin
@@ -259,7 +262,7 @@ module tb_pll_top;
     wait_locked(8000, t_lck);
     check(t_lck > 0 && !cal_fail, $sformatf("CAL_FAIL left by an FCW write: locked at %0d band %0d", t_lck, band));
 
-    check(cken_bad == 0, $sformatf("CLKOUT differed from LOCKED at %0d falls", cken_bad));
+    check(cken_bad == 0, $sformatf("CLKOUT differed from LOCKED (one cycle late on the rise) at %0d falls", cken_bad));
     check(byp_bad == 0 && byp_high >= 2047, $sformatf("BIAS_BYP differed from WAIT_BIAS at %0d falls (high at %0d)",
           byp_bad, byp_high));
     if (errors == 0) $display("PASS tb_pll_top: %0d checks", checks);
