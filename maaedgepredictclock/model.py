@@ -380,6 +380,8 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
     psi = np.zeros(m)
     r_ref = 0.0
     sum_q = np.zeros(m, dtype=np.int64)
+    t_q = np.zeros(m, dtype=np.int64)          # T = S >>> beta_sh, Q3.16 UI (the RTL's t_q)
+    a_gain = ((alpha * g_b) << 2) + ((g_b << 8) >> beta_sh)    # A = (alpha + beta)*G_b, UQ11.12
     acc = np.zeros(m, dtype=np.int64)
     hold_hi = np.zeros(m, dtype=bool)
     hold_lo = np.zeros(m, dtype=bool)
@@ -418,11 +420,11 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
             eps = eps + rjit[k]
         eps -= np.floor(eps + 0.5)
         n = mn(mx(np.floor(4.5 - eps * tdc_gain), 0), 8).astype(np.int64)
-        # M8e phase detector (TRACK), with inv_k after rise k+1
+        # M8e phase detector (TRACK), with inv_k after rise k (registered with rho*inv_k in the detector)
         x = d * 256 - rem + rho * (n - 4)
         if clip:
             x = mn(mx(x, -rho4), rho4)
-        phi = (x * inv_hist[k + 1]) >> 17
+        phi = (x * inv_hist[k]) >> 17
         # M8f sign LMS, or the wrap update on held channels, at rise k+3
         kr_next = kr[k + 2]
         if lms:
@@ -440,22 +442,23 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
             kh_hist[k + 3], inv_hist[k + 3] = khat_of(kr[k + 2 - KDIV_CYCLES], fw)
         else:
             kh_hist[k + 3], inv_hist[k + 3] = kh_hist[k + 2], inv_hist[k + 2]
-        # M8h loop filter and Sigma-Delta: the fine code of interval k+L
-        sum_d = sum_q + phi
+        # M8h loop filter and Sigma-Delta: the fine code of interval k+L, OTW = OTW_0 + A*phi_k + G_b*T in UQ8.12
+        phi_u = mn(mx(phi, -32768), 32767)
+        sum_d = sum_q + phi_u
         if hold_any:
-            sum_d = np.where((hold_hi & (phi > 0)) | (hold_lo & (phi < 0)), sum_q, sum_d)
-        u = mn(mx(((alpha * phi) >> 6) + (sum_d >> beta_sh), -32768), 32767)
-        otw_full = otw0 + ((g_b * u) >> 12)
-        hold_hi, hold_lo = otw_full > 4095, otw_full < 0
+            sum_d = np.where((hold_hi & (phi_u > 0)) | (hold_lo & (phi_u < 0)), sum_q, sum_d)
+        otw_full = (otw0 << 8) + ((a_gain * phi_u) >> 12) + ((g_b * t_q) >> 8)
+        hold_hi, hold_lo = otw_full > 0xFFFFF, otw_full < 0
         hold_any = hold_hi.any() or hold_lo.any()
-        otw = mn(mx(otw_full, 0), 4095) if hold_any else otw_full
+        otw = mn(mx(otw_full, 0), 0xFFFFF) if hold_any else otw_full
+        t_q = mn(mx((sum_d << 4) >> beta_sh, -(1 << 19)), (1 << 19) - 1)
         sum_q = sum_d
         if not k & 1023 and np.any(np.abs(sum_q) >= 1 << 27):
             raise ModelError("time-domain loop: the integrator reached its saturation, which the model does not carry")
-        s = acc + (otw & 15)
-        fine[k + lat] = mn((otw >> 4) + (s >> 4), 255)
-        otw_h[k + lat] = otw
-        acc = s & 15
+        s = acc + (otw & 4095)
+        fine[k + lat] = mn((otw >> 12) + (s >> 12), 255)
+        otw_h[k + lat] = otw >> 8
+        acc = s & 4095
         # records, then M8i the DCO over interval k
         for key in record:
             if key == "psi":
@@ -479,7 +482,7 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
             elif key == "eps":
                 rec[key][k] = eps
             elif key == "trunc":
-                rec[key][k] = (otw0 + g_b * (alpha * phi / 64.0 + sum_d / 2.0 ** beta_sh) / 4096.0 - otw) / 16.0
+                rec[key][k] = (otw0 + g_b * (alpha * phi_u / 64.0 + sum_d / 2.0 ** beta_sh) / 4096.0) / 16.0 - otw / 4096.0
         psi = psi + df * T_REF
         if walk is not None:
             psi += walk[k]
@@ -605,8 +608,8 @@ def sd_quantization(p: dict, f: np.ndarray) -> np.ndarray:
 
 
 def trunc_sampled(t_lsb: np.ndarray, p: dict, f: np.ndarray) -> np.ndarray:
-    """M14t the loop filter's truncations below OTW's Q.4 at the rises (alpha phi >> 6, S >> beta, G_b u >> 12, with
-    no shaping: design review V29). t_k = OTW_k, exact, less OTW_k as built, in LSB, read from the lane, is a
+    """M14t the loop filter's truncations below the Sigma-Delta's UQ8.12 at the rises (A to 2^-12, T to 2^-16, the two
+    products to Q.12 LSB, with no shaping: design review V29, now carried into the Sigma-Delta). t_k = OTW_k, exact, less OTW_k as built, in LSB, read from the lane, is a
     frequency error K_DCO t_k held over an interval, so psi_k gains -K_DCO T t_k a cycle:
     S_phi = (2 pi)^2 S_(K_DCO T t)(f)/(4 sin^2(pi f T)), with M15's spectrum of the sequence K_DCO T t."""
     return seq_spectrum(p["kdco"] * T_REF * np.asarray(t_lsb, dtype=float), f) / (4 * np.sin(np.pi * f * T_REF) ** 2)
@@ -679,7 +682,7 @@ JITTER_NAMES = {"ring": "ring (random, estimate from .noise and ISF)",
                 "bias": "bias line (random, estimate from .noise)",
                 "ref_buf_dtc": "reference buffer and DTC (random, estimate from .noise)",
                 "tdc": "TDC quantization (model)", "sd": "DCO quantization with the Sigma-Delta (model)",
-                "trunc": "loop filter's truncation below OTW's Q.4 (model)",
+                "trunc": "loop filter's truncation below the Sigma-Delta's Q.12 (model)",
                 "lms": "LMS wander (model)", "dither": "dither residue (model)"}
 
 
@@ -976,7 +979,8 @@ def drift_run(rec_a: np.ndarray, rec_b: np.ndarray, fcw_word: int, cycles: tuple
     locked, n_lock = False, 0
     hp, trk, trk_hi = H_IDLE, 0, False
     o_now = f16 = f16b = hb = gnew = hw = ht = t_done = gm_do = gm_df = 0
-    sum_q, acc, otw_reg, otw0_q = 0, 0, otw0_n, otw0_n
+    sum_q, acc, otw_reg, otw0_q, t_q = 0, 0, otw0_n, otw0_n, 0
+    gb_q = a_q = 0                              # G_b and A registered in the filter: set from G_b in use below
     rail_hi_q = rail_lo_q = False
     preload_next = False                        # SELECT's preload after the fault path
     e_prev = 0
@@ -1131,15 +1135,18 @@ def drift_run(rec_a: np.ndarray, rec_b: np.ndarray, fcw_word: int, cycles: tuple
             sum_d = sum_q
         if pre:
             sum_d, otw0_q = 0, otw0_n
-        u = min(max(((alpha * phi_u) >> 6) + (sum_d >> beta_sh), -32768), 32767)
-        otw_full = otw0_q + ((gb_now * u) >> 12)
-        rail_hi_q, rail_lo_q = otw_full > 4095 and not pre, otw_full < 0 and not pre
-        otw_d = otw0_n if pre else min(max(otw_full, 0), 4095)
-        s = acc + (otw_d & 15)
-        fine_q[k + lat] = otw_d >> 4 if pre or otw_d >> 4 == 255 else (otw_d >> 4) + (s >> 4)
+        if k == 0:
+            gb_q, a_q = gb_now, ((alpha * gb_now) << 2) + ((gb_now << 8) >> beta_sh)
+        otw_full = (otw0_q << 8) + ((a_q * phi_u) >> 12) + ((gb_q * t_q) >> 8)
+        rail_hi_q, rail_lo_q = otw_full > 0xFFFFF and not pre, otw_full < 0 and not pre
+        otw_d = otw0_n << 8 if pre else min(max(otw_full, 0), 0xFFFFF)
+        s = acc + (otw_d & 4095)
+        fine_q[k + lat] = otw_d >> 12 if pre or otw_d >> 12 == 255 else (otw_d >> 12) + (s >> 12)
         band_q[k + lat] = band_now
-        acc = 0 if pre else s & 15
-        sum_q, otw_reg = sum_d, otw_d
+        acc = 0 if pre else s & 4095
+        t_q = min(max((sum_d << 4) >> beta_sh, -(1 << 19)), (1 << 19) - 1)
+        gb_q, a_q = gb_now, ((alpha * gb_now) << 2) + ((gb_now << 8) >> beta_sh)    # from the next rise on
+        sum_q, otw_reg = sum_d, otw_d >> 8
         preload_next = go_sel
         # ---- the state and the detector's form for phi_(k+1)
         acq_form = acq or hop_acq

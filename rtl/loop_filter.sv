@@ -14,7 +14,10 @@ module loop_filter import pll_pkg::*; (
   input  logic               gain_wr,    // register write port: load alpha_in, beta_sh_in (reset 5/64, 2^-11)
   input  logic [5:0]         alpha_in,   // UQ0.6
   input  logic [3:0]         beta_sh_in,
-  output logic [19:0]        otw_d,      // next OTW, UQ8.12 (to the Sigma-Delta)
+  input  logic [11:0]        sd_acc,     // the Sigma-Delta's accumulator (UQ0.12 fine LSB)
+  output logic [20:0]        sd_sum,     // next OTW plus sd_acc, mod 2^21 (Q.12): the Sigma-Delta's sum off the rails
+  output logic               rail_hi,    // the next OTW is clamped at its top (255 + 4095/4096) ...
+  output logic               rail_lo,    // ... or at 0
   output logic [11:0]        otw         // registered OTW, UQ8.4 (debug)
 );
 
@@ -23,18 +26,19 @@ module loop_filter import pll_pkg::*; (
   logic [3:0]  beta_sh_q;
   logic [11:0] otw0_q;
   logic [13:0] gb_q;                     // G_b of the products, taken with A
-  logic [26:0] a_q;                      // A = (alpha + beta)*G_b, UQ11.16 fine LSB per UI
+  logic [22:0] a_q;                      // A = (alpha + beta)*G_b, UQ11.12 fine LSB per UI
   logic signed [27:0] s_q, s_d;          // integrator S, Q15.12 UI
   logic signed [19:0] t_q, t_d;          // T = S >>> beta_sh, Q3.16 UI, limited to +-8 UI
-  logic        rail_hi_q, rail_lo_q, rail_hi, rail_lo;
+  logic        rail_hi_q, rail_lo_q;
   logic [11:0] otw_q;                    // UQ8.4 debug copy
+  logic [11:0] otw_d;                    // next OTW clamped, to UQ8.4 (debug; the Sigma-Delta takes sd_sum)
 
   // ---- gains (one product a path): A from alpha*G_b and G_b >> beta_sh, registered every cycle
   logic [19:0] ag;                       // alpha*G_b, UQ10.10
-  logic [26:0] bg;                       // beta*G_b, UQ11.16 (below 2^-16 dropped when beta_sh > 12)
+  logic [22:0] bg;                       // beta*G_b, UQ11.12 (below 2^-12 dropped when beta_sh > 8)
   always_comb begin
     ag = {14'd0, alpha_q} * {6'd0, g_b};
-    bg = ({13'd0, g_b} << 12) >> beta_sh_q;
+    bg = ({9'd0, g_b} << 8) >> beta_sh_q;
   end
 
   // ---- integrator (anti-windup on the rails) and its shifted copy T
@@ -53,22 +57,26 @@ module loop_filter import pll_pkg::*; (
     else                          t_d = 20'(s_sh);
   end
 
-  // ---- PI sum: two products from flops into one adder, the clamp (Q.12 fine LSB kept for the Sigma-Delta)
-  logic signed [43:0] pa;                // A*phi, Q.28
+  // ---- PI sum: two products from flops into one adder, the clamp (Q.12 fine LSB kept for the Sigma-Delta), and
+  // the same sum with the Sigma-Delta's accumulator as a fourth term (its carry is then the sum's bit 12); in the
+  // preload the Sigma-Delta runs on OTW_0 (the hold bit's loop open, V2)
+  logic signed [39:0] pa;                // A*phi, Q.24
   logic signed [34:0] pt;                // G_b*T, Q.20
-  logic signed [29:0] otw_full;          // Q.12
+  logic signed [27:0] otw_full;          // Q.12
   logic [11:0]        otw0_use;
   always_comb begin
-    pa       = 44'($signed({1'b0, a_q})) * 44'(phi_lf);
+    pa       = 40'($signed({1'b0, a_q})) * 40'(phi_lf);
     pt       = 35'($signed({1'b0, gb_q})) * 35'(t_q);
     otw0_use = preload ? otw0_in : otw0_q;
-    otw_full = $signed({10'd0, otw0_use, 8'd0}) + 30'(pa >>> 16) + 30'(pt >>> 8);
-    rail_hi  = otw_full > 30'sd1048575;
-    rail_lo  = otw_full < 30'sd0;
-    if (preload)      otw_d = {otw0_in, 8'd0};
-    else if (rail_hi) otw_d = 20'hFFFFF;
-    else if (rail_lo) otw_d = 20'd0;
-    else              otw_d = otw_full[19:0];
+    otw_full = $signed({8'd0, otw0_use, 8'd0}) + 28'(pa >>> 12) + 28'(pt >>> 8);
+    sd_sum   = {1'b0, otw0_use, 8'd0} + 21'(pa >>> 12) + 21'(pt >>> 8) + {9'd0, sd_acc};
+    if (preload) sd_sum = {1'b0, otw0_in, 8'd0} + {9'd0, sd_acc};
+    rail_hi  = ~preload & (otw_full > 28'sd1048575);
+    rail_lo  = ~preload & (otw_full < 28'sd0);
+    if (preload)      otw_d = otw0_in;
+    else if (rail_hi) otw_d = 12'hFFF;
+    else if (rail_lo) otw_d = 12'd0;
+    else              otw_d = otw_full[19:8];
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -81,13 +89,13 @@ module loop_filter import pll_pkg::*; (
         alpha_q <= alpha_in; beta_sh_q <= beta_sh_in;
       end
       gb_q      <= g_b;
-      a_q       <= {1'b0, ag, 6'd0} + bg;
+      a_q       <= {1'b0, ag, 2'd0} + bg;
       if (preload) otw0_q <= otw0_in;
       s_q       <= s_d;
       t_q       <= t_d;
-      rail_hi_q <= rail_hi & ~preload;
-      rail_lo_q <= rail_lo & ~preload;
-      otw_q     <= otw_d[19:8];
+      rail_hi_q <= rail_hi;
+      rail_lo_q <= rail_lo;
+      otw_q     <= otw_d;
     end
   assign otw = otw_q;
 

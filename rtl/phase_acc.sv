@@ -52,18 +52,21 @@ module phase_acc import pll_pkg::*; (
   end
 
   // ---- accumulator R_R (UQ7.16, wraps mod 128)
-  logic [22:0] acc_q;
+  logic [22:0] acc_q, acc_d;
+  logic [12:0] one_m_phrf;               // UQ1.12, 1 - PHRF of acc_q to 12 bits (1 when PHRF < 2^-12), registered with it
+  assign acc_d = acc_q + {2'b00, fcw};
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       acc_q  <= '0;
+      one_m_phrf <= 13'h1000;
       lfsr_q <= 16'hACE1;
     end else begin
-      acc_q  <= acc_q + {2'b00, fcw};
+      acc_q  <= acc_d;
+      one_m_phrf <= 13'h1000 - {1'b0, acc_d[15:4]};
       lfsr_q <= lfsr_d;
     end
 
   // ---- prediction from acc_q: y = (1 - PHRF)*K^ in UQ9.24
-  logic [12:0] one_m_phrf;               // UQ1.12, 1 - PHRF to 12 bits (1 when PHRF < 2^-12)
   logic [13:0] k14;                      // UQ8.6, K^ to 6 fraction bits
   logic [26:0] y;                        // UQ9.18 steps
   logic [8:0]  r;                        // round(y), 0..256
@@ -76,7 +79,6 @@ module phase_acc import pll_pkg::*; (
   /* verilator lint_on UNUSEDSIGNAL */
   assign k_lsb = k_hat[1:0];
   always_comb begin
-    one_m_phrf = 13'h1000 - {1'b0, acc_q[15:4]};
     k14        = k_hat[15:2];
     y          = 27'({14'd0, one_m_phrf} * {13'd0, k14});
     r          = 9'((y + 27'h0020000) >> 18);

@@ -2,10 +2,10 @@
 // pll_ctrl: the core of the PLL control logic on CLK_REF (the 50 MHz reference rise); every register value
 // is a plain input (pll_regs in pll_top, or pll_cosim's input words)
 // =====================================================================================================
-// Changed from the first loop: the sequencer, band search, DTC calibration, serial divider, LMS and lock
-// detector attach here; in the test mode (test_en = 1 from reset, test_lms = 0, restart = 0) every output
-// of the first loop is as it was, cycle by cycle (tests/rtl/tb_ctrl_identity.sv). New ports: fcw_wr,
-// restart, test_lms in; locked, cal_fail, ref_lost_o, kr_o, khat_o, invk_o, gb_o out.
+// The sequencer, band search, DTC calibration, serial divider, LMS and lock detector attach to the first loop's
+// datapath here. Since issue 21 the codes that face the analog come from flops and the Sigma-Delta takes OTW's 12
+// fraction bits, so in the test mode fine and OTW differ from the first loop's below 2^-4 LSB (the identity of
+// tests/rtl/tb_ctrl_identity.sv holds for the other outputs; doc/notes/rtl-loop-datapath.md).
 `timescale 1ns/1ps
 `default_nettype none
 module pll_ctrl import pll_pkg::*; (
@@ -223,7 +223,9 @@ module pll_ctrl import pll_pkg::*; (
   logic signed [7:0] rem_cap;
   logic signed [2:0] del_cap;
   logic              valid_cap;
-  logic [19:0]       otw_d;
+  logic [20:0]       sd_sum;
+  logic [11:0]       sd_acc;
+  logic              rail_hi, rail_lo;
   logic signed [15:0] phi_lf;
 
   phase_acc u_acc (
@@ -239,11 +241,11 @@ module pll_ctrl import pll_pkg::*; (
 
   loop_filter u_lf (
     .clk, .rst_n, .preload(lf_preload), .otw0_in(otw0_sel), .phi_lf, .g_b(gb_o),
-    .gain_wr, .alpha_in, .beta_sh_in, .otw_d, .otw
+    .gain_wr, .alpha_in, .beta_sh_in, .sd_acc, .sd_sum, .rail_hi, .rail_lo, .otw
   );
 
-  sigma_delta u_sd (.clk, .rst_n, .preload(preload | hop_pre), .otw_d, .ovr(~run_next),
-                    .ovr_fine(fine_hold), .fine);
+  sigma_delta u_sd (.clk, .rst_n, .preload(preload | hop_pre), .pre_fine(otw0_sel[11:4]), .sd_sum, .rail_hi, .rail_lo,
+                    .ovr(~run_next), .ovr_fine(fine_hold), .acc(sd_acc), .fine);
 
 endmodule
 

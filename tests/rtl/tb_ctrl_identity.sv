@@ -56,10 +56,27 @@ module tb_ctrl_identity;
   // ---- comparison at every fall (and 1 ns after each input change below)
   int compared = 0, diffs = 0, track_cycles = 0, held_cycles = 0;
   logic armed = 1'b0;
+  logic risen = 1'b0;                    // a rise since the last reset
+  always @(posedge clk or negedge rst_n) risen <= rst_n;
+  logic gw1 = 1'b0, gw2 = 1'b0;          // a gain write taken at the rise before last: A = (alpha + beta)*G_b
+  always @(posedge clk) begin gw1 <= gain_wr; gw2 <= gw1; end   // follows one rise later than the first loop's u
+  logic oen_r = 1'b0;                    // TEST_OEN at the last rise: CLKOUT's flop takes a change at the next rise
+  always @(posedge clk) oen_r <= test_oen;
   task automatic compare(input string where);
+    int df, dw;
+    logic bad;
     compared++;
-    if ({code_r, band_r, fine_r, cken_r, st_r, otw_r, phi_r, pv_r, ie_r, nk_r} !==
-        {code_n, band_n, fine_n, cken_n, st_n, otw_n, phi_n, pv_n, ie_n, nk_n}) begin
+    // since issue 21: fine within one code and OTW within 4 of its Q.4 LSBs (the first loop's three truncations
+    // reach 0.19 LSB at G_b = 255.9; the Sigma-Delta now takes 12 fraction bits), and band and fine from the first
+    // rise after the reset on (their flops reset to the parked codes)
+    df  = int'(fine_r) - int'(fine_n);
+    dw  = int'(otw_r) - int'(otw_n);
+    bad = ({code_r, st_r, phi_r, pv_r, ie_r, nk_r} !== {code_n, st_n, phi_n, pv_n, ie_n, nk_n});
+    if (risen && cken_r !== cken_n && oen_r === test_oen) bad = 1'b1;
+    if (risen && (band_r !== band_n || (!gw2 && (df > 1 || df < -1)))) bad = 1'b1;
+    if (!gw2 && (dw > 4 || dw < -4)) bad = 1'b1;
+    if (risen && (^{otw_n, fine_n}) === 1'bx) bad = 1'b1;
+    if (bad) begin
       diffs++;
       if (diffs <= 5)
         $display("FAIL %s at %t: ref code %0d band %0d fine %0d cken %b st %0d otw %0d phi %0d pv %b ie %0d nk %0d / new code %0d band %0d fine %0d cken %b st %0d otw %0d phi %0d pv %b ie %0d nk %0d",
@@ -95,7 +112,9 @@ module tb_ctrl_identity;
     test_frac  = 4'(rnd(16));
     c_off      = 8'(rnd(256));
     rho        = 10'(rnd(1024));
-    g_b        = 12'(rnd(4096));
+    // G_b of 32 LSB/UI and more: 8 UI then spans the fine range, so that the first loop's limit of u = alpha*phi +
+    // beta*S to +-8 UI and the present limit of T = beta*S to +-8 UI both meet the rail (doc/notes/rtl-loop-datapath.md)
+    g_b        = 12'(512 + rnd(3584));   // the first loop's 12 bits (the new port pads them)
     test_oen   = rnd(2) == 1;
     test_hold  = (r % 3) == 1;
     locked_cnt = (r % 2 == 0);

@@ -10,7 +10,9 @@ module tb_loop_filter;
   logic [13:0] g_b = 14'd1888;           // 118.0
   logic [5:0]  alpha_in = '0;
   logic [3:0]  beta_sh_in = '0;
-  logic [19:0] otw_d;
+  logic [11:0] sd_acc = 12'd0;          // the Sigma-Delta's accumulator: 0 here, so sd_sum is the next OTW
+  logic [20:0] sd_sum;
+  logic        rail_hi, rail_lo;
   logic [11:0] otw;
   real worst_fine = 0.0;                 // |otw_d - reference| in fine LSB, UQ8.12 against the real PI
   int errors = 0, checks = 0;
@@ -37,8 +39,8 @@ module tb_loop_filter;
       if ($abs(got - want) > worst) worst = $abs(got - want);
       // the next OTW with its 12 fraction bits, off the rails (the Sigma-Delta's input)
       want_n = real'(otw0_in) / 16.0 + g * (alpha * ph + beta * real'(k + 1) * ph);
-      if (want_n > 0.01 && want_n < 255.99)
-        if ($abs(real'(otw_d) / 4096.0 - want_n) > worst_fine) worst_fine = $abs(real'(otw_d) / 4096.0 - want_n);
+      if (want_n > 0.01 && want_n < 255.99 && !rail_hi && !rail_lo)
+        if ($abs(real'(sd_sum) / 4096.0 - want_n) > worst_fine) worst_fine = $abs(real'(sd_sum) / 4096.0 - want_n);
     end
     checks++;
     if (worst > tol_lsb) begin
@@ -83,7 +85,7 @@ module tb_loop_filter;
     if (otw >= 12'd4095) begin errors++; $display("FAIL anti-windup: OTW still on the rail after the sign change"); end
     checks++;
     if (worst_fine > 0.005) begin errors++; $display("FAIL next OTW (UQ8.12) off the PI by %f LSB", worst_fine); end
-    else $display("next OTW (UQ8.12): worst |otw_d - PI| %f fine LSB", worst_fine);
+    else $display("next OTW (UQ8.12): worst |sd_sum - PI| %f fine LSB", worst_fine);
     if (errors == 0) $display("PASS tb_loop_filter: %0d checks", checks);
     else             $display("FAIL tb_loop_filter: %0d of %0d checks failed", errors, checks);
     $finish;

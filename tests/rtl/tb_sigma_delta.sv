@@ -6,10 +6,15 @@
 `timescale 1ns/1ps
 module tb_sigma_delta;
   logic clk = 1'b0, rst_n = 1'b1, preload = 1'b0, ovr = 1'b0;
-  logic [19:0] otw_d;
-  logic [7:0]  ovr_fine = 8'd77;
-  logic [7:0]  fine;
+  logic [19:0] otw_d;                    // the next OTW, UQ8.12 (the loop filter's, clamped)
+  logic [7:0]  ovr_fine = 8'd77, pre_fine, fine;
+  logic [11:0] acc;
+  logic [20:0] sd_sum;
+  logic        rail_hi = 1'b0, rail_lo = 1'b0;
   int errors = 0, checks = 0;
+  // the loop filter's part: its sum with the accumulator as a fourth term, and the preload's code
+  assign sd_sum   = {1'b0, otw_d} + {9'd0, acc};
+  assign pre_fine = otw_d[19:12];
   sigma_delta dut (.*);
   always #10 clk = ~clk;
 
@@ -55,7 +60,7 @@ module tb_sigma_delta;
       checks++;
       if (ones != 1) begin errors++; $display("FAIL 1/4096: %0d carries in 4096 cycles", ones); end
     end
-    // 255 + fractions: fine clamps at 255 on every cycle (no carry wraps it to 0)
+    // 255 + fractions: fine clamps at 255 on every cycle (no carry wraps it to 0), and on the top rail
     @(negedge clk); otw_d = 20'hFFFFF;
     repeat (2) @(posedge clk);
     for (int k = 0; k < 64; k++) begin
@@ -63,6 +68,13 @@ module tb_sigma_delta;
       checks++;
       if (fine != 8'd255) begin errors++; $display("FAIL top: fine %0d at OTW 255.9998", fine); end
     end
+    @(negedge clk); rail_hi = 1'b1;
+    repeat (4) @(posedge clk); #1;
+    checks++; if (fine != 8'd255) begin errors++; $display("FAIL top rail: fine %0d", fine); end
+    @(negedge clk); rail_hi = 1'b0; rail_lo = 1'b1; otw_d = 20'd0;
+    repeat (4) @(posedge clk); #1;
+    checks++; if (fine != 8'd0) begin errors++; $display("FAIL bottom rail: fine %0d", fine); end
+    @(negedge clk); rail_lo = 1'b0;
     // the override: fine takes ovr_fine at the rise, and the Sigma-Delta's code again without it
     @(negedge clk); otw_d = 20'(128*4096); ovr = 1'b1;
     @(posedge clk); #1;
