@@ -236,6 +236,9 @@ def test_register_words_place_each_field():
     assert (w["in_w1"] >> 29) & 3 == 2 and (w["in_w1"] >> 31) == 1
     assert w["in_w2"] & 0xFFFFF == 0x12345 and (w["in_w2"] >> 20) & 0x3FF == 0x188 and (w["in_w2"] >> 30) & 1 == 1
     assert w["in_w3"] == 0x7E57 << 16 | 0x4321 and w["in_w4"] == 0x760
+    # G_b is UQ10.4 in in_w4[13:0] and the fraction of OTW_0 in in_w4[28:25] (rtl/pll_cosim.sv)
+    w = lb.register_words(dict(regs, g_b=0x3ABC, frac=0x9))
+    assert w["in_w4"] & 0x3FFF == 0x3ABC and (w["in_w4"] >> 25) & 0xF == 0x9 and (w["in_w4"] >> 14) & 0x7FF == 0
 
 
 def test_register_words_hold_bit():

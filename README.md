@@ -93,7 +93,9 @@ removed, the settling run with its pilot). What is not met or not built yet is l
 The jitter by source at 900 MHz (FCW 17.99) and loop gain 0.70, 10 kHz to 25 MHz, is given in the table below (ps
 rms), from the model bench's own print in its run folders (runs/ci-bbf49ec.txt holds the rows' totals only): at tt and
 slow the clean-clone CI of commit bbf49ec, at fast design run build/M-model-fast (the model on the DTC extracted, the
-other blocks schematic).
+other blocks schematic). Its truncation row is the logic before issue 21 (G_b·u cut to Q.4); since then the Sigma-Delta
+takes OTW's 12 fraction bits and the model follows (doc/notes/rtl-loop-datapath.md); the model bench was not rerun
+for that change.
 
 | source | tt | slow | fast |
 |---|---|---|---|
@@ -179,14 +181,18 @@ registers take cycle k at rise k+1 and φ is registered at rise k+2.
 
 ### 4.3 Loop filter, Sigma-Delta and latency (rtl/loop_filter.sv, rtl/sigma_delta.sv)
 
-    OTW_k = OTW_0 + G_b·(α·φ_k + β·S_k),   S_k = S_(k−1) + φ_k
-    {carry, acc_k} = acc_(k−1) + OTW_k[3:0],   fine_k = clamp(OTW_k[11:4] + carry, 0, 255)
+    OTW_k = OTW_0 + G_b·(α·φ_k + β·S_k) = OTW_0 + A·φ_k + G_b·T_k,   A = (α + β)·G_b,   T_k = β·S_(k−1)
+    {carry, acc_k} = acc_(k−1) + OTW_k[11:0],   fine_k = min(OTW_k[19:12] + carry, 255)
 
 OTW_0 is the integrator's preload (from the test register now, from the band's measured frequency later); G_b =
 fR/K_DCO,b in fine LSB per UI of phase error per cycle. α and β are registers with reset defaults **α = 5/64 and
-β = 2^−11**, the plan's gains at the built latency (design review V6). Formats: φ Q7.12 UI, limited in the filter
-to ±8 UI; S Q15.12 UI, saturating; α UQ0.6; β = 2^−β_sh; u = α·φ + β·S saturated to Q3.12; G_b·u kept to Q.4;
-OTW UQ8.4, clamped to 0 … 255 + 15/16. S holds while the previous OTW sat on a rail and φ pushes further into it.
+β = 2^−11**, the plan's gains at the built latency (design review V6). Since issue 21 (V32, V29) each per-cycle path
+holds one product: A (UQ11.12) and the filter's copy of G_b (UQ10.4) are registered every cycle, T = S >>> β_sh
+(Q3.16 UI, limited to ±8 UI) with S, and A·φ + G_b·T from flops go into one adder. Formats: φ Q3.12 UI (limited to
+±8 UI by the phase detector); S Q15.12 UI, saturating; α UQ0.6; β = 2^−β_sh; OTW UQ8.12, clamped to 0 … 255 +
+4095/4096, all 12 fraction bits into the Sigma-Delta (what is still dropped is under 0.003 LSB at G_b = 118 against
+the 1/16 LSB before). S holds while the previous OTW sat on a rail and φ pushes further into it. Equations,
+truncations and timing: doc/notes/rtl-loop-datapath.md.
 The loop latency L counts the reference cycles from the sampled edge k to the first sample that a new fine code
 moves, beyond the DCO's own one: capture at k+1, φ at k+2 and the fine code at k+3 make **L = 3**, measured by
 tests/rtl/tb_loop_latency.sv (`latency_cycles = 3`) against `LOOP_LATENCY` in rtl/pll_pkg.sv.
@@ -208,19 +214,20 @@ The registers are given in the table below.
 | 0x18 | TEST | TEST_EN, TEST_OEN, TEST_HOLD, TEST_LMS, BAND, FINE, FRAC | [0], [1], [2], [3], [8:4], [16:9], [20:17] | 0, 0, 0, 0, 16, 128, 0 | RW |
 | 0x1C | TEST_KR | K̂_R, UQ12.8 | [19:0] | 301056 | RW |
 | 0x20 | TEST_K | K̂ (UQ8.8) / INV_K = round(2^21/K̂) | [15:0] / [31:16] | 25088 / 21400 | RW |
-| 0x24 | TEST_GB | G_b, UQ8.4 | [11:0] | 1888 | RW |
+| 0x24 | TEST_GB | G_b, UQ10.4 | [13:0] | 1888 | RW |
 | 0x28 | STATUS | LOCKED, CAL_FAIL, REF_LOST, FCW_CLAMPED, REF_LOST_SEEN, STATE | [0], [1], [2], [3], [4], [10:8] | 0 | R; bit 4 sticky, write 1 to clear |
 | 0x2C | CODES | BAND, FINE, OTW | [4:0], [15:8], [27:16] | 16, 128, 2048 | R |
 | 0x30 | KR | K̂_R in use | [19:0] | 0 | R |
 | 0x34 | KHAT | K̂ / inv_k in use | [15:0] / [31:16] | 0 | R |
-| 0x38 | GB | G_b in use | [11:0] | 0 | R |
+| 0x38 | GB | G_b in use, UQ10.4 | [13:0] | 0 | R |
 
 TEST_EN starts the loop in ACQUIRE from the test register's band, OTW_0 = FINE.FRAC (UQ8.4), K̂_R, K̂, inv_k and G_b
 (design review R6); write TEST, then RESTART. TEST_OEN enables CLKOUT in the test mode (benches that run in lock).
 TEST_HOLD, while TEST_EN, opens the loop: OTW = OTW_0, S = 0, the Sigma-Delta running on OTW_0 (V2). TEST_LMS turns
 on the LMS, the divider and the slip-sign TRACK form in the test mode; with it at 0 the test mode is the first
-loop's logic bit for bit (tests/rtl/tb_ctrl_identity.sv: 36,036 comparisons of every output against commit 96d4954,
-no difference). The loop benches set these fields through the d_cosim wrapper (rtl/pll_cosim.sv, whose header gives
+loop's logic (tests/rtl/tb_ctrl_identity.sv: 36,036 comparisons of every output against commit 96d4954, no
+difference, before issue 21; since then fine and OTW differ below the first loop's truncations and the codes come
+from flops: doc/notes/rtl-codes-from-flops.md). The loop benches set these fields through the d_cosim wrapper (rtl/pll_cosim.sv, whose header gives
 every bit of its words), which drives pll_ctrl with the register values and leaves the APB block out.
 
 ### 4.5 One reference cycle

@@ -11,7 +11,7 @@ Cycle k: R_R,k = k·FCW (integer part mod 128), PHRF_k its 16-bit fraction, and 
     rem_k = (1 − PHRF_k)·K^ − round((1 − PHRF_k)·K^)        (−0.5 ≤ rem_k < 0.5 steps)
 
 The product takes the top 12 bits of PHRF and K^ to 6 fraction bits (UQ8.6), a 13 × 14 multiplier, the one product
-of that stage: the prediction is off by less than 2^−12·K^ + 2^−6 steps (0.07 step at K^ = 207, about 1 ps), a
+of that stage (1 − PHRF is registered with R_R, from the accumulator's next value): the prediction is off by less than 2^−12·K^ + 2^−6 steps (0.07 step at K^ = 207, about 1 ps), a
 deterministic error that the TDC reads like DTC INL; D and rem come from the same product, so rem is exact for the
 D that was sent. d_k is seeded dither: a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1) advanced four
 bits a cycle; mode 1 gives d = b0 − b1 in {−1, 0, +1}, mode 2 gives d = b0 + b1 − b2 − b3 in {−2 .. +2}.
@@ -39,8 +39,8 @@ loop.
 - At the capture (rise k+1) the register takes the raw words, the TDC count n decoded from the thermometer (the
   input is stable 10 ns before the rise), x0 = d·256 − rem, and the first product p0 = x0·inv_k (rem and d come
   from phase_acc's stage-2 flops).
-- ρ^·inv_k and 3ρ^·inv_k are registered every cycle (ρ and inv_k are static: the product of a change is in use
-  one rise later, with the same inv_k as p0).
+- ρ^·inv_k is registered every cycle (ρ and inv_k are static: the product of a change is in use one rise later,
+  with the same inv_k as p0), and 3ρ^·inv_k, an add of it and its double, one rise after it.
 - At rise k+2: (n − 4)·ρ^·inv_k is a choice of 0 to 4 times ρ^·inv_k (two of them shifts, one the registered
   triple), added to or taken from p0 (Q.29 UI). The TRACK clip is decided on x = x0 + (n − 4)·ρ^ itself, in DTC
   steps (14 bits), beside that sum, and selects ±4ρ^·inv_k; clip(x)·inv_k = clip(x·inv_k) as inv_k > 0.
