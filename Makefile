@@ -13,7 +13,7 @@ CONFIG     := signoff/pll.toml
 SCH        := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/sch/%.spice,$(SCH))
 
-.PHONY: help all netlists layout layout-png check test loop loop-full settle open-loop startup-sweep dco-convergence cpu-slow phase-noise
+.PHONY: flow help all netlists layout layout-png check test loop loop-full settle open-loop startup-sweep dco-convergence cpu-slow phase-noise
 all: netlists layout cosim
 
 include rtl/rtl.mk
@@ -41,6 +41,9 @@ include rtl/rtl.mk
 #:                        18.3 s (runs/make-times.txt)
 #:   rtl-identity REF=c   Icarus and git: the test mode against commit c's logic, recorded in runs/rtl-identity.txt
 #:                        no time recorded (runs/rtl-identity.txt holds the result only)
+#:   flow                 OpenROAD-flow-scripts ($FLOW_HOME), OpenROAD and Yosys: the logic through the stock sky130hd
+#:                        flow to routing, timed at slow and fast (prints violations, setup_slack_ns, hold_slack_ns)
+#:                        FLOW_TIME_PLACEHOLDER
 #:
 #: Test and sign-off
 #:   test                 netlists and cosim (the tests never read the layout); pytest, pytest-xdist, Icarus, ngspice
@@ -187,3 +190,8 @@ cpu-slow: all
 phase-noise:
 	@test -n "$(BLOCKS)" || { echo "make phase-noise needs BLOCKS=<blocks.json>"; exit 1; }
 	$(PYTHON) -m maaedgepredictclock.modelbench --blocks $(BLOCKS) --plot doc/img/phase_noise.png
+
+# The flow bench: the logic (RTL_TOP, rtl/rtl.mk) through ORFS on sky130hd into build/flow, then flow/sta.tcl at the
+# slow and the fast corner; one thread (NUM_CORES = 1 in maaedgepredictclock/flowbench.py).
+flow:
+	$(PYTHON) -m maaedgepredictclock.flowbench --rtl "$(RTL_TOP)" --out $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/flow)

@@ -1,0 +1,42 @@
+# ==============================================================================================================
+# flow/config.mk: the ORFS design configuration of pll_top on the stock sky130hd platform
+# ==============================================================================================================
+# Read by $(FLOW_HOME)/Makefile as DESIGN_CONFIG; maaedgepredictclock/flowbench.py runs it and passes FLOW_RTL
+# (the Makefile's RTL_TOP list), PROJECT_ROOT, NUM_CORES and WORK_HOME (build/flow).
+
+# ---- design and sources
+export DESIGN_NAME     = pll_top
+export PLATFORM        = sky130hd
+export VERILOG_FILES   = $(foreach f,$(FLOW_RTL),$(PROJECT_ROOT)/$(f))
+export SYNTH_HDL_FRONTEND = slang
+# the flow's fine-grained ABC pass costs minutes on this logic; the mapping ABC still runs (notes/tools.md)
+export SYNTH_ARGS      = -noabc
+export SDC_FILE        = $(PROJECT_ROOT)/flow/constraint.sdc
+# read again after the tree by flow/post_cts.tcl: the flow unsets SDC_FILE by then
+export FLOW_SDC        = $(SDC_FILE)
+
+# ---- corners: the flow repairs at slow and fast, as sign-off times them (signoff help closing)
+KIT_LIB                = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES  = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ---- floorplan and placement
+# low utilisation and density: short routing and pin access on a 20-ns clock that needs no packing
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.50
+# placement by wire length: the timing-driven passes re-time the whole logic at each step (CPU), and repair after
+# the tree and at global routing does the timing
+export GPL_TIMING_DRIVEN = 0
+
+# ---- repair: margins and limits (settings of the flow's own effort; the bench's limits are 0 ns slack)
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0
+# the worst path is always repaired; then the worst 10 % of the violating endpoints, within the iteration limit
+export TNS_END_PERCENT    = 10
+export FLOW_REPAIR_ITERATIONS = 300
+export FLOW_REPAIR_LIMITS = $(PROJECT_ROOT)/flow/repair_limits.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_REPAIR_LIMITS)
+# the tree is built with ideal port budgets; post_cts.tcl reads the SDC again and repairs there instead
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL    = $(PROJECT_ROOT)/flow/post_cts.tcl

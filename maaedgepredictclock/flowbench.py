@@ -1,0 +1,159 @@
+# ==============================================================================================================
+# flowbench: the `flow` command bench, the logic through the stock sky130hd OpenROAD flow and timed at two corners
+# ==============================================================================================================
+"""python3 -m maaedgepredictclock.flowbench --rtl "FILES" [--out DIR] [--cores N]
+
+Runs ORFS ($FLOW_HOME, flow/config.mk) on pll_top from synthesis to the final report into DIR (build/flow unless
+$SIGNOFF_DIR is set), every product there, then flow/sta.tcl on the routed design and its extracted parasitics
+at slow (ss_100C_1v60) and at fast (ff_n40C_1v95), one openroad session each. Prints each stage's wall and CPU
+time, the per-corner figures and the cell count and area, then `violations = N` (detailed routing's DRC report
+and check_antennas' report), `setup_slack_ns` and `hold_slack_ns` (the worst of the two corners). A figure whose
+report is missing or unread is not printed, and the bench then exits 1: a check that can't run fails.
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_LIB = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+CORNERS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+NUM_CORES = 1                                        # CI hands the bench one of its 8 workers
+
+
+# ---- one timed child: wall and CPU (user + system of the child and everything it waited for)
+def timed(cmd: list[str], log: Path, env: dict[str, str]) -> tuple[int, float, float]:
+    start = time.time()
+    with open(log, "w") as out:
+        proc = subprocess.Popen(cmd, stdout=out, stderr=subprocess.STDOUT, env=env, cwd=ROOT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    return os.waitstatus_to_exitcode(status), time.time() - start, usage.ru_utime + usage.ru_stime
+
+
+# ---- the flow's stages: ORFS make targets (the last one the final report, its extraction included)
+def stages(work: Path) -> list[tuple[str, str]]:
+    logs = work / "logs/sky130hd/pll_top/base"
+    return [("synth", "synth"), ("floorplan", "floorplan"), ("place", "place"), ("cts", "cts"),
+            ("grt", "grt"), ("route", "route"), ("final", str(logs / "6_report.log"))]
+
+
+def routing_violations(reports: Path) -> int | None:
+    """Detailed routing's DRC report: one 'violation type' entry a violation; None when it is missing."""
+    rpt = reports / "5_route_drc.rpt"
+    if not rpt.exists():
+        return None
+    return sum(1 for line in rpt.read_text().splitlines() if line.lstrip().startswith("violation type"))
+
+
+def antenna_violations(reports: Path) -> int | None:
+    """check_antennas' report after detailed routing: its net and pin violation counts; None when unread."""
+    rpt = reports / "drt_antennas.log"
+    if not rpt.exists():
+        return None
+    text = rpt.read_text()
+    nets = re.search(r"Net violations:\s*(\d+)", text)
+    pins = re.search(r"Pin violations:\s*(\d+)", text)
+    if nets is None or pins is None:
+        return None
+    return int(nets.group(1)) + int(pins.group(1))
+
+
+def sta(work: Path, corner: str, env: dict[str, str], out: Path) -> tuple[dict[str, str], float, float, int]:
+    results = work / "results/sky130hd/pll_top/base"
+    env = dict(env, STA_ODB=str(results / "6_final.odb"), STA_SPEF=str(results / "6_final.spef"),
+               STA_LIB=str(KIT_LIB / CORNERS[corner]), STA_SDC=str(FLOW / "constraint.sdc"), STA_CORNER=corner)
+    log = out / f"sta_{corner}.log"
+    rc, wall, cpu = timed(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "sta.tcl")],
+                          log, env)
+    figures = {}
+    for line in log.read_text().splitlines():
+        m = re.match(rf"sta {corner} (\w+) = (.*)$", line)
+        if m:
+            figures[m.group(1)] = m.group(2).strip()
+    return figures, wall, cpu, rc
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--rtl", required=True, help="the RTL files of pll_top from the project root, package first")
+    ap.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow"))
+    ap.add_argument("--cores", type=int, default=NUM_CORES)
+    args = ap.parse_args(argv)
+    work = args.out.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    for sub in ("logs", "objects", "reports", "results"):         # every run from synthesis
+        subprocess.run(["rm", "-rf", str(work / sub)], check=True)
+    env = dict(os.environ, FLOW_HOME=str(FLOW_HOME), PDK_ROOT=str(PDK_ROOT), NUM_CORES=str(args.cores),
+               OMP_NUM_THREADS=str(args.cores))
+    make = ["make", "--no-print-directory", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+            f"WORK_HOME={work}", f"FLOW_RTL={args.rtl}", f"PROJECT_ROOT={ROOT}", f"NUM_CORES={args.cores}"]
+    print(f"flow: {FLOW_HOME}, {args.cores} thread(s) (NUM_CORES), into {work}")
+
+    # ---- the flow, stage by stage
+    total_wall = total_cpu = 0.0
+    for name, target in stages(work):
+        rc, wall, cpu = timed(make + [target], work / f"stage_{name}.log", env)
+        total_wall += wall
+        total_cpu += cpu
+        print(f"stage {name:9s} wall {wall:8.1f} s  cpu {cpu:8.1f} s" + ("" if rc == 0 else f"  FAILED ({rc})"))
+        if rc != 0:
+            tail = (work / f"stage_{name}.log").read_text().splitlines()[-15:]
+            print("\n".join("  | " + line for line in tail))
+            print(f"flow total wall {total_wall:.1f} s  cpu {total_cpu:.1f} s")
+            return 1
+
+    # ---- timing: one corner a session
+    ok = True
+    worst = {"setup": None, "hold": None}
+    for corner in CORNERS:
+        figs, wall, cpu, rc = sta(work, corner, env, work)
+        total_wall += wall
+        total_cpu += cpu
+        print(f"stage sta_{corner:4s}  wall {wall:8.1f} s  cpu {cpu:8.1f} s" + ("" if rc == 0 else f"  FAILED ({rc})"))
+        for side in worst:
+            key = f"{side}_slack_ns"
+            if rc != 0 or key not in figs:
+                ok = False
+                continue
+            val = float(figs[key])
+            print(f"  {corner} {side}: {val:.3f} ns, {figs.get(side + '_tns_ns', '?')} ns total negative, "
+                  f"{figs.get(side + '_from', '?')} -> {figs.get(side + '_to', '?')}")
+            worst[side] = val if worst[side] is None else min(worst[side], val)
+    print(f"flow total wall {total_wall:.1f} s  cpu {total_cpu:.1f} s")
+
+    # ---- size, from the final report's metrics
+    metrics = work / "logs/sky130hd/pll_top/base/6_report.json"
+    try:
+        m = json.loads(metrics.read_text())
+        print(f"cells: {m['finish__design__instance__count__stdcell']} std cells, "
+              f"{m['finish__design__instance__area__stdcell']:.0f} um2 of them, "
+              f"core utilisation {100 * m['finish__design__instance__utilization']:.1f} %")
+    except (OSError, KeyError, ValueError) as exc:
+        print(f"cells: not read from {metrics} ({exc})")
+
+    # ---- the bench's figures
+    reports = work / "reports/sky130hd/pll_top/base"
+    drc, ant = routing_violations(reports), antenna_violations(reports)
+    print(f"routing DRC: {'not read' if drc is None else drc}, antenna: {'not read' if ant is None else ant}")
+    if drc is None or ant is None:
+        ok = False
+    else:
+        print(f"violations = {drc + ant}")
+    for side, val in worst.items():
+        if val is not None and ok:
+            print(f"{side}_slack_ns = {val:.3f}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
