@@ -22,9 +22,9 @@ export SLOW_LIB_FILES  = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES  = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ---- floorplan and placement
-# low utilisation and density: short routing and pin access on a 20-ns clock that needs no packing
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.50
+# utilisation and density: room for the repair buffers and for routing without long detours
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.60
 # placement by wire length: the timing-driven passes re-time the whole logic at each step (CPU), and repair after
 # the tree and at global routing does the timing
 export GPL_TIMING_DRIVEN = 0
@@ -34,9 +34,22 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0
 # the worst path is always repaired; then the worst 10 % of the violating endpoints, within the iteration limit
 export TNS_END_PERCENT    = 10
-export FLOW_REPAIR_ITERATIONS = 300
+export FLOW_REPAIR_ITERATIONS = 100
 export FLOW_REPAIR_LIMITS = $(PROJECT_ROOT)/flow/repair_limits.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(FLOW_REPAIR_LIMITS)
+export PRE_GLOBAL_ROUTE_TCL = $(PROJECT_ROOT)/flow/grt_pre.tcl
 # the tree is built with ideal port budgets; post_cts.tcl reads the SDC again and repairs there instead
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL    = $(PROJECT_ROOT)/flow/post_cts.tcl
+
+# ---- routing: met1 left to pin access (flow/fastroute.tcl)
+export FASTROUTE_TCL   = $(PROJECT_ROOT)/flow/fastroute.tcl
+# detailed routing: the stock arguments, and two access points a pin where the router asks three: pin access
+# then took 220 s in place of 457 s on this logic (build/flow-x3's routed placement, one thread), with a valid pattern
+# for every instance (one access point a pin left fa_2 cells without one, DRT-0085)
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -min_access_points 2
+
+# ---- reports: the bench's own (flow/sta.tcl, the DRC and antenna reports); the flow's metric reports and its IR
+# drop analysis time the whole logic again at each stage
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

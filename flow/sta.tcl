@@ -39,6 +39,20 @@ foreach {side name} {max setup min hold} {
   puts "sta $corner ${name}_from = $from"
   puts "sta $corner ${name}_to = $to"
 }
+# ---- size: the placed cells less the physical-only ones (well taps, fill, decap)
+set cells 0
+set area 0.0
+set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
+foreach inst [[ord::get_db_block] getInsts] {
+  set master [$inst getMaster]
+  if {[regexp {tapvpwrvgnd|__fill_|__decap_|fakediode} [$master getName]]} continue
+  incr cells
+  set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
+}
+puts "sta $corner cells = $cells"
+puts "sta $corner cell_area_um2 = [format %.0f $area]"
+puts "sta $corner core_area_um2 = [format %.0f [expr {[[[ord::get_db_block] getCoreArea] area] / double($dbu) / $dbu}]]"
+
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators

@@ -14,7 +14,6 @@ report is missing or unread is not printed, and the bench then exits 1: a check 
 from __future__ import annotations
 
 import argparse
-import json
 import os
 import re
 import subprocess
@@ -115,11 +114,13 @@ def main(argv=None) -> int:
     # ---- timing: one corner a session
     ok = True
     worst = {"setup": None, "hold": None}
+    size = {}
     for corner in CORNERS:
         figs, wall, cpu, rc = sta(work, corner, env, work)
         total_wall += wall
         total_cpu += cpu
         print(f"stage sta_{corner:4s}  wall {wall:8.1f} s  cpu {cpu:8.1f} s" + ("" if rc == 0 else f"  FAILED ({rc})"))
+        size = size or {k: v for k, v in figs.items() if k in ("cells", "cell_area_um2", "core_area_um2")}
         for side in worst:
             key = f"{side}_slack_ns"
             if rc != 0 or key not in figs:
@@ -131,15 +132,10 @@ def main(argv=None) -> int:
             worst[side] = val if worst[side] is None else min(worst[side], val)
     print(f"flow total wall {total_wall:.1f} s  cpu {total_cpu:.1f} s")
 
-    # ---- size, from the final report's metrics
-    metrics = work / "logs/sky130hd/pll_top/base/6_report.json"
-    try:
-        m = json.loads(metrics.read_text())
-        print(f"cells: {m['finish__design__instance__count__stdcell']} std cells, "
-              f"{m['finish__design__instance__area__stdcell']:.0f} um2 of them, "
-              f"core utilisation {100 * m['finish__design__instance__utilization']:.1f} %")
-    except (OSError, KeyError, ValueError) as exc:
-        print(f"cells: not read from {metrics} ({exc})")
+    # ---- size, from the slow session (the placed cells less well taps, fill and decap)
+    if "cells" in size:
+        print(f"cells: {size['cells']} placed cells of {size.get('cell_area_um2', '?')} um2 in a core of "
+              f"{size.get('core_area_um2', '?')} um2 (well taps, fill and decap left out)")
 
     # ---- the bench's figures
     reports = work / "reports/sky130hd/pll_top/base"

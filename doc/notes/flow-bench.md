@@ -1,0 +1,37 @@
+# The flow bench (issue 21, part 4): the failures on the way
+
+*The runs below are design runs of `python3 -m maaedgepredictclock.flowbench` on the RTL at commit 68ab2a2 (rtl/ as of
+b397ec9: main's logic before issue 21's datapath and size rewrites), recorded in runs/flow-x1.txt to runs/flow-x5.txt.
+Figures are the flow's own (placement or global-route parasitics) unless a run's record names flow/sta.tcl on the
+extracted SPEF.*
+
+The bench runs ORFS on the stock sky130hd platform (flow/config.mk), reads flow/constraint.sdc again after the tree
+(flow/post_cts.tcl), then times 6_final.odb with its SPEF at ss_100C_1v60 and at ff_n40C_1v95 in a session each
+(flow/sta.tcl, 5 % derate). Its budget is 20 CPU-minutes on one thread (design review V34).
+
+## Failures
+
+1. **The repair after the tree spun.** flow-x1 (3 threads) was stopped after about 7.5 CPU-minutes of
+   repair_timing after the tree: 1,990 iterations over all 1,033 violating endpoints had taken the worst slack from
+   −23.13 to −19.11 ns (u_ctrl.u_pd.phi to u_ctrl.u_sd.fine, design review V32), no nearer 0. Cause: the per-cycle
+   path is several periods long and sizing cannot close it, while TNS_END_PERCENT 100 has the repair try every
+   endpoint. Fix: an iteration limit on the flow's repair after the tree and at global routing
+   (flow/repair_limits.tcl, FLOW_REPAIR_ITERATIONS 100) and TNS_END_PERCENT 10 (the worst path is always worked on).
+   These are the flow's effort; the bench still times the routed result against 0 ns.
+2. **ref_lost's bound counted the output budget.** In flow/constraint.sdc's first form, `set_max_delay 10
+   -ignore_clock_latency -from ref_lost` reached clkout_en, which carries an output delay of 18 ns; OpenSTA subtracts
+   it from the bound, so the path had −8 ns to meet and failed by 9.6 ns (a placed session on flow-x1's
+   3_place.odb). Fix: a second bound from ref_lost to the two outputs that it gates, 20 ns less their output
+   delays: 2 ns to clkout_en (the codes' own budget) and 14 ns to ref_lost_o; 10 ns stays to the registers.
+3. **Pin access was paid twice.** In flow-x2 the global router's pin_access took 7:25 CPU-minutes, and detailed
+   routing computed it again on the final placement (5:53). Fix: flow/grt_pre.tcl leaves pin access to detailed
+   routing; global routing routes to the pins' shapes.
+4. **Detailed routing's first pass left 10,219 violations.** In flow-x3 (one thread) pin access took 7:37 and the
+   first pass 8:46 CPU-minutes, 5,184 of its violations met1 shorts, with 41 % of the wire on met1 among the pins
+   and rails; its second pass was at 7,699 when the run was stopped at about 25 CPU-minutes. Fix: met1 nearly closed
+   to the global router (flow/fastroute.tcl, 0.99 of its capacity off), and two access points a pin in place of three
+   (DETAILED_ROUTE_ARGS -min_access_points 2: pin access 220 s in place of 457 s on flow-x3's placement; with one, three
+   fa_2 instances had no valid pattern, DRT-0085).
+
+## What stands
+See runs/flow-x5.txt and later for the first complete runs, and signoff/pending for the rows.
