@@ -28,6 +28,9 @@ export PLACE_DENSITY    = 0.60
 # placement by wire length: the timing-driven passes re-time the whole logic at each step (CPU), and repair after
 # the tree and at global routing does the timing
 export GPL_TIMING_DRIVEN = 0
+# 5 um between the die's edge, where the pins sit on met2 and met3, and the core, where the power grid ends: with
+# the default 1 um, 48 met3 spacing violations between VSS and the pins outlived every pass of detailed routing
+export CORE_MARGIN      = 5
 
 # ---- repair: margins and limits (settings of the flow's own effort; the bench's limits are 0 ns slack)
 export HOLD_SLACK_MARGIN  = 0.1
@@ -45,8 +48,9 @@ export POST_CTS_TCL    = $(PROJECT_ROOT)/flow/post_cts.tcl
 export FASTROUTE_TCL   = $(PROJECT_ROOT)/flow/fastroute.tcl
 # detailed routing: the stock arguments, and two access points a pin where the router asks three: pin access
 # then took 220 s in place of 457 s on this logic (build/flow-x3's routed placement, one thread), with a valid pattern
-# for every instance (one access point a pin left fa_2 cells without one, DRT-0085)
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -min_access_points 2
+# for every instance (one access point a pin left fa_2 cells without one, DRT-0085); at most 16 passes in place of
+# 64 (passes 4 to 7 of flow-x5 removed 1 of 49 violations in 9 CPU-minutes): what is left is counted
+export DETAILED_ROUTE_ARGS = -droute_end_iter 16 -verbose 1 -drc_report_iter_step 5 -min_access_points 2
 
 # ---- reports: the bench's own (flow/sta.tcl, the DRC and antenna reports); the flow's metric reports and its IR
 # drop analysis time the whole logic again at each stage

@@ -1,7 +1,7 @@
 # ==============================================================================================================
 # flowbench: the `flow` command bench, the logic through the stock sky130hd OpenROAD flow and timed at two corners
 # ==============================================================================================================
-"""python3 -m maaedgepredictclock.flowbench --rtl "FILES" [--out DIR] [--cores N]
+"""python3 -m maaedgepredictclock.flowbench --rtl "FILES" [--out DIR] [--cores N] [--set VAR=VALUE ...]
 
 Runs ORFS ($FLOW_HOME, flow/config.mk) on pll_top from synthesis to the final report into DIR (build/flow unless
 $SIGNOFF_DIR is set), every product there, then flow/sta.tcl on the routed design and its extracted parasitics
@@ -54,17 +54,14 @@ def routing_violations(reports: Path) -> int | None:
     return sum(1 for line in rpt.read_text().splitlines() if line.lstrip().startswith("violation type"))
 
 
-def antenna_violations(reports: Path) -> int | None:
-    """check_antennas' report after detailed routing: its net and pin violation counts; None when unread."""
-    rpt = reports / "drt_antennas.log"
-    if not rpt.exists():
+def antenna_violations(reports: Path, logs: Path) -> int | None:
+    """check_antennas after detailed routing: the nets it found in violation (ANT-0002, its last count in the
+    routing log, the one that wrote drt_antennas.log); None when either is missing."""
+    log = logs / "5_2_route.log"
+    if not (reports / "drt_antennas.log").exists() or not log.exists():
         return None
-    text = rpt.read_text()
-    nets = re.search(r"Net violations:\s*(\d+)", text)
-    pins = re.search(r"Pin violations:\s*(\d+)", text)
-    if nets is None or pins is None:
-        return None
-    return int(nets.group(1)) + int(pins.group(1))
+    found = re.findall(r"ANT-0002\] Found (\d+) net violations", log.read_text())
+    return int(found[-1]) if found else None
 
 
 def sta(work: Path, corner: str, env: dict[str, str], out: Path) -> tuple[dict[str, str], float, float, int]:
@@ -87,6 +84,8 @@ def main(argv=None) -> int:
     ap.add_argument("--rtl", required=True, help="the RTL files of pll_top from the project root, package first")
     ap.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow"))
     ap.add_argument("--cores", type=int, default=NUM_CORES)
+    ap.add_argument("--set", action="append", default=[], metavar="VAR=VALUE",
+                    help="an ORFS variable over flow/config.mk's, for a design run (the bench sets none)")
     args = ap.parse_args(argv)
     work = args.out.resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -95,8 +94,9 @@ def main(argv=None) -> int:
     env = dict(os.environ, FLOW_HOME=str(FLOW_HOME), PDK_ROOT=str(PDK_ROOT), NUM_CORES=str(args.cores),
                OMP_NUM_THREADS=str(args.cores))
     make = ["make", "--no-print-directory", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-            f"WORK_HOME={work}", f"FLOW_RTL={args.rtl}", f"PROJECT_ROOT={ROOT}", f"NUM_CORES={args.cores}"]
-    print(f"flow: {FLOW_HOME}, {args.cores} thread(s) (NUM_CORES), into {work}")
+            f"WORK_HOME={work}", f"FLOW_RTL={args.rtl}", f"PROJECT_ROOT={ROOT}", f"NUM_CORES={args.cores}"] + args.set
+    print(f"flow: {FLOW_HOME}, {args.cores} thread(s) (NUM_CORES), into {work}"
+          + (f", with {' '.join(args.set)}" if args.set else ""))
 
     # ---- the flow, stage by stage
     total_wall = total_cpu = 0.0
@@ -139,7 +139,8 @@ def main(argv=None) -> int:
 
     # ---- the bench's figures
     reports = work / "reports/sky130hd/pll_top/base"
-    drc, ant = routing_violations(reports), antenna_violations(reports)
+    drc = routing_violations(reports)
+    ant = antenna_violations(reports, work / "logs/sky130hd/pll_top/base")
     print(f"routing DRC: {'not read' if drc is None else drc}, antenna: {'not read' if ant is None else ant}")
     if drc is None or ant is None:
         ok = False

@@ -811,7 +811,7 @@ to 19 ps more): signoff/pending, model_dtc_transfer.
 ## 6. Set-up
 
 The machine needs ngspice 45, xschem, Magic, Netgen and KLayout (for the drawn DTC), Verilator, Icarus Verilog,
-Yosys (for `make cells`), the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, pytest,
+Yosys (for `make cells`), OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` (for `make flow`), the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, pytest,
 pytest-xdist and cocotb, and **`signoff`**, the project's sign-off tool (`signoff help`). `.ci/run` installs what it
 can by name and fails if a tool is missing.
 
@@ -843,7 +843,7 @@ netlists`, `make layout` (the drawn DTC, build/layout/dtc.gds), `make layout-png
 CORNER=tt|slow|fast` (one bench of `signoff/pll.toml` at one corner, e.g. `bench-dco`, `bench-dtc`, `bench-settle`,
 `bench-bias_tb`), `make loop-full CORNER=tt`, `make settle CORNER=tt`, `make open-loop CORNER=tt`, `make
 startup-sweep`, `make dco-convergence` and `make cpu-slow` (recorded in `runs/`), `make logic-reset`, `make rtl-lint`,
-`make cells` (the logic's cell count, Yosys + ABC), `make rtl-identity REF=commit` (the test mode against a given
+`make cells` (the logic's cell count, Yosys + ABC), `make flow` (the logic through the stock sky130hd OpenROAD flow, timed at slow and fast), `make rtl-identity REF=commit` (the test mode against a given
 commit's logic, recorded in runs/rtl-identity.txt) and `make phase-noise BLOCKS=file` (the model on a blocks.json,
 drawing doc/img/phase_noise.png).
 

@@ -33,5 +33,14 @@ The bench runs ORFS on the stock sky130hd platform (flow/config.mk), reads flow/
    (DETAILED_ROUTE_ARGS -min_access_points 2: pin access 220 s in place of 457 s on flow-x3's placement; with one, three
    fa_2 instances had no valid pattern, DRT-0085).
 
+   flow-x5 (both fixes) had 5,034 after the first pass (met1 now 21 % of the wire) and 49 after the fifth.
+5. **48 violations outlived every pass.** In flow-x5 passes 4 to 7 took 9 CPU-minutes and removed one of 49: met3
+   spacing between VSS and the pins at the die's right edge (prdata[26], pwdata[22], dtc_code[4], fine[7] ...).
+   Cause: the power grid runs to the core's edge, 1 um (the default CORE_MARGIN) inside the die's edge, where the
+   pins on met3 sit. Fix: CORE_MARGIN 5, and at most 16 passes of detailed routing (what is left is counted).
+6. **Without the adder mapping nothing was gained.** flow-x6 (ADDER_MAP_FILE empty) had 26,143 cells after
+   synthesis against 18,722, 462 s of CPU before routing against 309 s, and pin access 19 s shorter: the
+   platform's fa/ha mapping stays.
+
 ## What stands
-See runs/flow-x5.txt and later for the first complete runs, and signoff/pending for the rows.
+See runs/flow-x7.txt for the first complete run, and signoff/pending for the rows.
