@@ -42,5 +42,14 @@ The bench runs ORFS on the stock sky130hd platform (flow/config.mk), reads flow/
    synthesis against 18,722, 462 s of CPU before routing against 309 s, and pin access 19 s shorter: the
    platform's fa/ha mapping stays.
 
+7. **The antenna repair after routing routes three times.** flow-x7 (the committed settings) ended with 0 routing
+   violations and 0 antenna nets, but after detailed routing (949 s) check_antennas found 25 nets; the flow's
+   repair inserted 39 diodes and routed again, then 1 net and a third routing. Each detailed_route call computes
+   pin access anew (about 4 CPU-minutes), so routing took 2,009 of the run's 2,367 CPU-seconds. Not fixed: the
+   bench is over its 1,200 s on this logic (the third recorded attempt at the budget after flow-x3 and flow-x5).
+
 ## What stands
-See runs/flow-x7.txt for the first complete run, and signoff/pending for the rows.
+flow-x7 (runs/flow-x7.txt), extracted, 5 % derate, on the RTL before issue 21's rewrites: violations 0, setup
+−23.992 ns at slow and −1.143 ns at fast, hold +0.439 / +0.126 ns, 19,660 cells (199,732 um2), 2,367 s of CPU.
+Levers not yet tried: fewer antenna violations before detailed routing (grt's antenna margin), so that one routing
+suffices; the smaller logic of issue 21 part 2 (fewer cells and nets, which sets pin access and routing).
