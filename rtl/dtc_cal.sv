@@ -30,13 +30,17 @@ module dtc_cal import pll_pkg::*; (
   // (which of the two is the rising step depends only on the pipeline, and |A - B| does not care)
   assign cal_code = c_q[0] ? CAL_D : 8'd0;
 
-  // fine ramp: the 8 codes 4 to 11 LSBs from the selected one, towards mid-range, one a pair in turn: a
-  // channel within 2^-7 of a multiple of fR (where the LMS is held) has that multiple within about 2 LSBs
-  // of the selected code, so the free DCO runs 7.5 LSBs (about 2 MHz) from it on average and its phase
-  // sweeps about 150 periods past the reference over the run (doc/notes/rtl-dtc-cal-sweep.md)
+  // fine ramp: the 8 codes 4 to 11 LSBs from the selected one, towards mid-range, one a pair, chosen by a
+  // seeded LFSR: a channel within 2^-7 of a multiple of fR (where the LMS is held) has that multiple within
+  // about 2 LSBs of the selected code, so the free DCO runs 7.5 LSBs (about 2 MHz) from it on average and its
+  // phase sweeps past the reference (doc/notes/rtl-dtc-cal-sweep.md); the random order makes the phase walk
+  // at random about that mean, so that a mean advance a quarter or a half period a cycle off a channel, which
+  // D's alternation aliases, still samples the whole period (doc/notes/rtl-dtc-cal-quarter-channel.md)
+  localparam logic [15:0] LF_SEED = 16'h5EED;
+  logic [15:0] lf_q;                     // x^16 + x^14 + x^13 + x^11 + 1, advanced once a pair
   logic signed [9:0] f_ramp, f_off;
   always_comb begin
-    f_off  = 10'sd4 + $signed({7'd0, c_q[3:1]});
+    f_off  = 10'sd4 + $signed({7'd0, lf_q[2:0]});
     f_ramp = fine0[7] ? ($signed({2'b00, fine0}) - f_off) : ($signed({2'b00, fine0}) + f_off);
     if (f_ramp < 0)         cal_fine = 8'd0;
     else if (f_ramp > 255)  cal_fine = 8'd255;
@@ -64,19 +68,20 @@ module dtc_cal import pll_pkg::*; (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       c_q <= '0; s_q <= '0; run_q <= 1'b0; active_q <= 1'b0; cnt_q <= '0; a_q <= '0; b_q <= '0;
-      done <= 1'b0; cal_sum <= '0; cal_diff <= '0;
+      done <= 1'b0; cal_sum <= '0; cal_diff <= '0; lf_q <= LF_SEED;
     end else begin
       cnt_q <= cnt;
       run_q <= run;
       done  <= 1'b0;
       if (run && !run_q) begin
-        c_q <= '0; s_q <= '0; active_q <= 1'b1; a_q <= '0; b_q <= '0;
+        c_q <= '0; s_q <= '0; active_q <= 1'b1; a_q <= '0; b_q <= '0; lf_q <= LF_SEED;
       end else if (run && active_q) begin
         if (s_q != 5'(BS_SETTLE)) s_q <= s_q + 5'd1;
         else begin
           if (c_q[0]) b_q <= acc_f(c_q[0], a_q, b_q, e);
           else        a_q <= acc_f(c_q[0], a_q, b_q, e);
           c_q <= c_q + 13'd1;
+          if (c_q[0]) lf_q <= {lf_q[14:0], lf_q[15] ^ lf_q[13] ^ lf_q[12] ^ lf_q[10]};
           if (c_q == 13'(CAL_N - 1)) begin
             active_q <= 1'b0;
             done     <= 1'b1;

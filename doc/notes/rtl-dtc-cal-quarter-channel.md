@@ -16,8 +16,12 @@ under 0.1 % when the window is shifted by a few cycles in either run, but by 6.8
 the DCO's phase at the start of DTC_CAL, which the one-cycle shift changed, that decides. Any change in the cycles
 before DTC_CAL (SELECT's length, the band search's) changes that phase the same way.
 
-**Fix (not in this change: rtl/dtc_cal.sv is helper S's).** The ramp of rtl-dtc-cal-sweep.md makes the phase sweep
-but does not keep the mean advance off the fractions that D's alternation aliases (0, 1/4, 1/2, 3/4 of a period a
-cycle). A D sequence that is not periodic with period 2 (for example D chosen by the dither LFSR, with the index
-step sorted into A or B by the D of the two cycles), or a ramp whose mean moves over the run, would sample the
-phase uniformly. Until then cold_start_fast passes or fails on the DCO's phase at DTC_CAL's start.
+**Fix (built).** The pair's fine code is drawn from the eight codes by a seeded LFSR (x^16 + x^14 + x^13 + x^11 + 1
+from 0x5EED, advanced once a pair) instead of in turn, so that the phase walks at random about the ramp's mean
+advance and a mean a quarter or a half period a cycle off a channel no longer decides the estimate; the mean offset
+stays 7.5 LSBs. Figures (runs/dtc-cal-random-pair.txt): the logic bench whole, failures = 0 (build/M3-logic on
+the merged logic of issue 21): k_cal -0.06 / -0.13 / +1.15 % at the tt / slow / fast cold starts (fast read -3.59 %
+with the codes in turn on the same logic, build/M2-logic); tb_dtc_cal's eight channels 0.07 to 0.58 % but the
+channel whose multiple of fR lies on one of the eight codes (498.5 MHz, 250 kHz a LSB), which reads -2.50 %
+against +0.20 % in turn (its limit there is 5 %): a code a few kHz off a multiple freezes the phase for the runs
+of pairs that draw it, where the codes in turn visit it for two cycles in sixteen. One attempt.
