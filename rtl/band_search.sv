@@ -84,38 +84,52 @@ module band_search import pll_pkg::*; (
       else         n_lo[wr_b_q] <= (acc_q > 15'd8191) ? 13'd8191 : acc_q[12:0];
     end
 
-  // ---- SELECT: one band a cycle; a band holds t when N_lo < N_hi and N_lo <= t <= N_hi, and the one with
-  // the least |2t - (N_lo + N_hi)| wins (the lower index on a tie)
-  logic        found_q;
-  logic [4:0]  best_b_q;
+  // ---- SELECT: one band a cycle, in two stages (the record read, then the comparison, so that the read's
+  // 32:1 multiplexer and the comparison's adders are not on one path); a band holds t when N_lo < N_hi and
+  // N_lo <= t <= N_hi, and the one with the least |2t - (N_lo + N_hi)| wins (the lower index on a tie); the scan
+  // ends 33 cycles after sel_start
+  logic        found_q, v_s_q, last_s_q;
+  logic [4:0]  best_b_q, ib_q;
+  logic [12:0] lo_s_q, hi_s_q;
   logic [13:0] best_d_q, dmid;
-  logic        holds;
+  logic        holds, better;
   logic [13:0] two_t, mid2;
   always_comb begin
-    two_t = {t, 1'b0};
-    mid2  = {1'b0, rd_lo} + {1'b0, rd_hi};
-    dmid  = (two_t > mid2) ? two_t - mid2 : mid2 - two_t;
-    holds = (rd_lo < rd_hi) && (rd_lo <= t) && (t <= rd_hi);
+    two_t  = {t, 1'b0};
+    mid2   = {1'b0, lo_s_q} + {1'b0, hi_s_q};
+    dmid   = (two_t > mid2) ? two_t - mid2 : mid2 - two_t;
+    holds  = (lo_s_q < hi_s_q) && (lo_s_q <= t) && (t <= hi_s_q);
+    better = holds && (!found_q || dmid < best_d_q);
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       scan_q <= 1'b0; found_q <= 1'b0; i_q <= '0; best_b_q <= '0; best_d_q <= '0;
       sel_done <= 1'b0; sel_found <= 1'b0; sel_band <= '0;
+      v_s_q <= 1'b0; last_s_q <= 1'b0; ib_q <= '0; lo_s_q <= '0; hi_s_q <= '0;
     end else begin
       sel_done <= 1'b0;
+      // stage 1: the record of band i_q
+      v_s_q    <= scan_q & ~sel_start;
+      last_s_q <= scan_q & (i_q == 5'd31);
+      ib_q     <= i_q;
+      lo_s_q   <= rd_lo;
+      hi_s_q   <= rd_hi;
       if (sel_start) begin
         scan_q <= 1'b1; found_q <= 1'b0; i_q <= '0;
       end else if (scan_q) begin
-        if (holds && (!found_q || dmid < best_d_q)) begin
-          found_q <= 1'b1; best_b_q <= i_q; best_d_q <= dmid;
-        end
         i_q <= i_q + 5'd1;
-        if (i_q == 5'd31) begin
-          scan_q    <= 1'b0;
+        if (i_q == 5'd31) scan_q <= 1'b0;
+      end
+      // stage 2: the comparison of the band read the cycle before
+      if (v_s_q && !sel_start) begin
+        if (better) begin
+          found_q <= 1'b1; best_b_q <= ib_q; best_d_q <= dmid;
+        end
+        if (last_s_q) begin
           sel_done  <= 1'b1;
           sel_found <= found_q | holds;
-          sel_band  <= (holds && (!found_q || dmid < best_d_q)) ? i_q : best_b_q;
+          sel_band  <= better ? ib_q : best_b_q;
         end
       end
     end

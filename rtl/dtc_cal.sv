@@ -21,7 +21,7 @@ module dtc_cal import pll_pkg::*; (
   // ---- BS_SETTLE cycles to settle from SELECT, then CAL_N counted
   logic [12:0] c_q;           // counted cycle, valid once settled
   logic [4:0]  s_q;           // settle count
-  logic        run_q, active_q;
+  logic        run_q, active_q, fin_q;
   logic [6:0]  cnt_q, e;
   logic [17:0] a_q, b_q;
   assign e = cnt - cnt_q;     // mod 128
@@ -54,21 +54,11 @@ module dtc_cal import pll_pkg::*; (
                                         input logic [6:0] x);
     return (odd ? b : a) + {11'd0, x};
   endfunction
-  // the final A + B and |A - B|, the last cycle's difference in its own sum
-  function automatic logic [37:0] ends_f(input logic odd, input logic [17:0] a, input logic [17:0] b,
-                                         input logic [6:0] x);
-    logic [17:0] af, bf;
-    logic [18:0] d;
-    af = odd ? a : acc_f(odd, a, b, x);
-    bf = odd ? acc_f(odd, a, b, x) : b;
-    d  = {1'b0, af} - {1'b0, bf};
-    return {{1'b0, af} + {1'b0, bf}, d[18] ? 19'(-d) : d};
-  endfunction
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       c_q <= '0; s_q <= '0; run_q <= 1'b0; active_q <= 1'b0; cnt_q <= '0; a_q <= '0; b_q <= '0;
-      done <= 1'b0; cal_sum <= '0; cal_diff <= '0; lf_q <= LF_SEED;
+      done <= 1'b0; cal_sum <= '0; cal_diff <= '0; lf_q <= LF_SEED; fin_q <= 1'b0;
     end else begin
       cnt_q <= cnt;
       run_q <= run;
@@ -84,10 +74,15 @@ module dtc_cal import pll_pkg::*; (
           if (c_q[0]) lf_q <= {lf_q[14:0], lf_q[15] ^ lf_q[13] ^ lf_q[12] ^ lf_q[10]};
           if (c_q == 13'(CAL_N - 1)) begin
             active_q <= 1'b0;
-            done     <= 1'b1;
-            {cal_sum, cal_diff} <= ends_f(c_q[0], a_q, b_q, e);
+            fin_q    <= 1'b1;
           end
         end
+      end else if (fin_q) begin
+        // the cycle after the last count: the sums from A and B as registered (not on the count's path)
+        fin_q    <= 1'b0;
+        done     <= 1'b1;
+        cal_sum  <= {1'b0, a_q} + {1'b0, b_q};
+        cal_diff <= (a_q > b_q) ? {1'b0, a_q - b_q} : {1'b0, b_q - a_q};
       end else if (!run) active_q <= 1'b0;
     end
 

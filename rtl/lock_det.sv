@@ -20,7 +20,9 @@ module lock_det import pll_pkg::*; (
   output logic               locked,
   output logic               phi_near,    // this reading's |phi| < 3 TDC steps (a hop's hold rule, V48)
   output logic               sat_lost,    // SAT_WIN_N of the last SAT_WIN readings in TRACK saturated
-  output logic               ref_lost_o   // REF_LOST: set at once, released two CLK_REF rises after the input
+  output logic               ref_lost_o,  // REF_LOST: set at once, released two CLK_REF rises after the input
+  output logic               ref_lost_s   // the same from the synchroniser's flop alone (set at once once armed), for
+                                          // the logic on CLK_REF: the raw input reaches no clocked path
 );
 
   // ---- REF_LOST: set asynchronously (by REF_LOST, and by the reset), released synchronously; the three
@@ -37,6 +39,7 @@ module lock_det import pll_pkg::*; (
     else        arm_q <= {arm_q[1:0], 1'b1};
   assign rl_sync    = rl2_q & arm_q[2];
   assign ref_lost_o = ref_lost | rl_sync;
+  assign ref_lost_s = rl_sync;
 
   // ---- threshold: 3 TDC steps in UI, Q7.12: 3*rho*inv_k / 2^(8 + 21 - 12), formed again every 16 cycles
   // by a serial shift-add over the bits of inv_k (rho and inv_k are static)

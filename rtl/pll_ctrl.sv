@@ -94,7 +94,7 @@ module pll_ctrl import pll_pkg::*; (
   logic [15:0] div_khat, div_invk;
 
   assign t = fcw[20:8];
-  logic        hop_pre, hop_acq, phi_near, sat_lost;
+  logic        hop_pre, hop_acq, phi_near, sat_lost, ref_lost_s;
   logic [4:0]  rd_band;
   logic [11:0] gm_do;
   logic [17:0] gm_df, gm_f;
@@ -104,7 +104,7 @@ module pll_ctrl import pll_pkg::*; (
   logic [12:0]        mul_lo;
   logic [17:0]        mul_q;
   sequencer u_seq (
-    .clk, .rst_n, .test_en, .test_lms, .restart, .fcw_wr, .t16(fcw[20:4]), .ref_lost(ref_lost_o),
+    .clk, .rst_n, .test_en, .test_lms, .restart, .fcw_wr, .t16(fcw[20:4]), .ref_lost(ref_lost_s),
     .phi_valid, .int_err, .phi_near, .sat_lost, .n_k, .otw,
     .bs_run, .bs_done, .bs_up_hi, .sel_start, .sel_done, .sel_found, .sel_band, .rd_band, .rd_lo, .rd_hi,
     .cal_run, .cal_done, .div_start, .div_op, .div_span, .gm_do, .gm_df, .gm_f, .div_busy, .div_done, .div_done_op,
@@ -141,7 +141,7 @@ module pll_ctrl import pll_pkg::*; (
   // ---- lock detector
   lock_det u_lock (
     .clk, .rst_n, .ref_lost, .track, .stay(st_d == ST_TRACK), .phi, .phi_valid, .rho, .inv_k(invk_q), .n_k,
-    .hop_acq, .locked, .phi_near, .sat_lost, .ref_lost_o
+    .hop_acq, .locked, .phi_near, .sat_lost, .ref_lost_o, .ref_lost_s
   );
 
   // ---- the values in use: the test register's in the test mode, the divider's and the sequencer's else
@@ -194,7 +194,7 @@ module pll_ctrl import pll_pkg::*; (
       band_o   <= run_next ? band_qd : band_seq;
       // CLKOUT: the test mode's rule (TRACK after the rise, as the first loop had it, or TEST_OEN), or LOCKED while TRACK stays and REF_LOST's synchroniser is clear (it
       // follows LOCKED one cycle late on the rise and falls with it)
-      clkout_q <= test_en ? ((st_d == ST_TRACK) | test_oen) : (locked & (st_d == ST_TRACK) & ~ref_lost_o);
+      clkout_q <= test_en ? ((st_d == ST_TRACK) | test_oen) : (locked & (st_d == ST_TRACK) & ~ref_lost_s);
     end
 
   // ---- outputs

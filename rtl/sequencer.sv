@@ -13,7 +13,7 @@ module sequencer import pll_pkg::*; (
   input  logic               restart,     // register write: back to RESET
   input  logic               fcw_wr,      // register write: relock at the new FCW
   input  logic [16:0]        t16,         // FCW*256 to 1/16 count, floor(FCW*4096)
-  input  logic               ref_lost,    // REF_LOST as the status pin shows it (released on CLK_REF)
+  input  logic               ref_lost,    // REF_LOST from its synchroniser (lock_det: set at once, released on CLK_REF)
   // phase detector and loop
   input  logic               phi_valid,
   input  logic signed [6:0]  int_err,

@@ -54,7 +54,7 @@ module tb_dtc_cal;
     $display("f %.6f MHz, step %.1f ps: K^_R %.2f against %.2f (%.3f %%)", f * 1e-6, d * 1e12, kr, kr_true,
              100.0 * (kr / kr_true - 1.0));
     check(kr > (1.0 - tol) * kr_true && kr < (1.0 + tol) * kr_true, $sformatf("K^_R %.2f against %.2f", kr, kr_true));
-    check(cyc == 16 + 4096 + 1, $sformatf("run of %0d cycles", cyc));
+    check(cyc == 16 + 4096 + 2, $sformatf("run of %0d cycles", cyc));   // settle, count, the sums
     check(d192 == 2048 && d0 == cyc - 2048, $sformatf("D: %0d at 0, %0d at 192", d0, d192));
     check(fn[7] ? (fmin == int'(fn) - 11 && fmax == int'(fn) - 4) : (fmin == int'(fn) + 4 && fmax == int'(fn) + 11),
           $sformatf("fine ramp %0d..%0d", fmin, fmax));

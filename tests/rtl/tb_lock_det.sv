@@ -13,7 +13,7 @@ module tb_lock_det;
   logic signed [19:0] phi = '0;
   logic [9:0]  rho = 10'd392;                  // 1.53
   logic [15:0] inv_k = 16'd21400;              // K^ = 98
-  logic        locked, ref_lost_o, phi_near, sat_lost;
+  logic        locked, ref_lost_o, ref_lost_s, phi_near, sat_lost;
   logic [3:0]  n_k = 4'd4;
   logic        hop_acq = 1'b0;
   int errors = 0, checks = 0;

@@ -257,7 +257,7 @@ runs/).
 | WAIT_BIAS | the bias filter settles to 0.1 % (R8) | 2,048 | 2 |
 | BAND_SEARCH | D = 0, CLKOUT gated; every band at fine 32 and 224: 16 to settle, 256 counted | 17,408 | 2,050 |
 | SELECT | the band whose [N_lo, N_hi] holds T = FCW·256 nearest its middle; G_b and OTW_0 by the divider | about 72 | 19,460 |
-| DTC_CAL | D alternating 0 and 192, the fine code on one of 8 codes a pair, drawn by a seeded LFSR; K̂_R, then K̂ and inv_k | 4,112 + 130 | 19,534 |
+| DTC_CAL | D alternating 0 and 192, the fine code on one of 8 codes a pair, drawn by a seeded LFSR; K̂_R, then K̂ and inv_k | 4,113 + 130 | 19,534 |
 | ACQUIRE | R_R,I loaded from R_V, the integrator preloaded with OTW_0; left after 64 captures with integer error 0 | ≥ 64 | 23,780 |
 | TRACK | LMS on; LOCKED after 64 cycles with \|φ\| < 3 TDC steps, then CLKOUT | - | 23,847 (LOCKED 23,911) |
 | CAL_FAIL | no band holds the target, or DTC_CAL gives K̂_R of 0 or at saturation: fine 128, D 0, CLKOUT gated, STATUS.CAL_FAIL | left by reset, RESTART or an FCW write | - |
