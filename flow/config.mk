@@ -51,6 +51,10 @@ export FASTROUTE_TCL   = $(PROJECT_ROOT)/flow/fastroute.tcl
 # for every instance (one access point a pin left fa_2 cells without one, DRT-0085); at most 16 passes in place of
 # 64 (passes 4 to 7 of flow-x5 removed 1 of 49 violations in 9 CPU-minutes): what is left is counted
 export DETAILED_ROUTE_ARGS = -droute_end_iter 16 -verbose 1 -drc_report_iter_step 5 -min_access_points 2
+# one detailed routing: the antenna repair after it routed twice more, each time with pin access again (build/flow-x7:
+# 2,009 s of routing CPU, doc/notes/flow-bench.md); the global router's antenna repair (diodes before detailed
+# routing) stays, and what check_antennas still finds after detailed routing is counted in `violations`
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # ---- reports: the bench's own (flow/sta.tcl, the DRC and antenna reports); the flow's metric reports and its IR
 # drop analysis time the whole logic again at each stage
