@@ -447,12 +447,17 @@ those of the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) unless anoth
      - minor
      - A reset released in the same step as a CLK_REF rise reads as a lost reference.
      - One more cycle of arm mask, or the set released through the reset synchroniser.
-     - Not yet built.
+     - Built: an arm mask of three rises (rtl/lock_det.sv; doc/notes/logic-reset-at-rise.md). logic_reset releases
+       the reset at a rise, both orders: lost_reference_reads 0, unknown_outputs 0, 618 checks; 2 and 2 with the
+       2-bit mask (design runs, runs/drift-hop-hold.txt section 4).
    * - V23
      - serious
      - Under the LMS-sign fault LOCKED stays high with 87 % of the TDC readings saturated.
      - Loss of lock when at least 32 of the last 64 readings are saturated, on either side.
-     - Not yet built (signoff/pending: lock_det_saturation).
+     - Built: a 64-reading window in rtl/lock_det.sv ends TRACK at 32 saturated (doc/notes/logic-locked-with-k-off.md).
+       The logic bench's k_far_off (K^_R walked to 4 K_R): LOCKED falls 827 cycles into the walk and is high in
+       0.0 % of the held cycles (design run build/M4-logic on the merged logic of issue 21); the LMS-sign fault
+       still fails the bench (failures = 9, build/R-logic-fault).
 
 Review of the rebuilt bias and DCO landings (V24 to V36)
 --------------------------------------------------------
@@ -523,8 +528,10 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
      - serious
      - The loop filter's truncations below OTW's Q.4 are unshaped: 1.16 ps at gain 0.70.
      - The dropped bits carried into the Sigma-Delta's accumulator; the model follows the RTL.
-     - The model carries the term as a source of its own (M14t, 1.2 to 1.6 ps); the RTL's carry is later work
-       (signoff/pending: filter_truncation_carry).
+     - Built: the filter's 12 fraction bits reach the Sigma-Delta's accumulator, which is the PI adder's fourth
+       term (rtl/loop_filter.sv, rtl/sigma_delta.sv; doc/notes/rtl-loop-datapath.md); what is still dropped is
+       about 0.003 fine LSB against the 1/16 before (a scaled figure, not a run), and the model's M8h and M14t
+       follow the new datapath.
    * - V30
      - minor
      - The spur row's channels miss the near-integer fraction from the upper side (-34.8 dBc at tt).
@@ -540,7 +547,11 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
      - blocker
      - The logic misses 50 MHz at the slow corner (setup slack -26.4 ns).
      - One product on the per-cycle path; every code that faces the analog from a flop.
-     - Not built (later work; signoff/pending: setup_slack).
+     - Built in the RTL (A = (alpha + beta) G_b and T = S >>> beta_sh registered, two products from flops into one
+       adder; the phase detector's decode and x0 inv_k ahead of the capture; every analog-facing code from a flop;
+       latency still 3; doc/notes/rtl-datapath-timing.md, doc/notes/rtl-codes-from-flops.md), and the flow bench
+       (flow/, make flow) routes and times the whole logic. Setup is not met at ss_100C_1v60: the figures and
+       attempts are in doc/notes/flow-setup-slack.md and signoff/pending (setup_slack).
    * - V33
      - blocker
      - CI's cost is cycles: 31 full-deck cycles a loop corner, 54,031 s of CPU and 7,932 s of CI.
@@ -558,7 +569,10 @@ V29, V30, V32, V34 and V36 belong to later work, which builds them, except where
      - serious
      - The logic is 19,207 cells and its flow slow.
      - Products that change once an event share one serial multiplier; the band records reset-less.
-     - Not built (later work; signoff/pending: budget_logic_cells).
+     - Built: the divider's adder serves as a shift-add multiplier for every event product, the records have no
+       reset, G_b is UQ10.4 (doc/notes/rtl-serial-products.md; runs/cells-by-module.txt): 20,301 cells before,
+       14,565 after the size change alone, 18,359 with the one-product datapath (make cells, Yosys and ABC at tt);
+       the flow bench's CPU is in signoff/pending (flow_violations, budget_logic_cells).
    * - V35
      - serious
      - The loop and settle benches shared calibration results through build/cal-share/.
@@ -803,8 +817,11 @@ each. V48 is a fault of the hop rule that the drift rows already use.
        after the fixed 64 cycles of the ACQUIRE form the phase error is still 1.86 UI, and TRACK slips 103 cycles.
      - The ACQUIRE form held after a hop until \|phi\| < 3 TDC steps for 64 cycles, the integer rule widened to +-4
        meanwhile.
-     - Not built yet. The part: the hop rule in rtl/sequencer.sv and the model's ramp run (M21), judged by
-       drift_hold and the logic bench's hop case (signoff/pending: hop_acquire_hold).
+     - Built, with the integer rule at +-6 in the hold, not +-4: on S1's band records the held phase peaks at 5.1
+       UI, and +-4 / +-5 / +-6 read 10 / 5 / 2 drift events in the model (runs/drift-hop-hold.txt,
+       doc/notes/hop-acquire-hold.md). The drift bench at tt: 2 events (0 net slips, 2 LOCKED falls, both at the
+       DCO's cold top), from 52 (design run build/M2-drift-tt; drift_hold stays pending). The logic bench's hop
+       cases with K_DCO 13 % off the records: 0 cycles without LOCKED.
    * - M1
      - blocker
      - A glide at 0.25 %/us with the injection 10 % off stands at 293 ps against the +-76 ps window at fast: TRACK
