@@ -43,7 +43,8 @@ include rtl/rtl.mk
 #:                        no time recorded (runs/rtl-identity.txt holds the result only)
 #:   flow                 OpenROAD-flow-scripts ($FLOW_HOME), OpenROAD and Yosys: the logic through the stock sky130hd
 #:                        flow to routing, timed at slow and fast (prints violations, setup_slack_ns, hold_slack_ns)
-#:                        2,367 s of CPU on one thread, 2,009 s of it routing (design run build/flow-x7, runs/flow-x7.txt)
+#:                        1,469 s of CPU on one thread, 1,123 s of it detailed routing (design run build/flow-a3,
+#:                        runs/flow-a3.txt)
 #:
 #: Test and sign-off
 #:   test                 netlists and cosim (the tests never read the layout); pytest, pytest-xdist, Icarus, ngspice

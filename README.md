@@ -88,7 +88,7 @@ removed, the settling run with its pilot). What is not met or not built yet is l
 | bias start-up release at every corner, the project's twin rows without samples, bias_release_inject_corners and bias_release_vbn_corners (the same limits), at −40 and 125 °C and 1.71 and 1.89 V | injecting device at most 7.52e−7 of the core current (fast, 125 °C, 1.89 V; 12 values from 1.30e−11 to 7.52e−7) and VBN within 0.00023 % (tt, 125 °C, 1.89 V; 12 values from 0 to 0.00023 %); design run build/M-biasrel read the same (runs/bias-release-corners.txt) | the same bench and CI run | schematic |
 | bias start-up from a supply ramp, the project's own row at every corner (VBN within 1 % of its final value ≤ 25 µs) | 15.6 / 18.8 / 13.2 µs; at −40 and 125 °C 13.8 to 18.8 µs (runs/fault-bias-start.txt); with the fault bias_startup_wrong_node 60 µs (not started) at every corner, caught | `bias_startup` bench and its fault in the clean-clone CI of commit bbf49ec | schematic |
 | logic reset (0 unknown outputs) | 0 | `logic_reset` in the clean-clone CI of commit bbf49ec (`make logic-reset`, Icarus) | RTL |
-| flow (0 violations; setup and hold slack ≥ 0 ns at ss_100C_1v60 and ff_n40C_1v95, 5 % derate) | violations 0 (routing DRC and antenna); **setup not met**: −23.992 ns at slow (u_seq.hp_q → u_seq.gm_f, a SELECT product) and −1.143 ns at fast (u_seq.state → fine[4], a code combinational from the state); hold +0.439 / +0.126 ns at slow / fast; 19,660 placed cells of 199,732 µm² in a core of 406,087 µm² (well taps, fill and decap left out); 2,367 s of CPU on one thread against the bench's 1,200 s, not met (runs/flow-x7.txt, doc/notes/flow-bench.md) | flow bench design run build/flow-x7 (`make flow`'s command) on the RTL before issue 21's rewrites (rtl/ as of b397ec9), not yet run by signoff | extracted (the flow's OpenRCX SPEF) |
+| flow (0 violations; setup and hold slack ≥ 0 ns at ss_100C_1v60 and ff_n40C_1v95, 5 % derate) | **violations 18, not met** (0 routing DRC, 18 antenna nets: the bench routes once, with no antenna repair after detailed routing); **setup not met**: −3.060 ns at slow (u_pd.phi_lf → u_sd.fine, the loop filter's product into its adder and the Sigma-Delta), +1.032 ns at fast; hold +0.494 / +0.125 ns at slow / fast, met; 18,757 placed cells of 202,872 µm² in a core of 412,806 µm² (well taps, fill and decap left out); 1,469 s of CPU on one thread against the bench's 1,200 s, not met (runs/flow-a3.txt, doc/notes/flow-setup-slack.md, doc/notes/flow-bench.md); on the logic before issue 21: −23.992 / −1.143 ns (runs/flow-x7.txt) | flow bench design run build/flow-a3 (`make flow`'s command) on the merged logic of issue 21; the clean-clone CI's own run is in its record | extracted (the flow's OpenRCX SPEF) |
 
 The jitter by source at 900 MHz (FCW 17.99) and loop gain 0.70, 10 kHz to 25 MHz, is given in the table below (ps
 rms), from the model bench's own print in its run folders (runs/ci-bbf49ec.txt holds the rows' totals only): at tt and
@@ -601,8 +601,8 @@ signoff/dtc.toml's in 139 s); the figures are that CI's where the row says so, e
 | dtc_tap_wire (signoff/dtc.toml; tests/faults/dtc_tap_wire.patch) | tap wire T6 detoured on met3, 2 × 100 µm, which both rule decks and LVS pass | tap_step, every corner | 18.125 / 23.27 / 15.455 ps at tt / slow / fast in the clean-clone CI of commit bbf49ec (extracted), as in design run build/E-dtc (runs/dtc-spine-drivers.txt); in the loop's dtc deck at slow on the balanced select before the latch and spine redraw it moved the INL of samples 1 and 2 from 13.11 and 7.46 to 26.07 and 23.58 ps (build/F-xdtc-slow, runs/dtc-select-balance.txt, extracted) |
 
 The coarse-tap fault of the schematic DTC (one coarse tap with doubled fan-out in spice/dtc.spice) and its row
-spur_slow went with the drawn cell, since the benches no longer read spice/dtc.spice. The flow bench is a later
-part.
+spur_slow went with the drawn cell, since the benches no longer read spice/dtc.spice. The flow bench has no fault
+yet: its rows are not met.
 
 ### 5.2 The loop bench
 
