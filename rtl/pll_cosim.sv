@@ -127,7 +127,7 @@ module pll_cosim (
 
   // ---- the reset: the test register of the benches holds across the reset (pll_top's is reset with it, to the
   // parked codes that pll_ctrl's flops take), so until the first CLK_REF rise after the reset the wrapper shows
-  // band, fine and CLKOUT as the test register sets them, as the logic before issue 21 showed them from the
+  // band, fine and CLKOUT as the test register sets them, as the logic before its timing rework showed them from the
   // first instant of the reset on; from that rise pll_ctrl's flops hold the same values (simulation only)
   logic       run_q;
   always_ff @(posedge in_w0[0] or negedge in_w0[1])

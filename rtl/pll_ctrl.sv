@@ -3,7 +3,7 @@
 // is a plain input (pll_regs in pll_top, or pll_cosim's input words)
 // =====================================================================================================
 // The sequencer, band search, DTC calibration, serial divider, LMS and lock detector attach to the first loop's
-// datapath here. Since issue 21 the codes that face the analog come from flops and the Sigma-Delta takes OTW's 12
+// datapath here. Since the logic's timing rework the codes that face the analog come from flops and the Sigma-Delta takes OTW's 12
 // fraction bits, so in the test mode fine and OTW differ from the first loop's below 2^-4 LSB (the identity of
 // tests/rtl/tb_ctrl_identity.sv holds for the other outputs; doc/notes/rtl-loop-datapath.md).
 `timescale 1ns/1ps

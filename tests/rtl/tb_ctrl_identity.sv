@@ -66,7 +66,7 @@ module tb_ctrl_identity;
     int df, dw;
     logic bad;
     compared++;
-    // since issue 21: fine within one code and OTW within 4 of its Q.4 LSBs (the first loop's three truncations
+    // since the logic's timing rework: fine within one code and OTW within 4 of its Q.4 LSBs (the first loop's three truncations
     // reach 0.19 LSB at G_b = 255.9; the Sigma-Delta now takes 12 fraction bits), and band and fine from the first
     // rise after the reset on (their flops reset to the parked codes)
     df  = int'(fine_r) - int'(fine_n);

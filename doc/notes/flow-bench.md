@@ -1,7 +1,7 @@
-# The flow bench (issue 21, part 4): the failures on the way
+# The flow bench (the logic's timing rework, design review V32 and V34): the failures on the way
 
 *The runs below are design runs of `python3 -m maaedgepredictclock.flowbench` on the RTL at commit 68ab2a2 (rtl/ as of
-b397ec9: main's logic before issue 21's datapath and size rewrites), recorded in runs/flow-x1.txt to runs/flow-x5.txt.
+b397ec9: main's logic before the timing rework's datapath and size rewrites), recorded in runs/flow-x1.txt to runs/flow-x5.txt.
 Figures are the flow's own (placement or global-route parasitics) unless a run's record names flow/sta.tcl on the
 extracted SPEF.*
 
@@ -49,7 +49,7 @@ The bench runs ORFS on the stock sky130hd platform (flow/config.mk), reads flow/
    bench is over its 1,200 s on this logic (the third recorded attempt at the budget after flow-x3 and flow-x5).
 
 ## What stands
-flow-x7 (runs/flow-x7.txt), extracted, 5 % derate, on the RTL before issue 21's rewrites: violations 0, setup
+flow-x7 (runs/flow-x7.txt), extracted, 5 % derate, on the RTL before the timing rework's rewrites: violations 0, setup
 −23.992 ns at slow and −1.143 ns at fast, hold +0.439 / +0.126 ns, 19,660 cells (199,732 um2), 2,367 s of CPU.
 Levers not yet tried: fewer antenna violations before detailed routing (grt's antenna margin), so that one routing
-suffices; the smaller logic of issue 21 part 2 (fewer cells and nets, which sets pin access and routing).
+suffices; the smaller logic of the logic's timing rework, part 2 (fewer cells and nets, which sets pin access and routing).

@@ -1,4 +1,4 @@
-# The logic's setup slack at ss_100C_1v60 through the flow bench (issue 21, design review V32)
+# The logic's setup slack at ss_100C_1v60 through the flow bench (the logic's timing rework, design review V32)
 
 *Figures are the flow bench's (flow/sta.tcl on the routed 6_final.odb with its extracted SPEF, one corner a
 session, 5 % derate on cells and nets), from the runs named; the grouped endpoint lists come from an OpenROAD
@@ -9,10 +9,10 @@ session of the same kind on the same files (the worst path of each start and end
 
 ## Attempts
 
-1. **The logic before issue 21 (flow-x7, runs/flow-x7.txt; helper F's committed settings).** Setup −23.992 ns at
+1. **The logic before its timing rework (flow-x7, runs/flow-x7.txt; helper F's committed settings).** Setup −23.992 ns at
    slow (u_seq.hp_q → u_seq.gm_f, a SELECT product formed combinationally) and −1.143 ns at fast (u_seq.state →
    fine[4], a code decoded after its flop); hold +0.439 / +0.126 ns. 19,660 placed cells.
-2. **The merged logic of issue 21 (flow-m2, runs/flow-m2.txt).** One product on each per-cycle path (A = (α + β)·G_b
+2. **The merged logic of the logic's timing rework (flow-m2, runs/flow-m2.txt).** One product on each per-cycle path (A = (α + β)·G_b
    and T = S >>> β_sh registered, the phase detector's decode and x0·inv_k before its capture), every analog-facing
    code from a flop, the event products on the divider's shift-add multiplier, the band records without reset.
    After the tree, before routing, the worst groups at slow were SELECT's scan (u_seq.hp_q → u_bs.best_d_q,
@@ -38,4 +38,4 @@ prediction's product behind K̂'s multiplexer, and the hop's phase decode fannin
 Not tried: the divider's and multiplier's start pulses and operand selects from their own flops (one cycle later,
 with the sequencer's handshake moved to match), K̂'s multiplexer replaced by a register loaded in RESET, and a
 second register stage in the filter, which changes the loop latency from 3 to 4 (the gains, the model's bandwidth
-rows and the loop bench would follow, issue 21 part 1).
+rows and the loop bench would follow, the logic's timing rework, part 1).

@@ -19,7 +19,7 @@ at 2 ends TRACK in the middle of a transient that the count would have carried.
 - **The hold.** After a hop the ACQUIRE form holds until HOP_ACQ = 64 readings in a row have |φ| < 3 TDC steps.
   This is the lock detector's threshold: lock_det's new output `phi_near`. The saturation window counts nothing
   meanwhile, and LOCKED and CLKOUT stay up. G_b is then measured from the hop as before (H_GM0).
-- **The integer rule in the hold.** It is widened to |integer part| >= HOP_SLIP = 6, not the brief's ±4; the
+- **The integer rule in the hold.** It is widened to |integer part| >= HOP_SLIP = 6, not design review V48's ±4; the
   attempts below give the reason. A hold ended by it goes to ACQUIRE, and LOCKED falls. Since the phase detector's
   ACQUIRE form runs on without a new load, the count is kept.
 - **The time-out (HOP_MAX = 1024, kept).** From 1,024 cycles on, the hold also ends at the first reading with
@@ -43,7 +43,7 @@ and build/R-drift-tt2 (HOP_SLIP 6).
 | HOP_SLIP | drift_slips | net slips | LOCKED falls | drift_phase_max_ui |
 |---|---|---|---|---|
 | (HEAD: fixed form, ±2) | 52 | 18 | 34 | - |
-| 4 (the brief, V48) | 10 | 1 | 9 | 5.12 |
+| 4 (design review V48) | 10 | 1 | 9 | 5.12 |
 | 5 | 5 | 1 | 4 | 5.12 |
 | 6 (built) | 2 | 0 | 2 | 5.12 |
 | 8 | 2 | 0 | 2 | 5.12 |

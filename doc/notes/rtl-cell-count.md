@@ -27,7 +27,7 @@ serial shift-add: 925 before). Candidates: the records as N_lo and an 11-bit spa
 sequencer's two products and the divider's operand set-up (all used in different phases). Timing at the slow
 corner is not checked yet.
 
-**Issue 21, size (V34; `make cells` as above, Yosys 0.69, the runs in runs/cells-by-module.txt).** 20,301 cells,
+**The logic's timing rework, size (V34; `make cells` as above, Yosys 0.69, the runs in runs/cells-by-module.txt).** 20,301 cells,
 174,213 µm², 2,258 flip-flops on commit 68ab2a2 (the 20,345 above was an earlier run of the same flow), now 14,565
 cells, 141,509 µm², 2,243 flip-flops. sequencer 4,456 → 1,644: its three products (19×12 OTW_0, 14×13 and ×21845 of
 the recorded frequency) run on the divider's adder as a shift-add multiplier, a multiplier bit a cycle. kr_divider

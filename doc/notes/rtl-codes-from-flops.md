@@ -1,4 +1,4 @@
-# rtl: the codes that face the analog, each from a flop (issue 21, V32)
+# rtl: the codes that face the analog, each from a flop (the logic's timing rework, V32)
 
 **Before.** pll_ctrl decoded band, fine and dtc_code after their flops with muxes on the state (`st_q`): band from
 the test register in RESET, from the band search in BAND_SEARCH, else band_q; fine from the test register, the

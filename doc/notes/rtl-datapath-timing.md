@@ -2,7 +2,7 @@
 
 Each figure is the worst setup slack into a stage's flops from the estimate of runs/rtl-timing-estimate.txt (Yosys
 and ABC at ss_100C_1v60, OpenROAD's sizing without wires, a 20 ns clock with a 5 % late derate): a model of the
-logic, not the routed flow. The same estimate of the logic before issue 21 gives −30.84 ns on the filter and
+logic, not the routed flow. The same estimate of the logic before its timing rework gives −30.84 ns on the filter and
 Sigma-Delta stage (the stock flow's routed figure was −26.4 ns, V32), −8.58 ns on the phase detector, −2.28 ns on
 the prediction.
 

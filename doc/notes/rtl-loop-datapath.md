@@ -1,7 +1,7 @@
 # rtl: the per-cycle datapath, its equations, formats and timing (for the datasheet's sections on the loop)
 
 The equations and timing that opened rtl/phase_acc.sv (and, before them, rtl/phase_det.sv and rtl/loop_filter.sv),
-written again for the datapath of issue 21 (design review V32, V29). Issue 22 takes them into the datasheet.
+written again for the datapath of the logic's timing rework (design review V32, V29). The datasheet takes them in later.
 
 ## Prediction (rtl/phase_acc.sv)
 

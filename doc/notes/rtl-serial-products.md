@@ -1,6 +1,6 @@
 # rtl: the event products made serial moved the logic bench's DTC_CAL, and two records read a cycle short
 
-**Change.** Issue 21 part 2 (design review V34): SELECT's and the hop's OTW_0 product, the hop's recorded-frequency
+**Change.** The logic's timing rework, part 2 (design review V34): SELECT's and the hop's OTW_0 product, the hop's recorded-frequency
 product (with its ×21845), the divider's gm_df·T16 and cal_sum·49152 set-ups now run on kr_divider's one adder as a
 shift-add multiplier (a multiplier bit a cycle, the multiplicand in den_q, the accumulator in rem_q, the multiplier
 shifted out of num_q); the band records lost their reset; dtc_cal shares one accumulator adder between A and B.
