@@ -51,8 +51,8 @@ include rtl/rtl.mk
 #:                        66 s with 8 jobs (275 passed, the clean-clone CI of commit 081c736, runs/ci-081c736.txt);
 #:                        39 s with TEST_JOBS=2 (275 passed, runs/make-times.txt)
 #:   check                all and test, then signoff run on signoff/dtc.toml and signoff/pll.toml, whole (what CI runs)
-#:                        3,212 s (53.5 min) and 21,169 s of CPU on 8 cores, alone on the machine (the clean-clone
-#:                        CI of commit 8896df8, runs/ci-8896df8.txt); only a last line of SIGNOFF PASS is signed off
+#:                        4,423 s (73.7 min) and 28,761 s of CPU on 8 cores (the clean-clone CI of commit 483d890,
+#:                        runs/ci-483d890.txt); only a last line of SIGNOFF PASS is signed off
 #:   bench-NAME CORNER=C  all and signoff: one bench of signoff/pll.toml at one corner
 #:                        CPU at slow: loop 1,662 s, settle 2,036 s and the model's blocks 327 s of ngspice (CI of
 #:                        commit 8896df8, runs/ci-8896df8.txt); from runs/cpu-slow.txt dco 222 s, r2_timing 763 s, retime_tb 237 s,

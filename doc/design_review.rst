@@ -456,7 +456,7 @@ those of the clean-clone CI of commit 78420f2 (runs/ci-78420f2.txt) unless anoth
      - Loss of lock when at least 32 of the last 64 readings are saturated, on either side.
      - Built: a 64-reading window in rtl/lock_det.sv ends TRACK at 32 saturated (doc/notes/logic-locked-with-k-off.md).
        The logic bench's k_far_off (K^_R walked to 4 K_R): LOCKED falls 827 cycles into the walk and is high in
-       0.0 % of the held cycles (design run build/M4-logic on the merged logic of the logic's timing rework); the LMS-sign fault
+       0.0 % of the held cycles (design run build/M4-logic on the merged logic of its timing rework); the LMS-sign fault
        still fails the bench (failures = 9, build/R-logic-fault).
 
 Review of the rebuilt bias and DCO landings (V24 to V36)

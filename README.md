@@ -88,7 +88,7 @@ removed, the settling run with its pilot). What is not met or not built yet is l
 | bias start-up release at every corner, the project's twin rows without samples, bias_release_inject_corners and bias_release_vbn_corners (the same limits), at −40 and 125 °C and 1.71 and 1.89 V | injecting device at most 7.52e−7 of the core current (fast, 125 °C, 1.89 V; 12 values from 1.30e−11 to 7.52e−7) and VBN within 0.00023 % (tt, 125 °C, 1.89 V; 12 values from 0 to 0.00023 %); design run build/M-biasrel read the same (runs/bias-release-corners.txt) | the same bench and CI run | schematic |
 | bias start-up from a supply ramp, the project's own row at every corner (VBN within 1 % of its final value ≤ 25 µs) | 15.6 / 18.8 / 13.2 µs; at −40 and 125 °C 13.8 to 18.8 µs (runs/fault-bias-start.txt); with the fault bias_startup_wrong_node 60 µs (not started) at every corner, caught | `bias_startup` bench and its fault in the clean-clone CI of commit bbf49ec | schematic |
 | logic reset (0 unknown outputs) | 0 | `logic_reset` in the clean-clone CI of commit bbf49ec (`make logic-reset`, Icarus) | RTL |
-| flow (0 violations; setup and hold slack ≥ 0 ns at ss_100C_1v60 and ff_n40C_1v95, 5 % derate) | **violations 18, not met** (0 routing DRC, 18 antenna nets: the bench routes once, with no antenna repair after detailed routing); **setup not met**: −3.060 ns at slow (u_pd.phi_lf → u_sd.fine, the loop filter's product into its adder and the Sigma-Delta), +1.032 ns at fast; hold +0.494 / +0.125 ns at slow / fast, met; 18,757 placed cells of 202,872 µm² in a core of 412,806 µm² (well taps, fill and decap left out); 1,469 s of CPU on one thread against the bench's 1,200 s, not met (runs/flow-a3.txt, doc/notes/flow-setup-slack.md, doc/notes/flow-bench.md); on the logic before its timing rework: −23.992 / −1.143 ns (runs/flow-x7.txt) | flow bench design run build/flow-a3 (`make flow`'s command) on the merged logic of the logic's timing rework; the clean-clone CI's own run is in its record | extracted (the flow's OpenRCX SPEF) |
+| flow (0 violations; setup and hold slack ≥ 0 ns at ss_100C_1v60 and ff_n40C_1v95, 5 % derate) | **violations 18, not met** (0 routing DRC, 18 antenna nets: the bench routes once, with no antenna repair after detailed routing); **setup not met**: −3.060 ns at slow (u_pd.phi_lf → u_sd.fine, the loop filter's product into its adder and the Sigma-Delta), +1.032 ns at fast; hold +0.494 / +0.125 ns at slow / fast, met; 18,757 placed cells of 202,872 µm² in a core of 412,806 µm² (well taps, fill and decap left out); 1,469 s of CPU on one thread against the bench's 1,200 s, not met (runs/flow-a3.txt, doc/notes/flow-setup-slack.md, doc/notes/flow-bench.md); on the logic before its timing rework: −23.992 / −1.143 ns (runs/flow-x7.txt) | flow bench design run build/flow-a3 (`make flow`'s command) on the merged logic of its timing rework; the clean-clone CI's own run is in its record | extracted (the flow's OpenRCX SPEF) |
 
 The jitter by source at 900 MHz (FCW 17.99) and loop gain 0.70, 10 kHz to 25 MHz, is given in the table below (ps
 rms), from the model bench's own print in its run folders (runs/ci-bbf49ec.txt holds the rows' totals only): at tt and

@@ -12,7 +12,7 @@ session of the same kind on the same files (the worst path of each start and end
 1. **The logic before its timing rework (flow-x7, runs/flow-x7.txt; helper F's committed settings).** Setup −23.992 ns at
    slow (u_seq.hp_q → u_seq.gm_f, a SELECT product formed combinationally) and −1.143 ns at fast (u_seq.state →
    fine[4], a code decoded after its flop); hold +0.439 / +0.126 ns. 19,660 placed cells.
-2. **The merged logic of the logic's timing rework (flow-m2, runs/flow-m2.txt).** One product on each per-cycle path (A = (α + β)·G_b
+2. **The merged logic of its timing rework (flow-m2, runs/flow-m2.txt).** One product on each per-cycle path (A = (α + β)·G_b
    and T = S >>> β_sh registered, the phase detector's decode and x0·inv_k before its capture), every analog-facing
    code from a flop, the event products on the divider's shift-add multiplier, the band records without reset.
    After the tree, before routing, the worst groups at slow were SELECT's scan (u_seq.hp_q → u_bs.best_d_q,

@@ -20,7 +20,7 @@ before DTC_CAL (SELECT's length, the band search's) changes that phase the same 
 from 0x5EED, advanced once a pair) instead of in turn, so that the phase walks at random about the ramp's mean
 advance and a mean a quarter or a half period a cycle off a channel no longer decides the estimate; the mean offset
 stays 7.5 LSBs. Figures (runs/dtc-cal-random-pair.txt): the logic bench whole, failures = 0 (build/M3-logic on
-the merged logic of the logic's timing rework): k_cal -0.06 / -0.13 / +1.15 % at the tt / slow / fast cold starts (fast read -3.59 %
+the merged logic of its timing rework): k_cal -0.06 / -0.13 / +1.15 % at the tt / slow / fast cold starts (fast read -3.59 %
 with the codes in turn on the same logic, build/M2-logic); tb_dtc_cal's eight channels 0.07 to 0.58 % but the
 channel whose multiple of fR lies on one of the eight codes (498.5 MHz, 250 kHz a LSB), which reads -2.50 %
 against +0.20 % in turn (its limit there is 5 %): a code a few kHz off a multiple freezes the phase for the runs
