@@ -47,9 +47,9 @@ module dtc_cal import pll_pkg::*; (
     else                    cal_fine = f_ramp[7:0];
   end
 
-  // one accumulator adder, shared by A and B by the cycle's parity; at the last cycle it gives that cycle's
-  // sum, and the other one is the register's (functions called in the process on e, so that a bench that moves
-  // R_V in the step of the clock's rise reads it as the flops do)
+  // one accumulator adder, shared by A and B by the cycle's parity (a function called in the process on e, so
+  // that a bench that moves R_V in the step of the clock's rise reads it as the flops do); A + B and |A - B|
+  // are formed from the registers the cycle after the last count
   function automatic logic [17:0] acc_f(input logic odd, input logic [17:0] a, input logic [17:0] b,
                                         input logic [6:0] x);
     return (odd ? b : a) + {11'd0, x};
