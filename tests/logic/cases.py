@@ -124,6 +124,13 @@ async def cold_start(b: Bench, plant: P.Plant, fcw: float, limit: int = COLD_LIM
     return b.cycles if b.locked else None
 
 
+async def first_lock(b: Bench, c: Case, plant, fcw: float) -> bool:
+    """A cold start at fcw, checked as "first_lock" within COLD_LIMIT cycles; False when LOCKED never rose."""
+    t_lock = await cold_start(b, plant, fcw)
+    c.check("first_lock", t_lock is not None, f"LOCKED at cycle {t_lock} (limit {COLD_LIMIT})")
+    return t_lock is not None
+
+
 def k_err(k_hat: float, k_true: float) -> float:
     return k_hat / k_true - 1.0
 
@@ -246,9 +253,7 @@ async def acquire_offsets_64(b: Bench, c: Case):
     rng = rng_for(c.name)
     plant = new_plant("tt", rng)
     fcws = (12.37, 12.0 + 2 ** -16)
-    t_lock = await cold_start(b, plant, fcws[0])
-    c.check("first_lock", t_lock is not None, f"LOCKED at cycle {t_lock} (limit {COLD_LIMIT})")
-    if t_lock is None:
+    if not await first_lock(b, c, plant, fcws[0]):
         return
     search_before = sum(1 for _, s in b.trace if s == ST["BAND_SEARCH"])
     took, failed = [], []
@@ -387,9 +392,7 @@ async def no_band(b: Bench, c: Case):
 async def fcw_write_locked(b: Bench, c: Case):
     """12.37 locked, then FCW 12 + 2^-16: SELECT from the records, the divider, ACQUIRE, LOCKED."""
     plant = new_plant("tt", rng_for(c.name))
-    t_lock = await cold_start(b, plant, 12.37)
-    c.check("first_lock", t_lock is not None, f"LOCKED at cycle {t_lock} (limit {COLD_LIMIT})")
-    if t_lock is None:
+    if not await first_lock(b, c, plant, 12.37):
         return
     await b.run(256)
     fcw = 12.0 + 2 ** -16
@@ -447,9 +450,7 @@ async def band_rail(b: Bench, c: Case):
     and the loop relocks. The S1 hop (LOCKED kept) is not in the RTL; this is the fault path."""
     fcw = 12.37
     plant = new_plant("tt", rng_for(c.name))
-    t_lock = await cold_start(b, plant, fcw)
-    c.check("first_lock", t_lock is not None, f"LOCKED at cycle {t_lock} (limit {COLD_LIMIT})")
-    if t_lock is None:
+    if not await first_lock(b, c, plant, fcw):
         return
     await b.run(256)
     band0 = b.get("band")
@@ -501,9 +502,7 @@ async def hop_case(b: Bench, c: Case, drift: float, fcw: float = 17.99):
     n = 96000
     rng = rng_for(c.name)
     plant = FineGainPlant(corner_figures("tt"), phase0=float(rng.random()), cnt_offset=int(rng.integers(0, 128)))
-    t_lock = await cold_start(b, plant, fcw)
-    c.check("first_lock", t_lock is not None, f"LOCKED at cycle {t_lock} (limit {COLD_LIMIT})")
-    if t_lock is None:
+    if not await first_lock(b, c, plant, fcw):
         return
     await b.run(512)
     start = len(b.history)
@@ -548,9 +547,7 @@ async def k_far_off(b: Bench, c: Case):
     loss-of-lock window must end TRACK and LOCKED must fall, with CLKOUT gated while it is low."""
     fcw, ramp, n = 12.37, 8192, 8192
     plant = new_plant("tt", rng_for(c.name))
-    t_lock = await cold_start(b, plant, fcw)
-    c.check("first_lock", t_lock is not None, f"LOCKED at cycle {t_lock} (limit {COLD_LIMIT})")
-    if t_lock is None:
+    if not await first_lock(b, c, plant, fcw):
         return
     await b.run(512)
     lms_kr = b.dut.u_ctrl.u_lms.kr
