@@ -13,7 +13,7 @@ CONFIG     := signoff/pll.toml
 SCH        := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/sch/%.spice,$(SCH))
 
-.PHONY: flow help all netlists layout layout-png check test loop loop-full settle open-loop startup-sweep dco-convergence cpu-slow phase-noise
+.PHONY: flow help all netlists layout layout-png check test loop loop-full settle open-loop startup-sweep dco-convergence cpu-slow phase-noise datasheet
 all: netlists layout cosim
 
 include rtl/rtl.mk
@@ -77,6 +77,13 @@ include rtl/rtl.mk
 #:                        about 1,905 s of CPU, the sum of their figures in runs/cpu-slow.txt
 #:   phase-noise BLOCKS=f python (numpy, scipy, matplotlib) and a model bench's blocks.json: doc/img/phase_noise.png
 #:                        the model alone 23 to 28 s (runs/cpu-slow.txt, model row)
+#:
+#: Datasheet
+#:   datasheet            python (numpy, scipy, matplotlib, Pillow), git, KLayout and a whole sign-off run of this commit
+#:                        in SIGNOFF_RUN (default build/signoff) with this tree's build/ products: doc/datasheet.md and
+#:                        its four plots in doc/img; refuses a partial run or one of another commit (ACCEPT_REBUILT=
+#:                        "build/layout/dtc.gds" where make drew the GDS again after the run: Magic dates it)
+#:                        18 s on the clean-clone CI of commit 483d890 (its build/signoff, a checkout of 483d890)
 help:
 	@sed -n 's/^#: \{0,1\}//p' $(firstword $(MAKEFILE_LIST))
 
@@ -191,6 +198,13 @@ cpu-slow: all
 phase-noise:
 	@test -n "$(BLOCKS)" || { echo "make phase-noise needs BLOCKS=<blocks.json>"; exit 1; }
 	$(PYTHON) -m maaedgepredictclock.modelbench --blocks $(BLOCKS) --plot doc/img/phase_noise.png
+
+# The datasheet from a whole sign-off run of this commit (maaedgepredictclock/datasheet.py): doc/datasheet.md, doc/img.
+SIGNOFF_RUN    ?= $(BUILD)/signoff
+ACCEPT_REBUILT ?=
+datasheet:
+	$(PYTHON) -m maaedgepredictclock.datasheet doc/datasheet.md --build $(SIGNOFF_RUN) \
+	  $(foreach f,$(ACCEPT_REBUILT),--accept-rebuilt $(f))
 
 # The flow bench: the logic (RTL_TOP, rtl/rtl.mk) through ORFS on sky130hd into build/flow, then flow/sta.tcl at the
 # slow and the fast corner; one thread (NUM_CORES = 1 in maaedgepredictclock/flowbench.py).

@@ -3,7 +3,8 @@
     python3 -m maaedgepredictclock.plots lock RAW PNG      lock transient of a loop run (loop.raw)
     python3 -m maaedgepredictclock.plots tuning LOG PNG    DCO tuning curves from the dco bench's run.log
 
-Each plot says in its title which run made it and that it is a schematic (transistor) figure.
+Each plot says in its title which run made it and that it is a schematic (transistor) figure; the datasheet
+generator (datasheet.py) gives each its own title with the run's commit.
 """
 
 from __future__ import annotations
@@ -26,7 +27,7 @@ def _plt():
     return plt
 
 
-def lock(raw_path: str, png: str) -> None:
+def lock(raw_path: str, png: str, title: str | None = None) -> None:
     raw = read_raw(raw_path)
     t = raw["time"]
     vdd = float(np.max(raw["v(clk_ref)"]))
@@ -54,7 +55,7 @@ def lock(raw_path: str, png: str) -> None:
     ax[2].plot(np.array(tm) * 1e9, fr, "o-", ms=3)
     ax[2].set_ylabel("f error (ppm)")
     ax[2].set_xlabel("time (ns)")
-    ax[0].set_title(f"Closed loop on transistors (schematic), FCW 17.99: {Path(raw_path).parent.name} run",
+    ax[0].set_title(title or f"Closed loop on transistors (schematic), FCW 17.99: {Path(raw_path).parent.name} run",
                     fontsize=9)
     for x in ax:
         x.grid(alpha=0.3)
@@ -63,7 +64,7 @@ def lock(raw_path: str, png: str) -> None:
     fig.savefig(png, dpi=80)
 
 
-def tuning(log_path: str, png: str) -> None:
+def tuning(log_path: str, png: str, title: str | None = None) -> None:
     text = Path(log_path).read_text()
     pts = {}
     for m in re.finditer(r"(?m)^f_b(\d+)_f(\d+)_mhz\s*=\s*([-+0-9.eE]+)", text):
@@ -79,7 +80,7 @@ def tuning(log_path: str, png: str) -> None:
     ax.axhline(900, color="k", ls="--", lw=0.8)
     ax.set_xlabel("fine code")
     ax.set_ylabel("f (MHz)")
-    ax.set_title(f"DCO tuning, every band (schematic, dco bench, {Path(log_path).parent.name})", fontsize=9)
+    ax.set_title(title or f"DCO tuning, every band (schematic, dco bench, {Path(log_path).parent.name})", fontsize=9)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,1 @@
+cd /ci && bash -e -o pipefail -c 'true'

@@ -1,0 +1,2 @@
+* typed DTC deck for tests/test_datasheet.py
+.end
