@@ -83,7 +83,7 @@ include rtl/rtl.mk
 #:                        in SIGNOFF_RUN (default build/signoff) with this tree's build/ products: doc/datasheet.md and
 #:                        its four plots in doc/img; refuses a partial run or one of another commit (ACCEPT_REBUILT=
 #:                        "build/layout/dtc.gds" where make drew the GDS again after the run: Magic dates it)
-#:                        18 s on the clean-clone CI of commit 483d890 (its build/signoff, a checkout of 483d890)
+#:                        21.4 s on the clean-clone CI of commit 483d890's build/signoff (runs/datasheet-483d890.txt)
 help:
 	@sed -n 's/^#: \{0,1\}//p' $(firstword $(MAKEFILE_LIST))
 

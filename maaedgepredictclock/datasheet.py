@@ -565,6 +565,8 @@ def build_datasheet(tree: Path, build: Path, img: Path, img_rel: str, accept: se
               "input file of both reports hashed as in the run" + (sch if run_root(build) else "") +
           (f", except {', '.join(unchecked)}, rebuilt from the same sources and not compared (make's products hold "
            "their build dates)." if unchecked else ".")]
+    not_used = [n for cfg in CONFIGS for n in reports[cfg]["checks"]["spec"].get("notes", []) if n.startswith("not run")]
+    L += ["", "What the run left out, as signoff noted it: " + ("; ".join(not_used) if not_used else "nothing") + "."]
     L += ["", "## 2. Sign-off checks", "", "Each check of each configuration is given in the table below with its "
           "status (n/a: nothing to judge, with signoff's reason in the report)."]
     L += table(["configuration", "check", "status", "items"],
