@@ -651,7 +651,7 @@ def main(argv: list[str]) -> int:
     tmp = Path(tempfile.mkdtemp(prefix="datasheet-"))
     try:
         text, diffs = build_datasheet(tree, build, tmp, os.path.relpath(img, out.parent), set(a.accept_rebuilt))
-    except (Refused, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as e:
+    except Exception as e:                        # anything unread refuses the run: nothing is written
         shutil.rmtree(tmp, ignore_errors=True)
         print(f"datasheet: refused: {type(e).__name__ + ': ' if not isinstance(e, Refused) else ''}{e}",
               file=sys.stderr)

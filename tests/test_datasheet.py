@@ -8,6 +8,7 @@ replaced by one that draws nothing), since the typed run holds no waveform; ever
 from __future__ import annotations
 
 import json
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -146,3 +147,24 @@ def test_a_rebuilt_product_is_compared_unless_named(run, capsys):
     out = run / "doc/datasheet.md"
     assert ds.main([str(out), "--tree", str(run), "--accept-rebuilt", "build/sch/ref_buf.spice"]) == 0
     assert "except build/sch/ref_buf.spice, rebuilt from the same sources and not compared" in out.read_text()
+
+
+def test_readme_register_table_compared(tmp_path):
+    regs = ds.registers(ROOT)
+    (tmp_path / "README.md").write_text((ROOT / "README.md").read_text().replace(
+        "| 0x14 | RHO | ρ̂ = TDC step / DTC step, UQ2.8 | [9:0] | 392 (1.53) |",
+        "| 0x14 | RHO | ρ̂ = TDC step / DTC step, UQ2.8 | [9:0] | 391 (1.53) |"))
+    assert ds.readme_registers(tmp_path, regs) == ["0x14 RHO: README's resets [391], the RTL's [392]"]
+
+
+def test_register_map_checked_against_the_rtl(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / "rtl/pll_pkg.sv", tmp_path / "rtl")
+    src = (ROOT / "rtl/pll_regs.sv").read_text()
+    for old, new, why in (("[9:0]   RHO        RW  392", "[9:0]   RHO        RW  393", "reset branch's 392"),
+                          ("A_TGB:   prdata = {18'd0, test_gb};", "A_TGB:   prdata = {17'd0, test_gb, 1'd0};",
+                           "read mux's")):
+        assert old in src
+        (tmp_path / "rtl/pll_regs.sv").write_text(src.replace(old, new))
+        with pytest.raises(ds.Refused, match=re.escape(why)):
+            ds.registers(tmp_path)
