@@ -1,19 +1,10 @@
 # ==============================================================================================================
 # model: the phase-domain model of the PLL at one corner, from the corner's block figures (blocks.json)
 # ==============================================================================================================
-"""Phase-domain model of maaedgepredictclock: the discrete loop at fR with the logic's latency and arithmetic,
-noise by source, fractional spurs, sign-LMS convergence and the TDC quantization floor. Its equations are in
-the README's section on the model; each function below names the equation group it computes.
-
-    figures(blocks)                -> dict: bw_min_mhz, bw_max_mhz, peaking_db, jitter_linear_ps (and jitter_ps
-                                      where the linear model holds, M23: the time-domain lane and the linear
-                                      figure compared on the phase at the reference rises), spur_dbc, lms_cycles,
-                                      tdc_floor_error_db, and the jitter table by source
-    step_response(params, steps, cycles) -> the output phase per reference cycle after reference phase steps
-    drift_figures(rec_cold, rec_hot, channels, cycles, fig) -> dict: S1's supply and temperature ramps (M19 to M22)
-
-Units: seconds, hertz, UI (one oscillator period); phase spectra are one-sided S_phi in rad^2/Hz.
-"""
+"""The discrete loop at fR with the logic's latency and arithmetic, noise by source, fractional spurs, sign-LMS
+convergence and the TDC floor; the equations are README section 4.8's (M1 to M23), each function naming its group.
+Entry points: figures(blocks), step_response(params, steps, cycles), drift_figures(rec_cold, rec_hot, ...).
+Units: seconds, hertz, UI (one oscillator period); phase spectra are one-sided S_phi in rad^2/Hz."""
 
 from __future__ import annotations
 
@@ -33,8 +24,9 @@ T_REF = 1.0 / F_REF
 F_LO, F_HI = 10e3, 25e6                  # jitter band
 GAIN_SPREAD = (0.70, 1.36)               # K_DCO +-10 %, rho^ +-20 %, K^ +-3 % (architecture section 3)
 JITTER_FCW = 1178993                     # 17.99 in UQ5.16, the loop bench's word: 899.5 MHz
-SPUR_N = (9, 17)
-SPUR_F = (1, 1024, 19661, 32767, 64512)  # 16-bit fractions: 2^-16, 1/64, 0.3, 1/2 - 2^-16, 1 - 1/64
+SPUR_N = (9, 13, 17)                     # the integer ends and one between (README 4.8)
+SPUR_F = (1, 1024, 19661, 32767, 64512, 65535)  # 2^-16, 1/64, 0.3, 1/2 - 2^-16, 1 - 1/64, 1 - 2^-16
+SPUR_DITHER_PHASES = (0, 21845, 43690)   # held spur channels: the dither LFSR at three phases of its period
 CAL_ERR = 0.01                           # K^ after DTC_CAL: the plan's "to about 1 %", both signs
 LMS_START = (1.30, 0.70)
 LMS_WITHIN = 0.03
@@ -44,8 +36,14 @@ DITHER_PERIOD = 65535                    # the 16-bit LFSR's period (four steps 
 S3_FCW = (17 << 16) + 64                 # 17 + 2^-10: a held channel that wraps every 1,024 cycles
 S3_DRIFT = 0.10                          # S3: the DTC gain drifts 10 % over the run, each way
 KDIV_CYCLES = 73                         # K^ and inv_k: two 36-cycle divisions and the load (rtl/kr_divider.sv)
-WRAP_MUL_CYCLES = 12                     # the wrap update's 12 x 20 serial product (rtl/dtc_lms.sv)
+WRAP_SPAN = 4                            # the wrap update's phi each side of the wrap (rtl/dtc_lms.sv)
+WRAP_MUL_CYCLES = 12                     # ... its 12 x 20 serial product, after the last of the four
+WRAP_MAG_MAX = 4095                      # ... and its step's 12-bit magnitude clamp (Q7.12 UI)
+KR_MAX = (1 << 20) - 1                   # K^_R, UQ12.8
 TDC_HALF_STEPS = 4                       # the TDC's half-window in steps: the detector's range +-4 rho^ (M8e)
+TDC_WINDOW_STEPS = 3.5                   # the TDC's unclipped range, n = 1 .. 7: |eps| < 3.5 steps (M11)
+TDC_FLOOR_CYCLES = 1 << 18               # M11's white input: 2^18 draws a channel (Welch, 63 segments of 8,192)
+TDC_FLOOR_SEED = 11                      # ... seeded TDC_FLOOR_SEED + the channel's index
 TD_AGREE_DB = 1.0                        # M23: the time-domain lane within 1 dB of the linear figure
 
 # Reset defaults and constants that the model reads from rtl/pll_pkg.sv by name; the LMS ones fall back to the
@@ -182,15 +180,15 @@ def band_records(bands: np.ndarray) -> dict:
 
 
 def select(fcw_word: int, rec: dict) -> tuple[int, int]:
-    """M2 SELECT: T = floor(FCW 256); the band whose [N_lo, N_hi] holds T with the least |2T - (N_lo + N_hi)| (the
-    lower band on a tie); OTW_0 = 32 16 + floor((T - N_lo) G_b/256) (UQ8.4), clamped to 0..4095."""
+    """M2 SELECT: T = floor(256 FCW) (fcw[20:8]); the band whose [N_lo, N_hi] holds T with the least
+    |2T - (N_lo + N_hi)| (the lower band on a tie); OTW_0 = 512 + floor((T16 - 16 N_lo) G_b/4096) (UQ8.4), clamped
+    to 0..4095, T16 = floor(4096 FCW) (fcw[20:4]), the divider's product as rtl/sequencer.sv starts it (M20b)."""
     t = int(fcw_word) >> 8
     holds = np.flatnonzero((rec["n_lo"] <= t) & (t <= rec["n_hi"]))
     if holds.size == 0:
         raise ModelError(f"SELECT: no band holds FCW {fcw_word / 65536:.5f} (CAL_FAIL)")
     b = int(holds[np.argmin(np.abs(2 * t - (rec["n_lo"][holds] + rec["n_hi"][holds])))])
-    otw0 = 512 + (((t - int(rec["n_lo"][b])) * int(rec["g_b"][b])) >> 8)
-    return b, int(min(max(otw0, 0), 4095))
+    return b, otw0_of(int(fcw_word) >> 4, int(rec["n_lo"][b]), int(rec["g_b"][b]))
 
 
 # ------------------------------------------------------------------------------ DCO line, DTC and TDC
@@ -318,21 +316,87 @@ def _lanes(ps: list[dict]) -> dict:
     return lanes
 
 
+def tdc_code(eps_ui: np.ndarray, tdc_gain) -> np.ndarray:
+    """M8d the TDC: n = clamp(floor(4.5 - eps Tv/tau), 0, 8), eps the sampled phase in UI about the TDC's centre
+    and tdc_gain = Tv/tau."""
+    return np.minimum(np.maximum(np.floor(4.5 - np.asarray(eps_ui) * tdc_gain), 0), 8).astype(np.int64)
+
+
 def khat_of(kr_reg: np.ndarray, fcw_word: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     """M8g the serial divider: K^ = round(K^_R 2^16/FCW) (UQ8.8 from UQ12.8 and UQ5.16), inv_k = round(2^29/K^)."""
     kh = ((kr_reg << 16) + (fcw_word >> 1)) // fcw_word
     return kh, ((1 << 29) + (kh >> 1)) // kh
 
 
+# ------------------------------------------------------------------------------ wrap update (M8f)
+
+def held_channel(frac, hold_sh: int):
+    """M8f a held channel: min(f, 1 - f) < 2^-LMS_HOLD_SH, f the FCW's fraction (UQ0.16)."""
+    frac = np.asarray(frac, dtype=np.int64)
+    return np.minimum(frac, 65536 - frac) < (65536 >> int(hold_sh))
+
+
+def wrap_update(before: np.ndarray, after: np.ndarray, kr, lo_side):
+    """M8f the wrap update's arithmetic: dphi = (sum of the 4 phi from the wrap - sum of the 4 before) >>> 2 (Q7.12),
+    dmag = min(|dphi|, 4095), delta = (dmag K^_R) >> 13 (the 12 x 20 serial product), K^_R up by delta where
+    lo_side ? dphi > 0 : dphi < 0, else down by it, held within 0 .. 2^20 - 1. before, after: (4, ...) integer phi;
+    kr and lo_side a lane each (or scalars). Returns K^_R after the product."""
+    dphi = (np.sum(np.asarray(after, dtype=np.int64), axis=0) - np.sum(np.asarray(before, dtype=np.int64), axis=0)) >> 2
+    delta = (np.minimum(np.abs(dphi), WRAP_MAG_MAX) * np.asarray(kr, dtype=np.int64)) >> 13
+    up = np.where(lo_side, dphi > 0, dphi < 0)
+    return np.where(up, np.minimum(kr + delta, KR_MAX), np.maximum(kr - delta, 0))
+
+
+def wrap_schedule(phrf: np.ndarray, valid: np.ndarray, lo_side: bool) -> list[tuple[int, bool]]:
+    """M8f when a held channel's wrap update runs, as rtl/dtc_lms.sv times it, one entry a phi: phrf the PHRF of each
+    phi, valid its phi_valid. A wrap is a phi whose PHRF is below (lo_side) or above that of the last valid phi,
+    taken when the 4 phi before it are valid and no update is under way; the 3 phi after it complete the collection
+    (a gap among them drops the update), then the product runs 12 cycles. Returns (k, taken) for each wrap taken
+    at phi k: taken when its collection completed, K^_R then moving at phi k + 3 + WRAP_MUL_CYCLES."""
+    out, hv, prev, busy_end, col_end = [], 0, 0, -1, -1
+    for k in range(len(phrf)):
+        v, p = bool(valid[k]), int(phrf[k])
+        if k <= busy_end:
+            if k <= col_end and not v:
+                out[-1] = (out[-1][0], False)
+                busy_end = col_end = k
+        elif v and hv == WRAP_SPAN and (p < prev if lo_side else p > prev):
+            out.append((k, True))
+            col_end, busy_end = k + WRAP_SPAN - 1, k + WRAP_SPAN - 1 + WRAP_MUL_CYCLES
+        if v:
+            prev, hv = p, min(hv + 1, WRAP_SPAN)
+        else:
+            hv = 0
+    return out
+
+
+def wrap_replay(phi: np.ndarray, valid: np.ndarray, phrf: np.ndarray, frac: int, kr0: int, hold_sh: int) -> np.ndarray:
+    """M8f K^_R of a held channel after each phi, from K^_R = kr0 at the first: the wrap update alone (wrap_schedule,
+    wrap_update), as rtl/dtc_lms.sv forms it; the known-answer test replays the RTL bench's vectors through it."""
+    if not held_channel(frac, hold_sh):
+        raise ModelError(f"wrap update: fraction {frac} is not a held channel")
+    lo = int(frac) < 32768
+    phi = np.asarray(phi, dtype=np.int64)
+    kr = np.full(len(phi), int(kr0), dtype=np.int64)
+    for k, taken in wrap_schedule(phrf, valid, lo):
+        if taken:
+            j = k + WRAP_SPAN - 1                                   # the collection's last phi: the product starts
+            base = int(kr[j - 1]) if j > 0 else int(kr0)
+            new = int(wrap_update(phi[k - WRAP_SPAN:k], phi[k:k + WRAP_SPAN], base, lo))
+            kr[j + WRAP_MUL_CYCLES:] = new
+    return kr
+
+
 def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True, dco_noise: np.ndarray | None = None,
              ref_noise: np.ndarray | None = None, ref_steps: dict | None = None, record: tuple = ("psi",),
-             clip: bool = True, drift: np.ndarray | None = None) -> dict:
+             clip: bool = True, drift: np.ndarray | None = None, dither_phase: np.ndarray | None = None) -> dict:
     """M8 the loop cycle by cycle in TRACK with the logic's arithmetic (prediction M8b, sampling M8c, TDC M8d,
     detector M8e, LMS and wrap update M8f, divider M8g, filter and Sigma-Delta M8h, DCO M8i), one lane a channel,
     from lock (psi = 0, S = 0, OTW = OTW_0) with K^_R = kr_start (UQ12.8 integers, one a lane).
     lms: the sign LMS and the wrap update run (else K^_R holds). clip: TRACK's clip of the fraction to +-4 rho^
     (else ACQUIRE's form, its integer part taken as 0: no slip). drift: the DTC's gain drifts by this share a
-    cycle, one a lane (S3: delay(D) - t0 scaled by 1 + drift k). dco_noise: (cycles, lanes) increments of the
+    cycle, one a lane (S3: delay(D) - t0 scaled by 1 + drift k). dither_phase: the dither LFSR's phase at cycle 0 in
+    cycles of its period, one a lane (the cycles from reset to TRACK vary; default 0, the sequence from 0xACE1). dco_noise: (cycles, lanes) increments of the
     free-running DCO's phase in UI (M12), added to psi each cycle. ref_noise: (cycles, lanes) lateness of the
     reference edge in UI (M12), added to eps. ref_steps: {cycle: UI}, the reference
     advances (+ = earlier) from that cycle on, cumulatively. record: the per-cycle arrays to return (psi, phi,
@@ -344,11 +408,11 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
     m = len(ps)
     lat = ln["latency"]
     frac = ln["fcw_word"] & 0xFFFF
-    fmin = np.minimum(frac, 65536 - frac)
-    held = fmin < (65536 >> ln["lms_hold_sh"])
+    held = held_channel(frac, ln["lms_hold_sh"])
     run_lms = lms & ~held
-    wrap_dir = np.where(frac < 32768, 1, -1)
-    dith = dither_sequence(ln["dith"], cycles)
+    lo_side = frac < 32768
+    d_phase = np.zeros(m, dtype=np.int64) if dither_phase is None else np.asarray(dither_phase, dtype=np.int64)
+    dith = dither_sequence(ln["dith"], cycles + int(d_phase.max(initial=0)) + 1)
     walk = None if dco_noise is None else np.asarray(dco_noise, dtype=float)
     rjit = None if ref_noise is None else np.asarray(ref_noise, dtype=float)
     steps = ref_steps or {}
@@ -385,22 +449,27 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
     acc = np.zeros(m, dtype=np.int64)
     hold_hi = np.zeros(m, dtype=bool)
     hold_lo = np.zeros(m, dtype=bool)
-    phi_prev = np.zeros(m, dtype=np.int64)
+    phi_h = np.zeros((cycles, m), dtype=np.int64)   # phi of each cycle, for the wrap update's two means
     # per-cycle tables that do not depend on the loop's state
     kk = np.arange(cycles, dtype=np.int64)[:, None]
     phrf_t = (kk * frac) & 0xFFFF
     one_m_t = 4096 - (phrf_t >> 4)
     pre_t = phrf_t / 65536.0 - 1.0 - c_center
     sgn_t = np.where(phrf_t >= 32768, -1, 1) * run_lms
+    # M8f the held lanes' wrap updates: at the collection's last phi (wrap + 3) the product starts, from the phi of
+    # the 4 cycles before the wrap and the 4 from it (every phi valid in TRACK)
     wrap_t = np.zeros(phrf_t.shape, dtype=bool)
-    wrap_t[1:] = held & np.where(wrap_dir > 0, phrf_t[1:] < phrf_t[:-1], phrf_t[1:] > phrf_t[:-1])
-    wrap_any = wrap_t.any(axis=1) if lms else np.zeros(cycles, dtype=bool)
+    for i in np.flatnonzero(held) if lms else ():
+        for kw, taken in wrap_schedule(phrf_t[:, i], np.ones(cycles, dtype=bool), bool(lo_side[i])):
+            if taken and kw + WRAP_SPAN - 1 < cycles:
+                wrap_t[kw + WRAP_SPAN - 1, i] = True
+    wrap_any = wrap_t.any(axis=1)
     del kk
     mx, mn = np.maximum, np.minimum
     sh0, sh1, gear0 = ln["lms_sh0"], ln["lms_sh1"], ln["lms_gear0"]
     hold_any = False
     for k in range(cycles):
-        d = int(dith[k])
+        d = dith.take(d_phase + k)
         if k in steps:
             r_ref -= steps[k]
         # M8b prediction, with K^ after rise k-2
@@ -419,7 +488,7 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
         if rjit is not None:
             eps = eps + rjit[k]
         eps -= np.floor(eps + 0.5)
-        n = mn(mx(np.floor(4.5 - eps * tdc_gain), 0), 8).astype(np.int64)
+        n = tdc_code(eps, tdc_gain)
         # M8e phase detector (TRACK), with inv_k after rise k (registered with rho*inv_k in the detector)
         x = d * 256 - rem + rho * (n - 4)
         if clip:
@@ -431,9 +500,9 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
             sh = sh0 if k < gear0 else sh1
             kr_next = kr_next + (kr_next >> sh) * sgn_t[k] * np.sign(phi)
             if wrap_any[k]:
-                dphi = phi - phi_prev
-                dmag = mn(np.abs(dphi), 4095)
-                upd = np.sign(dphi) * wrap_dir * ((dmag * kr_next) >> 13)
+                phi_h[k] = phi
+                upd = wrap_update(phi_h[k - 2 * WRAP_SPAN + 1:k - WRAP_SPAN + 1], phi_h[k - WRAP_SPAN + 1:k + 1],
+                                  kr_next, lo_side) - kr_next
                 wrap_add[k + WRAP_MUL_CYCLES] = np.where(wrap_t[k], upd, 0)
             kr_next = kr_next + wrap_add[k]
         kr[k + 3] = kr_next
@@ -486,7 +555,7 @@ def run_loop(ps: list[dict], cycles: int, kr_start: np.ndarray, lms: bool = True
         psi = psi + df * T_REF
         if walk is not None:
             psi += walk[k]
-        phi_prev = phi
+        phi_h[k] = phi
     rec["kr_end"] = kr[cycles + 2] / 256.0
     return rec
 
@@ -538,6 +607,19 @@ def inband_floor(q_ui: np.ndarray, f_max: float) -> tuple[float, np.ndarray, np.
     lf = (2 * np.pi) ** 2 * s / 2
     band = (f >= F_LO) & (f <= f_max)
     return float(np.mean(lf[band])), f, lf
+
+
+def tdc_floor_known_step(tv: float, tau_q: float, tau: float, f_max: float, seed: int,
+                         n: int = TDC_FLOOR_CYCLES) -> float:
+    """M11 the TDC floor on a known step: the loop's own quantiser (tdc_code) at step tau_q, fed a seeded white
+    phase eps uniform over its in-window range (n = 1 .. 7: |eps| < 3.5 tau_q/Tv), its quantization error
+    q = eps + (tau_q/Tv)(n - 4) through inband_floor (10 kHz to f_max) against tdc_floor_formula(tau, Tv).
+    Returns 10 log10(floor/formula) in dB (signed)."""
+    half = TDC_WINDOW_STEPS * tau_q / tv
+    eps = np.random.default_rng(seed).uniform(-half, half, n)
+    q = eps + tau_q / tv * (tdc_code(eps, tv / tau_q) - TDC_HALF_STEPS)
+    l_model, _, _ = inband_floor(q, f_max)
+    return 10 * math.log10(l_model / tdc_floor_formula(tau, tv))
 
 
 def noise_sequence(fx: np.ndarray, sx: np.ndarray, n: int, seed: int) -> np.ndarray:
@@ -695,40 +777,54 @@ def figures(src, rtl: dict | None = None, plot: str | None = None, label: str | 
     # ---- one time-domain batch: the spur channels from DTC_CAL's K^ (+-1 %), the jitter channel with the
     # blocks' device noise, the LMS channels from +30 % and -30 % (those where the running LMS works), and S3
     sp = [operating_point(b, (n << 16) + fr, rtl) for n in SPUR_N for fr in SPUR_F]
+    hold_sh = int(rtl["LMS_HOLD_SH"])
+    spl = [(i, e, ph) for i, p in enumerate(sp) for e in (CAL_ERR, -CAL_ERR)
+           for ph in (SPUR_DITHER_PHASES if held_channel(p["fcw_word"] & 0xFFFF, hold_sh) else (0,))]
     pj = operating_point(b, JITTER_FCW, rtl)
-    lp = [p for p in sp if min(p["fcw_word"] & 0xFFFF, 65536 - (p["fcw_word"] & 0xFFFF))
-          >= (65536 >> p["lms_hold_sh"])]
+    lp = [p for p in sp if not held_channel(p["fcw_word"] & 0xFFFF, hold_sh)]
     p3 = operating_point(b, S3_FCW, rtl)
-    ps = sp + sp + [pj] + lp + lp + [p3, p3]
-    kr0 = np.array([round(p["kr"] * (1 + e) * 256) for e in (CAL_ERR, -CAL_ERR) for p in sp]
+    ps = [sp[i] for i, _, _ in spl] + [pj] + lp + lp + [p3, p3]
+    kr0 = np.array([round(sp[i]["kr"] * (1 + e) * 256) for i, e, _ in spl]
                    + [round(pj["kr"] * (1 + CAL_ERR) * 256)]
                    + [round(p["kr"] * s * 256) for s in LMS_START for p in lp]
                    + [round(p3["kr"] * 256)] * 2, dtype=np.int64)
-    ij = 2 * len(sp)
+    ij = len(spl)
     settle = int(rtl["LMS_GEAR0"]) + 8192
     cycles = max(settle + SPUR_WINDOW, LMS_RUN)
     dn, rn = np.zeros((cycles, len(ps))), np.zeros((cycles, len(ps)))
     dn[:, ij], rn[:, ij] = device_noise(b, pj, cycles)
     drift = np.zeros(len(ps))
     drift[-2:] = (S3_DRIFT / cycles, -S3_DRIFT / cycles)
-    run = run_loop(ps, cycles, kr0, dco_noise=dn, ref_noise=rn, drift=drift,
+    phase = np.zeros(len(ps), dtype=np.int64)
+    phase[:ij] = [ph for _, _, ph in spl]
+    run = run_loop(ps, cycles, kr0, dco_noise=dn, ref_noise=rn, drift=drift, dither_phase=phase,
                    record=("psi", "q", "dith_res", "khat", "kr", "eps", "n", "trunc"))
     win = slice(settle, settle + SPUR_WINDOW)
-    spurs = [spur_dbc(run["psi"][win, i]) if locked(run["psi"][win, i]) else (0.0, float("nan"))
-             for i in range(ij)]
+    spurs = [spur_dbc(run["psi"][win, j]) if locked(run["psi"][win, j]) else (0.0, float("nan"))
+             for j in range(ij)]
     out["spur_unlocked"] = sum(1 for s in spurs if not math.isfinite(s[1]))
     worst = int(np.argmax([s[0] for s in spurs]))
-    pw = sp[worst % len(sp)]
+    pw = sp[spl[worst][0]]
     out.update({"spur_dbc": spurs[worst][0], "spur_hz": spurs[worst][1], "spur_fcw": pw["fcw"],
-                "spur_cal_err": CAL_ERR if worst < len(sp) else -CAL_ERR,
-                "spur_by_channel": {f"{p['fcw']:.6f}": max(spurs[i][0], spurs[i + len(sp)][0])
+                "spur_cal_err": spl[worst][1], "spur_dither_phase": spl[worst][2],
+                "spur_by_channel": {f"{p['fcw']:.6f}": max(spurs[j][0] for j in range(ij) if spl[j][0] == i)
                                     for i, p in enumerate(sp)}})
-    # ---- M11 TDC floor: the jitter channel's quantization error, in band
+    # ---- M11 TDC floor on the corner's known step: each spur channel's quantiser fed a white in-window phase,
+    # against the formula at its own Tv, in its own band (10 kHz to bw/2), and the mean over the channels; the
+    # jitter lane's in-loop floor (the output's) an information figure
+    per = {}
+    for i, p in enumerate(sp):
+        bw_i, _ = bandwidth(p, loop_gain(p))
+        per[f"{p['fcw']:.6f}"] = tdc_floor_known_step(p["tv"], p["tau"], p["tau"], bw_i / 2, TDC_FLOOR_SEED + i)
+    out["tdc_floor_by_channel"] = per
+    out["tdc_floor_mean_db"] = float(np.mean(list(per.values())))
+    out["tdc_floor_error_db"] = abs(out["tdc_floor_mean_db"])
+    out["tdc_floor_channel_max_db"] = float(max(abs(v) for v in per.values()))
     bw_j, _ = bandwidth(pj, loop_gain(pj))
     l_model, fq, lq = inband_floor(run["q"][win, ij], bw_j / 2)
     l_form = tdc_floor_formula(pj["tau"], pj["tv"])
-    out["tdc_floor_error_db"] = abs(10 * math.log10(l_model / l_form))
-    out["tdc_floor_dbc_hz"] = 10 * math.log10(l_model)
+    out["tdc_floor_inloop_error_db"] = 10 * math.log10(l_model / l_form)
+    out["tdc_floor_inloop_dbc_hz"] = 10 * math.log10(l_model)
     out["tdc_floor_formula_dbc_hz"] = 10 * math.log10(l_form)
     # ---- M10 LMS: cycles until K^_R stays within 3 % of K_R, the slowest lane
     il = np.arange(ij + 1, ij + 1 + 2 * len(lp))

@@ -1,18 +1,16 @@
 # ==============================================================================================================
 # modelbench: the `model` command bench (the block measurements at the corner, then the phase-domain model)
 # ==============================================================================================================
-"""The model bench, run by signoff from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+"""Run by signoff from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 SIGNOFF_CORNER/_VDD/_TEMP set:
 
     python3 -m maaedgepredictclock.modelbench                     # blocks on transistors, then the model
     python3 -m maaedgepredictclock.modelbench --blocks FILE       # the model alone on a given blocks.json
     python3 -m maaedgepredictclock.modelbench --blocks FILE --plot PNG   # and its phase-noise plot
 
-It prints `name = number` lines (the model's figures and the jitter table by source) and exits non-zero if a
-block measurement failed or the model could not run on the figures. `jitter_ps` is printed only where the linear
-figure stands (M23: 3 sigma_e inside the TDC's half-window and the time-domain lane within 1 dB of the linear
-figure on the same quantity, the phase at the reference rises: jitter_fd_nominal_ps); otherwise `jitter_valid = 0`
-and the row, with no figure, is not met.
+It prints `name = number` lines, then the jitter table, spurs and TDC floors by channel as comments, and exits
+non-zero if a block measurement failed or the model could not run; jitter_ps only where M23 lets it stand
+(README section 4.8).
 """
 
 from __future__ import annotations
@@ -44,7 +42,10 @@ def report(out: dict) -> list[str]:
               f"lms_converged = {int(out['lms_converged'])}",
               f"spur_fcw = {out['spur_fcw']:.6f}", f"spur_hz = {out['spur_hz']:.6g}",
               f"spur_unlocked = {out['spur_unlocked']}",
-              f"tdc_floor_dbc_hz = {out['tdc_floor_dbc_hz']:.5g}",
+              f"tdc_floor_mean_db = {out['tdc_floor_mean_db']:.4g}",
+              f"tdc_floor_channel_max_db = {out['tdc_floor_channel_max_db']:.4g}",
+              f"tdc_floor_inloop_error_db = {out['tdc_floor_inloop_error_db']:.4g}",
+              f"tdc_floor_inloop_dbc_hz = {out['tdc_floor_inloop_dbc_hz']:.5g}",
               f"tdc_floor_formula_dbc_hz = {out['tdc_floor_formula_dbc_hz']:.5g}",
               f"s3_kerr_pct = {out['s3_kerr_pct']:.3g}", f"s3_spur_dbc = {out['s3_spur_dbc']:.4g}"]
     return lines
@@ -65,6 +66,7 @@ def table(out: dict) -> list[str]:
                     f"{out['jitter_td_ps']:.2f} ps, {out['jitter_td_error_db']:+.2f} dB from the linear "
                     f"{out['jitter_fd_nominal_ps']:.2f} ps at the same gain, both at the reference rises")
     rows += [f"# spur at FCW {fcw}: {v:.1f} dBc" for fcw, v in out["spur_by_channel"].items()]
+    rows += [f"# TDC floor on the known step at FCW {fcw}: {v:+.2f} dB" for fcw, v in out["tdc_floor_by_channel"].items()]
     return rows
 
 

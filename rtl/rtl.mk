@@ -71,3 +71,12 @@ rtl-identity:
 	( echo "# recorded by make rtl-identity REF=$(REF) on $$(date -u +%F): present pll_ctrl against $(REF)'s, test mode"; \
 	  vvp -n $(BUILD)/rtl_identity/tb.vvp ) > runs/rtl-identity.txt 2>&1; rc=$$?; cat runs/rtl-identity.txt; \
 	  grep -q '^PASS tb_ctrl_identity' runs/rtl-identity.txt && [ $$rc = 0 ]
+
+# make wrap-vectors: tests/cases/wrap_update_vectors.txt, the wrap update of rtl/dtc_lms.sv on held channels from
+# seeded random phi (tests/rtl/tb_dtc_lms_vectors.sv, Icarus), which tests/test_model.py replays through the model
+.PHONY: wrap-vectors
+wrap-vectors:
+	@mkdir -p $(BUILD)/wrap_vectors
+	iverilog -g2012 -o $(BUILD)/wrap_vectors/tb.vvp $(RTL_TOP) tests/rtl/tb_dtc_lms_vectors.sv 2> $(BUILD)/wrap_vectors/iverilog.log
+	vvp -n $(BUILD)/wrap_vectors/tb.vvp +vectors=tests/cases/wrap_update_vectors.txt | tee $(BUILD)/wrap_vectors/out.txt
+	@grep -q '^PASS tb_dtc_lms_vectors' $(BUILD)/wrap_vectors/out.txt

@@ -10,6 +10,7 @@ from __future__ import annotations
 import copy
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -120,6 +121,31 @@ def test_band_search_and_select():
         m.select(12 << 16, rec)                              # 600 MHz: no band holds it
 
 
+def test_select_otw0_is_the_rtl_product():
+    # M2's OTW_0 is the divider's product as SELECT starts it (rtl/sequencer.sv: F = T16 = fcw[20:4], rtl/kr_divider.sv:
+    # 512 + floor((F - 16 N_lo) G_b/4096), clamped), written here from the RTL's form: tb_sequencer's case (N_lo 3,140,
+    # span 900, T16 50,672) and seeded random words and records; the old form with T = fcw[20:8] differs on some
+    n_lo, span = 3140, 900
+    bands = np.array([[n_lo * m.F_REF / 256 + 1, (n_lo + span) * m.F_REF / 256 + 1]]
+                     + [[100e6 + 1e6 * i, 101e6 + 1e6 * i] for i in range(31)])
+    rec = m.band_records(bands)
+    assert (rec["n_lo"][0], rec["n_hi"][0]) == (n_lo, n_lo + span)
+    assert m.select(50672 << 4, rec) == (0, 512 + (((50672 - 16 * n_lo) * (786432 // span)) >> 12))
+    rng = np.random.default_rng(22)
+    differ = 0
+    for _ in range(400):
+        lo = int(rng.integers(2400, 4000))
+        sp = int(rng.integers(300, 1500))
+        bands[0] = (lo * m.F_REF / 256 + 1, (lo + sp) * m.F_REF / 256 + 1)
+        rec = m.band_records(bands)
+        word = int(rng.integers(lo << 8, (lo + sp) << 8))
+        g = min(786432 // sp, 16383)
+        rtl = min(max(512 + ((((word >> 4) - 16 * lo) * g) >> 12), 0), 4095)
+        assert m.select(word, rec) == (0, rtl)
+        differ += rtl != min(max(512 + ((((word >> 8) - lo) * g) >> 8), 0), 4095)
+    assert differ > 100
+
+
 # ------------------------------------------------------------------------------ loop transfer
 
 def _p(blocks, **kw):
@@ -171,6 +197,29 @@ def test_tdc_floor_formula_and_measure():
         q = step / tv * (rng.random(1 << 17) - 0.5)           # uniform quantization error of a known step
         l_meas, _, _ = m.inband_floor(q, 500e3)
         assert 10 * math.log10(l_meas / m.tdc_floor_formula(step, tv)) == pytest.approx(0.0, abs=0.3)
+
+
+def test_tdc_floor_on_a_known_step(blocks_tt):
+    # V20: the loop's quantiser on the corner's step, a white in-window input: within a few tenths of a dB of the
+    # formula at every spur channel, and near 0 on the mean; the quantiser at 2 tau against the formula at tau reads
+    # 6 dB, and tau + 2 ps at tt's 29.1 ps reads 20 log10(31.1/29.1) = 0.58 dB: over the row's 0.5 dB
+    errs, off2, offp = [], [], []
+    for i, (n, fr) in enumerate((n, fr) for n in m.SPUR_N for fr in m.SPUR_F):
+        p = m.operating_point(blocks_tt, (n << 16) + fr)
+        fmax = m.bandwidth(p, m.loop_gain(p))[0] / 2
+        errs.append(m.tdc_floor_known_step(p["tv"], p["tau"], p["tau"], fmax, m.TDC_FLOOR_SEED + i))
+        off2.append(m.tdc_floor_known_step(p["tv"], 2 * p["tau"], p["tau"], fmax, m.TDC_FLOOR_SEED + i))
+        offp.append(m.tdc_floor_known_step(p["tv"], 29.1e-12 + 2e-12, 29.1e-12, fmax, m.TDC_FLOOR_SEED + i))
+    assert max(abs(e) for e in errs) < 0.4 and abs(np.mean(errs)) < 0.1
+    assert np.mean(off2) == pytest.approx(20 * math.log10(2), abs=0.1)
+    assert np.mean(offp) == pytest.approx(20 * math.log10(31.1 / 29.1), abs=0.05) and np.mean(offp) > 0.5
+
+
+def test_tdc_code_is_the_loops_quantiser():
+    # M8d: n = clamp(floor(4.5 - eps Tv/tau), 0, 8): the centre step holds |eps| < tau/(2 Tv), the ends clip
+    g = 1 / 0.03                                             # Tv/tau, a step of 0.03 UI
+    eps = np.array([0.0, 0.0149, -0.0149, 0.0151, -0.0151, 0.104, -0.104, 0.2, -0.2])
+    assert m.tdc_code(eps, g).tolist() == [4, 4, 4, 3, 5, 1, 7, 0, 8]
 
 
 def test_sigma_delta_floor_against_a_simulated_modulator(blocks_tt):
@@ -333,6 +382,94 @@ def test_wrap_update_follows_a_drifting_dtc(blocks_tt):
         assert np.all((err >= lo) & (err <= hi)), (lms, err)
 
 
+def _wrap_vectors() -> list[tuple[int, int, np.ndarray]]:
+    """tests/cases/wrap_update_vectors.txt: (fraction, K^_R loaded, rows) a channel."""
+    chans = []
+    for line in (CASES / "wrap_update_vectors.txt").read_text().splitlines():
+        mm = re.fullmatch(r"# channel (\d+) (\d+)", line)
+        if mm:
+            chans.append((int(mm.group(1)), int(mm.group(2)), []))
+        elif not line.startswith("#"):
+            chans[-1][2].append([int(x) for x in line.split()])
+    return [(f, k0, np.array(r, dtype=np.int64)) for f, k0, r in chans]
+
+
+def test_wrap_update_against_the_rtl_vectors():
+    # V18: rtl/dtc_lms.sv's wrap update as its bench ran it (tests/rtl/tb_dtc_lms_vectors.sv, make wrap-vectors): held
+    # channels on both sides, seeded random phi, a step beyond the 12-bit clamp, a gap inside a collection (dropped)
+    # and one just before a wrap (not taken). The model's wrap_replay, fed each row's phi, phi_valid and PHRF, gives
+    # the RTL's K^_R after every rise; every kind of wrap is in the file
+    hold_sh = m.rtl_params()["LMS_HOLD_SH"]
+    chans = _wrap_vectors()
+    assert {f < 32768 for f, _, _ in chans} == {True, False}
+    kinds = {"taken": 0, "dropped": 0, "clamped": 0}
+    for f, k0, a in chans:
+        phi, valid, phrf, held, lo, kb, ka = a.T
+        assert np.all(held == 1) and np.all(lo == int(f < 32768)) and m.held_channel(f, hold_sh)
+        assert kb[0] == k0 and np.all(kb[1:] == ka[:-1])
+        got = m.wrap_replay(phi, valid, phrf, f, k0, hold_sh)
+        assert np.array_equal(got, ka), (f, np.flatnonzero(got != ka)[:5])
+        for k, taken in m.wrap_schedule(phrf, valid, f < 32768):
+            kinds["taken" if taken else "dropped"] += 1
+            if taken and abs((phi[k:k + 4].sum() - phi[k - 4:k].sum()) >> 2) > m.WRAP_MAG_MAX:
+                kinds["clamped"] += 1
+        assert len(np.flatnonzero(np.diff(ka))) >= 3
+    assert kinds["taken"] >= 12 and kinds["dropped"] >= 4 and kinds["clamped"] >= 4, kinds
+
+
+def test_wrap_update_arithmetic():
+    # M8f by hand: phi steps by -82 (Q.12) across a low-side wrap: dphi = -82, K^_R -= 82 K^_R/8192; the high side
+    # moves up by the same; the mean's floor (-81.75 reads -82); the clamp at 4095 (half of K^_R)
+    kr = 300000
+    before, after = np.zeros(4, dtype=np.int64), np.full(4, -82, dtype=np.int64)
+    assert int(m.wrap_update(before, after, kr, True)) == kr - (82 * kr >> 13)
+    assert int(m.wrap_update(before, after, kr, False)) == kr + (82 * kr >> 13)
+    assert int(m.wrap_update(before, np.array([-81, -82, -82, -82]), kr, True)) == kr - (82 * kr >> 13)
+    assert int(m.wrap_update(before, np.full(4, 9000), kr, True)) == kr + (4095 * kr >> 13)
+    assert int(m.wrap_update(before, np.full(4, 9000), m.KR_MAX, True)) == m.KR_MAX
+    assert int(m.wrap_update(before, np.zeros(4), kr, True)) == kr
+
+
+def test_wrap_update_in_the_loop_is_the_replayed_one(blocks_tt):
+    # the loop's held lanes (both sides, from K^ 1 % high) move K^_R exactly as wrap_replay does on the loop's own
+    # phi: the update lands at the rise RTL times it (phi k taken at rise k + 3, the product's end 15 phi after the
+    # wrap), and only there
+    ws = [(17 << 16) + 200, (18 << 16) - 200]
+    ps = [m.operating_point(blocks_tt, w) for w in ws]
+    kr0 = np.array([round(p["kr"] * 1.01 * 256) for p in ps])
+    n = 2000
+    r = m.run_loop(ps, n, kr0, record=("phi", "kr"))
+    for i, w in enumerate(ws):
+        frac = w & 0xFFFF
+        phi = np.round(r["phi"][:, i] * 4096).astype(np.int64)
+        rep = m.wrap_replay(phi, np.ones(n, dtype=bool), (np.arange(n) * frac) & 0xFFFF, frac, int(kr0[i]),
+                            ps[i]["lms_hold_sh"])
+        loop = np.round(r["kr"][3:, i] * 256).astype(np.int64)
+        assert np.array_equal(rep[:n - 3], loop)
+        assert len(np.unique(loop)) >= 4 and abs(loop[-1] / (ps[i]["kr"] * 256) - 1) < 0.01
+
+
+def test_spur_channels_hold_both_sides_of_each_end():
+    # V30: the fraction just above an integer (the wrap update's low side) and just below the next (its high side) at
+    # the range's low end (9 + 2^-16, 10 - 2^-16), its top (17 + 2^-16, 18 - 2^-16) and an integer between
+    words = {(n << 16) + f for n in m.SPUR_N for f in m.SPUR_F}
+    lo_end, hi_end = 9, 17
+    for n in (lo_end, hi_end):
+        assert (n << 16) + 1 in words and ((n + 1) << 16) - 1 in words
+    assert any(lo_end < n < hi_end and (n << 16) + 1 in words and ((n + 1) << 16) - 1 in words for n in m.SPUR_N)
+    assert max(words) < 18 << 16 and min(words) >= 9 << 16
+
+
+def test_dither_phase_shifts_the_lfsr(blocks_tt):
+    # a lane at dither phase j runs the sequence from its j-th cycle; phase 0 is the default lane
+    p = m.operating_point(blocks_tt, (17 << 16) + 19661)
+    kr = np.array([round(p["kr"] * 256)] * 3)
+    r = m.run_loop([p, p, p], 600, kr, lms=False, dither_phase=np.array([0, 0, 7]), record=("n", "phi"))
+    r0 = m.run_loop([p], 600, kr[:1], lms=False, record=("n", "phi"))
+    assert np.array_equal(r["phi"][:, 0], r0["phi"][:, 0]) and np.array_equal(r["phi"][:, 1], r0["phi"][:, 0])
+    assert not np.array_equal(r["phi"][:, 2], r0["phi"][:, 0])
+
+
 def test_step_response(blocks_tt):
     # a reference advance of 0.05 and of 0.10 UI: the output follows by the same amount (+ = advance), and
     # the RTL-arithmetic loop agrees with the linear transfer H (same latency and gains) within 20 % rms
@@ -363,6 +500,7 @@ def test_bench_prints_every_figure(capsys):
     assert 3 * float(got["sigma_e_ps"]) < float(got["tdc_half_window_ps"])
     assert 0.5 < float(got["bw_min_mhz"]) < float(got["bw_max_mhz"]) < 2.0
     assert float(got["tdc_floor_error_db"]) < 0.5
+    assert math.isfinite(float(got["tdc_floor_inloop_error_db"])) and "tdc_floor_dbc_hz" not in got
 
 
 def test_bench_prints_no_jitter_where_the_loop_leaves_the_tdc(raw_tt, tmp_path, capsys):
@@ -472,8 +610,9 @@ def test_report_prints_jitter_only_where_it_stands():
             "jitter_fd_nominal_ps": 9.9, "sigma_e_ui": 0.02, "sigma_e_ps": 22.0, "tdc_half_window_ps": 116.0,
             "clip_share": 0.0, "jitter_table": {k: 1.0 for k in m.JITTER_SOURCES}, "jitter_gain": 0.7,
             "lms_wander_pct": 0.2, "lms_converged": True, "spur_fcw": 17.0, "spur_hz": 763.0, "spur_unlocked": 0,
-            "tdc_floor_dbc_hz": -103.0, "tdc_floor_formula_dbc_hz": -103.1, "s3_kerr_pct": 1.0,
-            "s3_spur_dbc": -39.0, "spur_by_channel": {}}
+            "tdc_floor_mean_db": 0.1, "tdc_floor_channel_max_db": 0.2, "tdc_floor_inloop_error_db": 0.6,
+            "tdc_floor_inloop_dbc_hz": -103.0, "tdc_floor_formula_dbc_hz": -103.1, "s3_kerr_pct": 1.0,
+            "s3_spur_dbc": -39.0, "spur_by_channel": {}, "tdc_floor_by_channel": {}}
     for order in ((True, False), (False, True)):
         for ok in order:
             out = dict(base)

@@ -73,6 +73,18 @@ def test_loop_latency(tmp_path):
     assert int(lines[0]) == loop_latency_param() == 3
 
 
+def test_wrap_vectors_are_the_benchs(tmp_path):
+    """tests/cases/wrap_update_vectors.txt is what tb_dtc_lms_vectors writes today (make wrap-vectors rewrites it)."""
+    out = tmp_path / "wrap_update_vectors.txt"
+    vvp = tmp_path / "tb.vvp"
+    comp = run(["iverilog", "-g2012", "-o", str(vvp), *map(str, RTL),
+                str(ROOT / "tests" / "rtl" / "tb_dtc_lms_vectors.sv")])
+    assert comp.returncode == 0, comp.stdout + comp.stderr
+    sim = run(["vvp", "-n", str(vvp), f"+vectors={out}"])
+    assert sim.returncode == 0 and re.search(r"^PASS tb_dtc_lms_vectors: \d+ checks$", sim.stdout, re.M), sim.stdout
+    assert out.read_text() == (ROOT / "tests" / "cases" / "wrap_update_vectors.txt").read_text()
+
+
 def test_rtl_lint():
     res = run(["make", "--no-print-directory", "-f", "rtl/rtl.mk", "rtl-lint"])
     assert res.returncode == 0, res.stdout + res.stderr

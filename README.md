@@ -351,7 +351,8 @@ LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
     M1  band search   N_lo,b = floor(256·f32,b/fR), N_hi,b = floor(256·f224,b/fR); K_DCO,b = (N_hi − N_lo)·fR/(256·192);
                       G_b = min(floor(786432/(N_hi − N_lo)), 16383) (UQ10.4)
     M2  SELECT        T = floor(256·FCW); among bands with N_lo ≤ T ≤ N_hi the least |2T − (N_lo + N_hi)| (the lower
-                      on a tie; none: CAL_FAIL); OTW_0 = 512 + floor((T − N_lo)·G_b/256), clamped to 0 … 4095
+                      on a tie; none: CAL_FAIL); OTW_0 = 512 + floor((T16 − 16·N_lo)·G_b/4096), clamped to 0 … 4095,
+                      T16 = floor(4096·FCW): the divider's product as rtl/sequencer.sv starts it (M20's form)
     M3  DCO           f(fine) = f32,b + (fine − 32)·K_DCO,  K_DCO = (f224,b − f32,b)/192
     M4  DTC           delay(D) = t0 + D·Δ + INL(D) (Δ, t0 the least-squares line of the measured codes);
                       K = Tv/Δ, K_R = K·FCW, ρ = τ/Δ, ρ̂ = round(256ρ)/256
@@ -365,13 +366,27 @@ LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
                       rises before; the sampled phase ε_k (DTC transfer, DCO phase ψ_k, the DCO's frequency over the
                       delay, reference noise), the TDC n_k = clamp(floor(4.5 − ε_k·Tv/τ), 0, 8), the detector
                       x = 256·d − rem + ρ̂(n − 4) clipped to ±4ρ̂, φ = (x·inv_k) >> 17; the LMS at rise k+3 and the
-                      wrap update; the divider's results new every 73 cycles; the PI filter, Sigma-Delta and the
-                      DCO's phase ψ_(k+1) = ψ_k + (f(fine_k) − FCW·fR)·T_R + w_k
+                      wrap update (M8f); the divider's results new every 73 cycles; the PI filter, Sigma-Delta and the
+                      DCO's phase ψ_(k+1) = ψ_k + (f(fine_k) − FCW·fR)·T_R + w_k; each lane's dither LFSR may start
+                      at its own phase of the period
+    M8f wrap update   on a held channel (min(f, 1 − f) < 2^−LMS_HOLD_SH), rtl/dtc_lms.sv's: a wrap is a φ_k whose PHRF
+                      is below (f < ½, the low side) or above (the high side) that of the last valid φ, taken when the
+                      4 φ before it are valid and no update runs; Δφ = (Σ φ_k … φ_(k+3) − Σ φ_(k−4) … φ_(k−1)) >>> 2
+                      (Q7.12), m = min(|Δφ|, 4095), δ = (m·K̂_R) >> 13 (the 12 × 20 serial product, from K̂_R before
+                      rise k+6); K̂_R ± δ within 0 … 2^20 − 1, + where (low side ? Δφ > 0 : Δφ < 0); a gap in φ among
+                      φ_(k+1) … φ_(k+3) drops it; the new K̂_R from rise k+18 (φ_k taken at rise k+3, the product's
+                      12 cycles after φ_(k+3)); held channels take no running LMS
     M9  spur          a_m = 2|X_m|/N of 2πψ over N = 65,536 cycles, mean removed; the spur is the largest
                       20·log10(a_m/2) dBc, m ≥ 1; a lane whose ψ strays more than 0.25 UI from its median reads 0 dBc
     M10 LMS           the cycle after which |K̂_R/K_R − 1| stays within 3 % to the end of 40,000 cycles, slowest lane
     M11 TDC floor     L = (2π)²/12·(τ/Tv)²/fR, against the model's in-band floor, the mean over 10 kHz … bw/2 of
-                      (2π)²·S_q/2 with S_q the one-sided Welch spectrum of the quantization error q_k
+                      (2π)²·S_q/2 with S_q the one-sided Welch spectrum of the quantization error q_k, on a known
+                      step: M8d's quantiser at the corner's τ fed a seeded white ε uniform over its unclipped range
+                      (|ε| < 3.5·τ/Tv, n = 1 … 7), 2^18 draws a channel (seed 11 + the channel's index),
+                      q = ε + (τ/Tv)(n − 4); each spur channel with its own Tv and its own bw (M7 at s = 1); the
+                      row's figure is |mean over the channels of 10·log10(floor/L)|, each channel's printed; the
+                      jitter lane's in-loop floor (its q in M8 with device noise, the output's) is printed beside
+                      it as tdc_floor_inloop_error_db, an information figure
     M12 device noise  spectra turned into seeded time sequences, X_m = √(S·fR·N/4)·(a + jb), x = irfft(X)/2π;
                       the DCO's increments w_k from ring and bias scaled by (f_v/f_osc)², the reference's from
                       ref_buf_dtc
@@ -418,8 +433,15 @@ LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
                       jitter_ps is given, so the row reads as not met (design review V19); the row's figure itself
                       is the continuous phase (M14, M14t with sinc⁴)
 
-The spur channels are N ∈ {9, 17} × f ∈ {2^−16, 1/64, 0.3, ½ − 2^−16, 1 − 1/64}, started from K̂ = K(1 ± 1 %), the
-accuracy of DTC_CAL, and read after LMS_GEAR0 + 8,192 cycles; the LMS lanes are the eight channels with
+The spur channels are N ∈ {9, 13, 17} × f ∈ {2^−16, 1/64, 0.3, ½ − 2^−16, 1 − 1/64, 1 − 2^−16} (18 channels), started
+from K̂ = K(1 ± 1 %), the accuracy of DTC_CAL, and read after LMS_GEAR0 + 8,192 cycles. The set holds the
+near-integer fraction from both sides at each end of the range (just above 9 and just below 10, just above 17 and
+just below 18, the range's top) and at N = 13 between them: the wrap update runs on its low side (PHRF rising, f
+just above an integer) and its high side (PHRF falling, f just below one) with opposite signs, and the DTC spans
+K = Tv/Δ steps, which halves from N = 9 to 18 (design review V30). A held channel (2^−16 and 1 − 2^−16) wraps once
+in its 65,536-cycle window, so its spur rests on one draw of the wrap update's TDC and dither error (V18): each is
+run at three phases of the dither LFSR (0, 21,845 and 43,690 cycles; the cycles from reset to TRACK set it), and
+the worst of the six runs (three phases, ±1 %) is the channel's figure. The LMS lanes are the twelve channels with
 min(f, 1 − f) ≥ 2^−7, from ±30 %; jitter is taken at FCW 17.99. Random jitter is an estimate from the simulated
 sensitivities and device noise (`.noise` and the ring's impulse sensitivity), never from a noiseless run. The model
 does not simulate DTC_CAL (it takes its ±1 %) nor ACQUIRE's integer part outside the S1 ramp. The S1 ramp (M19 to
