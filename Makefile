@@ -37,6 +37,9 @@ include rtl/rtl.mk
 #:                        0.5 s (runs/make-times.txt)
 #:   logic-reset          Icarus: pll_top's outputs known after reset (prints unknown_outputs)
 #:                        0.1 s (runs/make-times.txt)
+#:   wrap-vectors         Icarus: tests/cases/wrap_update_vectors.txt, dtc_lms's wrap update on held channels, which
+#:                        tests/test_model.py replays through the model (tests/rtl/tb_dtc_lms_vectors.sv)
+#:                        0.2 s (runs/model-follows-rtl.txt)
 #:   cells                Yosys (read_slang) and ABC on sky130_fd_sc_hd: the logic's cell count
 #:                        18.3 s (runs/make-times.txt)
 #:   rtl-identity REF=c   Icarus and git: the test mode against commit c's logic, recorded in runs/rtl-identity.txt

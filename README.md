@@ -436,17 +436,19 @@ LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
 The spur channels are N ∈ {9, 13, 17} × f ∈ {2^−16, 1/64, 0.3, ½ − 2^−16, 1 − 1/64, 1 − 2^−16} (18 channels), started
 from K̂ = K(1 ± 1 %), the accuracy of DTC_CAL, and read after LMS_GEAR0 + 8,192 cycles. The set holds the
 near-integer fraction from both sides at each end of the range (just above 9 and just below 10, just above 17 and
-just below 18, the range's top) and at N = 13 between them: the wrap update runs on its low side (PHRF rising, f
-just above an integer) and its high side (PHRF falling, f just below one) with opposite signs, and the DTC spans
-K = Tv/Δ steps, which halves from N = 9 to 18 (design review V30). A held channel (2^−16 and 1 − 2^−16) wraps once
-in its 65,536-cycle window, so its spur rests on one draw of the wrap update's TDC and dither error (V18): each is
-run at three phases of the dither LFSR (0, 21,845 and 43,690 cycles; the cycles from reset to TRACK set it), and
-the worst of the six runs (three phases, ±1 %) is the channel's figure. The LMS lanes are the twelve channels with
-min(f, 1 − f) ≥ 2^−7, from ±30 %; jitter is taken at FCW 17.99. Random jitter is an estimate from the simulated
-sensitivities and device noise (`.noise` and the ring's impulse sensitivity), never from a noiseless run. The model
-does not simulate DTC_CAL (it takes its ±1 %) nor ACQUIRE's integer part outside the S1 ramp. The S1 ramp (M19 to
-M22) holds the DTC and TDC at tt, runs neither LMS nor DTC_CAL, and interpolates the band records linearly between
-the two measured extremes (the `drift` bench, section 5.1).
+just below 18, the range's top) and at N = 13 between them: the wrap update runs on its low side (PHRF rising, f just
+above an integer) and its high side (PHRF falling, f just below one) with opposite signs, and the DTC spans K = Tv/Δ
+steps, which halves from N = 9 to 18 (design review V30). A held channel (2^−16 and 1 − 2^−16) wraps once in its
+65,536-cycle window, so its spur rests on one draw of the wrap update's TDC and dither error (V18): each is run at
+three phases of the dither LFSR (0, 21,845 and 43,690 cycles; the cycles from reset to TRACK set it), and the worst
+of the six runs (three phases, ±1 %) is the channel's figure. The LMS lanes are the twelve channels with min(f, 1 −
+f) ≥ 2^−7, from ±30 %; jitter is taken at FCW 17.99. All of them run side by side in one batch of 87 lanes over
+90,112 cycles, which costs about 5 % more than the 39 lanes of the channel set before (the loop's cost is per cycle);
+the model takes 10 to 15 s of CPU a corner on a shared 8-core machine (runs/model-follows-rtl.txt). Random jitter is
+an estimate from the simulated sensitivities and device noise (`.noise` and the ring's impulse sensitivity), never
+from a noiseless run. The model does not simulate DTC_CAL (it takes its ±1 %) nor ACQUIRE's integer part outside the
+S1 ramp. The S1 ramp (M19 to M22) holds the DTC and TDC at tt, runs neither LMS nor DTC_CAL, and interpolates the
+band records linearly between the two measured extremes (the `drift` bench, section 5.1).
 
 ### 4.9 The drawn DTC (layout/dtc.tcl)
 

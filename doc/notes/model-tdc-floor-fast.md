@@ -24,3 +24,13 @@
   - Bring the bias line's noise down (signoff/pending: pll:spec:jitter), so that the row's lane stays inside the
     window at fast.
   - The row stays pending at fast until then.
+
+**Since (design review V20).** The row is now judged on a known step (README 4.8, M11): the loop's own quantiser
+(model.tdc_code) at the corner's TDC step, fed a seeded white phase uniform over its unclipped range, each spur
+channel in its own band, the mean over the 18 channels. On the CI 483d890 blocks it reads 0.0016 / 0.0015 / 0.0015 dB
+at tt / slow / fast, every channel within 0.25 dB; the quantiser at twice the step reads 6.0 dB and at 31.1 ps
+against 29.1 ps 0.58 dB (runs/model-follows-rtl.txt, section 3; tests/test_model.py holds the same known answers on
+the typed tt blocks). The in-loop floor of this note stays printed as tdc_floor_inloop_error_db, an information
+figure: +0.65 / +1.25 / +1.04 dB (runs/model-follows-rtl.txt). The in-loop lane before this change: eight readings in
+signoff/pending's tdc_floor row (CIs of commits 483d890, 8896df8, bbf49ec, 081c736, 453cb9d and 0b78142, design run
+build/M2-model-slow, runs/model-rebuilt-isf.txt) and CI 9c2c366 above, none met at every corner.

@@ -26,3 +26,13 @@ less the mean over the 4 cycles before it. With dither the readings' quantizatio
 averaging 4 against 4 halves its error. Also move K^_R by a quarter of the step, not half. Then several wraps
 average out the rest, and a single wrap moves K^ by at most about 0.4 % at slow. The model's spur case would then
 show the gain.
+
+**Since (the model follows the RTL).** rtl/dtc_lms.sv took the 4-against-4 mean with the half step. The model's M8f
+is now that update as the RTL forms it (model.wrap_update, wrap_schedule: the sums' floor >>> 2, the 12-bit clamp,
+the 12 x 20 product from K^_R before the product starts, the sign rule, a gap dropping the update, K^_R new 15 phi
+after the wrap). tests/test_model.py replays the RTL bench's vectors (tests/cases/wrap_update_vectors.txt,
+tests/rtl/tb_dtc_lms_vectors.sv, `make wrap-vectors`) through it and gets the RTL's K^_R after every rise. On the CI
+483d890 blocks, the old channel set reads -37.9 / -40.6 / -40.0 dBc worst at tt / slow / fast (was -35.0 / -36.5 /
+-34.7 with the one-cycle difference). A quarter step (delta >> 14) reads 0.6 to 0.9 dB better on the worst spur of
+the new channel set (-36.6 / -35.9 / -37.6 against -35.9 / -35.3 / -36.7 dBc); both meet the row (-27) and its
+stretch (-32), so the RTL keeps the half step (runs/model-follows-rtl.txt, section 4).
