@@ -491,7 +491,12 @@ def _printed(out: str) -> dict:
 def test_bench_prints_every_figure(capsys):
     # the typed tt file (noise at the plan's budget): the lane stays inside the TDC and agrees, so jitter_ps stands
     assert modelbench.main(["--blocks", str(TT)]) == 0
-    got = _printed(capsys.readouterr().out)
+    text = capsys.readouterr().out
+    got = _printed(text)
+    n_ch = len(m.SPUR_N) * len(m.SPUR_F)
+    assert len(re.findall(r"^# spur at FCW ", text, re.M)) == n_ch
+    assert len(re.findall(r"^# TDC floor on the known step at FCW ", text, re.M)) == n_ch
+    assert float(got["tdc_floor_error_db"]) == pytest.approx(abs(float(got["tdc_floor_mean_db"])), abs=1e-6)
     for k in ("bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_ps", "spur_dbc", "lms_cycles",
               "tdc_floor_error_db", "jitter_ring_ps", "jitter_tdc_ps", "jitter_sd_ps", "jitter_trunc_ps",
               "jitter_linear_ps", "jitter_td_ps", "sigma_e_ui", "sigma_e_ps", "tdc_half_window_ps", "clip_share"):
