@@ -57,3 +57,4 @@ faster with LOCKED kept, as the logic bench does (tests/test_drift.py).
 
 **Since built (design review V48).** A hop's ACQUIRE form holds until |φ| < 3 TDC steps for 64 readings, with the
 integer rule at ±6 meanwhile (doc/notes/hop-acquire-hold.md). G_b following K_DCO between hops is still not built.
+Three attempts at it, run on a copy of the model, are recorded in doc/notes/drift-gain-attempts.md.
