@@ -126,6 +126,20 @@ SELECT's G_b started ×0.75 or ×1.30 (build/E-scratch/conv3.out).
 - After that the gain wanders with a standard deviation of 2 to 5 %, between 0.93 and 1.15.
 - The ramp moves K_DCO by 40 to 60 % over 400,000 cycles, and the trim follows it.
 
+**With noise in the sample.** The ramp has no device noise, so the trim sees only the TDC's and the Sigma-Delta's
+quantization. As a check on a scratch copy, white phase noise was added to every sample (seeded, 3, 6 and 12 ps
+rms). The results are in the table below, with the noiseless run for comparison; drift_slips is 2 (the cold top)
+in every run.
+
+| sample noise (ps rms) | gain | bw (MHz) |
+|---|---|---|
+| 0 | 0.899 to 1.205 | 0.833 to 1.279 |
+| 3 | 0.907 to 1.163 | 0.843 to 1.211 |
+| 6 | 0.880 to 1.192 | 0.810 to 1.257 |
+| 12 | 0.870 to 1.212 | 0.796 to 1.292 |
+
+The device noise of M12 itself was not run in the ramp.
+
 **Cost: the pilot's residue.**
 - **Jitter.** The output carries the pilot's phase, white at ±1.95·10^−3 UI. That is 2.17 ps rms at 899.5 MHz and
   4.3 ps at 450 MHz. RSS with the CI's jitter at tt (8.38 ps) it gives 8.65 ps, against the row's 15 ps. This is an
