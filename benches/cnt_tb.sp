@@ -1,25 +1,7 @@
-* cnt_tb: counter (cnt_tspc) and retiming flops (retime) at one corner, schematic.
-* CKV comes from a kit buf_4 fed by a pulse source with edges of T/10; STB from a kit buf_2 fed by a
-* pulse source timed as snap times it: on a CKV fall (source edges aligned to the CKV source fall),
-* once every 20 ns. Every rate is a multiple of 50 MHz, so each strobe lands on a CKV fall.
-* The retimed Q[6:0] and REF_LOST each load a kit buf_1 input; the counter outputs load retime (its next stage).
-* The count starts at 94 (.ic on the TSPC state nodes), so every carry, 127 -> 0 included, comes early.
-* Run 1, 900 MHz: 11 strobes (10 count differences); the last is read 10 ns after it.
-* Runs 2..: the rates 1400, 1900, 2400, 2900 MHz, 44 CKV cycles each from the count 94 (every carry of the
-*   7-bit count is exercised), until one fails to count right.
-* The stopped reference (R14, REF_LOST) is benches/retime_tb.sp: its 256 CKV edges at 50 steps a cycle would
-*   double the CPU of this bench.
-* Figures (all from this schematic bench at the corner it runs):
-*   count_errors      strobes of run 1 whose retimed count difference (mod 128) differs from the CKV rises
-*                     (at the counter input) between the same strobes
-*   settle_margin_ps  run 1: least time from the last counter-bit settling (last crossing of 10 % or 90 % of
-*                     VDD by any of Q0..Q6) to the next CKV fall, over every CKV cycle of the counting section,
-*                     and to STB at each strobe (STB rises at a CKV fall, so every cycle stands for a strobe)
-*   p_mw              run 1: mean supply power of cnt_tspc + retime over the counting section (strobes included)
-*   f_max_ok_mhz      highest rate of the set, climbing, that counted right: every cycle's count (sampled at each
-*                     CKV rise) one more than the last, mod 128, and each strobe difference that fits the run
-*                     right (one at 1400 MHz; the 20 ns strobe period is longer than the faster runs); 900 if
-*                     1400 fails
+* ==================================================================================================================
+* cnt_tb.sp: the counter (cnt_tspc) and retime counting at 900 MHz and at stepped rates, at one corner, schematic
+* ==================================================================================================================
+* Stimulus, loads and the figures (count_errors, settle_margin_ps, p_mw, f_max_ok_mhz): README section 4.5.
 
 .param fck = 900e6
 .param tper = {1/fck}
@@ -39,6 +21,9 @@ VS1 sa 0 pulse(0 {vdd} {tds} {tedge} {tedge} 2n 20n {nps})
 VS2 stbin sa 0
 XBST stbin 0 0 vdd vdd stb sky130_fd_sc_hd__buf_2
 
+* the counter and retime: the levels above their leaf cells
+.include spice/cnt_tspc.spice
+.include spice/retime.spice
 XCNT ckv c0 c1 c2 c3 c4 c5 c6 vdut 0 cnt_tspc
 XRT stb ckv c0 c1 c2 c3 c4 c5 c6 r0 r1 r2 r3 r4 r5 r6 rlost vdut 0 retime
 
@@ -55,7 +40,7 @@ XLR rlost 0 0 vdd vdd l7 sky130_fd_sc_hd__buf_1
 .options method=trap
 * the count starts at 94 (S_i = not Q_i: 94 = 1011110b), so that every carry, 127 -> 0 included, comes
 * within 40 cycles of the start of every run
-.ic v(xcnt.s0)={vdd} v(xcnt.s1)=0 v(xcnt.s2)=0 v(xcnt.s3)=0 v(xcnt.s4)=0 v(xcnt.s5)={vdd} v(xcnt.s6)=0
+.ic v(xcnt.xb0.s)={vdd} v(xcnt.xb1.s)=0 v(xcnt.xb2.s)=0 v(xcnt.xb3.s)=0 v(xcnt.xb4.s)=0 v(xcnt.xb5.s)={vdd} v(xcnt.xb6.s)=0
 .tran {tper/50} {tds + (nps - 1)*20n + 10.5n} 0 {tper/50}
 
 .control

@@ -1,15 +1,8 @@
-* dco: sign-off bench of the oscillator (rows dco_low, dco_high, band_overlap), on transistors
-* The bias cell (transistors) feeds the dco through its RC filters (BYP low, bypass open); every band (32) at fine
-* codes 255 and 0, one band step (15 -> 16) timed to 150 ns, then one start of the whole thing from a supply ramp
-* (BYP high, as in WAIT_BIAS). Band and fine bits, EN and BYP reach the cells through kit buf_2 cells fed by
-* sources; CKV is loaded by a kit inv_4 input and 20 fF (the counter, snap and out_buf later).
-* Sweep runs start from the DC operating point, which the bias reaches through its own start-up; .ic holds one
-* ring node (not a bias node) low at t = 0 as the ring's kick, and the rails where the previous run ended.
-* Frequency: CKV rises 2 to 4 (the rails start settled, see .ic), step <= 1/50 of the previous, faster run's period.
-* Prints: f_bBB_f255_mhz, f_bBB_f000_mhz and kdco_bBB_khz per band; f_low_mhz, f_high_mhz, overlap_min; p_mw (DCO
-* supply at the run nearest 900 MHz) with f_p_mhz; bandstep_f_mhz, bandstep_drift_ppm, bandstep_settle_ns,
-* vsn_min_v, dac_vdsat_v, dac_vbd_v (no rows); ramp_started, ramp_t_start_us. A band or the ramp start that
-* fails to oscillate prints f_high_mhz = 0, f_low_mhz = 99999 and overlap_min = 0.
+* ==================================================================================================================
+* dco.sp: sign-off bench of the oscillator (rows dco_low, dco_high, band_overlap), on transistors
+* ==================================================================================================================
+* Stimulus, loads and the figures (every band's codes and gain, the band step, the supply-ramp start): README
+* section 4.5.
 
 .param vs0 = {vdd}
 .param tramp = 1u

@@ -1,9 +1,7 @@
-* out_buf bench: CKV from a kit buf_2 fed by a 50 % pulse with 80 ps edges, at 900 MHz and at 450 MHz.
-* Each frequency has its own out_buf (ports CKV EN CLKOUT VDD VSS) and its own supply; CLKOUT loads 0.5 pF
-* (clock tree) and 0.1 pF (its wire). EN comes from a kit buf_2: high from the start, low at 24 ns.
-* Prints: duty_900_pct, duty_450_pct (at 50 %: high time of one cycle over the mean period of four), t_rise_ps (CLKOUT
-* 10-90 % at 900 MHz), p_mw (out_buf supply at 900 MHz, eight cycles), en_low_max_mv (highest CLKOUT of
-* either out_buf from 1.5 ns after EN falls).
+* ==================================================================================================================
+* out_buf_tb.sp: the output buffer at 900 and 450 MHz into the clock tree's load, and with EN low, schematic
+* ==================================================================================================================
+* Stimulus, loads and the figures (duty_900_pct, duty_450_pct, t_rise_ps, p_mw, en_low_max_mv): README section 4.5.
 
 .param t9={1/900e6} t4={1/450e6} te=80p
 vdd9 vdd9 0 {vdd}

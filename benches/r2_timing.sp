@@ -1,38 +1,8 @@
-* r2_timing: count-capture timing from the reference to the logic's capture registers (design review R2),
-* schematic. ref_buf, snap, cnt_tspc, retime and snap's next stage tdc_align are transistors (their xschem
-* netlists); the logic side is kit std cells, connected as spice/pll_analog.spice connects them.
-*   REFIN    50 MHz from 50 ohm, 200 ps (10-90 %) edges, 45 % duty (R2's worst case) -> ref_buf.
-*   CLK_REF  -> a kit clkbuf_4 -> the clock of seven kit dfxtp_1: they stand for the logic's capture registers.
-*   FREF_DLY from a kit buf_2 (the DTC's last stage) fed by a PWL that rises a set delay after each REFIN rise
-*            and stays high 6 ns (the DTC's output pulse). Reference cycle 0 settles the state that the
-*            operating point left in the flops (delay at mid range) and is not measured; cycles 1..16 alternate
-*            the two ends of the DTC's range at the corner (1..8 start at the low end, 9..16 at the high end,
-*            so that each end meets all eight CKV phases); cycle 17 takes the middle of the range.
-*            Range: slow (VDD < 1.75 V) 1.0 to 9.5 ns, fast (VDD > 1.85 V) 0.8 to 5.0 ns, tt 0.9 to 6.5 ns
-*            (t_dtc0 to t_dtc0 + 255 steps: about 1.4 to 9 ns at slow, 1.1 to 4.2 ns at fast, with margin).
-*   CKV      from a kit buf_4 (the DCO's output buffer) fed by a pulse with 100 ps edges, two runs (alterparam):
-*            443.75 MHz = 50 MHz * (9 - 1/8), the phase against the reference steps -1/8 of a CKV period a
-*            cycle, and 268.75 MHz = 50 MHz * (5 + 3/8) for the band search (the lowest band), +3/8 a cycle;
-*            both sit below 450 and 270 MHz, the slower side for setup. Each run sweeps one CKV period in 8 cycles.
-*            The band search keeps D = 0; its run still takes the whole delay range, which covers it.
-*   snap makes STB (its START and CKG into tdc_align, loaded as by the TDC line); cnt_tspc counts CKV;
-*   retime captures on STB; its Q[6:0] each reach a dfxtp_1 D through a kit buf_1 (the logic's input stage),
-*   REF_LOST loads a kit buf_1. Wire estimates as in pll_analog (CKV 15 fF, FREF_DLY, STB 5 fF, START, CKG 3 fF),
-*   plus 5 fF of route on each count bit into the logic and 10 fF on the capture clock.
-* Figures, worst over both runs and every measured cycle (edges at VDD/2, interpolated between time points):
-*   setup_margin_ns    least (CLK_REF rise at the flops' CLK - last change of any count bit at a flop's D before
-*                      it, after the previous CLK_REF rise); compare with capture-to-clock >= 1.5 ns (R2)
-*   hold_margin_ns     least (first change of a count bit at D after a CLK_REF rise at CLK - that rise);
-*                      compare with >= 0.3 ns (R2)
-*   count_errors       cycles k = 2..17 whose captured count (the flops' Q after the clock that follows cycle k,
-*                      so cycle k's strobe) minus cycle k-1's, mod 128, differs from the CKV rises at the counter
-*                      input between the two cycles' strobes (a cycle's strobe: the first STB rise after its REFIN
-*                      rise); plus reference cycles 1..17 with other than one STB rise
-*   stb_after_fref_ns  latest STB rise (at retime's input) after its cycle's REFIN rise (at ref_buf's input)
-* Not modelled: the logic's clock tree (its insertion delay adds to the capture clock: more setup, less hold),
-* the DTC itself (FREF_DLY is a PWL through a kit buffer), the DCO's own jitter.
-* The CKV phase is sampled on a grid of Tv/8, so each worst case is found to within Tv/8 (0.28 ns at 443.75 MHz,
-* 0.47 ns at 268.75 MHz). CPU of one run (both CKV rates, one thread): 763 s at slow, 736 s at fast.
+* ==================================================================================================================
+* r2_timing.sp: count-capture timing from the reference to the logic's capture registers (design review R2)
+* ==================================================================================================================
+* Stimulus, loads and the figures (setup_margin_ns, hold_margin_ns, count_errors, stb_after_fref_ns): README
+* section 4.5. CPU of one run (both CKV rates, one thread): 763 s at slow, 736 s at fast (runs/cpu-slow.txt).
 
 .param per=20n t0=2n tr=250p
 * PULSE edges are 0-100 %: 250 ps gives 200 ps 10-90 %; 45 % duty at 50 %: high for pw + tr
@@ -124,6 +94,9 @@ CSP sp 0 10f
 CSN sn 0 10f
 CCI cki 0 40f
 
+* the counter and retime: the levels above their leaf cells
+.include spice/cnt_tspc.spice
+.include spice/retime.spice
 XCNT ckv n0 n1 n2 n3 n4 n5 n6 vdd 0 cnt_tspc
 XRET stb ckv n0 n1 n2 n3 n4 n5 n6 q0 q1 q2 q3 q4 q5 q6 rlost vdd 0 retime
 

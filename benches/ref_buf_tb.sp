@@ -1,10 +1,7 @@
-* ref_buf bench: the 50 MHz reference from 50 ohm with 200 ps (10-90 %) edges, at 45 % and at 55 % duty.
-* Each duty has its own ref_buf (ports REFIN FREF_P CLK_REF EN VDD VSS) and its own supply; FREF_P loads a kit
-* inv_2 input and 10 fF (the DTC line's first stage until it exists), CLK_REF a kit clkbuf_4 input and 20 fF.
-* EN comes from a kit buf_2; it goes low at 115 ns, after the sixth reference cycle, and stays low for the last two.
-* Prints: fref_p_width_ns (45 % first, then 55 %), t_fref_p_ns and t_clk_ref_ns (from the REFIN rise at 50 %
-* to the output rise at 50 %, 45 % duty), p_mw (45 % duty, three cycles), en_low_max_mv (highest FREF_P or
-* CLK_REF of either ref_buf while EN is low).
+* ==================================================================================================================
+* ref_buf_tb.sp: the reference buffer at 45 % and 55 % duty, and with EN low, at one corner, schematic
+* ==================================================================================================================
+* Stimulus, loads and the figures (fref_p_width_ns, t_fref_p_ns, t_clk_ref_ns, p_mw, en_low_max_mv): README section 4.5.
 
 .param per=20n tr=250p
 * PULSE edges are 0-100 %: 250 ps gives 200 ps 10-90 %. High time at 50 % = pw + tr.

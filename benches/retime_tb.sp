@@ -1,11 +1,7 @@
-* retime_tb: a stopped reference (R14) on cnt_tspc + retime at one corner, schematic.
-* CKV at 900 MHz from a kit buf_4 fed by a pulse source with T/10 edges; STB from a kit buf_2 fed by pulse
-* sources timed on CKV falls (as snap times it), each 0.4 ns wide: two strobes 20 ns apart, then none for
-* 300 ns (270 CKV edges, more than 256), then one more. Retimed Q[6:0] and REF_LOST each load a kit buf_1 input.
-* Figures (this schematic bench, at the corner it runs):
-*   ref_lost_edges    CKV rises (at the counter input) from the last strobe before the stop to the REF_LOST rise;
-*                     -1 if REF_LOST rose while strobes still came, 0 if it never rose
-*   ref_lost_clears   1 if REF_LOST was high 0.2 ns before the next strobe and low 2 ns after it
+* ==================================================================================================================
+* retime_tb.sp: a stopped reference (design review R14) on cnt_tspc and retime at one corner, schematic
+* ==================================================================================================================
+* Stimulus, loads and the figures (ref_lost_edges, ref_lost_clears): README section 4.5.
 
 .param fck = 900e6
 .param tper = {1/fck}
@@ -28,6 +24,9 @@ VS1 sa 0 pulse(0 {vdd} {tds} {tedge} {tedge} {tw} 20n {nps})
 VS2 stbin sa pulse(0 {vdd} {tds2} {tedge} {tedge} {tw} 1 1)
 XBST stbin 0 0 vdd vdd stb sky130_fd_sc_hd__buf_2
 
+* the counter and retime: the levels above their leaf cells
+.include spice/cnt_tspc.spice
+.include spice/retime.spice
 XCNT ckv c0 c1 c2 c3 c4 c5 c6 vdut 0 cnt_tspc
 XRT stb ckv c0 c1 c2 c3 c4 c5 c6 r0 r1 r2 r3 r4 r5 r6 rlost vdut 0 retime
 

@@ -1,15 +1,7 @@
-* snap bench: the clock gate that picks one CKV edge a reference cycle (xschem/snap.sch).
-* Two snaps, one with CKV at 903.1 MHz (= 18 + 1/16 times 50 MHz) and one at 453.1 MHz (9 + 1/16): each reference
-* cycle the CKV phase against FREF_DLY moves by 1/16 of a CKV period, so 16 cycles sweep the phases 69 ps and
-* 138 ps apart. The first of the 17 reference cycles clears the state that the operating point left in the flops
-* (at slow one snap started with its START flop set) and is not counted. FREF_DLY: 50 MHz, high 5 ns, from a kit buf_2 fed by a pulse with 100 ps edges (as the DTC's last
-* stage); CKV from a kit buf_4 fed by a pulse with 100 ps edges (the DCO's output buffer). Loads: START and CKG
-* into the TDC's input stage tdc_align (its outputs loaded as by the line: 10 fF on SP and SN, 40 fF on CKI), STB
-* into a kit buf_4 (the retime strobe buffer) and 10 fF of route. Each snap has its own supply.
-* Prints: ckg_per_cycle_min, ckg_per_cycle_max (CKG rises in each reference cycle, both snaps), t_arm_ps (least
-* delay from the FREF_DLY rise to the CKV rise that CKG took, both snaps; its phase-step bracket is echoed as
-* text), t_stb_ns (longest FREF_DLY rise to STB rise), p_mw (the higher snap supply power over the whole run).
-* Edges are taken at VDD/2, interpolated between time points.
+* ==================================================================================================================
+* snap_tb.sp: the clock gate that picks one CKV edge a reference cycle (xschem/snap.sch), at two CKV rates
+* ==================================================================================================================
+* Stimulus, loads and the figures (ckg_per_cycle_min/_max, t_arm_ps, t_stb_ns, p_mw): README section 4.5.
 
 .param per=20n t0=10n ncyc=17
 .param tv9={per/(18+1/16)} tv4={per/(9+1/16)}

@@ -1,12 +1,7 @@
-* tdc bench: the clock-gated 8-stage TDC (spice/tdc.spice) swept across its window in 4 ps steps in one transient.
-* START and CKG each come from a kit buf_2 (as they leave snap) fed by a pulse source with 100 ps edges; the CKG
-* source has a period 4 ps longer than START's, so the START-to-CKG delay D grows by 4 ps a cycle from -120 ps to +316 ps
-* (D is the delay between the two buf_2 inputs, the outputs of snap's twin flops). One cycle a 50 MHz reference
-* period (20 ns), so the supply power is that of the PLL in use. Each Q loads a kit buf_1 input (the logic).
-* Decoded 12 ns after each START rise: n = number of ones, a bubble is any code that is not 1..10..0.
-* Prints: step_ps (least-squares slope of the 8 code transitions against code), window_ps (first to last
-* transition plus one step: the 8 steps between the centres of codes 0 and 8), bubbles, offset_ps (D at the
-* centre of code 4), p_mw (TDC supply alone, averaged over the whole sweep).
+* ==================================================================================================================
+* tdc_tb.sp: the clock-gated 8-stage TDC (spice/tdc.spice) swept across its window in 4 ps steps in one transient
+* ==================================================================================================================
+* Stimulus, loads and the figures (step_ps, window_ps, bubbles, offset_ps, p_mw): README section 4.5.
 
 .include spice/tdc.spice
 

@@ -1,6 +1,6 @@
-# ==============================================================================
+# ==============================================================================================================
 # dtc_mux.tcl: Magic layout of the DTC tap select (xschem/dtc_mux.sch)
-# ==============================================================================
+# ==============================================================================================================
 # Call `dtc_mux` in a Magic session with sky130A loaded; the caller saves.
 # Units um, origin at the lower-left corner; tap column i spans i*3.6 .. (i+1)*3.6.
 # Rows from the bottom: tap inverters, level 1, level 2, RE2/RO2, level 3,

@@ -37,7 +37,9 @@ FCW = FCW_WORD / 65536.0
 STEP_UI = 0.05                     # the reference phase steps of the loop bench (design review V4)
 
 # Cells that a deck builds on: the hand-written levels above the leaf cells.
-LEVELS = ["spice/dco.spice", "spice/dtc.spice", "spice/tdc.spice", "spice/pll_analog.spice"]
+LEVELS = ["spice/dco.spice", "spice/dtc.spice", "spice/tdc.spice", "spice/cnt_tspc.spice", "spice/retime.spice",
+          "spice/pll_analog.spice"]
+CNT_LEVELS = ["spice/cnt_tspc.spice", "spice/retime.spice"]   # the counter and retime over their leaves
 DTC_WIRES = "spice/dtc_wires.spice"   # the estimated wire loads that left the DTC's leaf schematics (V36)
 BEHAVIOURAL = ["spice/behav/dco_beh.spice", "spice/behav/cnt_beh.spice"]
 KIT_STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
@@ -867,11 +869,11 @@ def measure_cnt(env: dict, f_ckv: float, name: str = "cal_cnt") -> dict:
             f"cl CKV 0 {CNT_CAL_CKV_LOAD:.3e}\n"
             f"xc CKV {n} VDD 0 cnt_tspc\n"
             f"xr 0 CKV {n} " + " ".join(f"R{i}" for i in range(7)) + " RL VDD 0 retime\n"
-            ".ic " + " ".join(f"v(xc.s{i})={0 if (CNT_CAL_START >> i) & 1 else vdd}" for i in range(7)) + "\n")
+            ".ic " + " ".join(f"v(xc.xb{i}.s)={0 if (CNT_CAL_START >> i) & 1 else vdd}" for i in range(7)) + "\n")
     tstop = t1 + 2.7 * tper
     save = "v(CKV) " + " ".join(f"v(N{i})" for i in range(7))
     deck = (f"* counter calibration of the settling run at {env['SIGNOFF_CORNER']}\n"
-            + includes(env, [], name, body) + body
+            + includes(env, CNT_LEVELS, name, body) + body
             + ".options method=trap klu\n"
             + f".tran 2p {tstop:.4e} 0 {tper / 100:.4e}\n"
             + ".control\nset num_threads=1\nrun\n"

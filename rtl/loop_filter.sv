@@ -1,7 +1,7 @@
 // =====================================================================================================
 // loop_filter: type-II PI filter of the phase error in absolute form, giving the fine tuning word OTW
 // =====================================================================================================
-// equations, formats and timing: doc/notes/rtl-loop-datapath.md (the datasheet's section on the loop)
+// equations, formats and timing: README section 4.3
 `timescale 1ns/1ps
 `default_nettype none
 module loop_filter import pll_pkg::*; (

@@ -2,7 +2,7 @@
 // phase_acc: the reference phase accumulator R_R, the DTC prediction D and its dither, and the DTC code's
 // output flop (the sequence's codes enter it through ovr)
 // =====================================================================================================
-// equations, formats and pipeline: doc/notes/rtl-loop-datapath.md (the datasheet's section on the prediction)
+// equations, formats and pipeline: README section 4.1
 `timescale 1ns/1ps
 `default_nettype none
 module phase_acc import pll_pkg::*; (

@@ -1,7 +1,7 @@
 // =====================================================================================================
 // phase_det: captures the TDC and the edge count of cycle k and forms the phase error phi in UI
 // =====================================================================================================
-// equations, signs and pipeline: doc/notes/rtl-loop-datapath.md (the datasheet's section on the phase detector)
+// equations, signs and pipeline: README section 4.2
 `timescale 1ns/1ps
 `default_nettype none
 module phase_det import pll_pkg::*; (

@@ -1,4 +1,6 @@
-# rtl/rtl.mk: build targets of the control logic, included by the main Makefile.
+# ==============================================================================================================
+# rtl/rtl.mk: build targets of the control logic, included by the main Makefile
+# ==============================================================================================================
 #   make cosim     $(BUILD)/cosim/pll_cosim.so, the logic as a d_cosim model (Verilator through
 #                  ngspice's vlnggen script), for benches/logic_cosim.sp and the loop deck
 #   make rtl-lint  verilator --lint-only -Wall on the logic sources (pll_cosim, pll_ctrl, pll_top)

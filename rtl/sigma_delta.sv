@@ -2,7 +2,7 @@
 // sigma_delta: first-order Sigma-Delta at fR on the 12 fraction bits of OTW (UQ8.12), and the fine code's
 // output flop (the sequence's codes enter it through ovr)
 // =====================================================================================================
-// equations and timing: doc/notes/rtl-loop-datapath.md
+// equations and timing: README section 4.3
 `timescale 1ns/1ps
 `default_nettype none
 module sigma_delta import pll_pkg::*; (

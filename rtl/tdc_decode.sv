@@ -1,6 +1,8 @@
-// tdc_decode: bubble-tolerant decode of the 8-stage thermometer tdc_q[7:0] to n = 0..8.
-// n is the count of ones, so a bubble (a 0 inside the run of 1s, or a stray 1) moves n by at most
-// the bubble's own weight instead of by the position of the first transition.
+// =====================================================================================================
+// tdc_decode: bubble-tolerant decode of the 8-stage thermometer tdc_q[7:0] to n = 0..8 (the count of ones)
+// =====================================================================================================
+// A bubble (a 0 inside the run of 1s, or a stray 1) moves n by at most its own weight, not by the position of
+// the first transition. The decode in the loop: README section 4.2.
 `timescale 1ns/1ps
 `default_nettype none
 module tdc_decode (

@@ -1,4 +1,6 @@
-* dco: the digitally controlled oscillator, one level above its three leaf cells (xschem/dco_ring, dco_bank, dco_dac).
+* ==================================================================================================================
+* dco.spice: the digitally controlled oscillator, one level above its leaf cells (xschem/dco_ring, dco_bank, dco_dac)
+* ==================================================================================================================
 * B4..B0: band code (binary, B = 1 adds a bank unit, so a higher code is a lower frequency).
 * F7..F0: fine code (binary, F = 1 adds a DAC unit of starving current, so a higher code is a higher frequency).
 * B and F come from the logic through kit std-cell buffers; VBN and VBP come from the bias cell's RC filters.

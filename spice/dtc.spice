@@ -1,14 +1,11 @@
-* dtc: the digital-to-time converter of maaedgepredictclock (edge prediction: the reference is delayed by D steps).
-* FREF_P (ref_buf's pulse, rises with the reference, high ~6 ns) runs down a 64-tap buffer line (dtc_line), gated in
-* four segments of 16 so that its edges stop in the segment past taps j+1..j+4; each tap has its own inverter into
-* two balanced 32:1 TG trees, re-buffered every two levels (dtc_mux), which pick taps j and j+1 of code = 4j + k;
-* four tri-state slices (dtc_fine) put k/4 of a tap between them and buffer the result to FREF_DLY (into snap).
-* dtc_latch holds code[7:0] (C7..C0, from the logic through kit buffers) closed from FREF_P's rise until LAST (the
-* OR of the segment ends) has fallen, i.e. the line is quiet, then decodes it into tap, slice and segment selects.
-* Delay(code) = t_dtc0 + code * step at FREF_P's rising edge; codes 252..255 all give 252 (no tap 64 to interpolate).
-* Levels above the leaf cells are this hand-written SPICE; the leaf cells are xschem/dtc_*.sch. No cell has more
-* than 99 ports: ngspice 45 leaves the last ports of a larger subcircuit unconnected (doc/notes/dtc-port-limit.md).
-*
+* ==================================================================================================================
+* dtc.spice: the digital-to-time converter, one level above its leaf cells (xschem/dtc_line, dtc_mux, dtc_fine,
+* dtc_latch)
+* ==================================================================================================================
+* FREF_P runs down the 64-tap line; the tap select picks taps j and j+1 of code = 4j + k, the fine segment puts k/4
+* of a tap between them into FREF_DLY; the latch holds the code while the line runs. Function, transfer and timing:
+* README section 4.7. No cell has more than 99 ports: ngspice 45 leaves the last ports of a larger subcircuit
+* unconnected (doc/notes/dtc-port-limit.md).
 * Ports: FREF_P C0 C1 C2 C3 C4 C5 C6 C7 FREF_DLY VDD VSS
 .subckt dtc FREF_P C0 C1 C2 C3 C4 C5 C6 C7 FREF_DLY VDD VSS
 * coarse line: taps T0..T63, segment enables EN3..EN1, line-quiet sense LAST

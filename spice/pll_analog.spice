@@ -1,6 +1,8 @@
-* pll_analog: every analog block of maaedgepredictclock, as transistors, with the kit std-cell buffers at the
-* boundary to the logic. Hand-written; the leaf cells are the xschem netlists (build/sch), the middle levels are
-* spice/dco.spice, spice/dtc.spice and spice/tdc.spice (.included by the decks).
+* ==================================================================================================================
+* pll_analog.spice: every analog block as transistors, with the kit std-cell buffers at the boundary to the logic
+* ==================================================================================================================
+* The leaf cells are the xschem netlists (build/sch); the levels between are spice/dco.spice, dtc.spice, tdc.spice,
+* cnt_tspc.spice and retime.spice (.included by the decks).
 *   REFIN        50 MHz reference (a bench drives it from 50 ohm)
 *   EN           enable of bias and reference buffer, from the logic
 *   BYP          the bias filter's resistor bypass, from the logic (high in WAIT_BIAS only)

@@ -1,8 +1,9 @@
-* tdc: the clock-gated 8-stage TDC (hand-written level above the leaf cells tdc_align, tdc_stage, tdc_saff).
-* START runs along 8 differential stages; at the CKG rise each SAFF k samples stage k (Y_k against YB_k), and its
-* NOR latch holds Q_k until the next CKG. Q[7:0] is a thermometer code: n = number of ones = how many stages START
-* had passed, n = 4 at the middle of the window. Nothing toggles between START/CKG events (clock-gated by snap).
-* Each Q drives a kit std-cell input in the logic (the benches load it so).
+* ==================================================================================================================
+* tdc.spice: the clock-gated 8-stage TDC, one level above its leaf cells (xschem/tdc_align, tdc_stage, tdc_saff)
+* ==================================================================================================================
+* START runs along 8 differential stages; at the CKG rise each SAFF k samples stage k, and Q[7:0] holds the
+* thermometer code (n = number of ones, n = 4 at the middle of the window) until the next CKG. Nothing toggles
+* between START/CKG events (clock-gated by snap). Each Q drives a kit std-cell input in the logic.
 * Ports: START CKG Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
 .subckt tdc START CKG Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
 * edge aligner: START -> complementary SP/SN, CKG -> SAFF clock CKI

@@ -1,4 +1,6 @@
-* cnt_beh: behavioural 7-bit counter of CKV rises for the settling run (settle bench) only, never in the IP.
+* ==================================================================================================================
+* cnt_beh.spice: behavioural 7-bit counter of CKV rises for the settling run (settle bench) only, never in the IP
+* ==================================================================================================================
 * Same ports as the transistor cnt_tspc, and its structure: synchronous, every bit one clock-to-output after the
 * CKV rise (no ripple). The settle bench fits each bit to cnt_tspc at the corner and the target frequency
 * (loopbench.measure_cnt): rdI/fdI its rising/falling delay from CKV's VDD/2 to its own, reI/feI its 20-80 %

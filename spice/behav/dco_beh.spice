@@ -1,10 +1,11 @@
-* dco_beh: behavioural oscillator for the settling run (settle bench) and the all-behavioural loop only, never
-* in the IP. Same ports as spice/dco.spice. An XSPICE controlled digital oscillator (d_osc, exact event times,
-* no integration error) whose frequency is a line in the fine code:
-*   f = f0 + kf * fine,   fine = sum(2^i * F_i)   (F_i read against VDD/2)
-* f0 and kf are fitted by the settle bench to the transistor DCO's own measurement of the band in use at the
-* corner (the band inputs are not modelled: the settling run holds the band). A kit std-cell buffer drives CKV,
-* so the next stages see a real edge.
+* ==================================================================================================================
+* dco_beh.spice: behavioural oscillator for the settling run and the all-behavioural loop only, never in the IP
+* ==================================================================================================================
+* Same ports as spice/dco.spice. An XSPICE controlled digital oscillator (d_osc, exact event times, no integration
+* error) whose frequency is a line in the fine code, f = f0 + kf * fine, fine = sum(2^i * F_i) (F_i read against
+* VDD/2); f0 and kf are fitted by the settle bench to the transistor DCO's measurement of the band in use at the
+* corner (the band inputs are not modelled: the settling run holds the band). A kit std-cell buffer drives CKV, so
+* the next stages see a real edge.
 .subckt dco_beh B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 VBN VBP CKV VDD VSS f0=900e6 kf=400e3
 Bfine nfine VSS V = (V(F0,VSS)>V(VDD,VSS)/2)*1 + (V(F1,VSS)>V(VDD,VSS)/2)*2 + (V(F2,VSS)>V(VDD,VSS)/2)*4
 + + (V(F3,VSS)>V(VDD,VSS)/2)*8 + (V(F4,VSS)>V(VDD,VSS)/2)*16 + (V(F5,VSS)>V(VDD,VSS)/2)*32

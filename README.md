@@ -161,9 +161,13 @@ prediction is then off by less than 2^−12·K̂ + 2^−6 steps (0.07 step at K�
 error that the TDC reads like DTC INL; D and rem come from the same product, so rem is exact for the D that was
 sent. d_k is seeded pseudo-random dither: a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1) advanced
 four bits a cycle; mode 1 gives d = b0 − b1 in {−1, 0, +1}, mode 2 gives d = b0 + b1 − b2 − b3 in {−2 … +2}.
-The accumulator runs two cycles ahead: after rise j it holds R_R of cycle j+2; stage 1 then holds D, rem, d and
-R_R,I of cycle j+1 (dtc_code drives the DTC latch, which takes it in the quiet window before FREF rise j+1), and
-stage 2 those of cycle j, whose TDC and count the phase detector captures at rise j+1.
+The accumulator runs two cycles ahead, one register stage for each cycle of look-ahead: after rise j it holds R_R
+of cycle j+2 (and 1 − PHRF, registered with R_R from the accumulator's next value, so that the product is the one
+product of its stage); stage 1 then holds D, rem, d and R_R,I of cycle j+1 (dtc_code drives the DTC latch, which
+takes it in the quiet window before FREF rise j+1), and stage 2 those of cycle j, whose TDC and count the phase
+detector captures at rise j+1. D is clamped but rem and d are not corrected for a clamp: the DTC range (R11) keeps a
+valid configuration off the clamp. Out of ACQUIRE and TRACK the dtc_code flop takes the sequence's code instead
+(DTC_CAL's alternation, else 0; doc/notes/rtl-codes-from-flops.md).
 
 ### 4.2 Phase detector (rtl/phase_det.sv)
 
@@ -177,7 +181,22 @@ lower, and so a more positive φ: positive φ means CKV lags. Division by K̂ is
 inv_k = round(2^21/K̂). The TRACK clip is applied to the numerator in steps before the multiply. On the first
 valid capture in ACQUIRE the integer difference e = R_R,I + 1 − R_V is stored, and from then on R_R,I less it
 stands for R_R,I: R_R,I is loaded from R_V, so the integer error starts at 0 (design review R6). The capture
-registers take cycle k at rise k+1 and φ is registered at rise k+2.
+registers take cycle k at rise k+1 and φ is registered at rise k+2. With slip_sign in TRACK an integer part other
+than 0 reads full scale on its own side (R1).
+
+Each path holds one product: x·inv_k = (d·256 − rem)·inv_k + (n − 4)·(ρ̂·inv_k), x = d − rem + ρ̂·(n − 4) in DTC
+steps, bit for bit the product of the first loop. The stages are these.
+
+- At the capture (rise k+1) the register takes the raw words, the TDC count n decoded from the thermometer (the input
+  is stable 10 ns before the rise; rtl/tdc_decode.sv counts the ones, so a bubble moves n by its own weight only),
+  x0 = d·256 − rem and the first product p0 = x0·inv_k (rem and d come from phase_acc's stage-2 flops).
+- ρ̂·inv_k is registered every cycle (ρ̂ and inv_k are static: the product of a change is in use one rise later, with
+  the same inv_k as p0), and 3ρ̂·inv_k, the sum of it and its double, one rise after it.
+- At rise k+2, (n − 4)·ρ̂·inv_k is a choice of 0 to 4 times ρ̂·inv_k (two of them shifts, one the registered triple),
+  added to or taken from p0 (Q.29 UI). The TRACK clip is decided on x = x0 + (n − 4)·ρ̂ itself, in DTC steps
+  (14 bits), beside that sum, and selects ±4ρ̂·inv_k; clip(x)·inv_k = clip(x·inv_k) as inv_k > 0.
+- φ is Q7.12 (the sum >>> 17); phi_lf, the loop filter's input, is φ limited to ±8 UI (Q3.12) and 0 when the cycle
+  is not valid, registered in the same flop stage.
 
 ### 4.3 Loop filter, Sigma-Delta and latency (rtl/loop_filter.sv, rtl/sigma_delta.sv)
 
@@ -191,8 +210,35 @@ holds one product: A (UQ11.12) and the filter's copy of G_b (UQ10.4) are registe
 (Q3.16 UI, limited to ±8 UI) with S, and A·φ + G_b·T from flops go into one adder. Formats: φ Q3.12 UI (limited to
 ±8 UI by the phase detector); S Q15.12 UI, saturating; α UQ0.6; β = 2^−β_sh; OTW UQ8.12, clamped to 0 … 255 +
 4095/4096, all 12 fraction bits into the Sigma-Delta (what is still dropped is under 0.003 LSB at G_b = 118 against
-the 1/16 LSB before). S holds while the previous OTW sat on a rail and φ pushes further into it. Equations,
-truncations and timing: doc/notes/rtl-loop-datapath.md.
+the 1/16 LSB before). S holds while the previous OTW sat on a rail and φ pushes further into it. The filter's words
+are given in the table below.
+
+| word | format | formed |
+|---|---|---|
+| φ (phi_lf) | Q3.12 UI, 16 b | phase_det's flop |
+| G_b | UQ10.4, 14 b | register (test mode) or the sequencer; copied into the filter every cycle |
+| A | UQ11.12, 23 b | (α·G_b)·4 + (G_b·2^8) >> β_sh, registered every cycle (a 6 × 14 product) |
+| S | Q15.12 UI, 28 b, saturating | S_k = S_(k−1) + φ_k, held on the rails (anti-windup) |
+| T | Q3.16 UI, 20 b, limited to ±8 UI | S_k >>> β_sh, registered with S_k |
+| OTW | UQ8.12, 20 b | OTW_0·2^8 + (A·φ) >>> 12 + (G_b·T) >>> 8, clamped to 0 … 255 + 4095/4096 |
+
+The capture is at rise k+1, φ at rise k+2, and A·φ_k + G_b·T_k, the clamp and the Sigma-Delta lie between rise k+2
+and rise k+3, where the fine flop takes the code; a change of α, β or G_b reaches A and the filter's G_b one rise
+later. What is dropped, in fine LSB: in A, β·G_b below 2^−12 LSB/UI (β_sh > 8), under 2^−12·|φ| ≤ 0.002 LSB on the
+proportional term only; in T, S·β below 2^−16 UI, under G_b·2^−16 (0.0018 LSB at G_b = 118, 0.0156 LSB at the
+register's 1024); the two products to Q.12, under 2·2^−12 = 0.0005 LSB. By the same scaling as V29's 1.16 ps at gain
+0.70 for the 1/16 LSB dropped before, the 0.003 LSB is about 0.05 ps (an estimate, not a run). The arithmetic differs
+from the first loop's only on the rails or below 2^−12 LSB: the limit of ±8 UI is on T and on φ, not on their sum;
+on a rail with φ pushing outward S holds while A still carries β·φ_k; the rail is at 255 + 4095/4096 rather than
+255 + 15/16.
+
+The Sigma-Delta is first order at fR: the mean of fine is OTW for OTW below 255, and only the first-order shaped
+error reaches the DCO. The loop filter adds acc_(k−1) into its own sum as a fourth term (sd_sum = OTW_k + acc_(k−1)),
+so the carry is that sum's bit 12 and fine its bits 19:12, with no adder after the clamp; on a rail fine is 255 or 0
+and acc takes acc + 4095 or acc (the clamped OTW's fraction). The preload clears acc and gives OTW_0's integer part;
+the hold bit (loop open) runs the Sigma-Delta on OTW_0. The fine flop is the code that faces the DCO. Each stage's
+worst setup path at ss_100C_1v60 before and after the timing rework (Yosys and ABC, OpenROAD's sizing, no wires, 5 %
+derate) is in runs/rtl-timing-estimate.txt.
 The loop latency L counts the reference cycles from the sampled edge k to the first sample that a new fine code
 moves, beyond the DCO's own one: capture at k+1, φ at k+2 and the fine code at k+3 make **L = 3**, measured by
 tests/rtl/tb_loop_latency.sv (`latency_cycles = 3`) against `LOOP_LATENCY` in rtl/pll_pkg.sv.
@@ -243,6 +289,63 @@ The timing of one reference cycle at the slow corner is given in the table below
 | logic captures tdc_q and cnt of cycle k | next FREF rise, 20 ns | ≥ 10 ns setup; hold ≥ 0.3 ns at fast |
 | logic outputs change | CLK_REF + ≤ 2 ns | codes for cycle k+2 |
 | DTC code latch open | line quiet to the next FREF_P rise | no tap switches while the select moves |
+
+**The count path.** cnt_tspc (spice/cnt_tspc.spice) counts CKV rises mod 128 in seven true-single-phase-clock bits
+on one clock CK, so that every bit changes one clock-to-Q after the CKV rise, with no ripple, and all bits settle
+before STB, half a CKV period later. The next state of bit i is D_i = T_i ? QB_i : Q_i, with T_0 = 1 and
+T_i = Q_0 ∧ … ∧ Q_(i−1) from a two-level carry:
+
+    TB2 = nand(Q0, Q1),  TB3 = nand(Q0, Q1, Q2),  T4 = nor(TB2, nand(Q2, Q3)),
+    T5 = nor(TB3, nand(Q3, Q4)),  T6 = nor(TB3, nand(Q3, Q4, Q5))
+
+It has no reset: all 128 states are legal and every dynamic node is rewritten each cycle, so no power-up state locks
+it up (the logic takes count differences). retime (spice/retime.spice) takes the count at the STB rise in seven
+static master-slave flip-flops and holds Q[6:0] to the next STB, at least 10 ns before the logic reads it at the next
+reference rise. Its watchdog (design review R14) is a ripple counter of kit flip-flops clocked by count bit 3 (one rise
+every 16 CKV edges) and cleared by CLRB = nor(STBP, STBD), which lasts the STB pulse plus a four-inverter delay (about
+0.5 ns at tt and 0.8 ns at slow from the inverters' sizes, not measured alone), longer than the kit flops' least reset
+pulse (0.48 ns at ss) whatever the STB width: its 16th rise sets REF_LOST, 241 to 256 CKV edges after the last STB (16
+more if a rise falls inside the clear), and the next STB clears it. Their cells are given in the table below; each
+repeated structure is one leaf cell that the level above instances.
+
+| cell | file | what | in its level |
+|---|---|---|---|
+| cnt_bit | xschem/cnt_bit.sch | one TSPC flip-flop (S = not D from the CK rise, Q = not S, static QB), D's and Q's wire loads | 7 (xb0 … xb6) |
+| cnt_next | xschem/cnt_next.sch | the clock driver CKV → CKB → CK, the carry, a transmission-gate mux a bit, bit 0's pass gate (D0 = QB0) | 1 |
+| retime_ff | xschem/retime_ff.sch | one capture flip-flop on STBN and STBP, with weak clocked keepers, Q's wire load | 7 (xf0 … xf6) |
+| retime_ctl | xschem/retime_ctl.sch | the strobe driver STB → STBN → STBP, the watchdog's clear and its five kit flip-flops | 1 |
+
+The counter's and retime's benches (benches/cnt_tb.sp and retime_tb.sp, schematic, no row; design review R14 reads
+retime_tb) are defined in the table below. CKV comes from a kit buf_4 fed by a pulse source with edges of T/10, STB
+from a kit buf_2 fed by pulse sources timed on CKV falls as snap times it; the retimed Q[6:0] and REF_LOST each load a
+kit buf_1 input, and the counter's outputs load retime. cnt_tb starts the count at 94 (`.ic` on each bit's node S =
+not Q), so that every carry, 127 → 0 included, comes within 40 cycles of the start of every run.
+
+| bench | run | figure | definition |
+|---|---|---|---|
+| cnt_tb | run 1: 900 MHz, 11 strobes 20 ns apart (10 count differences), the last read 10 ns after it | count_errors | strobes whose retimed count difference (mod 128) differs from the CKV rises at the counter input between the same strobes |
+| cnt_tb | run 1 | settle_margin_ps | least time from the last counter-bit settling (last crossing of 10 % or 90 % of VDD by any of Q0 … Q6) to the next CKV fall, over every CKV cycle of the counting section, and to STB at each strobe |
+| cnt_tb | run 1 | p_mw | mean supply power of cnt_tspc and retime over the counting section, strobes included |
+| cnt_tb | runs 2 …: 1400, 1900, 2400, 2900 MHz, 44 CKV cycles each from the count 94, until one fails | f_max_ok_mhz | the highest rate, climbing, that counted right: every cycle's count (sampled at each CKV rise) one more than the last, mod 128, and each strobe difference that fits the run right; 900 if 1400 fails |
+| retime_tb | 900 MHz; strobes 0.4 ns wide (short as a self-clearing strobe flop makes them): two 20 ns apart, none for 300 ns (270 CKV edges), then one more | ref_lost_edges | CKV rises at the counter input from the last strobe before the stop to the REF_LOST rise; −1 if REF_LOST rose while strobes still came, 0 if it never rose |
+| retime_tb | the same run | ref_lost_clears | 1 if REF_LOST was high 0.2 ns before the next strobe and low 2 ns after it |
+
+The stopped reference is a bench of its own because its 256 CKV edges at 50 steps a cycle would double cnt_tb's CPU.
+
+**The other blocks' benches.** The benches of the other blocks of the reference cycle and of the oscillator path
+(plain ngspice decks at one corner, schematic; `make bench-NAME CORNER=C`) are given in the table below, with their
+stimulus, loads and figures; edges are taken at VDD/2, interpolated between time points. dco is a sign-off bench
+(rows dco_low, dco_high, band_overlap); the others have no row, and design reviews R2, R8, R12 and R15 read their
+figures.
+
+| bench | stimulus and loads | figures |
+|---|---|---|
+| ref_buf_tb (benches/ref_buf_tb.sp) | the 50 MHz reference from 50 Ω with 200 ps (10-90 %) edges, at 45 % and at 55 % duty, each into its own ref_buf with its own supply; FREF_P loads a kit inv_2 input and 10 fF, CLK_REF a kit clkbuf_4 input and 20 fF; EN from a kit buf_2, low from 115 ns (after the sixth reference cycle) for the last two | fref_p_width_ns (45 % first, then 55 %); t_fref_p_ns and t_clk_ref_ns, from the REFIN rise at 50 % to the output rise at 50 % (45 % duty); p_mw (45 % duty, three cycles); en_low_max_mv, the highest FREF_P or CLK_REF of either ref_buf while EN is low |
+| snap_tb (benches/snap_tb.sp) | two snaps, CKV at 903.1 MHz (18 + 1/16 times 50 MHz) and at 453.1 MHz (9 + 1/16), so that the CKV phase against FREF_DLY moves by 1/16 of a period a reference cycle and 16 cycles sweep the phases 69 ps and 138 ps apart; the first of 17 cycles clears the state that the operating point left in the flops and is not counted; FREF_DLY at 50 MHz, high 5 ns, from a kit buf_2, CKV from a kit buf_4, both fed by pulses with 100 ps edges; START and CKG into tdc_align (10 fF on SP and SN, 40 fF on CKI), STB into a kit buf_4 and 10 fF; a supply each | ckg_per_cycle_min, ckg_per_cycle_max (CKG rises in each reference cycle, both snaps); t_arm_ps, the least delay from the FREF_DLY rise to the CKV rise that CKG took (its phase-step bracket echoed as text); t_stb_ns, the longest FREF_DLY rise to STB rise; p_mw, the higher snap supply power over the run |
+| tdc_tb (benches/tdc_tb.sp) | START and CKG each from a kit buf_2 fed by a pulse with 100 ps edges, CKG's period 4 ps longer, so that the START-to-CKG delay D (between the two buf_2 inputs) grows by 4 ps a cycle from −120 ps to +316 ps; one cycle a 20 ns reference period; each Q loads a kit buf_1 input; decoded 12 ns after each START rise | step_ps, the least-squares slope of the 8 code transitions against code; window_ps, first to last transition plus one step; bubbles, codes that are not 1…10…0; offset_ps, D at the centre of code 4; p_mw, the TDC supply averaged over the sweep |
+| r2_timing (benches/r2_timing.sp) | count capture from the reference to the logic's capture registers (design review R2): REFIN at 45 % duty into ref_buf; CLK_REF through a kit clkbuf_4 to seven kit dfxtp_1 for the capture registers; FREF_DLY from a kit buf_2 fed by a PWL a set delay after each REFIN rise, high 6 ns: cycle 0 settles the flops and is not measured, cycles 1 … 16 alternate the two ends of the DTC's range at the corner (slow 1.0 to 9.5 ns, fast 0.8 to 5.0 ns, tt 0.9 to 6.5 ns), cycle 17 takes its middle; CKV from a kit buf_4 with 100 ps edges in two runs, 443.75 MHz (50 MHz · (9 − 1/8)) and 268.75 MHz (50 MHz · (5 + 3/8), the band search's lowest band), each sweeping one CKV period in 8 cycles; snap, cnt_tspc, retime and tdc_align as transistors, each retimed bit through a kit buf_1 into a dfxtp_1, wire estimates as in pll_analog plus 5 fF on each count bit and 10 fF on the capture clock | setup_margin_ns, the least time from the last change of a count bit at a flop's D to the next CLK_REF rise at its CLK (against 1.5 ns); hold_margin_ns, the least time from a CLK_REF rise to the first change after it (against 0.3 ns); count_errors, cycles 2 … 17 whose captured count difference, mod 128, differs from the CKV rises between the two cycles' strobes, plus cycles with other than one STB rise; stb_after_fref_ns, the latest STB rise after its cycle's REFIN rise; worst over both runs and every measured cycle, each found to within a CKV eighth (0.28 ns at 443.75 MHz, 0.47 ns at 268.75 MHz); not modelled: the logic's clock tree, the DTC itself, the DCO's jitter |
+| out_buf_tb (benches/out_buf_tb.sp) | CKV from a kit buf_2 fed by a 50 % pulse with 80 ps edges, at 900 and at 450 MHz, each into its own out_buf with its own supply; CLKOUT loads 0.5 pF (the clock tree) and 0.1 pF (its wire); EN from a kit buf_2, low at 24 ns | duty_900_pct, duty_450_pct (the high time of one cycle at 50 % over the mean period of four); t_rise_ps, CLKOUT 10-90 % at 900 MHz; p_mw, out_buf's supply at 900 MHz over eight cycles; en_low_max_mv, the highest CLKOUT of either out_buf from 1.5 ns after EN falls |
+| dco (benches/dco.sp) | the bias cell feeds the DCO through its RC filters (BYP low); every band at fine codes 255 and 0, one band step (15 → 16 at fine 128) timed to 150 ns, then one start from a supply ramp (BYP high, as in WAIT_BIAS); band and fine bits, EN and BYP through kit buf_2; CKV loads a kit inv_4 input and 20 fF; the sweep runs start from the operating point, with one ring node held low at t = 0 as the ring's kick and the rails where the previous run ended; frequency from CKV rises 2 to 4, the step at most 1/50 of the previous, faster run's period | f_bBB_f255_mhz, f_bBB_f000_mhz and kdco_bBB_khz a band; f_low_mhz, f_high_mhz, overlap_min; p_mw (the DCO's supply at the run nearest 900 MHz) with f_p_mhz; bandstep_f_mhz, bandstep_drift_ppm, bandstep_settle_ns, vsn_min_v, dac_vdsat_v, dac_vbd_v (no rows); ramp_started, ramp_t_start_us; a band or ramp start that does not oscillate prints f_high_mhz = 0, f_low_mhz = 99999 and overlap_min = 0 |
 
 ### 4.6 Sequence and calibration (rtl/sequencer.sv, band_search.sv, dtc_cal.sv, kr_divider.sv, dtc_lms.sv, lock_det.sv)
 
@@ -874,8 +977,8 @@ The folders are given in the table below.
 
 | folder | what |
 |---|---|
-| `xschem/` | leaf cells, one block a file, with symbols |
-| `spice/` | the levels above the leaf cells: `dco`, `dtc`, `tdc`, `pll_analog`; `dtc_wires` (the schematic DTC's estimated wire loads); `spice/behav/` holds the behavioural oscillator and counter of the settling run |
+| `xschem/` | leaf cells, one block a file, with symbols; a structure repeated in a block is one leaf cell that its level instances |
+| `spice/` | the levels above the leaf cells: `dco`, `dtc`, `tdc`, `cnt_tspc` (seven `cnt_bit` and `cnt_next`), `retime` (seven `retime_ff` and `retime_ctl`), `pll_analog`; `dtc_wires` (the schematic DTC's estimated wire loads); `spice/behav/` holds the behavioural oscillator and counter of the settling run |
 | `layout/` | the drawn DTC: `dtc.tcl` and its four parts (Magic Tcl), `dtc_png.py` (its plot) |
 | `rtl/` | the loop's logic and its d_cosim wrapper |
 | `benches/` | plain ngspice decks of every block, and the `make loop` script |
