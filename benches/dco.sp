@@ -22,12 +22,12 @@
 .param ff6 = {floor(fine/64) - 2*floor(fine/128)}
 .param ff7 = {floor(fine/128) - 2*floor(fine/256)}
 
-* supplies: VDD for bias and logic buffers, VDDO for the dco alone (its power); flat unless vs0 = 0 (ramp run)
+* ---- supplies: VDD for bias and logic buffers, VDDO for the dco alone (its power); flat unless vs0 = 0 (ramp run)
 VDD  VDD  0 PWL(0 {vs0} {tramp} {vdd})
 VDDO VDDO 0 PWL(0 {vs0} {tramp} {vdd})
 VSS  VSS  0 0
 
-* logic inputs through kit buffers
+* ---- logic inputs through kit buffers
 VEN ens 0 PWL(0 {vs0} {tramp} {vdd})
 XBEN ens VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
 * BYP (the bias filter's bypass): low in the sweep runs, high for the first 40 us of the supply-ramp run (WAIT_BIAS)
@@ -70,7 +70,7 @@ XBF5 fs5 VSS VSS VDD VDD F5 sky130_fd_sc_hd__buf_2
 XBF6 fs6 VSS VSS VDD VDD F6 sky130_fd_sc_hd__buf_2
 XBF7 fs7 VSS VSS VDD VDD F7 sky130_fd_sc_hd__buf_2
 
-* the blocks
+* ---- the blocks
 .include spice/dco.spice
 XBIAS EN BYP VBN VBP VDD VSS bias
 XDCO B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 VBN VBP CKV VDDO VSS dco
@@ -79,7 +79,7 @@ XDCO B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 VBN VBP CKV VDDO VSS dco
 XLD CKV VSS VSS VDD VDD ckvb sky130_fd_sc_hd__inv_4
 CLD CKV VSS 20f
 
-* the ring's kick and its rails' start (ring nodes, not bias nodes): the rails start where the previous run ended,
+* ---- the ring's kick and its rails' start (ring nodes, not bias nodes): the rails start where the previous run ended,
 * so the charge that VSN and VDP would couple into the 4 us bias filters at start does not shift VBN and VBP
 * the ramp run's start kick: 10 fC into N1 every 0.5 us from 1.5 us (ikick = 0 elsewhere); it stands in for the
 * noise that starts a real ring, which a slowly rising bias does not give a simulated one

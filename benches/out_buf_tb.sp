@@ -8,7 +8,7 @@ vdd9 vdd9 0 {vdd}
 vdd4 vdd4 0 {vdd}
 vdl vdl 0 {vdd}
 
-* oscillator stand-in: ideal pulse into a kit buf_2 (CKV is the DCO's buffered output)
+* ---- oscillator stand-in: ideal pulse into a kit buf_2 (CKV is the DCO's buffered output)
 vs9 s9 0 PULSE(0 {vdd} 0.2n {te} {te} {t9/2-te} {t9})
 xb9 s9 0 0 vdl vdl ckv9 sky130_fd_sc_hd__buf_2
 vs4 s4 0 PULSE(0 {vdd} 0.2n {te} {te} {t4/2-te} {t4})
@@ -27,7 +27,7 @@ ct4 o4 0 0.5p
 cr4 o4 0 0.1p
 
 .option method=trap
-* step at most 2 ps: 1/555 of the 900 MHz cycle
+* ---- step at most 2 ps: 1/555 of the 900 MHz cycle
 .tran 1p 30n 0 2p
 
 .control
@@ -36,12 +36,12 @@ let vs = v(vdd9)[1]
 let vh = vs/2
 let v1 = 0.1*vs
 let v9 = 0.9*vs
-* 900 MHz: cycles 10 to 14
+* ---- 900 MHz: cycles 10 to 14
 meas tran r9a when v(o9)=$&vh rise=10 > /dev/null
 meas tran f9a when v(o9)=$&vh fall=10 > /dev/null
 meas tran r9b when v(o9)=$&vh rise=14 > /dev/null
 meas tran f9b when v(o9)=$&vh fall=14 > /dev/null
-* 450 MHz: cycles 5 to 9
+* ---- 450 MHz: cycles 5 to 9
 meas tran r4a when v(o4)=$&vh rise=5 > /dev/null
 meas tran f4a when v(o4)=$&vh fall=5 > /dev/null
 meas tran r4b when v(o4)=$&vh rise=9 > /dev/null

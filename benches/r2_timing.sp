@@ -26,14 +26,14 @@
 
 VDD vdd 0 {vdd}
 
-* reference behind 50 ohm
+* ---- reference behind 50 ohm
 VREF rs 0 PULSE(0 {vdd} {t0} {tr} {tr} {pw45} {per})
 RREF rs refin 50
-* EN from the logic through a kit buf_2, high before the first reference edge
+* ---- EN from the logic through a kit buf_2, high before the first reference edge
 VEN ens 0 PWL(0 0 0.5n 0 0.6n {vdd})
 XBEN ens 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 XREF refin fref_p clk_refa en vdd 0 ref_buf
-* FREF_P into the DTC line's first stage (a kit inv_2 stands for it) and its route
+* ---- FREF_P into the DTC line's first stage (a kit inv_2 stands for it) and its route
 XLFP fref_p 0 0 vdd vdd fpo sky130_fd_sc_hd__inv_2
 CFP fref_p 0 10f
 CFPO fpo 0 5f
@@ -79,7 +79,7 @@ VFD fds 0 PWL(0 0
 XBFD fds 0 0 vdd vdd fdly sky130_fd_sc_hd__buf_2
 CFD fdly 0 5f
 
-* CKV from the DCO's output buffer; first source rise 0.3 ns after the first REFIN source edge
+* ---- CKV from the DCO's output buffer; first source rise 0.3 ns after the first REFIN source edge
 VCK cks 0 PULSE(0 {vdd} {t0+0.3n} {tek} {tek} {tv/2-tek} {tv})
 XBCK cks 0 0 vdd vdd ckv sky130_fd_sc_hd__buf_4
 CCK ckv 0 15f
@@ -88,19 +88,19 @@ XSNAP fdly ckv ckg stb start vdd 0 snap
 CSTB stb 0 5f
 CST start 0 3f
 CCG ckg 0 3f
-* snap's next stage: the TDC's edge aligner, its outputs loaded as by the line (10 fF SP, SN; 40 fF CKI)
+* ---- snap's next stage: the TDC's edge aligner, its outputs loaded as by the line (10 fF SP, SN; 40 fF CKI)
 XAL start ckg sp sn cki vdd 0 tdc_align
 CSP sp 0 10f
 CSN sn 0 10f
 CCI cki 0 40f
 
-* the counter and retime: the levels above their leaf cells
+* ---- the counter and retime: the levels above their leaf cells
 .include spice/cnt_tspc.spice
 .include spice/retime.spice
 XCNT ckv n0 n1 n2 n3 n4 n5 n6 vdd 0 cnt_tspc
 XRET stb ckv n0 n1 n2 n3 n4 n5 n6 q0 q1 q2 q3 q4 q5 q6 rlost vdd 0 retime
 
-* the logic: clock through a kit clkbuf_4, each count bit through a kit buf_1 into a dfxtp_1
+* ---- the logic: clock through a kit clkbuf_4, each count bit through a kit buf_1 into a dfxtp_1
 XLCK clk_refa 0 0 vdd vdd clkl sky130_fd_sc_hd__clkbuf_4
 CLCK clkl 0 10f
 XLQ0 q0 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_1
@@ -127,7 +127,7 @@ XF5 clkl d5 0 0 vdd vdd c5 sky130_fd_sc_hd__dfxtp_1
 XF6 clkl d6 0 0 vdd vdd c6 sky130_fd_sc_hd__dfxtp_1
 
 .option method=trap klu
-* step at most 20 ps: 1/112 of the 443.75 MHz CKV period, 1/10 of the REFIN edge
+* ---- step at most 20 ps: 1/112 of the 443.75 MHz CKV period, 1/10 of the REFIN edge
 .tran 20p {t0+ncyc*per+3n} 0 20p
 
 .control

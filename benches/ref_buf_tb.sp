@@ -11,20 +11,20 @@ vdd45 vdd45 0 {vdd}
 vdd55 vdd55 0 {vdd}
 vdl vdl 0 {vdd}
 
-* reference: ideal pulse behind 50 ohm
+* ---- reference: ideal pulse behind 50 ohm
 vs45 s45 0 PULSE(0 {vdd} 2n {tr} {tr} {pw45} {per})
 rs45 s45 refin45 50
 vs55 s55 0 PULSE(0 {vdd} 2n {tr} {tr} {pw55} {per})
 rs55 s55 refin55 50
 
-* EN: high before the first reference edge, low at 115 ns (reference low), through a kit buf_2
+* ---- EN: high before the first reference edge, low at 115 ns (reference low), through a kit buf_2
 ven ens 0 PWL(0 0 0.5n 0 0.6n {vdd} 115n {vdd} 115.1n 0)
 xenb ens 0 0 vdl vdl en sky130_fd_sc_hd__buf_2
 
 xd45 refin45 fp45 cr45 en vdd45 0 ref_buf
 xd55 refin55 fp55 cr55 en vdd55 0 ref_buf
 
-* loads: the next stages' kit inputs plus route estimates
+* ---- loads: the next stages' kit inputs plus route estimates
 xlf45 fp45 0 0 vdl vdl fpo45 sky130_fd_sc_hd__inv_2
 cfp45 fp45 0 10f
 xlc45 cr45 0 0 vdl vdl cro45 sky130_fd_sc_hd__clkbuf_4
@@ -39,14 +39,14 @@ cfo55 fpo55 0 5f
 cco55 cro55 0 5f
 
 .option method=trap
-* step at most 10 ps: 1/2000 of the reference cycle, 1/20 of its edge
+* ---- step at most 10 ps: 1/2000 of the reference cycle, 1/20 of its edge
 .tran 5p 160n 0 10p
 
 .control
 run
 let vs = v(vdd45)[1]
 let vh = vs/2
-* cycle 3 (rise at 42 ns): well after EN and start-up
+* ---- cycle 3 (rise at 42 ns): well after EN and start-up
 meas tran w45 trig v(fp45) val=$&vh rise=3 targ v(fp45) val=$&vh fall=3 > /dev/null
 meas tran w55 trig v(fp55) val=$&vh rise=3 targ v(fp55) val=$&vh fall=3 > /dev/null
 meas tran tf trig v(refin45) val=$&vh rise=3 targ v(fp45) val=$&vh rise=3 > /dev/null

@@ -19,12 +19,12 @@ VDUT vdut 0 {vdd}
 
 VCK ckin 0 pulse(0 {vdd} {td} {tedge} {tedge} {tper/2 - tedge} {tper})
 XBCK ckin 0 0 vdd vdd ckv sky130_fd_sc_hd__buf_4
-* STB: nps strobes every 20 ns, then (in series) one strobe after the gap
+* ---- STB: nps strobes every 20 ns, then (in series) one strobe after the gap
 VS1 sa 0 pulse(0 {vdd} {tds} {tedge} {tedge} {tw} 20n {nps})
 VS2 stbin sa pulse(0 {vdd} {tds2} {tedge} {tedge} {tw} 1 1)
 XBST stbin 0 0 vdd vdd stb sky130_fd_sc_hd__buf_2
 
-* the counter and retime: the levels above their leaf cells
+* ---- the counter and retime: the levels above their leaf cells
 .include spice/cnt_tspc.spice
 .include spice/retime.spice
 XCNT ckv c0 c1 c2 c3 c4 c5 c6 vdut 0 cnt_tspc

@@ -14,11 +14,11 @@ vd9 vd9 0 {vdd}
 vd4 vd4 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* FREF_DLY from the DTC (kit buf_2), one driver for each snap
+* ---- FREF_DLY from the DTC (kit buf_2), one driver for each snap
 vfd fds 0 PULSE(0 {vdd} {t0} 100p 100p 5n {per})
 xbf9 fds 0 0 vdrv vdrv fd9 sky130_fd_sc_hd__buf_2
 xbf4 fds 0 0 vdrv vdrv fd4 sky130_fd_sc_hd__buf_2
-* CKV from the DCO's output buffer (kit buf_4); first rise 0.3 ns after the first FREF_DLY source edge
+* ---- CKV from the DCO's output buffer (kit buf_4); first rise 0.3 ns after the first FREF_DLY source edge
 vc9 cvs9 0 PULSE(0 {vdd} {t0+0.3n-10*tv9} 100p 100p {tv9/2-100p} {tv9})
 vc4 cvs4 0 PULSE(0 {vdd} {t0+0.3n-5*tv4} 100p 100p {tv4/2-100p} {tv4})
 xbc9 cvs9 0 0 vdrv vdrv ckv9 sky130_fd_sc_hd__buf_4
@@ -27,7 +27,7 @@ xbc4 cvs4 0 0 vdrv vdrv ckv4 sky130_fd_sc_hd__buf_4
 x9 fd9 ckv9 ckg9 stb9 st9 vd9 0 snap
 x4 fd4 ckv4 ckg4 stb4 st4 vd4 0 snap
 
-* next stages: the TDC input stage, the retime strobe buffer
+* ---- next stages: the TDC input stage, the retime strobe buffer
 xa9 st9 ckg9 sp9 sn9 cki9 vdrv 0 tdc_align
 csp9 sp9 0 10f
 csn9 sn9 0 10f
@@ -42,7 +42,7 @@ xs4 stb4 0 0 vdrv vdrv sbo4 sky130_fd_sc_hd__buf_4
 cs4 stb4 0 10f
 
 .option method=trap reltol=1e-4
-* step at most 20 ps: 1/55 of the 903.1 MHz CKV period
+* ---- step at most 20 ps: 1/55 of the 903.1 MHz CKV period
 .tran 2p {t0+ncyc*per} 0 20p
 
 .control

@@ -16,18 +16,18 @@
 vdut vdut 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* sources: 100 ps 0-100 % edges into kit buf_2 drivers
+* ---- sources: 100 ps 0-100 % edges into kit buf_2 drivers
 vst sts 0 PULSE(0 {vdd} {t0} 100p 100p 3n {per})
 vck cks 0 PULSE(0 {vdd} {t0+dfirst} 100p 100p 1.5n {per+dstep})
 xbst sts 0 0 vdrv vdrv start sky130_fd_sc_hd__buf_2
 xbck cks 0 0 vdrv vdrv ckg sky130_fd_sc_hd__buf_2
-* route from snap to the TDC, about 40 um each
+* ---- route from snap to the TDC, about 40 um each
 cst start 0 4f
 cck ckg 0 4f
 
 xdut start ckg q0 q1 q2 q3 q4 q5 q6 q7 vdut 0 tdc
 
-* loads: the logic's capture inputs (kit buf_1)
+* ---- loads: the logic's capture inputs (kit buf_1)
 xl0 q0 0 0 vdrv vdrv o0 sky130_fd_sc_hd__buf_1
 xl1 q1 0 0 vdrv vdrv o1 sky130_fd_sc_hd__buf_1
 xl2 q2 0 0 vdrv vdrv o2 sky130_fd_sc_hd__buf_1
@@ -38,7 +38,7 @@ xl6 q6 0 0 vdrv vdrv o6 sky130_fd_sc_hd__buf_1
 xl7 q7 0 0 vdrv vdrv o7 sky130_fd_sc_hd__buf_1
 
 .option method=trap reltol=1e-4
-* step at most 20 ps: 1/1000 of the cycle, 1/5 of an input edge
+* ---- step at most 20 ps: 1/1000 of the cycle, 1/5 of an input edge
 .tran 2p {t0+ncyc*per} 0 100p
 
 .control

@@ -18,8 +18,8 @@ module sigma_delta import pll_pkg::*; (
   output logic [11:0]        acc,      // the accumulator, UQ0.12 (to the loop filter's adder)
   output logic [7:0]         fine      // DCO fine code, from its flop
 );
-  // {carry, acc_k} = acc_(k-1) + OTW_k[11:0] and fine_k = min(OTW_k[19:12] + carry, 255), taken from the loop
-  // filter's sum OTW_k + acc_(k-1) (sd_sum) off the rails, and from the clamped OTW on them
+  // ---- next state: {carry, acc_k} = acc_(k-1) + OTW_k[11:0] and fine_k = min(OTW_k[19:12] + carry, 255),
+  // taken from the loop filter's sum OTW_k + acc_(k-1) (sd_sum) off the rails, and from the clamped OTW on them
   logic [11:0] acc_d, acc_m1;
   logic [7:0]  fine_d;
   always_comb begin
@@ -30,6 +30,7 @@ module sigma_delta import pll_pkg::*; (
     else if (sd_sum[20])          begin fine_d = 8'd255;       acc_d = sd_sum[11:0];    end  // 256: the top code
     else                          begin fine_d = sd_sum[19:12]; acc_d = sd_sum[11:0];   end
   end
+  // ---- the accumulator and the fine code's flop (the code that faces the DCO)
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) acc <= 12'd0;
     else        acc <= acc_d;

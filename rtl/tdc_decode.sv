@@ -9,6 +9,7 @@ module tdc_decode (
   input  logic [7:0] tdc_q,  // thermometer code, stage 0 first
   output logic [3:0] n       // 0..8 stages passed
 );
+  // ---- n: the count of ones
   always_comb begin
     n = 4'd0;
     for (int i = 0; i < 8; i++) n = n + {3'd0, tdc_q[i]};

@@ -246,7 +246,8 @@ tests/rtl/tb_loop_latency.sv (`latency_cycles = 3`) against `LOOP_LATENCY` in rt
 ### 4.4 Registers (rtl/pll_regs.sv, APB3)
 
 The register block is an APB3 slave on CLK_REF with no wait states (so the registers stop with the reference).
-PSLVERR answers an unmapped or misaligned address and a write to a read-only register, which changes nothing.
+PSLVERR answers an unmapped or misaligned address and a write to a read-only register (CODES, KR, KHAT,
+GB), which changes nothing; PREADY is always 1. Fields not listed read 0.
 The registers are given in the table below.
 
 | addr | register | field | bits | reset | access |
@@ -254,13 +255,13 @@ The registers are given in the table below.
 | 0x00 | CTRL | RESTART | [0] | 0 | W, self-clearing, reads 0 |
 | 0x04 | FCW | FCW, UQ5.16 | [20:0] | 0x0C0000 (12.0) | RW; outside 9.0 … 18.0 clamped and flagged; every write relocks through SELECT and ACQUIRE |
 | 0x08 | GAIN | ALPHA (UQ0.6) / BETA_SH (β = 2^−BETA_SH) | [5:0] / [11:8] | 5 / 11 | RW |
-| 0x0C | DITHER | MODE (0 off, 1 ±1, 2 ±2 steps) | [1:0] | 1 | RW |
+| 0x0C | DITHER | MODE (0 off, 1 ±1, 2 ±2 steps, 3 off) | [1:0] | 1 | RW |
 | 0x10 | C_OFF | code offset, Q7.0 steps | [7:0] | 8 | RW |
 | 0x14 | RHO | ρ̂ = TDC step / DTC step, UQ2.8 | [9:0] | 392 (1.53) | RW |
 | 0x18 | TEST | TEST_EN, TEST_OEN, TEST_HOLD, TEST_LMS, BAND, FINE, FRAC | [0], [1], [2], [3], [8:4], [16:9], [20:17] | 0, 0, 0, 0, 16, 128, 0 | RW |
-| 0x1C | TEST_KR | K̂_R, UQ12.8 | [19:0] | 301056 | RW |
-| 0x20 | TEST_K | K̂ (UQ8.8) / INV_K = round(2^21/K̂) | [15:0] / [31:16] | 25088 / 21400 | RW |
-| 0x24 | TEST_GB | G_b, UQ10.4 | [13:0] | 1888 | RW |
+| 0x1C | TEST_KR | K̂_R, UQ12.8 | [19:0] | 301056 (1176.0 steps) | RW |
+| 0x20 | TEST_K | K̂ (UQ8.8) / INV_K = round(2^21/K̂) | [15:0] / [31:16] | 25088 (98.0 = 1176/12) / 21400 | RW |
+| 0x24 | TEST_GB | G_b, UQ10.4 | [13:0] | 1888 (118 fine LSB per UI per cycle) | RW |
 | 0x28 | STATUS | LOCKED, CAL_FAIL, REF_LOST, FCW_CLAMPED, REF_LOST_SEEN, STATE | [0], [1], [2], [3], [4], [10:8] | 0 | R; bit 4 sticky, write 1 to clear |
 | 0x2C | CODES | BAND, FINE, OTW | [4:0], [15:8], [27:16] | 16, 128, 2048 | R |
 | 0x30 | KR | K̂_R in use | [19:0] | 0 | R |
