@@ -83,11 +83,13 @@ C {devices/lab_pin.sym} 940 330 0 0 {name=l27 lab=TB2}
 C {devices/lab_pin.sym} 900 360 0 0 {name=l28 lab=Q1}
 C {devices/lab_pin.sym} 940 390 0 0 {name=l29 lab=TB2_n0}
 C {devices/lab_pin.sym} 940 360 0 0 {name=l30 lab=VSS}
+T {W=0.84: the stack's upper half, as MNTB2_0} 880 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 360 0 0 {name=MPTB2_1 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1160 360 0 0 {name=l32 lab=Q1}
 C {devices/lab_pin.sym} 1200 390 0 0 {name=l33 lab=TB2}
 C {devices/lab_pin.sym} 1200 360 0 0 {name=l34 lab=VDD}
+T {W=0.84: parallel pull-up, as MPTB2_0} 1140 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 360 0 0 {name=MPT2 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 330 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 1420 360 0 0 {name=l36 lab=TB2}
@@ -99,6 +101,7 @@ C {devices/lab_pin.sym} 1720 330 0 0 {name=l39 lab=T2}
 C {devices/lab_pin.sym} 1680 360 0 0 {name=l40 lab=TB2}
 C {devices/lab_pin.sym} 1720 390 0 0 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 1720 360 0 0 {name=l42 lab=VSS}
+T {W=0.42: the inverter's n half (P/N 2)} 1660 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 360 0 0 {name=MNTB3_0 L=0.15 W=1.26 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 330 0 0 {name=l43 lab=TB3_n0}
 C {devices/lab_pin.sym} 1940 360 0 0 {name=l44 lab=Q0}
@@ -116,21 +119,25 @@ C {devices/lab_pin.sym} 420 490 0 0 {name=l51 lab=TB3_n1}
 C {devices/lab_pin.sym} 380 520 0 0 {name=l52 lab=Q1}
 C {devices/lab_pin.sym} 420 550 0 0 {name=l53 lab=TB3_n0}
 C {devices/lab_pin.sym} 420 520 0 0 {name=l54 lab=VSS}
+T {W=1.26: the 3-stack's middle, as MNTB3_0} 360 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 520 0 0 {name=MPTB3_1 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 490 0 0 {name=l55 lab=VDD}
 C {devices/lab_pin.sym} 640 520 0 0 {name=l56 lab=Q1}
 C {devices/lab_pin.sym} 680 550 0 0 {name=l57 lab=TB3}
 C {devices/lab_pin.sym} 680 520 0 0 {name=l58 lab=VDD}
+T {W=0.84: parallel pull-up, as MPTB3_0} 620 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 520 0 0 {name=MNTB3_2 L=0.15 W=1.26 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 490 0 0 {name=l59 lab=TB3}
 C {devices/lab_pin.sym} 900 520 0 0 {name=l60 lab=Q2}
 C {devices/lab_pin.sym} 940 550 0 0 {name=l61 lab=TB3_n1}
 C {devices/lab_pin.sym} 940 520 0 0 {name=l62 lab=VSS}
+T {W=1.26: the 3-stack's top, as MNTB3_0} 880 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 520 0 0 {name=MPTB3_2 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 490 0 0 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1160 520 0 0 {name=l64 lab=Q2}
 C {devices/lab_pin.sym} 1200 550 0 0 {name=l65 lab=TB3}
 C {devices/lab_pin.sym} 1200 520 0 0 {name=l66 lab=VDD}
+T {W=0.84: parallel pull-up, as MPTB3_0} 1140 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 520 0 0 {name=MPT3 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 490 0 0 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 1420 520 0 0 {name=l68 lab=TB3}
@@ -142,6 +149,7 @@ C {devices/lab_pin.sym} 1720 490 0 0 {name=l71 lab=T3}
 C {devices/lab_pin.sym} 1680 520 0 0 {name=l72 lab=TB3}
 C {devices/lab_pin.sym} 1720 550 0 0 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 1720 520 0 0 {name=l74 lab=VSS}
+T {W=0.42: the inverter's n half (P/N 2)} 1660 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 520 0 0 {name=MNN23_0 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 490 0 0 {name=l75 lab=N23_n0}
 C {devices/lab_pin.sym} 1940 520 0 0 {name=l76 lab=Q2}
@@ -159,11 +167,13 @@ C {devices/lab_pin.sym} 420 650 0 0 {name=l83 lab=N23}
 C {devices/lab_pin.sym} 380 680 0 0 {name=l84 lab=Q3}
 C {devices/lab_pin.sym} 420 710 0 0 {name=l85 lab=N23_n0}
 C {devices/lab_pin.sym} 420 680 0 0 {name=l86 lab=VSS}
+T {W=0.84: the stack's upper half, as MNN23_0} 360 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 680 0 0 {name=MPN23_1 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 650 0 0 {name=l87 lab=VDD}
 C {devices/lab_pin.sym} 640 680 0 0 {name=l88 lab=Q3}
 C {devices/lab_pin.sym} 680 710 0 0 {name=l89 lab=N23}
 C {devices/lab_pin.sym} 680 680 0 0 {name=l90 lab=VDD}
+T {W=0.84: parallel pull-up, as MPN23_0} 620 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 680 0 0 {name=MPT4_0 L=0.15 W=1.68 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 650 0 0 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 900 680 0 0 {name=l92 lab=TB2}
@@ -181,11 +191,13 @@ C {devices/lab_pin.sym} 1460 650 0 0 {name=l99 lab=T4_p0}
 C {devices/lab_pin.sym} 1420 680 0 0 {name=l100 lab=N23}
 C {devices/lab_pin.sym} 1460 710 0 0 {name=l101 lab=T4}
 C {devices/lab_pin.sym} 1460 680 0 0 {name=l102 lab=VDD}
+T {W=1.68: the pull-up stack's lower half, as MPT4_0} 1400 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 680 0 0 {name=MNT4_1 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 650 0 0 {name=l103 lab=T4}
 C {devices/lab_pin.sym} 1680 680 0 0 {name=l104 lab=N23}
 C {devices/lab_pin.sym} 1720 710 0 0 {name=l105 lab=VSS}
 C {devices/lab_pin.sym} 1720 680 0 0 {name=l106 lab=VSS}
+T {W=0.42: parallel pull-down, as MNT4_0} 1660 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 680 0 0 {name=MPTB4 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 650 0 0 {name=l107 lab=VDD}
 C {devices/lab_pin.sym} 1940 680 0 0 {name=l108 lab=T4}
@@ -197,6 +209,7 @@ C {devices/lab_pin.sym} 2240 650 0 0 {name=l111 lab=TB4}
 C {devices/lab_pin.sym} 2200 680 0 0 {name=l112 lab=T4}
 C {devices/lab_pin.sym} 2240 710 0 0 {name=l113 lab=VSS}
 C {devices/lab_pin.sym} 2240 680 0 0 {name=l114 lab=VSS}
+T {W=0.42: the inverter's n half (P/N 2)} 2180 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 840 0 0 {name=MNN34_0 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 810 0 0 {name=l115 lab=N34_n0}
 C {devices/lab_pin.sym} 380 840 0 0 {name=l116 lab=Q3}
@@ -214,11 +227,13 @@ C {devices/lab_pin.sym} 940 810 0 0 {name=l123 lab=N34}
 C {devices/lab_pin.sym} 900 840 0 0 {name=l124 lab=Q4}
 C {devices/lab_pin.sym} 940 870 0 0 {name=l125 lab=N34_n0}
 C {devices/lab_pin.sym} 940 840 0 0 {name=l126 lab=VSS}
+T {W=0.84: the stack's upper half, as MNN34_0} 880 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 840 0 0 {name=MPN34_1 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 810 0 0 {name=l127 lab=VDD}
 C {devices/lab_pin.sym} 1160 840 0 0 {name=l128 lab=Q4}
 C {devices/lab_pin.sym} 1200 870 0 0 {name=l129 lab=N34}
 C {devices/lab_pin.sym} 1200 840 0 0 {name=l130 lab=VDD}
+T {W=0.84: parallel pull-up, as MPN34_0} 1140 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 840 0 0 {name=MPT5_0 L=0.15 W=1.68 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 810 0 0 {name=l131 lab=VDD}
 C {devices/lab_pin.sym} 1420 840 0 0 {name=l132 lab=TB3}
@@ -236,11 +251,13 @@ C {devices/lab_pin.sym} 1980 810 0 0 {name=l139 lab=T5_p0}
 C {devices/lab_pin.sym} 1940 840 0 0 {name=l140 lab=N34}
 C {devices/lab_pin.sym} 1980 870 0 0 {name=l141 lab=T5}
 C {devices/lab_pin.sym} 1980 840 0 0 {name=l142 lab=VDD}
+T {W=1.68: the pull-up stack's lower half, as MPT5_0} 1920 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 840 0 0 {name=MNT5_1 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 810 0 0 {name=l143 lab=T5}
 C {devices/lab_pin.sym} 2200 840 0 0 {name=l144 lab=N34}
 C {devices/lab_pin.sym} 2240 870 0 0 {name=l145 lab=VSS}
 C {devices/lab_pin.sym} 2240 840 0 0 {name=l146 lab=VSS}
+T {W=0.42: parallel pull-down, as MNT5_0} 2180 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MPTB5 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l147 lab=VDD}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l148 lab=T5}
@@ -252,6 +269,7 @@ C {devices/lab_pin.sym} 680 970 0 0 {name=l151 lab=TB5}
 C {devices/lab_pin.sym} 640 1000 0 0 {name=l152 lab=T5}
 C {devices/lab_pin.sym} 680 1030 0 0 {name=l153 lab=VSS}
 C {devices/lab_pin.sym} 680 1000 0 0 {name=l154 lab=VSS}
+T {W=0.42: the inverter's n half (P/N 2)} 620 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 1000 0 0 {name=MNN345_0 L=0.15 W=1.26 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 970 0 0 {name=l155 lab=N345_n0}
 C {devices/lab_pin.sym} 900 1000 0 0 {name=l156 lab=Q3}
@@ -269,21 +287,25 @@ C {devices/lab_pin.sym} 1460 970 0 0 {name=l163 lab=N345_n1}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l164 lab=Q4}
 C {devices/lab_pin.sym} 1460 1030 0 0 {name=l165 lab=N345_n0}
 C {devices/lab_pin.sym} 1460 1000 0 0 {name=l166 lab=VSS}
+T {W=1.26: the 3-stack's middle, as MNN345_0} 1400 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 1000 0 0 {name=MPN345_1 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 970 0 0 {name=l167 lab=VDD}
 C {devices/lab_pin.sym} 1680 1000 0 0 {name=l168 lab=Q4}
 C {devices/lab_pin.sym} 1720 1030 0 0 {name=l169 lab=N345}
 C {devices/lab_pin.sym} 1720 1000 0 0 {name=l170 lab=VDD}
+T {W=0.84: parallel pull-up, as MPN345_0} 1660 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 1000 0 0 {name=MNN345_2 L=0.15 W=1.26 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 970 0 0 {name=l171 lab=N345}
 C {devices/lab_pin.sym} 1940 1000 0 0 {name=l172 lab=Q5}
 C {devices/lab_pin.sym} 1980 1030 0 0 {name=l173 lab=N345_n1}
 C {devices/lab_pin.sym} 1980 1000 0 0 {name=l174 lab=VSS}
+T {W=1.26: the 3-stack's top, as MNN345_0} 1920 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2220 1000 0 0 {name=MPN345_2 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 970 0 0 {name=l175 lab=VDD}
 C {devices/lab_pin.sym} 2200 1000 0 0 {name=l176 lab=Q5}
 C {devices/lab_pin.sym} 2240 1030 0 0 {name=l177 lab=N345}
 C {devices/lab_pin.sym} 2240 1000 0 0 {name=l178 lab=VDD}
+T {W=0.84: parallel pull-up, as MPN345_0} 2180 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1160 0 0 {name=MPT6_0 L=0.15 W=1.68 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1130 0 0 {name=l179 lab=VDD}
 C {devices/lab_pin.sym} 380 1160 0 0 {name=l180 lab=TB3}
@@ -301,11 +323,13 @@ C {devices/lab_pin.sym} 940 1130 0 0 {name=l187 lab=T6_p0}
 C {devices/lab_pin.sym} 900 1160 0 0 {name=l188 lab=N345}
 C {devices/lab_pin.sym} 940 1190 0 0 {name=l189 lab=T6}
 C {devices/lab_pin.sym} 940 1160 0 0 {name=l190 lab=VDD}
+T {W=1.68: the pull-up stack's lower half, as MPT6_0} 880 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 1160 0 0 {name=MNT6_1 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1130 0 0 {name=l191 lab=T6}
 C {devices/lab_pin.sym} 1160 1160 0 0 {name=l192 lab=N345}
 C {devices/lab_pin.sym} 1200 1190 0 0 {name=l193 lab=VSS}
 C {devices/lab_pin.sym} 1200 1160 0 0 {name=l194 lab=VSS}
+T {W=0.42: parallel pull-down, as MNT6_0} 1140 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1160 0 0 {name=MPTB6 L=0.15 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1130 0 0 {name=l195 lab=VDD}
 C {devices/lab_pin.sym} 1420 1160 0 0 {name=l196 lab=T6}
@@ -317,6 +341,7 @@ C {devices/lab_pin.sym} 1720 1130 0 0 {name=l199 lab=TB6}
 C {devices/lab_pin.sym} 1680 1160 0 0 {name=l200 lab=T6}
 C {devices/lab_pin.sym} 1720 1190 0 0 {name=l201 lab=VSS}
 C {devices/lab_pin.sym} 1720 1160 0 0 {name=l202 lab=VSS}
+T {W=0.42: the inverter's n half (P/N 2)} 1660 1200 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1960 1160 0 0 {name=CTB3 gnd=VSS value=2f m=1}
 C {devices/lab_pin.sym} 1960 1150 0 0 {name=l203 lab=TB3}
 T {TB3 wire to T3, T5, T6: about 2 fF} 1920 1190 0 0 0.2 0.2 {}

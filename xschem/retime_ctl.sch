@@ -68,31 +68,37 @@ C {devices/lab_pin.sym} 940 330 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 900 360 0 0 {name=l28 lab=SD1}
 C {devices/lab_pin.sym} 940 390 0 0 {name=l29 lab=SD2}
 C {devices/lab_pin.sym} 940 360 0 0 {name=l30 lab=VDD}
+T {as MPD0} 880 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 360 0 0 {name=MND1 L=0.5 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l31 lab=SD2}
 C {devices/lab_pin.sym} 1160 360 0 0 {name=l32 lab=SD1}
 C {devices/lab_pin.sym} 1200 390 0 0 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 1200 360 0 0 {name=l34 lab=VSS}
+T {as MND0} 1140 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 360 0 0 {name=MPD2 L=0.5 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 330 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 1420 360 0 0 {name=l36 lab=SD2}
 C {devices/lab_pin.sym} 1460 390 0 0 {name=l37 lab=SD3}
 C {devices/lab_pin.sym} 1460 360 0 0 {name=l38 lab=VDD}
+T {as MPD0} 1400 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 360 0 0 {name=MND2 L=0.5 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 330 0 0 {name=l39 lab=SD3}
 C {devices/lab_pin.sym} 1680 360 0 0 {name=l40 lab=SD2}
 C {devices/lab_pin.sym} 1720 390 0 0 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 1720 360 0 0 {name=l42 lab=VSS}
+T {as MND0} 1660 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 360 0 0 {name=MPD3 L=0.5 W=0.84 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 330 0 0 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1940 360 0 0 {name=l44 lab=SD3}
 C {devices/lab_pin.sym} 1980 390 0 0 {name=l45 lab=STBD}
 C {devices/lab_pin.sym} 1980 360 0 0 {name=l46 lab=VDD}
+T {as MPD0} 1920 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 360 0 0 {name=MND3 L=0.5 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 330 0 0 {name=l47 lab=STBD}
 C {devices/lab_pin.sym} 2200 360 0 0 {name=l48 lab=SD3}
 C {devices/lab_pin.sym} 2240 390 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 2240 360 0 0 {name=l50 lab=VSS}
+T {as MND0} 2180 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 520 0 0 {name=MPR0 L=0.15 W=2.0 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 490 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 380 520 0 0 {name=l52 lab=STBP}
@@ -104,6 +110,7 @@ C {devices/lab_pin.sym} 680 490 0 0 {name=l55 lab=CLRB_p}
 C {devices/lab_pin.sym} 640 520 0 0 {name=l56 lab=STBD}
 C {devices/lab_pin.sym} 680 550 0 0 {name=l57 lab=CLRB}
 C {devices/lab_pin.sym} 680 520 0 0 {name=l58 lab=VDD}
+T {W=2: the NOR pull-up stack's lower half, as MPR0} 620 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 520 0 0 {name=MNR0 L=0.15 W=1.0 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 490 0 0 {name=l59 lab=CLRB}
 C {devices/lab_pin.sym} 900 520 0 0 {name=l60 lab=STBP}
@@ -115,6 +122,7 @@ C {devices/lab_pin.sym} 1200 490 0 0 {name=l63 lab=CLRB}
 C {devices/lab_pin.sym} 1160 520 0 0 {name=l64 lab=STBD}
 C {devices/lab_pin.sym} 1200 550 0 0 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 1200 520 0 0 {name=l66 lab=VSS}
+T {W=1: the NOR's second pull-down, as MNR0} 1140 560 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1440 520 0 0 {name=CCL gnd=VSS value=4f m=1}
 C {devices/lab_pin.sym} 1440 510 0 0 {name=l67 lab=CLRB}
 T {CLRB wire to the five watchdog flops: about 4 fF} 1400 550 0 0 0.2 0.2 {}

@@ -38,6 +38,7 @@ C {devices/lab_pin.sym} 1200 170 0 0 {name=l13 lab=M2}
 C {devices/lab_pin.sym} 1160 200 0 0 {name=l14 lab=M1}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1200 200 0 0 {name=l16 lab=VSS}
+T {n half of the master inverter} 1140 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 200 0 0 {name=MPF1a L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 170 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l18 lab=M2}
@@ -49,16 +50,19 @@ C {devices/lab_pin.sym} 1720 170 0 0 {name=l21 lab=F1_p}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l22 lab=STBN}
 C {devices/lab_pin.sym} 1720 230 0 0 {name=l23 lab=M1}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l24 lab=VDD}
+T {the keeper's clocked p device: off while the master is open} 1660 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 200 0 0 {name=MNF1b L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 170 0 0 {name=l25 lab=M1}
 C {devices/lab_pin.sym} 1940 200 0 0 {name=l26 lab=STBP}
 C {devices/lab_pin.sym} 1980 230 0 0 {name=l27 lab=F1_n}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l28 lab=VSS}
+T {the keeper's clocked n device} 1920 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 200 0 0 {name=MNF1a L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 170 0 0 {name=l29 lab=F1_n}
 C {devices/lab_pin.sym} 2200 200 0 0 {name=l30 lab=M2}
 C {devices/lab_pin.sym} 2240 230 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2240 200 0 0 {name=l32 lab=VSS}
+T {the keeper's n inverter device, as MPF1a} 2180 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 360 0 0 {name=MNT2 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l33 lab=S1}
 C {devices/lab_pin.sym} 380 360 0 0 {name=l34 lab=STBP}
@@ -82,6 +86,7 @@ C {devices/lab_pin.sym} 1200 330 0 0 {name=l45 lab=Q}
 C {devices/lab_pin.sym} 1160 360 0 0 {name=l46 lab=S1}
 C {devices/lab_pin.sym} 1200 390 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1200 360 0 0 {name=l48 lab=VSS}
+T {n half of the output inverter} 1140 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 360 0 0 {name=MPF2a L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 330 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 1420 360 0 0 {name=l50 lab=Q}
@@ -93,16 +98,19 @@ C {devices/lab_pin.sym} 1720 330 0 0 {name=l53 lab=F2_p}
 C {devices/lab_pin.sym} 1680 360 0 0 {name=l54 lab=STBP}
 C {devices/lab_pin.sym} 1720 390 0 0 {name=l55 lab=S1}
 C {devices/lab_pin.sym} 1720 360 0 0 {name=l56 lab=VDD}
+T {the keeper's clocked p device: off while the slave is open} 1660 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 360 0 0 {name=MNF2b L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 330 0 0 {name=l57 lab=S1}
 C {devices/lab_pin.sym} 1940 360 0 0 {name=l58 lab=STBN}
 C {devices/lab_pin.sym} 1980 390 0 0 {name=l59 lab=F2_n}
 C {devices/lab_pin.sym} 1980 360 0 0 {name=l60 lab=VSS}
+T {the keeper's clocked n device} 1920 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2220 360 0 0 {name=MNF2a L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 330 0 0 {name=l61 lab=F2_n}
 C {devices/lab_pin.sym} 2200 360 0 0 {name=l62 lab=Q}
 C {devices/lab_pin.sym} 2240 390 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 2240 360 0 0 {name=l64 lab=VSS}
+T {the keeper's n inverter device, as MPF2a} 2180 400 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 400 520 0 0 {name=CQ gnd=VSS value=3f m=1}
 C {devices/lab_pin.sym} 400 510 0 0 {name=l65 lab=Q}
 T {Q wire to the logic input: about 3 fF} 360 550 0 0 0.2 0.2 {}
