@@ -239,6 +239,7 @@ and acc takes acc + 4095 or acc (the clamped OTW's fraction). The preload clears
 the hold bit (loop open) runs the Sigma-Delta on OTW_0. The fine flop is the code that faces the DCO. Each stage's
 worst setup path at ss_100C_1v60 before and after the timing rework (Yosys and ABC, OpenROAD's sizing, no wires, 5 %
 derate) is in runs/rtl-timing-estimate.txt.
+
 The loop latency L counts the reference cycles from the sampled edge k to the first sample that a new fine code
 moves, beyond the DCO's own one: capture at k+1, φ at k+2 and the fine code at k+3 make **L = 3**, measured by
 tests/rtl/tb_loop_latency.sv (`latency_cycles = 3`) against `LOOP_LATENCY` in rtl/pll_pkg.sv.
@@ -317,7 +318,7 @@ repeated structure is one leaf cell that the level above instances.
 | retime_ctl | xschem/retime_ctl.sch | the strobe driver STB → STBN → STBP, the watchdog's clear and its five kit flip-flops | 1 |
 
 The counter's and retime's benches (benches/cnt_tb.sp and retime_tb.sp, schematic, no row; design review R14 reads
-retime_tb) are defined in the table below. CKV comes from a kit buf_4 fed by a pulse source with edges of T/10, STB
+retime_tb's figures) are defined in the table below. CKV comes from a kit buf_4 fed by a pulse source with edges of T/10, STB
 from a kit buf_2 fed by pulse sources timed on CKV falls as snap times it; the retimed Q[6:0] and REF_LOST each load a
 kit buf_1 input, and the counter's outputs load retime. cnt_tb starts the count at 94 (`.ic` on each bit's node S =
 not Q), so that every carry, 127 → 0 included, comes within 40 cycles of the start of every run.
@@ -336,8 +337,8 @@ The stopped reference is a bench of its own because its 256 CKV edges at 50 step
 **The other blocks' benches.** The benches of the other blocks of the reference cycle and of the oscillator path
 (plain ngspice decks at one corner, schematic; `make bench-NAME CORNER=C`) are given in the table below, with their
 stimulus, loads and figures; edges are taken at VDD/2, interpolated between time points. dco is a sign-off bench
-(rows dco_low, dco_high, band_overlap); the others have no row, and design reviews R2, R8, R12 and R15 read their
-figures.
+(rows dco_low, dco_high, band_overlap); the others have no row (design reviews R2, R8, R12, R14 and R15 read the
+block benches' figures).
 
 | bench | stimulus and loads | figures |
 |---|---|---|
