@@ -3,9 +3,7 @@
 // is a plain input (pll_regs in pll_top, or pll_cosim's input words)
 // =====================================================================================================
 // The sequencer, band search, DTC calibration, serial divider, LMS and lock detector attach to the first loop's
-// datapath here. Since the logic's timing rework the codes that face the analog come from flops and the Sigma-Delta takes OTW's 12
-// fraction bits, so in the test mode fine and OTW differ from the first loop's below 2^-4 LSB (the identity of
-// tests/rtl/tb_ctrl_identity.sv holds for the other outputs; doc/notes/rtl-loop-datapath.md).
+// datapath here; the datapath, the sequence and their timing: README sections 4.1 to 4.6.
 `timescale 1ns/1ps
 `default_nettype none
 module pll_ctrl import pll_pkg::*; (
