@@ -1,15 +1,8 @@
-* dco: sign-off bench of the oscillator (rows dco_low, dco_high, band_overlap), on transistors
-* The bias cell (transistors) feeds the dco through its RC filters (BYP low, bypass open); every band (32) at fine
-* codes 255 and 0, one band step (15 -> 16) timed to 150 ns, then one start of the whole thing from a supply ramp
-* (BYP high, as in WAIT_BIAS). Band and fine bits, EN and BYP reach the cells through kit buf_2 cells fed by
-* sources; CKV is loaded by a kit inv_4 input and 20 fF (the counter, snap and out_buf later).
-* Sweep runs start from the DC operating point, which the bias reaches through its own start-up; .ic holds one
-* ring node (not a bias node) low at t = 0 as the ring's kick, and the rails where the previous run ended.
-* Frequency: CKV rises 2 to 4 (the rails start settled, see .ic), step <= 1/50 of the previous, faster run's period.
-* Prints: f_bBB_f255_mhz, f_bBB_f000_mhz and kdco_bBB_khz per band; f_low_mhz, f_high_mhz, overlap_min; p_mw (DCO
-* supply at the run nearest 900 MHz) with f_p_mhz; bandstep_f_mhz, bandstep_drift_ppm, bandstep_settle_ns,
-* vsn_min_v, dac_vdsat_v, dac_vbd_v (no rows); ramp_started, ramp_t_start_us. A band or the ramp start that
-* fails to oscillate prints f_high_mhz = 0, f_low_mhz = 99999 and overlap_min = 0.
+* ==================================================================================================================
+* dco.sp: sign-off bench of the oscillator (rows dco_low, dco_high, band_overlap), on transistors
+* ==================================================================================================================
+* Stimulus, loads and the figures (every band's codes and gain, the band step, the supply-ramp start): README
+* section 4.5.
 
 .param vs0 = {vdd}
 .param tramp = 1u
@@ -29,12 +22,12 @@
 .param ff6 = {floor(fine/64) - 2*floor(fine/128)}
 .param ff7 = {floor(fine/128) - 2*floor(fine/256)}
 
-* supplies: VDD for bias and logic buffers, VDDO for the dco alone (its power); flat unless vs0 = 0 (ramp run)
+* ---- supplies: VDD for bias and logic buffers, VDDO for the dco alone (its power); flat unless vs0 = 0 (ramp run)
 VDD  VDD  0 PWL(0 {vs0} {tramp} {vdd})
 VDDO VDDO 0 PWL(0 {vs0} {tramp} {vdd})
 VSS  VSS  0 0
 
-* logic inputs through kit buffers
+* ---- logic inputs through kit buffers
 VEN ens 0 PWL(0 {vs0} {tramp} {vdd})
 XBEN ens VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
 * BYP (the bias filter's bypass): low in the sweep runs, high for the first 40 us of the supply-ramp run (WAIT_BIAS)
@@ -77,7 +70,7 @@ XBF5 fs5 VSS VSS VDD VDD F5 sky130_fd_sc_hd__buf_2
 XBF6 fs6 VSS VSS VDD VDD F6 sky130_fd_sc_hd__buf_2
 XBF7 fs7 VSS VSS VDD VDD F7 sky130_fd_sc_hd__buf_2
 
-* the blocks
+* ---- the blocks
 .include spice/dco.spice
 XBIAS EN BYP VBN VBP VDD VSS bias
 XDCO B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 VBN VBP CKV VDDO VSS dco
@@ -86,7 +79,7 @@ XDCO B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 VBN VBP CKV VDDO VSS dco
 XLD CKV VSS VSS VDD VDD ckvb sky130_fd_sc_hd__inv_4
 CLD CKV VSS 20f
 
-* the ring's kick and its rails' start (ring nodes, not bias nodes): the rails start where the previous run ended,
+* ---- the ring's kick and its rails' start (ring nodes, not bias nodes): the rails start where the previous run ended,
 * so the charge that VSN and VDP would couple into the 4 us bias filters at start does not shift VBN and VBP
 * the ramp run's start kick: 10 fC into N1 every 0.5 us from 1.5 us (ikick = 0 elsewhere); it stands in for the
 * noise that starts a real ring, which a slowly rising bias does not give a simulated one

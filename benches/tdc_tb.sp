@@ -1,12 +1,7 @@
-* tdc bench: the clock-gated 8-stage TDC (spice/tdc.spice) swept across its window in 4 ps steps in one transient.
-* START and CKG each come from a kit buf_2 (as they leave snap) fed by a pulse source with 100 ps edges; the CKG
-* source has a period 4 ps longer than START's, so the START-to-CKG delay D grows by 4 ps a cycle from -120 ps to +316 ps
-* (D is the delay between the two buf_2 inputs, the outputs of snap's twin flops). One cycle a 50 MHz reference
-* period (20 ns), so the supply power is that of the PLL in use. Each Q loads a kit buf_1 input (the logic).
-* Decoded 12 ns after each START rise: n = number of ones, a bubble is any code that is not 1..10..0.
-* Prints: step_ps (least-squares slope of the 8 code transitions against code), window_ps (first to last
-* transition plus one step: the 8 steps between the centres of codes 0 and 8), bubbles, offset_ps (D at the
-* centre of code 4), p_mw (TDC supply alone, averaged over the whole sweep).
+* ==================================================================================================================
+* tdc_tb.sp: the clock-gated 8-stage TDC (spice/tdc.spice) swept across its window in 4 ps steps in one transient
+* ==================================================================================================================
+* Stimulus, loads and the figures (step_ps, window_ps, bubbles, offset_ps, p_mw): README section 4.5.
 
 .include spice/tdc.spice
 
@@ -21,18 +16,18 @@
 vdut vdut 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* sources: 100 ps 0-100 % edges into kit buf_2 drivers
+* ---- sources: 100 ps 0-100 % edges into kit buf_2 drivers
 vst sts 0 PULSE(0 {vdd} {t0} 100p 100p 3n {per})
 vck cks 0 PULSE(0 {vdd} {t0+dfirst} 100p 100p 1.5n {per+dstep})
 xbst sts 0 0 vdrv vdrv start sky130_fd_sc_hd__buf_2
 xbck cks 0 0 vdrv vdrv ckg sky130_fd_sc_hd__buf_2
-* route from snap to the TDC, about 40 um each
+* ---- route from snap to the TDC, about 40 um each
 cst start 0 4f
 cck ckg 0 4f
 
 xdut start ckg q0 q1 q2 q3 q4 q5 q6 q7 vdut 0 tdc
 
-* loads: the logic's capture inputs (kit buf_1)
+* ---- loads: the logic's capture inputs (kit buf_1)
 xl0 q0 0 0 vdrv vdrv o0 sky130_fd_sc_hd__buf_1
 xl1 q1 0 0 vdrv vdrv o1 sky130_fd_sc_hd__buf_1
 xl2 q2 0 0 vdrv vdrv o2 sky130_fd_sc_hd__buf_1
@@ -43,7 +38,7 @@ xl6 q6 0 0 vdrv vdrv o6 sky130_fd_sc_hd__buf_1
 xl7 q7 0 0 vdrv vdrv o7 sky130_fd_sc_hd__buf_1
 
 .option method=trap reltol=1e-4
-* step at most 20 ps: 1/1000 of the cycle, 1/5 of an input edge
+* ---- step at most 20 ps: 1/1000 of the cycle, 1/5 of an input edge
 .tran 2p {t0+ncyc*per} 0 100p
 
 .control
