@@ -1,7 +1,44 @@
 // =====================================================================================================
 // pll_regs: the PLL's register block, an APB3 slave on CLK_REF (zero wait states)
 // =====================================================================================================
-// register map (addresses, fields, resets, access), PSLVERR and PREADY: README section 4.4
+// ---- register map (byte address, 32-bit registers; fields not listed read 0)
+//   0x00 CTRL     [0]     RESTART    W   0         write 1: the sequence starts again from RESET (reads 0)
+//   0x04 FCW      [20:0]  FCW        RW  0x0C0000  UQ5.16, 12.0; a write outside 9.0 .. 18.0 is clamped to
+//                                                  the nearer limit and sets STATUS.FCW_CLAMPED; every write
+//                                                  relocks (SELECT, the divider, ACQUIRE)
+//   0x08 GAIN     [5:0]   ALPHA      RW  5         UQ0.6, alpha = 5/64
+//                 [11:8]  BETA_SH    RW  11        beta = 2^-BETA_SH
+//   0x0C DITHER   [1:0]   MODE       RW  1         0 off, 1 +-1 step, 2 +-2 steps, 3 off
+//   0x10 C_OFF    [7:0]   C_OFF      RW  8         Q7.0 DTC steps
+//   0x14 RHO      [9:0]   RHO        RW  392       UQ2.8, rho^ = TDC step / DTC step (1.53)
+//   0x18 TEST     [0]     TEST_EN    RW  0         test mode: RESET leads to ACQUIRE from the values below
+//                 [1]     TEST_OEN   RW  0         CLKOUT on while TEST_EN
+//                 [2]     TEST_HOLD  RW  0         loop open, OTW = OTW_0, S = 0 (V2)
+//                 [3]     TEST_LMS   RW  0         LMS and the divider run in the test mode
+//                 [8:4]   BAND       RW  16
+//                 [16:9]  FINE       RW  128       OTW_0 = FINE.FRAC (UQ8.4)
+//                 [20:17] FRAC       RW  0
+//   0x1C TEST_KR  [19:0]  KR         RW  301056    K^_R, UQ12.8 (1176.0 steps)
+//   0x20 TEST_K   [15:0]  K          RW  25088     K^, UQ8.8 (98.0 = 1176/12)
+//                 [31:16] INV_K      RW  21400     round(2^21/K^)
+//   0x24 TEST_GB  [13:0]  G_B        RW  1888      G_b, UQ10.4 (118 fine LSB per UI per cycle)
+//   0x28 STATUS   [0]     LOCKED     R   0
+//                 [1]     CAL_FAIL   R   0         no band holds FCW; left by a reset, RESTART or an FCW write
+//                 [2]     REF_LOST   R   0         live: the reference has stopped (released on CLK_REF)
+//                 [3]     FCW_CLAMPED R  0         the last FCW write was clamped
+//                 [4]     REF_LOST_SEEN R/W1C 0    sticky REF_LOST, cleared by writing 1
+//                 [10:8]  STATE      R   0         0 RESET 1 WAIT_BIAS 2 BAND_SEARCH 3 SELECT 4 DTC_CAL
+//                                                  5 ACQUIRE 6 TRACK 7 CAL_FAIL
+//   0x2C CODES    [4:0]   BAND       R   16        band in use
+//                 [15:8]  FINE       R   128       fine code in use
+//                 [27:16] OTW        R   2048      UQ8.4 before the Sigma-Delta
+//   0x30 KR       [19:0]  KR         R   0         K^_R in use, UQ12.8
+//   0x34 KHAT     [15:0]  K          R   0         K^ in use, UQ8.8
+//                 [31:16] INV_K      R   0         round(2^21/K^) in use
+//   0x38 GB       [13:0]  G_B        R   0         G_b in use, UQ10.4
+// PSLVERR is set for an address outside the map, an address not word-aligned, and a write to a read-only
+// register (CODES, KR, KHAT, GB); such a write changes nothing. PREADY is always 1.
+// the same table, with the access rules, in README section 4.4
 `timescale 1ns/1ps
 `default_nettype none
 module pll_regs import pll_pkg::*; (
