@@ -31,8 +31,7 @@ import sys
 
 import numpy as np
 
-from . import loopbench as lb
-from . import measure
+from . import loopcal, loopspice, measure
 
 # ---- the run and its windows
 T_RUN = 3e-6                         # s: the loop bench's DCO settling run (loopbench.T_SETTLE when this was written)
@@ -74,7 +73,7 @@ def window_profile(edges, t_end: float, width: float = WINDOW) -> tuple[np.ndarr
     return starts, np.array([window_frequency(e, s, s + width) for s in starts])
 
 
-def drift_per_cycle(freqs, width: float = WINDOW, t_ref: float = lb.T_REF) -> np.ndarray:
+def drift_per_cycle(freqs, width: float = WINDOW, t_ref: float = loopspice.T_REF) -> np.ndarray:
     """ppm a reference cycle between consecutive windows: (f[k] - f[k-1]) / f[k-1] over the windows' spacing
     counted in reference cycles. One value fewer than windows."""
     f = np.asarray(freqs, dtype=float)
@@ -122,28 +121,29 @@ def _vector(raw: dict, name: str) -> np.ndarray:
     for k in (name, name[2:-1] if name.startswith("v(") else name):
         if k in raw:
             return raw[k]
-    raise lb.BenchError(f"the run wrote no vector {name}")
+    raise loopspice.BenchError(f"the run wrote no vector {name}")
 
 
 def run_dco(env: dict, band: int, fine: int, step: str, ceiling: str, name: str, t_run: float = T_RUN) -> dict:
     """One run of the DCO and its bias for t_run from loopbench's present start (DCO_KICK), under the loop bench's
     options and the given step rule; its CKV rises and VBN, VBP."""
-    top = lb.dco_cal_top(env)
-    case = lb.dco_case(band, fine, name)
+    top = loopcal.dco_cal_top(env)
+    case = loopcal.dco_case(band, fine, name)
     alter = "\n".join(f"alterparam {k}={v}" for k, v in case["params"].items())
     deck = (f"* DCO convergence run at {env['SIGNOFF_CORNER']}: band {band}, fine {fine}, tran {step} ... {ceiling}\n"
-            + lb.includes(env, ["spice/dco.spice"], name, top) + top + lb.DCO_KICK + lb.DCO_OPTIONS + "\n"
+            + loopspice.includes(env, ["spice/dco.spice"], name, top) + top + loopcal.DCO_KICK
+            + loopcal.DCO_OPTIONS + "\n"
             + ".control\nset num_threads=1\n" + alter + "\nreset\nsave " + " ".join(SAVE) + "\n"
             + f"tran {step} {t_run:.4e} 0 {ceiling}\nwrite {name}.raw\n.endc\n.end\n")
     cpu0 = _cpu()
-    raw = lb.run_ngspice(env, deck, name)
+    raw = loopspice.run_ngspice(env, deck, name)
     t = raw["time"]
     try:
         ck = measure.crossings(t, _vector(raw, "v(ckv)"), env["vdd"] / 2, "rise")
     except ValueError as e:
-        raise lb.BenchError(f"{name}: CKV does not oscillate ({e})") from None
+        raise loopspice.BenchError(f"{name}: CKV does not oscillate ({e})") from None
     if t[-1] < t_run * (1 - 1e-9):
-        raise lb.BenchError(f"{name}: the run ends at {t[-1]:.4g} s, before {t_run:.4g} s")
+        raise loopspice.BenchError(f"{name}: the run ends at {t[-1]:.4g} s, before {t_run:.4g} s")
     return {"t": t, "ck": ck, "vbn": _vector(raw, "v(vbn)"), "vbp": _vector(raw, "v(vbp)"), "points": t.size,
             "cpu": _cpu() - cpu0}
 
@@ -163,8 +163,8 @@ def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m maaedgepredictclock.dcoconvergence")
     ap.add_argument("--run-us", type=float, default=T_RUN * 1e6, help="the runs' length in us (whole windows)")
     t_run = ap.parse_args(argv).run_us * 1e-6
-    env = lb.corner_env()
-    f_target = lb.FCW * lb.F_REF
+    env = loopspice.corner_env()
+    f_target = loopspice.FCW * loopspice.F_REF
     figures = {}
 
     def out(name: str, value: float, fmt: str = ".6g") -> None:
@@ -172,24 +172,24 @@ def main(argv: list[str]) -> int:
         print(f"{name} = {value:{fmt}}", flush=True)
 
     print(f"# dco_convergence at {env['SIGNOFF_CORNER']} ({env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C), "
-          f"options '{lb.DCO_OPTIONS}', tran {lb.TRAN_STEP} ... 0 {lb.TRAN_MAX}", flush=True)
+          f"options '{loopcal.DCO_OPTIONS}', tran {loopcal.TRAN_STEP} ... 0 {loopcal.TRAN_MAX}", flush=True)
 
     # ---- band and fine code: loopbench.choose_band's sweep (coarse at fine 128, then fine 0/128/255 of the three
     # bands around the target) from kick_setup's default start, as the loop bench's main does; its code below the
     # estimate, as choose_band settles it
-    lb.kick_setup(env)
-    cal = lb.choose_band(env, f_target, settle=False)       # a failure here fails the bench
+    loopcal.kick_setup(env)
+    cal = loopcal.choose_band(env, f_target, settle=False)       # a failure here fails the bench
     band, fine_exact = cal["band"], cal["fine_exact"]
     fine = int(min(max(math.floor(fine_exact), 0), 254))
     out("band", band, "d")
     out("fine", fine, "d")
     out("fine_exact", fine_exact, ".3f")
-    lb.kick_setup(env, band, fine)
+    loopcal.kick_setup(env, band, fine)
 
     # ---- the runs: the loop bench's step rule, then halved (ceiling and initial step)
     runs = {}
     for k in (0, 1):
-        step, ceil = _halved(lb.TRAN_STEP, k), _halved(lb.TRAN_MAX, k)
+        step, ceil = _halved(loopcal.TRAN_STEP, k), _halved(loopcal.TRAN_MAX, k)
         runs[k] = run_dco(env, band, fine, step, ceil, f"conv_{ceil}", t_run)
         runs[k]["ceiling"] = ceil
         print(f"# conv_{ceil}: {runs[k]['points']} time points, {runs[k]['cpu']:.1f} s CPU", flush=True)
@@ -205,7 +205,7 @@ def main(argv: list[str]) -> int:
     out("dco_step_halving_pass", float(abs(ppm) < HALVING_BAR_PPM), "g")
     if abs(ppm) >= HALVING_BAR_PPM:
         # the next smaller ceiling: is the loop bench's rule one halving short?
-        step, ceil = _halved(lb.TRAN_STEP, 2), _halved(lb.TRAN_MAX, 2)
+        step, ceil = _halved(loopcal.TRAN_STEP, 2), _halved(loopcal.TRAN_MAX, 2)
         runs[2] = run_dco(env, band, fine, step, ceil, f"conv_{ceil}", t_run)
         runs[2]["ceiling"] = ceil
         print(f"# conv_{ceil}: {runs[2]['points']} time points, {runs[2]['cpu']:.1f} s CPU", flush=True)
@@ -265,13 +265,13 @@ def main(argv: list[str]) -> int:
         out(f"cpu_s_{r['ceiling']}", r["cpu"], ".1f")
     bad = [k for k, v in figures.items() if not math.isfinite(v)]
     if bad:
-        raise lb.BenchError(f"figures missing: {', '.join(bad)}")
+        raise loopspice.BenchError(f"figures missing: {', '.join(bad)}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (lb.BenchError, ValueError) as e:
+    except (loopspice.BenchError, ValueError) as e:
         print(f"dco_convergence failed: {e}", file=sys.stderr)
         sys.exit(1)

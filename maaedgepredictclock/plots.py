@@ -14,7 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loopbench as lb
+from .loopanalysis import analyse, lsq_frequency
+from .loopspice import F_REF, FCW
 from . import measure
 from .rawfile import read_raw
 
@@ -30,10 +31,10 @@ def lock(raw_path: str, png: str) -> None:
     raw = read_raw(raw_path)
     t = raw["time"]
     vdd = float(np.max(raw["v(clk_ref)"]))
-    a = lb.analyse(raw, vdd, [])
+    a = analyse(raw, vdd, [])
     clk = a["clk"]
     valid = a["phv"] == 1
-    f_target = lb.FCW * lb.F_REF
+    f_target = FCW * F_REF
     out = measure.crossings(t, raw["v(clkout)"], vdd / 2, "rise")
     ckv = measure.crossings(t, raw["v(xpll.ckv)"], vdd / 2, "rise")
     edges = out if out.size > 10 else ckv
@@ -41,7 +42,7 @@ def lock(raw_path: str, png: str) -> None:
     for k in range(len(clk) - 1):
         e = edges[(edges >= clk[k]) & (edges < clk[k + 1])]
         if e.size >= 3:
-            fr.append(measure.ppm_error(lb.lsq_frequency(e), f_target))
+            fr.append(measure.ppm_error(lsq_frequency(e), f_target))
             tm.append(0.5 * (clk[k] + clk[k + 1]))
     plt = _plt()
     fig, ax = plt.subplots(3, 1, figsize=(6.4, 6.0), sharex=True)

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from maaedgepredictclock import dcoconvergence as dc
-from maaedgepredictclock import loopbench as lb
+from maaedgepredictclock import loopcal, loopspice
 
 F0 = 899.5e6
 
@@ -26,7 +26,7 @@ def edges_of(phase, t_end: float, f_max: float = 1e9) -> np.ndarray:
 
 def ramp_edges(f0: float, ppm_per_cycle: float, t_end: float) -> np.ndarray:
     """Edges of f(t) = f0 (1 + a t), a set so that f moves ppm_per_cycle every reference cycle (exact roots)."""
-    a = ppm_per_cycle * 1e-6 / lb.T_REF
+    a = ppm_per_cycle * 1e-6 / loopspice.T_REF
     k = np.arange(1, int(f0 * t_end * (1 + a * t_end)) + 1)
     if a == 0:
         return k / f0
@@ -60,7 +60,7 @@ def test_drift_of_a_linear_ramp():
 def test_profile_frequency_is_the_window_middle():
     e = ramp_edges(F0, 5.0, 3e-6)
     _, f = dc.window_profile(e, 3e-6)
-    a = 5e-6 / lb.T_REF
+    a = 5e-6 / loopspice.T_REF
     mid = (np.arange(30) + 0.5) * 100e-9
     assert np.all(np.abs(f / (F0 * (1 + a * mid)) - 1) < 2e-6)
 
@@ -141,45 +141,45 @@ def test_garbled_or_short_input_raises():
 def test_runs_use_the_loop_benchs_options_and_step_rule(monkeypatch, tmp_path):
     """run_dco writes the loop bench's DCO top, start (DCO_KICK) and options, and the step rule it is given."""
     seen = {}
-    monkeypatch.setattr(lb, "dco_cal_top", lambda env: "* top\n")
-    monkeypatch.setattr(lb, "includes", lambda env, levels, name, body="": "* includes " + " ".join(levels) + "\n")
-    monkeypatch.setattr(lb, "DCO_KICK", ".ic v(xdco.n1)=0\n")
+    monkeypatch.setattr(loopcal, "dco_cal_top", lambda env: "* top\n")
+    monkeypatch.setattr(loopspice, "includes", lambda env, levels, name, body="": "* includes " + " ".join(levels) + "\n")
+    monkeypatch.setattr(loopcal, "DCO_KICK", ".ic v(xdco.n1)=0\n")
 
     def fake_run(env, deck, name):
         seen[name] = deck
         t = np.linspace(0, 0.4e-6, 40001)
         return {"time": t, "v(ckv)": 0.9 + 0.9 * np.sin(2 * np.pi * F0 * t), "v(vbn)": 0 * t + 0.6,
                 "v(vbp)": 0 * t + 1.1}
-    monkeypatch.setattr(lb, "run_ngspice", fake_run)
+    monkeypatch.setattr(loopspice, "run_ngspice", fake_run)
     env = {"vdd": 1.8, "SIGNOFF_CORNER": "tt", "dir": tmp_path}
-    r = dc.run_dco(env, 3, 140, dc._halved(lb.TRAN_STEP, 1), dc._halved(lb.TRAN_MAX, 1), "conv_x", 0.4e-6)
+    r = dc.run_dco(env, 3, 140, dc._halved(loopcal.TRAN_STEP, 1), dc._halved(loopcal.TRAN_MAX, 1), "conv_x", 0.4e-6)
     deck = seen["conv_x"]
-    assert lb.DCO_OPTIONS in deck and ".ic v(xdco.n1)=0" in deck and "spice/dco.spice" in deck
-    step, ceil = lb.TRAN_STEP, lb.TRAN_MAX
+    assert loopcal.DCO_OPTIONS in deck and ".ic v(xdco.n1)=0" in deck and "spice/dco.spice" in deck
+    step, ceil = loopcal.TRAN_STEP, loopcal.TRAN_MAX
     assert f"tran {dc._halved(step, 1)} 4.0000e-07 0 {dc._halved(ceil, 1)}" in deck
     assert "alterparam bb0=1" in deck and "alterparam bf2=1" in deck     # band 3, fine 140 = 0b10001100
     assert r["ck"].size > 300
 
 
 def test_run_that_stops_early_raises(monkeypatch, tmp_path):
-    monkeypatch.setattr(lb, "dco_cal_top", lambda env: "* top\n")
-    monkeypatch.setattr(lb, "includes", lambda env, levels, name, body="": "")
+    monkeypatch.setattr(loopcal, "dco_cal_top", lambda env: "* top\n")
+    monkeypatch.setattr(loopspice, "includes", lambda env, levels, name, body="": "")
     t = np.linspace(0, 0.2e-6, 20001)
-    monkeypatch.setattr(lb, "run_ngspice", lambda env, deck, name: {
+    monkeypatch.setattr(loopspice, "run_ngspice", lambda env, deck, name: {
         "time": t, "v(ckv)": 0.9 + 0.9 * np.sin(2 * np.pi * F0 * t), "v(vbn)": t, "v(vbp)": t})
-    with pytest.raises(lb.BenchError):
+    with pytest.raises(loopspice.BenchError):
         dc.run_dco({"vdd": 1.8, "SIGNOFF_CORNER": "tt", "dir": tmp_path}, 3, 140, "5p", "20p", "conv_y", 0.4e-6)
 
 
 def test_main_prints_every_figure_and_runs_a_quarter_step_where_halving_misses(monkeypatch, tmp_path, capsys):
     """The bench's whole path on a stand-in simulator: a ring whose frequency reads 30 ppm lower at each halving
     of the step misses the 20 ppm bar, so a third run at a quarter of the step follows; every figure is printed."""
-    monkeypatch.setattr(lb, "corner_env", lambda: {"vdd": 1.8, "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8",
+    monkeypatch.setattr(loopspice, "corner_env", lambda: {"vdd": 1.8, "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8",
                                                    "SIGNOFF_TEMP": "27", "dir": tmp_path})
-    monkeypatch.setattr(lb, "kick_setup", lambda env, band=8, fine=128: None)
-    monkeypatch.setattr(lb, "choose_band", lambda env, f, settle=True: {"band": 2, "fine_exact": 140.4})
-    monkeypatch.setattr(lb, "dco_cal_top", lambda env: "* top\n")
-    monkeypatch.setattr(lb, "includes", lambda env, levels, name, body="": "")
+    monkeypatch.setattr(loopcal, "kick_setup", lambda env, band=8, fine=128: None)
+    monkeypatch.setattr(loopcal, "choose_band", lambda env, f, settle=True: {"band": 2, "fine_exact": 140.4})
+    monkeypatch.setattr(loopcal, "dco_cal_top", lambda env: "* top\n")
+    monkeypatch.setattr(loopspice, "includes", lambda env, levels, name, body="": "")
     decks = []
 
     def fake_run(env, deck, name):
@@ -189,7 +189,7 @@ def test_main_prints_every_figure_and_runs_a_quarter_step_where_halving_misses(m
         t = np.linspace(0, 0.4e-6, 160001)
         return {"time": t, "v(ckv)": 0.9 - 0.9 * np.cos(2 * np.pi * f * t * (1 + 1e-6 * t / 1e-7)),
                 "v(vbn)": 0.6 + 1e-9 * t / 1e-7, "v(vbp)": 1.1 + 0 * t}
-    monkeypatch.setattr(lb, "run_ngspice", fake_run)
+    monkeypatch.setattr(loopspice, "run_ngspice", fake_run)
     assert dc.main(["--run-us", "0.4"]) == 0
     text = capsys.readouterr().out
     vals = dict(ln.split(" = ") for ln in text.splitlines() if " = " in ln and not ln.startswith("#"))

@@ -23,6 +23,7 @@ import numpy as np
 import pytest
 
 from maaedgepredictclock import loopbench as lb
+from maaedgepredictclock import loopanalysis, loopcal, loopdeck, loopplace, loopspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SCH = ROOT / "build" / "sch"
@@ -59,7 +60,7 @@ def all_ip_subckts() -> dict[str, list[str]]:
     if not files:
         pytest.fail(f"no leaf netlists in {SCH}: run `make netlists` first")
     text = "\n".join(p.read_text() for p in files)
-    for lv in lb.LEVELS:
+    for lv in loopspice.LEVELS:
         text += "\n" + (ROOT / lv).read_text()
     return subckts(text)
 
@@ -110,12 +111,12 @@ def test_loop_deck_holds_only_transistor_blocks():
 
 def test_settle_deck_uses_the_behavioural_oscillator_and_counter(tmp_path):
     env = fake_env(tmp_path)
-    regs = lb.regs_for({"dtc": {"step": 17e-12}, "dco": {"kdco": 420e3, "fine_exact": 128.0, "band": 12}})
+    regs = loopdeck.regs_for({"dtc": {"step": 17e-12}, "dco": {"kdco": 420e3, "fine_exact": 128.0, "band": 12}})
     regs["_dco_f0"], regs["_dco_kf"] = 850e6, 420e3
     regs["_cnt"] = {"rise": [300e-12] * 7, "fall": [330e-12] * 7, "t_rise": [78e-12] * 7, "t_fall": [60e-12] * 7}
     if not (ROOT / "build/cosim/pll_cosim.so").exists():
         pytest.fail("build/cosim/pll_cosim.so is missing: run `make cosim` first")
-    deck = lb.loop_deck(env, regs, [10e-9, 30e-9], 20e-9, 40e-9, "settle", swap=lb.SETTLE_SWAP)
+    deck = loopdeck.loop_deck(env, regs, [10e-9, 30e-9], 20e-9, 40e-9, "settle", swap=loopdeck.SETTLE_SWAP)
     text = (tmp_path / "pll_analog_beh.spice").read_text()
     assert re.search(r"(?m)^xdco .* dco_beh ", text) and re.search(r"(?m)^xcnt .* cnt_beh vh=\{beh_vh\} rd0=\{beh_rd0\} ", text)
     # the counter's fit reaches the deck
@@ -123,12 +124,12 @@ def test_settle_deck_uses_the_behavioural_oscillator_and_counter(tmp_path):
     assert "pll_analog_beh" in deck
     # the other blocks stay the transistor ones
     assert re.search(r"(?m)^xdtc .* dtc$", text) and re.search(r"(?m)^xtdc .* tdc$", text)
-    # the copy holds no wire loads of its own: the drawn DTC's extraction carries them (lb.includes)
+    # the copy holds no wire loads of its own: the drawn DTC's extraction carries them (loopspice.includes)
     assert "dtc_wires" not in text
     (tmp_path / "pll_analog_beh.spice").unlink()
-    loop = lb.loop_deck(env, regs, [10e-9, 30e-9], 20e-9, 40e-9, "loop")
+    loop = loopdeck.loop_deck(env, regs, [10e-9, 30e-9], 20e-9, 40e-9, "loop")
     assert "dco_beh" not in loop and "cnt_beh" not in loop and "pll_analog_beh" not in loop
-    assert f".include {lb.ROOT / 'spice/pll_analog.spice'}" in loop
+    assert f".include {loopspice.ROOT / 'spice/pll_analog.spice'}" in loop
 
 
 def fake_env(tmp_path: Path, temp: str = "125") -> dict:
@@ -139,61 +140,61 @@ def fake_env(tmp_path: Path, temp: str = "125") -> dict:
     os.environ.update({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
                        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "1.71",
                        "SIGNOFF_TEMP": "125"})
-    return lb.corner_env()
+    return loopspice.corner_env()
 
 
 def test_each_deck_reads_its_corners_header(tmp_path):
     env = fake_env(tmp_path)
-    inc = lb.includes(env, ["spice/dtc.spice"], "t")
+    inc = loopspice.includes(env, ["spice/dtc.spice"], "t")
     assert inc.splitlines()[0] == f".include {tmp_path / 'header.spice'}"
     assert inc.splitlines()[1] == f".include {tmp_path / 'cells.spice'}"
     # a header of another temperature is refused
     (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
-    with pytest.raises(lb.BenchError, match="temperature"):
-        lb.corner_env()
+    with pytest.raises(loopspice.BenchError, match="temperature"):
+        loopspice.corner_env()
 
 
 def test_dtc_wire_loads_go_only_with_the_dtc_leaf_schematics(tmp_path):
     env = fake_env(tmp_path)
-    wires = f".include {lb.ROOT / lb.DTC_WIRES}"
+    wires = f".include {loopspice.ROOT / loopspice.DTC_WIRES}"
     top_dtc = "xdtc FREF_P C0 C1 C2 C3 C4 C5 C6 C7 FREF_DLY VDD 0 dtc\n"
     # the leaf schematics: the loads go beside a top-level xdtc, and with the prefix xpll. beside the loop's
     (tmp_path / "cells.spice").write_text("* cells\n.subckt dtc_line A B\n.ends\n")
-    inc = lb.includes(env, ["spice/dtc.spice"], "t", top_dtc)
-    assert wires in inc and f".include {lb.ROOT / 'spice/dtc.spice'}" in inc
-    inc = lb.includes(env, lb.LEVELS, "t", "xpll REFIN EN BYP pll_analog\n")
+    inc = loopspice.includes(env, ["spice/dtc.spice"], "t", top_dtc)
+    assert wires in inc and f".include {loopspice.ROOT / 'spice/dtc.spice'}" in inc
+    inc = loopspice.includes(env, loopspice.LEVELS, "t", "xpll REFIN EN BYP pll_analog\n")
     assert wires not in inc and f".include {tmp_path / 't_dtc_wires.spice'}" in inc
     copy = (tmp_path / "t_dtc_wires.spice").read_text().splitlines()
     loads = [ln for ln in copy if ln.startswith("CW_")]
     assert len(loads) > 200 and all(ln.split()[1].startswith("xpll.") for ln in loads)
     assert "CW_fine_CY xpll.FREF_DLY 0" in "\n".join(loads) and loads[1].split()[1] == "xpll.xdtc.T63"
-    assert lb.dtc_node(env, "xdtc.xline.m[2]") == "xdtc.xline.m[2]"
+    assert loopspice.dtc_node(env, "xdtc.xline.m[2]") == "xdtc.xline.m[2]"
     # the drawn cell (one flat subckt dtc): no loads, no spice/dtc.spice, and its inner nets named part_net
     (tmp_path / "cells.spice").write_text("* cells\n.SUBCKT dtc FREF_P C0 VDD VSS\n.ends\n")
     for body in (top_dtc, "xpll REFIN EN BYP pll_analog\n"):
-        inc = lb.includes(env, lb.LEVELS, "u", body)
+        inc = loopspice.includes(env, loopspice.LEVELS, "u", body)
         assert "dtc_wires" not in inc and "spice/dtc.spice" not in inc and "spice/pll_analog.spice" in inc
-    assert lb.dtc_node(env, "xdtc.xline.m[2]") == "xdtc.xline_m[2]"
-    assert lb.dtc_node(env, "xdtc.xlatch.le") == "xdtc.xlatch_le" and lb.dtc_node(env, "xdtc.a") == "xdtc.a"
-    assert lb.dtc_node(env, "FREF_DLY") == "FREF_DLY"
+    assert loopspice.dtc_node(env, "xdtc.xline.m[2]") == "xdtc.xline_m[2]"
+    assert loopspice.dtc_node(env, "xdtc.xlatch.le") == "xdtc.xlatch_le" and loopspice.dtc_node(env, "xdtc.a") == "xdtc.a"
+    assert loopspice.dtc_node(env, "FREF_DLY") == "FREF_DLY"
     # the whole schematic as one cell (signoff sim --schematic) keeps its leaves: loads and paths as drawn
     (tmp_path / "cells.spice").write_text("* cells\n.subckt dtc A\n.ends\n.subckt dtc_line A B\n.ends\n")
-    inc = lb.includes(env, ["spice/dtc.spice"], "v", top_dtc)
+    inc = loopspice.includes(env, ["spice/dtc.spice"], "v", top_dtc)
     assert wires in inc and "spice/dtc.spice" not in inc
-    assert lb.dtc_node(env, "xdtc.xline.m[2]") == "xdtc.xline.m[2]"
-    assert "dtc_wires" not in (lb.ROOT / "spice/pll_analog.spice").read_text()
+    assert loopspice.dtc_node(env, "xdtc.xline.m[2]") == "xdtc.xline.m[2]"
+    assert "dtc_wires" not in (loopspice.ROOT / "spice/pll_analog.spice").read_text()
 
 
 def test_missing_corner_is_refused(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(lb.BenchError, match="SIGNOFF_HEADER"):
-        lb.corner_env()
+    with pytest.raises(loopspice.BenchError, match="SIGNOFF_HEADER"):
+        loopspice.corner_env()
 
 
 def test_failed_simulation_raises(tmp_path):
     env = fake_env(tmp_path)
-    with pytest.raises(lb.BenchError, match="failed"):
-        lb.run_ngspice(env, "* broken\nv1 a 0 1\nxq a b no_such_subckt\n.tran 1n 10n\n"
+    with pytest.raises(loopspice.BenchError, match="failed"):
+        loopspice.run_ngspice(env, "* broken\nv1 a 0 1\nxq a b no_such_subckt\n.tran 1n 10n\n"
                             ".control\nrun\nwrite broken.raw v(a)\n.endc\n.end\n", "broken")
 
 
@@ -213,50 +214,50 @@ def test_lsq_frequency_known_answer():
     import numpy as np
     tv = 1 / 899.5e6
     edges = 3e-9 + tv * np.arange(100)
-    assert lb.lsq_frequency(edges) == pytest.approx(899.5e6, rel=1e-9)
+    assert loopanalysis.lsq_frequency(edges) == pytest.approx(899.5e6, rel=1e-9)
     # a +-10 ps alternating wobble over 100 edges: the least-squares estimate moves 5.4 ppm (closed form:
     # 10 ps * sum((n - 49.5) (-1)^n) / sum((n - 49.5)^2) against the period), the end-point one 180 ppm
     wob = edges + 10e-12 * (-1) ** np.arange(100)
     n = np.arange(100) - 49.5
     expect = 10e-12 * np.sum(n * (-1) ** np.arange(100)) / np.sum(n ** 2) / tv
-    assert lb.lsq_frequency(wob) / 899.5e6 - 1 == pytest.approx(-expect, rel=1e-4)
-    assert abs(lb.lsq_frequency(wob) / 899.5e6 - 1) < 1e-5
+    assert loopanalysis.lsq_frequency(wob) / 899.5e6 - 1 == pytest.approx(-expect, rel=1e-4)
+    assert abs(loopanalysis.lsq_frequency(wob) / 899.5e6 - 1) < 1e-5
     assert abs(99 / (wob[-1] - wob[0]) / 899.5e6 - 1) > 1.5e-4
-    with pytest.raises(lb.BenchError):
-        lb.lsq_frequency(edges[:2])
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.lsq_frequency(edges[:2])
 
 
 def test_register_words_place_each_field():
-    regs = {"test_en": 1, "test_oen": 1, "band": 0b10110, "fine": 0xA5, "fcw": lb.FCW_WORD, "c_off": -3 & 0xFF,
+    regs = {"test_en": 1, "test_oen": 1, "band": 0b10110, "fine": 0xA5, "fcw": loopspice.FCW_WORD, "c_off": -3 & 0xFF,
             "dith": 2, "kr": 0x12345, "k": 0x4321, "inv_k": 0x7E57, "rho": 0x188, "g_b": 0x760}
-    w = lb.register_words(regs)
+    w = loopdeck.register_words(regs)
     assert (w["in_w0"] >> 19) & 0x1F == 0b10110 and (w["in_w0"] >> 24) & 0xFF == 0xA5
     assert (w["in_w0"] >> 18) & 1 == 1 and w["in_w0"] & 0x3FFFF == 0     # circuit-driven bits stay 0
-    assert w["in_w1"] & 0x1FFFFF == lb.FCW_WORD and (w["in_w1"] >> 21) & 0xFF == 0xFD
+    assert w["in_w1"] & 0x1FFFFF == loopspice.FCW_WORD and (w["in_w1"] >> 21) & 0xFF == 0xFD
     assert (w["in_w1"] >> 29) & 3 == 2 and (w["in_w1"] >> 31) == 1
     assert w["in_w2"] & 0xFFFFF == 0x12345 and (w["in_w2"] >> 20) & 0x3FF == 0x188 and (w["in_w2"] >> 30) & 1 == 1
     assert w["in_w3"] == 0x7E57 << 16 | 0x4321 and w["in_w4"] == 0x760
     # G_b is UQ10.4 in in_w4[13:0] and the fraction of OTW_0 in in_w4[28:25] (rtl/pll_cosim.sv)
-    w = lb.register_words(dict(regs, g_b=0x3ABC, frac=0x9))
+    w = loopdeck.register_words(dict(regs, g_b=0x3ABC, frac=0x9))
     assert w["in_w4"] & 0x3FFF == 0x3ABC and (w["in_w4"] >> 25) & 0xF == 0x9 and (w["in_w4"] >> 14) & 0x7FF == 0
 
 
 def test_register_words_hold_bit():
-    regs = {"test_en": 1, "band": 3, "fine": 100, "fcw": lb.FCW_WORD, "c_off": 8, "kr": 1, "k": 2, "inv_k": 3,
+    regs = {"test_en": 1, "band": 3, "fine": 100, "fcw": loopspice.FCW_WORD, "c_off": 8, "kr": 1, "k": 2, "inv_k": 3,
             "rho": 4, "g_b": 5}
-    assert lb.register_words(regs)["in_w2"] >> 31 == 0
-    w = lb.register_words(dict(regs, test_hold=1))
-    assert w["in_w2"] >> 31 == 1 and w["in_w2"] & 0x7FFFFFFF == lb.register_words(regs)["in_w2"]
+    assert loopdeck.register_words(regs)["in_w2"] >> 31 == 0
+    w = loopdeck.register_words(dict(regs, test_hold=1))
+    assert w["in_w2"] >> 31 == 1 and w["in_w2"] & 0x7FFFFFFF == loopdeck.register_words(regs)["in_w2"]
 
 
 def test_sigma_delta_codes_known_answer():
     # OTW_0 = 128 + 5/16: the integer part through RESET and the preload (rises 0, 1), then a carry in 5 of
     # every 16 rises; 3 fraction bits or a carry one rise early would change the sum or the first carry
-    codes = lb.sigma_delta_codes(128 * 16 + 5, 2 + 32)
+    codes = loopplace.sigma_delta_codes(128 * 16 + 5, 2 + 32)
     assert codes[:2] == [128, 128]
     assert sum(codes[2:18]) == 16 * 128 + 5 and sum(codes[18:34]) == 16 * 128 + 5
     assert codes[2:6] == [128, 128, 128, 129]          # acc 5, 10, 15, then 20 -> carry
-    assert lb.sigma_delta_codes(255 * 16 + 15, 8)[-1] == 255 and set(lb.sigma_delta_codes(64 * 16, 9)) == {64}
+    assert loopplace.sigma_delta_codes(255 * 16 + 15, 8)[-1] == 255 and set(loopplace.sigma_delta_codes(64 * 16, 9)) == {64}
 
 
 def _tdc_raw(vdd, tau, x, n_ones, t_fd=2e-9, t_ckv=2.05e-9):
@@ -284,15 +285,15 @@ def _tdc_raw(vdd, tau, x, n_ones, t_fd=2e-9, t_ckv=2.05e-9):
 
 def test_tdc_samples_known_answer():
     vdd = 1.8
-    s = lb.tdc_samples(_tdc_raw(vdd, 29e-12, 3.5, 4), vdd, [0.0], [0])[0]
+    s = loopanalysis.tdc_samples(_tdc_raw(vdd, 29e-12, 3.5, 4), vdd, [0.0], [0])[0]
     assert s["tau"] == pytest.approx(29e-12, rel=1e-3) and s["x"] == pytest.approx(3.5, abs=0.01)
     assert s["passed"] == 4 and s["n"] == 4
     assert s["ckv"] == pytest.approx(2.05e-9, abs=1e-13) and s["fref_dly"] == pytest.approx(2e-9, abs=1e-13)
     # a later CKI, another step: x and tau follow, in both directions
-    s2 = lb.tdc_samples(_tdc_raw(vdd, 37e-12, 6.25, 7), vdd, [0.0], [0])[0]
+    s2 = loopanalysis.tdc_samples(_tdc_raw(vdd, 37e-12, 6.25, 7), vdd, [0.0], [0])[0]
     assert s2["tau"] == pytest.approx(37e-12, rel=1e-3) and s2["x"] == pytest.approx(6.25, abs=0.01)
     assert s2["passed"] == 7 and s2["n"] == 7
-    s3 = lb.tdc_samples(_tdc_raw(vdd, 23e-12, 0.5, 1), vdd, [0.0], [0])[0]
+    s3 = loopanalysis.tdc_samples(_tdc_raw(vdd, 23e-12, 0.5, 1), vdd, [0.0], [0])[0]
     assert s3["x"] == pytest.approx(0.5, abs=0.02) and s3["passed"] == 1 and s3["n"] == 1
 
 
@@ -301,11 +302,11 @@ def test_tdc_samples_missing_vector_fails():
     raw = _tdc_raw(vdd, 29e-12, 3.5, 4)
     del raw["v(xpll.xtdc.y5)"]
     with pytest.raises(KeyError, match="y5"):
-        lb.tdc_samples(raw, vdd, [0.0], [0])
+        loopanalysis.tdc_samples(raw, vdd, [0.0], [0])
     raw = _tdc_raw(vdd, 29e-12, 3.5, 4)
     raw["v(xpll.xtdc.cki)"][:] = 0.0                   # no SAFF clock after FREF_DLY
-    with pytest.raises(lb.BenchError, match="no crossing"):
-        lb.tdc_samples(raw, vdd, [0.0], [0])
+    with pytest.raises(loopspice.BenchError, match="no crossing"):
+        loopanalysis.tdc_samples(raw, vdd, [0.0], [0])
 
 
 # ---- model agreement: the transistors' step response read from one run's edges against its lock window's line
@@ -330,7 +331,7 @@ def test_output_phase_response_known_answer():
     tv = 1 / 900e6
     shift = [0, 0, 0, 0, 0, 0.05, 0.1, 0.15, 0.15, 0.1, 0.0]
     raw, refs = _edge_run(shift, tv, drift=30e-6)
-    got = lb.output_phase_response(raw, refs, 1.8, tv, (0, 4))
+    got = loopanalysis.output_phase_response(raw, refs, 1.8, tv, (0, 4))
     assert got.size == len(shift)
     # the CLKOUT edge after reference j carries the shift of reference j, + = leads, read against the line of
     # rises 0 to 4 (which holds the run's own 30 ppm off period)
@@ -360,9 +361,9 @@ def test_output_phase_response_removes_the_sigma_deltas_phase():
         es[e0 > r] = e0[e0 > r] - shift[j] * tv
     es = es - sdp(es) * tv
     raw = {"time": t, "v(clkout)": _ramps(t, es, tv / 2), "v(clk_ref)": _ramps(t, refs, 10e-9)}
-    got = lb.output_phase_response(raw, refs, 1.8, tv, (0, 4), sd=sdp)
+    got = loopanalysis.output_phase_response(raw, refs, 1.8, tv, (0, 4), sd=sdp)
     assert np.allclose(got, shift, atol=2e-3)
-    plain = lb.output_phase_response(raw, refs, 1.8, tv, (0, 4))
+    plain = loopanalysis.output_phase_response(raw, refs, 1.8, tv, (0, 4))
     assert np.max(np.abs(plain - shift)) > 0.01
 
 
@@ -370,7 +371,7 @@ def test_output_phase_response_sign_swapped_fails_the_answer():
     tv = 1 / 900e6
     shift = [0, 0, 0, 0, 0, 0.1, 0.1, 0.1, 0.0, 0.0, 0.0]
     raw, refs = _edge_run([-x for x in shift], tv)
-    got = lb.output_phase_response(raw, refs, 1.8, tv, (0, 4))
+    got = loopanalysis.output_phase_response(raw, refs, 1.8, tv, (0, 4))
     assert not np.allclose(got, shift, atol=0.01)
 
 
@@ -379,10 +380,10 @@ def test_output_phase_response_missing_vector_or_short_window_fails():
     raw, refs = _edge_run([0.0] * 11, tv)
     del raw["v(clkout)"]
     with pytest.raises(KeyError):
-        lb.output_phase_response(raw, refs, 1.8, tv, (0, 4))
+        loopanalysis.output_phase_response(raw, refs, 1.8, tv, (0, 4))
     raw, refs = _edge_run([0.0] * 11, tv)
-    with pytest.raises(lb.BenchError, match="lock window"):
-        lb.output_phase_response(raw, refs, 1.8, tv, (0, 40))
+    with pytest.raises(loopspice.BenchError, match="lock window"):
+        loopanalysis.output_phase_response(raw, refs, 1.8, tv, (0, 40))
 
 
 # ---- the correction's sign after each step, read from one run's fine word
@@ -390,34 +391,34 @@ def test_correction_errors_known_answer():
     # latency 3; a +step at rise 7 reaches the word at rise 10, a -step at rise 11 the word at rise 14
     otw = np.array([100.0] * 10 + [100.25, 100.3, 100.2, 100.28] + [100.0, 99.9, 99.95])
     otw[5:10] += np.array([0.06, -0.06, 0.0, 0.06, -0.06])     # lock noise about the mean 100
-    c = lb.correction_errors(otw, (7, 11), (1, -1), 3, 2)
+    c = loopanalysis.correction_errors(otw, (7, 11), (1, -1), 3, 2)
     assert c == {"wrong": 0, "zero": 0, "judged": 7}
     # the same words judged with the step signs swapped: every cycle wrong
-    c = lb.correction_errors(otw, (7, 11), (-1, 1), 3, 2)
+    c = loopanalysis.correction_errors(otw, (7, 11), (-1, 1), 3, 2)
     assert c["wrong"] == 7
     # a loop that corrects nothing: every word at the lock mean, the second step's reference its last word
     flat = np.full(17, 100.0)
-    c = lb.correction_errors(flat, (7, 11), (1, -1), 3, 2)
+    c = loopanalysis.correction_errors(flat, (7, 11), (1, -1), 3, 2)
     assert c == {"wrong": 0, "zero": 7, "judged": 7}
     # the row's figure counts a cycle with no move as uncorrected: the dead loop fails correction_sign
-    assert lb.sign_figures(c)["sign_errors"] == 7
-    assert lb.sign_figures({"wrong": 2, "zero": 1, "judged": 7}) == {
+    assert loopanalysis.sign_figures(c)["sign_errors"] == 7
+    assert loopanalysis.sign_figures({"wrong": 2, "zero": 1, "judged": 7}) == {
         "sign_errors": 3.0, "sign_wrong": 2.0, "sign_zero": 1.0, "sign_cycles": 7.0}
-    assert lb.sign_figures(lb.correction_errors(otw, (7, 11), (1, -1), 3, 2))["sign_errors"] == 0
+    assert loopanalysis.sign_figures(loopanalysis.correction_errors(otw, (7, 11), (1, -1), 3, 2))["sign_errors"] == 0
     # a word that moves late by one rise (latency 4 read as 3): its first judged cycle is wrong-signed noise
     late = otw.copy()
     late[10] = 99.94
-    assert lb.correction_errors(late, (7, 11), (1, -1), 3, 2)["wrong"] == 1
+    assert loopanalysis.correction_errors(late, (7, 11), (1, -1), 3, 2)["wrong"] == 1
 
 
 def test_correction_errors_refuses_a_bad_schedule():
     otw = np.full(17, 100.0)
-    with pytest.raises(lb.BenchError):
-        lb.correction_errors(otw, (11, 7), (1, -1), 3, 2)
-    with pytest.raises(lb.BenchError):
-        lb.correction_errors(otw, (7, 11), (1, 0), 3, 2)
-    with pytest.raises(lb.BenchError):
-        lb.correction_errors(otw[:9], (7, 11), (1, -1), 3, 2)
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.correction_errors(otw, (11, 7), (1, -1), 3, 2)
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.correction_errors(otw, (7, 11), (1, 0), 3, 2)
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.correction_errors(otw[:9], (7, 11), (1, -1), 3, 2)
 
 
 def test_window_frequencies_read_the_drift_a_cycle():
@@ -430,7 +431,7 @@ def test_window_frequencies_read_the_drift_a_cycle():
     ckv = vdd / 2 * (1 + np.sin(2 * np.pi * ph))          # a sine: its crossings interpolate well below the grid
     clk = vdd * ((((t - 10e-9) % 20e-9) < 10e-9) & (t >= 10e-9))
     raw = {"time": t, "v(xpll.ckv)": ckv, "v(clk_ref)": clk.astype(float)}
-    fw = lb.window_frequencies(raw, vdd)
+    fw = loopplace.window_frequencies(raw, vdd)
     assert len(fw) == 2
     assert abs((fw[1] - fw[0]) / 900e6 * 1e6 - 100.0) < 5.0
 
@@ -450,27 +451,27 @@ def test_open_modes_hold_the_loop_and_keep_their_schedules():
         o = lb.schedule(m + "_open")
         assert o["hold"] == 1 and dict(o, hold=None) == dict(lb.schedule(m), hold=None)
         assert m + "_open" in lb.MODES
-    with pytest.raises(lb.BenchError, match="unknown mode"):
+    with pytest.raises(loopspice.BenchError, match="unknown mode"):
         lb.schedule("full_open")
-    with pytest.raises(lb.BenchError, match="unknown mode"):
+    with pytest.raises(loopspice.BenchError, match="unknown mode"):
         lb.schedule("loop_opn")
 
 
 def test_preset_word_moves_the_preset_by_ppm():
     f = 899.5e6
     # 300 ppm of 899.5 MHz at 426.1 kHz a code: 0.633 LSB, 10 sixteenths
-    assert lb.preset_word(44.0, 0.0, f, 426.1e3) == 704
-    assert lb.preset_word(44.0, +300.0, f, 426.1e3) == 704 + 10
-    assert lb.preset_word(44.0, -300.0, f, 426.1e3) == 704 - 10
-    assert lb.preset_word(0.2, -300.0, f, 426.1e3) == 0            # held inside the fine range
-    with pytest.raises(lb.BenchError, match="slope"):
-        lb.preset_word(44.0, 300.0, f, -426.1e3)
+    assert loopplace.preset_word(44.0, 0.0, f, 426.1e3) == 704
+    assert loopplace.preset_word(44.0, +300.0, f, 426.1e3) == 704 + 10
+    assert loopplace.preset_word(44.0, -300.0, f, 426.1e3) == 704 - 10
+    assert loopplace.preset_word(0.2, -300.0, f, 426.1e3) == 0            # held inside the fine range
+    with pytest.raises(loopspice.BenchError, match="slope"):
+        loopplace.preset_word(44.0, 300.0, f, -426.1e3)
 
 
 def test_loop_bench_runs_one_pilot():
     # one pilot from the DCO's first snapshot: no second settling run or second pilot before the main runs
     src = (ROOT / "maaedgepredictclock/loopbench.py").read_text()
-    body = src[src.index("\ndef main("):src.index("\ndef figures_of(")]
+    body = src[src.index("\ndef main("):]
     assert body.count("pilot(env,") == 1 and "settle_dco(" not in body
 
 
@@ -482,7 +483,7 @@ def test_window_errors_known_answer():
     clk = vdd * (np.sin(2 * np.pi * f_ref * t - 0.3) > 0)
     ckv = vdd * (np.sin(2 * np.pi * f_t * (1 + 100e-6) * t) > 0)
     raw = {"time": t, "v(clk_ref)": clk.astype(float), "v(xpll.ckv)": ckv.astype(float)}
-    w = lb.window_errors(raw, vdd, f_t)
+    w = loopanalysis.window_errors(raw, vdd, f_t)
     assert len(w) >= 2 and [k for k, _ in w] == list(range(len(w)))
     assert all(abs(e - 100.0) < 1.0 for _, e in w)
 
@@ -491,7 +492,7 @@ def test_loop_schedule_fits_the_cycle_budget_and_the_rows():
     from maaedgepredictclock import model
     # design review V33: at most 20 full-deck reference cycles a corner with the pilot (at most 2)
     s = lb.schedule("loop")
-    assert lb.PILOT_CYCLES <= 2 and lb.PILOT_CYCLES + s["cycles"] <= 20
+    assert loopplace.PILOT_CYCLES <= 2 and loopplace.PILOT_CYCLES + s["cycles"] <= 20
     # the lock figure from at least six cycles whose fine codes carry no stepped sample (latency 3: the step at
     # rise 4 reaches the code of the interval after rise 7)
     lat = int(model.rtl_params()["LOOP_LATENCY"])
@@ -500,8 +501,8 @@ def test_loop_schedule_fits_the_cycle_budget_and_the_rows():
     # -0.05 UI at rise 4 and +0.05 UI back at rise 11 (design review V41), model_agreement read over rises 7 to 15
     assert s["step_ui"] == (-0.05, +0.05) and s["agree_from"] == k1 + lat == 7 and s["cycles"] - 1 == 15
     tv = 1 / 900e6
-    r0 = lb.rises_for(dict(s, steps=[]), 0.0, tv)
-    rs = lb.rises_for(s, 0.0, tv)
+    r0 = loopplace.rises_for(dict(s, steps=[]), 0.0, tv)
+    rs = loopplace.rises_for(s, 0.0, tv)
     d = (np.array(r0) - np.array(rs)) / tv
     # + = the reference advances (earlier): the first step retards it
     assert np.allclose(d, [0] * k1 + [-0.05] * (k2 - k1) + [0] * (s["cycles"] - k2))
@@ -526,14 +527,14 @@ def test_sigma_delta_phase_known_answer():
     assert fine[:4] == [120, 121, 120, 121]            # acc 9, 18 -> 2 carry, 11, 20 -> 4 carry
     ts = 1e-9 + T * np.arange(17)
     ow = np.full(17, otw)
-    ph = lb.sigma_delta_phase(ts, ts, fine, ow, k)
+    ph = loopanalysis.sigma_delta_phase(ts, ts, fine, ow, k)
     # at the start of interval 2: K T ((120 - 120.5625) + (121 - 120.5625)) = -0.125 K T = -1.765e-3 UI
     assert ph[0] == 0.0 and ph[1] == pytest.approx(-0.5625 * k * T, rel=1e-9)
     assert ph[2] == pytest.approx(-0.125 * k * T, rel=1e-9) and ph[2] == pytest.approx(-1.765e-3, rel=1e-6)
     # 16 intervals hold 9 carries: the phase is back at 0 at the 17th start; inside an interval it is linear
     assert abs(ph[16]) < 1e-15
-    assert lb.sigma_delta_phase([ts[0] + 10e-9], ts, fine, ow, k)[0] == pytest.approx(-0.5625 * k * 10e-9)
-    assert lb.sigma_delta_phase([ts[0] - 1e-9], ts, fine, ow, k)[0] == 0.0
+    assert loopanalysis.sigma_delta_phase([ts[0] + 10e-9], ts, fine, ow, k)[0] == pytest.approx(-0.5625 * k * 10e-9)
+    assert loopanalysis.sigma_delta_phase([ts[0] - 1e-9], ts, fine, ow, k)[0] == 0.0
 
 
 def test_sigma_delta_phase_removed_from_edges_leaves_the_words_line():
@@ -561,7 +562,7 @@ def test_sigma_delta_phase_removed_from_edges_leaves_the_words_line():
     tv = 1 / f_w
 
     def resid(kk, sign=1.0):
-        corr = e + sign * lb.sigma_delta_phase(e, ts, fine, np.full(16, otw), kk) * tv
+        corr = e + sign * loopanalysis.sigma_delta_phase(e, ts, fine, np.full(16, otw), kk) * tv
         n = np.arange(e.size)
         return np.max(np.abs(corr - np.polyval(np.polyfit(n, corr, 1), n))) / tv
 
@@ -570,43 +571,43 @@ def test_sigma_delta_phase_removed_from_edges_leaves_the_words_line():
     assert raw > 3e-3                                   # the Sigma-Delta's own wander, before the correction
     assert resid(2 * k) > 2e-3 and resid(k / 2) > 1e-3  # a factor of 2 either way
     assert resid(k, -1.0) > 4e-3                        # the sign
-    assert abs(lb.lsq_frequency(e + lb.sigma_delta_phase(e, ts, fine, np.full(16, otw), k) * tv) / f_w - 1) < 2e-6
+    assert abs(loopanalysis.lsq_frequency(e + loopanalysis.sigma_delta_phase(e, ts, fine, np.full(16, otw), k) * tv) / f_w - 1) < 2e-6
 
 
 def test_sigma_delta_phase_refuses_garbled_or_missing_words():
     ts = 20e-9 * np.arange(8)
     fine = _sd_codes(120 * 16 + 9, 8)
     ow = np.full(8, 120 + 9 / 16)
-    lb.sigma_delta_phase(ts, ts, fine, ow, 7e5)
+    loopanalysis.sigma_delta_phase(ts, ts, fine, ow, 7e5)
     bad = list(fine)
     bad[5] += 2                                           # a misread bit of the code
-    with pytest.raises(lb.BenchError, match="garbled"):
-        lb.sigma_delta_phase(ts, ts, bad, ow, 7e5)
+    with pytest.raises(loopspice.BenchError, match="garbled"):
+        loopanalysis.sigma_delta_phase(ts, ts, bad, ow, 7e5)
     ow2 = ow.copy()
     ow2[3] = 128.0                                        # a word still at its reset value
-    with pytest.raises(lb.BenchError, match="garbled"):
-        lb.sigma_delta_phase(ts, ts, fine, ow2, 7e5)
-    with pytest.raises(lb.BenchError):
-        lb.sigma_delta_phase(ts, ts, fine, None, 7e5)
-    with pytest.raises(lb.BenchError):
-        lb.sigma_delta_phase(ts, ts, fine[:7], ow, 7e5)
+    with pytest.raises(loopspice.BenchError, match="garbled"):
+        loopanalysis.sigma_delta_phase(ts, ts, fine, ow2, 7e5)
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.sigma_delta_phase(ts, ts, fine, None, 7e5)
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.sigma_delta_phase(ts, ts, fine[:7], ow, 7e5)
     ow3 = ow.copy()
     ow3[2] = np.nan
-    with pytest.raises(lb.BenchError):
-        lb.sigma_delta_phase(ts, ts, fine, ow3, 7e5)
-    with pytest.raises(lb.BenchError):
-        lb.sigma_delta_phase(ts, ts, fine, ow + 0.01, 7e5)    # no multiple of 1/16
-    with pytest.raises(lb.BenchError):
-        lb.sigma_delta_phase(ts, ts, fine, ow, 0.0)
-    with pytest.raises(lb.BenchError):
-        lb.sigma_delta_phase(ts, ts[::-1], fine, ow, 7e5)
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.sigma_delta_phase(ts, ts, fine, ow3, 7e5)
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.sigma_delta_phase(ts, ts, fine, ow + 0.01, 7e5)    # no multiple of 1/16
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.sigma_delta_phase(ts, ts, fine, ow, 0.0)
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.sigma_delta_phase(ts, ts[::-1], fine, ow, 7e5)
 
 
 def test_model_step_response_without_its_sigma_delta():
     from maaedgepredictclock import model
-    regs = lb.regs_for({"dtc": {"step": 19.76e-12}, "dco": {"kdco": 765.75e3, "fine_exact": 120.5625, "band": 0},
+    regs = loopdeck.regs_for({"dtc": {"step": 19.76e-12}, "dco": {"kdco": 765.75e3, "fine_exact": 120.5625, "band": 0},
                         "rho": 1.495})
-    p = lb.model_params(regs, 19.76e-12, 1.0935e-9, 706e3, 29.5e-12)
+    p = loopanalysis.model_params(regs, 19.76e-12, 1.0935e-9, 706e3, 29.5e-12)
     s = lb.schedule("loop")
     r = model.step_response(p, list(zip(s["step_at"], s["step_ui"])), 16)
     # the model's own Sigma-Delta phase: K T (fine - otw) summed over the intervals before each rise
@@ -627,7 +628,7 @@ def test_code_figures_known_answer():
     prev = np.concatenate([[120], codes[:-1]])
     n = np.arange(15)
     freq = f0 + k * (codes - 120) + 5e-6 * f_t * n               # +5 ppm a cycle
-    cf = lb.code_figures(freq, codes, prev, f_t)
+    cf = loopanalysis.code_figures(freq, codes, prev, f_t)
     assert cf["kdco_deck"] == pytest.approx(k, rel=1e-6) and cf["trend_all_ppm"] == pytest.approx(5.0, rel=1e-6)
     assert cf["trends"] and all(v == pytest.approx(5.0, rel=1e-6) for v in cf["trends"].values())
     assert cf["code_trend_ppm"] == pytest.approx(5.0, rel=1e-6)
@@ -639,17 +640,17 @@ def test_code_figures_known_answer():
     n = np.arange(codes.size)
     kick = (codes != prev)
     freq2 = f0 + k * (codes - 120) + kick * (200e-6 * f_t - 4e-6 * f_t * n)
-    cf2 = lb.code_figures(freq2, codes, prev, f_t)
+    cf2 = loopanalysis.code_figures(freq2, codes, prev, f_t)
     assert cf2["code_trend_ppm"] == pytest.approx(4.0, rel=1e-6)
     same = [v for (c, pv), v in cf2["trends"].items() if c == pv]
     assert same and all(abs(v) < 1e-6 for v in same)
     # one code only: no code step, the trend still read
-    one = lb.code_figures(np.full(6, f0) + 1e-6 * f_t * np.arange(6), np.full(6, 120), np.full(6, 120), f_t)
+    one = loopanalysis.code_figures(np.full(6, f0) + 1e-6 * f_t * np.arange(6), np.full(6, 120), np.full(6, 120), f_t)
     assert math.isnan(one["kdco_deck"]) and one["code_trend_ppm"] == pytest.approx(1.0, rel=1e-6)
-    with pytest.raises(lb.BenchError):
-        lb.code_figures(freq[:3], codes[:3], prev[:3], f_t)
-    with pytest.raises(lb.BenchError):
-        lb.code_figures(freq, codes[:-1], prev, f_t)
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.code_figures(freq[:3], codes[:3], prev[:3], f_t)
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.code_figures(freq, codes[:-1], prev, f_t)
 
 
 def test_interval_frequencies_known_answer():
@@ -660,7 +661,7 @@ def test_interval_frequencies_known_answer():
         while t < ts[j + 1]:
             e.append(t)
             t += 1 / f[j]
-    got = lb.interval_frequencies(np.array(e), ts)
+    got = loopanalysis.interval_frequencies(np.array(e), ts)
     assert got.size == 3 and np.allclose(got, f, rtol=1e-9)
 
 
@@ -668,18 +669,18 @@ def test_tdc_middle_from_samples_in_range_and_at_full_scale():
     tau = 23e-12
     s = lambda d, n: {"ckv": 1e-9 + d, "fref_dly": 1e-9, "n": n}
     # inside: delta + (4 - n) tau, averaged
-    mid, src = lb.tdc_middle([s(330e-12, 5), s(290e-12, 4)], tau, 296e-12)
+    mid, src = loopplace.tdc_middle([s(330e-12, 5), s(290e-12, 4)], tau, 296e-12)
     assert src == "pilot" and mid == pytest.approx(((330e-12 - tau) + 290e-12) / 2)
     # at full scale (n = 8) a sample bounds the middle at delta - 4 tau: a prior beyond it moves onto the bound,
     # half the TDC window from the sample (design review V44); one inside it stays
-    mid, src = lb.tdc_middle([s(380e-12, 8), s(400e-12, 8)], tau, 296e-12)
+    mid, src = loopplace.tdc_middle([s(380e-12, 8), s(400e-12, 8)], tau, 296e-12)
     assert mid == pytest.approx(380e-12 - 4 * tau) and "full-scale" in src
-    mid, src = lb.tdc_middle([s(1022e-12, 8), s(1036e-12, 8)], tau, 296e-12)
+    mid, src = loopplace.tdc_middle([s(1022e-12, 8), s(1036e-12, 8)], tau, 296e-12)
     assert mid == 296e-12 and src == "prior"
-    mid, src = lb.tdc_middle([s(150e-12, 0)], tau, 200e-12)
+    mid, src = loopplace.tdc_middle([s(150e-12, 0)], tau, 200e-12)
     assert mid == pytest.approx(150e-12 + 4 * tau) and "zero" in src
     # n = 8 at 137 ps and n = 0 at 161 ps (the snap's arming edge, runs/settle_open-tt.txt): no bound is used
-    mid, src = lb.tdc_middle([s(137e-12, 8), s(161e-12, 0)], 29.5e-12, 384e-12)
+    mid, src = loopplace.tdc_middle([s(137e-12, 8), s(161e-12, 0)], 29.5e-12, 384e-12)
     assert mid == 384e-12 and "contradict" in src
 
 
@@ -693,33 +694,33 @@ def test_settle_figures_known_answer():
         t += 1 / (f_t * (1 + (30e-6 if t < clk[27] else 10e-6)))
     phi = np.concatenate([np.full(28, 0.03), [0.01, -0.02, 0.0, 0.02, -0.01, 0.015, 0.0, -0.005]])
     step = 0.026
-    got = lb.settle_figures(np.array(e), clk, phi, step, f_t)
+    got = loopanalysis.settle_figures(np.array(e), clk, phi, step, f_t)
     assert got["settle_window_a_ppm"] == pytest.approx(30.0, abs=0.5)
     assert got["settle_window_b_ppm"] == pytest.approx(10.0, abs=0.5)
     assert got["settle_windows_ppm"] == pytest.approx(20.0, abs=1.0)
     assert got["end_phase_tdc_steps"] == pytest.approx(0.02 / step)
     assert got["end_phase_mean_tdc_steps"] == pytest.approx(np.mean(phi[-8:]) / step)
-    with pytest.raises(lb.BenchError):
-        lb.settle_figures(np.array(e), clk[:10], phi, step, f_t)
-    with pytest.raises(lb.BenchError):
-        lb.settle_figures(np.array(e), clk, phi, 0.0, f_t)
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.settle_figures(np.array(e), clk[:10], phi, step, f_t)
+    with pytest.raises(loopspice.BenchError):
+        loopanalysis.settle_figures(np.array(e), clk, phi, 0.0, f_t)
 
 
 def test_settle_starts_on_the_side_of_the_standing_error():
     s = lb.schedule("settle")
     assert s.get("pilot") is False and s["phase0"] is None
     # a preset fast (+300 ppm) makes the phase lead (phi falls): the start is a negative phi, and the other way
-    assert lb.settle_phase0(s, +300.0) == -0.05 and lb.settle_phase0(s, -300.0) == +0.05
-    with pytest.raises(lb.BenchError):
-        lb.settle_phase0(s, 0.0)
+    assert loopplace.settle_phase0(s, +300.0) == -0.05 and loopplace.settle_phase0(s, -300.0) == +0.05
+    with pytest.raises(loopspice.BenchError):
+        loopplace.settle_phase0(s, 0.0)
 
 
 def test_beh_phase_known_answer():
     f_of = lambda c: 899e6 + 700e3 * (c - 120)
     # code 120 from the first rise at 60 ps, code 121 from 41 ns: 30 ns later the phase has 700 kHz x 30 ns more
     t0 = 60e-12
-    assert lb.beh_phase(t0 + 10e-9, t0, f_of, [120, 120, 121], [0, 21e-9, 41e-9]) == pytest.approx(8.99)
-    got = lb.beh_phase(71e-9, t0, f_of, [120, 120, 121], [0, 21e-9, 41e-9])
+    assert loopplace.beh_phase(t0 + 10e-9, t0, f_of, [120, 120, 121], [0, 21e-9, 41e-9]) == pytest.approx(8.99)
+    got = loopplace.beh_phase(71e-9, t0, f_of, [120, 120, 121], [0, 21e-9, 41e-9])
     assert got == pytest.approx((71e-9 - t0) * 899e6 + 700e3 * 30e-9)
 
 
@@ -727,34 +728,34 @@ def test_bias_figures_known_answer():
     clk = 6e-9 + 20e-9 * np.arange(8)
     t = np.linspace(0, 170e-9, 17001)
     raw = {"time": t, "v(xpll.vbn)": 0.45 + 10e-6 * t / 20e-9, "v(xpll.vbp)": np.full_like(t, 1.2)}
-    got = lb.bias_figures(raw, clk)
+    got = loopanalysis.bias_figures(raw, clk)
     assert got["vbn_drift_uv_per_cycle"] == pytest.approx(10.0, rel=1e-3) and got["vbp_drift_uv_per_cycle"] == pytest.approx(0.0, abs=1e-9)
     assert got["vbp_v"] == pytest.approx(1.2)
-    assert "v(xpll.vbn)" in lb.SAVE and "v(xpll.vbp)" in lb.SAVE
+    assert "v(xpll.vbn)" in loopdeck.SAVE and "v(xpll.vbp)" in loopdeck.SAVE
     del raw["v(xpll.vbp)"]
     with pytest.raises(KeyError):
-        lb.bias_figures(raw, clk)
+        loopanalysis.bias_figures(raw, clk)
 
 
 def test_bias_ports_are_checked_by_name(tmp_path):
     env = fake_env(tmp_path)
     net = tmp_path / "cells.spice"
     net.write_text("* cells\n.subckt bias EN BYP VBN VBP\n+ VDD VSS\n.ends\n")
-    assert "xbias ENb 0 VBN VBP VDD 0 bias" in lb.dco_cal_top(env)      # BYP low: the test mode's value
+    assert "xbias ENb 0 VBN VBP VDD 0 bias" in loopcal.dco_cal_top(env)      # BYP low: the test mode's value
     for bad in (".subckt bias EN VBN VBP VDD VSS", ".subckt bias EN VBN BYP VBP VDD VSS", ".subckt bias EN BYP VBN VBP VSS"):
         net.write_text(f"* cells\n{bad}\n.ends\n")
-        with pytest.raises(lb.BenchError, match="EN BYP VBN VBP VDD VSS wanted"):
-            lb.dco_cal_top(env)
+        with pytest.raises(loopspice.BenchError, match="EN BYP VBN VBP VDD VSS wanted"):
+            loopcal.dco_cal_top(env)
     net.write_text("* cells\n.subckt biass EN BYP VBN VBP VDD VSS\n.ends\n")
-    with pytest.raises(lb.BenchError, match="no subcircuit bias"):
-        lb.dco_cal_top(env)
+    with pytest.raises(loopspice.BenchError, match="no subcircuit bias"):
+        loopcal.dco_cal_top(env)
 
 
 
 def test_loop_top_holds_byp_low_into_pll_analog():
-    top = lb.LOOP_TOP.format(vdd=1.8, refsrc="", t_rst=1e-9, t_rst2=1.2e-9, top="pll_analog")
+    top = loopdeck.LOOP_TOP.format(vdd=1.8, refsrc="", t_rst=1e-9, t_rst2=1.2e-9, top="pll_analog")
     assert "xpll REFIN EN BYP C0" in top and "vbyp BYP 0 0" in top
-    ports = lb.subckt_ports((lb.ROOT / "spice/pll_analog.spice").read_text(), "pll_analog")
+    ports = loopcal.subckt_ports((loopspice.ROOT / "spice/pll_analog.spice").read_text(), "pll_analog")
     assert ports[:3] == ["REFIN", "EN", "BYP"] and len(ports) == 46
 
 
@@ -762,9 +763,9 @@ def test_loop_top_holds_byp_low_into_pll_analog():
 def test_snapshot_leaves_out_the_dacs_code_nodes():
     # the fine DAC's unit drains and bit inverters follow the code, which differs between the decks
     for node in ("xdco.xdac.d0", "xdco.xdac.d7", "xdco.xdac.fb0", "xdco.xdac.fb7"):
-        assert lb.SNAPSHOT_SKIP.match(node), node
+        assert loopcal.SNAPSHOT_SKIP.match(node), node
     for node in ("xdco.xdac.vbd", "xdco.xdac.vdmp", "xdco.xbank.vmid", "xdco.vsn", "xdco.xdac.fbx", "xdco.xring.d0"):
-        assert not lb.SNAPSHOT_SKIP.match(node), node
+        assert not loopcal.SNAPSHOT_SKIP.match(node), node
 
 
 def test_dac_code_nodes_start_at_their_own_bits_level(monkeypatch):
@@ -776,20 +777,20 @@ def test_dac_code_nodes_start_at_their_own_bits_level(monkeypatch):
         on = (code >> k) & 1
         vals[f"xdco.xdac.d{k}"] = 0.4227 + 0.0001 * k if on else 0.4319
         vals[f"xdco.xdac.fb{k}"] = 0.0 if on else 1.8
-    lv = lb.dac_levels(vals, code)
+    lv = loopcal.dac_levels(vals, code)
     assert lv[("d", 0)] == {1: 0.4227, 0: 0.4319}
     assert abs(lv[("d", 2)][1] - np.mean([0.4227, 0.4228, 0.4230])) < 1e-9 and lv[("d", 2)][0] == 0.4319
-    monkeypatch.setattr(lb, "SNAP_DAC", lv)
+    monkeypatch.setattr(loopcal, "SNAP_DAC", lv)
     # a deck at code 0b00000110 (units 1 and 2 on): unit 1 keeps its own on level, unit 2 takes the on units' mean,
     # unit 0 and 3 the off level; the inverters follow their bits
-    got = lb.dac_values(0b00000110)
+    got = loopcal.dac_values(0b00000110)
     assert got["xdco.xdac.d1"] == 0.4228 and got["xdco.xdac.d0"] == 0.4319 and got["xdco.xdac.d3"] == 0.4319
     assert abs(got["xdco.xdac.d2"] - np.mean([0.4227, 0.4228, 0.4230])) < 1e-9
     assert got["xdco.xdac.fb2"] == 0.0 and got["xdco.xdac.fb0"] == 1.8
     # the bits swapped (a deck read as the snapshot's code): unit 2 would be off
-    assert lb.dac_values(0b00001011)["xdco.xdac.d2"] == 0.4319
+    assert loopcal.dac_values(0b00001011)["xdco.xdac.d2"] == 0.4319
     # and a DCO case carries them as parameters
-    c = lb.dco_case(0, 0b00000110, "x")
+    c = loopcal.dco_case(0, 0b00000110, "x")
     assert c["params"]["pdac_d2"] == got["xdco.xdac.d2"] and c["params"]["pdac_fb0"] == 1.8
 
 
@@ -800,31 +801,31 @@ def test_settle_drift_known_answer():
         while t < 100e-9:
             e.append(t)
             t += 1.0 / (f0 * (1 + d * 1e-6 * t / 20e-9))
-        f, got = lb.settle_drift(np.array(e))
+        f, got = loopcal.settle_drift(np.array(e))
         assert abs(got - d) < 0.2 and abs(f / f0 - 1) < 2e-5
-    with pytest.raises(lb.BenchError):
-        lb.settle_drift(np.arange(10) * 1.1e-9)
+    with pytest.raises(loopspice.BenchError):
+        loopcal.settle_drift(np.arange(10) * 1.1e-9)
 
 
 def test_start_hold_lets_go_over_its_fade(tmp_path):
     # an RC node held at 0.7 V at the operating point by start_hold, let go over START_FADE: it starts at 0.7 V and
     # decays with the RC's own 1 ns after the fade (no `.ic`, no jump at t = 0)
-    deck = ("* start_hold\nv1 in 0 0\nr1 in x 1k\nc1 x 0 1p\n" + lb.start_hold({"x": 0.7})
+    deck = ("* start_hold\nv1 in 0 0\nr1 in x 1k\nc1 x 0 1p\n" + loopcal.start_hold({"x": 0.7})
             + ".options method=trap\n.control\nset num_threads=1\ntran 1p 5n\n"
             "meas tran v0 find v(x) at=1p\nmeas tran v1 find v(x) at=1.05n\nmeas tran v3 find v(x) at=3.05n\n"
             "echo \"cal_v0 = $&v0\"\necho \"cal_v1 = $&v1\"\necho \"cal_v3 = $&v3\"\n.endc\n.end\n")
     env = {"dir": tmp_path}
-    v = lb.run_control(env, deck, "start_hold")
+    v = loopcal.run_control(env, deck, "start_hold")
     assert abs(v["v0"] - 0.7) < 1e-3
     tau = 1e-9
-    assert abs(v["v1"] - 0.7 * np.exp(-(1.05e-9 - lb.START_FADE) / tau)) < 0.02
-    assert abs(v["v3"] - 0.7 * np.exp(-(3.05e-9 - lb.START_FADE) / tau)) < 0.01
+    assert abs(v["v1"] - 0.7 * np.exp(-(1.05e-9 - loopcal.START_FADE) / tau)) < 0.02
+    assert abs(v["v3"] - 0.7 * np.exp(-(3.05e-9 - loopcal.START_FADE) / tau)) < 0.01
 
 
 def test_hold_at_op_holds_the_operating_point_and_lets_go(tmp_path):
     # a node driven to 1 V through 1 kOhm onto 1 pF, its snapshot 0.3 V: held there at the operating point (as .ic
     # holds it) and free for t > 0, so it rises toward 1 V with the RC's 1 ns time constant
-    deck = ("* hold_at_op known answer\nv1 a 0 1\nr1 a n 1k\nc1 n 0 1p\n" + lb.hold_at_op({"n": 0.3}, "")
+    deck = ("* hold_at_op known answer\nv1 a 0 1\nr1 a n 1k\nc1 n 0 1p\n" + loopcal.hold_at_op({"n": 0.3}, "")
             + ".control\nset num_threads=1\ntran 10p 5n 0 10p\n"
             + "print v(n)[0]\nmeas tran v1ns find v(n) at=1n\nmeas tran v5ns find v(n) at=5n\n.endc\n.end\n")
     (tmp_path / "h.sp").write_text(deck)
