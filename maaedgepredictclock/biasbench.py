@@ -7,17 +7,7 @@ SIGNOFF_DIR and SIGNOFF_CORNER/_VDD/_TEMP set:
 
     python3 -m maaedgepredictclock.biasbench
 
-It prints `name = number` lines and exits non-zero if a simulation failed:
-    inject_ratio     the start-up's injecting device's drain current over the core branch current (M3's)
-    vbn_shift_pct    |VBN - VBN with the start-up removed| / VBN, in %
-    vbp_shift_pct    the same for VBP
-    sense_ratio      the sense device's saturation current at the core's gate voltage over its pull-up's current
-    vbn_filter_pct   |VBN - the VBN diode's voltage| / VBN in %: the leak through the filter resistor RN
-    vs_mv, vbn_v, vbp_v, icore_ua   the sense node, the two lines and the core branch at the operating point
-"The start-up removed" is a measurement fixture, not a fault: a copy of the netlist in which the injecting
-device's drain is tied to its source, so that it carries no current and every device keeps its place (a
-mismatch sample draws the same values in both runs). That copy's .op starts from the first run's node voltages
-(.nodeset), because a beta multiplier without its start-up also has a zero-current solution.
+Its method and the figures it prints are in the README's section 5.1.
 """
 
 from __future__ import annotations

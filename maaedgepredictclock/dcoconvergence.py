@@ -8,17 +8,7 @@ SIGNOFF_DIR and SIGNOFF_CORNER/_VDD/_TEMP set:
     python3 -m maaedgepredictclock.dcoconvergence                  # runs of 3 us
     python3 -m maaedgepredictclock.dcoconvergence --run-us 0.4     # a short run, to try the bench
 
-It builds its decks with the loop bench's own functions and options (loopbench.dco_cal_top, includes, kick_setup,
-dco_case, DCO_OPTIONS, TRAN_STEP, TRAN_MAX), so it measures the decks the loop bench runs: the DCO with VBN and
-VBP from the bias as built (BYP low), at the band and fine code that loopbench.choose_band picks for 899.5 MHz,
-started from loopbench.kick_setup's ring rails. Two runs of T_RUN from that one start, at the loop bench's step
-rule and at half of it (ceiling and initial step), give:
-    dco_step_halving_ppm     f(half step) - f(loop bench's step) over the run's last third, in ppm of the latter
-    dco_f_Xus_mhz            the frequency of the 100 ns window that ends at X us (1, 1.5, 2, 3)
-    dco_settle_10ppm_us      the time after which the drift stays under 10 ppm a reference cycle (and 2 ppm)
-It prints `name = number` lines, the profile as comment lines, and exits non-zero when a simulation fails or a
-figure is missing. Where the halving misses HALVING_BAR_PPM a third run at a quarter of the step says whether the
-next smaller ceiling meets it.
+Its method and the figures it prints are in the README's section 5.1.
 """
 
 from __future__ import annotations

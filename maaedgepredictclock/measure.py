@@ -1,10 +1,7 @@
-"""Measurements on simulated waveforms: edges, frequency, counter errors, correction sign, power.
-
-Plain functions on numpy arrays. Times are in seconds, voltages in volts, currents in amperes,
-frequencies in hertz, power in watts. Every function checks its input and raises ValueError with
-a message saying what is wrong (empty or unequal arrays, NaN, time going backwards, a window
-with too few edges or samples, a level never crossed).
-"""
+# ==============================================================================================================
+# measure: measurements on simulated waveforms: edges, frequency, counter errors, correction sign, power
+# ==============================================================================================================
+"""Plain functions on numpy arrays; their units and their input checks are in the README's section 5.1."""
 
 from __future__ import annotations
 

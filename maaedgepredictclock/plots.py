@@ -1,3 +1,6 @@
+# ==============================================================================================================
+# plots: the datasheet's small plots (lock transient, DCO tuning curves), from the runs that made them
+# ==============================================================================================================
 """The datasheet's small plots, from the runs that made them.
 
     python3 -m maaedgepredictclock.plots lock RAW PNG      lock transient of a loop run (loop.raw)
@@ -14,11 +17,13 @@ from pathlib import Path
 
 import numpy as np
 
+from . import measure
 from .loopanalysis import analyse, lsq_frequency
 from .loopspice import F_REF, FCW
-from . import measure
 from .rawfile import read_raw
 
+
+# ------------------------------------------------------------------------------------------- matplotlib
 
 def _plt():
     import matplotlib
@@ -26,6 +31,8 @@ def _plt():
     import matplotlib.pyplot as plt
     return plt
 
+
+# ------------------------------------------------------------------------------------------- lock transient
 
 def lock(raw_path: str, png: str) -> None:
     raw = read_raw(raw_path)
@@ -64,6 +71,8 @@ def lock(raw_path: str, png: str) -> None:
     fig.savefig(png, dpi=80)
 
 
+# ------------------------------------------------------------------------------------------- tuning curves
+
 def tuning(log_path: str, png: str) -> None:
     text = Path(log_path).read_text()
     pts = {}
@@ -86,6 +95,8 @@ def tuning(log_path: str, png: str) -> None:
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(png, dpi=80)
 
+
+# ------------------------------------------------------------------------------------------- command
 
 def main(argv: list[str]) -> int:
     if len(argv) != 3 or argv[0] not in ("lock", "tuning"):

@@ -1,26 +1,7 @@
-"""Reader for ngspice raw files (binary and ascii).
-
-An ngspice raw file is one or more plots, each an ascii header followed by its data::
-
-    Title: <deck title>
-    Date: <date>
-    Plotname: Transient Analysis
-    Flags: real                      (or: complex)
-    No. Variables: 3
-    No. Points: 51
-    Variables:
-    \t0\ttime\ttime
-    \t1\tv(out)\tvoltage
-    \t2\ti(v1)\tcurrent
-    Binary:                          (or: Values:)
-    <data>
-
-Binary data are little-endian IEEE doubles, point by point, one double per variable for a real
-plot and two (real, imaginary) for a complex one. Ascii data are, for each point, its index and
-then one value per variable (``re,im`` for a complex plot), separated by white space.
-
-Units are those of the simulator: seconds, volts, amperes, hertz.
-"""
+# ==============================================================================================================
+# rawfile: the reader of ngspice raw files (binary and ascii): read_raw, read_raw_plots
+# ==============================================================================================================
+"""ngspice raw files as numpy arrays. The format and its units are in the README's section 5.1."""
 
 from __future__ import annotations
 
@@ -29,6 +10,9 @@ from pathlib import Path
 import numpy as np
 
 __all__ = ["read_raw", "read_raw_plots"]
+
+
+# ------------------------------------------------------------------------------------------- header
 
 _HEADER_KEYS = ("title", "date", "plotname", "flags", "no. variables", "no. points",
                 "variables", "command", "option", "dimensions", "binary", "values")
@@ -127,6 +111,8 @@ def _parse_header(buf: bytes, pos: int, path: Path) -> tuple[dict, int]:
     return meta, pos
 
 
+# ------------------------------------------------------------------------------------------- data
+
 def _parse_binary(buf: bytes, pos: int, meta: dict, path: Path) -> tuple[np.ndarray, int]:
     width = 2 if meta["complex"] else 1
     count = meta["npoints"] * meta["nvars"] * width
@@ -177,6 +163,8 @@ def _parse_ascii(buf: bytes, pos: int, meta: dict, path: Path) -> tuple[np.ndarr
                 point, var = point + 1, -1
     return data, pos
 
+
+# ------------------------------------------------------------------------------------------- reading
 
 def read_raw_plots(path) -> list[dict]:
     """Every plot of an ngspice raw file, in file order.

@@ -1,7 +1,9 @@
-"""Known-answer tests of the dco_convergence bench's measurements (maaedgepredictclock.dcoconvergence): the window
-frequency, the drift a reference cycle, the settling time and the step test's ppm on synthetic edge times whose
-answers are known, garbled or too-short inputs that must raise, and the deck's step rule taken from the loop bench.
-"""
+# ==============================================================================================================
+# test_dcoconvergence: known answers of the dco_convergence bench's measurements and its decks
+# (maaedgepredictclock/dcoconvergence.py)
+# ==============================================================================================================
+# Synthetic edge times with known answers (window frequency, drift a reference cycle, settling time, the step
+# test's ppm), garbled or short inputs that must raise, and the decks' step rule taken from the loop bench.
 
 from __future__ import annotations
 
@@ -12,6 +14,8 @@ import pytest
 
 from maaedgepredictclock import dcoconvergence as dc
 from maaedgepredictclock import loopcal, loopspice
+
+# ------------------------------------------------------------------------------------------- synthetic edges
 
 F0 = 899.5e6
 
@@ -142,7 +146,8 @@ def test_runs_use_the_loop_benchs_options_and_step_rule(monkeypatch, tmp_path):
     """run_dco writes the loop bench's DCO top, start (DCO_KICK) and options, and the step rule it is given."""
     seen = {}
     monkeypatch.setattr(loopcal, "dco_cal_top", lambda env: "* top\n")
-    monkeypatch.setattr(loopspice, "includes", lambda env, levels, name, body="": "* includes " + " ".join(levels) + "\n")
+    monkeypatch.setattr(loopspice, "includes",
+                        lambda env, levels, name, body="": "* includes " + " ".join(levels) + "\n")
     monkeypatch.setattr(loopcal, "DCO_KICK", ".ic v(xdco.n1)=0\n")
 
     def fake_run(env, deck, name):

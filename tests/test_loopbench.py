@@ -1,14 +1,9 @@
-"""What signoff's kind `models` does not check for the closed-loop benches, shown here:
-
-- the loop deck holds only transistor blocks: below pll_analog there is no behavioural element (no B, E, F, G,
-  H source, no XSPICE instance, no switch, no ideal source), while the settling deck does use the behavioural
-  oscillator and counter it is meant to use;
-- each bench reads its corner's header: a header whose temperature is not the corner's is refused, and the
-  decks include exactly the header and netlist that signoff gave;
-- a failed simulation makes the command exit non-zero.
-
-The netlists come from `make netlists` (build/sch); a test that needs them and finds none fails.
-"""
+# ==============================================================================================================
+# test_loopbench: what signoff's kind `models` does not check for the closed-loop benches, and known answers of
+# their reductions (maaedgepredictclock/loop*.py)
+# ==============================================================================================================
+# What these tests show beside signoff is listed in the README's section 5.2. The netlists come from
+# `make netlists` (build/sch); a test that needs them and finds none fails.
 
 from __future__ import annotations
 
@@ -28,6 +23,8 @@ from maaedgepredictclock import loopanalysis, loopcal, loopdeck, loopplace, loop
 ROOT = Path(__file__).resolve().parent.parent
 SCH = ROOT / "build" / "sch"
 
+
+# ------------------------------------------------------------------------------------------- netlist walk
 
 def subckts(text: str) -> dict[str, list[str]]:
     """Subcircuit name -> its element lines (continuations joined)."""
@@ -91,6 +88,8 @@ def walk(cells: dict, top: str) -> list[tuple[str, str]]:
     return out
 
 
+# ------------------------------------------------------------------------------------------- decks
+
 def test_loop_deck_holds_only_transistor_blocks():
     cells = all_ip_subckts()
     elems = walk(cells, "pll_analog")
@@ -131,6 +130,8 @@ def test_settle_deck_uses_the_behavioural_oscillator_and_counter(tmp_path):
     assert "dco_beh" not in loop and "cnt_beh" not in loop and "pll_analog_beh" not in loop
     assert f".include {loopspice.ROOT / 'spice/pll_analog.spice'}" in loop
 
+
+# ------------------------------------------------------------------------------------------- corner and header
 
 def fake_env(tmp_path: Path, temp: str = "125") -> dict:
     header = tmp_path / "header.spice"
@@ -175,7 +176,8 @@ def test_dtc_wire_loads_go_only_with_the_dtc_leaf_schematics(tmp_path):
         inc = loopspice.includes(env, loopspice.LEVELS, "u", body)
         assert "dtc_wires" not in inc and "spice/dtc.spice" not in inc and "spice/pll_analog.spice" in inc
     assert loopspice.dtc_node(env, "xdtc.xline.m[2]") == "xdtc.xline_m[2]"
-    assert loopspice.dtc_node(env, "xdtc.xlatch.le") == "xdtc.xlatch_le" and loopspice.dtc_node(env, "xdtc.a") == "xdtc.a"
+    assert loopspice.dtc_node(env, "xdtc.xlatch.le") == "xdtc.xlatch_le"
+    assert loopspice.dtc_node(env, "xdtc.a") == "xdtc.a"
     assert loopspice.dtc_node(env, "FREF_DLY") == "FREF_DLY"
     # the whole schematic as one cell (signoff sim --schematic) keeps its leaves: loads and paths as drawn
     (tmp_path / "cells.spice").write_text("* cells\n.subckt dtc A\n.ends\n.subckt dtc_line A B\n.ends\n")
@@ -209,6 +211,8 @@ def test_failed_simulation_makes_the_command_exit_nonzero(tmp_path):
     assert r.returncode != 0, r.stdout + r.stderr
     assert "failed" in r.stderr
 
+
+# ------------------------------------------------------------------------------------------- known answers
 
 def test_lsq_frequency_known_answer():
     import numpy as np
@@ -257,7 +261,8 @@ def test_sigma_delta_codes_known_answer():
     assert codes[:2] == [128, 128]
     assert sum(codes[2:18]) == 16 * 128 + 5 and sum(codes[18:34]) == 16 * 128 + 5
     assert codes[2:6] == [128, 128, 128, 129]          # acc 5, 10, 15, then 20 -> carry
-    assert loopplace.sigma_delta_codes(255 * 16 + 15, 8)[-1] == 255 and set(loopplace.sigma_delta_codes(64 * 16, 9)) == {64}
+    assert loopplace.sigma_delta_codes(255 * 16 + 15, 8)[-1] == 255
+    assert set(loopplace.sigma_delta_codes(64 * 16, 9)) == {64}
 
 
 def _tdc_raw(vdd, tau, x, n_ones, t_fd=2e-9, t_ckv=2.05e-9):
@@ -309,7 +314,8 @@ def test_tdc_samples_missing_vector_fails():
         loopanalysis.tdc_samples(raw, vdd, [0.0], [0])
 
 
-# ---- model agreement: the transistors' step response read from one run's edges against its lock window's line
+# ------------------------------------------------------------------------------------------- model agreement
+# the transistors' step response read from one run's edges against its lock window's line
 def _edge_run(shift_ui: list[float], tv: float, vdd: float = 1.8, drift: float = 0.0) -> tuple[dict, list]:
     """One run of square waves: CLKOUT at period tv (times 1 + drift), its edges earlier by shift_ui[j]·tv from
     the j-th reference rise on; references (and CLK_REF) every 20 ns from 10 ns."""
@@ -386,7 +392,8 @@ def test_output_phase_response_missing_vector_or_short_window_fails():
         loopanalysis.output_phase_response(raw, refs, 1.8, tv, (0, 40))
 
 
-# ---- the correction's sign after each step, read from one run's fine word
+# ------------------------------------------------------------------------------------------- correction sign
+# after each step, read from one run's fine word
 def test_correction_errors_known_answer():
     # latency 3; a +step at rise 7 reaches the word at rise 10, a -step at rise 11 the word at rise 14
     otw = np.array([100.0] * 10 + [100.25, 100.3, 100.2, 100.28] + [100.0, 99.9, 99.95])
@@ -436,7 +443,7 @@ def test_window_frequencies_read_the_drift_a_cycle():
     assert abs((fw[1] - fw[0]) / 900e6 * 1e6 - 100.0) < 5.0
 
 
-# ---- the settling run's preset and the open-loop records ----
+# ------------------------------------------------------------------------------------------- preset and open loop
 
 def test_settle_preset_is_off_by_300_ppm_of_either_sign():
     s = lb.schedule("settle")
@@ -508,7 +515,8 @@ def test_loop_schedule_fits_the_cycle_budget_and_the_rows():
     assert np.allclose(d, [0] * k1 + [-0.05] * (k2 - k1) + [0] * (s["cycles"] - k2))
 
 
-# ---- the Sigma-Delta's own phase (design review V41, V42)
+# ------------------------------------------------------------------------------------------- Sigma-Delta phase
+# design review V41, V42
 
 def _sd_codes(otw16: int, n: int) -> list[int]:
     """A first-order Sigma-Delta from an empty accumulator: code = int part + carry of acc + frac."""
@@ -571,7 +579,8 @@ def test_sigma_delta_phase_removed_from_edges_leaves_the_words_line():
     assert raw > 3e-3                                   # the Sigma-Delta's own wander, before the correction
     assert resid(2 * k) > 2e-3 and resid(k / 2) > 1e-3  # a factor of 2 either way
     assert resid(k, -1.0) > 4e-3                        # the sign
-    assert abs(loopanalysis.lsq_frequency(e + loopanalysis.sigma_delta_phase(e, ts, fine, np.full(16, otw), k) * tv) / f_w - 1) < 2e-6
+    corr = e + loopanalysis.sigma_delta_phase(e, ts, fine, np.full(16, otw), k) * tv
+    assert abs(loopanalysis.lsq_frequency(corr) / f_w - 1) < 2e-6
 
 
 def test_sigma_delta_phase_refuses_garbled_or_missing_words():
@@ -665,6 +674,8 @@ def test_interval_frequencies_known_answer():
     assert got.size == 3 and np.allclose(got, f, rtol=1e-9)
 
 
+# ------------------------------------------------------------------------------------------- placement and settling
+
 def test_tdc_middle_from_samples_in_range_and_at_full_scale():
     tau = 23e-12
     s = lambda d, n: {"ckv": 1e-9 + d, "fref_dly": 1e-9, "n": n}
@@ -723,6 +734,8 @@ def test_beh_phase_known_answer():
     got = loopplace.beh_phase(71e-9, t0, f_of, [120, 120, 121], [0, 21e-9, 41e-9])
     assert got == pytest.approx((71e-9 - t0) * 899e6 + 700e3 * 30e-9)
 
+
+# ------------------------------------------------------------------------------------------- bias and DCO start
 
 def test_bias_figures_known_answer():
     clk = 6e-9 + 20e-9 * np.arange(8)

@@ -1,13 +1,15 @@
-"""Known-answer tests of maaedgepredictclock.measure.
-
-Each signal has an answer in closed form; tolerances are far below a factor of 2, a swapped edge
-or a swapped sign. Random sample times use fixed seeds.
-"""
+# ==============================================================================================================
+# test_measure: known-answer tests of the waveform measurements (maaedgepredictclock/measure.py)
+# ==============================================================================================================
+# Each signal has an answer in closed form; tolerances are far below a factor of 2, a swapped edge or a swapped
+# sign. Random sample times use fixed seeds.
 
 import numpy as np
 import pytest
 
 from maaedgepredictclock import measure as m
+
+# ------------------------------------------------------------------------------------------- signals
 
 F0 = 37.3e6          # Hz, test sine
 VDD = 1.8

@@ -1,8 +1,9 @@
-"""Tests of maaedgepredictclock.rawfile.read_raw on ngspice's own files and on files written here.
-
-The ngspice files in tests/cases are made by tests/cases/make_rc_cases.sh from rc.cir and
-rc_two.cir (an RC low-pass, R = 1 kohm, C = 1 pF), whose answers are known in closed form.
-"""
+# ==============================================================================================================
+# test_rawfile: known answers of the raw-file reader (maaedgepredictclock/rawfile.py) on ngspice's own
+# files and on files written here
+# ==============================================================================================================
+# tests/cases holds ngspice's files of tests/cases/make_rc_cases.sh (rc.cir, rc_two.cir: an RC low-pass,
+# R = 1 kohm, C = 1 pF), whose answers are known in closed form.
 
 from pathlib import Path
 
@@ -10,6 +11,8 @@ import numpy as np
 import pytest
 
 from maaedgepredictclock.rawfile import read_raw, read_raw_plots
+
+# ------------------------------------------------------------------------------------------- the RC cases
 
 CASES = Path(__file__).parent / "cases"
 R, C = 1e3, 1e-12

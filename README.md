@@ -604,6 +604,46 @@ The coarse-tap fault of the schematic DTC (one coarse tap with doubled fan-out i
 spur_slow went with the drawn cell, since the benches no longer read spice/dtc.spice. The flow bench has no fault
 yet: its rows are not met.
 
+Two command benches print figures of their own beside their rows' (`name = number` lines in their command logs,
+and dco_convergence its settling profile as comment lines; each exits non-zero when a simulation fails or a figure
+is missing). The bias release bench (`python3 -m
+maaedgepredictclock.biasbench`, design review V12) runs one `.op` of the bias cell as built and one of a copy in
+which the start-up's injecting device's drain is tied to its source, so that it carries no current and every
+device keeps its place (a mismatch sample draws the same values in both runs). That copy is a measurement
+fixture, not a fault; its `.op` starts from the first run's node voltages (`.nodeset`), because a beta multiplier
+without its start-up also has a zero-current solution. The dco_convergence bench (`python3 -m
+maaedgepredictclock.dcoconvergence`, design review V24; `--run-us 0.4` for a short try) builds its decks with the
+loop bench's own functions and options (loopcal's dco_cal_top, dco_case, kick_setup, DCO_OPTIONS, TRAN_STEP and
+TRAN_MAX; loopspice's includes), so it measures the decks that the loop bench runs: the DCO with VBN and VBP from
+the bias as built (BYP low), at the band and fine code that loopcal.choose_band picks for 899.5 MHz, started from
+kick_setup's ring rails. Two runs of 3 µs from that one start, at the loop bench's step rule and at half of it
+(ceiling and initial step), give its figures; where the halving misses 20 ppm (HALVING_BAR_PPM), a third run at a
+quarter of the step says whether the next smaller ceiling meets it. The two benches' figures are given in the
+table below.
+
+| bench | figure | what it is |
+|---|---|---|
+| bias_release | `inject_ratio` | the start-up's injecting device's drain current over the core branch current (M3's) |
+| bias_release | `vbn_shift_pct`, `vbp_shift_pct` | \|VBN − VBN with the start-up removed\| / VBN in %, and the same for VBP |
+| bias_release | `sense_ratio` | the sense device's saturation current at the core's gate voltage over its pull-up's current |
+| bias_release | `vbn_filter_pct` | \|VBN − the VBN diode's voltage\| / VBN in %: the leak through the filter resistor RN |
+| bias_release | `vs_mv`, `vbn_v`, `vbp_v`, `icore_ua` | the sense node, the two lines and the core branch at the operating point |
+| dco_convergence | `dco_step_halving_ppm` | f(half step) − f(loop bench's step) over the run's last third, in ppm of the latter |
+| dco_convergence | `dco_f_Xus_mhz` | the frequency of the 100 ns window that ends at X µs (1, 1.5, 2, 3) |
+| dco_convergence | `dco_settle_10ppm_us` | the time after which the drift stays under 10 ppm a reference cycle (and 2 ppm) |
+
+Every bench reads its waveforms with maaedgepredictclock.rawfile (`read_raw`, `read_raw_plots`). An ngspice raw
+file is one or more plots, each an ascii header (Title, Date, Plotname, Flags `real` or `complex`, No. Variables,
+No. Points, Variables: one line a vector with its index, name and type, then `Binary:` or `Values:`) followed by its
+data. Binary data are little-endian IEEE doubles, point by point, one double a variable for a real plot and two
+(real, imaginary) for a complex one; ascii data are, for each point, its index and then one value a variable
+(`re,im` for a complex plot), separated by white space. Where a file holds several plots (several analyses in one
+`-r` run, or files appended) `read_raw` returns the last. Units are the simulator's: seconds, volts, amperes,
+hertz. The measurements (maaedgepredictclock.measure: crossings, frequency, ppm error, counter errors, correction
+sign, power) are plain functions on numpy arrays in the same units (power in watts); each checks its input and
+raises ValueError saying what is wrong (empty or unequal arrays, NaN, time going backwards, a window with too few
+edges or samples, a level never crossed).
+
 ### 5.2 The loop bench
 
 The loop bench (`maaedgepredictclock/loopbench.py loop`) runs the corner's whole transistor deck, the DTC extracted
@@ -724,6 +764,26 @@ within 36 cycles; what would meet it (an integrator preloaded with the preset's 
 settling, or a run of some 200 cycles) is not built. `make open-loop CORNER=…` records the loop bench's runs and the
 settling run with the loop opened (the hold bit set), in `runs/`; no row reads them. `make loop-full CORNER=…` runs
 the whole transistor loop from a 0.1 UI phase error for 60 cycles, recorded in `runs/`.
+
+The loop and settle benches' script is `python3 -m maaedgepredictclock.loopbench` (every command of
+signoff/pll.toml), in six parts, given in the table below.
+
+| module | what it holds |
+|---|---|
+| maaedgepredictclock/loopbench.py | the entry point: the runs' schedule (`schedule`, the steps and windows), the bench's main sequence (`main`) and the figures read again (`read_main`, `reread`) |
+| maaedgepredictclock/loopspice.py | the bench's constants, the corner that signoff set, a deck's includes (header, leaf netlists, the levels above, the kit std cells), one ngspice run at a time, the reference source |
+| maaedgepredictclock/loopcal.py | the calibration at the corner (the DCO's band, code and near codes, the DTC, the counter's fit), the integration method, and the DCO's start that every later deck takes up (the ring start, the snapshot) |
+| maaedgepredictclock/loopdeck.py | the closed-loop deck: pll_analog or its copy with behavioural stand-ins, the logic through d_cosim and its register words, the saved vectors |
+| maaedgepredictclock/loopplace.py | the main run's start: the reference rises, the open-loop pilot, the TDC middle, the settling run's preset and placement |
+| maaedgepredictclock/loopanalysis.py | the figures from the raw files: lock, count, correction sign, bias, the Sigma-Delta's own phase, the model agreement |
+
+Beside signoff, tests/test_loopbench.py shows what signoff's kind `models` does not check for the closed-loop
+benches: the loop deck holds only transistor blocks (below pll_analog no B, E, F, G or H source, no XSPICE
+instance, no switch, no ideal source), while the settling deck does use the behavioural oscillator and counter
+it is meant to use; each bench reads its corner's header (a header whose temperature is not the corner's is
+refused, and the decks include exactly the header and netlist that signoff gave); and a failed simulation makes
+the command exit non-zero. It reads the leaf netlists of `make netlists` (build/sch) and fails where they are
+missing.
 
 ### 5.3 The logic bench
 
