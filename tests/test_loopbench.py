@@ -482,6 +482,15 @@ def test_loop_bench_runs_one_pilot():
     assert body.count("pilot(env,") == 1 and "settle_dco(" not in body
 
 
+def test_every_loopbench_name_the_other_benches_read_resolves():
+    # blocks, driftbench, model and modelbench read the loop bench's parts as lb.NAME or loopbench.NAME
+    for f in ("blocks", "driftbench", "model", "modelbench"):
+        src = (ROOT / f"maaedgepredictclock/{f}.py").read_text()
+        names = set(re.findall(r"(?<![\w.])(?:lb|loopbench)\.([A-Za-z_]\w*)\b(?!\.py)", src))
+        missing = sorted(n for n in names if not hasattr(lb, n))
+        assert not missing, f"{f}.py reads loopbench names that it does not hold: {missing}"
+
+
 def test_window_errors_known_answer():
     # CLK_REF at 50 MHz and an oscillator 100 ppm above 900 MHz, sampled finely: every 16-cycle window reads +100 ppm
     f_ref, f_t = 50e6, 900e6
