@@ -1,6 +1,5 @@
 # ==============================================================================================================
-# loopanalysis: the loop benches' figures from the raw files: lock, count, correction, bias, the
-# Sigma-Delta's phase and the model agreement
+# loopanalysis: the loop benches' figures from the raw files (lock, count, sign, bias, Sigma-Delta, model)
 # ==============================================================================================================
 """The figures of a loop or settling run, read from its raw files with no simulation (loopbench's main run and
 `reread`). The method is in the README's section 5.2.

@@ -9,7 +9,7 @@ SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER/_VDD/_TEMP set; every deck inclu
     python3 -m maaedgepredictclock.loopbench full     # the whole transistor deck from a phase error to settled
     python3 -m maaedgepredictclock.loopbench reread RUN_DIR MODE   # a run's figures again from its files
 
-The method (calibration, pilots, main runs) and the figures are in the README's section on the loop bench. A
+The method (calibration, pilots, main runs) and the figures are in the README's section 5.2. A
 failed simulation or a missing waveform makes the command exit non-zero. The parts: loopspice (the corner,
 includes and ngspice runs), loopcal (calibration), loopdeck (the closed-loop deck), loopplace (the pilot and the
 main run's start), loopanalysis (the figures from the raw files); this file holds the runs' schedule and the

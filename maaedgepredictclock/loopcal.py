@@ -1,6 +1,5 @@
 # ==============================================================================================================
-# loopcal: the loop benches' calibration at the corner: the DCO (band, code, start, snapshot), the DTC,
-# the counter
+# loopcal: the loop benches' calibration at the corner: the DCO (band, code, start, snapshot), DTC, counter
 # ==============================================================================================================
 """The bench's own measurements of the transistor blocks at the corner, one deck after the other, and the DCO's
 start that every later deck takes up (DCO_KICK, DCO_KICK_LOOP, SNAP_DAC, LOOP_SNAP: set by kick_setup and

@@ -1,6 +1,5 @@
 # ==============================================================================================================
-# loopdeck: the closed-loop deck: pll_analog, the logic through d_cosim, the reference, the reset and the
-# loads
+# loopdeck: the closed-loop deck: pll_analog, the logic through d_cosim, the reference, the reset, the loads
 # ==============================================================================================================
 """The deck of every loop run (pilot and main run): pll_analog or its copy with behavioural stand-ins, the logic
 (rtl/pll_cosim.sv) through d_cosim with its register words, the DCO's start from loopcal. README 5.2.

@@ -1,6 +1,5 @@
 # ==============================================================================================================
-# loopplace: where a loop run starts: the reference's rises, the pilot, the settling run's preset and
-# placement
+# loopplace: where a loop run starts: the reference rises, the pilot, the settling run's start
 # ==============================================================================================================
 """The main run's start: its reference rises, the open-loop pilot that sets the preset and places the first sample
 in the middle of TDC code 4 (the loop bench), or the same from the behavioural line without a pilot (the settling

@@ -1,6 +1,5 @@
 # ==============================================================================================================
-# loopspice: the loop benches' SPICE runs: the corner, a deck's includes, one ngspice at a time, the
-# stimulus
+# loopspice: what the loop benches' decks share: constants, the corner, includes, one ngspice run at a time
 # ==============================================================================================================
 """What every deck of the closed-loop benches shares: the bench's constants, the corner that signoff set, the
 includes (header, leaf netlists, the levels above, the kit std cells), one ngspice run at a time, the reference
@@ -26,7 +25,8 @@ T_REF = 1.0 / F_REF
 FCW_WORD = 1178993                 # 17.99 in UQ5.16: 17.9899... (the word the logic holds)
 FCW = FCW_WORD / 65536.0
 STEP_UI = 0.05                     # the reference phase steps of the loop bench (design review V4)
-J0 = 2               # the first reference whose TDC reading the logic uses: its code is the first prediction
+# the first reference whose TDC reading the logic uses: its code is the first prediction
+J0 = 2
 
 # Cells that a deck builds on: the hand-written levels above the leaf cells.
 LEVELS = ["spice/dco.spice", "spice/dtc.spice", "spice/tdc.spice", "spice/pll_analog.spice"]
