@@ -1,3 +1,6 @@
+# ==============================================================================================================
+# plots: the datasheet's small plots (lock transient, DCO tuning curves), from the runs that made them
+# ==============================================================================================================
 """The datasheet's small plots, from the runs that made them.
 
     python3 -m maaedgepredictclock.plots lock RAW PNG      lock transient of a loop run (loop.raw)
@@ -15,10 +18,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loopbench as lb
 from . import measure
+from .loopanalysis import analyse, lsq_frequency
+from .loopspice import F_REF, FCW
 from .rawfile import read_raw
 
+
+# ------------------------------------------------------------------------------------------- matplotlib
 
 def _plt():
     import matplotlib
@@ -27,14 +33,16 @@ def _plt():
     return plt
 
 
+# ------------------------------------------------------------------------------------------- lock transient
+
 def lock(raw_path: str, png: str, title: str | None = None) -> None:
     raw = read_raw(raw_path)
     t = raw["time"]
     vdd = float(np.max(raw["v(clk_ref)"]))
-    a = lb.analyse(raw, vdd, [])
+    a = analyse(raw, vdd, [])
     clk = a["clk"]
     valid = a["phv"] == 1
-    f_target = lb.FCW * lb.F_REF
+    f_target = FCW * F_REF
     out = measure.crossings(t, raw["v(clkout)"], vdd / 2, "rise")
     ckv = measure.crossings(t, raw["v(xpll.ckv)"], vdd / 2, "rise")
     edges = out if out.size > 10 else ckv
@@ -42,7 +50,7 @@ def lock(raw_path: str, png: str, title: str | None = None) -> None:
     for k in range(len(clk) - 1):
         e = edges[(edges >= clk[k]) & (edges < clk[k + 1])]
         if e.size >= 3:
-            fr.append(measure.ppm_error(lb.lsq_frequency(e), f_target))
+            fr.append(measure.ppm_error(lsq_frequency(e), f_target))
             tm.append(0.5 * (clk[k] + clk[k + 1]))
     plt = _plt()
     fig, ax = plt.subplots(3, 1, figsize=(6.4, 6.0), sharex=True)
@@ -63,6 +71,8 @@ def lock(raw_path: str, png: str, title: str | None = None) -> None:
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(png, dpi=80)
 
+
+# ------------------------------------------------------------------------------------------- tuning curves
 
 def tuning(log_path: str, png: str, title: str | None = None) -> None:
     text = Path(log_path).read_text()
@@ -86,6 +96,8 @@ def tuning(log_path: str, png: str, title: str | None = None) -> None:
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(png, dpi=80)
 
+
+# ------------------------------------------------------------------------------------------- command
 
 def main(argv: list[str]) -> int:
     if len(argv) != 3 or argv[0] not in ("lock", "tuning"):
