@@ -43,6 +43,8 @@ RING_POINTS = 12                     # bias points of the ring over one cycle fo
 DTC_FULL_TAP = 2                     # the tap whose fine codes are measured (even tree; code 12 is tap 3, odd)
 DTC_TOP_CODE = 252                   # a cycle at this code runs every tap of the line
 DTC_NOISE_CODE = 8                   # the DTC path whose stages' noise is measured (tap 2, even tree)
+DCO_PATHS = ("ring_inv", "starve", "dac", "bias")   # blocks.json's noise.dco_side: the DCO's noise by path
+TAIL_DI = 20e-6                      # A into VSN and into VDP for df/dI: 0.5 % of the tail, 4 MHz of f at fast
 
 
 class BlockError(RuntimeError):
@@ -473,7 +475,7 @@ def isf_run(env: dict, band: int, fine: int, f_est: float, vbn: float, vbp: floa
         for t in tk:
             pts += [(t, 0.0), (t + KICK_W / 2, amp), (t + KICK_W, 0.0)]
         top = _held_bias(env, _dco_top(env, band, fine), vbn, vbp)
-        save = [f"v({rn[k]})" for k in ("n1", "n2", "n3")] + ["v(ckv)"]
+        save = [f"v({rn[k]})" for k in ("n1", "n2", "n3", "vsn", "vdp")] + ["v(ckv)"]
         name = f"blk_isf_{tag}"
         deck = (f"* ring ISF ({tag}) for the model at {env['SIGNOFF_CORNER']}: band {band}, fine {fine}\n"
                 + lb.includes(env, ["spice/dco.spice"], name, top) + top + RING_IC
@@ -482,7 +484,7 @@ def isf_run(env: dict, band: int, fine: int, f_est: float, vbn: float, vbp: floa
                 + f".tran {per / 400:.4e} {tstop:.4e} 0 {per / 200:.4e}\n"
                 + _control(name, save))
         raw = _run(env, deck, name)                # one after the other (NGSPICE_AT_ONCE)
-        runs.append({**raw, **{f"v({k})": raw[f"v({rn[k]})"] for k in ("n1", "n2", "n3")}})
+        runs.append({**raw, **{f"v({k})": raw[f"v({rn[k]})"] for k in ("n1", "n2", "n3", "vsn", "vdp")}})
     return {"kick": runs[0], "ref": runs[1], "t_kick": tk}
 
 
@@ -661,25 +663,132 @@ def _ring_holds(env: dict, holds: tuple) -> str:
     return "".join(f"vh{i + 1} {rn[f'n{i + 1}']} 0 dc {v:.6f}\n" for i, v in enumerate(holds))
 
 
+def _rail_holds(env: dict, vsn: float, vdp: float) -> str:
+    """Sources vhsn and vhdp holding the ring's shared rails VSN and VDP (by name, ring_nodes): the noise of the
+    starving array, the PMOS tail and the DAC then flows into these sources and not into N1..N3."""
+    rn = ring_nodes(env)
+    return f"vhsn {rn['vsn']} 0 dc {vsn:.6f}\nvhdp {rn['vdp']} 0 dc {vdp:.6f}\n"
+
+
 def _ring_hold_top(env: dict, band: int, fine: int, vbn: float, vbp: float, holds: tuple) -> str:
     """The DCO at (band, fine) with VBN and VBP held at their running values (their noise is the bias line's
-    part) and ring nodes N1..N3 held at a bias point of the cycle; H1 reads N1's short-circuit current."""
+    path), ring nodes N1..N3 and the shared rails VSN and VDP held at a bias point of the cycle (holds: N1, N2,
+    N3, VSN, VDP; the rails' devices are the starving and DAC paths); H1 reads N1's short-circuit current."""
     top = _held_bias(env, _dco_top(env, band, fine), vbn, vbp)
-    top += _ring_holds(env, holds)
+    top += _ring_holds(env, holds[:3]) + _rail_holds(env, *holds[3:5])
     return top + "h1 hn1 0 vh1 1\n" + NOISE_IN
 
 
 def ring_noise(env: dict, band: int, fine: int, vbn: float, vbp: float, pts: np.ndarray) -> np.ndarray:
-    """Short-circuit noise current PSD into N1 (A^2/Hz on NOISE_F) at each bias point (rows of pts: N1, N2, N3
-    voltages), the ring's devices at their operating points (VSN and VDP free)."""
+    """Short-circuit noise current PSD into N1 (A^2/Hz on NOISE_F) at each bias point (rows of pts: N1, N2, N3,
+    VSN, VDP voltages), the ring's own devices at their operating points: the stage that drives N1, the stage
+    that N1 drives, the band bank's units on N1 and the output buffer's gate. VSN and VDP are held at their
+    values at the point, so the shared devices behind them (starving array, PMOS tail, DAC) are left out here
+    and counted once in their own path (tail_noise)."""
     name = "blk_ringnoise"
+    pts = np.atleast_2d(np.asarray(pts, dtype=float))
+    if pts.shape[1] != 5:
+        raise BlockError(f"ring noise: {pts.shape[1]} node voltages a point, 5 (N1..N3, VSN, VDP) expected")
     top = _ring_hold_top(env, band, fine, vbn, vbp, tuple(pts[0]))
-    points = [{"alter": [f"alter vh{i + 1} dc = {v:.6f}" for i, v in enumerate(p)]} for p in pts]
+    srcs = ("vh1", "vh2", "vh3", "vhsn", "vhdp")
+    points = [{"alter": [f"alter {h} dc = {v:.6f}" for h, v in zip(srcs, p)]} for p in pts]
     deck = (f"* ring device noise at {len(pts)} bias points for the model at {env['SIGNOFF_CORNER']}\n"
             + lb.includes(env, ["spice/dco.spice"], name, top) + top
             + ".control\nset num_threads=1\n" + _noise_cmds(points, "v(hn1)", name) + ".endc\n.end\n")
     _run_plain(env, deck, name)
     return np.array([read_wrdata(env["dir"] / f"{name}_{k}.txt") for k in range(len(pts))])
+
+
+# ------------------------------------------------------------------------------------------- shared paths: .noise
+
+# A device's noise vector in ngspice's noise1 plot (pts_per_summary given): onoise.m.<instance path> for a FET,
+# onoise_r.<path> for a resistor, each with its sources after a further "." or "_" (id, 1overf, thermal, ...).
+# The paths of the DCO's tail current, by the device's instance path; the ring's own devices (N1..N3's stages,
+# the bank, the output buffer) are counted per node in ring_inv, so their share of the tail is left out here.
+TAIL_GROUPS = (
+    ("starve", re.compile(r"(^|\.)xdco\.xring\.(xmn0|xrs0|xmp0)\.")),    # the starving array, its degeneration, the PMOS tail
+    ("dac", re.compile(r"(^|\.)(xdco\.xdac\.|xbf\d\.)")),                 # the DAC's reference chain, units, switches, fine bits
+    ("bias", re.compile(r"(^|\.)xbias\.")),                                # the bias cell and its filters
+    ("ring_inv", re.compile(r"(^|\.)xdco\.(xring|xbank)\.")),             # the ring's own devices
+)
+
+
+def device_vectors(raw: dict) -> dict:
+    """A noise1 plot's per-device output noise (V^2/Hz), one entry a device: its total vector, not its
+    sources'. The devices' sum must give onoise_spectrum (to 0.1 %), or the plot was not read whole."""
+    names = [k for k in raw if k.startswith("onoise") and k != "onoise_spectrum"]
+    have = set(names)
+    out = {}
+    for k in names:
+        cut = [i for i, c in enumerate(k) if c in "._" and i > 7]
+        if any(k[:i] in have for i in cut):
+            continue                                  # a source of a device listed whole
+        out[k] = np.abs(np.asarray(raw[k])) ** 2
+    if not out or "onoise_spectrum" not in raw:
+        raise BlockError("noise: no per-device noise vectors in the plot")
+    tot = np.abs(np.asarray(raw["onoise_spectrum"])) ** 2
+    s = np.sum(list(out.values()), axis=0)
+    if not np.all(np.isfinite(s)) or np.any(np.abs(s / tot - 1) > 1e-3):
+        raise BlockError(f"noise: the devices' sum is {np.max(np.abs(s / tot - 1)):.2%} off the total")
+    return out
+
+
+def group_noise(vecs: dict) -> dict:
+    """device_vectors summed by TAIL_GROUPS (the first that matches), the rest in 'other'."""
+    out = {}
+    for k, v in vecs.items():
+        g = next((n for n, rx in TAIL_GROUPS if rx.search(k)), "other")
+        out[g] = out.get(g, 0) + v
+    return out
+
+
+def _tail_top(env: dict, top: str, holds: tuple, ksn: float, kdp: float) -> str:
+    """A DCO deck with N1..N3, VSN and VDP held (holds), read as frequency: fo = ksn i(VSN) + kdp i(VDP), the
+    currents that the held rails take, which the free rails would take in (one output keeps the paths' correlation
+    over the two rails)."""
+    top += _ring_holds(env, holds[:3]) + _rail_holds(env, *holds[3:5])
+    return top + f"hsn fo fp vhsn {ksn:.6e}\nhdp fp 0 vhdp {kdp:.6e}\n" + NOISE_IN
+
+
+def _tail_run(env: dict, deck_head: str, top: str, name: str, extra: str = "") -> dict:
+    deck = (deck_head + top + ".control\nset num_threads=1\n" + extra
+            + f"noise v(fo) vnin {NOISE_GRID} 1\nsetplot noise1\nwrite {name}.raw\n.endc\n.end\n")
+    raw = _run(env, deck, name)
+    f = np.real(np.asarray(raw.get("frequency", [])))
+    if f.size != NOISE_F.size or not np.allclose(f, NOISE_F, rtol=1e-6):
+        raise BlockError(f"{name}: the noise plot is not on the expected grid")
+    return group_noise(device_vectors(raw))
+
+
+def tail_noise(env: dict, band: int, fine: int, vbn: float, vbp: float, holds: tuple, ksn: float,
+               kdp: float) -> dict:
+    """The shared paths' frequency noise S_f (Hz^2/Hz on NOISE_F), counted once: .noise of the DCO with VBN and
+    VBP held (the bias line is its own path), N1..N3 held at a bias point and VSN and VDP at their means over
+    the cycle, output ksn i(VSN) + kdp i(VDP) with df/dI measured on the held-bias deck (the quasi-static
+    sensitivity, the ISF's mean over the three stages' share of the tail). ngspice's per-device vectors split the
+    output: starve (XMN0, XRS0, XMP0), dac (the DAC's reference chain, units and switches, and the fine bits'
+    buffers), and the ring's own devices' share (ring_inv, returned for the record, not used: counted per node)."""
+    name = "blk_tailnoise"
+    top = _tail_top(env, _held_bias(env, _dco_top(env, band, fine), vbn, vbp), holds, ksn, kdp)
+    head = (f"* DCO tail-current noise by device for the model at {env['SIGNOFF_CORNER']}\n"
+            + lb.includes(env, ["spice/dco.spice"], name, top))
+    return _tail_run(env, head, top, name)
+
+
+def whole_noise(env: dict, band: int, fine: int, holds: tuple, ksn: float, kdp: float, ohms: dict) -> dict:
+    """One .noise of the whole DCO and its bias cell (the filters' kit resistors by linear stand-ins of ohms, as
+    bias_noise; VBN and VBP live), read as tail_noise reads it: every device noisy at once, grouped by path, to
+    check the paths measured apart (starve and dac by tail_noise, bias by bias_noise)."""
+    name = "blk_wholenoise"
+    line = bias_line(env)
+    top = _dco_top(env, band, fine)
+    if top.count(line) != 1:
+        raise BlockError("the DCO deck's bias line was not found")
+    sub, res = _bias_cell(env)
+    top = _tail_top(env, top.replace(line, line + "_rlin"), holds, ksn, kdp)
+    head = (f"* DCO and bias cell noise, whole, for the model at {env['SIGNOFF_CORNER']}\n"
+            + lb.includes(env, ["spice/dco.spice"], name, top) + linear_standins(sub, res, ohms, "bias_rlin"))
+    return _tail_run(env, head, top, name)
 
 
 def _run_plain(env: dict, deck: str, name: str) -> str:
@@ -700,32 +809,40 @@ def _run_plain(env: dict, deck: str, name: str) -> str:
     return text
 
 
-def bias_sensitivity(env: dict, band: int, fine: int, vbn: float, vbp: float, dv: float = 2e-3) -> dict:
+def bias_sensitivity(env: dict, band: int, fine: int, vbn: float, vbp: float, dv: float = 2e-3,
+                     di: float = TAIL_DI) -> dict:
     """df/dVBN and df/dVBP (Hz/V) of the DCO at (band, fine), VBN and VBP from ideal sources at their running
-    values and +-dv, the rails started settled: central differences of the frequency over 10 periods (rises 6 to
-    16, each run 18 periods of F_OSC long: the 16th rise comes by 16.4 of them at 877 MHz)."""
+    values and +-dv, and df/dI into VSN and into VDP (Hz/A) from DC sources of +-di into each rail, the rails
+    started settled: central differences of the frequency over 10 periods (rises 6 to 16, each run 18 periods of
+    F_OSC long: the 16th rise comes by 16.4 of them at 877 MHz). f0 is the VBN and VBP runs' mean."""
     vdd = env["vdd"]
+    rn = ring_nodes(env)
     top = _held_bias(env, _dco_top(env, band, fine), vbn, vbp,
                      ".param pvbn={:.6f} pvbp={:.6f}\nvbnh VBN 0 dc {{pvbn}}\nvbph VBP 0 dc {{pvbp}}".format(vbn, vbp))
-    cases = [("np", vbn + dv, vbp), ("nm", vbn - dv, vbp), ("pp", vbn, vbp + dv), ("pm", vbn, vbp - dv)]
+    top += f".param pisn=0 pidp=0\niisn 0 {rn['vsn']} dc {{pisn}}\niidp 0 {rn['vdp']} dc {{pidp}}\n"
+    cases = [("np", vbn + dv, vbp, 0, 0), ("nm", vbn - dv, vbp, 0, 0), ("pp", vbn, vbp + dv, 0, 0),
+             ("pm", vbn, vbp - dv, 0, 0), ("sp", vbn, vbp, di, 0), ("sm", vbn, vbp, -di, 0),
+             ("dp", vbn, vbp, 0, di), ("dm", vbn, vbp, 0, -di)]
     per = 1.0 / F_OSC
     h = vdd / 2
     lines = [".control", "set num_threads=1"]
-    for tag, a, b in cases:
-        lines += [f"alterparam pvbn={a:.6f}", f"alterparam pvbp={b:.6f}", "reset",
+    for tag, a, b, isn, idp in cases:
+        lines += [f"alterparam pvbn={a:.6f}", f"alterparam pvbp={b:.6f}", f"alterparam pisn={isn:.6e}",
+                  f"alterparam pidp={idp:.6e}", "reset",
                   f"tran {per / 400:.4e} {18 * per:.4e} 0 {per / 100:.4e}",
                   f"meas tran ta when v(ckv)={h:g} rise=6", f"meas tran tb when v(ckv)={h:g} rise=16",
                   f"let f_{tag} = 10/(tb-ta)", f"echo \"cal_{tag} = $&f_{tag}\""]
     name = "blk_biassens"
-    deck = (f"* DCO sensitivity to VBN and VBP for the model at {env['SIGNOFF_CORNER']}\n"
+    deck = (f"* DCO sensitivity to VBN and VBP and to the rails' currents for the model at {env['SIGNOFF_CORNER']}\n"
             + lb.includes(env, ["spice/dco.spice"], name, top) + top + RING_IC
             + ".options method=trap klu\n" + "\n".join(lines) + "\n.endc\n.end\n")
     text = _run_plain(env, deck, name)
     vals = lb._echoed(text)
-    if any(t not in vals or not math.isfinite(vals[t]) for t, _, _ in cases):
+    if any(c[0] not in vals or not math.isfinite(vals[c[0]]) for c in cases):
         raise BlockError(f"bias sensitivity: frequencies missing ({sorted(vals)})")
     return {"kn": (vals["np"] - vals["nm"]) / (2 * dv), "kp": (vals["pp"] - vals["pm"]) / (2 * dv),
-            "f0": 0.25 * sum(vals[t] for t, _, _ in cases)}
+            "ksn": (vals["sp"] - vals["sm"]) / (2 * di), "kdp": (vals["dp"] - vals["dm"]) / (2 * di),
+            "f0": 0.25 * sum(vals[t] for t in ("np", "nm", "pp", "pm"))}
 
 
 # The kit's sky130_fd_pr__res_xhigh_po has a behavioural body (r = a function of v(t1,t2) and of the substrate's
@@ -804,7 +921,9 @@ def linear_standins(sub: str, res: list[dict], ohms: dict, name: str) -> str:
 
 def bias_noise(env: dict, band: int, fine: int, kn: float, kp: float, holds: tuple) -> tuple[np.ndarray, dict]:
     """The bias line's noise as the DCO's frequency noise S_f (Hz^2/Hz on NOISE_F): .noise of the bias cell and
-    its filters loaded by the DCO (its ring held at one bias point), output kn v(VBN) + kp v(VBP) (the two
+    its filters loaded by the DCO (its ring held at one bias point, holds: N1, N2, N3, VSN, VDP; with the rails held
+    the DCO's own devices' noise does not reach VBN and VBP through their gate capacitance, so that it is counted
+    once, in its own path), output kn v(VBN) + kp v(VBP) (the two
     lines are correlated: one output keeps the correlation). Two decks: the kit's resistances at the operating
     point, then the noise with linear stand-ins of them (see NOISELESS_RES); the stand-ins' ohms and VBN, VBP
     with the kit's resistors and with the stand-ins are returned beside S_f."""
@@ -812,7 +931,9 @@ def bias_noise(env: dict, band: int, fine: int, kn: float, kp: float, holds: tup
     line = bias_line(env)
     if top.count(line) != 1:
         raise BlockError("the DCO deck's bias line was not found")
-    top += _ring_holds(env, holds)
+    if len(holds) != 5:
+        raise BlockError(f"bias noise: {len(holds)} node voltages, 5 (N1..N3, VSN, VDP) expected")
+    top += _ring_holds(env, holds[:3]) + _rail_holds(env, *holds[3:5])
     top += f"esn fo fp VBN 0 {kn:.6e}\nesp fp 0 VBP 0 {kp:.6e}\n" + NOISE_IN
     sub, res = _bias_cell(env)
     op = "op\nlet a = v(vbn)\nlet b = v(vbp)\necho \"cal_vbn = $&a\"\necho \"cal_vbp = $&b\"\n"
@@ -1009,7 +1130,7 @@ def check_blocks(d: dict) -> None:
     num(d["tdc"]["step_s"], "tdc.step_s")
     n = d["noise"]
     nf = len(n["f_hz"])
-    for path in (("dco_side", "ring"), ("dco_side", "bias"), ("ref_side", "ref_buf_dtc")):
+    for path in [("dco_side", k) for k in DCO_PATHS] + [("ref_side", "ref_buf_dtc")]:
         v = n[path[0]][path[1]]
         if len(v) != nf:
             raise BlockError(f"blocks.json: noise.{'.'.join(path)} has {len(v)} points, {nf} expected")
@@ -1027,14 +1148,15 @@ def check_blocks(d: dict) -> None:
 
 def noise_at_ring(res: dict) -> dict:
     """blocks.json's spectra at the ring's own frequency f_osc_meas (the held-bias deck where the ISF and the ring's
-    .noise ran): the ring's and the bias line's S_phi as measured there, the reference path's time jitter turned
+    .noise ran): the DCO's four paths' S_phi (DCO_PATHS) as measured there, the reference path's time jitter turned
     into phase at that same frequency, and f_osc_hz = f_osc_meas, so that the model's (f_v/f_osc)^2 scales them
     alike (design review V31: 900 MHz was written where the ring ran at 889.88 MHz)."""
     f_osc = float(_finite(res["f_osc_meas"], "the ring's measured frequency"))
     if f_osc <= 0:
         raise BlockError(f"the ring's measured frequency {f_osc!r} is not positive")
+    paths = {"ring_inv": res["ring"]["total"], "starve": res["starve"], "dac": res["dac"], "bias": res["bias"]}
     return {"f_osc_hz": f_osc,
-            "dco_side": {"ring": [float(x) for x in res["ring"]["total"]], "bias": [float(x) for x in res["bias"]]},
+            "dco_side": {k: [float(x) for x in paths[k]] for k in DCO_PATHS},
             "ref_side": {"ref_buf_dtc": [float(x) for x in jitter_to_phase(NOISE_F, res["ref"]["s_t"], f_osc)]}}
 
 
@@ -1060,15 +1182,43 @@ def _dco_part(env: dict, res: dict) -> None:
     xm = (np.arange(RING_POINTS) + 0.5) / RING_POINTS
     tm = r[-3] + xm * per
     t = ref["time"]
-    pts = np.stack([np.interp(tm, t, ref[f"v(n{i})"]) for i in (1, 2, 3)], axis=1)
+    pts = np.stack([np.interp(tm, t, ref[f"v({k})"]) for k in ("n1", "n2", "n3", "vsn", "vdp")], axis=1)
     res["f_osc_meas"] = 1.0 / s["period"]
     res["vbn"], res["vbp"] = vbn, vbp
+    # ring inverters: each node's own devices (VSN and VDP held), x 3 nodes incoherent, through the ISF
     s_i = ring_noise(env, band, fine, vbn, vbp, pts)
     res["ring"] = ring_phase_noise(NOISE_F, fourier_eval(coef, xm), s_i)
     res["ring_points"] = {"x": xm, "v": pts, "s_i_1k": s_i[:, 0], "s_i_100m": s_i[:, -1]}
     res["sens"] = sens
-    s_f, res["bias_res"] = bias_noise(env, band, fine, sens["kn"], sens["kp"], tuple(pts[0]))
+    # bias line: its cell and filters into kn VBN + kp VBP, the ring and its rails held (rails at their means)
+    holds = tuple(pts[0, :3]) + tuple(np.mean(pts[:, 3:], axis=0))
+    s_f, res["bias_res"] = bias_noise(env, band, fine, sens["kn"], sens["kp"], holds)
     res["bias"] = s_f / NOISE_F ** 2
+    # starving array and DAC: once, at the same held rails, through df/dI
+    tail = tail_noise(env, band, fine, vbn, vbp, holds, sens["ksn"], sens["kdp"])
+    res["tail"] = tail
+    res["starve"] = tail.get("starve", 0 * NOISE_F) / NOISE_F ** 2
+    res["dac"] = tail.get("dac", 0 * NOISE_F) / NOISE_F ** 2
+    # the check: one .noise of the whole DCO and bias cell against the paths measured apart
+    res["whole"] = whole_noise(env, band, fine, holds, sens["ksn"], sens["kdp"], res["bias_res"]["ohms"])
+    res["whole_check"] = whole_check(res)
+
+
+def whole_check(res: dict) -> dict:
+    """The shared paths measured apart (starve and dac by tail_noise, bias by bias_noise) against the whole deck's
+    same groups: their ratio in dB at 10 kHz and 1 MHz and the largest |ratio| over 10 kHz to 25 MHz."""
+    w = res["whole"]
+    whole = sum(w.get(k, 0 * NOISE_F) for k in ("starve", "dac", "bias"))
+    apart = (res["starve"] + res["dac"] + res["bias"]) * NOISE_F ** 2
+    if np.any(whole <= 0) or np.any(apart <= 0):
+        raise BlockError("whole-deck check: a path's noise is not positive")
+    db = 10 * np.log10(apart / whole)
+    band = (NOISE_F >= 1e4) & (NOISE_F <= 25e6)
+    at = lambda f0: float(np.interp(np.log(f0), np.log(NOISE_F), db))
+    tot = sum(w.values())
+    return {"db_10k": at(1e4), "db_1m": at(1e6), "db_max": float(np.max(np.abs(db[band]))),
+            "ring_share_1m": float(np.interp(np.log(1e6), np.log(NOISE_F), w.get("ring_inv", 0 * NOISE_F) / tot)),
+            "other_share_1m": float(np.interp(np.log(1e6), np.log(NOISE_F), w.get("other", 0 * NOISE_F) / tot))}
 
 
 def _ref_part(env: dict, res: dict) -> None:
@@ -1110,7 +1260,8 @@ def measure(env: dict) -> dict:
     rms, dc = fourier_rms_dc(res["isf_coef"])
     s = res["isf"]
     qmax = s["c_node"] * s["swing"]
-    l1m = l_dbc(NOISE_F, ring["total"])
+    l1m = l_dbc(NOISE_F, ring["total"] + res["starve"] + res["dac"] + res["bias"])
+    wc = res["whole_check"]
     cpu = lb._child_cpu()
     method = (
         f"DCO: every band at fine {BAND_FINE[0]} and {BAND_FINE[1]}, bias and DCO on transistors (the loop bench's "
@@ -1128,10 +1279,26 @@ def measure(env: dict) -> dict:
         f"{KICK_Q * 1e15:.0f} fC on N1, one every {KICK_EVERY} cycles at bit-reversed phases, in one transient "
         f"against a twin without them, VBN and VBP held at their bias point (the bias line is its own figure), "
         f"fitted by a Fourier series to harmonic {ISF_HARMONICS}; q_max = C(N1) x swing, C from the voltage "
-        f"step across the kicks where N1 is flat; .noise of N1's short-circuit current at {RING_POINTS} bias points "
-        f"of one cycle (N1..N3 "
-        f"held at their transient values, VBN and VBP held, VSN and VDP free); S_phi = 3/w^2 [mean(G^2 S_white) + "
-        f"|mean(G sqrt(S_flicker))|^2], G = ISF/q_max, white = the mean above 50 MHz. Bias: df/dVBN = "
+        f"step across the kicks where N1 is flat. The DCO's noise by path (noise.dco_side), each from its own .noise "
+        f"and each device counted once. Ring inverters (ring_inv): .noise of N1's short-circuit current at "
+        f"{RING_POINTS} bias points of one cycle (N1..N3 and the shared rails VSN and VDP held at their transient "
+        f"values, VBN and VBP held, so that only the node's own stages, bank units and buffer gate reach it); "
+        f"S_phi = 3/w^2 [mean(G^2 S_white) + |mean(G sqrt(S_flicker))|^2], G = ISF/q_max, white = the mean above "
+        f"50 MHz, the 3 nodes incoherent. Starving array (starve: XMN0, XRS0 and the PMOS tail XMP0) and DAC (dac: "
+        f"its reference chain, units and switches, and the fine bits' buffers), each once for the three stages: "
+        f".noise of the DCO with VBN and VBP held, N1..N3 held at one bias point and VSN and VDP at their means "
+        f"over the cycle, output df/dI_VSN i(VSN) + df/dI_VDP i(VDP), the currents the held rails take; "
+        f"df/dI_VSN = {res['sens']['ksn'] / 1e9:.2f} kHz/uA and df/dI_VDP = {res['sens']['kdp'] / 1e9:.2f} kHz/uA "
+        f"by central differences (+-{TAIL_DI * 1e6:.0f} uA DC into each rail, 10 periods, on the held-bias deck: "
+        f"the quasi-static sensitivity, the ISF's coherent mean over the stages' shares; the tail's noise near the "
+        f"harmonics of f_osc, folded by the ISF's rms, is left out); ngspice's per-device noise vectors split that "
+        f"output into the paths, the ring's own devices' share ({wc['ring_share_1m']:.1%} of it at 1 MHz in the "
+        f"whole deck) left out (counted per node); S_phi = S_f/f^2. The DAC's dump-divider resistors RG1 and RG2 "
+        f"(kit xhigh_po, noiseless in .noise) reach only the switched-off units' drains, not VSN, and are not "
+        f"added. Check: one .noise of the whole DCO and bias cell (every device noisy, the bias resistors' "
+        f"stand-ins below), read and grouped the same way, against starve + dac + bias measured apart: "
+        f"{wc['db_1m']:+.2f} dB at 1 MHz, {wc['db_10k']:+.2f} dB at 10 kHz, at most {wc['db_max']:.2f} dB over "
+        f"10 kHz to 25 MHz. Bias (bias): df/dVBN = "
         f"{res['sens']['kn'] / 1e6:.1f} MHz/V and df/dVBP = {res['sens']['kp'] / 1e6:.1f} MHz/V by central "
         f"differences (+-2 mV, 10 periods), .noise of the bias cell and filters loaded by the DCO (ring held) "
         f"into kn VBN + kp VBP, S_phi = S_f/f^2, the kit's xhigh_po resistors (a noiseless behavioural body in "
@@ -1143,7 +1310,8 @@ def measure(env: dict) -> dict:
         f"current I_c; with t_d = (VDD/2)/slew, S_t = (t_d/I_c)^2 S_flicker + S_white t_d/(2 I_c^2)/(f_ref/2) (an "
         f"edge a reference cycle), the line's tap stage times {res['ref']['n_line']:.1f} taps (the mean path over "
         f"one 900 MHz period), as output phase (2 pi f_osc)^2 S_t at the ring's measured "
-        f"{res['f_osc_meas'] / 1e6:.2f} MHz (f_osc_hz; every spectrum here is at it). L(1 MHz) is the ring's.")
+        f"{res['f_osc_meas'] / 1e6:.2f} MHz (f_osc_hz; every spectrum here is at it). L(1 MHz) (l1m_dbc_hz) is "
+        f"the DCO's, the four paths' sum.")
     out = {
         "corner": env["SIGNOFF_CORNER"], "vdd": env["vdd"], "temp": float(env["SIGNOFF_TEMP"]),
         "run": f"python3 -m maaedgepredictclock.blocks (signoff command bench), corner {env['SIGNOFF_CORNER']}, "
@@ -1180,10 +1348,13 @@ def _report(out: dict, res: dict, cpu: float) -> None:
         "blk_tdc_step_ps": out["tdc"]["step_s"] * 1e12,
         "blk_isf_rms": n["isf_rms"], "blk_isf_dc": n["isf_dc"], "blk_qmax_fc": n["qmax_c"] * 1e15,
         "blk_l1m_dbc_hz": n["l1m_dbc_hz"],
-        "blk_l1m_thermal_dbc_hz": 10 * math.log10(ring["thermal"][i1] / 2),
-        "blk_l1m_flicker_dbc_hz": 10 * math.log10(ring["flicker"][i1] / 2) if ring["flicker"][i1] > 0 else -999,
-        "blk_l1m_bias_dbc_hz": 10 * math.log10(res["bias"][i1] / 2),
+        **{f"blk_l1m_{k}_dbc_hz": 10 * math.log10(n["dco_side"][k][i1] / 2) for k in DCO_PATHS},
+        "blk_l1m_ring_inv_thermal_dbc_hz": 10 * math.log10(ring["thermal"][i1] / 2),
+        "blk_l1m_ring_inv_flicker_dbc_hz": 10 * math.log10(ring["flicker"][i1] / 2) if ring["flicker"][i1] > 0 else -999,
         "blk_dfdvbn_mhz_v": res["sens"]["kn"] / 1e6, "blk_dfdvbp_mhz_v": res["sens"]["kp"] / 1e6,
+        "blk_dfdisn_khz_ua": res["sens"]["ksn"] / 1e9, "blk_dfdidp_khz_ua": res["sens"]["kdp"] / 1e9,
+        "blk_whole_check_db_1m": res["whole_check"]["db_1m"], "blk_whole_check_db_10k": res["whole_check"]["db_10k"],
+        "blk_whole_check_db_max": res["whole_check"]["db_max"],
         "blk_vbn_v": res["vbn"], "blk_vbp_v": res["vbp"],
         "blk_ref_l1m_dbc_hz": 10 * math.log10(n["ref_side"]["ref_buf_dtc"][i1] / 2),
         "blk_ref_jitter_ps": math.sqrt(np.trapezoid(res["ref"]["s_t"], NOISE_F)) * 1e12,
@@ -1197,6 +1368,12 @@ def _report(out: dict, res: dict, cpu: float) -> None:
           + ", ".join(f"{k} {v / 1e3:.2f} kOhm" for k, v in br["ohms"].items())
           + "; VBN, VBP {:.6f}, {:.6f} V with the kit's resistors, {:.6f}, {:.6f} V with the stand-ins".format(
               *br["dc_kit"], *br["dc_lin"]), flush=True)
+    db = lambda v: 10 * math.log10(max(float(np.interp(np.log(1e6), np.log(NOISE_F), v)) / 2, 1e-300) / 1e12)
+    for tag, g in (("the tail deck (VBN, VBP held)", res["tail"]), ("the whole deck", res["whole"])):
+        print(f"# {tag} at 1 MHz, L by group (dBc/Hz): "
+              + ", ".join(f"{k} {db(v):.1f}" for k, v in sorted(g.items()))
+              + " (ring_inv here is the ring's own devices' share of the tail, left out: counted per node)",
+              flush=True)
 
 
 def main(argv: list[str]) -> int:

@@ -46,6 +46,7 @@ S3_DRIFT = 0.10                          # S3: the DTC gain drifts 10 % over the
 KDIV_CYCLES = 73                         # K^ and inv_k: two 36-cycle divisions and the load (rtl/kr_divider.sv)
 WRAP_MUL_CYCLES = 12                     # the wrap update's 12 x 20 serial product (rtl/dtc_lms.sv)
 TDC_HALF_STEPS = 4                       # the TDC's half-window in steps: the detector's range +-4 rho^ (M8e)
+DCO_PATHS = ("ring_inv", "starve", "dac", "bias")   # blocks.json's noise.dco_side: the DCO's noise by path (M12)
 TD_AGREE_DB = 1.0                        # M23: the time-domain lane within 1 dB of the linear figure
 
 # Reset defaults and constants that the model reads from rtl/pll_pkg.sv by name; the LMS ones fall back to the
@@ -153,7 +154,7 @@ def load_blocks(src) -> dict:
     if b["f_osc"] <= 0:
         raise ModelError(f"blocks.json: noise.f_osc_hz = {b['f_osc']:g} is not the ring's frequency")
     side = {}
-    for grp, names in (("dco_side", ("ring", "bias")), ("ref_side", ("ref_buf_dtc",))):
+    for grp, names in (("dco_side", DCO_PATHS), ("ref_side", ("ref_buf_dtc",))):
         g = _key(nz, grp, "noise.")
         for name in names:
             s = _vec(_key(g, name, f"noise.{grp}."), f"noise.{grp}.{name}", f.size)
@@ -561,10 +562,11 @@ def carrier_scale(b: dict, f_v: float) -> float:
 
 
 def device_noise(b: dict, p: dict, n: int, seed: int = 1) -> tuple[np.ndarray, np.ndarray]:
-    """M12 the blocks' device noise as time sequences for one channel: the free-running DCO's phase (ring and
-    bias, scaled by (f_v/f_osc)^2) as per-cycle increments, and the reference path's lateness (ref_buf_dtc)."""
+    """M12 the blocks' device noise as time sequences for one channel: the free-running DCO's phase (its four
+    paths, DCO_PATHS, independent, summed and scaled by (f_v/f_osc)^2) as per-cycle increments, and the reference
+    path's lateness (ref_buf_dtc)."""
     sc = carrier_scale(b, p["f_target"])
-    x = noise_sequence(b["f_noise"], (b["noise"]["ring"] + b["noise"]["bias"]) * sc, n + 1, seed)
+    x = noise_sequence(b["f_noise"], sum(b["noise"][k] for k in DCO_PATHS) * sc, n + 1, seed)
     r = noise_sequence(b["f_noise"], b["noise"]["ref_buf_dtc"] * sc, n, seed + 1)
     return np.diff(x), r
 
@@ -677,9 +679,12 @@ def jitter_verdict(linear_ps: float, td_ps: float, fd_nominal_ps: float, sigma_e
 
 # ------------------------------------------------------------------------------ the figures of a corner
 
-JITTER_SOURCES = ("ring", "bias", "ref_buf_dtc", "tdc", "sd", "trunc", "lms", "dither")
-JITTER_NAMES = {"ring": "ring (random, estimate from .noise and ISF)",
-                "bias": "bias line (random, estimate from .noise)",
+DCO_JITTER = tuple(f"dco_{k}" for k in DCO_PATHS)
+JITTER_SOURCES = DCO_JITTER + ("ref_buf_dtc", "tdc", "sd", "trunc", "lms", "dither")
+JITTER_NAMES = {"dco_ring_inv": "DCO ring inverters (random, estimate from .noise and ISF)",
+                "dco_starve": "DCO starving array and tail (random, estimate from .noise)",
+                "dco_dac": "DCO fine DAC (random, estimate from .noise)",
+                "dco_bias": "DCO bias line (random, estimate from .noise)",
                 "ref_buf_dtc": "reference buffer and DTC (random, estimate from .noise)",
                 "tdc": "TDC quantization (model)", "sd": "DCO quantization with the Sigma-Delta (model)",
                 "trunc": "loop filter's truncation below the Sigma-Delta's Q.12 (model)",
@@ -752,8 +757,7 @@ def figures(src, rtl: dict | None = None, plot: str | None = None, label: str | 
     # frequency errors read M14c's sinc^4 lower
     f = np.logspace(math.log10(F_LO), math.log10(F_HI), 2000)
     scale = carrier_scale(b, pj["f_target"])
-    rises = {"ring": _interp_log(b["f_noise"], b["noise"]["ring"], f) * scale,
-             "bias": _interp_log(b["f_noise"], b["noise"]["bias"], f) * scale,
+    rises = {**{f"dco_{k}": _interp_log(b["f_noise"], b["noise"][k], f) * scale for k in DCO_PATHS},
              "sd": sd_sampled(pj, f),
              "trunc": trunc_sampled(run["trunc"][win, ij], pj, f)}
     free = {**rises, "sd": sd_quantization(pj, f), "trunc": held_continuous(rises["trunc"], f)}
@@ -769,6 +773,12 @@ def figures(src, rtl: dict | None = None, plot: str | None = None, label: str | 
     out["jitter_linear_ps"] = best[0]["total"]
     out["jitter_gain"] = best[1]
     out["jitter_table"] = {k: best[0][k] for k in JITTER_SOURCES}
+    # the DCO's paths: their RSS, each one's share of its power, and each one's L(1 MHz) free-running at f_v
+    out["jitter_dco_ps"] = math.sqrt(sum(out["jitter_table"][k] ** 2 for k in DCO_JITTER))
+    out["dco_share_pct"] = {k: 100 * out["jitter_table"][f"dco_{k}"] ** 2 / max(out["jitter_dco_ps"], 1e-30) ** 2
+                            for k in DCO_PATHS}
+    out["dco_l1m_dbc_hz"] = {k: 10 * math.log10(float(_interp_log(b["f_noise"], b["noise"][k], np.array([1e6]))[0])
+                                                * scale / 2) for k in DCO_PATHS}
     # the same channel in the time domain, every source in it at the nominal gain, against the linear figure at that
     # gain on the lane's quantity, the phase at the rises (M23)
     out["jitter_td_ps"] = lane_jitter_ps(run["psi"][win, ij], f, pj["f_target"])

@@ -39,6 +39,9 @@ def report(out: dict) -> list[str]:
               f"tdc_half_window_ps = {out['tdc_half_window_ps']:.4g}",
               f"jitter_window_ratio = {out['jitter_window_ratio']:.3g}", f"clip_share = {out['clip_share']:.4g}"]
     lines += [f"jitter_{k}_ps = {v:.4g}" for k, v in out["jitter_table"].items()]
+    lines += [f"jitter_dco_ps = {out['jitter_dco_ps']:.4g}"]
+    lines += [f"dco_share_{k}_pct = {v:.3g}" for k, v in out["dco_share_pct"].items()]
+    lines += [f"dco_l1m_{k}_dbc_hz = {v:.5g}" for k, v in out["dco_l1m_dbc_hz"].items()]
     lines += [f"jitter_gain = {out['jitter_gain']:.3g}",
               f"lms_wander_pct = {out['lms_wander_pct']:.3g}",
               f"lms_converged = {int(out['lms_converged'])}",

@@ -209,11 +209,13 @@ def test_noise_is_written_at_the_ring_frequency():
     # reference path's time jitter is turned into phase at it too (so the model scales every spectrum alike)
     nf = B.NOISE_F.size
     res = {"f_osc_meas": 889.88e6, "ring": {"total": np.full(nf, 2e-10)}, "bias": np.full(nf, 3e-12),
-           "ref": {"s_t": np.full(nf, 1e-30)}}
+           "starve": np.full(nf, 4e-12), "dac": np.full(nf, 5e-11), "ref": {"s_t": np.full(nf, 1e-30)}}
     n = B.noise_at_ring(res)
     assert n["f_osc_hz"] == 889.88e6
     assert n["ref_side"]["ref_buf_dtc"][0] == pytest.approx((2 * np.pi * 889.88e6) ** 2 * 1e-30, rel=1e-12)
-    assert n["dco_side"]["ring"] == [2e-10] * nf and n["dco_side"]["bias"] == [3e-12] * nf
+    assert list(n["dco_side"]) == list(B.DCO_PATHS) == ["ring_inv", "starve", "dac", "bias"]
+    assert n["dco_side"]["ring_inv"] == [2e-10] * nf and n["dco_side"]["bias"] == [3e-12] * nf
+    assert n["dco_side"]["starve"] == [4e-12] * nf and n["dco_side"]["dac"] == [5e-11] * nf
     d = _good()
     d["noise"].update(n)
     B.check_blocks(d)
@@ -246,7 +248,8 @@ def _good():
             "dtc": {"codes": [0, 1, 2], "delay_s": [1e-9, 1.02e-9, 1.04e-9]},
             "tdc": {"step_s": 3e-11, "stages": 8},
             "noise": {"f_hz": list(B.NOISE_F), "f_osc_hz": 9e8,
-                      "dco_side": {"ring": [1e-10] * nf, "bias": [1e-11] * nf},
+                      "dco_side": {"ring_inv": [1e-10] * nf, "starve": [1e-11] * nf, "dac": [1e-11] * nf,
+                                   "bias": [1e-11] * nf},
                       "ref_side": {"ref_buf_dtc": [1e-12] * nf},
                       "isf_rms": 0.5, "isf_dc": 0.1, "qmax_c": 2e-13, "l1m_dbc_hz": -95.0, "method": "m"}}
 
@@ -255,7 +258,10 @@ def test_check_blocks_accepts_a_good_file_and_rejects_faults():
     B.check_blocks(_good())
     bad = []
     d = _good(); del d["tdc"]; bad.append(d)
-    d = _good(); d["noise"]["dco_side"]["ring"][3] = float("nan"); bad.append(d)
+    d = _good(); d["noise"]["dco_side"]["ring_inv"][3] = float("nan"); bad.append(d)
+    d = _good(); del d["noise"]["dco_side"]["dac"]; bad.append(d)
+    d = _good(); d["noise"]["dco_side"]["starve"][5] = 0.0; bad.append(d)
+    d = _good(); d["noise"]["dco_side"]["ring"] = d["noise"]["dco_side"].pop("ring_inv"); bad.append(d)
     d = _good(); d["noise"]["ref_side"]["ref_buf_dtc"].pop(); bad.append(d)
     d = _good(); d["dtc"]["delay_s"].pop(); bad.append(d)
     d = _good(); d["dco"]["bands"].pop(); bad.append(d)
@@ -336,7 +342,7 @@ def _bias_noise_decks(tmp_path, monkeypatch, vbn_lin=0.512345):
         return f"cal_vbn = {vbn_lin}\ncal_vbp = 1.123456\n"
     monkeypatch.setattr(B, "_run_plain", run)
     monkeypatch.setattr(B, "read_wrdata", lambda path, f_grid=B.NOISE_F: np.ones_like(f_grid))
-    out = B.bias_noise(env, 2, 128, 1e8, -1e8, (0.9, 0.9, 0.9))
+    out = B.bias_noise(env, 2, 128, 1e8, -1e8, (0.9, 0.9, 0.9, 0.45, 1.7))
     return decks, out, env
 
 
@@ -360,6 +366,7 @@ def test_bias_noise_deck_carries_linear_standins(tmp_path, monkeypatch):
     assert re.search(r"(?m)^rrn_lin VBN vbnu 6\.180000e\+05\b", sub)
     assert re.search(r"(?m)^rrp_lin VBP vbpu 6\.210000e\+05\b", sub)
     assert "noise v(fo) vnin" in noise
+    assert "vhsn xdco.vsn 0 dc 0.450000" in noise and "vhdp xdco.xring.vdp 0 dc 1.700000" in noise
     assert info["ohms"] == {"xrn": 618000.0, "xrp": 621000.0}
     assert np.all(s_f == 1)
 
@@ -498,7 +505,7 @@ def test_standins_find_every_filter_resistor_of_the_new_cell(tmp_path, monkeypat
         return "cal_vbn = 0.8\ncal_vbp = 0.4\n"
     monkeypatch.setattr(B, "_run_plain", run)
     monkeypatch.setattr(B, "read_wrdata", lambda path, f_grid=B.NOISE_F: np.ones_like(f_grid))
-    _, info = B.bias_noise(env, 2, 128, 1e8, -1e8, (0.9, 0.9, 0.9))
+    _, info = B.bias_noise(env, 2, 128, 1e8, -1e8, (0.9, 0.9, 0.9, 0.45, 1.7))
     assert re.search(r"(?m)^xbias ENb 0 VBN VBP VDD 0 bias_rlin$", decks["blk_biasnoise"])
     assert re.search(r"(?m)^xbias ENb 0 VBN VBP VDD 0 bias$", decks["blk_biasres"])
     assert info["ohms"] == ohms
@@ -553,3 +560,113 @@ def test_isf_kicks_spread_over_the_cycle_when_the_ring_runs_off_its_estimate():
     for e in np.linspace(-0.03, 0.03, 121):
         ph = np.sort((tk / (per * (1 + e))) % 1.0)
         assert np.diff(np.r_[ph, ph[0] + 1]).max() < 0.2, e
+
+
+# ---- the DCO's noise by path: per-device vectors, the shared devices once ----
+
+def _noise_plot(devs: dict) -> dict:
+    """A noise1 plot as ngspice writes it: per device its total and its sources (V/sqrt(Hz)), and the total."""
+    raw = {"frequency": B.NOISE_F.astype(complex)}
+    for name, (v, srcs) in devs.items():
+        raw[name] = np.full(B.NOISE_F.size, v)
+        for sfx, sv in srcs.items():
+            raw[name + sfx] = np.full(B.NOISE_F.size, sv)
+    raw["onoise_spectrum"] = np.sqrt(sum(np.abs(raw[k]) ** 2 for k in devs))
+    raw["inoise_spectrum"] = raw["onoise_spectrum"] * 7.0
+    return raw
+
+
+DEVS = {
+    "onoise.m.xdco.xring.xmn0.msky130_fd_pr__nfet_01v8": (3.0, {".id": 1.0, ".1overf": 2.8}),
+    "onoise_r.xdco.xring.xrs0.rbody": (1.0, {"_thermal": 1.0, "_1overf": 0.0}),
+    "onoise.m.xdco.xring.xmp0.msky130_fd_pr__pfet_01v8": (2.0, {".id": 2.0}),
+    "onoise.m.xdco.xring.xmn1.msky130_fd_pr__nfet_01v8": (5.0, {".id": 3.0, ".1overf": 4.0}),
+    "onoise.m.xdco.xbank.xmt0.msky130_fd_pr__nfet_01v8": (0.5, {}),
+    "onoise.m.xdco.xdac.xmd0.msky130_fd_pr__nfet_01v8": (4.0, {".1overf": 4.0}),
+    "onoise_r.xdco.xdac.xrr1.rbody": (1.5, {"_thermal": 1.5}),
+    "onoise.m.xbf3.x2.msky130_fd_pr__nfet_01v8": (0.25, {}),
+    "onoise.m.xbias.xm1.msky130_fd_pr__nfet_01v8": (6.0, {".id": 6.0}),
+    "onoise.m.xld.x0.msky130_fd_pr__nfet_01v8": (0.1, {}),
+}
+
+
+def test_device_vectors_take_each_device_once_and_group_by_path():
+    # each device's total, none of its sources (a source counted beside its total would count it twice)
+    vecs = B.device_vectors(_noise_plot(DEVS))
+    assert sorted(vecs) == sorted(DEVS)
+    g = B.group_noise(vecs)
+    assert g["starve"][0] == pytest.approx(9 + 1 + 4)          # XMN0, XRS0 and the PMOS tail XMP0
+    assert g["dac"][0] == pytest.approx(16 + 2.25 + 0.0625)    # the DAC's chain and units, a fine bit's buffer
+    assert g["bias"][0] == pytest.approx(36)
+    assert g["ring_inv"][0] == pytest.approx(25 + 0.25)        # the ring's own devices: per node, left out here
+    assert g["other"][0] == pytest.approx(0.01)
+    # a plot whose devices do not add up to its total (a device missed) fails
+    raw = _noise_plot(DEVS)
+    for k in [k for k in raw if "xdac.xmd0" in k]:
+        del raw[k]
+    with pytest.raises(B.BlockError, match="off the total"):
+        B.device_vectors(raw)
+    with pytest.raises(B.BlockError):
+        B.device_vectors({"frequency": B.NOISE_F, "onoise_spectrum": np.ones(B.NOISE_F.size)})
+
+
+def _tail_env(tmp_path, monkeypatch):
+    env = _env_with(tmp_path, BIAS_NEW.format(body=RES_ONE))
+    decks = {}
+
+    def run(env_, deck, name):
+        decks[name] = deck
+        return _noise_plot(DEVS)
+    monkeypatch.setattr(B, "_run", run)
+    monkeypatch.setattr(B.lb, "includes", lambda *a, **k: "")
+    return env, decks
+
+
+def test_tail_and_whole_decks_hold_the_rails_and_read_df_di(tmp_path, monkeypatch):
+    env, decks = _tail_env(tmp_path, monkeypatch)
+    holds = (0.1, 0.2, 0.3, 0.45, 1.75)
+    g = B.tail_noise(env, 2, 128, 0.8, 0.4, holds, -2.2e11, 3.0e10)
+    t = decks["blk_tailnoise"]
+    for ln in ("vh1 xdco.n1 0 dc 0.100000", "vh3 xdco.n3 0 dc 0.300000", "vhsn xdco.vsn 0 dc 0.450000",
+               "vhdp xdco.xring.vdp 0 dc 1.750000", "hsn fo fp vhsn -2.200000e+11", "hdp fp 0 vhdp 3.000000e+10",
+               "vbnh VBN 0 dc 0.800000"):
+        assert re.search(rf"(?m)^{re.escape(ln)}$", t), ln
+    assert not re.search(r"(?m)^xbias ", t)                   # the bias line is held: its own path
+    assert re.search(r"(?m)^noise v\(fo\) vnin dec 10 1k 100meg 1$", t) and "klu" not in t
+    assert g["starve"][0] == pytest.approx(14)
+    # the whole deck: the bias cell live with the stand-ins of its kit resistors
+    w = B.whole_noise(env, 2, 128, holds, -2.2e11, 3.0e10, {"xrn": 6e5, "xrp": 6.1e5})
+    d = decks["blk_wholenoise"]
+    assert re.search(r"(?m)^xbias ENb 0 VBN VBP VDD 0 bias_rlin$", d) and "vbnh" not in d
+    assert re.search(r"(?m)^rrn_lin VBN vbnu 6\.000000e\+05\b", B.subckt_text(d, "bias_rlin"))
+    assert "vhsn xdco.vsn 0 dc 0.450000" in d and w["bias"][0] == pytest.approx(36)
+
+
+def test_ring_noise_holds_the_shared_rails_at_each_point(tmp_path, monkeypatch):
+    env = _env_with(tmp_path, BIAS_NEW.format(body=RES_ONE))
+    decks = {}
+    monkeypatch.setattr(B, "_run_plain", lambda env_, deck, name: decks.setdefault(name, deck))
+    monkeypatch.setattr(B.lb, "includes", lambda *a, **k: "")
+    monkeypatch.setattr(B, "read_wrdata", lambda path, f_grid=B.NOISE_F: np.ones_like(f_grid))
+    pts = np.array([[0.1, 0.2, 0.3, 0.44, 1.70], [0.4, 0.5, 0.6, 0.46, 1.80]])
+    s = B.ring_noise(env, 2, 128, 0.8, 0.4, pts)
+    d = decks["blk_ringnoise"]
+    assert s.shape == (2, B.NOISE_F.size)
+    assert "vhsn xdco.vsn 0 dc 0.440000" in d and "vhdp xdco.xring.vdp 0 dc 1.700000" in d
+    assert "alter vhsn dc = 0.460000" in d and "alter vhdp dc = 1.800000" in d and "h1 hn1 0 vh1 1" in d
+    with pytest.raises(B.BlockError):
+        B.ring_noise(env, 2, 128, 0.8, 0.4, pts[:, :3])          # N1..N3 alone: the rails would float
+
+
+def test_shared_paths_are_counted_once_and_checked_against_the_whole():
+    # a tail current noise S_i into VSN reaches f once, as (df/dI)^2 S_i, not three times as a node's own noise
+    nf = B.NOISE_F.size
+    res = {"starve": np.full(nf, 1.0) / B.NOISE_F ** 2, "dac": np.full(nf, 4.0) / B.NOISE_F ** 2,
+           "bias": np.full(nf, 0.5) / B.NOISE_F ** 2,
+           "whole": {"starve": np.full(nf, 1.0), "dac": np.full(nf, 4.0), "bias": np.full(nf, 0.5),
+                     "ring_inv": np.full(nf, 0.55), "other": np.full(nf, 0.0)}}
+    c = B.whole_check(res)
+    assert c["db_1m"] == pytest.approx(0.0, abs=1e-12) and c["db_max"] == pytest.approx(0.0, abs=1e-12)
+    assert c["ring_share_1m"] == pytest.approx(0.55 / 6.05)
+    res["whole"]["bias"] = np.full(nf, 1.0)
+    assert B.whole_check(res)["db_1m"] == pytest.approx(10 * math.log10(5.5 / 6.0))

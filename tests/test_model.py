@@ -63,7 +63,8 @@ def test_rtl_params_of_the_project():
 @pytest.mark.parametrize("path, how", [
     (("tdc", "step_s"), "drop"), (("noise", "dco_side", "bias"), "drop"), (("dtc", "delay_s"), "drop"),
     (("noise", "isf_rms"), "drop"), (("corner",), "drop"),
-    (("noise", "dco_side", "ring"), "nan"), (("dtc", "delay_s"), "nan"), (("tdc", "step_s"), "nan"),
+    (("noise", "dco_side", "ring_inv"), "nan"), (("noise", "dco_side", "dac"), "drop"),
+    (("noise", "dco_side", "starve"), "nan"), (("dtc", "delay_s"), "nan"), (("tdc", "step_s"), "nan"),
     (("noise", "ref_side", "ref_buf_dtc"), "short"), (("dco", "bands"), "short"), (("dtc", "delay_s"), "short"),
 ])
 def test_blocks_fault_fails(raw_tt, path, how):
@@ -250,7 +251,7 @@ def test_noise_transfer_against_the_time_domain(blocks_tt):
     sc = m.carrier_scale(blocks_tt, p["f_target"])
     at = lambda s: np.exp(np.interp(np.log(f), np.log(blocks_tt["f_noise"]), np.log(s))) * sc
     _, fq, lq = m.inband_floor(r["q"][k0:, 0], 300e3)
-    fd = m.jitter_ps({"dco": at(nz["ring"] + nz["bias"]) * np.abs(e) ** 2,
+    fd = m.jitter_ps({"dco": at(sum(nz[k] for k in m.DCO_PATHS)) * np.abs(e) ** 2,
                       "ref": at(nz["ref_buf_dtc"]) * np.abs(h) ** 2,
                       "tdc": np.interp(f, fq, 2 * lq) * np.abs(h) ** 2,
                       "sd": m.sd_sampled(p, f) * np.abs(e) ** 2,
@@ -356,10 +357,19 @@ def test_bench_prints_every_figure(capsys):
     assert modelbench.main(["--blocks", str(TT)]) == 0
     got = _printed(capsys.readouterr().out)
     for k in ("bw_min_mhz", "bw_max_mhz", "peaking_db", "jitter_ps", "spur_dbc", "lms_cycles",
-              "tdc_floor_error_db", "jitter_ring_ps", "jitter_tdc_ps", "jitter_sd_ps", "jitter_trunc_ps",
+              "tdc_floor_error_db", "jitter_dco_ring_inv_ps", "jitter_tdc_ps", "jitter_sd_ps", "jitter_trunc_ps",
               "jitter_linear_ps", "jitter_td_ps", "sigma_e_ui", "sigma_e_ps", "tdc_half_window_ps", "clip_share"):
         assert math.isfinite(float(got[k])), k
     assert got["jitter_valid"] == "1" and float(got["jitter_ps"]) == float(got["jitter_linear_ps"])
+    # the DCO's four paths: each one's jitter, share and L(1 MHz); the shares are of the paths' RSS
+    paths = m.DCO_PATHS
+    assert sum(float(got[f"dco_share_{k}_pct"]) for k in paths) == pytest.approx(100, abs=0.1)
+    assert float(got["jitter_dco_ps"]) == pytest.approx(
+        math.sqrt(sum(float(got[f"jitter_dco_{k}_ps"]) ** 2 for k in paths)), rel=1e-3)
+    # the typed file's placeholder: ring_inv one half of the ring's budget, starve and dac a quarter each
+    assert float(got["dco_l1m_ring_inv_dbc_hz"]) - float(got["dco_l1m_dac_dbc_hz"]) == pytest.approx(
+        10 * math.log10(2), abs=0.01)
+    assert float(got["dco_share_starve_pct"]) == pytest.approx(float(got["dco_share_dac_pct"]), rel=1e-6)
     assert 3 * float(got["sigma_e_ps"]) < float(got["tdc_half_window_ps"])
     assert 0.5 < float(got["bw_min_mhz"]) < float(got["bw_max_mhz"]) < 2.0
     assert float(got["tdc_floor_error_db"]) < 0.5
@@ -369,7 +379,7 @@ def test_bench_prints_no_jitter_where_the_loop_leaves_the_tdc(raw_tt, tmp_path, 
     # the DCO side's noise 40 dB up: the lane's error leaves the TDC's window and its readings clip, so the bench
     # prints both figures, jitter_valid = 0 and no jitter_ps line (the row then fails for want of its figure)
     d = copy.deepcopy(raw_tt)
-    for k in ("ring", "bias"):
+    for k in m.DCO_PATHS:
         d["noise"]["dco_side"][k] = [x * 1e4 for x in d["noise"]["dco_side"][k]]
     f = tmp_path / "blocks_loud.json"
     f.write_text(json.dumps(d))
@@ -471,6 +481,8 @@ def test_report_prints_jitter_only_where_it_stands():
             "tdc_floor_error_db": 0.1, "jitter_linear_ps": 10.0, "jitter_td_ps": 10.2,
             "jitter_fd_nominal_ps": 9.9, "sigma_e_ui": 0.02, "sigma_e_ps": 22.0, "tdc_half_window_ps": 116.0,
             "clip_share": 0.0, "jitter_table": {k: 1.0 for k in m.JITTER_SOURCES}, "jitter_gain": 0.7,
+            "jitter_dco_ps": 2.0, "dco_share_pct": {k: 25.0 for k in m.DCO_PATHS},
+            "dco_l1m_dbc_hz": {k: -110.0 for k in m.DCO_PATHS},
             "lms_wander_pct": 0.2, "lms_converged": True, "spur_fcw": 17.0, "spur_hz": 763.0, "spur_unlocked": 0,
             "tdc_floor_dbc_hz": -103.0, "tdc_floor_formula_dbc_hz": -103.1, "s3_kerr_pct": 1.0,
             "s3_spur_dbc": -39.0, "spur_by_channel": {}}
