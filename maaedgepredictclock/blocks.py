@@ -733,6 +733,11 @@ def device_vectors(raw: dict) -> dict:
     return out
 
 
+def _device_name(vec: str) -> str:
+    """A device's instance path from its noise vector's name (xdco.xdac.xmd0 from onoise.m.xdco.xdac.xmd0.msky...)."""
+    return re.sub(r"^onoise[._][a-z]\.", "", vec).split(".msky130")[0]
+
+
 def group_noise(vecs: dict) -> dict:
     """device_vectors summed by TAIL_GROUPS (the first that matches), the rest in 'other'."""
     out = {}
@@ -757,7 +762,14 @@ def _tail_run(env: dict, deck_head: str, top: str, name: str, extra: str = "") -
     f = np.real(np.asarray(raw.get("frequency", [])))
     if f.size != NOISE_F.size or not np.allclose(f, NOISE_F, rtol=1e-6):
         raise BlockError(f"{name}: the noise plot is not on the expected grid")
-    return group_noise(device_vectors(raw))
+    vecs = device_vectors(raw)
+    tot = sum(vecs.values())
+    for f0 in (1e4, 1e6):
+        i = int(np.argmin(np.abs(NOISE_F - f0)))
+        top = sorted(vecs.items(), key=lambda kv: -kv[1][i])[:6]
+        print(f"# {name} at {f0:.0e} Hz, the largest devices' shares of the output: "
+              + ", ".join(f"{_device_name(k)} {v[i] / tot[i]:.1%}" for k, v in top), flush=True)
+    return group_noise(vecs)
 
 
 def tail_noise(env: dict, band: int, fine: int, vbn: float, vbp: float, holds: tuple, ksn: float,
