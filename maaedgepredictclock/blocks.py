@@ -1218,7 +1218,9 @@ def _dco_part(env: dict, res: dict) -> None:
 
 def whole_check(res: dict) -> dict:
     """The shared paths measured apart (starve and dac by tail_noise, bias by bias_noise) against the whole deck's
-    same groups: their ratio in dB at 10 kHz and 1 MHz and the largest |ratio| over 10 kHz to 25 MHz."""
+    same groups: their sum's ratio in dB at 10 kHz and 1 MHz and the largest |ratio| over 10 kHz to 25 MHz, and
+    each group's own ratio at 10 kHz and 1 MHz (a device whose noise the held VBN shorts in the tail deck reaches
+    the tail in the whole deck, so a group can differ where the sum agrees)."""
     w = res["whole"]
     whole = sum(w.get(k, 0 * NOISE_F) for k in ("starve", "dac", "bias"))
     apart = (res["starve"] + res["dac"] + res["bias"]) * NOISE_F ** 2
@@ -1228,7 +1230,11 @@ def whole_check(res: dict) -> dict:
     band = (NOISE_F >= 1e4) & (NOISE_F <= 25e6)
     at = lambda f0: float(np.interp(np.log(f0), np.log(NOISE_F), db))
     tot = sum(w.values())
-    return {"db_10k": at(1e4), "db_1m": at(1e6), "db_max": float(np.max(np.abs(db[band]))),
+    each = {}
+    for k in ("starve", "dac", "bias"):
+        g = 10 * np.log10(res[k] * NOISE_F ** 2 / np.maximum(w.get(k, 0 * NOISE_F), 1e-300))
+        each[k] = (float(np.interp(np.log(1e4), np.log(NOISE_F), g)), float(np.interp(np.log(1e6), np.log(NOISE_F), g)))
+    return {"db_10k": at(1e4), "db_1m": at(1e6), "db_max": float(np.max(np.abs(db[band]))), "by_path": each,
             "ring_share_1m": float(np.interp(np.log(1e6), np.log(NOISE_F), w.get("ring_inv", 0 * NOISE_F) / tot)),
             "other_share_1m": float(np.interp(np.log(1e6), np.log(NOISE_F), w.get("other", 0 * NOISE_F) / tot))}
 
@@ -1310,7 +1316,9 @@ def measure(env: dict) -> dict:
         f"added. Check: one .noise of the whole DCO and bias cell (every device noisy, the bias resistors' "
         f"stand-ins below), read and grouped the same way, against starve + dac + bias measured apart: "
         f"{wc['db_1m']:+.2f} dB at 1 MHz, {wc['db_10k']:+.2f} dB at 10 kHz, at most {wc['db_max']:.2f} dB over "
-        f"10 kHz to 25 MHz. Bias (bias): df/dVBN = "
+        f"10 kHz to 25 MHz; by path (apart against whole, at 10 kHz and 1 MHz): "
+        + ", ".join(f"{k} {a:+.2f} and {b:+.2f} dB" for k, (a, b) in wc["by_path"].items())
+        + f". Bias (bias): df/dVBN = "
         f"{res['sens']['kn'] / 1e6:.1f} MHz/V and df/dVBP = {res['sens']['kp'] / 1e6:.1f} MHz/V by central "
         f"differences (+-2 mV, 10 periods), .noise of the bias cell and filters loaded by the DCO (ring held) "
         f"into kn VBN + kp VBP, S_phi = S_f/f^2, the kit's xhigh_po resistors (a noiseless behavioural body in "
@@ -1367,6 +1375,7 @@ def _report(out: dict, res: dict, cpu: float) -> None:
         "blk_dfdisn_khz_ua": res["sens"]["ksn"] / 1e9, "blk_dfdidp_khz_ua": res["sens"]["kdp"] / 1e9,
         "blk_whole_check_db_1m": res["whole_check"]["db_1m"], "blk_whole_check_db_10k": res["whole_check"]["db_10k"],
         "blk_whole_check_db_max": res["whole_check"]["db_max"],
+        **{f"blk_whole_check_{k}_db_1m": v[1] for k, v in res["whole_check"]["by_path"].items()},
         "blk_vbn_v": res["vbn"], "blk_vbp_v": res["vbp"],
         "blk_ref_l1m_dbc_hz": 10 * math.log10(n["ref_side"]["ref_buf_dtc"][i1] / 2),
         "blk_ref_jitter_ps": math.sqrt(np.trapezoid(res["ref"]["s_t"], NOISE_F)) * 1e12,

@@ -669,4 +669,6 @@ def test_shared_paths_are_counted_once_and_checked_against_the_whole():
     assert c["db_1m"] == pytest.approx(0.0, abs=1e-12) and c["db_max"] == pytest.approx(0.0, abs=1e-12)
     assert c["ring_share_1m"] == pytest.approx(0.55 / 6.05)
     res["whole"]["bias"] = np.full(nf, 1.0)
-    assert B.whole_check(res)["db_1m"] == pytest.approx(10 * math.log10(5.5 / 6.0))
+    c = B.whole_check(res)
+    assert c["db_1m"] == pytest.approx(10 * math.log10(5.5 / 6.0))
+    assert c["by_path"]["bias"][1] == pytest.approx(10 * math.log10(0.5)) and c["by_path"]["dac"] == (0.0, 0.0)
