@@ -1320,7 +1320,7 @@ def measure(env: dict) -> dict:
         + ", ".join(f"{k} {a:+.2f} and {b:+.2f} dB" for k, (a, b) in wc["by_path"].items())
         + f". Bias (bias): df/dVBN = "
         f"{res['sens']['kn'] / 1e6:.1f} MHz/V and df/dVBP = {res['sens']['kp'] / 1e6:.1f} MHz/V by central "
-        f"differences (+-2 mV, 10 periods), .noise of the bias cell and filters loaded by the DCO (ring held) "
+        f"differences (+-2 mV, 10 periods), .noise of the bias cell and filters loaded by the DCO (ring and rails held) "
         f"into kn VBN + kp VBP, S_phi = S_f/f^2, the kit's xhigh_po resistors (a noiseless behavioural body in "
         f"ngspice) replaced by linear resistors of their resistance at the operating point ("
         + ", ".join(f"{k} {v / 1e3:.1f} kOhm" for k, v in res["bias_res"]["ohms"].items())
@@ -1392,7 +1392,7 @@ def _report(out: dict, res: dict, cpu: float) -> None:
     db = lambda v: 10 * math.log10(max(float(np.interp(np.log(1e6), np.log(NOISE_F), v)) / 2, 1e-300) / 1e12)
     for tag, g in (("the tail deck (VBN, VBP held)", res["tail"]), ("the whole deck", res["whole"])):
         print(f"# {tag} at 1 MHz, L by group (dBc/Hz): "
-              + ", ".join(f"{k} {db(v):.1f}" for k, v in sorted(g.items()))
+              + ", ".join(f"{k} {db(v):.1f}" for k, v in sorted(g.items()) if np.any(v > 0))
               + " (ring_inv here is the ring's own devices' share of the tail, left out: counted per node)",
               flush=True)
 

@@ -77,8 +77,8 @@ removed, the settling run with its pilot). What is not met or not built yet is l
 | model agreement on the phase-step response (≤ 20 %) | **not met at slow**: 9.55 / 20.62 / 3.91 % (met at tt and fast; rises 7 to 15 of the one main run against the model's response to the same words; a loop that corrects nothing would read 33.5 / 38.7 / 34.8 %, `dead_loop_pct`); at slow the main run started at +0.057 UI and its output carries the loop's correction of that start beside the step response (signoff/pending: model_agreement, loop_pilot_saturation); with the loop opened on this schedule 36.86 % at tt, which fails the row (runs/loop_open-tt.txt, the schematic DTC); before this change, on the schematic DTC and the old schedule: 13.04 / 11.01 / 9.47 % | `loop` bench in the clean-clone CI of commit bbf49ec: its main run against the model's step response at each corner's own figures | the DTC extracted, the other blocks schematic, against model |
 | frequency trend of CKV in the loop run, the project's own row loop_code_trend at every corner (the largest \|trend\| over groups of the same code after the same previous code, ≤ 3 ppm a cycle) | 1.77 / 0.26 / 2.76 ppm a cycle (VBN's drift 0.33 / 1.87 / 0.38 µV a cycle) | `loop` bench's main run, the same CI run | the DTC extracted, the other blocks schematic |
 | bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.607 / 0.606 / 0.608 MHz, bw_max 1.558 / 1.555 / 1.560 MHz, peaking 0.737 / 0.737 / 0.738 dB | `model` bench in the clean-clone CI of commit 8896df8 (runs/ci-8896df8.txt), every corner | model on the DTC extracted, the other blocks schematic |
-| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.51 / 6.27 / 8.82 ps (the linear model stands at every corner, M23: 3σ_e inside the TDC's half-window and the time-domain lane within 1 dB on the same quantity; an estimate from `.noise` and the ring's impulse sensitivity) | the same run | model estimate on the DTC extracted, the other blocks schematic |
-| random jitter at slow, the project's own row jitter_slow (≤ 15 ps, the locked jitter row at one corner: the bias-filter fault's row) | 6.27 ps; the fault bias_filter_bypassed caught there (its rerun in the same CI); on a patched copy's blocks the model read 31.14 ps (the bias line 30.51 ps) against 6.28 ps unpatched (runs/fault-bias-filter.txt) | the same run | model estimate on the DTC extracted, the other blocks schematic |
+| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.51 / 6.27 / 8.82 ps (the linear model stands at every corner, M23: 3σ_e inside the TDC's half-window and the time-domain lane within 1 dB on the same quantity; an estimate from `.noise` and the ring's impulse sensitivity); with the DCO's noise split by path (design runs build/B-model-tt, -slow, -fast, runs/dco-noise-paths.txt, not yet a CI): 10.29 / 8.37 / 10.96 ps, met, the jitter table below | the same run | model estimate on the DTC extracted, the other blocks schematic |
+| random jitter at slow, the project's own row jitter_slow (≤ 15 ps, the locked jitter row at one corner: the bias-filter fault's row) | 6.27 ps (8.37 ps with the DCO's noise split by path, design run build/B-model-slow); the fault bias_filter_bypassed caught there (its rerun in the same CI); on a patched copy's blocks the model read 31.14 ps (the bias line 30.51 ps) against 6.28 ps unpatched (runs/fault-bias-filter.txt) | the same run | model estimate on the DTC extracted, the other blocks schematic |
 | worst fractional spur after DTC gain calibration (≤ −27 dBc) | −34.98 / −33.56 / −42.18 dBc; before this change, on the schematic DTC's transfer: −39.6 / −33.4 / −40.3 dBc (CI of commit 081c736). The held channel is sensitive: in the CI of commit bbf49ec, whose block measurement read the DTC's fine codes after a code-252 warm-up cycle, it read −32.71 / −35.30 dBc at tt / slow; on the tt blocks of runs/model-m23.txt it read −34.0 to −47.8 dBc with every band moved by −0.14 to +0.07 % (a script on the model that is not committed) | the same run (the DTC's extracted transfer, section 5.4) | model on the DTC extracted, the other blocks schematic |
 | LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 4,998 / 5,129 / 4,715 cycles | the same run | model |
 | TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met at any corner**: 0.724 / 1.241 / 0.923 dB (read from the in-loop lane, design review V20; signoff/pending: tdc_floor); before this change, on the schematic DTC: 0.46 / 0.93 / 1.19 dB, met at tt only | the same run | model |
@@ -91,41 +91,57 @@ removed, the settling run with its pilot). What is not met or not built yet is l
 | flow (0 violations; setup and hold slack ≥ 0 ns at ss_100C_1v60 and ff_n40C_1v95, 5 % derate) | **violations 18, not met** (0 routing DRC, 18 antenna nets: the bench routes once, with no antenna repair after detailed routing); **setup not met**: −3.060 ns at slow (u_pd.phi_lf → u_sd.fine, the loop filter's product into its adder and the Sigma-Delta), +1.032 ns at fast; hold +0.494 / +0.125 ns at slow / fast, met; 18,757 placed cells of 202,872 µm² in a core of 412,806 µm² (well taps, fill and decap left out); 1,469 s of CPU on one thread against the bench's 1,200 s, not met (runs/flow-a3.txt, doc/notes/flow-setup-slack.md, doc/notes/flow-bench.md); on the logic before its timing rework: −23.992 / −1.143 ns (runs/flow-x7.txt) | flow bench design run build/flow-a3 (`make flow`'s command) on the merged logic of its timing rework; the clean-clone CI's own run is in its record | extracted (the flow's OpenRCX SPEF) |
 
 The jitter by source at 900 MHz (FCW 17.99) and loop gain 0.70, 10 kHz to 25 MHz, is given in the table below (ps
-rms), from the model bench's own print in its run folders (runs/ci-bbf49ec.txt holds the rows' totals only): at tt and
-slow the clean-clone CI of commit bbf49ec, at fast design run build/M-model-fast (the model on the DTC extracted, the
-other blocks schematic). Its truncation row is the logic before its timing rework (G_b·u cut to Q.4); since then the Sigma-Delta
-takes OTW's 12 fraction bits and the model follows (doc/notes/rtl-loop-datapath.md); the model bench was not rerun
-for that change.
+rms). It is the model bench's own print in design runs build/B-model-tt, build/B-model-slow and build/B-model-fast of
+2026-12-22 (runs/dco-noise-paths.txt; the model on the DTC extracted, the other blocks schematic), with the DCO's
+noise split by path (section 5.4, doc/notes/dco-noise-paths.md). These runs are on the logic after its timing rework,
+where the Sigma-Delta takes OTW's 12 fraction bits and the model follows (doc/notes/rtl-loop-datapath.md), so the
+truncation row is the shaped remainder alone. In parentheses are the figures before this change, which had one ring
+figure (N1's current times 3 with VSN free): the clean-clone CI of commit bbf49ec at tt and slow and design run
+build/M-model-fast at fast. No CI has run the split yet.
 
 | source | tt | slow | fast |
 |---|---|---|---|
-| ring (`.noise` and the ISF, at the ring's measured frequency) | 6.711 | 5.269 | 7.518 |
-| ΣΔ's DCO quantization (M14) | 4.580 | 2.086 | 3.920 |
-| TDC quantization | 1.689 | 2.153 | 1.406 |
-| the loop filter's truncation below OTW's Q.4 (M14t, design review V29) | 1.520 | 1.226 | 1.391 |
-| bias line | 0.984 | 0.807 | 1.158 |
-| LMS wander | 0.567 | 0.543 | 0.767 |
-| dither residue | 0.082 | 0.107 | 0.115 |
-| reference buffer and DTC | 0.087 | 0.111 | 0.089 |
-| total, linear (stands? the lane against the linear figure) | 8.513 (yes: +0.569 dB) | 6.262 (yes: +0.519 dB) | 8.817 (yes: +0.216 dB) |
+| DCO ring inverters (N1's own devices, VSN and VDP held, `.noise` and the ISF, at the ring's measured frequency) | 7.163 | 6.666 | 6.907 |
+| DCO fine DAC (its reference chain, units and switches, once, through df/dI) | 5.171 | 3.810 | 7.128 |
+| DCO starving array and PMOS tail (XMN0, XRS0, XMP0, once, through df/dI) | 1.525 | 1.193 | 1.472 |
+| DCO bias line | 1.017 (0.984) | 0.591 (0.807) | 1.175 (1.158) |
+| the DCO, RSS of its four paths (before: ring and bias line) | 9.023 (6.78) | 7.793 (5.33) | 10.10 (7.61) |
+| ΣΔ's DCO quantization (M14) | 4.580 (4.580) | 2.086 (2.086) | 3.920 (3.920) |
+| TDC quantization | 1.656 (1.689) | 2.146 (2.153) | 1.339 (1.406) |
+| the loop filter's truncation (M14t; before: below OTW's Q.4, design review V29) | 0.021 (1.520) | 0.018 (1.226) | 0.021 (1.391) |
+| LMS wander | 0.806 (0.567) | 0.655 (0.543) | 0.907 (0.767) |
+| dither residue | 0.089 (0.082) | 0.074 (0.107) | 0.115 (0.115) |
+| reference buffer and DTC | 0.088 (0.087) | 0.111 (0.111) | 0.089 (0.089) |
+| total, linear (stands? the lane against the linear figure) | 10.286 (yes: +0.515 dB) | 8.374 (yes: +0.363 dB) | 10.957 (yes: +0.112 dB) |
+
+The DCO's share of its own power by path is given in the table below (%, from the same runs), with each path's
+L(1 MHz) free-running at 900 MHz.
+
+| path | tt | slow | fast |
+|---|---|---|---|
+| ring inverters | 63.0 %, −100.3 dBc/Hz | 73.2 %, −101.0 dBc/Hz | 46.7 %, −100.6 dBc/Hz |
+| fine DAC | 32.8 %, −100.9 dBc/Hz | 23.9 %, −103.4 dBc/Hz | 49.8 %, −98.3 dBc/Hz |
+| starving array and tail | 2.9 %, −111.1 dBc/Hz | 2.3 %, −113.1 dBc/Hz | 2.1 %, −111.5 dBc/Hz |
+| bias line | 1.3 %, −120.2 dBc/Hz | 0.6 %, −124.8 dBc/Hz | 1.4 %, −119.7 dBc/Hz |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (section 5.4); no figure
-here comes from a noiseless run as jitter. The DCO's own L(1 MHz) is −100.1 / −102.2 / −98.9 dBc/Hz at the code
-nearest 900 MHz (the model bench's design runs build/mi-C of runs/model-rebuilt-isf.txt, before the DCO decks moved to
-trap; −100.04 / −102.10 / −98.85 in runs/model-m23.txt, and the same in the clean-clone CI of commit bbf49ec at tt and
-slow and in build/M-model-fast at fast), against the plan's −99 dBc/Hz, and its flicker part is above its thermal part
-at 1 MHz at every corner, so its flicker corner is above 1 MHz against the plan's 100 kHz. Design review V26 traced
-that flicker at fast, code 140, to the fine DAC's reference chain: −98.7 dBc/Hz at 1 MHz from the DAC path, −111.3
-from the starving array, −115.3 from the bias line and about −123 from the ring inverters (the review's `.noise` of
-the starving current into a held VSN, not a bench of this project; signoff/pending: dco_noise).
+here comes from a noiseless run as jitter. The DCO's own L(1 MHz), its four paths summed, is −97.5 / −99.0 /
+−96.0 dBc/Hz at the code nearest 900 MHz (at the ring's measured 889.1 / 876.8 / 912.1 MHz, the same runs), against
+the plan's −99 dBc/Hz. It was −100.0 / −102.1 / −98.9 dBc/Hz with one ring figure before this change (the CI of
+commit bbf49ec at tt and slow, build/M-model-fast at fast). The ring inverters' flicker part is above their thermal
+part at 1 MHz at every corner (−102.3 against −104.9 dBc/Hz at tt), so the flicker corner is above 1 MHz against
+the plan's 100 kHz (signoff/pending: dco_noise). At fast the fine DAC's path is the largest, −98.2 dBc/Hz at the
+ring's frequency, where design review V26 read −98.7 at code 140. The starving array reads −111.4 (V26: −111.3).
+The ring inverters read −100.4 dBc/Hz through the ISF where V26 estimated about −123 from their gate-offset
+sensitivities; the two estimates are not reconciled. The split counts the ring's own devices per node. Their noise
+into VSN, coherent with it and of the same order (doc/notes/dco-noise-paths.md), is not counted.
 
 ![Phase noise by source at 900 MHz, slow](doc/img/phase_noise.png)
 
-The phase-noise plot is the model's at slow and loop gain 0.70, each source through its transfer function. It was
-drawn by `make phase-noise BLOCKS=…` on the blocks.json of the model bench's design run build/mi-slow
-(runs/model-rebuilt-isf.txt, 2026-12-21, schematic blocks), an older run than the CIs of commits 081c736 and bbf49ec:
-on the schematic DTC, before the DCO decks moved
-to trap (design review V24) and before the model carried the filter's truncation (M14t), so that source is not in it.
+The phase-noise plot is the model's at slow and loop gain 0.70, each source through its transfer function, the DCO's
+noise in its four paths. It was drawn by `make phase-noise BLOCKS=build/B-model-slow/spec/model/slow/blocks.json`
+on the blocks of design run build/B-model-slow (runs/dco-noise-paths.txt, 2026-12-22): a model estimate on the drawn
+DTC's extraction and the other blocks' schematics.
 
 ![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
 
@@ -373,8 +389,11 @@ LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
     M11 TDC floor     L = (2π)²/12·(τ/Tv)²/fR, against the model's in-band floor, the mean over 10 kHz … bw/2 of
                       (2π)²·S_q/2 with S_q the one-sided Welch spectrum of the quantization error q_k
     M12 device noise  spectra turned into seeded time sequences, X_m = √(S·fR·N/4)·(a + jb), x = irfft(X)/2π;
-                      the DCO's increments w_k from ring and bias scaled by (f_v/f_osc)², the reference's from
-                      ref_buf_dtc
+                      the DCO's increments w_k from its four paths, independent and summed, scaled by (f_v/f_osc)²:
+                      S_φ = S_ring_inv + S_starve + S_dac + S_bias, with S_ring_inv = 3/ω²·[mean(Γ²·S_w) +
+                      |mean(Γ·√S_fl)|²] (N1's own devices, VSN and VDP held) and S_starve, S_dac, S_bias = S_f/f²
+                      (each shared device once: S_f = |df/dI_VSN·i_VSN + df/dI_VDP·i_VDP|² of its own devices, or
+                      |kn·v_VBN + kp·v_VBP|² for the bias line); the reference's from ref_buf_dtc
     M13 LMS wander    (1 − PHRF)(K̂ − mean K̂)/K;  dither residue [INL(D) − INL(D − d)]/Tv
     M14s Sigma-Delta at the rises   fine_k = OTW_k/16 + e_(k−1) − e_k, so ψ_k = −K_DCO·T_R·e_(k−1): white,
                       S_φ = 2T_R·σ²·(2π·K_DCO·T_R)²,  σ² = (1 − 2^−8)/12
@@ -384,9 +403,11 @@ LMS_SH0, LMS_SH1, LMS_GEAR0, LMS_HOLD_SH). Its equations are these.
                       built one (LSB) in M8: at the rises (2π)²·S_(K_DCO·T_R·t)/(4sin²(πfT_R)), the row's figure with
                       M14's sinc⁴
     M15 spectra       S_φ = (2π)²·S_x of a sequence x in UI, one-sided Welch, 8,192 points
-    M16 jitter        σ_t = √(∫ from 10 kHz to 25 MHz of S_φ df)/(2πf_v); the total is the RSS of the sources
-    M17 shaping       ring, bias, Sigma-Delta and the filter's truncation through |E|²; reference and DTC, TDC, LMS wander and dither residue
-                      through |H|²; at s = 0.70, 1.00 and 1.36, the worst kept
+    M16 jitter        σ_t = √(∫ from 10 kHz to 25 MHz of S_φ df)/(2πf_v); the total is the RSS of the sources; the
+                      DCO's σ_dco = √(Σ σ_k²) over its four paths, path k's share σ_k²/σ_dco²
+    M17 shaping       the DCO's four paths (ring inverters, starving array and tail, fine DAC, bias line), the
+                      Sigma-Delta and the filter's truncation through |E|²; reference and DTC, TDC, LMS wander and
+                      dither residue through |H|²; at s = 0.70, 1.00 and 1.36, the worst kept
     M18 S3 drift      delay(D) − t0 scaled by 1 ± 0.10·k/N on a held channel (FCW 17 + 2^−10)
     M19 ramp records  f32,b(x) = f32,b,A + x·(f32,b,B − f32,b,A), the same for f224,b; x = 0 at the start extreme and 1
                       at the far one, linear over the ramp's cycles (supply and temperature together)
@@ -792,17 +813,23 @@ and then runs the model of section 4.8. The measurements are these.
 | DCO | bias and DCO, every band at fine 32 and 224 | f32, f224 of each band |
 | DTC | FREF_P rise to FREF_DLY rise through ref_buf, snap as the load, a code a reference cycle: a warm-up cycle at code 0 (where every other DTC deck finds its operating point: at fast the redrawn cell's operating point at code 252 was not found in the clean-clone CI of commit bbf49ec; commit 8896df8), code 252 (every tap's time), one cycle at code 8 so that the latch's history after code 252 is not read (doc/notes/dtc-history-model.md), and codes 8 to 12 | the transfer over one 450 MHz period, reconstructed from the tap times, one offset per tree and tap 2's fine weights |
 | TDC | the eight stages after one START rise | the step τ, the slope of the stages' crossings |
-| ring noise | `.noise` of N1's short-circuit current at 12 bias points over one cycle; 24 charge kicks of 2 fC against a twin run without them, fitted by a Fourier series | ISF, S_φ = 3/ω²·[mean(Γ²·S_white) + \|mean(Γ·√S_flicker)\|²], L(1 MHz) |
-| bias line | df/dVBN and df/dVBP by ±2 mV; `.noise` of the bias cell and filters loaded by the DCO, each kit res_xhigh_po (RN, RP) stood in by a linear resistor of its operating-point value, since the kit's body resistor is behavioural and noiseless in ngspice (doc/notes/model-resistor-noise.md) | S_φ = S_f/f² |
+| DCO noise: ring inverters (ring_inv) | `.noise` of N1's short-circuit current at 12 bias points over one cycle, N1..N3 and the shared rails VSN and VDP held at their transient values, VBN and VBP held (only the node's own stages, bank units and buffer gate reach N1); 24 charge kicks of 2 fC against a twin run without them, fitted by a Fourier series | ISF, S_φ = 3/ω²·[mean(Γ²·S_white) + \|mean(Γ·√S_flicker)\|²], the three nodes incoherent |
+| DCO noise: starving array and tail (starve: XMN0, XRS0, XMP0) and fine DAC (dac: reference chain, units, switches, the fine bits' buffers) | df/dI into VSN and into VDP by ±20 µA of DC on the held-bias deck (the ISF's coherent mean over the stages); one `.noise` with VBN and VBP held, N1..N3 held at one bias point and VSN and VDP at their cycle means, output df/dI_VSN·i(VSN) + df/dI_VDP·i(VDP), split by ngspice's per-device noise vectors; the ring's own devices' share of it is left out (counted per node) | S_φ = S_f/f² each, every shared device once |
+| DCO noise: bias line (bias) | df/dVBN and df/dVBP by ±2 mV; `.noise` of the bias cell and filters loaded by the DCO (its ring and rails held), each kit res_xhigh_po (RN, RP) stood in by a linear resistor of its operating-point value, since the kit's body resistor is behavioural and noiseless in ngspice (doc/notes/model-resistor-noise.md) | S_φ = S_f/f² |
+| DCO noise: the whole, as a check | one `.noise` of the DCO and its bias cell with every device noisy (the stand-ins as above), read at the held rails and grouped by device as the shared paths are | starve + dac + bias measured apart against the whole's same groups, in dB |
 | reference path | each stage of ref_buf and the DTC's path at its edge's bias point: `.noise` over slew | time jitter at the output scale |
 
 The decks run one after the other, one ngspice process of one thread (blocks.NGSPICE_AT_ONCE = 1;
 tests/test_blocks.py, doc/notes/model-bench-cpu.md): 307 / 303 s of ngspice CPU at tt / slow in the clean-clone CI
 of commit bbf49ec (runs/ci-bbf49ec.txt), where the run at fast stopped in its DTC deck after 154.5 s, and 529 s at
 fast in design run build/M-model-fast after the fix; before this change, on the schematic DTC, 596 / 538 / 748 s (the
-clean-clone CI of commit 081c736, runs/ci-081c736.txt). Its block figures by corner are given in the table below, from
-the model bench's own print in the run folders of that CI at tt and slow and from build/M-model-fast at fast (the DTC
-extracted, the other blocks schematic; runs/ci-bbf49ec.txt holds the rows' figures only, not the blocks').
+clean-clone CI of commit 081c736, runs/ci-081c736.txt). With the DCO's noise split by path the bench took 339 / 308 /
+607 s in design runs build/B-model-tt, -slow and -fast beside other developers' runs (runs/dco-noise-paths.txt). The
+split adds about 12 s at slow: the sensitivity deck runs 8 cases where it ran 4 (21.1 s), and the tail and whole
+`.noise` decks take 0.6 and 0.7 s. Its block figures by corner are given in the table below. They come from the model
+bench's own print in the run folders of that CI at tt and slow and of build/M-model-fast at fast, and the DCO's noise
+by path from build/B-model-* (the DTC extracted, the other blocks schematic; runs/ci-bbf49ec.txt holds the rows'
+figures only, not the blocks').
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -811,13 +838,21 @@ extracted, the other blocks schematic; runs/ci-bbf49ec.txt holds the rows' figur
 | DTC step, D(0) | 19.69 ps, 864.8 ps | 24.95 ps, 1,139.9 ps | 15.68 ps, 638.1 ps |
 | TDC step | 28.86 ps | 37.02 ps | 23.00 ps |
 | ISF rms / dc | 1.590 / −0.980 | 1.362 / −0.637 | 1.915 / −1.098 |
-| L(1 MHz), ring (thermal, flicker) | −100.0 dBc/Hz (−104.5, −101.9) | −102.1 dBc/Hz (−106.0, −104.4) | −98.9 dBc/Hz (−104.7, −100.1) |
-| bias line at 1 MHz | −120.5 dBc/Hz | −120.7 dBc/Hz | −119.8 dBc/Hz |
+| L(1 MHz), ring before the split (thermal, flicker) | −100.0 dBc/Hz (−104.5, −101.9) | −102.1 dBc/Hz (−106.0, −104.4) | −98.9 dBc/Hz (−104.7, −100.1) |
+| bias line at 1 MHz before the split | −120.5 dBc/Hz | −120.7 dBc/Hz | −119.8 dBc/Hz |
+| L(1 MHz) by path: ring inverters (thermal, flicker) | −100.4 dBc/Hz (−104.9, −102.3) | −101.2 dBc/Hz (−105.9, −103.0) | −100.4 dBc/Hz (−104.6, −102.5) |
+| L(1 MHz) by path: fine DAC, starving array and tail, bias line | −101.0, −111.2, −120.3 dBc/Hz | −103.6, −113.3, −125.1 dBc/Hz | −98.2, −111.4, −119.6 dBc/Hz |
+| L(1 MHz), the DCO (four paths) | −97.5 dBc/Hz | −99.0 dBc/Hz | −96.0 dBc/Hz |
+| the shared paths against one `.noise` of the whole (sum at 1 MHz; largest over 10 kHz to 25 MHz) | −0.08 dB; 0.15 dB | −0.05 dB; 0.10 dB | −0.05 dB; 0.09 dB |
 | df/dVBN | 2,959 MHz/V | 1,779 MHz/V | 3,718 MHz/V |
-| CPU of ngspice | 307 s | 303 s | 529 s |
+| df/dI into VSN, into VDP | −219.2, +0.13 kHz/µA | −167.2, +6.33 kHz/µA | −221.7, +0.80 kHz/µA |
+| CPU of ngspice (with the split) | 307 s (339 s) | 303 s (308 s) | 529 s (607 s) |
 
-The ring's flicker part is above its thermal part at 1 MHz at every corner, so its flicker corner is above 1 MHz,
-against the plan's 100 kHz (signoff/pending: dco_noise). On the drawn DTC's extraction D(0) reads 171 / 224 / 127 ps
+The ring inverters' flicker part is above their thermal part at 1 MHz at every corner, so the flicker corner is above
+1 MHz, against the plan's 100 kHz (signoff/pending: dco_noise). Path by path, the whole deck reads the starving array
+0.7 to 1.3 dB above its own deck at 1 MHz: with VBN held, XMN0's gate stays at AC ground. It reads the bias line 12 to
+13 dB below bias_noise's: above 300 kHz kn·VBN keeps a floor of about 2 Hz²/Hz. The sum agrees because the DAC
+dominates it (doc/notes/dco-noise-paths.md). On the drawn DTC's extraction D(0) reads 171 / 224 / 127 ps
 later at tt / slow / fast than in the model bench's older design runs on the schematic DTC as it then was (693.5 /
 916.1 / 511.6 ps, build/mi-C, runs/model-rebuilt-isf.txt, before the DCO decks moved to trap, design review V24), and
 the step within 0.3 ps of theirs.
