@@ -851,8 +851,10 @@ figures only, not the blocks').
 The ring inverters' flicker part is above their thermal part at 1 MHz at every corner, so the flicker corner is above
 1 MHz, against the plan's 100 kHz (signoff/pending: dco_noise). Path by path, the whole deck reads the starving array
 0.7 to 1.3 dB above its own deck at 1 MHz: with VBN held, XMN0's gate stays at AC ground. It reads the bias line 12 to
-13 dB below bias_noise's: above 300 kHz kn·VBN keeps a floor of about 2 Hz²/Hz. The sum agrees because the DAC
-dominates it (doc/notes/dco-noise-paths.md). On the drawn DTC's extraction D(0) reads 171 / 224 / 127 ps
+13 dB below bias_noise's. Above 300 kHz, kn·VBN keeps a floor of about 2 Hz²/Hz, which is the array's own noise
+reaching VBN through XMN0's gate (72 % XMN0 and 18 % XRS0 at 1 MHz at fast). So the bias path counts that part a
+second time: 0.57 ps (RSS) of its 1.17 ps at fast, 0.015 ps of the total. The sum agrees because the DAC dominates
+it (doc/notes/dco-noise-paths.md). On the drawn DTC's extraction D(0) reads 171 / 224 / 127 ps
 later at tt / slow / fast than in the model bench's older design runs on the schematic DTC as it then was (693.5 /
 916.1 / 511.6 ps, build/mi-C, runs/model-rebuilt-isf.txt, before the DCO decks moved to trap, design review V24), and
 the step within 0.3 ps of theirs.
