@@ -56,7 +56,10 @@ def report(out: dict) -> list[str]:
 def table(out: dict) -> list[str]:
     """The jitter table by source, as comment lines (the figures above carry the numbers)."""
     rows = [f"# jitter at 900 MHz (FCW 17.99), 10 kHz to 25 MHz, loop gain {out['jitter_gain']:.2f} x nominal:"]
-    rows += [f"#   {model.JITTER_NAMES[k]:<58s} {out['jitter_table'][k]:7.2f} ps" for k in model.JITTER_SOURCES]
+    share = {f"dco_{k}": v for k, v in out["dco_share_pct"].items()}
+    rows += [f"#   {model.JITTER_NAMES[k]:<58s} {out['jitter_table'][k]:7.2f} ps"
+             + (f"  ({share[k]:.1f} % of the DCO's power)" if k in share else "") for k in model.JITTER_SOURCES]
+    rows.append(f"#   {'the DCO, RSS of its four paths':<58s} {out['jitter_dco_ps']:7.2f} ps")
     rows.append(f"#   {'RSS (linear)':<58s} {out['jitter_linear_ps']:7.2f} ps")
     if out["jitter_valid"]:
         rows.append("# the linear figure stands: 3 sigma_e inside the TDC's half-window, the time-domain lane within "
