@@ -706,10 +706,10 @@ def ring_noise(env: dict, band: int, fine: int, vbn: float, vbp: float, pts: np.
 # The paths of the DCO's tail current, by the device's instance path; the ring's own devices (N1..N3's stages,
 # the bank, the output buffer) are counted per node in ring_inv, so their share of the tail is left out here.
 TAIL_GROUPS = (
-    ("starve", re.compile(r"(^|\.)xdco\.xring\.(xmn0|xrs0|xmp0)\.")),    # the starving array, its degeneration, the PMOS tail
-    ("dac", re.compile(r"(^|\.)(xdco\.xdac\.|xbf\d\.)")),                 # the DAC's reference chain, units, switches, fine bits
-    ("bias", re.compile(r"(^|\.)xbias\.")),                                # the bias cell and its filters
-    ("ring_inv", re.compile(r"(^|\.)xdco\.(xring|xbank)\.")),             # the ring's own devices
+    ("starve", re.compile(r"(^|\.)xdco\.xring\.(xmn0|xrs0|xmp0)\.")),  # starving array, its degeneration, PMOS tail
+    ("dac", re.compile(r"(^|\.)(xdco\.xdac\.|xbf\d\.)")),               # DAC chain, units, switches; the fine bits
+    ("bias", re.compile(r"(^|\.)xbias\.")),                              # the bias cell and its filters
+    ("ring_inv", re.compile(r"(^|\.)xdco\.(xring|xbank)\.")),           # the ring's own devices
 )
 
 
@@ -755,8 +755,10 @@ def _tail_top(env: dict, top: str, holds: tuple, ksn: float, kdp: float) -> str:
     return top + f"hsn fo fp vhsn {ksn:.6e}\nhdp fp 0 vhdp {kdp:.6e}\n" + NOISE_IN
 
 
-def _tail_run(env: dict, deck_head: str, top: str, name: str, extra: str = "") -> dict:
-    deck = (deck_head + top + ".control\nset num_threads=1\n" + extra
+def _tail_run(env: dict, deck_head: str, top: str, name: str) -> dict:
+    """Run a tail deck's .noise with per-device vectors (pts_per_summary 1) into NAME.raw; print its largest
+    devices at 10 kHz and 1 MHz and return its output grouped by path (group_noise)."""
+    deck = (deck_head + top + ".control\nset num_threads=1\n"
             + f"noise v(fo) vnin {NOISE_GRID} 1\nsetplot noise1\nwrite {name}.raw\n.endc\n.end\n")
     raw = _run(env, deck, name)
     f = np.real(np.asarray(raw.get("frequency", [])))
@@ -766,9 +768,9 @@ def _tail_run(env: dict, deck_head: str, top: str, name: str, extra: str = "") -
     tot = sum(vecs.values())
     for f0 in (1e4, 1e6):
         i = int(np.argmin(np.abs(NOISE_F - f0)))
-        top = sorted(vecs.items(), key=lambda kv: -kv[1][i])[:6]
+        big = sorted(vecs.items(), key=lambda kv: -kv[1][i])[:6]
         print(f"# {name} at {f0:.0e} Hz, the largest devices' shares of the output: "
-              + ", ".join(f"{_device_name(k)} {v[i] / tot[i]:.1%}" for k, v in top), flush=True)
+              + ", ".join(f"{_device_name(k)} {v[i] / tot[i]:.1%}" for k, v in big), flush=True)
     return group_noise(vecs)
 
 
@@ -933,9 +935,9 @@ def linear_standins(sub: str, res: list[dict], ohms: dict, name: str) -> str:
 
 def bias_noise(env: dict, band: int, fine: int, kn: float, kp: float, holds: tuple) -> tuple[np.ndarray, dict]:
     """The bias line's noise as the DCO's frequency noise S_f (Hz^2/Hz on NOISE_F): .noise of the bias cell and
-    its filters loaded by the DCO (its ring held at one bias point, holds: N1, N2, N3, VSN, VDP; with the rails held
-    the DCO's own devices' noise does not reach VBN and VBP through their gate capacitance, so that it is counted
-    once, in its own path), output kn v(VBN) + kp v(VBP) (the two
+    its filters loaded by the DCO (its ring held at one bias point, holds: N1, N2, N3, VSN, VDP, as the tail decks
+    hold them; the starving array's own noise still reaches VBN through XMN0's gate from its source side, and above
+    300 kHz it is most of this output: doc/notes/dco-noise-paths.md), output kn v(VBN) + kp v(VBP) (the two
     lines are correlated: one output keeps the correlation). Two decks: the kit's resistances at the operating
     point, then the noise with linear stand-ins of them (see NOISELESS_RES); the stand-ins' ohms and VBN, VBP
     with the kit's resistors and with the stand-ins are returned beside S_f."""
@@ -1233,7 +1235,7 @@ def whole_check(res: dict) -> dict:
     each = {}
     for k in ("starve", "dac", "bias"):
         g = 10 * np.log10(res[k] * NOISE_F ** 2 / np.maximum(w.get(k, 0 * NOISE_F), 1e-300))
-        each[k] = (float(np.interp(np.log(1e4), np.log(NOISE_F), g)), float(np.interp(np.log(1e6), np.log(NOISE_F), g)))
+        each[k] = tuple(float(np.interp(np.log(f0), np.log(NOISE_F), g)) for f0 in (1e4, 1e6))
     return {"db_10k": at(1e4), "db_1m": at(1e6), "db_max": float(np.max(np.abs(db[band]))), "by_path": each,
             "ring_share_1m": float(np.interp(np.log(1e6), np.log(NOISE_F), w.get("ring_inv", 0 * NOISE_F) / tot)),
             "other_share_1m": float(np.interp(np.log(1e6), np.log(NOISE_F), w.get("other", 0 * NOISE_F) / tot))}
@@ -1320,7 +1322,9 @@ def measure(env: dict) -> dict:
         + ", ".join(f"{k} {a:+.2f} and {b:+.2f} dB" for k, (a, b) in wc["by_path"].items())
         + f". Bias (bias): df/dVBN = "
         f"{res['sens']['kn'] / 1e6:.1f} MHz/V and df/dVBP = {res['sens']['kp'] / 1e6:.1f} MHz/V by central "
-        f"differences (+-2 mV, 10 periods), .noise of the bias cell and filters loaded by the DCO (ring and rails held) "
+        f"differences (+-2 mV, 10 periods), .noise of the bias cell and filters loaded by the DCO (ring and rails "
+        f"held; above 300 kHz its output is mostly the starving array's own noise reaching VBN through XMN0's gate, "
+        f"which this path counts a second time) "
         f"into kn VBN + kp VBP, S_phi = S_f/f^2, the kit's xhigh_po resistors (a noiseless behavioural body in "
         f"ngspice) replaced by linear resistors of their resistance at the operating point ("
         + ", ".join(f"{k} {v / 1e3:.1f} kOhm" for k, v in res["bias_res"]["ohms"].items())
@@ -1370,7 +1374,8 @@ def _report(out: dict, res: dict, cpu: float) -> None:
         "blk_l1m_dbc_hz": n["l1m_dbc_hz"],
         **{f"blk_l1m_{k}_dbc_hz": 10 * math.log10(n["dco_side"][k][i1] / 2) for k in DCO_PATHS},
         "blk_l1m_ring_inv_thermal_dbc_hz": 10 * math.log10(ring["thermal"][i1] / 2),
-        "blk_l1m_ring_inv_flicker_dbc_hz": 10 * math.log10(ring["flicker"][i1] / 2) if ring["flicker"][i1] > 0 else -999,
+        "blk_l1m_ring_inv_flicker_dbc_hz": (10 * math.log10(ring["flicker"][i1] / 2) if ring["flicker"][i1] > 0
+                                            else -999),
         "blk_dfdvbn_mhz_v": res["sens"]["kn"] / 1e6, "blk_dfdvbp_mhz_v": res["sens"]["kp"] / 1e6,
         "blk_dfdisn_khz_ua": res["sens"]["ksn"] / 1e9, "blk_dfdidp_khz_ua": res["sens"]["kdp"] / 1e9,
         "blk_whole_check_db_1m": res["whole_check"]["db_1m"], "blk_whole_check_db_10k": res["whole_check"]["db_10k"],
