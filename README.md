@@ -95,9 +95,10 @@ rms). It is the model bench's own print in design runs build/B-model-tt, build/B
 2026-12-22 (runs/dco-noise-paths.txt; the model on the DTC extracted, the other blocks schematic), with the DCO's
 noise split by path (section 5.4, doc/notes/dco-noise-paths.md). These runs are on the logic after its timing rework,
 where the Sigma-Delta takes OTW's 12 fraction bits and the model follows (doc/notes/rtl-loop-datapath.md), so the
-truncation row is the shaped remainder alone. In parentheses are the figures before this change, which had one ring
-figure (N1's current times 3 with VSN free): the clean-clone CI of commit bbf49ec at tt and slow and design run
-build/M-model-fast at fast. No CI has run the split yet.
+truncation row is the shaped remainder alone. In parentheses are the earlier runs' figures, which had one ring figure
+(N1's current times 3 with VSN free): the clean-clone CI of commit bbf49ec at tt and slow and design run
+build/M-model-fast at fast. Their other rows moved with the logic's and the model's changes since, not with the
+split. No CI has run the split yet.
 
 | source | tt | slow | fast |
 |---|---|---|---|
