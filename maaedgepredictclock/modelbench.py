@@ -37,6 +37,9 @@ def report(out: dict) -> list[str]:
               f"tdc_half_window_ps = {out['tdc_half_window_ps']:.4g}",
               f"jitter_window_ratio = {out['jitter_window_ratio']:.3g}", f"clip_share = {out['clip_share']:.4g}"]
     lines += [f"jitter_{k}_ps = {v:.4g}" for k, v in out["jitter_table"].items()]
+    lines += [f"jitter_dco_ps = {out['jitter_dco_ps']:.4g}"]
+    lines += [f"dco_share_{k}_pct = {v:.3g}" for k, v in out["dco_share_pct"].items()]
+    lines += [f"dco_l1m_{k}_dbc_hz = {v:.5g}" for k, v in out["dco_l1m_dbc_hz"].items()]
     lines += [f"jitter_gain = {out['jitter_gain']:.3g}",
               f"lms_wander_pct = {out['lms_wander_pct']:.3g}",
               f"lms_converged = {int(out['lms_converged'])}",
@@ -54,7 +57,10 @@ def report(out: dict) -> list[str]:
 def table(out: dict) -> list[str]:
     """The jitter table by source, as comment lines (the figures above carry the numbers)."""
     rows = [f"# jitter at 900 MHz (FCW 17.99), 10 kHz to 25 MHz, loop gain {out['jitter_gain']:.2f} x nominal:"]
-    rows += [f"#   {model.JITTER_NAMES[k]:<58s} {out['jitter_table'][k]:7.2f} ps" for k in model.JITTER_SOURCES]
+    share = {f"dco_{k}": v for k, v in out["dco_share_pct"].items()}
+    rows += [f"#   {model.JITTER_NAMES[k]:<58s} {out['jitter_table'][k]:7.2f} ps"
+             + (f"  ({share[k]:.1f} % of the DCO's power)" if k in share else "") for k in model.JITTER_SOURCES]
+    rows.append(f"#   {'the DCO, RSS of its four paths':<58s} {out['jitter_dco_ps']:7.2f} ps")
     rows.append(f"#   {'RSS (linear)':<58s} {out['jitter_linear_ps']:7.2f} ps")
     if out["jitter_valid"]:
         rows.append("# the linear figure stands: 3 sigma_e inside the TDC's half-window, the time-domain lane within "
