@@ -38,6 +38,8 @@ def run(tmp_path, monkeypatch):
     for f in (CASE / "sch").iterdir():
         (tree / "build/sch" / f.name).write_text(f.read_text().replace("@TREE@", str(tree.resolve())))
     shutil.copytree(CASE / "run", tree / "build/signoff")
+    for f in (tree / "build/signoff").rglob("*.log.typed"):      # kept as .typed in the repository: not a build log
+        f.rename(f.with_suffix(""))
     git(tree, "init", "-q")
     git(tree, "add", "-A")
     git(tree, "commit", "-q", "-m", "typed run")

@@ -6,3 +6,4 @@ pll_analog.spice and README are copied in from the project by the test); `run/` 
 two report.json, their values.csv and the benches' logs, the model's jitter table with a made-up split of the ring
 line. The figures are invented and stand for nothing. `sch/` goes to the tree's build/sch, its `@TREE@` replaced by the test's tree
 path, as xschem writes it; the run's root was `/ci` (run/pll/spec/loop/tt/command.log.cmd).
+The benches' logs are kept as `*.log.typed` (typed, not build output); the test names them `*.log` in its copy.
