@@ -1,5 +1,7 @@
+# ==============================================================================================================
 # maaedgepredictclock: builds everything from source. `make help` lists every target with what it needs and how
 # long it takes (figures of the runs in runs/ that it names).
+# ==============================================================================================================
 # Every simulation is one thread (signoff's .spiceinit sets num_threads=1); seeds are fixed.
 
 SHELL      := /bin/bash

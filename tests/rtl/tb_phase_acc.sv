@@ -1,7 +1,9 @@
+// =====================================================================================================
 // tb_phase_acc: D_k and rem_k of phase_acc against a real-number reference over many PHRF values,
 // the alignment of rem_k/d_k with their code at the capture, the clamp, and the dither's range and mean.
 // The reference uses the arithmetic that phase_acc documents (PHRF to 12 bits, K^ to 6 fraction bits);
 // a second check bounds the prediction against the exact (1 - PHRF)*K^ by 2^-12*K^ + 2^-6 steps.
+// =====================================================================================================
 `timescale 1ns/1ps
 module tb_phase_acc;
   logic clk = 1'b0, rst_n = 1'b1, run_next = 1'b1, dith_wr = 1'b0;

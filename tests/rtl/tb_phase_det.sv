@@ -1,8 +1,10 @@
+// =====================================================================================================
 // tb_phase_det: phase_det signs and values. A later CKV edge (a larger TDC count, or in ACQUIRE the
 // edge one index lower) must give a more positive phi; the fraction must equal
 // [d - rem + rho^*(n - 4)]/K^; TRACK clips to +-4rho^/K^, and with slip_sign an edge slipped one index
 // reads full scale on its own side (R1); ACQUIRE's first capture loads R_R,I from R_V so that the integer
 // error starts at 0, and later integer slips read +-1 UI.
+// =====================================================================================================
 `timescale 1ns/1ps
 module tb_phase_det;
   logic clk = 1'b0, rst_n = 1'b1, acquire = 1'b0, track = 1'b0, valid_cap = 1'b0, slip_sign = 1'b0;

@@ -1,5 +1,7 @@
+// =====================================================================================================
 // tb_tdc_decode: every 8-bit code against its ones count, clean thermometer codes to their level,
 // and bubbled codes to within one stage of the level they came from.
+// =====================================================================================================
 `timescale 1ns/1ps
 module tb_tdc_decode;
   logic [7:0] q;
