@@ -259,3 +259,50 @@ So 7 rows hold three or more recorded attempts, 5 hold one or two, and 13 hold n
   K_DCO 26 to 34 % high, M4; 381 ps at FCW 9.0, M5).
 - Not built: the spread-spectrum and glide modes themselves, so no attempt was made. V48's hold rule is built for
   the band hop only (doc/notes/hop-acquire-hold.md).
+
+## 5. The rows changed with the model's, the DCO noise's and the drift's work
+
+These rows were left out above while their figures moved; their attempts are listed here with the figures that now
+stand.
+
+### 5.1 dco_noise
+- Limit: L(1 MHz) <= -99 dBc/Hz at 900 MHz with a flicker corner <= 100 kHz at every corner (the plan's DCO row,
+  design review V14).
+- Best: -97.47 / -99.05 / -96.03 dBc/Hz at tt / slow / fast, the DCO's four noise paths summed, each path from its
+  own .noise and each shared device counted once (design runs build/B-model-tt, -slow, -fast, runs/dco-noise-paths.txt,
+  schematic blocks with the drawn DTC extracted); the flicker corner is above 1 MHz at every corner.
+- Attempts:
+  1. The first cut's ring: -93.2 / -96.1 / -94.0 dBc/Hz, a flicker corner near 295 kHz (design review V14).
+  2. The rebuilt bias and DCO (the ring's current and widths about four times, a degenerated starving array):
+     -100.05 / -102.19 / -98.90 dBc/Hz with one ring figure, N1's current times 3 (runs/model-rebuilt-isf.txt,
+     doc/notes/dco-ring-flicker-v14.md); the same cells read -97.47 / -99.05 / -96.03 with the noise split by path,
+     a measurement change, not a design attempt (doc/notes/dco-noise-paths.md).
+- Two design attempts are recorded. The fine DAC's reference chain at >= 400 um^2 with gm*Rs >= 1 (design review V26)
+  and quieter ring inverters are not built.
+
+### 5.2 pll:spec:drift_hold
+- Limit: 0 slips or LOCKED falls over the S1 ramps both ways (the project's own row, drift bench at tt).
+- Best: 2 events, both from the DCO's cold top (band 0 below 899.5 MHz at -40 C and 1.89 V), none from the hops
+  (the clean-clone CI of commit 483d890, runs/ci-483d890.txt; design run build/E-drift-tt), model on schematic band
+  records.
+- Attempts:
+  1. The hop's ACQUIRE form held until 64 readings with |phi| < 3 steps, the integer rule at +-6 (design review V48):
+     52 -> 2 events (runs/drift-hop-hold.txt, doc/notes/hop-acquire-hold.md).
+  2. The integer rule at +-4, +-5 and +-8 beside it: 10, 5 and 2 events (runs/drift-hop-hold.txt).
+  3. The three attempts on G_b below: 2 events in each (runs/drift-gain-attempts.txt).
+- What is left needs the DCO (its cold top at 899.5 MHz with margin to fine 240, doc/notes/dco-s1-fine-gain.md);
+  no attempt at the DCO is recorded.
+
+### 5.3 pll:spec:drift_gain_low, drift_gain_high, drift_bandwidth_high
+- Limits: loop gain 0.70 to 1.36 and bandwidth 0.5 to 2.0 MHz over the S1 ramps (the project's own rows).
+- Best as built: gain 0.616 to 1.909, bandwidth 0.526 to 2.732 MHz (CI of commit 483d890); best in an attempt: 0.899
+  to 1.205 and 0.833 to 1.279 MHz, met, on a copy of the model only (attempt 3).
+- Attempts, each on the CI's band records through the model's ramp on a patched copy (runs/drift-gain-attempts.txt,
+  patches in runs/drift-attempts/, doc/notes/drift-gain-attempts.md):
+  1. V8's planned scaling of G_b between hops: 0.616 to 1.909, 0.526 to 2.732 MHz (no change: it follows the band's
+     frequency, not the fine gain).
+  2. The hop's jump from the G_b in use, carried over the hold: 0.840 to 1.720, 0.762 to 2.331 MHz.
+  3. A two-point pilot with a sign-LMS trim of G_b: 0.899 to 1.205, 0.833 to 1.279 MHz (design run build/E-drift-tt
+     on a copy with its patch); about 2.2 ps rms of added jitter, an estimate.
+- Three attempts are recorded. None is built in the RTL: attempt 3 needs the pilot in the phase path, the trim, an
+  incremental integral path and the model's time-domain lanes carrying the pilot.
