@@ -22,8 +22,6 @@ VS2 stbin sa 0
 XBST stbin 0 0 vdd vdd stb sky130_fd_sc_hd__buf_2
 
 * the counter and retime: the levels above their leaf cells
-.include spice/cnt_tspc.spice
-.include spice/retime.spice
 XCNT ckv c0 c1 c2 c3 c4 c5 c6 vdut 0 cnt_tspc
 XRT stb ckv c0 c1 c2 c3 c4 c5 c6 r0 r1 r2 r3 r4 r5 r6 rlost vdut 0 retime
 
@@ -40,7 +38,7 @@ XLR rlost 0 0 vdd vdd l7 sky130_fd_sc_hd__buf_1
 .options method=trap
 * the count starts at 94 (S_i = not Q_i: 94 = 1011110b), so that every carry, 127 -> 0 included, comes
 * within 40 cycles of the start of every run
-.ic v(xcnt.xb0.s)={vdd} v(xcnt.xb1.s)=0 v(xcnt.xb2.s)=0 v(xcnt.xb3.s)=0 v(xcnt.xb4.s)=0 v(xcnt.xb5.s)={vdd} v(xcnt.xb6.s)=0
+.ic v(xcnt.s0)={vdd} v(xcnt.s1)=0 v(xcnt.s2)=0 v(xcnt.s3)=0 v(xcnt.s4)=0 v(xcnt.s5)={vdd} v(xcnt.s6)=0
 .tran {tper/50} {tds + (nps - 1)*20n + 10.5n} 0 {tper/50}
 
 .control

@@ -95,8 +95,6 @@ CSN sn 0 10f
 CCI cki 0 40f
 
 * ---- the counter and retime: the levels above their leaf cells
-.include spice/cnt_tspc.spice
-.include spice/retime.spice
 XCNT ckv n0 n1 n2 n3 n4 n5 n6 vdd 0 cnt_tspc
 XRET stb ckv n0 n1 n2 n3 n4 n5 n6 q0 q1 q2 q3 q4 q5 q6 rlost vdd 0 retime
 

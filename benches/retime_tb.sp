@@ -25,8 +25,6 @@ VS2 stbin sa pulse(0 {vdd} {tds2} {tedge} {tedge} {tw} 1 1)
 XBST stbin 0 0 vdd vdd stb sky130_fd_sc_hd__buf_2
 
 * ---- the counter and retime: the levels above their leaf cells
-.include spice/cnt_tspc.spice
-.include spice/retime.spice
 XCNT ckv c0 c1 c2 c3 c4 c5 c6 vdut 0 cnt_tspc
 XRT stb ckv c0 c1 c2 c3 c4 c5 c6 r0 r1 r2 r3 r4 r5 r6 rlost vdut 0 retime
 

@@ -17,7 +17,7 @@ import numpy as np
 
 from . import measure
 from .loopanalysis import lsq_frequency
-from .loopspice import (_child_cpu, _ngspice, BenchError, CNT_LEVELS, code_bits, failures, includes, pwl_clock, ROOT,
+from .loopspice import (_child_cpu, _ngspice, BenchError, code_bits, failures, includes, pwl_clock, ROOT,
                         run_ngspice, T_REF)
 
 
@@ -598,11 +598,11 @@ def measure_cnt(env: dict, f_ckv: float, name: str = "cal_cnt") -> dict:
             f"cl CKV 0 {CNT_CAL_CKV_LOAD:.3e}\n"
             f"xc CKV {n} VDD 0 cnt_tspc\n"
             f"xr 0 CKV {n} " + " ".join(f"R{i}" for i in range(7)) + " RL VDD 0 retime\n"
-            ".ic " + " ".join(f"v(xc.xb{i}.s)={0 if (CNT_CAL_START >> i) & 1 else vdd}" for i in range(7)) + "\n")
+            ".ic " + " ".join(f"v(xc.s{i})={0 if (CNT_CAL_START >> i) & 1 else vdd}" for i in range(7)) + "\n")
     tstop = t1 + 2.7 * tper
     save = "v(CKV) " + " ".join(f"v(N{i})" for i in range(7))
     deck = (f"* counter calibration of the settling run at {env['SIGNOFF_CORNER']}\n"
-            + includes(env, CNT_LEVELS, name, body) + body
+            + includes(env, [], name, body) + body
             + ".options method=trap klu\n"
             + f".tran 2p {tstop:.4e} 0 {tper / 100:.4e}\n"
             + ".control\nset num_threads=1\nrun\n"

@@ -29,9 +29,7 @@ STEP_UI = 0.05                     # the reference phase steps of the loop bench
 J0 = 2
 
 # Cells that a deck builds on: the hand-written levels above the leaf cells.
-LEVELS = ["spice/dco.spice", "spice/dtc.spice", "spice/tdc.spice", "spice/cnt_tspc.spice", "spice/retime.spice",
-          "spice/pll_analog.spice"]
-CNT_LEVELS = ["spice/cnt_tspc.spice", "spice/retime.spice"]   # the counter and retime over their leaves
+LEVELS = ["spice/dco.spice", "spice/dtc.spice", "spice/tdc.spice", "spice/pll_analog.spice"]
 DTC_WIRES = "spice/dtc_wires.spice"   # the estimated wire loads that left the DTC's leaf schematics (V36)
 BEHAVIOURAL = ["spice/behav/dco_beh.spice", "spice/behav/cnt_beh.spice"]
 KIT_STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \

@@ -309,7 +309,7 @@ The timing of one reference cycle at the slow corner is given in the table below
 | logic outputs change | CLK_REF + ≤ 2 ns | codes for cycle k+2 |
 | DTC code latch open | line quiet to the next FREF_P rise | no tap switches while the select moves |
 
-**The count path.** cnt_tspc (spice/cnt_tspc.spice) counts CKV rises mod 128 in seven true-single-phase-clock bits
+**The count path.** cnt_tspc (xschem/cnt_tspc.sch) counts CKV rises mod 128 in seven true-single-phase-clock bits
 on one clock CK, so that every bit changes one clock-to-Q after the CKV rise, with no ripple, and all bits settle
 before STB, half a CKV period later. The next state of bit i is D_i = T_i ? QB_i : Q_i, with T_0 = 1 and
 T_i = Q_0 ∧ … ∧ Q_(i−1) from a two-level carry:
@@ -318,21 +318,16 @@ T_i = Q_0 ∧ … ∧ Q_(i−1) from a two-level carry:
     T5 = nor(TB3, nand(Q3, Q4)),  T6 = nor(TB3, nand(Q3, Q4, Q5))
 
 It has no reset: all 128 states are legal and every dynamic node is rewritten each cycle, so no power-up state locks
-it up (the logic takes count differences). retime (spice/retime.spice) takes the count at the STB rise in seven
+it up (the logic takes count differences). retime (xschem/retime.sch) takes the count at the STB rise in seven
 static master-slave flip-flops and holds Q[6:0] to the next STB, at least 10 ns before the logic reads it at the next
 reference rise. Its watchdog (design review R14) is a ripple counter of kit flip-flops clocked by count bit 3 (one rise
 every 16 CKV edges) and cleared by CLRB = nor(STBP, STBD), which lasts the STB pulse plus a four-inverter delay (about
 0.5 ns at tt and 0.8 ns at slow from the inverters' sizes, not measured alone), longer than the kit flops' least reset
 pulse (0.48 ns at ss) whatever the STB width: its 16th rise sets REF_LOST, 241 to 256 CKV edges after the last STB (16
-more if a rise falls inside the clear), and the next STB clears it. Their cells are given in the table below; each
-repeated structure is one leaf cell that the level above instances.
-
-| cell | file | what | in its level |
-|---|---|---|---|
-| cnt_bit | xschem/cnt_bit.sch | one TSPC flip-flop (S = not D from the CK rise, Q = not S, static QB), D's and Q's wire loads | 7 (xb0 … xb6) |
-| cnt_next | xschem/cnt_next.sch | the clock driver CKV → CKB → CK, the carry, a transmission-gate mux a bit, bit 0's pass gate (D0 = QB0) | 1 |
-| retime_ff | xschem/retime_ff.sch | one capture flip-flop on STBN and STBP, with weak clocked keepers, Q's wire load | 7 (xf0 … xf6) |
-| retime_ctl | xschem/retime_ctl.sch | the strobe driver STB → STBN → STBP, the watchdog's clear and its five kit flip-flops | 1 |
+more if a rise falls inside the clear), and the next STB clears it. Each is one flat leaf cell (xschem/cnt_tspc.sch,
+xschem/retime.sch): the seven bits drawn as one leaf instanced seven times gave the same netlist device for device, but
+not the same loop and settle figures (the solver's order changes, doc/notes/leaf-cells-loop-order.md), so it is not
+built.
 
 The counter's and retime's benches (benches/cnt_tb.sp and retime_tb.sp, schematic, no row; design review R14 reads
 retime_tb's figures) are defined in the table below. CKV comes from a kit buf_4 fed by a pulse source with edges of T/10, STB
@@ -1101,8 +1096,8 @@ The folders are given in the table below.
 
 | folder | what |
 |---|---|
-| `xschem/` | leaf cells, one block a file, with symbols; a structure repeated in a block is one leaf cell that its level instances |
-| `spice/` | the levels above the leaf cells: `dco`, `dtc`, `tdc`, `cnt_tspc` (seven `cnt_bit` and `cnt_next`), `retime` (seven `retime_ff` and `retime_ctl`), `pll_analog`; `dtc_wires` (the schematic DTC's estimated wire loads); `spice/behav/` holds the behavioural oscillator and counter of the settling run |
+| `xschem/` | leaf cells, one block a file, with symbols |
+| `spice/` | the levels above the leaf cells: `dco`, `dtc`, `tdc`, `pll_analog`; `dtc_wires` (the schematic DTC's estimated wire loads); `spice/behav/` holds the behavioural oscillator and counter of the settling run |
 | `layout/` | the drawn DTC: `dtc.tcl` and its four parts (Magic Tcl), `dtc_png.py` (its plot) |
 | `rtl/` | the loop's logic and its d_cosim wrapper |
 | `benches/` | plain ngspice decks of every block, and the `make loop` script |
