@@ -258,13 +258,15 @@ def jitter_table(log: Path) -> tuple[str, list[tuple[str, float]], str]:
     need(len(start) == 1, f"{log}: {len(start)} '# jitter at 900 MHz' tables")
     rows = []
     for s in lines[start[0] + 1:]:
-        m = re.match(r"#(\s+)(\S.*?)\s+(\S+) ps$", s)
+        m = re.match(r"#(\s+)(\S.*?)\s+(\S+) ps(?:\s+\(([^()]+)\))?$", s)     # a share may follow in brackets
         need(m is not None, f"{log}: unparsed line in the jitter table: {s!r}")
         try:
             v = float(m.group(3))
         except ValueError:
             raise Refused(f"{log}: unparsed figure in the jitter table: {s!r}") from None
         need(math.isfinite(v), f"{log}: {m.group(2)}: {v} is not finite")
+        need(m.group(4) is None or re.fullmatch(r"[0-9.]+ % of the DCO's power", m.group(4)) is not None,
+             f"{log}: unparsed share in the jitter table: {s!r}")     # the share differs by corner: not a label
         rows.append((("↳ " if len(m.group(1)) > 3 else "") + m.group(2), v))
         if m.group(2).startswith("RSS"):
             break
@@ -493,13 +495,16 @@ def plots(tree: Path, build: Path, img: Path, commit: str) -> dict[str, str]:
     need(want is not None and math.isclose(got, want, rel_tol=1e-4),
          f"the tree's model gives {got} ps on the run's blocks, the run {want} ps")
     out["phase_noise.png"] = "phase noise by source at 900 MHz, tt (model)"
+    from PIL import Image
+    pn = img / "phase_noise.png"                     # matplotlib's full colour, kept small as 64 colours
+    Image.open(pn).convert("RGB").quantize(colors=64).save(pn, optimize=True)
     # the layout: KLayout draws the GDS, a strip above it holds the title
     raw_png = img / "dtc_layout_raw.png"
     k = subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd",
                         f"lyp={os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/klayout/tech/sky130A.lyp",
                         "-rd", f"png={raw_png}", "-r", str(tree / "layout/dtc_png.py")], capture_output=True, text=True)
     need(k.returncode == 0 and raw_png.is_file(), f"klayout: {k.stderr.strip()[-400:]}")
-    from PIL import Image, ImageDraw, ImageFont
+    from PIL import ImageDraw, ImageFont
     lay = Image.open(raw_png).convert("RGB")
     page = Image.new("RGB", (lay.width, lay.height + 28), "white")
     page.paste(lay, (0, 28))
