@@ -16,12 +16,11 @@ LMS estimate of the DTC gain) and section 4-3 (clock gating of the TDC).
 Leaf cells are xschem schematics (`xschem/`), the levels above them hand-written SPICE (`spice/`), the logic
 synthesisable SystemVerilog (`rtl/`), benches plain ngspice decks (`benches/`), and the measurements and the
 closed-loop benches, the phase-domain model and the logic bench's cycle model Python (`maaedgepredictclock/`).
-The DTC is drawn (`layout/`, section 4.9) and signed off alone by `signoff/dtc.toml` on its extraction; in this
-change every bench of `signoff/pll.toml` that holds the DTC simulates that extraction too, the other blocks their
-schematics (xschem netlists with estimated wire loads). Section 3's figures are those of this change's clean-clone
-CIs, of commits bbf49ec and 8896df8 (runs/ci-bbf49ec.txt, runs/ci-8896df8.txt), on that extraction; the figures of the clean-clone CI of commit 081c736
-that section 3 keeps are of the schematic DTC (its estimated wire loads are in `spice/dtc_wires.spice`). The
-model's figures rest on block measurements of those netlists at each corner.
+The DTC is drawn (`layout/`, section 4.9) and signed off alone by `signoff/dtc.toml` on its extraction; every bench
+of `signoff/pll.toml` that holds the DTC simulates that extraction too, the other blocks their schematics (xschem
+netlists with estimated wire loads). Section 3's figures are those of the session's last clean-clone CI, named there,
+and the datasheet (doc/datasheet.md) is generated from its run. The model's figures rest on block measurements of
+those netlists at each corner.
 
 ## 2. Block diagram
 
@@ -39,129 +38,85 @@ model's figures rest on block measurements of those netlists at each corner.
 
 ## 3. Results
 
-The table below gives every row of the specification that has a figure, with the run that made it and its kind.
-Two clean-clone CIs of this change were run (2026-12-22). The second, of commit 8896df8 (runs/ci-8896df8.txt, 3,212 s,
-alone on the machine), exited 0: SIGNOFF PASS for signoff/dtc.toml; SIGNOFF OPEN for signoff/pll.toml, 29 of 41 spec
-items passed with every failing row on the pending list, its faults 3 of 3 caught. Every bench of `signoff/pll.toml`
-ran on the drawn DTC's capacitance-only extraction and the other blocks' schematics, the loop and settle benches read
-as section 5.2 gives them. The values csv's netlist column reads "schematic" for the pll rows because their runs also
-hold schematic blocks (the records' headers say so); the DTC in them is the extraction. The first, of commit bbf49ec
-(runs/ci-bbf49ec.txt, 3,784 s, with four design runs beside it for its first 45 minutes), exited 2: model_agreement at
-slow, settle_windows and settle_end_phase were not on the pending list yet, and the model bench at fast stopped in its
-DTC transfer deck (no operating point at code 252 on the redrawn cell; commit 8896df8 starts that deck at code 0).
-Every row's figure in the second CI equals the first's except the model bench's rows, so the rows below name the
-first CI where they were written from it, and the model's rows name the second. Neither ran the block benches that no
-row reads (bias_tb, cnt_tb, retime_tb, ref_buf_tb, out_buf_tb, tdc_tb, snap_tb, r2_timing and four more). A row keeps
-an older figure only where it says something more, as "before this change, on the schematic DTC": those are of the
-clean-clone CI of commit 081c736 (runs/ci-081c736.txt: SIGNOFF OPEN, 27 of 36 rows passed), with the loop and settle
-benches' analysis before this change (steps +0.05 UI at rise 7 and −0.05 UI at rise 11, the Sigma-Delta's phase not
-removed, the settling run with its pilot). What is not met or not built yet is listed, with its best figure, in
-`signoff/pending`, which CI prints.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row of `signoff/pll.toml` and `signoff/dtc.toml`
+at every corner. Each figure there is marked model, schematic or extracted and names its bench folder and the run's
+commit, and the register table, the pins, the jitter budget by source, the unmet list and the plots are in it too.
+`make datasheet` generated it from the whole sign-off run of the clean-clone CI of commit 6fc6edc (runs/ci-6fc6edc.txt), which
+also wrote the four plots below; the generator refuses a partial run or one of another commit. That CI gave SIGNOFF
+PASS for signoff/dtc.toml and SIGNOFF OPEN for signoff/pll.toml: 34 of 41 spec items passed, every failing row is on
+the pending list, and the faults were caught 3 of 3. Only a last line of SIGNOFF PASS is signed off; what is not met
+or not built yet is listed, with its best figure, in `signoff/pending`, which CI prints, and each row's attempts are
+in doc/notes/pending-attempts.md.
 
-| row (limit) | figure at tt / slow / fast | run that made it | kind |
-|---|---|---|---|
-| 450 to 900 MHz covered, quarter-band overlap (dco_low ≤ 450, dco_high ≥ 900 MHz, band_overlap ≥ 0.25) | f_low 298.4 / 283.3 / 331.1 MHz, f_high 1,013.2 / 965.8 / 1,035.8 MHz, overlap 0.792 / 0.588 / 0.830 band (the same to the digit as the CIs of commits 081c736 and 78420f2); the supply-ramp start (the ring's tenth rise) 8.19 / 9.29 / 7.19 µs in ramp-only copies of the bench's deck (runs/dco-cpu-fast.txt) | `dco` bench in the clean-clone CI of commit bbf49ec | schematic |
-| DTC range (≥ 2,222 ps, extracted) | 4,966.62 / 6,295.23 / 3,956.79 ps; the drawn cell's own row range_drawn in the same CI 4,966.65 / 6,295.78 / 3,957.28 ps (signoff/dtc.toml, section 4.9); before this change, on the schematic DTC: 4,974.53 / 6,222.29 / 4,000.57 ps | `dtc` bench (benches/dtc.sp) in the clean-clone CI of commit bbf49ec | the DTC extracted, the other blocks schematic |
-| DTC step at slow (≤ 40 ps, extracted) | 24.977 ps (before this change, on the schematic DTC: 24.697 ps) | the same bench and CI run | the DTC extracted, the other blocks schematic |
-| DTC INL at slow, 8 seeds (≤ 15 ps, extracted) | 5.96 to 8.28 ps: samples 1 to 8 8.115, 8.276, 7.408, 5.957, 6.340, 6.715, 6.862, 8.225 ps (before this change, on the schematic DTC: 5.40 to 10.24 ps) | `dtc` bench at slow with 8 samples, the same CI run | the DTC extracted, the other blocks schematic |
-| DTC history, the project's own row of signoff/dtc.toml at every corner (a code-0 cycle after a code-255 cycle against one after code 0, ≤ 1 ps) | 0.33 / 0.33 / 0.45 ps (design run build/M-dtc of this change read the same) | `dtc` bench of signoff/dtc.toml (benches/dtc_drawn.sp) in the clean-clone CI of commit bbf49ec (SIGNOFF PASS) | extracted |
-| DTC latch margin, the project's own row of signoff/dtc.toml at every corner (the last of the 31 selects within 5 % of its rail to the next FREF_P rise, ≥ 1 ns) | 5.913 / 3.241 / 7.698 ns | the same bench and CI run | extracted |
-| DTC tap step, the project's own row of signoff/dtc.toml at every corner (the largest \|tap interval − mean\| over codes 20, 24 and 28, ≤ 5 ps) | 1.17 / 0.88 / 0.085 ps; with the layout fault dtc_tap_wire 18.125 / 23.27 / 15.455 ps, caught at every corner | `dnl` bench of signoff/dtc.toml (benches/dtc_dnl.sp) and its fault, the same CI run | extracted |
-| lock at tt (≤ 100 ppm) | **15.0 ppm** at tt (14.9974: the least-squares frequency of CLKOUT over rises 1 to 7 with the Sigma-Delta's own phase removed, section 5.2; raw 75.0 ppm, end points 138.2 ppm); the pilot −128.8 ppm off the DCO deck's calibration; before this change, on the schematic DTC and the old reading: 84.7 ppm (end points 151.9 ppm; the window read the ΣΔ's start as much as the loop, design review V42) | `loop` bench in the clean-clone CI of commit bbf49ec | the DTC extracted, the other blocks schematic |
-| lock at every corner (≤ 100 ppm) | 15.0 / 75.95 / 15.9 ppm (raw 75.0 / 0.27 / 63.0 ppm, end points 138.2 / 43.7 / 61.8 ppm; the pilot −128.8 / +117.6 / +137.3 ppm off the DCO deck's calibration, its two-window figure −8.8 / +42.3 / +28.0 ppm a cycle, not a drift figure, V45); at slow both pilot samples read the TDC at zero and the main run started at +0.057 UI (signoff/pending: loop_pilot_saturation); before this change, on the schematic DTC and the old reading: 84.7 / 6.3 / 61.1 ppm | the same CI run | the DTC extracted, the other blocks schematic |
-| counted edges (0 errors) | 0 of 15 strobes at every corner | the same CI run | the DTC extracted, the other blocks schematic |
-| correction sign (0 wrong cycles) | 0 of 9 at every corner (−0.05 UI at rise 4, +0.05 UI at rise 11, section 5.2; a cycle with no move counts as wrong: sign_wrong and sign_zero 0); with the loop opened on this schedule 9 of 9 at tt, which fails the row (runs/loop_open-tt.txt: the schematic DTC, an export of commit d5bea8c) | the same CI run | the DTC extracted, the other blocks schematic |
-| power at tt, 900 MHz (≤ 22 mW) | 10.13 mW at tt (9.67 mW at slow, 10.75 mW at fast) | `loop` bench (analog supply, CLKOUT into 0.5 pF and 0.1 pF of wire), the same CI run | the DTC extracted, the other blocks schematic |
-| settling run (≤ 100 ppm) | 13.74 / 22.77 / 21.03 ppm from a preset +300 / −300 / +300 ppm off and a 0.05 UI start on the side of the standing error, no pilot, 0 count errors in 35 strobes at every corner (36 cycles, the least-squares fit over the last 16, raw; 17.85 / 13.45 / 16.32 ppm with the Sigma-Delta's phase removed); with the loop opened 297.3 ppm at tt (runs/settle_open-tt.txt, the schematic DTC); before this change, on the schematic DTC with its pilot: 58.6 / 21.4 / 32.2 ppm, the windows still falling at the run's end (design review V43) | `settle` bench in the clean-clone CI of commit bbf49ec | behavioural oscillator and counter, the DTC extracted, the rest schematic |
-| settling run's end, the project's own rows at every corner: settle_windows (the last two 8-cycle windows' frequency errors agree within 20 ppm) and settle_end_phase (the last 8 cycles' largest \|φ\| ≤ 1 TDC step) | **not met**: settle_windows 56.94 / 2.65 / 35.68 ppm, met at slow only (the windows +15.15 then −41.79 ppm at tt, +6.44 and +9.09 at slow, +5.20 and −30.47 at fast); settle_end_phase 2.68 / 2.21 / 2.94 TDC steps, missed at every corner (means −2.13 / +1.75 / −2.57); each now in signoff/pending: the run is still moving at its end, the loop's slow pole near β/α = 1/160 a cycle; the model alone gave 2.09 / 2.37 / 2.90 TDC steps after 36 cycles on this loop filter (model.run_loop at the settle calibration of CI 081c736, doc/notes/loop-sigma-delta-phase.md), so settle_end_phase was not expected to be met (section 5.2) | `settle` bench, no pilot, the same CI run | behavioural oscillator and counter, the DTC extracted, the rest schematic |
-| model agreement on the phase-step response (≤ 20 %) | **not met at slow**: 9.55 / 20.62 / 3.91 % (met at tt and fast; rises 7 to 15 of the one main run against the model's response to the same words; a loop that corrects nothing would read 33.5 / 38.7 / 34.8 %, `dead_loop_pct`); at slow the main run started at +0.057 UI and its output carries the loop's correction of that start beside the step response (signoff/pending: model_agreement, loop_pilot_saturation); with the loop opened on this schedule 36.86 % at tt, which fails the row (runs/loop_open-tt.txt, the schematic DTC); before this change, on the schematic DTC and the old schedule: 13.04 / 11.01 / 9.47 % | `loop` bench in the clean-clone CI of commit bbf49ec: its main run against the model's step response at each corner's own figures | the DTC extracted, the other blocks schematic, against model |
-| frequency trend of CKV in the loop run, the project's own row loop_code_trend at every corner (the largest \|trend\| over groups of the same code after the same previous code, ≤ 3 ppm a cycle) | 1.77 / 0.26 / 2.76 ppm a cycle (VBN's drift 0.33 / 1.87 / 0.38 µV a cycle) | `loop` bench's main run, the same CI run | the DTC extracted, the other blocks schematic |
-| bandwidth (0.5 to 2 MHz) and peaking (≤ 1.5 dB) at 450 and 900 MHz over loop gains 0.70 to 1.36 | bw_min 0.607 / 0.606 / 0.608 MHz, bw_max 1.558 / 1.555 / 1.560 MHz, peaking 0.737 / 0.737 / 0.738 dB | `model` bench in the clean-clone CI of commit 8896df8 (runs/ci-8896df8.txt), every corner | model on the DTC extracted, the other blocks schematic |
-| random jitter at 900 MHz, 10 kHz to 25 MHz (≤ 15 ps) | 8.51 / 6.27 / 8.82 ps (the linear model stands at every corner, M23: 3σ_e inside the TDC's half-window and the time-domain lane within 1 dB on the same quantity; an estimate from `.noise` and the ring's impulse sensitivity); with the DCO's noise split by path (design runs build/B-model-tt, -slow, -fast, runs/dco-noise-paths.txt, not yet a CI): 10.29 / 8.37 / 10.96 ps, met, the jitter table below | the same run | model estimate on the DTC extracted, the other blocks schematic |
-| random jitter at slow, the project's own row jitter_slow (≤ 15 ps, the locked jitter row at one corner: the bias-filter fault's row) | 6.27 ps (8.37 ps with the DCO's noise split by path, design run build/B-model-slow); the fault bias_filter_bypassed caught there (its rerun in the same CI); on a patched copy's blocks the model read 31.14 ps (the bias line 30.51 ps) against 6.28 ps unpatched (runs/fault-bias-filter.txt) | the same run | model estimate on the DTC extracted, the other blocks schematic |
-| worst fractional spur after DTC gain calibration (≤ −27 dBc) | −34.98 / −33.56 / −42.18 dBc; before this change, on the schematic DTC's transfer: −39.6 / −33.4 / −40.3 dBc (CI of commit 081c736). The held channel is sensitive: in the CI of commit bbf49ec, whose block measurement read the DTC's fine codes after a code-252 warm-up cycle, it read −32.71 / −35.30 dBc at tt / slow; on the tt blocks of runs/model-m23.txt it read −34.0 to −47.8 dBc with every band moved by −0.14 to +0.07 % (a script on the model that is not committed) | the same run (the DTC's extracted transfer, section 5.4) | model on the DTC extracted, the other blocks schematic |
-| LMS from ±30 % to within 3 % (≤ 20,000 cycles) | 4,998 / 5,129 / 4,715 cycles | the same run | model |
-| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR (≤ 0.5 dB) | **not met at any corner**: 0.724 / 1.241 / 0.923 dB (read from the in-loop lane, design review V20; signoff/pending: tdc_floor); before this change, on the schematic DTC: 0.46 / 0.93 / 1.19 dB, met at tt only | the same run | model |
-| logic bench (0 failed checks) | 0 failed checks (the cases of section 5.3: 77 checks planned in 17 cases by tests/logic/cases.py's PLAN; the CI record holds the count of failures only); with the fault lms_sign_inverted `failures = 9`, caught | `logic` bench and its fault in the clean-clone CI of commit bbf49ec | RTL against the cycle model |
-| S1 drift at tt, the project's own rows (0 slips or LOCKED falls; loop gain 0.70 to 1.36; bandwidth 0.5 to 2 MHz; peaking ≤ 1.5 dB) | **not met**: 52 events, loop gain 0.587 to 2.281, bandwidth 0.498 to 3.434 MHz; peaking 1.09 dB met (the band records under trap; the same as CI 081c736 and design run build/D4-drift-tt; doc/notes/drift-hop-fine-gain.md, doc/notes/dco-s1-fine-gain.md) | `drift` bench at tt in the clean-clone CI of commit bbf49ec | model on schematic band records |
-| bias start-up release, the project's own rows (injecting device ≤ 1e−4 of the core current; VBN within 0.01 % of its value without the start-up; sense ≥ 2 × its pull-up), at −40 and 125 °C and 1.71 and 1.89 V | injecting device at most 6.38e−7 of the core current and VBN within 0.00023 %, at **tt only** with 4 fixed seeds (a sampled row that names no corners runs at tt alone: 16 values each, design review V46; their twins at every corner are the next row); the sense 8.85 to 31.73 times its pull-up at every corner | `bias_release` bench in the clean-clone CI of commit bbf49ec (44 values) | schematic |
-| bias start-up release at every corner, the project's twin rows without samples, bias_release_inject_corners and bias_release_vbn_corners (the same limits), at −40 and 125 °C and 1.71 and 1.89 V | injecting device at most 7.52e−7 of the core current (fast, 125 °C, 1.89 V; 12 values from 1.30e−11 to 7.52e−7) and VBN within 0.00023 % (tt, 125 °C, 1.89 V; 12 values from 0 to 0.00023 %); design run build/M-biasrel read the same (runs/bias-release-corners.txt) | the same bench and CI run | schematic |
-| bias start-up from a supply ramp, the project's own row at every corner (VBN within 1 % of its final value ≤ 25 µs) | 15.6 / 18.8 / 13.2 µs; at −40 and 125 °C 13.8 to 18.8 µs (runs/fault-bias-start.txt); with the fault bias_startup_wrong_node 60 µs (not started) at every corner, caught | `bias_startup` bench and its fault in the clean-clone CI of commit bbf49ec | schematic |
-| logic reset (0 unknown outputs) | 0 | `logic_reset` in the clean-clone CI of commit bbf49ec (`make logic-reset`, Icarus) | RTL |
-| flow (0 violations; setup and hold slack ≥ 0 ns at ss_100C_1v60 and ff_n40C_1v95, 5 % derate) | **violations 18, not met** (0 routing DRC, 18 antenna nets: the bench routes once, with no antenna repair after detailed routing); **setup not met**: −3.060 ns at slow (u_pd.phi_lf → u_sd.fine, the loop filter's product into its adder and the Sigma-Delta), +1.032 ns at fast; hold +0.494 / +0.125 ns at slow / fast, met; 18,757 placed cells of 202,872 µm² in a core of 412,806 µm² (well taps, fill and decap left out); 1,469 s of CPU on one thread against the bench's 1,200 s, not met (runs/flow-a3.txt, doc/notes/flow-setup-slack.md, doc/notes/flow-bench.md); on the logic before its timing rework: −23.992 / −1.143 ns (runs/flow-x7.txt) | flow bench design run build/flow-a3 (`make flow`'s command) on the merged logic of its timing rework; the clean-clone CI's own run is in its record | extracted (the flow's OpenRCX SPEF) |
+The specification's binding rows read as in the table below in that run (worst corner first; tt / slow / fast where
+the row runs at every corner). "Schematic" means the blocks' xschem netlists with the drawn DTC's extraction in
+every bench that holds the DTC; the model's figures rest on block measurements of the same netlists at each corner.
+
+| row (limit) | figure | kind |
+|---|---|---|
+| 450 to 900 MHz covered, quarter-band overlap | f_low 298.4 / 283.3 / 331.1 MHz (≤ 450), f_high 1,013.2 / 965.8 / 1,035.8 MHz (≥ 900), overlap 0.792 / 0.588 / 0.830 band (≥ 0.25) | schematic (dco bench) |
+| bandwidth 0.5 to 2 MHz, peaking ≤ 1.5 dB, at 450 and 900 MHz | 0.607 / 0.606 / 0.608 to 1.558 / 1.555 / 1.560 MHz; peaking 0.737 / 0.737 / 0.738 dB | model |
+| random jitter 10 kHz to 25 MHz at 900 MHz ≤ 15 ps (stretch 12) | 10.29 / 8.37 / 10.96 ps, an estimate from `.noise` and the ring's impulse sensitivity | model |
+| worst fractional spur after DTC gain calibration ≤ −27 dBc (stretch −32) | −35.89 / −35.34 / −36.67 dBc, at FCW 17.999985 at every corner, on the extracted DTC's transfer | model |
+| DTC range ≥ one period at 450 MHz (2,222 ps) | 4,966.6 / 6,295.2 / 3,956.8 ps | extracted DTC (dtc bench) |
+| DTC step at slow ≤ 40 ps | 24.98 ps | extracted DTC |
+| DTC INL at slow, 8 fixed-seed mismatch samples, ≤ 15 ps | 5.96 to 8.28 ps | extracted DTC |
+| LMS from ±30 % to within 3 % in ≤ 20,000 cycles | 4,862 / 5,174 / 4,731 cycles | model |
+| power at tt, 900 MHz, ≤ 22 mW | 10.13 mW (analog, CLKOUT into 0.5 pF) | schematic (loop bench) |
+| lock on transistors at every corner ≤ 100 ppm | 14.96 / 76.67 / 26.23 ppm; the settling run 9.31 / 27.69 / 16.96 ppm | schematic (loop and settle benches) |
+| model against transistors on a phase step ≤ 20 % | 6.99 / 17.00 / 10.49 % | schematic against model |
+| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR on a known step ≤ 0.5 dB | 0.0016 / 0.0015 / 0.0015 dB, the mean over the 18 spur channels (−0.24 to +0.09 dB a channel); the in-loop floor, an information figure, +0.64 / +0.78 / +0.59 dB | model |
 
 The jitter by source at 900 MHz (FCW 17.99) and loop gain 0.70, 10 kHz to 25 MHz, is given in the table below (ps
-rms). It is the model bench's own print in design runs build/B-model-tt, build/B-model-slow and build/B-model-fast of
-2026-12-22 (runs/dco-noise-paths.txt; the model on the DTC extracted, the other blocks schematic), with the DCO's
-noise split by path (section 5.4, doc/notes/dco-noise-paths.md). These runs are on the logic after its timing rework,
-where the Sigma-Delta takes OTW's 12 fraction bits and the model follows (doc/notes/rtl-loop-datapath.md), so the
-truncation row is the shaped remainder alone. In parentheses are the earlier runs' figures, which had one ring figure
-(N1's current times 3 with VSN free): the clean-clone CI of commit bbf49ec at tt and slow and design run
-build/M-model-fast at fast. Their other rows moved with the logic's and the model's changes since, not with the
-split. No CI has run the split yet.
+rms), as the model bench printed it in that run. The DCO's noise is split by path, each path from its own `.noise`
+and each shared device counted once (section 5.4, doc/notes/dco-noise-paths.md); the linear figure stands at every
+corner (M23: 3σ of the in-loop error inside the TDC's half-window, the time-domain lane within 0.50 / 0.34 / 0.15 dB).
 
 | source | tt | slow | fast |
 |---|---|---|---|
-| DCO ring inverters (N1's own devices, VSN and VDP held, `.noise` and the ISF, at the ring's measured frequency) | 7.163 | 6.666 | 6.907 |
-| DCO fine DAC (its reference chain, units and switches, once, through df/dI) | 5.171 | 3.810 | 7.128 |
-| DCO starving array and PMOS tail (XMN0, XRS0, XMP0, once, through df/dI) | 1.525 | 1.193 | 1.472 |
-| DCO bias line | 1.017 (0.984) | 0.591 (0.807) | 1.175 (1.158) |
-| the DCO, RSS of its four paths (before: ring and bias line) | 9.023 (6.78) | 7.793 (5.33) | 10.10 (7.61) |
-| ΣΔ's DCO quantization (M14) | 4.580 (4.580) | 2.086 (2.086) | 3.920 (3.920) |
-| TDC quantization | 1.656 (1.689) | 2.146 (2.153) | 1.339 (1.406) |
-| the loop filter's truncation (M14t; before: below OTW's Q.4, design review V29) | 0.021 (1.520) | 0.018 (1.226) | 0.021 (1.391) |
-| LMS wander | 0.806 (0.567) | 0.655 (0.543) | 0.907 (0.767) |
-| dither residue | 0.089 (0.082) | 0.074 (0.107) | 0.115 (0.115) |
-| reference buffer and DTC | 0.088 (0.087) | 0.111 (0.111) | 0.089 (0.089) |
-| total, linear (stands? the lane against the linear figure) | 10.286 (yes: +0.515 dB) | 8.374 (yes: +0.363 dB) | 10.957 (yes: +0.112 dB) |
+| DCO ring inverters (random, estimate from .noise and ISF) | 7.16 | 6.67 | 6.91 |
+| DCO starving array and tail (random, estimate from .noise) | 1.52 | 1.19 | 1.47 |
+| DCO fine DAC (random, estimate from .noise) | 5.17 | 3.81 | 7.13 |
+| DCO bias line (random, estimate from .noise) | 1.02 | 0.59 | 1.17 |
+| reference buffer and DTC (random, estimate from .noise) | 0.09 | 0.11 | 0.09 |
+| TDC quantization (model) | 1.67 | 2.12 | 1.35 |
+| DCO quantization with the Sigma-Delta (model) | 4.58 | 2.09 | 3.92 |
+| loop filter's truncation below the Sigma-Delta's Q.12 (model) | 0.02 | 0.02 | 0.02 |
+| LMS wander (model) | 0.78 | 0.63 | 0.89 |
+| dither residue (model) | 0.09 | 0.07 | 0.11 |
+| the DCO, RSS of its four paths | 9.02 | 7.79 | 10.10 |
+| RSS (linear) | 10.29 | 8.37 | 10.96 |
 
-The DCO's share of its own power by path is given in the table below (%, from the same runs), with each path's
-L(1 MHz) free-running at 900 MHz.
+The DCO's paths' shares of its own noise power are given in the table below (the same run).
 
-| path | tt | slow | fast |
+| DCO path | tt | slow | fast |
 |---|---|---|---|
-| ring inverters | 63.0 %, −100.3 dBc/Hz | 73.2 %, −101.0 dBc/Hz | 46.7 %, −100.6 dBc/Hz |
-| fine DAC | 32.8 %, −100.9 dBc/Hz | 23.9 %, −103.4 dBc/Hz | 49.8 %, −98.3 dBc/Hz |
-| starving array and tail | 2.9 %, −111.1 dBc/Hz | 2.3 %, −113.1 dBc/Hz | 2.1 %, −111.5 dBc/Hz |
-| bias line | 1.3 %, −120.2 dBc/Hz | 0.6 %, −124.8 dBc/Hz | 1.4 %, −119.7 dBc/Hz |
+| DCO ring inverters | 63.0 % | 73.2 % | 46.7 % |
+| DCO starving array and tail | 2.9 % | 2.3 % | 2.1 % |
+| DCO fine DAC | 32.8 % | 23.9 % | 49.8 % |
+| DCO bias line | 1.3 % | 0.6 % | 1.4 % |
 
-Random jitter and phase noise are estimates from simulated sensitivities and device noise (section 5.4); no figure
-here comes from a noiseless run as jitter. The DCO's own L(1 MHz), its four paths summed, is −97.5 / −99.0 /
-−96.0 dBc/Hz at the code nearest 900 MHz (at the ring's measured 889.1 / 876.8 / 912.1 MHz, the same runs), against
-the plan's −99 dBc/Hz. It was −100.0 / −102.1 / −98.9 dBc/Hz with one ring figure before this change (the CI of
-commit bbf49ec at tt and slow, build/M-model-fast at fast). The ring inverters' flicker part is above their thermal
-part at 1 MHz at every corner (−102.3 against −104.9 dBc/Hz at tt), so the flicker corner is above 1 MHz against
-the plan's 100 kHz (signoff/pending: dco_noise). At fast the fine DAC's path is the largest, −98.2 dBc/Hz at the
-ring's frequency, where design review V26 read −98.7 at code 140. The starving array reads −111.4 (V26: −111.3).
-The ring inverters read −100.4 dBc/Hz through the ISF where V26 estimated about −123 from their gate-offset
-sensitivities; the two estimates are not reconciled. The split counts the ring's own devices per node. Their noise
-into VSN, coherent with it and of the same order (doc/notes/dco-noise-paths.md), is not counted.
+Each path's L(1 MHz) free-running, at the ring's measured frequency near 900 MHz, is −100.3 / −101.0 / −100.6 dBc/Hz
+for the ring inverters, −100.9 / −103.4 / −98.3 for the fine DAC, −111.1 / −113.1 / −111.5 for the starving array and
+tail and −120.2 / −124.8 / −119.7 for the bias line, so the DCO's −97.5 / −99.0 / −96.0 dBc/Hz (design runs
+build/B-model-tt, -slow, -fast, runs/dco-noise-paths.txt) meets the plan's −99 dBc/Hz at slow only, and the ring
+inverters' flicker part is above their thermal part at 1 MHz at every corner (signoff/pending: dco_noise). At fast
+the fine DAC's path and the array agree with design review V26 within 0.5 dB; the ring inverters read −100.4 dBc/Hz
+through the ISF where V26 estimated about −123 from their gate-offset sensitivities, which is not reconciled, and
+their own devices' noise into VSN is not counted by the per-node split.
 
-![Phase noise by source at 900 MHz, slow](doc/img/phase_noise.png)
-
-The phase-noise plot is the model's at slow and loop gain 0.70, each source through its transfer function, the DCO's
-noise in its four paths. It was drawn by `make phase-noise BLOCKS=build/B-model-slow/spec/model/slow/blocks.json`
-on the blocks of design run build/B-model-slow (runs/dco-noise-paths.txt, 2026-12-22): a model estimate on the drawn
-DTC's extraction and the other blocks' schematics.
+![Phase noise by source at 900 MHz, tt](doc/img/phase_noise.png)
 
 ![DCO tuning curves at tt](doc/img/dco_tuning_tt.png)
 
-The tuning curves are the dco bench's at tt in the clean-clone CI of commit 78420f2 (schematic; drawn by
-`python3 -m maaedgepredictclock.plots tuning` from its run.log): every band at fine codes 0 and 255. The dco bench's
-figures in the CIs of commits 081c736 and bbf49ec are the same to the digit.
-
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-**The lock transient comes from a run that stopped on an error, read by a script that is not committed.** It is the
-loop bench's main run at tt in design run build/L4-loop-tt (2026-12-21, loopbench.py as committed in 8b67911,
-schematic): that run stopped after its main run on an error of its own analysis ('strobe_times: needs at least 2
-values, has 1') and printed no figures, and its saved raw files were read afterwards by a script of the design
-session that is not committed (runs/loop-cycle-budget.txt). It is not CI 081c736's run; the PNG has not changed since commit
-7e91952, and `make loop` draws it again from its own run. The OTW trace reads the RESET value 128 before the
-preload at rise 1; the fine code is the test register's 120 from the start. Each reference cycle runs at about
-−450 ppm at code 120 and +350 ppm at 121, and the ΣΔ's 9/16 alternates them. The +0.05 UI step at rise 7 (about
-146 ns) shows in the phase error from rise 9 and raises the OTW from rise 10; the step back at rise 11 brings the
-phase error back to about zero and the OTW down from rise 14.
+![The drawn DTC](doc/img/dtc_layout.png)
+
+The four plots are the datasheet generator's, from the same run: the model's phase noise by source at tt on the
+run's block measurement (model), the dco bench's tuning curves at tt (schematic), the loop bench's main run at tt
+(schematic, the drawn DTC extracted; its steps of +0.05 UI at rise 4 and −0.05 UI at rise 11, section 5.2) and the
+drawn DTC (layout).
 
 ## 4. The loop's equations and timing
 
@@ -1067,6 +1022,8 @@ run it names.
     make test        # pytest on the netlists and the d_cosim model (it does not draw the layout)
     make check       # the test command: builds everything (the layout too), runs pytest, then `signoff run` whole
                      # on every configuration in signoff/ (dtc.toml, then pll.toml); it fails if any of them fails
+    make datasheet   # doc/datasheet.md and its plots from the whole sign-off run in build/signoff of this commit
+                     # (.ci/run makes it after make check); it refuses a partial run or one of another commit
 
 `make check` is what `.ci/run` calls. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off; a last
 line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off. `make check`
