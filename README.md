@@ -1026,12 +1026,11 @@ run it names.
                      # (.ci/run makes it after make check); it refuses a partial run or one of another commit
 
 `make check` is what `.ci/run` calls. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off; a last
-line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off. `make check`
-took 3,212 s (53.5 min) and 21,056 s user + 113 s sys of CPU on a clean clone on 8 cores, alone on the machine, in the
-clean-clone CI of commit 8896df8 (runs/ci-8896df8.txt, exit 0): within the plan's 80 minutes and 36,000 s, and over the
-specification's 30 minutes; before this change 5,629 s (commit 081c736), the best then 5,527 s (commit c802f36,
-runs/ci-c802f36.txt). The first CI of this change, of commit bbf49ec, took 3,784 s beside four other simulations for
-its first 45 minutes and exited 2 (section 3). `make test` took 26 s there with 8
+line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off. `.ci/run`
+took 3,586 s (59.8 min) and 23,128 s user + 147 s sys of CPU on a clean clone on 8 cores, alone on the machine, in the
+clean-clone CI of commit 6fc6edc (runs/ci-6fc6edc.txt, exit 0, the datasheet made): within the plan's 80 minutes and
+36,000 s, and over the specification's 30 minutes; the same benches took 4,183 s in the CI of commit e5e3437 and
+4,423 s in that of commit 483d890 (runs/ci-e5e3437.txt, runs/ci-483d890.txt). `make test` took 26 s there with 8
 jobs (287 passed), and 39 s with `TEST_JOBS=2` before this change (runs/make-times.txt). The loop bench that `make
 loop` runs took 2,096 s of ngspice CPU at tt, one ngspice at a time, in that CI run; before this change, on the
 schematic DTC, its design run build/L4-loop-tt, started through `signoff sim` beside five to nine other simulations,

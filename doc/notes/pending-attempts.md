@@ -306,3 +306,10 @@ stand.
      on a copy with its patch); about 2.2 ps rms of added jitter, an estimate.
 - Three attempts are recorded. None is built in the RTL: attempt 3 needs the pilot in the phase path, the trim, an
   incremental integral path and the model's time-domain lanes carrying the pilot.
+
+### 5.4 budget_ci_time
+- Limit: the specification's 30 minutes for CI on 8 cores (the plan's budget is 80 minutes and 36,000 s of CPU).
+- Best: 3,586 s (59.8 min) in the clean-clone CI of commit 6fc6edc (runs/ci-6fc6edc.txt).
+- Attempts: nine are in doc/notes/ci-time.md (the one-pilot loop bench, pytest on the cores, the benches' order and
+  one ngspice a bench); since then the CIs of commits 483d890, e5e3437 and 6fc6edc read 4,423, 4,183 and 3,586 s on
+  the same benches, a spread of this machine's speed, not of the design.
