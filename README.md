@@ -1030,9 +1030,9 @@ line of SIGNOFF OPEN means that everything that failed is on the pending list, w
 took 3,586 s (59.8 min) and 23,128 s user + 147 s sys of CPU on a clean clone on 8 cores, alone on the machine, in the
 clean-clone CI of commit 6fc6edc (runs/ci-6fc6edc.txt, exit 0, the datasheet made): within the plan's 80 minutes and
 36,000 s, and over the specification's 30 minutes; the same benches took 4,183 s in the CI of commit e5e3437 and
-4,423 s in that of commit 483d890 (runs/ci-e5e3437.txt, runs/ci-483d890.txt). `make test` took 26 s there with 8
-jobs (287 passed), and 39 s with `TEST_JOBS=2` before this change (runs/make-times.txt). The loop bench that `make
-loop` runs took 2,096 s of ngspice CPU at tt, one ngspice at a time, in that CI run; before this change, on the
+4,423 s in that of commit 483d890 (runs/ci-e5e3437.txt, runs/ci-483d890.txt). `make test` took 30 s there with 8
+jobs (319 passed), and 39 s with `TEST_JOBS=2` before this change (runs/make-times.txt). The loop bench that `make
+loop` runs took 2,093 s of ngspice CPU at tt, one ngspice at a time, in that CI run; before this change, on the
 schematic DTC, its design run build/L4-loop-tt, started through `signoff sim` beside five to nine other simulations,
 took 4,844 s (81 min) of wall and 3,867 s of user CPU (runs/loop-cycle-budget.txt). In `make loop` a missed row is
 printed as its figure, and a bench that gives no figure or a plot that is not drawn fails it.
