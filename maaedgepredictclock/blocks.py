@@ -1211,8 +1211,11 @@ def _dco_part(env: dict, res: dict) -> None:
     # starving array and DAC: once, at the same held rails, through df/dI
     tail = tail_noise(env, band, fine, vbn, vbp, holds, sens["ksn"], sens["kdp"])
     res["tail"] = tail
-    res["starve"] = tail.get("starve", 0 * NOISE_F) / NOISE_F ** 2
-    res["dac"] = tail.get("dac", 0 * NOISE_F) / NOISE_F ** 2
+    missing = [k for k in ("starve", "dac") if k not in tail or not np.all(tail[k] > 0)]
+    if missing:                                 # a path no device matched is a failed measurement, never a zero
+        raise BlockError(f"tail noise: no noise in path {', '.join(missing)} (TAIL_GROUPS matched no device)")
+    res["starve"] = tail["starve"] / NOISE_F ** 2
+    res["dac"] = tail["dac"] / NOISE_F ** 2
     # the check: one .noise of the whole DCO and bias cell against the paths measured apart
     res["whole"] = whole_noise(env, band, fine, holds, sens["ksn"], sens["kdp"], res["bias_res"]["ohms"])
     res["whole_check"] = whole_check(res)
