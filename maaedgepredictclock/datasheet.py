@@ -46,6 +46,7 @@ KIND = {
     ("pll", "loop"): "schematic, DTC extracted",
     ("pll", "settle"): "schematic (behavioural DCO and counter), DTC extracted",
     ("pll", "dco"): "schematic",
+    ("pll", "count_path"): "schematic",
     ("pll", "dtc"): "extracted (the DTC)",
     ("pll", "model"): "model on the corner's blocks (schematic, DTC extracted)",
     ("pll", "drift"): "model on the corner's band records (schematic)",
