@@ -60,8 +60,9 @@ include rtl/rtl.mk
 #:                        runs/ci-483d890.txt); only a last line of SIGNOFF PASS is signed off
 #:   bench-NAME CORNER=C  all and signoff: one bench of signoff/pll.toml at one corner
 #:                        CPU at slow: loop 1,662 s, settle 2,036 s and the model's blocks 327 s of ngspice (CI of
-#:                        commit 8896df8, runs/ci-8896df8.txt); from runs/cpu-slow.txt dco 222 s, r2_timing 763 s, retime_tb 237 s,
-#:                        snap_tb 234 s, cnt_tb 229 s, tdc_tb 196 s, ref_buf_tb 13.7 s, bias_tb 3.7 s
+#:                        commit 8896df8, runs/ci-8896df8.txt); from runs/cpu-slow.txt dco 222 s, count_path 474 s,
+#:                        r2_timing 763 s, retime_tb 237 s, snap_tb 234 s, cnt_tb 229 s, tdc_tb 196 s, ref_buf_tb 13.7 s,
+#:                        bias_tb 3.7 s
 #:
 #: Recorded runs (each writes its record into runs/; start the long ones with nohup)
 #:   loop CORNER=tt       all, signoff and matplotlib: the loop bench, its figures and doc/img/lock_transient.png

@@ -8,7 +8,11 @@
 .param tedge = {tper/10}
 .param td = 1n
 .param nps = 11
-.param tds = {td + tper/2 + floor(2n*fck)*tper}
+* STB about where snap puts it: the kit buf_2's input this long after a CKV fall at the sources, so that STB reaches
+* retime about as long after the fall as snap's in the count path bench (500 / 366 / 285 ps at slow / tt / fast,
+* runs/count-path.txt)
+.param dstb = {vdd < 1.75 ? 360p : (vdd > 1.85 ? 170p : 240p)}
+.param tds = {td + tper/2 + floor(2n*fck)*tper + dstb}
 
 VDD vdd 0 {vdd}
 VDUT vdut 0 {vdd}
@@ -91,17 +95,18 @@ while k le nps
   let k = k + 1
 end
 let tslast = tsp
-* every CKV cycle of the counting section: last settle after the rise, to the next fall
+* every CKV cycle of the counting section: last settle after a fall (the counter's step), to the next fall
 let j = 1
 let jmax = floor(tslast/tper) - 2
 while j le jmax
-  meas tran trj when v(ckv)=$&vh rise=$&j > /dev/null
+  let j1 = j + 1
   meas tran tfj when v(ckv)=$&vh fall=$&j > /dev/null
-  if trj gt tsfirst - tper
-    let tl = vecmax(t1v * cq * (t1v gt trj) * (t1v lt tfj))
+  meas tran tfk when v(ckv)=$&vh fall=$&j1 > /dev/null
+  if tfj gt tsfirst - tper
+    let tl = vecmax(t1v * cq * (t1v gt tfj) * (t1v lt tfk))
     if tl gt 0
-      if tfj - tl lt smin
-        let smin = tfj - tl
+      if tfk - tl lt smin
+        let smin = tfk - tl
       end
     end
   end
@@ -140,7 +145,7 @@ foreach f 1400 1900 2400 2900
     let bad = 0
     let j = 2
     while j le 42
-      meas tran trj when v(ckv)=$&vh rise=$&j > /dev/null
+      meas tran trj when v(ckv)=$&vh fall=$&j > /dev/null
       let idx = floor(mean(time lt trj)*n + 0.5)
       let cj = cntv[idx]
       if j gt 2

@@ -380,12 +380,24 @@ def loop_start(fine: int) -> str:
     return hold_at_op(dict(LOOP_SNAP, **dac_values(fine)), "xpll.")
 
 
-def hold_at_op(snap: dict, prefix: str) -> str:
+def hold_at_op(snap: dict, prefix: str, what: str = "the DCO's snapshot", name: str = "bsnap") -> str:
     """B-sources that pull each snapshot node to its value at the operating point and are open for t > 0."""
-    lines = ["* the DCO's snapshot, held at the operating point only (loopbench.hold_at_op)"]
+    lines = [f"* {what}, held at the operating point only (loopbench.hold_at_op)"]
     for k, (n, v) in enumerate(sorted(snap.items())):
-        lines.append(f"bsnap{k} {prefix}{n} 0 i = time > 0 ? 0 : {G_HOLD:g}*(v({prefix}{n}) - ({v:.6f}))")
+        lines.append(f"{name}{k} {prefix}{n} 0 i = time > 0 ? 0 : {G_HOLD:g}*(v({prefix}{n}) - ({v:.6f}))")
     return "\n".join(lines) + "\n"
+
+
+# cnt_tspc's dynamic nodes S_i float while CK is low, and CK is the inverse of CKV, which the DCO's snapshot may
+# hold high: then true gmin stepping fails on the loop decks at slow and fast and ngspice's transient operating point
+# takes tens of minutes (doc/notes/count-capture-strobe.md). They are held at the operating point alone, at S_i high
+# (the count 0): any count is a state of the running counter, and the logic takes count differences.
+CNT_DYNAMIC = tuple(f"xcnt.s{i}" for i in range(7))
+
+
+def cnt_start(vdd: float) -> str:
+    """A loop deck's counter start: its dynamic nodes held at VDD at the operating point (hold_at_op)."""
+    return hold_at_op({n: vdd for n in CNT_DYNAMIC}, "xpll.", "the counter's dynamic nodes", "bcnt")
 
 
 # ------------------------------------------------------------------------------------------- band and code
@@ -575,24 +587,26 @@ def measure_dtc(env: dict, name: str = "cal_dtc") -> dict:
 # ------------------------------------------------------------------------------------------- counter (settle)
 
 # The settling run's behavioural counter (spice/behav/cnt_beh.spice) is fitted to cnt_tspc at the corner and the
-# target frequency. cnt_tspc is synchronous, so one copy started at 126 (.ic on S_i = not Q_i) gives every bit's fall
-# at 127 -> 0 and bit 0's rise at 0 -> 1; the other bits' rises and rising edges follow from bit 0's (the bits differ
-# by their loads only: within 4.9 ps and 3 ps of one copy a rising bit, doc/notes/settle-count-fit.md). Its CKV comes
-# from dco_beh's driver with CKV's other loads, its outputs load the retime flops with STB low (masters open).
+# target frequency. cnt_tspc is synchronous and steps on the CKV fall, so one copy started at 126 (.ic on S_i = not
+# Q_i) gives every bit's fall at 127 -> 0 and bit 0's rise at 0 -> 1; the other bits' rises and rising edges follow
+# from bit 0's (the bits differ by their loads only: within 4.9 ps and 3 ps of one copy a rising bit,
+# doc/notes/settle-count-fit.md). Its CKV comes from dco_beh's driver with CKV's other loads and starts high, so that
+# CK is low at the operating point and the started state holds to the first fall; its outputs load the retime flops
+# with STB low (masters open).
 CNT_CAL_START = 126
 CNT_CAL_EDGE = 40e-12          # dco_beh's bridge ramp into the buf_4
 CNT_CAL_CKV_LOAD = 25e-15      # C_w_ckv 15 fF, snap's 3 fF wire and two gate inputs, out_buf's input
 
 
 def measure_cnt(env: dict, f_ckv: float, name: str = "cal_cnt") -> dict:
-    """cnt_tspc at ``f_ckv``, three CKV rises: each bit's delay from the CKV rise (VDD/2 at the counter's input)
+    """cnt_tspc at ``f_ckv``, three CKV falls: each bit's delay from the CKV fall (VDD/2 at the counter's input)
     to its own VDD/2 crossing, falling and rising, its 20-80 % edges and the bits' high level (s, V)."""
     vdd = env["vdd"]
     tper = 1.0 / f_ckv
     t1 = 0.3e-9
     n = " ".join(f"N{i}" for i in range(7))
     body = (f"vdd VDD 0 {vdd}\n"
-            f"vck CKS 0 pulse(0 {vdd} {t1:.4e} {CNT_CAL_EDGE:.3e} {CNT_CAL_EDGE:.3e} "
+            f"vck CKS 0 pulse({vdd} 0 {t1:.4e} {CNT_CAL_EDGE:.3e} {CNT_CAL_EDGE:.3e} "
             f"{tper / 2 - CNT_CAL_EDGE:.5e} {tper:.5e})\n"
             "xb CKS 0 0 VDD VDD CKV sky130_fd_sc_hd__buf_4\n"
             f"cl CKV 0 {CNT_CAL_CKV_LOAD:.3e}\n"
@@ -610,12 +624,12 @@ def measure_cnt(env: dict, f_ckv: float, name: str = "cal_cnt") -> dict:
     raw = run_ngspice(env, deck, name)
     t = raw["time"]
     h = vdd / 2
-    ck = measure.crossings(t, raw["v(ckv)"], h, "rise")
+    ck = measure.crossings(t, raw["v(ckv)"], h, "fall")
     if ck.size < 3:
-        raise BenchError(f"counter calibration: {ck.size} CKV rises, 3 wanted")
+        raise BenchError(f"counter calibration: {ck.size} CKV falls, 3 wanted")
 
     def edge(i: int, e: int, kind: str) -> tuple[float, float, float]:
-        """Bit i after CKV rise e: its VDD/2 delay, its 20-80 % edge, its peak until the run's end."""
+        """Bit i after CKV fall e: its VDD/2 delay, its 20-80 % edge, its peak until the run's end."""
         v = raw[f"v(n{i})"]
         a, b = ck[e], (ck[e + 1] if ck.size > e + 1 else t[-1])
         got = []
@@ -626,7 +640,7 @@ def measure_cnt(env: dict, f_ckv: float, name: str = "cal_cnt") -> dict:
                 c = np.array([])
             c = c[(c > a) & (c < b)]
             if c.size != 1:
-                raise BenchError(f"counter calibration: bit {i} has no single {kind} after CKV rise {e + 1}")
+                raise BenchError(f"counter calibration: bit {i} has no single {kind} after CKV fall {e + 1}")
             got.append(float(c[0]))
         return got[0] - a, abs(got[2] - got[1]), float(np.max(v[t > got[0]]))
     fall = [edge(i, 1, "fall") for i in range(7)]              # 127 -> 0
@@ -636,10 +650,10 @@ def measure_cnt(env: dict, f_ckv: float, name: str = "cal_cnt") -> dict:
     out = {"fall": [f[0] for f in fall], "t_fall": [f[1] for f in fall],
            "rise": [f[0] - d_rf for f in fall], "t_rise": [f[1] * k_rf for f in fall], "high": r0[2]}
     for i in range(7):
-        # cnt_beh starts each ramp half a ramp (edge / 1.2) before the VDD/2 delay, 2 ps after the clock
-        if min(out["rise"][i] - out["t_rise"][i] / 1.2, out["fall"][i] - out["t_fall"][i] / 1.2) < 3e-12:
+        # cnt_beh starts each ramp half a ramp (edge / 1.2) before the VDD/2 delay, 3 ps after the clock
+        if min(out["rise"][i] - out["t_rise"][i] / 1.2, out["fall"][i] - out["t_fall"][i] / 1.2) < 4e-12:
             raise BenchError(f"counter calibration: bit {i}'s delay is shorter than half its ramp")
-    print("# counter at the corner (cnt_tspc, CKV rise to each bit's VDD/2, ps): fall "
+    print("# counter at the corner (cnt_tspc, CKV fall to each bit's VDD/2, ps): fall "
           + " ".join(f"{x * 1e12:.1f}" for x in out["fall"]) + "; rise "
           + " ".join(f"{x * 1e12:.1f}" for x in out["rise"]) + "; 20-80 % edges fall "
           + " ".join(f"{x * 1e12:.1f}" for x in out["t_fall"]) + ", rise "

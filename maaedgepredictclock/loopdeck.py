@@ -9,7 +9,7 @@ from __future__ import annotations
 
 import re
 
-from .loopcal import CNT_BEH_KEYS, cnt_beh_params, LOOP_OPTIONS, loop_start, TRAN_MAX, TRAN_STEP
+from .loopcal import CNT_BEH_KEYS, cnt_beh_params, cnt_start, LOOP_OPTIONS, loop_start, TRAN_MAX, TRAN_STEP
 from .loopspice import (BEHAVIOURAL, BenchError, code_bits, F_REF, FCW, FCW_WORD, includes, LEVELS, pwl_clock,
                         ROOT, T_REF)
 
@@ -209,6 +209,7 @@ def loop_deck(env: dict, regs: dict, rises: list[float], t_rst: float, tstop: fl
             LOOP_TOP.format(vdd=vdd, refsrc=pwl_clock("ref", "REFIN", rises, vdd), t_rst=t_rst,
                             t_rst2=t_rst + 200e-12, top=top),
             logic_block(regs, vdd), ("" if "xdco" in swap else loop_start(regs["fine"])),
+            ("" if "xcnt" in swap else cnt_start(vdd)),
             LOOP_OPTIONS,
             # only the vectors written are kept: with every node saved, a Gear run of 13 cycles held about 3 GB
             # and two corners' runs side by side in CI ran the machine out of memory

@@ -12,7 +12,7 @@ model_wrap_update, spur_channels_both_sides, jitter_budget_datasheet, budget_ci_
 
 ## 1. Summary
 
-The table below gives, for each of the other 25 keys, how many attempts the records show and the section below
+The table below gives, for each of the other 24 keys, how many attempts the records show and the section below
 that lists them.
 
 | key | attempts on record | section |
@@ -33,7 +33,6 @@ that lists them.
 | budget_dtc_step_tt | none | 4.2 |
 | budget_dtc_power | none | 4.3 |
 | budget_bias_power | none | 4.4 |
-| count_strobe_margin | none | 4.5 |
 | model_dtc_transfer | none | 4.6 |
 | dco_s1_cold_top | none | 4.7 |
 | dco_vbn_memory | none | 4.8 |
@@ -227,10 +226,9 @@ So 7 rows hold three or more recorded attempts, 5 hold one or two, and 13 hold n
 - No attempt is recorded: 0.35 uA a starving unit (about 0.10 mW) is an estimate, and it moves the DCO's array.
 
 ### 4.5 count_strobe_margin
-- Limit: STB at the CKV fall after CKG, half a CKV period of margin (the plan's section 4, timing table).
-- Best: 80 to 105 ps at slow, at least 214 / 281 ps at tt / fast (profile decks, runs/settle-count-fit.txt;
-  doc/notes/settle-count-fit.md), schematic.
-- No attempt is recorded; the strobe's timing is not changed (the fit there changed the behavioural counter only).
+- No longer pending: the counter steps on the CKV fall, the edge that starts STB, and the project's rows
+  count_capture and count_margin (at least 100 ps) hold it on the transistor DCO at every corner and at ss -40 C and
+  ff 125 C (doc/notes/count-capture-strobe.md, runs/count-path.txt).
 
 ### 4.6 model_dtc_transfer
 - Limit: no row of the limits or of the plan; found by the block measurement, within the model bench's 900 s (the
