@@ -41,9 +41,9 @@ those netlists at each corner.
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row of `signoff/pll.toml` and `signoff/dtc.toml`
 at every corner. Each figure there is marked model, schematic or extracted and names its bench folder and the run's
 commit, and the register table, the pins, the jitter budget by source, the unmet list and the plots are in it too.
-`make datasheet` generated it from the whole sign-off run of the clean-clone CI of commit 6fc6edc (runs/ci-6fc6edc.txt), which
+`make datasheet` generated it from the whole sign-off run of the clean-clone CI of commit c93e260 (runs/ci-c93e260.txt), which
 also wrote the four plots below; the generator refuses a partial run or one of another commit. That CI gave SIGNOFF
-PASS for signoff/dtc.toml and SIGNOFF OPEN for signoff/pll.toml: 34 of 41 spec items passed, every failing row is on
+PASS for signoff/dtc.toml and SIGNOFF OPEN for signoff/pll.toml: 40 of 47 spec items passed, every failing row is on
 the pending list, and the faults were caught 3 of 3. Only a last line of SIGNOFF PASS is signed off; what is not met
 or not built yet is listed, with its best figure, in `signoff/pending`, which CI prints, and each row's attempts are
 in doc/notes/pending-attempts.md.
@@ -62,9 +62,9 @@ every bench that holds the DTC; the model's figures rest on block measurements o
 | DTC step at slow ≤ 40 ps | 24.98 ps | extracted DTC |
 | DTC INL at slow, 8 fixed-seed mismatch samples, ≤ 15 ps | 5.96 to 8.28 ps | extracted DTC |
 | LMS from ±30 % to within 3 % in ≤ 20,000 cycles | 4,862 / 5,174 / 4,731 cycles | model |
-| power at tt, 900 MHz, ≤ 22 mW | 10.13 mW (analog, CLKOUT into 0.5 pF) | schematic (loop bench) |
-| lock on transistors at every corner ≤ 100 ppm | 14.96 / 76.67 / 26.23 ppm; the settling run 9.31 / 27.69 / 16.96 ppm | schematic (loop and settle benches) |
-| model against transistors on a phase step ≤ 20 % | 6.99 / 17.00 / 10.49 % | schematic against model |
+| power at tt, 900 MHz, ≤ 22 mW | 10.18 mW (analog, CLKOUT into 0.5 pF) | schematic (loop bench) |
+| lock on transistors at every corner ≤ 100 ppm | 27.82 / 28.97 / 22.14 ppm; the settling run 18.75 / 26.66 / 16.95 ppm | schematic (loop and settle benches) |
+| model against transistors on a phase step ≤ 20 % | 7.57 / 8.98 / 11.62 % | schematic against model |
 | TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR on a known step ≤ 0.5 dB | 0.0016 / 0.0015 / 0.0015 dB, the mean over the 18 spur channels (−0.24 to +0.09 dB a channel); the in-loop floor, an information figure, +0.64 / +0.78 / +0.59 dB | model |
 
 The jitter by source at 900 MHz (FCW 17.99) and loop gain 0.70, 10 kHz to 25 MHz, is given in the table below (ps
@@ -1038,12 +1038,13 @@ run it names.
 
 `make check` is what `.ci/run` calls. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off; a last
 line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off. `.ci/run`
-took 3,586 s (59.8 min) and 23,128 s user + 147 s sys of CPU on a clean clone on 8 cores, alone on the machine, in the
-clean-clone CI of commit 6fc6edc (runs/ci-6fc6edc.txt, exit 0, the datasheet made): within the plan's 80 minutes and
-36,000 s, and over the specification's 30 minutes; the same benches took 4,183 s in the CI of commit e5e3437 and
-4,423 s in that of commit 483d890 (runs/ci-e5e3437.txt, runs/ci-483d890.txt). `make test` took 30 s there with 8
-jobs (319 passed), and 39 s with `TEST_JOBS=2` before this change (runs/make-times.txt). The loop bench that `make
-loop` runs took 2,093 s of ngspice CPU at tt, one ngspice at a time, in that CI run; before this change, on the
+took 5,006 s (83.4 min) and 32,381 s user + 187 s sys of CPU on a clean clone on 8 cores, alone on the machine, in the
+clean-clone CI of commit c93e260 (runs/ci-c93e260.txt, exit 0, the datasheet made): within 36,000 s of CPU, over the
+plan's 80 minutes and the specification's 30. That machine ran unchanged decks about 20 % slower than the one of the
+CI of commit 6fc6edc, which took 3,586 s (runs/ci-6fc6edc.txt) without the count path bench; that bench's five runs
+started last, when the loop and settle benches ended, and the one at fast took 799 s of wall. `make test` took 40 s
+there with 8 jobs (319 passed), and 39 s with `TEST_JOBS=2` before (runs/make-times.txt). The loop bench that `make
+loop` runs took 2,652 s of ngspice CPU at tt, one ngspice at a time, in that CI run; before this change, on the
 schematic DTC, its design run build/L4-loop-tt, started through `signoff sim` beside five to nine other simulations,
 took 4,844 s (81 min) of wall and 3,867 s of user CPU (runs/loop-cycle-budget.txt). In `make loop` a missed row is
 printed as its figure, and a bench that gives no figure or a plot that is not drawn fails it.

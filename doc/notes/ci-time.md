@@ -109,6 +109,14 @@ CI passes 120 minutes does not land.
    4,191 s, settle 4,239 / 3,790 / 4,653 s, model 596 / 538 / 748 s): the run-to-run spread of this machine, not a
    change of the benches. The drawn DTC's own configuration adds about 5 min of wall and some 700 s of CPU.
 
+12. The change of commit c93e260 (the count path bench and the counter stepping on the CKV fall): no lever, one bench
+   more. Its clean-clone CI (runs/ci-c93e260.txt) ran alone on the machine: exit 0 in 5,006 s (83.4 min) and
+   32,381 s of user CPU, the pll spec group 4,164 s and its faults 373 s. That machine ran unchanged decks about 20 %
+   slower than the one of the CI of commit 6fc6edc (signoff/dtc.toml's spec 201 s against 168 s; 3,586 s in all
+   there). The count path bench's five runs, the last rows of signoff/pll.toml, started when the loop and settle
+   benches ended (about 22:07, an hour in) and took 262 to 799 s of wall; the one at fast made its top-of-band-0 run
+   twice, since the short run's period left the first attempt's phases with a gap of 0.728 of a period.
+
 **Cause.** The two long benches cost 60 to 110 s of CPU a reference cycle under CI's load (every one of ~1,500 to
 2,000 devices evaluated at 1,100 to 1,200 time points a cycle, trtol = 1 forced by the XSPICE parts, which the DTC's
 and TDC's timing needs); signoff starts them after the dco, model and dtc benches (the order of the locked rows),
