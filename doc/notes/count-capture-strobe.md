@@ -51,14 +51,16 @@ Rejected without a run: a faster strobe (nor2 and a kit flop at slow take about 
 top of band 0), and a capture on CKG's own CKV rise (a hold race between the capture clock's gates and the
 counter's clock-to-Q, tens of ps).
 
-**Figures after** (the same bench on the counter as built, design runs build/cp/a-*, build/cp/f-*; runs/count-path.txt),
-as the least of the margins before and after the capture, over both runs and every strobe:
+**Figures after** (the same bench on the counter as built, design runs build/cp/a-*, build/cp/f-*; runs/count-path.txt;
+the clean-clone CI of commit c93e260 read the same, runs/ci-c93e260.txt), as the least of the margins before and
+after the capture, over both runs and every strobe. At fast the first attempt at the top of band 0 left the phases a
+gap of 0.728 of a period (the short run's period was 0.4 % off), so the run was made again on its own period:
 
 | corner | margin (ps) | before / after near 900 MHz | before / after at the top of band 0 |
 |---|---|---|---|
 | slow | 324.6 | 324.6 / 614.8 at 901.6 MHz | 326.4 / 536.7 at 964.4 MHz |
 | tt | 225.9 | 225.9 / 746.9 at 904.0 MHz | 226.5 / 624.4 at 1,015.5 MHz |
-| fast | 184.0 | 184.5 / 820.0 at 902.1 MHz | 184.0 / 659.2 at 1,058.9 MHz |
+| fast | 182.7 | 184.5 / 820.0 at 902.1 MHz | 182.7 / 660.6 at 1,059.0 MHz (the second attempt) |
 | ss, 1.71 V, −40 °C | 356.2 | (one run) | 356.2 / 951.7 at 680.5 MHz |
 | ff, 1.89 V, 125 °C | 163.5 | 163.5 / 816.3 at 898.8 MHz | 186.7 / 391.6 at 1,456.0 MHz |
 
