@@ -270,8 +270,9 @@ fall, with no ripple. snap's STB starts at the same fall, the fall after CKG, an
 kit flop and a buf_2; retime's masters close about 0.24 ns later at slow. That path is longer than the counter's
 clock-to-Q at every corner and shorter than a CKV period plus it, so the capture falls between two steps of the
 count whatever the CKV rate: it trails the last step and leads the next by the margins of the count path bench
-(section 4.5's block benches, rows count_margin). The captured count is the R_V of section 4.2, as on rises: the
-fall after CKG follows CKG's rise, so two strobes see as many falls as rises between them. The next state of bit i is D_i = T_i ? QB_i : Q_i, with T_0 = 1 and
+(below, rows count_margin). The captured count is the R_V of section 4.2, as on rises: the fall after CKG follows
+CKG's rise, so two strobes see as many falls as rises between them. The next state of bit i is
+D_i = T_i ? QB_i : Q_i, with T_0 = 1 and
 T_i = Q_0 ∧ … ∧ Q_(i−1) from a two-level carry:
 
     TB2 = nand(Q0, Q1),  TB3 = nand(Q0, Q1, Q2),  T4 = nor(TB2, nand(Q2, Q3)),
