@@ -15,7 +15,7 @@ CONFIG     := signoff/pll.toml
 SCH        := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/sch/%.spice,$(SCH))
 
-.PHONY: flow help all netlists layout layout-png check test loop loop-full settle open-loop startup-sweep dco-convergence cpu-slow phase-noise datasheet
+.PHONY: flow help all netlists layout layout-png check test loop loop-full settle open-loop startup-sweep dco-convergence dco-crossings cpu-slow phase-noise datasheet
 all: netlists layout cosim
 
 include rtl/rtl.mk
@@ -79,6 +79,8 @@ include rtl/rtl.mk
 #:                        2.5 s and 2.2 s (runs/startup-sweep.txt)
 #:   dco-convergence      all and signoff: the DCO's step-halving test at tt, slow and fast side by side
 #:                        4,814 / 4,606 / 4,945 s at tt / slow / fast (runs/dco-convergence.txt; slow's rerun)
+#:   dco-crossings        all and signoff: the dco bench at the twelve crossings of tt, ss and ff with 1.71 and
+#:                        1.89 V and -40 and 125 C, six at a time (runs/dco-crossings.txt)
 #:   cpu-slow             all and signoff: the nine block benches at slow, one after another
 #:                        about 1,905 s of CPU, the sum of their figures in runs/cpu-slow.txt
 #:   phase-noise BLOCKS=f python (numpy, scipy, matplotlib) and a model bench's blocks.json: doc/img/phase_noise.png
@@ -172,6 +174,32 @@ startup-sweep: all
 	  time signoff sim $(CONFIG) bias_startup --corner slow --at temp=-40; \
 	  time signoff sim $(CONFIG) bias_startup --corner fast --at temp=125 ) > runs/startup-sweep.txt 2>&1; \
 	  rc=$$?; echo "exit $$rc" >> runs/startup-sweep.txt; cat runs/startup-sweep.txt; exit $$rc
+
+# The dco bench at every crossing of process, supply end and temperature end (tt, ss and ff, each with its sign-off
+# corner's passives; 1.71 and 1.89 V; -40 and 125 C), six ngspice at a time, each with its CPU: every band's two fine
+# codes and the bench's figures, recorded in runs/dco-crossings.txt.
+DCOX_RECORD ?= runs/dco-crossings.txt
+dco-crossings: all
+	@mkdir -p runs $(BUILD)
+	@start=$$(date -u '+%F %H:%M UTC'); n=0; \
+	for c in tt slow fast; do for t in -40 125; do for v in 1.71 1.89; do \
+	  ( /usr/bin/time -f "$$c, $$t C, $$v V: %U s user, %S s system, %e s wall" \
+	      signoff sim $(CONFIG) dco --corner $$c --at temp=$$t --at vdd=$$v --out $(BUILD)/dcox-$$c-$$t-$$v; \
+	    echo "exit $$?" ) > $(BUILD)/dcox-$$c-$$t-$$v.txt 2>&1 & \
+	  n=$$((n + 1)); if [ $$n -eq 6 ]; then wait; n=0; fi; \
+	done; done; done; wait; \
+	( echo "# recorded by make dco-crossings, started $$start: signoff sim $(CONFIG) dco at each crossing (schematic)"; \
+	  for c in tt slow fast; do for t in -40 125; do for v in 1.71 1.89; do \
+	    echo "# ======== $$c, $$t C, $$v V"; grep -E '^(exit|$$c, )' $(BUILD)/dcox-$$c-$$t-$$v.txt; \
+	    log=$$(ls $(BUILD)/dcox-$$c-$$t-$$v/spec/dco/*/run.log); \
+	    grep -E '^(f_low_mhz|f_high_mhz|overlap_min|bands_failed|ramp_started|vsn_min_v|dac_vdsat_v|p_mw|f_p_mhz) ' $$log; \
+	    echo "band  f(fine 255) MHz  f(fine 0) MHz  K_DCO kHz"; \
+	    for b in 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31; do \
+	      echo "$$b  $$(grep -E "^f_b$${b}_f255_mhz " $$log | cut -d= -f2)  $$(grep -E "^f_b$${b}_f000_mhz " $$log | cut -d= -f2)" \
+	           " $$(grep -E "^kdco_b$${b}_khz " $$log | cut -d= -f2)"; \
+	    done; \
+	  done; done; done ) > $(DCOX_RECORD); \
+	cat $(DCOX_RECORD); ! grep -Eq '^exit [^0]' $(DCOX_RECORD)
 
 # The DCO's convergence under the loop bench's one integration method (design review V24): the dco_convergence bench
 # at tt, slow and fast side by side (three ngspice), each with its CPU, recorded in runs/dco-convergence.txt.
