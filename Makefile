@@ -190,7 +190,7 @@ dco-crossings: all
 	done; done; done; wait; \
 	( echo "# recorded by make dco-crossings, started $$start: signoff sim $(CONFIG) dco at each crossing (schematic)"; \
 	  for c in tt slow fast; do for t in -40 125; do for v in 1.71 1.89; do \
-	    echo "# ======== $$c, $$t C, $$v V"; grep -E '^(exit|$$c, )' $(BUILD)/dcox-$$c-$$t-$$v.txt; \
+	    echo "# ======== $$c, $$t C, $$v V"; grep -E "^(exit|$$c, )" $(BUILD)/dcox-$$c-$$t-$$v.txt; \
 	    log=$$(ls $(BUILD)/dcox-$$c-$$t-$$v/spec/dco/*/run.log); \
 	    grep -E '^(f_low_mhz|f_high_mhz|overlap_min|bands_failed|ramp_started|vsn_min_v|dac_vdsat_v|p_mw|f_p_mhz) ' $$log; \
 	    echo "band  f(fine 255) MHz  f(fine 0) MHz  K_DCO kHz"; \

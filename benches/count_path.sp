@@ -285,6 +285,7 @@ let tc = vector(nst)
 let q = vector(nst)
 let ph = vector(nst)
 let ns1 = vector(nst)
+let tg = vector(nst)
 let att = 0
 let ip = 0
 while ip lt nrun
@@ -310,7 +311,8 @@ while ip lt nrun
   let vstb = v(stb)
   let vstbp = v(xret.stbp)
   let vfdly = v(fdly)
-  foreach s vckv vstb vstbp vfdly
+  let vckg = v(ckg)
+  foreach s vckv vstb vstbp vfdly vckg
     let vv = $s
     let v1 = vv[1,np-1]
     let v0 = vv[0,np-2]
@@ -346,6 +348,7 @@ while ip lt nrun
     let mw = (t1 ge wa) and (t1 lt (wa + per))
     let ts[k] = vecmin(rt_vstb*mw + (1 - rr_vstb*mw)*big)
     let ns1[k] = floor(mean(rr_vstb*mw)*length(rr_vstb*mw) + 0.5)
+    let tg[k] = vecmin(rt_vckg*mw + (1 - rr_vckg*mw)*big)
     let m = t1 ge ts[k]
     let tc[k] = vecmin(rt_vstbp*m + (1 - rr_vstbp*m)*big)
     let tfd = vecmin(rt_vfdly*mw + (1 - rr_vfdly*mw)*big)
@@ -357,15 +360,17 @@ while ip lt nrun
     let q[k] = (v(cqa0)[ii] gt vth) + 2*(v(cqa1)[ii] gt vth) + 4*(v(cqa2)[ii] gt vth) + 8*(v(cqa3)[ii] gt vth) + 16*(v(cqa4)[ii] gt vth) + 32*(v(cqa5)[ii] gt vth) + 64*(v(cqa6)[ii] gt vth)
     let k = k + 1
   end
-  * count errors (strobes 2 ...): the retimed difference, mod 128, against the CKV rises between the two strobes;
-  * a reference cycle with other than one STB rise is an error too
+  * count errors (strobes 2 ...): the retimed difference, mod 128, against the CKV rises between the two strobes'
+  * CKG rises (each CKG is the CKV rise whose index the count gives, snap's gate delay after it; a CKV rise can lie
+  * within ps of STB, so rises between the STB rises are no reference); a reference cycle with other than one STB
+  * rise is an error too
   let ne1 = 0
   let mb1 = 1
   let ma1 = 1
   let sf1 = 0
   let k = 1
   while k lt nst
-    let mk = (t1 gt ts[k-1]) and (t1 le ts[k])
+    let mk = (t1 gt tg[k-1]) and (t1 le tg[k])
     let nck = floor(mean(rr_vckv*mk)*length(rr_vckv*mk) + 0.5)
     let dq = q[k] - q[k-1]
     let dq = dq - 128*floor(dq/128)
@@ -422,14 +427,14 @@ while ip lt nrun
     let gp1 = (dmin gt gp1)*dmin + (dmin le gp1)*gp1
     let i = i + 1
   end
-  let mr = (t1 gt ts[1])*(t1 le ts[nst-1])
+  let mr = (t1 gt tg[1])*(t1 le tg[nst-1])
   let rck = floor(mean(rr_vckv*mr)*length(mr) + 0.5)
-  let fr[ip] = rck/(ts[nst-1] - ts[1])/1e6
+  let fr[ip] = rck/(tg[nst-1] - tg[1])/1e6
   let frp = fr[ip]
   let mb1p = mb1*1e12
   let ma1p = ma1*1e12
   let sf1p = sf1*1e12
-  echo "run $&ip (attempt $&att): band $&bq fine $&fq, CKV $&frp MHz between the strobes; $&ne1 count errors; margins before $&mb1p ps, after $&ma1p ps; phase gap $&gp1; STB at most $&sf1p ps after the CKV fall"
+  echo "run $&ip (attempt $&att): band $&bq fine $&fq, CKV $&frp MHz between the CKG rises of strobes 1 and 9; $&ne1 count errors; margins before $&mb1p ps, after $&ma1p ps; phase gap $&gp1; STB at most $&sf1p ps after the CKV fall"
   if (gp1 gt 0.25) & (att = 0)
     * the short run's period was off (the ring drifts for tens of ns from its start): the run once more on the
     * period between its own strobes, and only that attempt counts

@@ -861,11 +861,11 @@ def bias_sensitivity(env: dict, band: int, fine: int, vbn: float, vbp: float, dv
 
 # The kit's sky130_fd_pr__res_xhigh_po has a behavioural body (r = a function of v(t1,t2) and of the substrate's
 # voltage), and ngspice gives such a resistor no thermal noise: .noise sees its heads only. The bias cell's filter
-# resistors are of that type (the kit's high_po, R1 of the core, has a linear body and is noisy as it is). So the
-# bias line's noise deck stands in, for each of them, a linear resistor of its resistance at the operating point,
-# measured on a copy of the kit resistor held at the instance's node voltages. No DC current flows in the filters,
-# so the DC point does not move (checked); the kit's poly-to-substrate capacitance (fF) beside CN and CP (pF) is
-# left out.
+# resistors are of that type (R1 of the core, the kit's res_generic_nd, and the high_po degeneration have linear
+# bodies and are noisy as they are). So the bias line's noise deck stands in, for each of them, a linear resistor
+# of its resistance at the operating point, measured on a copy of the kit resistor held at the instance's node
+# voltages. No DC current flows in the filters, so the DC point does not move (checked); the kit's poly-to-substrate
+# capacitance (fF) beside CN and CP (pF) is left out.
 NOISELESS_RES = re.compile(r"(?im)^(x\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(sky130_fd_pr__res_xhigh_po\w*)\b"
                            r"(.*(?:\n\+.*)*)$")   # its parameters on the line and any + lines after it
 DC_TOL = 1e-4                        # VBN and VBP with the stand-ins against the kit's: 0.01 %

@@ -402,11 +402,11 @@ def cnt_start(vdd: float) -> str:
 
 # ------------------------------------------------------------------------------------------- band and code
 
-# The coarse sweep's bands at fine 128. The target lies in band 0 or 1 at every corner: band 0 read 902.1 / 894.2 /
-# 931.3 MHz there and band 4 748.3 / 727.8 / 788.6 MHz at tt / slow / fast (CI of commit c802f36, whose sweep took
-# bands 0, 4, ..., 28 and 31), so the two nearest the target are 0 and 4 and band 8 stands beyond them; the six
-# slower bands changed no choice and cost two thirds of the deck. A target that no candidate band holds fails the
-# bench (the fine sweep's check); the dco bench measures every band.
+# The coarse sweep's bands at fine 128. The target lies in band 2 to 4 at every corner (3 / 2 / 4 at tt / slow /
+# fast): bands 0, 4 and 8 read 1,142.3, 843.5 and 665.6 MHz at tt, 1,060.8, 770.4 and 601.4 MHz at slow and 1,212.9,
+# 912.8 and 729.2 MHz at fast (design runs build/d35/D-loop-*), so the two nearest the target are band 4 and band 0
+# or 8, and the target's band follows from them in 1/f. A target that no candidate band holds fails the bench (the
+# fine sweep's check); the dco bench measures every band.
 COARSE_BANDS = (0, 4, 8)
 
 

@@ -311,7 +311,8 @@ def test_ref_noise_is_one_deck_each_parity_at_one_operating_point(tmp_path, monk
 # ---- the bias line's noise deck: linear stand-ins for the kit resistors with a noiseless body ----
 
 SCH = B.lb.ROOT / "build" / "sch"
-LINEAR_BODY = ("sky130_fd_pr__res_high_po",)   # kit types whose body the kit models as a plain (noisy) resistor
+LINEAR_BODY = ("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_generic_nd")   # kit types whose body the kit
+# models as a plain (noisy) resistor (res_generic_nd: an ngspice resistor of model rndiff between two junction diodes)
 
 
 def _leaf_netlist() -> str:

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {bias: beta multiplier on a kit poly resistor (constant gm), a start-up that lets go, VBN and VBP on 0.4 to 1.3 kHz RCs (res_xhigh_po, MIM over MOS) bypassed while BYP is high; EN high = on} -400 -620 0 0 0.2 0.2 {}
-T {core: I = 2/(beta1 R^2) (1 - 1/sqrt(K))^2 with K = 4, about 5.8 uA a branch at tt; VBN diode 52 uA, VBP diode 5.8 uA, start-up sense 2.8 uA: 72 uA, 0.13 mW at tt} -400 -590 0 0 0.2 0.2 {}
+T {bias: beta multiplier on a kit n+ diffusion resistor (constant gm), a start-up that lets go, VBN and VBP on 0.4 to 1.3 kHz RCs (res_xhigh_po, MIM over MOS) bypassed while BYP is high; EN high = on} -400 -620 0 0 0.2 0.2 {}
+T {core: I = 2/(beta1 R^2) (1 - 1/sqrt(K))^2 with K = 4, about 6.2 uA a branch at tt; VBN diode 62 uA, VBP diode 6.2 uA, start-up sense 2.8 uA: 83 uA, 0.15 mW at tt} -400 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=M1 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -30 0 0 {name=l1 lab=vn}
 C {devices/lab_pin.sym} -280 30 0 0 {name=l2 lab=VSS}
@@ -18,11 +18,11 @@ C {devices/lab_pin.sym} -280 230 0 0 {name=l6 lab=vr}
 C {devices/lab_pin.sym} -320 200 0 0 {name=l7 lab=vn}
 C {devices/lab_pin.sym} -280 200 0 0 {name=l8 lab=VSS}
 T {K=4 copies of M1: sets I with R1; 1600 um^2} -250 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -300 380 0 0 {name=R1 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} -300 380 0 0 {name=R1 W=1 L=130 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 350 0 0 {name=l9 lab=vr}
 C {devices/lab_pin.sym} -300 410 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} -320 380 0 0 {name=l11 lab=VSS}
-T {L=15: 14 k; about 5.8 uA a branch with K=4 at tt} -250 370 0 0 0.2 0.2 {}
+T {W/L = 1/130 n+ diffusion, about 16 k: 6.2 uA a branch with K=4 at tt; its +0.14 %/K offsets most of the mobility's fall (the core current moves 1.26x from -40 to 125 C at tt, 1.71 V, 1.61x on high_po), and its sheet moves +-10 % over the corners (+-14 % on high_po)} -250 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -250 0 0 {name=M3 L=10 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -220 0 0 {name=l12 lab=vn}
 C {devices/lab_pin.sym} -280 -280 0 0 {name=l13 lab=VDD}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 520 -280 0 0 {name=l24 lab=vs}
 C {devices/lab_pin.sym} 520 -220 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 480 -250 0 0 {name=l26 lab=vn}
 C {devices/lab_pin.sym} 520 -250 0 0 {name=l27 lab=VSS}
-T {sense, 20/2: 10 x M1's W/L at M1's gate, about 48 uA at tt against MS2's 2.8 uA (8.8 times at the least, slow -40 C 1.89 V), so vs sits at 5 to 8 mV once the core runs} 550 -260 0 0 0.2 0.2 {}
+T {sense, 20/2: 10 x M1's W/L at M1's gate, against MS2's 2.1 to 4.0 uA, so vs sits at 4 to 8 mV once the core runs (tt, ss and ff, -40 and 125 C, 1.71 and 1.89 V)} 550 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=MS3 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -130 0 0 {name=l28 lab=vp}
 C {devices/lab_pin.sym} 520 -70 0 0 {name=l29 lab=VSS}
@@ -101,12 +101,12 @@ C {devices/lab_pin.sym} 520 780 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 480 750 0 0 {name=l62 lab=BYP}
 C {devices/lab_pin.sym} 520 750 0 0 {name=l63 lab=VSS}
 T {BYP inverter} 550 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=M5 L=10 W=40 nf=1 mult=9 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=M5 L=10 W=40 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -370 0 0 {name=l64 lab=vbnu}
 C {devices/lab_pin.sym} 1320 -430 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l66 lab=vp}
 C {devices/lab_pin.sym} 1320 -400 0 0 {name=l67 lab=VDD}
-T {9 copies of M4: 52 uA at tt into the VBN diode (the DCO's 10 uA a group); 3600 um^2} 1350 -410 0 0 0.2 0.2 {}
+T {10 copies of M4: 62 uA at tt into the VBN diode (the DCO's 12 uA a group), so that band 0 reaches 900 MHz at ss, -40 C; 4000 um^2} 1350 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -250 0 0 {name=M6[4:0] L=4 W=1 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -280 0 0 {name=l68 lab=vbnu}
 C {devices/lab_pin.sym} 1320 -220 0 0 {name=l69 lab=vsd[4:0]}
@@ -117,13 +117,13 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -100 0 0 {name=RS[4:0] L=11 model=res
 C {devices/lab_pin.sym} 1300 -130 0 0 {name=l72 lab=vsd[4:0]}
 C {devices/lab_pin.sym} 1300 -70 0 0 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l74 lab=VSS}
-T {L=11: one per group of 20 as in the DCO's array, 11.9 k at tt; gm*Rs of a group 1.5 to 1.8 over the corners} 1350 -110 0 0 0.2 0.2 {}
+T {L=11: one per group of 20, 11.9 k at tt, as the DCO array's strips (there on n+ diffusion); gm*Rs of a group 1.5 to 2.0 over the corners} 1350 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 50 0 0 {name=M7 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 20 0 0 {name=l75 lab=vbpu}
 C {devices/lab_pin.sym} 1320 80 0 0 {name=l76 lab=VSS}
 C {devices/lab_pin.sym} 1280 50 0 0 {name=l77 lab=vn}
 C {devices/lab_pin.sym} 1320 50 0 0 {name=l78 lab=VSS}
-T {copy of M1 (400 um^2): 5.8 uA into the VBP diode} 1350 40 0 0 0.2 0.2 {}
+T {copy of M1 (400 um^2): 6.2 uA into the VBP diode} 1350 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=M8 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l79 lab=vbpu}
 C {devices/lab_pin.sym} 1320 170 0 0 {name=l80 lab=VDD}

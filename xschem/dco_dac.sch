@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dco_dac: 8-bit binary current-steering DAC on VSN; unit nfet 16/2 in moderate inversion (VDsat <= 0.1 V at slow), 3.33 uA at tt; full scale 255 units = 850 uA, 34 % of the array} -400 -650 0 0 0.2 0.2 {}
+T {dco_dac: 8-bit binary current-steering DAC on VSN; unit nfet 16/2 in moderate inversion (VDsat <= 0.1 V at slow), 4.1 uA at tt; full scale 255 units = 1.05 mA, 34 % of the array} -400 -650 0 0 0.2 0.2 {}
 T {its reference is 4 groups of the starving unit on VBN, so the DAC current is a fixed fraction of the array current at every corner and temperature (design review V15)} -400 -620 0 0 0.2 0.2 {}
 T {each bit steers its units between VSN (F = 1) and the dump node vdmp (F = 0), a follower held near the VSN level, so a unit drain barely moves and VBD is not kicked} -400 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -400 0 0 {name=MR1 L=4 W=1 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -12,12 +12,12 @@ C {devices/lab_pin.sym} -280 -430 0 0 {name=l1 lab=vm}
 C {devices/lab_pin.sym} -280 -370 0 0 {name=l2 lab=vra}
 C {devices/lab_pin.sym} -320 -400 0 0 {name=l3 lab=VBN}
 C {devices/lab_pin.sym} -280 -400 0 0 {name=l4 lab=VSS}
-T {reference: 4 groups of the starving unit (320 um^2), 40 uA at tt} -250 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 -250 0 0 {name=RR1 W=1.4 L=11 model=res_high_po spiceprefix=X mult=1}
+T {reference: 4 groups of the starving unit (320 um^2), 49 uA at tt} -250 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} -300 -250 0 0 {name=RR1 W=4 L=99 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -280 0 0 {name=l5 lab=vra}
 C {devices/lab_pin.sym} -300 -220 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} -320 -250 0 0 {name=l7 lab=VSS}
-T {its degeneration, as the array (one 0.35 x 11 strip a group, W = 0.35 x 4)} -250 -260 0 0 0.2 0.2 {}
+T {its degeneration, as the array (one 1 x 99 um n+ diffusion strip a group, W = 4), so the DAC stays a fixed share of the array} -250 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MP1 L=4 W=8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -130 0 0 {name=l8 lab=VDD}
 C {devices/lab_pin.sym} -280 -70 0 0 {name=l9 lab=vm}

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {dco_ring: three current-starved inverters at L = 0.3 um (2x Lmin) on shared rails VDP (PMOS header) and VSN (degenerated NMOS starving array)} -400 -650 0 0 0.2 0.2 {}
-T {the starving array is 250 groups of the bias VBN diode group (20 units of nfet 1/4 on one res_high_po_0p35 L = 11, gm*Rs 1.4 to 1.9): 250 x 10 uA = 2.5 mA at tt sets f; band caps on N1..N3, fine DAC on VSN} -400 -620 0 0 0.2 0.2 {}
+T {dco_ring: three current-starved inverters (PMOS at L = 0.2 um, NMOS at 0.3 um) on shared rails VDP (PMOS header) and VSN (degenerated NMOS starving array)} -400 -650 0 0 0.2 0.2 {}
+T {the starving array is 250 groups like the bias VBN diode group (20 units of nfet 1/4 on one 11.9 k strip, here n+ diffusion, gm*Rs 1.6 to 1.8): 250 x 12 uA = 3.1 mA at tt sets f; band caps on N1..N3, fine DAC on VSN} -400 -620 0 0 0.2 0.2 {}
 T {the degeneration halves df/dVBN and the array flicker reaching f; about 3.6x the first cut current and 6x its widths for L(1 MHz) (design review V13, V14)} -400 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -400 0 0 {name=MP0 L=0.5 W=4 nf=2 mult=250 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -430 0 0 {name=l1 lab=VDD}
@@ -18,25 +18,25 @@ C {devices/lab_pin.sym} -280 -280 0 0 {name=l5 lab=VSN}
 C {devices/lab_pin.sym} -280 -220 0 0 {name=l6 lab=vsa}
 C {devices/lab_pin.sym} -320 -250 0 0 {name=l7 lab=VBN}
 C {devices/lab_pin.sym} -280 -250 0 0 {name=l8 lab=VSS}
-T {starving array: 5000 units of 1/4 (the bias VBN diode unit), 0.5 uA each at tt, 20000 um^2 of gate for flicker; drawn as 250 groups of 20 on their own resistors, one source net here (equal groups)} -250 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 -100 0 0 {name=RS0 W=87.5 L=11 model=res_high_po spiceprefix=X mult=1}
+T {starving array: 5000 units of 1/4 (the bias VBN diode unit), 0.62 uA each at tt, 20000 um^2 of gate for flicker; drawn as 250 groups of 20 on their own resistors, one source net here (equal groups)} -250 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} -300 -100 0 0 {name=RS0 W=250 L=99 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -130 0 0 {name=l9 lab=vsa}
 C {devices/lab_pin.sym} -300 -70 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} -320 -100 0 0 {name=l11 lab=VSS}
-T {degeneration: one 0.35 x 11 um strip (11.9 k at tt) a group of 20 units; 250 strips drawn as one body of W = 0.35 x 250: 120 mV at tt, gm*Rs 1.6} -250 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MP1 L=0.3 W=32 nf=8 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {degeneration: one 1 x 99 um n+ diffusion strip (11.9 k at tt, as the bias's high_po strip) a group of 20 units; 250 strips drawn as one body of W = 250: its +0.14 %/K against the bias diode's high_po (+0.05 %/K) lowers the array's share of the bias current as it warms, about 10 % over -40 to 125 C; 140 mV at tt} -250 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MP1 L=0.2 W=32 nf=8 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -430 0 0 {name=l12 lab=vdp}
 C {devices/lab_pin.sym} 120 -370 0 0 {name=l13 lab=N2}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l14 lab=N1}
 C {devices/lab_pin.sym} 120 -400 0 0 {name=l15 lab=VDD}
-T {6x 32/0.3: 6x the first cut (VSN >= 0.3 V at slow with the degenerated array), drives the 4x bank} 150 -410 0 0 0.2 0.2 {}
+T {6x 32/0.2: drives the bank; L = 0.2, not 2x Lmin, so that band 0 reaches 900 MHz at ss, -40 C, 1.71 V (the PMOS gate is 2/3 of the ring's)} 150 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -250 0 0 {name=MN1 L=0.3 W=16 nf=4 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -280 0 0 {name=l16 lab=N2}
 C {devices/lab_pin.sym} 120 -220 0 0 {name=l17 lab=VSN}
 C {devices/lab_pin.sym} 80 -250 0 0 {name=l18 lab=N1}
 C {devices/lab_pin.sym} 120 -250 0 0 {name=l19 lab=VSS}
-T {6x 16/0.3: half the PMOS width (mobility ratio)} 150 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=MP2 L=0.3 W=32 nf=8 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {6x 16/0.3: half the PMOS width (mobility ratio); 2x Lmin, since the NMOS flicker sets the ring's L(1 MHz)} 150 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=MP2 L=0.2 W=32 nf=8 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -130 0 0 {name=l20 lab=vdp}
 C {devices/lab_pin.sym} 120 -70 0 0 {name=l21 lab=N3}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l22 lab=N2}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 120 80 0 0 {name=l25 lab=VSN}
 C {devices/lab_pin.sym} 80 50 0 0 {name=l26 lab=N2}
 C {devices/lab_pin.sym} 120 50 0 0 {name=l27 lab=VSS}
 T {as MN1} 150 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=MP3 L=0.3 W=32 nf=8 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=MP3 L=0.2 W=32 nf=8 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 170 0 0 {name=l28 lab=vdp}
 C {devices/lab_pin.sym} 120 230 0 0 {name=l29 lab=N1}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l30 lab=N3}

@@ -311,7 +311,8 @@ The stopped reference is a bench of its own because its 256 CKV edges at 50 step
 **The other blocks' benches.** The benches of the other blocks of the reference cycle and of the oscillator path
 (plain ngspice decks at one corner, schematic; `make bench-NAME CORNER=C`) are given in the table below, with their
 stimulus, loads and figures; edges are taken at VDD/2, interpolated between time points. dco is a sign-off bench
-(rows dco_low, dco_high, band_overlap), and so is count_path (the project's own rows count_capture and count_margin
+(rows dco_low, dco_high, band_overlap, and the project's own twins of the three at ss, −40 °C and at ff, 125 °C, each
+at 1.71 and 1.89 V), and so is count_path (the project's own rows count_capture and count_margin
 at every corner, and their twins at ss, 1.71 V, −40 °C and at ff, 1.89 V, 125 °C, where process and temperature add
 up); the others have no row (design reviews R2, R8, R12, R14 and R15 read the block benches' figures).
 
@@ -320,7 +321,7 @@ up); the others have no row (design reviews R2, R8, R12, R14 and R15 read the bl
 | ref_buf_tb (benches/ref_buf_tb.sp) | the 50 MHz reference from 50 Ω with 200 ps (10-90 %) edges, at 45 % and at 55 % duty, each into its own ref_buf with its own supply; FREF_P loads a kit inv_2 input and 10 fF, CLK_REF a kit clkbuf_4 input and 20 fF; EN from a kit buf_2, low from 115 ns (after the sixth reference cycle) for the last two | fref_p_width_ns (45 % first, then 55 %); t_fref_p_ns and t_clk_ref_ns, from the REFIN rise at 50 % to the output rise at 50 % (45 % duty); p_mw (45 % duty, three cycles); en_low_max_mv, the highest FREF_P or CLK_REF of either ref_buf while EN is low |
 | snap_tb (benches/snap_tb.sp) | two snaps, CKV at 903.1 MHz (18 + 1/16 times 50 MHz) and at 453.1 MHz (9 + 1/16), so that the CKV phase against FREF_DLY moves by 1/16 of a period a reference cycle and 16 cycles sweep the phases 69 ps and 138 ps apart; the first of 17 cycles clears the state that the operating point left in the flops and is not counted; FREF_DLY at 50 MHz, high 5 ns, from a kit buf_2, CKV from a kit buf_4, both fed by pulses with 100 ps edges; START and CKG into tdc_align (10 fF on SP and SN, 40 fF on CKI), STB into a kit buf_4 and 10 fF; a supply each | ckg_per_cycle_min, ckg_per_cycle_max (CKG rises in each reference cycle, both snaps); t_arm_ps, the least delay from the FREF_DLY rise to the CKV rise that CKG took (its phase-step bracket echoed as text); t_stb_ns, the longest FREF_DLY rise to STB rise; p_mw, the higher snap supply power over the run |
 | tdc_tb (benches/tdc_tb.sp) | START and CKG each from a kit buf_2 fed by a pulse with 100 ps edges, CKG's period 4 ps longer, so that the START-to-CKG delay D (between the two buf_2 inputs) grows by 4 ps a cycle from −120 ps to +316 ps; one cycle a 20 ns reference period; each Q loads a kit buf_1 input; decoded 12 ns after each START rise | step_ps, the least-squares slope of the 8 code transitions against code; window_ps, first to last transition plus one step; bubbles, codes that are not 1…10…0; offset_ps, D at the centre of code 4; p_mw, the TDC supply averaged over the sweep |
-| count_path (benches/count_path.sp) | the count path on the transistor DCO, as pll_analog wires and loads it: the bias through its filters (BYP low) into the DCO; band and fine bits, EN, BYP and OEN through kit buf_2; CKV into snap, cnt_tspc, retime and out_buf with its 15 fF wire, CLKOUT into 0.5 pF and 0.1 pF; snap's CKG and START into the TDC; each retimed bit, REF_LOST and TDC output into a kit buf_1 input; pll_analog's other wire estimates; FREF_DLY from a kit buf_2 fed by a PWL with 100 ps edges, high 6 ns. Short runs of 16 ns with FREF_DLY low pick two sets of codes, near 900 MHz (the first band at or below 900 MHz at fine 0, found by every fourth band and then back down, and its fine code by two secant steps from fine 0 and 255) and the top of band 0 (fine 255), each with its period from the CKV rises after 9 ns. Each set then gets one run of 10 strobes 20 ns apart, FREF_DLY's rise k moved by less than a period so that it meets CKV at the phase k/8; the first strobe clears the operating point's state and is not counted. Where a run's phases leave a gap over a quarter of a period (the ring drifts by up to 1 % over its first tens of ns, so the short run's period can be off), it is made once more on the period between its own strobes, and only that attempt counts; where band 0's top is below 900 MHz the two sets are one run. The ring starts with one node low; 1 TΩ from every node to ground (rshunt) gives the DAC's switched-off nodes and the counter's dynamic nodes a DC path, without which the operating point fails at −40 °C (the frequency at slow is the same to six digits with it) | count_errors, strobes 2 … 9 of each run whose retimed count difference, mod 128, differs from the CKV rises between the two strobes, plus reference cycles with other than one STB rise; capture_margin_ps, the least of margin_before_ps (retime's STBP rise at VDD/2, where its masters close, less the last crossing of 10 % or 90 % of VDD by any counter bit before it) and margin_after_ps (the first such crossing after that rise, less it), over strobes 1 … 9 of each run, −1 where a counted run's phases leave a gap over a quarter of a period; phase_gap, the largest gap as a share of the period; stb_after_fall_ps, the latest STB rise after the CKV fall before it; f_near_900_mhz and f_top_mhz, CKV between the strobes |
+| count_path (benches/count_path.sp) | the count path on the transistor DCO, as pll_analog wires and loads it: the bias through its filters (BYP low) into the DCO; band and fine bits, EN, BYP and OEN through kit buf_2; CKV into snap, cnt_tspc, retime and out_buf with its 15 fF wire, CLKOUT into 0.5 pF and 0.1 pF; snap's CKG and START into the TDC; each retimed bit, REF_LOST and TDC output into a kit buf_1 input; pll_analog's other wire estimates; FREF_DLY from a kit buf_2 fed by a PWL with 100 ps edges, high 6 ns. Short runs of 16 ns with FREF_DLY low pick two sets of codes, near 900 MHz (the first band at or below 900 MHz at fine 0, found by every fourth band and then back down, and its fine code by two secant steps from fine 0 and 255) and the top of band 0 (fine 255), each with its period from the CKV rises after 9 ns. Each set then gets one run of 10 strobes 20 ns apart, FREF_DLY's rise k moved by less than a period so that it meets CKV at the phase k/8; the first strobe clears the operating point's state and is not counted. Where a run's phases leave a gap over a quarter of a period (the ring drifts by up to 1 % over its first tens of ns, so the short run's period can be off), it is made once more on the period between its own strobes, and only that attempt counts; where band 0's top is below 900 MHz the two sets are one run. The ring starts with one node low; 1 TΩ from every node to ground (rshunt) gives the DAC's switched-off nodes and the counter's dynamic nodes a DC path, without which the operating point fails at −40 °C (the frequency at slow is the same to six digits with it) | count_errors, strobes 2 … 9 of each run whose retimed count difference, mod 128, differs from the CKV rises between the two strobes' CKG rises (the CKV rise whose index the count gives; a CKV rise can lie within picoseconds of STB, so the STB rises are no reference), plus reference cycles with other than one STB rise; capture_margin_ps, the least of margin_before_ps (retime's STBP rise at VDD/2, where its masters close, less the last crossing of 10 % or 90 % of VDD by any counter bit before it) and margin_after_ps (the first such crossing after that rise, less it), over strobes 1 … 9 of each run, −1 where a counted run's phases leave a gap over a quarter of a period; phase_gap, the largest gap as a share of the period; stb_after_fall_ps, the latest STB rise after the CKV fall before it; f_near_900_mhz and f_top_mhz, CKV between the CKG rises of strobes 1 and 9 |
 | r2_timing (benches/r2_timing.sp) | count capture from the reference to the logic's capture registers (design review R2): REFIN at 45 % duty into ref_buf; CLK_REF through a kit clkbuf_4 to seven kit dfxtp_1 for the capture registers; FREF_DLY from a kit buf_2 fed by a PWL a set delay after each REFIN rise, high 6 ns: cycle 0 settles the flops and is not measured, cycles 1 … 16 alternate the two ends of the DTC's range at the corner (slow 1.0 to 9.5 ns, fast 0.8 to 5.0 ns, tt 0.9 to 6.5 ns), cycle 17 takes its middle; CKV from a kit buf_4 with 100 ps edges in two runs, 443.75 MHz (50 MHz · (9 − 1/8)) and 268.75 MHz (50 MHz · (5 + 3/8), the band search's lowest band), each sweeping one CKV period in 8 cycles; snap, cnt_tspc, retime and tdc_align as transistors, each retimed bit through a kit buf_1 into a dfxtp_1, wire estimates as in pll_analog plus 5 fF on each count bit and 10 fF on the capture clock | setup_margin_ns, the least time from the last change of a count bit at a flop's D to the next CLK_REF rise at its CLK (against 1.5 ns); hold_margin_ns, the least time from a CLK_REF rise to the first change after it (against 0.3 ns); count_errors, cycles 2 … 17 whose captured count difference, mod 128, differs from the CKV rises between the two cycles' strobes, plus cycles with other than one STB rise; stb_after_fref_ns, the latest STB rise after its cycle's REFIN rise; worst over both runs and every measured cycle, each found to within a CKV eighth (0.28 ns at 443.75 MHz, 0.47 ns at 268.75 MHz); not modelled: the logic's clock tree, the DTC itself, the DCO's jitter |
 | out_buf_tb (benches/out_buf_tb.sp) | CKV from a kit buf_2 fed by a 50 % pulse with 80 ps edges, at 900 and at 450 MHz, each into its own out_buf with its own supply; CLKOUT loads 0.5 pF (the clock tree) and 0.1 pF (its wire); EN from a kit buf_2, low at 24 ns | duty_900_pct, duty_450_pct (the high time of one cycle at 50 % over the mean period of four); t_rise_ps, CLKOUT 10-90 % at 900 MHz; p_mw, out_buf's supply at 900 MHz over eight cycles; en_low_max_mv, the highest CLKOUT of either out_buf from 1.5 ns after EN falls |
 | dco (benches/dco.sp) | the bias cell feeds the DCO through its RC filters (BYP low); every band at fine codes 255 and 0, one band step (15 → 16 at fine 128) timed to 150 ns, then one start from a supply ramp (BYP high, as in WAIT_BIAS); band and fine bits, EN and BYP through kit buf_2; CKV loads a kit inv_4 input and 20 fF; the sweep runs start from the operating point, with one ring node held low at t = 0 as the ring's kick and the rails where the previous run ended; frequency from CKV rises 2 to 4, the step at most 1/50 of the previous, faster run's period | f_bBB_f255_mhz, f_bBB_f000_mhz and kdco_bBB_khz a band; f_low_mhz, f_high_mhz, overlap_min; p_mw (the DCO's supply at the run nearest 900 MHz) with f_p_mhz; bandstep_f_mhz, bandstep_drift_ppm, bandstep_settle_ns, vsn_min_v, dac_vdsat_v, dac_vbd_v (no rows); ramp_started, ramp_t_start_us; a band or ramp start that does not oscillate prints f_high_mhz = 0, f_low_mhz = 99999 and overlap_min = 0 |
@@ -678,12 +679,12 @@ those minutes. The figures of older runs name them.
 | loop | its own calibration, a 2-cycle pilot, one 16-cycle main run (18 full-deck cycles), one ngspice at a time | lock_tt, lock_corners, count, correction_sign, power, model_agreement, and the project's own loop_code_trend | 1,796 s of ngspice (tt 2,096 s, fast 2,415 s); before this change, on the schematic DTC, 3,169 s (tt 3,911 s, fast 4,191 s; the clean-clone CI of commit 081c736, runs/ci-081c736.txt) | 4,000 s: met at every corner |
 | settle | its own calibration (with the counter's fit), no pilot, 36 cycles from 0.05 UI on the side of the standing error and a preset 300 ppm off, one ngspice at a time | settle, and the project's own settle_windows and settle_end_phase | 2,107 s of ngspice (tt 2,287 s, fast 2,540 s); before this change, with its 2-cycle pilot on the schematic DTC, 3,790 s (tt 4,239 s, fast 4,653 s; the clean-clone CI of commit 081c736) | 4,000 s: met at every corner |
 | dtc | the extracted cell: 11 range codes a plain run; 48 codes a mismatch sample at slow | dtc_range, dtc_step, dtc_inl | the plain run 225 s of wall (tt 229 s, fast 258 s); the eight samples at slow, two at a time, 433 to 857 s of wall each (samples 1 and 2 857 and 794 s, 7 and 8 462 and 433 s); no CPU figure; before: the plain run and samples 1 and 2 side by side 1,413.4 s of user CPU, 283 s of wall plain and 566 s a sample (design run build/E-pll-dtc-slow, runs/dtc-spine-drivers.txt, extracted); on the schematic 216 to 274 s of CPU plain, 457 to 637 s a sample (KLU; runs/cpu-levers-6.txt) | 5 min: the plain runs within it, every sample over, as wall |
-| dco | every band at two fine codes, a band step, a supply-ramp start | dco_low, dco_high, band_overlap | 88 s of wall (tt 93 s, fast 302 s); no CPU figure; before: 222 s of CPU at slow (tt 213 s, fast 908 s, its supply-ramp start 582 s of it: runs/dco-cpu-fast.txt) | 300 s: within it at tt and slow as wall; at fast 302 s of wall, its CPU not recorded |
+| dco | every band at two fine codes, a band step, a supply-ramp start; seven runs (the three corners, ss at −40 °C and ff at 125 °C at both supply ends) | dco_low, dco_high, band_overlap, and the project's own twins of the three at ss, −40 °C and ff, 125 °C | 146.0 s of user CPU at slow on the present DCO (fast 393.2 s; `make dco-crossings`, six runs side by side, runs/dco-crossings.txt); before its range fix: 88 s of wall (tt 93 s, fast 302 s) in that CI, 222 s of CPU at slow (tt 213 s, fast 908 s, its supply-ramp start 582 s of it: runs/dco-cpu-fast.txt) | 300 s: met at slow, over at fast |
 | count_path | short runs of 16 ns that pick the codes (5 at slow), then one run of 10 strobes (about 190 ns) near 900 MHz and one at the top of band 0, one ngspice at a time | the project's own count_capture and count_margin, and their twins at ss, −40 °C and ff, 125 °C | 474 s of user CPU (tt 526 s, fast 672 s, ss at −40 °C 300 s, ff at 125 °C 936 s with a band scan of 12 bands that is now 6), each beside five to eight other simulations (design runs build/cp/a-*, runs/cpu-slow.txt) | none in the plan |
 | model | the block measurement (section 5.4), then the model, one ngspice at a time | bandwidth_low, bandwidth_high, peaking, jitter, spur, lms, tdc_floor, and the project's own jitter_slow | 303 s of ngspice (tt 307 s; the model itself 8.2 to 8.3 s); at fast the CI's run stopped in its DTC deck after 154.5 s of ngspice, and design run build/M-model-fast, after the fix and alone beside the CI's last minutes, took 529 s of ngspice, 540.8 s of user CPU and 544 s of wall; the fault's rerun at slow 337 s of ngspice; before this change, on the schematic DTC, 538 s (tt 596 s, fast 748 s; the clean-clone CI of commit 081c736) | 900 s: met |
 | logic | cocotb + Icarus, 17 cases around the cycle model | logic_bench | 97.9 s (`cpu_s`), no corners | 5 min: met |
 | logic_reset | Icarus, pll_top | logic_reset | under a second of wall, no corners | 1 min: met |
-| drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; one after the other), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 159 s of ngspice at tt (160 s of wall; its rows are at tt only: no slow run), the model 10.4 s; before: 406 s of CPU (371 s of ngspice; design run build/D4-drift-tt, runs/loop-cycle-budget.txt) | 600 s: met |
+| drift | every band at fine 32 and 224 on transistors at both S1 extremes (−40 °C at 1.89 V, 125 °C at 1.71 V; one after the other), then the model's ramps (M19 to M22) | drift_hold, drift_gain_low, drift_gain_high, drift_bandwidth_low, drift_bandwidth_high, drift_peaking (the project's own, at tt) | 159 s of ngspice at tt in that CI (160 s of wall; its rows are at tt only: no slow run), the model 10.4 s; before: 406 s of CPU (371 s of ngspice; design run build/D4-drift-tt, runs/loop-cycle-budget.txt) | 600 s: met |
 | bias_release | two `.op` runs of the bias cell a point, as built and with the start-up's injecting device's drain tied to its source | bias_release_inject and bias_release_vbn (4 seeds, at tt: a sampled row that names no corners runs at tt), their twins bias_release_inject_corners and bias_release_vbn_corners without samples at every corner (design review V46), bias_release_sense (the project's own) | its 44 runs (every corner, end and seed) 13 s of wall side by side; before: about 20 s at slow for its 4 ends and 4 seeds (runs/dco-bias-rebuild.txt) | none in the plan's section 7 |
 | bias_startup | a 10 µs supply ramp of the bias alone with the DCO's loads | bias_start_vbn (the project's own) | about 1 s of wall a corner; before: 3 to 4.5 s of CPU a corner (runs/fault-bias-start.txt) | 30 s: met |
 
@@ -773,9 +774,8 @@ is that of this change (doc/notes/loop-sigma-delta-phase.md, design review V41 t
 3's loop and settle rows are those of that CI, read by it.
 
 1. **Calibration at the corner**, on the transistor blocks: the bias and DCO at bands 0, 4 and 8 (fine 128) give
-   the bands near the target (the target lies in band 0 or 1 at every corner; the dco bench measures every band),
-   three bands at fine 0, 128 and 255 the band whose fine range holds FCW·fR nearest its middle
-   and K_DCO; the DCO then settles at the code below the estimate (the snapshot every loop deck starts from,
+   the bands near the target (the target lies in band 3 / 2 / 4 at tt / slow / fast; the dco bench measures every
+   band), three bands at fine 0, 128 and 255 the band whose fine range holds FCW·fR nearest its middle and K_DCO; the DCO then settles at the code below the estimate (the snapshot every loop deck starts from,
    doc/notes/loop-dco-drift.md), and the codes around it are measured from the snapshot. The reference buffer and
    DTC at codes 0 and 192 give the step Δ, so K̂_R = T_R/Δ and K̂ = K̂_R/FCW, and the time from a reference rise's
    start to REFIN's VDD/2 crossing and from REFIN to CLK_REF. The loop decks hold the snapshot's nodes at the
@@ -1054,7 +1054,8 @@ Other targets: `make all` (netlists, layout and cosim: 11.3 s from an empty buil
 netlists`, `make layout` (the drawn DTC, build/layout/dtc.gds), `make layout-png`, `make cosim`, `make bench-NAME
 CORNER=tt|slow|fast` (one bench of `signoff/pll.toml` at one corner, e.g. `bench-dco`, `bench-dtc`, `bench-settle`,
 `bench-bias_tb`), `make loop-full CORNER=tt`, `make settle CORNER=tt`, `make open-loop CORNER=tt`, `make
-startup-sweep`, `make dco-convergence` and `make cpu-slow` (recorded in `runs/`), `make logic-reset`, `make rtl-lint`,
+startup-sweep`, `make dco-convergence`, `make dco-crossings` (the dco bench at the twelve crossings of tt, ss and
+ff with both supply and temperature ends) and `make cpu-slow` (recorded in `runs/`), `make logic-reset`, `make rtl-lint`,
 `make cells` (the logic's cell count, Yosys + ABC), `make flow` (the logic through the stock sky130hd OpenROAD flow, timed at slow and fast), `make rtl-identity REF=commit` (the test mode against a given
 commit's logic, recorded in runs/rtl-identity.txt) and `make phase-noise BLOCKS=file` (the model on a blocks.json,
 drawing doc/img/phase_noise.png).
