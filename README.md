@@ -41,9 +41,9 @@ those netlists at each corner.
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row of `signoff/pll.toml` and `signoff/dtc.toml`
 at every corner. Each figure there is marked model, schematic or extracted and names its bench folder and the run's
 commit, and the register table, the pins, the jitter budget by source, the unmet list and the plots are in it too.
-`make datasheet` generated it from the whole sign-off run of the clean-clone CI of commit c93e260 (runs/ci-c93e260.txt), which
+`make datasheet` generated it from the whole sign-off run of the clean-clone CI of commit c39b853 (runs/ci-c39b853.txt), which
 also wrote the four plots below; the generator refuses a partial run or one of another commit. That CI gave SIGNOFF
-PASS for signoff/dtc.toml and SIGNOFF OPEN for signoff/pll.toml: 40 of 47 spec items passed, every failing row is on
+PASS for signoff/dtc.toml and SIGNOFF OPEN for signoff/pll.toml: 49 of 53 spec items passed, every failing row is on
 the pending list, and the faults were caught 3 of 3. Only a last line of SIGNOFF PASS is signed off; what is not met
 or not built yet is listed, with its best figure, in `signoff/pending`, which CI prints, and each row's attempts are
 in doc/notes/pending-attempts.md.
@@ -54,56 +54,55 @@ every bench that holds the DTC; the model's figures rest on block measurements o
 
 | row (limit) | figure | kind |
 |---|---|---|
-| 450 to 900 MHz covered, quarter-band overlap | f_low 298.4 / 283.3 / 331.1 MHz (≤ 450), f_high 1,013.2 / 965.8 / 1,035.8 MHz (≥ 900), overlap 0.792 / 0.588 / 0.830 band (≥ 0.25) | schematic (dco bench) |
-| bandwidth 0.5 to 2 MHz, peaking ≤ 1.5 dB, at 450 and 900 MHz | 0.607 / 0.606 / 0.608 to 1.558 / 1.555 / 1.560 MHz; peaking 0.737 / 0.737 / 0.738 dB | model |
-| random jitter 10 kHz to 25 MHz at 900 MHz ≤ 15 ps (stretch 12) | 10.29 / 8.37 / 10.96 ps, an estimate from `.noise` and the ring's impulse sensitivity | model |
-| worst fractional spur after DTC gain calibration ≤ −27 dBc (stretch −32) | −35.89 / −35.34 / −36.67 dBc, at FCW 17.999985 at every corner, on the extracted DTC's transfer | model |
+| 450 to 900 MHz covered, quarter-band overlap | f_low 258.6 / 232.3 / 288.8 MHz (≤ 450), f_high 1,314.2 / 1,213.8 / 1,357.1 MHz (≥ 900), overlap 0.713 / 0.638 / 0.756 band (≥ 0.25); at ss, −40 °C (1.71 / 1.89 V) f_high 1,032.6 / 1,074.0 MHz, at ff, 125 °C f_low 351.8 / 349.2 MHz, overlap at least 0.598 | schematic (dco bench) |
+| bandwidth 0.5 to 2 MHz, peaking ≤ 1.5 dB, at 450 and 900 MHz | 0.608 / 0.607 / 0.608 to 1.554 / 1.556 / 1.561 MHz; peaking 0.737 / 0.736 / 0.737 dB | model |
+| random jitter 10 kHz to 25 MHz at 900 MHz ≤ 15 ps (stretch 12) | 11.22 / 10.74 / 11.27 ps, an estimate from `.noise` and the ring's impulse sensitivity | model |
+| worst fractional spur after DTC gain calibration ≤ −27 dBc (stretch −32) | −35.83 / −34.59 / −36.61 dBc, on the extracted DTC's transfer | model |
 | DTC range ≥ one period at 450 MHz (2,222 ps) | 4,966.6 / 6,295.2 / 3,956.8 ps | extracted DTC (dtc bench) |
 | DTC step at slow ≤ 40 ps | 24.98 ps | extracted DTC |
 | DTC INL at slow, 8 fixed-seed mismatch samples, ≤ 15 ps | 5.96 to 8.28 ps | extracted DTC |
-| LMS from ±30 % to within 3 % in ≤ 20,000 cycles | 4,862 / 5,174 / 4,731 cycles | model |
-| power at tt, 900 MHz, ≤ 22 mW | 10.18 mW (analog, CLKOUT into 0.5 pF) | schematic (loop bench) |
-| lock on transistors at every corner ≤ 100 ppm | 27.82 / 28.97 / 22.14 ppm; the settling run 18.75 / 26.66 / 16.95 ppm | schematic (loop and settle benches) |
-| model against transistors on a phase step ≤ 20 % | 7.57 / 8.98 / 11.62 % | schematic against model |
-| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR on a known step ≤ 0.5 dB | 0.0016 / 0.0015 / 0.0015 dB, the mean over the 18 spur channels (−0.24 to +0.09 dB a channel); the in-loop floor, an information figure, +0.64 / +0.78 / +0.59 dB | model |
+| LMS from ±30 % to within 3 % in ≤ 20,000 cycles | 4,939 / 5,179 / 4,531 cycles | model |
+| power at tt, 900 MHz, ≤ 22 mW | 11.17 mW (analog, CLKOUT into 0.5 pF) | schematic (loop bench) |
+| lock on transistors at every corner ≤ 100 ppm | 28.27 / 33.82 / 10.94 ppm; the settling run 1.44 / 42.93 / 25.01 ppm | schematic (loop and settle benches) |
+| model against transistors on a phase step ≤ 20 % | 4.52 / 6.76 / 4.59 % | schematic against model |
+| TDC quantization floor against (2π)²/12·(Δt/Tv)²/fR on a known step ≤ 0.5 dB | 0.0016 / 0.0016 / 0.0021 dB, the mean over the 18 spur channels (at most 0.23 dB a channel); the in-loop floor, an information figure, +0.35 / +0.68 / −0.27 dB | model |
 
 The jitter by source at 900 MHz (FCW 17.99) and loop gain 0.70, 10 kHz to 25 MHz, is given in the table below (ps
 rms), as the model bench printed it in that run. The DCO's noise is split by path, each path from its own `.noise`
 and each shared device counted once (section 5.4, doc/notes/dco-noise-paths.md); the linear figure stands at every
-corner (M23: 3σ of the in-loop error inside the TDC's half-window, the time-domain lane within 0.50 / 0.34 / 0.15 dB).
+corner (M23: 3σ of the in-loop error inside the TDC's half-window, the time-domain lane within 0.25 / 0.22 / 0.10 dB).
 
 | source | tt | slow | fast |
 |---|---|---|---|
-| DCO ring inverters (random, estimate from .noise and ISF) | 7.16 | 6.67 | 6.91 |
-| DCO starving array and tail (random, estimate from .noise) | 1.52 | 1.19 | 1.47 |
-| DCO fine DAC (random, estimate from .noise) | 5.17 | 3.81 | 7.13 |
-| DCO bias line (random, estimate from .noise) | 1.02 | 0.59 | 1.17 |
+| DCO ring inverters (random, estimate from .noise and ISF) | 8.28 | 8.09 | 8.42 |
+| DCO starving array and tail (random, estimate from .noise) | 1.33 | 1.22 | 1.35 |
+| DCO fine DAC (random, estimate from .noise) | 6.07 | 6.02 | 5.78 |
+| DCO bias line (random, estimate from .noise) | 0.97 | 0.71 | 1.11 |
 | reference buffer and DTC (random, estimate from .noise) | 0.09 | 0.11 | 0.09 |
-| TDC quantization (model) | 1.67 | 2.12 | 1.35 |
-| DCO quantization with the Sigma-Delta (model) | 4.58 | 2.09 | 3.92 |
+| TDC quantization (model) | 1.62 | 2.09 | 1.25 |
+| DCO quantization with the Sigma-Delta (model) | 3.79 | 2.58 | 4.16 |
 | loop filter's truncation below the Sigma-Delta's Q.12 (model) | 0.02 | 0.02 | 0.02 |
-| LMS wander (model) | 0.78 | 0.63 | 0.89 |
-| dither residue (model) | 0.09 | 0.07 | 0.11 |
-| the DCO, RSS of its four paths | 9.02 | 7.79 | 10.10 |
-| RSS (linear) | 10.29 | 8.37 | 10.96 |
+| LMS wander (model) | 0.80 | 0.80 | 0.86 |
+| dither residue (model) | 0.09 | 0.07 | 0.12 |
+| the DCO, RSS of its four paths | 10.40 | 10.18 | 10.36 |
+| RSS (linear) | 11.22 | 10.74 | 11.27 |
 
 The DCO's paths' shares of its own noise power are given in the table below (the same run).
 
 | DCO path | tt | slow | fast |
 |---|---|---|---|
-| DCO ring inverters | 63.0 % | 73.2 % | 46.7 % |
-| DCO starving array and tail | 2.9 % | 2.3 % | 2.1 % |
-| DCO fine DAC | 32.8 % | 23.9 % | 49.8 % |
-| DCO bias line | 1.3 % | 0.6 % | 1.4 % |
+| DCO ring inverters | 63.4 % | 63.1 % | 66.0 % |
+| DCO starving array and tail | 1.6 % | 1.4 % | 1.7 % |
+| DCO fine DAC | 34.1 % | 35.0 % | 31.2 % |
+| DCO bias line | 0.9 % | 0.5 % | 1.2 % |
 
-Each path's L(1 MHz) free-running, at the ring's measured frequency near 900 MHz, is −100.3 / −101.0 / −100.6 dBc/Hz
-for the ring inverters, −100.9 / −103.4 / −98.3 for the fine DAC, −111.1 / −113.1 / −111.5 for the starving array and
-tail and −120.2 / −124.8 / −119.7 for the bias line, so the DCO's −97.5 / −99.0 / −96.0 dBc/Hz (design runs
-build/B-model-tt, -slow, -fast, runs/dco-noise-paths.txt) meets the plan's −99 dBc/Hz at slow only, and the ring
-inverters' flicker part is above their thermal part at 1 MHz at every corner (signoff/pending: dco_noise). At fast
-the fine DAC's path and the array agree with design review V26 within 0.5 dB; the ring inverters read −100.4 dBc/Hz
-through the ISF where V26 estimated about −123 from their gate-offset sensitivities, which is not reconciled, and
-their own devices' noise into VSN is not counted by the per-node split.
+Each path's L(1 MHz) free-running, at the ring's measured frequency near 900 MHz, is −99.4 / −99.6 / −99.3 dBc/Hz
+for the ring inverters, −99.5 / −99.4 / −100.2 for the fine DAC, −112.3 / −112.9 / −112.3 for the starving array and
+tail and −120.8 / −123.0 / −120.5 for the bias line, so the DCO reads −96.2 / −96.2 / −96.5 dBc/Hz in that run and
+misses the plan's −99 dBc/Hz at every corner, and the ring inverters' flicker part is above their thermal part at
+1 MHz at every corner (signoff/pending: dco_noise). The DCO's range fix cost 1.3 to 2.8 dB at tt and slow and 0.4 dB
+at fast against the DCO before it (doc/notes/dco-range-crossings.md). The ring inverters' own devices' noise into VSN
+is not counted by the per-node split.
 
 ![Phase noise by source at 900 MHz, tt](doc/img/phase_noise.png)
 
@@ -259,7 +258,7 @@ The timing of one reference cycle at the slow corner is given in the table below
 | FREF_P into the DTC | 0, high about 6 ns | a pulse, so the line is quiet early |
 | FREF_DLY | t_dtc0 + D·Δ | D ≤ 255 |
 | CKG and the TDC sample | ≤ FREF_DLY + t_arm + Tv | before FREF_DLY falls |
-| count strobe STB | the CKV fall after CKG, through snap's flop and buffer (0.50 ns after that fall at slow) | after the counter's step at that fall, a CKV period before its next step (count_margin) |
+| count strobe STB | the CKV fall after CKG, through snap's flop and buffer (0.65 ns after that fall at slow, at the top of band 0) | after the counter's step at that fall, a CKV period before its next step (count_margin) |
 | logic captures tdc_q and cnt of cycle k | next FREF rise, 20 ns | ≥ 10 ns setup; hold ≥ 0.3 ns at fast |
 | logic outputs change | CLK_REF + ≤ 2 ns | codes for cycle k+2 |
 | DTC code latch open | line quiet to the next FREF_P rise | no tap switches while the select moves |
@@ -1039,15 +1038,16 @@ run it names.
 
 `make check` is what `.ci/run` calls. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off; a last
 line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off. `.ci/run`
-took 5,006 s (83.4 min) and 32,381 s user + 187 s sys of CPU on a clean clone on 8 cores, alone on the machine, in the
-clean-clone CI of commit c93e260 (runs/ci-c93e260.txt, exit 0, the datasheet made): within 36,000 s of CPU, over the
-plan's 80 minutes and the specification's 30. That machine ran unchanged decks about 20 % slower than the one of the
-CI of commit 6fc6edc, which took 3,586 s (runs/ci-6fc6edc.txt) without the count path bench; that bench's five runs
-started last, when the loop and settle benches ended, and the one at fast took 799 s of wall. `make test` took 40 s
-there with 8 jobs (319 passed), and 39 s with `TEST_JOBS=2` before (runs/make-times.txt). The loop bench that `make
-loop` runs took 2,652 s of ngspice CPU at tt, one ngspice at a time, in that CI run; before this change, on the
-schematic DTC, its design run build/L4-loop-tt, started through `signoff sim` beside five to nine other simulations,
-took 4,844 s (81 min) of wall and 3,867 s of user CPU (runs/loop-cycle-budget.txt). In `make loop` a missed row is
+took 6,200 s (103.3 min) and 39,299 s user + 220 s sys of CPU on a clean clone on 8 cores, alone on the machine, in
+the clean-clone CI of commit c39b853 (runs/ci-c39b853.txt, exit 0, the datasheet made): over the plan's 36,000 s of
+CPU, its 80 minutes, the 100 minutes a developer's machine is held to, and the specification's 30 (signoff/pending:
+budget_ci_time). Its pll spec group took 5,147 s against 4,164 s in the CI of commit c93e260 (5,006 s in all,
+runs/ci-c93e260.txt): the dco bench has four more runs, the count path two runs at ss, −40 °C, and the count path at
+fast started after the loop and settle benches and took 1,182 s of wall. The CI of commit 6fc6edc took 3,586 s
+(runs/ci-6fc6edc.txt) without the count path bench. `make test` took 43 s there with 8 jobs (319 passed), and 39 s
+with `TEST_JOBS=2` before (runs/make-times.txt). The loop bench that `make loop` runs took 2,848 s of ngspice CPU at
+tt, one ngspice at a time, in that CI run; on the schematic DTC, before the drawn one, its design run
+build/L4-loop-tt, started through `signoff sim` beside five to nine other simulations, took 4,844 s (81 min) of wall and 3,867 s of user CPU (runs/loop-cycle-budget.txt). In `make loop` a missed row is
 printed as its figure, and a bench that gives no figure or a plot that is not drawn fails it.
 
 Other targets: `make all` (netlists, layout and cosim: 11.3 s from an empty build/, runs/make-times.txt), `make

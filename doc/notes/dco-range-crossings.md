@@ -92,6 +92,9 @@ cap_mim_m3_1 bank and the 8-bit DAC stay):
 | ss: f_low to f_high (MHz), overlap | 186.7 to 1,032.6, 0.598 | 187.3 to 1,074.0, 0.631 | 232.3 to 1,213.8, 0.638 | 229.7 to 1,327.3, 0.670 |
 | ff: f_low to f_high (MHz), overlap | 286.9 to 1,319.7, 0.739 | 288.8 to 1,357.1, 0.756 | 351.8 to 1,535.6, 0.778 | 349.2 to 1,638.6, 0.780 |
 
+- **The sign-off corners** (the clean-clone CI of commit c39b853, runs/ci-c39b853.txt): f_low 258.6 / 232.3 / 288.8
+  MHz, f_high 1,314.2 / 1,213.8 / 1,357.1 MHz and overlap 0.713 / 0.638 / 0.756 band at tt / slow / fast; the twin
+  rows there read the crossings' figures above to the digit.
 - **The range.** 450 to 900 MHz is covered with at least a quarter band of overlap at every crossing.
   - The least margins are band 0's top at ss, −40 °C, 1.71 V (1,032.6 MHz, 15 % over 900 MHz) and band 31's bottom
     at ff, 125 °C, 1.71 V (351.8 MHz, 22 % under 450 MHz).

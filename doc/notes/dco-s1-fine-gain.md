@@ -1,5 +1,8 @@
 # dco: at S1's extremes the fine span is not a fixed fraction of f, and the cold top is 835 MHz
 
+*Since the DCO's range fix (doc/notes/dco-range-crossings.md) the cold top is covered: 232.0 to 1,204.1 MHz at
+-40 C, 1.89 V, tt (runs/dco-crossings.txt). This note describes the cells before that fix.*
+
 *The cells this note describes are the rebuilt bias and DCO of commits 40a1ddf to 5cb7156, measured there in design runs on that change's benches; they landed with commit 78420f2 on the present loop and settle benches (doc/notes/dco-bias-rebuild.md).*
 
 **Bench that missed.** The dco bench's sweep alone (build/d/sweep_only.sp, build/d/s1_cold and s1_hot: tt process,

@@ -1,6 +1,10 @@
 # drift: three attempts at the loop gain over drift, G_b following K_DCO (design review S1, V8)
 
-**Rows that miss.** drift_gain_low (>= 0.70), drift_gain_high (<= 1.36) and drift_bandwidth_high (<= 2.0 MHz).
+*Since the DCO's range fix (doc/notes/dco-range-crossings.md) these rows are met as built: the drift bench at tt
+reads no slip and no LOCKED fall, loop gain 0.775 to 1.223 and bandwidth 0.690 to 1.309 MHz (design run
+build/d35/E-drift-tt). The attempts below were made on the DCO before that fix.*
+
+**Rows that missed.** drift_gain_low (>= 0.70), drift_gain_high (<= 1.36) and drift_bandwidth_high (<= 2.0 MHz).
 The clean-clone CI of commit 483d890 reads 0.616, 1.909 and 2.732 MHz. drift_bandwidth_low reads 0.526 MHz (met)
 and drift_hold reads 2 events, both at the DCO's cold top (doc/notes/dco-s1-fine-gain.md).
 

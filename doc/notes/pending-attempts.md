@@ -150,6 +150,8 @@ So 7 rows hold three or more recorded attempts, 5 hold one or two, and 13 hold n
   1. Ring widths and current four times the first cut's: VSN 0.21 to 0.28 V at slow (quick runs, build/d/q1_*).
   2. Widths six times the first cut's at the same 2.8 mA: 0.30 to 0.39 V in the quick band 0 / 31 runs
      (build/d/q2_*), 0.277 V at band 0 in the dco bench.
+- Met since the DCO's range fix (doc/notes/dco-range-crossings.md): the least VSN at slow is 0.322 V and a DAC
+  unit's VDsat 0.096 V (make dco-crossings, runs/dco-crossings.txt, schematic), so the row is out of signoff/pending.
 
 ### 3.2 dco_step_convergence
 - Limit: halving the time step moves the DCO by under 20 ppm at every corner (design review V24).
@@ -242,6 +244,8 @@ So 7 rows hold three or more recorded attempts, 5 hold one or two, and 13 hold n
 - Best: 236 to 835 MHz there on the rebuilt cells (build/d/s1_cold; doc/notes/dco-s1-fine-gain.md), schematic. The
   first cut reached 952 MHz in band 6 at the same extreme (S1).
 - No attempt is recorded: the band plan and current named in the note are not done.
+- Met since the DCO's range fix (doc/notes/dco-range-crossings.md): 232.0 to 1,204.1 MHz at -40 C, 1.89 V, tt
+  (make dco-crossings, runs/dco-crossings.txt, schematic), so the row is out of signoff/pending.
 
 ### 4.8 dco_vbn_memory
 - Limit: a fine-code step's kick on VBN moves f by under 0.5 % of the step, over at least 200 ns (design review V25).
@@ -290,6 +294,9 @@ stand.
   3. The three attempts on G_b below: 2 events in each (runs/drift-gain-attempts.txt).
 - What is left needs the DCO (its cold top at 899.5 MHz with margin to fine 240, doc/notes/dco-s1-fine-gain.md);
   no attempt at the DCO is recorded.
+- Met since the DCO's range fix (doc/notes/dco-range-crossings.md): the drift bench at tt reads no slip and no
+  LOCKED fall, loop gain 0.775 to 1.223 and bandwidth 0.690 to 1.309 MHz as built (design run build/d35/E-drift-tt,
+  model on schematic band records), so the rows are out of signoff/pending.
 
 ### 5.3 pll:spec:drift_gain_low, drift_gain_high, drift_bandwidth_high
 - Limits: loop gain 0.70 to 1.36 and bandwidth 0.5 to 2.0 MHz over the S1 ramps (the project's own rows).
@@ -304,6 +311,9 @@ stand.
      on a copy with its patch); about 2.2 ps rms of added jitter, an estimate.
 - Three attempts are recorded. None is built in the RTL: attempt 3 needs the pilot in the phase path, the trim, an
   incremental integral path and the model's time-domain lanes carrying the pilot.
+- Met since the DCO's range fix (doc/notes/dco-range-crossings.md): the drift bench at tt reads no slip and no
+  LOCKED fall, loop gain 0.775 to 1.223 and bandwidth 0.690 to 1.309 MHz as built (design run build/d35/E-drift-tt,
+  model on schematic band records), so the rows are out of signoff/pending.
 
 ### 5.4 budget_ci_time
 - Limit: the specification's 30 minutes for CI on 8 cores (the plan's budget is 80 minutes and 36,000 s of CPU).
@@ -311,3 +321,13 @@ stand.
 - Attempts: nine are in doc/notes/ci-time.md (the one-pilot loop bench, pytest on the cores, the benches' order and
   one ngspice a bench); since then the CIs of commits 483d890, e5e3437 and 6fc6edc read 4,423, 4,183 and 3,586 s on
   the same benches, a spread of this machine's speed, not of the design.
+
+### 5.5 pll:spec:settle_windows
+- Limit: the settling run's last two 8-cycle windows agree within 20 ppm (the project's own row, settle bench).
+- Best since the DCO's range fix: 26.34 ppm at tt; 2.73 ppm at slow and 17.01 ppm at fast, met (design runs
+  build/d35/E-settle-*, behavioural oscillator and counter fitted at the corner, the rest as transistors). Before the
+  fix: 16.24 / 4.66 / 6.61 ppm (the clean-clone CI of commit c93e260).
+- Attempts (doc/notes/dco-range-crossings.md). Two are recorded:
+  1. The fix without the bank divider's change: 26.58 ppm at tt, 41.06 ppm at slow (build/d35/D-settle-*).
+  2. The fix: 26.34 ppm at tt.
+- The ripple's cause at tt is not found; a smaller fine DAC share is not tried.
