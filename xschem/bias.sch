@@ -117,7 +117,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -100 0 0 {name=RS[4:0] L=11 model=res
 C {devices/lab_pin.sym} 1300 -130 0 0 {name=l72 lab=vsd[4:0]}
 C {devices/lab_pin.sym} 1300 -70 0 0 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l74 lab=VSS}
-T {L=11: one per group of 20, 11.9 k at tt, as the DCO array's strips (there on n+ diffusion); gm*Rs of a group 1.5 to 2.0 over the corners} 1350 -110 0 0 0.2 0.2 {}
+T {L=11: one per group of 20, 11.9 k at tt, as the DCO array's strips (there on n+ diffusion); gm*Rs of a group 1.5 to 1.9 over the corners and supply and temperature ends} 1350 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 50 0 0 {name=M7 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 20 0 0 {name=l75 lab=vbpu}
 C {devices/lab_pin.sym} 1320 80 0 0 {name=l76 lab=VSS}
