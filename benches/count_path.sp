@@ -49,7 +49,7 @@
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* ---- logic outputs into the analog, each through a kit buf_2: EN and OEN high, BYP low (the bias filtered)
+* ---- pll_analog's inputs, each through a kit buf_2: EN (from the system) and OEN high, BYP low (the bias filtered)
 VEN ens 0 {vdd}
 XBEN ens vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 VBYP byps 0 0

@@ -29,7 +29,7 @@ VDD vdd 0 {vdd}
 * ---- reference behind 50 ohm
 VREF rs 0 PULSE(0 {vdd} {t0} {tr} {tr} {pw45} {per})
 RREF rs refin 50
-* ---- EN from the logic through a kit buf_2, high before the first reference edge
+* ---- EN (driven by the system, not the logic) through a kit buf_2, high before the first reference edge
 VEN ens 0 PWL(0 0 0.5n 0 0.6n {vdd})
 XBEN ens 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 XREF refin fref_p clk_refa en vdd 0 ref_buf

@@ -418,8 +418,27 @@ def subckt_pins(text: str) -> dict[str, list[str]]:
     return {m.group(1): m.group(2).split() for m in re.finditer(r"(?mi)^\.subckt\s+(\S+)\s+(.*)$", text)}
 
 
-def analog_pins(tree: Path) -> list[tuple[str, str, str]]:
-    top = re.sub(r"\n\+", " ", (tree / "spice/pll_analog.spice").read_text())
+def pin_words(text: str) -> dict[str, str]:
+    """Each pin's words from the header of spice/pll_analog.spice: a line '*   NAME  words' (a bus as C0..C7),
+    continued on the lines indented under the words."""
+    words: dict[str, str] = {}
+    key = None
+    for s in text.split(".subckt pll_analog", 1)[0].splitlines():
+        m = re.match(r"\*   ([A-Z][A-Z_]*\d*(?:\.\.[A-Z][A-Z_]*\d+)?)\s{2,}(\S.*)$", s)
+        c = re.match(r"\*\s{10,}(\S.*)$", s)
+        if m:
+            key = m.group(1).replace("..", " … ")
+            words[key] = m.group(2).strip()
+        elif key and c:
+            words[key] += " " + c.group(1).strip()
+        else:
+            key = None
+    return words
+
+
+def analog_pins(tree: Path) -> list[tuple[str, str, str, str]]:
+    raw = (tree / "spice/pll_analog.spice").read_text()
+    top = re.sub(r"\n\+", " ", raw)
     ports = subckt_pins(top).get("pll_analog")
     need(ports, "spice/pll_analog.spice: no .subckt pll_analog")
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -463,7 +482,10 @@ def analog_pins(tree: Path) -> list[tuple[str, str, str]]:
         grp = list(grp)
         name = grp[0][0] if len(grp) == 1 else f"{grp[0][0]} … {grp[-1][0]}"
         grouped.append((name, key[1], key[2]))
-    return grouped
+    words = pin_words(raw)
+    for g in grouped:
+        need(g[0] in words, f"spice/pll_analog.spice: pin {g[0]} has no line in the header")
+    return [(*g, words[g[0]]) for g in grouped]
 
 
 # ---- the plots (each title names its run and its kind)
@@ -633,8 +655,9 @@ def build_datasheet(tree: Path, build: Path, img: Path, img_rel: str, accept: se
     L += table(["port", "direction", "width", "group", "description"], [list(p) for p in pins_rtl])
     L += ["", "### 7.2 The analog (spice/pll_analog.spice)", "",
           "The analog top level's pins are given in the table below, in the subckt's order; each direction is that "
-          "of the cell pins the port meets (kit std cells and the xschem leaves' PININFO)."]
-    L += table(["pin", "direction", "cells it drives or is driven by"], [list(p) for p in pins_an])
+          "of the cell pins the port meets (kit std cells and the xschem leaves' PININFO), and each description is "
+          "the pin's line in the file's header."]
+    L += table(["pin", "direction", "cells it drives or is driven by", "description"], [list(p) for p in pins_an])
     L += ["", "## 8. Plots", "", "The plots are given below; each one's title names its run and its kind."]
     for name, what in figs.items():
         L += ["", f"![{what}]({img_rel}/{name})", "", f"{what}: `{img_rel}/{name}`."]

@@ -122,9 +122,9 @@ def logic_block(regs: dict, vdd: float) -> str:
 LOOP_TOP = """\
 vdd  VDD  0 {vdd}
 vddd VDDD 0 {vdd}
-* EN (bias and reference buffer on) is a static register bit: a source, so that the operating point already has
-* the bias on (from the logic's bridge it is undefined at the operating point, and the bias filter then carries
-* the wrong VBN for microseconds: doc/notes/loop-dco-start.md)
+* EN (bias and reference buffer on; the system drives it, the logic has no such output): a source, high from the
+* operating point on, so that the bias is on there (with EN undefined at the operating point the bias filter
+* carries the wrong VBN for microseconds: doc/notes/loop-dco-start.md)
 ven  EN 0 {vdd}
 * BYP (the bias filter's bypass) low: the test mode's value, static like EN
 vbyp BYP 0 0

@@ -3,14 +3,27 @@
 * ==================================================================================================================
 * The leaf cells are the xschem netlists (build/sch); the levels between are spice/dco.spice, dtc.spice, tdc.spice,
 * cnt_tspc.spice and retime.spice (.included by the decks).
+* Pins, a line each (the datasheet's analog pin table quotes them):
 *   REFIN        50 MHz reference (a bench drives it from 50 ohm)
-*   EN           enable of bias and reference buffer, from the logic
+*   EN           enable of the bias and ref_buf, driven by the system (the logic has no such output). Hold it high
+*                while the PLL runs: while it is low, CLK_REF stops and the bias is off (VBN at VSS, VBP at VDD).
+*                After it returns, reset the logic or write RESTART, so that WAIT_BIAS settles the bias (in the
+*                test mode RESET leads to ACQUIRE, with no WAIT_BIAS).
 *   BYP          the bias filter's resistor bypass, from the logic (high in WAIT_BIAS only)
-*   C0..C7       DTC code, B0..B4 band, F0..F7 fine code, OEN output enable: logic outputs (VDDD levels)
-*   CLK_REF      the logic's clock (the FREF rise); TQ0..TQ7 TDC thermometer; CQ0..CQ6 retimed count;
-*   REF_LOST     no strobe for 256 CKV edges: outputs into the logic, each from a kit std-cell input stage
+*   C0..C7       DTC code, from the logic
+*   B0..B4       DCO band, from the logic
+*   F0..F7       DCO fine code, from the logic
+*   OEN          CLKOUT enable, from the logic
+*   CLK_REF      the logic's clock (the FREF rise), into the logic
+*   TQ0..TQ7     TDC thermometer, into the logic
+*   CQ0..CQ6     retimed CKV count, into the logic
+*   REF_LOST     no strobe for 256 CKV edges, into the logic
 *   CLKOUT       the output clock into the clock tree (the bench loads it with 0.5 pF + 0.1 pF wire)
-*   VDD          analog supply (the power row), VDDD the logic-side supply of the boundary cells, VSS ground
+*   VDD          analog supply (the power row)
+*   VDDD         the logic-side supply of the boundary cells
+*   VSS          ground
+* The pins from the logic are at VDDD levels, each into a kit buf_2; each pin into the logic comes from a kit
+* std-cell stage.
 * Wire loads between blocks are estimates (C_w_*), removed once the blocks are drawn.
 .subckt pll_analog REFIN EN BYP C0 C1 C2 C3 C4 C5 C6 C7 B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 OEN
 + CLK_REF TQ0 TQ1 TQ2 TQ3 TQ4 TQ5 TQ6 TQ7 CQ0 CQ1 CQ2 CQ3 CQ4 CQ5 CQ6 REF_LOST CLKOUT VDD VDDD VSS

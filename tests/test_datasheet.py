@@ -78,6 +78,8 @@ def test_typed_run_generates_the_datasheet(run):
     assert "| pll:spec:jitter_typed_never | a typed pending row: its reason, quoted as it stands |" in text
     assert "| 0x28 | STATUS | LOCKED | [0] | 0 | R |" in text
     assert "| CLKOUT | out | out_buf |" in text and "| dtc_code | output | [7:0] |" in text
+    assert "| EN | in | buf_2 | enable of the bias and ref_buf, driven by the system (the logic has no such output). " \
+           "Hold it high while the PLL runs" in text
 
 
 # ---- garbled runs: each exits 1 and writes nothing
@@ -149,6 +151,18 @@ def test_a_rebuilt_product_is_compared_unless_named(run, capsys):
     out = run / "doc/datasheet.md"
     assert ds.main([str(out), "--tree", str(run), "--accept-rebuilt", "build/sch/ref_buf.spice"]) == 0
     assert "except build/sch/ref_buf.spice, rebuilt from the same sources and not compared" in out.read_text()
+
+
+def test_a_pin_without_its_header_line_is_refused(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "build/sch").mkdir(parents=True)
+    for f in (CASE / "sch").iterdir():
+        (tmp_path / "build/sch" / f.name).write_text(f.read_text().replace("@TREE@", str(tmp_path.resolve())))
+    text = (ROOT / "spice/pll_analog.spice").read_text()
+    assert "\n*   OEN " in text
+    (tmp_path / "spice/pll_analog.spice").write_text(text.replace("\n*   OEN ", "\n* OEN "))
+    with pytest.raises(ds.Refused, match="pin OEN has no line in the header"):
+        ds.analog_pins(tmp_path)
 
 
 def test_readme_register_table_compared(tmp_path):
