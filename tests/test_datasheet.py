@@ -153,16 +153,12 @@ def test_a_rebuilt_product_is_compared_unless_named(run, capsys):
     assert "except build/sch/ref_buf.spice, rebuilt from the same sources and not compared" in out.read_text()
 
 
-def test_a_pin_without_its_header_line_is_refused(tmp_path):
-    (tmp_path / "spice").mkdir()
-    (tmp_path / "build/sch").mkdir(parents=True)
-    for f in (CASE / "sch").iterdir():
-        (tmp_path / "build/sch" / f.name).write_text(f.read_text().replace("@TREE@", str(tmp_path.resolve())))
-    text = (ROOT / "spice/pll_analog.spice").read_text()
-    assert "\n*   OEN " in text
-    (tmp_path / "spice/pll_analog.spice").write_text(text.replace("\n*   OEN ", "\n* OEN "))
+def test_a_pin_without_its_header_line_is_refused(run):
+    top = run / "spice/pll_analog.spice"
+    assert "\n*   OEN " in top.read_text()
+    edit(top, lambda s: s.replace("\n*   OEN ", "\n* OEN "))
     with pytest.raises(ds.Refused, match="pin OEN has no line in the header"):
-        ds.analog_pins(tmp_path)
+        ds.analog_pins(run)
 
 
 def test_readme_register_table_compared(tmp_path):
