@@ -41,7 +41,7 @@ those netlists at each corner.
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row of `signoff/pll.toml` and `signoff/dtc.toml`
 at every corner. Each figure there is marked model, schematic or extracted and names its bench folder and the run's
 commit, and the register table, the pins, the jitter budget by source, the unmet list and the plots are in it too.
-`make datasheet` generated it from the whole sign-off run of the clean-clone CI of commit 3893ce8 (runs/ci-3893ce8.txt), which
+`make datasheet` generated it from the whole sign-off run of the clean-clone CI of commit 7c845f3 (runs/ci-7c845f3.txt), which
 also wrote the four plots below; the generator refuses a partial run or one of another commit. That CI gave SIGNOFF
 PASS for signoff/dtc.toml and SIGNOFF OPEN for signoff/pll.toml: 49 of 53 spec items passed, every failing row is on
 the pending list, and the faults were caught 3 of 3. Only a last line of SIGNOFF PASS is signed off; what is not met
@@ -1038,19 +1038,20 @@ run it names.
 
 `make check` is what `.ci/run` calls. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off; a last
 line of SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off. `.ci/run`
-took 4,710 s (78.5 min) and 27,835 s user + 171 s sys of CPU on a clean clone on 8 cores, alone on the machine, in
-the clean-clone CI of commit 3893ce8 (runs/ci-3893ce8.txt, exit 0, the datasheet made): within the plan's 80 minutes
-and 36,000 s of CPU and the 100 minutes a developer's machine is held to, over the specification's 30
-(signoff/pending: budget_ci_time). The CI of commit c39b853, on the same benches with the same figures to the digit,
-took 6,200 s (103.3 min) and 39,299 s (runs/ci-c39b853.txt): this machine's speed spreads by 1.3×. The pll spec
-group took 3,919 s; the count path at fast started after the loop and settle benches, took 1,160 s of wall and ran
-last. The CI of commit 6fc6edc took 3,586 s (runs/ci-6fc6edc.txt) without the count path bench. `make test` took 33
-s in the CI of commit 3893ce8 with 8 jobs (320 passed), and 39 s with `TEST_JOBS=2` before (runs/make-times.txt).
-The loop bench that `make loop` runs took 2,211 s of ngspice CPU at tt, one ngspice at a time, in the CI of commit
-3893ce8; on the schematic DTC, before the drawn one, its design run build/L4-loop-tt, started through `signoff sim`
-beside five to nine other simulations, took 4,844 s (81 min) of wall and 3,867 s of user CPU
-(runs/loop-cycle-budget.txt). In `make loop` a missed row is printed as its figure, and a bench that gives no figure
-or a plot that is not drawn fails it.
+took 4,822 s (80.4 min) and 31,370 s user + 192 s sys of CPU on a clean clone on 8 cores, alone on the machine, in
+the clean-clone CI of commit 7c845f3 (runs/ci-7c845f3.txt, exit 0, the datasheet made): within the 100 minutes a
+developer's machine is held to and the plan's 36,000 s of CPU, 0.4 min over the plan's 80 minutes and over the
+specification's 30 (signoff/pending: budget_ci_time). The CI of commit 3893ce8 took 4,710 s (78.5 min) and 27,835 s
+(runs/ci-3893ce8.txt) and that of commit c39b853 6,200 s (103.3 min) and 39,299 s (runs/ci-c39b853.txt), all three
+on the same benches with the same figures to the digit: this machine's speed spreads by 1.3×. The pll spec group
+took 4,078 s; the count path at fast started after the loop and settle benches, took 754 s of wall and ran last. The
+CI of commit 6fc6edc took 3,586 s (runs/ci-6fc6edc.txt) without the count path bench. `make test` took 32 s in the
+CI of commit 7c845f3 with 8 jobs (320 passed), and 39 s with `TEST_JOBS=2` before (runs/make-times.txt).
+The loop bench that `make loop` runs took 2,577 s of ngspice CPU at tt, one ngspice at a time, in the CI of commit
+7c845f3 (2,211 s in that of commit 3893ce8); on the schematic DTC, before the drawn one, its design run
+build/L4-loop-tt, started through `signoff sim` beside five to nine other simulations, took 4,844 s (81 min) of
+wall and 3,867 s of user CPU (runs/loop-cycle-budget.txt). In `make loop` a missed row is printed as its figure, and
+a bench that gives no figure or a plot that is not drawn fails it.
 
 Other targets: `make all` (netlists, layout and cosim: 11.3 s from an empty build/, runs/make-times.txt), `make
 netlists`, `make layout` (the drawn DTC, build/layout/dtc.gds), `make layout-png`, `make cosim`, `make bench-NAME

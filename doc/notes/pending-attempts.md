@@ -321,8 +321,9 @@ stand.
 - Attempts: nine are in doc/notes/ci-time.md (the one-pilot loop bench, pytest on the cores, the benches' order and
   one ngspice a bench); since then the CIs of commits 483d890, e5e3437 and 6fc6edc read 4,423, 4,183 and 3,586 s on
   the same benches, a spread of this machine's speed, not of the design.
-- Since the count path bench and the DCO's range fix: 6,200 s and 4,710 s in the clean-clone CIs of commits c39b853 and
-  3893ce8 (runs/ci-c39b853.txt, runs/ci-3893ce8.txt), whose figures agree to the digit: the same spread again.
+- Since the count path bench and the DCO's range fix: 6,200 s, 4,710 s and 4,822 s in the clean-clone CIs of commits
+  c39b853, 3893ce8 and 7c845f3 (runs/ci-c39b853.txt, runs/ci-3893ce8.txt, runs/ci-7c845f3.txt), whose figures agree
+  to the digit: the same spread again.
 
 ### 5.5 pll:spec:settle_windows
 - Limit: the settling run's last two 8-cycle windows agree within 20 ppm (the project's own row, settle bench).
